@@ -1,0 +1,41 @@
+* lab3: open-loop DC gain, UGB, phase margin and supply current, the seed lab's way (section 6.2):
+* the operating point is set in unity feedback through a very large inductor (DC closed),
+* and the AC analysis sees the loop open (in_neg held by 1 F to ground).
+* setup.spice (written per run by udamp) holds the corner, temperature, conditions and the DUT.
+.include setup.spice
+
+* supplies: Vdd feeds the DUT alone, so -i(Vdd) is the cell's supply current;
+* the bias reference has its own rail (it is another block's current)
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vref vref 0 {vdd}
+Ibias vref ibias {ibias}
+
+Vinp inp 0 dc {vcm} ac 1
+Lfb out inn 1G
+Cfb inn 0 1
+Xdut inp inn out ibias en vdd vss udamp_ota
+CL out 0 {cl}
+
+.control
+set num_threads=1
+op
+let supply_current_a = -i(vdd)
+let out_offset_v = v(out) - vcm
+echo FIGURE supply_current_a $&supply_current_a
+echo FIGURE out_offset_v $&out_offset_v
+* 1 Hz start: the 1 GH / 1 F loop resonates at 5 uHz, so the loop is open from here up
+ac dec 40 1 1e9
+let a_ol = v(out)
+let a_db = db(a_ol)
+let a_deg = 180/pi*cph(a_ol)
+meas ac gain_db find a_db at=1
+meas ac ugb_hz when a_db=0 fall=1
+meas ac phase_at_ugb find a_deg when a_db=0 fall=1
+let pm_deg = 180 + phase_at_ugb
+echo FIGURE gain_db $&gain_db
+echo FIGURE ugb_hz $&ugb_hz
+echo FIGURE pm_deg $&pm_deg
+.endc
+.end

@@ -1,0 +1,41 @@
+* tian: loop gain of the unity-gain follower by Tian's probe (a second, independent way to get
+* UGB and PM). The loop is broken between out and in_neg by Vi; two AC runs inject a voltage
+* (Vi) and then a current (Ii) at the driver side x = out. With V = v(x) and I = i(Vi):
+*   T = -1 / (1 - 1/(2*(I1*V2 - V1*I2) + V1 + I2))
+* T is the return ratio (positive at DC for negative feedback); PM = 180 + phase(T) at |T| = 1.
+* Checked on an ideal one-pole loop (tests/cases/tian_ideal.cir): T(DC) within 0.1 % of theory.
+.include setup.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vref vref 0 {vdd}
+Ibias vref ibias {ibias}
+
+Vinp inp 0 dc {vcm}
+Xdut inp fb out ibias en vdd vss udamp_ota
+CL out 0 {cl}
+Vi out fb dc 0 ac 1
+Ii 0 out dc 0 ac 0
+
+.control
+set num_threads=1
+ac dec 40 1 1e9
+let v_vinj = v(out)
+let i_vinj = i(vi)
+alter vi acmag=0
+alter ii acmag=1
+ac dec 40 1 1e9
+let den = 2*(ac1.i_vinj*v(out) - ac1.v_vinj*i(vi)) + ac1.v_vinj + i(vi)
+let t_loop = -1/(1 - 1/den)
+let t_db = db(t_loop)
+let t_deg = 180/pi*cph(t_loop)
+meas ac loop_gain_db find t_db at=1
+meas ac ugb_hz when t_db=0 fall=1
+meas ac phase_at_ugb find t_deg when t_db=0 fall=1
+let pm_deg = 180 + phase_at_ugb
+echo FIGURE loop_gain_db $&loop_gain_db
+echo FIGURE ugb_hz $&ugb_hz
+echo FIGURE pm_deg $&pm_deg
+.endc
+.end

@@ -1,0 +1,68 @@
+"""udamp: parse arguments and dispatch, nothing more."""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .kit import KitError
+from .spec import SpecError
+
+
+def _floats(text: str) -> list[float]:
+    try:
+        return [float(t) for t in text.split(",") if t.strip()]
+    except ValueError as e:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text!r}") from e
+
+
+def _names(text: str) -> list[str]:
+    return [t.strip() for t in text.split(",") if t.strip()]
+
+
+def _parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="udamp", description="udamp-labs: the two-stage op-amp lab set")
+    sub = ap.add_subparsers(dest="command", required=True)
+    s = sub.add_parser("sim", help="run a bench over corners and temperatures, judge it against the spec")
+    s.add_argument("bench", help="bench name: a file benches/<bench>.cir")
+    s.add_argument("--corners", type=_names, default=["typ"], help="comma list, e.g. typ,slow,fast")
+    s.add_argument("--temp", type=_floats, default=[27.0], help="comma list in degC, e.g. -40,27,125")
+    s.add_argument("--dut", type=Path, help="netlist holding subckt udamp_ota (default: cells/udamp_ota.spice)")
+    s.add_argument("--json", type=Path, help="also write the records as JSON here")
+    s.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root (one folder per point)")
+    s.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    sub.add_parser("unmet", help="print the one list of figures not yet met")
+    sub.add_parser("signoff", help="DRC, LVS, extraction and the post-layout bench, each a gate")
+    f = sub.add_parser("faults", help="plant each fault and check that its gate catches it")
+    f.add_argument("--only", type=_names, help="comma list of fault names")
+    f.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    return ap
+
+
+def _glue_negative_lists(argv: list[str]) -> list[str]:
+    """`--temp -40,27,125`: argparse takes '-40,...' for an option, so glue it as `--temp=-40,...`."""
+    out: list[str] = []
+    for arg in argv:
+        if out and out[-1] == "--temp" and arg.startswith("-"):
+            out[-1] = f"--temp={arg}"
+        else:
+            out.append(arg)
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    args = _parser().parse_args(_glue_negative_lists(argv))
+    from . import commands
+    handlers = {"sim": commands.sim_cmd, "unmet": commands.unmet_cmd,
+                "signoff": commands.signoff_cmd, "faults": commands.faults_cmd}
+    try:
+        return handlers[args.command](args)
+    except (SpecError, KitError) as e:
+        print(f"udamp: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+"""One function per udamp command: it loads the spec, calls the flow modules, prints, returns the
+exit status. The CLI parses; these run."""
+from __future__ import annotations
+
+import sys
+from argparse import Namespace
+
+from . import report, sim, spec as specmod
+
+
+def sim_cmd(args: Namespace) -> int:
+    spec = specmod.load()
+    dut = args.dut or sim.CELL_NETLIST
+    points = sim.plan(spec, args.bench, args.corners, args.temp, dut)
+    results = sim.run_points(spec, points, args.runs / args.bench, args.workers)
+    recs = report.records(spec, results)
+    print(report.table(recs))
+    if args.json:
+        report.write_json(recs, args.json)
+    return _verdict(report.gate_failures(recs, results))
+
+
+def _verdict(failures: list[str]) -> int:
+    for line in failures:
+        print(f"FAIL {line}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def unmet_cmd(args: Namespace) -> int:
+    lines = report.unmet_list(specmod.load())
+    print(f"Unmet list ({len(lines)} rows):")
+    for line in lines:
+        print(f"  - {line}")
+    return 0
+
+
+
+def signoff_cmd(args: Namespace) -> int:
+    from . import faults, signoff  # the layout tools load only for the commands that use them
+    return signoff.run(specmod.load(), faults.BUILD)
+
+
+def faults_cmd(args: Namespace) -> int:
+    from . import faults
+    spec = specmod.load()
+    try:
+        chosen = faults.select(args.only)
+    except ValueError as e:
+        print(f"udamp: error: {e}", file=sys.stderr)
+        return 2
+    rows = []
+    for fault in chosen:
+        caught, detail = faults.check(spec, fault, faults.BUILD, args.workers)
+        print(f"[faults] {fault.name}: {'caught' if caught else 'NOT caught'} ({detail})", file=sys.stderr, flush=True)
+        rows.append((fault, caught, detail))
+    print(f"{'fault':<13} {'gate':<5} {'caught':<7} detail")
+    for fault, caught, detail in rows:
+        print(f"{fault.name:<13} {fault.gate:<5} {'yes' if caught else 'NO':<7} {detail}")
+    return 0 if all(c for _, c, _ in rows) else 1

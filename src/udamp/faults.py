@@ -1,0 +1,80 @@
+"""Planted faults: each is a small change of the cell or its layout that one gate must catch.
+A fault whose change did not apply counts as not caught: a fault that plants nothing proves nothing."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import layout_flow, report, sim
+from .spec import REPO, Spec
+
+
+@dataclass(frozen=True)
+class Fault:
+    name: str
+    gate: str            # spec (lab3 rows at every corner, 27 C), drc or lvs
+    what: str
+    edit: tuple[str, str] = ("", "")   # for spec faults: a regex on the cell netlist and its replacement
+
+
+FAULTS = (
+    Fault("rz_short", "spec", "Rz shorted: Cc straight from x to out (PM falls)",
+          (r"(?m)^XRz .*\n(XCc) cz out", r"* Rz shorted by the fault\n\1 x out")),
+    Fault("m9_shrunk", "spec", "second-stage M9 shrunk from 128u/32 fingers to 16u/4 fingers (UGB, PM fall)",
+          (r"(?m)^(XM9 out x vdd vdd sg13_lv_pmos) w=128u l=0.5u ng=32", r"\1 w=16u l=0.5u ng=4")),
+    Fault("cc_open", "lvs", "Cc's top plate strap removed in the layout"),
+    Fault("pair_spacing", "drc", "a spacing cut in the input pair's layout"),
+    Fault("short", "lvs", "two nets bridged by metal in the layout"),
+)
+
+
+class FaultNotPlanted(RuntimeError):
+    pass
+
+
+def plant_netlist(fault: Fault, cell_text: str) -> str:
+    pattern, repl = fault.edit
+    text, count = re.subn(pattern, repl, cell_text)
+    if count != 1:
+        raise FaultNotPlanted(f"{fault.name}: the netlist edit matched {count} times, not once")
+    return text
+
+
+def spec_gate_caught(spec: Spec, fault: Fault, folder: Path, workers: int) -> tuple[bool, str]:
+    """Run lab3 on the faulty netlist at every corner, 27 C; caught when a binding row fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    dut = folder / "udamp_ota.spice"
+    dut.write_text(plant_netlist(fault, sim.CELL_NETLIST.read_text()))
+    points = sim.plan(spec, "lab3", list(spec.corners), [27.0], dut)
+    results = sim.run_points(spec, points, folder / "runs", workers)
+    failures = report.gate_failures(report.records(spec, results), results)
+    return bool(failures), failures[0] if failures else "every binding row passed"
+
+
+def layout_gate_caught(fault: Fault, folder: Path) -> tuple[bool, str]:
+    step = layout_flow.run_step(fault.gate, folder, fault=fault.name)
+    return (not step.passed), step.detail
+
+
+def check(spec: Spec, fault: Fault, build: Path, workers: int) -> tuple[bool, str]:
+    folder = build / "faults" / fault.name
+    try:
+        if fault.gate == "spec":
+            return spec_gate_caught(spec, fault, folder, workers)
+        return layout_gate_caught(fault, folder)
+    except FaultNotPlanted as e:
+        return False, f"not planted: {e}"
+
+
+def select(names: list[str] | None) -> list[Fault]:
+    if not names:
+        return list(FAULTS)
+    known = {f.name: f for f in FAULTS}
+    unknown = [n for n in names if n not in known]
+    if unknown:
+        raise ValueError(f"unknown fault {unknown}; faults: {', '.join(known)}")
+    return [known[n] for n in names]
+
+
+BUILD = REPO / "build"

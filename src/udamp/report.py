@@ -1,0 +1,115 @@
+"""Judge figures against the spec and print them: one record per figure, corner and temperature."""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from .sim import Result, bench_path
+from .spec import Row, Spec, SpecError
+
+PREFIXES = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p")]
+# Units whose figures read best without an SI prefix
+PLAIN_UNITS = {"dB", "deg", "%"}
+
+
+@dataclass
+class Record:
+    bench: str
+    figure: str
+    corner: str
+    temp: float
+    value: float | None
+    limit: float | None
+    unit: str
+    sense: str
+    kind: str          # binding, stretch, or info (a figure no row judges here)
+    passed: bool | None
+    unmet: bool        # the row stands in the spec's unmet list
+
+
+def eng(value: float | None, unit: str) -> str:
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return "missing"
+    if unit in PLAIN_UNITS:
+        return f"{value:.4g} {unit}".strip()
+    mag = abs(value)
+    for scale, prefix in PREFIXES:
+        if mag >= scale:
+            return f"{value / scale:.4g} {prefix}{unit}"
+    return f"{value:.3e} {unit}"
+
+
+# Figure names end in their unit, so a figure no row judges still prints with one
+SUFFIX_UNITS = {"_db": "dB", "_hz": "Hz", "_deg": "deg", "_a": "A", "_v": "V", "_s": "s",
+                "_v_per_s": "V/s", "_pct": "%"}
+
+
+def unit_of(name: str) -> str:
+    hits = [suffix for suffix in SUFFIX_UNITS if name.endswith(suffix)]
+    return SUFFIX_UNITS[max(hits, key=len)] if hits else ""
+
+
+def _record(spec: Spec, res: Result, name: str, row: Row | None) -> Record:
+    p = res.point
+    value = res.figures.get(name)
+    if row is None:
+        return Record(p.bench, name, p.corner, p.temp, value, None, unit_of(name), "", "info", None, False)
+    return Record(p.bench, name, p.corner, p.temp, value, row.limit, row.unit, row.sense, row.kind,
+                  row.passes(value), name in spec.unmet)
+
+
+def records(spec: Spec, results: list[Result]) -> list[Record]:
+    """Spec rows of each bench first (missing ones fail), then its other figures as info."""
+    out = []
+    for res in results:
+        rows = spec.rows_of(res.point.bench)
+        out += [_record(spec, res, r.name, r) for r in rows]
+        judged = {r.name for r in rows}
+        out += [_record(spec, res, n, None) for n in res.figures if n not in judged]
+    return out
+
+
+def gate_failures(recs: list[Record], results: list[Result]) -> list[str]:
+    """What makes the run fail: a bench error, or a binding row not in the unmet list that fails."""
+    bad = [f"{r.point.tag}: {r.error}" for r in results if r.error]
+    bad += [f"{r.figure} at {r.corner} {r.temp:g} C = {eng(r.value, r.unit)} (limit {r.sense} {eng(r.limit, r.unit)})"
+            for r in recs if r.kind == "binding" and not r.unmet and r.passed is False]
+    return bad
+
+
+def table(recs: list[Record]) -> str:
+    head = f"{'figure':<18} {'corner':<6} {'temp':>5}  {'value':>14}  {'limit':>16}  result"
+    lines = [head, "-" * len(head)]
+    for r in recs:
+        limit = "" if r.limit is None else f"{'>=' if r.sense == 'min' else '<='} {eng(r.limit, r.unit)}"
+        if r.passed is None:
+            verdict = "info"
+        else:
+            verdict = ("pass" if r.passed else "FAIL") + (f" ({r.kind})" if r.kind != "binding" else "")
+            verdict += " [unmet list]" if r.unmet else ""
+        lines.append(f"{r.figure:<18} {r.corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  {limit:>16}  {verdict}")
+    return "\n".join(lines)
+
+
+def write_json(recs: list[Record], path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([asdict(r) for r in recs], indent=1) + "\n")
+
+
+def unmet_list(spec: Spec) -> list[str]:
+    """The one list of binding figures not yet met: rows listed in the spec, rows no bench measures."""
+    lines = []
+    for row in spec.rows.values():
+        try:
+            bench_path(row.bench)
+            measured = True
+        except SpecError:
+            measured = False
+        if row.name in spec.unmet:
+            lines.append(f"{row.name} ({row.kind}, brief {row.brief}): {spec.unmet[row.name]}")
+        elif not measured:
+            lines.append(f"{row.name} ({row.kind}, brief {row.brief}): no bench measures it yet "
+                         f"(benches/{row.bench}.cir missing)")
+    return lines

@@ -1,0 +1,134 @@
+"""Benches over corners and temperatures: plan the points, render each run folder, run ngspice,
+parse the figures it prints. Benches print `FIGURE name value`; they never judge."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+from .spec import REPO, Spec, SpecError
+
+BENCH_DIR = REPO / "benches"
+CELL_NETLIST = REPO / "cells" / "udamp_ota.spice"
+FIGURE_LINE = re.compile(r"^FIGURE\s+(\w+)\s+(\S+)\s*$", re.M)
+# The longest bench (30-sample Monte Carlo) takes about 10 s; 600 s means ngspice hangs.
+NGSPICE_TIMEOUT_S = 600
+
+
+@dataclass(frozen=True)
+class Point:
+    bench: str
+    corner: str
+    temp: float
+    dut: Path = CELL_NETLIST
+
+    @property
+    def tag(self) -> str:
+        t = f"{self.temp:g}".replace("-", "m")
+        return f"{self.bench}_{self.corner}_{t}"
+
+
+@dataclass
+class Result:
+    point: Point
+    figures: dict[str, float] = field(default_factory=dict)
+    error: str = ""
+    folder: Path | None = None
+
+
+def bench_path(bench: str) -> Path:
+    path = BENCH_DIR / f"{bench}.cir"
+    if not path.is_file():
+        known = sorted(p.stem for p in BENCH_DIR.glob("*.cir"))
+        raise SpecError(f"no bench {bench!r}; benches: {', '.join(known)}")
+    return path
+
+
+def plan(spec: Spec, bench: str, corners: list[str], temps: list[float], dut: Path = CELL_NETLIST) -> list[Point]:
+    bench_path(bench)
+    for c in corners:
+        spec.corner(c)
+    if not dut.is_file():
+        raise SpecError(f"DUT netlist not found: {dut}")
+    return [Point(bench, c, float(t), dut.resolve()) for c in corners for t in temps]
+
+
+def render_setup(spec: Spec, point: Point) -> str:
+    """setup.spice: corner sections, temperature, conditions (as .param and .csparam), the DUT."""
+    c = spec.corner(point.corner)
+    mismatch = point.bench in spec.mc_benches
+    mos = c.mos + ("_mismatch" if mismatch else "")
+    cond = dict(spec.conditions)
+    lines = [
+        f"* udamp setup: bench {point.bench}, corner {c.name}, {point.temp:g} C",
+        f".lib cornerMOSlv.lib {mos}",
+        f".lib cornerRES.lib {c.res}",
+        f".lib cornerCAP.lib {c.cap}",
+        f".temp {point.temp:g}",
+        ".param " + " ".join(f"{k}={v:g}" for k, v in cond.items()),
+    ]
+    lines += [f".csparam {k}={v:g}" for k, v in cond.items()]
+    if mismatch:
+        lines += [f".csparam mc_seed={spec.mc_seed}", f".csparam mc_samples={spec.mc_samples}"]
+    # rppd's body and the extracted netlist's floating nodes need a path to ground
+    lines += [".option rshunt=1e12", f".include {point.dut}", ""]
+    return "\n".join(lines)
+
+
+def parse_figures(text: str) -> dict[str, float]:
+    """Every `FIGURE name value` line; a value ngspice could not form (empty, 'nan') is left out."""
+    out = {}
+    for name, raw in FIGURE_LINE.findall(text):
+        try:
+            out[name] = float(raw)
+        except ValueError:
+            continue
+    return out
+
+
+def run_point(spec: Spec, point: Point, run_root: Path) -> Result:
+    folder = run_root / point.tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    env = kit.tool_env()
+    shutil.copy(kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(bench_path(point.bench), folder / "bench.cir")
+    (folder / "setup.spice").write_text(render_setup(spec, point))
+    try:
+        proc = subprocess.run(
+            [kit.require_tool("ngspice"), "-b", "bench.cir"], cwd=folder, env=env,
+            capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S, stdin=subprocess.DEVNULL,
+        )
+    except subprocess.TimeoutExpired:
+        return Result(point, error=f"ngspice did not finish in {NGSPICE_TIMEOUT_S} s", folder=folder)
+    (folder / "ngspice.out").write_text(proc.stdout + proc.stderr)
+    figures = parse_figures(proc.stdout)
+    error = "" if figures else f"ngspice printed no figure (exit {proc.returncode}); see {folder}/ngspice.out"
+    return Result(point, figures, error, folder)
+
+
+def run_points(spec: Spec, points: list[Point], run_root: Path, workers: int) -> list[Result]:
+    """Each point in its own folder, one ngspice (one thread) per worker; progress on stderr."""
+    kit.kit_root()
+    run_root.mkdir(parents=True, exist_ok=True)
+    done = 0
+    t0 = time.monotonic()
+
+    def one(p: Point) -> Result:
+        nonlocal done
+        r = run_point(spec, p, run_root)
+        done += 1
+        state = "error: " + r.error if r.error else "ok"
+        print(f"[{done}/{len(points)}] {p.bench} {p.corner} {p.temp:g} C {state} "
+              f"({time.monotonic() - t0:.1f} s)", file=sys.stderr, flush=True)
+        return r
+
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        return list(pool.map(one, points))

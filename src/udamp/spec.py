@@ -1,0 +1,112 @@
+"""The specification: rows with limits, conditions, corner pairs. Only this module reads the file."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+SENSES = ("min", "max")
+KINDS = ("binding", "stretch")
+REPO = Path(__file__).resolve().parents[2]
+SPEC_PATH = REPO / "spec" / "udamp_ota.yaml"
+
+
+class SpecError(ValueError):
+    """The spec file is missing, malformed, or asked for something it does not hold."""
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    limit: float
+    unit: str
+    sense: str
+    kind: str
+    brief: str
+
+    def passes(self, value: float | None) -> bool:
+        """min rows pass at or above the limit, max rows at or below; a missing or NaN value fails."""
+        if value is None or math.isnan(value):
+            return False
+        return value >= self.limit if self.sense == "min" else value <= self.limit
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    res: str
+    cap: str
+
+
+@dataclass(frozen=True)
+class Spec:
+    cell: str
+    ports: tuple[str, ...]
+    conditions: dict[str, float]
+    corners: dict[str, Corner]
+    temps: tuple[float, ...]
+    rows: dict[str, Row]
+    mc_seed: int
+    mc_samples: int
+    mc_benches: tuple[str, ...]
+    post_corner: str
+    post_temp: float
+    post_rows: tuple[str, ...]
+    unmet: dict[str, str]
+
+    def rows_of(self, bench: str) -> list[Row]:
+        return [r for r in self.rows.values() if r.bench == bench]
+
+    def corner(self, name: str) -> Corner:
+        if name not in self.corners:
+            raise SpecError(f"unknown corner {name!r}; the spec has {', '.join(self.corners)}")
+        return self.corners[name]
+
+
+def _row(name: str, d: dict) -> Row:
+    need = ("bench", "limit", "unit", "sense", "kind", "brief")
+    missing = [k for k in need if k not in d]
+    if missing:
+        raise SpecError(f"row {name}: missing {', '.join(missing)}")
+    if d["sense"] not in SENSES:
+        raise SpecError(f"row {name}: sense {d['sense']!r} is not one of {SENSES}")
+    if d["kind"] not in KINDS:
+        raise SpecError(f"row {name}: kind {d['kind']!r} is not one of {KINDS}")
+    return Row(name, d["bench"], float(d["limit"]), d["unit"], d["sense"], d["kind"], d["brief"])
+
+
+def load(path: Path = SPEC_PATH) -> Spec:
+    try:
+        d = yaml.safe_load(Path(path).read_text())
+    except FileNotFoundError as e:
+        raise SpecError(f"spec file not found: {path}") from e
+    except yaml.YAMLError as e:
+        raise SpecError(f"spec file {path} is not valid YAML: {e}") from e
+    try:
+        rows = {n: _row(n, r) for n, r in d["rows"].items()}
+        post = d["postlayout"]
+        spec = Spec(
+            cell=d["cell"],
+            ports=tuple(d["ports"]),
+            conditions={k: float(v) for k, v in d["conditions"].items()},
+            corners={n: Corner(n, c["mos"], c["res"], c["cap"]) for n, c in d["corners"].items()},
+            temps=tuple(float(t) for t in d["temps"]),
+            rows=rows,
+            mc_seed=int(d["monte_carlo"]["seed"]),
+            mc_samples=int(d["monte_carlo"]["samples"]),
+            mc_benches=tuple(d["monte_carlo"]["benches"]),
+            post_corner=post["corner"],
+            post_temp=float(post["temp"]),
+            post_rows=tuple(post["rows"]),
+            unmet=dict(d.get("unmet") or {}),
+        )
+    except (KeyError, TypeError) as e:
+        raise SpecError(f"spec file {path}: missing or malformed entry {e}") from e
+    bad = [n for n in (*spec.unmet, *spec.post_rows) if n not in rows]
+    if bad:
+        raise SpecError(f"spec file {path}: unmet/postlayout name unknown rows {bad}")
+    return spec

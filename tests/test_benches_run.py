@@ -1,0 +1,49 @@
+"""The benches in ngspice: their methods against theory on an ideal op-amp, lab3 against the spec
+at typical and extreme corners, and lab3 against the independent Tian loop-gain probe."""
+import math
+from pathlib import Path
+
+import pytest
+
+from udamp import report, sim, spec as specmod
+
+SPEC = specmod.load()
+IDEAL = Path(__file__).parent / "cases" / "ideal_ota.spice"
+# (corner, temp): typical, and the two extremes where UGB (slow, hot) and PM (fast) are tightest
+POINTS = [("typ", 27.0), ("slow", 125.0), ("fast", -40.0)]
+
+
+def _run(tmp_path, bench, points, dut=sim.CELL_NETLIST):
+    plan = [sim.Point(bench, c, t, dut) for c, t in points]
+    return sim.run_points(SPEC, plan, tmp_path / bench, workers=4)
+
+
+@pytest.mark.parametrize("bench", ["lab3", "tian"])
+def test_bench_method_matches_theory_on_an_ideal_opamp(tmp_path, bench):
+    (res,) = _run(tmp_path, bench, [("typ", 27.0)], IDEAL)
+    f = res.figures
+    dc = f.get("gain_db", f.get("loop_gain_db"))
+    assert dc == pytest.approx(60.0, abs=0.05)
+    assert f["ugb_hz"] == pytest.approx(99_999.95, rel=0.01)
+    assert f["pm_deg"] == pytest.approx(90.06, abs=0.5)
+    if bench == "lab3":
+        assert f["supply_current_a"] == pytest.approx(50e-6, rel=1e-3)
+
+
+def test_lab3_meets_the_spec_at_typical_and_extreme_corners(tmp_path):
+    results = _run(tmp_path, "lab3", POINTS)
+    recs = report.records(SPEC, results)
+    assert report.gate_failures(recs, results) == [], report.table(recs)
+
+
+def test_lab3_and_tian_agree(tmp_path):
+    """Two methods (inductor-broken open loop, Tian probe in closed loop) must agree tightly enough
+    to catch a factor of 2 in UGB, a sign error in phase (PM off by tens of degrees) or gain."""
+    lab3 = {(r.point.corner, r.point.temp): r.figures for r in _run(tmp_path, "lab3", POINTS)}
+    tian = {(r.point.corner, r.point.temp): r.figures for r in _run(tmp_path, "tian", POINTS)}
+    for key in POINTS:
+        a, b = lab3[key], tian[key]
+        assert b["ugb_hz"] == pytest.approx(a["ugb_hz"], rel=0.10), key
+        assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=4.0), key
+        assert b["loop_gain_db"] == pytest.approx(a["gain_db"], abs=1.0), key
+        assert not math.isnan(a["supply_current_a"])

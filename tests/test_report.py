@@ -1,0 +1,69 @@
+"""Figures parsed from ngspice, judged, tabled: a missing figure fails, the unmet list excuses only
+the rows it names, bench errors always fail."""
+from udamp import report, sim, spec as specmod
+from udamp.sim import Point, Result
+
+SPEC = specmod.load()
+LAB3_OK = {"gain_db": 66.0, "ugb_hz": 17e6, "pm_deg": 69.0, "supply_current_a": 94e-6, "out_offset_v": 1e-3}
+
+
+def _result(figures, error=""):
+    return Result(Point("lab3", "typ", 27.0), dict(figures), error)
+
+
+def test_parse_figures_reads_named_values_and_drops_unformed_ones():
+    text = "noise\nFIGURE gain_db 66.25\nFIGURE ugb_hz 1.72016E+07\nFIGURE pm_deg\nFIGURE x nan\n"
+    figs = sim.parse_figures(text)
+    assert figs["gain_db"] == 66.25 and figs["ugb_hz"] == 1.72016e7
+    assert "pm_deg" not in figs
+    assert SPEC.rows["gain_db"].passes(figs["x"]) is False  # a NaN figure fails its row
+
+
+def test_all_rows_met_gives_no_failure():
+    res = [_result(LAB3_OK)]
+    recs = report.records(SPEC, res)
+    assert report.gate_failures(recs, res) == []
+    assert [r.kind for r in recs if r.figure == "out_offset_v"] == ["info"]
+
+
+def test_a_missing_binding_figure_fails():
+    figs = dict(LAB3_OK)
+    del figs["pm_deg"]
+    res = [_result(figs)]
+    fails = report.gate_failures(report.records(SPEC, res), res)
+    assert len(fails) == 1 and "pm_deg" in fails[0] and "missing" in fails[0]
+
+
+def test_just_past_a_limit_fails_on_each_side():
+    for name, value in (("ugb_hz", 9.99e6), ("supply_current_a", 150.2e-6)):
+        res = [_result({**LAB3_OK, name: value})]
+        fails = report.gate_failures(report.records(SPEC, res), res)
+        assert len(fails) == 1 and name in fails[0]
+
+
+def test_a_bench_error_fails_even_with_no_rows():
+    res = [Result(Point("tian", "typ", 27.0), {}, "ngspice printed no figure")]
+    assert report.gate_failures(report.records(SPEC, res), res)
+
+
+def test_unmet_list_excuses_only_its_rows():
+    spec = specmod.Spec(**{**SPEC.__dict__, "unmet": {"pm_deg": "misses at fast, 58 deg"}})
+    res = [_result({**LAB3_OK, "pm_deg": 58.0, "gain_db": 59.0})]
+    fails = report.gate_failures(report.records(spec, res), res)
+    assert len(fails) == 1 and "gain_db" in fails[0]
+    assert any(line.startswith("pm_deg") for line in report.unmet_list(spec))
+
+
+def test_table_and_engineering_units():
+    text = report.table(report.records(SPEC, [_result({**LAB3_OK, "pm_deg": 50.0})]))
+    assert "17 MHz" in text and "94 uA" in text and "FAIL" in text
+    assert report.eng(None, "Hz") == "missing"
+
+
+def test_json_records(tmp_path):
+    out = tmp_path / "r.json"
+    report.write_json(report.records(SPEC, [_result(LAB3_OK)]), out)
+    import json
+    recs = json.loads(out.read_text())
+    assert {r["figure"] for r in recs} >= {"gain_db", "ugb_hz", "pm_deg", "supply_current_a"}
+    assert all({"corner", "temp", "value", "limit", "passed"} <= set(r) for r in recs)
