@@ -10,15 +10,33 @@ CELL := udamp_ota
 BUILD ?= build
 FAULT ?= none
 GDS ?= $(BUILD)/$(CELL).gds
+VENV := .venv
+# the venv that `make setup` builds, or an udamp already on PATH (a developer install)
+UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 
-.PHONY: all gds drc lvs pex signoff test clean
-all: signoff
+.PHONY: all setup main test gds drc lvs pex signoff unmet clean
+all: main
+
+# The README's two commands: `make main` (simulate at typical, sign off the layout) and `make test`.
+setup:
+	bash scripts/setup.sh
+
+main: setup
+	$(VENV)/bin/udamp sim lab3 --corners typ --temp 27
+	$(MAKE) signoff
+
+test: setup
+	$(VENV)/bin/udamp unmet
+	$(VENV)/bin/python -m pytest -q
 
 include signoff/layout.mk
 include signoff/pex.mk
 
 signoff:
-	udamp signoff
+	$(UDAMP) signoff
+
+unmet:
+	$(UDAMP) unmet
 
 clean:
 	rm -rf build runs

@@ -8,8 +8,9 @@ ports: [in_pos, in_neg, out, ibias, en, vdd, vss]
 
 conditions:
   vdd: 1.2          # V
-  vcm: 0.5          # V, input common mode: NMOS pair needs ~0.22 V across the tail (M5) and
-                    # the first stage output sits ~0.78 V, so 0.5 V keeps M2 saturated
+  vcm: 0.6          # V, input common mode: 0.6 V leaves ~0.32 V across the tail M5 (CMRR) and
+                    # ~0.46 V across M2 (first stage output sits ~0.78 V); at 0.5 V the THD at
+                    # slow/125 C was 0.9999 % against 0.34 % here, the binding rows alike
   ibias: 10.0e-6    # A, into the ibias pin
   cl: 3.0e-12       # F
 

@@ -74,7 +74,7 @@ def test_setup_carries_the_spec_sections_and_conditions(corner):
     assert f".lib cornerRES.lib {res}\n" in text
     assert f".lib cornerCAP.lib {cap}\n" in text
     assert ".temp 125\n" in text
-    assert ".param vdd=1.2 vcm=0.5 ibias=1e-05 cl=3e-12" in text
+    assert ".param vdd=1.2 vcm=0.6 ibias=1e-05 cl=3e-12" in text
     assert f".include {sim.CELL_NETLIST}" in text
 
 

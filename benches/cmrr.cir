@@ -1,0 +1,54 @@
+* cmrr: common-mode rejection at 100 Hz, open loop, the lab3 way: the operating point is set in
+* unity feedback through a 1 GH inductor (DC closed) and in_neg is held at AC by a 1 F cap.
+* cmrr_db: two AC runs. Run 1 (differential): 1 V on in_pos only, a_dm = v(out).
+*   Run 2 (common mode): 1 V on in_pos and 1 V on in_neg (the source in series with Cfb),
+*   a_cm = v(out). cmrr_db = 20 log10 |a_dm / a_cm| at 100 Hz.
+* cmrr_db_xchk: a DC sweep on a second instance (same corner, no mismatch, so identical): a
+*   bench-only feedback source Ecm sets in_pos = in_neg + (vcm - out), which holds out at vcm
+*   (within the offset) while the common mode on in_neg (Vcm_dc) sweeps vcm +- 10 mV; the input
+*   difference vid the loop needs moves by 1/CMRR per volt of common mode, so
+*   cmrr_db_xchk = -20 log10 |d vid / d vcm| (slope over the 20 mV span). Out barely moves, so
+*   the gain error (1/A, the same size as 1/CMRR here) does not enter, as it would in a
+*   follower's DC slope. The span is small because CMRR falls fast with vcm: the tail (M5)
+*   has only ~0.2 V (47.8 dB from 0.45 to 0.5 V, 51.5 dB from 0.5 to 0.55 V).
+* Measured (tt, 27 C): cmrr_db 50.1 dB, xchk 49.8 dB.
+.include setup.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vref vref 0 {vdd}
+Ibias vref ibias {ibias}
+
+Vinp inp 0 dc {vcm} ac 1
+Lfb out inn 1G
+Cfb inn cmn 1
+Vcmn cmn 0 dc 0 ac 0
+Xdut inp inn out ibias en vdd vss udamp_ota
+CL out 0 {cl}
+
+* cross-check instance: its own bias source; in_neg on the swept source, in_pos from Ecm
+Ibias_dc vref ibias_dc {ibias}
+Vcm_dc inn_dc 0 dc {vcm}
+Vo_ref o_ref 0 dc {vcm}
+Ecm inp_dc inn_dc o_ref out_dc 1
+Xdut_dc inp_dc inn_dc out_dc ibias_dc en vdd vss udamp_ota
+CL_dc out_dc 0 {cl}
+
+.control
+set num_threads=1
+ac lin 1 100 100
+let a_dm = v(out)
+alter vcmn acmag=1
+ac lin 1 100 100
+let a_cm = v(out)
+let cmrr_db = db(ac1.a_dm/a_cm)
+echo FIGURE cmrr_db $&cmrr_db
+let vcm_lo = vcm - 0.01
+let vcm_hi = vcm + 0.01
+dc vcm_dc $&vcm_lo $&vcm_hi 0.01
+let vid = v(inp_dc) - v(inn_dc)
+let cmrr_db_xchk = -db(abs((vid[2] - vid[0])/0.02))
+echo FIGURE cmrr_db_xchk $&cmrr_db_xchk
+.endc
+.end

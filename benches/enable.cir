@@ -1,0 +1,40 @@
+* enable: power-up time of the unity-gain follower (out tied to in_neg, in_pos at vcm, CL).
+* The cell starts powered down (operating point with en at vss); at 1 us en rises to vdd in
+* 1 ns. enable_time_s is the time from the en edge (its 50 % point) until out stays within
+* 0.1 % of its final value, the final value being out at the end of a 5 us window after the
+* edge (out is flat to 1 uV 0.3 us after the edge, so 5 us is long enough).
+* enable_time_s      : max step 2 ns.
+* enable_time_s_xchk : a second run with max step 0.5 ns (a step-size error, a mis-found final
+*   value or a wrong edge would move the two apart).
+* Measured (tt, 27 C): enable_time_s 162.3 ns, xchk 162.4 ns (1 % band: 123 ns).
+.include setup.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 pulse(0 {vdd} 1u 1n 1n 1 2)
+Vref vref 0 {vdd}
+Ibias vref ibias {ibias}
+
+Vinp inp 0 dc {vcm}
+Xdut inp out out ibias en vdd vss udamp_ota
+CL out 0 {cl}
+
+.control
+set num_threads=1
+let en_mid = vdd/2
+tran 1n 6u 0 2n
+let final_v = v(out)[length(v(out)) - 1]
+let rel_err = abs(v(out) - final_v) / final_v
+meas tran t_en when v(en)=$&en_mid rise=1
+meas tran t_settled when rel_err=1e-3 cross=last
+let enable_time_s = t_settled - t_en
+echo FIGURE enable_time_s $&enable_time_s
+tran 0.5n 6u 0 0.5n
+let final_v = v(out)[length(v(out)) - 1]
+let rel_err = abs(v(out) - final_v) / final_v
+meas tran t_en when v(en)=$&en_mid rise=1
+meas tran t_settled when rel_err=1e-3 cross=last
+let enable_time_s_xchk = t_settled - t_en
+echo FIGURE enable_time_s_xchk $&enable_time_s_xchk
+.endc
+.end

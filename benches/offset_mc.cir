@@ -1,0 +1,70 @@
+* offset_mc: input offset spread by Monte Carlo over device mismatch. setup.spice selects the
+* kit's mos_xx_mismatch section, whose agauss() draws (Vt, beta, W, L per instance) are made
+* anew at each parse; `setseed mc_seed` fixes them and each sample is a `reset` (re-parse).
+* The parse made at load, before setseed, is not reproducible and is never analysed.
+* offset_sigma_v / offset_mean_v: per sample, the unity-gain follower's op (Rfb closes the loop,
+*   in_pos at vcm): offset = v(out) - vcm; sample mean and standard deviation (n - 1) over
+*   mc_samples samples.
+* offset_sigma_v_xchk / offset_mean_v_xchk: per sample (the same draws), the loop opened by
+*   `alter` (Rfb 1 Tohm, in_neg held at vcm through Rol) and a DC sweep of in_pos over
+*   vcm +- 10 mV in 0.1 mV steps; the in_pos at which out crosses vcm is the input-referred
+*   zero crossing, and vcm - that value is the offset in the follower's sense (the two differ
+*   by offset/A and by offset/CMRR, as their common modes differ by the offset: ~0.3 %).
+*   Not printed unless every sample crosses within the sweep.
+* Hand estimate, not a simulation (Pelgrom, from the kit's sg13g2_moslv_mismatch.lib: sigma(Vt)
+*   = 3.9 mV um / sqrt(WL) NMOS, 2.2 mV um PMOS): pair M1/M2 (80 um2) 0.62 mV; mirror M3/M4
+*   (8 um2) 1.10 mV times gm3/gm1 = 82/113 uS -> 0.80 mV; together 1.0 mV from Vt alone.
+* Measured (tt, 27 C, seed 7, 30 samples, 4 s): offset_sigma_v 1.146 mV (xchk 1.143 mV),
+*   offset_mean_v 1.416 mV (xchk 1.413 mV; the systematic offset alone is 1.6 mV, lab3's).
+.include setup.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vref vref 0 {vdd}
+Ibias vref ibias {ibias}
+
+Vinp inp 0 dc {vcm}
+Rfb out inn 1m
+Rol inn vneg 1e12
+Vneg vneg 0 dc {vcm}
+Xdut inp inn out ibias en vdd vss udamp_ota
+CL out 0 {cl}
+
+.control
+set num_threads=1
+setseed $&mc_seed
+* made before any analysis, these live in the const plot, seen from every later plot
+let offset_v = vector(mc_samples)
+let offset_xchk_v = vector(mc_samples)
+let crossings = 0
+let sample_idx = 0
+let vp_lo = vcm - 0.01
+let vp_hi = vcm + 0.01
+while sample_idx < mc_samples
+  reset
+  op
+  let offset_v[sample_idx] = v(out) - vcm
+  alter rfb 1e12
+  alter rol 1e-3
+  dc vinp $&vp_lo $&vp_hi 1e-4
+  meas dc vp_cross when v(out)=$&vcm
+  let offset_xchk_v[sample_idx] = vcm - vp_cross
+  * counts only if the crossing was found (an undefined vp_cross fails the let)
+  let crossings = crossings + 0*vp_cross + 1
+  let sample_idx = sample_idx + 1
+end
+setplot const
+let offset_mean_v = mean(offset_v)
+let n_ratio = mc_samples/(mc_samples - 1)
+let offset_sigma_v = sqrt(mean((offset_v - offset_mean_v)^2)*n_ratio)
+echo FIGURE offset_mean_v $&offset_mean_v
+echo FIGURE offset_sigma_v $&offset_sigma_v
+if crossings = mc_samples
+  let offset_mean_v_xchk = mean(offset_xchk_v)
+  let offset_sigma_v_xchk = sqrt(mean((offset_xchk_v - offset_mean_v_xchk)^2)*n_ratio)
+  echo FIGURE offset_mean_v_xchk $&offset_mean_v_xchk
+  echo FIGURE offset_sigma_v_xchk $&offset_sigma_v_xchk
+end
+.endc
+.end

@@ -1,0 +1,51 @@
+* slew: large-signal slew rate of the unity-gain follower (out tied to in_neg, CL on out).
+* in_pos steps vcm - 0.2 V -> vcm + 0.2 V at 0.2 us and back at 1.2 us, 1 ns edges, fixed
+* 0.5 ns max step (the 20-80 % part of an edge takes ~20 ns).
+* slew_rise_v_per_s / slew_fall_v_per_s: 60 % of the step over the time out takes from its 20 %
+*   to its 80 % point on that edge; slew_v_per_s is the smaller of the two.
+* slew_rise_v_per_s_xchk / slew_fall_v_per_s_xchk / slew_v_per_s_xchk: the peak |d v(out)/dt|
+*   on each edge between its 20 % and 80 % points, and the smaller of the two (a second method
+*   on the same waveform: on a slew-limited edge the peak slope sits at or a little above the
+*   mean slope; a factor of 2 or a swapped edge would show). The window keeps out the ~1 ns
+*   feedthrough spike at each input edge (22 V/us on the fall).
+* Measured (tt, 27 C): rise 13.7 V/us (xchk 14.6), fall 11.9 V/us (xchk 12.8), so
+* slew_v_per_s 11.9 V/us, xchk 12.8 V/us.
+.include setup.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vref vref 0 {vdd}
+Ibias vref ibias {ibias}
+
+Vinp inp 0 pulse({vcm-0.2} {vcm+0.2} 0.2u 1n 1n 1u 2u)
+Xdut inp out out ibias en vdd vss udamp_ota
+CL out 0 {cl}
+
+.control
+set num_threads=1
+tran 0.5n 2.2u 0 0.5n
+let v_step = 0.4
+let v_20 = vcm - v_step/2 + 0.2*v_step
+let v_80 = vcm - v_step/2 + 0.8*v_step
+meas tran t20_rise when v(out)=$&v_20 rise=1
+meas tran t80_rise when v(out)=$&v_80 rise=1
+meas tran t80_fall when v(out)=$&v_80 fall=1
+meas tran t20_fall when v(out)=$&v_20 fall=1
+let slew_rise_v_per_s = 0.6*v_step / (t80_rise - t20_rise)
+let slew_fall_v_per_s = 0.6*v_step / (t20_fall - t80_fall)
+let slew_v_per_s = min(slew_rise_v_per_s, slew_fall_v_per_s)
+echo FIGURE slew_rise_v_per_s $&slew_rise_v_per_s
+echo FIGURE slew_fall_v_per_s $&slew_fall_v_per_s
+echo FIGURE slew_v_per_s $&slew_v_per_s
+let dvdt = deriv(v(out))
+meas tran dvdt_rise max dvdt from=$&t20_rise to=$&t80_rise
+meas tran dvdt_fall min dvdt from=$&t80_fall to=$&t20_fall
+let slew_rise_v_per_s_xchk = dvdt_rise
+let slew_fall_v_per_s_xchk = -dvdt_fall
+let slew_v_per_s_xchk = min(slew_rise_v_per_s_xchk, slew_fall_v_per_s_xchk)
+echo FIGURE slew_rise_v_per_s_xchk $&slew_rise_v_per_s_xchk
+echo FIGURE slew_fall_v_per_s_xchk $&slew_fall_v_per_s_xchk
+echo FIGURE slew_v_per_s_xchk $&slew_v_per_s_xchk
+.endc
+.end

@@ -1,0 +1,49 @@
+* thd: harmonic distortion of the unity-gain follower (out tied to in_neg, CL on out) driven by
+* a 0.4 Vpp, 1 MHz sine around vcm. 1 ns fixed step; the first 1 us (start-up) is not kept,
+* the 4 periods from 1 us to 5 us are (steady: the last one alone gives the same THD).
+* thd_pct      : ngspice `fourier` on the last period (harmonics 2 to 10, grid of 1000 points).
+* thd_pct_xchk : a direct DFT (mean of v(out) times cos and sin of each harmonic) over all 4 kept
+*   periods of the same waveform, resampled on the 1 ns grid by `linearize` (ngspice's `fft`
+*   pads to a power of two, which moves the harmonics off its bins). A second method on more
+*   periods: a wrong scale, a missing harmonic or a non-steady window would show.
+* Measured (tt, 27 C): thd_pct 0.597 %, xchk 0.597 % (HD2 0.49 %, HD3 0.31 %, HD4 0.14 %). The two
+* agree to 6 digits because the waveform repeats exactly from period to period on the 1 ns grid.
+.include setup.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vref vref 0 {vdd}
+Ibias vref ibias {ibias}
+
+Vinp inp 0 sin({vcm} 0.2 1meg)
+Xdut inp out out ibias en vdd vss udamp_ota
+CL out 0 {cl}
+
+.control
+set num_threads=1
+set nfreqs=11
+set fourgridsize=1000
+tran 1n 5u 1u 1n
+fourier 1meg v(out)
+* the first fourier call's THD (in %) of its first vector is thd11
+let thd_pct = thd11
+echo FIGURE thd_pct $&thd_pct
+let vo = v(out)
+linearize vo
+* 4000 samples = exactly 4 periods (the 4001st repeats the first phase)
+let vo_win = vo[0,3999]
+let t_win = time[0,3999]
+let w_sig = 2*pi*1e6
+let fund_sq = mean(vo_win*cos(w_sig*t_win))^2 + mean(vo_win*sin(w_sig*t_win))^2
+let harm_sq = 0
+let harm = 2
+while harm <= 10
+  let w_harm = harm*w_sig
+  let harm_sq = harm_sq + mean(vo_win*cos(w_harm*t_win))^2 + mean(vo_win*sin(w_harm*t_win))^2
+  let harm = harm + 1
+end
+let thd_pct_xchk = 100*sqrt(harm_sq/fund_sq)
+echo FIGURE thd_pct_xchk $&thd_pct_xchk
+.endc
+.end

@@ -1,0 +1,57 @@
+"""The spec-row benches as text (no ngspice run): each includes the per-run setup.spice, runs
+ngspice on one thread, and prints a FIGURE line for every figure it owns and its cross-check."""
+import re
+from pathlib import Path
+
+import pytest
+
+BENCH_DIR = Path(__file__).resolve().parents[1] / "benches"
+# bench -> figures it prints; each also prints <figure>_xchk, a second, independent estimate
+FIGURES = {
+    "enable": ["enable_time_s"],
+    "offset_mc": ["offset_sigma_v", "offset_mean_v"],
+    "pd": ["pd_current_a"],
+    "slew": ["slew_v_per_s", "slew_rise_v_per_s", "slew_fall_v_per_s"],
+    "thd": ["thd_pct"],
+    "cmrr": ["cmrr_db"],
+}
+
+
+def _text(bench: str) -> str:
+    return (BENCH_DIR / f"{bench}.cir").read_text()
+
+
+def _lines(text: str) -> list[str]:
+    """Non-comment lines, stripped (a SPICE comment line starts with '*')."""
+    return [s.strip() for s in text.splitlines() if s.strip() and not s.lstrip().startswith("*")]
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+def test_bench_includes_setup_first(bench):
+    assert _lines(_text(bench))[0] == ".include setup.spice"
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+def test_bench_runs_one_thread(bench):
+    assert "set num_threads=1" in _lines(_text(bench))
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+def test_bench_prints_each_figure_and_its_cross_check(bench):
+    lines = _lines(_text(bench))
+    for fig in FIGURES[bench]:
+        for name in (fig, f"{fig}_xchk"):
+            assert f"echo FIGURE {name} $&{name}" in lines, name
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+def test_bench_prints_only_its_own_figures(bench):
+    """A stray FIGURE name would reach the report as an unknown row."""
+    printed = set(re.findall(r"^\s*echo FIGURE (\w+) ", _text(bench), re.M))
+    assert printed == {n for f in FIGURES[bench] for n in (f, f"{f}_xchk")}
+
+
+def test_offset_mc_draws_from_the_fixed_seed_and_reparses_per_sample():
+    lines = _lines(_text("offset_mc"))
+    assert "setseed $&mc_seed" in lines
+    assert lines.index("setseed $&mc_seed") < lines.index("reset") < lines.index("op")
