@@ -20,6 +20,10 @@ Ii 0 out dc 0 ac 0
 
 .control
 set num_threads=1
+* supply current in true unity feedback: lab3's figure from its inductor loop, checked here
+op
+let supply_current_a = -i(vdd)
+echo FIGURE supply_current_a $&supply_current_a
 ac dec 40 1 1e9
 let v_vinj = v(out)
 let i_vinj = i(vi)

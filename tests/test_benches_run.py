@@ -1,6 +1,5 @@
 """The benches in ngspice: their methods against theory on an ideal op-amp, lab3 against the spec
 at typical and extreme corners, and lab3 against the independent Tian loop-gain probe."""
-import math
 from pathlib import Path
 
 import pytest
@@ -46,4 +45,25 @@ def test_lab3_and_tian_agree(tmp_path):
         assert b["ugb_hz"] == pytest.approx(a["ugb_hz"], rel=0.10), key
         assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=4.0), key
         assert b["loop_gain_db"] == pytest.approx(a["gain_db"], abs=1.0), key
-        assert not math.isnan(a["supply_current_a"])
+        assert b["supply_current_a"] == pytest.approx(a["supply_current_a"], rel=0.02), key
+
+
+XCHK_BENCHES = ["enable", "offset_mc", "pd", "slew", "thd", "cmrr"]
+# dB figures agree in dB; the rest relatively: 15 % holds a factor of 2 and a swapped edge out
+# (slew's two methods differ by 7 % at typ: the 20-80 % average slope against the peak slope).
+DB_TOL, REL_TOL = 1.5, 0.15
+
+
+@pytest.mark.parametrize("bench", XCHK_BENCHES)
+def test_each_figure_agrees_with_its_second_method(tmp_path, bench):
+    for res in _run(tmp_path, bench, POINTS):
+        pairs = [(n, n + "_xchk") for n in res.figures if n + "_xchk" in res.figures]
+        assert pairs, (bench, res.figures)
+        for name, xname in pairs:
+            a, b = res.figures[name], res.figures[xname]
+            if name.endswith("_db"):
+                assert b == pytest.approx(a, abs=DB_TOL), (res.point, name)
+            else:
+                assert b == pytest.approx(a, rel=REL_TOL), (res.point, name)
+        row_names = {r.name for r in SPEC.rows_of(bench)}
+        assert row_names <= {n for n, _ in pairs}, (bench, row_names)

@@ -53,7 +53,10 @@ def spec_gate_caught(spec: Spec, fault: Fault, folder: Path, workers: int) -> tu
 
 
 def layout_gate_caught(fault: Fault, folder: Path) -> tuple[bool, str]:
+    """Caught only by a real verdict: a tool that crashed or wrote no report caught nothing."""
     step = layout_flow.run_step(fault.gate, folder, fault=fault.name)
+    if not step.reported:
+        return False, f"gate gave no verdict: {step.detail}"
     return (not step.passed), step.detail
 
 

@@ -19,6 +19,7 @@ class Step:
     name: str
     passed: bool
     detail: str
+    reported: bool = True   # False: the tool left no readable report, so it gave no verdict at all
 
 
 def make(target: str, build: Path, fault: str = "none") -> subprocess.CompletedProcess:
@@ -33,28 +34,34 @@ def make(target: str, build: Path, fault: str = "none") -> subprocess.CompletedP
 def judge_gds(build: Path) -> Step:
     gds = build / f"{CELL}.gds"
     ok = gds.is_file() and gds.stat().st_size > 0
-    return Step("gds", ok, f"{gds.stat().st_size} bytes" if ok else f"no GDS written ({gds})")
+    return Step("gds", ok, f"{gds.stat().st_size} bytes" if ok else f"no GDS written ({gds})", ok)
 
 
 def judge_drc(build: Path) -> Step:
     reports = sorted((build / "drc").glob("*_full.lyrdb"))
     if not reports:
-        return Step("drc", False, f"no DRC report in {build / 'drc'}")
-    counts = layout_checks.drc_violations(reports[0])
+        return Step("drc", False, f"no DRC report in {build / 'drc'}", reported=False)
+    try:
+        counts = layout_checks.drc_violations(reports[0])
+    except layout_checks.InputError as e:
+        return Step("drc", False, f"unreadable DRC report: {e}", reported=False)
     total = sum(counts.values())
     worst = ", ".join(f"{r} x{n}" for r, n in sorted(counts.items(), key=lambda kv: -kv[1])[:4])
     return Step("drc", total == 0, f"{total} violations" + (f" ({worst})" if total else ""))
 
 
 def judge_lvs(build: Path) -> Step:
-    matched, reason = layout_checks.lvs_result(build / "lvs" / "run")
+    try:
+        matched, reason = layout_checks.lvs_result(build / "lvs" / "run", strict=True)
+    except layout_checks.InputError as e:
+        return Step("lvs", False, f"no LVS verdict: {e}", reported=False)
     return Step("lvs", matched, reason)
 
 
 def judge_pex(build: Path) -> Step:
     netlist = build / "pex" / f"{CELL}_pex.spice"
     if not netlist.is_file():
-        return Step("pex", False, f"no extracted netlist ({netlist})")
+        return Step("pex", False, f"no extracted netlist ({netlist})", reported=False)
     return Step("pex", True, pex.summary_line(netlist))
 
 

@@ -1,0 +1,62 @@
+# Layout of $(CELL) and its DRC / LVS sign-off. Included by the Makefile (PDK_ROOT, KIT, PYTHON_EXE,
+# CELL, BUILD, FAULT, GDS; PDK and OMP_NUM_THREADS exported).
+#   make gds   -> $(GDS) from layout/$(CELL).py (FAULT=none|cc_open|pair_spacing|short)
+#   make drc   -> $(BUILD)/drc: the kit's full deck minus density, judged by udamp.layout_checks
+#   make lvs   -> $(BUILD)/lvs/$(CELL).cdl and $(BUILD)/lvs/run, judged by udamp.layout_checks
+# The kit's tools are not judges: run_drc.py exits 1 on any violation and run_lvs.py exits 0 on a
+# mismatch, so their exit codes are only logged; the checker reads the report and sets the result.
+# drc and lvs rebuild the GDS when it is missing or stale (generator, netlist or FAULT changed), so
+# `make BUILD=build/faults/short FAULT=short lvs` works on its own.
+
+LAYOUT_PY := layout/$(CELL).py
+KLAYOUT ?= klayout
+CHECK_PYTHON ?= python3
+CHECK := PYTHONPATH=$(CURDIR)/src $(CHECK_PYTHON) -m udamp.layout_checks
+KLAYOUT_TECH := $(KIT)/libs.tech/klayout
+DRC_DIR := $(BUILD)/drc
+LVS_DIR := $(BUILD)/lvs
+LVS_CDL := $(LVS_DIR)/$(CELL).cdl
+# holds the fault the GDS was drawn with; rewritten only when FAULT changes
+FAULT_STAMP := $(BUILD)/layout_fault.txt
+
+# The stamp is written before the GDS (and only when it changes) so the GDS stays the newer file.
+define update_stamp
+	@mkdir -p $(dir $(FAULT_STAMP)) $(dir $(GDS))
+	@echo '$(FAULT)' | cmp -s - $(FAULT_STAMP) || echo '$(FAULT)' > $(FAULT_STAMP)
+endef
+
+define draw_gds
+	$(update_stamp)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r $(LAYOUT_PY) -rd out=$(GDS) -rd fault=$(FAULT)
+endef
+
+.PHONY: gds drc lvs layout_fault_stamp
+
+gds:
+	$(draw_gds)
+
+$(GDS): $(LAYOUT_PY) cells/$(CELL).spice src/udamp/layout_checks.py $(FAULT_STAMP)
+	$(draw_gds)
+
+$(FAULT_STAMP): layout_fault_stamp
+	$(update_stamp)
+
+drc: $(GDS)
+	rm -rf $(DRC_DIR) && mkdir -p $(DRC_DIR)
+	$(PYTHON_EXE) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$(GDS) --topcell=$(CELL) \
+	  --run_dir=$(DRC_DIR) --no_density > $(DRC_DIR)/run_drc.out 2>&1 \
+	  || echo "run_drc.py exit $$? (expected on violations; the report decides)"
+	$(CHECK) drc $(DRC_DIR)
+
+lvs: $(GDS)
+	rm -rf $(LVS_DIR)/run && mkdir -p $(LVS_DIR)
+	$(CHECK) cdl cells/$(CELL).spice $(LVS_CDL)
+	$(PYTHON_EXE) $(KLAYOUT_TECH)/tech/lvs/run_lvs.py --layout=$(GDS) --netlist=$(LVS_CDL) \
+	  --topcell=$(CELL) --run_dir=$(LVS_DIR)/run --run_mode=deep > $(LVS_DIR)/run_lvs.out 2>&1 \
+	  || echo "run_lvs.py exit $$? (the log decides)"
+	$(CHECK) lvs $(LVS_DIR)/run
+
+# The layout view in the README: `make layout-png` after a layout change.
+layout-png: $(GDS)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$(GDS) \
+	  -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd out=docs/$(CELL)_layout.png
