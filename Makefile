@@ -27,7 +27,9 @@ main: setup
 
 test: setup
 	$(VENV)/bin/udamp unmet
+	rm -rf $(BUILD)/ci
 	$(VENV)/bin/python -m pytest -q
+	cat $(BUILD)/ci/*.txt
 
 include signoff/layout.mk
 include signoff/pex.mk

@@ -10,7 +10,15 @@ from udamp import spec as specmod
 from udamp.spec import REPO
 
 SPEC = specmod.load()
+# Each flow test leaves its table here; `make test` prints them after pytest, so every CI run shows
+# the measured figures, stretch rows included.
+SUMMARY = REPO / "build" / "ci"
 BENCHES = sorted({r.bench for r in SPEC.rows.values()} | {"tian"})
+
+
+def _keep(name: str, text: str) -> None:
+    SUMMARY.mkdir(parents=True, exist_ok=True)
+    (SUMMARY / f"{name}.txt").write_text(text.rstrip() + "\n\n")
 
 
 def _udamp(*argv, timeout=1800):
@@ -30,21 +38,39 @@ def test_bench_over_all_corners_and_temps(tmp_path, bench):
     rows = [r for r in recs if r["kind"] != "info"]
     assert len(rows) == 9 * len(SPEC.rows_of(bench))
     assert all(r["value"] is not None for r in rows), [r for r in rows if r["value"] is None]
-    print(proc.stdout)
+    _keep(f"bench_{bench}", f"== {bench}: " + proc.stdout.split("\n\n", 1)[-1])
 
 
 def test_signoff_passes_and_prints_its_table():
     proc = subprocess.run(["make", "-C", str(REPO), "signoff"], capture_output=True, text=True,
                           timeout=3600, stdin=subprocess.DEVNULL)
-    print(proc.stdout)
+    _keep("signoff", "== make signoff\n" + proc.stdout)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     for step in ("gds", "drc", "lvs", "pex", "postlayout"):
         assert any(line.startswith(step) and " pass " in line for line in proc.stdout.splitlines()), step
+    _postlayout_figures_agree_with_tian()
+
+
+def _postlayout_figures_agree_with_tian():
+    """The post-layout UGB, PM and supply current, checked by the Tian probe on the same netlist."""
+    pex = REPO / "build" / "pex" / "udamp_ota_pex.spice"
+    figs = {}
+    for bench in ("lab3", "tian"):
+        out = SUMMARY / f"post_{bench}.json"
+        proc = _udamp("sim", bench, "--dut", str(pex), "--json", str(out), "--runs", str(REPO / "build" / "ci" / "runs"))
+        assert proc.returncode == 0, proc.stdout + proc.stderr
+        figs[bench] = {r["figure"]: r["value"] for r in json.loads(out.read_text())}
+        out.unlink()
+    a, b = figs["lab3"], figs["tian"]
+    assert b["ugb_hz"] == pytest.approx(a["ugb_hz"], rel=0.10)
+    assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=4.0)
+    assert b["supply_current_a"] == pytest.approx(a["supply_current_a"], rel=0.02)
+    assert b["loop_gain_db"] == pytest.approx(a["gain_db"], abs=1.0)
 
 
 def test_every_planted_fault_is_caught():
     proc = _udamp("faults", timeout=3600)
-    print(proc.stdout)
+    _keep("zz_faults", "== udamp faults\n" + proc.stdout)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     table = [l for l in proc.stdout.splitlines()[1:] if l.strip()]
     assert len(table) == 5 and all(" yes " in l for l in table), proc.stdout

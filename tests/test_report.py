@@ -67,3 +67,12 @@ def test_json_records(tmp_path):
     recs = json.loads(out.read_text())
     assert {r["figure"] for r in recs} >= {"gain_db", "ugb_hz", "pm_deg", "supply_current_a"}
     assert all({"corner", "temp", "value", "limit", "passed"} <= set(r) for r in recs)
+
+
+def test_worst_case_takes_min_for_min_rows_and_max_for_max_rows():
+    hot = Result(Point("lab3", "slow", 125.0), {**LAB3_OK, "ugb_hz": 11e6, "supply_current_a": 90e-6})
+    cold = Result(Point("lab3", "fast", -40.0), {**LAB3_OK, "ugb_hz": 24e6, "supply_current_a": 99e-6})
+    text = report.worst_case(report.records(SPEC, [hot, cold]))
+    lines = {l.split()[0]: l for l in text.splitlines()}
+    assert "11 MHz at slow 125 C" in lines["ugb_hz"] and "99 uA at fast -40 C" in lines["supply_current_a"]
+    assert "out_offset_v" not in lines

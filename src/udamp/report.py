@@ -93,6 +93,22 @@ def table(recs: list[Record]) -> str:
     return "\n".join(lines)
 
 
+def worst_case(recs: list[Record]) -> str:
+    """One line per spec row: its worst value over every corner and temperature run, and where."""
+    lines = []
+    for name in dict.fromkeys(r.figure for r in recs if r.kind != "info"):
+        rows = [r for r in recs if r.figure == name]
+        missing = [r for r in rows if r.value is None]
+        pick = min if rows[0].sense == "min" else max
+        worst = missing[0] if missing else pick(rows, key=lambda r: r.value)
+        verdict = "pass" if all(r.passed for r in rows) else "FAIL"
+        limit = f"{'>=' if worst.sense == 'min' else '<='} {eng(worst.limit, worst.unit)}"
+        lines.append(f"{name:<18} worst {eng(worst.value, worst.unit):>12} at {worst.corner} {worst.temp:g} C"
+                     f"  limit {limit:<14} {verdict} ({worst.kind}{', unmet list' if worst.unmet else ''})"
+                     f"  over {len(rows)} points")
+    return "\n".join(lines)
+
+
 def write_json(recs: list[Record], path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps([asdict(r) for r in recs], indent=1) + "\n")

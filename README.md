@@ -44,3 +44,27 @@ runs/ build/           ignored: run folders, GDS, reports, extraction output
 A bench never judges: it prints `FIGURE name value` in SI units. `udamp` writes `setup.spice` into
 each run folder (corner sections from the spec's corner pair, `.temp`, the conditions as `.param`
 and `.csparam`, the DUT netlist) and the spec decides pass or fail.
+
+## The op-amp (cells/udamp_ota.spice)
+
+| device | W/L (fingers) | role | why this size (tt, 27 C, measured in ngspice) |
+|---|---|---|---|
+| M6 | 4u/4u (1) | bias diode, takes ibias = 10 uA | L = 4u like the mirrors it feeds |
+| M5 | 6u/4u (2) | tail, 14 uA | lv NMOS gds/Id falls only slowly with L (DIBL): intrinsic gain ~30 at L = 1u, ~45 at 4u |
+| M1, M2 | 20u/4u (5) | input pair, weak inversion | 7 uA each, gm = 116 uS (gm/Id 16.6); 80 um2 each: offset sigma 1.14 mV |
+| M3, M4 | 8u/1u (2) | PMOS mirror | Vsg close to M9's, so x sits near n1 (systematic offset ~1.8 mV) |
+| M9 | 128u/0.5u (32) | second stage, 82 uA | gm = 1.40 mS puts p2 near 4x UGB into 3 pF; fingers of 4u (see below) |
+| M7 | 32u/4u (8) | output sink, 8x M6 | L = 4u: the output stage gain is set by M7's gds |
+| Rz | rppd 0.5u x 6u | nulling resistor, ~3.2 kohm | above 1/gm9 (0.71 kohm): the zero moves into the left half plane near p2; PM 69 deg against 54 deg with Rz shorted (the rz_short fault) |
+| Cc | cap_cmim 25u x 25u | Miller capacitor, ~1 pF | UGB = gm1/(2 pi Cc) ~ 18 MHz by hand, 17.6 MHz simulated |
+| Men_n, Men_p | 0.5u/0.13u, 1u/0.13u | en inverter | |
+| Moff_b, Moff_x | 1u/0.13u | power-down: ibias to vss, x to vdd | every current source and M9 off: 2 nA at tt 27 C |
+
+Kit facts found on the way (written here because they cost time):
+- lv PMOS in the kit's PSP model: a single finger wider than about 16 um simulates far too weak
+  (w = 96u, ng = 1 conducts 0.6 uA where ng = 12 conducts 174 uA at the same bias). Wide devices are
+  split into fingers of at most 4 um.
+- lv NMOS output conductance is DIBL-bound: gds/Id ~ 0.7 /V at L = 1u in weak inversion, ~0.4 /V at
+  L = 4u. Both stages need L = 4u NMOS to clear 60 dB at 125 C.
+
+Input common mode 0.6 V (spec): it leaves 0.29 V across the tail and 0.48 V across M2 (x at 0.78 V).
