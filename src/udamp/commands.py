@@ -15,7 +15,8 @@ def sim_cmd(args: Namespace) -> int:
     results = sim.run_points(spec, points, args.runs / args.bench, args.workers)
     recs = report.records(spec, results)
     print(report.table(recs))
-    print(f"\nworst case of each row over {len(points)} points:\n{report.worst_case(recs)}")
+    worst = report.worst_case(recs) or f"(no spec row is measured by {args.bench}: a cross-check bench)"
+    print(f"\nworst case of each row over {len(points)} points:\n{worst}")
     if args.json:
         report.write_json(recs, args.json)
     return _verdict(report.gate_failures(recs, results))

@@ -68,3 +68,18 @@ Kit facts found on the way (written here because they cost time):
   L = 4u. Both stages need L = 4u NMOS to clear 60 dB at 125 C.
 
 Input common mode 0.6 V (spec): it leaves 0.29 V across the tail and 0.48 V across M2 (x at 0.78 V).
+
+## Where it stands (issue 2)
+
+All binding rows are met at typ, slow and fast and at -40, 27 and 125 C (worst cases: gain 63.7 dB
+at fast 125 C, UGB 11.9 MHz at slow 125 C, PM 63.3 deg at fast 125 C, supply 97.4 uA at fast -40 C,
+offset sigma 1.23 mV at slow 125 C over 30 seeded samples, enable 196 ns at slow 125 C). After
+extraction at typ 27 C: 65.4 dB, 17.05 MHz, 66.7 deg, 95.0 uA. Two stretch rows miss and are
+printed every run: CMRR 48-56 dB (>= 70 dB asked; it falls with the tail current, so it is the
+pair's DIBL-driven imbalance between n1 and x, not the tail's output resistance), and power-down
+current 267 nA at fast 125 C (100 nA asked; 2 nA at typ 27 C; the off M9/M7 stack leaks).
+
+![layout](docs/udamp_ota_layout.png)
+
+The layout (87.1 x 26.2 um) is a first, compact placement: two NMOS rows in a ptap ring, the PMOS
+row in an n-well with an ntap ring, Rz, then Cc; one Metal4 trunk per net. Matched arrays later.
