@@ -4,8 +4,10 @@
 * 0.1 % of its final value, the final value being out at the end of a 5 us window after the
 * edge (out is flat to 1 uV 0.3 us after the edge, so 5 us is long enough).
 * enable_time_s      : max step 2 ns.
-* enable_time_s_xchk : a second run with max step 0.5 ns (a step-size error, a mis-found final
-*   value or a wrong edge would move the two apart).
+* enable_time_s_xchk : a second run with max step 0.5 ns, read another way: no meas, but vector
+*   arithmetic on the waveform: the edge is the first sample with en above vdd/2, the settling
+*   point the last sample outside the band. A wrong edge (the falling one), a first crossing
+*   taken for the last, or a step-size error would move the two figures apart.
 * Measured (tt, 27 C): enable_time_s 162.3 ns, xchk 162.4 ns (1 % band: 123 ns).
 .include setup.spice
 
@@ -31,10 +33,12 @@ let enable_time_s = t_settled - t_en
 echo FIGURE enable_time_s $&enable_time_s
 tran 0.5n 6u 0 0.5n
 let final_v = v(out)[length(v(out)) - 1]
-let rel_err = abs(v(out) - final_v) / final_v
-meas tran t_en when v(en)=$&en_mid rise=1
-meas tran t_settled when rel_err=1e-3 cross=last
-let enable_time_s_xchk = t_settled - t_en
+let outside = abs(v(out) - final_v) / final_v gt 1e-3
+let en_high = v(en) gt en_mid
+* latest time outside the band; earliest time with en high (times with en low pushed to 1 s)
+let t_last_out = vecmax(time * outside)
+let t_first_high = vecmin(time * en_high + (1 - en_high))
+let enable_time_s_xchk = t_last_out - t_first_high
 echo FIGURE enable_time_s_xchk $&enable_time_s_xchk
 .endc
 .end

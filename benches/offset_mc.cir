@@ -41,7 +41,7 @@ let crossings = 0
 let sample_idx = 0
 let vp_lo = vcm - 0.01
 let vp_hi = vcm + 0.01
-while sample_idx < mc_samples
+while sample_idx lt mc_samples
   reset
   op
   let offset_v[sample_idx] = v(out) - vcm

@@ -55,3 +55,13 @@ def test_offset_mc_draws_from_the_fixed_seed_and_reparses_per_sample():
     lines = _lines(_text("offset_mc"))
     assert "setseed $&mc_seed" in lines
     assert lines.index("setseed $&mc_seed") < lines.index("reset") < lines.index("op")
+
+
+def test_control_lines_use_gt_lt_not_redirection():
+    """In ngspice's control language `let a = b > c` writes b to a file named c (found the hard
+    way in enable.cir): comparisons must be written gt, lt, ge, le."""
+    for deck in sorted(BENCH_DIR.glob("*.cir")):
+        text = deck.read_text()
+        control = text[text.index(".control"):text.index(".endc")]
+        bad = [l for l in control.splitlines() if not l.lstrip().startswith("*") and re.search(r"[<>]", l)]
+        assert not bad, (deck.name, bad)

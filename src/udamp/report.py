@@ -47,6 +47,7 @@ SUFFIX_UNITS = {"_db": "dB", "_hz": "Hz", "_deg": "deg", "_a": "A", "_v": "V", "
 
 
 def unit_of(name: str) -> str:
+    name = name.removesuffix("_xchk")
     hits = [suffix for suffix in SUFFIX_UNITS if name.endswith(suffix)]
     return SUFFIX_UNITS[max(hits, key=len)] if hits else ""
 
