@@ -38,7 +38,7 @@ let w_sig = 2*pi*1e6
 let fund_sq = mean(vo_win*cos(w_sig*t_win))^2 + mean(vo_win*sin(w_sig*t_win))^2
 let harm_sq = 0
 let harm = 2
-while harm <= 10
+while harm le 10
   let w_harm = harm*w_sig
   let harm_sq = harm_sq + mean(vo_win*cos(w_harm*t_win))^2 + mean(vo_win*sin(w_harm*t_win))^2
   let harm = harm + 1
