@@ -67,3 +67,13 @@ def test_each_figure_agrees_with_its_second_method(tmp_path, bench):
                 assert b == pytest.approx(a, rel=REL_TOL), (res.point, name)
         row_names = {r.name for r in SPEC.rows_of(bench)}
         assert row_names <= {n for n, _ in pairs}, (bench, row_names)
+
+
+def test_slew_is_the_slower_edge_by_both_methods(tmp_path):
+    """The two slew methods differ by ~7 %, less than the edges do at some points, so the choice
+    of edge is held on its own: the row is the smaller of rise and fall (min for a min row)."""
+    for res in _run(tmp_path, "slew", POINTS):
+        f = res.figures
+        assert f["slew_v_per_s"] == min(f["slew_rise_v_per_s"], f["slew_fall_v_per_s"]), res.point
+        assert f["slew_v_per_s_xchk"] == min(f["slew_rise_v_per_s_xchk"], f["slew_fall_v_per_s_xchk"]), res.point
+        assert f["slew_rise_v_per_s"] != f["slew_fall_v_per_s"]

@@ -29,6 +29,9 @@ FAULTS = (
 )
 
 
+BUILD = REPO / "build"
+
+
 class FaultNotPlanted(RuntimeError):
     pass
 
@@ -79,5 +82,3 @@ def select(names: list[str] | None) -> list[Fault]:
         raise ValueError(f"unknown fault {unknown}; faults: {', '.join(known)}")
     return [known[n] for n in names]
 
-
-BUILD = REPO / "build"

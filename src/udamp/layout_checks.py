@@ -75,17 +75,17 @@ def spice_number(text: str) -> float:
     return value  # no suffix, or a unit word such as 'ohm'
 
 
-def _logical_lines(text: str) -> list[str]:
-    """Join '+' continuations, drop comments and blank lines."""
+def logical_lines(text: str) -> list[str]:
+    """Lines with comments dropped ('*' lines, '$' and ';' tails) and '+' continuations joined."""
     lines: list[str] = []
     for raw in text.splitlines():
-        line = raw.split("$ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
+        line = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
             continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
         else:
-            lines.append(line.strip())
+            lines.append(line)
     return lines
 
 
@@ -104,7 +104,7 @@ def parse_subckt(spice_path: str | Path, name: str | None = None) -> Subckt:
     if not path.is_file():
         raise InputError(f"netlist not found: {path}")
     current: Subckt | None = None
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         words = line.split()
         key = words[0].lower()
         if key == ".subckt" and current is None and (name is None or words[1] == name):

@@ -11,10 +11,11 @@ from __future__ import annotations
 
 import json
 import os
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .layout_checks import InputError, logical_lines, parse_subckt, spice_number
 
 CELL = "udamp_ota"
 CELL_NETLIST = Path(__file__).resolve().parents[2] / "cells" / f"{CELL}.spice"
@@ -24,9 +25,6 @@ TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
 # Kit defaults Magic leaves out: ng and m on MOS (one finger per extracted device), b on rppd.
 DEFAULTS = {"sg13_lv_nmos": {"ng": "1", "m": "1"}, "sg13_lv_pmos": {"ng": "1", "m": "1"},
             "rppd": {"b": "0"}, "cap_cmim": {}}
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
 
 
 class PexError(ValueError):
@@ -49,28 +47,6 @@ class Netlist:
     ports: list[str] = field(default_factory=list)
     devices: list[Device] = field(default_factory=list)
     parasitics: list[list[str]] = field(default_factory=list)   # R and C lines as tokens
-
-
-def spice_number(text: str) -> float:
-    """'0.418f' -> 4.18e-16; SPICE suffixes, case-blind ('M' is milli, 'meg' mega)."""
-    m = NUMBER.match(text.strip())
-    if not m:
-        raise PexError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
-
-
-def logical_lines(text: str) -> list[str]:
-    """Lines with comments dropped ('*' lines, '$' and ';' tails) and '+' continuations joined."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
 
 
 def parse_device(tokens: list[str]) -> Device:
@@ -183,11 +159,7 @@ def summary_line(path: Path) -> str:
 
 def schematic_ports(path: Path = CELL_NETLIST, cell: str = CELL) -> list[str]:
     """The port order of the schematic cell: the extracted cell must plug into the same benches."""
-    for line in logical_lines(path.read_text().lower()):
-        tokens = line.split()
-        if tokens[:2] == [".subckt", cell]:
-            return [t for t in tokens[2:] if "=" not in t]
-    raise PexError(f"no .subckt {cell} in {path}")
+    return [p.lower() for p in parse_subckt(path, cell).ports]
 
 
 def write_atomic(path: Path, text: str) -> None:
@@ -203,7 +175,7 @@ def wrap_file(raw: Path, out: Path, ports: list[str] | None = None) -> dict:
         if not raw.is_file():
             raise PexError(f"no raw extraction at {raw} (Magic wrote nothing: see its log)")
         text = wrap(raw.read_text(), ports or schematic_ports(), source=str(raw))
-    except PexError:
+    except (PexError, InputError):
         out.unlink(missing_ok=True)
         raise
     write_atomic(out, text)
@@ -221,7 +193,7 @@ def main(argv: list[str] | None = None) -> int:
         else:
             print("usage: python -m udamp.pex wrap RAW OUT | summary NETLIST", file=sys.stderr)
             return 2
-    except (PexError, OSError) as e:
+    except (PexError, InputError, OSError) as e:
         print(f"udamp.pex: error: {e}", file=sys.stderr)
         return 2
     return 0
