@@ -27,6 +27,9 @@ class Point:
     corner: str
     temp: float
     dut: Path = CELL_NETLIST
+    # conditions that differ from the spec's at this point, and bench parameters (name, value):
+    # a lab design brings its own ibias and cl, a lone-device bench the device's sides
+    overrides: tuple[tuple[str, float], ...] = ()
 
     @property
     def tag(self) -> str:
@@ -50,13 +53,15 @@ def bench_path(bench: str) -> Path:
     return path
 
 
-def plan(spec: Spec, bench: str, corners: list[str], temps: list[float], dut: Path = CELL_NETLIST) -> list[Point]:
+def plan(spec: Spec, bench: str, corners: list[str], temps: list[float], dut: Path = CELL_NETLIST,
+         overrides: dict[str, float] | None = None) -> list[Point]:
     bench_path(bench)
     for c in corners:
         spec.corner(c)
     if not dut.is_file():
         raise SpecError(f"DUT netlist not found: {dut}")
-    return [Point(bench, c, float(t), dut.resolve()) for c in corners for t in temps]
+    extra = tuple(sorted((overrides or {}).items()))
+    return [Point(bench, c, float(t), dut.resolve(), extra) for c in corners for t in temps]
 
 
 def render_setup(spec: Spec, point: Point) -> str:
@@ -64,7 +69,7 @@ def render_setup(spec: Spec, point: Point) -> str:
     c = spec.corner(point.corner)
     mismatch = point.bench in spec.mc_benches
     mos = c.mos + ("_mismatch" if mismatch else "")
-    cond = dict(spec.conditions)
+    cond = {**spec.conditions, **dict(point.overrides)}
     lines = [
         f"* udamp setup: bench {point.bench}, corner {c.name}, {point.temp:g} C",
         f".lib cornerMOSlv.lib {mos}",
