@@ -14,7 +14,7 @@ VENV := .venv
 # the venv that `make setup` builds, or an udamp already on PATH (a developer install)
 UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 
-.PHONY: all setup main test gds drc lvs pex signoff unmet clean
+.PHONY: all setup main test char gds drc lvs pex signoff unmet clean
 all: main
 
 # The README's two commands: `make main` (simulate at typical, sign off the layout) and `make test`.
@@ -30,6 +30,11 @@ test: setup
 	rm -rf $(BUILD)/ci
 	$(VENV)/bin/python -m pytest -q
 	cat $(BUILD)/ci/*.txt
+
+# The long-channel table the hand analysis reads (char/sg13_lv_mos.csv, committed): every number
+# comes from benches/mos_char.cir over the L grid, 2 ngspice runs at a time (after `make setup`).
+char:
+	$(VENV)/bin/python -m udamp.char --workers 2
 
 include signoff/layout.mk
 include signoff/pex.mk

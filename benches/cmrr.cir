@@ -10,15 +10,21 @@
 *   cmrr_db_xchk = -20 log10 |d vid / d vcm| (slope over the 20 mV span). Out barely moves, so
 *   the gain error (1/A, the same size as 1/CMRR here) does not enter, as it would in a
 *   follower's DC slope. The span is small because CMRR falls fast with vcm: the tail (M5)
-*   has only ~0.2 V (47.8 dB from 0.45 to 0.5 V, 51.5 dB from 0.5 to 0.55 V).
-* Measured (tt, 27 C): cmrr_db 50.1 dB, xchk 49.8 dB.
+*   has only a few hundred mV.
 .include setup.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+* bias: another block's ibias sink, from the vdd level on its own rail. A behavioural source
+* I = ibias*tanh(headroom/50 mV), not a PMOS mirror: it gives exactly ibias (the spec's condition)
+* at every corner, temperature and mismatch draw once the pin sits 0.25 V below vref, yet like a
+* real source it falls to zero as its headroom goes, so a cell that opens its bias path draws
+* nothing from it (an ideal source would force an open pin to any voltage). Vib is the pin's
+* ammeter: i(Vib) is the current into the ibias pin, wherever the source draws from.
 Vref vref 0 {vdd}
-Ibias vref ibias {ibias}
+Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
+Vib ibias_src ibias 0
 
 Vinp inp 0 dc {vcm} ac 1
 Lfb out inn 1G
@@ -27,8 +33,9 @@ Vcmn cmn 0 dc 0 ac 0
 Xdut inp inn out ibias en vdd vss udamp_ota
 CL out 0 {cl}
 
-* cross-check instance: its own bias source; in_neg on the swept source, in_pos from Ecm
-Ibias_dc vref ibias_dc {ibias}
+* cross-check instance: its own bias source (the same law); in_neg on the swept source,
+* in_pos from Ecm
+Bbias_dc vref ibias_dc i = {ibias}*tanh(v(vref, ibias_dc)/0.05)
 Vcm_dc inn_dc 0 dc {vcm}
 Vo_ref o_ref 0 dc {vcm}
 Ecm inp_dc inn_dc o_ref out_dc 1

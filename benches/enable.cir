@@ -8,14 +8,20 @@
 *   arithmetic on the waveform: the edge is the first sample with en above vdd/2, the settling
 *   point the last sample outside the band. A wrong edge (the falling one), a first crossing
 *   taken for the last, or a step-size error would move the two figures apart.
-* Measured (tt, 27 C): enable_time_s 162.3 ns, xchk 162.4 ns (1 % band: 123 ns).
 .include setup.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 pulse(0 {vdd} 1u 1n 1n 1 2)
+* bias: another block's ibias sink, from the vdd level on its own rail. A behavioural source
+* I = ibias*tanh(headroom/50 mV), not a PMOS mirror: it gives exactly ibias (the spec's condition)
+* at every corner, temperature and mismatch draw once the pin sits 0.25 V below vref, yet like a
+* real source it falls to zero as its headroom goes, so a cell that opens its bias path draws
+* nothing from it (an ideal source would force an open pin to any voltage). Vib is the pin's
+* ammeter: i(Vib) is the current into the ibias pin, wherever the source draws from.
 Vref vref 0 {vdd}
-Ibias vref ibias {ibias}
+Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
+Vib ibias_src ibias 0
 
 Vinp inp 0 dc {vcm}
 Xdut inp out out ibias en vdd vss udamp_ota

@@ -4,13 +4,20 @@
 * setup.spice (written per run by udamp) holds the corner, temperature, conditions and the DUT.
 .include setup.spice
 
-* supplies: Vdd feeds the DUT alone, so -i(Vdd) is the cell's supply current;
-* the bias reference has its own rail (it is another block's current)
+* supplies: Vdd feeds the DUT alone. supply_current_a counts every current the cell takes, as the
+* manual's Ptot counts its Ibias: -i(Vdd) plus the current into the ibias pin (Vib, below).
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+* bias: another block's ibias sink, from the vdd level on its own rail. A behavioural source
+* I = ibias*tanh(headroom/50 mV), not a PMOS mirror: it gives exactly ibias (the spec's condition)
+* at every corner, temperature and mismatch draw once the pin sits 0.25 V below vref, yet like a
+* real source it falls to zero as its headroom goes, so a cell that opens its bias path draws
+* nothing from it (an ideal source would force an open pin to any voltage). Vib is the pin's
+* ammeter: i(Vib) is the current into the ibias pin, wherever the source draws from.
 Vref vref 0 {vdd}
-Ibias vref ibias {ibias}
+Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
+Vib ibias_src ibias 0
 
 Vinp inp 0 dc {vcm} ac 1
 Lfb out inn 1G
@@ -21,7 +28,7 @@ CL out 0 {cl}
 .control
 set num_threads=1
 op
-let supply_current_a = -i(vdd)
+let supply_current_a = -i(vdd) + i(vib)
 let out_offset_v = v(out) - vcm
 echo FIGURE supply_current_a $&supply_current_a
 echo FIGURE out_offset_v $&out_offset_v

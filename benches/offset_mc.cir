@@ -14,15 +14,20 @@
 * Hand estimate, not a simulation (Pelgrom, from the kit's sg13g2_moslv_mismatch.lib: sigma(Vt)
 *   = 3.9 mV um / sqrt(WL) NMOS, 2.2 mV um PMOS): pair M1/M2 (80 um2) 0.62 mV; mirror M3/M4
 *   (8 um2) 1.10 mV times gm3/gm1 = 82/113 uS -> 0.80 mV; together 1.0 mV from Vt alone.
-* Measured (tt, 27 C, seed 7, 30 samples, 4 s): offset_sigma_v 1.146 mV (xchk 1.143 mV),
-*   offset_mean_v 1.416 mV (xchk 1.413 mV; the systematic offset alone is 1.6 mV, lab3's).
 .include setup.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+* bias: another block's ibias sink, from the vdd level on its own rail. A behavioural source
+* I = ibias*tanh(headroom/50 mV), not a PMOS mirror: it gives exactly ibias (the spec's condition)
+* at every corner, temperature and mismatch draw once the pin sits 0.25 V below vref, yet like a
+* real source it falls to zero as its headroom goes, so a cell that opens its bias path draws
+* nothing from it (an ideal source would force an open pin to any voltage). Vib is the pin's
+* ammeter: i(Vib) is the current into the ibias pin, wherever the source draws from.
 Vref vref 0 {vdd}
-Ibias vref ibias {ibias}
+Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
+Vib ibias_src ibias 0
 
 Vinp inp 0 dc {vcm}
 Rfb out inn 1m

@@ -1,18 +1,27 @@
-* pd: supply current in power-down (en at vss), the ibias source still connected and pulled
-* to vss inside the cell (its 10 uA then flows from Vref through Moff_b, not from Vdd).
-* pd_current_a      = -i(Vdd) at the operating point.
+* pd: current the cell takes in power-down (en at vss), counted as supply_current_a is: from vdd
+* and into the ibias pin, its bias source still connected. A cell that opens its bias path lets
+* the pin float up until the source's current falls to the switch's leakage; one that shunts the
+* bias to vss is charged the whole ibias.
+* pd_current_a      = -i(Vdd) + i(Vib) at the operating point (Vib: the pin's ammeter).
 * pd_current_a_xchk = the same current summed from the device terminals: every vdd-connected
-*   device is a PMOS (M3, M4, M9, Men_p, Moff_x) with source and bulk on vdd; the PSP model
-*   reports terminal currents in NMOS sense, so the current drawn from vdd is -(ise + ibe).
-* Measured (tt, 27 C): pd_current_a 1.984 nA, xchk 1.983 nA; they differ by the 1.2 pA that
-* rshunt (1 Tohm) draws from vdd. M9's source and bulk draw 0.46 nA of it.
+*   device is a PMOS (M3, M4, M9, Men_p, Moff_x) with source and bulk on vdd, and the only device
+*   on the ibias pin is the switch Msw_b (its drain). The PSP model reports terminal currents in
+*   NMOS sense (into the terminal), so the current drawn from vdd is -(ise + ibe) and the pin's
+*   is Msw_b's ide. The two differ by the pA that rshunt (1 Tohm per node) draws.
 .include setup.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 0
+* bias: another block's ibias sink, from the vdd level on its own rail. A behavioural source
+* I = ibias*tanh(headroom/50 mV), not a PMOS mirror: it gives exactly ibias (the spec's condition)
+* at every corner, temperature and mismatch draw once the pin sits 0.25 V below vref, yet like a
+* real source it falls to zero as its headroom goes, so a cell that opens its bias path draws
+* nothing from it (an ideal source would force an open pin to any voltage). Vib is the pin's
+* ammeter: i(Vib) is the current into the ibias pin, wherever the source draws from.
 Vref vref 0 {vdd}
-Ibias vref ibias {ibias}
+Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
+Vib ibias_src ibias 0
 
 Vinp inp 0 dc {vcm}
 Xdut inp out out ibias en vdd vss udamp_ota
@@ -21,14 +30,16 @@ CL out 0 {cl}
 .control
 set num_threads=1
 op
-let pd_current_a = -i(vdd)
+let pd_current_a = -i(vdd) + i(vib)
+* printed first: a bench-only DUT (tests/cases) has no devices for the cross-check
+echo FIGURE pd_current_a $&pd_current_a
 let i_m3 = @n.xdut.xm3.nsg13_lv_pmos[ise] + @n.xdut.xm3.nsg13_lv_pmos[ibe]
 let i_m4 = @n.xdut.xm4.nsg13_lv_pmos[ise] + @n.xdut.xm4.nsg13_lv_pmos[ibe]
 let i_m9 = @n.xdut.xm9.nsg13_lv_pmos[ise] + @n.xdut.xm9.nsg13_lv_pmos[ibe]
 let i_men_p = @n.xdut.xmen_p.nsg13_lv_pmos[ise] + @n.xdut.xmen_p.nsg13_lv_pmos[ibe]
 let i_moff_x = @n.xdut.xmoff_x.nsg13_lv_pmos[ise] + @n.xdut.xmoff_x.nsg13_lv_pmos[ibe]
-let pd_current_a_xchk = -(i_m3 + i_m4 + i_m9 + i_men_p + i_moff_x)
-echo FIGURE pd_current_a $&pd_current_a
+let i_pin = @n.xdut.xmsw_b.nsg13_lv_nmos[ide]
+let pd_current_a_xchk = -(i_m3 + i_m4 + i_m9 + i_men_p + i_moff_x) + i_pin
 echo FIGURE pd_current_a_xchk $&pd_current_a_xchk
 .endc
 .end

@@ -8,15 +8,20 @@
 *   on the same waveform: on a slew-limited edge the peak slope sits at or a little above the
 *   mean slope; a factor of 2 or a swapped edge would show). The window keeps out the ~1 ns
 *   feedthrough spike at each input edge (22 V/us on the fall).
-* Measured (tt, 27 C): rise 13.7 V/us (xchk 14.6), fall 11.9 V/us (xchk 12.8), so
-* slew_v_per_s 11.9 V/us, xchk 12.8 V/us.
 .include setup.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+* bias: another block's ibias sink, from the vdd level on its own rail. A behavioural source
+* I = ibias*tanh(headroom/50 mV), not a PMOS mirror: it gives exactly ibias (the spec's condition)
+* at every corner, temperature and mismatch draw once the pin sits 0.25 V below vref, yet like a
+* real source it falls to zero as its headroom goes, so a cell that opens its bias path draws
+* nothing from it (an ideal source would force an open pin to any voltage). Vib is the pin's
+* ammeter: i(Vib) is the current into the ibias pin, wherever the source draws from.
 Vref vref 0 {vdd}
-Ibias vref ibias {ibias}
+Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
+Vib ibias_src ibias 0
 
 Vinp inp 0 pulse({vcm-0.2} {vcm+0.2} 0.2u 1n 1n 1u 2u)
 Xdut inp out out ibias en vdd vss udamp_ota

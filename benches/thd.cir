@@ -6,15 +6,22 @@
 *   periods of the same waveform, resampled on the 1 ns grid by `linearize` (ngspice's `fft`
 *   pads to a power of two, which moves the harmonics off its bins). A second method on more
 *   periods: a wrong scale, a missing harmonic or a non-steady window would show.
-* Measured (tt, 27 C): thd_pct 0.597 %, xchk 0.597 % (HD2 0.49 %, HD3 0.31 %, HD4 0.14 %). The two
-* agree to 6 digits because the waveform repeats exactly from period to period on the 1 ns grid.
+* The two agree to several digits because the waveform repeats exactly from period to period on
+* the 1 ns grid.
 .include setup.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+* bias: another block's ibias sink, from the vdd level on its own rail. A behavioural source
+* I = ibias*tanh(headroom/50 mV), not a PMOS mirror: it gives exactly ibias (the spec's condition)
+* at every corner, temperature and mismatch draw once the pin sits 0.25 V below vref, yet like a
+* real source it falls to zero as its headroom goes, so a cell that opens its bias path draws
+* nothing from it (an ideal source would force an open pin to any voltage). Vib is the pin's
+* ammeter: i(Vib) is the current into the ibias pin, wherever the source draws from.
 Vref vref 0 {vdd}
-Ibias vref ibias {ibias}
+Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
+Vib ibias_src ibias 0
 
 Vinp inp 0 sin({vcm} 0.2 1meg)
 Xdut inp out out ibias en vdd vss udamp_ota

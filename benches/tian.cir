@@ -9,8 +9,15 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+* bias: another block's ibias sink, from the vdd level on its own rail. A behavioural source
+* I = ibias*tanh(headroom/50 mV), not a PMOS mirror: it gives exactly ibias (the spec's condition)
+* at every corner, temperature and mismatch draw once the pin sits 0.25 V below vref, yet like a
+* real source it falls to zero as its headroom goes, so a cell that opens its bias path draws
+* nothing from it (an ideal source would force an open pin to any voltage). Vib is the pin's
+* ammeter: i(Vib) is the current into the ibias pin, wherever the source draws from.
 Vref vref 0 {vdd}
-Ibias vref ibias {ibias}
+Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
+Vib ibias_src ibias 0
 
 Vinp inp 0 dc {vcm}
 Xdut inp fb out ibias en vdd vss udamp_ota
@@ -20,9 +27,11 @@ Ii 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-* supply current in true unity feedback: lab3's figure from its inductor loop, checked here
+* supply current in true unity feedback: lab3's figure from its inductor loop, checked here with
+* another meter: what the cell and its bias source draw from the two rails, -i(Vdd) - i(Vref),
+* not the pin's ammeter (a Vib reversed in lab3 would show as 2 ibias of disagreement)
 op
-let supply_current_a = -i(vdd)
+let supply_current_a = -i(vdd) - i(vref)
 echo FIGURE supply_current_a $&supply_current_a
 ac dec 40 1 1e9
 let v_vinj = v(out)

@@ -51,10 +51,10 @@ LAYERS = {
 STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 # Placement intent (sizes come from the netlist). M1/M2 sit side by side in the upper NMOS row.
-NMOS_ROWS = (("M7", "M5", "Men_n", "Moff_b"), ("M6", "M1", "M2"))
+NMOS_ROWS = (("M7", "M5", "Men_n", "Moff_b", "Msw_b"), ("M6", "M1", "M2"))
 PMOS_ROW = ("M9", "M3", "M4", "Men_p", "Moff_x")
 # Trunks bottom to top: supplies next to their rings; x next to out for the short fault.
-TRUNK_ORDER = ("vss", "ibias", "tail", "in_neg", "in_pos", "n1", "x", "out", "cz", "en",
+TRUNK_ORDER = ("vss", "ibias", "nbias", "tail", "in_neg", "in_pos", "n1", "x", "out", "cz", "en",
                "en_b", "vdd")
 
 # Geometry (um). Values carry the rule that sets them.

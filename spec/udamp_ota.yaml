@@ -22,20 +22,58 @@ corners:
   fast: {mos: mos_ff, res: res_bcs, cap: cap_bcs}
 temps: [-40, 27, 125]   # degC
 
+# Lab 1 (udamp hand lab1): how closely the hand analysis fed with the simulator's own gm, gds and
+# capacitances (hand_op) must land on the simulation. Gains in dB, the rest relative; gm and gds
+# are the simulator's own on both sides. 25 % on a frequency and 1.5 dB on a gain catch a factor
+# of 2 or a sign error in any expression.
+hand_op_tolerance:
+  db: {a1: 1.5, a2: 1.5, a0: 1.5}
+  rel: {wp1: 0.25, wp2: 0.25, wz: 0.25, wu: 0.25, gm_m1: 1.0e-6, gds_m1: 1.0e-6, gm_m3: 1.0e-6, gds_m3: 1.0e-6,
+        gm_m7: 1.0e-6, gds_m7: 1.0e-6, gm_m9: 1.0e-6, gds_m9: 1.0e-6}
+
 # Benches run on the _mismatch MOS sections, with a fixed seed and sample count.
 monte_carlo: {seed: 7, samples: 30, benches: [offset_mc]}
 
+# The specification milestone (issue 5, after lab 1's hand analysis): every row carries its
+# decision. `confirmed`: the limit is the brief's figure. `revised`: changed once, for the reason
+# written beside it, by at most a factor of 2 (6 dB, 10 deg) from `brief_limit`, the brief's figure
+# (printed beside the limit in every table). After this milestone the table is fixed.
 rows:
-  gain_db:          {bench: lab3,      limit: 60,       unit: dB,  sense: min, kind: binding, brief: ">= 60 dB"}
-  ugb_hz:           {bench: lab3,      limit: 10.0e+6,  unit: Hz,  sense: min, kind: binding, brief: ">= 10 MHz"}
-  pm_deg:           {bench: lab3,      limit: 60,       unit: deg, sense: min, kind: binding, brief: ">= 60 deg"}
-  supply_current_a: {bench: lab3,      limit: 150.0e-6, unit: A,   sense: max, kind: binding, brief: "<= 150 uA"}
-  offset_sigma_v:   {bench: offset_mc, limit: 2.0e-3,   unit: V,   sense: max, kind: binding, brief: "<= 2 mV"}
-  enable_time_s:    {bench: enable,    limit: 1.0e-6,   unit: s,   sense: max, kind: binding, brief: "<= 1 us (to 0.1 %, unity gain)"}
-  slew_v_per_s:     {bench: slew,      limit: 5.0e+6,   unit: V/s, sense: min, kind: stretch, brief: ">= 5 V/us"}
-  thd_pct:          {bench: thd,       limit: 1.0,      unit: "%", sense: max, kind: stretch, brief: "< 1 % at 0.4 Vpp, 1 MHz"}
-  cmrr_db:          {bench: cmrr,      limit: 70,       unit: dB,  sense: min, kind: stretch, brief: ">= 70 dB at 100 Hz"}
-  pd_current_a:     {bench: pd,        limit: 100.0e-9, unit: A,   sense: max, kind: stretch, brief: "<= 100 nA"}
+  gain_db:          {bench: lab3,      limit: 60,       brief_limit: 60,       unit: dB,  sense: min, kind: binding, brief: ">= 60 dB",
+                     milestone: confirmed}
+  ugb_hz:           {bench: lab3,      limit: 10.0e+6,  brief_limit: 10.0e+6,  unit: Hz,  sense: min, kind: binding, brief: ">= 10 MHz",
+                     milestone: confirmed}
+  # read by the lab's open-loop method (lab3: the loop closed at DC through 1 GH, open at AC);
+  # the Tian loop probe is held to it within 4 deg at every corner and temperature
+  pm_deg:           {bench: lab3,      limit: 60,       brief_limit: 60,       unit: deg, sense: min, kind: binding, brief: ">= 60 deg",
+                     milestone: confirmed}
+  # from vdd and into the ibias pin (the manual's Ptot counts its Ibias), fed by a compliant source
+  supply_current_a: {bench: lab3,      limit: 150.0e-6, brief_limit: 150.0e-6, unit: A,   sense: max, kind: binding, brief: "<= 150 uA",
+                     milestone: confirmed}
+  offset_sigma_v:   {bench: offset_mc, limit: 2.0e-3,   brief_limit: 2.0e-3,   unit: V,   sense: max, kind: binding, brief: "<= 2 mV",
+                     milestone: confirmed}
+  enable_time_s:    {bench: enable,    limit: 1.0e-6,   brief_limit: 1.0e-6,   unit: s,   sense: max, kind: binding, brief: "<= 1 us (to 0.1 %, unity gain)",
+                     milestone: confirmed}
+  slew_v_per_s:     {bench: slew,      limit: 5.0e+6,   brief_limit: 5.0e+6,   unit: V/s, sense: min, kind: stretch, brief: ">= 5 V/us",
+                     milestone: confirmed}
+  thd_pct:          {bench: thd,       limit: 1.0,      brief_limit: 1.0,      unit: "%", sense: max, kind: stretch, brief: "< 1 % at 0.4 Vpp, 1 MHz",
+                     milestone: confirmed}
+  cmrr_db:          {bench: cmrr,      limit: 64,       brief_limit: 70,       unit: dB,  sense: min, kind: stretch, brief: ">= 70 dB at 100 Hz",
+                     milestone: {revised: "The first stage's common-mode gain, derived in sympy with the tail's
+                       output conductance (udamp hand lab1), gives CMRR1 = 2 gm1 gm3 / (gds5 (gds1 + gds3))
+                       = A1 * 2 gm3 / gds5. At 1.2 V with vcm 0.6 V the tail keeps only 0.25-0.3 V, so it
+                       cannot be cascoded, and the lv NMOS keeps gds/Id near 0.3 /V even at L = 4 um: with
+                       A1 about 30 dB, 2 gm3/gds5 about 33 dB, the symmetric stage gives about 63 dB.
+                       70 dB would need gds5/Id5 near 0.12 /V, which no single lv NMOS reaches. 64 dB, the
+                       most the rule lets a limit move, stays the stretch aim."}}
+  # confirmed as the stretch aim. Counted with the ibias pin, the cell draws nA up to 27 C; at
+  # 125 C the lv devices' subthreshold current takes over: the off M9 (its width set by the UGB
+  # and PM rows) leaks across the supply into out, and x, pulled to vdd, leaks through M2 and the
+  # off tail M5. Unlike CMRR this is not a limit of the topology at 1.2 V: a stacked header on M9
+  # and a tail switch cut each path about tenfold (the stack effect), at some output swing and
+  # area. That is a design change for a later issue, not a reason to move the limit.
+  pd_current_a:     {bench: pd,        limit: 100.0e-9, brief_limit: 100.0e-9, unit: A,   sense: max, kind: stretch, brief: "<= 100 nA",
+                     milestone: confirmed}
 
 # After extraction the same rows hold at typ and 27 C.
 postlayout:

@@ -7,9 +7,12 @@ import pytest
 from udamp import report, sim, spec as specmod
 
 SPEC = specmod.load()
-IDEAL = Path(__file__).parent / "cases" / "ideal_ota.spice"
+CASES = Path(__file__).parent / "cases"
+IDEAL = CASES / "ideal_ota.spice"
 # (corner, temp): typical, and the two extremes where UGB (slow, hot) and PM (fast) are tightest
 POINTS = [("typ", 27.0), ("slow", 125.0), ("fast", -40.0)]
+# every corner at every temperature: the phase-margin row's two readings are held at each
+ALL_POINTS = [(c, t) for c in SPEC.corners for t in SPEC.temps]
 
 
 def _run(tmp_path, bench, points, dut=sim.CELL_NETLIST):
@@ -25,8 +28,9 @@ def test_bench_method_matches_theory_on_an_ideal_opamp(tmp_path, bench):
     assert dc == pytest.approx(60.0, abs=0.05)
     assert f["ugb_hz"] == pytest.approx(99_999.95, rel=0.01)
     assert f["pm_deg"] == pytest.approx(90.06, abs=0.5)
-    if bench == "lab3":
-        assert f["supply_current_a"] == pytest.approx(50e-6, rel=1e-3)
+    # Isup's 50 uA from vdd plus the 10 uA that Rb draws through the ibias pin (lab3 by the pin's
+    # ammeter, tian by the two rails)
+    assert f["supply_current_a"] == pytest.approx(50e-6 + SPEC.conditions["ibias"], rel=1e-3)
 
 
 def test_lab3_meets_the_spec_at_typical_and_extreme_corners(tmp_path):
@@ -36,16 +40,28 @@ def test_lab3_meets_the_spec_at_typical_and_extreme_corners(tmp_path):
 
 
 def test_lab3_and_tian_agree(tmp_path):
-    """Two methods (inductor-broken open loop, Tian probe in closed loop) must agree tightly enough
-    to catch a factor of 2 in UGB, a sign error in phase (PM off by tens of degrees) or gain."""
-    lab3 = {(r.point.corner, r.point.temp): r.figures for r in _run(tmp_path, "lab3", POINTS)}
-    tian = {(r.point.corner, r.point.temp): r.figures for r in _run(tmp_path, "tian", POINTS)}
-    for key in POINTS:
+    """Two methods (inductor-broken open loop, the lab's own and the one the PM row reads; Tian's
+    probe in the closed loop) must agree at every corner and temperature tightly enough to catch a
+    factor of 2 in UGB, a sign error in phase (PM off by tens of degrees) or gain."""
+    lab3 = {(r.point.corner, r.point.temp): r.figures for r in _run(tmp_path, "lab3", ALL_POINTS)}
+    tian = {(r.point.corner, r.point.temp): r.figures for r in _run(tmp_path, "tian", ALL_POINTS)}
+    assert SPEC.rows["pm_deg"].bench == "lab3"
+    for key in ALL_POINTS:
         a, b = lab3[key], tian[key]
         assert b["ugb_hz"] == pytest.approx(a["ugb_hz"], rel=0.10), key
         assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=4.0), key
         assert b["loop_gain_db"] == pytest.approx(a["gain_db"], abs=1.0), key
         assert b["supply_current_a"] == pytest.approx(a["supply_current_a"], rel=0.02), key
+
+
+def test_pd_charges_a_cell_that_shunts_its_bias_and_not_one_that_opens_it(tmp_path):
+    """Two bench-only DUTs, each drawing 1 nA from vdd in power-down: the one that shunts its ibias
+    pin to vss is charged the whole ibias, the one that opens its bias path nearly nothing."""
+    ibias = SPEC.conditions["ibias"]
+    (shunt,) = _run(tmp_path / "shunt", "pd", [("typ", 27.0)], CASES / "bias_shunt_ota.spice")
+    (opened,) = _run(tmp_path / "open", "pd", [("typ", 27.0)], CASES / "bias_open_ota.spice")
+    assert shunt.figures["pd_current_a"] == pytest.approx(ibias + 1e-9, rel=1e-3)
+    assert opened.figures["pd_current_a"] == pytest.approx(1e-9, rel=0.05)
 
 
 XCHK_BENCHES = ["enable", "offset_mc", "pd", "slew", "thd", "cmrr"]

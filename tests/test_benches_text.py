@@ -65,3 +65,34 @@ def test_control_lines_use_gt_lt_not_redirection():
         control = text[text.index(".control"):text.index(".endc")]
         bad = [l for l in control.splitlines() if not l.lstrip().startswith("*") and re.search(r"[<>]", l)]
         assert not bad, (deck.name, bad)
+
+
+# The benches that feed the udamp_ota ibias pin, and the bias lines each of them holds verbatim:
+# a source with a real one's compliance (its current falls to zero with its headroom, so a cell
+# that opens its bias path draws nothing from it) and the pin's ammeter Vib.
+BIASED = ["lab3", "tian", "cmrr", "enable", "offset_mc", "pd", "slew", "thd"]
+BIAS_LINES = [
+    "Vref vref 0 {vdd}",
+    "Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)",
+    "Vib ibias_src ibias 0",
+]
+
+
+@pytest.mark.parametrize("bench", BIASED)
+def test_bias_comes_from_the_same_compliant_source_in_every_bench(bench):
+    lines = _lines(_text(bench))
+    start = lines.index(BIAS_LINES[0])
+    assert lines[start:start + len(BIAS_LINES)] == BIAS_LINES
+    ideal = [l for l in lines if re.match(r"I\w*\s", l, re.I) and "ibias" in l.lower()]
+    assert not ideal, ideal
+
+
+@pytest.mark.parametrize("bench, figure", [("lab3", "supply_current_a"), ("pd", "pd_current_a")])
+def test_current_figures_count_the_ibias_pin(bench, figure):
+    """Supply and power-down currents count vdd and the current into the ibias pin, the latter by
+    the pin's own ammeter, so the count does not depend on where the bias source draws from."""
+    assert f"let {figure} = -i(vdd) + i(vib)" in _lines(_text(bench))
+
+
+def test_tian_checks_the_supply_current_on_the_rails_not_the_pin_ammeter():
+    assert "let supply_current_a = -i(vdd) - i(vref)" in _lines(_text("tian"))

@@ -152,7 +152,7 @@ def test_cdl_from_the_cell(tmp_path, capsys):
     assert "Rz x cz vss rppd w=0.5u l=6u b=0" in lines   # three nodes, numbers only
     assert "Cc cz out cap_cmim w=25u l=25u" in lines      # first node: TopMetal1 plate
     assert "Men_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in lines
-    assert sum(line[:1] in "MCR" for line in lines) == 14
+    assert sum(line[:1] in "MCR" for line in lines) == 15
     assert not any(line.startswith("X") for line in lines)
 
 

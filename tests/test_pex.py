@@ -61,8 +61,8 @@ def test_device_counts_and_parasitics(wrapped):
 
 def test_schematic_summary_counts_instances_and_fingers():
     s = pex.summary(pex.CELL_NETLIST.read_text())
-    assert s["devices"] == {"sg13_lv_nmos": 7, "sg13_lv_pmos": 5, "rppd": 1, "cap_cmim": 1}
-    assert s["mos_fingers"] == {"sg13_lv_nmos": 23, "sg13_lv_pmos": 38}
+    assert s["devices"] == {"sg13_lv_nmos": 8, "sg13_lv_pmos": 5, "rppd": 1, "cap_cmim": 1}
+    assert s["mos_fingers"] == {"sg13_lv_nmos": 24, "sg13_lv_pmos": 38}
     assert (s["parasitic_r"], s["parasitic_c"], s["parasitic_c_total_f"]) == (0, 0, 0)
 
 

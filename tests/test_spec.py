@@ -2,13 +2,15 @@
 import math
 
 import pytest
+import yaml
 
-from udamp import sim, spec as specmod
+from udamp import char, design, sim, spec as specmod
 from udamp.spec import Row, SpecError
 
 SPEC = specmod.load()
 
 # The brief's figures (issue 2), written out again on purpose: a drifted spec file fails here.
+# Each row's brief_limit is this figure; its limit is too, unless the milestone revised it.
 BRIEF_ROWS = {
     "gain_db": (60, "min", "binding"),
     "ugb_hz": (10e6, "min", "binding"),
@@ -28,13 +30,56 @@ BRIEF_CORNERS = {
 }
 
 
+# The milestone's revisions (issue 5), with the limit each moved to.
+REVISED = {"cmrr_db": 64}
+
+
 def test_rows_match_the_brief():
     assert set(SPEC.rows) == set(BRIEF_ROWS)
-    for name, (limit, sense, kind) in BRIEF_ROWS.items():
+    for name, (brief, sense, kind) in BRIEF_ROWS.items():
         row = SPEC.rows[name]
-        assert math.isclose(row.limit, limit, rel_tol=1e-12), name
+        assert math.isclose(row.brief_limit, brief, rel_tol=1e-12), name
+        assert math.isclose(row.limit, REVISED.get(name, brief), rel_tol=1e-12), name
         assert (row.sense, row.kind) == (sense, kind), name
         assert row.brief, name
+
+
+def test_every_row_carries_its_milestone_decision():
+    """Confirmed rows hold the brief's figure; revised ones give their reason and move at most
+    6 dB, 10 deg or a factor of 2."""
+    for name, row in SPEC.rows.items():
+        assert bool(row.revised) == (name in REVISED), name
+        assert row.revision_ok(), name
+        if row.revised:
+            assert len(row.revised) > 80, (name, "a revision needs its engineering reason written out")
+
+
+def _revised(unit, brief, limit, reason="a reason"):
+    return Row("x", "b", limit, unit, "min", "stretch", "", brief, reason)
+
+
+def test_revision_bound_just_inside_and_just_past_on_each_kind():
+    for unit, brief, inside, past in (("dB", 70, 64.0, 63.99), ("dB", 70, 76.0, 76.01),
+                                      ("deg", 60, 50.0, 49.9), ("deg", 60, 70.0, 70.1),
+                                      ("A", 100e-9, 200e-9, 200.2e-9), ("A", 100e-9, 50e-9, 49.9e-9)):
+        assert _revised(unit, brief, inside).revision_ok(), (unit, inside)
+        assert not _revised(unit, brief, past).revision_ok(), (unit, past)
+    assert _revised("dB", 70, 70, reason="").revision_ok()
+    assert not _revised("dB", 70, 69.9, reason="").revision_ok()   # confirmed, yet moved
+
+
+@pytest.mark.parametrize("milestone, limit, match", [
+    ("revised", 60, "milestone must be"), ({"revised": " "}, 60, "milestone must be"),
+    ("confirmed", 61, "is confirmed but differs"),
+    ({"revised": "widened for a reason"}, 53.9, "further from the brief's figure"),
+])
+def test_a_bad_milestone_is_a_clear_error(tmp_path, milestone, limit, match):
+    data = yaml.safe_load(specmod.SPEC_PATH.read_text())
+    data["rows"]["gain_db"].update(milestone=milestone, limit=limit)
+    bad = tmp_path / "s.yaml"
+    bad.write_text(yaml.safe_dump(data))
+    with pytest.raises(SpecError, match=match):
+        specmod.load(bad)
 
 
 def test_conditions_corners_temps_match_the_brief():
@@ -85,13 +130,17 @@ def test_monte_carlo_setup_uses_mismatch_sections_and_the_fixed_seed():
 
 
 def test_benches_take_conditions_from_setup_not_literals():
-    """No bench may carry its own vdd, CL, bias or corner: those come from the spec via setup.spice."""
+    """No bench may carry its own vdd, CL, bias or corner: those come from the spec via setup.spice.
+    The characterisation bench biases a lone device by its own sweep, and the lone rppd and cap_cmim
+    benches of udamp.design hold no current source, so these alone need no {ibias}."""
     for deck in sim.BENCH_DIR.glob("*.cir"):
         text = deck.read_text()
         assert ".include setup.spice" in text, deck.name
         code = "\n".join(l for l in text.splitlines() if not l.lstrip().startswith("*"))
         assert ".lib" not in code and ".temp" not in code, deck.name
-        assert "{vdd}" in code and "{ibias}" in code, deck.name
+        assert "{vdd}" in code, deck.name
+        no_bias = deck.stem == char.BENCH or deck.stem in design.LONE_BENCHES
+        assert no_bias or "{ibias}" in code, deck.name
 
 
 def test_unknown_corner_is_a_clear_error():
@@ -101,7 +150,8 @@ def test_unknown_corner_is_a_clear_error():
 
 def test_broken_spec_file_is_a_clear_error(tmp_path):
     bad = tmp_path / "s.yaml"
-    bad.write_text("rows: {gain_db: {bench: lab3, limit: 60, unit: dB, sense: above, kind: binding, brief: x}}")
+    bad.write_text("rows: {gain_db: {bench: lab3, limit: 60, brief_limit: 60, unit: dB, sense: above, "
+                   "kind: binding, brief: x, milestone: confirmed}}")
     with pytest.raises(SpecError, match="sense 'above'"):
         specmod.load(bad)
     with pytest.raises(SpecError, match="not found"):

@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+from .char import CharError
+from .design import DesignError
 from .kit import KitError
 from .spec import SpecError
 
@@ -32,6 +34,17 @@ def _parser() -> argparse.ArgumentParser:
     s.add_argument("--json", type=Path, help="also write the records as JSON here")
     s.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root (one folder per point)")
     s.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    h = sub.add_parser("hand", help="lab 1: the hand analysis derived in sympy, against the simulation")
+    h.add_argument("lab", choices=["lab1"], help="which lab's analysis")
+    h.add_argument("--design", type=Path, help="design file of Table 5 parameters (default: designs/lab1_start.yaml)")
+    h.add_argument("--ibias", help="bias current into the ibias pin, e.g. 20u (default: the design's)")
+    h.add_argument("--L", dest="l", help="channel length of every device, e.g. 0.5u (default: the design's)")
+    h.add_argument("--cc", help="Miller capacitor, e.g. 2p (default: the design's)")
+    h.add_argument("--rz", help="nulling resistor, e.g. 3.3k; 0 for none (default: the design's)")
+    h.add_argument("--json", type=Path, help="also write design, Rz criteria and quantities as JSON here")
+    h.add_argument("--netlist", type=Path, help="also write the simulated netlist here")
+    h.add_argument("--runs", type=Path, default=Path("runs") / "hand", help="run folder")
+    h.add_argument("--workers", type=int, default=2, help="parallel ngspice runs")
     sub.add_parser("unmet", help="print the one list of figures not yet met")
     sub.add_parser("signoff", help="DRC, LVS, extraction and the post-layout bench, each a gate")
     f = sub.add_parser("faults", help="plant each fault and check that its gate catches it")
@@ -55,13 +68,16 @@ def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     args = _parser().parse_args(_glue_negative_lists(argv))
     from . import commands
-    handlers = {"sim": commands.sim_cmd, "unmet": commands.unmet_cmd,
+    handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "unmet": commands.unmet_cmd,
                 "signoff": commands.signoff_cmd, "faults": commands.faults_cmd}
     try:
         return handlers[args.command](args)
-    except (SpecError, KitError) as e:
+    except (SpecError, KitError, DesignError, CharError) as e:
         print(f"udamp: error: {e}", file=sys.stderr)
         return 2
+    except commands.RunFailed as e:
+        print(f"udamp: error: {e}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

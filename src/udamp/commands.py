@@ -2,6 +2,7 @@
 exit status. The CLI parses; these run."""
 from __future__ import annotations
 
+import json
 import sys
 from argparse import Namespace
 
@@ -20,6 +21,30 @@ def sim_cmd(args: Namespace) -> int:
     if args.json:
         report.write_json(recs, args.json)
     return _verdict(report.gate_failures(recs, results))
+
+
+class RunFailed(RuntimeError):
+    """The input was good but a tool run did not give what the command needs."""
+
+
+def hand_cmd(args: Namespace) -> int:
+    from . import design
+    from .hand import lab1, measured, report as hand_report  # sympy loads only for this command
+    spec = specmod.load()
+    d = design.load(args.design or design.LAB1_START)
+    changes = {k: v for k, v in (("ibias", args.ibias), ("l", args.l), ("cc", args.cc), ("rz", args.rz)) if v}
+    d = d.replace(**changes) if changes else d
+    try:
+        lab = lab1.run(spec, d, args.runs, args.workers)
+    except measured.MeasureError as e:
+        raise RunFailed(str(e)) from e
+    print(hand_report.text(lab))
+    if args.json:
+        args.json.parent.mkdir(parents=True, exist_ok=True)
+        args.json.write_text(json.dumps(hand_report.as_json(lab), indent=1) + "\n")
+    if args.netlist:
+        design.write_netlist(d, args.netlist)
+    return 0
 
 
 def _verdict(failures: list[str]) -> int:

@@ -9,7 +9,8 @@ from pathlib import Path
 from .sim import Result, bench_path
 from .spec import Row, Spec, SpecError
 
-PREFIXES = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p")]
+PREFIXES = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"),
+            (1e-15, "f")]
 # Units whose figures read best without an SI prefix
 PLAIN_UNITS = {"dB", "deg", "%"}
 
@@ -27,6 +28,7 @@ class Record:
     kind: str          # binding, stretch, or info (a figure no row judges here)
     passed: bool | None
     unmet: bool        # the row stands in the spec's unmet list
+    brief: str = ""    # the brief's figure, printed beside the limit (it differs where revised)
 
 
 def eng(value: float | None, unit: str) -> str:
@@ -58,7 +60,7 @@ def _record(spec: Spec, res: Result, name: str, row: Row | None) -> Record:
     if row is None:
         return Record(p.bench, name, p.corner, p.temp, value, None, unit_of(name), "", "info", None, False)
     return Record(p.bench, name, p.corner, p.temp, value, row.limit, row.unit, row.sense, row.kind,
-                  row.passes(value), name in spec.unmet)
+                  row.passes(value), name in spec.unmet, row.brief)
 
 
 def records(spec: Spec, results: list[Result]) -> list[Record]:
@@ -81,7 +83,7 @@ def gate_failures(recs: list[Record], results: list[Result]) -> list[str]:
 
 
 def table(recs: list[Record]) -> str:
-    head = f"{'figure':<18} {'corner':<6} {'temp':>5}  {'value':>14}  {'limit':>16}  result"
+    head = f"{'figure':<18} {'corner':<6} {'temp':>5}  {'value':>14}  {'limit':>16}  {'brief':<24} result"
     lines = [head, "-" * len(head)]
     for r in recs:
         limit = "" if r.limit is None else f"{'>=' if r.sense == 'min' else '<='} {eng(r.limit, r.unit)}"
@@ -90,7 +92,8 @@ def table(recs: list[Record]) -> str:
         else:
             verdict = ("pass" if r.passed else "FAIL") + (f" ({r.kind})" if r.kind != "binding" else "")
             verdict += " [unmet list]" if r.unmet else ""
-        lines.append(f"{r.figure:<18} {r.corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  {limit:>16}  {verdict}")
+        lines.append(f"{r.figure:<18} {r.corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  {limit:>16}  "
+                     f"{r.brief:<24} {verdict}")
     return "\n".join(lines)
 
 
@@ -105,8 +108,8 @@ def worst_case(recs: list[Record]) -> str:
         verdict = "pass" if all(r.passed for r in rows) else "FAIL"
         limit = f"{'>=' if worst.sense == 'min' else '<='} {eng(worst.limit, worst.unit)}"
         lines.append(f"{name:<18} worst {eng(worst.value, worst.unit):>12} at {worst.corner} {worst.temp:g} C"
-                     f"  limit {limit:<14} {verdict} ({worst.kind}{', unmet list' if worst.unmet else ''})"
-                     f"  over {len(rows)} points")
+                     f"  limit {limit:<14} (brief {worst.brief}) {verdict} "
+                     f"({worst.kind}{', unmet list' if worst.unmet else ''})  over {len(rows)} points")
     return "\n".join(lines)
 
 

@@ -9,6 +9,9 @@ import yaml
 
 SENSES = ("min", "max")
 KINDS = ("binding", "stretch")
+# How far a milestone revision may move a limit from the brief's figure (the brief's rule):
+# 6 dB on a dB row, 10 degrees on a phase row, a factor of 2 on any other.
+REVISION_DB, REVISION_DEG, REVISION_FACTOR = 6.0, 10.0, 2.0
 REPO = Path(__file__).resolve().parents[2]
 SPEC_PATH = REPO / "spec" / "udamp_ota.yaml"
 
@@ -26,6 +29,19 @@ class Row:
     sense: str
     kind: str
     brief: str
+    brief_limit: float = math.nan   # the brief's figure, in the row's unit
+    revised: str = ""               # the milestone's reason when the limit moved; "" = confirmed
+
+    def revision_ok(self) -> bool:
+        """A confirmed row holds the brief's figure; a revised one moved at most as the rule lets."""
+        if not self.revised:
+            return self.limit == self.brief_limit
+        if self.unit == "dB":
+            return abs(self.limit - self.brief_limit) <= REVISION_DB
+        if self.unit == "deg":
+            return abs(self.limit - self.brief_limit) <= REVISION_DEG
+        ratio = self.limit / self.brief_limit
+        return 1 / REVISION_FACTOR <= ratio <= REVISION_FACTOR
 
     def passes(self, value: float | None) -> bool:
         """min rows pass at or above the limit, max rows at or below; a missing or NaN value fails."""
@@ -57,6 +73,8 @@ class Spec:
     post_temp: float
     post_rows: tuple[str, ...]
     unmet: dict[str, str]
+    hand_op_db: dict[str, float]    # lab 1: hand_op against sim, in dB (gains)
+    hand_op_rel: dict[str, float]   # ... and relative (the rest)
 
     def rows_of(self, bench: str) -> list[Row]:
         return [r for r in self.rows.values() if r.bench == bench]
@@ -67,8 +85,17 @@ class Spec:
         return self.corners[name]
 
 
+def _milestone(name: str, m) -> str:
+    """'confirmed' -> ''; {revised: reason} -> reason; anything else is an error."""
+    if m == "confirmed":
+        return ""
+    if isinstance(m, dict) and set(m) == {"revised"} and str(m["revised"]).strip():
+        return " ".join(str(m["revised"]).split())
+    raise SpecError(f"row {name}: milestone must be 'confirmed' or {{revised: reason}}, not {m!r}")
+
+
 def _row(name: str, d: dict) -> Row:
-    need = ("bench", "limit", "unit", "sense", "kind", "brief")
+    need = ("bench", "limit", "brief_limit", "unit", "sense", "kind", "brief", "milestone")
     missing = [k for k in need if k not in d]
     if missing:
         raise SpecError(f"row {name}: missing {', '.join(missing)}")
@@ -76,7 +103,13 @@ def _row(name: str, d: dict) -> Row:
         raise SpecError(f"row {name}: sense {d['sense']!r} is not one of {SENSES}")
     if d["kind"] not in KINDS:
         raise SpecError(f"row {name}: kind {d['kind']!r} is not one of {KINDS}")
-    return Row(name, d["bench"], float(d["limit"]), d["unit"], d["sense"], d["kind"], d["brief"])
+    row = Row(name, d["bench"], float(d["limit"]), d["unit"], d["sense"], d["kind"], d["brief"],
+              float(d["brief_limit"]), _milestone(name, d["milestone"]))
+    if not row.revision_ok():
+        what = "moves further from the brief's figure than the rule allows" if row.revised else \
+            "is confirmed but differs from the brief's figure"
+        raise SpecError(f"row {name}: limit {row.limit:g} {what} ({row.brief_limit:g} {row.unit})")
+    return row
 
 
 def load(path: Path = SPEC_PATH) -> Spec:
@@ -103,6 +136,8 @@ def load(path: Path = SPEC_PATH) -> Spec:
             post_temp=float(post["temp"]),
             post_rows=tuple(post["rows"]),
             unmet=dict(d.get("unmet") or {}),
+            hand_op_db={k: float(v) for k, v in d["hand_op_tolerance"]["db"].items()},
+            hand_op_rel={k: float(v) for k, v in d["hand_op_tolerance"]["rel"].items()},
         )
     except (KeyError, TypeError) as e:
         raise SpecError(f"spec file {path}: missing or malformed entry {e}") from e

@@ -1,0 +1,165 @@
+"""`udamp hand lab1`: a design's lab-1 quantities three ways. hand: the derived expressions with
+the long-channel parameters of the characterisation table; hand_op: the same expressions with the
+simulator's own gm, gds and capacitances (TSEK37 section 7.7); sim: the simulation itself."""
+from __future__ import annotations
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import char, design as designmod, sim
+from ..kit import KitError
+from ..spec import Spec
+from . import derive, measured
+from .evaluate import SPLIT3_MIN, SPLIT_MIN, ApproxCheck, SmallSignal, approximation_checks, evaluate
+
+BENCH = "hand_lab1"
+CORNER, TEMP = "typ", 27.0
+# name -> unit, in the order the table prints them
+QUANTITIES = {
+    "gm_m1": "S", "gds_m1": "S", "gm_m3": "S", "gds_m3": "S", "gm_m7": "S", "gds_m7": "S",
+    "gm_m9": "S", "gds_m9": "S", "a1": "V/V", "a2": "V/V", "a0": "V/V",
+    "wp1": "rad/s", "wp2": "rad/s", "wz": "rad/s", "wu": "rad/s",
+}
+# out must sit this close to vcm in the opened loop, or the bias point is not the design's
+OUT_DC_TOL_V = 0.1
+# eq. 20 takes |A| near wu from the first pole alone; with wp2 below this many wu it does not hold
+ONE_POLE_MIN = 1.5
+
+
+@dataclass(frozen=True)
+class Device:
+    """One core device of a design as the hand analysis sees it."""
+    name: str
+    mos: str
+    w: float
+    id_a: float
+    lc: char.LongChannel
+
+
+@dataclass
+class Lab1:
+    design: designmod.Design
+    devices: dict[str, Device]
+    hand_ss: SmallSignal
+    op_ss: SmallSignal
+    hand: dict[str, float]
+    hand_op: dict[str, float]
+    sim: dict[str, float]
+    realized: dict[str, float]            # rz_ohm, cc_f of the lone devices
+    gm_over_id_sim: dict[str, float]
+    split: bool
+    checks: list[ApproxCheck]
+    pz: measured.PoleZero
+    netlist: Path
+    run_folder: Path
+    agrees: dict[str, bool] = field(default_factory=dict)   # hand_op inside its tolerance of sim
+    warnings: list[str] = field(default_factory=list)
+
+
+def devices(d: designmod.Design, table: char.Table) -> dict[str, Device]:
+    """The manual's bias currents (eq. 22-23) and each device's parameters at its own density."""
+    i1 = d.xin * d.ibias / 2
+    i9 = d.xout * d.ibias
+    rows = {"m1": ("nmos", d.win, i1), "m3": ("pmos", d.wmirror, i1), "m5": ("nmos", d.xin * d.wbias, 2 * i1),
+            "m7": ("nmos", d.xout * d.wbias, i9), "m9": ("pmos", d.wout, i9)}
+    out = {}
+    for n, (mos, w, i) in rows.items():
+        try:
+            out[n] = Device(n, mos, w, i, table.params(mos, d.l, i * d.l / w))
+        except char.CharError as e:
+            raise char.CharError(f"{n.upper()} ({mos}, Id {i:.3g} A, W {w:.3g} m, L {d.l:.3g} m): {e}; "
+                                 "the long-channel table (char/sg13_lv_mos.csv) covers no such device") from e
+    return out
+
+
+def hand_small_signal(d: designmod.Design, devs: dict[str, Device]) -> SmallSignal:
+    """Long-channel gm and gds (eq. 4-5) and, as the manual's Figure 5 has them, C1 = Cgs of M9
+    (eq. 1) and C2 = CL."""
+    der = derive.derive()
+    g = {}
+    for n, dev in devs.items():
+        at = {derive.Id: dev.id_a, derive.kp: dev.lc.kp_a_per_v2, derive.W: dev.w, derive.L: d.l,
+              derive.lam: dev.lc.lambda_per_v}
+        g[f"gm{n[1:]}"] = float(der.gm.subs(at))
+        g[f"gds{n[1:]}"] = float(der.gds.subs(at))
+    del g["gm5"]   # the tail enters only by its output conductance
+    cox = derive.sp.Symbol("C_ox", positive=True)
+    c1 = float(der.cgs.subs({derive.W: d.wout, derive.L: d.l, cox: devs["m9"].lc.cox_f_per_m2}))
+    return SmallSignal(**g, c1=c1, c2=d.cl, cc=d.cc, rz=d.rz)
+
+
+def simulate(spec: Spec, d: designmod.Design, run_root: Path, workers: int) -> tuple[sim.Result, dict[str, float], Path]:
+    """The design's netlist through the hand_lab1 bench, and its lone Rz and Cc, side by side."""
+    netlist = designmod.write_netlist(d, run_root / "udamp_ota_lab1.spice")
+    point = sim.plan(spec, BENCH, [CORNER], [TEMP], netlist, {"ibias": d.ibias, "cl": d.cl})
+    with ThreadPoolExecutor(2) as pool:
+        bench = pool.submit(sim.run_points, spec, point, run_root, 1)
+        lone = pool.submit(designmod.lone_figures, d, max(1, workers - 1), run_root / "lone")
+        (result,) = bench.result()
+        try:
+            figures = lone.result()
+        except KitError:
+            raise
+        except RuntimeError as e:   # a lone-device run that printed no figure
+            raise measured.MeasureError(str(e)) from e
+    if result.error:
+        raise measured.MeasureError(f"the {BENCH} bench failed on {netlist}: {result.error}")
+    realized = {"rz_ohm": figures.get("rz_ohm", 0.0) if d.rz > 0 else 0.0, "cc_f": figures["cc_f"]}
+    return result, realized, netlist
+
+
+def run(spec: Spec, d: designmod.Design, run_root: Path, workers: int = 2,
+        table: char.Table | None = None) -> Lab1:
+    devs = devices(d, table or char.load())
+    hand_ss = hand_small_signal(d, devs)
+    result, realized, netlist = simulate(spec, d, run_root, workers)
+    figs = result.figures
+    op_ss = measured.hand_op_small_signal(figs, d.cl, realized["cc_f"], realized["rz_ohm"])
+    w, h = measured.read_sweep(result.folder)
+    pz = measured.pole_zero(w, h, measured.need(figs, "wu_rad_per_s"))
+    split, checks = approximation_checks(op_ss)
+    lab = Lab1(d, devs, hand_ss, op_ss, evaluate(hand_ss), evaluate(op_ss), measured.sim_quantities(figs, pz),
+               realized, measured.gm_over_id(figs), split, checks, pz, netlist, result.folder)
+    lab.agrees = {n: hand_op_agrees(spec, n, lab.hand_op[n], lab.sim[n]) for n in QUANTITIES}
+    lab.warnings = _warnings(spec, lab, figs)
+    return lab
+
+
+def hand_op_agrees(spec: Spec, name: str, hand_op: float, simulated: float) -> bool:
+    """hand_op against the simulation, inside the spec's lab-1 tolerance for that quantity: gains
+    in dB, the rest relative; a sign that differs (a zero in the other half plane) never agrees."""
+    if not (math.isfinite(hand_op) and math.isfinite(simulated)) or hand_op * simulated <= 0:
+        return False
+    if name in spec.hand_op_db:
+        return abs(20 * math.log10(hand_op / simulated)) <= spec.hand_op_db[name]
+    return abs(hand_op / simulated - 1) <= spec.hand_op_rel[name]
+
+
+def _warnings(spec: Spec, lab: Lab1, figs: dict[str, float]) -> list[str]:
+    out = []
+    vcm = spec.conditions["vcm"]
+    if abs(figs.get("out_dc_v", math.nan) - vcm) > OUT_DC_TOL_V or math.isnan(figs.get("out_dc_v", math.nan)):
+        out.append(f"out sits at {figs.get('out_dc_v', math.nan):.3f} V in the open loop, not near vcm = {vcm} V: "
+                   "the simulated small-signal values are not at the design's bias point")
+    if not lab.split:
+        q = lab.hand_op
+        out.append(f"the poles are not split (wp1 {q['wp1']:.3g}, wp2 {q['wp2']:.3g}, wp3 {q['wp3']:.3g} rad/s; "
+                   f"needed wp2 > {SPLIT_MIN:g} wp1 and wp3 > {SPLIT3_MIN:g} wp2): "
+                   "the dominant-pole approximation (eq. 12) does not hold")
+    q = lab.hand_op
+    if q["wp2"] < ONE_POLE_MIN * q["wu"]:
+        out.append(f"wp2 = {q['wp2']:.3g} rad/s is below {ONE_POLE_MIN:g} x wu = {q['wu']:.3g} rad/s: eq. 20's "
+                   "one-pole view of |A| near wu (and so eq. 21) does not hold")
+    if lab.design.rz < q["rz_lhp"]:
+        out.append(f"Rz = {lab.design.rz:.4g} ohm is below 1/gm9 = {q['rz_lhp']:.4g} ohm (eq. 18): "
+                   "the zero is in the right half plane")
+    for c in lab.checks:
+        if not c.holds:
+            out.append(f"{c.name}: the approximation {c.approx:.4g} rad/s is {c.error:+.0%} off the exact root "
+                       f"{c.exact:.4g} rad/s of the derived transfer function (hand_op values)")
+    if lab.pz.fit.rel_rms > 1e-2:
+        out.append(f"the rational fit of the open-loop sweep misses it by {lab.pz.fit.rel_rms:.1%} rms "
+                   f"(order {lab.pz.fit.order}): the simulated poles and zero are uncertain")
+    return out

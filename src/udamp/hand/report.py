@@ -1,0 +1,146 @@
+"""Lab 1 as text (the derived expressions with their values, the three-column table) and as JSON."""
+from __future__ import annotations
+
+import math
+
+import sympy as sp
+
+from .. import design as designmod
+from ..report import eng
+from . import derive
+from .lab1 import CORNER, QUANTITIES, TEMP, Lab1
+
+TITLES = {
+    "gm": "eq. 4   gm", "gds": "eq. 5   gds", "a1": "eq. 6   A1 = v(x)/vid", "a1_sized": "eq. 7   A1",
+    "r1": "eq. 9   R1", "a2": "eq. 13  A2", "a0": "eq. 16  A0", "wp1": "eq. 14  wp1 = 1/b1", "wp2": "eq. 15  wp2 = b1/b2",
+    "wp1_high_gain": "eq. 14  wp1, high gain", "wp2_high_gain": "eq. 15  wp2, high gain",
+    "wp3": "        wp3 = b2/b3 (Rz's pole)", "wz": "eq. 17  wz", "rz_lhp": "eq. 18  Rz for wz < 0: Rz >",
+    "rz_below_wp2": "eq. 18  Rz for |wz| < wp2: Rz >", "wu": "eq. 21  wu",
+    "acm1": "        Acm1 = v(x)/vcm, tail gds5", "cmrr1": "        CMRR1 = A1/Acm1",
+}
+UNITS = {"a1": "V/V", "a2": "V/V", "a0": "V/V", "r1": "ohm", "wp1": "rad/s", "wp2": "rad/s", "wp3": "rad/s",
+         "wp1_high_gain": "rad/s", "wp2_high_gain": "rad/s",
+         "wz": "rad/s", "wu": "rad/s", "rz_lhp": "ohm", "rz_below_wp2": "ohm", "acm1": "V/V", "cmrr1": "V/V"}
+
+
+def fmt(value: float, unit: str) -> str:
+    if value is None or math.isnan(value):
+        return "-"
+    if math.isinf(value):
+        return f"{'-' if value < 0 else ''}inf"
+    if unit == "V/V":
+        return f"{value:.4g}"
+    return eng(value, unit)
+
+
+def _value(der, name: str, value: float | None, unit: str) -> str:
+    """' = value' in the expression's own sign (gains are kept as magnitudes), and Hz beside rad/s."""
+    if value is None or name == "a1_sized":
+        return ""
+    if getattr(der, name).could_extract_minus_sign() and unit == "V/V":
+        value = -value
+    hz = f" ({fmt(value / (2 * math.pi), 'Hz')})" if unit == "rad/s" else ""
+    if name == "cmrr1":
+        hz = f" ({20 * math.log10(abs(value)):.1f} dB)"
+    return f"  = {fmt(value, unit)}{hz}"
+
+
+def design_line(lab: Lab1) -> str:
+    parts = [f"{k} {v / designmod.TABLE5_UNITS[k][1]:.4g} {designmod.TABLE5_UNITS[k][0]}"
+             for k, v in designmod.table5(lab.design).items()]
+    return f"Design {lab.design.name or lab.design.source} (Table 5): " + ", ".join(parts)
+
+
+def elements(lab: Lab1) -> str:
+    """The Figure 5 model's element values both ways: what the hand column and hand_op use."""
+    h, o = lab.hand_ss, lab.op_ss
+    return ("Figure 5 elements, hand | hand_op:\n"
+            f"  R1 {fmt(lab.hand['r1'], 'ohm')} | {fmt(lab.hand_op['r1'], 'ohm')};  "
+            f"R2 = 1/(gds7 + gds9) {fmt(lab.hand['r2'], 'ohm')} | {fmt(lab.hand_op['r2'], 'ohm')}\n"
+            f"  C1 {fmt(h.c1, 'F')} (Cgs9, eq. 1) | {fmt(o.c1, 'F')} (M9's gate, M2's and M4's drains);  "
+            f"C2 {fmt(h.c2, 'F')} (CL) | {fmt(o.c2, 'F')} (CL, M7's and M9's drains)\n"
+            f"  Cc {fmt(h.cc, 'F')} | {fmt(o.cc, 'F')};  Rz {fmt(h.rz, 'ohm')} | {fmt(o.rz, 'ohm')} "
+            "(hand_op: as the lone kit devices simulate)")
+
+
+def expressions(lab: Lab1) -> str:
+    der = derive.derive()
+    lines = ["Derived (sympy), evaluated with the long-channel parameters (hand):",
+             f"  {'eq. 1   Cgs':<34} = {sp.sstr(der.cgs)}",
+             f"  {TITLES['gm']:<34} = {sp.sstr(der.gm)}", f"  {TITLES['gds']:<34} = {sp.sstr(der.gds)}"]
+    ss = lab.hand_ss
+    for dev in lab.devices.values():
+        n = dev.name[1:]
+        gm = f"gm {fmt(getattr(ss, 'gm' + n), 'S')}, " if hasattr(ss, "gm" + n) else ""
+        lines.append(f"      {dev.name.upper():<3} {dev.mos} Id {fmt(dev.id_a, 'A'):>9}  W/L {fmt(dev.w, 'm')}/"
+                     f"{fmt(lab.design.l, 'm')}  kp {dev.lc.kp_a_per_v2 * 1e6:.4g} uA/V2  Vth {dev.lc.vth_v:.3f} V  "
+                     f"lambda {dev.lc.lambda_per_v:.3g} /V  ->  {gm}gds {fmt(getattr(ss, 'gds' + n), 'S')}")
+    for name in ("a1", "a1_sized", "r1", "a2", "a0", "wp1", "wp1_high_gain", "wp2", "wp2_high_gain", "wp3",
+                 "wz", "rz_lhp", "rz_below_wp2", "wu", "acm1", "cmrr1"):
+        expr = sp.sstr(getattr(der, name))
+        lines.append(f"  {TITLES[name]:<34} = {expr}{_value(der, name, lab.hand.get(name), UNITS.get(name, ''))}")
+    lines.append(f"  {'eq. 10  A(s) = vout/vin':<34} = {sp.sstr(der.transfer)}")
+    return "\n".join(lines)
+
+
+def table(lab: Lab1) -> str:
+    head = (f"{'quantity':<8} {'unit':<6} {'hand':>11} {'hand_op':>11} {'sim':>11} "
+            f"{'hand/sim':>9} {'hand_op/sim':>11}  hand_op")
+    lines = [head, "-" * len(head)]
+    for name, unit in QUANTITIES.items():
+        h, o, s = lab.hand[name], lab.hand_op[name], lab.sim[name]
+        r1 = f"{h / s:.3f}" if s and math.isfinite(s) and math.isfinite(h) else "-"
+        r2 = f"{o / s:.3f}" if s and math.isfinite(s) and math.isfinite(o) else "-"
+        verdict = "agrees" if lab.agrees[name] else "OFF"
+        lines.append(f"{name:<8} {unit:<6} {fmt(h, unit):>11} {fmt(o, unit):>11} {fmt(s, unit):>11} {r1:>9} {r2:>11}"
+                     f"  {verdict}")
+    return "\n".join(lines)
+
+
+def rz_criteria(lab: Lab1) -> str:
+    return (f"Rz = {fmt(lab.design.rz, 'ohm')} (the lone rppd simulates {fmt(lab.realized['rz_ohm'], 'ohm')}); "
+            f"Cc = {fmt(lab.design.cc, 'F')} (the lone cap_cmim {fmt(lab.realized['cc_f'], 'F')})\n"
+            f"  zero in the left half plane:  Rz > 1/gm9 = {fmt(lab.hand['rz_lhp'], 'ohm')} (hand), "
+            f"{fmt(lab.hand_op['rz_lhp'], 'ohm')} (hand_op)\n"
+            f"  and |wz| < wp2:                Rz > {fmt(lab.hand['rz_below_wp2'], 'ohm')} (hand), "
+            f"{fmt(lab.hand_op['rz_below_wp2'], 'ohm')} (hand_op)")
+
+
+def gm_over_id(lab: Lab1) -> str:
+    parts = [f"{n.upper()} {v:.1f}" for n, v in lab.gm_over_id_sim.items()]
+    return "simulated gm/Id (1/V): " + ", ".join(parts) + "  (weak inversion near 25-30, square law 2/Vov)"
+
+
+def text(lab: Lab1) -> str:
+    pz = lab.pz
+    blocks = [design_line(lab), expressions(lab), elements(lab), "",
+              "Hand (long-channel), hand_op (the same expressions with the simulator's gm, gds and "
+              f"capacitances), sim ({CORNER}, {TEMP:g} C); hand_op agrees with sim within 1.5 dB on a "
+              "gain, 25 % on a frequency (the spec's hand_op_tolerance):",
+              table(lab), "", rz_criteria(lab), gm_over_id(lab),
+              f"sim poles and zero: a rational fit of order {pz.fit.order} to the open-loop sweep "
+              f"({pz.fit.rel_rms:.2%} rms); {len(pz.doublets)} pole-zero doublet(s) cancelled",
+              f"netlist: {lab.netlist}   run folder: {lab.run_folder}"]
+    blocks.insert(-1, f"first stage CMRR1 = A1/Acm1: {20 * math.log10(lab.hand['cmrr1']):.1f} dB (hand), "
+                      f"{20 * math.log10(lab.hand_op['cmrr1']):.1f} dB (hand_op)")
+    blocks += [f"WARNING: {w}" for w in lab.warnings]
+    return "\n".join(blocks)
+
+
+
+def _num(value: float) -> float | None:
+    return value if value is not None and math.isfinite(value) else None
+
+
+def as_json(lab: Lab1) -> dict:
+    quantities = {n: {"hand": _num(lab.hand[n]), "hand_op": _num(lab.hand_op[n]), "sim": _num(lab.sim[n]),
+                      "unit": u} for n, u in QUANTITIES.items()}
+    return {
+        "design": designmod.table5(lab.design),
+        "rz_criterion": {"lhp_ohm": lab.hand["rz_lhp"], "below_wp2_ohm": lab.hand["rz_below_wp2"]},
+        "rz_criterion_hand_op": {"lhp_ohm": lab.hand_op["rz_lhp"], "below_wp2_ohm": lab.hand_op["rz_below_wp2"]},
+        "quantities": quantities,
+        "realized": lab.realized,
+        "gm_over_id_sim": lab.gm_over_id_sim,
+        "warnings": lab.warnings,
+    }

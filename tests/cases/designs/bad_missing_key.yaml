@@ -1,0 +1,11 @@
+# test case for udamp.design: Cc missing
+name: case
+Ibias: 20u
+L: 0.5u
+Win: 10u
+Wbias: 2u
+Xin: 2
+Xout: 4
+Wout: 32u
+Rz: 2.8k
+CL: 3p

@@ -1,0 +1,12 @@
+# test case for udamp.design: Xin*Wbias below the kit's minimum width
+name: case
+Ibias: 20u
+L: 0.5u
+Win: 10u
+Wbias: 2u
+Xin: 0.05
+Xout: 4
+Wout: 32u
+Rz: 2.8k
+Cc: 2p
+CL: 3p

@@ -1,0 +1,12 @@
+# test case for udamp.design: Cc below the smallest cap_cmim
+name: case
+Ibias: 20u
+L: 0.5u
+Win: 10u
+Wbias: 2u
+Xin: 2
+Xout: 4
+Wout: 32u
+Rz: 2.8k
+Cc: 1f
+CL: 3p

@@ -1,0 +1,12 @@
+# test case for udamp.design: Rz = 0: no resistor, Cc straight from x to out
+name: case
+Ibias: 20u
+L: 0.5u
+Win: 10u
+Wbias: 2u
+Xin: 2
+Xout: 4
+Wout: 32u
+Rz: 0
+Cc: 2p
+CL: 3p

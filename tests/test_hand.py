@@ -1,0 +1,203 @@
+"""Lab 1: the sympy derivation against the textbook's results, its approximations against the
+exact roots of the transfer function it derived, and `udamp hand lab1` against the simulation."""
+import json
+import math
+import subprocess
+import sys
+from dataclasses import replace
+
+import numpy as np
+import pytest
+import sympy as sp
+
+from udamp import design, spec as specmod
+from udamp.hand import derive as d, lab1, vectfit
+from udamp.hand.evaluate import SmallSignal, approximation_checks, evaluate, exact_roots
+from udamp.spec import REPO
+
+SPEC = specmod.load()
+DER = d.derive()
+kp_p, lam_p, id1 = sp.symbols("k_p lambda_p I_D1", positive=True)
+
+# The textbook's results (Razavi 10.5, the manual's eq. 4-21), typed here as the oracle the
+# derivation must reproduce; udamp.hand.derive types none of them.
+TEXTBOOK = {
+    "gm": sp.sqrt(2 * d.kp * d.W / d.L * d.Id),
+    "gds": d.lam * d.Id,
+    "a1": -d.gm1 / (d.gds1 + d.gds3),
+    "r1": 1 / (d.gds1 + d.gds3),
+    "a2": -d.gm9 * d.R2,
+    "a0": d.gm1 * d.gm9 * d.R1 * d.R2,
+    "wp1_high_gain": 1 / (d.gm9 * d.R1 * d.R2 * d.Cc),
+    "wp2_high_gain": d.gm9 * d.Cc / (d.C1 * d.C2 + d.Cc * (d.C1 + d.C2)),
+    "wz": 1 / (d.Cc * (1 / d.gm9 - d.Rz)),
+    "rz_lhp": 1 / d.gm9,
+    "rz_below_wp2": 1 / d.gm9 + (d.C1 * d.C2 + d.Cc * (d.C1 + d.C2)) / (d.gm9 * d.Cc ** 2),
+    "wu": d.gm1 / d.Cc,
+    "acm1": -d.gds5 / (2 * d.gm3),
+    "cmrr1": 2 * d.gm1 * d.gm3 / (d.gds5 * (d.gds1 + d.gds3)),
+}
+
+
+@pytest.mark.parametrize("name", sorted(TEXTBOOK))
+def test_derivation_gives_the_textbook_result(name):
+    assert sp.simplify(getattr(DER, name) - TEXTBOOK[name]) == 0, getattr(DER, name)
+
+
+def test_dominant_pole_forms_are_the_coefficients_of_the_derived_denominator():
+    poly = sp.Poly(DER.den, d.s)
+    b1, b2, b3 = (poly.coeff_monomial(d.s ** k) for k in (1, 2, 3))
+    assert sp.simplify(DER.wp1 - 1 / b1) == 0
+    assert sp.simplify(DER.wp2 - b1 / b2) == 0
+    assert sp.simplify(DER.wp3 - b2 / b3) == 0
+    assert sp.simplify(DER.num - (1 - d.s / DER.wz)) == 0
+
+
+# Small-signal sets (SI) where the poles are split: the lab 1 start as simulated, its Rz = 0 case
+# (the manual's eq. 10), a high-gain op-amp like the signed-off cell, and a low-current one.
+SPLIT = [
+    SmallSignal(347.6e-6, 17.08e-6, 203.6e-6, 2.752e-6, 21e-6, 638.8e-6, 24.41e-6, 654.7e-6, 7.945e-6,
+                104.4e-15, 3.018e-12, 3e-12, 3.6e3),
+    SmallSignal(347.6e-6, 17.08e-6, 203.6e-6, 2.752e-6, 21e-6, 638.8e-6, 24.41e-6, 654.7e-6, 7.945e-6,
+                104.4e-15, 3.018e-12, 3e-12, 0.0),
+    SmallSignal(116e-6, 3e-6, 84e-6, 0.67e-6, 3.8e-6, 640e-6, 13.4e-6, 1.4e-3, 10.4e-6,
+                120e-15, 3.1e-12, 1e-12, 1.2e3),
+    SmallSignal(60e-6, 0.5e-6, 40e-6, 0.2e-6, 1e-6, 200e-6, 1e-6, 300e-6, 1e-6,
+                50e-15, 3e-12, 2e-12, 5e3),
+]
+
+
+@pytest.mark.parametrize("ss", SPLIT, ids=["lab1_start", "rz0", "cell_like", "low_current"])
+def test_approximations_hold_against_the_exact_roots_where_the_poles_split(ss):
+    split, checks = approximation_checks(ss)
+    assert split
+    for c in checks:
+        assert c.holds, (c.name, c.approx, c.exact)
+
+
+def test_unsplit_poles_are_flagged_and_the_approximation_is_seen_to_fail():
+    """Cc small and Rz large: Rz's pole comes down next to wp2, and b1/b2 misses the second root."""
+    ss = replace(SPLIT[0], cc=0.1e-12, rz=100e3)
+    split, checks = approximation_checks(ss)
+    assert not split
+    assert not {c.name: c for c in checks}["wp2"].holds
+
+
+def test_exact_roots_are_roots_of_the_derived_denominator():
+    ss = SPLIT[0]
+    poles, zeros = exact_roots(ss)
+    q = evaluate(ss)
+    assert len(poles) == 3 and len(zeros) == 1
+    assert zeros[0].real == pytest.approx(q["wz"], rel=1e-9)
+    assert abs(poles[0]) == pytest.approx(q["wp1"], rel=0.10)
+
+
+def test_vector_fit_recovers_known_poles_and_zeros():
+    w = 2 * np.pi * np.logspace(0, 10, 401)
+    s = 1j * w
+    h = 2000 * (1 + s / 4e8) / ((1 + s / 6e4) * (1 + s / 3e8) * (1 + s / 1e9))
+    fit = vectfit.fit(w, h)
+    assert sorted(abs(fit.poles)) == pytest.approx([6e4, 3e8, 1e9], rel=1e-6)
+    assert fit.zeros.real == pytest.approx([-4e8], rel=1e-6)
+    assert fit.gain.real == pytest.approx(2000, rel=1e-6)
+    rhp = 2000 * (1 - s / 4e8) / ((1 + s / 6e4) * (1 + s / 3e8))
+    assert vectfit.fit(w, rhp).zeros.real == pytest.approx([4e8], rel=1e-6)   # sense kept
+
+
+def test_hand_op_tolerance_covers_every_quantity_and_catches_a_factor_of_2_and_a_sign():
+    names = set(SPEC.hand_op_db) | set(SPEC.hand_op_rel)
+    assert names == set(lab1.QUANTITIES)
+    for name in lab1.QUANTITIES:
+        assert lab1.hand_op_agrees(SPEC, name, 1.0, 1.0)
+        assert not lab1.hand_op_agrees(SPEC, name, 2.0, 1.0), name
+        assert not lab1.hand_op_agrees(SPEC, name, 0.5, 1.0), name
+        assert not lab1.hand_op_agrees(SPEC, name, -1.0, 1.0), name
+    assert lab1.hand_op_agrees(SPEC, "a0", 10 ** (1.49 / 20), 1.0)
+    assert not lab1.hand_op_agrees(SPEC, "a0", 10 ** (1.51 / 20), 1.0)
+    assert lab1.hand_op_agrees(SPEC, "wp2", 1.249, 1.0) and not lab1.hand_op_agrees(SPEC, "wp2", 1.251, 1.0)
+
+
+def _hand(tmp_path, *argv):
+    out = tmp_path / "lab1.json"
+    net = tmp_path / "lab1.spice"
+    proc = subprocess.run([sys.executable, "-m", "udamp.cli", "hand", "lab1", *argv, "--json", str(out),
+                           "--netlist", str(net), "--runs", str(tmp_path / "runs")],
+                          cwd=REPO, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+    return proc, out, net
+
+
+@pytest.fixture(scope="module")
+def lab1_start(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("hand")
+    proc, out, net = _hand(tmp, "--ibias", "20u", "--L", "0.5u")
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    (REPO / "build" / "ci").mkdir(parents=True, exist_ok=True)
+    (REPO / "build" / "ci" / "hand_lab1.txt").write_text("== udamp hand lab1 --ibias 20u --L 0.5u\n" + proc.stdout)
+    return proc.stdout, json.loads(out.read_text()), net
+
+
+def test_hand_lab1_prints_every_quantity_and_both_rz_criteria(lab1_start):
+    text, data, _ = lab1_start
+    for title in ("eq. 4", "eq. 5", "eq. 6", "eq. 7", "eq. 9", "eq. 10", "eq. 13", "eq. 14", "eq. 15",
+                  "eq. 16", "eq. 17", "eq. 18", "eq. 21", "Rz > 1/gm9"):
+        assert title in text, title
+    assert set(data) >= {"design", "rz_criterion", "quantities"}
+    assert set(data["rz_criterion"]) == {"lhp_ohm", "below_wp2_ohm"}
+    assert set(data["quantities"]) == set(lab1.QUANTITIES)
+    for name, q in data["quantities"].items():
+        assert set(q) == {"hand", "hand_op", "sim", "unit"}, name
+        assert all(isinstance(q[k], float) for k in ("hand", "hand_op", "sim")), name
+    assert data["design"]["Ibias"] == pytest.approx(20e-6) and data["design"]["L"] == pytest.approx(0.5e-6)
+    assert "WARNING" not in text
+
+
+def test_hand_op_agrees_with_the_simulation_for_every_quantity(lab1_start):
+    _, data, _ = lab1_start
+    for name, q in data["quantities"].items():
+        assert lab1.hand_op_agrees(SPEC, name, q["hand_op"], q["sim"]), (name, q)
+
+
+def test_rz_criteria_follow_gm9(lab1_start):
+    _, data, _ = lab1_start
+    gm9 = data["quantities"]["gm_m9"]["hand"]
+    assert data["rz_criterion"]["lhp_ohm"] == pytest.approx(1 / gm9)
+    assert data["rz_criterion"]["below_wp2_ohm"] > data["rz_criterion"]["lhp_ohm"]
+    assert data["quantities"]["wz"]["sim"] < 0    # Rz 3.6 k clears 1/gm9: left half plane
+
+
+def test_netlist_written_is_the_design_as_simulated(lab1_start):
+    _, _, net = lab1_start
+    d = design.load(design.LAB1_START)
+    assert net.read_text() == design.netlist(d)
+
+
+def test_sim_column_agrees_with_a_second_reading(lab1_start, tmp_path):
+    """wp1 of the fit against the -3 dB point of the sweep; wu against lab3's UGB (another bench)."""
+    from udamp import sim
+    _, data, net = lab1_start
+    q = data["quantities"]
+    figs = sim.run_points(SPEC, sim.plan(SPEC, "hand_lab1", ["typ"], [27.0], net, {"ibias": 20e-6, "cl": 3e-12}),
+                          tmp_path, 1)[0].figures
+    assert q["wp1"]["sim"] == pytest.approx(figs["wp1_rad_per_s"], rel=0.05)
+    lab3 = sim.run_points(SPEC, sim.plan(SPEC, "lab3", ["typ"], [27.0], net, {"ibias": 20e-6, "cl": 3e-12}),
+                          tmp_path, 1)[0].figures
+    assert q["wu"]["sim"] == pytest.approx(2 * math.pi * lab3["ugb_hz"], rel=0.02)
+    assert q["a0"]["sim"] == pytest.approx(10 ** (lab3["gain_db"] / 20), rel=0.05)
+
+
+@pytest.mark.parametrize("argv, match", [
+    (["--L", "0.05u"], "L"), (["--L", "20u"], "outside"), (["--ibias", "twenty"], "Ibias"),
+    (["--design", "tests/cases/designs/no_such_file.yaml"], "not found"),
+])
+def test_bad_input_is_a_clear_error_and_writes_nothing(tmp_path, argv, match):
+    proc, out, net = _hand(tmp_path, *argv)
+    assert proc.returncode == 2, proc.stdout + proc.stderr
+    assert "udamp: error:" in proc.stderr and match in proc.stderr, proc.stderr
+    assert not out.exists() and not net.exists()
+
+
+def test_nokit_is_a_clear_error(tmp_path):
+    env = {"UDAMP_KIT": "nokit", "PATH": "/usr/bin:/bin"}
+    proc = subprocess.run([sys.executable, "-m", "udamp.cli", "hand", "lab1", "--runs", str(tmp_path)],
+                          cwd=REPO, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+    assert proc.returncode == 2 and "kit 'nokit' not found" in proc.stderr, proc.stderr

@@ -58,7 +58,8 @@ and `.csparam`, the DUT netlist) and the spec decides pass or fail.
 | Rz | rppd 0.5u x 6u | nulling resistor, ~3.2 kohm | above 1/gm9 (0.71 kohm): the zero moves into the left half plane near p2; PM 69 deg against 54 deg with Rz shorted (the rz_short fault) |
 | Cc | cap_cmim 25u x 25u | Miller capacitor, ~1 pF | UGB = gm1/(2 pi Cc) ~ 18 MHz by hand, 17.6 MHz simulated |
 | Men_n, Men_p | 0.5u/0.13u, 1u/0.13u | en inverter | |
-| Moff_b, Moff_x | 1u/0.13u | power-down: ibias to vss, x to vdd | every current source and M9 off: 2 nA at tt 27 C |
+| Msw_b | 2u/0.13u | power-down: the series switch from the ibias pin to nbias (M6's diode), opened by en low, so the bias source gives nothing | minimum L: the kit's lv NMOS threshold falls with L (0.46 V at 0.13u, 0.22 V at 4u, tt 27 C), so a longer switch leaks more for the same drop; 2u keeps the drop at 10 uA at most 31 mV (slow, -40 C); it leaks 15 nA of the 266 nA at fast 125 C |
+| Moff_b, Moff_x | 1u/0.13u | power-down: nbias to vss, x to vdd | every current source and M9 off: 1.8 nA at tt 27 C, ibias pin counted |
 
 Kit facts found on the way (written here because they cost time):
 - lv PMOS in the kit's PSP model: a single finger wider than about 16 um simulates far too weak
