@@ -70,7 +70,7 @@ def test_control_lines_use_gt_lt_not_redirection():
 # The benches that feed the udamp_ota ibias pin, and the bias lines each of them holds verbatim:
 # a source with a real one's compliance (its current falls to zero with its headroom, so a cell
 # that opens its bias path draws nothing from it) and the pin's ammeter Vib.
-BIASED = ["lab3", "tian", "cmrr", "enable", "offset_mc", "pd", "slew", "thd"]
+BIASED = sorted(p.stem for p in BENCH_DIR.glob("*.cir") if "{ibias}" in p.read_text())
 BIAS_LINES = [
     "Vref vref 0 {vdd}",
     "Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)",

@@ -29,7 +29,8 @@ def test_nokit_through_the_cli_exits_2_with_a_message(tmp_path):
 
 
 def test_unknown_bench_and_corner_are_clear_errors(tmp_path):
-    for argv, msg in ((["sim", "lab9"], "no bench 'lab9'"), (["sim", "lab3", "--corners", "warm"], "unknown corner 'warm'")):
+    for argv, msg in ((["sim", "lab9"], "no bench 'lab9'"), (["sim", "lab3", "--corners", "warm"], "unknown corner 'warm'"),
+                      (["sim", "mos_char"], "takes parameters the spec's conditions do not hold: lch")):
         proc = subprocess.run([sys.executable, "-m", "udamp.cli", *argv, "--runs", str(tmp_path)],
                               capture_output=True, text=True)
         assert proc.returncode == 2 and msg in proc.stderr, proc.stderr

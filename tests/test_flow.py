@@ -38,7 +38,7 @@ def test_bench_over_all_corners_and_temps(tmp_path, bench):
     rows = [r for r in recs if r["kind"] != "info"]
     assert len(rows) == 9 * len(SPEC.rows_of(bench))
     assert all(r["value"] is not None for r in rows), [r for r in rows if r["value"] is None]
-    _keep(f"bench_{bench}", f"== {bench}: " + proc.stdout.split("\n\n", 1)[-1])
+    _keep(f"bench_{bench}", f"== {bench} at every corner and temperature\n" + proc.stdout)
 
 
 def test_signoff_passes_and_prints_its_table():

@@ -53,9 +53,18 @@ def bench_path(bench: str) -> Path:
     return path
 
 
+def bench_parameters(bench: str) -> set[str]:
+    """The names a bench's netlist takes in braces, e.g. {vdd} or {vcm+0.2}."""
+    code = "\n".join(l for l in bench_path(bench).read_text().splitlines() if not l.lstrip().startswith("*"))
+    return {name for expr in re.findall(r"\{([^}]*)\}", code) for name in re.findall(r"[A-Za-z_]\w*", expr)}
+
+
 def plan(spec: Spec, bench: str, corners: list[str], temps: list[float], dut: Path = CELL_NETLIST,
          overrides: dict[str, float] | None = None) -> list[Point]:
-    bench_path(bench)
+    missing = sorted(bench_parameters(bench) - set(spec.conditions) - set(overrides or {}))
+    if missing:
+        raise SpecError(f"bench {bench!r} takes parameters the spec's conditions do not hold: "
+                        f"{', '.join(missing)}; udamp's own commands run it (make char, udamp hand)")
     for c in corners:
         spec.corner(c)
     if not dut.is_file():

@@ -3,7 +3,8 @@ derivative, a set of nodal equations or a limit taken here, not out of a typed-i
 
 Approximations are taken the way the manual's section 10.5 hint takes them, and made explicit:
 - "lambda*Vds << 1": the factor (1 + lambda*Vds) is set to 1 after differentiation;
-- "gm >> gds": a limit gm -> oo of the ratio, at fixed gds;
+- "gm3 >> gds1 + gds3" (exercise 2): a limit gm3 -> oo; "gm >> gds" (the common-mode gain): every
+  gds scaled by eps -> 0 and the leading term kept;
 - "high-impedance nodes": R1 -> R1/eps, R2 -> R2/eps and the leading term as eps -> 0, which keeps
   the terms with the most gain in them (the Miller term of the first pole, for instance).
 """
@@ -20,6 +21,7 @@ gm1, gm2, gm3, gm4, gm9 = sp.symbols("g_m1 g_m2 g_m3 g_m4 g_m9", positive=True)
 gds1, gds2, gds3, gds4, gds5, gds7, gds9 = sp.symbols("g_ds1 g_ds2 g_ds3 g_ds4 g_ds5 g_ds7 g_ds9", positive=True)
 R1, R2, C1, C2, Cc, Rz = sp.symbols("R_1 R_2 C_1 C_2 C_c R_z", positive=True)
 A0, wp1, wp2, w = sp.symbols("A_0 omega_p1 omega_p2 omega", positive=True)
+Cox = sp.Symbol("C_ox", positive=True)
 s, vin = sp.symbols("s v_in")
 _eps = sp.symbols("epsilon", positive=True)
 
@@ -29,19 +31,25 @@ def _lambda_vds_small(expr: sp.Expr) -> sp.Expr:
     return sp.simplify(expr.subs(Vds, 0))
 
 
-def _high_gain(expr: sp.Expr) -> sp.Expr:
-    """Leading term when R1 and R2 (the high-impedance nodes' resistances) are large."""
-    scaled = expr.subs({R1: R1 / _eps, R2: R2 / _eps}, simultaneous=True)
-    return sp.simplify(sp.limit(scaled * _eps ** _order(scaled), _eps, 0))
-
-
-def _order(expr: sp.Expr) -> int:
-    """The power of 1/eps that dominates expr (expr ~ eps**-order as eps -> 0)."""
+def _leading(expr: sp.Expr, scale: dict) -> sp.Expr:
+    """The leading term of expr once each symbol is scaled by a power of eps and eps -> 0
+    (eps set back to 1 after: the scaled symbols stand for themselves again)."""
+    scaled = expr.subs(scale, simultaneous=True)
     for order in range(-4, 5):
-        lim = sp.limit(expr * _eps ** order, _eps, 0)
+        lim = sp.limit(scaled * _eps ** order, _eps, 0)
         if lim.is_finite and lim != 0:
-            return order
-    raise ValueError(f"no leading power of 1/eps in {expr}")
+            return sp.simplify(lim)
+    raise ValueError(f"no leading term of {expr}")
+
+
+def _high_gain(expr: sp.Expr) -> sp.Expr:
+    """Large R1 and R2 (the high-impedance nodes): the terms with the most gain in them."""
+    return _leading(expr, {R1: R1 / _eps, R2: R2 / _eps})
+
+
+def _gm_over_gds(expr: sp.Expr) -> sp.Expr:
+    """Every gm far above every gds."""
+    return _leading(expr, {g: g * _eps for g in (gds1, gds3, gds5)})
 
 
 @dataclass(frozen=True)
@@ -81,8 +89,7 @@ def _transistor() -> tuple[sp.Expr, sp.Expr, sp.Expr, sp.Expr]:
     vgs_of_id = [r for r in sp.solve(sp.Eq(Id, id_sat), Vgs) if r.subs({Id: 1, kp: 1, W: 1, L: 1, Vth: 0}).is_positive]
     gm = _lambda_vds_small(sp.diff(id_sat, Vgs).subs(Vgs, vgs_of_id[0]))
     gds = _lambda_vds_small(sp.diff(id_sat, Vds).subs(Vgs, vgs_of_id[0]))
-    cox = sp.Symbol("C_ox", positive=True)
-    cgs = sp.Rational(2, 3) * W * L * cox
+    cgs = sp.Rational(2, 3) * W * L * Cox
     return id_sat, cgs, gm, gds
 
 
@@ -108,16 +115,6 @@ def _symmetric(expr: sp.Expr) -> sp.Expr:
     """The manual's symmetric bias point, then gm3 >> gds1 + gds3."""
     sym = expr.subs({gm2: gm1, gm4: gm3, gds2: gds1, gds4: gds3}, simultaneous=True)
     return sp.simplify(sp.limit(sym, gm3, sp.oo))
-
-
-def _gm_over_gds(expr: sp.Expr) -> sp.Expr:
-    """Leading term when every gm is far above every gds (all gds scaled by eps -> 0)."""
-    scaled = expr.subs({g: g * _eps for g in (gds1, gds3, gds5)}, simultaneous=True)
-    for order in range(-3, 4):
-        lim = sp.limit(scaled * _eps ** order, _eps, 0)
-        if lim.is_finite and lim != 0:
-            return sp.simplify(lim * _eps ** -order).subs(_eps, 1)
-    raise ValueError(f"no leading term in {expr}")
 
 
 def _two_stage() -> tuple[sp.Expr, sp.Expr, sp.Expr, sp.Expr]:

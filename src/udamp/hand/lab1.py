@@ -85,8 +85,7 @@ def hand_small_signal(d: designmod.Design, devs: dict[str, Device]) -> SmallSign
         g[f"gm{n[1:]}"] = float(der.gm.subs(at))
         g[f"gds{n[1:]}"] = float(der.gds.subs(at))
     del g["gm5"]   # the tail enters only by its output conductance
-    cox = derive.sp.Symbol("C_ox", positive=True)
-    c1 = float(der.cgs.subs({derive.W: d.wout, derive.L: d.l, cox: devs["m9"].lc.cox_f_per_m2}))
+    c1 = float(der.cgs.subs({derive.W: d.wout, derive.L: d.l, derive.Cox: devs["m9"].lc.cox_f_per_m2}))
     return SmallSignal(**g, c1=c1, c2=d.cl, cc=d.cc, rz=d.rz)
 
 
@@ -139,16 +138,15 @@ def hand_op_agrees(spec: Spec, name: str, hand_op: float, simulated: float) -> b
 
 def _warnings(spec: Spec, lab: Lab1, figs: dict[str, float]) -> list[str]:
     out = []
-    vcm = spec.conditions["vcm"]
-    if abs(figs.get("out_dc_v", math.nan) - vcm) > OUT_DC_TOL_V or math.isnan(figs.get("out_dc_v", math.nan)):
-        out.append(f"out sits at {figs.get('out_dc_v', math.nan):.3f} V in the open loop, not near vcm = {vcm} V: "
+    vcm, out_dc = spec.conditions["vcm"], figs.get("out_dc_v", math.nan)
+    if not abs(out_dc - vcm) <= OUT_DC_TOL_V:
+        out.append(f"out sits at {out_dc:.3f} V in the open loop, not near vcm = {vcm} V: "
                    "the simulated small-signal values are not at the design's bias point")
+    q = lab.hand_op
     if not lab.split:
-        q = lab.hand_op
         out.append(f"the poles are not split (wp1 {q['wp1']:.3g}, wp2 {q['wp2']:.3g}, wp3 {q['wp3']:.3g} rad/s; "
                    f"needed wp2 > {SPLIT_MIN:g} wp1 and wp3 > {SPLIT3_MIN:g} wp2): "
                    "the dominant-pole approximation (eq. 12) does not hold")
-    q = lab.hand_op
     if q["wp2"] < ONE_POLE_MIN * q["wu"]:
         out.append(f"wp2 = {q['wp2']:.3g} rad/s is below {ONE_POLE_MIN:g} x wu = {q['wu']:.3g} rad/s: eq. 20's "
                    "one-pole view of |A| near wu (and so eq. 21) does not hold")

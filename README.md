@@ -14,7 +14,7 @@ make test     # install, print the unmet list, run every test (benches over corn
 
 Both call `scripts/setup.sh` first: `apt-get update`, the Debian packages used (make, python3-venv;
 Debian's ngspice/klayout/magic/netgen only where the image lacks its own), then a `.venv` with
-this package and pytest. The IHP kit must be in `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
+this package (PyYAML, sympy, numpy) and pytest. The IHP kit must be in `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
 CI runs `bash .ci/run`, which is `make test`.
 
 ## Commands
@@ -25,18 +25,24 @@ CI runs `bash .ci/run`, which is `make test`.
 | `udamp unmet` | the one list of figures not yet met (rows in the spec's `unmet` and rows no bench measures) |
 | `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at typ 27 C; a table of steps and of figures before and after extraction |
 | `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
+| `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
+| `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
 
-`hand`, `tile`, `grade` and `sheet` come with later issues.
+`tile`, `grade` and `sheet` come with later issues.
 
 ## Layout of the repository
 
 ```
 spec/udamp_ota.yaml    the only source of limits, conditions and corner pairs (and the unmet list)
 cells/udamp_ota.spice  the op-amp, kit devices only
+designs/*.yaml         lab designs: the manual's Table 5 parameters (a lab 2 hand-in has this form)
+char/sg13_lv_mos.csv   long-channel parameters per type, L and current density (made by `make char`)
 benches/*.cir          ngspice decks; each includes the per-run setup.spice and prints FIGURE lines
 layout/udamp_ota.py    KLayout generator (kit PCells), sizes parsed from the cell netlist
 signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction; Magic Tcl
-src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layout_flow, signoff, faults
+src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layout_flow, signoff, faults,
+                       design (design files, the netlist writer), char (the long-channel table),
+                       hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report)
 tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs
 runs/ build/           ignored: run folders, GDS, reports, extraction output
 ```
@@ -70,17 +76,101 @@ Kit facts found on the way (written here because they cost time):
 
 Input common mode 0.6 V (spec): it leaves 0.29 V across the tail and 0.48 V across M2 (x at 0.78 V).
 
-## Where it stands (issue 2)
+## Lab 1: the hand analysis (`udamp hand lab1`)
 
-All binding rows are met at typ, slow and fast and at -40, 27 and 125 C (worst cases: gain 63.7 dB
-at fast 125 C, UGB 11.9 MHz at slow 125 C, PM 63.3 deg at fast 125 C, supply 97.4 uA at fast -40 C,
-offset sigma 1.23 mV at slow 125 C over 30 seeded samples, enable 196 ns at slow 125 C). After
-extraction at typ 27 C: 65.4 dB, 17.05 MHz, 66.7 deg, 95.0 uA. Two stretch rows miss and are
-printed every run: CMRR 48-56 dB (>= 70 dB asked; it falls with the tail current, so it is the
-pair's DIBL-driven imbalance between n1 and x, not the tail's output resistance), and power-down
-current 267 nA at fast 125 C (100 nA asked; 2 nA at typ 27 C; the off M9/M7 stack leaks).
+The TSEK37 manual's Part I, exercises 1-7, derived in sympy (`src/udamp/hand/derive.py`): gm and gds
+by differentiating the long-channel Id(Vgs, Vds) and eliminating Vgs; A1 and R1 from the nodal
+equations of the pair with its mirror load (then the symmetric bias and gm3 >> gds); the two-stage
+transfer function from the nodal equations of Figure 5 with Cc and Rz; wp1 = 1/b1 and wp2 = b1/b2 from
+its denominator (eq. 11-15) and their high-gain forms (section 10.5); the zero (eq. 17) as the root of
+its numerator; both Rz criteria of eq. 18 solved for Rz; wu from the one-pole |A| = 1 (eq. 20-21);
+and, for the specification milestone, the first stage's common-mode gain with the tail's gds5.
+
+```
+udamp hand lab1 --ibias 20u --L 0.5u --json lab1.json --netlist lab1.spice
+```
+
+prints each expression and its value for the design, the Figure 5 element values, then one row per
+quantity: **hand** (the expressions with the long-channel parameters of `char/sg13_lv_mos.csv`,
+taken per device at its own current density), **hand_op** (the same expressions with the
+simulator's own gm, gds and capacitances, the manual's section 7.7 way, and Rz and Cc as the lone
+kit devices simulate them), **sim**, the two ratios, and whether hand_op lands inside the spec's
+`hand_op_tolerance` of sim (1.5 dB on a gain, 25 % on a frequency). The simulation is the design's
+netlist at typ, 27 C: the operating point and gains from `benches/hand_lab1.cir`; the poles and the
+zero from a vector fit (`hand/vectfit.py`) of its open-loop sweep, since ngspice's `pz` gave
+different, partly spurious roots for the same circuit from one deck to the next. A warning is
+printed wherever an approximation does not hold (the poles not split: wp2 > 4 wp1 and Rz's pole
+wp3 > 10 wp2; wp2 below 1.5 wu; a right-half-plane zero; out not near vcm).
+
+The committed starting design, `designs/lab1_start.yaml` (its reasons are in the file), at the
+command's own Ibias 20 uA and L 0.5 um, gives (CI regenerates this table in `build/ci/hand_lab1.txt`):
+
+| quantity | hand | hand_op | sim | hand/sim | hand_op/sim | simulated gm/Id |
+|---|---|---|---|---|---|---|
+| gm_m1 | 279.2 uS | 347.6 uS | 347.6 uS | 0.80 | 1.00 | 17.4 /V |
+| gds_m1 | 22.04 uS | 17.08 uS | 17.08 uS | 1.29 | 1.00 | |
+| gm_m3 | 196.8 uS | 203.6 uS | 203.6 uS | 0.97 | 1.00 | 10.2 /V |
+| gds_m3 | 2.849 uS | 2.752 uS | 2.752 uS | 1.04 | 1.00 | |
+| gm_m7 | 526.6 uS | 638.8 uS | 638.8 uS | 0.82 | 1.00 | 9.5 /V |
+| gds_m7 | 31.75 uS | 24.41 uS | 24.41 uS | 1.30 | 1.00 | |
+| gm_m9 | 590.4 uS | 654.7 uS | 654.7 uS | 0.90 | 1.00 | 9.7 /V |
+| gds_m9 | 8.546 uS | 7.945 uS | 7.945 uS | 1.08 | 1.00 | |
+| a1 | 11.22 | 17.53 | 17.30 | 0.65 | 1.01 | |
+| a2 | 14.65 | 20.24 | 20.24 | 0.72 | 1.00 | |
+| a0 | 164.4 | 354.8 | 350.2 | 0.47 | 1.01 | |
+| wp1 | 487.8 krad/s | 292.8 krad/s | 283.7 krad/s | 1.72 | 1.03 | |
+| wp2 | 198.6 Mrad/s | 211.4 Mrad/s | 229.9 Mrad/s | 0.86 | 0.92 | |
+| wz | -174.9 Mrad/s | -160.8 Mrad/s | -159.2 Mrad/s | 1.10 | 1.01 | |
+| wu | 93.06 Mrad/s | 115.9 Mrad/s | 108.6 Mrad/s | 0.86 | 1.07 | |
+
+Rz criteria (eq. 18): the zero is in the left half plane for Rz > 1/gm9 = 1.69 kohm and below wp2
+for Rz > 3.48 kohm (hand); the design's 3.6 kohm clears both, and the simulated zero is at -159 Mrad/s.
+
+Where the long-channel column misses, and why:
+- **DIBL** dominates at L = 0.5 um. The lv NMOS's lambda there is 0.5-1.1 /V (0.14 /V for the
+  PMOS), so lambda*Vds is 0.3-0.7, not << 1 as eq. 4-5 assume. gds = lambda*Id then overestimates
+  the NMOS output conductance by about 30 % (the (1 + lambda*Vds) the textbook drops), and the
+  mu*Cox fitted with that factor divided out gives a gm about 20 % low. Both push A1, A2 and A0 down
+  (A0 at 0.47 of the simulation, -6.6 dB) and wp1 = 1/(gm9 R1 R2 Cc) up by the same factor. The PMOS
+  (M3, M9), whose lambda*Vds is about 0.08, lands within 10 % on gm and gds.
+- **Weak and moderate inversion**: the pair runs at a simulated gm/Id of 17.4 /V, where the square
+  law's sqrt(Id) line only holds over a narrow window of current density; the table is taken at each
+  device's own density (a one-decade fit), which keeps this error small here, but a device far from
+  any strong-inversion point would see gm from 2 Id/Vov grow without bound, while the simulator
+  caps gm/Id near 25-30 /V.
+- **Velocity saturation and mobility degradation** show in the table as mu*Cox that stops rising
+  with density (NMOS 231 uA/V2 at 10 uA per square against 97 at 1 uA): no device of this design runs
+  that hard (the output stage is at gm/Id 9.5 /V), so it adds little here.
+- **Parasitics**: the hand C1 is Cgs9 alone (eq. 1); the simulator adds M9's overlap and the drain
+  junctions of M2 and M4 (C1 = 104 fF against 85 fF), part of why wp2 lands low.
+The hand_op column closes every one of these gaps: with the simulator's own small-signal values the
+derived expressions land within 1.01 (gains) and 0.92-1.07 (frequencies) of the simulation.
+
+## The specification milestone (issue 5)
+
+Every row of `spec/udamp_ota.yaml` now carries its decision beside the brief's figure
+(`brief_limit`), and the table is fixed after this milestone. A revised limit moves once, at most
+6 dB, 10 deg or a factor of 2 (`udamp.spec` refuses anything else on load; tests hold each case).
+
+| row | kind | limit | brief | decision |
+|---|---|---|---|---|
+| gain_db, ugb_hz, pm_deg | binding | >= 60 dB, >= 10 MHz, >= 60 deg | the same | confirmed; PM is read by the lab's open-loop method (lab3), and the Tian loop probe is held to it within 4 deg at all 9 corner-temperature points |
+| supply_current_a | binding | <= 150 uA | <= 150 uA | confirmed; now counts vdd and the ibias pin, fed by a source whose current falls with its headroom |
+| offset_sigma_v, enable_time_s | binding | <= 2 mV, <= 1 us | the same | confirmed |
+| slew_v_per_s, thd_pct | stretch | >= 5 V/us, < 1 % | the same | confirmed |
+| cmrr_db | stretch | >= 64 dB | >= 70 dB | revised: the derived first-stage CMRR1 = 2 gm1 gm3 / (gds5 (gds1 + gds3)) = A1 * 2 gm3/gds5; at 1.2 V the tail keeps 0.25-0.3 V (no cascode) and the lv NMOS keeps gds/Id near 0.3 /V even at L = 4 um, so the symmetric stage reaches about 63 dB; 70 dB needs gds5/Id5 near 0.12 /V |
+| pd_current_a | stretch | <= 100 nA | <= 100 nA | confirmed: the hot-corner leakage is the off M9 (sized by the speed rows) and the x-M2-M5 path; a stacked header and a tail switch would cut it, so it is a design task, not a limit of the topology |
+
+## Where it stands (issue 5)
+
+All binding rows are met at typ, slow and fast and at -40, 27 and 125 C; the reports CI prints
+(`build/ci/bench_*.txt`) hold every figure at every point. The supply current now includes the
+10 uA of the ibias pin (worst 107.4 uA at fast -40 C). In power-down the cell opens its bias path
+(Msw_b) instead of shunting the pin, so it draws nA, pin counted; the old cell drew the whole
+10 uA from its bias source. Two stretch rows miss and are printed every run: CMRR (48-56 dB against
+64 dB) and the power-down current at 125 C (103 nA typ, 266 nA fast, against 100 nA).
 
 ![layout](docs/udamp_ota_layout.png)
 
-The layout (87.1 x 26.2 um) is a first, compact placement: two NMOS rows in a ptap ring, the PMOS
+The layout (89.2 x 26.2 um) is a first, compact placement: two NMOS rows in a ptap ring, the PMOS
 row in an n-well with an ntap ring, Rz, then Cc; one Metal4 trunk per net. Matched arrays later.
