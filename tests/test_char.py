@@ -78,8 +78,8 @@ def test_interpolation_lies_between_neighbours(mos):
 @pytest.mark.parametrize("mos, l, d, message", [
     ("nmos", 0.1e-6, 1e-6, r"nmos L \(m\)=1e-07 is outside the table's range 1.3e-07 .. 8e-06"),
     ("pmos", 10e-6, 1e-6, r"pmos L \(m\)=1e-05 is outside the table's range 1.3e-07 .. 8e-06"),
-    ("nmos", L_REF, 0.005e-6, r"nmos density Id\*L/W \(A per square\)=5e-09 is outside .* 1e-08 .. 1e-05"),
-    ("pmos", L_REF, 10e-6, r"pmos density Id\*L/W \(A per square\)=1e-05 is outside .* 1e-08 .. 3e-06"),
+    ("nmos", L_REF, 0.005e-6, r"nmos density Id\*L/W \(A per square\)=5e-09 is outside .* 1e-08 .. 3e-05"),
+    ("pmos", L_REF, 30e-6, r"pmos density Id\*L/W \(A per square\)=3e-05 is outside .* 1e-08 .. 1e-05"),
     ("nfet", L_REF, 1e-6, r"unknown device type 'nfet'; the table holds nmos, pmos"),
 ])
 def test_outside_the_table_is_a_clear_error(mos, l, d, message):
@@ -137,8 +137,9 @@ def test_stale_check_flags_a_row_just_past_one_percent(rerun):
 
 def test_square_law_gives_back_the_simulated_id_in_strong_inversion(rerun):
     _, sweep = rerun
+    # strong inversion, and saturated over the whole |Vds| range checked
     strong = [p for p in (TABLE.params(m, L_REF, d) for m in char.TYPES for d in char.DENSITY_GRID_A[m])
-              if p.vgs_v - p.vth_v >= VOV_STRONG_V]
+              if p.vgs_v - p.vth_v >= VOV_STRONG_V and p.vdsat_v + char.VDSAT_MARGIN_V <= min(VDS_CHECK)]
     assert {p.mos for p in strong} == set(char.TYPES) and len(strong) >= 4
     for p in strong:
         sim_id = {v: sweep[p.mos][v].id_at(p.vgs_v) for v in VDS_CHECK}

@@ -32,13 +32,17 @@ TYPES = ("nmos", "pmos")
 CORNER, TEMP_C = "typ", 27.0
 W_M = 4e-6  # one finger of 4 um: the netlist writer's finger, and wide single PMOS fingers simulate wrongly
 L_GRID_M = (0.13e-6, 0.18e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1e-6, 1.4e-6, 2e-6, 2.8e-6, 4e-6, 8e-6)
-# Densities (A per square). The top is where the fit window's upper end (d * sqrt(10)) is still
-# reached at |Vgs| = vdd, |Vds| = 0.6 V at every L: the pmos carries only ~22 uA/sq there at
-# L = 0.13u, the nmos ~52 uA/sq (fit_length raises CharError if a window leaves the sweep).
+# Densities (A per square), from weak inversion to what |Vgs| = vdd gives at |Vds| = 0.6 V: the
+# pmos carries ~22 uA/sq there at L = 0.13u, the nmos ~52 uA/sq. Near that top the fit window is
+# cut at the sweep's end; it must still reach TOP_SPAN above d (fit_point raises CharError if not).
 DENSITY_GRID_A = {
-    "nmos": (0.01e-6, 0.03e-6, 0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6),
-    "pmos": (0.01e-6, 0.03e-6, 0.1e-6, 0.3e-6, 1e-6, 3e-6),
+    "nmos": (0.01e-6, 0.03e-6, 0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6, 30e-6),
+    "pmos": (0.01e-6, 0.03e-6, 0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6),
 }
+TOP_SPAN = 1.5
+# lambda is fitted in saturation only: from this far above the device's own vdsat (at the highest
+# densities vdsat passes the line's 0.3 V start)
+VDSAT_MARGIN_V = 0.05
 VDS_REF_V = 0.6
 VDS_LAMBDA_V = (0.3, 0.9)  # the |Vds| range of the lambda line; the sweep's |Vds| range too
 VDS_STEP_V = 0.05
@@ -147,11 +151,16 @@ def fit_point(sweep: Sweep, mos: str, l_m: float, d: float, cox: float) -> LongC
     w_over_l = W_M / l_m
     ref = _curve(sweep, mos, VDS_REF_V)
     lo, hi = (d * w_over_l * 10 ** (s * WINDOW_DECADES / 2) for s in (-1, 1))
-    if not ref.id_a[0] <= lo or not hi <= ref.id_a[-1]:
-        raise CharError(f"{mos} L={l_m:g}: the fit window {lo:g}..{hi:g} A leaves the sweep "
-                        f"({ref.id_a[0]:g}..{ref.id_a[-1]:g} A)")
+    hi = min(hi, ref.id_a[-1])
+    if not ref.id_a[0] <= lo or not hi >= TOP_SPAN * d * w_over_l:
+        raise CharError(f"{mos} L={l_m:g}: the fit window {lo:g}..{hi:g} A around {d * w_over_l:g} A "
+                        f"leaves the sweep ({ref.id_a[0]:g}..{ref.id_a[-1]:g} A)")
     vgs, i, t = ref.vgs_at(d * w_over_l)
-    lam_vds = [v for v in sorted(sweep[mos]) if VDS_LAMBDA_V[0] <= v <= VDS_LAMBDA_V[1]]
+    vdsat = ref.vdsat_v[i] + t * (ref.vdsat_v[i + 1] - ref.vdsat_v[i])
+    start = max(VDS_LAMBDA_V[0], vdsat + VDSAT_MARGIN_V)
+    lam_vds = [v for v in sorted(sweep[mos]) if start <= v <= VDS_LAMBDA_V[1]]
+    if len(lam_vds) < 3:
+        raise CharError(f"{mos} L={l_m:g} d={d:g}: vdsat {vdsat:.3f} V leaves too few |Vds| points for lambda")
     slope, id0 = _line(lam_vds, [_curve(sweep, mos, v).id_at(vgs) for v in lam_vds])
     lam = slope / id0
     win = [(g, x) for g, x in zip(ref.vgs_v, ref.id_a) if lo <= x <= hi]
@@ -162,7 +171,7 @@ def fit_point(sweep: Sweep, mos: str, l_m: float, d: float, cox: float) -> LongC
         kp_a_per_v2=2 * a * a / (w_over_l * (1 + lam * VDS_REF_V)),  # (1 + lambda*Vds) divided out
         lambda_per_v=lam,
         gm_over_id_per_v=gm_over_id[0] + t * (gm_over_id[1] - gm_over_id[0]),
-        vdsat_v=ref.vdsat_v[i] + t * (ref.vdsat_v[i + 1] - ref.vdsat_v[i]),
+        vdsat_v=vdsat,
         cox_f_per_m2=cox,
     )
 

@@ -24,8 +24,9 @@ QUANTITIES = {
 }
 # out must sit this close to vcm in the opened loop, or the bias point is not the design's
 OUT_DC_TOL_V = 0.1
-# eq. 20 takes |A| near wu from the first pole alone; with wp2 below this many wu it does not hold
-ONE_POLE_MIN = 1.5
+# eq. 20 takes |A| near wu from the first pole alone: the zero and wp2 change it there by
+# |1 + j wu/wz| / |1 + j wu/wp2|, and past this factor (either way) eq. 21 does not hold
+ONE_POLE_MAX = 1.2
 
 
 @dataclass(frozen=True)
@@ -70,7 +71,8 @@ def devices(d: designmod.Design, table: char.Table) -> dict[str, Device]:
             out[n] = Device(n, mos, w, i, table.params(mos, d.l, i * d.l / w))
         except char.CharError as e:
             raise char.CharError(f"{n.upper()} ({mos}, Id {i:.3g} A, W {w:.3g} m, L {d.l:.3g} m): {e}; "
-                                 "the long-channel table (char/sg13_lv_mos.csv) covers no such device") from e
+                                 "the long-channel table (char/sg13_lv_mos.csv) covers no such device; a wider W or less "
+                                 "current brings its density into the table") from e
     return out
 
 
@@ -147,9 +149,10 @@ def _warnings(spec: Spec, lab: Lab1, figs: dict[str, float]) -> list[str]:
         out.append(f"the poles are not split (wp1 {q['wp1']:.3g}, wp2 {q['wp2']:.3g}, wp3 {q['wp3']:.3g} rad/s; "
                    f"needed wp2 > {SPLIT_MIN:g} wp1 and wp3 > {SPLIT3_MIN:g} wp2): "
                    "the dominant-pole approximation (eq. 12) does not hold")
-    if q["wp2"] < ONE_POLE_MIN * q["wu"]:
-        out.append(f"wp2 = {q['wp2']:.3g} rad/s is below {ONE_POLE_MIN:g} x wu = {q['wu']:.3g} rad/s: eq. 20's "
-                   "one-pole view of |A| near wu (and so eq. 21) does not hold")
+    beside = abs(1 + 1j * q["wu"] / q["wz"]) / abs(1 + 1j * q["wu"] / q["wp2"])
+    if not 1 / ONE_POLE_MAX <= beside <= ONE_POLE_MAX:
+        out.append(f"the zero ({q['wz']:.3g} rad/s) and wp2 ({q['wp2']:.3g} rad/s) change |A| at wu = {q['wu']:.3g} "
+                   f"rad/s by {beside:.2f} x: eq. 20's one-pole view (and so eq. 21) does not hold")
     if lab.design.rz < q["rz_lhp"]:
         out.append(f"Rz = {lab.design.rz:.4g} ohm is below 1/gm9 = {q['rz_lhp']:.4g} ohm (eq. 18): "
                    "the zero is in the right half plane")
