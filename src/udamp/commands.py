@@ -3,8 +3,10 @@ exit status. The CLI parses; these run."""
 from __future__ import annotations
 
 import json
+import os
 import sys
 from argparse import Namespace
+from pathlib import Path
 
 from . import report, sim, spec as specmod
 
@@ -34,8 +36,9 @@ def hand_cmd(args: Namespace) -> int:
     d = design.load(args.design or design.LAB1_START)
     changes = {k: v for k, v in (("ibias", args.ibias), ("l", args.l), ("cc", args.cc), ("rz", args.rz)) if v}
     d = d.replace(**changes) if changes else d
+    runs = args.runs or Path("runs") / "hand" / f"{d.name or 'design'}-{os.getpid()}"
     try:
-        lab = lab1.run(spec, d, args.runs, args.workers)
+        lab = lab1.run(spec, d, runs, args.workers)
     except measured.MeasureError as e:
         raise RunFailed(str(e)) from e
     print(hand_report.text(lab))
