@@ -121,7 +121,8 @@ def _hand(tmp_path, *argv):
     out = tmp_path / "lab1.json"
     net = tmp_path / "lab1.spice"
     proc = subprocess.run([sys.executable, "-m", "udamp.cli", "hand", "lab1", *argv, "--json", str(out),
-                           "--netlist", str(net), "--runs", str(tmp_path / "runs")],
+                           "--netlist", str(net), "--plot", str(tmp_path / "bode.png"),
+                           "--runs", str(tmp_path / "runs")],
                           cwd=REPO, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
     return proc, out, net
 
@@ -131,6 +132,7 @@ def lab1_start(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("hand")
     proc, out, net = _hand(tmp, "--ibias", "20u", "--L", "0.5u")
     assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert (tmp / "bode.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     (REPO / "build" / "ci").mkdir(parents=True, exist_ok=True)
     (REPO / "build" / "ci" / "hand_lab1.txt").write_text("== udamp hand lab1 --ibias 20u --L 0.5u\n" + proc.stdout)
     return proc.stdout, json.loads(out.read_text()), net
@@ -193,7 +195,7 @@ def test_bad_input_is_a_clear_error_and_writes_nothing(tmp_path, argv, match):
     proc, out, net = _hand(tmp_path, *argv)
     assert proc.returncode == 2, proc.stdout + proc.stderr
     assert "udamp: error:" in proc.stderr and match in proc.stderr, proc.stderr
-    assert not out.exists() and not net.exists()
+    assert not out.exists() and not net.exists() and not (tmp_path / "bode.png").exists()
 
 
 def test_nokit_is_a_clear_error(tmp_path):
@@ -201,3 +203,17 @@ def test_nokit_is_a_clear_error(tmp_path):
     proc = subprocess.run([sys.executable, "-m", "udamp.cli", "hand", "lab1", "--runs", str(tmp_path)],
                           cwd=REPO, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
     assert proc.returncode == 2 and "kit 'nokit' not found" in proc.stderr, proc.stderr
+
+
+def test_the_cmrr_revision_reason_holds_for_the_signed_off_cell(tmp_path):
+    """The spec revised CMRR to 64 dB because the derived first-stage CMRR1 of this topology at
+    1.2 V stays below the brief's 70 dB: hold that with the cell's own small-signal values, and
+    hold the simulated CMRR (cmrr bench) at or below that symmetric figure."""
+    from udamp import sim
+    from udamp.hand import measured
+    (op,) = sim.run_points(SPEC, sim.plan(SPEC, "hand_lab1", ["typ"], [27.0]), tmp_path, 1)
+    ss = measured.hand_op_small_signal(op.figures, SPEC.conditions["cl"], 1e-12, 3e3)
+    cmrr1_db = 20 * math.log10(evaluate(ss)["cmrr1"])
+    assert cmrr1_db < SPEC.rows["cmrr_db"].brief_limit
+    (cm,) = sim.run_points(SPEC, sim.plan(SPEC, "cmrr", ["typ"], [27.0]), tmp_path, 1)
+    assert cm.figures["cmrr_db"] <= cmrr1_db + 1.0, (cm.figures["cmrr_db"], cmrr1_db)

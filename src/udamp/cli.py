@@ -43,6 +43,8 @@ def _parser() -> argparse.ArgumentParser:
     h.add_argument("--rz", help="nulling resistor, e.g. 3.3k; 0 for none (default: the design's)")
     h.add_argument("--json", type=Path, help="also write design, Rz criteria and quantities as JSON here")
     h.add_argument("--netlist", type=Path, help="also write the simulated netlist here")
+    h.add_argument("--plot", type=Path, help="the Bode plot (sim, hand_op, hand) as PNG here "
+                   "(default: bode_lab1.png in the run folder)")
     h.add_argument("--runs", type=Path, help="run folder (default: runs/hand/<design>-<process id>, so runs side "
                    "by side never share one)")
     h.add_argument("--workers", type=int, default=2, help="parallel ngspice runs")

@@ -31,7 +31,7 @@ class RunFailed(RuntimeError):
 
 def hand_cmd(args: Namespace) -> int:
     from . import design
-    from .hand import lab1, measured, report as hand_report  # sympy loads only for this command
+    from .hand import lab1, measured, plot, report as hand_report  # sympy loads only for this command
     spec = specmod.load()
     d = design.load(args.design or design.LAB1_START)
     changes = {k: v for k, v in (("ibias", args.ibias), ("l", args.l), ("cc", args.cc), ("rz", args.rz)) if v}
@@ -42,6 +42,7 @@ def hand_cmd(args: Namespace) -> int:
     except measured.MeasureError as e:
         raise RunFailed(str(e)) from e
     print(hand_report.text(lab))
+    print(f"Bode plot: {plot.bode(lab, args.plot or runs / 'bode_lab1.png')}")
     if args.json:
         args.json.parent.mkdir(parents=True, exist_ok=True)
         args.json.write_text(json.dumps(hand_report.as_json(lab), indent=1) + "\n")

@@ -37,7 +37,7 @@ class SmallSignal:
     rz: float
 
 
-def _subs(ss: SmallSignal) -> dict[sp.Symbol, float]:
+def substitutions(ss: SmallSignal) -> dict[sp.Symbol, float]:
     values = {d.gm1: ss.gm1, d.gds1: ss.gds1, d.gm3: ss.gm3, d.gds3: ss.gds3, d.gds5: ss.gds5, d.gm9: ss.gm9,
               d.C1: ss.c1, d.C2: ss.c2, d.Cc: ss.cc, d.Rz: ss.rz}
     der = d.derive()
@@ -49,7 +49,7 @@ def _subs(ss: SmallSignal) -> dict[sp.Symbol, float]:
 def evaluate(ss: SmallSignal) -> dict[str, float]:
     """Every lab-1 quantity (SI; gains as magnitudes, wz signed as in 1 - s/wz)."""
     der = d.derive()
-    v = _subs(ss)
+    v = substitutions(ss)
     out = {f"gm_m{n}": getattr(ss, f"gm{n}") for n in (1, 3, 7, 9)}
     out |= {f"gds_m{n}": getattr(ss, f"gds{n}") for n in (1, 3, 7, 9)}
     out["a1"] = abs(float(der.a1.subs(v)))
@@ -68,7 +68,7 @@ def evaluate(ss: SmallSignal) -> dict[str, float]:
 def exact_roots(ss: SmallSignal) -> tuple[list[complex], list[complex]]:
     """Roots of the derived denominator (poles) and numerator (zeros), in rad/s, by magnitude."""
     der = d.derive()
-    v = _subs(ss)
+    v = substitutions(ss)
     poles = [complex(r) for r in sp.Poly(der.den.subs(v), d.s).nroots()]
     num = sp.Poly(der.num.subs(v), d.s)
     zeros = [complex(r) for r in num.nroots()] if num.degree() > 0 else []

@@ -8,13 +8,13 @@ layout, DRC, LVS, extraction and post-layout simulation. Each step is a gate in 
 ## Set-up on a fresh machine (Debian 13, the `chip` machine kind, root)
 
 ```
-make main     # install, simulate the op-amp at typical, sign off its layout; prints the figure tables
+make main     # install, lab 1's hand analysis, simulate the op-amp at typical, sign off its layout
 make test     # install, print the unmet list, run every test (benches over corners, MC, sign-off, faults)
 ```
 
 Both call `scripts/setup.sh` first: `apt-get update`, the Debian packages used (make, python3-venv;
 Debian's ngspice/klayout/magic/netgen only where the image lacks its own), then a `.venv` with
-this package (PyYAML, sympy, numpy) and pytest. The IHP kit must be in `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
+this package (PyYAML, sympy, numpy, matplotlib) and pytest. The IHP kit must be in `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
 CI runs `bash .ci/run`, which is `make test`.
 
 ## Commands
@@ -25,7 +25,7 @@ CI runs `bash .ci/run`, which is `make test`.
 | `udamp unmet` | the one list of figures not yet met (rows in the spec's `unmet` and rows no bench measures) |
 | `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at typ 27 C; a table of steps and of figures before and after extraction |
 | `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
-| `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
+| `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
 | `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
 
 `tile`, `grade` and `sheet` come with later issues.
@@ -122,6 +122,12 @@ command's own Ibias 20 uA and L 0.5 um, gives (CI regenerates this table in `bui
 | wp2 | 198.6 Mrad/s | 211.4 Mrad/s | 229.9 Mrad/s | 0.86 | 0.92 | |
 | wz | -174.9 Mrad/s | -160.8 Mrad/s | -159.2 Mrad/s | 1.10 | 1.01 | |
 | wu | 93.06 Mrad/s | 115.9 Mrad/s | 108.6 Mrad/s | 0.86 | 1.07 | |
+
+![lab 1 Bode plot](docs/lab1_start_bode.png)
+
+The plot (`--plot PATH`, by default `bode_lab1.png` in the run folder) lays the derived transfer
+function over the simulated sweep. Above about 1 GHz the simulation has what Figure 5 leaves out
+(the mirror pole, the devices' own high-frequency poles, feed-forward through the gate overlaps).
 
 Rz criteria (eq. 18): the zero is in the left half plane for Rz > 1/gm9 = 1.69 kohm and below wp2
 for Rz > 3.48 kohm (hand); the design's 3.6 kohm clears both, and the simulated zero is at -159 Mrad/s.
