@@ -14,7 +14,8 @@ make test     # install, print the unmet list, run every test (benches over corn
 
 Both call `scripts/setup.sh` first: `apt-get update`, the Debian packages used (make, python3-venv;
 Debian's ngspice/klayout/magic/netgen only where the image lacks its own), then a `.venv` with
-this package (PyYAML, sympy, numpy, matplotlib) and pytest. The IHP kit must be in `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
+this package (PyYAML, sympy, numpy, matplotlib, all from PyPI) and pytest. The IHP kit must be in
+`$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
 CI runs `bash .ci/run`, which is `make test`.
 
 ## Commands
@@ -42,7 +43,7 @@ layout/udamp_ota.py    KLayout generator (kit PCells), sizes parsed from the cel
 signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction; Magic Tcl
 src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layout_flow, signoff, faults,
                        design (design files, the netlist writer), char (the long-channel table),
-                       hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report)
+                       hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report; plot)
 tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs
 runs/ build/           ignored: run folders, GDS, reports, extraction output
 ```
@@ -55,7 +56,7 @@ and `.csparam`, the DUT netlist) and the spec decides pass or fail.
 
 | device | W/L (fingers) | role | why this size (tt, 27 C, measured in ngspice) |
 |---|---|---|---|
-| M6 | 4u/4u (1) | bias diode, takes ibias = 10 uA | L = 4u like the mirrors it feeds |
+| M6 | 4u/4u (1) | bias diode on nbias, takes ibias = 10 uA through Msw_b | L = 4u like the mirrors it feeds |
 | M5 | 6u/4u (2) | tail, 14 uA | lv NMOS gds/Id falls only slowly with L (DIBL): intrinsic gain ~30 at L = 1u, ~45 at 4u |
 | M1, M2 | 20u/4u (5) | input pair, weak inversion | 7 uA each, gm = 116 uS (gm/Id 16.6); 80 um2 each: offset sigma 1.14 mV |
 | M3, M4 | 8u/1u (2) | PMOS mirror | Vsg close to M9's, so x sits near n1 (systematic offset ~1.8 mV) |
@@ -73,6 +74,12 @@ Kit facts found on the way (written here because they cost time):
   split into fingers of at most 4 um.
 - lv NMOS output conductance is DIBL-bound: gds/Id ~ 0.7 /V at L = 1u in weak inversion, ~0.4 /V at
   L = 4u. Both stages need L = 4u NMOS to clear 60 dB at 125 C.
+- The PSP operating-point values keep the capacitances apart: `cgg` and `cdd` are intrinsic only
+  (a saturated drain's `cdd` is a fraction of a fF); the drain junction is `cjd` and the gate
+  overlaps `cgdol` and `cgsol`. A node's capacitance needs all of them.
+- ngspice's `pz` on the op-amp (PSP through OSDI) gave different root sets for the same circuit from
+  one deck to the next (4 poles once, 11 another time, 58 spurious zeros a third, with "iteration
+  limit reached"), so the poles and zeros of lab 1 come from a fit of the AC sweep.
 
 Input common mode 0.6 V (spec): it leaves 0.29 V across the tail and 0.48 V across M2 (x at 0.78 V).
 
