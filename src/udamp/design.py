@@ -13,7 +13,7 @@ from pathlib import Path
 import yaml
 
 from . import kit, sim, spec as specmod
-from .layout_checks import InputError, spice_number
+from .layout_checks import SCALE, InputError, spice_number
 from .spec import REPO
 
 # key (any letter case in the file) -> (the manual's name, the unit word a value may carry)
@@ -24,9 +24,8 @@ PARAMS = {
 }
 OPTIONAL = ("wmirror",)  # the manual's eq. 25 gives it when the file does not
 TEXT_KEYS = ("name",)
-# SPICE scale suffixes, tried before the unit word: '3f' is 3 fF as in SPICE, 'meg' before 'm'
-SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6),
-            ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18), ("", 1.0))
+# SPICE scale suffixes (the LVS writer's own table), tried before the unit word; a bare number too
+SUFFIXES = (*SCALE, ("", 1.0))
 _VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(\S*)")
 # The kit's lv PMOS (PSP) simulates far too weak as one wide finger (README): split at 4 um.
 MAX_FINGER_W = 4e-6

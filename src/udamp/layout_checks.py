@@ -20,8 +20,8 @@ from pathlib import Path
 from typing import NamedTuple
 
 # SPICE scale suffixes; 'meg' must be tried before 'm' (milli).
-_SCALE = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6),
-          ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
+SCALE = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6),
+         ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 # What the kit's LVS reader matches, per model: element letter, node count, parameters kept.
@@ -69,7 +69,7 @@ def spice_number(text: str) -> float:
     if not m:
         raise InputError(f"not a plain number: {text!r}")
     value, suffix = float(m.group(1)), m.group(2).lower()
-    for name, scale in _SCALE:
+    for name, scale in SCALE:
         if suffix.startswith(name):
             return value * scale
     return value  # no suffix, or a unit word such as 'ohm'
