@@ -17,14 +17,15 @@ UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 .PHONY: all setup main test char gds drc lvs pex signoff unmet clean
 all: main
 
-# The README's two commands: `make main` (lab 1's hand analysis, the op-amp at typical, its layout
-# signed off) and `make test`.
+# The README's two commands: `make main` (lab 1's hand analysis, the op-amp at typical, a lab 2
+# hand-in graded, the layout signed off) and `make test`.
 setup:
 	bash scripts/setup.sh
 
 main: setup
 	$(VENV)/bin/udamp hand lab1 --ibias 20u --L 0.5u
 	$(VENV)/bin/udamp sim lab3 --corners typ --temp 27
+	$(VENV)/bin/udamp grade lab2 tests/cases/s07.spice
 	$(MAKE) signoff
 
 test: setup

@@ -2,7 +2,12 @@
 * The cell starts powered down (operating point with en at vss); at 1 us en rises to vdd in
 * 1 ns. enable_time_s is the time from the en edge (its 50 % point) until out stays within
 * 0.1 % of its final value, the final value being out at the end of a 5 us window after the
-* edge (out is flat to 1 uV 0.3 us after the edge, so 5 us is long enough).
+* edge (out is flat to 1 uV 0.3 us after the edge, so 5 us is long enough). The band is 0.1 % of
+* vcm, the follower's output: read relative to the final value itself, it would shrink to
+* picovolts for a cell whose output ends near vss (inputs swapped: the loop latches) and time
+* solver noise. Neither figure is printed unless the follower follows (out ends within 10 % of
+* vcm) and out was outside the band after the edge: a cell with no power-down state, or one that
+* does not follow, has no enable time, and the missing figure fails the row.
 * enable_time_s      : max step 2 ns.
 * enable_time_s_xchk : a second run with max step 0.5 ns, read another way: no meas, but vector
 *   arithmetic on the waveform: the edge is the first sample with en above vdd/2, the settling
@@ -29,22 +34,32 @@ CL out 0 {cl}
 
 .control
 set num_threads=1
+* a transient point budget (a count, from the spec's grading section): a run that needs more
+* stops there and prints no figure, whatever netlist it holds
+stop after $&tran_points
 let en_mid = vdd/2
+let band_v = 1e-3 * vcm
 tran 1n 6u 0 2n
 let final_v = v(out)[length(v(out)) - 1]
-let rel_err = abs(v(out) - final_v) / final_v
+let err_v = abs(v(out) - final_v)
 meas tran t_en when v(en)=$&en_mid rise=1
-meas tran t_settled when rel_err=1e-3 cross=last
+meas tran t_settled when err_v=$&band_v cross=last
 let enable_time_s = t_settled - t_en
-echo FIGURE enable_time_s $&enable_time_s
+if abs(final_v - vcm) lt 0.1 * vcm
+  echo FIGURE enable_time_s $&enable_time_s
+end
 tran 0.5n 6u 0 0.5n
 let final_v = v(out)[length(v(out)) - 1]
-let outside = abs(v(out) - final_v) / final_v gt 1e-3
+let outside = abs(v(out) - final_v) gt band_v
 let en_high = v(en) gt en_mid
 * latest time outside the band; earliest time with en high (times with en low pushed to 1 s)
 let t_last_out = vecmax(time * outside)
 let t_first_high = vecmin(time * en_high + (1 - en_high))
 let enable_time_s_xchk = t_last_out - t_first_high
-echo FIGURE enable_time_s_xchk $&enable_time_s_xchk
+if abs(final_v - vcm) lt 0.1 * vcm
+  if t_last_out gt t_first_high
+    echo FIGURE enable_time_s_xchk $&enable_time_s_xchk
+  end
+end
 .endc
 .end

@@ -44,5 +44,8 @@ let pm_deg = 180 + phase_at_ugb
 echo FIGURE gain_db $&gain_db
 echo FIGURE ugb_hz $&ugb_hz
 echo FIGURE pm_deg $&pm_deg
+* the whole open-loop sweep (frequency, real, imaginary), for the grader's fit of poles and zeros
+let h_open_loop = a_ol
+wrdata h_open_loop.txt h_open_loop
 .endc
 .end

@@ -29,6 +29,9 @@ CL out 0 {cl}
 
 .control
 set num_threads=1
+* a transient point budget (a count, from the spec's grading section): a run that needs more
+* stops there and prints no figure, whatever netlist it holds
+stop after $&tran_points
 tran 0.5n 2.2u 0 0.5n
 let v_step = 0.4
 let v_20 = vcm - v_step/2 + 0.2*v_step

@@ -29,6 +29,9 @@ CL out 0 {cl}
 
 .control
 set num_threads=1
+* a transient point budget (a count, from the spec's grading section): a run that needs more
+* stops there and prints no figure, whatever netlist it holds
+stop after $&tran_points
 set nfreqs=11
 set fourgridsize=1000
 tran 1n 5u 1u 1n

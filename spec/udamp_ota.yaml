@@ -84,3 +84,41 @@ postlayout:
 # Binding rows measured but not yet met, each with the figure that misses (CI prints this list,
 # together with every row that no bench measures yet). Empty: none known.
 unmet: {}
+
+# Grading (udamp grade): what a hand-in may be, what one ngspice run may take, points per lab.
+grading:
+  # A hand-in over either bound is rejected before any simulation. The reference cell is about
+  # 2.5 kB and 18 kit devices; its extraction holds 64 (one per finger). A two-stage op-amp drawn
+  # in any sensible style (every finger an instance, dummies) stays inside 200; the device count
+  # also bounds the Monte Carlo run, which re-parses every device for each sample.
+  max_bytes: 262144
+  max_devices: 200
+  # ngspice stops finding the kit's devices below about 20 levels of subckts (measured: 21 fails);
+  # an op-amp needs two or three (the cell, a mirror or pair subckt, the device)
+  max_depth: 8
+  # Every ngspice run is bounded by counts, not seconds: transient points per analysis (ngspice
+  # `stop after`; the longest bench, enable at 0.5 ns steps, takes about 13k on the reference
+  # cell) and the bytes any file it writes may reach (the run's file-size limit).
+  tran_points: 100000
+  run_file_bytes: 67108864
+  # Points per row. `rows`: binding rows, graded at the lab's point (or the --corners and --temp
+  # asked for), each (row, point) earning its points when it passes. `bonus`: stretch rows, on top
+  # of max_points. `claims`: the Table 5 figures of the hand-in's .yaml, each earning its points when
+  # within claim_tolerance of what udamp measures at the lab's point.
+  labs:
+    lab2:
+      corner: typ
+      temp: 27
+      rows: {gain_db: 2, ugb_hz: 2, pm_deg: 2, supply_current_a: 1, enable_time_s: 1, offset_sigma_v: 2}
+      bonus: {slew_v_per_s: 1, thd_pct: 1, cmrr_db: 1, pd_current_a: 1}
+      claims: {gain_db: 1, ugb_hz: 1, pm_deg: 1, p2_hz: 1, zero_hz: 1, supply_current_a: 1}
+  # Table 5 holds the student's own simulated gain, UGB, PM and current (one simulator against
+  # another: a few per cent) and the section 7.7 approximations of the second pole and zero (as
+  # lab 1's hand_op: 25 %). Each bound catches a factor of 2, a unit slip (MHz for rad/s) or a sign.
+  claim_tolerance:
+    gain_db: {db: 1.5}
+    pm_deg: {deg: 5}
+    ugb_hz: {rel: 0.10}
+    supply_current_a: {rel: 0.05}
+    p2_hz: {rel: 0.25}
+    zero_hz: {rel: 0.25}

@@ -1,6 +1,7 @@
 """The CLI's argument handling and a kit that is not there."""
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -39,3 +40,31 @@ def test_unknown_bench_and_corner_are_clear_errors(tmp_path):
 def test_unknown_fault_is_a_clear_error():
     proc = subprocess.run([sys.executable, "-m", "udamp.cli", "faults", "--only", "nofault"], capture_output=True, text=True)
     assert proc.returncode == 2 and "unknown fault" in proc.stderr
+
+
+def test_sim_checks_a_dut_as_a_hand_in_and_never_runs_what_it_says(tmp_path):
+    """The issue's own finds: an upper-case control block with a shell command, an ideal Rz, a
+    binary file. Each exits 2 with its reason, no traceback, and the shell command never ran."""
+    cell = (Path(__file__).parent.parent / "cells" / "udamp_ota.spice").read_text()
+    touched = tmp_path / "touched"
+    control = tmp_path / "control.spice"
+    control.write_text(cell.replace(".ends udamp_ota", f".CONTROL\nshell touch {touched}\n.ENDC\n.ends udamp_ota"))
+    ideal = tmp_path / "ideal.spice"
+    ideal.write_text(cell.replace("XRz x cz vss rppd w=0.5u l=6u b=0", "Rz x cz 3.5k"))
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(bytes(range(256)) * 4)
+    for dut, msg in ((control, ".control starts a block"), (ideal, "ideal element rz"), (binary, "NUL byte")):
+        proc = subprocess.run([sys.executable, "-m", "udamp.cli", "sim", "lab3", "--dut", str(dut), "--runs",
+                               str(tmp_path / "runs")], capture_output=True, text=True)
+        assert proc.returncode == 2 and msg in proc.stderr and "Traceback" not in proc.stderr, proc.stderr
+    assert not touched.exists()
+    assert not (tmp_path / "runs").exists()
+
+
+def test_sim_runs_an_extracted_netlist_only_when_told_it_is_one(tmp_path):
+    pex = Path(__file__).parent / "cases" / "near" / "pex_small.spice"
+    argv = [sys.executable, "-m", "udamp.cli", "sim", "lab3", "--dut", str(pex), "--runs", str(tmp_path)]
+    plain = subprocess.run(argv, capture_output=True, text=True)
+    assert plain.returncode == 2 and "ideal element" in plain.stderr, plain.stderr
+    extracted = subprocess.run(argv + ["--extracted"], capture_output=True, text=True)
+    assert "gain_db" in extracted.stdout, extracted.stderr

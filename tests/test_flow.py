@@ -57,7 +57,7 @@ def _postlayout_figures_agree_with_tian():
     figs = {}
     for bench in ("lab3", "tian"):
         out = SUMMARY / f"post_{bench}.json"
-        proc = _udamp("sim", bench, "--dut", str(pex), "--json", str(out), "--runs", str(REPO / "build" / "ci" / "runs"))
+        proc = _udamp("sim", bench, "--dut", str(pex), "--extracted", "--json", str(out), "--runs", str(REPO / "build" / "ci" / "runs"))
         assert proc.returncode == 0, proc.stdout + proc.stderr
         figs[bench] = {r["figure"]: r["value"] for r in json.loads(out.read_text())}
         out.unlink()

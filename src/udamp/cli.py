@@ -8,6 +8,8 @@ from pathlib import Path
 
 from .char import CharError
 from .design import DesignError
+from .grade.handin import HandInError
+from .grade.netlist import Rejected
 from .kit import KitError
 from .spec import SpecError
 
@@ -30,7 +32,10 @@ def _parser() -> argparse.ArgumentParser:
     s.add_argument("bench", help="bench name: a file benches/<bench>.cir")
     s.add_argument("--corners", type=_names, default=["typ"], help="comma list, e.g. typ,slow,fast")
     s.add_argument("--temp", type=_floats, default=[27.0], help="comma list in degC, e.g. -40,27,125")
-    s.add_argument("--dut", type=Path, help="netlist holding subckt udamp_ota (default: cells/udamp_ota.spice)")
+    s.add_argument("--dut", type=Path, help="netlist holding subckt udamp_ota, checked as a hand-in is before it "
+                   "runs (default: cells/udamp_ota.spice)")
+    s.add_argument("--extracted", action="store_true", help="the --dut netlist is an extraction: its parasitic "
+                   "R and C elements are allowed")
     s.add_argument("--json", type=Path, help="also write the records as JSON here")
     s.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root (one folder per point)")
     s.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
@@ -48,6 +53,16 @@ def _parser() -> argparse.ArgumentParser:
     h.add_argument("--runs", type=Path, help="run folder (default: runs/hand/<design>-<process id>, so runs side "
                    "by side never share one)")
     h.add_argument("--workers", type=int, default=2, help="parallel ngspice runs")
+    g = sub.add_parser("grade", help="score hand-in netlists against the spec's rubric, safely, in parallel")
+    g.add_argument("lab", help="which lab's rubric (spec grading.labs), e.g. lab2")
+    g.add_argument("files", nargs="+", type=Path, help="hand-in netlists; <stem>.yaml beside one gives its "
+                   "Ibias and Table 5 claims")
+    g.add_argument("--corners", type=_names, help="comma list (default: the rubric's corner)")
+    g.add_argument("--temp", type=_floats, help="comma list in degC (default: the rubric's temperature)")
+    g.add_argument("--json", type=Path, help="write one object per hand-in here")
+    g.add_argument("--csv", type=Path, help="write one line per hand-in here, for a gradebook")
+    g.add_argument("--runs", type=Path, default=Path("runs") / "grade", help="run folder root (a folder per hand-in)")
+    g.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     sub.add_parser("unmet", help="print the one list of figures not yet met")
     sub.add_parser("signoff", help="DRC, LVS, extraction and the post-layout bench, each a gate")
     f = sub.add_parser("faults", help="plant each fault and check that its gate catches it")
@@ -71,11 +86,12 @@ def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     args = _parser().parse_args(_glue_negative_lists(argv))
     from . import commands
-    handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "unmet": commands.unmet_cmd,
+    handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "grade": commands.grade_cmd,
+                "unmet": commands.unmet_cmd,
                 "signoff": commands.signoff_cmd, "faults": commands.faults_cmd}
     try:
         return handlers[args.command](args)
-    except (SpecError, KitError, DesignError, CharError) as e:
+    except (SpecError, KitError, DesignError, CharError, Rejected, HandInError) as e:
         print(f"udamp: error: {e}", file=sys.stderr)
         return 2
     except commands.RunFailed as e:

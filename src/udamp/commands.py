@@ -13,7 +13,7 @@ from . import report, sim, spec as specmod
 
 def sim_cmd(args: Namespace) -> int:
     spec = specmod.load()
-    dut = args.dut or sim.CELL_NETLIST
+    dut = _checked_dut(spec, args) if args.dut else sim.CELL_NETLIST
     points = sim.plan(spec, args.bench, args.corners, args.temp, dut)
     results = sim.run_points(spec, points, args.runs / args.bench, args.workers)
     recs = report.records(spec, results)
@@ -23,6 +23,39 @@ def sim_cmd(args: Namespace) -> int:
     if args.json:
         report.write_json(recs, args.json)
     return _verdict(report.gate_failures(recs, results))
+
+
+def _checked_dut(spec, args: Namespace) -> Path:
+    """A --dut netlist is checked as a hand-in is; ngspice reads udamp's normalised copy of it,
+    never the file itself."""
+    from .grade import netlist
+    checked = netlist.check_file(args.dut, spec, parasitics=args.extracted)
+    dut = args.runs / args.bench / "dut.spice"
+    dut.parent.mkdir(parents=True, exist_ok=True)
+    dut.write_text(checked.text)
+    return dut
+
+
+def grade_cmd(args: Namespace) -> int:
+    from .grade import batch, lab2, table
+    spec = specmod.load()
+    if args.lab not in spec.grading.labs:
+        raise specmod.SpecError(f"no rubric for {args.lab!r}; the spec grades {', '.join(spec.grading.labs)}")
+    rubric = spec.grading.labs[args.lab]
+    points = lab2.grid(rubric, args.corners, args.temp)
+    for corner, _ in points:
+        spec.corner(corner)
+    jobs = batch.prepare(spec, rubric, points, args.files, args.runs)
+    batch.run(spec, rubric, points, jobs, args.workers)
+    recs = batch.records(jobs)
+    for rec in recs:
+        print(table.text(spec, rec) + "\n")
+    print(table.class_summary(recs))
+    if args.json:
+        table.write_json(recs, args.json)
+    if args.csv:
+        table.write_csv(recs, args.csv)
+    return 0
 
 
 class RunFailed(RuntimeError):

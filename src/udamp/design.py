@@ -71,7 +71,7 @@ class Design:
             k = key.lower()
             if k not in PARAMS:
                 raise DesignError(f"{self.source}: override {key}: unknown parameter; known: {_known()}")
-            given[k] = _parse(f"{self.source} (override)", k, raw)
+            given[k] = parse_param(f"{self.source} (override)", k, raw)
         values.update(given)
         eq25 = self.wmirror_eq25 and "wmirror" not in given
         return _build(values, self.name, self.source, eq25)
@@ -111,7 +111,7 @@ def load(path: str | Path) -> Design:
     missing = [PARAMS[k][0] for k in PARAMS if k not in raw and k not in OPTIONAL]
     if missing:
         raise DesignError(f"{src}: missing key {', '.join(missing)}")
-    values = {k: _parse(src, k, v) for k, v in raw.items() if k in PARAMS}
+    values = {k: parse_param(src, k, v) for k, v in raw.items() if k in PARAMS}
     return _build(values, str(raw.get("name", path.stem)), src, "wmirror" not in values)
 
 
@@ -132,7 +132,7 @@ def _keys(src: str, data: dict) -> dict:
     return out
 
 
-def _parse(src: str, key: str, raw) -> float:
+def parse_param(src: str, key: str, raw) -> float:
     """A number in SI units, or a string with a SPICE suffix and an optional unit word."""
     name, unit = PARAMS[key]
     value = None

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -88,6 +89,7 @@ def render_setup(spec: Spec, point: Point) -> str:
         ".param " + " ".join(f"{k}={v:g}" for k, v in cond.items()),
     ]
     lines += [f".csparam {k}={v:g}" for k, v in cond.items()]
+    lines += [f".csparam tran_points={spec.grading.tran_points}"]
     if mismatch:
         lines += [f".csparam mc_seed={spec.mc_seed}", f".csparam mc_samples={spec.mc_samples}"]
     # rppd's body and the extracted netlist's floating nodes need a path to ground
@@ -111,18 +113,23 @@ def run_point(spec: Spec, point: Point, run_root: Path) -> Result:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    env = kit.tool_env()
+    # the run's folder is its home, working and scratch folder: ngspice writes nowhere else
+    env = {**kit.tool_env(), "HOME": str(folder), "TMPDIR": str(folder)}
     shutil.copy(kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     shutil.copy(bench_path(point.bench), folder / "bench.cir")
     (folder / "setup.spice").write_text(render_setup(spec, point))
+    # no shell; prlimit bounds every file the run writes (a count of bytes, not a time)
+    argv = [kit.require_tool("prlimit"), f"--fsize={spec.grading.run_file_bytes}", "--",
+            kit.require_tool("ngspice"), "-b", "bench.cir"]
     try:
-        proc = subprocess.run(
-            [kit.require_tool("ngspice"), "-b", "bench.cir"], cwd=folder, env=env,
-            capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S, stdin=subprocess.DEVNULL,
-        )
+        proc = subprocess.run(argv, cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=NGSPICE_TIMEOUT_S, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         return Result(point, error=f"ngspice did not finish in {NGSPICE_TIMEOUT_S} s", folder=folder)
     (folder / "ngspice.out").write_text(proc.stdout + proc.stderr)
+    if proc.returncode < 0:   # killed: past the file-size limit (SIGXFSZ) or from outside
+        name = signal.Signals(-proc.returncode).name
+        return Result(point, error=f"ngspice was stopped by {name}; see {folder}/ngspice.out", folder=folder)
     figures = parse_figures(proc.stdout)
     error = "" if figures else f"ngspice printed no figure (exit {proc.returncode}); see {folder}/ngspice.out"
     return Result(point, figures, error, folder)

@@ -59,6 +59,40 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Rubric:
+    """Points per row of one lab (udamp grade): binding rows, bonus (stretch) rows, Table 5 claims."""
+    lab: str
+    corner: str
+    temp: float
+    rows: dict[str, int]
+    bonus: dict[str, int]
+    claims: dict[str, int]
+
+
+@dataclass(frozen=True)
+class Grading:
+    max_bytes: int          # a hand-in larger than this is rejected unread
+    max_devices: int        # kit devices once every subckt is expanded
+    max_depth: int          # subckt levels from the cell down to a kit device
+    tran_points: int        # transient points per analysis (ngspice `stop after`)
+    run_file_bytes: int     # the largest file an ngspice run may write
+    labs: dict[str, Rubric]
+    claim_tolerance: dict[str, tuple[str, float]]   # figure -> (db | deg | rel, bound)
+
+    def claim_within(self, figure: str, claimed: float, measured: float) -> bool:
+        """dB and deg bounds are differences; rel is relative to the measured figure."""
+        kind, bound = self.claim_tolerance[figure]
+        if math.isnan(claimed) or math.isnan(measured):
+            return False
+        if kind == "rel":
+            return abs(claimed - measured) <= bound * abs(measured)
+        return abs(claimed - measured) <= bound
+
+
+CLAIM_KINDS = ("db", "deg", "rel")
+
+
+@dataclass(frozen=True)
 class Spec:
     cell: str
     ports: tuple[str, ...]
@@ -75,6 +109,7 @@ class Spec:
     unmet: dict[str, str]
     hand_op_db: dict[str, float]    # lab 1: hand_op against sim, in dB (gains)
     hand_op_rel: dict[str, float]   # ... and relative (the rest)
+    grading: Grading
 
     def rows_of(self, bench: str) -> list[Row]:
         return [r for r in self.rows.values() if r.bench == bench]
@@ -112,6 +147,37 @@ def _row(name: str, d: dict) -> Row:
     return row
 
 
+def _rubric(lab: str, d: dict) -> Rubric:
+    return Rubric(lab, d["corner"], float(d["temp"]), {k: int(v) for k, v in d["rows"].items()},
+                  {k: int(v) for k, v in d["bonus"].items()}, {k: int(v) for k, v in d["claims"].items()})
+
+
+def _tolerance(name: str, d: dict) -> tuple[str, float]:
+    if not isinstance(d, dict) or len(d) != 1 or next(iter(d)) not in CLAIM_KINDS:
+        raise SpecError(f"claim_tolerance {name}: one of {CLAIM_KINDS} with its bound, not {d!r}")
+    kind, bound = next(iter(d.items()))
+    return kind, float(bound)
+
+
+def _grading(d: dict) -> Grading:
+    return Grading(int(d["max_bytes"]), int(d["max_devices"]), int(d["max_depth"]), int(d["tran_points"]),
+                   int(d["run_file_bytes"]),
+                   {lab: _rubric(lab, r) for lab, r in d["labs"].items()},
+                   {n: _tolerance(n, t) for n, t in d["claim_tolerance"].items()})
+
+
+def _check_grading(spec: Spec, path: Path) -> None:
+    """Rubric rows are spec rows of the right kind, at a known corner; every claim has a bound."""
+    for r in spec.grading.labs.values():
+        spec.corner(r.corner)
+        wrong = [n for n in r.rows if n not in spec.rows or spec.rows[n].kind != "binding"]
+        wrong += [n for n in r.bonus if n not in spec.rows or spec.rows[n].kind != "stretch"]
+        wrong += [n for n in r.claims if n not in spec.grading.claim_tolerance]
+        if wrong:
+            raise SpecError(f"spec file {path}: rubric {r.lab} names rows it cannot grade: {wrong} "
+                            "(rows: binding rows; bonus: stretch rows; claims: names with a claim_tolerance)")
+
+
 def load(path: Path = SPEC_PATH) -> Spec:
     try:
         d = yaml.safe_load(Path(path).read_text())
@@ -138,10 +204,12 @@ def load(path: Path = SPEC_PATH) -> Spec:
             unmet=dict(d.get("unmet") or {}),
             hand_op_db={k: float(v) for k, v in d["hand_op_tolerance"]["db"].items()},
             hand_op_rel={k: float(v) for k, v in d["hand_op_tolerance"]["rel"].items()},
+            grading=_grading(d["grading"]),
         )
     except (KeyError, TypeError) as e:
         raise SpecError(f"spec file {path}: missing or malformed entry {e}") from e
     bad = [n for n in (*spec.unmet, *spec.post_rows) if n not in rows]
     if bad:
         raise SpecError(f"spec file {path}: unmet/postlayout name unknown rows {bad}")
+    _check_grading(spec, path)
     return spec

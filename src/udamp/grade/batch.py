@@ -1,0 +1,177 @@
+"""A class at once: every hand-in checked before anything runs, the graded ones simulated in
+parallel (one single-threaded ngspice per worker), each result written atomically into the hand-in's
+own run folder under a key of everything that decides it. A batch killed mid-way therefore resumes
+without simulating again what was done, and a re-grade of the same files gives the same bytes."""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import sim
+from ..spec import SPEC_PATH, Rubric, Spec
+from . import handin, lab2, netlist
+
+# udamp's own source is part of every result's key: a changed grader never reuses an old result
+SOURCE = Path(__file__).resolve().parents[1]
+
+
+@dataclass
+class HandInJob:
+    file: str                       # as given on the command line
+    sha256: str | None
+    key: str = ""
+    folder: Path | None = None
+    checked: netlist.Checked | None = None
+    params: handin.HandIn = field(default_factory=handin.HandIn)
+    result: dict | None = None      # filled when graded, rejected, or found from an earlier run
+
+
+def file_sha256(path: Path) -> str | None:
+    try:
+        with open(path, "rb") as f:
+            return hashlib.file_digest(f, "sha256").hexdigest()
+    except OSError:
+        return None
+
+
+def _result_key(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], params: handin.HandIn) -> str:
+    """Everything the grade depends on besides the netlist (its hash names the folder): the spec,
+    the benches, the points asked for, the parameters file, udamp's source."""
+    benches = sorted({spec.rows[n].bench for n in [*rubric.rows, *rubric.bonus]} | {lab2.SWEEP_BENCH})
+    h = hashlib.sha256()
+    for part in (rubric.lab, json.dumps(points), SPEC_PATH.read_text(),
+                 *(sim.bench_path(b).read_text() for b in benches),
+                 *(p.read_text() for p in sorted(SOURCE.rglob("*.py")))):
+        h.update(part.encode() + b"\0")
+    h.update(params.text)
+    return h.hexdigest()[:16]
+
+
+def _rejected(reason: str) -> dict:
+    return {"status": "rejected", "reason": reason, "rows": [], "points": 0, "max_points": 0, "bonus_points": 0}
+
+
+def prepare(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], files: list[Path],
+            runs: Path) -> list[HandInJob]:
+    """Check each file and its parameters; reuse a result an earlier run left; nothing simulated."""
+    jobs = []
+    for path in files:
+        job = HandInJob(str(path), file_sha256(path))
+        try:
+            job.checked = netlist.check_file(path, spec)
+            job.params = handin.load(path, spec.conditions["vdd"])
+        except (netlist.Rejected, handin.HandInError) as e:
+            job.result = _rejected(str(e))
+        if job.sha256:
+            job.key = _result_key(spec, rubric, points, job.params)
+            job.folder = runs / job.sha256[:16]
+            job.result = job.result or _load_result(job)
+            if job.result and job.result["status"] == "rejected":
+                _write_result(job)
+        jobs.append(job)
+    return jobs
+
+
+def _result_path(job: HandInJob) -> Path:
+    return job.folder / f"result-{job.key}.json"
+
+
+def _load_result(job: HandInJob) -> dict | None:
+    try:
+        return json.loads(_result_path(job).read_text())
+    except (OSError, ValueError):
+        return None   # none yet, or cut short: grade again
+
+
+def _write_result(job: HandInJob) -> None:
+    """Atomic: a rename within the folder, so a result file is whole or absent."""
+    path = _result_path(job)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".tmp{os.getpid()}")
+    tmp.write_text(json.dumps(job.result, indent=1) + "\n")
+    os.replace(tmp, path)
+
+
+class Progress:
+    """A bar on a terminal; a line per graded hand-in otherwise (a log stays readable)."""
+
+    def __init__(self, runs: int, handins: int):
+        self.runs, self.handins, self.runs_done, self.handins_done = runs, handins, 0, 0
+        self.t0 = time.monotonic()
+        self.tty = sys.stderr.isatty()
+
+    def run_done(self) -> None:
+        self.runs_done += 1
+        if self.tty:
+            self._draw("\r", "")
+
+    def handin_done(self, name: str) -> None:
+        self.handins_done += 1
+        self._draw("\r" if self.tty else "", f" {name}" + ("" if self.tty else "\n"))
+
+    def _draw(self, lead: str, tail: str) -> None:
+        width = 30
+        fill = width * self.runs_done // max(1, self.runs)
+        print(f"{lead}[grade] [{'#' * fill}{'.' * (width - fill)}] {self.runs_done}/{self.runs} runs, "
+              f"{self.handins_done}/{self.handins} hand-ins ({time.monotonic() - self.t0:.0f} s){tail}",
+              end="", file=sys.stderr, flush=True)
+
+    def close(self) -> None:
+        if self.tty:
+            print(file=sys.stderr, flush=True)
+
+
+def _points_for(spec: Spec, rubric: Rubric, points, job: HandInJob) -> list[sim.Point]:
+    dut = job.folder / "dut.spice"
+    dut.parent.mkdir(parents=True, exist_ok=True)
+    dut.write_text(job.checked.text)
+    return lab2.plan(spec, rubric, points, dut, job.params.ibias)
+
+
+def _finish(spec: Spec, rubric: Rubric, points, job: HandInJob, results: list[sim.Result]) -> None:
+    rows = lab2.grade(spec, rubric, points, job.params, results)
+    got, most, bonus = lab2.totals(rows)
+    job.result = {"status": "graded", "reason": "", "rows": lab2.as_dicts(rows), "points": got,
+                  "max_points": most, "bonus_points": bonus}
+    _write_result(job)
+
+
+def run(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], jobs: list[HandInJob],
+        workers: int) -> None:
+    """Simulate every hand-in that has no result yet; the same file given twice runs once."""
+    todo: dict[tuple[str, str], HandInJob] = {}
+    for job in jobs:
+        if job.result is None:
+            todo.setdefault((job.sha256, job.key), job)
+    plans = {k: _points_for(spec, rubric, points, j) for k, j in todo.items()}
+    progress = Progress(sum(len(p) for p in plans.values()), len(todo))
+    left = {k: len(p) for k, p in plans.items()}
+    results: dict[tuple[str, str], list[sim.Result]] = {k: [] for k in plans}
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        # the largest hand-ins first: their Monte Carlo runs are the longest, started last they
+        # would leave the other workers idle at the end
+        first = sorted(plans, key=lambda k: -todo[k].checked.devices)
+        futures = {pool.submit(sim.run_point, spec, p, todo[k].folder / todo[k].key): k
+                   for k in first for p in plans[k]}
+        for fut in as_completed(futures):
+            k = futures[fut]
+            results[k].append(fut.result())
+            progress.run_done()
+            left[k] -= 1
+            if left[k] == 0:
+                _finish(spec, rubric, points, todo[k], results[k])
+                progress.handin_done(todo[k].file)
+    progress.close()
+    for job in jobs:
+        job.result = job.result or todo[(job.sha256, job.key)].result
+
+
+def records(jobs: list[HandInJob]) -> list[dict]:
+    """One object per hand-in, in the order given (the JSON file's list)."""
+    return [{"file": j.file, "sha256": j.sha256, **j.result} for j in jobs]

@@ -1,0 +1,137 @@
+"""Lab 2's grade of one hand-in: which benches run where, and the rubric's points for what they
+measured. The benches print figures, the spec's rows judge them, the rubric (spec `grading`) gives
+the points; nothing here decides a limit."""
+from __future__ import annotations
+
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from .. import sim
+from ..hand import measured
+from ..spec import Row, Rubric, Spec
+from .handin import HandIn
+
+# the bench whose open-loop sweep gives the second pole and the zero the claims are held against
+SWEEP_BENCH = "lab3"
+
+
+@dataclass(frozen=True)
+class GradeRow:
+    figure: str
+    corner: str
+    temp: float
+    value: float | None     # a claim row: the claimed figure
+    limit: float | None     # a claim row: the measured figure
+    sense: str              # min | max; a claim row: the tolerance, e.g. "within 10 %"
+    passed: bool
+    points: int
+    max_points: int
+    kind: str               # binding | bonus | claim
+
+
+def grid(rubric: Rubric, corners: list[str] | None, temps: list[float] | None) -> list[tuple[str, float]]:
+    return [(c, float(t)) for c in (corners or [rubric.corner]) for t in (temps or [rubric.temp])]
+
+
+def _benches(spec: Spec, names) -> list[str]:
+    return list(dict.fromkeys(spec.rows[n].bench for n in names))
+
+
+def plan(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], dut: Path,
+         ibias: float | None) -> list[sim.Point]:
+    """Every bench of the rubric's rows at each point; Monte Carlo benches at the rubric's corner
+    (offset at typ, with the spec's seed) at each temperature; the sweep bench at the lab's own
+    point, where the claims are held."""
+    over = {"ibias": ibias} if ibias is not None else {}
+    benches = _benches(spec, [*rubric.rows, *rubric.bonus])
+    wanted = [(b, c, t) for c, t in points for b in benches if b not in spec.mc_benches]
+    wanted += [(b, rubric.corner, t) for t in dict.fromkeys(t for _, t in points)
+               for b in benches if b in spec.mc_benches]
+    if rubric.claims:
+        wanted.append((SWEEP_BENCH, rubric.corner, rubric.temp))
+    out = []
+    for b, c, t in dict.fromkeys(wanted):
+        out += sim.plan(spec, b, [c], [t], dut, overrides=over)
+    return out
+
+
+def _at(results: list[sim.Result], bench: str, corner: str, temp: float) -> sim.Result | None:
+    return next((r for r in results if (r.point.bench, r.point.corner, r.point.temp) == (bench, corner, temp)), None)
+
+
+def _value(res: sim.Result | None, name: str) -> float | None:
+    v = res.figures.get(name) if res else None
+    return None if v is None or math.isnan(v) else v
+
+
+def _row(spec: Spec, row: Row, res: sim.Result | None, corner: str, temp: float, points: int,
+         kind: str) -> GradeRow:
+    value = _value(res, row.name)
+    passed = row.passes(value)
+    return GradeRow(row.name, corner, temp, value, row.limit, row.sense, passed,
+                    points if passed else 0, points, kind)
+
+
+def measured_figures(spec: Spec, rubric: Rubric, results: list[sim.Result]) -> dict[str, float]:
+    """The figures the claims are held against, at the lab's point: the sweep bench's rows, and
+    the second pole and the zero (Hz, magnitudes) of a rational fit of its open-loop sweep."""
+    res = _at(results, SWEEP_BENCH, rubric.corner, rubric.temp)
+    out = {n: _value(res, n) for n in rubric.claims if n in spec.rows and spec.rows[n].bench == SWEEP_BENCH}
+    out |= dict.fromkeys(("p2_hz", "zero_hz"))
+    ugb = out.get("ugb_hz") or _value(res, "ugb_hz")
+    if res is None or res.folder is None or not ugb:
+        return out
+    try:
+        pz = measured.pole_zero(*measured.read_sweep(res.folder), wu=2 * math.pi * ugb)
+    except (measured.MeasureError, ValueError, ArithmeticError):
+        return out
+    if len(pz.poles) > 1:
+        out["p2_hz"] = float(abs(pz.poles[1]) / (2 * math.pi))
+    if pz.zeros:
+        out["zero_hz"] = float(abs(pz.zeros[0]) / (2 * math.pi))
+    return out
+
+
+def _tolerance_text(spec: Spec, name: str) -> str:
+    kind, bound = spec.grading.claim_tolerance[name]
+    return {"rel": f"within {bound * 100:g} %", "db": f"within {bound:g} dB", "deg": f"within {bound:g} deg"}[kind]
+
+
+def _claim_rows(spec: Spec, rubric: Rubric, handin: HandIn, results: list[sim.Result]) -> list[GradeRow]:
+    """Every claim the rubric scores; one the hand-in does not make (no .yaml) earns nothing."""
+    meas = measured_figures(spec, rubric, results)
+    rows = []
+    for name, points in rubric.claims.items():
+        claimed, got = handin.claims.get(name), meas.get(name)
+        ok = claimed is not None and got is not None and bool(spec.grading.claim_within(
+            name, abs(claimed) if name == "zero_hz" else claimed, got))
+        rows.append(GradeRow(name, rubric.corner, rubric.temp, claimed, got, _tolerance_text(spec, name), ok,
+                             points if ok else 0, points, "claim"))
+    return rows
+
+
+def grade(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], handin: HandIn,
+          results: list[sim.Result]) -> list[GradeRow]:
+    """Binding rows at each point (Monte Carlo rows at the rubric's corner), then bonus rows, then
+    the claims at the lab's point."""
+    rows = []
+    for kind, table in (("binding", rubric.rows), ("bonus", rubric.bonus)):
+        for c, t in points:
+            for name, pts in table.items():
+                row = spec.rows[name]
+                corner = rubric.corner if row.bench in spec.mc_benches else c
+                if row.bench in spec.mc_benches and any(r.figure == name and r.temp == t for r in rows):
+                    continue   # one Monte Carlo row per temperature
+                rows.append(_row(spec, row, _at(results, row.bench, corner, t), corner, t, pts, kind))
+    return rows + _claim_rows(spec, rubric, handin, results)
+
+
+def totals(rows: list[GradeRow]) -> tuple[int, int, int]:
+    """(points earned, bonus included; the maximum without bonus; the bonus earned)."""
+    bonus = sum(r.points for r in rows if r.kind == "bonus")
+    return sum(r.points for r in rows), sum(r.max_points for r in rows if r.kind != "bonus"), bonus
+
+
+def as_dicts(rows: list[GradeRow]) -> list[dict]:
+    return [asdict(r) for r in rows]

@@ -8,11 +8,12 @@ layout, DRC, LVS, extraction and post-layout simulation. Each step is a gate in 
 ## Set-up on a fresh machine (Debian 13, the `chip` machine kind, root)
 
 ```
-make main     # install, lab 1's hand analysis, simulate the op-amp at typical, sign off its layout
+make main     # install, lab 1's hand analysis, simulate the op-amp at typical, grade a lab 2 hand-in, sign off its layout
 make test     # install, print the unmet list, run every test (benches over corners, MC, sign-off, faults)
 ```
 
-Both call `scripts/setup.sh` first: `apt-get update`, the Debian packages used (make, python3-venv;
+Both call `scripts/setup.sh` first: `apt-get update`, the Debian packages used (make, python3-venv,
+util-linux for `prlimit`;
 Debian's ngspice/klayout/magic/netgen only where the image lacks its own), then a `.venv` with
 this package (PyYAML, sympy, numpy, matplotlib, all from PyPI) and pytest. The IHP kit must be in
 `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
@@ -22,14 +23,15 @@ CI runs `bash .ci/run`, which is `make test`.
 
 | command | what it does |
 |---|---|
-| `udamp sim BENCH --corners typ,slow,fast --temp -40,27,125 [--json F] [--dut NETLIST]` | runs `benches/BENCH.cir` at every corner and temperature in parallel (one run folder and one single-threaded ngspice per point, under `runs/`), prints figure, corner, temp, value, limit, pass or fail; exits 1 when a binding row outside the unmet list fails, 2 on bad input |
+| `udamp sim BENCH --corners typ,slow,fast --temp -40,27,125 [--json F] [--dut NETLIST [--extracted]]` | checks a `--dut` netlist as a hand-in is checked (below; `--extracted` also allows an extraction's parasitic R and C) and simulates udamp's normalised copy of it, never the file; runs `benches/BENCH.cir` at every corner and temperature in parallel (one run folder and one single-threaded ngspice per point, under `runs/`), prints figure, corner, temp, value, limit, pass or fail; exits 1 when a binding row outside the unmet list fails, 2 on bad input |
 | `udamp unmet` | the one list of figures not yet met (rows in the spec's `unmet` and rows no bench measures) |
 | `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at typ 27 C; a table of steps and of figures before and after extraction |
 | `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
+| `udamp grade lab2 FILE... [--corners C] [--temp T] [--json F] [--csv F] [--workers N]` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points) and the total, then a class summary; `--json` one object per hand-in, `--csv` a gradebook line each; exits 0 when every file was graded or rejected with a reason, 2 on a usage error |
 | `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
 
-`tile`, `grade` and `sheet` come with later issues.
+`tile` and `sheet` come with later issues.
 
 ## Layout of the repository
 
@@ -43,7 +45,10 @@ layout/udamp_ota.py    KLayout generator (kit PCells), sizes parsed from the cel
 signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction; Magic Tcl
 src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layout_flow, signoff, faults,
                        design (design files, the netlist writer), char (the long-channel table),
-                       hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report; plot)
+                       hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report; plot),
+                       grade/ (netlist: the hand-in check; kitdevices; handin: its .yaml; lab2: plan
+                       and points; batch: run folders, resume, parallel; table: text, JSON, CSV)
+scripts/               setup.sh; make_cases.py (the lab 2 cases); bench_grade.py (grading benchmark)
 tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs
 runs/ build/           ignored: run folders, GDS, reports, extraction output
 ```
@@ -158,6 +163,63 @@ Where the long-channel column misses, and why:
   junctions of M2 and M4 (C1 = 104 fF against 85 fF), part of why wp2 lands low.
 The hand_op column closes every one of these gaps: with the simulator's own small-signal values the
 derived expressions land within 1.01 (gains) and 0.92-1.07 (frequencies) of the simulation.
+
+## Lab 2: grading hand-ins (`udamp grade lab2`)
+
+A hand-in is a SPICE file defining `.subckt udamp_ota in_pos in_neg out ibias en vdd vss`. Beside it
+may sit `<stem>.yaml` in the lab 1 design-file form with the student's `Ibias` (fed into the ibias
+pin instead of the spec's) and their Table 5 figures, in the manual's units in the key's name:
+`Gain_dB`, `PM_deg`, `UGB_MHz`, `P2_MHz`, `Zero_MHz`, `Ptot_uW` (or `Isupply_uA`), plain numbers
+(`UGB_MHz: 12.3`: a suffix such as `12MHz` would read as milli in SPICE, so units live in the key).
+Design keys (Win, L, ...) may be there too; they are checked as numbers, the netlist is what runs.
+With no `.yaml` the spec's conditions hold and no claim earns points.
+
+**Checked before anything runs** (`src/udamp/grade/netlist.py`; every rejection names its line and
+one reason; `tests/cases/hostile/` holds a case of each kind, `tests/cases/near/` a near miss of each
+that must be graded): text only (no NUL, UTF-8, no control characters, at most `grading.max_bytes`,
+read no further); exactly one `udamp_ota` with the spec's ports in order; only X instances of the
+kit devices the benches load (sg13_lv_nmos/pmos, rppd, rsil, rhigh, cap_cmim, their nodes and
+instance parameters read from the kit's own files; `mm_ok` and `trise` pinned so a hand-in cannot
+switch off its own mismatch) or of subckts in the file; no control block in any letter case, no
+`.include`, `.lib`, `.model`, `.option` or any card but `.subckt`, `.ends`, `.param`, `.end`; no
+element outside a subckt, no nested or recursive subckt; no `.param` that shadows a kit or bench
+name; values are numbers, names in scope or plain expressions; no device of another kit (or of
+`nokit`); at most `grading.max_devices` devices once expanded and `grading.max_depth` levels (ngspice
+stops finding kit devices near 20); no node 0/gnd inside the cell; every node with a DC path to a
+port. The grader never includes the file: it writes the normalised statements (no comments, lower
+case, one per line) into the hand-in's run folder, and the benches read that.
+
+**Run safely.** Each hand-in has its run folder `runs/grade/<sha256 prefix>/`; each ngspice run has
+its own folder there as HOME, working and scratch folder, its own `.spiceinit` copy, no shell
+(`prlimit` bounds the bytes of any file it writes: `grading.run_file_bytes`), and a transient point
+budget (`stop after`, `grading.tran_points`). A test grades the class and every hostile file and
+compares the repository and HOME before and after.
+
+**Points.** The rubric lives in the spec (`grading.labs.lab2`): the binding rows at the lab's point
+(typ, 27 C; `--corners`/`--temp` grade elsewhere, Monte Carlo offset at typ with the spec's seed),
+the stretch rows as bonus on top of the maximum, and each Table 5 claim within
+`grading.claim_tolerance` of what udamp measures (p2 and zero from a rational fit of lab3's
+open-loop sweep; a test holds them against the exact roots of lab 1's transfer function fed with the
+simulator's own small-signal values).
+
+**A class at once.** All files go in one call; one single-threaded ngspice per worker, a progress
+bar on a terminal (a line per graded hand-in otherwise). Each result is written atomically into the
+hand-in's folder under a key of everything that decides it (spec, benches, points, the `.yaml`,
+udamp's source), so a killed batch resumes without simulating again what was done, and a re-grade
+gives byte-identical JSON (both tested; the same file given twice runs once).
+
+**Generated cases.** `scripts/make_cases.py` writes `tests/cases/sNN.spice` (and `.yaml`) from the
+reference cell with each case's expected verdict per row and its reason (`sNN.expect.yaml`);
+`--check` simulates them and compares. s01-s08 are good designs of different sizing; s09-s19 are
+the bad ones: Rz = 0, Cc halved, the pair W cut to 1/8, M9 cut to 1/16, the output sink M7 at 0.4
+(halved it still has 58.5 deg of PM, a miss of 1.5 deg, under the 5 % the issue asks for), the inputs
+swapped, no power-down, Cc doubled, Rz at 3.25x (tripled it still has 64.7 deg: PM falls between 3x
+and 3.25x, where the zero drops below the UGB), and two more so each binding row has a failing case:
+M6 halved (supply current) and a large NMOS gate on nbias (enable time). CI grades them all and
+prints the class table (`build/ci/grade_lab2.txt`).
+
+**Benchmark** (`scripts/bench_grade.py`, a script, not a test): see the closing note of issue 6 for
+the figures measured on this machine; run it again after a change to the benches.
 
 ## The specification milestone (issue 5)
 
