@@ -114,7 +114,8 @@ grading:
       claims: {gain_db: 1, ugb_hz: 1, pm_deg: 1, p2_hz: 1, zero_hz: 1, supply_current_a: 1}
   # Table 5 holds the student's own simulated gain, UGB, PM and current (one simulator against
   # another: a few per cent) and the section 7.7 approximations of the second pole and zero (as
-  # lab 1's hand_op: 25 %). Each bound catches a factor of 2, a unit slip (MHz for rad/s) or a sign.
+  # lab 1's hand_op: 25 %). Each bound catches a factor of 2 or a unit slip (MHz for rad/s); the
+  # zero is held on its magnitude (the manual's expression gives a left-half-plane zero negative).
   claim_tolerance:
     gain_db: {db: 1.5}
     pm_deg: {deg: 5}

@@ -245,3 +245,29 @@ def test_measured_second_pole_and_zero_agree_with_the_hand_op_transfer_function(
     tol = SPEC.hand_op_rel["wp2"]
     assert fitted["p2_hz"] == pytest.approx(abs(poles[1]) / (2 * math.pi), rel=tol)
     assert fitted["zero_hz"] == pytest.approx(abs(zeros[0]) / (2 * math.pi), rel=SPEC.hand_op_rel["wz"])
+
+
+def test_other_corners_and_temperatures_are_graded_each_point_and_monte_carlo_at_typ(graded, tmp_path):
+    proc = _udamp("grade", "lab2", "tests/cases/s01.spice", "--corners", "slow,fast", "--temp=-40,125", "--json",
+                  tmp_path / "c.json", "--runs", tmp_path / "runs", "--workers", WORKERS, home=graded["home"])
+    assert proc.returncode == 0, proc.stderr
+    (rec,) = json.loads((tmp_path / "c.json").read_text())
+    rubric = SPEC.grading.labs["lab2"]
+    where = {(r["figure"], r["corner"], r["temp"]) for r in rec["rows"] if r["kind"] != "claim"}
+    for name in [*rubric.rows, *rubric.bonus]:
+        corners = ["typ"] if SPEC.rows[name].bench in SPEC.mc_benches else ["slow", "fast"]
+        assert {(name, c, t) for c in corners for t in (-40.0, 125.0)} <= where, name
+    assert len(where) == len([r for r in rec["rows"] if r["kind"] != "claim"])
+    # s01 is the reference: every binding row holds at the extremes too (the spec's sign-off)
+    assert all(r["passed"] for r in rec["rows"] if r["kind"] == "binding"), rec["rows"]
+    assert {(r["corner"], r["temp"]) for r in rec["rows"] if r["kind"] == "claim"} == {("typ", 27.0)}
+
+
+def test_an_unknown_kit_is_a_clear_error(tmp_path):
+    env_home = tmp_path / "home"
+    env_home.mkdir()
+    proc = subprocess.run([sys.executable, "-m", "udamp.cli", "grade", "lab2", "tests/cases/s01.spice", "--runs",
+                           str(tmp_path / "runs")], capture_output=True, text=True, cwd=REPO,
+                          env={**os.environ, "HOME": str(env_home), "UDAMP_KIT": "nokit"})
+    assert proc.returncode == 2 and "kit 'nokit' not found" in proc.stderr, proc.stderr
+    assert not (tmp_path / "runs").exists()

@@ -51,10 +51,12 @@ def grade_cmd(args: Namespace) -> int:
     for rec in recs:
         print(table.text(spec, rec) + "\n")
     print(table.class_summary(recs))
-    if args.json:
-        table.write_json(recs, args.json)
-    if args.csv:
-        table.write_csv(recs, args.csv)
+    for path, write in ((args.json, table.write_json), (args.csv, table.write_csv)):
+        try:
+            if path:
+                write(recs, path)
+        except OSError as e:   # every result is kept in its run folder: a second call only writes
+            raise RunFailed(f"cannot write {path}: {e.strerror or e}; the results stay in {args.runs}") from e
     return 0
 
 

@@ -42,10 +42,14 @@ def text(spec: Spec, rec: dict) -> str:
 
 
 def class_summary(recs: list[dict]) -> str:
-    lines = [f"{'file':<40} {'status':<9} points"]
+    """A line per hand-in: points of the maximum and the bonus on top (the total is their sum), or
+    the reason it was rejected."""
+    width = max([40, *(len(r["file"]) for r in recs)])
+    lines = [f"{'file':<{width}} {'status':<9} points"]
     for r in recs:
-        pts = f"{r['points']}/{r['max_points']}" if r["status"] == "graded" else r["reason"]
-        lines.append(f"{r['file']:<40} {r['status']:<9} {pts}")
+        pts = (f"{r['points'] - r['bonus_points']}/{r['max_points']} +{r['bonus_points']} bonus"
+               if r["status"] == "graded" else r["reason"])
+        lines.append(f"{r['file']:<{width}} {r['status']:<9} {pts}")
     return "\n".join(lines)
 
 

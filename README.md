@@ -46,8 +46,9 @@ signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction; Magic Tcl
 src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layout_flow, signoff, faults,
                        design (design files, the netlist writer), char (the long-channel table),
                        hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report; plot),
-                       grade/ (netlist: the hand-in check; kitdevices; handin: its .yaml; lab2: plan
-                       and points; batch: run folders, resume, parallel; table: text, JSON, CSV)
+                       grade/ (netlist: the hand-in check, by syntax, semantics, topology; kitdevices;
+                       handin: its .yaml; lab2: plan and points; batch: run folders, resume,
+                       parallel; table: text, JSON, CSV)
 scripts/               setup.sh; make_cases.py (the lab 2 cases); bench_grade.py (grading benchmark)
 tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs
 runs/ build/           ignored: run folders, GDS, reports, extraction output
@@ -174,7 +175,7 @@ pin instead of the spec's) and their Table 5 figures, in the manual's units in t
 Design keys (Win, L, ...) may be there too; they are checked as numbers, the netlist is what runs.
 With no `.yaml` the spec's conditions hold and no claim earns points.
 
-**Checked before anything runs** (`src/udamp/grade/netlist.py`; every rejection names its line and
+**Checked before anything runs** (`src/udamp/grade/netlist.py` with syntax, semantics, topology; every rejection names its line and
 one reason; `tests/cases/hostile/` holds a case of each kind, `tests/cases/near/` a near miss of each
 that must be graded): text only (no NUL, UTF-8, no control characters, at most `grading.max_bytes`,
 read no further); exactly one `udamp_ota` with the spec's ports in order; only X instances of the
@@ -218,8 +219,12 @@ and 3.25x, where the zero drops below the UGB), and two more so each binding row
 M6 halved (supply current) and a large NMOS gate on nbias (enable time). CI grades them all and
 prints the class table (`build/ci/grade_lab2.txt`).
 
-**Benchmark** (`scripts/bench_grade.py`, a script, not a test): see the closing note of issue 6 for
-the figures measured on this machine; run it again after a change to the benches.
+**Benchmark** (`scripts/bench_grade.py`, a script, not a test; measured 2026-12-16 on this 8-core
+machine, 8 workers): one hand-in 3.0 s, a class of 20 (the generated cases and the first near
+misses) 18.0 s; 7 ngspice runs per hand-in at the lab's point (lab3, enable, offset_mc, slew, thd,
+cmrr, pd; lab3's sweep also gives the claims' p2 and zero). The Monte Carlo run grows with the
+device count: the 200-device near miss takes 43 s to grade alone, nearly all of it its Monte
+Carlo run, so a batch starts the largest hand-ins first. Run the script again after a change to the benches.
 
 ## The specification milestone (issue 5)
 
