@@ -56,7 +56,7 @@ def graded(tmp_path_factory):
     before = _tree(REPO, (REPO / ".venv", REPO / "runs", REPO / "build"))
     files = [p.relative_to(REPO) for p in GENERATED + NEAR]
     proc = _udamp("grade", "lab2", *files, "--json", base / "class.json", "--csv", base / "class.csv",
-                  "--runs", runs, "--workers", WORKERS, home=home)
+                  "--plot", base / "class.png", "--runs", runs, "--workers", WORKERS, home=home)
     after = _tree(REPO, (REPO / ".venv", REPO / "runs", REPO / "build"))
     assert proc.returncode == 0, proc.stderr[-3000:]
     summary = REPO / "build" / "ci"
@@ -119,6 +119,12 @@ def test_the_table_prints_every_row_with_points_and_the_total(graded):
     for name in [*SPEC.grading.labs["lab2"].rows, *SPEC.grading.labs["lab2"].bonus]:
         assert any(line.startswith(name) and "/" in line.split()[-1] for line in out.splitlines()), name
     assert "runs," not in proc.stderr or "0/0 runs" in proc.stderr   # all from the earlier result
+
+
+def test_the_class_chart_is_written(graded):
+    png = graded["base"] / "class.png"
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and png.stat().st_size > 10_000
+    assert f"class chart: {png}" in graded["proc"].stdout
 
 
 def test_nothing_is_written_outside_the_run_folder(graded):
@@ -271,3 +277,19 @@ def test_an_unknown_kit_is_a_clear_error(tmp_path):
                           env={**os.environ, "HOME": str(env_home), "UDAMP_KIT": "nokit"})
     assert proc.returncode == 2 and "kit 'nokit' not found" in proc.stderr, proc.stderr
     assert not (tmp_path / "runs").exists()
+
+
+def test_ctrl_c_stops_the_batch_with_its_results_kept(graded, tmp_path):
+    runs = tmp_path / "runs"
+    batch = subprocess.Popen([sys.executable, "-m", "udamp.cli", "grade", "lab2", *map(str, graded["files"][:3]),
+                              "--runs", str(runs), "--workers", "1"], cwd=REPO, stdin=subprocess.DEVNULL,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                             env={**os.environ, "HOME": str(graded["home"])})
+    for _ in range(3000):   # polled: interrupt once the first ngspice run has begun
+        if list(runs.rglob("setup.spice")) or batch.poll() is not None:
+            break
+        time.sleep(0.1)
+    batch.send_signal(signal.SIGINT)
+    _, err = batch.communicate()
+    assert batch.returncode == 130 and "the same command resumes from there" in err, err
+    assert "Traceback" not in err

@@ -61,6 +61,7 @@ def _parser() -> argparse.ArgumentParser:
     g.add_argument("--temp", type=_floats, help="comma list in degC (default: the rubric's temperature)")
     g.add_argument("--json", type=Path, help="write one object per hand-in here")
     g.add_argument("--csv", type=Path, help="write one line per hand-in here, for a gradebook")
+    g.add_argument("--plot", type=Path, help="a PNG of the class: hand-ins by graded rows, pass or fail")
     g.add_argument("--runs", type=Path, default=Path("runs") / "grade", help="run folder root (a folder per hand-in)")
     g.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     sub.add_parser("unmet", help="print the one list of figures not yet met")

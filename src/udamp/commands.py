@@ -46,18 +46,27 @@ def grade_cmd(args: Namespace) -> int:
     for corner, _ in points:
         spec.corner(corner)
     jobs = batch.prepare(spec, rubric, points, args.files, args.runs)
-    batch.run(spec, rubric, points, jobs, args.workers)
+    try:
+        batch.run(spec, rubric, points, jobs, args.workers)
+    except batch.Interrupted as e:
+        print(f"udamp: {e}", file=sys.stderr)
+        return 130
     recs = batch.records(jobs)
     for rec in recs:
         print(table.text(spec, rec) + "\n")
     print(table.class_summary(recs))
-    for path, write in ((args.json, table.write_json), (args.csv, table.write_csv)):
+    for path, write in ((args.json, table.write_json), (args.csv, table.write_csv), (args.plot, _class_chart)):
         try:
             if path:
                 write(recs, path)
         except OSError as e:   # every result is kept in its run folder: a second call only writes
             raise RunFailed(f"cannot write {path}: {e.strerror or e}; the results stay in {args.runs}") from e
     return 0
+
+
+def _class_chart(recs: list[dict], path: Path) -> None:
+    from .grade import plot   # matplotlib loads only when a chart is asked for
+    print(f"class chart: {plot.class_chart(recs, path)}")
 
 
 class RunFailed(RuntimeError):

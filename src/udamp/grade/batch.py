@@ -21,6 +21,14 @@ from . import handin, lab2, netlist
 SOURCE = Path(__file__).resolve().parents[1]
 
 
+class Interrupted(RuntimeError):
+    """The batch stopped before every hand-in was graded; what was graded is kept."""
+
+    def __init__(self, graded: int, total: int):
+        super().__init__(f"stopped with {graded} of {total} hand-ins graded; their results are kept in their "
+                         "run folders, and the same command resumes from there")
+
+
 @dataclass
 class HandInJob:
     file: str                       # as given on the command line
@@ -153,7 +161,8 @@ def run(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], jobs: list[
     progress = Progress(sum(len(p) for p in plans.values()), len(todo))
     left = {k: len(p) for k, p in plans.items()}
     results: dict[tuple[str, str], list[sim.Result]] = {k: [] for k in plans}
-    with ThreadPoolExecutor(max(1, workers)) as pool:
+    pool = ThreadPoolExecutor(max(1, workers))
+    try:
         # the largest hand-ins first: their Monte Carlo runs are the longest, started last they
         # would leave the other workers idle at the end
         first = sorted(plans, key=lambda k: -todo[k].checked.devices)
@@ -167,6 +176,14 @@ def run(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], jobs: list[
             if left[k] == 0:
                 _finish(spec, rubric, points, todo[k], results[k])
                 progress.handin_done(todo[k].file)
+    except BaseException as e:
+        # interrupted (Ctrl-C) or failed: runs not started are dropped, finished results are kept
+        pool.shutdown(wait=True, cancel_futures=True)
+        progress.close()
+        if isinstance(e, KeyboardInterrupt):
+            raise Interrupted(sum(1 for k in todo if todo[k].result), len(todo)) from e
+        raise
+    pool.shutdown()
     progress.close()
     for job in jobs:
         job.result = job.result or todo[(job.sha256, job.key)].result

@@ -28,7 +28,7 @@ CI runs `bash .ci/run`, which is `make test`.
 | `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at typ 27 C; a table of steps and of figures before and after extraction |
 | `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
-| `udamp grade lab2 FILE... [--corners C] [--temp T] [--json F] [--csv F] [--workers N]` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points) and the total, then a class summary; `--json` one object per hand-in, `--csv` a gradebook line each; exits 0 when every file was graded or rejected with a reason, 2 on a usage error |
+| `udamp grade lab2 FILE... [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N]` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points) and the total, then a class summary; `--json` one object per hand-in, `--csv` a gradebook line each; exits 0 when every file was graded or rejected with a reason, 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes) |
 | `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
 
 `tile` and `sheet` come with later issues.
@@ -218,6 +218,11 @@ swapped, no power-down, Cc doubled, Rz at 3.25x (tripled it still has 64.7 deg: 
 and 3.25x, where the zero drops below the UGB), and two more so each binding row has a failing case:
 M6 halved (supply current) and a large NMOS gate on nbias (enable time). CI grades them all and
 prints the class table (`build/ci/grade_lab2.txt`).
+
+`--plot F` draws the class: a row per graded hand-in, a column per graded row, pass or fail
+(the generated cases, `udamp grade lab2 tests/cases/s*.spice --plot docs/lab2_class.png`):
+
+![lab 2 class](docs/lab2_class.png)
 
 **Benchmark** (`scripts/bench_grade.py`, a script, not a test; measured 2026-12-16 on this 8-core
 machine, 8 workers): one hand-in 3.0 s, a class of 20 (the generated cases and the first near
