@@ -55,6 +55,9 @@ def grade_cmd(args: Namespace) -> int:
     for rec in recs:
         print(table.text(spec, rec) + "\n")
     print(table.class_summary(recs))
+    # matplotlib keeps its font cache in HOME unless told otherwise: grading writes nowhere but the
+    # run folders and the outputs asked for
+    os.environ.setdefault("MPLCONFIGDIR", str(args.runs.resolve() / ".matplotlib"))
     for path, write in ((args.json, table.write_json), (args.csv, table.write_csv), (args.plot, _class_chart)):
         try:
             if path:
