@@ -62,7 +62,7 @@ def graded(tmp_path_factory):
     summary = REPO / "build" / "ci"
     summary.mkdir(parents=True, exist_ok=True)
     (summary / "grade_lab2.txt").write_text("== udamp grade lab2: the generated class and the near misses\n"
-                                           + proc.stdout.split("\n\n")[-1].rstrip() + "\n\n")
+                                           + proc.stdout.split("\n\n")[-1].split("\nclass chart:")[0] + "\n\n")
     return {"proc": proc, "runs": runs, "home": home, "base": base, "files": files,
             "json": json.loads((base / "class.json").read_text()), "csv": (base / "class.csv").read_text(),
             "before": before, "after": after}
@@ -156,7 +156,7 @@ def test_every_hostile_file_is_rejected_with_its_reason_before_anything_runs(tmp
         assert rec["status"] == "rejected", path.name
         assert rec["reason"].startswith(f"line {line}: " if line else "") and reason in rec["reason"], \
             (path.name, rec["reason"])
-    assert recs[str(huge)]["status"] == "rejected"
+    assert recs[str(huge)]["status"] == "rejected" and recs[str(huge)]["sha256"] is None   # never read whole
     # nothing ran: each hand-in's folder holds its result and nothing else
     assert all(p.name.startswith("result-") for p in runs.rglob("*") if p.is_file())
     assert not list(runs.rglob("ngspice.out"))

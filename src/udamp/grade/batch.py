@@ -40,8 +40,12 @@ class HandInJob:
     result: dict | None = None      # filled when graded, rejected, or found from an earlier run
 
 
-def file_sha256(path: Path) -> str | None:
+def file_sha256(path: Path, max_bytes: int) -> str | None:
+    """The hash of a regular file udamp would read whole; None for anything else (a file over the
+    size bound is rejected unread, so it is not hashed either)."""
     try:
+        if not path.is_file() or path.stat().st_size > max_bytes:
+            return None
         with open(path, "rb") as f:
             return hashlib.file_digest(f, "sha256").hexdigest()
     except OSError:
@@ -70,7 +74,7 @@ def prepare(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], files: 
     """Check each file and its parameters; reuse a result an earlier run left; nothing simulated."""
     jobs = []
     for path in files:
-        job = HandInJob(str(path), file_sha256(path))
+        job = HandInJob(str(path), file_sha256(path, spec.grading.max_bytes))
         try:
             job.checked = netlist.check_file(path, spec)
             job.params = handin.load(path, spec.conditions["vdd"])

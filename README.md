@@ -28,7 +28,7 @@ CI runs `bash .ci/run`, which is `make test`.
 | `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at typ 27 C; a table of steps and of figures before and after extraction |
 | `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
-| `udamp grade lab2 FILE... [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N]` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points) and the total, then a class summary; `--json` one object per hand-in, `--csv` a gradebook line each; exits 0 when every file was graded or rejected with a reason, 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes) |
+| `udamp grade lab2 FILE... [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N]` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file over the size bound, which is never read whole), `--csv` a gradebook line each; exits 0 when every file was graded or rejected with a reason, 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes) |
 | `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
 
 `tile` and `sheet` come with later issues.
