@@ -12,8 +12,8 @@ Vi q m 0
 
 .control
 set num_threads=1
-* a transient point budget (a count, from the spec's grading section): a run that needs more
-* stops there and prints no figure, whatever netlist it holds
+* a transient point budget (a count, from the spec's grading section): an analysis that reaches
+* it stops there, whatever netlist the run holds, and udamp takes no figure from the run
 stop after $&tran_points
 ac lin 1 1e6 1e6
 let cc_f = imag(i(vi)) / (2 * pi * 1e6)

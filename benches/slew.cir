@@ -29,8 +29,8 @@ CL out 0 {cl}
 
 .control
 set num_threads=1
-* a transient point budget (a count, from the spec's grading section): a run that needs more
-* stops there and prints no figure, whatever netlist it holds
+* a transient point budget (a count, from the spec's grading section): an analysis that reaches
+* it stops there, whatever netlist the run holds, and udamp takes no figure from the run
 stop after $&tran_points
 tran 0.5n 2.2u 0 0.5n
 let v_step = 0.4

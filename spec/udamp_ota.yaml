@@ -88,17 +88,19 @@ unmet: {}
 # Grading (udamp grade): what a hand-in may be, what one ngspice run may take, points per lab.
 grading:
   # A hand-in over either bound is rejected before any simulation. The reference cell is about
-  # 2.5 kB and 18 kit devices; its extraction holds 64 (one per finger). A two-stage op-amp drawn
+  # 2.6 kB and 15 kit devices; its extraction holds 64 (one per finger). A two-stage op-amp drawn
   # in any sensible style (every finger an instance, dummies) stays inside 200; the device count
   # also bounds the Monte Carlo run, which re-parses every device for each sample.
   max_bytes: 262144
   max_devices: 200
-  # ngspice stops finding the kit's devices below about 20 levels of subckts (measured: 21 fails);
+  # ngspice stops finding the kit's devices when they sit deep in subckts (measured with the
+  # cell's M6 under helper subckts: 21 levels from the cell down to the device run, 22 fail);
   # an op-amp needs two or three (the cell, a mirror or pair subckt, the device)
   max_depth: 8
   # Every ngspice run is bounded by counts, not seconds: transient points per analysis (ngspice
-  # `stop after`; the longest bench, enable at 0.5 ns steps, takes about 13k on the reference
-  # cell) and the bytes any file it writes may reach (the run's file-size limit).
+  # `stop after`; an analysis that reaches the count is cut and its run gives no figure; the
+  # longest, enable's at 0.5 ns steps, takes about 12k on the reference cell) and the bytes any
+  # file it writes may reach (the run's file-size limit).
   tran_points: 100000
   run_file_bytes: 67108864
   # Points per row. `rows`: binding rows, graded at the lab's point (or the --corners and --temp

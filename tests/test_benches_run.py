@@ -93,3 +93,22 @@ def test_slew_is_the_slower_edge_by_both_methods(tmp_path):
         assert f["slew_v_per_s"] == min(f["slew_rise_v_per_s"], f["slew_fall_v_per_s"]), res.point
         assert f["slew_v_per_s_xchk"] == min(f["slew_rise_v_per_s_xchk"], f["slew_fall_v_per_s_xchk"]), res.point
         assert f["slew_rise_v_per_s"] != f["slew_fall_v_per_s"]
+
+
+@pytest.mark.parametrize("offset_v, printed", [(0.059, True), (0.061, False), (-0.059, True), (-0.061, False)])
+def test_enable_time_is_read_only_from_a_follower_that_follows(tmp_path, offset_v, printed):
+    """enable prints its figures only when out ends within 10 % of vcm (0.06 V): an ideal follower
+    that powers up with en, its input offset just inside and just past that on each side."""
+    dut = tmp_path / "gated_follower.spice"
+    dut.write_text("\n".join([
+        "* an ideal follower that is on while en is high, with an input offset (a bench element)",
+        ".subckt udamp_ota in_pos in_neg out ibias en vdd vss",
+        f"Bamp a vss v = v(en, vss) > 0.6 ? 1000 * (v(in_pos, vss) + {offset_v} - v(in_neg, vss)) : 0",
+        "R1 a out 1k", "C1 out vss 1n", "Rb ibias vss 10k", ".ends udamp_ota", ""]))
+    (res,) = _run(tmp_path, "enable", [("typ", 27.0)], dut)
+    assert SPEC.conditions["vcm"] == 0.6
+    if printed:
+        assert 0 < res.figures["enable_time_s"] < 100e-9, res.figures
+        assert res.figures["enable_time_s_xchk"] == pytest.approx(res.figures["enable_time_s"], rel=0.1, abs=2e-9)
+    else:
+        assert res.figures == {}, res.figures

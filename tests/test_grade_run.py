@@ -209,18 +209,33 @@ def _bounded(tmp_path, bench, **grading):
     return sim.run_point(spec, sim.Point(bench, "typ", 27.0), tmp_path)
 
 
-def test_a_run_past_its_transient_point_budget_stops_and_gives_no_figure(tmp_path):
-    assert "enable_time_s" in _bounded(tmp_path / "ok", "enable").figures
-    cut = _bounded(tmp_path / "cut", "enable", tran_points=200)
-    assert "enable_time_s" not in cut.figures
-    assert "condition met: stop" in (cut.folder / "ngspice.out").read_text()
+def test_a_run_that_reaches_its_transient_point_budget_gives_no_figure(tmp_path, monkeypatch):
+    """Just past and just inside the budget: the enable bench, with the length of each of its two
+    transients printed, runs once to count, then with the budget at that count (cut: its measures
+    would read a waveform that ends early) and one more (whole)."""
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    text = (sim.BENCH_DIR / "enable.cir").read_text()
+    for n, tran in enumerate(("tran 1n 6u 0 2n", "tran 0.5n 6u 0 0.5n"), 1):
+        text = text.replace(f"{tran}\n", f"{tran}\nlet points{n} = length(time)\necho FIGURE points{n} $&points{n}\n")
+    (benches / "enable.cir").write_text(text)
+    monkeypatch.setattr(sim, "BENCH_DIR", benches)
+    whole = _bounded(tmp_path / "count", "enable")
+    n = int(max(whole.figures["points1"], whole.figures["points2"]))
+    cut = _bounded(tmp_path / "cut", "enable", tran_points=n)
+    assert cut.figures == {} and "transient point budget" in cut.error
+    inside = _bounded(tmp_path / "inside", "enable", tran_points=n + 1)
+    assert inside.figures == whole.figures and not inside.error
 
 
 def test_a_run_past_its_file_size_limit_stops(tmp_path):
+    """lab3 writes its open-loop sweep: a limit of exactly its size passes, one byte less stops it."""
     ok = _bounded(tmp_path / "ok", "lab3")
-    assert (ok.folder / "h_open_loop.txt").stat().st_size > 4096
-    cut = _bounded(tmp_path / "cut", "lab3", run_file_bytes=4096)
-    assert (cut.folder / "h_open_loop.txt").stat().st_size <= 4096
+    size = (ok.folder / "h_open_loop.txt").stat().st_size
+    exact = _bounded(tmp_path / "exact", "lab3", run_file_bytes=size)
+    assert exact.figures == ok.figures and not exact.error
+    cut = _bounded(tmp_path / "cut", "lab3", run_file_bytes=size - 1)
+    assert (cut.folder / "h_open_loop.txt").stat().st_size <= size - 1
     assert cut.figures == {} and "SIGXFSZ" in cut.error
 
 

@@ -18,6 +18,9 @@ from .spec import REPO, Spec, SpecError
 BENCH_DIR = REPO / "benches"
 CELL_NETLIST = REPO / "cells" / "udamp_ota.spice"
 FIGURE_LINE = re.compile(r"^FIGURE\s+(\w+)\s+(\S+)\s*$", re.M)
+# what ngspice prints when a bench's `stop after $&tran_points` cuts an analysis short: measures on
+# the cut waveform still print figures, so none of that run's figures is taken
+BUDGET_MET = re.compile(r"condition met: stop\s+after\b")
 # The longest bench (30-sample Monte Carlo) takes about 10 s; 600 s means ngspice hangs.
 NGSPICE_TIMEOUT_S = 600
 
@@ -130,6 +133,9 @@ def run_point(spec: Spec, point: Point, run_root: Path) -> Result:
     if proc.returncode < 0:   # killed: past the file-size limit (SIGXFSZ) or from outside
         name = signal.Signals(-proc.returncode).name
         return Result(point, error=f"ngspice was stopped by {name}; see {folder}/ngspice.out", folder=folder)
+    if BUDGET_MET.search(proc.stdout + proc.stderr):   # an analysis was cut: its waveforms end early
+        return Result(point, error=f"ngspice reached the transient point budget (grading.tran_points = "
+                                   f"{spec.grading.tran_points}); see {folder}/ngspice.out", folder=folder)
     figures = parse_figures(proc.stdout)
     error = "" if figures else f"ngspice printed no figure (exit {proc.returncode}); see {folder}/ngspice.out"
     return Result(point, figures, error, folder)

@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -15,7 +14,7 @@ from pathlib import Path
 
 from .. import sim
 from ..spec import SPEC_PATH, Rubric, Spec
-from . import handin, lab2, netlist
+from . import handin, lab2, netlist, table
 
 # udamp's own source is part of every result's key: a changed grader never reuses an old result
 SOURCE = Path(__file__).resolve().parents[1]
@@ -102,12 +101,7 @@ def _load_result(job: HandInJob) -> dict | None:
 
 
 def _write_result(job: HandInJob) -> None:
-    """Atomic: a rename within the folder, so a result file is whole or absent."""
-    path = _result_path(job)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".tmp{os.getpid()}")
-    tmp.write_text(json.dumps(job.result, indent=1) + "\n")
-    os.replace(tmp, path)
+    table.write_atomic(_result_path(job), json.dumps(job.result, indent=1) + "\n")
 
 
 class Progress:

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from .. import kit
 from ..spec import Spec
+from . import syntax
 
 # The devices a hand-in may place (the course's devices), and which of their nodes conduct at DC:
 # MOS drain, source and bulk (not the gate); a resistor's two ends (not its bulk); no capacitor node.
@@ -60,18 +61,9 @@ def facts(spec: Spec) -> KitFacts:
     return _read(str(models), sections(spec))
 
 
-def _statements(path: Path):
-    """(first physical line, whole statement) per statement: comments dropped, `+` lines joined."""
-    stmts: list[list[str]] = []
-    for raw in path.read_text(errors="replace").splitlines():
-        line = raw.split(";", 1)[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and stmts:
-            stmts[-1][1] += " " + line[1:]
-        else:
-            stmts.append([line, line])
-    return [tuple(s) for s in stmts]
+def _statements(path: Path) -> list[tuple[str, str]]:
+    """(first physical line, whole statement) per statement, read as a hand-in is read."""
+    return [(st.first, st.text) for st in syntax.statements(path.read_text(errors="replace"))]
 
 
 def _param_names(text: str) -> list[str]:

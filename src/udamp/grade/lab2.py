@@ -38,16 +38,22 @@ def _benches(spec: Spec, names) -> list[str]:
     return list(dict.fromkeys(spec.rows[n].bench for n in names))
 
 
+def _where(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], bench: str,
+           corner: str, temp: float) -> tuple[str, float] | None:
+    """Where a bench runs for one point of the grid: there; a Monte Carlo bench at the rubric's
+    corner (offset at typ, with the spec's seed), once per temperature (None for the other corners)."""
+    if bench not in spec.mc_benches:
+        return corner, temp
+    return (rubric.corner, temp) if corner == points[0][0] else None
+
+
 def plan(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], dut: Path,
          ibias: float | None) -> list[sim.Point]:
-    """Every bench of the rubric's rows at each point; Monte Carlo benches at the rubric's corner
-    (offset at typ, with the spec's seed) at each temperature; the sweep bench at the lab's own
-    point, where the claims are held."""
+    """Every bench of the rubric's rows at each point (_where), and the sweep bench at the lab's
+    own point, where the claims are held."""
     over = {"ibias": ibias} if ibias is not None else {}
     benches = _benches(spec, [*rubric.rows, *rubric.bonus])
-    wanted = [(b, c, t) for c, t in points for b in benches if b not in spec.mc_benches]
-    wanted += [(b, rubric.corner, t) for t in dict.fromkeys(t for _, t in points)
-               for b in benches if b in spec.mc_benches]
+    wanted = [(b, *w) for c, t in points for b in benches if (w := _where(spec, rubric, points, b, c, t))]
     if rubric.claims:
         wanted.append((SWEEP_BENCH, rubric.corner, rubric.temp))
     out = []
@@ -65,7 +71,7 @@ def _value(res: sim.Result | None, name: str) -> float | None:
     return None if v is None or math.isnan(v) else v
 
 
-def _row(spec: Spec, row: Row, res: sim.Result | None, corner: str, temp: float, points: int,
+def _row(row: Row, res: sim.Result | None, corner: str, temp: float, points: int,
          kind: str) -> GradeRow:
     value = _value(res, row.name)
     passed = row.passes(value)
@@ -120,10 +126,8 @@ def grade(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], handin: H
         for c, t in points:
             for name, pts in table.items():
                 row = spec.rows[name]
-                corner = rubric.corner if row.bench in spec.mc_benches else c
-                if row.bench in spec.mc_benches and any(r.figure == name and r.temp == t for r in rows):
-                    continue   # one Monte Carlo row per temperature
-                rows.append(_row(spec, row, _at(results, row.bench, corner, t), corner, t, pts, kind))
+                if where := _where(spec, rubric, points, row.bench, c, t):
+                    rows.append(_row(row, _at(results, row.bench, *where), *where, pts, kind))
     return rows + _claim_rows(spec, rubric, handin, results)
 
 

@@ -11,6 +11,7 @@ from collections import ChainMap
 from functools import lru_cache
 
 from .. import sim
+from ..layout_checks import spice_number
 from ..spec import Spec
 from . import kitdevices
 from .syntax import IDENT, NUMBER, Instance, Netlist, Params, Rejected, Subckt, quote
@@ -19,8 +20,6 @@ PLAIN_NUMBER = re.compile(r"[+-]?" + NUMBER)
 EXPR_TOKEN = re.compile(rf"\s*(?:(?P<num>{NUMBER})(?![a-z0-9_])|(?P<name>[a-z_][a-z0-9_]*)|(?P<op>[-+*/^(),]))")
 FUNCTIONS = frozenset({"abs", "sqrt", "exp", "ln", "log", "log10", "min", "max", "pow", "floor", "ceil"})
 MAX_NESTING = 20    # parentheses in one expression
-SCALE = {"meg": 1e6, "mil": 25.4e-6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18, None: 1.0}
 # Names ngspice's expressions know by themselves
 NGSPICE_NAMES = frozenset({"temper", "hertz", "time", "pi", "e", "boltz", "planck", "echarge", "kelvin"})
 # Kit parameters that belong to the benches, not to the drawn device: with mm_ok=0 a device draws
@@ -183,11 +182,6 @@ def _value(line: int, name: str, value: str, scope) -> str:
     return "{" + " ".join(t for _, t in toks) + "}"
 
 
-def _number(text: str) -> float:
-    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", text)
-    return float(m.group(1)) * SCALE[m.group(2)]
-
-
 def _instance_params(inst: Instance, declared: frozenset[str], scope) -> list[tuple[str, str]]:
     out = []
     for name, value in inst.params:
@@ -202,7 +196,7 @@ def _pinned(inst: Instance) -> None:
     for name, value in inst.params:
         if name in PINNED:
             want, what = PINNED[name]
-            if not PLAIN_NUMBER.fullmatch(value) or _number(value) != want:
+            if not PLAIN_NUMBER.fullmatch(value) or spice_number(value) != want:
                 raise Rejected(inst.line, f"{inst.target} parameter {name}={quote(value)}: {name} is {what}; "
                                           f"a hand-in leaves it at {want:g}")
 

@@ -66,7 +66,8 @@ class Rejected(ValueError):
 @dataclass
 class Stmt:
     line: int
-    text: str
+    text: str           # the whole statement, continuations joined
+    first: str = ""     # its first physical line alone
 
 
 @dataclass
@@ -163,7 +164,7 @@ def statements(text: str) -> list[Stmt]:
             parts[-1][1].append(line[1:])
         else:
             parts.append((n, [line]))
-    return [Stmt(n, " ".join(lines)) for n, lines in parts]
+    return [Stmt(n, " ".join(lines), lines[0]) for n, lines in parts]
 
 
 def _tokens(stmt: Stmt) -> list[str]:

@@ -53,7 +53,8 @@ def class_summary(recs: list[dict]) -> str:
     return "\n".join(lines)
 
 
-def _atomic(path: Path, data: str) -> None:
+def write_atomic(path: Path, data: str) -> None:
+    """A rename within the folder: the file is whole or absent, even if the process is killed."""
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
     tmp.write_text(data)
@@ -61,7 +62,7 @@ def _atomic(path: Path, data: str) -> None:
 
 
 def write_json(recs: list[dict], path: Path) -> None:
-    _atomic(path, json.dumps(recs, indent=1) + "\n")
+    write_atomic(path, json.dumps(recs, indent=1) + "\n")
 
 
 def write_csv(recs: list[dict], path: Path) -> None:
@@ -69,4 +70,4 @@ def write_csv(recs: list[dict], path: Path) -> None:
     w = csv.DictWriter(buf, CSV_FIELDS, extrasaction="ignore", lineterminator="\n")
     w.writeheader()
     w.writerows(recs)
-    _atomic(path, buf.getvalue())
+    write_atomic(path, buf.getvalue())

@@ -180,20 +180,22 @@ one reason; `tests/cases/hostile/` holds a case of each kind, `tests/cases/near/
 that must be graded): text only (no NUL, UTF-8, no control characters, at most `grading.max_bytes`,
 read no further); exactly one `udamp_ota` with the spec's ports in order; only X instances of the
 kit devices the benches load (sg13_lv_nmos/pmos, rppd, rsil, rhigh, cap_cmim, their nodes and
-instance parameters read from the kit's own files; `mm_ok` and `trise` pinned so a hand-in cannot
-switch off its own mismatch) or of subckts in the file; no control block in any letter case, no
+instance parameters read from the kit's own files; `mm_ok`, `trise`, `rfmode` and `pre_layout`
+pinned so a hand-in cannot switch off its own mismatch, and junction geometry (`as`, `ad`, `ps`,
+`pd`, `z1`, `z2`, `wmin`) left to the kit, which computes it from w and ng) or of subckts in the file; no control block in any letter case, no
 `.include`, `.lib`, `.model`, `.option` or any card but `.subckt`, `.ends`, `.param`, `.end`; no
 element outside a subckt, no nested or recursive subckt; no `.param` that shadows a kit or bench
 name; values are numbers, names in scope or plain expressions; no device of another kit (or of
 `nokit`); at most `grading.max_devices` devices once expanded and `grading.max_depth` levels (ngspice
-stops finding kit devices near 20); no node 0/gnd inside the cell; every node with a DC path to a
+stops finding kit devices at 22); no node 0/gnd inside the cell; every node with a DC path to a
 port. The grader never includes the file: it writes the normalised statements (no comments, lower
 case, one per line) into the hand-in's run folder, and the benches read that.
 
 **Run safely.** Each hand-in has its run folder `runs/grade/<sha256 prefix>/`; each ngspice run has
 its own folder there as HOME, working and scratch folder, its own `.spiceinit` copy, no shell
 (`prlimit` bounds the bytes of any file it writes: `grading.run_file_bytes`), and a transient point
-budget (`stop after`, `grading.tran_points`). A test grades the class and every hostile file and
+budget (`stop after`, `grading.tran_points`: a run that reaches it gives no figure, since its
+measures would read a cut waveform). A test grades the class and every hostile file and
 compares the repository and HOME before and after.
 
 **Points.** The rubric lives in the spec (`grading.labs.lab2`): the binding rows at the lab's point
@@ -225,10 +227,10 @@ prints the class table (`build/ci/grade_lab2.txt`).
 ![lab 2 class](docs/lab2_class.png)
 
 **Benchmark** (`scripts/bench_grade.py`, a script, not a test; measured 2026-12-16 on this 8-core
-machine, 8 workers): one hand-in 3.0 s, a class of 20 (the generated cases and the first near
-misses) 18.0 s; 7 ngspice runs per hand-in at the lab's point (lab3, enable, offset_mc, slew, thd,
+machine, 8 workers): one hand-in 3.4 s, a class of 20 (the generated cases and the first near
+misses) 19.6 s; 7 ngspice runs per hand-in at the lab's point (lab3, enable, offset_mc, slew, thd,
 cmrr, pd; lab3's sweep also gives the claims' p2 and zero). The Monte Carlo run grows with the
-device count: the 200-device near miss takes 43 s to grade alone, nearly all of it its Monte
+device count: the 200-device near miss takes 34 s to grade alone, nearly all of it its Monte
 Carlo run, so a batch starts the largest hand-ins first. Run the script again after a change to the benches.
 
 ## The specification milestone (issue 5)
