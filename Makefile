@@ -18,7 +18,7 @@ UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 all: main
 
 # The README's two commands: `make main` (lab 1's hand analysis, the op-amp at typical, a lab 2
-# hand-in graded, the layout signed off) and `make test`.
+# hand-in graded, a pair tile and a cap tile built and checked, the layout signed off) and `make test`.
 setup:
 	bash scripts/setup.sh
 
@@ -26,6 +26,8 @@ main: setup
 	$(VENV)/bin/udamp hand lab1 --ibias 20u --L 0.5u
 	$(VENV)/bin/udamp sim lab3 --corners typ --temp 27
 	$(VENV)/bin/udamp grade lab2 tests/cases/s07.spice
+	$(VENV)/bin/udamp tile pair --pattern ABBA --fingers 4 --dummies --guard ntap
+	$(VENV)/bin/udamp tile cap --unit 20f --count 8 --centroid
 	$(MAKE) signoff
 
 test: setup
@@ -41,6 +43,7 @@ char:
 
 include signoff/layout.mk
 include signoff/pex.mk
+include signoff/tile.mk
 
 signoff:
 	$(UDAMP) signoff

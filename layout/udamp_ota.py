@@ -24,31 +24,25 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def _load_checks():
-    """udamp.layout_checks by file path: KLayout's own Python must not import the udamp
-    package __init__ (it may need packages KLayout's Python lacks); the module is stdlib only."""
-    path = os.path.join(ROOT, "src", "udamp", "layout_checks.py")
-    spec = importlib.util.spec_from_file_location("udamp_layout_checks", path)
+def _load_module(name, *parts):
+    """A module by file path: KLayout's own Python must not import the udamp package __init__
+    (it may need packages KLayout's Python lacks); these modules are stdlib and pya only."""
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, *parts))
     module = importlib.util.module_from_spec(spec)
     sys.modules[spec.name] = module   # dataclasses look their module up here
     spec.loader.exec_module(module)
     return module
 
 
-CHECKS = _load_checks()
+CHECKS = _load_module("udamp_layout_checks", "src", "udamp", "layout_checks.py")
 parse_subckt, spice_number = CHECKS.parse_subckt, CHECKS.spice_number
+cvs = _load_module("udamp_canvas", "layout", "canvas.py")
+snap, RING_W = cvs.snap, cvs.RING_W
 
 CELL = "udamp_ota"
 FAULTS = ("none", "cc_open", "pair_spacing", "short")
 PORTS = ("in_pos", "in_neg", "out", "ibias", "en", "vdd", "vss")
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "pSD": (14, 0), "Metal3": (30, 0), "NWell": (31, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "prBoundary": (189, 0),
-    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
-}
-STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 # Placement intent (sizes come from the netlist). M1/M2 sit side by side in the upper NMOS row.
 NMOS_ROWS = (("M7", "M5", "Men_n", "Moff_b", "Msw_b"), ("M6", "M1", "M2"))
@@ -58,12 +52,9 @@ TRUNK_ORDER = ("vss", "ibias", "nbias", "tail", "in_neg", "in_pos", "n1", "x", "
                "en_b", "vdd")
 
 # Geometry (um). Values carry the rule that sets them.
-GRID = 0.005
 MIN_SLOT = 2.0      # room for three 0.6 um-pitch verticals over a tiny transistor
 SLOT_GAP = 1.0      # between neighbouring transistors in a row
 CLEAR = 1.0         # ring Activ to transistor shapes (pSD.d, NW.c/NW.d with margin)
-RING_W = 0.36       # tap ring Activ/Metal1 width (KIT-NOTES recipe)
-PSD_RING = 0.10     # pSD beyond the ptap Activ
 NW_ENC = 0.5        # NWell beyond the ntap Activ (NW.e 0.24)
 WELL_GAP = 1.0      # ptap ring to NWell (NW.f 0.24)
 GATE_BAR = (-0.52, -0.22)   # M1 gate bar below the Activ: 0.22 to the strips (M1.e)
@@ -77,70 +68,8 @@ T_PITCH = 0.7       # Metal4 trunks: 0.38 wide (below the M4.e wide-line limit 0
 T_WIDTH = 0.38
 
 
-def snap(v):
-    return round(v / GRID) * GRID
-
-
 def fail(msg, code=2):
-    # sys.exit with an int: KLayout turns a SystemExit('text') into exit code 0.
-    sys.stderr.write(f"udamp_ota.py: error: {msg}\n")
-    sys.exit(code)
-
-
-class Canvas:
-    """The top cell plus cached layers and PCell variants."""
-
-    def __init__(self):
-        self.ly = pya.Layout()
-        self.ly.technology_name = "sg13g2"   # the kit's PCells need the technology
-        self.ly.dbu = 0.001
-        self.top = self.ly.create_cell(CELL)
-        self.cache = {}
-        self.marks = {}   # named shapes the faults edit
-
-    def layer(self, name):
-        return self.ly.layer(*LAYERS[name])
-
-    def box(self, layer, x0, y0, x1, y1):
-        b = pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
-        self.top.shapes(self.layer(layer)).insert(b)
-        return b
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cache:
-            cell = self.ly.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                fail(f"PCell SG13_dev.{name} not found; set KLAYOUT_PATH to the kit's klayout dir")
-            self.cache[key] = cell
-        return self.cache[key]
-
-    def place(self, cell, x, y, rot=0):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rot, False, x, y)))
-
-    def stack(self, a, b, x, y):
-        """Via stack from metal a to metal b; the metals in between get a 0.3 x 0.5 pad because
-        the stack's own 0.29 x 0.2 pad is below the 0.144 um2 minimum area (M2.d..M5.d)."""
-        lower, upper = sorted((a, b), key=STACK.index)
-        self.via(lower, upper, x, y)
-        for layer in STACK[STACK.index(lower) + 1:STACK.index(upper)]:
-            self.box(layer, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-    def via(self, lower, upper, x, y):
-        """The kit's via_stack PCell from layer lower up to layer upper, centred on (x, y)."""
-        if lower == upper:
-            return
-        cell = self.pcell("via_stack", b_layer=lower, t_layer=upper, vn_columns=1, vn_rows=1,
-                          vt1_columns=1, vt1_rows=1)
-        self.place(cell, snap(x), snap(y))
-
-
-def boxes(cv, cell, layer, trans=pya.DTrans()):
-    """Merged shapes of one layer of a cell, as DBoxes in top coordinates, sorted by x."""
-    region = pya.Region(cell.begin_shapes_rec(cv.layer(layer)))
-    region.merge()
-    out = [p.bbox().to_dtype(cv.ly.dbu).transformed(trans) for p in region.each()]
-    return sorted(out, key=lambda b: (b.left, b.bottom))
+    cvs.fail("udamp_ota.py", msg, code)
 
 
 # ---------------------------------------------------------------- netlist
@@ -197,7 +126,7 @@ def mos_cell(cv, dev):
 
 def mos_width(cv, dev):
     """Slot width: the Activ width, at least MIN_SLOT."""
-    activ = boxes(cv, mos_cell(cv, dev), "Activ")[0]
+    activ = cv.shapes_of(mos_cell(cv, dev), "Activ")[0]
     return max(activ.width(), MIN_SLOT)
 
 
@@ -228,13 +157,13 @@ def draw_source_bus(cv, slot, sources, y0, w):
 def draw_mos(cv, name, dev, x0, y0):
     """One transistor with Activ bottom at y0 in a slot starting at x0; returns terminals."""
     cell = mos_cell(cv, dev)
-    activ = boxes(cv, cell, "Activ")[0]
+    activ = cv.shapes_of(cell, "Activ")[0]
     width = mos_width(cv, dev)
     trans = pya.DTrans(snap(x0 + (width - activ.width()) / 2 - activ.left), y0)
     cv.place(cell, trans.disp.x, trans.disp.y)
     slot = (x0, x0 + width)
-    strips = boxes(cv, cell, "Metal1", trans)
-    fingers = boxes(cv, cell, "GatPoly", trans)
+    strips = cv.shapes_of(cell, "Metal1", trans)
+    fingers = cv.shapes_of(cell, "GatPoly", trans)
     w = activ.height()   # finger width as drawn
     draw_gate_bar(cv, slot, fingers, y0)
     cv.marks["drain_bar:" + name] = draw_drain_bar(cv, slot, strips[1::2], y0, w)
@@ -260,41 +189,6 @@ def row_height(devices, names):
     return max(devices[n]["w"] / devices[n]["ng"] for n in names)
 
 
-# ---------------------------------------------------------------- taps and wells
-
-def ring_boxes(outer, width):
-    """Four sides of width `width` inside the box `outer`."""
-    x0, y0, x1, y1 = outer.left, outer.bottom, outer.right, outer.top
-    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-            (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
-
-
-def ring_contacts(cv, outer):
-    """Cont 0.16 squares every 0.40 um centred in each 0.36 um side (KIT-NOTES recipe)."""
-    c, pitch = RING_W / 2, 0.40
-    n_x = int((outer.width() - 0.2) / pitch)
-    for i in range(n_x):
-        x = outer.left + 0.1 + i * pitch + 0.08
-        for y in (outer.bottom + c, outer.top - c):
-            cv.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    n_y = int((outer.height() - 2 * RING_W - 0.24) / pitch)
-    for i in range(n_y):
-        y = outer.bottom + RING_W + 0.2 + i * pitch
-        for x in (outer.left + c, outer.right - c):
-            cv.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def tap_ring(cv, outer, ptype):
-    """Activ + Cont + Metal1 ring; pSD makes it a substrate tie, without pSD it ties the NWell."""
-    for b in ring_boxes(outer, RING_W):
-        cv.box("Activ", *b)
-        cv.box("Metal1", *b)
-    if ptype:
-        for b in ring_boxes(outer.enlarged(PSD_RING, PSD_RING), RING_W + 2 * PSD_RING):
-            cv.box("pSD", *b)
-    ring_contacts(cv, outer)
-
-
 # ---------------------------------------------------------------- Rz and Cc
 
 def draw_rz(cv, dev, x0, yc):
@@ -303,7 +197,7 @@ def draw_rz(cv, dev, x0, yc):
     bb = cell.dbbox().transformed(pya.DTrans(1, False, 0, 0))
     trans = pya.DTrans(1, False, snap(x0 - bb.left), snap(yc - bb.center().y))
     cv.place(cell, trans.disp.x, trans.disp.y, rot=1)
-    heads = boxes(cv, cell, "Metal1", trans)
+    heads = cv.shapes_of(cell, "Metal1", trans)
     a, b, _ = dev["nodes"]   # the bulk is the substrate, tied to vss by the ptap ring
     terms = [Term(net, "Metal1", h.center().x, h.center().x, h.center().y)
              for net, h in zip((a, b), heads)]
@@ -315,11 +209,11 @@ def draw_cc(cv, dev, x0, y_top, strap=True):
     left edge a Metal5 tab carries the bottom node and a TopMetal1 strap carries the top plate
     to a TopVia1 landing left of the capacitor; both stay clear of the Metal4 trunks below."""
     cell = cv.pcell("cmim", w=f"{dev['w']:g}u", l=f"{dev['l']:g}u")
-    m5 = boxes(cv, cell, "Metal5")[0]
+    m5 = cv.shapes_of(cell, "Metal5")[0]
     trans = pya.DTrans(snap(x0 - m5.left), snap(y_top - m5.top))
     cv.place(cell, trans.disp.x, trans.disp.y)
     m5 = m5.transformed(trans)
-    plate = boxes(cv, cell, "TopMetal1", trans)[0]
+    plate = cv.shapes_of(cell, "TopMetal1", trans)[0]
     top_node, bot_node = dev["nodes"]
     y_cz, y_out = snap(plate.top - 1.5), snap(plate.top - 4.5)
     if y_out < plate.bottom + 1.0:
@@ -382,10 +276,7 @@ def label_pins(cv, trunks):
     for net in PORTS:
         if net not in trunks:
             fail(f"port {net} has no trunk")
-        b = trunks[net]
-        cv.top.shapes(cv.layer("Metal4.pin")).insert(b)
-        text = pya.DText(net, pya.DTrans(b.center().x, b.center().y))
-        cv.top.shapes(cv.layer("Metal4.text")).insert(text)
+        cv.pin(net, "Metal4", trunks[net])
 
 
 # ---------------------------------------------------------------- floorplan
@@ -400,7 +291,7 @@ def build_nmos(cv, devices):
         top = y0 + row_height(devices, names) + DRAIN_BAR[1]
         y0 = snap(top + CLEAR - GATE_BAR[0])
     ring = pya.DBox(0, 0, snap(right + 0.2 + CLEAR + RING_W), snap(top + CLEAR + RING_W))
-    tap_ring(cv, ring, ptype=True)
+    cvs.tap_ring(cv, ring, ptype=True)
     terms.append(Term("vss", "Metal1", ring.left + 0.5, ring.right - 0.5, ring.top - RING_W / 2))
     return terms, ring
 
@@ -413,7 +304,7 @@ def build_pmos(cv, devices, y_bottom):
     height = row_height(devices, PMOS_ROW)
     top = y0 + height + DRAIN_BAR[1]
     ring = pya.DBox(0, ring_y0, snap(right + 0.2 + CLEAR + RING_W), snap(top + CLEAR + RING_W))
-    tap_ring(cv, ring, ptype=False)
+    cvs.tap_ring(cv, ring, ptype=False)
     e = ring.enlarged(NW_ENC, NW_ENC)
     well = cv.box("NWell", e.left, e.bottom, e.right, e.top)
     terms.append(Term("vdd", "Metal1", ring.left + 0.5, ring.right - 0.5,
@@ -463,18 +354,6 @@ FAULT_EDITS = {"pair_spacing": fault_pair_spacing, "short": fault_short}
 
 # ---------------------------------------------------------------- main
 
-def finish(cv, out):
-    """Boundary, flatten (plain GDS for LVS and Magic), write, report the size."""
-    bbox = cv.top.dbbox()
-    cv.box("prBoundary", bbox.left, bbox.bottom, bbox.right, bbox.top)
-    cv.top.flatten(-1, True)
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    opts = pya.SaveLayoutOptions()
-    opts.select_cell(cv.top.cell_index())
-    cv.ly.write(out, opts)
-    return bbox
-
-
 def main():
     fault = str(globals().get("fault") or "none")
     if fault not in FAULTS:
@@ -486,11 +365,12 @@ def main():
     except Exception as exc:   # InputError or a missing parameter: say which and stop
         fail(f"cannot read {spice}: {exc}")
     check_placement(devices)
-    cv = Canvas()
+    cv = cvs.Canvas(CELL, "udamp_ota.py")
+    cv.marks = {}   # named shapes the faults edit
     trunks = build(cv, devices, fault)
     if fault in FAULT_EDITS:
         FAULT_EDITS[fault](cv, trunks)
-    bbox = finish(cv, out)
+    bbox = cv.finish(out)
     print(f"{CELL}: {bbox.width():.2f} x {bbox.height():.2f} um ({bbox.area():.0f} um2), "
           f"fault={fault}, wrote {out}")
 

@@ -1,9 +1,11 @@
-# Parasitic extraction (R and C, flat) of one cell with Magic.
+# Parasitic extraction (R and C, or C only; flat) of one cell with Magic.
 #
-# Inputs, from the environment (the Makefile's pex target sets them):
+# Inputs, from the environment (the Makefile's pex target sets them; a tile's pex step too):
 #   PEX_GDS  layout to read                       (e.g. build/udamp_ota.gds)
 #   PEX_TOP  top cell in it                       (default udamp_ota)
 #   PEX_OUT  raw flat SPICE netlist to write       (e.g. build/pex/udamp_ota_raw.spice)
+#   PEX_RESISTANCE  1: R and C (default); 0: C only, each net one node, as a tile's drain
+#            balance reads it (udamp.tile.parasitics)
 # Magic's side files (.ext, .sim, .nodes, .res.ext) go beside PEX_OUT.
 #
 # Run:
@@ -57,18 +59,21 @@ proc pex_run {} {
     port makeall
 
     # C: area, perimeter and coupling; R: extresist on every net.
+    set with_r [pex_env PEX_RESISTANCE 1]
     extract do local
     extract do capacitance
     extract do coupling
-    extract do resistance
+    if {$with_r} { extract do resistance } else { extract no resistance }
     extract all
-    ext2sim labels on
-    ext2sim
-    extresist all
+    if {$with_r} {
+        ext2sim labels on
+        ext2sim
+        extresist all
+    }
     ext2spice format ngspice
     ext2spice subcircuit top on
     ext2spice cthresh 0
-    ext2spice extresist on
+    if {$with_r} { ext2spice extresist on }
     ext2spice -o $out
     if {![file exists $out]} { error "extract.tcl: ext2spice wrote no $out" }
     puts "extract.tcl: wrote $out"

@@ -35,7 +35,7 @@ endef
 gds:
 	$(draw_gds)
 
-$(GDS): $(LAYOUT_PY) cells/$(CELL).spice src/udamp/layout_checks.py $(FAULT_STAMP)
+$(GDS): $(LAYOUT_PY) layout/canvas.py cells/$(CELL).spice src/udamp/layout_checks.py $(FAULT_STAMP)
 	$(draw_gds)
 
 $(FAULT_STAMP): layout_fault_stamp

@@ -125,3 +125,20 @@ grading:
     supply_current_a: {rel: 0.05}
     p2_hz: {rel: 0.25}
     zero_hz: {rel: 0.25}
+
+# Matched tiles (udamp tile pair|cap): what each tile's sign-off holds it to, besides a clean DRC
+# (zero items, density excluded) and an LVS match with the netlister's SPICE.
+tiles:
+  # A and B share a centroid (pair: along the row; cap: in both axes) within one layout grid step.
+  # A pattern that does not share it misses by a gate or unit pitch, hundreds of steps.
+  centroid_tol_um: 0.005
+  # the simulated unit capacitance (two methods, typ corner) against the --unit asked for
+  unit_cap_tol: 0.02
+  # extracted drain capacitance of A against B (Magic, C only), relative to their mean
+  drain_cap_imbalance: 0.02
+  # The drain C summed from the extracted netlist's C lines against ngspice solving the same
+  # network: the same capacitors, so they differ only by ngspice's six printed digits. 0.1 %, not
+  # 1 %: losing the smallest capacitor on a drain (a da-db coupling, under 1 % of it) or swapping
+  # da and db (a fraction of a per cent apart on a balanced tile) must show; a factor of 2 misses
+  # by 50 %.
+  drain_c_agreement: 0.001

@@ -27,4 +27,16 @@ def test_a_gate_without_a_report_catches_nothing(monkeypatch, tmp_path):
 
 def test_every_fault_of_the_issue_is_planted():
     assert {f.name: f.gate for f in faults.FAULTS} == {
-        "rz_short": "spec", "m9_shrunk": "spec", "cc_open": "lvs", "pair_spacing": "drc", "short": "lvs"}
+        "rz_short": "spec", "m9_shrunk": "spec", "cc_open": "lvs", "pair_spacing": "drc", "short": "lvs",
+        "spacing": "drc", "aabb": "check", "no_dummy": "check", "ring_open": "check", "gate_strap": "lvs",
+        "cap_swap": "check"}
+    assert {f.name for f in faults.FAULTS if f.tile} == {"spacing", "aabb", "no_dummy", "ring_open",
+                                                         "gate_strap", "cap_swap"}
+
+
+def test_a_tile_fault_the_generator_cannot_plant_is_not_caught(tmp_path):
+    """A tile that was never drawn proves nothing: the fault counts as not caught."""
+    from udamp import spec as specmod
+    ghost = faults.Fault("ghost", "check", "a fault no generator knows", tile="pair")
+    caught, detail = faults.check(specmod.load(), ghost, tmp_path, workers=1)
+    assert not caught and "not planted" in detail and "unknown fault 'ghost'" in detail

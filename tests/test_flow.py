@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from udamp import spec as specmod
+from udamp import faults, spec as specmod
 from udamp.spec import REPO
 
 SPEC = specmod.load()
@@ -73,4 +73,4 @@ def test_every_planted_fault_is_caught():
     _keep("zz_faults", "== udamp faults\n" + proc.stdout)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     table = [l for l in proc.stdout.splitlines()[1:] if l.strip()]
-    assert len(table) == 5 and all(" yes " in l for l in table), proc.stdout
+    assert len(table) == len(faults.FAULTS) == 11 and all(" yes " in l for l in table), proc.stdout

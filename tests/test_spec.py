@@ -6,6 +6,7 @@ import yaml
 
 from udamp import char, design, sim, spec as specmod
 from udamp.spec import Row, SpecError
+from udamp.tile import capsim, drainsim
 
 SPEC = specmod.load()
 
@@ -132,14 +133,17 @@ def test_monte_carlo_setup_uses_mismatch_sections_and_the_fixed_seed():
 def test_benches_take_conditions_from_setup_not_literals():
     """No bench may carry its own vdd, CL, bias or corner: those come from the spec via setup.spice.
     The characterisation bench biases a lone device by its own sweep, and the lone rppd and cap_cmim
-    benches of udamp.design hold no current source, so these alone need no {ibias}."""
+    benches of udamp.design and the cap tile's unit bench (udamp.tile.capsim) hold no current source,
+    so these alone need no {ibias}. The pair tile's drain bench (udamp.tile.drainsim) holds every
+    port at 0 V, all devices off, so it needs neither {vdd} nor {ibias}."""
     for deck in sim.BENCH_DIR.glob("*.cir"):
         text = deck.read_text()
         assert ".include setup.spice" in text, deck.name
         code = "\n".join(l for l in text.splitlines() if not l.lstrip().startswith("*"))
         assert ".lib" not in code and ".temp" not in code, deck.name
-        assert "{vdd}" in code, deck.name
-        no_bias = deck.stem == char.BENCH or deck.stem in design.LONE_BENCHES
+        unbiased = deck.stem == drainsim.BENCH
+        assert unbiased or "{vdd}" in code, deck.name
+        no_bias = unbiased or deck.stem in (char.BENCH, capsim.BENCH) or deck.stem in design.LONE_BENCHES
         assert no_bias or "{ibias}" in code, deck.name
 
 

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from .grade.handin import HandInError
 from .grade.netlist import Rejected
 from .kit import KitError
 from .spec import SpecError
+from .tile.place import TileError
 
 
 def _floats(text: str) -> list[float]:
@@ -19,6 +21,47 @@ def _floats(text: str) -> list[float]:
         return [float(t) for t in text.split(",") if t.strip()]
     except ValueError as e:
         raise argparse.ArgumentTypeError(f"not a list of numbers: {text!r}") from e
+
+
+def _si(text: str) -> float:
+    """'2u' -> 2e-6, '20f' -> 2e-14: a SPICE scale suffix, then any unit letters ('2um', '20fF');
+    letters that start with no scale suffix ('2x') are refused rather than read as a bare 2."""
+    from .layout_checks import InputError, spice_number
+    try:
+        if re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?((meg|[tgkmunpfa])[a-z]*)?", text.strip(), re.I):
+            return spice_number(text)
+    except InputError:
+        pass
+    raise argparse.ArgumentTypeError(f"not a number with a SPICE suffix (2u, 20f): {text!r}")
+
+
+def _tile_parsers(sub) -> None:
+    t = sub.add_parser("tile", help="a matched tile (pair or cap array): GDS and SPICE from one placement, "
+                       "then DRC, LVS and a geometric check of the GDS")
+    kinds = t.add_subparsers(dest="tile_kind", required=True)
+    p = kinds.add_parser("pair", help="a transistor pair in one row, common centroid, in a guard ring; "
+                          "its sign-off also extracts it (Magic, C only) and holds drain C of A against B")
+    p.add_argument("--pattern", default="ABBA", help="ABBA or ABAB (interdigitated, mirrored at the row "
+                   "centre so A and B share a centroid); default ABBA")
+    p.add_argument("--fingers", type=int, default=4, help="gates per device, even; default 4")
+    p.add_argument("--dummies", action="store_true", help="one dummy gate at each end of the row")
+    p.add_argument("--guard", choices=["ptap", "ntap"], help="guard ring: ptap ties an NMOS's substrate, "
+                   "ntap a PMOS's NWell (default: the one the device needs)")
+    p.add_argument("--device", choices=["sg13_lv_nmos", "sg13_lv_pmos"], help="default: the one the guard "
+                   "suits (ntap: sg13_lv_pmos), else sg13_lv_nmos")
+    p.add_argument("--w", type=_si, default=2e-6, help="width of one gate (finger), e.g. 2u")
+    p.add_argument("--l", type=_si, default=1e-6, help="channel length, e.g. 1u")
+    c = kinds.add_parser("cap", help="a 2-D common-centroid array of unit cap_cmim in two groups")
+    c.add_argument("--unit", type=_si, default=20e-15, help="unit capacitance, e.g. 20f")
+    c.add_argument("--count", type=int, default=8, help="units of both groups together (dummies apart)")
+    c.add_argument("--centroid", action="store_true", default=True, help="common centroid in both axes "
+                   "(the only arrangement built)")
+    c.add_argument("--ratio", default="1:1", help="group A : group B, e.g. 1:1 or 1:7")
+    c.add_argument("--dummies", action="store_true", help="a ring of dummy units around the array")
+    for q in (p, c):
+        q.add_argument("--name", help="cell name (default from the parameters)")
+        q.add_argument("--out", type=Path, default=Path("build") / "tiles",
+                       help="output root; the tile goes in OUT/NAME/")
 
 
 def _names(text: str) -> list[str]:
@@ -64,6 +107,7 @@ def _parser() -> argparse.ArgumentParser:
     g.add_argument("--plot", type=Path, help="a PNG of the class: hand-ins by graded rows, pass or fail")
     g.add_argument("--runs", type=Path, default=Path("runs") / "grade", help="run folder root (a folder per hand-in)")
     g.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    _tile_parsers(sub)
     sub.add_parser("unmet", help="print the one list of figures not yet met")
     sub.add_parser("signoff", help="DRC, LVS, extraction and the post-layout bench, each a gate")
     f = sub.add_parser("faults", help="plant each fault and check that its gate catches it")
@@ -87,12 +131,12 @@ def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     args = _parser().parse_args(_glue_negative_lists(argv))
     from . import commands
-    handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "grade": commands.grade_cmd,
+    handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "grade": commands.grade_cmd, "tile": commands.tile_cmd,
                 "unmet": commands.unmet_cmd,
                 "signoff": commands.signoff_cmd, "faults": commands.faults_cmd}
     try:
         return handlers[args.command](args)
-    except (SpecError, KitError, DesignError, CharError, Rejected, HandInError) as e:
+    except (SpecError, KitError, DesignError, CharError, Rejected, HandInError, TileError) as e:
         print(f"udamp: error: {e}", file=sys.stderr)
         return 2
     except commands.RunFailed as e:

@@ -113,6 +113,29 @@ def unmet_cmd(args: Namespace) -> int:
 
 
 
+def tile_cmd(args: Namespace) -> int:
+    from . import kit
+    from .tile import flow, place   # the layout tools load only for the commands that use them
+    spec = specmod.load()
+    kit.kit_root()   # an unknown kit stops here, before anything is written
+    if args.tile_kind == "pair":
+        tile = place.pair(args.pattern, args.fingers, args.dummies, args.guard, args.device, args.w, args.l,
+                          args.name)
+        gates = ("drc", "lvs", "check", "pex")
+    else:
+        from .tile import capsize
+        tile = place.cap(args.unit, args.count, args.ratio, args.dummies, capsize.side_for(args.unit), args.name)
+        gates = ("unit", "drc", "lvs", "check")
+    built = flow.describe(tile, args.out / tile.name)
+    print(f"[tile] {tile.name}: drawing, then {', '.join(gates)}", file=sys.stderr, flush=True)
+    flow.signoff(built, spec, gates)
+    print(f"GDS:   {built.gds}\nSPICE: {built.spice}\n{built.summary()}")
+    print(f"{'step':<6} {'result':<6} detail")
+    for s in built.steps:
+        print(f"{s.name:<6} {'pass' if s.passed else 'FAIL':<6} {s.detail}")
+    return 0 if built.passed else 1
+
+
 def signoff_cmd(args: Namespace) -> int:
     from . import faults, signoff  # the layout tools load only for the commands that use them
     return signoff.run(specmod.load(), faults.BUILD)

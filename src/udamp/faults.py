@@ -7,15 +7,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import layout_flow, report, sim
+from .tile import capsize, flow as tile_flow, place
 from .spec import REPO, Spec
 
 
 @dataclass(frozen=True)
 class Fault:
     name: str
-    gate: str            # spec (lab3 rows at every corner, 27 C), drc or lvs
+    gate: str            # spec (lab3 rows at every corner, 27 C), drc, lvs or check (a tile's geometry)
     what: str
     edit: tuple[str, str] = ("", "")   # for spec faults: a regex on the cell netlist and its replacement
+    tile: str = ""       # for tile faults: pair or cap, the reference tile drawn with the fault
 
 
 FAULTS = (
@@ -26,7 +28,20 @@ FAULTS = (
     Fault("cc_open", "lvs", "Cc's top plate strap removed in the layout"),
     Fault("pair_spacing", "drc", "a spacing cut in the input pair's layout"),
     Fault("short", "lvs", "two nets bridged by metal in the layout"),
+    Fault("spacing", "drc", "pair tile: two islands one grid step closer than Act.b", tile="pair"),
+    Fault("aabb", "check", "pair tile: the row drawn AABB where ABBA was asked", tile="pair"),
+    Fault("no_dummy", "check", "pair tile: the right-hand dummy left out", tile="pair"),
+    Fault("ring_open", "check", "pair tile: a 1 um gap cut in the guard ring", tile="pair"),
+    Fault("gate_strap", "lvs", "pair tile: one A gate's contact to its bar left out", tile="pair"),
+    Fault("cap_swap", "check", "cap tile: an A unit and a B unit exchanged, off the centroid", tile="cap"),
 )
+
+# The tiles the tile faults are planted in: the issue's own examples, the pair as the op-amp's
+# (NMOS in a ptap ring)
+REFERENCE_TILES = {
+    "pair": lambda: place.pair("ABBA", 4, True, "ptap", name="fault_pair"),
+    "cap": lambda: place.cap(20e-15, 8, "1:1", True, capsize.side_for(20e-15), name="fault_cap"),
+}
 
 
 BUILD = REPO / "build"
@@ -63,9 +78,23 @@ def layout_gate_caught(fault: Fault, folder: Path) -> tuple[bool, str]:
     return (not step.passed), step.detail
 
 
+def tile_gate_caught(spec: Spec, fault: Fault, folder: Path) -> tuple[bool, str]:
+    """The reference tile drawn with the fault, judged by the fault's gate alone."""
+    built = tile_flow.signoff(tile_flow.describe(REFERENCE_TILES[fault.tile](), folder), spec,
+                              gates=(fault.gate,), fault=fault.name)
+    drawn, *gate = built.steps
+    if not drawn.passed:
+        raise FaultNotPlanted(f"the tile was not drawn: {drawn.detail}")
+    if not gate[0].reported:
+        return False, f"gate gave no verdict: {gate[0].detail}"
+    return (not gate[0].passed), gate[0].detail.splitlines()[0]
+
+
 def check(spec: Spec, fault: Fault, build: Path, workers: int) -> tuple[bool, str]:
     folder = build / "faults" / fault.name
     try:
+        if fault.tile:
+            return tile_gate_caught(spec, fault, folder)
         if fault.gate == "spec":
             return spec_gate_caught(spec, fault, folder, workers)
         return layout_gate_caught(fault, folder)

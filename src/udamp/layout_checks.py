@@ -138,9 +138,11 @@ def lvs_line(inst: Instance) -> str:
 
 
 def write_lvs_netlist(spice_path: str | Path, cdl_path: str | Path) -> int:
-    """Write the LVS schematic netlist; return the number of devices written."""
+    """Write the LVS schematic netlist; return the number of devices written. A device whose
+    nodes are all one net (a tile's shorted dummy capacitor) is left out: the kit's LVS deletes
+    such a device from the layout's netlist (purge_devices) but not from the schematic's."""
     sub = parse_subckt(spice_path)
-    body = [lvs_line(inst) for inst in sub.instances]
+    body = [lvs_line(inst) for inst in sub.instances if len(set(inst.nodes)) > 1]
     if not body:
         raise InputError(f"{spice_path}: .subckt {sub.name} has no devices")
     text = [f"* LVS netlist of {sub.name}, written from {spice_path} by udamp.layout_checks",

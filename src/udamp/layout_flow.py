@@ -23,11 +23,16 @@ class Step:
 
 
 def make(target: str, build: Path, fault: str = "none") -> subprocess.CompletedProcess:
-    build.mkdir(parents=True, exist_ok=True)
-    cmd = ["make", "-C", str(REPO), f"BUILD={build}", f"FAULT={fault}", target]
+    return run_make(target, build, {"BUILD": build, "FAULT": fault})
+
+
+def run_make(target: str, log_dir: Path, variables: dict) -> subprocess.CompletedProcess:
+    """One make target of the flow; its output is kept in log_dir/make_<target>.out."""
+    log_dir.mkdir(parents=True, exist_ok=True)
+    cmd = ["make", "-C", str(REPO), *(f"{k}={v}" for k, v in variables.items()), target]
     proc = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True,
                           timeout=MAKE_TIMEOUT_S, stdin=subprocess.DEVNULL)
-    (build / f"make_{target}.out").write_text(proc.stdout + proc.stderr)
+    (log_dir / f"make_{target}.out").write_text(proc.stdout + proc.stderr)
     return proc
 
 

@@ -93,6 +93,20 @@ CLAIM_KINDS = ("db", "deg", "rel")
 
 
 @dataclass(frozen=True)
+class Tiles:
+    centroid_tol_um: float       # |centroid A - centroid B|, per axis
+    unit_cap_tol: float          # simulated unit capacitance against the request, relative
+    drain_cap_imbalance: float   # extracted drain C of A against B, relative to their mean
+    drain_c_agreement: float     # the parser's drain C against ngspice's on the same netlist, relative
+
+    def unit_cap_ok(self, simulated: float, asked: float) -> bool:
+        return abs(simulated - asked) <= self.unit_cap_tol * asked
+
+    def imbalance(self, c_a: float, c_b: float) -> float:
+        return abs(c_a - c_b) / ((c_a + c_b) / 2)
+
+
+@dataclass(frozen=True)
 class Spec:
     cell: str
     ports: tuple[str, ...]
@@ -110,6 +124,7 @@ class Spec:
     hand_op_db: dict[str, float]    # lab 1: hand_op against sim, in dB (gains)
     hand_op_rel: dict[str, float]   # ... and relative (the rest)
     grading: Grading
+    tiles: Tiles
 
     def rows_of(self, bench: str) -> list[Row]:
         return [r for r in self.rows.values() if r.bench == bench]
@@ -205,6 +220,7 @@ def load(path: Path = SPEC_PATH) -> Spec:
             hand_op_db={k: float(v) for k, v in d["hand_op_tolerance"]["db"].items()},
             hand_op_rel={k: float(v) for k, v in d["hand_op_tolerance"]["rel"].items()},
             grading=_grading(d["grading"]),
+            tiles=Tiles(**{k: float(v) for k, v in d["tiles"].items()}),
         )
     except (KeyError, TypeError) as e:
         raise SpecError(f"spec file {path}: missing or malformed entry {e}") from e

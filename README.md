@@ -29,9 +29,11 @@ CI runs `bash .ci/run`, which is `make test`.
 | `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
 | `udamp grade lab2 FILE... [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N]` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file over the size bound, which is never read whole), `--csv` a gradebook line each; exits 0 when every file was graded or rejected with a reason, 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes) |
+| `udamp tile pair [--pattern ABBA\|ABAB] [--fingers 4] [--dummies] [--guard ptap\|ntap] [--device sg13_lv_nmos\|sg13_lv_pmos] [--w 2u] [--l 1u] [--name N] [--out build/tiles]` | a matched pair tile: one placement drives the GDS (`make tile-gds`, `layout/tile_pair.py`) and the SPICE (`udamp.tile.netlist`); then DRC, LVS, the geometric check of the GDS and Magic's C extraction (drain C of A against B), side by side; prints both paths, size and device count, and a table of steps; exits 1 when a gate fails, 2 on a request that cannot work (nothing written) |
+| `udamp tile cap [--unit 20f] [--count 8] [--centroid] [--ratio 1:1] [--dummies] [--name N] [--out build/tiles]` | a 2-D common-centroid array of unit cap_cmim in two groups: the unit sized from the kit's area and perimeter figures and simulated (two methods), then DRC, LVS and the geometric check |
 | `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
 
-`tile` and `sheet` come with later issues.
+`sheet` comes with a later issue.
 
 ## Layout of the repository
 
@@ -42,13 +44,17 @@ designs/*.yaml         lab designs: the manual's Table 5 parameters (a lab 2 han
 char/sg13_lv_mos.csv   long-channel parameters per type, L and current density (made by `make char`)
 benches/*.cir          ngspice decks; each includes the per-run setup.spice and prints FIGURE lines
 layout/udamp_ota.py    KLayout generator (kit PCells), sizes parsed from the cell netlist
-signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction; Magic Tcl
+layout/tile_*.py       tile generators (pair, cap) drawing from a tile description; canvas.py: shared helpers
+signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction (tile.mk: a tile's); Magic Tcl;
+                       tile_geometry.py: a tile's facts read back from its GDS
 src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layout_flow, signoff, faults,
                        design (design files, the netlist writer), char (the long-channel table),
                        hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report; plot),
                        grade/ (netlist: the hand-in check, by syntax, semantics, topology; kitdevices;
                        handin: its .yaml; lab2: plan and points; batch: run folders, resume,
-                       parallel; table: text, JSON, CSV)
+                       parallel; table: text, JSON, CSV),
+                       tile/ (place: the description; netlist; capsize, capsim: the unit cap;
+                       geometry: the check's judge; parasitics: drain C; flow: the sign-off steps)
 scripts/               setup.sh; make_cases.py (the lab 2 cases); bench_grade.py (grading benchmark)
 tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs
 runs/ build/           ignored: run folders, GDS, reports, extraction output
@@ -233,6 +239,66 @@ cmrr, pd; lab3's sweep also gives the claims' p2 and zero). The Monte Carlo run 
 device count: the 200-device near miss takes 34 s to grade alone, nearly all of it its Monte
 Carlo run, so a batch starts the largest hand-ins first. Run the script again after a change to the benches.
 
+## Matched tiles (`udamp tile pair`, `udamp tile cap`)
+
+The op-amp's offset and CMRR rest on matched devices, which extraction cannot see. A tile is
+described once (`udamp.tile.place`, written as `build/tiles/NAME/NAME.json`): a pair as one row
+of unit gates over A, B and D (dummy), a cap array as a grid of units over A, B and D. The
+KLayout generator draws the GDS from it and the netlister writes the SPICE from it, so the two
+cannot drift. Every request that cannot work is refused before anything is written: an odd
+finger count (one row shares no centroid then), a guard ring that cannot tie the body
+(`ptap` ties an NMOS's p substrate, `ntap` a PMOS's NWell; with only `--guard` given, the device
+follows it, so `--guard ntap` draws PMOS), a count the ratio does not divide, one unit against one,
+a unit below the smallest cmim the kit's DRC accepts (2.4 um: below it the PCell's TopMetal1 plate
+is under TM1.a) or above MIM.g.
+
+- **Pair row.** The pattern fills the left half and the right half mirrors it, so A and B share
+  a centroid: ABBA with 4 fingers is ABBAABBA, ABAB (interdigitated) is ABABBABA; a plain ABAB
+  repeat would put B a gate pitch right of A. The row is cut into diffusion islands so that every
+  gate owns one drain strip, facing a drain of the other device across a gap (the two end gates
+  stand alone, source outward): A and B get the same drain diffusion and the same neighbours.
+  Continuous diffusion would give one device both end strips; an earlier cut into AB/BA islands
+  left A's end drains facing the dummies and measured 8 % apart in extraction. A gates are
+  contacted below onto `ga`, B gates above onto `gb`; drains of A run down to the `da` bus, of B up
+  to `db`, mirror images; the source bus `s` crosses the middle. A dummy has its gate on the body
+  `b` and its strips on `s`: the kit's LVS deletes a layout device whose terminals all sit on one
+  net but keeps it in the schematic.
+- **Cap array.** Cells go in point-symmetric pairs about the array's centre, dealt to the groups
+  by their remaining share (the smaller group first, near the centre); an odd count takes the
+  centre cell or a zero-sum triple of cells, and unused cells hold dummies; the grid is chosen for
+  the least area a ring of dummies would give. 1:7 with 8 units is a 3 x 5 grid with the A unit
+  in the centre. Every unit is wired alike: a channel of Metal4 lines (ba ta dmy tb bb) right of
+  each column, the top plate's strap and the bottom plate's tab crossing the whole channel, one
+  via each on its own net, Metal3 buses with the pins below. Dummy units have both plates on
+  `dmy`; the LVS writer leaves such shorted devices out, as the kit's LVS does on the layout side.
+- **Sign-off.** The kit's DRC (full deck, density excluded, zero items); the kit's LVS against the
+  netlister's SPICE (sizes compared); the geometric check, which reads the GDS with KLayout's own
+  connectivity and never the description: gate order equals the pattern, a dummy at each end, the
+  guard ring closed (Activ and Metal1) around every gate, the centroids of A and B within one grid
+  step (`tiles.centroid_tol_um`: along the row, or in both axes), the unit count and size of each
+  group. A cap tile also simulates its unit (`benches/cap_unit.cir`, an AC admittance and a
+  constant-current transient) within `tiles.unit_cap_tol` of `--unit`; a pair tile is extracted
+  with Magic (C only: `signoff/extract.tcl` with `PEX_RESISTANCE=0`) and holds the wiring capacitance of `da` against
+  `db` within `tiles.drain_cap_imbalance`. CI's `build/ci/tiles.txt` holds every size the tests
+  build: the pair with 2, 4 and 8 fingers in NMOS and PMOS, the cap with 4, 8 and 16 units at 1:1
+  and 8 and 16 at 1:7.
+- **Faults** (`udamp faults`): `spacing` (two islands one grid step under Act.b; DRC), `aabb`,
+  `no_dummy`, `ring_open` and `cap_swap` (the geometric check), `gate_strap` (one A gate's contact
+  left out; LVS). Each is drawn by the generator (`-rd fault=`) in a reference tile.
+
+Kit facts found on the way (measured here, December 2026): the kit's LVS deletes a layout device
+whose terminals all share one net (`purge_devices`, layout side only); the kit's PCell library
+writes fixed-name files into the temp folder as KLayout loads it, so two KLayout runs starting
+together can lose a PCell (each tile run has its own `TMPDIR`); KLayout's `probe_net` finds nothing
+on a layer connected only to others (connect each layer to itself); Magic's fringe reaches 8 um
+(`sidehalo`), so the end gates of a row see the guard ring's diffusion and the others do not:
+with A at both ends (ABBA, mirrored ABAB), the smallest pair (2 fingers, 1.5 x 0.13 um) has the
+largest drain imbalance, under 2 %.
+
+![pair tile](docs/tile_pair.png)
+
+![cap tile](docs/tile_cap.png)
+
 ## The specification milestone (issue 5)
 
 Every row of `spec/udamp_ota.yaml` now carries its decision beside the brief's figure
@@ -260,4 +326,6 @@ All binding rows are met at typ, slow and fast and at -40, 27 and 125 C; the rep
 ![layout](docs/udamp_ota_layout.png)
 
 The layout (89.2 x 26.2 um) is a first, compact placement: two NMOS rows in a ptap ring, the PMOS
-row in an n-well with an ntap ring, Rz, then Cc; one Metal4 trunk per net. Matched arrays later.
+row in an n-well with an ntap ring, Rz, then Cc; one Metal4 trunk per net. The matched pair tile
+(above) is not placed in it yet: the cell's pair has 5 fingers per device, and a common-centroid
+row needs an even count.
