@@ -154,3 +154,21 @@ def test_pex_step_fails_when_the_parser_doubles_both_drains(pex_step, monkeypatc
     assert lines[1].strip() == ("parser and ngspice disagree: da: parsed 5.8272 fF, simulated 2.9136 fF "
                                 "(+100.000 %, bound 0.1 %); db: parsed 5.8272 fF, simulated 2.9136 fF "
                                 "(+100.000 %, bound 0.1 %)")
+
+
+@pytest.mark.parametrize("sign", [+1, -1], ids=["db_above", "db_below"])
+@pytest.mark.parametrize("imbalance, passes", [(0.0199, True), (0.0201, False)])
+def test_pex_step_imbalance_just_inside_and_past_on_each_side(tmp_path, monkeypatch, sign, imbalance, passes):
+    """The drain balance gate on Magic's own netlist: db's cap to b set so the drains sit just
+    inside or just past the spec's bound, db above da or below it; ngspice agrees either way."""
+    r = imbalance
+    c_db = PARSED["da"] * ((2 + r) / (2 - r) if sign > 0 else (2 - r) / (2 + r))
+    tile = place.pair("ABBA", 4, True, "ptap")
+    built = flow.Built(tile, tmp_path / tile.name)
+    netlist = built.folder / "pex" / f"{tile.name}_c.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(_set_cap(FIX.read_text(), DB_TO_B[0], DB_TO_B[1] + c_db - PARSED["db"]))
+    monkeypatch.setattr(flow, "_make", lambda *args: None)
+    step = flow.extract(built, SPEC, "none")
+    assert step.passed is passes and step.reported, step.detail
+    assert f"imbalance {imbalance * 100:.2f} % (limit 2 %)" in step.detail.splitlines()[0]

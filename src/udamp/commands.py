@@ -126,7 +126,7 @@ def tile_cmd(args: Namespace) -> int:
         from .tile import capsize
         tile = place.cap(args.unit, args.count, args.ratio, args.dummies, capsize.side_for(args.unit), args.name)
         gates = ("unit", "drc", "lvs", "check")
-    built = flow.describe(tile, args.out / tile.name)
+    built = flow.describe(tile, args.out.resolve() / tile.name)   # make runs in the repository
     print(f"[tile] {tile.name}: drawing, then {', '.join(gates)}", file=sys.stderr, flush=True)
     flow.signoff(built, spec, gates)
     print(f"GDS:   {built.gds}\nSPICE: {built.spice}\n{built.summary()}")
