@@ -18,6 +18,9 @@ PAIRS = [(device, fingers) for device in ("sg13_lv_nmos", "sg13_lv_pmos") for fi
 CORNERS = [("sg13_lv_nmos", "ABBA", 2, "1.5u", "0.13u", True), ("sg13_lv_pmos", "ABAB", 4, "1.5u", "0.13u", False),
            ("sg13_lv_pmos", "ABBA", 2, "20u", "10u", True)]
 CAPS = [(count, ratio) for ratio in ("1:1", "1:7") for count in (4, 8, 16) if (count, ratio) != (4, "1:7")]
+GATES = {"pair": ("gds", "drc", "lvs", "check", "pex"), "corner": ("gds", "drc", "lvs", "check", "pex"),
+         "cap": ("gds", "unit", "drc", "lvs", "check")}
+JOBS = [("pair", d, f) for d, f in PAIRS] + [("cap", c, r) for c, r in CAPS] + [("corner", *c) for c in CORNERS]
 # Three tiles at a time: each runs DRC, LVS and the check (and Magic) side by side.
 WORKERS = 3
 
@@ -46,43 +49,27 @@ def _cap(out, count, ratio):
 @pytest.fixture(scope="module")
 def tiles(tmp_path_factory):
     out = tmp_path_factory.mktemp("tiles")
-    jobs = [("pair", d, f) for d, f in PAIRS] + [("cap", c, r) for c, r in CAPS] + [("corner", *c) for c in CORNERS]
     run = {"pair": _pair, "cap": _cap, "corner": _corner}
     with ThreadPoolExecutor(WORKERS) as pool:
-        procs = list(pool.map(lambda j: run[j[0]](out, *j[1:]), jobs))
+        procs = list(pool.map(lambda j: run[j[0]](out, *j[1:]), JOBS))
     SUMMARY.mkdir(parents=True, exist_ok=True)
     (SUMMARY / "tiles.txt").write_text("== udamp tile, every size the tests build\n" +
                                        "\n".join(p.stdout for p in procs) + "\n")
-    return out, dict(zip(jobs, procs))
+    return out, dict(zip(JOBS, procs))
 
 
 def _steps(stdout):
     return {m.group(1): m.group(2) for m in re.finditer(r"(?m)^(\w+)\s+(pass|FAIL)\s", stdout)}
 
 
-@pytest.mark.parametrize("device, fingers", PAIRS)
-def test_pair_tile_is_clean_checked_and_balanced(tiles, device, fingers):
-    _, procs = tiles
-    proc = procs[("pair", device, fingers)]
+@pytest.mark.parametrize("job", JOBS, ids=lambda j: "-".join(map(str, j)))
+def test_tile_is_clean_checked_and_balanced_or_sized(tiles, job):
+    """Every step passes; a pair prints one device per gate, dummies included."""
+    proc = tiles[1][job]
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert _steps(proc.stdout) == {s: "pass" for s in ("gds", "drc", "lvs", "check", "pex")}
-    assert f"{2 * fingers + 2} devices" in proc.stdout
-
-
-@pytest.mark.parametrize("corner", CORNERS, ids=lambda c: "-".join(map(str, c)))
-def test_pair_size_corner_is_clean_checked_and_balanced(tiles, corner):
-    _, procs = tiles
-    proc = procs[("corner", *corner)]
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert _steps(proc.stdout) == {s: "pass" for s in ("gds", "drc", "lvs", "check", "pex")}
-
-
-@pytest.mark.parametrize("count, ratio", CAPS)
-def test_cap_tile_is_clean_checked_and_sized(tiles, count, ratio):
-    _, procs = tiles
-    proc = procs[("cap", count, ratio)]
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert _steps(proc.stdout) == {s: "pass" for s in ("gds", "unit", "drc", "lvs", "check")}
+    assert _steps(proc.stdout) == {s: "pass" for s in GATES[job[0]]}
+    if job[0] == "pair":
+        assert f"{2 * job[2] + 2} devices" in proc.stdout
 
 
 def test_paths_and_summary_are_printed(tiles):
