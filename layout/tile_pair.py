@@ -71,8 +71,8 @@ class PairLayout:
         self.cv = cvs.Canvas(tile["name"], SCRIPT)
         self.kind = "nmos" if tile["device"].endswith("nmos") else "pmos"
         self.w, self.l = tile["w_um"], tile["l_um"]
-        self.terms = {"A": [], "B": [], "S": [], "DS": []}   # (x, strip box) to route
-        self.gates = {"A": [], "B": [], "D": []}   # gate boxes
+        self.terms = {"A": [], "B": [], "S": [], "DS": []}   # strip boxes by role (DS: a dummy's)
+        self.gates = {"A": [], "B": [], "D": []}   # gate poly boxes
         self.dummy_boxes = []
         # fault spacing: the islands left and right of the middle sit one grid step closer than
         # Act.b; `-rd island_gap=0.21` draws them exactly at the rule (the edge that must pass)
@@ -137,20 +137,27 @@ class PairLayout:
         return snap(min(b.left for b in boxes) - 0.3), snap(max(b.right for b in boxes) + 0.3)
 
     def route(self):
+        """Gate bars and drain and source buses across the core, each labelled as its port."""
         x0, x1 = self.core_span()
         x1 = max(x1, x0 + PIN_LEN)
         w = self.w
+        for net, box in self.route_gates(x0, x1, w).items():
+            self.cv.pin(net, "Metal1", box)
+        for net, box in self.route_buses(x0, x1, w).items():
+            self.cv.pin(net, "Metal2", box)
+
+    def route_gates(self, x0, x1, w):
         cut = self.fault == "gate_strap"
         for i, poly in enumerate(self.gates["A"]):
             if not (cut and i == len(self.gates["A"]) // 2):   # gate_strap: one A gate floats
                 self.gate_contact(poly, below=True)
         for poly in self.gates["B"]:
             self.gate_contact(poly, below=False)
-        bars = {"ga": self.cv.box("Metal1", x0, -GATE_BAR[1], x1, -GATE_BAR[0]),
+        return {"ga": self.cv.box("Metal1", x0, -GATE_BAR[1], x1, -GATE_BAR[0]),
                 "gb": self.cv.box("Metal1", x0, w + GATE_BAR[0], x1, w + GATE_BAR[1])}
-        buses = {"da": self.cv.box("Metal2", x0, -DRAIN_BUS[1], x1, -DRAIN_BUS[0]),
-                 "db": self.cv.box("Metal2", x0, w + DRAIN_BUS[0], x1, w + DRAIN_BUS[1]),
-                 "s": self.cv.box("Metal2", x0, w / 2 - M2_W / 2, x1, w / 2 + M2_W / 2)}
+
+    def route_buses(self, x0, x1, w):
+        """A's drains down to da, B's up to db (mirror images), sources across the middle to s."""
         for strip in self.terms["A"]:
             xc = strip.center().x
             self.cv.via("Metal1", "Metal2", xc, VIA_FROM_EDGE)
@@ -164,10 +171,9 @@ class PairLayout:
         if self.terms["DS"]:   # the source bus runs on over the dummies' strips
             xs = [b.center().x for b in self.terms["DS"]]
             self.cv.box("Metal2", min(xs) - M2_W / 2, w / 2 - M2_W / 2, max(xs) + M2_W / 2, w / 2 + M2_W / 2)
-        for net, box in list(bars.items()):
-            self.cv.pin(net, "Metal1", box)
-        for net, box in buses.items():
-            self.cv.pin(net, "Metal2", box)
+        return {"da": self.cv.box("Metal2", x0, -DRAIN_BUS[1], x1, -DRAIN_BUS[0]),
+                "db": self.cv.box("Metal2", x0, w + DRAIN_BUS[0], x1, w + DRAIN_BUS[1]),
+                "s": self.cv.box("Metal2", x0, w / 2 - M2_W / 2, x1, w / 2 + M2_W / 2)}
 
     def ring(self):
         """The guard ring CLEAR beyond everything drawn so far; dummies' bars reach it."""

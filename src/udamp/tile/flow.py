@@ -15,7 +15,6 @@ from ..spec import Spec
 from . import capsim, drainsim, geometry, netlist, parasitics, place
 from .place import CapTile, PairTile
 
-BUILD = Path("build") / "tiles"
 _SIZE = re.compile(r": ([\d.]+) x ([\d.]+) um")
 
 
