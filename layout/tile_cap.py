@@ -23,7 +23,6 @@ furthest from it: the counts stay right and LVS still matches, only the centroid
 
 import math
 import os
-import re
 import sys
 
 # canvas.py sits beside this script; KLayout runs it as a file, not as a package module
@@ -38,12 +37,6 @@ NETS = {"A": ("ta", "ba"), "B": ("tb", "bb"), "D": ("dmy", "dmy")}   # (top plat
 # Channel lines left to right: mirror-symmetric, so ta and tb (and ba and bb) have like neighbours,
 # the top plates' lines (the sensitive nodes) sit inside and dmy shields them from each other.
 LINE_ORDER = ("ba", "ta", "dmy", "tb", "bb")
-NAME = re.compile(r"^[a-z][a-z0-9_]{0,63}$")
-
-# Unit side bounds (um). Below 2.4 the kit's cmim has a single row of top-plate vias and draws a
-# TopMetal1 plate 1.26 um wide (TM1.a 1.64: a lone 2.395 um unit fails the kit's DRC, 2.4 passes);
-# above 75 it exceeds the MIM area limit per device (MIM.g 5625 um2).
-MIN_SIDE, MAX_SIDE = 2.4, 75.0
 
 # Geometry (um), each with the rule that sets it.
 PLATE_GAP = 0.60     # Metal5 plate to plate: Mn.f 0.60 over 10 um wide (MIMs 1.8 apart, MIM.b 0.6)
@@ -62,12 +55,14 @@ BUS_OVER = 0.30      # bus beyond the outermost lines
 # ---------------------------------------------------------------- description
 
 def check_tile(tile):
-    """The fields the generator draws from; anything it cannot draw stops here (exit 2)."""
+    """The fields the generator draws from; anything it cannot draw stops here (exit 2). The
+    name and the unit's size are udamp.tile.place's and capsize's to decide (the smallest and
+    largest cmim the kit's DRC accepts live there); the kit's DRC judges the drawing."""
     if tile.get("kind") != "cap":
         cvs.fail(SCRIPT, f"description kind {tile.get('kind')!r} is not a cap tile")
     name, grid, side = tile.get("name"), tile.get("grid"), tile.get("side_um")
-    if not isinstance(name, str) or not NAME.match(name):
-        cvs.fail(SCRIPT, f"description name {name!r}: a lower-case cell name")
+    if not isinstance(name, str) or not name:
+        cvs.fail(SCRIPT, f"description name {name!r}: a cell name")
     if (not isinstance(grid, list) or not grid or not all(isinstance(r, str) and r for r in grid)
             or len({len(r) for r in grid}) != 1 or set("".join(grid)) - set("ABD")):
         cvs.fail(SCRIPT, f"description grid {grid!r}: rows of equal length over A, B, D")
@@ -77,10 +72,8 @@ def check_tile(tile):
     if tile.get("count") != letters.count("A") + letters.count("B"):
         cvs.fail(SCRIPT, f"description count {tile.get('count')!r} but the grid holds "
                  f"{letters.count('A') + letters.count('B')} A and B units")
-    if (not isinstance(side, (int, float)) or not MIN_SIDE <= side <= MAX_SIDE
-            or abs(snap(side) - side) > 1e-9):
-        cvs.fail(SCRIPT, f"description side_um {side!r}: from {MIN_SIDE} to {MAX_SIDE} um on the "
-                 f"{cvs.GRID} um grid (the kit's cmim)")
+    if not isinstance(side, (int, float)) or side <= 0 or abs(snap(side) - side) > 1e-9:
+        cvs.fail(SCRIPT, f"description side_um {side!r}: a positive length on the {cvs.GRID} um grid")
     return name, [list(r) for r in grid], float(side)
 
 

@@ -176,7 +176,9 @@ def measure(gds, top_name):
     units = cap_units(t)
     kind = {(True, False): "pair", (False, True): "cap", (True, True): "mixed",
             (False, False): "empty"}[(bool(channels), bool(units))]
+    box = top.dbbox()   # the cell's extent, read back to hold the size the generator reports
     return {"gds": os.path.abspath(gds), "top": top_name, "dbu_um": ly.dbu, "kind": kind,
+            "bbox_um": [round(v, 4) for v in (box.left, box.bottom, box.right, box.top)],
             "channels": channels, "ring": ring, "units": units}
 
 

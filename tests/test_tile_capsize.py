@@ -10,7 +10,8 @@ from udamp.tile.place import TileError
 
 # Hand sums: 1.5 fF/um2 * s^2 + 4 * 0.04 fF/um * s, on the 0.005 um grid
 SIDES_UM = {10e-15: 2.53, 20e-15: 3.6, 100e-15: 8.11}
-TILES = specmod.load().tiles
+SPEC = specmod.load()
+TILES = SPEC.tiles
 METHODS_TOL = 0.01     # the two methods simulate one model: they must agree far closer than a unit
 
 
@@ -43,7 +44,7 @@ def test_side_is_the_closest_on_the_grid(unit_f):
 
 @pytest.mark.parametrize("unit_f", sorted(SIDES_UM))
 def test_simulated_unit_matches_the_request_by_two_methods(unit_f, tmp_path):
-    fig = capsim.simulate(capsize.side_for(unit_f), tmp_path)
+    fig = capsim.simulate(SPEC, capsize.side_for(unit_f), tmp_path)
     ac, tran = fig["cap_unit_f"], fig["cap_unit_tran_f"]
     assert TILES.unit_cap_ok(ac, unit_f) and TILES.unit_cap_ok(tran, unit_f)
     assert ac == pytest.approx(unit_f, rel=TILES.unit_cap_tol, abs=0)
@@ -54,7 +55,7 @@ def test_simulation_follows_the_corner(tmp_path):
     """The slow corner's cap_wcs has 10 % more area capacitance (the perimeter term stays): the
     bench reads the corner from setup.spice, not a fixed section."""
     side = capsize.side_for(20e-15)
-    fig = capsim.simulate(side, tmp_path, corner="slow")
+    fig = capsim.simulate(SPEC, side, tmp_path, corner="slow")
     assert fig["cap_unit_f"] == pytest.approx(capsize.figures("cap_wcs").farad(side), rel=1e-4, abs=0)
     assert fig["cap_unit_tran_f"] == pytest.approx(fig["cap_unit_f"], rel=METHODS_TOL, abs=0)
 

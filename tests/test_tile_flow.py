@@ -1,6 +1,7 @@
 """Tiles through the CLI as a user runs them: each size and kind drawn, then DRC, LVS and the
 geometric check (and for a pair, Magic's C extraction of both drains), every step a gate. The
 table of each tile is kept for CI's summary."""
+import json
 import os
 import re
 import subprocess
@@ -80,6 +81,20 @@ def test_paths_and_summary_are_printed(tiles):
     assert f"SPICE: {out / name / (name + '.spice')}" in stdout
     assert re.search(rf"(?m)^{name}: [\d.]+ x [\d.]+ um, 10 devices$", stdout)
     assert (out / name / f"{name}.gds").stat().st_size > 0
+
+
+@pytest.mark.parametrize("job", JOBS, ids=lambda j: "-".join(map(str, j)))
+def test_printed_size_and_device_count_are_the_gds_own(tiles, job):
+    """The summary's size comes from the generator and its count from the netlister; the GDS read
+    back by the geometric check (another program) must give the same box and as many gates or
+    units: a swapped width and height, or a netlist that lost the dummies, shows here."""
+    out, procs = tiles
+    m = re.search(r"(?m)^(\w+): ([\d.]+) x ([\d.]+) um, (\d+) devices$", procs[job].stdout)
+    facts = json.loads((out / m.group(1) / "geometry.json").read_text())
+    x0, y0, x1, y1 = facts["bbox_um"]
+    assert float(m.group(2)) == pytest.approx(x1 - x0, abs=0.005)
+    assert float(m.group(3)) == pytest.approx(y1 - y0, abs=0.005)
+    assert int(m.group(4)) == len(facts["channels"] if job[0] != "cap" else facts["units"])
 
 
 def test_drain_capacitances_are_printed_and_agree(tiles):

@@ -38,6 +38,8 @@ def test_the_guard_picks_the_device_it_suits(guard, device):
     (dict(fingers=0), "even count"),
     (dict(fingers=66), "even count from 2 to 64"),
     (dict(w=1.495e-6), "--w 1.495u"),
+    (dict(w=20.005e-6), "--w 20.005u"),
+    (dict(l=10.005e-6), "--l 10.005u"),
     (dict(w=2.0025e-6), "0.005 um grid"),
     (dict(l=0.125e-6), "--l 0.125u"),
     (dict(name="Pair-1"), "cell name"),
@@ -47,9 +49,12 @@ def test_a_pair_that_cannot_work_is_refused_before_drawing(kwargs, match):
         place.pair(**kwargs)
 
 
-def test_the_narrowest_and_shortest_gate_are_accepted():
+def test_the_edges_of_the_request_are_accepted():
     t = place.pair(w=place.MIN_W_UM * 1e-6, l=place.MIN_L_UM * 1e-6)
     assert (t.w_um, t.l_um) == (1.5, 0.13)
+    t = place.pair(fingers=place.MAX_FINGERS, w=place.MAX_W_UM * 1e-6, l=place.MAX_L_UM * 1e-6)
+    assert (t.w_um, t.l_um, len(t.row)) == (20.0, 10.0, 128)
+    assert place.cap(20e-15, 4, "1:1", side_um=3.6).count == 4
 
 
 def _centroids(rows):
@@ -82,7 +87,7 @@ def test_the_dummy_ring_surrounds_the_array():
 
 @pytest.mark.parametrize("count, ratio, match", [
     (4, "1:7", "cannot hold 1:7.*multiple of 8"), (9, "1:1", "multiple of 2"), (2, "1:1", "one unit against one"),
-    (0, "1:1", "from 2 to 256"), (512, "1:1", "from 2 to 256"), (8, "1-1", "two whole numbers"),
+    (0, "1:1", "from 2 to 256"), (258, "1:1", "from 2 to 256"), (8, "1-1", "two whole numbers"),
     (8, "0:1", "two whole numbers"), (8, "a:b", "two whole numbers")])
 def test_a_cap_that_cannot_work_is_refused(count, ratio, match):
     with pytest.raises(TileError, match=match):

@@ -5,17 +5,16 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import sim
-from .. import spec as specmod
+from ..spec import Spec
 
 BENCH = "cap_unit"
 FIGURES = ("cap_unit_f", "cap_unit_tran_f")   # AC admittance, transient charge
 
 
-def simulate(side_um: float, run_root: Path, corner: str = "typ", temp: float = 27.0) -> dict[str, float]:
+def simulate(spec: Spec, side_um: float, run_root: Path, corner: str = "typ", temp: float = 27.0) -> dict[str, float]:
     """Both figures (F) of a square unit of side_um at one corner and temperature. The bench takes
     the side as .param cap_side_m; setup.spice still includes the op-amp's netlist (sim's default
     DUT), which the bench never instantiates."""
-    spec = specmod.load()
     (point,) = sim.plan(spec, BENCH, [corner], [temp], overrides={"cap_side_m": side_um * 1e-6})
     result = sim.run_point(spec, point, Path(run_root) / f"s{side_um:g}u")
     missing = [f for f in FIGURES if f not in result.figures]

@@ -123,7 +123,7 @@ def unit(built: Built, spec: Spec, fault: str) -> Step:
     """The cap unit simulated (typ, two methods) against the --unit asked for."""
     tile = built.tile
     try:
-        figs = capsim.simulate(tile.side_um, built.folder / "unit")
+        figs = capsim.simulate(spec, tile.side_um, built.folder / "unit")
     except RuntimeError as e:
         return Step("unit", False, str(e), reported=False)
     devs = [(f / tile.unit_f - 1) * 100 for f in figs.values()]
