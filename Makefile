@@ -14,7 +14,7 @@ VENV := .venv
 # the venv that `make setup` builds, or an udamp already on PATH (a developer install)
 UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 
-.PHONY: all setup main test char gds drc lvs pex signoff unmet clean
+.PHONY: all setup main test char gds drc lvs pex signoff unmet release clean
 all: main
 
 # The README's two commands: `make main` (lab 1's hand analysis, the op-amp at typical, a lab 2
@@ -30,11 +30,17 @@ main: setup
 	$(VENV)/bin/udamp tile cap --unit 20f --count 8 --centroid
 	$(MAKE) signoff
 
+# The tests leave their run in $(BUILD)/ci: the measured tables (*.txt), the figure records
+# (figures/*.json) and pytest's junit XML; the unmet list is computed from them and printed last,
+# whatever pytest said. make fails when pytest does, or (from the first release on) when the list
+# holds a binding miss.
+CI_RUN := $(BUILD)/ci
 test: setup
-	$(VENV)/bin/udamp unmet
-	rm -rf $(BUILD)/ci
-	$(VENV)/bin/python -m pytest -q
-	cat $(BUILD)/ci/*.txt
+	rm -rf $(CI_RUN)
+	status=0; $(VENV)/bin/python -m pytest -q --junitxml=$(CI_RUN)/junit.xml || status=$$?; \
+	cat $(CI_RUN)/*.txt; \
+	$(VENV)/bin/udamp unmet --run $(CI_RUN) || status=1; \
+	exit $$status
 
 # The long-channel table the hand analysis reads (char/sg13_lv_mos.csv, committed): every number
 # comes from benches/mos_char.cir over the L grid, 2 ngspice runs at a time (after `make setup`).
@@ -49,7 +55,11 @@ signoff:
 	$(UDAMP) signoff
 
 unmet:
-	$(UDAMP) unmet
+	$(UDAMP) unmet --run $(CI_RUN)
+
+# Refused while the unmet list of the last `make test` holds anything but out-of-reach rows.
+release:
+	$(UDAMP) release "$(VERSION)" --run $(CI_RUN)
 
 clean:
 	rm -rf build runs

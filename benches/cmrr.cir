@@ -1,8 +1,8 @@
-* cmrr: common-mode rejection at 100 Hz, open loop, the lab3 way: the operating point is set in
+* cmrr: common-mode rejection at cmrr_freq_hz (the row's condition in the spec), open loop, the lab3 way: the operating point is set in
 * unity feedback through a 1 GH inductor (DC closed) and in_neg is held at AC by a 1 F cap.
 * cmrr_db: two AC runs. Run 1 (differential): 1 V on in_pos only, a_dm = v(out).
 *   Run 2 (common mode): 1 V on in_pos and 1 V on in_neg (the source in series with Cfb),
-*   a_cm = v(out). cmrr_db = 20 log10 |a_dm / a_cm| at 100 Hz.
+*   a_cm = v(out). cmrr_db = 20 log10 |a_dm / a_cm| at cmrr_freq_hz.
 * cmrr_db_xchk: a DC sweep on a second instance (same corner, no mismatch, so identical): a
 *   bench-only feedback source Ecm sets in_pos = in_neg + (vcm - out), which holds out at vcm
 *   (within the offset) while the common mode on in_neg (Vcm_dc) sweeps vcm +- 10 mV; the input
@@ -44,10 +44,10 @@ CL_dc out_dc 0 {cl}
 
 .control
 set num_threads=1
-ac lin 1 100 100
+ac lin 1 $&cmrr_freq_hz $&cmrr_freq_hz
 let a_dm = v(out)
 alter vcmn acmag=1
-ac lin 1 100 100
+ac lin 1 $&cmrr_freq_hz $&cmrr_freq_hz
 let a_cm = v(out)
 let cmrr_db = db(ac1.a_dm/a_cm)
 echo FIGURE cmrr_db $&cmrr_db

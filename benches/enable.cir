@@ -1,9 +1,9 @@
 * enable: power-up time of the unity-gain follower (out tied to in_neg, in_pos at vcm, CL).
 * The cell starts powered down (operating point with en at vss); at 1 us en rises to vdd in
-* 1 ns. enable_time_s is the time from the en edge (its 50 % point) until out stays within
-* 0.1 % of its final value, the final value being out at the end of a 5 us window after the
-* edge (out is flat to 1 uV 0.3 us after the edge, so 5 us is long enough). The band is 0.1 % of
-* vcm, the follower's output: read relative to the final value itself, it would shrink to
+* 1 ns. enable_time_s is the time from the en edge (its 50 % point) until out stays within a
+* band of its final value, the final value being out at the end of a 5 us window after the edge
+* (out is flat to 1 uV 0.3 us after the edge, so 5 us is long enough). The band is
+* enable_band_pct (the row's condition in the spec) of vcm, the follower's output: read relative to the final value itself, it would shrink to
 * picovolts for a cell whose output ends near vss (inputs swapped: the loop latches) and time
 * solver noise. Neither figure is printed unless the follower follows (out ends within 10 % of
 * vcm) and out was outside the band after the edge: a cell with no power-down state, or one that
@@ -38,7 +38,7 @@ set num_threads=1
 * it stops there, whatever netlist the run holds, and udamp takes no figure from the run
 stop after $&tran_points
 let en_mid = vdd/2
-let band_v = 1e-3 * vcm
+let band_v = enable_band_pct / 100 * vcm
 tran 1n 6u 0 2n
 let final_v = v(out)[length(v(out)) - 1]
 let err_v = abs(v(out) - final_v)

@@ -1,13 +1,14 @@
 * thd: harmonic distortion of the unity-gain follower (out tied to in_neg, CL on out) driven by
-* a 0.4 Vpp, 1 MHz sine around vcm. 1 ns fixed step; the first 1 us (start-up) is not kept,
-* the 4 periods from 1 us to 5 us are (steady: the last one alone gives the same THD).
+* a sine of thd_vpp (peak to peak) at thd_freq_hz around vcm, the thd row's conditions from the
+* spec. A fixed step of 1/1000 period; the first 1 us (start-up) is not kept, the 4 periods after
+* it are (steady: the last one alone gives the same THD).
 * thd_pct      : ngspice `fourier` on the last period (harmonics 2 to 10, grid of 1000 points).
 * thd_pct_xchk : a direct DFT (mean of v(out) times cos and sin of each harmonic) over all 4 kept
-*   periods of the same waveform, resampled on the 1 ns grid by `linearize` (ngspice's `fft`
+*   periods of the same waveform, resampled on the step grid by `linearize` (ngspice's `fft`
 *   pads to a power of two, which moves the harmonics off its bins). A second method on more
 *   periods: a wrong scale, a missing harmonic or a non-steady window would show.
 * The two agree to several digits because the waveform repeats exactly from period to period on
-* the 1 ns grid.
+* the step grid.
 .include setup.spice
 
 Vdd vdd 0 {vdd}
@@ -23,7 +24,7 @@ Vref vref 0 {vdd}
 Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
 Vib ibias_src ibias 0
 
-Vinp inp 0 sin({vcm} 0.2 1meg)
+Vinp inp 0 sin({vcm} {thd_vpp/2} {thd_freq_hz})
 Xdut inp out out ibias en vdd vss udamp_ota
 CL out 0 {cl}
 
@@ -34,8 +35,11 @@ set num_threads=1
 stop after $&tran_points
 set nfreqs=11
 set fourgridsize=1000
-tran 1n 5u 1u 1n
-fourier 1meg v(out)
+let t_step = 1e-3/thd_freq_hz
+let t_start = 1e-6
+let t_stop = t_start + 4/thd_freq_hz
+tran $&t_step $&t_stop $&t_start $&t_step
+fourier $&thd_freq_hz v(out)
 * the first fourier call's THD (in %) of its first vector is thd11
 let thd_pct = thd11
 echo FIGURE thd_pct $&thd_pct
@@ -44,7 +48,7 @@ linearize vo
 * 4000 samples = exactly 4 periods (the 4001st repeats the first phase)
 let vo_win = vo[0,3999]
 let t_win = time[0,3999]
-let w_sig = 2*pi*1e6
+let w_sig = 2*pi*thd_freq_hz
 let fund_sq = mean(vo_win*cos(w_sig*t_win))^2 + mean(vo_win*sin(w_sig*t_win))^2
 let harm_sq = 0
 let harm = 2

@@ -60,7 +60,7 @@ REF = {
     "thd_pct": "stretch: at 1 MHz the loop gain is ~ UGB/1 MHz ~ 17 and every device keeps its "
                "saturation over the 0.4-0.8 V swing: a fraction of 1 %",
     "cmrr_db": "stretch, fails on the reference too: CMRR1 = A1 * 2 gm3/gds5 with one L = 4u NMOS tail "
-               "holding 0.3 V gives ~ 53 dB against the 64 dB aim (the spec's milestone: no cascode "
+               "holding 0.3 V gives ~ 53 dB against the 70 dB limit (the spec's note: no cascode "
                "fits at 1.2 V)",
     "pd_current_a": "stretch: en low opens Msw_b (the bias source gives nothing), pulls nbias to vss "
                     "and x to vdd: nA of subthreshold leakage at 27 C, below 100 nA",

@@ -1,16 +1,19 @@
 # udamp_ota specification: the only source of limits, conditions and corner pairs.
-# Every value is in SI units; `unit` says which. `brief` is the brief's own figure, printed beside
-# the limit; a limit may differ from it once, for a written reason, by a factor of 2 at most.
-# sense: min = the figure must be >= limit; max = it must be <= limit.
-# kind: binding rows gate CI (unless listed under `unmet`); stretch rows are measured and printed.
+# Every value is in SI units; `unit` says which. Each row's limit, sense and conditions are the
+# brief's own, exactly; a limit never moves (tests/test_spec.py holds every row against the brief).
+# sense: min = the figure must be >= limit; max = it must be <= limit; strict: true makes it > or <
+#   (the brief writes THD "< 1 %": a figure of exactly 1 % fails).
+# kind: binding rows gate `udamp sim`; stretch rows are measured, printed and held in the unmet list.
+# at: the row's own conditions, written into every bench's setup beside the global ones (the bench
+#   reads them from there, so this file stays their only source); the name ends in its unit.
+# note: why the row is hard for this topology at 1.2 V (hand analysis), never a reason to move it.
 cell: udamp_ota
 ports: [in_pos, in_neg, out, ibias, en, vdd, vss]
 
 conditions:
   vdd: 1.2          # V
-  vcm: 0.6          # V, input common mode: 0.6 V leaves ~0.32 V across the tail M5 (CMRR) and
-                    # ~0.46 V across M2 (first stage output sits ~0.78 V); at 0.5 V the THD at
-                    # slow/125 C was 0.9999 % against 0.34 % here, the binding rows alike
+  vcm: 0.6          # V, input common mode: it leaves the tail M5 a few hundred mV (CMRR) and M2
+                    # about half a volt; at 0.5 V the THD at slow/125 C sat at the 1 % limit
   ibias: 10.0e-6    # A, into the ibias pin
   cl: 3.0e-12       # F
 
@@ -34,56 +37,55 @@ hand_op_tolerance:
 # Benches run on the _mismatch MOS sections, with a fixed seed and sample count.
 monte_carlo: {seed: 7, samples: 30, benches: [offset_mc]}
 
-# The specification milestone (issue 5, after lab 1's hand analysis): every row carries its
-# decision. `confirmed`: the limit is the brief's figure. `revised`: changed once, for the reason
-# written beside it, by at most a factor of 2 (6 dB, 10 deg) from `brief_limit`, the brief's figure
-# (printed beside the limit in every table). After this milestone the table is fixed.
+# The brief's table.
 rows:
-  gain_db:          {bench: lab3,      limit: 60,       brief_limit: 60,       unit: dB,  sense: min, kind: binding, brief: ">= 60 dB",
-                     milestone: confirmed}
-  ugb_hz:           {bench: lab3,      limit: 10.0e+6,  brief_limit: 10.0e+6,  unit: Hz,  sense: min, kind: binding, brief: ">= 10 MHz",
-                     milestone: confirmed}
+  gain_db:          {bench: lab3,      limit: 60,       unit: dB,  sense: min, kind: binding}
+  ugb_hz:           {bench: lab3,      limit: 10.0e+6,  unit: Hz,  sense: min, kind: binding}
   # read by the lab's open-loop method (lab3: the loop closed at DC through 1 GH, open at AC);
   # the Tian loop probe is held to it within 4 deg at every corner and temperature
-  pm_deg:           {bench: lab3,      limit: 60,       brief_limit: 60,       unit: deg, sense: min, kind: binding, brief: ">= 60 deg",
-                     milestone: confirmed}
+  pm_deg:           {bench: lab3,      limit: 60,       unit: deg, sense: min, kind: binding}
   # from vdd and into the ibias pin (the manual's Ptot counts its Ibias), fed by a compliant source
-  supply_current_a: {bench: lab3,      limit: 150.0e-6, brief_limit: 150.0e-6, unit: A,   sense: max, kind: binding, brief: "<= 150 uA",
-                     milestone: confirmed}
-  offset_sigma_v:   {bench: offset_mc, limit: 2.0e-3,   brief_limit: 2.0e-3,   unit: V,   sense: max, kind: binding, brief: "<= 2 mV",
-                     milestone: confirmed}
-  enable_time_s:    {bench: enable,    limit: 1.0e-6,   brief_limit: 1.0e-6,   unit: s,   sense: max, kind: binding, brief: "<= 1 us (to 0.1 %, unity gain)",
-                     milestone: confirmed}
-  slew_v_per_s:     {bench: slew,      limit: 5.0e+6,   brief_limit: 5.0e+6,   unit: V/s, sense: min, kind: stretch, brief: ">= 5 V/us",
-                     milestone: confirmed}
-  thd_pct:          {bench: thd,       limit: 1.0,      brief_limit: 1.0,      unit: "%", sense: max, kind: stretch, brief: "< 1 % at 0.4 Vpp, 1 MHz",
-                     milestone: confirmed}
-  cmrr_db:          {bench: cmrr,      limit: 64,       brief_limit: 70,       unit: dB,  sense: min, kind: stretch, brief: ">= 70 dB at 100 Hz",
-                     milestone: {revised: "The first stage's common-mode gain, derived in sympy with the tail's
-                       output conductance (udamp hand lab1), gives CMRR1 = 2 gm1 gm3 / (gds5 (gds1 + gds3))
-                       = A1 * 2 gm3 / gds5. At 1.2 V with vcm 0.6 V the tail keeps only 0.25-0.3 V, so it
-                       cannot be cascoded, and the lv NMOS keeps gds/Id near 0.3 /V even at L = 4 um: with
-                       A1 about 30 dB, 2 gm3/gds5 about 33 dB, the symmetric stage gives about 63 dB.
-                       70 dB would need gds5/Id5 near 0.12 /V, which no single lv NMOS reaches. 64 dB, the
-                       most the rule lets a limit move, stays the stretch aim."}}
-  # confirmed as the stretch aim. Counted with the ibias pin, the cell draws nA up to 27 C; at
-  # 125 C the lv devices' subthreshold current takes over: the off M9 (its width set by the UGB
-  # and PM rows) leaks across the supply into out, and x, pulled to vdd, leaks through M2 and the
-  # off tail M5. Unlike CMRR this is not a limit of the topology at 1.2 V: a stacked header on M9
-  # and a tail switch cut each path about tenfold (the stack effect), at some output swing and
-  # area. That is a design change for a later issue, not a reason to move the limit.
-  pd_current_a:     {bench: pd,        limit: 100.0e-9, brief_limit: 100.0e-9, unit: A,   sense: max, kind: stretch, brief: "<= 100 nA",
-                     milestone: confirmed}
+  supply_current_a: {bench: lab3,      limit: 150.0e-6, unit: A,   sense: max, kind: binding}
+  offset_sigma_v:   {bench: offset_mc, limit: 2.0e-3,   unit: V,   sense: max, kind: binding}
+  # from en rising until out stays within 0.1 % (of vcm, the follower's output), unity-gain follower
+  enable_time_s:    {bench: enable,    limit: 1.0e-6,   unit: s,   sense: max, kind: binding,
+                     at: {enable_band_pct: 0.1}}
+  slew_v_per_s:     {bench: slew,      limit: 5.0e+6,   unit: V/s, sense: min, kind: stretch}
+  # unity-gain follower driven with thd_vpp around vcm
+  thd_pct:          {bench: thd,       limit: 1.0,      unit: "%", sense: max, strict: true, kind: stretch,
+                     at: {thd_vpp: 0.4, thd_freq_hz: 1.0e+6}}
+  cmrr_db:          {bench: cmrr,      limit: 70,       unit: dB,  sense: min, kind: stretch,
+                     at: {cmrr_freq_hz: 100},
+                     note: "The first stage's common-mode gain, derived in sympy with the tail's output
+                       conductance (udamp hand lab1), gives CMRR1 = 2 gm1 gm3 / (gds5 (gds1 + gds3))
+                       = A1 * 2 gm3 / gds5. At 1.2 V with vcm 0.6 V the tail keeps only 0.25-0.3 V, so
+                       a stacked cascode does not fit, and the lv NMOS keeps gds/Id near 0.3 /V even at
+                       L = 4 um: with A1 about 30 dB and 2 gm3/gds5 about 33 dB the symmetric stage
+                       gives about 63 dB. 70 dB needs gds5/Id5 near 0.12 /V, or a first stage whose
+                       common-mode gain does not rest on one lv NMOS tail."}
+  pd_current_a:     {bench: pd,        limit: 100.0e-9, unit: A,   sense: max, kind: stretch,
+                     note: "Counted with the ibias pin, the cell draws nA up to 27 C; at 125 C the lv
+                       devices' subthreshold current takes over: the off M9 (its width set by the UGB
+                       and PM rows) leaks across the supply into out, and x, pulled to vdd, leaks
+                       through M2 and the off tail M5. A stacked header on M9 and a tail switch cut
+                       each path about tenfold (the stack effect), at some output swing and area."}
 
-# After extraction the same rows hold at typ and 27 C.
+# A row may be declared out of reach here, and only here, with the hand analysis that shows why
+# and at least three recorded attempts (what was changed, the row's figure at its worst point,
+# and where). Such a row stays in the unmet list with its best figure; it is the only kind of row
+# a release may carry. None is declared.
+#   row: {analysis: "...", attempts: [{tried: "...", worst: 57.0, where: "slow 125 C"}, ...]}
+out_of_reach: {}
+
+# Sign-off re-simulates the extracted layout at typical and at the two extremes where UGB (slow,
+# hot) and PM (fast, cold) are tightest, and holds each of these rows there.
 postlayout:
-  corner: typ
-  temp: 27
+  points: [[typ, 27], [slow, 125], [fast, -40]]
   rows: [gain_db, ugb_hz, pm_deg, supply_current_a]
 
-# Binding rows measured but not yet met, each with the figure that misses (CI prints this list,
-# together with every row that no bench measures yet). Empty: none known.
-unmet: {}
+# The last release (`make release VERSION=x` writes it, and only while the unmet list holds
+# nothing but out-of-reach rows). From the first release on, a binding miss fails CI.
+release: null
 
 # Grading (udamp grade): what a hand-in may be, what one ngspice run may take, points per lab.
 grading:

@@ -1,18 +1,21 @@
 """The whole path as CI runs it: every bench over corners through the CLI, sign-off, and the
 planted faults, each of which its gate must catch."""
 import json
+import shutil
 import subprocess
 import sys
 
 import pytest
 
-from udamp import faults, spec as specmod
+from udamp import faults, signoff, sim, spec as specmod, unmet
 from udamp.spec import REPO
 
 SPEC = specmod.load()
 # Each flow test leaves its table here; `make test` prints them after pytest, so every CI run shows
-# the measured figures, stretch rows included.
+# the measured figures, stretch rows included. The figure records go beside them (figures/), where
+# the unmet list reads them.
 SUMMARY = REPO / "build" / "ci"
+FIGURES = SUMMARY / unmet.FIGURES
 BENCHES = sorted({r.bench for r in SPEC.rows.values()} | {"tian"})
 
 
@@ -30,7 +33,7 @@ def _udamp(*argv, timeout=1800):
 def test_bench_over_all_corners_and_temps(tmp_path, bench):
     """Each bench at typ, slow, fast and -40, 27, 125 C: exit 0 unless a binding row outside the
     unmet list fails; every row of the bench is measured at every point."""
-    out = tmp_path / f"{bench}.json"
+    out = FIGURES / f"pre_{bench}.json"
     proc = _udamp("sim", bench, "--corners", "typ,slow,fast", "--temp", "-40,27,125",
                   "--json", str(out), "--runs", str(tmp_path / "runs"))
     assert proc.returncode == 0, proc.stdout + proc.stderr
@@ -45,6 +48,8 @@ def test_signoff_passes_and_prints_its_table():
     proc = subprocess.run(["make", "-C", str(REPO), "signoff"], capture_output=True, text=True,
                           timeout=3600, stdin=subprocess.DEVNULL)
     _keep("signoff", "== make signoff\n" + proc.stdout)
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    shutil.copy(REPO / "build" / "signoff" / signoff.FIGURES, FIGURES / "signoff.json")
     assert proc.returncode == 0, proc.stdout + proc.stderr
     for step in ("gds", "drc", "lvs", "pex", "postlayout"):
         assert any(line.startswith(step) and " pass " in line for line in proc.stdout.splitlines()), step
@@ -52,20 +57,21 @@ def test_signoff_passes_and_prints_its_table():
 
 
 def _postlayout_figures_agree_with_tian():
-    """The post-layout UGB, PM and supply current, checked by the Tian probe on the same netlist."""
+    """The post-layout UGB, PM, gain and supply current at every post-layout point, checked by the
+    Tian probe on the same extracted netlist."""
     pex = REPO / "build" / "pex" / "udamp_ota_pex.spice"
     figs = {}
     for bench in ("lab3", "tian"):
-        out = SUMMARY / f"post_{bench}.json"
-        proc = _udamp("sim", bench, "--dut", str(pex), "--extracted", "--json", str(out), "--runs", str(REPO / "build" / "ci" / "runs"))
-        assert proc.returncode == 0, proc.stdout + proc.stderr
-        figs[bench] = {r["figure"]: r["value"] for r in json.loads(out.read_text())}
-        out.unlink()
-    a, b = figs["lab3"], figs["tian"]
-    assert b["ugb_hz"] == pytest.approx(a["ugb_hz"], rel=0.10)
-    assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=4.0)
-    assert b["supply_current_a"] == pytest.approx(a["supply_current_a"], rel=0.02)
-    assert b["loop_gain_db"] == pytest.approx(a["gain_db"], abs=1.0)
+        plan = [p for c, t in SPEC.post_points for p in sim.plan(SPEC, bench, [c], [t], pex)]
+        for r in sim.run_points(SPEC, plan, SUMMARY / "runs" / f"post_{bench}", workers=len(plan)):
+            assert not r.error, r.error
+            figs[bench, r.point.corner, r.point.temp] = r.figures
+    for corner, temp in SPEC.post_points:
+        a, b = figs["lab3", corner, temp], figs["tian", corner, temp]
+        assert b["ugb_hz"] == pytest.approx(a["ugb_hz"], rel=0.10), (corner, temp)
+        assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=4.0), (corner, temp)
+        assert b["supply_current_a"] == pytest.approx(a["supply_current_a"], rel=0.02), (corner, temp)
+        assert b["loop_gain_db"] == pytest.approx(a["gain_db"], abs=1.0), (corner, temp)
 
 
 def test_every_planted_fault_is_caught():

@@ -205,15 +205,15 @@ def test_nokit_is_a_clear_error(tmp_path):
     assert proc.returncode == 2 and "kit 'nokit' not found" in proc.stderr, proc.stderr
 
 
-def test_the_cmrr_revision_reason_holds_for_the_signed_off_cell(tmp_path):
-    """The spec revised CMRR to 64 dB because the derived first-stage CMRR1 of this topology at
-    1.2 V stays below the brief's 70 dB: hold that with the cell's own small-signal values, and
-    hold the simulated CMRR (cmrr bench) at or below that symmetric figure."""
+def test_the_cmrr_note_holds_for_the_signed_off_cell(tmp_path):
+    """The spec's note on CMRR: the derived first-stage CMRR1 of this topology at 1.2 V stays below
+    the row's 70 dB. Hold that with the cell's own small-signal values, and hold the simulated
+    CMRR (cmrr bench) at or below that symmetric figure."""
     from udamp import sim
     from udamp.hand import measured
     (op,) = sim.run_points(SPEC, sim.plan(SPEC, "hand_lab1", ["typ"], [27.0]), tmp_path, 1)
     ss = measured.hand_op_small_signal(op.figures, SPEC.conditions["cl"], 1e-12, 3e3)
     cmrr1_db = 20 * math.log10(evaluate(ss)["cmrr1"])
-    assert cmrr1_db < SPEC.rows["cmrr_db"].brief_limit
+    assert cmrr1_db < SPEC.rows["cmrr_db"].limit
     (cm,) = sim.run_points(SPEC, sim.plan(SPEC, "cmrr", ["typ"], [27.0]), tmp_path, 1)
     assert cm.figures["cmrr_db"] <= cmrr1_db + 1.0, (cm.figures["cmrr_db"], cmrr1_db)

@@ -46,12 +46,19 @@ def test_a_bench_error_fails_even_with_no_rows():
     assert report.gate_failures(report.records(SPEC, res), res)
 
 
-def test_unmet_list_excuses_only_its_rows():
-    spec = specmod.Spec(**{**SPEC.__dict__, "unmet": {"pm_deg": "misses at fast, 58 deg"}})
+def test_an_out_of_reach_declaration_excuses_only_its_row():
+    attempts = (specmod.Attempt("a", 58.0, "fast 27 C"),) * 3
+    spec = specmod.Spec(**{**SPEC.__dict__, "out_of_reach": {"pm_deg": specmod.OutOfReach("pm_deg", "why", attempts)}})
     res = [_result({**LAB3_OK, "pm_deg": 58.0, "gain_db": 59.0})]
     fails = report.gate_failures(report.records(spec, res), res)
     assert len(fails) == 1 and "gain_db" in fails[0]
-    assert any(line.startswith("pm_deg") for line in report.unmet_list(spec))
+
+
+def test_records_carry_their_stage_and_the_brief_comparison():
+    recs = report.records(SPEC, [_result(LAB3_OK)], report.POST)
+    assert {r.stage for r in recs} == {report.POST}
+    assert [r.op for r in recs if r.figure == "gain_db"] == [">="]
+    assert report.records(SPEC, [_result(LAB3_OK)])[0].stage == report.PRE
 
 
 def test_table_and_engineering_units():

@@ -10,20 +10,21 @@ from udamp.tile import capsim, drainsim
 
 SPEC = specmod.load()
 
-# The brief's figures (issue 2), written out again on purpose: a drifted spec file fails here.
-# Each row's brief_limit is this figure; its limit is too, unless the milestone revised it.
+# The brief's table, written out again on purpose: a drifted spec file fails here. Each row:
+# kind, the comparison as the brief writes it, the limit, the unit, the row's own conditions.
 BRIEF_ROWS = {
-    "gain_db": (60, "min", "binding"),
-    "ugb_hz": (10e6, "min", "binding"),
-    "pm_deg": (60, "min", "binding"),
-    "supply_current_a": (150e-6, "max", "binding"),
-    "offset_sigma_v": (2e-3, "max", "binding"),
-    "enable_time_s": (1e-6, "max", "binding"),
-    "slew_v_per_s": (5e6, "min", "stretch"),
-    "thd_pct": (1.0, "max", "stretch"),
-    "cmrr_db": (70, "min", "stretch"),
-    "pd_current_a": (100e-9, "max", "stretch"),
+    "gain_db": ("binding", ">=", 60, "dB", {}),
+    "ugb_hz": ("binding", ">=", 10e6, "Hz", {}),
+    "pm_deg": ("binding", ">=", 60, "deg", {}),
+    "supply_current_a": ("binding", "<=", 150e-6, "A", {}),
+    "offset_sigma_v": ("binding", "<=", 2e-3, "V", {}),
+    "enable_time_s": ("binding", "<=", 1e-6, "s", {"enable_band_pct": 0.1}),
+    "slew_v_per_s": ("stretch", ">=", 5e6, "V/s", {}),
+    "thd_pct": ("stretch", "<", 1.0, "%", {"thd_vpp": 0.4, "thd_freq_hz": 1e6}),
+    "cmrr_db": ("stretch", ">=", 70, "dB", {"cmrr_freq_hz": 100}),
+    "pd_current_a": ("stretch", "<=", 100e-9, "A", {}),
 }
+BRIEF_CONDITIONS = {"vdd": 1.2, "cl": 3e-12}
 BRIEF_CORNERS = {
     "typ": ("mos_tt", "res_typ", "cap_typ"),
     "slow": ("mos_ss", "res_wcs", "cap_wcs"),
@@ -31,71 +32,92 @@ BRIEF_CORNERS = {
 }
 
 
-# The milestone's revisions (issue 5), with the limit each moved to.
-REVISED = {"cmrr_db": 64}
+def brief_differences(spec) -> list[str]:
+    """Every way the spec's table differs from the brief's: a limit, its comparison, unit, kind or
+    conditions, a row missing or added."""
+    out = [f"rows: {sorted(set(spec.rows) ^ set(BRIEF_ROWS))}"] if set(spec.rows) != set(BRIEF_ROWS) else []
+    for name, (kind, op, limit, unit, at) in BRIEF_ROWS.items():
+        row = spec.rows.get(name)
+        if row is None:
+            continue
+        got = (row.kind, row.op, row.limit, row.unit, dict(row.at))
+        if got != (kind, op, limit, unit, at):
+            out.append(f"{name}: {got} against the brief's {(kind, op, limit, unit, at)}")
+    out += [f"{k} = {spec.conditions.get(k)}" for k, v in BRIEF_CONDITIONS.items() if spec.conditions.get(k) != v]
+    return out
 
 
 def test_rows_match_the_brief():
-    assert set(SPEC.rows) == set(BRIEF_ROWS)
-    for name, (brief, sense, kind) in BRIEF_ROWS.items():
-        row = SPEC.rows[name]
-        assert math.isclose(row.brief_limit, brief, rel_tol=1e-12), name
-        assert math.isclose(row.limit, REVISED.get(name, brief), rel_tol=1e-12), name
-        assert (row.sense, row.kind) == (sense, kind), name
-        assert row.brief, name
+    assert brief_differences(SPEC) == []
 
 
-def test_every_row_carries_its_milestone_decision():
-    """Confirmed rows hold the brief's figure; revised ones give their reason and move at most
-    6 dB, 10 deg or a factor of 2."""
-    for name, row in SPEC.rows.items():
-        assert bool(row.revised) == (name in REVISED), name
-        assert row.revision_ok(), name
-        if row.revised:
-            assert len(row.revised) > 80, (name, "a revision needs its engineering reason written out")
-
-
-def _revised(unit, brief, limit, reason="a reason"):
-    return Row("x", "b", limit, unit, "min", "stretch", "", brief, reason)
-
-
-def test_revision_bound_just_inside_and_just_past_on_each_kind():
-    for unit, brief, inside, past in (("dB", 70, 64.0, 63.99), ("dB", 70, 76.0, 76.01),
-                                      ("deg", 60, 50.0, 49.9), ("deg", 60, 70.0, 70.1),
-                                      ("A", 100e-9, 200e-9, 200.2e-9), ("A", 100e-9, 50e-9, 49.9e-9)):
-        assert _revised(unit, brief, inside).revision_ok(), (unit, inside)
-        assert not _revised(unit, brief, past).revision_ok(), (unit, past)
-    assert _revised("dB", 70, 70, reason="").revision_ok()
-    assert not _revised("dB", 70, 69.9, reason="").revision_ok()   # confirmed, yet moved
-
-
-@pytest.mark.parametrize("milestone, limit, match", [
-    ("revised", 60, "milestone must be"), ({"revised": " "}, 60, "milestone must be"),
-    ("confirmed", 61, "is confirmed but differs"),
-    ({"revised": "widened for a reason"}, 53.9, "further from the brief's figure"),
-])
-def test_a_bad_milestone_is_a_clear_error(tmp_path, milestone, limit, match):
+def _spec_file_with(tmp_path, name, **changes):
     data = yaml.safe_load(specmod.SPEC_PATH.read_text())
-    data["rows"]["gain_db"].update(milestone=milestone, limit=limit)
-    bad = tmp_path / "s.yaml"
-    bad.write_text(yaml.safe_dump(data))
-    with pytest.raises(SpecError, match=match):
-        specmod.load(bad)
+    data["rows"][name].update(changes)
+    path = tmp_path / "s.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return specmod.load(path)
+
+
+def _eased(limit, sense):
+    """One step in the easing direction: the next float below a min limit, above a max one."""
+    return math.nextafter(limit, -math.inf if sense == "min" else math.inf)
+
+
+@pytest.mark.parametrize("name", sorted(BRIEF_ROWS))
+def test_a_limit_eased_by_one_step_fails_the_brief_test(tmp_path, name):
+    row = SPEC.rows[name]
+    eased = _spec_file_with(tmp_path, name, limit=_eased(row.limit, row.sense))
+    assert [d for d in brief_differences(eased) if d.startswith(name)], name
+
+
+@pytest.mark.parametrize("name", sorted(BRIEF_ROWS))
+def test_a_row_changed_in_kind_or_comparison_fails_the_brief_test(tmp_path, name):
+    row = SPEC.rows[name]
+    laxer = [{"kind": "stretch"}] if row.kind == "binding" else []
+    laxer += [{"strict": False}] if row.strict else []
+    laxer += [{"sense": "max" if row.sense == "min" else "min"}]
+    for change in laxer:
+        try:   # a binding row made stretch is refused on load already, by the rubric that grades it
+            spec = _spec_file_with(tmp_path, name, **change)
+        except SpecError:
+            continue
+        assert brief_differences(spec), (name, change)
+
+
+def test_a_moved_condition_fails_the_brief_test(tmp_path):
+    for name, at in (("thd_pct", {"thd_vpp": 0.2, "thd_freq_hz": 1e6}), ("cmrr_db", {"cmrr_freq_hz": 10}),
+                     ("enable_time_s", {"enable_band_pct": 1.0}), ("gain_db", {"gain_freq_hz": 1.0})):
+        assert brief_differences(_spec_file_with(tmp_path, name, at=at)), name
+
+
+def test_a_row_with_a_revision_field_is_refused(tmp_path):
+    """No field beside the limit may move it: the old milestone's keys are unknown keys now."""
+    for extra in ({"brief_limit": 64}, {"milestone": "confirmed"}, {"revised": "a reason"}):
+        with pytest.raises(SpecError, match="unknown keys"):
+            _spec_file_with(tmp_path, "cmrr_db", **extra)
+
+
+def test_the_hard_rows_carry_their_hand_analysis_as_a_note():
+    for name in ("cmrr_db", "pd_current_a"):
+        assert len(SPEC.rows[name].note) > 200, name
 
 
 def test_conditions_corners_temps_match_the_brief():
-    assert SPEC.conditions["vdd"] == 1.2
-    assert SPEC.conditions["cl"] == 3e-12
+    assert all(SPEC.conditions[k] == v for k, v in BRIEF_CONDITIONS.items())
     assert {n: (c.mos, c.res, c.cap) for n, c in SPEC.corners.items()} == BRIEF_CORNERS
     assert SPEC.temps == (-40.0, 27.0, 125.0)
     assert SPEC.ports == ("in_pos", "in_neg", "out", "ibias", "en", "vdd", "vss")
 
 
 def _limit_cases(row: Row):
-    """(value, should pass): exactly at the limit, 0.1 % inside, 0.1 % past on the failing side."""
-    inside = row.limit * (1.001 if row.sense == "min" else 0.999)
-    past = row.limit * (0.999 if row.sense == "min" else 1.001)
-    return [(row.limit, True), (inside, True), (past, False), (float("nan"), False), (None, False)]
+    """(value, should pass): exactly at the limit (passes unless the bound is strict), 0.1 % and
+    one float step inside, the same past on the failing side, and no figure at all."""
+    into = (lambda x: x * 1.001, lambda x: math.nextafter(x, math.inf))
+    out = (lambda x: x * 0.999, lambda x: math.nextafter(x, -math.inf))
+    inside, past = (into, out) if row.sense == "min" else (out, into)
+    return [(row.limit, not row.strict), *((f(row.limit), True) for f in inside),
+            *((f(row.limit), False) for f in past), (float("nan"), False), (None, False)]
 
 
 @pytest.mark.parametrize("name", sorted(BRIEF_ROWS))
@@ -105,9 +127,22 @@ def test_checker_just_past_and_just_inside(name):
         assert row.passes(value) is ok, (name, value)
 
 
+def test_thd_at_exactly_one_percent_fails():
+    assert SPEC.rows["thd_pct"].op == "<"
+    assert not SPEC.rows["thd_pct"].passes(1.0)
+    assert SPEC.rows["thd_pct"].passes(0.999)
+
+
+@pytest.mark.parametrize("sense, strict, op, at_limit", [("min", False, ">=", True), ("min", True, ">", False),
+                                                          ("max", False, "<=", True), ("max", True, "<", False)])
+def test_each_comparison_at_its_limit(sense, strict, op, at_limit):
+    row = Row("x", "b", 10.0, "V", sense, "binding", strict)
+    assert row.op == op and row.passes(10.0) is at_limit
+
+
 def test_min_and_max_are_not_swapped():
-    lo = Row("x", "b", 10.0, "V", "min", "binding", "")
-    hi = Row("x", "b", 10.0, "V", "max", "binding", "")
+    lo = Row("x", "b", 10.0, "V", "min", "binding")
+    hi = Row("x", "b", 10.0, "V", "max", "binding")
     assert lo.passes(20) and not lo.passes(5)
     assert hi.passes(5) and not hi.passes(20)
 
@@ -147,6 +182,69 @@ def test_benches_take_conditions_from_setup_not_literals():
         assert no_bias or "{ibias}" in code, deck.name
 
 
+def test_each_row_condition_reaches_its_bench_through_the_setup():
+    """A row's own conditions are written into every setup (.param for braces, .csparam for the
+    control block) and its bench reads each of them; the thd and enable benches are followers."""
+    text = sim.render_setup(SPEC, sim.Point("lab3", "typ", 27.0))
+    for row in SPEC.rows.values():
+        code = "\n".join(l for l in sim.bench_path(row.bench).read_text().splitlines() if not l.lstrip().startswith("*"))
+        for name, value in row.at:
+            assert f" {name}={value:g}" in text and f".csparam {name}={value:g}" in text, name
+            assert name in code, (row.bench, name)
+    for bench in ("thd", "enable"):
+        assert "Xdut inp out out " in sim.bench_path(bench).read_text(), bench
+
+
+def _with_out_of_reach(tmp_path, entry):
+    data = yaml.safe_load(specmod.SPEC_PATH.read_text())
+    data["out_of_reach"] = {"cmrr_db": entry}
+    path = tmp_path / "s.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return specmod.load(path)
+
+
+ATTEMPTS = [{"tried": "a self-cascode tail", "worst": 55.1, "where": "slow 125 C"},
+            {"tried": "L = 8u tail", "worst": 57.3, "where": "slow 125 C"},
+            {"tried": "a PMOS input pair", "worst": 56.0, "where": "fast 125 C"}]
+
+
+def test_an_out_of_reach_row_needs_its_analysis_and_three_attempts(tmp_path):
+    spec = _with_out_of_reach(tmp_path, {"analysis": "CMRR1 = A1 * 2 gm3/gds5 ...", "attempts": ATTEMPTS})
+    declared = spec.out_of_reach["cmrr_db"]
+    assert len(declared.attempts) == 3 and declared.best(spec.rows["cmrr_db"]).worst == 57.3
+    for entry, match in (({"attempts": ATTEMPTS}, "hand analysis"),
+                         ({"analysis": "why", "attempts": ATTEMPTS[:2]}, "2 recorded attempts"),
+                         ({"analysis": "why", "attempts": [*ATTEMPTS[:2], {"tried": "x", "where": "typ 27 C"}]},
+                          "attempt 3 needs"),
+                         ({"analysis": "why", "attempts": [*ATTEMPTS[:2], {**ATTEMPTS[2], "worst": "56 dB"}]},
+                          "attempt 3 needs")):
+        with pytest.raises(SpecError, match=match):
+            _with_out_of_reach(tmp_path, entry)
+
+
+def test_the_best_attempt_is_the_highest_on_a_min_row_and_the_lowest_on_a_max_row():
+    attempts = tuple(specmod.Attempt(a["tried"], a["worst"], a["where"]) for a in ATTEMPTS)
+    declared = specmod.OutOfReach("x", "why", attempts)
+    assert declared.best(Row("x", "b", 70, "dB", "min", "stretch")).worst == 57.3
+    assert declared.best(Row("x", "b", 50, "dB", "max", "stretch")).worst == 55.1
+
+
+def test_a_release_is_written_into_the_spec_and_read_back(tmp_path):
+    path = tmp_path / "s.yaml"
+    path.write_text(specmod.SPEC_PATH.read_text())
+    assert specmod.load(path).release is None
+    specmod.write_release("0.1", "2026-12-16", path)
+    assert specmod.load(path).release == {"version": "0.1", "date": "2026-12-16"}
+    # the rest of the file, comments included, is as it was
+    before, after = specmod.SPEC_PATH.read_text().splitlines(), path.read_text().splitlines()
+    assert [l for l in before if not l.startswith("release:")] == [l for l in after if not l.startswith("release:")]
+
+
+def test_the_postlayout_points_are_typical_and_the_two_extremes():
+    assert SPEC.post_points == (("typ", 27.0), ("slow", 125.0), ("fast", -40.0))
+    assert set(SPEC.post_rows) == {r.name for r in SPEC.rows_of("lab3")}
+
+
 def test_unknown_corner_is_a_clear_error():
     with pytest.raises(SpecError, match="unknown corner 'tepid'"):
         SPEC.corner("tepid")
@@ -154,8 +252,7 @@ def test_unknown_corner_is_a_clear_error():
 
 def test_broken_spec_file_is_a_clear_error(tmp_path):
     bad = tmp_path / "s.yaml"
-    bad.write_text("rows: {gain_db: {bench: lab3, limit: 60, brief_limit: 60, unit: dB, sense: above, "
-                   "kind: binding, brief: x, milestone: confirmed}}")
+    bad.write_text("rows: {gain_db: {bench: lab3, limit: 60, unit: dB, sense: above, kind: binding}}")
     with pytest.raises(SpecError, match="sense 'above'"):
         specmod.load(bad)
     with pytest.raises(SpecError, match="not found"):

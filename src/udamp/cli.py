@@ -14,6 +14,7 @@ from .grade.netlist import Rejected
 from .kit import KitError
 from .spec import SpecError
 from .tile.place import TileError
+from .unmet import RunError
 
 
 def _floats(text: str) -> list[float]:
@@ -108,7 +109,14 @@ def _parser() -> argparse.ArgumentParser:
     g.add_argument("--runs", type=Path, default=Path("runs") / "grade", help="run folder root (a folder per hand-in)")
     g.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     _tile_parsers(sub)
-    sub.add_parser("unmet", help="print the one list of figures not yet met")
+    u = sub.add_parser("unmet", help="the one list of figures missed and parts not built, computed from a run; "
+                       "exits 1 when a binding row misses after the first release")
+    r = sub.add_parser("release", help="record a release in the spec, refused while the unmet list holds "
+                       "anything but rows declared out of reach")
+    r.add_argument("version", help="the release's version, e.g. 0.1")
+    for q in (u, r):
+        q.add_argument("--run", type=Path, help="the run folder to read: figure records in figures/*.json, "
+                       "pytest's junit.xml (default: build/ci, where `make test` leaves its run)")
     sub.add_parser("signoff", help="DRC, LVS, extraction and the post-layout bench, each a gate")
     f = sub.add_parser("faults", help="plant each fault and check that its gate catches it")
     f.add_argument("--only", type=_names, help="comma list of fault names")
@@ -132,11 +140,11 @@ def main(argv: list[str] | None = None) -> int:
     args = _parser().parse_args(_glue_negative_lists(argv))
     from . import commands
     handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "grade": commands.grade_cmd, "tile": commands.tile_cmd,
-                "unmet": commands.unmet_cmd,
+                "unmet": commands.unmet_cmd, "release": commands.release_cmd,
                 "signoff": commands.signoff_cmd, "faults": commands.faults_cmd}
     try:
         return handlers[args.command](args)
-    except (SpecError, KitError, DesignError, CharError, Rejected, HandInError, TileError) as e:
+    except (SpecError, KitError, DesignError, CharError, Rejected, HandInError, TileError, RunError) as e:
         print(f"udamp: error: {e}", file=sys.stderr)
         return 2
     except commands.RunFailed as e:

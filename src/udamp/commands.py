@@ -16,7 +16,7 @@ def sim_cmd(args: Namespace) -> int:
     dut = _checked_dut(spec, args) if args.dut else sim.CELL_NETLIST
     points = sim.plan(spec, args.bench, args.corners, args.temp, dut)
     results = sim.run_points(spec, points, args.runs / args.bench, args.workers)
-    recs = report.records(spec, results)
+    recs = report.records(spec, results, report.POST if args.extracted else report.PRE)
     print(report.table(recs))
     worst = report.worst_case(recs) or f"(no spec row is measured by {args.bench}: a cross-check bench)"
     print(f"\nworst case of each row over {len(points)} points:\n{worst}")
@@ -104,13 +104,34 @@ def _verdict(failures: list[str]) -> int:
     return 1 if failures else 0
 
 
-def unmet_cmd(args: Namespace) -> int:
-    lines = report.unmet_list(specmod.load())
-    print(f"Unmet list ({len(lines)} rows):")
-    for line in lines:
-        print(f"  - {line}")
-    return 0
+def _unmet(args: Namespace):
+    from . import unmet
+    spec = specmod.load()
+    run = unmet.read_run(args.run or unmet.RUN)
+    items = unmet.compute(spec, unmet.load_parts(), run)
+    return unmet, spec, run, items
 
+
+def unmet_cmd(args: Namespace) -> int:
+    unmet, spec, run, items = _unmet(args)
+    print(unmet.text(items, run))
+    failing = unmet.ci_failures(spec, items)
+    for item in failing:
+        print(f"FAIL binding row missed after release {spec.release['version']}: {item.name}: {item.detail}",
+              file=sys.stderr)
+    return 1 if failing else 0
+
+
+def release_cmd(args: Namespace) -> int:
+    unmet, spec, run, items = _unmet(args)
+    blockers = unmet.release(items, args.version, specmod.SPEC_PATH)
+    if blockers:
+        print(unmet.text(blockers, run))
+        print(f"udamp: release {args.version} refused: the unmet list holds {len(blockers)} rows that are not "
+              "declared out of reach", file=sys.stderr)
+        return 1
+    print(f"release {args.version} recorded in {specmod.SPEC_PATH}; commit it and tag the commit")
+    return 0
 
 
 def tile_cmd(args: Namespace) -> int:

@@ -6,13 +6,16 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from .sim import Result, bench_path
-from .spec import Row, Spec, SpecError
+from .sim import Result
+from .spec import Row, Spec
 
 PREFIXES = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"),
             (1e-15, "f")]
 # Units whose figures read best without an SI prefix
 PLAIN_UNITS = {"dB", "deg", "%"}
+
+
+PRE, POST = "pre-layout", "post-layout"
 
 
 @dataclass
@@ -27,8 +30,9 @@ class Record:
     sense: str
     kind: str          # binding, stretch, or info (a figure no row judges here)
     passed: bool | None
-    unmet: bool        # the row stands in the spec's unmet list
-    brief: str = ""    # the brief's figure, printed beside the limit (it differs where revised)
+    out_of_reach: bool  # the spec declares the row out of reach
+    op: str = ""       # the row's comparison as the brief writes it: >=, <=, > or <
+    stage: str = PRE   # pre-layout (the cell's netlist) or post-layout (an extraction)
 
 
 def eng(value: float | None, unit: str) -> str:
@@ -54,47 +58,61 @@ def unit_of(name: str) -> str:
     return SUFFIX_UNITS[max(hits, key=len)] if hits else ""
 
 
-def _record(spec: Spec, res: Result, name: str, row: Row | None) -> Record:
+def _record(spec: Spec, res: Result, name: str, row: Row | None, stage: str) -> Record:
     p = res.point
     value = res.figures.get(name)
     if row is None:
-        return Record(p.bench, name, p.corner, p.temp, value, None, unit_of(name), "", "info", None, False)
+        return Record(p.bench, name, p.corner, p.temp, value, None, unit_of(name), "", "info", None, False,
+                      stage=stage)
     return Record(p.bench, name, p.corner, p.temp, value, row.limit, row.unit, row.sense, row.kind,
-                  row.passes(value), name in spec.unmet, row.brief)
+                  row.passes(value), name in spec.out_of_reach, row.op, stage)
 
 
-def records(spec: Spec, results: list[Result]) -> list[Record]:
+def records(spec: Spec, results: list[Result], stage: str = PRE) -> list[Record]:
     """Spec rows of each bench first (missing ones fail), then its other figures as info."""
     out = []
     for res in results:
         rows = spec.rows_of(res.point.bench)
-        out += [_record(spec, res, r.name, r) for r in rows]
+        out += [_record(spec, res, r.name, r, stage) for r in rows]
         judged = {r.name for r in rows}
-        out += [_record(spec, res, n, None) for n in res.figures if n not in judged]
+        out += [_record(spec, res, n, None, stage) for n in res.figures if n not in judged]
     return out
 
 
+def limit_text(op: str, limit: float | None, unit: str) -> str:
+    return "" if limit is None else f"{op} {eng(limit, unit)}"
+
+
 def gate_failures(recs: list[Record], results: list[Result]) -> list[str]:
-    """What makes the run fail: a bench error, or a binding row not in the unmet list that fails."""
+    """What makes the run fail: a bench error, or a binding row that fails (unless the spec
+    declares it out of reach)."""
     bad = [f"{r.point.tag}: {r.error}" for r in results if r.error]
-    bad += [f"{r.figure} at {r.corner} {r.temp:g} C = {eng(r.value, r.unit)} (limit {r.sense} {eng(r.limit, r.unit)})"
-            for r in recs if r.kind == "binding" and not r.unmet and r.passed is False]
+    bad += [f"{r.figure} at {r.corner} {r.temp:g} C = {eng(r.value, r.unit)} (limit {limit_text(r.op, r.limit, r.unit)})"
+            for r in recs if r.kind == "binding" and not r.out_of_reach and r.passed is False]
     return bad
 
 
 def table(recs: list[Record]) -> str:
-    head = f"{'figure':<18} {'corner':<6} {'temp':>5}  {'value':>14}  {'limit':>16}  {'brief':<24} result"
+    head = f"{'figure':<18} {'corner':<6} {'temp':>5}  {'value':>14}  {'limit':>16}  result"
     lines = [head, "-" * len(head)]
     for r in recs:
-        limit = "" if r.limit is None else f"{'>=' if r.sense == 'min' else '<='} {eng(r.limit, r.unit)}"
         if r.passed is None:
             verdict = "info"
         else:
             verdict = ("pass" if r.passed else "FAIL") + (f" ({r.kind})" if r.kind != "binding" else "")
-            verdict += " [unmet list]" if r.unmet else ""
-        lines.append(f"{r.figure:<18} {r.corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  {limit:>16}  "
-                     f"{r.brief:<24} {verdict}")
+            verdict += " [out of reach]" if r.out_of_reach else ""
+        lines.append(f"{r.figure:<18} {r.corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  "
+                     f"{limit_text(r.op, r.limit, r.unit):>16}  {verdict}")
     return "\n".join(lines)
+
+
+def worst_record(recs: list[Record], sense: str) -> Record:
+    """The record furthest on the failing side: a missing (or NaN) figure first, else the lowest
+    of a min row and the highest of a max row."""
+    missing = [r for r in recs if r.value is None or math.isnan(r.value)]
+    if missing:
+        return missing[0]
+    return (min if sense == "min" else max)(recs, key=lambda r: r.value)
 
 
 def worst_case(recs: list[Record]) -> str:
@@ -102,34 +120,14 @@ def worst_case(recs: list[Record]) -> str:
     lines = []
     for name in dict.fromkeys(r.figure for r in recs if r.kind != "info"):
         rows = [r for r in recs if r.figure == name]
-        missing = [r for r in rows if r.value is None]
-        pick = min if rows[0].sense == "min" else max
-        worst = missing[0] if missing else pick(rows, key=lambda r: r.value)
+        worst = worst_record(rows, rows[0].sense)
         verdict = "pass" if all(r.passed for r in rows) else "FAIL"
-        limit = f"{'>=' if worst.sense == 'min' else '<='} {eng(worst.limit, worst.unit)}"
         lines.append(f"{name:<18} worst {eng(worst.value, worst.unit):>12} at {worst.corner} {worst.temp:g} C"
-                     f"  limit {limit:<14} (brief {worst.brief}) {verdict} "
-                     f"({worst.kind}{', unmet list' if worst.unmet else ''})  over {len(rows)} points")
+                     f"  limit {limit_text(worst.op, worst.limit, worst.unit):<14} {verdict} "
+                     f"({worst.kind}{', out of reach' if worst.out_of_reach else ''})  over {len(rows)} points")
     return "\n".join(lines)
 
 
 def write_json(recs: list[Record], path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps([asdict(r) for r in recs], indent=1) + "\n")
-
-
-def unmet_list(spec: Spec) -> list[str]:
-    """The one list of binding figures not yet met: rows listed in the spec, rows no bench measures."""
-    lines = []
-    for row in spec.rows.values():
-        try:
-            bench_path(row.bench)
-            measured = True
-        except SpecError:
-            measured = False
-        if row.name in spec.unmet:
-            lines.append(f"{row.name} ({row.kind}, brief {row.brief}): {spec.unmet[row.name]}")
-        elif not measured:
-            lines.append(f"{row.name} ({row.kind}, brief {row.brief}): no bench measures it yet "
-                         f"(benches/{row.bench}.cir missing)")
-    return lines

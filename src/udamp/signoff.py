@@ -1,4 +1,5 @@
-"""Sign-off in order: GDS, DRC, LVS, extraction, then lab3 on the extracted netlist, each a gate."""
+"""Sign-off in order: GDS, DRC, LVS, extraction, then lab3 on the extracted netlist at the spec's
+post-layout points (typical and the two extremes), each a gate."""
 from __future__ import annotations
 
 import sys
@@ -7,6 +8,8 @@ from pathlib import Path
 from . import layout_flow, report, sim
 from .layout_flow import Step
 from .spec import Spec
+
+FIGURES = "figures.json"   # in BUILD/signoff: every lab3 record of the run, pre- and post-layout
 
 
 def layout_steps(build: Path) -> list[Step]:
@@ -20,35 +23,50 @@ def layout_steps(build: Path) -> list[Step]:
     return steps
 
 
-def lab3_at_post_point(spec: Spec, dut: Path, runs: Path) -> sim.Result:
-    points = sim.plan(spec, "lab3", [spec.post_corner], [spec.post_temp], dut)
-    return sim.run_points(spec, points, runs, workers=1)[0]
+def lab3_at_post_points(spec: Spec, dut: Path, runs: Path) -> list[sim.Result]:
+    points = [p for corner, temp in spec.post_points for p in sim.plan(spec, "lab3", [corner], [temp], dut)]
+    return sim.run_points(spec, points, runs, workers=len(points))
 
 
-def postlayout_step(spec: Spec, pre: sim.Result, post: sim.Result) -> tuple[Step, str]:
-    """The post-layout rows hold on the extracted netlist; the table shows both sides."""
-    head = f"{'figure':<18} {'pre-layout':>14} {'post-layout':>14}  {'limit':>14}  result"
-    lines, failed = [head, "-" * len(head)], []
-    for name in spec.post_rows:
-        row = spec.rows[name]
-        a, b = pre.figures.get(name), post.figures.get(name)
-        ok = row.passes(b)
-        failed += [] if ok else [name]
-        limit = f"{'>=' if row.sense == 'min' else '<='} {report.eng(row.limit, row.unit)}"
-        lines.append(f"{name:<18} {report.eng(a, row.unit):>14} {report.eng(b, row.unit):>14}  {limit:>14}  "
-                     f"{'pass' if ok else 'FAIL'}")
-    detail = "all post-layout rows met" if not failed else f"missed: {', '.join(failed)}"
-    if post.error:
-        detail = post.error
-    return Step("postlayout", not failed and not post.error, detail), "\n".join(lines)
+def _at(results: list[sim.Result], corner: str, temp: float) -> sim.Result | None:
+    return next((r for r in results if (r.point.corner, r.point.temp) == (corner, temp)), None)
+
+
+def postlayout_step(spec: Spec, pre: list[sim.Result], post: list[sim.Result]) -> tuple[Step, str]:
+    """Every post-layout row holds on the extracted netlist at every post-layout point; the table
+    shows both sides."""
+    head = f"{'figure':<18} {'corner':<6} {'temp':>5} {'pre-layout':>14} {'post-layout':>14}  {'limit':>14}  result"
+    lines, failed, errors = [head, "-" * len(head)], [], []
+    for corner, temp in spec.post_points:
+        a, b = _at(pre, corner, temp), _at(post, corner, temp)
+        errors += [f"{corner} {temp:g} C: {b.error if b else 'not run'}"] if b is None or b.error else []
+        for name in spec.post_rows:
+            row = spec.rows[name]
+            before = a.figures.get(name) if a else None
+            after = b.figures.get(name) if b else None
+            ok = row.passes(after)
+            failed += [] if ok else [f"{name} at {corner} {temp:g} C"]
+            lines.append(f"{name:<18} {corner:<6} {temp:>5g} {report.eng(before, row.unit):>14} "
+                         f"{report.eng(after, row.unit):>14}  {report.limit_text(row.op, row.limit, row.unit):>14}  "
+                         f"{'pass' if ok else 'FAIL'}")
+    detail = f"all post-layout rows met at {len(spec.post_points)} points" if not failed else \
+        f"missed: {', '.join(failed)}"
+    if errors:
+        detail = "; ".join(errors)
+    return Step("postlayout", not failed and not errors, detail), "\n".join(lines)
 
 
 def run(spec: Spec, build: Path) -> int:
+    folder = build / "signoff"
+    (folder / FIGURES).unlink(missing_ok=True)   # a failed run leaves no older run's figures behind
     steps = layout_steps(build)
     figures = ""
     if steps[-1].name == "pex" and steps[-1].passed:
-        pre = lab3_at_post_point(spec, sim.CELL_NETLIST, build / "signoff" / "pre")
-        post = lab3_at_post_point(spec, build / "pex" / "udamp_ota_pex.spice", build / "signoff" / "post")
+        pre = lab3_at_post_points(spec, sim.CELL_NETLIST, folder / "pre")
+        post = lab3_at_post_points(spec, build / "pex" / "udamp_ota_pex.spice", folder / "post")
+        # the records the unmet list reads: both sides, each marked with its stage
+        report.write_json(report.records(spec, pre, report.PRE) + report.records(spec, post, report.POST),
+                          folder / FIGURES)
         step, figures = postlayout_step(spec, pre, post)
         steps.append(step)
     else:
@@ -57,5 +75,5 @@ def run(spec: Spec, build: Path) -> int:
     for s in steps:
         print(f"{s.name:<11} {'pass' if s.passed else 'FAIL':<6} {s.detail}")
     if figures:
-        print(f"\nlab3 at {spec.post_corner}, {spec.post_temp:g} C, before and after extraction:\n{figures}")
+        print(f"\nlab3 before and after extraction:\n{figures}")
     return 0 if all(s.passed for s in steps) else 1

@@ -65,7 +65,7 @@ def bench_parameters(bench: str) -> set[str]:
 
 def plan(spec: Spec, bench: str, corners: list[str], temps: list[float], dut: Path = CELL_NETLIST,
          overrides: dict[str, float] | None = None) -> list[Point]:
-    missing = sorted(bench_parameters(bench) - set(spec.conditions) - set(overrides or {}))
+    missing = sorted(bench_parameters(bench) - set(spec.bench_conditions()) - set(overrides or {}))
     if missing:
         raise SpecError(f"bench {bench!r} takes parameters the spec's conditions do not hold: "
                         f"{', '.join(missing)}; udamp's own commands run it (make char, udamp hand)")
@@ -82,7 +82,7 @@ def render_setup(spec: Spec, point: Point) -> str:
     c = spec.corner(point.corner)
     mismatch = point.bench in spec.mc_benches
     mos = c.mos + ("_mismatch" if mismatch else "")
-    cond = {**spec.conditions, **dict(point.overrides)}
+    cond = {**spec.bench_conditions(), **dict(point.overrides)}
     lines = [
         f"* udamp setup: bench {point.bench}, corner {c.name}, {point.temp:g} C",
         f".lib cornerMOSlv.lib {mos}",

@@ -1,7 +1,9 @@
 """The specification: rows with limits, conditions, corner pairs. Only this module reads the file."""
 from __future__ import annotations
 
+import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,11 +11,10 @@ import yaml
 
 SENSES = ("min", "max")
 KINDS = ("binding", "stretch")
-# How far a milestone revision may move a limit from the brief's figure (the brief's rule):
-# 6 dB on a dB row, 10 degrees on a phase row, a factor of 2 on any other.
-REVISION_DB, REVISION_DEG, REVISION_FACTOR = 6.0, 10.0, 2.0
 REPO = Path(__file__).resolve().parents[2]
 SPEC_PATH = REPO / "spec" / "udamp_ota.yaml"
+# A declared out-of-reach row needs its hand analysis and this many recorded attempts.
+OUT_OF_REACH_ATTEMPTS = 3
 
 
 class SpecError(ValueError):
@@ -28,26 +29,42 @@ class Row:
     unit: str
     sense: str
     kind: str
-    brief: str
-    brief_limit: float = math.nan   # the brief's figure, in the row's unit
-    revised: str = ""               # the milestone's reason when the limit moved; "" = confirmed
+    strict: bool = False                      # > or < instead of >= or <=
+    at: tuple[tuple[str, float], ...] = ()    # the row's own conditions (name, value)
+    note: str = ""                            # why the row is hard (hand analysis)
 
-    def revision_ok(self) -> bool:
-        """A confirmed row holds the brief's figure; a revised one moved at most as the rule lets."""
-        if not self.revised:
-            return self.limit == self.brief_limit
-        if self.unit == "dB":
-            return abs(self.limit - self.brief_limit) <= REVISION_DB
-        if self.unit == "deg":
-            return abs(self.limit - self.brief_limit) <= REVISION_DEG
-        ratio = self.limit / self.brief_limit
-        return 1 / REVISION_FACTOR <= ratio <= REVISION_FACTOR
+    @property
+    def op(self) -> str:
+        """The row's comparison as the brief writes it: >=, <=, > or <."""
+        return (">" if self.sense == "min" else "<") + ("" if self.strict else "=")
 
     def passes(self, value: float | None) -> bool:
-        """min rows pass at or above the limit, max rows at or below; a missing or NaN value fails."""
+        """min rows pass at or above the limit, max rows at or below (strictly when strict); a
+        missing or NaN value fails."""
         if value is None or math.isnan(value):
             return False
-        return value >= self.limit if self.sense == "min" else value <= self.limit
+        if self.sense == "min":
+            return value > self.limit if self.strict else value >= self.limit
+        return value < self.limit if self.strict else value <= self.limit
+
+
+@dataclass(frozen=True)
+class Attempt:
+    tried: str      # what was changed
+    worst: float    # the row's figure at its worst point after the change
+    where: str      # that point
+
+
+@dataclass(frozen=True)
+class OutOfReach:
+    """A row the hand analysis and the recorded attempts show cannot be met."""
+    row: str
+    analysis: str
+    attempts: tuple[Attempt, ...]
+
+    def best(self, row: Row) -> Attempt:
+        """The attempt whose worst figure came closest: the highest on a min row, the lowest on max."""
+        return (max if row.sense == "min" else min)(self.attempts, key=lambda a: a.worst)
 
 
 @dataclass(frozen=True)
@@ -117,14 +134,21 @@ class Spec:
     mc_seed: int
     mc_samples: int
     mc_benches: tuple[str, ...]
-    post_corner: str
-    post_temp: float
+    post_points: tuple[tuple[str, float], ...]   # sign-off's post-layout points (corner, temp)
     post_rows: tuple[str, ...]
-    unmet: dict[str, str]
+    out_of_reach: dict[str, OutOfReach]
+    release: dict | None            # the last release ({version, date}), None before the first
     hand_op_db: dict[str, float]    # lab 1: hand_op against sim, in dB (gains)
     hand_op_rel: dict[str, float]   # ... and relative (the rest)
     grading: Grading
     tiles: Tiles
+
+    def bench_conditions(self) -> dict[str, float]:
+        """What every bench's setup gives: the global conditions and each row's own."""
+        out = dict(self.conditions)
+        for row in self.rows.values():
+            out.update(row.at)
+        return out
 
     def rows_of(self, bench: str) -> list[Row]:
         return [r for r in self.rows.values() if r.bench == bench]
@@ -135,31 +159,46 @@ class Spec:
         return self.corners[name]
 
 
-def _milestone(name: str, m) -> str:
-    """'confirmed' -> ''; {revised: reason} -> reason; anything else is an error."""
-    if m == "confirmed":
-        return ""
-    if isinstance(m, dict) and set(m) == {"revised"} and str(m["revised"]).strip():
-        return " ".join(str(m["revised"]).split())
-    raise SpecError(f"row {name}: milestone must be 'confirmed' or {{revised: reason}}, not {m!r}")
+def _text(d: dict, key: str) -> str:
+    return " ".join(str(d.get(key) or "").split())
 
 
 def _row(name: str, d: dict) -> Row:
-    need = ("bench", "limit", "brief_limit", "unit", "sense", "kind", "brief", "milestone")
+    need = ("bench", "limit", "unit", "sense", "kind")
     missing = [k for k in need if k not in d]
     if missing:
         raise SpecError(f"row {name}: missing {', '.join(missing)}")
+    unknown = sorted(set(d) - {*need, "strict", "at", "note"})
+    if unknown:
+        raise SpecError(f"row {name}: unknown keys {unknown} (a limit is the brief's figure: no other field moves it)")
     if d["sense"] not in SENSES:
         raise SpecError(f"row {name}: sense {d['sense']!r} is not one of {SENSES}")
     if d["kind"] not in KINDS:
         raise SpecError(f"row {name}: kind {d['kind']!r} is not one of {KINDS}")
-    row = Row(name, d["bench"], float(d["limit"]), d["unit"], d["sense"], d["kind"], d["brief"],
-              float(d["brief_limit"]), _milestone(name, d["milestone"]))
-    if not row.revision_ok():
-        what = "moves further from the brief's figure than the rule allows" if row.revised else \
-            "is confirmed but differs from the brief's figure"
-        raise SpecError(f"row {name}: limit {row.limit:g} {what} ({row.brief_limit:g} {row.unit})")
-    return row
+    if not isinstance(d.get("strict", False), bool):
+        raise SpecError(f"row {name}: strict must be true or false, not {d['strict']!r}")
+    at = tuple((str(k), float(v)) for k, v in (d.get("at") or {}).items())
+    return Row(name, d["bench"], float(d["limit"]), d["unit"], d["sense"], d["kind"], d.get("strict", False),
+               at, _text(d, "note"))
+
+
+def _out_of_reach(name: str, d: dict, rows: dict[str, Row]) -> OutOfReach:
+    """The analysis and at least three attempts, each with a number at a named point."""
+    if name not in rows:
+        raise SpecError(f"out_of_reach names unknown row {name!r}")
+    analysis, attempts = _text(d, "analysis"), d.get("attempts") or []
+    if not analysis:
+        raise SpecError(f"out_of_reach {name}: the hand analysis that shows why is missing")
+    if len(attempts) < OUT_OF_REACH_ATTEMPTS:
+        raise SpecError(f"out_of_reach {name}: {len(attempts)} recorded attempts; at least "
+                        f"{OUT_OF_REACH_ATTEMPTS} are needed (what was tried, its worst figure, where)")
+    out = []
+    for i, a in enumerate(attempts, 1):
+        if not (isinstance(a, dict) and _text(a, "tried") and _text(a, "where")
+                and isinstance(a.get("worst"), (int, float)) and not isinstance(a.get("worst"), bool)):
+            raise SpecError(f"out_of_reach {name}: attempt {i} needs tried, worst (a number) and where")
+        out.append(Attempt(_text(a, "tried"), float(a["worst"]), _text(a, "where")))
+    return OutOfReach(name, analysis, tuple(out))
 
 
 def _rubric(lab: str, d: dict) -> Rubric:
@@ -193,6 +232,37 @@ def _check_grading(spec: Spec, path: Path) -> None:
                             "(rows: binding rows; bonus: stretch rows; claims: names with a claim_tolerance)")
 
 
+def _release(d) -> dict | None:
+    if d is None:
+        return None
+    if not (isinstance(d, dict) and str(d.get("version") or "").strip()):
+        raise SpecError(f"release must be null or {{version: ..., date: ...}}, not {d!r}")
+    return {k: str(v) for k, v in d.items()}
+
+
+RELEASE_LINE = re.compile(r"(?m)^release:.*$")
+
+
+def write_release(version: str, date: str, path: Path = SPEC_PATH) -> None:
+    """Record a release in the spec file: its one `release:` line, the rest of the file as it was."""
+    text = Path(path).read_text()
+    if len(RELEASE_LINE.findall(text)) != 1:
+        raise SpecError(f"spec file {path}: no single `release:` line to record the release in")
+    # JSON strings are YAML flow scalars: the version and date read back as the strings written
+    entry = f"release: {{version: {json.dumps(str(version))}, date: {json.dumps(str(date))}}}"
+    Path(path).write_text(RELEASE_LINE.sub(lambda _: entry, text))
+
+
+def _check_names(spec: Spec, path: Path) -> None:
+    """A row condition is a bench parameter like the global ones: one name, one value."""
+    seen = set(spec.conditions)
+    for row in spec.rows.values():
+        clash = [k for k, _ in row.at if k in seen]
+        if clash:
+            raise SpecError(f"spec file {path}: row {row.name} condition {clash} is already a condition")
+        seen |= {k for k, _ in row.at}
+
+
 def load(path: Path = SPEC_PATH) -> Spec:
     try:
         d = yaml.safe_load(Path(path).read_text())
@@ -203,6 +273,7 @@ def load(path: Path = SPEC_PATH) -> Spec:
     try:
         rows = {n: _row(n, r) for n, r in d["rows"].items()}
         post = d["postlayout"]
+        reach = {n: _out_of_reach(n, r, rows) for n, r in (d.get("out_of_reach") or {}).items()}
         spec = Spec(
             cell=d["cell"],
             ports=tuple(d["ports"]),
@@ -213,10 +284,10 @@ def load(path: Path = SPEC_PATH) -> Spec:
             mc_seed=int(d["monte_carlo"]["seed"]),
             mc_samples=int(d["monte_carlo"]["samples"]),
             mc_benches=tuple(d["monte_carlo"]["benches"]),
-            post_corner=post["corner"],
-            post_temp=float(post["temp"]),
+            post_points=tuple((str(c), float(t)) for c, t in post["points"]),
             post_rows=tuple(post["rows"]),
-            unmet=dict(d.get("unmet") or {}),
+            out_of_reach=reach,
+            release=_release(d.get("release")),
             hand_op_db={k: float(v) for k, v in d["hand_op_tolerance"]["db"].items()},
             hand_op_rel={k: float(v) for k, v in d["hand_op_tolerance"]["rel"].items()},
             grading=_grading(d["grading"]),
@@ -224,8 +295,11 @@ def load(path: Path = SPEC_PATH) -> Spec:
         )
     except (KeyError, TypeError) as e:
         raise SpecError(f"spec file {path}: missing or malformed entry {e}") from e
-    bad = [n for n in (*spec.unmet, *spec.post_rows) if n not in rows]
+    bad = [n for n in spec.post_rows if n not in rows]
     if bad:
-        raise SpecError(f"spec file {path}: unmet/postlayout name unknown rows {bad}")
+        raise SpecError(f"spec file {path}: postlayout names unknown rows {bad}")
+    for corner, _ in spec.post_points:
+        spec.corner(corner)
+    _check_names(spec, path)
     _check_grading(spec, path)
     return spec

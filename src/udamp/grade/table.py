@@ -21,7 +21,7 @@ def _limit(spec: Spec, row: dict) -> str:
     unit = _unit(spec, row["figure"])
     if row["kind"] == "claim":
         return f"{row['sense']} of {eng(row['limit'], unit)}"
-    return f"{'>=' if row['sense'] == 'min' else '<='} {eng(row['limit'], unit)}"
+    return f"{spec.rows[row['figure']].op} {eng(row['limit'], unit)}"
 
 
 def text(spec: Spec, rec: dict) -> str:

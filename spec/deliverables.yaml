@@ -1,0 +1,129 @@
+# The brief's parts, each listed once. A built part names the tests that prove it (pytest node ids,
+# as `pytest --collect-only -q` prints them) and the CI report that shows it (a file of the CI run
+# folder, build/ci). A part not built yet has no proof; `todo` says what is missing.
+# The unmet list (`udamp unmet`) holds every part whose proof is missing, or did not run and pass in
+# the run it reads (pytest's junit XML), or whose report the run did not leave.
+parts:
+  benches:
+    - name: open-loop AC with switched DC feedback (gain, UGB, PM)
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[lab3]
+        - tests/test_benches_run.py::test_bench_method_matches_theory_on_an_ideal_opamp[lab3]
+      report: bench_lab3.txt
+    - name: loop-gain probe cross-check
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[tian]
+        - tests/test_benches_run.py::test_lab3_and_tian_agree
+      report: bench_tian.txt
+    - name: Rz sweep from 0 to 2x, showing ringing against PM
+      todo: no bench sweeps Rz; lab3 runs at the cell's one Rz (issue 16)
+    - name: slew rate
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[slew]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[slew]
+        - tests/test_benches_run.py::test_slew_is_the_slower_edge_by_both_methods
+      report: bench_slew.txt
+    - name: THD from a coherent FFT
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[thd]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[thd]
+      report: bench_thd.txt
+    - name: CMRR
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[cmrr]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[cmrr]
+      report: bench_cmrr.txt
+    - name: .noise
+      todo: no noise bench (issue 19)
+    - name: Monte Carlo offset
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[offset_mc]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[offset_mc]
+      report: bench_offset_mc.txt
+    - name: enable-to-settled
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[enable]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[enable]
+      report: bench_enable.txt
+    - name: power-down current
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[pd]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[pd]
+        - tests/test_benches_run.py::test_pd_charges_a_cell_that_shunts_its_bias_and_not_one_that_opens_it
+      report: bench_pd.txt
+  commands:
+    - name: udamp hand lab1 --ibias 20u --L 0.5u (gm, gds, A1, A2, wp1, wp2, wz, wu in sympy; the Rz criterion)
+      proof:
+        - tests/test_hand.py::test_hand_lab1_prints_every_quantity_and_both_rz_criteria
+        - tests/test_hand.py::test_hand_op_agrees_with_the_simulation_for_every_quantity
+      report: hand_lab1.txt
+    - name: udamp tile pair --pattern ABBA --fingers 4 --dummies --guard ntap
+      proof:
+        - tests/test_tile_flow.py::test_tile_is_clean_checked_and_balanced_or_sized[pair-sg13_lv_pmos-4]
+      report: tiles.txt
+    - name: udamp tile cap --unit 20f --count 8 --centroid
+      proof:
+        - tests/test_tile_flow.py::test_tile_is_clean_checked_and_balanced_or_sized[cap-8-1:1]
+      report: tiles.txt
+    - name: udamp sim lab3 --corners typ,slow,fast --temp -40,27,125 --mc 30 --seed 11
+      todo: sim takes one bench and no --mc or --seed; the lab 3 suite does not exist (issue 16)
+    - name: udamp grade lab2 tests/cases/s07.spice
+      proof:
+        - tests/test_grade_run.py::test_the_table_prints_every_row_with_points_and_the_total
+      report: grade_lab2.txt
+    - name: udamp faults
+      proof:
+        - tests/test_flow.py::test_every_planted_fault_is_caught
+      report: zz_faults.txt
+    - name: udamp sheet
+      todo: no datasheet command (issue 21)
+  layout:
+    - name: the op-amp passes the kit's KLayout DRC and LVS (pins and device sizes)
+      proof:
+        - tests/test_flow.py::test_signoff_passes_and_prints_its_table
+      report: signoff.txt
+    - name: the op-amp re-simulated after Magic R and C extraction, meeting its figures at typical and the extreme corners
+      proof:
+        - tests/test_flow.py::test_signoff_passes_and_prints_its_table
+        - tests/test_signoff_unit.py::test_postlayout_fails_just_past_each_kind_of_limit_at_each_point
+      report: signoff.txt
+    - name: a layout check of the op-amp's GDS confirms the ABBA input pair, its dummies and its guard ring
+      todo: the geometric check reads tiles only; the op-amp's pair is two blocks of fingers, no common centroid, no dummies (issue 18)
+  submissions:
+    - name: generated good and bad student hand-ins in tests/cases, each scored correctly
+      proof:
+        - tests/test_grade_run.py::test_every_generated_case_gets_its_expected_verdict
+        - tests/test_grade_run.py::test_good_cases_pass_every_binding_row_and_bad_ones_lose_points
+      report: grade_lab2.txt
+  faults:
+    - name: "Rz shorted: PM falls below its limit"
+      todo: udamp faults counts rz_short as caught when any binding row fails; nothing holds that PM is the row that falls (issue 17)
+    - name: "the second-stage device shrunk: UGB and PM both degrade, shown against the unfaulted cell"
+      todo: m9_shrunk is caught by the gain row; its UGB and PM are never compared with the unfaulted cell (issue 17)
+    - name: "Cc opened in the layout: LVS fails"
+      proof:
+        - tests/test_flow.py::test_every_planted_fault_is_caught
+      report: zz_faults.txt
+    - name: "a spacing cut in the pair array: DRC fails"
+      todo: the op-amp has no pair array to cut; its pair_spacing fault cuts two blocks of fingers (issue 18)
+    - name: "CI's own: a key device mis-sized, a net shorted, a net opened in the layout, a spacing cut"
+      proof:
+        - tests/test_flow.py::test_every_planted_fault_is_caught
+        - tests/test_faults_unit.py::test_every_fault_of_the_issue_is_planted
+      report: zz_faults.txt
+  views:
+    - name: a symbol
+      todo: no xschem symbol of the op-amp (issue 20)
+    - name: a LEF
+      todo: no LEF writer (issue 20)
+    - name: a Verilog-A model compiled by OpenVAF and checked against the transistor figures
+      todo: no behavioural model (issue 20)
+    - name: the datasheet
+      todo: no datasheet (issue 21)
+  next release:
+    - name: "lab 5, auto-zero: offset stored on cap_cmim through sg13_lv switches each wake-up; residual offset and the settling each duty cycle adds"
+      todo: not started
+    - name: "lab 6, chopper: ripple and residual offset in .tran, with trnoise sized from .noise"
+      todo: not started
+    - name: the capacitively coupled chopper instrumentation amplifier from the same tiles
+      todo: not started
