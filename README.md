@@ -9,7 +9,7 @@ layout, DRC, LVS, extraction and post-layout simulation. Each step is a gate in 
 
 ```
 make main     # install, lab 1's hand analysis, simulate the op-amp at typical, grade a lab 2 hand-in, sign off its layout
-make test     # install, print the unmet list, run every test (benches over corners, MC, sign-off, faults)
+make test     # install, run every test (benches over corners, MC, sign-off, faults), print the unmet list last
 ```
 
 Both call `scripts/setup.sh` first: `apt-get update`, the Debian packages used (make, python3-venv,
@@ -17,15 +17,16 @@ util-linux for `prlimit`;
 Debian's ngspice/klayout/magic/netgen only where the image lacks its own), then a `.venv` with
 this package (PyYAML, sympy, numpy, matplotlib, all from PyPI) and pytest. The IHP kit must be in
 `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
-CI runs `bash .ci/run`, which is `make test`.
+CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a release (below).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `udamp sim BENCH --corners typ,slow,fast --temp -40,27,125 [--json F] [--dut NETLIST [--extracted]]` | checks a `--dut` netlist as a hand-in is checked (below; `--extracted` also allows an extraction's parasitic R and C) and simulates udamp's normalised copy of it, never the file; runs `benches/BENCH.cir` at every corner and temperature in parallel (one run folder and one single-threaded ngspice per point, under `runs/`), prints figure, corner, temp, value, limit, pass or fail; exits 1 when a binding row outside the unmet list fails, 2 on bad input |
-| `udamp unmet` | the one list of figures not yet met (rows in the spec's `unmet` and rows no bench measures) |
-| `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at typ 27 C; a table of steps and of figures before and after extraction |
+| `udamp sim BENCH --corners typ,slow,fast --temp -40,27,125 [--json F] [--dut NETLIST [--extracted]]` | checks a `--dut` netlist as a hand-in is checked (below; `--extracted` also allows an extraction's parasitic R and C) and simulates udamp's normalised copy of it, never the file; runs `benches/BENCH.cir` at every corner and temperature in parallel (one run folder and one single-threaded ngspice per point, under `runs/`), prints figure, corner, temp, value, limit, pass or fail; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach), 2 on bad input |
+| `udamp unmet [--run build/ci]` (`make unmet`) | the one list of figures missed and parts not built, computed from a run's figure records and pytest's junit XML (below); exits 1 when a binding row misses after the first release |
+| `make release VERSION=x` (`udamp release x`) | records the release in the spec's `release:` line; refused (exit 1, the list printed, nothing written) while the list of the last `make test` holds anything but rows declared out of reach |
+| `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at the spec's post-layout points (typ 27 C, slow 125 C, fast -40 C); a table of steps and of figures before and after extraction at each point; the records in `build/signoff/figures.json` |
 | `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
 | `udamp grade lab2 FILE... [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N]` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file over the size bound, which is never read whole), `--csv` a gradebook line each; exits 0 when every file was graded or rejected with a reason, 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes) |
@@ -38,7 +39,8 @@ CI runs `bash .ci/run`, which is `make test`.
 ## Layout of the repository
 
 ```
-spec/udamp_ota.yaml    the only source of limits, conditions and corner pairs (and the unmet list)
+spec/udamp_ota.yaml    the only source of limits, conditions and corner pairs (out-of-reach rows, the release)
+spec/deliverables.yaml the brief's parts, each with the tests that prove it and its CI report
 cells/udamp_ota.spice  the op-amp, kit devices only
 designs/*.yaml         lab designs: the manual's Table 5 parameters (a lab 2 hand-in has this form)
 char/sg13_lv_mos.csv   long-channel parameters per type, L and current density (made by `make char`)
@@ -48,6 +50,7 @@ layout/tile_*.py       tile generators (pair, cap) drawing from a tile descripti
 signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction (tile.mk: a tile's); Magic Tcl;
                        tile_geometry.py: a tile's facts read back from its GDS
 src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layout_flow, signoff, faults,
+                       unmet (the list from a run; the release gate),
                        design (design files, the netlist writer), char (the long-channel table),
                        hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report; plot),
                        grade/ (netlist: the hand-in check, by syntax, semantics, topology; kitdevices;
@@ -103,7 +106,7 @@ equations of the pair with its mirror load (then the symmetric bias and gm3 >> g
 transfer function from the nodal equations of Figure 5 with Cc and Rz; wp1 = 1/b1 and wp2 = b1/b2 from
 its denominator (eq. 11-15) and their high-gain forms (section 10.5); the zero (eq. 17) as the root of
 its numerator; both Rz criteria of eq. 18 solved for Rz; wu from the one-pole |A| = 1 (eq. 20-21);
-and, for the specification milestone, the first stage's common-mode gain with the tail's gds5.
+and, for the CMRR row's note, the first stage's common-mode gain with the tail's gds5.
 
 ```
 udamp hand lab1 --ibias 20u --L 0.5u --json lab1.json --netlist lab1.spice
@@ -299,29 +302,42 @@ largest drain imbalance, under 2 %.
 
 ![cap tile](docs/tile_cap.png)
 
-## The specification milestone (issue 5)
+## The specification and the unmet list
 
-Every row of `spec/udamp_ota.yaml` now carries its decision beside the brief's figure
-(`brief_limit`), and the table is fixed after this milestone. A revised limit moves once, at most
-6 dB, 10 deg or a factor of 2 (`udamp.spec` refuses anything else on load; tests hold each case).
+`spec/udamp_ota.yaml` holds the brief's table exactly: every limit, its comparison (THD is "< 1 %",
+so exactly 1 % fails), its kind, and the conditions (Vdd 1.2 V, CL 3 pF; each row's own under `at`:
+THD at 0.4 Vpp and 1 MHz, CMRR at 100 Hz, enable to 0.1 %). The benches read those conditions from
+the setup udamp writes, never from literals. `tests/test_spec.py` writes the brief's table out
+again and fails on any row eased by one floating-point step, made laxer in kind or comparison, or
+moved in a condition. A limit never moves; the hard rows (CMRR, power-down current) carry their
+hand analysis as a `note`.
 
-| row | kind | limit | brief | decision |
-|---|---|---|---|---|
-| gain_db, ugb_hz, pm_deg | binding | >= 60 dB, >= 10 MHz, >= 60 deg | the same | confirmed; PM is read by the lab's open-loop method (lab3), and the Tian loop probe is held to it within 4 deg at all 9 corner-temperature points |
-| supply_current_a | binding | <= 150 uA | <= 150 uA | confirmed; now counts vdd and the ibias pin, fed by a source whose current falls with its headroom |
-| offset_sigma_v, enable_time_s | binding | <= 2 mV, <= 1 us | the same | confirmed |
-| slew_v_per_s, thd_pct | stretch | >= 5 V/us, < 1 % | the same | confirmed |
-| cmrr_db | stretch | >= 64 dB | >= 70 dB | revised: the derived first-stage CMRR1 = 2 gm1 gm3 / (gds5 (gds1 + gds3)) = A1 * 2 gm3/gds5; at 1.2 V the tail keeps 0.25-0.3 V (no cascode) and the lv NMOS keeps gds/Id near 0.3 /V even at L = 4 um, so the symmetric stage reaches about 63 dB; 70 dB needs gds5/Id5 near 0.12 /V |
-| pd_current_a | stretch | <= 100 nA | <= 100 nA | confirmed: the hot-corner leakage is the off M9 (sized by the speed rows) and the x-M2-M5 path; a stacked header and a tail switch would cut it, so it is a design task, not a limit of the topology |
+**Reading the list.** `make test` prints it last, computed from what that run left in `build/ci`:
 
-## Where it stands (issue 5)
+- *figure missed*: a row whose worst figure over every point the run measured misses its limit,
+  with that figure, where (stage, corner, temperature), the limit and how many points fail. Stages:
+  pre-layout (every bench at typ, slow, fast and -40, 27, 125 C) and post-layout (sign-off's
+  extraction at its three points). A row the run did not measure at a stage is listed as such.
+- *part not built*: a part of the brief (`spec/deliverables.yaml`: benches, commands, layout,
+  submissions, faults, views, the next release) that has no proof yet (its `todo` says what is
+  missing), or whose proof tests did not run and pass in this run (read from pytest's junit XML),
+  or whose CI report the run did not leave.
+- *out of reach*: a row the spec declares so under `out_of_reach`, which needs the hand analysis and
+  at least three recorded attempts (what was tried, the worst figure it reached, where); it stays
+  listed with its best figure and this run's worst. None is declared.
 
-All binding rows are met at typ, slow and fast and at -40, 27 and 125 C; the reports CI prints
-(`build/ci/bench_*.txt`) hold every figure at every point. The supply current now includes the
-10 uA of the ibias pin (worst 107.4 uA at fast -40 C). In power-down the cell opens its bias path
-(Msw_b) instead of shunting the pin, so it draws nA, pin counted; the old cell drew the whole
-10 uA from its bias source. Two stretch rows miss and are printed every run: CMRR (48-56 dB against
-64 dB) and the power-down current at 125 C (103 nA typ, 266 nA fast, against 100 nA).
+The first line counts each kind. The list is empty only when every figure is met and every part
+built. `make release` refuses while it holds anything but out-of-reach rows; after a release (a
+`release:` entry in the spec), a binding row's miss makes `udamp unmet`, and so CI, fail.
+
+## Where it stands (issue 13)
+
+All binding rows are met pre-layout at typ, slow and fast and at -40, 27 and 125 C, and post-layout
+at the three sign-off points; `build/ci/bench_*.txt` and `build/ci/signoff.txt` hold every figure at
+every point. The supply current includes the 10 uA of the ibias pin. In power-down the cell opens
+its bias path (Msw_b) instead of shunting the pin, so it draws nA, pin counted. Two stretch rows
+miss and stand in the list: CMRR (about 47-57 dB against 70 dB at every point) and the power-down
+current at 125 C. The list also holds every part of the brief not built yet.
 
 ![layout](docs/udamp_ota_layout.png)
 
