@@ -1,4 +1,5 @@
-# The brief's parts, each listed once. A built part names the tests that prove it (pytest node ids,
+# The brief's parts, each listed once (the lab 3 benches are those of the TSEK37 manual's Part III,
+# which the course follows). A built part names the tests that prove it (pytest node ids,
 # as `pytest --collect-only -q` prints them) and the CI report that shows it (a file of the CI run
 # folder, build/ci). A part not built yet has no proof; `todo` says what is missing.
 # The unmet list (`udamp unmet`) holds every part whose proof is missing, or did not run and pass in
@@ -35,6 +36,16 @@ parts:
       report: bench_cmrr.txt
     - name: .noise
       todo: no noise bench (issue 19)
+    - name: PSRR from vdd and from vss
+      todo: no PSRR bench (issue 19)
+    - name: input and output range
+      todo: no range bench (issue 19)
+    - name: output resistance
+      todo: no output resistance bench (issue 19)
+    - name: open- and closed-loop bandwidth
+      todo: lab3 gives the open-loop UGB only; no closed-loop bandwidth bench (issue 19)
+    - name: non-linearity (THD) against amplitude and frequency
+      todo: thd runs at the row's one amplitude and frequency; no sweep (issue 19)
     - name: Monte Carlo offset
       proof:
         - tests/test_flow.py::test_bench_over_all_corners_and_temps[offset_mc]

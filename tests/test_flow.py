@@ -48,8 +48,10 @@ def test_signoff_passes_and_prints_its_table():
     proc = subprocess.run(["make", "-C", str(REPO), "signoff"], capture_output=True, text=True,
                           timeout=3600, stdin=subprocess.DEVNULL)
     _keep("signoff", "== make signoff\n" + proc.stdout)
-    FIGURES.mkdir(parents=True, exist_ok=True)
-    shutil.copy(REPO / "build" / "signoff" / signoff.FIGURES, FIGURES / "signoff.json")
+    records = REPO / "build" / "signoff" / signoff.FIGURES
+    if records.is_file():   # sign-off's records go to the unmet list, a miss included
+        FIGURES.mkdir(parents=True, exist_ok=True)
+        shutil.copy(records, FIGURES / "signoff.json")
     assert proc.returncode == 0, proc.stdout + proc.stderr
     for step in ("gds", "drc", "lvs", "pex", "postlayout"):
         assert any(line.startswith(step) and " pass " in line for line in proc.stdout.splitlines()), step

@@ -336,8 +336,8 @@ All binding rows are met pre-layout at typ, slow and fast and at -40, 27 and 125
 at the three sign-off points; `build/ci/bench_*.txt` and `build/ci/signoff.txt` hold every figure at
 every point. The supply current includes the 10 uA of the ibias pin. In power-down the cell opens
 its bias path (Msw_b) instead of shunting the pin, so it draws nA, pin counted. Two stretch rows
-miss and stand in the list: CMRR (about 47-57 dB against 70 dB at every point) and the power-down
-current at 125 C. The list also holds every part of the brief not built yet.
+miss and stand in the list, each with its worst figure and where: CMRR, at every point, and the
+power-down current, at 125 C. The list also holds every part of the brief not built yet.
 
 ![layout](docs/udamp_ota_layout.png)
 
