@@ -25,7 +25,7 @@ setup:
 main: setup
 	$(VENV)/bin/udamp hand lab1 --ibias 20u --L 0.5u
 	$(VENV)/bin/udamp sim lab3 --corners typ --temp 27
-	$(VENV)/bin/udamp grade lab2 tests/cases/s07.spice
+	$(VENV)/bin/udamp grade lab2 -- tests/cases/s07.spice
 	$(VENV)/bin/udamp tile pair --pattern ABBA --fingers 4 --dummies --guard ntap
 	$(VENV)/bin/udamp tile cap --unit 20f --count 8 --centroid
 	$(MAKE) signoff

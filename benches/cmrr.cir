@@ -11,6 +11,10 @@
 *   the gain error (1/A, the same size as 1/CMRR here) does not enter, as it would in a
 *   follower's DC slope. The span is small because CMRR falls fast with vcm: the tail (M5)
 *   has only a few hundred mV.
+* STATE follow_out_v / follow_in_v: out and in_pos of the first instance at its operating point
+*   (a follower at DC), what the bench saw of the circuit, not figures: udamp's validity rule
+*   (src/udamp/validity.py) takes no figure from a loop that does not hold out at in_pos (a
+*   latched output's gains are both tiny, and their ratio is not the amplifier's CMRR).
 .include setup.spice
 
 Vdd vdd 0 {vdd}
@@ -44,6 +48,11 @@ CL_dc out_dc 0 {cl}
 
 .control
 set num_threads=1
+op
+let out_op_v = v(out)
+let in_op_v = v(inp)
+echo STATE follow_out_v $&out_op_v
+echo STATE follow_in_v $&in_op_v
 ac lin 1 $&cmrr_freq_hz $&cmrr_freq_hz
 let a_dm = v(out)
 alter vcmn acmag=1

@@ -5,9 +5,12 @@
 * (out is flat to 1 uV 0.3 us after the edge, so 5 us is long enough). The band is
 * enable_band_pct (the row's condition in the spec) of vcm, the follower's output: read relative to the final value itself, it would shrink to
 * picovolts for a cell whose output ends near vss (inputs swapped: the loop latches) and time
-* solver noise. Neither figure is printed unless the follower follows (out ends within 10 % of
-* vcm) and out was outside the band after the edge: a cell with no power-down state, or one that
-* does not follow, has no enable time, and the missing figure fails the row.
+* solver noise.
+* What the bench saw of the circuit (STATE lines, not figures): follow_out_v and follow_in_v, out
+* and in_pos at the end of the window; enable_left_band, 1 if out was outside the band at some
+* point after the en edge, else 0. A cell that does not follow (out away from in_pos by more than
+* the spec's follower window) or never leaves the band (no power-down state) has no enable time:
+* udamp's validity rule (src/udamp/validity.py) takes no figure from such a run and says why.
 * enable_time_s      : max step 2 ns.
 * enable_time_s_xchk : a second run with max step 0.5 ns, read another way: no meas, but vector
 *   arithmetic on the waveform: the edge is the first sample with en above vdd/2, the settling
@@ -45,9 +48,12 @@ let err_v = abs(v(out) - final_v)
 meas tran t_en when v(en)=$&en_mid rise=1
 meas tran t_settled when err_v=$&band_v cross=last
 let enable_time_s = t_settled - t_en
-if abs(final_v - vcm) lt 0.1 * vcm
-  echo FIGURE enable_time_s $&enable_time_s
-end
+echo FIGURE enable_time_s $&enable_time_s
+let in_end_v = v(inp)[length(v(inp)) - 1]
+let enable_left_band = vecmax((err_v gt band_v) * (time gt t_en))
+echo STATE follow_out_v $&final_v
+echo STATE follow_in_v $&in_end_v
+echo STATE enable_left_band $&enable_left_band
 tran 0.5n 6u 0 0.5n
 let final_v = v(out)[length(v(out)) - 1]
 let outside = abs(v(out) - final_v) gt band_v
@@ -56,10 +62,6 @@ let en_high = v(en) gt en_mid
 let t_last_out = vecmax(time * outside)
 let t_first_high = vecmin(time * en_high + (1 - en_high))
 let enable_time_s_xchk = t_last_out - t_first_high
-if abs(final_v - vcm) lt 0.1 * vcm
-  if t_last_out gt t_first_high
-    echo FIGURE enable_time_s_xchk $&enable_time_s_xchk
-  end
-end
+echo FIGURE enable_time_s_xchk $&enable_time_s_xchk
 .endc
 .end

@@ -2,6 +2,10 @@
 * the operating point is set in unity feedback through a very large inductor (DC closed),
 * and the AC analysis sees the loop open (in_neg held by 1 F to ground).
 * setup.spice (written per run by udamp) holds the corner, temperature, conditions and the DUT.
+* STATE follow_out_v / follow_in_v: out and in_pos at the operating point, where the DC loop makes
+*   the cell a follower; what the bench saw, not figures: udamp's validity rule
+*   (src/udamp/validity.py) takes no gain, UGB or PM from a loop that does not hold out at in_pos
+*   (a latched output's small-signal gain is not the amplifier's).
 .include setup.spice
 
 * supplies: Vdd feeds the DUT alone. supply_current_a counts every current the cell takes, as the
@@ -32,6 +36,10 @@ let supply_current_a = -i(vdd) + i(vib)
 let out_offset_v = v(out) - vcm
 echo FIGURE supply_current_a $&supply_current_a
 echo FIGURE out_offset_v $&out_offset_v
+let out_op_v = v(out)
+let in_op_v = v(inp)
+echo STATE follow_out_v $&out_op_v
+echo STATE follow_in_v $&in_op_v
 * 1 Hz start: the 1 GH / 1 F loop resonates at 5 uHz, so the loop is open from here up
 ac dec 40 1 1e9
 let a_ol = v(out)

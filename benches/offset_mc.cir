@@ -11,6 +11,10 @@
 *   zero crossing, and vcm - that value is the offset in the follower's sense (the two differ
 *   by offset/A and by offset/CMRR, as their common modes differ by the offset: ~0.3 %).
 *   Not printed unless every sample crosses within the sweep.
+* STATE offset_v: each sample's v(out) - vcm, as the follower held it: what the sample saw, not a
+*   figure. udamp's validity rule (src/udamp/validity.py) reads it against the spec's follower
+*   window and takes no figure from a run whose samples are not all inside it (a latched output
+*   at a rail gives every sample the same offset, so a sigma of microvolts).
 * Hand estimate, not a simulation (Pelgrom, from the kit's sg13g2_moslv_mismatch.lib: sigma(Vt)
 *   = 3.9 mV um / sqrt(WL) NMOS, 2.2 mV um PMOS): pair M1/M2 (80 um2) 0.62 mV; mirror M3/M4
 *   (8 um2) 1.10 mV times gm3/gm1 = 82/113 uS -> 0.80 mV; together 1.0 mV from Vt alone.
@@ -65,6 +69,7 @@ let n_ratio = mc_samples/(mc_samples - 1)
 let offset_sigma_v = sqrt(mean((offset_v - offset_mean_v)^2)*n_ratio)
 echo FIGURE offset_mean_v $&offset_mean_v
 echo FIGURE offset_sigma_v $&offset_sigma_v
+echo STATE offset_v $&offset_v
 if crossings = mc_samples
   let offset_mean_v_xchk = mean(offset_xchk_v)
   let offset_sigma_v_xchk = sqrt(mean((offset_xchk_v - offset_mean_v_xchk)^2)*n_ratio)

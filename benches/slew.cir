@@ -8,6 +8,10 @@
 *   on the same waveform: on a slew-limited edge the peak slope sits at or a little above the
 *   mean slope; a factor of 2 or a swapped edge would show). The window keeps out the ~1 ns
 *   feedthrough spike at each input edge (22 V/us on the fall).
+* STATE follow_out_v / follow_in_v: out and in_pos at the operating point before the first edge,
+*   what the bench saw of the circuit, not figures: udamp's validity rule (src/udamp/validity.py)
+*   takes no figure from a follower that does not follow (an output latched at a rail has no
+*   edge of the amplifier's to time).
 .include setup.spice
 
 Vdd vdd 0 {vdd}
@@ -33,6 +37,10 @@ set num_threads=1
 * it stops there, whatever netlist the run holds, and udamp takes no figure from the run
 stop after $&tran_points
 tran 0.5n 2.2u 0 0.5n
+let out_start_v = v(out)[0]
+let in_start_v = v(inp)[0]
+echo STATE follow_out_v $&out_start_v
+echo STATE follow_in_v $&in_start_v
 let v_step = 0.4
 let v_20 = vcm - v_step/2 + 0.2*v_step
 let v_80 = vcm - v_step/2 + 0.8*v_step

@@ -9,6 +9,9 @@
 *   periods: a wrong scale, a missing harmonic or a non-steady window would show.
 * The two agree to several digits because the waveform repeats exactly from period to period on
 * the step grid.
+* STATE follow_out_v / follow_in_v: the mean of out and of in_pos over the kept periods, what the
+*   bench saw of the circuit, not figures: udamp's validity rule (src/udamp/validity.py) takes no
+*   figure from a follower that does not follow (a latched output's THD is not the amplifier's).
 .include setup.spice
 
 Vdd vdd 0 {vdd}
@@ -39,6 +42,10 @@ let t_step = 1e-3/thd_freq_hz
 let t_start = 1e-6
 let t_stop = t_start + 4/thd_freq_hz
 tran $&t_step $&t_stop $&t_start $&t_step
+let out_mean_v = mean(v(out))
+let in_mean_v = mean(v(inp))
+echo STATE follow_out_v $&out_mean_v
+echo STATE follow_in_v $&in_mean_v
 fourier $&thd_freq_hz v(out)
 * the first fourier call's THD (in %) of its first vector is thd11
 let thd_pct = thd11

@@ -222,21 +222,27 @@ CASES = (
          (("nodes", "XM1", "n1 in_pos tail vss"), ("nodes", "XM2", "x in_neg tail vss")),
          {"gain_db": ("fail", "every bench closes its loop on in_neg, now the non-inverting input: positive "
                               "feedback. lab3's loop (closed at DC) latches out at a rail (vdd here), M9 "
-                              "in triode: the small-signal gain there is far below 0 dB (~ -40 dB)"),
-          "ugb_hz": ("fail", "latched: |A| never crosses 0 dB, the bench prints no UGB and a missing "
+                              "in triode: the follower does not follow, so no gain is taken from the sweep "
+                              "around that point (~ -40 dB there, not the amplifier's); the missing figure "
+                              "fails"),
+          "ugb_hz": ("fail", "latched: the follower does not follow, no UGB is taken (|A| never crosses "
+                             "0 dB there anyway); a missing figure fails"),
+          "pm_deg": ("fail", "latched: the follower does not follow, no phase margin is taken; a missing "
                              "figure fails"),
-          "pm_deg": ("fail", "latched: no UGB, so no phase margin figure; a missing figure fails"),
           "supply_current_a": ("pass", "the mirrors still set every current (M7's 8x sink, the tail): about "
                                        "the reference's, a little more with M7 at full Vds"),
-          "enable_time_s": ("fail", "the follower latches at vss after power-up: it does not follow, "
-                                    "so it has no enable time (the bench prints a figure only when out "
-                                    "ends within 10 % of vcm) and the missing figure fails"),
-          "offset_sigma_v": ("fail", "each Monte Carlo sample latches to the rail its own offset's sign "
-                                     "picks: offsets of +-0.6 V, sigma ~ 0.6 V, hundreds of times 2 mV"),
-          "slew_v_per_s": ("fail", "stretch: out stays latched and never crosses the step's 20 %/80 % "
-                                   "points: no figure"),
-          "thd_pct": ("fail", "stretch: the latched output does not follow the sine: tens of %"),
-          "cmrr_db": ("fail", "stretch: latched, differential and common-mode gains alike tiny: ~ 0 dB"),
+          "enable_time_s": ("fail", "the follower latches at vss after power-up: it does not follow "
+                                    "(out ends further than the spec's follower window from in_pos), so "
+                                    "no enable time is taken and the missing figure fails"),
+          "offset_sigma_v": ("fail", "most Monte Carlo samples latch to the rail their own offset's sign "
+                                     "picks: a sample at the rail is not in the linear range, so no sigma is "
+                                     "taken (it would be ~ 0.6 V) and the missing figure fails"),
+          "slew_v_per_s": ("fail", "stretch: out stays latched at a rail: the follower does not follow, no "
+                                   "figure is taken"),
+          "thd_pct": ("fail", "stretch: the latched output does not follow the sine: no figure is taken "
+                              "(it would be tens of %)"),
+          "cmrr_db": ("fail", "stretch: latched, the follower does not follow at DC: no figure is taken "
+                              "(differential and common-mode gains alike tiny, ~ 0 dB)"),
           "pd_current_a": ("pass", "stretch: the power-down devices are untouched: nA")}),
     Case("s15", "no power-down: XMen_n, XMen_p, XMsw_b, XMoff_b, XMoff_x removed, M6/M5/M7 gates on "
                 "ibias directly, en left unconnected",
@@ -244,8 +250,8 @@ CASES = (
           ("nodes", "XM6", "ibias ibias vss vss"), ("nodes", "XM5", "tail ibias vss vss"),
           ("nodes", "XM7", "out ibias vss vss")),
          {"enable_time_s": ("fail", "the cell is on whatever en does: out never leaves the 0.1 % band, "
-                                    "there is no power-up to time, the bench prints no figure and a "
-                                    "missing figure fails"),
+                                    "there is no power-up to time (no wake-up), no figure is taken and "
+                                    "a missing figure fails"),
           "pd_current_a": ("fail", "stretch: with en low the cell stays on: the full ~ 105 uA, a "
                                    "thousand times 100 nA")}),
     Case("s16", "Cc doubled (25u x 50u)",

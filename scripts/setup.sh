@@ -7,9 +7,9 @@ cd "$(dirname "$0")/.."
 export DEBIAN_FRONTEND=noninteractive
 
 apt_pkgs=(make python3-venv util-linux)  # util-linux: prlimit bounds each ngspice run
-# ngspice, KLayout, Magic and Netgen come with this machine kind in /usr/local/bin; Debian's builds
+# ngspice, KLayout, Magic, Netgen and xschem come with this machine kind in /usr/local/bin; Debian's builds
 # stand in where one is missing (the kit needs ngspice with OSDI, 39 or newer).
-for tool in ngspice klayout magic netgen; do
+for tool in ngspice klayout magic netgen xschem; do
   command -v "$tool" >/dev/null || apt_pkgs+=("$tool")
 done
 apt-get update -qq

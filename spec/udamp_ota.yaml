@@ -105,6 +105,15 @@ grading:
   # file it writes may reach (the run's file-size limit).
   tran_points: 100000
   run_file_bytes: 67108864
+  # A bench's unity-gain follower (each offset_mc sample; enable, slew, thd; the loops lab3 and
+  # cmrr close at DC) works when its output sits within this window of its input (V); a run whose
+  # follower sits outside it gives no figure, and the row says why (src/udamp/validity.py). A
+  # working follower is off by its input offset: a few mV systematic plus the mismatch the offset
+  # row allows (sigma 2 mV, so about 10 mV at 5 sigma); a latched one sits 0.5-0.6 V away, at a
+  # rail, where every sample gives the same offset and a sigma of microvolts. 60 mV (10 % of vcm)
+  # is 30 times the offset limit and a tenth of the distance to a rail. A sample whose output is
+  # within the same 60 mV of vdd or vss is counted as at the rail (its output device in triode).
+  follower_window_v: 0.06
   # Points per row. `rows`: binding rows, graded at the lab's point (or the --corners and --temp
   # asked for), each (row, point) earning its points when it passes. `bonus`: stretch rows, on top
   # of max_points. `claims`: the Table 5 figures of the hand-in's .yaml, each earning its points when
@@ -120,6 +129,11 @@ grading:
   # another: a few per cent) and the section 7.7 approximations of the second pole and zero (as
   # lab 1's hand_op: 25 %). Each bound catches a factor of 2 or a unit slip (MHz for rad/s); the
   # zero is held on its magnitude (the manual's expression gives a left-half-plane zero negative).
+  # The Ibias a hand-in's .yaml may feed into the ibias pin (A). Below 100 nA the bias is of the
+  # order of the kit's lv leakage at 125 C (tens of nA per um of W at Vgs = 0), so the mirrors would
+  # copy leakage, not Ibias. Above 150 uA the bias alone is over the supply_current_a limit (the
+  # manual's Ptot counts Ibias), so no design could pass: such a file is a unit slip, not a design.
+  ibias_range_a: [1.0e-7, 1.5e-4]
   claim_tolerance:
     gain_db: {db: 1.5}
     pm_deg: {deg: 5}

@@ -78,6 +78,7 @@ BAD = {
     "bad_not_number.yaml": r"Cc: 'two pF' is not a number",
     "bad_wrong_unit.yaml": r"Win: '10uF' is not a number .*unit word 'm'",
     "bad_bool.yaml": r"Rz: True is not a number",
+    "bad_huge_int.yaml": r"Ibias: 10{36}\.\.\. is not a number",
     "bad_negative_ibias.yaml": r"Ibias: -2e-05 is not positive",
     "bad_zero_cc.yaml": r"Cc: 0 is not positive",
     "bad_zero_xout.yaml": r"Xout: 0 is not positive",

@@ -5,7 +5,6 @@ original. Cases whose name starts with pex_ are extracted netlists, checked with
 import hashlib
 import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -42,19 +41,6 @@ def _cell(*, before: str = "", w6: str = "4u", extra: str = "") -> bytes:
     text = REFERENCE.read_text().replace("XM6 nbias nbias vss vss sg13_lv_nmos w=4u",
                                          f"XM6 nbias nbias vss vss sg13_lv_nmos w={w6}")
     return (before + text.replace(".ends udamp_ota", extra + ".ends udamp_ota")).encode()
-
-
-def _lab3(duts: dict[str, Path], root: Path) -> dict[str, dict[str, float]]:
-    """lab3 at typ 27 C on each netlist, each in its own run folder, two ngspice at a time."""
-    def one(item):
-        name, dut = item
-        (point,) = sim.plan(SPEC, "lab3", ["typ"], [27.0], dut=dut)
-        result = sim.run_point(SPEC, point, root / name)
-        assert not result.error, result.error
-        return name, result.figures
-
-    with ThreadPoolExecutor(2) as pool:
-        return dict(pool.map(one, duts.items()))
 
 
 # ---- the committed cases ------------------------------------------------------------------------
@@ -214,20 +200,20 @@ def test_unused_subckt_left_out():
     assert "spare" not in text and "xm6 " in text
 
 
-def test_normalised_reference_simulates_as_the_original(tmp_path):
+def test_normalised_reference_simulates_as_the_original(lab3_at_typ, tmp_path):
     normalised = tmp_path / "udamp_ota.spice"
     normalised.write_text(netlist.check_file(REFERENCE, SPEC).text)
-    figures = _lab3({"original": REFERENCE, "normalised": normalised}, tmp_path)
+    figures = lab3_at_typ({"original": REFERENCE, "normalised": normalised}, tmp_path)
     assert figures["original"].keys() >= {"gain_db", "ugb_hz", "pm_deg", "supply_current_a"}
     assert figures["normalised"] == figures["original"]
 
 
-def test_near_misses_of_the_same_circuit_simulate_as_the_reference(tmp_path):
+def test_near_misses_of_the_same_circuit_simulate_as_the_reference(lab3_at_typ, tmp_path):
     duts = {"reference": REFERENCE}
     for name in SAME_CIRCUIT:
         duts[name] = tmp_path / f"{name}.spice"
         duts[name].write_text(_check(CASES / "near" / f"{name}.spice").text)
-    figures = _lab3(duts, tmp_path)
+    figures = lab3_at_typ(duts, tmp_path)
     for name in SAME_CIRCUIT:
         assert figures[name] == pytest.approx(figures["reference"], rel=1e-4), name
 

@@ -21,13 +21,13 @@ def _handin(tmp_path, text: str) -> handin.HandIn:
     net = tmp_path / "h.spice"
     net.write_text("* netlist\n")
     (tmp_path / "h.yaml").write_text(text)
-    return handin.load(net, VDD)
+    return handin.load(net, SPEC)
 
 
 def test_no_yaml_means_the_spec_conditions_and_no_claims(tmp_path):
     net = tmp_path / "alone.spice"
     net.write_text("* x\n")
-    h = handin.load(net, VDD)
+    h = handin.load(net, SPEC)
     assert h.ibias is None and h.claims == {}
 
 
@@ -60,7 +60,7 @@ def test_a_non_text_parameters_file_is_a_clear_error(tmp_path):
     net.write_text("*\n")
     (tmp_path / "b.yaml").write_bytes(b"\xff\xfe\x00garbage")
     with pytest.raises(handin.HandInError, match="not YAML text"):
-        handin.load(net, VDD)
+        handin.load(net, SPEC)
 
 
 def test_claim_bounds_just_inside_and_just_past_on_each_side():

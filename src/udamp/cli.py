@@ -11,6 +11,7 @@ from .char import CharError
 from .design import DesignError
 from .grade.handin import HandInError
 from .grade.netlist import Rejected
+from .grade.outputs import OutputRefused
 from .kit import KitError
 from .spec import SpecError
 from .tile.place import TileError
@@ -135,8 +136,20 @@ def _glue_negative_lists(argv: list[str]) -> list[str]:
     return out
 
 
+def _files_read_as_options(argv: list[str]) -> list[str]:
+    """Arguments before `--` that look like options but name a file here: a shell glob such as
+    *.spice hands a file named `--csv=alice.spice` to argparse as an option."""
+    before = argv[:argv.index("--")] if "--" in argv else argv
+    return [a for a in before if a.startswith("-") and len(a) > 1 and os.path.lexists(a)]
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    clash = _files_read_as_options(argv)
+    if clash:
+        print(f"udamp: error: {clash[0]!r} is a file here but reads as an option: put -- before the files "
+              "(udamp grade lab2 --json out.json -- *.spice); nothing was read or written", file=sys.stderr)
+        return 2
     args = _parser().parse_args(_glue_negative_lists(argv))
     from . import commands
     handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "grade": commands.grade_cmd, "tile": commands.tile_cmd,
@@ -144,11 +157,18 @@ def main(argv: list[str] | None = None) -> int:
                 "signoff": commands.signoff_cmd, "faults": commands.faults_cmd}
     try:
         return handlers[args.command](args)
-    except (SpecError, KitError, DesignError, CharError, Rejected, HandInError, TileError, RunError) as e:
+    except (SpecError, KitError, DesignError, CharError, Rejected, HandInError, TileError, RunError,
+            OutputRefused) as e:
         print(f"udamp: error: {e}", file=sys.stderr)
         return 2
     except commands.RunFailed as e:
         print(f"udamp: error: {e}", file=sys.stderr)
+        return 1
+    except Exception as e:   # noqa: BLE001 - a fault of udamp's own: one line, not a traceback
+        if os.environ.get("UDAMP_TRACEBACK"):
+            raise
+        first = (str(e).splitlines() or [""])[0][:200]
+        print(f"udamp: internal error: {type(e).__name__}: {first} (UDAMP_TRACEBACK=1 shows where)", file=sys.stderr)
         return 1
 
 

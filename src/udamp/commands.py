@@ -37,7 +37,7 @@ def _checked_dut(spec, args: Namespace) -> Path:
 
 
 def grade_cmd(args: Namespace) -> int:
-    from .grade import batch, lab2, table
+    from .grade import batch, lab2, outputs, table
     spec = specmod.load()
     if args.lab not in spec.grading.labs:
         raise specmod.SpecError(f"no rubric for {args.lab!r}; the spec grades {', '.join(spec.grading.labs)}")
@@ -45,6 +45,7 @@ def grade_cmd(args: Namespace) -> int:
     points = lab2.grid(rubric, args.corners, args.temp)
     for corner, _ in points:
         spec.corner(corner)
+    outputs.check({"json": args.json, "csv": args.csv, "plot": args.plot}, args.files)
     jobs = batch.prepare(spec, rubric, points, args.files, args.runs)
     try:
         batch.run(spec, rubric, points, jobs, args.workers)
@@ -64,6 +65,10 @@ def grade_cmd(args: Namespace) -> int:
                 write(recs, path)
         except OSError as e:   # every result is kept in its run folder: a second call only writes
             raise RunFailed(f"cannot write {path}: {e.strerror or e}; the results stay in {args.runs}") from e
+    failed = [r["file"] for r in recs if r["status"] == "failed"]
+    if failed:
+        raise RunFailed(f"{len(failed)} hand-in(s) could not be graded ({', '.join(failed[:3])}"
+                        f"{' ...' if len(failed) > 3 else ''}); every other result is written")
     return 0
 
 

@@ -137,13 +137,17 @@ def parse_param(src: str, key: str, raw) -> float:
     name, unit = PARAMS[key]
     value = None
     if isinstance(raw, (int, float)) and not isinstance(raw, bool):
-        value = float(raw)
+        try:
+            value = float(raw)
+        except OverflowError:   # an int of hundreds of digits: no float holds it
+            value = None
     elif isinstance(raw, str) and (m := _VALUE.fullmatch(raw.strip())):
         scale = _scale(m.group(2), unit)
         value = None if scale is None else float(m.group(1)) * scale
     if value is None or not math.isfinite(value):
         words = f" (a number, a SPICE suffix, an optional unit word {unit!r})" if unit else ""
-        raise DesignError(f"{src}: {name}: {raw!r} is not a number{words}")
+        shown = repr(raw) if len(repr(raw)) <= 40 else repr(raw)[:37] + "..."
+        raise DesignError(f"{src}: {name}: {shown} is not a number{words}")
     return value
 
 

@@ -33,6 +33,7 @@ class Record:
     out_of_reach: bool  # the spec declares the row out of reach
     op: str = ""       # the row's comparison as the brief writes it: >=, <=, > or <
     stage: str = PRE   # pre-layout (the cell's netlist) or post-layout (an extraction)
+    note: str = ""     # why there is no value (empty when there is one)
 
 
 def eng(value: float | None, unit: str) -> str:
@@ -61,21 +62,24 @@ def unit_of(name: str) -> str:
 def _record(spec: Spec, res: Result, name: str, row: Row | None, stage: str) -> Record:
     p = res.point
     value = res.figures.get(name)
+    note = "" if value is not None else res.why_missing(name)
     if row is None:
         return Record(p.bench, name, p.corner, p.temp, value, None, unit_of(name), "", "info", None, False,
-                      stage=stage)
+                      stage=stage, note=note)
     return Record(p.bench, name, p.corner, p.temp, value, row.limit, row.unit, row.sense, row.kind,
-                  row.passes(value), name in spec.out_of_reach, row.op, stage)
+                  row.passes(value), name in spec.out_of_reach, row.op, stage, note)
 
 
 def records(spec: Spec, results: list[Result], stage: str = PRE) -> list[Record]:
-    """Spec rows of each bench first (missing ones fail), then its other figures as info."""
+    """Spec rows of each bench first (missing ones fail), then its other figures as info, and
+    those the validity rules dropped."""
     out = []
     for res in results:
         rows = spec.rows_of(res.point.bench)
         out += [_record(spec, res, r.name, r, stage) for r in rows]
         judged = {r.name for r in rows}
-        out += [_record(spec, res, n, None, stage) for n in res.figures if n not in judged]
+        out += [_record(spec, res, n, None, stage) for n in dict.fromkeys([*res.figures, *res.notes])
+                if n not in judged]
     return out
 
 
@@ -102,7 +106,7 @@ def table(recs: list[Record]) -> str:
             verdict = ("pass" if r.passed else "FAIL") + (f" ({r.kind})" if r.kind != "binding" else "")
             verdict += " [out of reach]" if r.out_of_reach else ""
         lines.append(f"{r.figure:<18} {r.corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  "
-                     f"{limit_text(r.op, r.limit, r.unit):>16}  {verdict}")
+                     f"{limit_text(r.op, r.limit, r.unit):>16}  {verdict}" + (f"  ({r.note})" if r.note else ""))
     return "\n".join(lines)
 
 

@@ -12,12 +12,29 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import kit, validity
 from .spec import REPO, Spec, SpecError
 
 BENCH_DIR = REPO / "benches"
 CELL_NETLIST = REPO / "cells" / "udamp_ota.spice"
 FIGURE_LINE = re.compile(r"^FIGURE\s+(\w+)\s+(\S+)\s*$", re.M)
+# what a bench saw of the circuit (one value, or one per Monte Carlo sample), for the validity rules
+STATE_LINE = re.compile(r"^STATE\s+(\w+)((?:[ \t]+\S+)+)[ \t]*$", re.M)
+# ngspice's words for a run that cannot give a figure, first match wins: the reason a row without
+# a figure prints, "(ngspice)" saying whose words they are. An operating point that failed leaves
+# the control block running on whatever the matrix held, so such a run's figures are never taken.
+NO_OP = "no operating point"
+LOG_FAILURES = (
+    (re.compile(r"circular parameter dependency"), "circular parameter dependency"),
+    (re.compile(r"unknown parameter \(-?(inf|nan)\)", re.I),
+     "a device parameter evaluates to inf or nan (a division by zero?)"),
+    (re.compile(r"(DC solution|operating point) failed|operating point could not be simulated", re.I),
+     NO_OP),
+    (re.compile(r"timestep too small", re.I), "the transient stopped: timestep too small"),
+)
+# why the operating point failed: a singular matrix, else (gmin and source stepping gave up) no convergence
+SINGULAR = re.compile(r"singular matrix", re.I)
+ERROR_LINE = re.compile(r"^\s*error\b\W*(.+?)\s*$", re.I | re.M)
 # what ngspice prints when a bench's `stop after $&tran_points` cuts an analysis short: measures on
 # the cut waveform still print figures, so none of that run's figures is taken
 BUDGET_MET = re.compile(r"condition met: stop\s+after\b")
@@ -45,8 +62,15 @@ class Point:
 class Result:
     point: Point
     figures: dict[str, float] = field(default_factory=dict)
-    error: str = ""
+    error: str = ""                 # the run gave no figure: why, and where its log is
     folder: Path | None = None
+    reason: str = ""                # the same why, short (no path): what a row without a figure prints
+    notes: dict[str, str] = field(default_factory=dict)   # figure -> why the validity rules dropped it
+
+    def why_missing(self, name: str) -> str:
+        """Why this run has no figure `name`: a validity rule, the run's failure, or the bench
+        printing none."""
+        return self.notes.get(name) or self.reason or f"{self.point.bench} printed no {name}"
 
 
 def bench_path(bench: str) -> Path:
@@ -111,6 +135,37 @@ def parse_figures(text: str) -> dict[str, float]:
     return out
 
 
+def parse_states(text: str) -> dict[str, tuple[float, ...]]:
+    """Every `STATE name value...` line; a line with a value ngspice could not form is left out
+    (a rule then finds the circuit's state unknown)."""
+    out = {}
+    for name, raw in STATE_LINE.findall(text):
+        try:
+            out[name] = tuple(float(v) for v in raw.split())
+        except ValueError:
+            continue
+    return out
+
+
+def log_failure(log: str) -> str:
+    """Why ngspice could not give figures, in short, from its log; "" when it ran through."""
+    for pattern, why in LOG_FAILURES:
+        if pattern.search(log):
+            cause = (": singular matrix" if SINGULAR.search(log) else ": no convergence") if why == NO_OP else ""
+            return f"{why}{cause} (ngspice)"
+    return ""
+
+
+def first_error(log: str) -> str:
+    """ngspice's first error line, cut to 100 characters, "" when none."""
+    m = ERROR_LINE.search(log)
+    return f"{m.group(1)[:100]} (ngspice)" if m else ""
+
+
+def _failed(point: Point, why: str, folder: Path) -> Result:
+    return Result(point, error=f"{why}; see {folder}/ngspice.out", folder=folder, reason=why)
+
+
 def run_point(spec: Spec, point: Point, run_root: Path) -> Result:
     folder = run_root / point.tag
     if folder.exists():
@@ -128,17 +183,30 @@ def run_point(spec: Spec, point: Point, run_root: Path) -> Result:
         proc = subprocess.run(argv, cwd=folder, env=env, capture_output=True, text=True,
                               timeout=NGSPICE_TIMEOUT_S, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
-        return Result(point, error=f"ngspice did not finish in {NGSPICE_TIMEOUT_S} s", folder=folder)
-    (folder / "ngspice.out").write_text(proc.stdout + proc.stderr)
+        why = f"ngspice did not finish in {NGSPICE_TIMEOUT_S} s"
+        return Result(point, error=why, folder=folder, reason=why)
+    log = proc.stdout + proc.stderr
+    (folder / "ngspice.out").write_text(log)
     if proc.returncode < 0:   # killed: past the file-size limit (SIGXFSZ) or from outside
-        name = signal.Signals(-proc.returncode).name
-        return Result(point, error=f"ngspice was stopped by {name}; see {folder}/ngspice.out", folder=folder)
-    if BUDGET_MET.search(proc.stdout + proc.stderr):   # an analysis was cut: its waveforms end early
-        return Result(point, error=f"ngspice reached the transient point budget (grading.tran_points = "
-                                   f"{spec.grading.tran_points}); see {folder}/ngspice.out", folder=folder)
+        return _failed(point, f"ngspice was stopped by {signal.Signals(-proc.returncode).name}", folder)
+    if BUDGET_MET.search(log):   # an analysis was cut: its waveforms end early
+        return _failed(point, f"ngspice reached the transient point budget (grading.tran_points = "
+                              f"{spec.grading.tran_points})", folder)
+    if why := log_failure(log):
+        return _failed(point, why, folder)
+    return _judged(spec, point, proc, folder)
+
+
+def _judged(spec: Spec, point: Point, proc: subprocess.CompletedProcess, folder: Path) -> Result:
+    """The run's figures, less those the validity rules drop (each with its note)."""
     figures = parse_figures(proc.stdout)
-    error = "" if figures else f"ngspice printed no figure (exit {proc.returncode}); see {folder}/ngspice.out"
-    return Result(point, figures, error, folder)
+    cond = {**spec.bench_conditions(), **dict(point.overrides)}
+    notes = validity.dropped(spec, point.bench, cond, figures, parse_states(proc.stdout))
+    figures = {k: v for k, v in figures.items() if k not in notes}
+    if figures or notes:
+        return Result(point, figures, folder=folder, notes=notes)
+    why = f"ngspice printed no figure (exit {proc.returncode})"
+    return _failed(point, f"{why}: {err}" if (err := first_error(proc.stdout + proc.stderr)) else why, folder)
 
 
 def run_points(spec: Spec, points: list[Point], run_root: Path, workers: int) -> list[Result]:

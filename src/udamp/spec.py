@@ -95,6 +95,8 @@ class Grading:
     run_file_bytes: int     # the largest file an ngspice run may write
     labs: dict[str, Rubric]
     claim_tolerance: dict[str, tuple[str, float]]   # figure -> (db | deg | rel, bound)
+    ibias_range_a: tuple[float, float]   # the Ibias a hand-in's .yaml may ask for, inclusive
+    follower_window_v: float    # a bench's follower works with |out - in_pos| within this
 
     def claim_within(self, figure: str, claimed: float, measured: float) -> bool:
         """dB and deg bounds are differences; rel is relative to the measured figure."""
@@ -217,7 +219,15 @@ def _grading(d: dict) -> Grading:
     return Grading(int(d["max_bytes"]), int(d["max_devices"]), int(d["max_depth"]), int(d["tran_points"]),
                    int(d["run_file_bytes"]),
                    {lab: _rubric(lab, r) for lab, r in d["labs"].items()},
-                   {n: _tolerance(n, t) for n, t in d["claim_tolerance"].items()})
+                   {n: _tolerance(n, t) for n, t in d["claim_tolerance"].items()},
+                   _range("ibias_range_a", d["ibias_range_a"]), float(d["follower_window_v"]))
+
+
+def _range(name: str, d) -> tuple[float, float]:
+    if not (isinstance(d, list) and len(d) == 2 and all(isinstance(v, (int, float)) for v in d)
+            and 0 < d[0] < d[1]):
+        raise SpecError(f"grading {name}: [low, high] with 0 < low < high, not {d!r}")
+    return float(d[0]), float(d[1])
 
 
 def _check_grading(spec: Spec, path: Path) -> None:

@@ -13,9 +13,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import sim
-from ..spec import SPEC_PATH, Rubric, Spec
-from . import handin, lab2, netlist, table
+from ..kit import KitError
+from ..spec import SPEC_PATH, Rubric, Spec, SpecError
+from . import files, handin, lab2, netlist, syntax, table
 
+# the machine's or the spec's fault, not a hand-in's: they stop the batch with their own message
+SETUP_ERRORS = (KitError, SpecError)
 # udamp's own source is part of every result's key: a changed grader never reuses an old result
 SOURCE = Path(__file__).resolve().parents[1]
 
@@ -40,53 +43,66 @@ class HandInJob:
 
 
 def file_sha256(path: Path, max_bytes: int) -> str | None:
-    """The hash of a regular file udamp would read whole; None for anything else (a file over the
-    size bound is rejected unread, so it is not hashed either)."""
+    """The hash of a file udamp would read whole; None for anything else (a file over the size
+    bound is rejected unread, a link or a FIFO is refused unread, so none of them is hashed)."""
     try:
-        if not path.is_file() or path.stat().st_size > max_bytes:
-            return None
-        with open(path, "rb") as f:
-            return hashlib.file_digest(f, "sha256").hexdigest()
-    except OSError:
+        data = files.read_prefix(path, max_bytes + 1)
+    except files.Unreadable:
         return None
+    return hashlib.sha256(data).hexdigest() if data is not None and len(data) <= max_bytes else None
 
 
-def _result_key(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], params: handin.HandIn) -> str:
-    """Everything the grade depends on besides the netlist (its hash names the folder): the spec,
-    the benches, the points asked for, the parameters file, udamp's source."""
+def _result_key(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], job: HandInJob) -> str:
+    """Everything the grade depends on: the netlist's bytes (their hash), the parameters file's
+    bytes or its absence, the spec, the benches, the points asked for, udamp's source. Two students
+    who share a netlist but not a .yaml never share a result."""
     benches = sorted({spec.rows[n].bench for n in [*rubric.rows, *rubric.bonus]} | {lab2.SWEEP_BENCH})
     h = hashlib.sha256()
-    for part in (rubric.lab, json.dumps(points), SPEC_PATH.read_text(),
+    for part in (job.checked.sha256, rubric.lab, json.dumps(points), SPEC_PATH.read_text(),
                  *(sim.bench_path(b).read_text() for b in benches),
                  *(p.read_text() for p in sorted(SOURCE.rglob("*.py")))):
         h.update(part.encode() + b"\0")
-    h.update(params.text)
+    h.update(b"yaml:" + job.params.text if job.params.present else b"no yaml")
     return h.hexdigest()[:16]
 
 
-def _rejected(reason: str) -> dict:
-    return {"status": "rejected", "reason": reason, "rows": [], "points": 0, "max_points": 0, "bonus_points": 0}
+def _rejected(reason: str, status: str = "rejected") -> dict:
+    return {"status": status, "reason": reason, "rows": [], "points": 0, "max_points": 0, "bonus_points": 0}
+
+
+def _failed(stage: str, e: BaseException) -> dict:
+    """udamp itself failed on this hand-in (a fault of ours, or of the machine): recorded as that
+    hand-in's failure, not kept as a result (the same command tries it again), and the batch goes on."""
+    first = (str(e).splitlines() or [""])[0]
+    what = f"{type(e).__name__}: {syntax.quote(first)}" if first else type(e).__name__
+    return _rejected(f"udamp failed while {stage} this hand-in ({what}); the other hand-ins are graded; "
+                     "run the same command again, and report it if it stays", status="failed")
 
 
 def prepare(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], files: list[Path],
             runs: Path) -> list[HandInJob]:
-    """Check each file and its parameters; reuse a result an earlier run left; nothing simulated."""
-    jobs = []
-    for path in files:
-        job = HandInJob(str(path), file_sha256(path, spec.grading.max_bytes))
-        try:
-            job.checked = netlist.check_file(path, spec)
-            job.params = handin.load(path, spec.conditions["vdd"])
-        except (netlist.Rejected, handin.HandInError) as e:
-            job.result = _rejected(str(e))
-        if job.sha256:
-            job.key = _result_key(spec, rubric, points, job.params)
-            job.folder = runs / job.sha256[:16]
-            job.result = job.result or _load_result(job)
-            if job.result and job.result["status"] == "rejected":
-                _write_result(job)
-        jobs.append(job)
-    return jobs
+    """Check each file and its parameters; reuse a graded result an earlier run left; nothing
+    simulated. Each hand-in on its own: no file's fault reaches another's."""
+    return [_prepare_one(spec, rubric, points, Path(path), runs) for path in files]
+
+
+def _prepare_one(spec: Spec, rubric: Rubric, points, path: Path, runs: Path) -> HandInJob:
+    job = HandInJob(str(path), file_sha256(path, spec.grading.max_bytes))
+    try:
+        job.checked = netlist.check_file(path, spec)
+        job.params = handin.load(path, spec)
+    except (netlist.Rejected, handin.HandInError) as e:
+        job.result = _rejected(str(e))
+        return job
+    except SETUP_ERRORS:
+        raise
+    except Exception as e:   # noqa: BLE001 - one hand-in's failure must not stop the class
+        job.result = _failed("checking", e)
+        return job
+    job.key = _result_key(spec, rubric, points, job)
+    job.folder = runs / job.checked.sha256[:16]
+    job.result = _load_result(job)
+    return job
 
 
 def _result_path(job: HandInJob) -> Path:
@@ -94,10 +110,12 @@ def _result_path(job: HandInJob) -> Path:
 
 
 def _load_result(job: HandInJob) -> dict | None:
+    """A graded result an earlier run wrote under this key; anything else is graded again."""
     try:
-        return json.loads(_result_path(job).read_text())
+        rec = json.loads(_result_path(job).read_text())
     except (OSError, ValueError):
-        return None   # none yet, or cut short: grade again
+        return None   # none yet, or cut short
+    return rec if isinstance(rec, dict) and rec.get("status") == "graded" else None
 
 
 def _write_result(job: HandInJob) -> None:
@@ -150,15 +168,22 @@ def _finish(spec: Spec, rubric: Rubric, points, job: HandInJob, results: list[si
 
 def run(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], jobs: list[HandInJob],
         workers: int) -> None:
-    """Simulate every hand-in that has no result yet; the same file given twice runs once."""
-    todo: dict[tuple[str, str], HandInJob] = {}
+    """Simulate every hand-in that has no result yet; the same hand-in given twice runs once. A
+    failure in one hand-in's runs or grade is that hand-in's; the others go on."""
+    todo: dict[str, HandInJob] = {}
     for job in jobs:
         if job.result is None:
-            todo.setdefault((job.sha256, job.key), job)
-    plans = {k: _points_for(spec, rubric, points, j) for k, j in todo.items()}
-    progress = Progress(sum(len(p) for p in plans.values()), len(todo))
-    left = {k: len(p) for k, p in plans.items()}
-    results: dict[tuple[str, str], list[sim.Result]] = {k: [] for k in plans}
+            todo.setdefault(job.key, job)
+    plans = {}
+    for k, job in todo.items():
+        try:
+            plans[k] = _points_for(spec, rubric, points, job)
+        except SETUP_ERRORS:
+            raise
+        except Exception as e:   # noqa: BLE001 - one hand-in's failure must not stop the class
+            job.result = _failed("planning the runs of", e)
+    progress = Progress(sum(len(p) for p in plans.values()), len(plans))
+    results: dict[str, list[sim.Result]] = {k: [] for k in plans}
     pool = ThreadPoolExecutor(max(1, workers))
     try:
         # the largest hand-ins first: their Monte Carlo runs are the longest, started last they
@@ -168,11 +193,8 @@ def run(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], jobs: list[
                    for k in first for p in plans[k]}
         for fut in as_completed(futures):
             k = futures[fut]
-            results[k].append(fut.result())
             progress.run_done()
-            left[k] -= 1
-            if left[k] == 0:
-                _finish(spec, rubric, points, todo[k], results[k])
+            if _take(spec, rubric, points, todo[k], fut, results[k], len(plans[k])):
                 progress.handin_done(todo[k].file)
     except BaseException as e:
         # interrupted (Ctrl-C) or failed: runs not started are dropped, finished results are kept
@@ -184,7 +206,24 @@ def run(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], jobs: list[
     pool.shutdown()
     progress.close()
     for job in jobs:
-        job.result = job.result or todo[(job.sha256, job.key)].result
+        job.result = job.result or todo[job.key].result
+
+
+def _take(spec: Spec, rubric: Rubric, points, job: HandInJob, fut, results: list[sim.Result],
+          runs: int) -> bool:
+    """One finished run of a hand-in: graded once its last run is in. True when this run finished
+    the hand-in, graded or failed; a hand-in that failed ignores its later runs."""
+    if job.result is not None:
+        return False
+    try:
+        results.append(fut.result())
+        if len(results) == runs:
+            _finish(spec, rubric, points, job, results)
+    except SETUP_ERRORS:
+        raise
+    except Exception as e:   # noqa: BLE001 - one hand-in's failure must not stop the class
+        job.result = _failed("simulating or grading", e)
+    return job.result is not None
 
 
 def records(jobs: list[HandInJob]) -> list[dict]:

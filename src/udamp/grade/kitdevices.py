@@ -1,6 +1,6 @@
 """What the benches load from the kit, read from the kit's own model files: the subckts the corner
-sections of the spec's corner pairs define (their nodes and instance parameters) and every .param
-name those files declare. A hand-in is checked against these facts, never against a typed copy."""
+sections of the spec's corner pairs define (their nodes, instance parameters and the names they
+define inside) and every .param name those files declare. A hand-in is checked against these facts, never against a typed copy."""
 from __future__ import annotations
 
 import re
@@ -34,6 +34,7 @@ class KitDevice:
     nodes: tuple[str, ...]          # as the kit's .subckt line names them
     params: frozenset[str]          # instance parameters the kit declares
     conduction: tuple[tuple[int, ...], ...]
+    names: frozenset[str] = frozenset()     # every .param name its subckt defines (declared and internal)
 
 
 @dataclass(frozen=True)
@@ -76,6 +77,7 @@ class _Reader:
     def __init__(self, models: Path):
         self.models = models
         self.subckts: dict[str, tuple[tuple[str, ...], set[str]]] = {}
+        self.defined: dict[str, set[str]] = {}     # per subckt: every .param name in its body
         self.params: set[str] = set()
         self.global_params: set[str] = set()
         self.files: list[str] = []
@@ -118,6 +120,8 @@ class _Reader:
             self.params.update(_param_names(stmt))
             if not self.current:
                 self.global_params.update(_param_names(stmt))
+            else:
+                self.defined[self.current].update(_param_names(stmt))
             if self.current and self.leading:
                 # a kit subckt without parameters on its .subckt line declares its instance
                 # parameters on the first line of its opening .param statements (rppd: w l b ...);
@@ -135,6 +139,7 @@ class _Reader:
             nodes.append(w)
         self.current, self.leading = words[1], True
         self.subckts[words[1]] = (tuple(nodes), set(_param_names(stmt)))
+        self.defined[words[1]] = set()
 
 
 @lru_cache(maxsize=4)
@@ -149,6 +154,7 @@ def _read(models: str, sects: tuple[tuple[str, str], ...]) -> KitFacts:
         nodes, params = reader.subckts[name]
         if max((i for group in conduction for i in group), default=0) >= len(nodes):
             raise kit.KitError(f"the kit's {name} has nodes {nodes}, fewer than udamp expects")
-        devices[name] = KitDevice(name, nodes, frozenset(params), conduction)
+        devices[name] = KitDevice(name, nodes, frozenset(params), conduction,
+                                  frozenset(params | reader.defined[name]))
     return KitFacts(devices, frozenset(reader.subckts), frozenset(reader.params),
                     frozenset(reader.global_params), tuple(dict.fromkeys(reader.files)))

@@ -14,6 +14,8 @@ from .handin import HandIn
 
 # the bench whose open-loop sweep gives the second pole and the zero the claims are held against
 SWEEP_BENCH = "lab3"
+# the claims read from a fit of that sweep, not printed by the bench
+FITTED = {"p2_hz": "second pole", "zero_hz": "zero"}
 
 
 @dataclass(frozen=True)
@@ -28,6 +30,7 @@ class GradeRow:
     points: int
     max_points: int
     kind: str               # binding | bonus | claim
+    note: str = ""          # why the row has no figure (no claim, or no measured figure); empty with one
 
 
 def grid(rubric: Rubric, corners: list[str] | None, temps: list[float] | None) -> list[tuple[str, float]]:
@@ -71,32 +74,53 @@ def _value(res: sim.Result | None, name: str) -> float | None:
     return None if v is None or math.isnan(v) else v
 
 
+def _why_missing(res: sim.Result | None, name: str) -> str:
+    """Why a run has no (finite) figure `name`: what the run says, or that it did not run."""
+    if res is None:
+        return "not simulated"
+    return "ngspice gave nan" if name in res.figures else res.why_missing(name)
+
+
 def _row(row: Row, res: sim.Result | None, corner: str, temp: float, points: int,
          kind: str) -> GradeRow:
     value = _value(res, row.name)
     passed = row.passes(value)
     return GradeRow(row.name, corner, temp, value, row.limit, row.sense, passed,
-                    points if passed else 0, points, kind)
+                    points if passed else 0, points, kind, "" if value is not None else _why_missing(res, row.name))
 
 
 def measured_figures(spec: Spec, rubric: Rubric, results: list[sim.Result]) -> dict[str, float]:
     """The figures the claims are held against, at the lab's point: the sweep bench's rows, and
     the second pole and the zero (Hz, magnitudes) of a rational fit of its open-loop sweep."""
+    return _measured(spec, rubric, results)[0]
+
+
+def _measured(spec: Spec, rubric: Rubric, results: list[sim.Result]) -> tuple[dict, dict[str, str]]:
+    """measured_figures, and why each one that is missing is."""
     res = _at(results, SWEEP_BENCH, rubric.corner, rubric.temp)
     out = {n: _value(res, n) for n in rubric.claims if n in spec.rows and spec.rows[n].bench == SWEEP_BENCH}
-    out |= dict.fromkeys(("p2_hz", "zero_hz"))
-    ugb = out.get("ugb_hz") or _value(res, "ugb_hz")
-    if res is None or res.folder is None or not ugb:
-        return out
+    why = {n: _why_missing(res, n) for n, v in out.items() if v is None}
+    fitted, fit_why = _fit(res, out.get("ugb_hz") or _value(res, "ugb_hz"))
+    return out | fitted, why | fit_why
+
+
+def _fit(res: sim.Result | None, ugb: float | None) -> tuple[dict, dict[str, str]]:
+    """The second pole and the zero (Hz, magnitudes) of a rational fit of the open-loop sweep
+    around the UGB; the reason for each the fit does not give."""
+    out = dict.fromkeys(FITTED)
+    if not ugb:
+        return out, dict.fromkeys(FITTED, f"no UGB to fit the open-loop sweep around: {_why_missing(res, 'ugb_hz')}")
+    if res.folder is None:
+        return out, dict.fromkeys(FITTED, "no open-loop sweep to fit")
     try:
         pz = measured.pole_zero(*measured.read_sweep(res.folder), wu=2 * math.pi * ugb)
-    except (measured.MeasureError, ValueError, ArithmeticError):
-        return out
+    except (measured.MeasureError, ValueError, ArithmeticError):   # (their text names the run folder)
+        return out, dict.fromkeys(FITTED, "the fit of the open-loop sweep failed")
     if len(pz.poles) > 1:
         out["p2_hz"] = float(abs(pz.poles[1]) / (2 * math.pi))
     if pz.zeros:
         out["zero_hz"] = float(abs(pz.zeros[0]) / (2 * math.pi))
-    return out
+    return out, {n: f"the fit of the open-loop sweep found no {what}" for n, what in FITTED.items() if out[n] is None}
 
 
 def _tolerance_text(spec: Spec, name: str) -> str:
@@ -106,15 +130,21 @@ def _tolerance_text(spec: Spec, name: str) -> str:
 
 def _claim_rows(spec: Spec, rubric: Rubric, handin: HandIn, results: list[sim.Result]) -> list[GradeRow]:
     """Every claim the rubric scores; one the hand-in does not make (no .yaml) earns nothing."""
-    meas = measured_figures(spec, rubric, results)
+    meas, why = _measured(spec, rubric, results)
     rows = []
     for name, points in rubric.claims.items():
         claimed, got = handin.claims.get(name), meas.get(name)
         ok = claimed is not None and got is not None and bool(spec.grading.claim_within(
             name, abs(claimed) if name == "zero_hz" else claimed, got))
         rows.append(GradeRow(name, rubric.corner, rubric.temp, claimed, got, _tolerance_text(spec, name), ok,
-                             points if ok else 0, points, "claim"))
+                             points if ok else 0, points, "claim", _claim_note(name, claimed, got, why)))
     return rows
+
+
+def _claim_note(name: str, claimed: float | None, got: float | None, why: dict[str, str]) -> str:
+    if claimed is None:
+        return "no claim"
+    return "" if got is not None else f"no measured {name}: {why.get(name, 'not measured')}"
 
 
 def grade(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], handin: HandIn,

@@ -5,23 +5,21 @@ includes a student's file: it reads it here, accepts only kit device instances (
 subckts, .param and .ends statements it can name, and writes the checked statements, normalised,
 into its own deck. Steps, each rejecting with the line of the offending statement: reading,
 statements and structure (syntax), the cell, instances, parameters and names (semantics), the
-flattened cell's recursion, device count, depth and DC paths (topology); the normalised text and
-the entry points are here.
+flattened cell's recursion, device and instance counts and depth (topology), every parameter value
+computed as ngspice will (params: circular definitions, constant errors, m as a parallel count in
+the device bound), DC paths (topology); the normalised text and the entry points are here.
 
 Subckts the hand-in defines but udamp_ota never instantiates are checked like the rest and left out
 of the normalised text: the deck holds only what the cell simulates.
 """
 from __future__ import annotations
 
-import errno
 import hashlib
-import os
-import stat
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..spec import Spec
-from . import kitdevices, semantics, syntax, topology
+from . import files, kitdevices, params, semantics, syntax, topology
 from .syntax import Netlist, Params, Parasitic, Rejected
 
 HEADER = "* {cell} hand-in, normalised by udamp.grade (sha256 {sha})"
@@ -31,7 +29,7 @@ HEADER = "* {cell} hand-in, normalised by udamp.grade (sha256 {sha})"
 class Checked:
     text: str       # the normalised netlist udamp writes into its own deck
     sha256: str     # hex digest of the raw file bytes
-    devices: int    # kit devices after flattening every subckt instance
+    devices: int    # kit devices after flattening every subckt instance, each counted m times
 
 
 # ---- normalised text ----------------------------------------------------------------------------
@@ -71,10 +69,15 @@ def check_bytes(data: bytes, spec: Spec, *, parasitics: bool = False) -> Checked
     net = syntax.structure(syntax.statements(text), parasitics)
     cell = semantics.cell(net, spec)
     semantics.check(net, kit, semantics.forbidden(spec, kit))
+    params.circular(net)
     topology.order(net, list(net.subckts))
     used = topology.order(net, [cell.name])
-    devices = topology.device_count(cell, net, used, spec.grading.max_devices)
-    topology.depth(cell, net, used, spec.grading.max_depth)
+    # the flattened walk that computes the values runs only once these bound it
+    g = spec.grading
+    topology.device_count(cell, net, used, g.max_devices)
+    topology.instance_count(cell, net, used, g.max_devices * g.max_depth)
+    topology.depth(cell, net, used, g.max_depth)
+    devices = topology.device_bound(cell, params.device_total(net, cell, kit), g.max_devices)
     topology.dc_paths(net, used, kit)
     sha = hashlib.sha256(data).hexdigest()
     return Checked(_render(net, used, HEADER.format(cell=spec.cell, sha=sha)), sha, devices)
@@ -86,26 +89,12 @@ def check_file(path, spec: Spec, *, parasitics: bool = False) -> Checked:
 
 
 def _read_prefix(path: Path, limit: int) -> bytes:
-    """At most `limit` bytes; a FIFO or device is refused before it is read (it could block or never
-    end), a symbolic link too (its target's text would show in the reasons)."""
+    """At most `limit` bytes of a regular file (files.read_prefix: no link, no FIFO)."""
     try:
-        fd = os.open(path, os.O_RDONLY | os.O_NONBLOCK | os.O_NOFOLLOW)
-    except OSError as e:
-        if e.errno == errno.ELOOP:
-            raise Rejected(0, "the hand-in is a symbolic link: give the netlist file itself") from None
-        raise Rejected(0, f"cannot read the hand-in: {e.strerror or e}") from None
-    try:
-        if not stat.S_ISREG(os.fstat(fd).st_mode):
-            raise Rejected(0, "the hand-in is not a regular file: give the netlist file itself")
-        chunks, size = [], 0
-        while size < limit:
-            chunk = os.read(fd, min(1 << 16, limit - size))
-            if not chunk:
-                break
-            chunks.append(chunk)
-            size += len(chunk)
-        return b"".join(chunks)
-    except OSError as e:
-        raise Rejected(0, f"cannot read the hand-in: {e.strerror or e}") from None
-    finally:
-        os.close(fd)
+        data = files.read_prefix(path, limit)
+    except files.Unreadable as e:
+        advice = "" if str(e).startswith("cannot") else ": give the netlist file itself"
+        raise Rejected(0, f"the hand-in {e}{advice}") from None
+    if data is None:
+        raise Rejected(0, "cannot read the hand-in: there is no such file")
+    return data

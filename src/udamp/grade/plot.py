@@ -10,6 +10,8 @@ matplotlib.use("Agg")   # no display: staff run udamp on a server or in CI
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from .outputs import PNG_SOFTWARE  # noqa: E402
+
 # pass, fail, not measured (the bench printed no figure, or no claim was made)
 COLOURS = matplotlib.colors.ListedColormap(["#c0392b", "#27ae60", "#bdc3c7"])
 
@@ -37,6 +39,6 @@ def class_chart(recs: list[dict], path: Path) -> Path:
                  "or no claim", fontsize=8)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=110)
+    fig.savefig(path, dpi=110, metadata={"Software": PNG_SOFTWARE})
     plt.close(fig)
     return path

@@ -1,37 +1,63 @@
 """Meaning of a hand-in's statements: the cell has the spec's ports in order; every X instance names
 a kit device the benches load or a subckt of the file, with its node count and only the parameters
-it declares; no name shadows what the kit, ngspice or a bench defines; every value is a number, a
-param in scope or an expression of them. Kit parameters the benches own (mm_ok, trise, ...) stay at
-their neutral value and junction geometry comes only from an extraction, since either would change
-what the benches measure."""
+it declares (and `m` on a kit device, a parallel count ngspice takes on each of them); no name
+shadows what the kit, ngspice or a bench defines; every value is a number, a param in scope or an
+expression of them, and names nothing the instance's target defines itself (ngspice would read the
+target's own value there). Every parameter the kit declares on a device has a class: drawn geometry,
+pinned at its neutral value (the benches own mismatch and temperature), layout geometry (only in an
+extraction), or refused with its reason (it moves the model away from what is drawn)."""
 from __future__ import annotations
 
-import re
-from collections import ChainMap
+from collections import ChainMap, Counter
 from functools import lru_cache
 
 from .. import sim
 from ..layout_checks import spice_number
 from ..spec import Spec
-from . import kitdevices
-from .syntax import IDENT, NUMBER, Instance, Netlist, Params, Rejected, Subckt, quote
+from . import kitdevices, params
+from .syntax import Instance, Netlist, Params, Rejected, Subckt, quote
 
-PLAIN_NUMBER = re.compile(r"[+-]?" + NUMBER)
-EXPR_TOKEN = re.compile(rf"\s*(?:(?P<num>{NUMBER})(?![a-z0-9_])|(?P<name>[a-z_][a-z0-9_]*)|(?P<op>[-+*/^(),]))")
-FUNCTIONS = frozenset({"abs", "sqrt", "exp", "ln", "log", "log10", "min", "max", "pow", "floor", "ceil"})
-MAX_NESTING = 20    # parentheses in one expression
 # Names ngspice's expressions know by themselves
 NGSPICE_NAMES = frozenset({"temper", "hertz", "time", "pi", "e", "boltz", "planck", "echarge", "kelvin"})
+# The classes of every instance parameter of the devices a hand-in may place, from what the kit's
+# model files do with each (a test fails when the kit declares one that is in no class).
+# Drawn geometry: what a schematic gives. m is a parallel count: the kit's MOS pass it to the model's
+# mult, its resistors to the r3_cmc instance, and ngspice multiplies cap_cmim's elements by it
+# though that subckt does not declare it (its xschem symbol writes m=@m).
+DRAWN = {"w": "width", "l": "length", "ng": "gate fingers (MOS)", "b": "bends (resistors)",
+         "m": "parallel devices"}
 # Kit parameters that belong to the benches, not to the drawn device: with mm_ok=0 a device draws
 # no mismatch in offset_mc, and trise moves a device off the bench's temperature. A hand-in may
 # write them only at the value that changes nothing.
 PINNED = {"mm_ok": (1.0, "the kit's mismatch switch, on for offset_mc's Monte Carlo"),
           "trise": (0.0, "the device's temperature rise over the bench's temperature"),
           "rfmode": (0.0, "the kit's RF model switch (its own junction geometry)"),
-          "pre_layout": (1.0, "the kit's pre-layout switch")}
-# Junction geometry the kit computes from w and ng; an extraction writes what the layout drew. In a
-# hand-in (a schematic) a tiny `as` or `z1` would shrink the junction capacitances and buy speed.
-LAYOUT_PARAMS = frozenset({"as", "ad", "ps", "pd", "z1", "z2", "wmin"})
+          "pre_layout": (1.0, "the kit's pre-layout switch (it shifts the model's gate overlap and length)")}
+# Geometry the kit computes from the drawn w, l, ng and b; an extraction writes what the layout drew.
+# In a hand-in (a schematic) a tiny `as` or `z1` would shrink the junction capacitances and buy speed.
+LAYOUT_PARAMS = {"as": "junction geometry", "ad": "junction geometry", "pd": "junction geometry",
+                 "ps": "junction geometry (on rppd: the spacing of its bends)", "z1": "junction geometry",
+                 "z2": "junction geometry", "wmin": "junction geometry"}
+# Knobs that change the model away from the drawn device or the lab's conditions, at any value.
+REFUSED = {
+    "sf": "cap_cmim's scale factor: the model divides w and l by it to get microns, so any other value "
+          "simulates another capacitor than the one drawn",
+    "ic": "cap_cmim's initial voltage: the benches own the operating point",
+    "sw_et": "the resistor model's self-heating switch: on, a resistor heats itself above the bench's temperature",
+}
+
+
+def param_class(name: str) -> str | None:
+    """drawn, pinned, layout or refused; None for a parameter udamp has not classified."""
+    for cls, table in (("drawn", DRAWN), ("pinned", PINNED), ("layout", LAYOUT_PARAMS), ("refused", REFUSED)):
+        if name in table:
+            return cls
+    return None
+
+
+def device_params(dev: kitdevices.KitDevice) -> frozenset[str]:
+    """What an instance of a kit device may write: what the kit declares, and m on every device."""
+    return dev.params | {"m"}
 
 
 def cell(net: Netlist, spec: Spec) -> Subckt:
@@ -66,11 +92,13 @@ def forbidden(spec: Spec, kit: kitdevices.KitFacts) -> tuple[dict[str, str], dic
     point = sim.Point(spec.mc_benches[0] if spec.mc_benches else "lab3", next(iter(spec.corners)), 27.0)
     bench = _bench_names(tuple(spec.conditions), sim.render_setup(spec, point))
     common = {**{n: "an ngspice built-in" for n in NGSPICE_NAMES},
-              **{n: "a math function" for n in FUNCTIONS},
+              **{n: "a math function" for n in params.FUNCTIONS},
               **{n: "a bench name (conditions, setup, bench parameters)" for n in bench}}
     kit_all = {n: "a parameter of the kit's model files" for n in kit.params}
     kit_global = {n: "a parameter of the kit's model files" for n in kit.global_params}
-    return {**kit_all, **common}, {**kit_global, **common}
+    # ngspice takes an instance's m= as its own multiplier: a subckt parameter m does not get the value
+    multiplier = {"m": "ngspice's instance multiplier (an instance's m= does not reach a subckt parameter m)"}
+    return {**kit_all, **common}, {**kit_global, **common, **multiplier}
 
 
 def _check_names(line: int, pairs, forbidden: dict[str, str], what: str) -> None:
@@ -79,167 +107,109 @@ def _check_names(line: int, pairs, forbidden: dict[str, str], what: str) -> None
             raise Rejected(line, f"{what} {name} shadows {forbidden[name]}: choose another name")
 
 
-def _lex(text: str, where: str) -> list[tuple[str, str]]:
-    toks, pos, end = [], 0, len(text.rstrip())
-    while pos < end:
-        m = EXPR_TOKEN.match(text, pos)
-        if not m:
-            _expr_fail(where, f"{quote(text[pos:pos + 40].strip())} is not a number, name or operator")
-        toks.append((m.lastgroup, m.group(m.lastgroup)))
-        pos = m.end()
-    return toks
-
-
-def _expr_fail(where: str, what: str):
-    raise ValueError(f"{where}: {what}; an expression holds numbers (2u, 1meg), params in scope, "
-                     f"+ - * / ^ ( ) and {' '.join(sorted(FUNCTIONS))}")
-
-
-class _Expr:
-    """Recursive descent over + - * / ^ ( ), numbers, params in scope and the math functions."""
-
-    def __init__(self, toks, scope, where: str):
-        self.toks, self.i, self.scope, self.where, self.depth = toks, 0, scope, where, 0
-        self.expr()
-        if self.i != len(self.toks):
-            self.fail(f"unexpected {self.toks[self.i][1]!r}")
-
-    def fail(self, what: str):
-        _expr_fail(self.where, what)
-
-    def peek(self):
-        return self.toks[self.i] if self.i < len(self.toks) else ("end", "")
-
-    def take(self, value: str) -> bool:
-        if self.peek() == ("op", value):
-            self.i += 1
-            return True
-        return False
-
-    def expr(self):
-        self.term()
-        while self.take("+") or self.take("-"):
-            self.term()
-
-    def term(self):
-        self.factor()
-        while self.take("*") or self.take("/"):
-            self.factor()
-
-    def factor(self):
-        self.unary()
-        while self.take("^"):
-            self.unary()
-
-    def unary(self):
-        while self.take("+") or self.take("-"):
-            pass
-        kind, value = self.peek()
-        self.i += 1
-        if kind == "num" or (kind == "name" and value in self.scope):
-            return
-        if kind == "name" and value in FUNCTIONS and self.take("("):
-            return self.group(args=True)
-        if kind == "name":
-            self.fail(f"unknown name {value!r} (params in scope: {_names(self.scope)})")
-        if (kind, value) == ("op", "("):
-            return self.group(args=False)
-        self.fail(f"unexpected {value!r}" if value else "the expression ends too soon")
-
-    def group(self, args: bool):
-        """The inside of ( ) after the opening one: an expression, or a function's arguments."""
-        self.depth += 1
-        if self.depth > MAX_NESTING:
-            self.fail(f"parentheses nest deeper than {MAX_NESTING}")
-        self.expr()
-        while args and self.take(","):
-            self.expr()
-        if not self.take(")"):
-            self.fail("missing )")
-        self.depth -= 1
-
-
-def _names(scope) -> str:
-    """Names in scope for a reason: the first ten, sorted."""
-    names = sorted(set(scope))
-    return " ".join(names[:10]) + (f" and {len(names) - 10} more" if len(names) > 10 else "") if names else "none"
-
-
 def _value(line: int, name: str, value: str, scope) -> str:
     """A checked parameter value, normalised: a plain number as written, anything else in braces."""
-    if PLAIN_NUMBER.fullmatch(value):
+    if params.PLAIN_NUMBER.fullmatch(value):
         return value
     where = f"parameter {name}={quote(value)}"
-    if value[:1] not in "{'" and not IDENT.fullmatch(value):
-        raise Rejected(line, f"{where}: a value is a number (2u, 0.5e-6, 1meg), a param in scope "
-                             "or a {..} expression")
-    body = value[1:-1] if value[:1] in "{'" else value
     try:
-        toks = _lex(body, where)
-        _Expr(toks, scope, where)
+        params.parse(value, where, scope)
     except ValueError as e:
         raise Rejected(line, str(e)) from None
-    return "{" + " ".join(t for _, t in toks) + "}"
+    # two names or numbers never stand side by side in an expression that parsed: no space is needed
+    return "{" + "".join(t for _, t in params.lex(params.body(value), where)) + "}"
 
 
-def _instance_params(inst: Instance, declared: frozenset[str], scope) -> list[tuple[str, str]]:
-    out = []
+def _instance_params(inst: Instance, allowed: frozenset[str], own: frozenset[str], scope) -> list[tuple[str, str]]:
+    """Checked, normalised values. `own`: the names the target defines itself; ngspice reads such a
+    name in an instance's value as the target's own (rppd's kappa, a helper's default), so a value
+    may name only its own parameter among them (w={w} reads the caller's w, as measured)."""
+    out, seen = [], set()
     for name, value in inst.params:
-        if name not in declared:
+        if name not in allowed:
             raise Rejected(inst.line, f"instance parameter {name} is not one {inst.target} declares "
-                                      f"({' '.join(sorted(declared)) or 'none'})")
-        out.append((name, _value(inst.line, name, value, scope)))
+                                      f"({' '.join(sorted(allowed)) or 'none'})")
+        if name in seen:
+            raise Rejected(inst.line, f"{inst.name} gives {name} twice: give each parameter once")
+        seen.add(name)
+        value = _value(inst.line, name, value, scope)
+        shadowed = sorted(params.names(params.tree(value)) & own - {name})
+        if shadowed:
+            raise Rejected(inst.line, f"{inst.name} parameter {name}={quote(value)} names {shadowed[0]}, which "
+                                      f"{inst.target} defines itself: ngspice reads it there as {inst.target}'s own "
+                                      "value, not the one in scope; rename the param")
+        out.append((name, value))
     return out
 
 
-def _pinned(inst: Instance) -> None:
+def _device_param_classes(inst: Instance, extracted: bool) -> None:
+    """Each parameter of a kit device by its class: drawn geometry passes, a pinned one only at its
+    neutral value, layout geometry only in an extraction, a refused one never."""
     for name, value in inst.params:
-        if name in PINNED:
+        cls = param_class(name)
+        if cls == "pinned":
             want, what = PINNED[name]
-            if not PLAIN_NUMBER.fullmatch(value) or spice_number(value) != want:
+            if not params.PLAIN_NUMBER.fullmatch(value) or spice_number(value) != want:
                 raise Rejected(inst.line, f"{inst.target} parameter {name}={quote(value)}: {name} is {what}; "
                                           f"a hand-in leaves it at {want:g}")
+        elif cls == "layout" and not extracted:
+            raise Rejected(inst.line, f"{inst.target} parameter {name}: {LAYOUT_PARAMS[name]} "
+                                      f"({' '.join(sorted(LAYOUT_PARAMS))}) is the kit's to compute from the drawn "
+                                      "w, l, ng and b in a hand-in; only an extracted netlist carries it")
+        elif cls == "refused":
+            raise Rejected(inst.line, f"{inst.target} parameter {name}={quote(value)}: {name} is {REFUSED[name]}; "
+                                      "a hand-in does not write it")
+        elif cls is None:
+            raise Rejected(inst.line, f"{inst.target} parameter {name} is one the kit declares but udamp has "
+                                      "not classified (drawn, pinned, layout or refused): not accepted")
 
 
-def _instance(inst: Instance, net: Netlist, kit: kitdevices.KitFacts, scope) -> None:
-    """Target, node count and parameters of one X instance; its values normalised in place."""
+def _own_names(sub: Subckt) -> frozenset[str]:
+    """The names a subckt defines itself: its parameters and its .param lines (ngspice lets an
+    instance set either)."""
+    return frozenset({n for n, _ in sub.params} | {n for item in sub.body if isinstance(item, Params)
+                                                   for n, _ in item.pairs})
+
+
+def _target(inst: Instance, net: Netlist, kit: kitdevices.KitFacts, own: dict[str, frozenset[str]]):
+    """(nodes, parameters it may write, names it defines itself) of an instance's target."""
     devices = " ".join(kit.devices)
     if inst.target in kit.devices:
         dev = kit.devices[inst.target]
-        nodes, declared = dev.nodes, dev.params
-    elif inst.target in net.subckts:
+        return dev.nodes, device_params(dev), dev.names
+    if inst.target in net.subckts:
         sub = net.subckts[inst.target]
-        nodes, declared = tuple(sub.ports), frozenset(n for n, _ in sub.params)
-    elif inst.target in kit.subckts:
+        if any(n == "m" for n, _ in inst.params):
+            raise Rejected(inst.line, f"m on {inst.name}, an instance of subckt {sub.name}: ngspice does not "
+                                      "multiply a subckt (its m replaces the m of the devices inside, and a "
+                                      "cap_cmim without m keeps 1); write m on the kit devices")
+        return tuple(sub.ports), frozenset(n for n, _ in sub.params), own[sub.name]
+    if inst.target in kit.subckts:
         raise Rejected(inst.line, f"{inst.target} is a kit subckt but not a device a hand-in may use ({devices})")
-    else:
-        raise Rejected(inst.line, f"{quote(inst.target)} is not an SG13G2 device the benches load ({devices}) "
-                                  "nor a subckt defined in this file")
+    raise Rejected(inst.line, f"{quote(inst.target)} is not an SG13G2 device the benches load ({devices}) "
+                              "nor a subckt defined in this file")
+
+
+def _instance(inst: Instance, net: Netlist, kit: kitdevices.KitFacts, scope, own_names) -> None:
+    """Target, node count and parameters of one X instance; its values normalised in place."""
+    nodes, allowed, own = _target(inst, net, kit, own_names)
     if len(inst.nodes) != len(nodes):
         raise Rejected(inst.line, f"{inst.name} gives {len(inst.nodes)} nodes to {inst.target}, "
                                   f"which has {len(nodes)} ({' '.join(nodes)})")
-    inst.params = _instance_params(inst, declared, scope)
+    inst.params = _instance_params(inst, allowed, own, scope)
     if inst.target in kit.devices:
-        _pinned(inst)
-        _layout_params(inst, net.extracted)
-
-
-def _layout_params(inst: Instance, extracted: bool) -> None:
-    drawn = sorted(n for n, _ in inst.params if n in LAYOUT_PARAMS)
-    if drawn and not extracted:
-        raise Rejected(inst.line, f"{inst.target} parameter {drawn[0]}: junction geometry "
-                                  f"({' '.join(sorted(LAYOUT_PARAMS))}) is the kit's to compute from w and ng "
-                                  "in a hand-in; only an extracted netlist carries it")
+        _device_param_classes(inst, net.extracted)
 
 
 def check(net: Netlist, kit: kitdevices.KitFacts, forbidden) -> None:
     """Names and values of every .param, subckt line and instance, against what is in scope."""
     top_scope = {n: True for item in net.top if isinstance(item, Params) for n, _ in item.pairs}
+    own = {sub.name: _own_names(sub) for sub in net.subckts.values()}
     for item in net.top:
         if isinstance(item, Params):
             _params(item, forbidden[0], top_scope)
         else:
-            _subckt_semantics(item, net, kit, top_scope, forbidden)
+            _subckt_semantics(item, net, kit, top_scope, forbidden, own)
 
 
 def _params(item: Params, forbidden: dict[str, str], scope) -> None:
@@ -247,15 +217,19 @@ def _params(item: Params, forbidden: dict[str, str], scope) -> None:
     item.pairs = [(n, _value(item.line, n, v, scope)) for n, v in item.pairs]
 
 
-def _subckt_semantics(sub: Subckt, net: Netlist, kit, top_scope, forbidden) -> None:
+def _subckt_semantics(sub: Subckt, net: Netlist, kit, top_scope, forbidden, own) -> None:
     if sub.name in kit.subckts:
         raise Rejected(sub.line, f"subckt {sub.name} has the name of a kit subckt: choose another name")
     _check_names(sub.line, sub.params, forbidden[1], "subckt parameter")
-    sub.params = [(n, _value(sub.line, n, v, top_scope)) for n, v in sub.params]
+    twice = [n for n, k in Counter(n for n, _ in sub.params).items() if k > 1]
+    if twice:
+        raise Rejected(sub.line, f"subckt {sub.name} lists parameter {twice[0]} twice: each parameter once")
     local = {n: True for item in sub.body if isinstance(item, Params) for n, _ in item.pairs}
+    # a default may read the subckt's other parameters and .param lines (ngspice: in any order)
     scope = ChainMap(local, dict.fromkeys(n for n, _ in sub.params), top_scope)
+    sub.params = [(n, _value(sub.line, n, v, scope)) for n, v in sub.params]
     for item in sub.body:
         if isinstance(item, Params):
             _params(item, forbidden[0], scope)
         elif isinstance(item, Instance):
-            _instance(item, net, kit, scope)
+            _instance(item, net, kit, scope, own)

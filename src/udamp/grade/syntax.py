@@ -16,6 +16,9 @@ NUMBER = r"(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|mil|[tgkmunpfa])?"
 UNSIGNED_NUMBER = re.compile(NUMBER)
 TOKEN = re.compile(r"\{[^{}]*\}|'[^']*'|=|[^\s={}']+")
 GROUND = ("0", "gnd")
+# A line ends at CR LF, LF or a lone CR (classic Mac OS): all three are read alike
+LINE_BREAK = re.compile(r"\r\n|\r|\n")
+LINE_BREAK_BYTES = re.compile(rb"\r\n|\r|\n")
 # Unicode's control characters (category Cc) but tab, line feed and carriage return
 CONTROL = re.compile(r"[\x00-\x08\x0b\x0c\x0e-\x1f\x7f-\x9f]")
 CARDS_ALLOWED = "a hand-in holds only .subckt, .ends, .param and .end"
@@ -117,8 +120,9 @@ def quote(text: str) -> str:
 
 # ---- reading: bytes to text --------------------------------------------------------------------
 
-def _line_of(data: bytes, pos: int) -> int:
-    return data.count(b"\n", 0, pos) + 1
+def _line_of(data: bytes | str, pos: int) -> int:
+    breaks = LINE_BREAK_BYTES if isinstance(data, bytes) else LINE_BREAK
+    return sum(1 for _ in breaks.finditer(data, 0, pos)) + 1
 
 
 def decode(data: bytes, max_bytes: int) -> str:
@@ -135,7 +139,7 @@ def decode(data: bytes, max_bytes: int) -> str:
                                                 "a hand-in is a UTF-8 text file") from None
     bad = CONTROL.search(text)
     if bad:
-        raise Rejected(text.count("\n", 0, bad.start()) + 1, f"control character U+{ord(bad.group()):04X}: "
+        raise Rejected(_line_of(text, bad.start()), f"control character U+{ord(bad.group()):04X}: "
                                                              "a hand-in holds text, tabs and line ends only")
     return text
 
@@ -151,7 +155,7 @@ def _strip_comment(line: str) -> str:
 
 def statements(text: str) -> list[Stmt]:
     parts: list[tuple[int, list[str]]] = []     # (first line, its lines), joined once at the end
-    for n, raw in enumerate(text.split("\n"), 1):
+    for n, raw in enumerate(LINE_BREAK.split(text), 1):
         line = raw.strip()
         if line.startswith("*"):
             continue

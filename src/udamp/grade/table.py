@@ -24,21 +24,30 @@ def _limit(spec: Spec, row: dict) -> str:
     return f"{spec.rows[row['figure']].op} {eng(row['limit'], unit)}"
 
 
+COLUMNS = (f"{'figure':<18} {'kind':<7} {'corner':<6} {'temp':>5}  {'value':>14}  {'limit':>28}  {'result':<6} "
+           f"{'points':<6}  ")
+
+
 def text(spec: Spec, rec: dict) -> str:
     head = f"== {rec['file']} (sha256 {(rec['sha256'] or 'none')[:12]}): {rec['status']}"
     if rec["status"] != "graded":
         return f"{head}\n   reason: {rec['reason']}"
-    cols = f"{'figure':<18} {'kind':<7} {'corner':<6} {'temp':>5}  {'value':>14}  {'limit':>28}  {'result':<6} points"
-    lines = [head, cols, "-" * len(cols)]
-    for r in rec["rows"]:
-        value = eng(r["value"], _unit(spec, r["figure"])) if r["value"] is not None or r["kind"] != "claim" \
-            else "no claim"
-        result = "pass" if r["passed"] else "FAIL"
-        lines.append(f"{r['figure']:<18} {r['kind']:<7} {r['corner']:<6} {r['temp']:>5g}  {value:>14}  "
-                     f"{_limit(spec, r):>28}  {result:<6} {r['points']}/{r['max_points']}")
+    lines = [head, COLUMNS + "note", "-" * (len(COLUMNS) + 4)]
+    lines += [_row_line(spec, r) for r in rec["rows"]]
     lines.append(f"total: {rec['points']} points ({rec['points'] - rec['bonus_points']} of {rec['max_points']} "
                  f"from the binding rows and claims, {rec['bonus_points']} bonus from the stretch rows)")
     return "\n".join(lines)
+
+
+def _row_line(spec: Spec, r: dict) -> str:
+    """One row; the note (why there is no figure) last, where its length shifts no column."""
+    value = eng(r["value"], _unit(spec, r["figure"])) if r["value"] is not None or r["kind"] != "claim" \
+        else "no claim"
+    result = "pass" if r["passed"] else "FAIL"
+    note = "" if r["note"] == value else r["note"]   # a missing claim's value cell already says so
+    cells = (f"{r['figure']:<18} {r['kind']:<7} {r['corner']:<6} {r['temp']:>5g}  {value:>14}  "
+             f"{_limit(spec, r):>28}  {result:<6} {r['points']}/{r['max_points']}")
+    return (cells.ljust(len(COLUMNS)) + note).rstrip()
 
 
 def class_summary(recs: list[dict]) -> str:

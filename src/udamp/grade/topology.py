@@ -1,7 +1,7 @@
-"""The flattened cell, computed without flattening: subckts may not recurse, the device count and
-nesting depth stay within the spec's grading bounds (a small file must not expand into a huge
-deck), and every node has a DC path to a port (a floating node leaves ngspice without an
-operating point)."""
+"""The flattened cell, computed without flattening: subckts may not recurse, the device count, the
+subckt instance count and the nesting depth stay within the spec's grading bounds (a small file must
+not expand into a huge deck, nor into a huge walk for the parameter values), and every node has a DC
+path to a port (a floating node leaves ngspice without an operating point)."""
 from __future__ import annotations
 
 from .syntax import Instance, Netlist, Parasitic, Params, Rejected, Subckt
@@ -11,42 +11,68 @@ def _children(sub: Subckt, net: Netlist) -> list[Instance]:
     return [i for i in sub.body if isinstance(i, Instance) and i.target in net.subckts]
 
 
-def order(net: Netlist, roots: list[str]) -> list[str]:
-    """The subckts the roots reach, children before parents; Rejected on a cycle. Iterative: a
-    chain of a few thousand subckts must not exhaust Python's stack."""
+def walk(roots, children) -> tuple[list[str], list[str] | None]:
+    """The names the roots reach, each after the names it reaches, and the first cycle met (its
+    first name repeated at the end) or None. Iterative: a chain of thousands of subckts or
+    definitions must not exhaust Python's stack."""
     state: dict[str, int] = {}      # 1 = on the path being walked, 2 = done
     done: list[str] = []
     for root in roots:
         if root in state:
             continue
-        state[root], stack = 1, [(root, iter(_children(net.subckts[root], net)))]
+        state[root], stack = 1, [(root, iter(children(root)))]
         while stack:
             name, todo = stack[-1]
-            inst = next(todo, None)
-            if inst is None:
+            nxt = next(todo, None)
+            if nxt is None:
                 state[name] = 2
                 done.append(name)
                 stack.pop()
-            elif state.get(inst.target) == 1:
+            elif state.get(nxt) == 1:
                 path = [n for n, _ in stack]
-                cycle = path[path.index(inst.target):] + [inst.target]
-                chain = " -> ".join(cycle if len(cycle) <= 8 else [*cycle[:4], "...", *cycle[-3:]])
-                raise Rejected(inst.line, f"subckt {inst.target} instantiates itself ({chain}): "
-                                          "subckts may not recurse")
-            elif inst.target not in state:
-                state[inst.target] = 1
-                stack.append((inst.target, iter(_children(net.subckts[inst.target], net))))
+                return done, path[path.index(nxt):] + [nxt]
+            elif nxt not in state:
+                state[nxt] = 1
+                stack.append((nxt, iter(children(nxt))))
+    return done, None
+
+
+def order(net: Netlist, roots: list[str]) -> list[str]:
+    """The subckts the roots reach, children before parents; Rejected on a cycle."""
+    done, cycle = walk(roots, lambda name: [i.target for i in _children(net.subckts[name], net)])
+    if cycle:
+        inst = next(i for i in _children(net.subckts[cycle[-2]], net) if i.target == cycle[-1])
+        chain = " -> ".join(cycle if len(cycle) <= 8 else [*cycle[:4], "...", *cycle[-3:]])
+        raise Rejected(inst.line, f"subckt {inst.target} instantiates itself ({chain}): subckts may not recurse")
     return done
 
 
 def device_count(cell: Subckt, net: Netlist, order: list[str], limit: int) -> int:
-    """Kit devices once every subckt is expanded: counts multiply per subckt, nothing is built."""
+    """Kit device instances once every subckt is expanded: counts multiply per subckt, nothing is
+    built. Each instance counts once here, before its m is known (params counts m)."""
     count: dict[str, int] = {}
     for name in order:
         count[name] = sum(count.get(i.target, 1) for i in net.subckts[name].body if isinstance(i, Instance))
+    return device_bound(cell, count[cell.name], limit)
+
+
+def device_bound(cell: Subckt, devices: int, limit: int) -> int:
+    if devices > limit:
+        raise Rejected(cell.line, f"{cell.name} holds {devices} kit devices once every subckt is expanded: "
+                                  f"at most {limit} (grading.max_devices; a device with m=4 counts 4)")
+    return devices
+
+
+def instance_count(cell: Subckt, net: Netlist, order: list[str], limit: int) -> int:
+    """Subckt instances once every subckt is expanded, counted as devices are: the walk over them
+    (params) is bounded by this. A cell within the device and depth bounds whose subckts each hold
+    a kit device has at most max_devices x (max_depth - 1) of them; past that a subckt holds none."""
+    count: dict[str, int] = {}
+    for name in order:
+        count[name] = sum(1 + count[i.target] for i in _children(net.subckts[name], net))
     if count[cell.name] > limit:
-        raise Rejected(cell.line, f"{cell.name} holds {count[cell.name]} kit devices once every subckt is "
-                                  f"expanded: at most {limit} (grading.max_devices)")
+        raise Rejected(cell.line, f"{cell.name} holds {count[cell.name]} subckt instances once every subckt is "
+                                  f"expanded: at most {limit} (grading.max_devices x grading.max_depth)")
     return count[cell.name]
 
 

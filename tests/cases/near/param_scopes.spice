@@ -1,0 +1,33 @@
+* expect: graded
+* parameters as ngspice scopes them: a forward reference, a name defined twice (the last
+* holds), a default that reads another, a .param that overrides a default, an instance
+* value that overrides both, w={w} passing the helper's w on to the kit's
+.param wpair={wunit*5}
+.param wunit=2u
+.param wunit=4u
+.subckt udamp_ota in_pos in_neg out ibias en vdd vss
+XM6 nbias nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1
+XM5 tail nbias vss vss sg13_lv_nmos w=6u l=4u ng=2 m=1
+XM7 out nbias vss vss sg13_lv_nmos w=32u l=4u ng=8 m=1
+XM1 n1 in_neg tail vss sg13_lv_nmos w=wpair l=4u ng=5 m=1
+XM2 x in_pos tail vss sg13_lv_nmos w=wpair l=4u ng=5 m=1
+Xmir n1 x vdd pmirror wf=4u
+* (M4 is in the mirror)
+Xout out x vdd pcs wt=128u lm=0.5u
+XRz x cz vss rppd w=0.5u l=6u b=0
+XCc cz out cap_cmim w=25u l=25u
+XMen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMsw_b ibias en nbias vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMoff_b nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMoff_x x en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ends udamp_ota
+.subckt pmirror in out vdd params: w={wf*nf} nf=2 wf=1u lm=2u
+.param lm=1u
+XMa in in vdd vdd sg13_lv_pmos w={w} l={lm} ng={nf} m=1
+XMb out in vdd vdd sg13_lv_pmos w={w} l={lm} ng={nf} m=1
+.ends pmirror
+.subckt pcs d g vdd params: wt=1u lm=1u
+.param lm=2u
+XM d g vdd vdd sg13_lv_pmos w=wt l={lm} ng={wt/4u} m=1
+.ends pcs

@@ -1,0 +1,71 @@
+"""What the kit's own netlister writes is graded: the reference cell's schematic view
+(cells/udamp_ota.sch, drawn with the kit's symbols, its .sym beside it giving the port order)
+netlisted by xschem as a subckt, checked (same devices as cells/udamp_ota.spice, m=@m on every
+device, cap_cmim too), and graded by `udamp grade lab2` to the reference's figures."""
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from udamp import kit, sim, spec as specmod
+from udamp.grade import netlist
+
+REPO = Path(__file__).resolve().parents[1]
+SPEC = specmod.load()
+SCHEMATIC = REPO / "cells" / "udamp_ota.sch"
+
+
+def _xschem_netlist(folder: Path) -> Path:
+    """The schematic netlisted as `.subckt udamp_ota <ports>`: xschem writes the top level as a subckt
+    with top_is_subckt set, its ports in the order of the .sym beside the schematic."""
+    home, out = folder / "home", folder / "netlist"
+    home.mkdir()
+    out.mkdir()
+    rc = kit.kit_root() / "libs.tech" / "xschem" / "xschemrc"
+    argv = [kit.require_tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc),
+            "--tcl", "set top_is_subckt 1", "-o", str(out), str(SCHEMATIC)]
+    proc = subprocess.run(argv, cwd=folder, env={**kit.tool_env(), "HOME": str(home)}, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, timeout=60)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    return out / "udamp_ota.spice"
+
+
+def _udamp(*argv, home: Path):
+    return subprocess.run([sys.executable, "-m", "udamp.cli", *map(str, argv)], capture_output=True, text=True,
+                          env={**os.environ, "HOME": str(home)}, cwd=REPO, stdin=subprocess.DEVNULL)
+
+
+def test_the_schematic_view_netlists_to_the_reference_cell(tmp_path):
+    exported = _xschem_netlist(tmp_path)
+    text = exported.read_text()
+    assert f".subckt udamp_ota {' '.join(SPEC.ports)}\n" in text
+    assert "XCc cz out cap_cmim w=25u l=25u m=1" in text and "XRz x cz vss rppd w=0.5u l=6u m=1 b=0" in text
+    checked, reference = netlist.check_file(exported, SPEC), netlist.check_file(sim.CELL_NETLIST, SPEC)
+    assert checked.devices == reference.devices == 15
+
+    def devices(text):
+        """Each device line as name, nodes, model and parameters (m=1 written or not)."""
+        return sorted(" ".join(w for w in line.split() if w != "m=1") for line in text.splitlines()
+                      if line.startswith("x"))
+    assert devices(checked.text) == devices(reference.text)
+
+
+def test_the_schematic_view_is_graded_as_the_reference(tmp_path):
+    exported = _xschem_netlist(tmp_path)
+    home, runs, out = tmp_path / "home", tmp_path / "runs", tmp_path / "class.json"
+    proc = _udamp("grade", "lab2", exported, sim.CELL_NETLIST, "--json", out, "--runs", runs, "--workers", 2,
+                  home=home)
+    assert proc.returncode == 0, proc.stderr[-3000:]
+    recs = {Path(r["file"]).resolve(): r for r in json.loads(out.read_text())}
+    ours, reference = recs[exported.resolve()], recs[sim.CELL_NETLIST.resolve()]
+    assert ours["status"] == reference["status"] == "graded", (ours["reason"], reference["reason"])
+    figures = {(r["kind"], r["figure"]): r["value"] for r in reference["rows"] if r["value"] is not None}
+    assert {(r["kind"], r["figure"]) for r in ours["rows"]} == {(r["kind"], r["figure"]) for r in reference["rows"]}
+    assert {(r["kind"], r["figure"]): r["value"] for r in ours["rows"] if r["value"] is not None} \
+        == pytest.approx(figures, rel=1e-6)
+    binding = [(k, f) for k, f in figures if k == "binding"]
+    assert len(binding) == len(SPEC.grading.labs["lab2"].rows)
+    assert ours["points"] == reference["points"]

@@ -29,7 +29,7 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 | `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at the spec's post-layout points (typ 27 C, slow 125 C, fast -40 C); a table of steps and of figures before and after extraction at each point; the records in `build/signoff/figures.json` |
 | `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
-| `udamp grade lab2 FILE... [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N]` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file over the size bound, which is never read whole), `--csv` a gradebook line each; exits 0 when every file was graded or rejected with a reason, 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes) |
+| `udamp grade lab2 [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N] -- FILE...` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points, and why a row has no figure) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file udamp does not read whole: over the size bound, a link, a FIFO), `--csv` a gradebook line each; an output path that is a hand-in, its `.yaml`, another output or a file udamp did not write is refused before anything runs; exits 0 when every file was graded or rejected with a reason, 1 when udamp itself failed on a hand-in (that one is marked `failed` with the reason, every other is graded), 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes). Put `--` before the files: a shell glob can hand over a file named like an option (`--csv=alice.spice`), which udamp refuses without it |
 | `udamp tile pair [--pattern ABBA\|ABAB] [--fingers 4] [--dummies] [--guard ptap\|ntap] [--device sg13_lv_nmos\|sg13_lv_pmos] [--w 2u] [--l 1u] [--name N] [--out build/tiles]` | a matched pair tile: one placement drives the GDS (`make tile-gds`, `layout/tile_pair.py`) and the SPICE (`udamp.tile.netlist`); then DRC, LVS, the geometric check of the GDS and Magic's C extraction (drain C of A against B), side by side; prints both paths, size and device count, and a table of steps; exits 1 when a gate fails, 2 on a request that cannot work (nothing written) |
 | `udamp tile cap [--unit 20f] [--count 8] [--centroid] [--ratio 1:1] [--dummies] [--name N] [--out build/tiles]` | a 2-D common-centroid array of unit cap_cmim in two groups: the unit sized from the kit's area and perimeter figures and simulated (two methods), then DRC, LVS and the geometric check |
 | `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
@@ -184,21 +184,48 @@ pin instead of the spec's) and their Table 5 figures, in the manual's units in t
 Design keys (Win, L, ...) may be there too; they are checked as numbers, the netlist is what runs.
 With no `.yaml` the spec's conditions hold and no claim earns points.
 
-**Checked before anything runs** (`src/udamp/grade/netlist.py` with syntax, semantics, topology; every rejection names its line and
-one reason; `tests/cases/hostile/` holds a case of each kind, `tests/cases/near/` a near miss of each
-that must be graded): text only (no NUL, UTF-8, no control characters, at most `grading.max_bytes`,
-read no further); exactly one `udamp_ota` with the spec's ports in order; only X instances of the
-kit devices the benches load (sg13_lv_nmos/pmos, rppd, rsil, rhigh, cap_cmim, their nodes and
-instance parameters read from the kit's own files; `mm_ok`, `trise`, `rfmode` and `pre_layout`
-pinned so a hand-in cannot switch off its own mismatch, and junction geometry (`as`, `ad`, `ps`,
-`pd`, `z1`, `z2`, `wmin`) left to the kit, which computes it from w and ng) or of subckts in the file; no control block in any letter case, no
-`.include`, `.lib`, `.model`, `.option` or any card but `.subckt`, `.ends`, `.param`, `.end`; no
-element outside a subckt, no nested or recursive subckt; no `.param` that shadows a kit or bench
-name; values are numbers, names in scope or plain expressions; no device of another kit (or of
-`nokit`); at most `grading.max_devices` devices once expanded and `grading.max_depth` levels (ngspice
-stops finding kit devices at 22); no node 0/gnd inside the cell; every node with a DC path to a
-port. The grader never includes the file: it writes the normalised statements (no comments, lower
-case, one per line) into the hand-in's run folder, and the benches read that.
+**Checked before anything runs** (`src/udamp/grade/netlist.py` with syntax, semantics, params,
+topology; every rejection names its line and one reason; `tests/cases/hostile/` holds a case of each
+kind, `tests/cases/near/` a near miss of each that must be graded): text only (no NUL, UTF-8, no
+control characters, at most `grading.max_bytes`, read no further; CR, LF and CRLF line ends alike);
+exactly one `udamp_ota` with the spec's ports in order; only X instances of the kit devices the
+benches load (sg13_lv_nmos/pmos, rppd, rsil, rhigh, cap_cmim, their nodes and parameters read from
+the kit's own files) or of subckts in the file. Each parameter the kit declares on those devices has
+a class (a test fails on a new one): drawn (`w`, `l`, `ng`, `b`, and `m`, a parallel count, on
+cap_cmim too, as the kit's xschem symbols write it); pinned (`mm_ok`, `trise`, `rfmode`,
+`pre_layout`: a hand-in cannot switch off its own mismatch); layout (`as`, `ad`, `ps`, `pd`, `z1`,
+`z2`, `wmin`: only in an extraction); refused, as it moves the model off what is drawn (`sf`, `ic`
+on cap_cmim, `sw_et` on the resistors). No control block in any letter case, no `.include`, `.lib`,
+`.model`, `.option` or any card but `.subckt`, `.ends`, `.param`, `.end`; no element outside a
+subckt, no nested or recursive subckt; no `.param` that shadows a kit or bench name. Values are
+numbers, names in scope or plain expressions, computed as ngspice will (its scope rules measured):
+a circular or self-referencing `.param`, a value that is not a finite number (a division by zero),
+an `m` that is not a positive integer or sits on a subckt instance (ngspice does not multiply a
+subckt) are refused. No device of another kit (or of `nokit`); at most `grading.max_devices`
+devices once expanded (m=4 counts 4), `grading.max_depth` levels (ngspice stops finding kit devices
+at 22) and their product of subckt instances, counted before any walk over them; no node 0/gnd
+inside the cell; every node with a DC path to a port. The grader never includes the file: it writes
+the normalised statements (no comments, lower case, one per line) into the hand-in's run folder, and
+the benches read that. `cells/udamp_ota.sch` (and `.sym`) draws the reference cell with the kit's
+symbols; `xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set
+top_is_subckt 1' -o DIR cells/udamp_ota.sch` writes it as a hand-in, graded to the reference's
+figures (tested).
+
+**The `.yaml` is read under bounds** (`src/udamp/grade/handin.py`): a regular file (a symbolic link
+or a FIFO is refused, as for the netlist), at most 64 kB, one flat mapping of short scalars (a nested
+value is refused before anything is built, so no alias can expand; no entry over 64 characters, so
+no number of hundreds of digits reaches a constructor), no key twice, claims finite, and Ibias within
+`grading.ibias_range_a` (the spec says why). Every error is that hand-in's rejection with a short,
+escaped excerpt, never a traceback.
+
+**Figures only from a working circuit** (`src/udamp/validity.py`). Beside its figures each bench
+prints what it saw (`STATE` lines: each Monte Carlo sample's offset, where a follower's output sat
+against its input). A Monte Carlo sample whose follower output is outside `grading.follower_window_v`
+of vcm, a follower that does not follow, an enable run whose output never left the band, and a run
+ngspice could not finish (no operating point, a circular parameter, a cut transient) give no figure
+for their rows, and every row without a figure says why, in the table's last column and as `note`
+in the JSON ("output at the rail in 30 of 30 samples", "no operating point: singular matrix
+(ngspice)"). The reference cell's figures are unchanged by these rules (tested at typ, slow, fast).
 
 **Run safely.** Each hand-in has its run folder `runs/grade/<sha256 prefix>/`; each ngspice run has
 its own folder there as HOME, working and scratch folder, its own `.spiceinit` copy, no shell
@@ -214,11 +241,16 @@ the stretch rows as bonus on top of the maximum, and each Table 5 claim within
 open-loop sweep; a test holds them against the exact roots of lab 1's transfer function fed with the
 simulator's own small-signal values).
 
-**A class at once.** All files go in one call; one single-threaded ngspice per worker, a progress
-bar on a terminal (a line per graded hand-in otherwise). Each result is written atomically into the
-hand-in's folder under a key of everything that decides it (spec, benches, points, the `.yaml`,
-udamp's source), so a killed batch resumes without simulating again what was done, and a re-grade
-gives byte-identical JSON (both tested; the same file given twice runs once).
+**A class at once.** All files go in one call (`udamp grade lab2 --json class.json --csv class.csv --
+hand-ins/*.spice`); one single-threaded ngspice per worker, a progress bar on a terminal (a line per
+graded hand-in otherwise). Each hand-in is graded or rejected on its own: a fault anywhere in one
+hand-in's path (its check, its runs, its grade) is recorded as that hand-in's `failed` status with
+the reason, and the batch goes on. Each graded result is written atomically into the hand-in's
+folder under a key of everything that decides it (the netlist's bytes, the `.yaml`'s bytes or its
+absence, spec, benches, points, udamp's source), so a killed batch resumes without simulating again
+what was done, and a re-grade gives byte-identical JSON (both tested; the same file given twice runs
+once). Rejections and failures are never stored: two students who share a netlist never share a
+verdict.
 
 **Generated cases.** `scripts/make_cases.py` writes `tests/cases/sNN.spice` (and `.yaml`) from the
 reference cell with each case's expected verdict per row and its reason (`sNN.expect.yaml`);
@@ -231,7 +263,7 @@ M6 halved (supply current) and a large NMOS gate on nbias (enable time). CI grad
 prints the class table (`build/ci/grade_lab2.txt`).
 
 `--plot F` draws the class: a row per graded hand-in, a column per graded row, pass or fail
-(the generated cases, `udamp grade lab2 tests/cases/s*.spice --plot docs/lab2_class.png`):
+(the generated cases, `udamp grade lab2 --plot docs/lab2_class.png -- tests/cases/s*.spice`):
 
 ![lab 2 class](docs/lab2_class.png)
 
@@ -241,6 +273,15 @@ misses) 19.6 s; 7 ngspice runs per hand-in at the lab's point (lab3, enable, off
 cmrr, pd; lab3's sweep also gives the claims' p2 and zero). The Monte Carlo run grows with the
 device count: the 200-device near miss takes 34 s to grade alone, nearly all of it its Monte
 Carlo run, so a batch starts the largest hand-ins first. Run the script again after a change to the benches.
+
+**Stress run** (`scripts/stress_grade.py`, a script, not a test; measured 2026-12-17 on this
+8-core machine, 8 workers): a class of 200 hand-ins, 20 of them hostile (a YAML bomb, numbers of
+400 and 5000 digits, Ibias = 1 A, a duplicate key, a broken `.yaml` beside a netlist another
+student shares, linked `.yaml` and netlist, a FIFO, CR line ends, a file named `--csv=...`, and the
+tests' hostile netlists), the rest sized variants of the reference cell: 183 graded, 17 rejected,
+none failed or lost, 215 s, peak memory 259 MiB for udamp and its ngspice runs together. Killed
+with SIGKILL once half the results were written and run again, it resumed in 95 s to a CSV equal
+byte for byte to the uninterrupted run's.
 
 ## Matched tiles (`udamp tile pair`, `udamp tile cap`)
 
