@@ -279,8 +279,8 @@ Carlo run, so a batch starts the largest hand-ins first. Run the script again af
 400 and 5000 digits, Ibias = 1 A, a duplicate key, a broken `.yaml` beside a netlist another
 student shares, linked `.yaml` and netlist, a FIFO, CR line ends, a file named `--csv=...`, and the
 tests' hostile netlists), the rest sized variants of the reference cell: 183 graded, 17 rejected,
-none failed or lost, 215 s, peak memory 259 MiB for udamp and its ngspice runs together. Killed
-with SIGKILL once half the results were written and run again, it resumed in 95 s to a CSV equal
+none failed or lost, 214 s, peak memory 257 MiB for udamp and its ngspice runs together. Killed
+with SIGKILL once half the results were written and run again, it resumed in 110 s to a CSV equal
 byte for byte to the uninterrupted run's.
 
 ## Matched tiles (`udamp tile pair`, `udamp tile cap`)
