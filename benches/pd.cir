@@ -4,10 +4,12 @@
 * bias to vss is charged the whole ibias.
 * pd_current_a      = -i(Vdd) + i(Vib) at the operating point (Vib: the pin's ammeter).
 * pd_current_a_xchk = the same current summed from the device terminals: every vdd-connected
-*   device is a PMOS (M3, M4, M9, Men_p, Moff_x) with source and bulk on vdd, and the only device
-*   on the ibias pin is the switch Msw_b (its drain). The PSP model reports terminal currents in
-*   NMOS sense (into the terminal), so the current drawn from vdd is -(ise + ibe) and the pin's
-*   is Msw_b's ide. The two differ by the pA that rshunt (1 Tohm per node) draws.
+*   device is a PMOS (M3, M4, M9, Men_p, Moff_x) with source and bulk on vdd. The ibias pin feeds
+*   Rcas into d6, where the bias diode M6 (its drain) and the switch Msw_b that closes its diode
+*   take it, and the gates of the cascodes M5_cas and M7_cas (tens of pA of gate current at -40 C,
+*   a third of the total there). The PSP model reports terminal currents in NMOS sense (into the
+*   terminal), so the current drawn from vdd is -(ise + ibe) and the pin's is M6's and Msw_b's
+*   ide plus the cascodes' ige. The two differ by the pA that rshunt (1 Tohm per node) draws.
 .include setup.spice
 
 Vdd vdd 0 {vdd}
@@ -38,7 +40,8 @@ let i_m4 = @n.xdut.xm4.nsg13_lv_pmos[ise] + @n.xdut.xm4.nsg13_lv_pmos[ibe]
 let i_m9 = @n.xdut.xm9.nsg13_lv_pmos[ise] + @n.xdut.xm9.nsg13_lv_pmos[ibe]
 let i_men_p = @n.xdut.xmen_p.nsg13_lv_pmos[ise] + @n.xdut.xmen_p.nsg13_lv_pmos[ibe]
 let i_moff_x = @n.xdut.xmoff_x.nsg13_lv_pmos[ise] + @n.xdut.xmoff_x.nsg13_lv_pmos[ibe]
-let i_pin = @n.xdut.xmsw_b.nsg13_lv_nmos[ide]
+let i_d6 = @n.xdut.xm6.nsg13_lv_nmos[ide] + @n.xdut.xmsw_b.nsg13_lv_nmos[ide]
+let i_pin = i_d6 + @n.xdut.xm5_cas.nsg13_lv_nmos[ige] + @n.xdut.xm7_cas.nsg13_lv_nmos[ige]
 let pd_current_a_xchk = -(i_m3 + i_m4 + i_m9 + i_men_p + i_moff_x) + i_pin
 echo FIGURE pd_current_a_xchk $&pd_current_a_xchk
 .endc

@@ -3,11 +3,14 @@
 * 0.5 ns max step (the 20-80 % part of an edge takes ~20 ns).
 * slew_rise_v_per_s / slew_fall_v_per_s: 60 % of the step over the time out takes from its 20 %
 *   to its 80 % point on that edge; slew_v_per_s is the smaller of the two.
-* slew_rise_v_per_s_xchk / slew_fall_v_per_s_xchk / slew_v_per_s_xchk: the peak |d v(out)/dt|
-*   on each edge between its 20 % and 80 % points, and the smaller of the two (a second method
-*   on the same waveform: on a slew-limited edge the peak slope sits at or a little above the
-*   mean slope; a factor of 2 or a swapped edge would show). The window keeps out the ~1 ns
-*   feedthrough spike at each input edge (22 V/us on the fall).
+* slew_rise_v_per_s_xchk / slew_fall_v_per_s_xchk / slew_v_per_s_xchk: the least-squares slope
+*   of v(out) against time over each edge's 20 %-80 % window, and the smaller of the two (a
+*   second method on the same waveform: it reads every point of the window, not two crossing
+*   times, and does not use the step's size; a factor of 2 or a swapped edge would show). For a
+*   window [t1, t2] of length T around tm the slope is the integral of (t - tm) v(out) over T^3/12.
+*   Not the peak slope: with the cascoded tail, the tail node's capacitance adds current early
+*   in an edge, so the peak runs a third above the mean slope on an edge that is still
+*   slew-limited as a whole. The window keeps out the ~1 ns feedthrough spike at each input edge.
 * STATE follow_out_v / follow_in_v: out and in_pos at the operating point before the first edge,
 *   what the bench saw of the circuit, not figures: udamp's validity rule (src/udamp/validity.py)
 *   takes no figure from a follower that does not follow (an output latched at a rail has no
@@ -54,11 +57,14 @@ let slew_v_per_s = min(slew_rise_v_per_s, slew_fall_v_per_s)
 echo FIGURE slew_rise_v_per_s $&slew_rise_v_per_s
 echo FIGURE slew_fall_v_per_s $&slew_fall_v_per_s
 echo FIGURE slew_v_per_s $&slew_v_per_s
-let dvdt = deriv(v(out))
-meas tran dvdt_rise max dvdt from=$&t20_rise to=$&t80_rise
-meas tran dvdt_fall min dvdt from=$&t80_fall to=$&t20_fall
-let slew_rise_v_per_s_xchk = dvdt_rise
-let slew_fall_v_per_s_xchk = -dvdt_fall
+let tm_rise = (t20_rise + t80_rise)/2
+let tm_fall = (t80_fall + t20_fall)/2
+let moment_rise = (time - tm_rise)*v(out)
+let moment_fall = (time - tm_fall)*v(out)
+meas tran m_rise integ moment_rise from=$&t20_rise to=$&t80_rise
+meas tran m_fall integ moment_fall from=$&t80_fall to=$&t20_fall
+let slew_rise_v_per_s_xchk = m_rise / ((t80_rise - t20_rise)^3/12)
+let slew_fall_v_per_s_xchk = -m_fall / ((t20_fall - t80_fall)^3/12)
 let slew_v_per_s_xchk = min(slew_rise_v_per_s_xchk, slew_fall_v_per_s_xchk)
 echo FIGURE slew_rise_v_per_s_xchk $&slew_rise_v_per_s_xchk
 echo FIGURE slew_fall_v_per_s_xchk $&slew_fall_v_per_s_xchk

@@ -2,37 +2,73 @@
 * Ports: in_pos in_neg out ibias en vdd vss. ibias takes an external 10 uA sink current
 * (current flows into the pin); en at vdd = on, en at vss = off.
 * Device names follow the seed lab (M1..M9, Cc, Rz). No M8: the seed lab has none either.
-* Sizing notes (tt, 27 C, measured in ngspice; see README "Design"):
-* - lv NMOS gds/Id is set by DIBL: intrinsic gain ~30 at L=1u, ~45 at L=4u in weak inversion,
-*   so the pair and the current sources use L=4u; that alone buys ~6 dB per stage.
+* Sizing reasons (the diagnosis behind them: README "The op-amp"):
+* - The first stage's common-mode gain is the pair's gds asymmetry (x and n1 at different DC
+*   levels) plus the tail's output conductance. x sits at vdd - Vsg(M9), n1 at vdd - Vsg(M3),
+*   so M3/M4 are sized for M9's Vsg at their own current (M5/2 against M7). Slices of M9 at
+*   L = 0.5 um have W/L 24; at L = 1 um the same Vsg takes W/L 21 (the kit's PMOS Vt moves
+*   with L). A W/L a few percent off either way leaves x - n1 at several mV at one end of the
+*   temperature range, and the CMRR follows that difference, not the mirror's size.
+* - Offset: the mirror M3/M4 set most of the mismatch (its Vt spread referred to the input by
+*   gm3/gm1, which is near 1 since both run near weak inversion, plus its L spread, which the
+*   kit gives per device, not per area). Both shrink only with M3/M4's area and L; W alone
+*   leaves the L term and barely moves gm3. So M3/M4 are long (1 um) rather than slices of M9:
+*   lengthening M9 with them doubles Cgs9 on x, and that pole (Rz with x's capacitance) costs
+*   far more phase than the larger mirror does.
+* - The tail and the output sink are cascodes. At vcm 0.6 V the tail node keeps only 0.23-0.37 V,
+*   so both tail devices run in moderate inversion (wide) and the cascode gates sit one resistor
+*   drop (Rcas in the bias diode's own current, no extra branch) above M6's drain.
+* - lv NMOS gds/Id stays near 0.3 /V at any L, so a longer tail alone buys little; the cascode
+*   divides it by M5_cas's gm*ro instead. M7_cas does the same for the second stage's gain.
 * - lv PMOS fingers stay at or below 4 um: a single 32 um finger simulates at a fifth of the
 *   current of two 16 um fingers in the kit's PSP model, so wide devices are split with ng.
 .subckt udamp_ota in_pos in_neg out ibias en vdd vss
-* bias: diode M6 takes ibias (through XMsw_b); M5 (tail, 1.5x) and M7 (output sink, 8x) mirror it
-XM6 nbias nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1
-XM5 tail nbias vss vss sg13_lv_nmos w=6u l=4u ng=2 m=1
-XM7 out nbias vss vss sg13_lv_nmos w=32u l=4u ng=8 m=1
-* first stage: NMOS pair (weak inversion, gm/Id ~ 17), PMOS mirror; x is its output
+* bias: ibias flows from the pin through Rcas into the diode M6 (its diode closed by XMsw_b);
+* the pin itself is the cascode gate, one Rcas drop above M6's drain. M5 (tail, 1.5x) and M7
+* (output sink, 8x) mirror M6 at its L and finger width, each under a cascode on the pin.
+XRcas ibias d6 vss rppd w=0.5u l=22u b=0
+XM6 d6 nbias s6 vss sg13_lv_nmos w=16u l=2u ng=4 m=1
+XM5 tail_src nbias s5 vss sg13_lv_nmos w=24u l=2u ng=6 m=1
+XM5_cas tail ibias tail_src vss sg13_lv_nmos w=48u l=1u ng=12 m=1
+XM7 out_src nbias s7 vss sg13_lv_nmos w=128u l=2u ng=32 m=1
+XM7_cas out ibias out_src vss sg13_lv_nmos w=256u l=1u ng=64 m=1
+* first stage: NMOS pair (weak inversion, gm/Id ~ 17), PMOS mirror; x is its output.
+* M3/M4 in 3.5 um fingers at L = 1 um: their Vsg at M5/2 equals M9's at M7 (header above).
 XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1
 XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1
-XM3 n1 n1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
-XM4 x n1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
-* second stage: PMOS common source, 80 uA, gm ~ 1.4 mS puts p2 near 3x UGB into 3 pF
+XM3 n1 n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1
+XM4 x n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1
+* second stage: PMOS common source at L = 0.5 um: its gate cap on x, with Rz, sets the pole that
+* limits PM at the fast corner, so it stays short.
 XM9 out x vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 m=1
 * Miller compensation with nulling resistor: x - Rz - cz - Cc - out.
-* Rz (~3.5 kohm) is above 1/gm9, so the zero sits in the left half plane near p2.
+* Rz well above 1/gm9 puts the zero in the left half plane below p2, where it buys phase at the
+* fast corner (low rppd, small Cc) and keeps PM after extraction's capacitance on x and n1.
 * Cc top plate (TopMetal1) on cz; the Metal5 bottom plate's substrate cap lands on out.
-XRz x cz vss rppd w=0.5u l=6u b=0
-XCc cz out cap_cmim w=25u l=25u
-* power-down: en low opens the bias path at the pin (XMsw_b), so the external bias source gives
-* nothing, pulls nbias (every NMOS source gate) to vss and x to vdd (M9 off).
-* XMsw_b at minimum L: the kit's lv NMOS threshold falls with L, so for the same drop at 10 uA a
-* longer switch leaks more with en low, not less; 2u wide keeps the drop a few tens of mV at the
-* slow corner, where nbias sits highest. The drop only costs the bias source headroom: M6 alone
-* sets nbias.
-XMen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* Cc a little above 25 x 25 um: the longer mirror's pole (gm3 over n1's capacitance) sits
+* lower, so the crossover comes down a little to keep its phase. Rz keeps its length, where PM
+* peaks: shorter gives up the zero's lead, longer raises the slow corner's crossover into the
+* pole of Rz with x's capacitance.
+XRz x cz vss rppd w=0.5u l=12u b=0
+XCc cz out cap_cmim w=25.5u l=25.5u
+* power-down: en low opens the foot switches under M6, M5 and M7 and M6's diode connection
+* (XMsw_b), so the pin floats up and the external bias source gives nothing; nbias is pulled to
+* vss and x to vdd (M9 off). The current sources leak with Vgs = 0 at hot, fast corners; a foot
+* switch lifts their source, so each is held at negative Vgs and under body effect.
+* Foot switches at minimum L: the kit's lv NMOS threshold falls with L, so the shortest switch
+* leaks least for its on-resistance. The three feet have one current density (W in M6:M5:M7
+* ratio), so their drops are equal (a few mV) and the mirror ratios stay as they are.
+* Men_n at minimum width: off in power-down with the full supply across it, it leaks by width.
+XMen_n en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMsw_b ibias en nbias vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* closes M6's diode; carries gate current only, so its overdrive never limits ibias
+XMsw_b d6 en nbias vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMoff_b nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMoff_x x en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* stacks the bias diode M6 under the floating pin; full en overdrive carries ibias at 1.08 V
+XMfoot_6 s6 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* stacks the tail source M5 under the pair, whose inputs stay driven in power-down
+XMfoot_5 s5 en vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+* stacks the output sink M7; out floats to vdd in power-down, so this stack sets the leak
+XMfoot_7 s7 en vss vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 .ends udamp_ota

@@ -5,13 +5,21 @@ Run headless:
         klayout -zz -r layout/udamp_ota.py -rd out=build/udamp_ota.gds -rd fault=none
 
 Device sizes (w, l, ng) come from cells/udamp_ota.spice, so the layout follows the netlist.
-Floorplan, bottom to top: two NMOS rows in a ptap ring, then the PMOS row in an NWell with an
-ntap ring; Rz to the right of the NWell, Cc at the far right.
+Floorplan, bottom to top: the NMOS rows in a ptap ring (current sources with their foot switches;
+the cascodes, if any; the pair), then the PMOS row in an NWell with an ntap ring; the resistors
+(Rz, then Rcas if the cell has it) to the right of the NWell, Cc at the far right.
 Routing scheme: every device terminal (gate bar, drain bar on Metal1, source bus on Metal2)
 drops a via stack to one vertical Metal3 line, and every net owns one horizontal Metal4 trunk.
+A drain or source on a net that is some device's source (vss, vdd, tail, the s nets between the
+current sources and their foot switches) drops one line per LINE_W of the device's width instead.
+A via stack is a few vias of 9 ohm each (the kit's extraction deck): one stack carrying the 8x
+output sink's current lifts its source above the diode M6's and the mirror copies less; with
+lines in proportion to width the wiring drop follows the current density, as the feet's own drops
+do, and the mirror ratios survive extraction. Devices narrower than MIN_ACTIV_H are drawn
+centred in that height.
 The trunks lie over the NMOS rows (nothing else there uses Metal4), so no channel area is spent.
 Metal3 runs only vertically and Metal4 only horizontally, so the only rule the router must keep
-is that vertical lines overlapping in y sit a pitch apart in x.
+is that vertical lines overlapping in y, as drawn, sit a pitch apart in x.
 Faults (-rd fault=...): cc_open, pair_spacing, short; each is one small change of this layout.
 """
 
@@ -44,15 +52,24 @@ FAULTS = ("none", "cc_open", "pair_spacing", "short")
 PORTS = ("in_pos", "in_neg", "out", "ibias", "en", "vdd", "vss")
 
 
-# Placement intent (sizes come from the netlist). M1/M2 sit side by side in the upper NMOS row.
-NMOS_ROWS = (("M7", "M5", "Men_n", "Moff_b", "Msw_b"), ("M6", "M1", "M2"))
+# Placement intent (sizes come from the netlist). NMOS rows bottom to top; M1/M2 sit side by side
+# in the top one, each current source beside its foot switch, the cascodes (if the cell has them)
+# in a row of their own above the sources. A listed device the netlist lacks is skipped, and so is
+# a row left empty; a netlist device no list holds stops the generator.
+NMOS_ROWS = (("M7", "Mfoot_7", "M5", "Mfoot_5", "Men_n", "Moff_b"),
+             ("M7_cas", "M5_cas"),
+             ("Msw_b", "M6", "Mfoot_6", "M1", "M2"))
 PMOS_ROW = ("M9", "M3", "M4", "Men_p", "Moff_x")
-# Trunks bottom to top: supplies next to their rings; x next to out for the short fault.
-TRUNK_ORDER = ("vss", "ibias", "nbias", "tail", "in_neg", "in_pos", "n1", "x", "out", "cz", "en",
-               "en_b", "vdd")
+RES_ROW = ("Rz", "Rcas")   # rppd, left to right of the NWell
+# Trunks bottom to top: supplies next to their rings; the nets of the lower NMOS row low and those
+# of Rz and Cc high, so the lines from Rz's heads (fixed in x, over the lower row's right-hand
+# switches) end above every line from that row; x next to out for the short fault.
+TRUNK_ORDER = ("vss", "s7", "s5", "s6", "en", "en_b", "out_src", "tail_src", "ibias", "nbias",
+               "tail", "in_neg", "in_pos", "n1", "d6", "x", "out", "cz", "vdd")
 
 # Geometry (um). Values carry the rule that sets them.
-MIN_SLOT = 2.0      # room for three 0.6 um-pitch verticals over a tiny transistor
+LINE_W = 8.0        # um of device width per vertical on a source net (assign_lines); at 6 um the
+                    # output sink's foot fills the columns the PMOS row's en_b line passes through
 SLOT_GAP = 1.0      # between neighbouring transistors in a row
 CLEAR = 1.0         # ring Activ to transistor shapes (pSD.d, NW.c/NW.d with margin)
 NW_ENC = 0.5        # NWell beyond the ntap Activ (NW.e 0.24)
@@ -61,9 +78,11 @@ GATE_BAR = (-0.52, -0.22)   # M1 gate bar below the Activ: 0.22 to the strips (M
 POLY_BAR = (-0.52, -0.18)   # joins the PCell fingers at -0.18 (Gat.c end cap)
 GATE_CONT = (-0.43, -0.27)  # 0.27 from Activ (Cnt.e 0.14), 0.09 poly enclosure (Cnt.d)
 DRAIN_BAR = (0.22, 0.52)    # M1 drain bar, offset above the Activ top
+MIN_ACTIV_H = 0.5   # a narrower device is drawn centred in this height: the source bus needs
+                    # 0.21 (M2.b) to the gate and drain stacks' Metal2 pads on both sides
 V_PITCH = 0.6       # vertical Metal3 lines: 0.3 wide, 0.3 apart (M3.b 0.21)
 V_WIDTH = 0.30
-V_YMARGIN = 0.4     # y clearance between the ends of vertical lines sharing an x
+V_YGAP = 0.25       # between the drawn ends of vertical lines sharing an x (M3.b 0.21)
 T_PITCH = 0.7       # Metal4 trunks: 0.38 wide (below the M4.e wide-line limit 0.39)
 T_WIDTH = 0.38
 
@@ -94,20 +113,30 @@ def load_devices(spice):
     return devices
 
 
+def present(names, devices):
+    """The listed devices the netlist has, in list order."""
+    return [n for n in names if n in devices]
+
+
 def check_placement(devices):
     """Every netlist device drawn once: a netlist change must not silently drop a device."""
-    placed = [n for row in NMOS_ROWS for n in row] + list(PMOS_ROW)
-    mos = {n for n, d in devices.items() if d["model"].startswith("sg13_lv_")}
-    if sorted(placed) != sorted(mos):
-        fail(f"placement lists {sorted(placed)} but the netlist has MOS {sorted(mos)}")
-    for name in placed:
+    lists = {"sg13_lv_nmos": [n for row in NMOS_ROWS for n in row], "sg13_lv_pmos": PMOS_ROW,
+             "rppd": RES_ROW}
+    placed = [n for names in lists.values() for n in present(names, devices)]
+    listed = sorted(n for n, d in devices.items() if d["model"] != "cap_cmim")
+    if sorted(placed) != listed:
+        fail(f"placement lists hold {sorted(placed)} but the netlist has {listed}")
+    for model, names in lists.items():
+        for name in present(names, devices):
+            if devices[name]["model"] != model:
+                fail(f"{name}: a {devices[name]['model']} where the placement expects {model}")
+    for name in present(lists["sg13_lv_nmos"], devices) + present(PMOS_ROW, devices):
         kind, bulk = devices[name]["model"], devices[name]["nodes"][3]
         if bulk != ("vss" if kind.endswith("nmos") else "vdd"):
             fail(f"{name}: bulk {bulk} cannot be drawn (NMOS bulk = substrate = vss, "
                  "PMOS bulk = NWell = vdd)")
-    for model in ("rppd", "cap_cmim"):
-        if sum(d["model"] == model for d in devices.values()) != 1:
-            fail(f"the layout draws exactly one {model}")
+    if sum(d["model"] == "cap_cmim" for d in devices.values()) != 1:
+        fail("the layout draws exactly one cap_cmim")
 
 
 # ---------------------------------------------------------------- transistors
@@ -124,16 +153,29 @@ def mos_cell(cv, dev):
     return cv.pcell(kind, w=f"{dev['w']:g}u", l=f"{dev['l']:g}u", ng=str(dev["ng"]), m="1")
 
 
+def assign_lines(devices):
+    """Verticals per diffusion terminal, (drain, source), on each MOS: one per LINE_W of width on
+    a net that is some device's source (a supply, or a stack's middle node), one elsewhere."""
+    mos = {n: d for n, d in devices.items() if d["model"].startswith("sg13_lv_")}
+    sources = {d["nodes"][2] for d in mos.values()}
+    for dev in mos.values():
+        n = max(1, int(dev["w"] // LINE_W))
+        dev["lines"] = (n if dev["nodes"][0] in sources else 1, n)
+
+
 def mos_width(cv, dev):
-    """Slot width: the Activ width, at least MIN_SLOT."""
+    """Slot width: the Activ width, at least room for the device's verticals (its gate's and
+    its diffusion lines) a pitch apart and 0.2 in from the slot's sides."""
     activ = cv.shapes_of(mos_cell(cv, dev), "Activ")[0]
-    return max(activ.width(), MIN_SLOT)
+    return max(activ.width(), (1 + sum(dev["lines"])) * V_PITCH + 0.2)
 
 
 def draw_gate_bar(cv, slot, fingers, y0):
-    """Poly bar below the Activ joining all fingers, one contact per finger, Metal1 over it."""
+    """Poly bar below the Activ joining all fingers, one contact per finger, Metal1 over it.
+    Each finger is drawn down to the bar: a narrow device's fingers end above it."""
     cv.box("GatPoly", slot[0], y0 + POLY_BAR[0], slot[1], y0 + POLY_BAR[1])
     for f in fingers:
+        cv.box("GatPoly", f.left, y0 + POLY_BAR[0], f.right, f.bottom)
         cx = f.center().x
         cv.box("Cont", cx - 0.08, y0 + GATE_CONT[0], cx + 0.08, y0 + GATE_CONT[1])
     cv.box("Metal1", slot[0], y0 + GATE_BAR[0], slot[1], y0 + GATE_BAR[1])
@@ -142,43 +184,56 @@ def draw_gate_bar(cv, slot, fingers, y0):
 def draw_drain_bar(cv, slot, drains, y0, w):
     """Drain strips (odd strips) run up into a Metal1 bar above the Activ."""
     for s in drains:
-        cv.box("Metal1", s.left, y0 + w, s.right, y0 + w + DRAIN_BAR[1])
+        cv.box("Metal1", s.left, s.top, s.right, y0 + w + DRAIN_BAR[1])
     return cv.box("Metal1", slot[0], y0 + w + DRAIN_BAR[0], slot[1], y0 + w + DRAIN_BAR[1])
 
 
 def draw_source_bus(cv, slot, sources, y0, w):
-    """Source strips (even strips) join on a Metal2 bus across the middle of the Activ."""
+    """Source strips (even strips) join on a Metal2 bus across the middle of the Activ. Each strip
+    spans the full height w: a narrow device's strip with its via pad is below M1.d's 0.09 um2."""
     ym = y0 + w / 2
     for s in sources:
+        cv.box("Metal1", s.left, y0, s.right, y0 + w)
         cv.via("Metal1", "Metal2", s.center().x, ym)
     cv.box("Metal2", slot[0], ym - 0.15, slot[1], ym + 0.15)
 
 
 def draw_mos(cv, name, dev, x0, y0):
-    """One transistor with Activ bottom at y0 in a slot starting at x0; returns terminals."""
+    """One transistor with Activ bottom at y0 (a narrow one centred in MIN_ACTIV_H above y0) in a
+    slot starting at x0; returns terminals."""
     cell = mos_cell(cv, dev)
     activ = cv.shapes_of(cell, "Activ")[0]
     width = mos_width(cv, dev)
-    trans = pya.DTrans(snap(x0 + (width - activ.width()) / 2 - activ.left), y0)
+    w = max(activ.height(), MIN_ACTIV_H)   # finger width as drawn, or the height it is centred in
+    trans = pya.DTrans(snap(x0 + (width - activ.width()) / 2 - activ.left),
+                       snap(y0 + (w - activ.height()) / 2 - activ.bottom))
     cv.place(cell, trans.disp.x, trans.disp.y)
     slot = (x0, x0 + width)
     strips = cv.shapes_of(cell, "Metal1", trans)
     fingers = cv.shapes_of(cell, "GatPoly", trans)
-    w = activ.height()   # finger width as drawn
     draw_gate_bar(cv, slot, fingers, y0)
     cv.marks["drain_bar:" + name] = draw_drain_bar(cv, slot, strips[1::2], y0, w)
     draw_source_bus(cv, slot, strips[0::2], y0, w)
+    return mos_terms(dev, slot, y0, w)
+
+
+def mos_terms(dev, slot, y0, w):
+    """The gate's terminal spans the slot; the drain's and the source's lines each get an equal
+    share of it, so several lines of one terminal spread along its bar or bus."""
     d, g, s, _ = dev["nodes"]
     lo, hi = slot[0] + 0.2, slot[1] - 0.2
-    return [Term(g, "Metal1", lo, hi, y0 + sum(GATE_BAR) / 2),
-            Term(d, "Metal1", lo, hi, y0 + w + sum(DRAIN_BAR) / 2),
-            Term(s, "Metal2", lo, hi, y0 + w / 2)]
+    terms = [Term(g, "Metal1", lo, hi, y0 + sum(GATE_BAR) / 2)]
+    for net, layer, y, n in ((d, "Metal1", y0 + w + sum(DRAIN_BAR) / 2, dev["lines"][0]),
+                             (s, "Metal2", y0 + w / 2, dev["lines"][1])):
+        share = (hi - lo) / n
+        terms += [Term(net, layer, lo + i * share, lo + (i + 1) * share, y) for i in range(n)]
+    return terms
 
 
 def draw_row(cv, devices, names, x0, y0):
     """A row of transistors sharing the Activ bottom y0; returns (terminals, right edge)."""
     terms, x = [], x0
-    for name in names:
+    for name in present(names, devices):
         terms += draw_mos(cv, name, devices[name], x, y0)
         x += mos_width(cv, devices[name]) + SLOT_GAP
     return terms, x - SLOT_GAP
@@ -186,12 +241,13 @@ def draw_row(cv, devices, names, x0, y0):
 
 def row_height(devices, names):
     """Activ height of the widest finger in the row."""
-    return max(devices[n]["w"] / devices[n]["ng"] for n in names)
+    fingers = [devices[n]["w"] / devices[n]["ng"] for n in present(names, devices)]
+    return max([MIN_ACTIV_H] + fingers)
 
 
-# ---------------------------------------------------------------- Rz and Cc
+# ---------------------------------------------------------------- resistors and Cc
 
-def draw_rz(cv, dev, x0, yc):
+def draw_rppd(cv, dev, x0, yc):
     """rppd lying along x (R90) with its left end at x0, centred on yc; terminals at the heads."""
     cell = cv.pcell("rppd", w=f"{dev['w']:g}u", l=f"{dev['l']:g}u", b=str(dev.get("b", 0)))
     bb = cell.dbbox().transformed(pya.DTrans(1, False, 0, 0))
@@ -229,14 +285,21 @@ def draw_cc(cv, dev, x0, y_top, strap=True):
 
 # ---------------------------------------------------------------- routing
 
+def line_span(y, trunk):
+    """A vertical line's y extent as drawn: 0.1 beyond the via at each end, and at least 0.6
+    long in all (M3.d area), so the router keeps its gap to the metal that is really there."""
+    lo, hi = sorted((y, trunk))
+    return min(lo, hi - 0.4) - 0.1, max(hi, lo + 0.4) + 0.1
+
+
 def assign_columns(terms, trunk_y):
     """Give each terminal a vertical line x inside its range, a pitch from any line it meets."""
     placed = []
     for t in sorted(terms, key=lambda t: (t.xhi - t.xlo, t.xlo)):
-        lo, hi = sorted((t.y, trunk_y[t.net]))
+        lo, hi = line_span(t.y, trunk_y[t.net])
         x = snap(t.xlo)
         while x <= t.xhi + 1e-9:
-            if all(abs(x - px) >= V_PITCH - 1e-9 or hi + V_YMARGIN < plo or phi + V_YMARGIN < lo
+            if all(abs(x - px) >= V_PITCH - 1e-9 or hi + V_YGAP < plo or phi + V_YGAP < lo
                    for px, plo, phi, _ in placed):
                 break
             x = snap(x + 0.05)
@@ -251,8 +314,7 @@ def draw_routes(cv, placed, trunk_y):
     spans = {}
     for x, lo, hi, t in placed:
         cv.stack(t.layer, "Metal3", x, t.y)
-        lo, hi = min(lo, hi - 0.4), max(hi, lo + 0.4)   # keep M3.d area on short lines
-        cv.box("Metal3", x - V_WIDTH / 2, lo - 0.1, x + V_WIDTH / 2, hi + 0.1)
+        cv.box("Metal3", x - V_WIDTH / 2, lo, x + V_WIDTH / 2, hi)
         cv.via("Metal3", "Metal4", x, trunk_y[t.net])
         spans.setdefault(t.net, []).append(x)
     trunks = {}
@@ -285,7 +347,7 @@ def build_nmos(cv, devices):
     """NMOS rows inside a ptap ring whose lower left corner is the origin."""
     x0, terms, right = RING_W + CLEAR + 0.2, [], 0.0
     y0 = RING_W + CLEAR - GATE_BAR[0]
-    for names in NMOS_ROWS:
+    for names in [row for row in NMOS_ROWS if present(row, devices)]:
         t, r = draw_row(cv, devices, names, x0, y0)
         terms, right = terms + t, max(right, r)
         top = y0 + row_height(devices, names) + DRAIN_BAR[1]
@@ -314,17 +376,19 @@ def build_pmos(cv, devices, y_bottom):
 
 def build(cv, devices, fault):
     """Whole cell; returns the Metal4 trunks by net."""
-    rz = next(d for d in devices.values() if d["model"] == "rppd")
     cc = next(d for d in devices.values() if d["model"] == "cap_cmim")
     terms, ptap = build_nmos(cv, devices)
     nets = {t.net for t in terms} | {n for d in devices.values() for n in d["nodes"]}
     band = len(nets) * T_PITCH
     trunk_y = trunk_rows(nets, max(0.0, snap(ptap.center().y - band / 2)))
     p_terms, well, y_prow = build_pmos(cv, devices, snap(ptap.top + WELL_GAP))
-    rz_terms, rz_box = draw_rz(cv, rz, well.right + 2.0, y_prow)
-    cc_terms, _ = draw_cc(cv, cc, max(ptap.right, rz_box.right) + 5.0, well.top,
+    res_terms, res_right = [], well.right
+    for name in present(RES_ROW, devices):
+        t, box = draw_rppd(cv, devices[name], res_right + 2.0, y_prow)
+        res_terms, res_right = res_terms + t, box.right
+    cc_terms, _ = draw_cc(cv, cc, max(ptap.right, res_right) + 5.0, well.top,
                           strap=(fault != "cc_open"))
-    placed = assign_columns(terms + p_terms + rz_terms + cc_terms, trunk_y)
+    placed = assign_columns(terms + p_terms + res_terms + cc_terms, trunk_y)
     trunks = draw_routes(cv, placed, trunk_y)
     label_pins(cv, trunks)
     return trunks
@@ -365,6 +429,7 @@ def main():
     except Exception as exc:   # InputError or a missing parameter: say which and stop
         fail(f"cannot read {spice}: {exc}")
     check_placement(devices)
+    assign_lines(devices)
     cv = cvs.Canvas(CELL, "udamp_ota.py")
     cv.marks = {}   # named shapes the faults edit
     trunks = build(cv, devices, fault)

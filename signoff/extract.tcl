@@ -18,9 +18,10 @@
 #
 # Known limit (Magic 8.3.629): extresist books each coupling cap of a net it splits as a cap to
 # substrate, and ext2spice still writes the coupling caps of nets that keep their label name.
-# On udamp_ota (2026-12) the R+C netlist holds 298 fF in all against 197 fF from C extraction
-# alone, with 77 fF of coupling moved to substrate; lab3 at typ moved by 0.7 % in UGB and
-# 0.3 deg in PM between the two, so the R+C netlist stands. Re-measure when the layout grows.
+# Compared on udamp_ota with a C-only extraction of the same GDS, lab3 at typ moved by under a
+# per cent in UGB and a fraction of a degree in PM between the two, so the R+C netlist stands
+# (README, the post-layout diagnosis, has the node-by-node split). Compare again when the layout
+# changes shape.
 
 proc pex_env {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }

@@ -19,10 +19,14 @@ conditions:
 
 # Each corner pairs a MOS section with the RES and CAP sections of the same speed:
 # slow = slow MOS, high rppd sheet (res_wcs, 286 ohm/sq), +10 % MIM (cap_wcs).
+# The skewed corners (sf: slow NMOS, fast PMOS; fs: the other way) move the devices against each
+# other, not the speed of the whole die: their RES and CAP sections are typical.
 corners:
   typ:  {mos: mos_tt, res: res_typ, cap: cap_typ}
   slow: {mos: mos_ss, res: res_wcs, cap: cap_wcs}
   fast: {mos: mos_ff, res: res_bcs, cap: cap_bcs}
+  sf:   {mos: mos_sf, res: res_typ, cap: cap_typ}
+  fs:   {mos: mos_fs, res: res_typ, cap: cap_typ}
 temps: [-40, 27, 125]   # degC
 
 # Lab 1 (udamp hand lab1): how closely the hand analysis fed with the simulator's own gm, gds and
@@ -56,19 +60,35 @@ rows:
                      at: {thd_vpp: 0.4, thd_freq_hz: 1.0e+6}}
   cmrr_db:          {bench: cmrr,      limit: 70,       unit: dB,  sense: min, kind: stretch,
                      at: {cmrr_freq_hz: 100},
-                     note: "The first stage's common-mode gain, derived in sympy with the tail's output
-                       conductance (udamp hand lab1), gives CMRR1 = 2 gm1 gm3 / (gds5 (gds1 + gds3))
-                       = A1 * 2 gm3 / gds5. At 1.2 V with vcm 0.6 V the tail keeps only 0.25-0.3 V, so
-                       a stacked cascode does not fit, and the lv NMOS keeps gds/Id near 0.3 /V even at
-                       L = 4 um: with A1 about 30 dB and 2 gm3/gds5 about 33 dB the symmetric stage
-                       gives about 63 dB. 70 dB needs gds5/Id5 near 0.12 /V, or a first stage whose
-                       common-mode gain does not rest on one lv NMOS tail."}
+                     note: "The first stage's common-mode gain, from its nodal equations with each
+                       device's own gm and gds and the pair's body effect (derived in sympy, udamp hand
+                       lab1), has two parts of either sign. Drain asymmetry: the tail follows the input
+                       common mode and the pair's drains do not, and gds1 != gds2 turns that into a
+                       differential current, CMRR_asym ~ gm1 / |gds1 - gds2|. With x at vdd - Vsg(M9)
+                       and n1 at vdd - Vsg(M3) some 50-80 mV apart this held the cell near 55 dB; M3/M4
+                       sized for M9's Vsg at their own current put x within a few mV of n1, about 75-86
+                       dB. Tail: CMRR_tail = A1 * 2 gm3 / gds5, only about 50-59 dB with one lv NMOS tail
+                       (A1 about 30 dB; lv NMOS gds/Id stays near 0.3 /V at any L, and vcm 0.6 V leaves
+                       the tail 0.25-0.35 V). The cascode M5_cas divides gds5 by about its
+                       (gm5c + gmb5c)/gds5c, 22-29 dB even on the 0.1-0.2 V it gets in moderate
+                       inversion: the tail's conductance gds5 gds5c / (gm5c + gmb5c + gds5 + gds5c)
+                       gives CMRR_tail about 73-88 dB. The two parts add at worst (1/CMRR = 1/CMRR_asym
+                       + 1/CMRR_tail, a floor above 70 dB); with x a few mV below n1 they partly cancel.
+                       Without the cascode's gain the row is out of reach; with it the row rests on that
+                       gain, lowest at 125 C."}
   pd_current_a:     {bench: pd,        limit: 100.0e-9, unit: A,   sense: max, kind: stretch,
-                     note: "Counted with the ibias pin, the cell draws nA up to 27 C; at 125 C the lv
-                       devices' subthreshold current takes over: the off M9 (its width set by the UGB
-                       and PM rows) leaks across the supply into out, and x, pulled to vdd, leaks
-                       through M2 and the off tail M5. A stacked header on M9 and a tail switch cut
-                       each path about tenfold (the stack effect), at some output swing and area."}
+                     note: "Counted with the ibias pin, the cell draws under a nA up to 27 C; at 125 C the
+                       lv NMOS current sources, whose threshold falls to about 0.1 V at the fast
+                       corner, conduct hundreds of nA at Vgs = 0 (the off M9 into a grounded out, x at
+                       vdd through M2 and the off tail). En low opens a foot switch under each of M6,
+                       M5 and M7: its own leakage lifts the source above it, so each current source
+                       sits at negative Vgs and under body effect, and the shortest foot leaks least
+                       (the lv NMOS threshold falls with L). Out then floats up to vdd (the off M9
+                       leaks more than the output stack sinks), so the current is what the M7 +
+                       Mfoot_7 stack under M7_cas (its gate, the pin, floats up too) sinks at the full
+                       supply: about three quarters of it at the fast corner, 125 C. The pair's tail
+                       stack (in_neg follows out up), the bias diode's stack under the floating pin,
+                       Msw_b and the enable inverter share the rest."}
 
 # A row may be declared out of reach here, and only here, with the hand analysis that shows why
 # and at least three recorded attempts (what was changed, the row's figure at its worst point,
@@ -90,9 +110,10 @@ release: null
 # Grading (udamp grade): what a hand-in may be, what one ngspice run may take, points per lab.
 grading:
   # A hand-in over either bound is rejected before any simulation. The reference cell is about
-  # 2.6 kB and 15 kit devices; its extraction holds 64 (one per finger). A two-stage op-amp drawn
-  # in any sensible style (every finger an instance, dummies) stays inside 200; the device count
-  # also bounds the Monte Carlo run, which re-parses every device for each sample.
+  # 5 kB and 21 kit devices (cascodes and foot switches included); its extraction, checked the same
+  # way, holds 186 (one per finger). A schematic two-stage op-amp, every finger an instance, stays
+  # inside 200; the device count also bounds the Monte Carlo run, which re-parses every device for
+  # each sample.
   max_bytes: 262144
   max_devices: 200
   # ngspice stops finding the kit's devices when they sit deep in subckts (measured with the

@@ -66,8 +66,12 @@ def test_pd_charges_a_cell_that_shunts_its_bias_and_not_one_that_opens_it(tmp_pa
 
 XCHK_BENCHES = ["enable", "offset_mc", "pd", "slew", "thd", "cmrr"]
 # dB figures agree in dB; the rest relatively: 15 % holds a factor of 2 and a swapped edge out
-# (slew's two methods differ by 7 % at typ: the 20-80 % average slope against the peak slope).
+# (slew's two methods, two crossing times against a least-squares fit of the window, differ by 1-2 %).
 DB_TOL, REL_TOL = 1.5, 0.15
+# pd's device sum cannot see what rshunt (1 Tohm from every node) draws from the supplies: about
+# 8 pA with this cell's nodes, a fifth of the figure at slow -40 C. Held as an absolute floor: a
+# factor of 2 on a figure of 40 pA or more still shows.
+ABS_TOL = {"pd_current_a": 10e-12}
 
 
 @pytest.mark.parametrize("bench", XCHK_BENCHES)
@@ -80,7 +84,7 @@ def test_each_figure_agrees_with_its_second_method(tmp_path, bench):
             if name.endswith("_db"):
                 assert b == pytest.approx(a, abs=DB_TOL), (res.point, name)
             else:
-                assert b == pytest.approx(a, rel=REL_TOL), (res.point, name)
+                assert b == pytest.approx(a, rel=REL_TOL, abs=ABS_TOL.get(name, 0.0)), (res.point, name)
         row_names = {r.name for r in SPEC.rows_of(bench)}
         assert row_names <= {n for n, _ in pairs}, (bench, row_names)
 

@@ -136,23 +136,110 @@ def test_written_netlist_holds_kit_devices_sized_by_table5(tmp_path):
 
 
 def test_nodes_and_names_follow_the_cell(tmp_path):
-    """Same instance names and nodes as the signed-off cell, so every bench and probe fits."""
+    """Same instance names and nodes as the signed-off cell, so every bench and probe fits: all but
+    the devices left out for the manual's circuit, the rest on its nets."""
     written = _instances(design.netlist(design.load(LAB1)), tmp_path)
     cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
-    assert set(written) == set(cell)
-    for name, i in cell.items():
-        assert (written[name].nodes, written[name].model) == (i.nodes, i.model), name
+    plain = design.plain(design.read_cell(sim.CELL_NETLIST))
+    assert set(written) == set(cell) - set(plain.left_out)
+    for name, i in written.items():
+        assert (i.nodes, i.model) == ([plain.net(n) for n in cell[name].nodes], cell[name].model), name
 
 
-def test_power_down_lines_are_the_cells_own_verbatim():
-    text = design.netlist(design.load(LAB1))
-    cell_lines = sim.CELL_NETLIST.read_text().splitlines()
-    pd = [l for l in cell_lines if re.match(r"X(Men|Msw|Moff)_", l)]
-    assert pd and pd == design.power_down_lines(sim.CELL_NETLIST)
-    written = text.splitlines()
-    assert all(l in written for l in pd)
-    assert {l.split()[0] for l in written if l.startswith("X")} - set(CORE_MOS) - {"XRz", "XCc"} \
-        == {l.split()[0] for l in pd}
+def _gated_by_en(inst: dict) -> set[str]:
+    """Names of the MOS gated by en or by en's inverse (the drain an NMOS and a PMOS on en share)."""
+    on_en = [i for i in inst.values() if i.nodes[1:2] == ["en"]]
+    en_b = {i.nodes[0] for i in on_en if i.model == "sg13_lv_nmos"} & \
+        {i.nodes[0] for i in on_en if i.model == "sg13_lv_pmos"}
+    return {n for n, i in inst.items() if i.model.startswith("sg13_lv") and i.nodes[1] in {"en", *en_b}}
+
+
+def test_lab1_writes_the_manuals_plain_circuit(tmp_path):
+    """Figure 5 on the cell's power-down: M5's drain is the pair's tail, M7's is out (M9's drain),
+    the ibias pin is M6's diode, one gate for M6, M5 and M7; no device but the core and the cell's
+    power-down devices (all of them, sized as in the cell but the feet), so no cascode is written at
+    the cell's sizes under a design's own."""
+    written = _instances(design.netlist(design.load(LAB1)), tmp_path)
+    cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
+    m = {n: written[n].nodes for n in CORE_MOS}
+    assert m["XM5"][0] == m["XM1"][2] == m["XM2"][2]
+    assert m["XM7"][0] == m["XM9"][0] == "out"
+    assert m["XM6"][0] == "ibias" and m["XM6"][1] == m["XM5"][1] == m["XM7"][1]
+    assert set(written) - set(CORE_MOS) - {"XRz", "XCc"} == _gated_by_en(written) == _gated_by_en(cell)
+    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    for n in _gated_by_en(written) - set(feet):
+        assert (written[n].model, written[n].params) == (cell[n].model, cell[n].params), n
+
+
+def test_a_cell_device_the_writer_cannot_leave_out_is_refused(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(sim.CELL_NETLIST.read_text().replace(
+        ".ends udamp_ota", "XCdec nbias vss cap_cmim w=10u l=10u\n.ends udamp_ota"))
+    with pytest.raises(DesignError, match="XCdec is neither a core device, nor power-down"):
+        design.netlist(design.load(LAB1), cell)
+
+
+def test_power_down_lines_are_the_cells_own_on_the_plain_nets():
+    cell = {l.split()[0]: l for l in sim.CELL_NETLIST.read_text().splitlines() if l.startswith("X")}
+    plain = design.plain(design.read_cell(sim.CELL_NETLIST))
+    pd = design.power_down_lines(sim.CELL_NETLIST)
+    names = [l.split()[0] for l in pd]
+    assert names == [n for n in cell if n in _gated_by_en({i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances})]
+    for line in pd:
+        assert line.split() == [w if "=" in w else plain.net(w) for w in cell[line.split()[0]].split()]
+    written = design.netlist(design.load(LAB1)).splitlines()
+    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    assert all(l in written for l in pd if l.split()[0] not in feet)
+
+
+def test_feet_are_read_from_the_cell():
+    """A foot switch is what stands under a current source's source node, found in the cell."""
+    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
+    assert feet and all(cell[f].nodes[0] == cell[a].nodes[2] for f, above in feet.items() for a in above)
+    assert sorted(a for above in feet.values() for a in above) == ["XM5", "XM6", "XM7"]
+
+
+def _widths(inst) -> dict[str, float]:
+    return {n.upper(): spice_number(i.params["w"]) for n, i in inst.items()}
+
+
+@pytest.mark.parametrize("case, changes", [(LAB1, {}), (CASES / "good_wmirror.yaml", {}),
+                                           (LAB1, {"ibias": "7u"})])
+def test_feet_keep_the_cells_current_density(tmp_path, case, changes):
+    """Each foot carries its source's current (eq. 22-23: M5 and M7 mirror M6 at Ibias) at the
+    density of the cell's own foot at the spec's Ibias: the cell's drop under every source, equal
+    under all three; the cell's nodes, L and model kept, fingers of at most 4 um."""
+    d = design.load(case).replace(**changes)
+    written = _instances(design.netlist(d), tmp_path)
+    cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
+    ours = design.drain_currents(d.ibias, _widths(written))
+    theirs = design.drain_currents(specmod.load().conditions["ibias"], _widths(cell))
+    assert ours["XM5"] == pytest.approx(d.xin * d.ibias) and ours["XM7"] == pytest.approx(d.xout * d.ibias)
+    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    for foot, (src,) in feet.items():
+        density = ours[src] / spice_number(written[foot].params["w"])
+        assert density == pytest.approx(theirs[src] / spice_number(cell[foot].params["w"]), rel=0.01), foot
+        w = spice_number(written[foot].params["w"])
+        assert int(written[foot].params["ng"]) == math.ceil(w / 4e-6 - 1e-9), foot
+        assert (written[foot].nodes, written[foot].model, written[foot].params["l"]) == \
+            (cell[foot].nodes, cell[foot].model, cell[foot].params["l"]), foot
+
+
+def test_the_cells_own_sizes_write_the_cells_own_feet():
+    d = design.load(LAB1).replace(wbias="4u", xin=1.5, xout=8, ibias=specmod.load().conditions["ibias"])
+    written = design.netlist(d).splitlines()
+    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    lines = [l for l in sim.CELL_NETLIST.read_text().splitlines() if l.split()[:1] and l.split()[0] in feet]
+    assert len(lines) == len(feet) and all(l in written for l in lines)
+
+
+def test_a_foot_is_never_below_the_kits_minimum_width(tmp_path):
+    d = design.load(LAB1).replace(ibias="0.1u")
+    inst = _instances(design.netlist(d), tmp_path)
+    kf = design.kit_figures()
+    for foot in design.feet(design.read_cell(sim.CELL_NETLIST)):
+        assert spice_number(inst[foot].params["w"]) == pytest.approx(kf.min_w[inst[foot].model]), foot
 
 
 def test_writer_follows_a_changed_cell(tmp_path):
@@ -177,14 +264,15 @@ def test_a_cell_whose_power_down_does_not_feed_nbias_is_refused_and_nothing_writ
 def test_numbers_are_plain_for_the_lvs_writer(tmp_path):
     src = design.write_netlist(design.load(LAB1), tmp_path / "udamp_ota.spice")
     n = write_lvs_netlist(src, tmp_path / "udamp_ota.cdl")
-    assert n == len(parse_subckt(sim.CELL_NETLIST).instances)
+    left_out = design.plain(design.read_cell(sim.CELL_NETLIST)).left_out
+    assert n == len(parse_subckt(sim.CELL_NETLIST).instances) - len(left_out)
     assert "{" not in src.read_text()
 
 
 def test_rz_zero_writes_no_rppd(tmp_path):
     text = design.netlist(design.load(CASES / "good_rz_zero.yaml"))
     inst = _instances(text, tmp_path)
-    assert "rppd" not in {i.model for i in inst.values()} and "XRz" not in inst
+    assert "XRz" not in inst and not any(i.model == "rppd" and "x" in i.nodes for i in inst.values())
     assert inst["XCc"].nodes == ["x", "out"]
     assert " cz " not in text and "cz\n" not in text
 

@@ -13,6 +13,7 @@ import pytest
 
 from udamp import kit, sim, spec as specmod
 from udamp.grade import kitdevices, netlist, params, semantics
+from udamp.layout_checks import parse_subckt
 
 SPEC = specmod.load()
 CASES = Path(__file__).parent / "cases"
@@ -21,7 +22,10 @@ NEAR = sorted((CASES / "near").glob("*.spice"))
 REFERENCE = sim.CELL_NETLIST
 EXPECT = re.compile(r"\* expect: reject line (\d+): (.+)")
 MAX_DEVICES, MAX_DEPTH = SPEC.grading.max_devices, SPEC.grading.max_depth
-XCC = "XCc cz out cap_cmim w=25u l=25u"
+XCC = next(l for l in REFERENCE.read_text().splitlines() if l.startswith("XCc "))
+XM6 = next(l for l in REFERENCE.read_text().splitlines() if l.startswith("XM6 "))
+# the reference's kit devices, counted from its own lines (each at m=1)
+REF_DEVICES = len(parse_subckt(REFERENCE).instances)
 
 
 def _check(data: bytes, name: str = "") -> netlist.Checked:
@@ -117,8 +121,7 @@ def test_a_kit_parameter_without_a_class_is_refused(monkeypatch):
     new = nmos.__class__(nmos.name, nmos.nodes, nmos.params | {"knob"}, nmos.conduction, nmos.names | {"knob"})
     monkeypatch.setattr(kitdevices, "facts", lambda spec: facts.__class__(
         {**facts.devices, "sg13_lv_nmos": new}, facts.subckts, facts.params, facts.global_params, facts.files))
-    data = _cell(replace=("XM6 nbias nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1",
-                          "XM6 nbias nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 knob=1"))
+    data = _cell(replace=(XM6, XM6 + " knob=1"))
     e = _rejected(data)
     assert e.line == _line(data, "XM6 ") and "not classified" in e.reason
 
@@ -163,13 +166,16 @@ print v(e)[0]
 # ---- m: a parallel count, counted in the device bound ---------------------------------------------
 
 def test_m_is_accepted_on_every_allowed_device_as_the_kits_symbols_write_it():
-    checked = _check((CASES / "near" / "xschem_cap_m.spice").read_bytes())
-    assert checked.devices == 16 and "xcc cz out cap_cmim w=12.5u l=25u m=2" in checked.text
-    assert _check(_cell(replace=(XCC, XCC + " m=1"))).devices == 15
+    near = CASES / "near" / "xschem_cap_m.spice"
+    checked = _check(near.read_bytes())
+    cc = next(l for l in near.read_text().splitlines() if l.startswith("XCc "))
+    assert "m=2" in cc.split() and cc.lower() in checked.text.splitlines()
+    assert checked.devices == REF_DEVICES + 1
+    assert _check(_cell(replace=(XCC, XCC + " m=1"))).devices == REF_DEVICES
 
 
 def test_m_counts_in_the_device_bound_just_inside_and_just_past():
-    inside = 1 + MAX_DEVICES - 15
+    inside = 1 + MAX_DEVICES - REF_DEVICES
     assert _check(_cell(replace=(XCC, f"{XCC} m={inside}"))).devices == MAX_DEVICES
     e = _rejected(_cell(replace=(XCC, f"{XCC} m={inside + 1}")))
     assert e.line == CELL_LINE and f"holds {MAX_DEVICES + 1} kit devices" in e.reason
@@ -184,7 +190,7 @@ def test_m_that_is_not_a_positive_integer_is_refused(m, shown):
 
 
 def test_m_within_rounding_of_an_integer_counts_as_that_integer():
-    assert _check(_cell(replace=(XCC, XCC + " m={0.1*30}"))).devices == 17
+    assert _check(_cell(replace=(XCC, XCC + " m={0.1*30}"))).devices == REF_DEVICES + 2
 
 
 def test_m_on_a_subckt_instance_and_a_subckt_parameter_m_are_refused():
@@ -275,9 +281,9 @@ def test_a_constant_error_is_found_per_instance_with_the_values_it_gives():
     helper = (".subckt pmirror in out vdd params: w=4u ng=1\n.param wfinger={w/(ng-2)}\n"
               "XMa in in vdd vdd sg13_lv_pmos w={w} l=1u ng={ng} m=1\n"
               "XMb out in vdd vdd sg13_lv_pmos w={w} l=1u ng={ng} m=1\n.ends pmirror\n")
-    ok = _cell(replace=("XM3 n1 n1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1\nXM4 x n1 vdd vdd sg13_lv_pmos "
-                        "w=8u l=1u ng=2 m=1", "Xmir n1 x vdd pmirror w=8u ng=4"), after=helper)
-    assert _check(ok).devices == 15
+    mirror = "\n".join(l for l in REFERENCE.read_text().splitlines() if l.startswith(("XM3 ", "XM4 ")))
+    ok = _cell(replace=(mirror, "Xmir n1 x vdd pmirror w=8u ng=4"), after=helper)
+    assert _check(ok).devices == REF_DEVICES
     e = _rejected(ok.replace(b"pmirror w=8u ng=4", b"pmirror w=8u ng=2"))
     assert e.line == _line(ok, ".param wfinger") and "(in xmir, subckt pmirror): division by zero" in e.reason
 
@@ -286,9 +292,9 @@ def test_subckt_instances_are_bounded_before_any_walk_just_inside_and_just_past(
     limit = MAX_DEVICES * MAX_DEPTH
     empty = ".subckt e0 a\n.ends e0\n"
     inside = _cell(extra="".join(f"Xe{i} vss e0\n" for i in range(limit)), after=empty)
-    assert _check(inside).devices == 15
+    assert _check(inside).devices == REF_DEVICES
     walked = []
-    monkeypatch.setattr(params, "device_total", lambda *a: walked.append(a) or 15)
+    monkeypatch.setattr(params, "device_total", lambda *a: walked.append(a) or REF_DEVICES)
     e = _rejected(_cell(extra="".join(f"Xe{i} vss e0\n" for i in range(limit + 1)), after=empty))
     assert e.line == CELL_LINE and f"holds {limit + 1} subckt instances" in e.reason and not walked
     levels = empty + "".join(f".subckt e{i} a\n" + "".join(f"Xe{j} a e{i - 1}\n" for j in range(1000))
@@ -299,9 +305,8 @@ def test_subckt_instances_are_bounded_before_any_walk_just_inside_and_just_past(
 
 def test_a_long_chain_of_definitions_is_evaluated_without_deep_recursion():
     chain = ".param q0=4u\n" + "".join(f".param q{i}={{q{i - 1}*1}}\n" for i in range(1, 5000))
-    data = _cell(before=chain, replace=("XM6 nbias nbias vss vss sg13_lv_nmos w=4u",
-                                        "XM6 nbias nbias vss vss sg13_lv_nmos w=q4999"))
-    assert _check(data).devices == 15
+    data = _cell(before=chain, replace=(XM6, re.sub(r"\bw=\S+", "w=q4999", XM6)))
+    assert _check(data).devices == REF_DEVICES
     e = _rejected(data.replace(b".param q0=4u", b".param q0={q4999}"))
     assert e.line == 1 and "is circular (q0 -> q4999 -> q4998 -> q4997 -> ... -> q2 -> q1 -> q0)" in e.reason
 

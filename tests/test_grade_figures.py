@@ -60,8 +60,8 @@ def _notes(rows, kind="binding") -> dict[str, str]:
 @pytest.mark.parametrize("name, edit, reason", [
     ("singular", lambda t: t.replace(".ends udamp_ota", "Vloop_a out vdd 0\nVloop_b out vdd 0.1\n.ends udamp_ota"),
      "no operating point: singular matrix (ngspice)"),
-    ("circular", lambda t: t.replace("XM6 nbias nbias vss vss sg13_lv_nmos w=4u",
-                                     ".param w_a={w_b*2} w_b={w_a/2}\nXM6 nbias nbias vss vss sg13_lv_nmos w={w_a}"),
+    ("circular", lambda t: re.sub(r"(?m)^(XM6 .*?)\bw=\S+", lambda m: ".param w_a={w_b*2} w_b={w_a/2}\n"
+                                  + m[1] + "w={w_a}", t),
      "circular parameter dependency (ngspice)"),
 ])
 def test_a_run_ngspice_cannot_simulate_gives_no_figure_and_each_row_says_why(tmp_path, name, edit, reason):

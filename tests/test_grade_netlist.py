@@ -11,6 +11,7 @@ import pytest
 
 from udamp import kit, pex, sim, spec as specmod
 from udamp.grade import kitdevices, netlist
+from udamp.layout_checks import parse_subckt
 
 SPEC = specmod.load()
 CASES = Path(__file__).parent / "cases"
@@ -20,6 +21,8 @@ EXPECT = re.compile(rb"\* expect: (?:graded|reject line (\d+): (.+))")
 REFERENCE = sim.CELL_NETLIST
 MAX_BYTES = SPEC.grading.max_bytes
 XM6_LINE = next(n for n, l in enumerate(REFERENCE.read_text().splitlines(), 1) if l.startswith("XM6 "))
+# the reference's kit devices, counted from its own lines (each at m=1)
+REF_DEVICES = len(parse_subckt(REFERENCE).instances)
 # near misses that write the reference cell's very circuit in another style
 SAME_CIRCUIT = ["comments", "continuations", "crlf_tabs_utf8", "end_card", "helper_subckt",
                 "helper_subckt_plain_params", "inline_comments", "param_nonkit", "unused_subckt", "upper_case"]
@@ -36,10 +39,13 @@ def _check(path: Path) -> netlist.Checked:
     return netlist.check_file(path, SPEC, parasitics=path.name.startswith("pex_"))
 
 
-def _cell(*, before: str = "", w6: str = "4u", extra: str = "") -> bytes:
-    """The reference cell with lines before it, M6's width and lines inside it changed."""
-    text = REFERENCE.read_text().replace("XM6 nbias nbias vss vss sg13_lv_nmos w=4u",
-                                         f"XM6 nbias nbias vss vss sg13_lv_nmos w={w6}")
+def _cell(*, before: str = "", w6: str | None = None, extra: str = "") -> bytes:
+    """The reference cell with lines before it, M6's width (w6 as written) and lines inside it
+    changed."""
+    text = REFERENCE.read_text()
+    if w6 is not None:
+        text, n = re.subn(r"(?m)^(XM6 [^\n]*? w=)\S+", lambda m: m[1] + w6, text)
+        assert n == 1
     return (before + text.replace(".ends udamp_ota", extra + ".ends udamp_ota")).encode()
 
 
@@ -69,7 +75,7 @@ def test_near_miss_accepted(path):
 
 def test_device_bound_counts_through_the_hierarchy():
     assert _check(CASES / "near" / "devices_200.spice").devices == SPEC.grading.max_devices
-    assert netlist.check_file(REFERENCE, SPEC).devices == 15
+    assert netlist.check_file(REFERENCE, SPEC).devices == REF_DEVICES
 
 
 # ---- bytes and files ----------------------------------------------------------------------------
@@ -86,7 +92,7 @@ def test_byte_bound_just_inside_and_just_past(tmp_path):
     pad = MAX_BYTES - len(cell)
     inside = cell + b"*" * (pad - 1) + b"\n"
     assert len(inside) == MAX_BYTES
-    assert netlist.check_bytes(inside, SPEC).devices == 15
+    assert netlist.check_bytes(inside, SPEC).devices == REF_DEVICES
     (tmp_path / "past.spice").write_bytes(inside + b"\n")
     with pytest.raises(netlist.Rejected, match=f"over {MAX_BYTES} bytes") as e:
         netlist.check_file(tmp_path / "past.spice", SPEC)
@@ -125,7 +131,7 @@ def test_what_is_no_regular_file_is_rejected_unread(tmp_path):
 def test_first_line_is_a_statement_not_a_title():
     cell = REFERENCE.read_text()
     body = cell[cell.index(".subckt"):]
-    assert netlist.check_bytes(body.encode(), SPEC).devices == 15
+    assert netlist.check_bytes(body.encode(), SPEC).devices == REF_DEVICES
     with pytest.raises(netlist.Rejected) as e:
         netlist.check_bytes(("my op-amp\n" + body).encode(), SPEC)
     assert e.value.line == 1
@@ -136,7 +142,7 @@ def test_first_line_is_a_statement_not_a_title():
 @pytest.mark.parametrize("w6", ["4u", "4e-6", "0.004m", "+4u", "{wa}", "'wa'", "wa", "{2*wa - 4u}",
                                 "{max(wa, 1u)}", "{sqrt(16p)}", "{wa*(1+0)^2}", "{ (wa) / 1 }", "{-wa+8u}"])
 def test_parameter_values_accepted(w6):
-    assert netlist.check_bytes(_cell(before=".param wa=4u\n", w6=w6), SPEC).devices == 15
+    assert netlist.check_bytes(_cell(before=".param wa=4u\n", w6=w6), SPEC).devices == REF_DEVICES
 
 
 @pytest.mark.parametrize("w6, reason", [
@@ -172,7 +178,7 @@ def test_parasitics_do_not_count_as_devices():
     chain = "".join(f"r{i} xr{i} xr{i + 1} 1.5\n" for i in range(SPEC.grading.max_devices + 1))
     split = "rin x xr0 0.1\n" + chain + f"rout xr{SPEC.grading.max_devices + 1} x 0.1\n"
     checked = netlist.check_bytes(_cell(extra=split), SPEC, parasitics=True)
-    assert checked.devices == 15 and checked.text.count("\nr") == SPEC.grading.max_devices + 3
+    assert checked.devices == REF_DEVICES and checked.text.count("\nr") == SPEC.grading.max_devices + 3
 
 
 def test_parasitic_island_with_a_device_is_still_floating():

@@ -17,6 +17,7 @@ import pytest
 import yaml
 
 from udamp import sim, spec as specmod
+from udamp.layout_checks import spice_number
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -259,9 +260,12 @@ def test_measured_second_pole_and_zero_agree_with_the_hand_op_transfer_function(
                          tmp_path, workers=2)
     fitted = lab2.measured_figures(SPEC, rubric, res)
     kf = design.kit_figures()
-    # the reference cell's Rz (rppd 0.5 x 6 um) and Cc (cap_cmim 25 um square), by the kit's figures
-    ss = measured.hand_op_small_signal(res[1].figures, SPEC.conditions["cl"], design.cmim_farad(kf, 25e-6),
-                                       design.rppd_ohm(kf, 0.5e-6, 6e-6))
+    # the reference cell's Rz (rppd) and Cc (cap_cmim) as drawn in it, by the kit's figures
+    cell = design.read_cell(sim.CELL_NETLIST).instances
+    rz_w, rz_l, cc_w, cc_l = (spice_number(cell[n].params[k]) for n, k in
+                              (("XRZ", "w"), ("XRZ", "l"), ("XCC", "w"), ("XCC", "l")))
+    cc = kf.cmim_ca * cc_w * cc_l + kf.cmim_cp * 2 * (cc_w + cc_l)
+    ss = measured.hand_op_small_signal(res[1].figures, SPEC.conditions["cl"], cc, design.rppd_ohm(kf, rz_w, rz_l))
     poles, zeros = evaluate.exact_roots(ss)
     tol = SPEC.hand_op_rel["wp2"]
     assert fitted["p2_hz"] == pytest.approx(abs(poles[1]) / (2 * math.pi), rel=tol)

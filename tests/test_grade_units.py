@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-from udamp import sim, spec as specmod
+from udamp import design, sim, spec as specmod
 from udamp.grade import handin, lab2
+from udamp.layout_checks import parse_subckt
 from udamp.spec import SpecError
 
 SPEC = specmod.load()
@@ -124,7 +125,9 @@ def test_a_missing_figure_fails_its_row_and_earns_nothing():
 
 
 def test_the_generated_cases_are_what_the_script_writes():
-    """tests/cases/sNN.* come from scripts/make_cases.py's one table: an edit by hand shows here."""
+    """tests/cases/sNN.* come from scripts/make_cases.py's one table, and the near misses that hold
+    the reference circuit in another style from the cell: an edit by hand, or a cell resized without
+    running the script, shows here."""
     import importlib.util
     path = Path(__file__).resolve().parents[1] / "scripts" / "make_cases.py"
     spec = importlib.util.spec_from_file_location("make_cases", path)
@@ -132,3 +135,17 @@ def test_the_generated_cases_are_what_the_script_writes():
     sys.modules["make_cases"] = module   # its dataclasses look their module up here
     spec.loader.exec_module(module)
     assert module.stale_files() == []
+
+
+def test_the_no_power_down_case_keeps_only_the_cells_core():
+    """s15 (no power-down) is read from the cell: every device gated by en or en_b gone (the foot
+    switches too, or en low would still switch the cell off), M6 a plain diode and M5, M7 on its
+    gate, all three with their sources on vss."""
+    cases = Path(__file__).resolve().parent / "cases"
+    cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
+    inst = {i.name: i for i in parse_subckt(cases / "s15.spice").instances}
+    assert set(inst) == {n for n, i in cell.items() if i.nodes[1] not in ("en", "en_b")}
+    assert not any({"en", "en_b"} & set(i.nodes) for i in inst.values())
+    d6, g6, s6, _ = inst["XM6"].nodes
+    assert d6 == g6 and s6 == "vss"
+    assert all(inst[n].nodes[1:3] == [g6, "vss"] for n in ("XM5", "XM7"))

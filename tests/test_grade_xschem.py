@@ -12,6 +12,7 @@ import pytest
 
 from udamp import kit, sim, spec as specmod
 from udamp.grade import netlist
+from udamp.layout_checks import parse_subckt
 
 REPO = Path(__file__).resolve().parents[1]
 SPEC = specmod.load()
@@ -42,15 +43,26 @@ def test_the_schematic_view_netlists_to_the_reference_cell(tmp_path):
     exported = _xschem_netlist(tmp_path)
     text = exported.read_text()
     assert f".subckt udamp_ota {' '.join(SPEC.ports)}\n" in text
-    assert "XCc cz out cap_cmim w=25u l=25u m=1" in text and "XRz x cz vss rppd w=0.5u l=6u m=1 b=0" in text
+    cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
+    rz, cc = cell["XRz"], cell["XCc"]
+    # xschem writes m=1 on every device, the Miller cap too, before rppd's b
+    assert f"XCc {' '.join(cc.nodes)} cap_cmim w={cc.params['w']} l={cc.params['l']} m=1" in text
+    assert f"XRz {' '.join(rz.nodes)} rppd w={rz.params['w']} l={rz.params['l']} m=1 b=0" in text
     checked, reference = netlist.check_file(exported, SPEC), netlist.check_file(sim.CELL_NETLIST, SPEC)
-    assert checked.devices == reference.devices == 15
+    assert checked.devices == reference.devices == len(cell)
 
     def devices(text):
         """Each device line as name, nodes, model and parameters (m=1 written or not)."""
         return sorted(" ".join(w for w in line.split() if w != "m=1") for line in text.splitlines()
                       if line.startswith("x"))
     assert devices(checked.text) == devices(reference.text)
+
+
+def test_the_schematic_view_is_what_the_script_writes_from_the_cell():
+    """cells/udamp_ota.sch follows the cell: a cell resized without scripts/make_schematic.py shows here."""
+    proc = subprocess.run([sys.executable, str(REPO / "scripts" / "make_schematic.py"), "--check"], cwd=REPO,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
 
 
 def test_the_schematic_view_is_graded_as_the_reference(tmp_path):

@@ -11,7 +11,7 @@ import pytest
 import sympy as sp
 
 from udamp import design, spec as specmod
-from udamp.hand import derive as d, lab1, vectfit
+from udamp.hand import derive as d, lab1, measured, vectfit
 from udamp.hand.evaluate import SmallSignal, approximation_checks, evaluate, exact_roots
 from udamp.spec import REPO
 
@@ -102,6 +102,33 @@ def test_vector_fit_recovers_known_poles_and_zeros():
     assert fit.gain.real == pytest.approx(2000, rel=1e-6)
     rhp = 2000 * (1 - s / 4e8) / ((1 + s / 6e4) * (1 + s / 3e8))
     assert vectfit.fit(w, rhp).zeros.real == pytest.approx([4e8], rel=1e-6)   # sense kept
+
+
+def _two_stage_with(doublet_pole: float, doublet_zero: float) -> tuple[np.ndarray, np.ndarray]:
+    """A compensated two-stage response (rad/s: wp1 3e4, wu about 1.2e8, zero 1.9e8, wp2 3.8e8) with
+    one more pole-zero pair."""
+    w = 2 * np.pi * np.logspace(0, 10, 401)
+    s = 1j * w
+    h = (4000 * (1 + s / 1.9e8) * (1 + s / doublet_zero)
+         / ((1 + s / 3e4) * (1 + s / 3.8e8) * (1 + s / doublet_pole)))
+    return w, h
+
+
+def test_a_pair_below_the_ugb_is_a_doublet_by_its_spacing_against_wu():
+    """A bias network's pair 7 % apart at a third of wu leaves about 2 % of wu in the loop: a
+    doublet, not the second pole and zero; the same spacing above the UGB is a real bump."""
+    w, h = _two_stage_with(4.0e7, 4.3e7)
+    pz = measured.pole_zero(w, h, 1.2e8)
+    assert len(pz.doublets) == 1 and abs(pz.poles[1]) == pytest.approx(3.8e8, rel=1e-3)
+    assert abs(pz.zeros[0]) == pytest.approx(1.9e8, rel=1e-3)
+    w, h = _two_stage_with(1.2e9, 1.29e9)
+    assert not measured.pole_zero(w, h, 1.2e8).doublets
+
+
+def test_the_dominant_pole_is_never_part_of_a_doublet():
+    w, h = _two_stage_with(1e11, 3.3e4)   # a zero just above wp1, its pole far off the sweep
+    pz = measured.pole_zero(w, h, 1.2e8)
+    assert abs(pz.poles[0]) == pytest.approx(3e4, rel=1e-3) and not pz.doublets
 
 
 def test_hand_op_tolerance_covers_every_quantity_and_catches_a_factor_of_2_and_a_sign():
@@ -205,15 +232,46 @@ def test_nokit_is_a_clear_error(tmp_path):
     assert proc.returncode == 2 and "kit 'nokit' not found" in proc.stderr, proc.stderr
 
 
-def test_the_cmrr_note_holds_for_the_signed_off_cell(tmp_path):
-    """The spec's note on CMRR: the derived first-stage CMRR1 of this topology at 1.2 V stays below
-    the row's 70 dB. Hold that with the cell's own small-signal values, and hold the simulated
-    CMRR (cmrr bench) at or below that symmetric figure."""
+# The CMRR note's hand analysis against the simulation: how close the derived first stage must land
+# on the cmrr bench, and the points it is held at, typical and the hot corner where the cascode's
+# gain is lowest.
+CMRR_NOTE_DB = 3.0
+CMRR_NOTE_POINTS = [("typ", 27.0), ("slow", 125.0)]
+
+
+def _cmrr_terms(f: dict[str, float]) -> dict[str, float]:
+    """The note's terms (dB) from the simulator's own small-signal values (benches/cmrr_op.cir):
+    the derived first stage with every device's own values (signed), its two parts and their sum
+    at the worst sign, and the tail term without the cascode (sympy's symmetric CMRR1)."""
+    g = {k[3:]: abs(v) for k, v in f.items() if k.startswith("op_")}
+    gm5c = g["m5_cas_gm"] + g["m5_cas_gmb"]
+    tail_g = g["m5_gds"] * g["m5_cas_gds"] / (gm5c + g["m5_gds"] + g["m5_cas_gds"])
+    own = {s: g[n] for s, n in ((d.gm1, "m1_gm"), (d.gm2, "m2_gm"), (d.gm3, "m3_gm"), (d.gm4, "m4_gm"),
+                                (d.gds1, "m1_gds"), (d.gds2, "m2_gds"), (d.gds3, "m3_gds"),
+                                (d.gds4, "m4_gds"), (d.gmb1, "m1_gmb"), (d.gmb2, "m2_gmb"))}
+    derived = float(DER.a1_own.subs({**own, d.gds5: tail_g}) / DER.acm1_own.subs({**own, d.gds5: tail_g}))
+    a1 = g["m1_gm"] / (g["m2_gds"] + g["m4_gds"])
+    asym = g["m1_gm"] / abs(g["m1_gds"] - g["m2_gds"])
+    tail = a1 * 2 * g["m3_gm"] / tail_g
+    plain = float(DER.cmrr1.subs({d.gm1: g["m1_gm"], d.gm3: g["m3_gm"], d.gds1: g["m2_gds"],
+                                  d.gds3: g["m4_gds"], d.gds5: g["m5_gds"]}))
+    return {k: 20 * math.log10(abs(v)) for k, v in {"derived": derived, "asym": asym, "tail": tail,
+                                                    "floor": 1 / (1 / asym + 1 / tail), "plain_tail": plain}.items()}
+
+
+@pytest.mark.parametrize("corner, temp", CMRR_NOTE_POINTS)
+def test_the_cmrr_note_holds_for_the_signed_off_cell(tmp_path, corner, temp):
+    """The spec's note on CMRR: the derived first stage (each device's own gm, gds, gmb; the
+    cascoded tail's conductance) lands within CMRR_NOTE_DB of the simulated CMRR (cmrr bench); its
+    two parts, gm1/|gds1 - gds2| and A1 * 2 gm3/gtail, add at worst to a floor the simulation stays
+    on or above, and that floor clears the row; without the cascode's gain the tail term alone
+    (sympy's CMRR1, A1 * 2 gm3/gds5) misses it."""
     from udamp import sim
-    from udamp.hand import measured
-    (op,) = sim.run_points(SPEC, sim.plan(SPEC, "hand_lab1", ["typ"], [27.0]), tmp_path, 1)
-    ss = measured.hand_op_small_signal(op.figures, SPEC.conditions["cl"], 1e-12, 3e3)
-    cmrr1_db = 20 * math.log10(evaluate(ss)["cmrr1"])
-    assert cmrr1_db < SPEC.rows["cmrr_db"].limit
-    (cm,) = sim.run_points(SPEC, sim.plan(SPEC, "cmrr", ["typ"], [27.0]), tmp_path, 1)
-    assert cm.figures["cmrr_db"] <= cmrr1_db + 1.0, (cm.figures["cmrr_db"], cmrr1_db)
+    res = sim.run_points(SPEC, [sim.Point(b, corner, temp) for b in ("cmrr_op", "cmrr")], tmp_path, 2)
+    assert not any(r.error for r in res), [r.error for r in res]
+    terms = _cmrr_terms(res[0].figures)
+    simulated = res[1].figures["cmrr_db"]
+    limit = SPEC.rows["cmrr_db"].limit
+    assert abs(simulated - terms["derived"]) <= CMRR_NOTE_DB, (simulated, terms)
+    assert limit < terms["floor"] <= simulated + 0.5, (simulated, terms)
+    assert terms["plain_tail"] < limit < terms["tail"], terms

@@ -148,11 +148,12 @@ def test_cdl_from_the_cell(tmp_path, capsys):
     assert code == 0
     lines = out.read_text().splitlines()
     assert ".subckt udamp_ota in_pos in_neg out ibias en vdd vss" in lines
-    assert "M1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1" in lines
-    assert "Rz x cz vss rppd w=0.5u l=6u b=0" in lines   # three nodes, numbers only
-    assert "Cc cz out cap_cmim w=25u l=25u" in lines      # first node: TopMetal1 plate
-    assert "Men_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in lines
-    assert sum(line[:1] in "MCR" for line in lines) == 15
+    # The cell writes its lines in the reader's form (rppd with three nodes, numbers only; cap_cmim
+    # with the TopMetal1 plate first), so each X-line comes out with its X dropped, whatever the sizes.
+    cell = [line for line in CELL.read_text().splitlines() if line.startswith("X")]
+    assert cell and [line for line in cell if line[1:] not in lines] == []
+    assert "Rz x cz vss rppd" in " ".join(lines) and "Cc cz out cap_cmim" in " ".join(lines)
+    assert sum(line[:1] in "MCR" for line in lines) == len(cell)
     assert not any(line.startswith("X") for line in lines)
 
 

@@ -60,9 +60,15 @@ def test_device_counts_and_parasitics(wrapped):
 
 
 def test_schematic_summary_counts_instances_and_fingers():
-    s = pex.summary(pex.CELL_NETLIST.read_text())
-    assert s["devices"] == {"sg13_lv_nmos": 8, "sg13_lv_pmos": 5, "rppd": 1, "cap_cmim": 1}
-    assert s["mos_fingers"] == {"sg13_lv_nmos": 24, "sg13_lv_pmos": 38}
+    """Counted again from the cell's X-lines by a regex, so a change of the cell keeps the test
+    and a miscount still fails it."""
+    text = pex.CELL_NETLIST.read_text()
+    s = pex.summary(text)
+    models = re.findall(r"(?m)^X.* (sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim) ", text)
+    assert s["devices"] == {m: models.count(m) for m in set(models)} and models.count("cap_cmim") == 1
+    for model in pex.MOS_MODELS:
+        ng = re.findall(rf"(?m)^X\S+ (?:\S+ ){{4}}{model} .*\bng=(\d+)", text)
+        assert len(ng) == s["devices"][model] and s["mos_fingers"][model] == sum(map(int, ng))
     assert (s["parasitic_r"], s["parasitic_c"], s["parasitic_c_total_f"]) == (0, 0, 0)
 
 

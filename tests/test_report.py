@@ -47,7 +47,7 @@ def test_a_bench_error_fails_even_with_no_rows():
 
 
 def test_an_out_of_reach_declaration_excuses_only_its_row():
-    attempts = (specmod.Attempt("a", 58.0, "fast 27 C"),) * 3
+    attempts = (specmod.Attempt("a", 58.0, "fast 27 C", "fell short"),) * 3
     spec = specmod.Spec(**{**SPEC.__dict__, "out_of_reach": {"pm_deg": specmod.OutOfReach("pm_deg", "why", attempts)}})
     res = [_result({**LAB3_OK, "pm_deg": 58.0, "gain_db": 59.0})]
     fails = report.gate_failures(report.records(spec, res), res)
@@ -83,3 +83,17 @@ def test_worst_case_takes_min_for_min_rows_and_max_for_max_rows():
     lines = {l.split()[0]: l for l in text.splitlines()}
     assert "11 MHz at slow 125 C" in lines["ugb_hz"] and "99 uA at fast -40 C" in lines["supply_current_a"]
     assert "out_offset_v" not in lines
+
+
+def test_figures_at_another_supply_are_information_never_judged():
+    """The brief's rows hold at the spec's vdd: at 1.08 V a figure past a limit fails nothing, and
+    each supply runs in its own folder."""
+    point = Point("lab3", "typ", 27.0, overrides=(("vdd", 1.08),))
+    res = [Result(point, {**LAB3_OK, "pm_deg": 40.0})]
+    recs = report.records(SPEC, res)
+    assert {r.kind for r in recs} == {"info"} and {r.passed for r in recs} == {None}
+    assert report.gate_failures(recs, res) == []
+    assert point.tag == "lab3_typ_27_1.08V" and Point("lab3", "typ", 27.0).tag == "lab3_typ_27"
+    assert "typ@1.08V" in report.table(recs)
+    text = sim.render_setup(SPEC, point)
+    assert "vdd=1.08" in text and f"vdd={SPEC.conditions['vdd']:g}" not in text

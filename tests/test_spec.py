@@ -1,10 +1,12 @@
 """The spec file against the brief, and every row's checker just past and just inside its limit."""
 import math
+import re
 
 import pytest
 import yaml
 
 from udamp import char, design, sim, spec as specmod
+from udamp.layout_checks import parse_subckt
 from udamp.spec import Row, SpecError
 from udamp.tile import capsim, drainsim
 
@@ -29,6 +31,8 @@ BRIEF_CORNERS = {
     "typ": ("mos_tt", "res_typ", "cap_typ"),
     "slow": ("mos_ss", "res_wcs", "cap_wcs"),
     "fast": ("mos_ff", "res_bcs", "cap_bcs"),
+    "sf": ("mos_sf", "res_typ", "cap_typ"),
+    "fs": ("mos_fs", "res_typ", "cap_typ"),
 }
 
 
@@ -98,9 +102,21 @@ def test_a_row_with_a_revision_field_is_refused(tmp_path):
             _spec_file_with(tmp_path, "cmrr_db", **extra)
 
 
+# a device of the cell as a note names it: M9, M5_cas, Mfoot_7
+NOTE_DEVICE = re.compile(r"\bM(?:\d+|[a-z]+_)\w*")
+
+
 def test_the_hard_rows_carry_their_hand_analysis_as_a_note():
+    """Each note is a hand analysis of the cell as it is drawn: it names the devices its terms rest
+    on, and every device it names is one of the signed-off cell's (a note left behind by a redesign
+    names a device that is gone, or none). tests/test_hand.py holds the CMRR note's terms against
+    the simulation."""
+    cell = {i.name.upper() for i in parse_subckt(sim.CELL_NETLIST, SPEC.cell).instances}
     for name in ("cmrr_db", "pd_current_a"):
-        assert len(SPEC.rows[name].note) > 200, name
+        note = SPEC.rows[name].note
+        named = set(NOTE_DEVICE.findall(note))
+        assert len(note) > 200 and named, name
+        assert {f"X{n.upper()}" for n in named} <= cell, (name, sorted(named))
 
 
 def test_conditions_corners_temps_match_the_brief():
@@ -203,9 +219,9 @@ def _with_out_of_reach(tmp_path, entry):
     return specmod.load(path)
 
 
-ATTEMPTS = [{"tried": "a self-cascode tail", "worst": 55.1, "where": "slow 125 C"},
-            {"tried": "L = 8u tail", "worst": 57.3, "where": "slow 125 C"},
-            {"tried": "a PMOS input pair", "worst": 56.0, "where": "fast 125 C"}]
+ATTEMPTS = [{"tried": "a self-cascode tail", "worst": 55.1, "where": "slow 125 C", "why": "no headroom"},
+            {"tried": "L = 8u tail", "worst": 57.3, "where": "slow 125 C", "why": "DIBL"},
+            {"tried": "a PMOS input pair", "worst": 56.0, "where": "fast 125 C", "why": "the brief's pair is NMOS"}]
 
 
 def test_an_out_of_reach_row_needs_its_analysis_and_three_attempts(tmp_path):
@@ -217,13 +233,17 @@ def test_an_out_of_reach_row_needs_its_analysis_and_three_attempts(tmp_path):
                          ({"analysis": "why", "attempts": [*ATTEMPTS[:2], {"tried": "x", "where": "typ 27 C"}]},
                           "attempt 3 needs"),
                          ({"analysis": "why", "attempts": [*ATTEMPTS[:2], {**ATTEMPTS[2], "worst": "56 dB"}]},
-                          "attempt 3 needs")):
+                          "attempt 3 needs"),
+                         ({"analysis": "why", "attempts": [*ATTEMPTS[:2], {**ATTEMPTS[2], "why": ""}]},
+                          "why it fell short"),
+                         ({"analysis": "why", "attempts": [*ATTEMPTS[:2], {**ATTEMPTS[2], "tried": "L = 8u tail"}]},
+                          "a technique of its own")):
         with pytest.raises(SpecError, match=match):
             _with_out_of_reach(tmp_path, entry)
 
 
 def test_the_best_attempt_is_the_highest_on_a_min_row_and_the_lowest_on_a_max_row():
-    attempts = tuple(specmod.Attempt(a["tried"], a["worst"], a["where"]) for a in ATTEMPTS)
+    attempts = tuple(specmod.Attempt(a["tried"], a["worst"], a["where"], a["why"]) for a in ATTEMPTS)
     declared = specmod.OutOfReach("x", "why", attempts)
     assert declared.best(Row("x", "b", 70, "dB", "min", "stretch")).worst == 57.3
     assert declared.best(Row("x", "b", 50, "dB", "max", "stretch")).worst == 55.1

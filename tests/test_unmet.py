@@ -74,15 +74,24 @@ def test_a_run_that_meets_every_row_at_both_stages_lists_no_figure():
 def test_a_row_just_past_its_limit_at_one_point_is_listed_with_its_worst_figure_and_where(figure, value):
     items = _missed(unmet.figure_items(SPEC, _records({(figure, "slow", 125.0): value}) + _post()))
     assert len(items) == 1 and items[0].name.startswith(figure) and "pre-layout" in items[0].name
-    assert "at slow 125 C" in items[0].detail and "1 of 9 points" in items[0].detail
+    assert "at slow 125 C" in items[0].detail and f"1 of {len(POINTS)} points" in items[0].detail
     assert items[0].binding == (SPEC.rows[figure].kind == "binding")
+
+
+def test_a_figure_at_another_supply_never_enters_the_list(tmp_path):
+    """1.08 V is information: a PM of 40 deg there is not a miss, read back from a run folder too."""
+    low = report.records(SPEC, [Result(Point("lab3", "slow", 125.0, overrides=(("vdd", 1.08),)),
+                                       {**GOOD["lab3"], "pm_deg": 40.0})])
+    assert unmet.figure_items(SPEC, _records() + _post() + low) == []
+    run = _run(tmp_path, _records() + _post() + low)
+    assert unmet.figure_items(SPEC, run.records) == []
 
 
 def test_the_worst_point_is_the_lowest_of_a_min_row_and_the_highest_of_a_max_row():
     recs = _records({("cmrr_db", "typ", 27.0): 60.0, ("cmrr_db", "slow", 125.0): 50.0,
                      ("pd_current_a", "fast", 125.0): 260e-9, ("pd_current_a", "typ", 125.0): 110e-9})
     items = {i.name.split()[0]: i.detail for i in unmet.figure_items(SPEC, recs + _post())}
-    assert items["cmrr_db"].startswith("worst 50 dB at slow 125 C") and "2 of 9" in items["cmrr_db"]
+    assert items["cmrr_db"].startswith("worst 50 dB at slow 125 C") and f"2 of {len(POINTS)}" in items["cmrr_db"]
     assert items["pd_current_a"].startswith("worst 260 nA at fast 125 C")
 
 
@@ -104,9 +113,9 @@ def test_the_verdict_stored_with_a_figure_is_not_trusted():
 
 
 def _declared(row="cmrr_db"):
-    attempts = (specmod.Attempt("a self-cascode tail", 55.1, "slow 125 C"),
-                specmod.Attempt("L = 8u tail", 57.3, "slow 125 C"),
-                specmod.Attempt("PMOS input pair", 56.0, "fast 125 C"))
+    attempts = (specmod.Attempt("a self-cascode tail", 55.1, "slow 125 C", "fell short"),
+                specmod.Attempt("L = 8u tail", 57.3, "slow 125 C", "fell short"),
+                specmod.Attempt("PMOS input pair", 56.0, "fast 125 C", "fell short"))
     return replace(SPEC, out_of_reach={row: specmod.OutOfReach(row, "CMRR1 = A1 * 2 gm3/gds5", attempts)})
 
 

@@ -77,6 +77,8 @@ def _parser() -> argparse.ArgumentParser:
     s.add_argument("bench", help="bench name: a file benches/<bench>.cir")
     s.add_argument("--corners", type=_names, default=["typ"], help="comma list, e.g. typ,slow,fast")
     s.add_argument("--temp", type=_floats, default=[27.0], help="comma list in degC, e.g. -40,27,125")
+    s.add_argument("--vdd", type=_floats, help="comma list of supplies in V, e.g. 1.08,1.32 (default: the spec's); "
+                   "figures at a supply other than the spec's are printed as information, never judged")
     s.add_argument("--dut", type=Path, help="netlist holding subckt udamp_ota, checked as a hand-in is before it "
                    "runs (default: cells/udamp_ota.spice)")
     s.add_argument("--extracted", action="store_true", help="the --dut netlist is an extraction: its parasitic "

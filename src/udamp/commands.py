@@ -14,11 +14,15 @@ from . import report, sim, spec as specmod
 def sim_cmd(args: Namespace) -> int:
     spec = specmod.load()
     dut = _checked_dut(spec, args) if args.dut else sim.CELL_NETLIST
-    points = sim.plan(spec, args.bench, args.corners, args.temp, dut)
+    supplies = [None if v == spec.conditions["vdd"] else v for v in args.vdd or [None]]
+    points = [p for v in supplies for p in sim.plan(
+        spec, args.bench, args.corners, args.temp, dut, overrides=None if v is None else {"vdd": v})]
     results = sim.run_points(spec, points, args.runs / args.bench, args.workers)
     recs = report.records(spec, results, report.POST if args.extracted else report.PRE)
     print(report.table(recs))
-    worst = report.worst_case(recs) or f"(no spec row is measured by {args.bench}: a cross-check bench)"
+    worst = report.worst_case(recs) or (
+        "(every point is off the spec's supply: information only)" if None not in supplies
+        else f"(no spec row is measured by {args.bench}: a cross-check bench)")
     print(f"\nworst case of each row over {len(points)} points:\n{worst}")
     if args.json:
         report.write_json(recs, args.json)

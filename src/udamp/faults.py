@@ -23,8 +23,10 @@ class Fault:
 FAULTS = (
     Fault("rz_short", "spec", "Rz shorted: Cc straight from x to out (PM falls)",
           (r"(?m)^XRz .*\n(XCc) cz out", r"* Rz shorted by the fault\n\1 x out")),
-    Fault("m9_shrunk", "spec", "second-stage M9 shrunk from 128u/32 fingers to 16u/4 fingers (UGB, PM fall)",
-          (r"(?m)^(XM9 out x vdd vdd sg13_lv_pmos) w=128u l=0.5u ng=32", r"\1 w=16u l=0.5u ng=4")),
+    # 4u/1 finger, not 16u/4 as before issue 15: with the cascoded output sink the cell keeps 64 dB
+    # of gain and every lab3 row at 16u/4 fingers, and at 8u/2 the PM misses by only 1.5 deg
+    Fault("m9_shrunk", "spec", "second-stage M9 shrunk from 128u/32 fingers to 4u/1 finger (gain, UGB, PM fall)",
+          (r"(?m)^(XM9 out x vdd vdd sg13_lv_pmos) w=128u l=0.5u ng=32", r"\1 w=4u l=0.5u ng=1")),
     Fault("cc_open", "lvs", "Cc's top plate strap removed in the layout"),
     Fault("pair_spacing", "drc", "a spacing cut in the input pair's layout"),
     Fault("short", "lvs", "two nets bridged by metal in the layout"),

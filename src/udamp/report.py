@@ -34,6 +34,7 @@ class Record:
     op: str = ""       # the row's comparison as the brief writes it: >=, <=, > or <
     stage: str = PRE   # pre-layout (the cell's netlist) or post-layout (an extraction)
     note: str = ""     # why there is no value (empty when there is one)
+    vdd: float | None = None   # the supply when off the spec's: the rows hold at the spec's, so info
 
 
 def eng(value: float | None, unit: str) -> str:
@@ -63,9 +64,10 @@ def _record(spec: Spec, res: Result, name: str, row: Row | None, stage: str) -> 
     p = res.point
     value = res.figures.get(name)
     note = "" if value is not None else res.why_missing(name)
-    if row is None:
-        return Record(p.bench, name, p.corner, p.temp, value, None, unit_of(name), "", "info", None, False,
-                      stage=stage, note=note)
+    if row is None or p.vdd is not None:
+        # a figure no row judges, or any figure at another supply than the brief's: information
+        return Record(p.bench, name, p.corner, p.temp, value, None, row.unit if row else unit_of(name), "", "info",
+                      None, False, stage=stage, note=note, vdd=p.vdd)
     return Record(p.bench, name, p.corner, p.temp, value, row.limit, row.unit, row.sense, row.kind,
                   row.passes(value), name in spec.out_of_reach, row.op, stage, note)
 
@@ -105,7 +107,8 @@ def table(recs: list[Record]) -> str:
         else:
             verdict = ("pass" if r.passed else "FAIL") + (f" ({r.kind})" if r.kind != "binding" else "")
             verdict += " [out of reach]" if r.out_of_reach else ""
-        lines.append(f"{r.figure:<18} {r.corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  "
+        corner = r.corner if r.vdd is None else f"{r.corner}@{r.vdd:g}V"
+        lines.append(f"{r.figure:<18} {corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  "
                      f"{limit_text(r.op, r.limit, r.unit):>16}  {verdict}" + (f"  ({r.note})" if r.note else ""))
     return "\n".join(lines)
 

@@ -55,7 +55,13 @@ class Point:
     @property
     def tag(self) -> str:
         t = f"{self.temp:g}".replace("-", "m")
-        return f"{self.bench}_{self.corner}_{t}"
+        supply = f"_{self.vdd:g}V" if self.vdd is not None else ""
+        return f"{self.bench}_{self.corner}_{t}{supply}"
+
+    @property
+    def vdd(self) -> float | None:
+        """The supply when the point moves it off the spec's (None: the spec's)."""
+        return dict(self.overrides).get("vdd")
 
 
 @dataclass

@@ -50,9 +50,10 @@ class Row:
 
 @dataclass(frozen=True)
 class Attempt:
-    tried: str      # what was changed
+    tried: str      # what was changed: a technique of its own, not another size of an earlier one
     worst: float    # the row's figure at its worst point after the change
     where: str      # that point
+    why: str        # why it fell short
 
 
 @dataclass(frozen=True)
@@ -196,10 +197,13 @@ def _out_of_reach(name: str, d: dict, rows: dict[str, Row]) -> OutOfReach:
                         f"{OUT_OF_REACH_ATTEMPTS} are needed (what was tried, its worst figure, where)")
     out = []
     for i, a in enumerate(attempts, 1):
-        if not (isinstance(a, dict) and _text(a, "tried") and _text(a, "where")
+        if not (isinstance(a, dict) and _text(a, "tried") and _text(a, "where") and _text(a, "why")
                 and isinstance(a.get("worst"), (int, float)) and not isinstance(a.get("worst"), bool)):
-            raise SpecError(f"out_of_reach {name}: attempt {i} needs tried, worst (a number) and where")
-        out.append(Attempt(_text(a, "tried"), float(a["worst"]), _text(a, "where")))
+            raise SpecError(f"out_of_reach {name}: attempt {i} needs tried, worst (a number), where and why "
+                            "(why it fell short)")
+        out.append(Attempt(_text(a, "tried"), float(a["worst"]), _text(a, "where"), _text(a, "why")))
+    if len({a.tried for a in out}) < len(out):
+        raise SpecError(f"out_of_reach {name}: two attempts record the same change; each is a technique of its own")
     return OutOfReach(name, analysis, tuple(out))
 
 

@@ -125,7 +125,8 @@ def figure_items(spec: Spec, records: list[report.Record]) -> list[Item]:
     for stage, names in ((report.PRE, list(spec.rows)), (report.POST, list(spec.post_rows))):
         for name in names:
             row = spec.rows[name]
-            recs = [r for r in records if r.figure == name and r.stage == stage]
+            # a figure at another supply than the spec's is information: the rows hold at the spec's
+            recs = [r for r in records if r.figure == name and r.stage == stage and r.vdd is None]
             if name in spec.out_of_reach:
                 items += [_out_of_reach(spec, name, recs, stage)] if stage == report.PRE else []
                 continue

@@ -3,16 +3,16 @@ case: s01
 change: "the reference cell, unchanged"
 ibias: 1.0e-05
 rows:
-  gain_db: {verdict: pass, why: "two stages on L = 4u NMOS current sources: A1 = gm1/(gds2 + gds4) and A2 = gm9/(gds9 + gds7) about 33 dB each, so about 65 dB, above 60"}
-  ugb_hz: {verdict: pass, why: "UGB = gm1/(2 pi Cc): the pair in weak inversion (7 uA each, gm/Id ~ 16.6, gm1 ~ 116 uS) into Cc ~ 1 pF gives ~ 18 MHz, above 10"}
-  pm_deg: {verdict: pass, why: "p2 = gm9/(2 pi (CL + C2)) with gm9 ~ 1.4 mS sits ~ 4x above the UGB, and Rz (~ 3.2 kohm) > 1/gm9 (0.71 kohm) puts the zero 1/(Cc (Rz - 1/gm9)) in the left half plane near p2, a lead of atan(wu/wz): PM ~ 69 deg, above 60"}
-  supply_current_a: {verdict: pass, why: "ibias 10 uA + tail (1.5x M6) 15 uA + output sink (8x) 80 uA ~ 105 uA, below 150"}
-  enable_time_s: {verdict: pass, why: "power-up charges the bias line (M5, M6, M7 gates, ~ 1 pF) from ibias to Vgs6 (~ 0.45 V) in ~ 50 ns, then the follower settles with tau = 1/(2 pi UGB) ~ 9 ns (0.1 % in ~ 7 tau): ~ 0.15 us, below 1"}
-  offset_sigma_v: {verdict: pass, why: "Pelgrom: pair 80 um2 0.62 mV, mirror 8 um2 1.1 mV x gm3/gm1 = 0.8 mV: ~ 1 mV, below 2 mV"}
-  slew_v_per_s: {verdict: pass, why: "stretch: tail 15 uA into Cc 1 pF = 15 V/us at x, output sink 80 uA into CL + Cc 4 pF = 20 V/us: ~ 13 V/us, above 5"}
-  thd_pct: {verdict: pass, why: "stretch: at 1 MHz the loop gain is ~ UGB/1 MHz ~ 17 and every device keeps its saturation over the 0.4-0.8 V swing: a fraction of 1 %"}
-  cmrr_db: {verdict: fail, why: "stretch, fails on the reference too: CMRR1 = A1 * 2 gm3/gds5 with one L = 4u NMOS tail holding 0.3 V gives ~ 53 dB against the 70 dB limit (the spec's note: no cascode fits at 1.2 V)"}
-  pd_current_a: {verdict: pass, why: "stretch: en low opens Msw_b (the bias source gives nothing), pulls nbias to vss and x to vdd: nA of subthreshold leakage at 27 C, below 100 nA"}
+  gain_db: {verdict: pass, why: "two stages: A1 = gm1/(gds2 + gds4) ~ 29 dB, and M9 into the cascoded sink (M7 under M7_cas: gds7 gds7c/gm7c, far below gds9), A2 ~ gm9/gds9 ~ 42 dB: ~ 72 dB, above 60"}
+  ugb_hz: {verdict: pass, why: "UGB = gm1/(2 pi Cc): the pair in weak inversion (6.9 uA each, gm/Id ~ 16.7, gm1 ~ 115 uS) into Cc ~ 1 pF gives ~ 19 MHz, above 10"}
+  pm_deg: {verdict: pass, why: "Rz (~ 6.2 kohm) far above 1/gm9 (~ 0.77 kohm) puts the zero 1/(Cc (Rz - 1/gm9)) in the left half plane at ~ 27 MHz, near the UGB: a lead of atan(wu/wz) ~ 35 deg, while p2 and Rz's own pole sit together near 60 MHz: PM ~ 77 deg, above 60"}
+  supply_current_a: {verdict: pass, why: "ibias 10 uA + tail (1.5x M6) ~ 14 uA + output sink (8x) ~ 74 uA (both a little under their ratio: their drains sit lower than M6's) ~ 97 uA, below 150"}
+  enable_time_s: {verdict: pass, why: "power-up closes the feet and M6's diode (Msw_b); ibias charges the bias line (the sources' gates through Msw_b, the cascodes' on the pin) to Vgs6 (~ 0.45 V), then the follower settles with tau = 1/(2 pi UGB) ~ 8 ns (0.1 % in ~ 7 tau): ~ 0.1 us, below 1"}
+  offset_sigma_v: {verdict: pass, why: "Pelgrom: pair 80 um2 0.62 mV, mirror 21 um2 0.7 mV x gm3/gm1 (~ 1, both near weak inversion): ~ 1 mV, below 2 mV"}
+  slew_v_per_s: {verdict: pass, why: "stretch: tail ~ 14 uA into Cc 1 pF = 14 V/us at x, output sink ~ 74 uA into CL + Cc 4 pF = 18 V/us: ~ 11 V/us, above 5"}
+  thd_pct: {verdict: pass, why: "stretch: at 1 MHz the loop gain is ~ UGB/1 MHz ~ 19 and every device keeps its saturation over the 0.4-0.8 V swing: a fraction of 1 %"}
+  cmrr_db: {verdict: pass, why: "stretch: the pair's drains balanced (x within a few mV of n1: gm1/|gds1 - gds2| ~ 90 dB) and the tail cascoded (A1 * 2 gm3 (gm5c + gmb5c) ro5c ro5 ~ 82 dB, the spec's note): ~ 84 dB, above 70"}
+  pd_current_a: {verdict: pass, why: "stretch: en low opens M6's diode (Msw_b: the bias source gives nothing) and the foot switches under M6, M5 and M7, pulls nbias to vss and x to vdd: under a nA of subthreshold leakage at 27 C, below 100 nA"}
 claims:
   gain_db: {verdict: pass, why: "claimed as measured for this design; inside the gain_db tolerance"}
   ugb_hz: {verdict: pass, why: "claimed as measured for this design; inside the ugb_hz tolerance"}

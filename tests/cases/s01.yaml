@@ -2,9 +2,9 @@
 # lab 2 hand-in design file: Ibias and the Table 5 claims (plain numbers in the units the keys name)
 name: s01
 Ibias: 10u
-Gain_dB: 65.5
-UGB_MHz: 17.6
-PM_deg: 69.2
-P2_MHz: 88.7
-Zero_MHz: 62.8
-Ptot_uW: 127.5
+Gain_dB: 71.8
+UGB_MHz: 19
+PM_deg: 77
+P2_MHz: 59.9
+Zero_MHz: 27.4
+Ptot_uW: 117

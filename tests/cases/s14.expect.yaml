@@ -12,4 +12,4 @@ rows:
   slew_v_per_s: {verdict: fail, why: "stretch: out stays latched at a rail: the follower does not follow, no figure is taken"}
   thd_pct: {verdict: fail, why: "stretch: the latched output does not follow the sine: no figure is taken (it would be tens of %)"}
   cmrr_db: {verdict: fail, why: "stretch: latched, the follower does not follow at DC: no figure is taken (differential and common-mode gains alike tiny, ~ 0 dB)"}
-  pd_current_a: {verdict: pass, why: "stretch: the power-down devices are untouched: nA"}
+  pd_current_a: {verdict: pass, why: "stretch: the power-down devices are untouched: under a nA"}

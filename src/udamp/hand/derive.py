@@ -19,6 +19,7 @@ import sympy as sp
 Id, kp, W, L, Vgs, Vth, lam, Vds = sp.symbols("I_D k_p W L V_GS V_th lambda V_DS", positive=True)
 gm1, gm2, gm3, gm4, gm9 = sp.symbols("g_m1 g_m2 g_m3 g_m4 g_m9", positive=True)
 gds1, gds2, gds3, gds4, gds5, gds7, gds9 = sp.symbols("g_ds1 g_ds2 g_ds3 g_ds4 g_ds5 g_ds7 g_ds9", positive=True)
+gmb1, gmb2 = sp.symbols("g_mb1 g_mb2", positive=True)
 R1, R2, C1, C2, Cc, Rz = sp.symbols("R_1 R_2 C_1 C_2 C_c R_z", positive=True)
 A0, wp1, wp2, w = sp.symbols("A_0 omega_p1 omega_p2 omega", positive=True)
 Cox = sp.Symbol("C_ox", positive=True)
@@ -78,6 +79,8 @@ class Derivation:
     wu: sp.Expr            # eq. 21
     acm1: sp.Expr          # the first stage's common-mode gain v(x)/vcm, tail conductance gds5
     cmrr1: sp.Expr         # |A1/Acm1| of the first stage, gm >> gds
+    a1_own: sp.Expr        # v(x)/vid with every device's own gm, gds and the pair's gmb (no symmetry)
+    acm1_own: sp.Expr      # v(x)/vcm likewise: the drain asymmetry (gds1 != gds2) and the tail together
 
     def named(self) -> dict[str, sp.Expr]:
         return {k: getattr(self, k) for k in self.__dataclass_fields__}
@@ -95,11 +98,12 @@ def _transistor() -> tuple[sp.Expr, sp.Expr, sp.Expr, sp.Expr]:
 
 def _input_stage() -> tuple[sp.Expr, sp.Expr, sp.Expr]:
     """Exercise 2-3: nodal equations of the pair with its mirror load; the tail M5 has its output
-    conductance gds5 (the manual's ideal tail is gds5 = 0). Returns vx/vid (signed) and the
-    resistance seen into x with an ideal tail, and vx/vcm, all before the symmetry step."""
+    conductance gds5 (the manual's ideal tail is gds5 = 0), the pair its body effect (the manual's
+    has none: gmb = 0 for every textbook result). Returns vx/vid (signed) and the resistance seen
+    into x with an ideal tail, and vx/vcm, all before the symmetry step."""
     vn1, vx, vt, vid, vcm, itest = sp.symbols("v_n1 v_x v_t v_id v_cm i_test")
-    i1 = gm1 * (vcm - vid / 2 - vt) + gds1 * (vn1 - vt)   # M1 drain to source, gate at in_neg
-    i2 = gm2 * (vcm + vid / 2 - vt) + gds2 * (vx - vt)    # M2 drain to source, gate at in_pos
+    i1 = gm1 * (vcm - vid / 2 - vt) - gmb1 * vt + gds1 * (vn1 - vt)   # M1 drain to source, gate at in_neg
+    i2 = gm2 * (vcm + vid / 2 - vt) - gmb2 * vt + gds2 * (vx - vt)    # M2 drain to source, gate at in_pos
     i3 = -(gm3 + gds3) * vn1                              # M3 (diode) from vdd into n1
     i4 = -gm4 * vn1 - gds4 * vx                           # M4 from vdd into x
     eqs = [sp.Eq(i3, i1), sp.Eq(i4 + itest, i2), sp.Eq(i1 + i2, gds5 * vt)]
@@ -136,7 +140,8 @@ def _two_stage() -> tuple[sp.Expr, sp.Expr, sp.Expr, sp.Expr]:
 @lru_cache(maxsize=1)
 def derive() -> Derivation:
     id_sat, cgs, gm, gds = _transistor()
-    a1_full, r1_full, acm_full = _input_stage()
+    a1_own, r1_full, acm_own = _input_stage()
+    a1_full, r1_full, acm_full = (e.subs({gmb1: 0, gmb2: 0}) for e in (a1_own, r1_full, acm_own))
     a1 = _symmetric(a1_full)
     r1 = _symmetric(r1_full)
     sym = {gm2: gm1, gm4: gm3, gds2: gds1, gds4: gds3}
@@ -163,4 +168,4 @@ def derive() -> Derivation:
     a2 = sp.simplify(stage2.subs(s, 0))
     return Derivation(id_sat, cgs, gm, gds, a1, a1_sized, r1, h, den, num, a2, sp.simplify(dc),
                       p1, p2, p3, p1_hg, p2_hg, sp.simplify(zero), sp.simplify(rz_lhp),
-                      sp.simplify(rz_below), sp.simplify(wu), acm1, cmrr1)
+                      sp.simplify(rz_below), sp.simplify(wu), acm1, cmrr1, a1_own, acm_own)

@@ -13,8 +13,13 @@ import numpy as np
 from . import vectfit
 from .evaluate import SmallSignal
 
-# A pole and a zero closer than this (relative to their size) form a doublet: they cancel in the
-# response, so neither is the op-amp's second pole or its compensation zero.
+# A pole and a zero closer than this form a doublet: they cancel in the response, so neither is
+# the op-amp's second pole or its compensation zero. Closer relative to the larger of their size
+# and the unity-gain frequency: above the UGB a pair's spacing against its size sets its bump on
+# the response; below it the loop gain holds the pair down, and what is left in the closed loop
+# is a slow tail of about |p - z|/wu (Kamath, Meyer and Gray, JSSC 1974). So a bias network's
+# pair well below the UGB (the cascode cell's pin and nbias, reached from out through M7_cas's
+# gate overlap) is a doublet even where it sits a little more than DOUBLET_REL apart.
 DOUBLET_REL = 0.05
 # The fit spans the sweep from its start to this many times the unity-gain frequency.
 FIT_SPAN_WU = 100
@@ -71,13 +76,15 @@ def read_sweep(folder: Path) -> tuple[np.ndarray, np.ndarray]:
 
 def pole_zero(w: np.ndarray, h: np.ndarray, wu: float) -> PoleZero:
     """Poles and zeros of the sweep up to FIT_SPAN_WU times wu (above it lie the device
-    parasitics no two-stage model has), doublets cancelled."""
+    parasitics no two-stage model has), doublets cancelled. The dominant pole (the lowest) is
+    never one: it is the op-amp's wp1 whatever zero lies below the UGB."""
     keep = w <= FIT_SPAN_WU * wu
     fit = vectfit.fit(w[keep], h[keep])
     poles, zeros = list(fit.poles), list(fit.zeros)
+    dominant = min(poles, key=abs)
     doublets = []
     for z in sorted(zeros, key=abs):
-        near = [p for p in poles if abs(p - z) <= DOUBLET_REL * abs(p)]
+        near = [p for p in poles if p is not dominant and abs(p - z) <= DOUBLET_REL * max(abs(p), wu)]
         if near:
             p = min(near, key=lambda p: abs(p - z))
             poles.remove(p)

@@ -1,19 +1,25 @@
 * expect: graded
 * inline comments after ; and $ (ngspice's)
 .subckt udamp_ota in_pos in_neg out ibias en vdd vss ; the cell
-XM6 nbias nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1 ; device
-XM5 tail nbias vss vss sg13_lv_nmos w=6u l=4u ng=2 m=1 $ device
-XM7 out nbias vss vss sg13_lv_nmos w=32u l=4u ng=8 m=1 ; device
-XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1 $ device
-XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1 ; device
-XM3 n1 n1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 $ device
-XM4 x n1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 ; device
-XM9 out x vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 m=1 $ device
-XRz x cz vss rppd w=0.5u l=6u b=0 ; device
-XCc cz out cap_cmim w=25u l=25u $ device
-XMen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; device
-XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ device
-XMsw_b ibias en nbias vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; device
-XMoff_b nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ device
-XMoff_x x en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; device
+XRcas ibias d6 vss rppd w=0.5u l=22u b=0 ; device
+XM6 d6 nbias s6 vss sg13_lv_nmos w=16u l=2u ng=4 m=1 $ device
+XM5 tail_src nbias s5 vss sg13_lv_nmos w=24u l=2u ng=6 m=1 ; device
+XM5_cas tail ibias tail_src vss sg13_lv_nmos w=48u l=1u ng=12 m=1 $ device
+XM7 out_src nbias s7 vss sg13_lv_nmos w=128u l=2u ng=32 m=1 ; device
+XM7_cas out ibias out_src vss sg13_lv_nmos w=256u l=1u ng=64 m=1 $ device
+XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1 ; device
+XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1 $ device
+XM3 n1 n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1 ; device
+XM4 x n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1 $ device
+XM9 out x vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 m=1 ; device
+XRz x cz vss rppd w=0.5u l=12u b=0 $ device
+XCc cz out cap_cmim w=25.5u l=25.5u ; device
+XMen_n en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ device
+XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; device
+XMsw_b d6 en nbias vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ device
+XMoff_b nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; device
+XMoff_x x en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ device
+XMfoot_6 s6 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; device
+XMfoot_5 s5 en vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 $ device
+XMfoot_7 s7 en vss vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; device
 .ends udamp_ota $ done

@@ -23,7 +23,7 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 
 | command | what it does |
 |---|---|
-| `udamp sim BENCH --corners typ,slow,fast --temp -40,27,125 [--json F] [--dut NETLIST [--extracted]]` | checks a `--dut` netlist as a hand-in is checked (below; `--extracted` also allows an extraction's parasitic R and C) and simulates udamp's normalised copy of it, never the file; runs `benches/BENCH.cir` at every corner and temperature in parallel (one run folder and one single-threaded ngspice per point, under `runs/`), prints figure, corner, temp, value, limit, pass or fail; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach), 2 on bad input |
+| `udamp sim BENCH --corners typ,slow,fast,sf,fs --temp -40,27,125 [--vdd 1.08,1.32] [--json F] [--dut NETLIST [--extracted]]` | `--vdd` runs at other supplies, printed as information (`typ@1.08V`: the brief's rows hold at the spec's vdd); checks a `--dut` netlist as a hand-in is checked (below; `--extracted` also allows an extraction's parasitic R and C) and simulates udamp's normalised copy of it, never the file; runs `benches/BENCH.cir` at every corner and temperature in parallel (one run folder and one single-threaded ngspice per point, under `runs/`), prints figure, corner, temp, value, limit, pass or fail; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach), 2 on bad input |
 | `udamp unmet [--run build/ci]` (`make unmet`) | the one list of figures missed and parts not built, computed from a run's figure records and pytest's junit XML (below); exits 1 when a binding row misses after the first release |
 | `make release VERSION=x` (`udamp release x`) | records the release in the spec's `release:` line; refused (exit 1, the list printed, nothing written) while the list of the last `make test` holds anything but rows declared out of reach |
 | `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at the spec's post-layout points (typ 27 C, slow 125 C, fast -40 C); a table of steps and of figures before and after extraction at each point; the records in `build/signoff/figures.json` |
@@ -58,7 +58,9 @@ src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layou
                        parallel; table: text, JSON, CSV),
                        tile/ (place: the description; netlist; capsize, capsim: the unit cap;
                        geometry: the check's judge; parasitics: drain C; flow: the sign-off steps)
-scripts/               setup.sh; make_cases.py (the lab 2 cases); bench_grade.py (grading benchmark)
+scripts/               setup.sh; make_cases.py (the lab 2 cases and the near misses, from the cell);
+                       make_schematic.py (cells/udamp_ota.sch from the cell); bench_grade.py (grading
+                       benchmark)
 tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs
 runs/ build/           ignored: run folders, GDS, reports, extraction output
 ```
@@ -69,19 +71,21 @@ and `.csparam`, the DUT netlist) and the spec decides pass or fail.
 
 ## The op-amp (cells/udamp_ota.spice)
 
-| device | W/L (fingers) | role | why this size (tt, 27 C, measured in ngspice) |
+| device | W/L (fingers) | role | why this size (measured in ngspice) |
 |---|---|---|---|
-| M6 | 4u/4u (1) | bias diode on nbias, takes ibias = 10 uA through Msw_b | L = 4u like the mirrors it feeds |
-| M5 | 6u/4u (2) | tail, 14 uA | lv NMOS gds/Id falls only slowly with L (DIBL): intrinsic gain ~30 at L = 1u, ~45 at 4u |
-| M1, M2 | 20u/4u (5) | input pair, weak inversion | 7 uA each, gm = 116 uS (gm/Id 16.6); 80 um2 each: offset sigma 1.14 mV |
-| M3, M4 | 8u/1u (2) | PMOS mirror | Vsg close to M9's, so x sits near n1 (systematic offset ~1.8 mV) |
-| M9 | 128u/0.5u (32) | second stage, 82 uA | gm = 1.40 mS puts p2 near 4x UGB into 3 pF; fingers of 4u (see below) |
-| M7 | 32u/4u (8) | output sink, 8x M6 | L = 4u: the output stage gain is set by M7's gds |
-| Rz | rppd 0.5u x 6u | nulling resistor, ~3.2 kohm | above 1/gm9 (0.71 kohm): the zero moves into the left half plane near p2; PM 69 deg against 54 deg with Rz shorted (the rz_short fault) |
-| Cc | cap_cmim 25u x 25u | Miller capacitor, ~1 pF | UGB = gm1/(2 pi Cc) ~ 18 MHz by hand, 17.6 MHz simulated |
-| Men_n, Men_p | 0.5u/0.13u, 1u/0.13u | en inverter | |
-| Msw_b | 2u/0.13u | power-down: the series switch from the ibias pin to nbias (M6's diode), opened by en low, so the bias source gives nothing | minimum L: the kit's lv NMOS threshold falls with L (0.46 V at 0.13u, 0.22 V at 4u, tt 27 C), so a longer switch leaks more for the same drop; 2u keeps the drop at 10 uA at most 31 mV (slow, -40 C); it leaks 15 nA of the 266 nA at fast 125 C |
-| Moff_b, Moff_x | 1u/0.13u | power-down: nbias to vss, x to vdd | every current source and M9 off: 1.8 nA at tt 27 C, ibias pin counted |
+| Rcas | rppd 0.5u x 22u | the cascode gates' bias: the ibias pin sits one Rcas drop above M6's drain | in the bias diode's own current, so no extra branch; the drop leaves M5 0.12-0.16 V and M5_cas at least 0.10 V with the tail node at 0.235 V (slow, -40 C) |
+| M6 | 16u/2u (4) | bias diode on nbias, takes ibias = 10 uA from the pin through Rcas; Msw_b closes its diode | M5 and M7 are slices of it (same L and finger width), so the mirror ratios hold at every corner |
+| M5, M5_cas | 24u/2u (6), 48u/1u (12) | tail, 15 uA, and its cascode (gate on the pin) | wide for moderate inversion in the little headroom the tail has; the cascode divides the tail's conductance by M5_cas's gm ro: CMRR 78 dB worst (48.3 dB with the old single tail) |
+| M1, M2 | 20u/4u (5) | input pair, weak inversion | 80 um2 each: 0.62 mV of the offset (Pelgrom) |
+| M3, M4 | 21u/1u (6) | PMOS mirror | sized so x sits at n1's level (within 2-7 mV over the 15 points): the pair's drains balanced is what CMRR needs first; 21 um2 each keeps the mirror's share of the offset at 0.8 mV |
+| M9 | 128u/0.5u (32) | second stage, 80 uA | gm puts p2 well above the UGB into 3 pF; fingers of 4u (see below) |
+| M7, M7_cas | 128u/2u (32), 256u/1u (64) | output sink, 8x M6, and its cascode | the cascode keeps the M7 : M5 ratio tracking M5's (so the balance holds) and adds 4.5 dB of gain |
+| Rz | rppd 0.5u x 12u | nulling resistor | its left-half-plane zero below p2 buys the phase the fast corner and the extraction take: PM 64 deg at 6 um, 73 at 12 um (fast corner, before the mirror change) |
+| Cc | cap_cmim 25.5u x 25.5u | Miller capacitor | UGB = gm1/(2 pi Cc); 4 % more area than 25u gives back the loop-probe PM the larger mirror took |
+| Men_n, Men_p | 0.15u/0.13u, 1u/0.13u | en inverter | Men_n at minimum width: off in power-down with the supply across it, it leaks by width |
+| Msw_b | 0.3u/0.13u | closes M6's diode (d6 to nbias) while enabled | carries gate current only, so its overdrive never limits ibias (10.00 uA at slow, -40 C, 1.08 V) |
+| Moff_b, Moff_x | 1u/0.13u | power-down: nbias to vss, x to vdd | every current source and M9 off |
+| Mfoot_6, Mfoot_5, Mfoot_7 | 2u, 3u, 16u (4) /0.13u | foot switches under the current sources, gate on en | one current density, so equal drops (a few mV) and the mirror ratios hold; minimum L leaks least for its on-resistance |
 
 Kit facts found on the way (written here because they cost time):
 - lv PMOS in the kit's PSP model: a single finger wider than about 16 um simulates far too weak
@@ -96,7 +100,87 @@ Kit facts found on the way (written here because they cost time):
   one deck to the next (4 poles once, 11 another time, 58 spurious zeros a third, with "iteration
   limit reached"), so the poles and zeros of lab 1 come from a fit of the AC sweep.
 
-Input common mode 0.6 V (spec): it leaves 0.29 V across the tail and 0.48 V across M2 (x at 0.78 V).
+Input common mode 0.6 V (spec): it leaves the tail node 0.23-0.37 V over the 15 points, shared by
+M5 and M5_cas.
+
+### Diagnosis (issue 15): what set CMRR, the power-down current and the post-layout PM
+
+Each claim is from a simulation at Vdd 1.2 V, Vcm 0.6 V, Ibias 10 uA, CL 3 pF; experiments with
+ideal elements were bench copies only, never the cell. Figures are typ 27 C / worst of the 15
+points (typ, slow, fast, sf, fs at -40, 27, 125 C).
+
+**CMRR at 100 Hz** (the cell before issue 15: 52.8 / 48.3 dB). Hand analysis: with an ideal tail
+and a symmetric pair the first-order common-mode gain is zero. Two terms remain: the pair's drain
+asymmetry, CMRR_asym ~ gm1/|gds1 - gds2| (the tail follows the input, the drains do not, so both
+pair devices lose Vds together, and gds1 != gds2 when x and n1 sit at different levels), and the
+tail, CMRR_tail ~ A1 * 2 gm3/gds5. With the old cell's operating point (x at 0.775 V, n1 at
+0.717 V: M9 ran at a lower current density and a shorter L than M3/M4) they give 55.7 dB and
+63.1 dB, together 52.6 dB against 52.8 dB simulated. Experiments, typ 27 C / worst:
+
+| experiment (bench-only) | CMRR |
+|---|---|
+| the old cell as drawn | 52.8 / 48.3 dB |
+| ideal tail (a current source copying M6, no conductance) | 55.5 / 51.3 dB |
+| x forced to n1's DC level (a DC source in M9's gate) | 64.1 / 57.4 dB |
+| ideal tail and x = n1 | 120 / 108 dB |
+| ideal mirror (M4 replaced by a copy of M3's current) | 53.4 / 49.0 dB |
+| pair bulk tied to the tail | 53.2 / 49.5 dB |
+
+So the drain asymmetry was the first limit (an ideal tail alone, or a self-cascode tail, buys
+3 dB), the tail the second; the mirror (0.6-1.8 dB) and the body effect (0.3-3 dB) are not
+limits. About 10 mV of x - n1 costs -71 dB of common-mode gain: the balance must hold within a few
+mV at every corner. What was built: first a balance (M3/M4 as slices of M9: same L, finger width and current density,
+so x = n1 by design: 61.5 dB worst, now tail-limited), then a cascode tail. A self-cascode tail
+reached 58.4 dB (strong-inversion bottom: the top device left in triode) and 69.1 dB
+(moderate-inversion bottom, top gm/gds only 22 at 0.17 V); a cascode whose gate sits one resistor
+drop (Rcas, in the bias diode's own current, no extra branch) above M6's drain reached 74 dB, with
+the tail node at 0.235 V at the slow corner, -40 C. The slices left the mirror small (6 um2 at
+L = 0.5 um), and the mirror dominates the offset: by Pelgrom (sigma(Vt) = 2.2 mV um / sqrt(WL)
+PMOS, 3.9 NMOS, and the kit's fixed 2 nm length spread) the mirror gave 1.46 mV (threshold) and
+0.46 mV (length) against the pair's 0.62 mV, 1.97 mV by the 30-sample Monte Carlo at sf 125 C.
+So M3/M4 became 21u/1u: the balance is now held by width (x - n1 within +2 to +7 mV over the 15
+points; 20u gives 73 dB, 21u 78, 22u 75, 24u 71), the offset sigma falls to 1.0-1.1 mV (200-sample
+runs with two other seeds: 1.02 and 0.99 mV), and the systematic offset is -0.14 mV at typ 27 C.
+Keeping the slices at L = 1 um instead doubles M9's gate capacitance on x and costs 18 deg of PM.
+M7 gets the same cascode so the M7 : M5 ratio tracks (and the
+gain rises by 4.5 dB). On the new cell an ideal tail would give 84.4 dB worst: the tail is still
+the largest remaining term.
+
+**Power-down current** (the old cell at fast 125 C: 265.6 nA, the ibias pin counted). The L = 4 um
+NMOS current sources have a threshold of only 0.09 V there. Paths, from the devices' own terminal
+currents (they add up to the bench's figure):
+
+| path (fast 125 C) | old cell | new cell |
+|---|---|---|
+| vdd - M9 - out - M7 - vss | 164 nA (out at 0.02 V; M9, the tighter side, sets it) | set by the M7 stack: out floats to vdd |
+| vdd - Moff_x - x - M2 - tail - M5 - vss | 82.7 nA (M2 on at in_pos 0.6 V) | under 0.1 nA (tail rises above in_pos, M2 off) |
+| ibias pin - Msw_b - nbias - Moff_b | 15.2 nA | about 2 nA (Msw_b 0.3 um, gate current only) |
+| en inverter | 3.4 nA | 2.4 nA (Men_n 0.15 um) |
+
+A foot switch (NMOS, minimum L, gate on en) under each current source holds it at negative Vgs
+and under body effect when off; the three feet have one current density, so their drops (a few
+mV) are equal and the mirror ratios stay. Minimum L because this kit's lv NMOS threshold falls
+with L (0.34 V at 0.13 um, 0.09 V at 4 um, fast 125 C): a 32 um foot leaks 72.7 nA at L = 0.13 um
+and 269 nA at 0.3 um; two feet in series leak no less than one of the same on-resistance. A header
+on M9 was tried and left out: with the M7 foot in place out floats to vdd, M9 has no voltage
+across it, and the header changed the figure by under 0.1 nA. The bias current no longer flows
+through a switch: M6 takes it from the pin (through Rcas), and Msw_b only closes M6's diode, so
+at the slow corner, -40 C, 1.08 V the bias stays at 10.00 uA (the old switch had no overdrive
+left there and let it fall to 8.2 uA).
+
+**Phase margin after extraction** (the old layout at the fast corner: lab3 63.96 / 63.54 / 63.28
+deg at -40 / 27 / 125 C before, 61.13 / 61.05 / 61.12 after; tian 59.3-59.6 after). Adding one
+net's extracted C at a time to the schematic (and one net's extracted R at a time to the
+extraction) explains the whole drop, the parts adding up to within 0.02 deg: per fF, n1 costs
+0.031 deg, x 0.018 and out 0.0055 (x 44.7 fF: 0.85 deg, n1 18.4 fF: 0.61, out 58.6 fF: 0.34 at
+-40 C); the vdd rail's 23 ohm in M9's source 0.81 deg; the vss rail 0.25; the device geometry
+the extraction writes (per-finger junctions) 0.55; the extracted R on the Rz - Cc path gives
+0.34 deg back (it adds to Rz); cz, tail and nbias cost nothing measurable. From a fit of lab3's
+response, x's C alone takes p2 from 85.4 to 77.8 MHz and n1's to 76.3 MHz. The Cc plate
+orientation is no lever (30 fF more on cz costs 0.06 deg). So the compensation carries the
+margin: Rz from 6 to 12 um of rppd puts its left-half-plane zero below p2 and lifts PM at the fast
+corner from 64 to 73 deg before extraction (8 um: 67, 10 um: 70), and the slow corner's UGB
+rises with it.
 
 ## Lab 1: the hand analysis (`udamp hand lab1`)
 
@@ -106,7 +190,9 @@ equations of the pair with its mirror load (then the symmetric bias and gm3 >> g
 transfer function from the nodal equations of Figure 5 with Cc and Rz; wp1 = 1/b1 and wp2 = b1/b2 from
 its denominator (eq. 11-15) and their high-gain forms (section 10.5); the zero (eq. 17) as the root of
 its numerator; both Rz criteria of eq. 18 solved for Rz; wu from the one-pole |A| = 1 (eq. 20-21);
-and, for the CMRR row's note, the first stage's common-mode gain with the tail's gds5.
+and, for the CMRR row's note, the first stage's common-mode gain with the tail's gds5, both
+symmetric and with every device's own gm and gds and the pair's body effect (the drain asymmetry
+between n1 and x).
 
 ```
 udamp hand lab1 --ibias 20u --L 0.5u --json lab1.json --netlist lab1.spice
@@ -117,8 +203,11 @@ quantity: **hand** (the expressions with the long-channel parameters of `char/sg
 taken per device at its own current density), **hand_op** (the same expressions with the
 simulator's own gm, gds and capacitances, the manual's section 7.7 way, and Rz and Cc as the lone
 kit devices simulate them), **sim**, the two ratios, and whether hand_op lands inside the spec's
-`hand_op_tolerance` of sim (1.5 dB on a gain, 25 % on a frequency). The simulation is the design's
-netlist at typ, 27 C: the operating point and gains from `benches/hand_lab1.cir`; the poles and the
+`hand_op_tolerance` of sim (1.5 dB on a gain, 25 % on a frequency). The design's netlist
+(`--netlist`) is the manual's circuit on the cell's nodes and power-down devices: Table 5 has no
+cascode, so the cell's cascodes (M5_cas, M7_cas) and the resistor that biases their gates (Rcas) are
+left out, M5 and M7 with their drains straight on tail and out and the ibias pin on M6's drain
+(`src/udamp/design.py` says why). The simulation is that netlist at typ, 27 C: the operating point and gains from `benches/hand_lab1.cir`; the poles and the
 zero from a vector fit (`hand/vectfit.py`) of its open-loop sweep, since ngspice's `pz` gave
 different, partly spurious roots for the same circuit from one deck to the next. A warning is
 printed wherever an approximation does not hold (the poles not split: wp2 > 4 wp1 and Rz's pole
@@ -129,21 +218,21 @@ command's own Ibias 20 uA and L 0.5 um, gives (CI regenerates this table in `bui
 
 | quantity | hand | hand_op | sim | hand/sim | hand_op/sim | simulated gm/Id |
 |---|---|---|---|---|---|---|
-| gm_m1 | 279.2 uS | 347.6 uS | 347.6 uS | 0.80 | 1.00 | 17.4 /V |
-| gds_m1 | 22.04 uS | 17.08 uS | 17.08 uS | 1.29 | 1.00 | |
-| gm_m3 | 196.8 uS | 203.6 uS | 203.6 uS | 0.97 | 1.00 | 10.2 /V |
-| gds_m3 | 2.849 uS | 2.752 uS | 2.752 uS | 1.04 | 1.00 | |
-| gm_m7 | 526.6 uS | 638.8 uS | 638.8 uS | 0.82 | 1.00 | 9.5 /V |
-| gds_m7 | 31.75 uS | 24.41 uS | 24.41 uS | 1.30 | 1.00 | |
-| gm_m9 | 590.4 uS | 654.7 uS | 654.7 uS | 0.90 | 1.00 | 9.7 /V |
-| gds_m9 | 8.546 uS | 7.945 uS | 7.945 uS | 1.08 | 1.00 | |
-| a1 | 11.22 | 17.53 | 17.30 | 0.65 | 1.01 | |
-| a2 | 14.65 | 20.24 | 20.24 | 0.72 | 1.00 | |
-| a0 | 164.4 | 354.8 | 350.2 | 0.47 | 1.01 | |
-| wp1 | 487.8 krad/s | 292.8 krad/s | 283.7 krad/s | 1.72 | 1.03 | |
-| wp2 | 198.6 Mrad/s | 211.4 Mrad/s | 229.9 Mrad/s | 0.86 | 0.92 | |
-| wz | -174.9 Mrad/s | -160.8 Mrad/s | -159.2 Mrad/s | 1.10 | 1.01 | |
-| wu | 93.06 Mrad/s | 115.9 Mrad/s | 108.6 Mrad/s | 0.86 | 1.07 | |
+| gm_m1 | 279.2 uS | 347.1 uS | 347.1 uS | 0.80 | 1.00 | 17.4 /V |
+| gds_m1 | 22.04 uS | 17.05 uS | 17.05 uS | 1.29 | 1.00 | |
+| gm_m3 | 196.8 uS | 203.3 uS | 203.3 uS | 0.97 | 1.00 | 10.2 /V |
+| gds_m3 | 2.849 uS | 2.747 uS | 2.747 uS | 1.04 | 1.00 | |
+| gm_m7 | 526.6 uS | 636.7 uS | 636.7 uS | 0.83 | 1.00 | 9.5 /V |
+| gds_m7 | 31.75 uS | 24.42 uS | 24.42 uS | 1.30 | 1.00 | |
+| gm_m9 | 590.4 uS | 652.7 uS | 652.7 uS | 0.90 | 1.00 | 9.7 /V |
+| gds_m9 | 8.546 uS | 7.911 uS | 7.911 uS | 1.08 | 1.00 | |
+| a1 | 11.22 | 17.53 | 17.31 | 0.65 | 1.01 | |
+| a2 | 14.65 | 20.19 | 20.78 | 0.71 | 0.97 | |
+| a0 | 164.4 | 353.9 | 359.7 | 0.46 | 0.98 | |
+| wp1 | 487.8 krad/s | 293 krad/s | 276.1 krad/s | 1.77 | 1.06 | |
+| wp2 | 198.6 Mrad/s | 210.8 Mrad/s | 228.8 Mrad/s | 0.87 | 0.92 | |
+| wz | -174.9 Mrad/s | -161.1 Mrad/s | -159.5 Mrad/s | 1.10 | 1.01 | |
+| wu | 93.06 Mrad/s | 115.7 Mrad/s | 108.4 Mrad/s | 0.86 | 1.07 | |
 
 ![lab 1 Bode plot](docs/lab1_start_bode.png)
 
@@ -159,7 +248,7 @@ Where the long-channel column misses, and why:
   PMOS), so lambda*Vds is 0.3-0.7, not << 1 as eq. 4-5 assume. gds = lambda*Id then overestimates
   the NMOS output conductance by about 30 % (the (1 + lambda*Vds) the textbook drops), and the
   mu*Cox fitted with that factor divided out gives a gm about 20 % low. Both push A1, A2 and A0 down
-  (A0 at 0.47 of the simulation, -6.6 dB) and wp1 = 1/(gm9 R1 R2 Cc) up by the same factor. The PMOS
+  (A0 at 0.46 of the simulation, -6.8 dB) and wp1 = 1/(gm9 R1 R2 Cc) up by the same factor. The PMOS
   (M3, M9), whose lambda*Vds is about 0.08, lands within 10 % on gm and gds.
 - **Weak and moderate inversion**: the pair runs at a simulated gm/Id of 17.4 /V, where the square
   law's sqrt(Id) line only holds over a narrow window of current density; the table is taken at each
@@ -172,7 +261,9 @@ Where the long-channel column misses, and why:
 - **Parasitics**: the hand C1 is Cgs9 alone (eq. 1); the simulator adds M9's overlap and the drain
   junctions of M2 and M4 (C1 = 104 fF against 85 fF), part of why wp2 lands low.
 The hand_op column closes every one of these gaps: with the simulator's own small-signal values the
-derived expressions land within 1.01 (gains) and 0.92-1.07 (frequencies) of the simulation.
+derived expressions land within 0.97-1.01 (gains) and 0.92-1.07 (frequencies) of the simulation. What
+is left of the gains is what Figure 5 does not draw: the foot switch under M7 (a few mV across it)
+degenerates the output sink a little, so the simulated A2 is 3 % above gm9/(gds7 + gds9).
 
 ## Lab 2: grading hand-ins (`udamp grade lab2`)
 
@@ -207,7 +298,8 @@ at 22) and their product of subckt instances, counted before any walk over them;
 inside the cell; every node with a DC path to a port. The grader never includes the file: it writes
 the normalised statements (no comments, lower case, one per line) into the hand-in's run folder, and
 the benches read that. `cells/udamp_ota.sch` (and `.sym`) draws the reference cell with the kit's
-symbols; `xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set
+symbols, device for device (`scripts/make_schematic.py` writes it from the cell; a test says when
+it is stale); `xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set
 top_is_subckt 1' -o DIR cells/udamp_ota.sch` writes it as a hand-in, graded to the reference's
 figures (tested).
 
@@ -255,12 +347,16 @@ verdict.
 **Generated cases.** `scripts/make_cases.py` writes `tests/cases/sNN.spice` (and `.yaml`) from the
 reference cell with each case's expected verdict per row and its reason (`sNN.expect.yaml`);
 `--check` simulates them and compares. s01-s08 are good designs of different sizing; s09-s19 are
-the bad ones: Rz = 0, Cc halved, the pair W cut to 1/8, M9 cut to 1/16, the output sink M7 at 0.4
-(halved it still has 58.5 deg of PM, a miss of 1.5 deg, under the 5 % the issue asks for), the inputs
-swapped, no power-down, Cc doubled, Rz at 3.25x (tripled it still has 64.7 deg: PM falls between 3x
-and 3.25x, where the zero drops below the UGB), and two more so each binding row has a failing case:
-M6 halved (supply current) and a large NMOS gate on nbias (enable time). CI grades them all and
-prints the class table (`build/ci/grade_lab2.txt`).
+the bad ones: Rz = 0, Cc halved, the pair W cut to 1/8, M9 cut to 1/24 (at 1/20 the cascoded
+output sink still holds the gain at 59.6 dB, a miss too small to grade), the output sink M7 at 0.3
+(at 0.35 it still has 59 deg of PM, a miss of 1 deg, under the 5 % the issue asks for), the inputs
+swapped, no power-down, Cc at 2.5x (doubled, the lower zero keeps the UGB at 10.5 MHz), Rz at
+1.75x (at 1.5x it still has 71 deg: PM falls between 1.5x and 1.75x, where the zero drops below
+the UGB), and two more so each binding row has a failing case: M6 halved (supply current) and a
+large NMOS gate on nbias (enable time). Every edit scales the cell's own sizes, and s15's
+power-down and the near misses of `tests/cases/near/` that hold the reference circuit in another
+style are written from the cell too, so after a resize the script rewrites them all and `--check`
+says which verdict moved. CI grades them all and prints the class table (`build/ci/grade_lab2.txt`).
 
 `--plot F` draws the class: a row per graded hand-in, a column per graded row, pass or fail
 (the generated cases, `udamp grade lab2 --plot docs/lab2_class.png -- tests/cases/s*.spice`):
@@ -371,18 +467,21 @@ The first line counts each kind. The list is empty only when every figure is met
 built. `make release` refuses while it holds anything but out-of-reach rows; after a release (a
 `release:` entry in the spec), a binding row's miss makes `udamp unmet`, and so CI, fail.
 
-## Where it stands (issue 13)
+## Where it stands (issue 15)
 
-All binding rows are met pre-layout at typ, slow and fast and at -40, 27 and 125 C, and post-layout
-at the three sign-off points; `build/ci/bench_*.txt` and `build/ci/signoff.txt` hold every figure at
-every point. The supply current includes the 10 uA of the ibias pin. In power-down the cell opens
-its bias path (Msw_b) instead of shunting the pin, so it draws nA, pin counted. Two stretch rows
-miss and stand in the list, each with its worst figure and where: CMRR, at every point, and the
-power-down current, at 125 C. The list also holds every part of the brief not built yet.
+Every row of the brief is met pre-layout at the 15 points (typ, slow, fast, sf, fs at -40, 27 and
+125 C) at 1.2 V, CMRR and the power-down current included, and post-layout at the three sign-off
+points; `build/ci/bench_*.txt` and `build/ci/signoff.txt` hold every figure at every point, and
+`udamp sim BENCH --vdd 1.08,1.32` gives the supply corners as information. The supply current
+includes the 10 uA of the ibias pin; so does the power-down current. The unmet list holds the parts
+of the brief not built yet.
 
 ![layout](docs/udamp_ota_layout.png)
 
-The layout (89.2 x 26.2 um) is a first, compact placement: two NMOS rows in a ptap ring, the PMOS
-row in an n-well with an ntap ring, Rz, then Cc; one Metal4 trunk per net. The matched pair tile
+The layout (141.3 x 29.7 um) is a first, compact placement: three NMOS rows in a ptap ring (the
+current sources M7 and M5, each beside its foot switch; their cascodes M7_cas and M5_cas; Msw_b, M6
+with its foot, and the pair), the PMOS row in an n-well with an ntap ring, Rz and Rcas, then Cc;
+one Metal4 trunk per net, and on a net that is some device's source one vertical per 8 um of
+device width, so the mirror's wiring drops follow its current density. The matched pair tile
 (above) is not placed in it yet: the cell's pair has 5 fingers per device, and a common-centroid
 row needs an even count.
