@@ -16,8 +16,10 @@
 *   window and takes no figure from a run whose samples are not all inside it (a latched output
 *   at a rail gives every sample the same offset, so a sigma of microvolts).
 * Hand estimate, not a simulation (Pelgrom, from the kit's sg13g2_moslv_mismatch.lib: sigma(Vt)
-*   = 3.9 mV um / sqrt(WL) NMOS, 2.2 mV um PMOS): pair M1/M2 (80 um2) 0.62 mV; mirror M3/M4
-*   (8 um2) 1.10 mV times gm3/gm1 = 82/113 uS -> 0.80 mV; together 1.0 mV from Vt alone.
+*   = 3.9 mV um / sqrt(WL) NMOS, 2.2 mV um PMOS, for the pair's difference times sqrt 2; and a
+*   fixed 2 nm length spread per device): pair M1/M2 (80 um2) 0.62 mV; mirror M3/M4 (21 um2 at
+*   L = 1 um) 0.68 mV times gm3/gm1 (about 1.15) -> 0.76 mV, and 0.23 mV from its length spread;
+*   together about 1.0 mV.
 .include setup.spice
 
 Vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 """The CLI's argument handling and a kit that is not there."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -50,7 +51,8 @@ def test_sim_checks_a_dut_as_a_hand_in_and_never_runs_what_it_says(tmp_path):
     control = tmp_path / "control.spice"
     control.write_text(cell.replace(".ends udamp_ota", f".CONTROL\nshell touch {touched}\n.ENDC\n.ends udamp_ota"))
     ideal = tmp_path / "ideal.spice"
-    ideal.write_text(cell.replace("XRz x cz vss rppd w=0.5u l=6u b=0", "Rz x cz 3.5k"))
+    ideal.write_text(re.sub(r"(?m)^XRz x cz .*$", "Rz x cz 3.5k", cell))
+    assert "Rz x cz 3.5k" in ideal.read_text()   # the cell's Rz line, whatever its size
     binary = tmp_path / "binary.spice"
     binary.write_bytes(bytes(range(256)) * 4)
     for dut, msg in ((control, ".control starts a block"), (ideal, "ideal element rz"), (binary, "NUL byte")):
