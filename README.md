@@ -363,20 +363,21 @@ says which verdict moved. CI grades them all and prints the class table (`build/
 
 ![lab 2 class](docs/lab2_class.png)
 
-**Benchmark** (`scripts/bench_grade.py`, a script, not a test; measured 2026-12-16 on this 8-core
-machine, 8 workers): one hand-in 3.4 s, a class of 20 (the generated cases and the first near
-misses) 19.6 s; 7 ngspice runs per hand-in at the lab's point (lab3, enable, offset_mc, slew, thd,
-cmrr, pd; lab3's sweep also gives the claims' p2 and zero). The Monte Carlo run grows with the
-device count: the 200-device near miss takes 34 s to grade alone, nearly all of it its Monte
-Carlo run, so a batch starts the largest hand-ins first. Run the script again after a change to the benches.
+**Benchmark** (`scripts/bench_grade.py`, a script, not a test; measured 2026-12-17 on this 8-core
+machine, 8 workers, with the issue-15 cell): one hand-in 8.0 s, a class of 20 (the generated cases
+and the first near miss) 42.7 s; 7 ngspice runs per hand-in at the lab's point (lab3, enable,
+offset_mc, slew, thd, cmrr, pd; lab3's sweep also gives the claims' p2 and zero). One hand-in
+takes as long as its longest run, the Monte Carlo one, which re-parses every device for each
+sample and so grows with the device count (the cell went from 15 to 21 devices, and from 3.4 s);
+a batch starts the largest hand-ins first. Run the script again after a change to the benches.
 
 **Stress run** (`scripts/stress_grade.py`, a script, not a test; measured 2026-12-17 on this
-8-core machine, 8 workers): a class of 200 hand-ins, 20 of them hostile (a YAML bomb, numbers of
+8-core machine, 8 workers, with the issue-15 cell): a class of 200 hand-ins, 20 of them hostile (a YAML bomb, numbers of
 400 and 5000 digits, Ibias = 1 A, a duplicate key, a broken `.yaml` beside a netlist another
 student shares, linked `.yaml` and netlist, a FIFO, CR line ends, a file named `--csv=...`, and the
 tests' hostile netlists), the rest sized variants of the reference cell: 183 graded, 17 rejected,
-none failed or lost, 214 s, peak memory 257 MiB for udamp and its ngspice runs together. Killed
-with SIGKILL once half the results were written and run again, it resumed in 110 s to a CSV equal
+none failed or lost, 351 s, peak memory 288 MiB for udamp and its ngspice runs together. Killed
+with SIGKILL once half the results were written and run again, it resumed in 180 s to a CSV equal
 byte for byte to the uninterrupted run's.
 
 ## Matched tiles (`udamp tile pair`, `udamp tile cap`)
@@ -478,7 +479,7 @@ of the brief not built yet.
 
 ![layout](docs/udamp_ota_layout.png)
 
-The layout (141.3 x 29.7 um) is a first, compact placement: three NMOS rows in a ptap ring (the
+The layout (141.8 x 29.7 um) is a first, compact placement: three NMOS rows in a ptap ring (the
 current sources M7 and M5, each beside its foot switch; their cascodes M7_cas and M5_cas; Msw_b, M6
 with its foot, and the pair), the PMOS row in an n-well with an ntap ring, Rz and Rcas, then Cc;
 one Metal4 trunk per net, and on a net that is some device's source one vertical per 8 um of
