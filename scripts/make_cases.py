@@ -22,7 +22,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from udamp import design, sim, spec as specmod
+from udamp import design, lab1_netlist, sim, spec as specmod
 from udamp.layout_checks import parse_subckt
 from udamp.hand import measured
 from udamp.spec import REPO
@@ -96,13 +96,13 @@ ALL_RIGHT = {c: right(c) for c in CLAIMS}
 
 
 def no_power_down(cell) -> tuple[str, tuple]:
-    """s15, read from the cell: its power-down taken out (udamp.design.power_down: the MOS gated by
+    """s15, read from the cell: its power-down taken out (udamp.lab1_netlist.power_down: the MOS gated by
     en or by the inverter's output, en_b). One that conducts while the cell is on (an NMOS on en, a PMOS on en_b: M6's diode switch, the foot
     switches) becomes a wire, its two nets one (a port keeps its name, else its source's); the rest
     go. Returns the change in words and the edits."""
-    c = design.read_cell(cell)
+    c = lab1_netlist.read_cell(cell)
     ports = set(specmod.load().ports)
-    power_down = design.power_down(c)
+    power_down = lab1_netlist.power_down(c)
     net = {}
 
     def find(n: str) -> str:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from udamp import design, kit, sim, spec as specmod
+from udamp import design, kit, lab1_netlist, sim, spec as specmod
 from udamp.design import DesignError
 from udamp.layout_checks import parse_subckt, spice_number, write_lvs_netlist
 
@@ -99,7 +99,7 @@ def test_bad_design_file_is_a_clear_error_and_nothing_is_written(tmp_path, case)
     out = tmp_path / "udamp_ota.spice"
     path = CASES / case
     with pytest.raises(DesignError, match=re.escape(str(path)) + ": " + BAD[case]):
-        design.write_netlist(design.load(path), out)
+        lab1_netlist.write_netlist(design.load(path), out)
     assert not out.exists()
 
 
@@ -120,7 +120,7 @@ def _instances(text: str, tmp_path: Path):
 
 def test_written_netlist_holds_kit_devices_sized_by_table5(tmp_path):
     d = design.load(LAB1)
-    inst = _instances(design.netlist(d), tmp_path)
+    inst = _instances(lab1_netlist.netlist(d), tmp_path)
     assert {i.model for i in inst.values()} <= KIT_MODELS
     widths = {"XM1": d.win, "XM2": d.win, "XM3": d.wmirror, "XM4": d.wmirror, "XM5": d.xin * d.wbias,
               "XM6": d.wbias, "XM7": d.xout * d.wbias, "XM9": d.wout}
@@ -138,9 +138,9 @@ def test_written_netlist_holds_kit_devices_sized_by_table5(tmp_path):
 def test_nodes_and_names_follow_the_cell(tmp_path):
     """Same instance names and nodes as the signed-off cell, so every bench and probe fits: all but
     the devices left out for the manual's circuit, the rest on its nets."""
-    written = _instances(design.netlist(design.load(LAB1)), tmp_path)
+    written = _instances(lab1_netlist.netlist(design.load(LAB1)), tmp_path)
     cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
-    plain = design.plain(design.read_cell(sim.CELL_NETLIST))
+    plain = lab1_netlist.plain(lab1_netlist.read_cell(sim.CELL_NETLIST))
     assert set(written) == set(cell) - set(plain.left_out)
     for name, i in written.items():
         assert (i.nodes, i.model) == ([plain.net(n) for n in cell[name].nodes], cell[name].model), name
@@ -159,14 +159,14 @@ def test_lab1_writes_the_manuals_plain_circuit(tmp_path):
     the ibias pin is M6's diode, one gate for M6, M5 and M7; no device but the core and the cell's
     power-down devices (all of them, sized as in the cell but the feet), so no cascode is written at
     the cell's sizes under a design's own."""
-    written = _instances(design.netlist(design.load(LAB1)), tmp_path)
+    written = _instances(lab1_netlist.netlist(design.load(LAB1)), tmp_path)
     cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
     m = {n: written[n].nodes for n in CORE_MOS}
     assert m["XM5"][0] == m["XM1"][2] == m["XM2"][2]
     assert m["XM7"][0] == m["XM9"][0] == "out"
     assert m["XM6"][0] == "ibias" and m["XM6"][1] == m["XM5"][1] == m["XM7"][1]
     assert set(written) - set(CORE_MOS) - {"XRz", "XCc"} == _gated_by_en(written) == _gated_by_en(cell)
-    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    feet = lab1_netlist.feet(lab1_netlist.read_cell(sim.CELL_NETLIST))
     for n in _gated_by_en(written) - set(feet):
         assert (written[n].model, written[n].params) == (cell[n].model, cell[n].params), n
 
@@ -176,25 +176,25 @@ def test_a_cell_device_the_writer_cannot_leave_out_is_refused(tmp_path):
     cell.write_text(sim.CELL_NETLIST.read_text().replace(
         ".ends udamp_ota", "XCdec nbias vss cap_cmim w=10u l=10u\n.ends udamp_ota"))
     with pytest.raises(DesignError, match="XCdec is neither a core device, nor power-down"):
-        design.netlist(design.load(LAB1), cell)
+        lab1_netlist.netlist(design.load(LAB1), cell)
 
 
 def test_power_down_lines_are_the_cells_own_on_the_plain_nets():
     cell = {l.split()[0]: l for l in sim.CELL_NETLIST.read_text().splitlines() if l.startswith("X")}
-    plain = design.plain(design.read_cell(sim.CELL_NETLIST))
-    pd = design.power_down_lines(sim.CELL_NETLIST)
+    plain = lab1_netlist.plain(lab1_netlist.read_cell(sim.CELL_NETLIST))
+    pd = lab1_netlist.power_down_lines(sim.CELL_NETLIST)
     names = [l.split()[0] for l in pd]
     assert names == [n for n in cell if n in _gated_by_en({i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances})]
     for line in pd:
         assert line.split() == [w if "=" in w else plain.net(w) for w in cell[line.split()[0]].split()]
-    written = design.netlist(design.load(LAB1)).splitlines()
-    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    written = lab1_netlist.netlist(design.load(LAB1)).splitlines()
+    feet = lab1_netlist.feet(lab1_netlist.read_cell(sim.CELL_NETLIST))
     assert all(l in written for l in pd if l.split()[0] not in feet)
 
 
 def test_feet_are_read_from_the_cell():
     """A foot switch is what stands under a current source's source node, found in the cell."""
-    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    feet = lab1_netlist.feet(lab1_netlist.read_cell(sim.CELL_NETLIST))
     cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
     assert feet and all(cell[f].nodes[0] == cell[a].nodes[2] for f, above in feet.items() for a in above)
     assert sorted(a for above in feet.values() for a in above) == ["XM5", "XM6", "XM7"]
@@ -211,12 +211,12 @@ def test_feet_keep_the_cells_current_density(tmp_path, case, changes):
     density of the cell's own foot at the spec's Ibias: the cell's drop under every source, equal
     under all three; the cell's nodes, L and model kept, fingers of at most 4 um."""
     d = design.load(case).replace(**changes)
-    written = _instances(design.netlist(d), tmp_path)
+    written = _instances(lab1_netlist.netlist(d), tmp_path)
     cell = {i.name: i for i in parse_subckt(sim.CELL_NETLIST).instances}
-    ours = design.drain_currents(d.ibias, _widths(written))
-    theirs = design.drain_currents(specmod.load().conditions["ibias"], _widths(cell))
+    ours = lab1_netlist.drain_currents(d.ibias, _widths(written))
+    theirs = lab1_netlist.drain_currents(specmod.load().conditions["ibias"], _widths(cell))
     assert ours["XM5"] == pytest.approx(d.xin * d.ibias) and ours["XM7"] == pytest.approx(d.xout * d.ibias)
-    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    feet = lab1_netlist.feet(lab1_netlist.read_cell(sim.CELL_NETLIST))
     for foot, (src,) in feet.items():
         density = ours[src] / spice_number(written[foot].params["w"])
         assert density == pytest.approx(theirs[src] / spice_number(cell[foot].params["w"]), rel=0.01), foot
@@ -228,17 +228,17 @@ def test_feet_keep_the_cells_current_density(tmp_path, case, changes):
 
 def test_the_cells_own_sizes_write_the_cells_own_feet():
     d = design.load(LAB1).replace(wbias="4u", xin=1.5, xout=8, ibias=specmod.load().conditions["ibias"])
-    written = design.netlist(d).splitlines()
-    feet = design.feet(design.read_cell(sim.CELL_NETLIST))
+    written = lab1_netlist.netlist(d).splitlines()
+    feet = lab1_netlist.feet(lab1_netlist.read_cell(sim.CELL_NETLIST))
     lines = [l for l in sim.CELL_NETLIST.read_text().splitlines() if l.split()[:1] and l.split()[0] in feet]
     assert len(lines) == len(feet) and all(l in written for l in lines)
 
 
 def test_a_foot_is_never_below_the_kits_minimum_width(tmp_path):
     d = design.load(LAB1).replace(ibias="0.1u")
-    inst = _instances(design.netlist(d), tmp_path)
+    inst = _instances(lab1_netlist.netlist(d), tmp_path)
     kf = design.kit_figures()
-    for foot in design.feet(design.read_cell(sim.CELL_NETLIST)):
+    for foot in lab1_netlist.feet(lab1_netlist.read_cell(sim.CELL_NETLIST)):
         assert spice_number(inst[foot].params["w"]) == pytest.approx(kf.min_w[inst[foot].model]), foot
 
 
@@ -246,7 +246,7 @@ def test_writer_follows_a_changed_cell(tmp_path):
     cell = tmp_path / "cell.spice"
     cell.write_text(sim.CELL_NETLIST.read_text().replace(
         "XMoff_x x en vdd vdd sg13_lv_pmos w=1u", "XMoff_x x en vdd vdd sg13_lv_pmos w=2u"))
-    assert "XMoff_x x en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1" in design.netlist(
+    assert "XMoff_x x en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1" in lab1_netlist.netlist(
         design.load(LAB1), cell).splitlines()
 
 
@@ -257,20 +257,20 @@ def test_a_cell_whose_power_down_does_not_feed_nbias_is_refused_and_nothing_writ
                               if not l.startswith("XMsw_b")).replace("XMoff_b nbias", "XMoff_b ibias"))
     out = tmp_path / "out.spice"
     with pytest.raises(DesignError, match="do not join ibias to nbias"):
-        design.write_netlist(design.load(LAB1), out, cell)
+        lab1_netlist.write_netlist(design.load(LAB1), out, cell)
     assert not out.exists()
 
 
 def test_numbers_are_plain_for_the_lvs_writer(tmp_path):
-    src = design.write_netlist(design.load(LAB1), tmp_path / "udamp_ota.spice")
+    src = lab1_netlist.write_netlist(design.load(LAB1), tmp_path / "udamp_ota.spice")
     n = write_lvs_netlist(src, tmp_path / "udamp_ota.cdl")
-    left_out = design.plain(design.read_cell(sim.CELL_NETLIST)).left_out
+    left_out = lab1_netlist.plain(lab1_netlist.read_cell(sim.CELL_NETLIST)).left_out
     assert n == len(parse_subckt(sim.CELL_NETLIST).instances) - len(left_out)
     assert "{" not in src.read_text()
 
 
 def test_rz_zero_writes_no_rppd(tmp_path):
-    text = design.netlist(design.load(CASES / "good_rz_zero.yaml"))
+    text = lab1_netlist.netlist(design.load(CASES / "good_rz_zero.yaml"))
     inst = _instances(text, tmp_path)
     assert "XRz" not in inst and not any(i.model == "rppd" and "x" in i.nodes for i in inst.values())
     assert inst["XCc"].nodes == ["x", "out"]
@@ -281,7 +281,7 @@ def test_written_netlist_works_as_an_amplifier(tmp_path):
     """lab3 on the written lab 1 netlist at its own Ibias and CL: an amplifier, not a dead circuit
     (a floating nbias would give no gain). The spec judges the design's figures, not this test."""
     d = design.load(LAB1)
-    dut = design.write_netlist(d, tmp_path / "udamp_ota.spice")
+    dut = lab1_netlist.write_netlist(d, tmp_path / "udamp_ota.spice")
     spec = specmod.load()
     points = sim.plan(spec, "lab3", ["typ"], [27.0], dut, overrides={"ibias": d.ibias, "cl": d.cl})
     (res,) = sim.run_points(spec, points, tmp_path / "runs", workers=1)
@@ -289,7 +289,7 @@ def test_written_netlist_works_as_an_amplifier(tmp_path):
 
 
 def test_header_names_the_design_file():
-    head = [l for l in design.netlist(design.load(LAB1)).splitlines() if l.startswith("*")]
+    head = [l for l in lab1_netlist.netlist(design.load(LAB1)).splitlines() if l.startswith("*")]
     assert "designs/lab1_start.yaml" in head[0] and "Win 10 um" in head[1] and "Ibias 20 uA" in head[1]
 
 

@@ -31,15 +31,15 @@ def _udamp(*argv, timeout=1800):
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_bench_over_all_corners_and_temps(tmp_path, bench):
-    """Each bench at typ, slow, fast and -40, 27, 125 C: exit 0 unless a binding row outside the
-    unmet list fails; every row of the bench is measured at every point."""
+    """Each bench at every corner of the spec (typ, slow, fast, sf, fs) and every temperature: exit
+    0 unless a binding row outside the unmet list fails; every row is measured at every point."""
     out = FIGURES / f"pre_{bench}.json"
-    proc = _udamp("sim", bench, "--corners", "typ,slow,fast", "--temp", "-40,27,125",
+    proc = _udamp("sim", bench, "--corners", ",".join(SPEC.corners), "--temp", ",".join(f"{t:g}" for t in SPEC.temps),
                   "--json", str(out), "--runs", str(tmp_path / "runs"))
     assert proc.returncode == 0, proc.stdout + proc.stderr
     recs = json.loads(out.read_text())
     rows = [r for r in recs if r["kind"] != "info"]
-    assert len(rows) == 9 * len(SPEC.rows_of(bench))
+    assert len(rows) == len(SPEC.corners) * len(SPEC.temps) * len(SPEC.rows_of(bench))
     assert all(r["value"] is not None for r in rows), [r for r in rows if r["value"] is None]
     _keep(f"bench_{bench}", f"== {bench} at every corner and temperature\n" + proc.stdout)
 

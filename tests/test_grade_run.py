@@ -252,7 +252,7 @@ def test_measured_second_pole_and_zero_agree_with_the_hand_op_transfer_function(
     """The grader's p2 and zero (a rational fit of lab3's open-loop sweep) against another method:
     the exact roots of lab 1's derived transfer function fed with the simulator's own gm, gds and
     capacitances (hand_lab1 bench), on the reference cell, within lab 1's hand_op bound."""
-    from udamp import design
+    from udamp import design, lab1_netlist
     from udamp.grade import lab2
     from udamp.hand import evaluate, measured
     rubric = SPEC.grading.labs["lab2"]
@@ -261,7 +261,7 @@ def test_measured_second_pole_and_zero_agree_with_the_hand_op_transfer_function(
     fitted = lab2.measured_figures(SPEC, rubric, res)
     kf = design.kit_figures()
     # the reference cell's Rz (rppd) and Cc (cap_cmim) as drawn in it, by the kit's figures
-    cell = design.read_cell(sim.CELL_NETLIST).instances
+    cell = lab1_netlist.read_cell(sim.CELL_NETLIST).instances
     rz_w, rz_l, cc_w, cc_l = (spice_number(cell[n].params[k]) for n, k in
                               (("XRZ", "w"), ("XRZ", "l"), ("XCC", "w"), ("XCC", "l")))
     cc = kf.cmim_ca * cc_w * cc_l + kf.cmim_cp * 2 * (cc_w + cc_l)

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from udamp import design, spec as specmod
+from udamp import design, lab1_netlist, spec as specmod
 from udamp.hand import derive as d, lab1, measured, vectfit
 from udamp.hand.evaluate import SmallSignal, approximation_checks, evaluate, exact_roots
 from udamp.spec import REPO
@@ -197,7 +197,7 @@ def test_rz_criteria_follow_gm9(lab1_start):
 def test_netlist_written_is_the_design_as_simulated(lab1_start):
     _, _, net = lab1_start
     d = design.load(design.LAB1_START)
-    assert net.read_text() == design.netlist(d)
+    assert net.read_text() == lab1_netlist.netlist(d)
 
 
 def test_sim_column_agrees_with_a_second_reading(lab1_start, tmp_path):

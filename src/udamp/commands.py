@@ -86,7 +86,7 @@ class RunFailed(RuntimeError):
 
 
 def hand_cmd(args: Namespace) -> int:
-    from . import design
+    from . import design, lab1_netlist
     from .hand import lab1, measured, plot, report as hand_report  # sympy loads only for this command
     spec = specmod.load()
     d = design.load(args.design or design.LAB1_START)
@@ -103,7 +103,7 @@ def hand_cmd(args: Namespace) -> int:
         args.json.parent.mkdir(parents=True, exist_ok=True)
         args.json.write_text(json.dumps(hand_report.as_json(lab), indent=1) + "\n")
     if args.netlist:
-        design.write_netlist(d, args.netlist)
+        lab1_netlist.write_netlist(d, args.netlist)
     return 0
 
 

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import char, design as designmod, sim
+from .. import char, design as designmod, lab1_netlist, sim
 from ..kit import KitError
 from ..spec import Spec
 from . import derive, measured
@@ -93,7 +93,7 @@ def hand_small_signal(d: designmod.Design, devs: dict[str, Device]) -> SmallSign
 
 def simulate(spec: Spec, d: designmod.Design, run_root: Path, workers: int) -> tuple[sim.Result, dict[str, float], Path]:
     """The design's netlist through the hand_lab1 bench, and its lone Rz and Cc, side by side."""
-    netlist = designmod.write_netlist(d, run_root / "udamp_ota_lab1.spice")
+    netlist = lab1_netlist.write_netlist(d, run_root / "udamp_ota_lab1.spice")
     point = sim.plan(spec, BENCH, [CORNER], [TEMP], netlist, {"ibias": d.ibias, "cl": d.cl})
     with ThreadPoolExecutor(2) as pool:
         bench = pool.submit(sim.run_points, spec, point, run_root, 1)

@@ -51,7 +51,7 @@ signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction (tile.mk: a tile'
                        tile_geometry.py: a tile's facts read back from its GDS
 src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layout_flow, signoff, faults,
                        unmet (the list from a run; the release gate),
-                       design (design files, the netlist writer), char (the long-channel table),
+                       design (design files), lab1_netlist (the netlist writer), char (the long-channel table),
                        hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report; plot),
                        grade/ (netlist: the hand-in check, by syntax, semantics, topology; kitdevices;
                        handin: its .yaml; lab2: plan and points; batch: run folders, resume,
@@ -207,7 +207,7 @@ kit devices simulate them), **sim**, the two ratios, and whether hand_op lands i
 (`--netlist`) is the manual's circuit on the cell's nodes and power-down devices: Table 5 has no
 cascode, so the cell's cascodes (M5_cas, M7_cas) and the resistor that biases their gates (Rcas) are
 left out, M5 and M7 with their drains straight on tail and out and the ibias pin on M6's drain
-(`src/udamp/design.py` says why). The simulation is that netlist at typ, 27 C: the operating point and gains from `benches/hand_lab1.cir`; the poles and the
+(`src/udamp/lab1_netlist.py` says why). The simulation is that netlist at typ, 27 C: the operating point and gains from `benches/hand_lab1.cir`; the poles and the
 zero from a vector fit (`hand/vectfit.py`) of its open-loop sweep, since ngspice's `pz` gave
 different, partly spurious roots for the same circuit from one deck to the next. A warning is
 printed wherever an approximation does not hold (the poles not split: wp2 > 4 wp1 and Rz's pole
