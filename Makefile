@@ -17,7 +17,7 @@ UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 .PHONY: all setup main test char gds drc lvs pex signoff unmet release clean
 all: main
 
-# The README's two commands: `make main` (lab 1's hand analysis, the op-amp at typical, a lab 2
+# The README's two commands: `make main` (lab 1's hand analysis, the lab 3 suite at typical, a lab 2
 # hand-in graded, a pair tile and a cap tile built and checked, the layout signed off) and `make test`.
 setup:
 	bash scripts/setup.sh

@@ -1,4 +1,4 @@
-* cmrr: common-mode rejection at cmrr_freq_hz (the row's condition in the spec), open loop, the lab3 way: the operating point is set in
+* cmrr: common-mode rejection at cmrr_freq_hz (the row's condition in the spec), open loop, the ol way: the operating point is set in
 * unity feedback through a 1 GH inductor (DC closed) and in_neg is held at AC by a 1 F cap.
 * cmrr_db: two AC runs. Run 1 (differential): 1 V on in_pos only, a_dm = v(out).
 *   Run 2 (common mode): 1 V on in_pos and 1 V on in_neg (the source in series with Cfb),

@@ -17,7 +17,7 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
-* bias: the same compliant source as every bench (see lab3.cir)
+* bias: the same compliant source as every bench (see ol.cir)
 Vref vref 0 {vdd}
 Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
 Vib ibias_src ibias 0

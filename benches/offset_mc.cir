@@ -15,11 +15,9 @@
 *   figure. udamp's validity rule (src/udamp/validity.py) reads it against the spec's follower
 *   window and takes no figure from a run whose samples are not all inside it (a latched output
 *   at a rail gives every sample the same offset, so a sigma of microvolts).
-* Hand estimate, not a simulation (Pelgrom, from the kit's sg13g2_moslv_mismatch.lib: sigma(Vt)
-*   = 3.9 mV um / sqrt(WL) NMOS, 2.2 mV um PMOS, for the pair's difference times sqrt 2; and a
-*   fixed 2 nm length spread per device): pair M1/M2 (80 um2) 0.62 mV; mirror M3/M4 (21 um2 at
-*   L = 1 um) 0.68 mV times gm3/gm1 (about 1.15) -> 0.76 mV, and 0.23 mV from its length spread;
-*   together about 1.0 mV.
+* The hand estimate it is held against (Pelgrom, from the kit's own mismatch parameters, for the
+*   pair and the mirror, referred to the input with the simulated gm/Id): src/udamp/mcstats.py,
+*   printed beside this bench's sigma by `udamp sim lab3`.
 .include setup.spice
 
 Vdd vdd 0 {vdd}

@@ -27,9 +27,9 @@ Ii 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-* supply current in true unity feedback: lab3's figure from its inductor loop, checked here with
+* supply current in true unity feedback: ol's figure from its inductor loop, checked here with
 * another meter: what the cell and its bias source draw from the two rails, -i(Vdd) - i(Vref),
-* not the pin's ammeter (a Vib reversed in lab3 would show as 2 ibias of disagreement)
+* not the pin's ammeter (a Vib reversed in ol would show as 2 ibias of disagreement)
 op
 let supply_current_a = -i(vdd) - i(vref)
 echo FIGURE supply_current_a $&supply_current_a

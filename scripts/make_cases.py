@@ -273,7 +273,7 @@ CASES = (
     Case("s14", "inputs swapped: in_pos drives M1 (mirror side) and in_neg drives M2 (output side)",
          (("nodes", "XM1", "n1 in_pos tail vss"), ("nodes", "XM2", "x in_neg tail vss")),
          {"gain_db": ("fail", "every bench closes its loop on in_neg, now the non-inverting input: positive "
-                              "feedback. lab3's loop (closed at DC) latches out at a rail (vdd here), M9 "
+                              "feedback. ol's loop (closed at DC) latches out at a rail (vdd here), M9 "
                               "in triode: the follower does not follow, so no gain is taken from the sweep "
                               "around that point (~ -40 dB there, not the amplifier's); the missing figure "
                               "fails"),
@@ -619,7 +619,7 @@ def near_text(name: str) -> str:
 # ---------------------------------------------------------------- checking against the simulation
 
 def simulate(spec, case: Case) -> dict[str, float]:
-    """Every graded row's bench at the lab's point, and p2/zero from lab3's open-loop sweep."""
+    """Every graded row's bench at the lab's point, and p2/zero from ol's open-loop sweep."""
     rubric = spec.grading.labs["lab2"]
     overrides = {"ibias": case.ibias} if case.ibias is not None else None
     benches = sorted({spec.rows[r].bench for r in ROWS})
@@ -627,9 +627,9 @@ def simulate(spec, case: Case) -> dict[str, float]:
                                                     dut=OUT / f"{case.name}.spice", overrides=overrides)]
     results = sim.run_points(spec, points, RUNS / case.name, workers=1)
     figs = {k: v for r in results for k, v in r.figures.items()}
-    lab3 = next(r for r in results if r.point.bench == "lab3")
+    ol = next(r for r in results if r.point.bench == "ol")
     if "ugb_hz" in figs:
-        w, h = measured.read_sweep(lab3.folder)
+        w, h = measured.read_sweep(ol.folder)
         pz = measured.pole_zero(w, h, 2 * math.pi * figs["ugb_hz"])
         figs["p2_hz"] = abs(pz.poles[1]) / (2 * math.pi) if len(pz.poles) > 1 else math.nan
         figs["zero_hz"] = abs(pz.zeros[0]) / (2 * math.pi) if pz.zeros else math.nan

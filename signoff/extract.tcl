@@ -18,7 +18,7 @@
 #
 # Known limit (Magic 8.3.629): extresist books each coupling cap of a net it splits as a cap to
 # substrate, and ext2spice still writes the coupling caps of nets that keep their label name.
-# Compared on udamp_ota with a C-only extraction of the same GDS, lab3 at typ moved by under a
+# Compared on udamp_ota with a C-only extraction of the same GDS, ol at typ moved by under a
 # per cent in UGB and a fraction of a degree in PM between the two, so the R+C netlist stands
 # (README, the post-layout diagnosis, has the node-by-node split). Compare again when the layout
 # changes shape.

@@ -8,16 +8,31 @@ parts:
   benches:
     - name: open-loop AC with switched DC feedback (gain, UGB, PM)
       proof:
-        - tests/test_flow.py::test_bench_over_all_corners_and_temps[lab3]
-        - tests/test_benches_run.py::test_bench_method_matches_theory_on_an_ideal_opamp[lab3]
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[ol]
+        - tests/test_benches_run.py::test_bench_method_matches_theory_on_an_ideal_opamp[ol]
       report: bench_lab3.txt
     - name: loop-gain probe cross-check
       proof:
         - tests/test_flow.py::test_bench_over_all_corners_and_temps[tian]
-        - tests/test_benches_run.py::test_lab3_and_tian_agree
+        - tests/test_benches_run.py::test_ol_and_tian_agree
       report: bench_tian.txt
     - name: Rz sweep from 0 to 2x, showing ringing against PM
-      todo: no bench sweeps Rz; lab3 runs at the cell's one Rz (issue 16)
+      proof:
+        - tests/test_rzsweep.py::test_the_sweep_runs_every_scale_of_the_spec
+        - tests/test_rzsweep.py::test_pm_from_overshoot_against_ol_where_the_step_is_second_order
+        - tests/test_rzsweep.py::test_more_overshoot_means_less_phase_margin
+        - tests/test_rzsweep.py::test_a_relation_of_swapped_sense_misses_where_the_step_is_second_order
+        - tests/test_rzsweep.py::test_pm_from_the_step_against_ol_at_every_step
+        - tests/test_rzsweep.py::test_pm_peak_and_the_zero_crossing_lie_where_lab1_puts_them
+        - tests/test_rzsweep.py::test_each_steps_resistance_against_a_lone_resistor
+        - tests/test_flow.py::test_the_brief_command_runs_the_whole_suite
+      report: lab3_suite.txt
+    - name: unity-gain step response (overshoot, ringing) at every corner
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[step]
+        - tests/test_rzsweep.py::test_step_bench_on_an_ideal_one_pole_follower
+        - tests/test_rzsweep.py::test_step_figures_against_their_waveform_read_again
+      report: bench_step.txt
     - name: slew rate
       proof:
         - tests/test_flow.py::test_bench_over_all_corners_and_temps[slew]
@@ -43,7 +58,7 @@ parts:
     - name: output resistance
       todo: no output resistance bench (issue 19)
     - name: open- and closed-loop bandwidth
-      todo: lab3 gives the open-loop UGB only; no closed-loop bandwidth bench (issue 19)
+      todo: ol gives the open-loop UGB only; no closed-loop bandwidth bench (issue 19)
     - name: non-linearity (THD) against amplitude and frequency
       todo: thd runs at the row's one amplitude and frequency; no sweep (issue 19)
     - name: Monte Carlo offset
@@ -51,6 +66,15 @@ parts:
         - tests/test_flow.py::test_bench_over_all_corners_and_temps[offset_mc]
         - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[offset_mc]
       report: bench_offset_mc.txt
+    - name: Monte Carlo statistics of the open loop (offset, gain, UGB, PM, supply current) with the Pelgrom cross-check
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[ol_mc]
+        - tests/test_mcstats.py::test_ol_mc_gives_each_sample_its_own_value
+        - tests/test_mcstats.py::test_ol_mc_mean_sits_at_ol_without_mismatch
+        - tests/test_mcstats.py::test_pelgrom_estimate_agrees_with_the_monte_carlo_offset_sigma
+        - tests/test_mcstats.py::test_pelgrom_agreement_misses_a_factor_of_2[2.0]
+        - tests/test_mcstats.py::test_pelgrom_agreement_misses_a_factor_of_2[0.5]
+      report: bench_ol_mc.txt
     - name: enable-to-settled
       proof:
         - tests/test_flow.py::test_bench_over_all_corners_and_temps[enable]
@@ -77,7 +101,11 @@ parts:
         - tests/test_tile_flow.py::test_tile_is_clean_checked_and_balanced_or_sized[cap-8-1:1]
       report: tiles.txt
     - name: udamp sim lab3 --corners typ,slow,fast --temp -40,27,125 --mc 30 --seed 11
-      todo: sim takes one bench and no --mc or --seed; the lab 3 suite does not exist (issue 16)
+      proof:
+        - tests/test_flow.py::test_the_brief_command_runs_the_whole_suite
+        - tests/test_cli_kit.py::test_two_invocations_at_once_keep_their_own_netlists_and_folders
+        - tests/test_suite.py::test_suite_plan_covers_45_points_with_every_supply
+      report: lab3_suite.txt
     - name: udamp grade lab2 tests/cases/s07.spice
       proof:
         - tests/test_grade_run.py::test_the_table_prints_every_row_with_points_and_the_total

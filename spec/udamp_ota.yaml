@@ -28,6 +28,15 @@ corners:
   sf:   {mos: mos_sf, res: res_typ, cap: cap_typ}
   fs:   {mos: mos_fs, res: res_typ, cap: cap_typ}
 temps: [-40, 27, 125]   # degC
+# The typical corner, and the two extremes where UGB (slow: weak devices, large C, hot) and PM
+# (fast: small Cc and Rz, cold) are tightest: Monte Carlo runs at the typical corner and at those
+# of the extremes asked for, the Rz sweep and the step plot at the same set.
+nominal_corner: typ
+extreme_corners: [slow, fast]
+# Supplies (V): the kit's lv devices are 1.2 V devices, taken to +-10 % (1.08-1.32 V). A run at
+# another supply than conditions.vdd (udamp sim --vdd) is information; one outside this range is
+# refused before anything runs.
+supplies: [1.08, 1.2, 1.32]
 
 # Lab 1 (udamp hand lab1): how closely the hand analysis fed with the simulator's own gm, gds and
 # capacitances (hand_op) must land on the simulation. Gains in dB, the rest relative; gm and gds
@@ -38,18 +47,37 @@ hand_op_tolerance:
   rel: {wp1: 0.25, wp2: 0.25, wz: 0.25, wu: 0.25, gm_m1: 1.0e-6, gds_m1: 1.0e-6, gm_m3: 1.0e-6, gds_m3: 1.0e-6,
         gm_m7: 1.0e-6, gds_m7: 1.0e-6, gm_m9: 1.0e-6, gds_m9: 1.0e-6}
 
-# Benches run on the _mismatch MOS sections, with a fixed seed and sample count.
-monte_carlo: {seed: 7, samples: 30, benches: [offset_mc]}
+# Benches run on the _mismatch MOS sections, with a fixed seed and sample count (udamp sim --mc N
+# --seed S sets others): offset_mc holds the offset row, ol_mc gives the statistics of the open loop.
+monte_carlo: {seed: 7, samples: 30, benches: [offset_mc, ol_mc]}
+
+# The lab 3 suite (udamp sim lab3): its own conditions, written into every bench's setup beside the
+# rows' (names end in their unit), the Rz sweep, and the bounds of its two cross-checks.
+lab3:
+  # a small step in unity gain: 20 mV stays linear (the cell slews at 10 V/us, the step's steepest
+  # small-signal slope is step * 2 pi UGB, about 1.6 V/us); a peak counts as ringing when it stands
+  # more than ring_band_pct of the step above the final value
+  conditions: {step_v: 0.02, ring_band_pct: 0.1}
+  # Rz from 0 to 2x the cell's value, as a scale of its drawn length (0: Cc straight on x)
+  rz_scales: [0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
+  rz_temp: 27   # degC, the lab's temperature
+  # PM predicted from the step's overshoot (a second-order loop) against the open-loop PM, held
+  # where the second-order picture applies: a swapped sense misses by tens of degrees
+  overshoot_pm_tol_deg: 5
+  overshoot_pm_range_deg: [45, 75]
+  # the Pelgrom estimate of the offset sigma (the kit's mismatch parameters, pair and mirror)
+  # against the Monte Carlo sigma, relative: a factor of 2 misses by 50 %
+  pelgrom_tol: 0.30
 
 # The brief's table.
 rows:
-  gain_db:          {bench: lab3,      limit: 60,       unit: dB,  sense: min, kind: binding}
-  ugb_hz:           {bench: lab3,      limit: 10.0e+6,  unit: Hz,  sense: min, kind: binding}
-  # read by the lab's open-loop method (lab3: the loop closed at DC through 1 GH, open at AC);
+  gain_db:          {bench: ol,      limit: 60,       unit: dB,  sense: min, kind: binding}
+  ugb_hz:           {bench: ol,      limit: 10.0e+6,  unit: Hz,  sense: min, kind: binding}
+  # read by the lab's open-loop method (ol: the loop closed at DC through 1 GH, open at AC);
   # the Tian loop probe is held to it within 4 deg at every corner and temperature
-  pm_deg:           {bench: lab3,      limit: 60,       unit: deg, sense: min, kind: binding}
+  pm_deg:           {bench: ol,      limit: 60,       unit: deg, sense: min, kind: binding}
   # from vdd and into the ibias pin (the manual's Ptot counts its Ibias), fed by a compliant source
-  supply_current_a: {bench: lab3,      limit: 150.0e-6, unit: A,   sense: max, kind: binding}
+  supply_current_a: {bench: ol,      limit: 150.0e-6, unit: A,   sense: max, kind: binding}
   offset_sigma_v:   {bench: offset_mc, limit: 2.0e-3,   unit: V,   sense: max, kind: binding}
   # from en rising until out stays within 0.1 % (of vcm, the follower's output), unity-gain follower
   enable_time_s:    {bench: enable,    limit: 1.0e-6,   unit: s,   sense: max, kind: binding,
@@ -126,7 +154,7 @@ grading:
   # file it writes may reach (the run's file-size limit).
   tran_points: 100000
   run_file_bytes: 67108864
-  # A bench's unity-gain follower (each offset_mc sample; enable, slew, thd; the loops lab3 and
+  # A bench's unity-gain follower (each offset_mc sample; enable, slew, thd; the loops ol and
   # cmrr close at DC) works when its output sits within this window of its input (V); a run whose
   # follower sits outside it gives no figure, and the row says why (src/udamp/validity.py). A
   # working follower is off by its input offset: a few mV systematic plus the mismatch the offset

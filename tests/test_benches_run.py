@@ -1,5 +1,5 @@
-"""The benches in ngspice: their methods against theory on an ideal op-amp, lab3 against the spec
-at typical and extreme corners, and lab3 against the independent Tian loop-gain probe."""
+"""The benches in ngspice: their methods against theory on an ideal op-amp, ol against the spec
+at typical and extreme corners, and ol against the independent Tian loop-gain probe."""
 from pathlib import Path
 
 import pytest
@@ -20,7 +20,7 @@ def _run(tmp_path, bench, points, dut=sim.CELL_NETLIST):
     return sim.run_points(SPEC, plan, tmp_path / bench, workers=4)
 
 
-@pytest.mark.parametrize("bench", ["lab3", "tian"])
+@pytest.mark.parametrize("bench", ["ol", "tian"])
 def test_bench_method_matches_theory_on_an_ideal_opamp(tmp_path, bench):
     (res,) = _run(tmp_path, bench, [("typ", 27.0)], IDEAL)
     f = res.figures
@@ -28,26 +28,26 @@ def test_bench_method_matches_theory_on_an_ideal_opamp(tmp_path, bench):
     assert dc == pytest.approx(60.0, abs=0.05)
     assert f["ugb_hz"] == pytest.approx(99_999.95, rel=0.01)
     assert f["pm_deg"] == pytest.approx(90.06, abs=0.5)
-    # Isup's 50 uA from vdd plus the 10 uA that Rb draws through the ibias pin (lab3 by the pin's
+    # Isup's 50 uA from vdd plus the 10 uA that Rb draws through the ibias pin (ol by the pin's
     # ammeter, tian by the two rails)
     assert f["supply_current_a"] == pytest.approx(50e-6 + SPEC.conditions["ibias"], rel=1e-3)
 
 
-def test_lab3_meets_the_spec_at_typical_and_extreme_corners(tmp_path):
-    results = _run(tmp_path, "lab3", POINTS)
+def test_ol_meets_the_spec_at_typical_and_extreme_corners(tmp_path):
+    results = _run(tmp_path, "ol", POINTS)
     recs = report.records(SPEC, results)
     assert report.gate_failures(recs, results) == [], report.table(recs)
 
 
-def test_lab3_and_tian_agree(tmp_path):
+def test_ol_and_tian_agree(tmp_path):
     """Two methods (inductor-broken open loop, the lab's own and the one the PM row reads; Tian's
     probe in the closed loop) must agree at every corner and temperature tightly enough to catch a
     factor of 2 in UGB, a sign error in phase (PM off by tens of degrees) or gain."""
-    lab3 = {(r.point.corner, r.point.temp): r.figures for r in _run(tmp_path, "lab3", ALL_POINTS)}
+    ol = {(r.point.corner, r.point.temp): r.figures for r in _run(tmp_path, "ol", ALL_POINTS)}
     tian = {(r.point.corner, r.point.temp): r.figures for r in _run(tmp_path, "tian", ALL_POINTS)}
-    assert SPEC.rows["pm_deg"].bench == "lab3"
+    assert SPEC.rows["pm_deg"].bench == "ol"
     for key in ALL_POINTS:
-        a, b = lab3[key], tian[key]
+        a, b = ol[key], tian[key]
         assert b["ugb_hz"] == pytest.approx(a["ugb_hz"], rel=0.10), key
         assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=4.0), key
         assert b["loop_gain_db"] == pytest.approx(a["gain_db"], abs=1.0), key

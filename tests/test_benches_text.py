@@ -87,7 +87,7 @@ def test_bias_comes_from_the_same_compliant_source_in_every_bench(bench):
     assert not ideal, ideal
 
 
-@pytest.mark.parametrize("bench, figure", [("lab3", "supply_current_a"), ("pd", "pd_current_a")])
+@pytest.mark.parametrize("bench, figure", [("ol", "supply_current_a"), ("pd", "pd_current_a")])
 def test_current_figures_count_the_ibias_pin(bench, figure):
     """Supply and power-down currents count vdd and the current into the ibias pin, the latter by
     the pin's own ammeter, so the count does not depend on where the bias source draws from."""

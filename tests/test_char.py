@@ -33,7 +33,8 @@ def rerun(tmp_path_factory):
     root = tmp_path_factory.mktemp("char")
     pairs = [(m, L_REF) for m in char.TYPES]
     rows = char.regenerate(root / "only.csv", workers=2, only=pairs, run_root=root)
-    sweep = char.read_sweep(root / f"l{L_REF * 1e6:g}u" / "mos_char_typ_27" / char.SWEEP_FILE)
+    (folder,) = (root / f"l{L_REF * 1e6:g}u").glob("mos_char_typ_27*")   # the tag carries the point's overrides
+    sweep = char.read_sweep(folder / char.SWEEP_FILE)
     return rows, sweep
 
 

@@ -1,4 +1,5 @@
 """The CLI's argument handling and a kit that is not there."""
+import json
 import re
 import subprocess
 import sys
@@ -11,8 +12,8 @@ from udamp.kit import KitError
 
 
 def test_negative_temperature_list_is_glued():
-    assert cli._glue_negative_lists(["sim", "lab3", "--temp", "-40,27,125"]) == ["sim", "lab3", "--temp=-40,27,125"]
-    args = cli._parser().parse_args(cli._glue_negative_lists(["sim", "lab3", "--corners", "typ,slow", "--temp", "-40,27"]))
+    assert cli._glue_negative_lists(["sim", "ol", "--temp", "-40,27,125"]) == ["sim", "ol", "--temp=-40,27,125"]
+    args = cli._parser().parse_args(cli._glue_negative_lists(["sim", "ol", "--corners", "typ,slow", "--temp", "-40,27"]))
     assert args.corners == ["typ", "slow"] and args.temp == [-40.0, 27.0]
 
 
@@ -24,14 +25,14 @@ def test_nokit_is_a_clear_error(monkeypatch):
 
 def test_nokit_through_the_cli_exits_2_with_a_message(tmp_path):
     env = {"UDAMP_KIT": "nokit", "PATH": "/usr/bin:/bin"}
-    proc = subprocess.run([sys.executable, "-m", "udamp.cli", "sim", "lab3", "--runs", str(tmp_path)],
+    proc = subprocess.run([sys.executable, "-m", "udamp.cli", "sim", "ol", "--runs", str(tmp_path)],
                           capture_output=True, text=True, env=env)
     assert proc.returncode == 2
     assert "kit 'nokit' not found" in proc.stderr
 
 
 def test_unknown_bench_and_corner_are_clear_errors(tmp_path):
-    for argv, msg in ((["sim", "lab9"], "no bench 'lab9'"), (["sim", "lab3", "--corners", "warm"], "unknown corner 'warm'"),
+    for argv, msg in ((["sim", "lab9"], "no bench 'lab9'"), (["sim", "ol", "--corners", "warm"], "unknown corner 'warm'"),
                       (["sim", "mos_char"], "takes parameters the spec's conditions do not hold: lch")):
         proc = subprocess.run([sys.executable, "-m", "udamp.cli", *argv, "--runs", str(tmp_path)],
                               capture_output=True, text=True)
@@ -56,7 +57,7 @@ def test_sim_checks_a_dut_as_a_hand_in_and_never_runs_what_it_says(tmp_path):
     binary = tmp_path / "binary.spice"
     binary.write_bytes(bytes(range(256)) * 4)
     for dut, msg in ((control, ".control starts a block"), (ideal, "ideal element rz"), (binary, "NUL byte")):
-        proc = subprocess.run([sys.executable, "-m", "udamp.cli", "sim", "lab3", "--dut", str(dut), "--runs",
+        proc = subprocess.run([sys.executable, "-m", "udamp.cli", "sim", "ol", "--dut", str(dut), "--runs",
                                str(tmp_path / "runs")], capture_output=True, text=True)
         assert proc.returncode == 2 and msg in proc.stderr and "Traceback" not in proc.stderr, proc.stderr
     assert not touched.exists()
@@ -65,8 +66,63 @@ def test_sim_checks_a_dut_as_a_hand_in_and_never_runs_what_it_says(tmp_path):
 
 def test_sim_runs_an_extracted_netlist_only_when_told_it_is_one(tmp_path):
     pex = Path(__file__).parent / "cases" / "near" / "pex_small.spice"
-    argv = [sys.executable, "-m", "udamp.cli", "sim", "lab3", "--dut", str(pex), "--runs", str(tmp_path)]
+    argv = [sys.executable, "-m", "udamp.cli", "sim", "ol", "--dut", str(pex), "--runs", str(tmp_path)]
     plain = subprocess.run(argv, capture_output=True, text=True)
     assert plain.returncode == 2 and "ideal element" in plain.stderr, plain.stderr
     extracted = subprocess.run(argv + ["--extracted"], capture_output=True, text=True)
     assert "gain_db" in extracted.stdout, extracted.stderr
+
+
+@pytest.mark.parametrize("argv, msg", [
+    (["sim", "lab3", "--vdd", "1.4"], "supply 1.4 V is outside what the kit's lv devices take (1.08-1.32 V"),
+    (["sim", "lab3", "--vdd", "1.2,1.0"], "supply 1 V is outside"),
+    (["sim", "ol", "--vdd", "1.33"], "supply 1.33 V is outside"),
+    (["sim", "lab3", "--corners", "typ,warm"], "unknown corner 'warm'"),
+    (["sim", "lab3", "--mc", "0"], "--mc 0: a Monte Carlo run needs at least 2 samples"),
+    (["sim", "offset_mc", "--mc", "1"], "--mc 1: a Monte Carlo run needs at least 2 samples"),
+    (["sim", "lab3", "--seed", "-1"], "--seed -1: the seed is a count, 0 or more"),
+    (["sim", "ol", "--mc", "5"], "ol is not one"),
+])
+def test_bad_requests_are_refused_before_anything_runs(tmp_path, argv, msg):
+    runs = tmp_path / "runs"
+    proc = subprocess.run([sys.executable, "-m", "udamp.cli", *argv, "--runs", str(runs)],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert proc.returncode == 2 and msg in proc.stderr and "Traceback" not in proc.stderr, proc.stderr
+    assert not runs.exists()
+
+
+def test_two_invocations_at_once_keep_their_own_netlists_and_folders(tmp_path):
+    """Two `udamp sim ol --dut` at once, with the same run root and different netlists (the cell,
+    and the cell with Cc halved: a higher UGB and a PM below its row, so exit 1): each gets its own
+    folder and DUT copy, and its figures are those of the same netlist run alone."""
+    cell = (Path(__file__).parent.parent / "cells" / "udamp_ota.spice").read_text()
+    halved = re.sub(r"(?m)^(XCc cz out cap_cmim) w=25\.5u l=25\.5u$", r"\1 w=18u l=18u", cell)
+    assert halved != cell
+    nets = {"cell": cell, "halved": halved}
+    runs = tmp_path / "runs"
+
+    def start(name: str, root: Path) -> subprocess.Popen:
+        (tmp_path / f"{name}.spice").write_text(nets[name])
+        return subprocess.Popen([sys.executable, "-m", "udamp.cli", "sim", "ol", "--dut", str(tmp_path / f"{name}.spice"),
+                                 "--json", str(root / f"{name}.json"), "--runs", str(root), "--workers", "1"],
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
+
+    def ugb(path: Path) -> float:
+        return next(r["value"] for r in json.loads(path.read_text()) if r["figure"] == "ugb_hz")
+
+    status = {"cell": 0, "halved": 1}
+    both = {n: start(n, runs) for n in nets}
+    for name, proc in both.items():
+        out, err = proc.communicate(timeout=300)
+        assert proc.returncode == status[name], out + err
+    folders = sorted(runs.glob("ol-*"))
+    assert len(folders) == 2
+    assert sorted((f / "dut.spice").read_text().count("w=18u l=18u") for f in folders) == [0, 1]
+    alone = {}
+    for name in nets:
+        proc = start(name, tmp_path / "alone")
+        out, err = proc.communicate(timeout=300)
+        assert proc.returncode == status[name], out + err
+        alone[name] = ugb(tmp_path / "alone" / f"{name}.json")
+    assert {n: ugb(runs / f"{n}.json") for n in nets} == alone
+    assert alone["halved"] > 1.2 * alone["cell"]

@@ -278,12 +278,12 @@ def test_rz_zero_writes_no_rppd(tmp_path):
 
 
 def test_written_netlist_works_as_an_amplifier(tmp_path):
-    """lab3 on the written lab 1 netlist at its own Ibias and CL: an amplifier, not a dead circuit
+    """ol on the written lab 1 netlist at its own Ibias and CL: an amplifier, not a dead circuit
     (a floating nbias would give no gain). The spec judges the design's figures, not this test."""
     d = design.load(LAB1)
     dut = lab1_netlist.write_netlist(d, tmp_path / "udamp_ota.spice")
     spec = specmod.load()
-    points = sim.plan(spec, "lab3", ["typ"], [27.0], dut, overrides={"ibias": d.ibias, "cl": d.cl})
+    points = sim.plan(spec, "ol", ["typ"], [27.0], dut, overrides={"ibias": d.ibias, "cl": d.cl})
     (res,) = sim.run_points(spec, points, tmp_path / "runs", workers=1)
     assert res.figures["gain_db"] > 30 and res.figures["ugb_hz"] > 1e6, res.figures
 
@@ -329,7 +329,7 @@ def test_realized_rz_cc_and_rz_zero(tmp_path):
     assert rz == pytest.approx(3.6e3, rel=0.02) and cc == pytest.approx(3e-12, rel=0.02)
     rz0, cc0 = design.realized_rz_cc(design.load(CASES / "good_rz_zero.yaml"), run_root=tmp_path / "b")
     assert rz0 == 0.0 and cc0 == pytest.approx(2e-12, rel=0.02)
-    assert not (tmp_path / "b" / f"{design.LONE_RPPD}_typ_27").exists()
+    assert not list((tmp_path / "b").glob(f"{design.LONE_RPPD}_typ_27*"))
 
 
 def test_lone_benches_take_the_sides_from_overrides():

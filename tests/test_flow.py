@@ -1,13 +1,14 @@
 """The whole path as CI runs it: every bench over corners through the CLI, sign-off, and the
 planted faults, each of which its gate must catch."""
 import json
+import re
 import shutil
 import subprocess
 import sys
 
 import pytest
 
-from udamp import faults, signoff, sim, spec as specmod, unmet
+from udamp import faults, report, signoff, sim, spec as specmod, suite, unmet
 from udamp.spec import REPO
 
 SPEC = specmod.load()
@@ -16,7 +17,11 @@ SPEC = specmod.load()
 # the unmet list reads them.
 SUMMARY = REPO / "build" / "ci"
 FIGURES = SUMMARY / unmet.FIGURES
-BENCHES = sorted({r.bench for r in SPEC.rows.values()} | {"tian"})
+BENCHES = suite.benches(SPEC)
+# The brief's lab 3 command at every corner of the spec (typ, slow, fast and the skewed sf, fs, a
+# superset of its typ,slow,fast) and temperature, its Monte Carlo at 30 samples with seed 11
+SUITE_ARGS = ("sim", "lab3", "--corners", ",".join(SPEC.corners), "--temp", ",".join(f"{t:g}" for t in SPEC.temps),
+              "--mc", "30", "--seed", "11")
 
 
 def _keep(name: str, text: str) -> None:
@@ -29,19 +34,52 @@ def _udamp(*argv, timeout=1800):
                           text=True, timeout=timeout, stdin=subprocess.DEVNULL)
 
 
+@pytest.fixture(scope="module")
+def lab3_suite(tmp_path_factory):
+    """One run of the suite, as CI's pre-layout record: its output, its records, its run folder."""
+    out = FIGURES / "pre_lab3.json"
+    runs = tmp_path_factory.mktemp("suite")
+    proc = _udamp(*SUITE_ARGS, "--json", str(out), "--runs", str(runs))
+    _keep("lab3_suite", f"== udamp {' '.join(SUITE_ARGS)}\n" + proc.stdout)
+    (folder,) = runs.glob("lab3-*")
+    return proc, json.loads(out.read_text()) if out.is_file() else [], folder
+
+
+def test_the_brief_command_runs_the_whole_suite(lab3_suite):
+    """Exit 0 unless a binding row fails; every row at every point, its worst case and where; the
+    sections and plots of the suite."""
+    proc, recs, folder = lab3_suite
+    assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr[-3000:]
+    for name, row in SPEC.rows.items():
+        points = len(suite.mc_corners(SPEC, REQUEST) if row.bench in SPEC.mc_benches else SPEC.corners) * len(SPEC.temps)
+        judged = [r for r in recs if r["figure"] == name and r["kind"] != "info"]
+        assert len(judged) == points and all(r["value"] is not None for r in judged), name
+        assert re.search(rf"(?m)^{name}\s+worst .* at \S+ -?\d+ C .* over {points} points$", proc.stdout), name
+    for title in ("== Monte Carlo (30 samples, seed 11)", "== Rz sweep", "Pelgrom estimate of offset_sigma_v",
+                  "PM peaks at", "zero at infinity", "== runs"):
+        assert title in proc.stdout, title
+    for png in ("bode", "mc_histograms", "rz_sweep", "steps"):
+        path = folder / "plots" / f"{png}.png"
+        assert path.is_file() and path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", png
+
+
+REQUEST = suite.request(SPEC, list(SPEC.corners), list(SPEC.temps), None, 30, 11, sim.CELL_NETLIST)
+
+
 @pytest.mark.parametrize("bench", BENCHES)
-def test_bench_over_all_corners_and_temps(tmp_path, bench):
-    """Each bench at every corner of the spec (typ, slow, fast, sf, fs) and every temperature: exit
-    0 unless a binding row outside the unmet list fails; every row is measured at every point."""
-    out = FIGURES / f"pre_{bench}.json"
-    proc = _udamp("sim", bench, "--corners", ",".join(SPEC.corners), "--temp", ",".join(f"{t:g}" for t in SPEC.temps),
-                  "--json", str(out), "--runs", str(tmp_path / "runs"))
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    recs = json.loads(out.read_text())
-    rows = [r for r in recs if r["kind"] != "info"]
-    assert len(rows) == len(SPEC.corners) * len(SPEC.temps) * len(SPEC.rows_of(bench))
+def test_bench_over_all_corners_and_temps(lab3_suite, bench):
+    """Each bench of the suite at every corner of the spec (typ, slow, fast, sf, fs) and every
+    temperature (a Monte Carlo bench at the nominal and extreme corners): every point ran, every
+    row is measured at every point; the bench's table is kept for CI's report."""
+    proc, recs, _ = lab3_suite
+    mine = [r for r in recs if r["bench"] == bench and not r["sweep"]]
+    corners = suite.mc_corners(SPEC, REQUEST) if bench in SPEC.mc_benches else list(SPEC.corners)
+    assert {(r["corner"], r["temp"]) for r in mine} == {(c, t) for c in corners for t in SPEC.temps}, bench
+    rows = [r for r in mine if r["kind"] != "info"]
+    assert len(rows) == len(corners) * len(SPEC.temps) * len(SPEC.rows_of(bench))
     assert all(r["value"] is not None for r in rows), [r for r in rows if r["value"] is None]
-    _keep(f"bench_{bench}", f"== {bench} at every corner and temperature\n" + proc.stdout)
+    _keep(f"bench_{bench}", f"== {bench} at every corner and temperature (udamp sim lab3)\n"
+          + report.table([report.Record(**r) for r in mine]))
 
 
 def test_signoff_passes_and_prints_its_table():
@@ -63,13 +101,13 @@ def _postlayout_figures_agree_with_tian():
     Tian probe on the same extracted netlist."""
     pex = REPO / "build" / "pex" / "udamp_ota_pex.spice"
     figs = {}
-    for bench in ("lab3", "tian"):
+    for bench in ("ol", "tian"):
         plan = [p for c, t in SPEC.post_points for p in sim.plan(SPEC, bench, [c], [t], pex)]
         for r in sim.run_points(SPEC, plan, SUMMARY / "runs" / f"post_{bench}", workers=len(plan)):
             assert not r.error, r.error
             figs[bench, r.point.corner, r.point.temp] = r.figures
     for corner, temp in SPEC.post_points:
-        a, b = figs["lab3", corner, temp], figs["tian", corner, temp]
+        a, b = figs["ol", corner, temp], figs["tian", corner, temp]
         assert b["ugb_hz"] == pytest.approx(a["ugb_hz"], rel=0.10), (corner, temp)
         assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=4.0), (corner, temp)
         assert b["supply_current_a"] == pytest.approx(a["supply_current_a"], rel=0.02), (corner, temp)

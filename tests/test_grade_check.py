@@ -393,14 +393,14 @@ def test_scope_and_m_counts_agree_with_ngspice(tmp_path):
 
 # ---- simulated: the near cases of the reference's circuit, and the xschem view ----------------------
 
-def test_near_cases_of_the_reference_circuit_simulate_as_it(lab3_at_typ, tmp_path):
+def test_near_cases_of_the_reference_circuit_simulate_as_it(ol_at_typ, tmp_path):
     """m=2 at half the Miller cap's width, m=4 at a quarter of M9, and the scope rules of
     param_scopes: the reference's circuit, so its figures."""
     duts = {"reference": REFERENCE}
     for name in ("xschem_cap_m", "m_parallel", "param_scopes"):
         duts[name] = tmp_path / f"{name}.spice"
         duts[name].write_text(_check((CASES / "near" / f"{name}.spice").read_bytes()).text)
-    figures = lab3_at_typ(duts, tmp_path)
+    figures = ol_at_typ(duts, tmp_path)
     assert figures["reference"].keys() >= {"gain_db", "ugb_hz", "pm_deg"}
     assert figures["param_scopes"] == pytest.approx(figures["reference"], rel=1e-6)
     # four devices of eight fingers have more outer junctions than one of 32; two caps of half the

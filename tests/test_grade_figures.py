@@ -48,8 +48,8 @@ def _dut(tmp_path: Path, name: str, edit) -> Path:
     return dut
 
 
-def _lab3(tmp_path: Path, dut: Path) -> sim.Result:
-    (point,) = sim.plan(SPEC, "lab3", ["typ"], [27.0], dut)
+def _ol(tmp_path: Path, dut: Path) -> sim.Result:
+    (point,) = sim.plan(SPEC, "ol", ["typ"], [27.0], dut)
     return sim.run_point(SPEC, point, tmp_path / "runs")
 
 
@@ -65,7 +65,7 @@ def _notes(rows, kind="binding") -> dict[str, str]:
      "circular parameter dependency (ngspice)"),
 ])
 def test_a_run_ngspice_cannot_simulate_gives_no_figure_and_each_row_says_why(tmp_path, name, edit, reason):
-    res = _lab3(tmp_path, _dut(tmp_path, name, edit))
+    res = _ol(tmp_path, _dut(tmp_path, name, edit))
     assert res.figures == {} and res.reason == reason and reason in res.error
     rows = lab2.grade(SPEC, RUBRIC, [(RUBRIC.corner, RUBRIC.temp)], handin.HandIn(), [res])
     notes = _notes(rows)
@@ -101,10 +101,10 @@ def test_a_follower_is_held_to_the_spec_window_on_each_side(bench, error_v, foll
         assert dropped == dict.fromkeys({*figures, *rows}, why)
 
 
-def test_lab3_keeps_the_supply_current_of_a_loop_that_does_not_hold():
+def test_ol_keeps_the_supply_current_of_a_loop_that_does_not_hold():
     """The current is what the cell draws wherever it sits; gain, UGB and PM are not the amplifier's."""
     figures = {"gain_db": -40.0, "supply_current_a": 110e-6, "out_offset_v": 0.59}
-    dropped = validity.dropped(SPEC, "lab3", COND, figures, _follower(0.59))
+    dropped = validity.dropped(SPEC, "ol", COND, figures, _follower(0.59))
     assert set(dropped) == {"gain_db", "ugb_hz", "pm_deg"}
 
 
@@ -167,7 +167,7 @@ def test_udamp_sims_records_say_why_a_figure_is_missing():
 
 def test_a_missing_measured_claim_says_why_and_a_missing_claim_says_no_claim():
     dropped = "the follower does not follow: out at 1.195 V, in_pos at 0.6 V"
-    res = sim.Result(sim.Point("lab3", "typ", 27.0, Path("x")), {"supply_current_a": 110e-6},
+    res = sim.Result(sim.Point("ol", "typ", 27.0, Path("x")), {"supply_current_a": 110e-6},
                      notes=dict.fromkeys(("gain_db", "ugb_hz", "pm_deg"), dropped))
     made = handin.HandIn(claims={"gain_db": 65.0, "p2_hz": 90e6, "supply_current_a": 110e-6})
     rows = lab2.grade(SPEC, RUBRIC, [(RUBRIC.corner, RUBRIC.temp)], made, [res])

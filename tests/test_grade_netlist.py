@@ -206,20 +206,20 @@ def test_unused_subckt_left_out():
     assert "spare" not in text and "xm6 " in text
 
 
-def test_normalised_reference_simulates_as_the_original(lab3_at_typ, tmp_path):
+def test_normalised_reference_simulates_as_the_original(ol_at_typ, tmp_path):
     normalised = tmp_path / "udamp_ota.spice"
     normalised.write_text(netlist.check_file(REFERENCE, SPEC).text)
-    figures = lab3_at_typ({"original": REFERENCE, "normalised": normalised}, tmp_path)
+    figures = ol_at_typ({"original": REFERENCE, "normalised": normalised}, tmp_path)
     assert figures["original"].keys() >= {"gain_db", "ugb_hz", "pm_deg", "supply_current_a"}
     assert figures["normalised"] == figures["original"]
 
 
-def test_near_misses_of_the_same_circuit_simulate_as_the_reference(lab3_at_typ, tmp_path):
+def test_near_misses_of_the_same_circuit_simulate_as_the_reference(ol_at_typ, tmp_path):
     duts = {"reference": REFERENCE}
     for name in SAME_CIRCUIT:
         duts[name] = tmp_path / f"{name}.spice"
         duts[name].write_text(_check(CASES / "near" / f"{name}.spice").text)
-    figures = lab3_at_typ(duts, tmp_path)
+    figures = ol_at_typ(duts, tmp_path)
     for name in SAME_CIRCUIT:
         assert figures[name] == pytest.approx(figures["reference"], rel=1e-4), name
 

@@ -230,12 +230,12 @@ def test_a_run_that_reaches_its_transient_point_budget_gives_no_figure(tmp_path,
 
 
 def test_a_run_past_its_file_size_limit_stops(tmp_path):
-    """lab3 writes its open-loop sweep: a limit of exactly its size passes, one byte less stops it."""
-    ok = _bounded(tmp_path / "ok", "lab3")
+    """ol writes its open-loop sweep: a limit of exactly its size passes, one byte less stops it."""
+    ok = _bounded(tmp_path / "ok", "ol")
     size = (ok.folder / "h_open_loop.txt").stat().st_size
-    exact = _bounded(tmp_path / "exact", "lab3", run_file_bytes=size)
+    exact = _bounded(tmp_path / "exact", "ol", run_file_bytes=size)
     assert exact.figures == ok.figures and not exact.error
-    cut = _bounded(tmp_path / "cut", "lab3", run_file_bytes=size - 1)
+    cut = _bounded(tmp_path / "cut", "ol", run_file_bytes=size - 1)
     assert (cut.folder / "h_open_loop.txt").stat().st_size <= size - 1
     assert cut.figures == {} and "SIGXFSZ" in cut.error
 
@@ -249,14 +249,14 @@ def test_usage_errors_exit_2(tmp_path):
 
 
 def test_measured_second_pole_and_zero_agree_with_the_hand_op_transfer_function(tmp_path):
-    """The grader's p2 and zero (a rational fit of lab3's open-loop sweep) against another method:
+    """The grader's p2 and zero (a rational fit of ol's open-loop sweep) against another method:
     the exact roots of lab 1's derived transfer function fed with the simulator's own gm, gds and
     capacitances (hand_lab1 bench), on the reference cell, within lab 1's hand_op bound."""
     from udamp import design, lab1_netlist
     from udamp.grade import lab2
     from udamp.hand import evaluate, measured
     rubric = SPEC.grading.labs["lab2"]
-    res = sim.run_points(SPEC, [sim.Point(b, rubric.corner, rubric.temp) for b in ("lab3", "hand_lab1")],
+    res = sim.run_points(SPEC, [sim.Point(b, rubric.corner, rubric.temp) for b in ("ol", "hand_lab1")],
                          tmp_path, workers=2)
     fitted = lab2.measured_figures(SPEC, rubric, res)
     kf = design.kit_figures()

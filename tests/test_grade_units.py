@@ -105,7 +105,7 @@ def test_lab2_plan_runs_each_bench_once_per_point_and_the_monte_carlo_at_typ(tmp
     where = [(p.bench, p.corner, p.temp) for p in plan]
     assert len(where) == len(set(where))
     assert {(c, t) for b, c, t in where if b == "offset_mc"} == {("typ", -40.0), ("typ", 125.0)}
-    assert ("lab3", "typ", 27.0) in where   # the claims' point
+    assert ("ol", "typ", 27.0) in where   # the claims' point
     assert all(dict(p.overrides)["ibias"] == 12e-6 for p in plan)
     benches = {SPEC.rows[n].bench for n in [*RUBRIC.rows, *RUBRIC.bonus]}
     assert {b for b, _, _ in where} == benches
@@ -113,7 +113,7 @@ def test_lab2_plan_runs_each_bench_once_per_point_and_the_monte_carlo_at_typ(tmp
 
 
 def test_a_missing_figure_fails_its_row_and_earns_nothing():
-    res = sim.Result(sim.Point("lab3", "typ", 27.0, Path("x")), {"gain_db": 70.0})
+    res = sim.Result(sim.Point("ol", "typ", 27.0, Path("x")), {"gain_db": 70.0})
     rows = lab2.grade(SPEC, RUBRIC, [("typ", 27.0)], handin.HandIn(), [res])
     by = {r.figure: r for r in rows if r.kind != "claim"}
     assert by["gain_db"].passed and by["gain_db"].points == RUBRIC.rows["gain_db"]

@@ -201,17 +201,17 @@ def test_netlist_written_is_the_design_as_simulated(lab1_start):
 
 
 def test_sim_column_agrees_with_a_second_reading(lab1_start, tmp_path):
-    """wp1 of the fit against the -3 dB point of the sweep; wu against lab3's UGB (another bench)."""
+    """wp1 of the fit against the -3 dB point of the sweep; wu against ol's UGB (another bench)."""
     from udamp import sim
     _, data, net = lab1_start
     q = data["quantities"]
     figs = sim.run_points(SPEC, sim.plan(SPEC, "hand_lab1", ["typ"], [27.0], net, {"ibias": 20e-6, "cl": 3e-12}),
                           tmp_path, 1)[0].figures
     assert q["wp1"]["sim"] == pytest.approx(figs["wp1_rad_per_s"], rel=0.05)
-    lab3 = sim.run_points(SPEC, sim.plan(SPEC, "lab3", ["typ"], [27.0], net, {"ibias": 20e-6, "cl": 3e-12}),
+    ol = sim.run_points(SPEC, sim.plan(SPEC, "ol", ["typ"], [27.0], net, {"ibias": 20e-6, "cl": 3e-12}),
                           tmp_path, 1)[0].figures
-    assert q["wu"]["sim"] == pytest.approx(2 * math.pi * lab3["ugb_hz"], rel=0.02)
-    assert q["a0"]["sim"] == pytest.approx(10 ** (lab3["gain_db"] / 20), rel=0.05)
+    assert q["wu"]["sim"] == pytest.approx(2 * math.pi * ol["ugb_hz"], rel=0.02)
+    assert q["a0"]["sim"] == pytest.approx(10 ** (ol["gain_db"] / 20), rel=0.05)
 
 
 @pytest.mark.parametrize("argv, match", [

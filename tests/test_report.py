@@ -4,11 +4,11 @@ from udamp import report, sim, spec as specmod
 from udamp.sim import Point, Result
 
 SPEC = specmod.load()
-LAB3_OK = {"gain_db": 66.0, "ugb_hz": 17e6, "pm_deg": 69.0, "supply_current_a": 94e-6, "out_offset_v": 1e-3}
+OL_OK = {"gain_db": 66.0, "ugb_hz": 17e6, "pm_deg": 69.0, "supply_current_a": 94e-6, "out_offset_v": 1e-3}
 
 
 def _result(figures, error=""):
-    return Result(Point("lab3", "typ", 27.0), dict(figures), error)
+    return Result(Point("ol", "typ", 27.0), dict(figures), error)
 
 
 def test_parse_figures_reads_named_values_and_drops_unformed_ones():
@@ -20,14 +20,14 @@ def test_parse_figures_reads_named_values_and_drops_unformed_ones():
 
 
 def test_all_rows_met_gives_no_failure():
-    res = [_result(LAB3_OK)]
+    res = [_result(OL_OK)]
     recs = report.records(SPEC, res)
     assert report.gate_failures(recs, res) == []
     assert [r.kind for r in recs if r.figure == "out_offset_v"] == ["info"]
 
 
 def test_a_missing_binding_figure_fails():
-    figs = dict(LAB3_OK)
+    figs = dict(OL_OK)
     del figs["pm_deg"]
     res = [_result(figs)]
     fails = report.gate_failures(report.records(SPEC, res), res)
@@ -36,7 +36,7 @@ def test_a_missing_binding_figure_fails():
 
 def test_just_past_a_limit_fails_on_each_side():
     for name, value in (("ugb_hz", 9.99e6), ("supply_current_a", 150.2e-6)):
-        res = [_result({**LAB3_OK, name: value})]
+        res = [_result({**OL_OK, name: value})]
         fails = report.gate_failures(report.records(SPEC, res), res)
         assert len(fails) == 1 and name in fails[0]
 
@@ -49,27 +49,27 @@ def test_a_bench_error_fails_even_with_no_rows():
 def test_an_out_of_reach_declaration_excuses_only_its_row():
     attempts = (specmod.Attempt("a", 58.0, "fast 27 C", "fell short"),) * 3
     spec = specmod.Spec(**{**SPEC.__dict__, "out_of_reach": {"pm_deg": specmod.OutOfReach("pm_deg", "why", attempts)}})
-    res = [_result({**LAB3_OK, "pm_deg": 58.0, "gain_db": 59.0})]
+    res = [_result({**OL_OK, "pm_deg": 58.0, "gain_db": 59.0})]
     fails = report.gate_failures(report.records(spec, res), res)
     assert len(fails) == 1 and "gain_db" in fails[0]
 
 
 def test_records_carry_their_stage_and_the_brief_comparison():
-    recs = report.records(SPEC, [_result(LAB3_OK)], report.POST)
+    recs = report.records(SPEC, [_result(OL_OK)], report.POST)
     assert {r.stage for r in recs} == {report.POST}
     assert [r.op for r in recs if r.figure == "gain_db"] == [">="]
-    assert report.records(SPEC, [_result(LAB3_OK)])[0].stage == report.PRE
+    assert report.records(SPEC, [_result(OL_OK)])[0].stage == report.PRE
 
 
 def test_table_and_engineering_units():
-    text = report.table(report.records(SPEC, [_result({**LAB3_OK, "pm_deg": 50.0})]))
+    text = report.table(report.records(SPEC, [_result({**OL_OK, "pm_deg": 50.0})]))
     assert "17 MHz" in text and "94 uA" in text and "FAIL" in text
     assert report.eng(None, "Hz") == "missing"
 
 
 def test_json_records(tmp_path):
     out = tmp_path / "r.json"
-    report.write_json(report.records(SPEC, [_result(LAB3_OK)]), out)
+    report.write_json(report.records(SPEC, [_result(OL_OK)]), out)
     import json
     recs = json.loads(out.read_text())
     assert {r["figure"] for r in recs} >= {"gain_db", "ugb_hz", "pm_deg", "supply_current_a"}
@@ -77,8 +77,8 @@ def test_json_records(tmp_path):
 
 
 def test_worst_case_takes_min_for_min_rows_and_max_for_max_rows():
-    hot = Result(Point("lab3", "slow", 125.0), {**LAB3_OK, "ugb_hz": 11e6, "supply_current_a": 90e-6})
-    cold = Result(Point("lab3", "fast", -40.0), {**LAB3_OK, "ugb_hz": 24e6, "supply_current_a": 99e-6})
+    hot = Result(Point("ol", "slow", 125.0), {**OL_OK, "ugb_hz": 11e6, "supply_current_a": 90e-6})
+    cold = Result(Point("ol", "fast", -40.0), {**OL_OK, "ugb_hz": 24e6, "supply_current_a": 99e-6})
     text = report.worst_case(report.records(SPEC, [hot, cold]))
     lines = {l.split()[0]: l for l in text.splitlines()}
     assert "11 MHz at slow 125 C" in lines["ugb_hz"] and "99 uA at fast -40 C" in lines["supply_current_a"]
@@ -88,12 +88,12 @@ def test_worst_case_takes_min_for_min_rows_and_max_for_max_rows():
 def test_figures_at_another_supply_are_information_never_judged():
     """The brief's rows hold at the spec's vdd: at 1.08 V a figure past a limit fails nothing, and
     each supply runs in its own folder."""
-    point = Point("lab3", "typ", 27.0, overrides=(("vdd", 1.08),))
-    res = [Result(point, {**LAB3_OK, "pm_deg": 40.0})]
+    point = Point("ol", "typ", 27.0, overrides=(("vdd", 1.08),))
+    res = [Result(point, {**OL_OK, "pm_deg": 40.0})]
     recs = report.records(SPEC, res)
     assert {r.kind for r in recs} == {"info"} and {r.passed for r in recs} == {None}
     assert report.gate_failures(recs, res) == []
-    assert point.tag == "lab3_typ_27_1.08V" and Point("lab3", "typ", 27.0).tag == "lab3_typ_27"
+    assert point.tag == "ol_typ_27_1.08V" and Point("ol", "typ", 27.0).tag == "ol_typ_27"
     assert "typ@1.08V" in report.table(recs)
     text = sim.render_setup(SPEC, point)
     assert "vdd=1.08" in text and f"vdd={SPEC.conditions['vdd']:g}" not in text

@@ -8,8 +8,8 @@ GOOD = {"gain_db": 65.5, "ugb_hz": 17e6, "pm_deg": 68.0, "supply_current_a": 96e
 
 
 def _results(figs=GOOD, at=None, error=""):
-    """lab3 results at every post-layout point; `at` (corner, temp) alone gets figs and error."""
-    return [Result(Point("lab3", c, t), dict(figs if at in (None, (c, t)) else GOOD), error if at in (None, (c, t)) else "")
+    """ol results at every post-layout point; `at` (corner, temp) alone gets figs and error."""
+    return [Result(Point("ol", c, t), dict(figs if at in (None, (c, t)) else GOOD), error if at in (None, (c, t)) else "")
             for c, t in SPEC.post_points]
 
 

@@ -27,6 +27,8 @@ BRIEF_ROWS = {
     "pd_current_a": ("stretch", "<=", 100e-9, "A", {}),
 }
 BRIEF_CONDITIONS = {"vdd": 1.2, "cl": 3e-12}
+# the kit's lv devices take 1.2 V +-10 %: the supplies the suite may run at (issue 16)
+BRIEF_SUPPLIES = (1.08, 1.2, 1.32)
 BRIEF_CORNERS = {
     "typ": ("mos_tt", "res_typ", "cap_typ"),
     "slow": ("mos_ss", "res_wcs", "cap_wcs"),
@@ -124,6 +126,56 @@ def test_conditions_corners_temps_match_the_brief():
     assert {n: (c.mos, c.res, c.cap) for n, c in SPEC.corners.items()} == BRIEF_CORNERS
     assert SPEC.temps == (-40.0, 27.0, 125.0)
     assert SPEC.ports == ("in_pos", "in_neg", "out", "ibias", "en", "vdd", "vss")
+    assert SPEC.supplies == BRIEF_SUPPLIES and SPEC.conditions["vdd"] in SPEC.supplies
+    assert SPEC.nominal_corner == "typ" and SPEC.extreme_corners == ("slow", "fast")
+
+
+def _kit_sections(lib: str) -> set[str]:
+    from udamp import kit
+    text = (kit.kit_root() / "libs.tech" / "ngspice" / "models" / lib).read_text()
+    return set(re.findall(r"(?im)^\.lib\s+(\w+)\s*$", text))
+
+
+@pytest.mark.parametrize("corner", sorted(BRIEF_CORNERS))
+def test_each_corner_names_sections_the_kit_has(corner):
+    """The MOS section (and its _mismatch twin, for Monte Carlo), the RES and the CAP section of
+    each corner exist in the kit's corner libraries, as the spec pairs them."""
+    c = SPEC.corner(corner)
+    assert {c.mos, c.mos + "_mismatch"} <= _kit_sections("cornerMOSlv.lib"), corner
+    assert c.res in _kit_sections("cornerRES.lib") and c.cap in _kit_sections("cornerCAP.lib"), corner
+
+
+@pytest.mark.parametrize("vdd, ok", [(1.08, True), (1.32, True), (1.2, True), (1.1, True),
+                                     (math.nextafter(1.08, 0), False), (math.nextafter(1.32, 2), False),
+                                     (0.0, False), (1.8, False)])
+def test_a_supply_outside_the_kits_range_is_refused(vdd, ok):
+    if ok:
+        SPEC.check_supply(vdd)
+    else:
+        with pytest.raises(SpecError, match="outside what the kit's lv devices take"):
+            SPEC.check_supply(vdd)
+
+
+def test_the_suites_conditions_reach_every_bench_and_clash_with_none(tmp_path):
+    assert SPEC.lab3.conditions == {"step_v": 0.02, "ring_band_pct": 0.1}
+    assert SPEC.lab3.rz_scales[0] == 0 and SPEC.lab3.rz_scales[-1] == 2 and len(SPEC.lab3.rz_scales) >= 9
+    text = sim.render_setup(SPEC, sim.Point("step", "typ", 27.0))
+    assert "step_v=0.02" in text and "ring_band_pct=0.1" in text
+    data = yaml.safe_load(specmod.SPEC_PATH.read_text())
+    data["lab3"]["conditions"]["vcm"] = 0.5
+    bad = tmp_path / "spec.yaml"
+    bad.write_text(yaml.safe_dump(data))
+    with pytest.raises(SpecError, match=r"lab3 condition \['vcm'\] is already a condition"):
+        specmod.load(bad)
+
+
+def test_the_spec_vdd_must_be_one_of_its_supplies(tmp_path):
+    data = yaml.safe_load(specmod.SPEC_PATH.read_text())
+    data["supplies"] = [1.08, 1.32]
+    bad = tmp_path / "spec.yaml"
+    bad.write_text(yaml.safe_dump(data))
+    with pytest.raises(SpecError, match="conditions.vdd 1.2 V is not in supplies"):
+        specmod.load(bad)
 
 
 def _limit_cases(row: Row):
@@ -166,7 +218,7 @@ def test_min_and_max_are_not_swapped():
 @pytest.mark.parametrize("corner", sorted(BRIEF_CORNERS))
 def test_setup_carries_the_spec_sections_and_conditions(corner):
     mos, res, cap = BRIEF_CORNERS[corner]
-    text = sim.render_setup(SPEC, sim.Point("lab3", corner, 125.0))
+    text = sim.render_setup(SPEC, sim.Point("ol", corner, 125.0))
     assert f".lib cornerMOSlv.lib {mos}\n" in text
     assert f".lib cornerRES.lib {res}\n" in text
     assert f".lib cornerCAP.lib {cap}\n" in text
@@ -179,6 +231,14 @@ def test_monte_carlo_setup_uses_mismatch_sections_and_the_fixed_seed():
     text = sim.render_setup(SPEC, sim.Point("offset_mc", "slow", 27.0))
     assert ".lib cornerMOSlv.lib mos_ss_mismatch\n" in text
     assert f".csparam mc_seed={SPEC.mc_seed}" in text and f".csparam mc_samples={SPEC.mc_samples}" in text
+
+
+def test_a_points_sample_count_and_seed_replace_the_spec_defaults_once():
+    point = sim.Point("offset_mc", "typ", 27.0, overrides=(("mc_samples", 12), ("mc_seed", 11)))
+    text = sim.render_setup(SPEC, point)
+    assert text.count("mc_seed") == 1 and text.count("mc_samples") == 1, text
+    assert ".csparam mc_seed=11" in text and ".csparam mc_samples=12" in text
+    assert point.tag == "offset_mc_typ_27_mc_samples12_mc_seed11"
 
 
 def test_benches_take_conditions_from_setup_not_literals():
@@ -201,7 +261,7 @@ def test_benches_take_conditions_from_setup_not_literals():
 def test_each_row_condition_reaches_its_bench_through_the_setup():
     """A row's own conditions are written into every setup (.param for braces, .csparam for the
     control block) and its bench reads each of them; the thd and enable benches are followers."""
-    text = sim.render_setup(SPEC, sim.Point("lab3", "typ", 27.0))
+    text = sim.render_setup(SPEC, sim.Point("ol", "typ", 27.0))
     for row in SPEC.rows.values():
         code = "\n".join(l for l in sim.bench_path(row.bench).read_text().splitlines() if not l.lstrip().startswith("*"))
         for name, value in row.at:
@@ -262,7 +322,7 @@ def test_a_release_is_written_into_the_spec_and_read_back(tmp_path):
 
 def test_the_postlayout_points_are_typical_and_the_two_extremes():
     assert SPEC.post_points == (("typ", 27.0), ("slow", 125.0), ("fast", -40.0))
-    assert set(SPEC.post_rows) == {r.name for r in SPEC.rows_of("lab3")}
+    assert set(SPEC.post_rows) == {r.name for r in SPEC.rows_of("ol")}
 
 
 def test_unknown_corner_is_a_clear_error():
@@ -272,7 +332,7 @@ def test_unknown_corner_is_a_clear_error():
 
 def test_broken_spec_file_is_a_clear_error(tmp_path):
     bad = tmp_path / "s.yaml"
-    bad.write_text("rows: {gain_db: {bench: lab3, limit: 60, unit: dB, sense: above, kind: binding}}")
+    bad.write_text("rows: {gain_db: {bench: ol, limit: 60, unit: dB, sense: above, kind: binding}}")
     with pytest.raises(SpecError, match="sense 'above'"):
         specmod.load(bad)
     with pytest.raises(SpecError, match="not found"):

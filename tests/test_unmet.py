@@ -13,7 +13,7 @@ from udamp.spec import REPO
 
 SPEC = specmod.load()
 PARTS = unmet.load_parts()
-GOOD = {"lab3": {"gain_db": 65.0, "ugb_hz": 17e6, "pm_deg": 68.0, "supply_current_a": 106e-6},
+GOOD = {"ol": {"gain_db": 65.0, "ugb_hz": 17e6, "pm_deg": 68.0, "supply_current_a": 106e-6},
         "offset_mc": {"offset_sigma_v": 1.2e-3}, "enable": {"enable_time_s": 155e-9},
         "slew": {"slew_v_per_s": 12e6}, "thd": {"thd_pct": 0.28}, "cmrr": {"cmrr_db": 75.0},
         "pd": {"pd_current_a": 20e-9}}
@@ -80,8 +80,8 @@ def test_a_row_just_past_its_limit_at_one_point_is_listed_with_its_worst_figure_
 
 def test_a_figure_at_another_supply_never_enters_the_list(tmp_path):
     """1.08 V is information: a PM of 40 deg there is not a miss, read back from a run folder too."""
-    low = report.records(SPEC, [Result(Point("lab3", "slow", 125.0, overrides=(("vdd", 1.08),)),
-                                       {**GOOD["lab3"], "pm_deg": 40.0})])
+    low = report.records(SPEC, [Result(Point("ol", "slow", 125.0, overrides=(("vdd", 1.08),)),
+                                       {**GOOD["ol"], "pm_deg": 40.0})])
     assert unmet.figure_items(SPEC, _records() + _post() + low) == []
     run = _run(tmp_path, _records() + _post() + low)
     assert unmet.figure_items(SPEC, run.records) == []
@@ -153,15 +153,15 @@ def test_a_part_not_built_is_listed_with_what_is_missing(tmp_path):
 
 def test_the_brief_parts_not_built_today_are_listed():
     names = " | ".join(p.name for p in PARTS if not p.proof)
-    for part in ("Rz sweep", ".noise", "PSRR", "output range", "output resistance", "closed-loop bandwidth",
-                 "against amplitude and frequency", "--mc 30 --seed 11", "udamp sheet", "ABBA input pair", "a symbol", "a LEF",
+    for part in (".noise", "PSRR", "output range", "output resistance", "closed-loop bandwidth",
+                 "against amplitude and frequency", "udamp sheet", "ABBA input pair", "a symbol", "a LEF",
                  "Verilog-A", "the datasheet", "lab 5", "lab 6", "chopper instrumentation amplifier"):
         assert part in names, part
 
 
 def test_every_part_of_the_brief_is_listed_once():
     groups = {g: sum(p.group == g for p in PARTS) for g in dict.fromkeys(p.group for p in PARTS)}
-    assert groups == {"benches": 15, "commands": 7, "layout": 3, "submissions": 1, "faults": 5, "views": 4,
+    assert groups == {"benches": 17, "commands": 7, "layout": 3, "submissions": 1, "faults": 5, "views": 4,
                       "next release": 3}
     assert len({p.name for p in PARTS}) == len(PARTS)
 
@@ -188,7 +188,7 @@ def test_a_malformed_deliverables_file_is_a_clear_error(tmp_path, text, match):
 
 
 def test_junit_names_map_to_pytest_node_ids():
-    assert unmet.node_id("tests.test_flow", "test_x[lab3]") == "tests/test_flow.py::test_x[lab3]"
+    assert unmet.node_id("tests.test_flow", "test_x[ol]") == "tests/test_flow.py::test_x[ol]"
     assert unmet.node_id("tests.test_flow.TestA", "test_y") == "tests/test_flow.py::TestA::test_y"
 
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -20,9 +21,12 @@ from .unmet import RunError
 
 def _floats(text: str) -> list[float]:
     try:
-        return [float(t) for t in text.split(",") if t.strip()]
+        values = [float(t) for t in text.split(",") if t.strip()]
     except ValueError as e:
         raise argparse.ArgumentTypeError(f"not a list of numbers: {text!r}") from e
+    if not values or not all(math.isfinite(v) for v in values):
+        raise argparse.ArgumentTypeError(f"not a list of finite numbers: {text!r}")
+    return values
 
 
 def _si(text: str) -> float:
@@ -73,8 +77,10 @@ def _names(text: str) -> list[str]:
 def _parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="udamp", description="udamp-labs: the two-stage op-amp lab set")
     sub = ap.add_subparsers(dest="command", required=True)
-    s = sub.add_parser("sim", help="run a bench over corners and temperatures, judge it against the spec")
-    s.add_argument("bench", help="bench name: a file benches/<bench>.cir")
+    s = sub.add_parser("sim", help="run the lab 3 suite (lab3) or one bench over corners, temperatures and "
+                       "supplies, judge it against the spec")
+    s.add_argument("bench", help="lab3 (the whole lab 3 suite: every bench that holds a row, the loop probe, the "
+                   "step, Monte Carlo, the Rz sweep, plots) or a bench name: a file benches/<bench>.cir")
     s.add_argument("--corners", type=_names, default=["typ"], help="comma list, e.g. typ,slow,fast")
     s.add_argument("--temp", type=_floats, default=[27.0], help="comma list in degC, e.g. -40,27,125")
     s.add_argument("--vdd", type=_floats, help="comma list of supplies in V, e.g. 1.08,1.32 (default: the spec's); "
@@ -83,8 +89,12 @@ def _parser() -> argparse.ArgumentParser:
                    "runs (default: cells/udamp_ota.spice)")
     s.add_argument("--extracted", action="store_true", help="the --dut netlist is an extraction: its parasitic "
                    "R and C elements are allowed")
+    s.add_argument("--mc", type=int, help="Monte Carlo samples (default: the spec's); Monte Carlo benches run at "
+                   "the nominal corner and the extremes asked for")
+    s.add_argument("--seed", type=int, help="Monte Carlo seed, 0 or more (default: the spec's)")
     s.add_argument("--json", type=Path, help="also write the records as JSON here")
-    s.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root (one folder per point)")
+    s.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root: each invocation gets a folder "
+                   "of its own there (one sub-folder per point, the plots)")
     s.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     h = sub.add_parser("hand", help="lab 1: the hand analysis derived in sympy, against the simulation")
     h.add_argument("lab", choices=["lab1"], help="which lab's analysis")

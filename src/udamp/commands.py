@@ -6,38 +6,68 @@ import json
 import os
 import sys
 from argparse import Namespace
+from dataclasses import replace
 from pathlib import Path
 
 from . import report, sim, spec as specmod
 
 
 def sim_cmd(args: Namespace) -> int:
+    from . import suite
     spec = specmod.load()
-    dut = _checked_dut(spec, args) if args.dut else sim.CELL_NETLIST
-    supplies = [None if v == spec.conditions["vdd"] else v for v in args.vdd or [None]]
-    points = [p for v in supplies for p in sim.plan(
-        spec, args.bench, args.corners, args.temp, dut, overrides=None if v is None else {"vdd": v})]
-    results = sim.run_points(spec, points, args.runs / args.bench, args.workers)
-    recs = report.records(spec, results, report.POST if args.extracted else report.PRE)
+    if args.bench != suite.NAME:
+        sim.bench_path(args.bench)   # an unknown bench: a clear error before anything is read
+        if (args.mc is not None or args.seed is not None) and args.bench not in spec.mc_benches:
+            raise specmod.SpecError(f"--mc and --seed set a Monte Carlo bench ({', '.join(spec.mc_benches)}); "
+                                    f"{args.bench} is not one")
+    req = suite.request(spec, args.corners, args.temp, args.vdd, args.mc, args.seed, sim.CELL_NETLIST)
+    checked = _checked_dut(spec, args) if args.dut else None
+    # every input error before the run folder is made
+    suite.plan(spec, req) if args.bench == suite.NAME else _bench_points(spec, args.bench, req)
+    folder = sim.invocation_folder(args.runs, args.bench)
+    print(f"run folder: {folder}", file=sys.stderr, flush=True)
+    if checked is not None:
+        req = replace(req, dut=folder / "dut.spice")
+        req.dut.write_text(checked.text)
+    stage = report.POST if args.extracted else report.PRE
+    if args.bench == suite.NAME:
+        return _suite(spec, req, folder, stage, args)
+    results = sim.run_points(spec, _bench_points(spec, args.bench, req), folder, args.workers)
+    recs = report.records(spec, results, stage)
     print(report.table(recs))
     worst = report.worst_case(recs) or (
-        "(every point is off the spec's supply: information only)" if None not in supplies
+        "(every point is off the spec's supply: information only)" if None not in req.supplies
         else f"(no spec row is measured by {args.bench}: a cross-check bench)")
-    print(f"\nworst case of each row over {len(points)} points:\n{worst}")
+    print(f"\nworst case of each row over {len(results)} points:\n{worst}")
     if args.json:
         report.write_json(recs, args.json)
     return _verdict(report.gate_failures(recs, results))
 
 
-def _checked_dut(spec, args: Namespace) -> Path:
-    """A --dut netlist is checked as a hand-in is; ngspice reads udamp's normalised copy of it,
-    never the file itself."""
+def _bench_points(spec, bench: str, req) -> list:
+    mc = {"mc_samples": req.mc_samples, "mc_seed": req.mc_seed} if bench in spec.mc_benches else {}
+    return [p for v in req.supplies for p in sim.plan(
+        spec, bench, list(req.corners), list(req.temps), req.dut, overrides={**mc, **({} if v is None else {"vdd": v})})]
+
+
+def _suite(spec, req, folder: Path, stage: str, args: Namespace) -> int:
+    from . import suite
+    outcome = suite.run(spec, req, folder, stage, args.workers)
+    print(suite.tables(spec, outcome))
+    for title, text in outcome.sections:
+        print(f"\n== {title}\n{text}")
+    for path in outcome.plots:
+        print(f"plot: {path}")
+    if args.json:
+        report.write_json(outcome.records, args.json)
+    return _verdict(report.gate_failures(outcome.records, outcome.results))
+
+
+def _checked_dut(spec, args: Namespace):
+    """A --dut netlist is checked as a hand-in is; ngspice reads udamp's normalised copy of it
+    (written into the invocation's own run folder), never the file itself."""
     from .grade import netlist
-    checked = netlist.check_file(args.dut, spec, parasitics=args.extracted)
-    dut = args.runs / args.bench / "dut.spice"
-    dut.parent.mkdir(parents=True, exist_ok=True)
-    dut.write_text(checked.text)
-    return dut
+    return netlist.check_file(args.dut, spec, parasitics=args.extracted)
 
 
 def grade_cmd(args: Namespace) -> int:

@@ -14,7 +14,7 @@ from .spec import REPO, Spec
 @dataclass(frozen=True)
 class Fault:
     name: str
-    gate: str            # spec (lab3 rows at every corner, 27 C), drc, lvs or check (a tile's geometry)
+    gate: str            # spec (ol rows at every corner, 27 C), drc, lvs or check (a tile's geometry)
     what: str
     edit: tuple[str, str] = ("", "")   # for spec faults: a regex on the cell netlist and its replacement
     tile: str = ""       # for tile faults: pair or cap, the reference tile drawn with the fault
@@ -24,7 +24,7 @@ FAULTS = (
     Fault("rz_short", "spec", "Rz shorted: Cc straight from x to out (PM falls)",
           (r"(?m)^XRz .*\n(XCc) cz out", r"* Rz shorted by the fault\n\1 x out")),
     # 4u/1 finger, not 16u/4 as before issue 15: with the cascoded output sink the cell keeps 64 dB
-    # of gain and every lab3 row at 16u/4 fingers, and at 8u/2 the PM misses by only 1.5 deg
+    # of gain and every ol row at 16u/4 fingers, and at 8u/2 the PM misses by only 1.5 deg
     Fault("m9_shrunk", "spec", "second-stage M9 shrunk from 128u/32 fingers to 4u/1 finger (gain, UGB, PM fall)",
           (r"(?m)^(XM9 out x vdd vdd sg13_lv_pmos) w=128u l=0.5u ng=32", r"\1 w=4u l=0.5u ng=1")),
     Fault("cc_open", "lvs", "Cc's top plate strap removed in the layout"),
@@ -62,11 +62,11 @@ def plant_netlist(fault: Fault, cell_text: str) -> str:
 
 
 def spec_gate_caught(spec: Spec, fault: Fault, folder: Path, workers: int) -> tuple[bool, str]:
-    """Run lab3 on the faulty netlist at every corner, 27 C; caught when a binding row fails."""
+    """Run ol on the faulty netlist at every corner, 27 C; caught when a binding row fails."""
     folder.mkdir(parents=True, exist_ok=True)
     dut = folder / "udamp_ota.spice"
     dut.write_text(plant_netlist(fault, sim.CELL_NETLIST.read_text()))
-    points = sim.plan(spec, "lab3", list(spec.corners), [27.0], dut)
+    points = sim.plan(spec, "ol", list(spec.corners), [27.0], dut)
     results = sim.run_points(spec, points, folder / "runs", workers)
     failures = report.gate_failures(report.records(spec, results), results)
     return bool(failures), failures[0] if failures else "every binding row passed"

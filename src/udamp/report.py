@@ -35,6 +35,7 @@ class Record:
     stage: str = PRE   # pre-layout (the cell's netlist) or post-layout (an extraction)
     note: str = ""     # why there is no value (empty when there is one)
     vdd: float | None = None   # the supply when off the spec's: the rows hold at the spec's, so info
+    sweep: str = ""    # the sweep step the figure was taken at ("rz_scale=0.5"): info, never judged
 
 
 def eng(value: float | None, unit: str) -> str:
@@ -64,10 +65,11 @@ def _record(spec: Spec, res: Result, name: str, row: Row | None, stage: str) -> 
     p = res.point
     value = res.figures.get(name)
     note = "" if value is not None else res.why_missing(name)
-    if row is None or p.vdd is not None:
-        # a figure no row judges, or any figure at another supply than the brief's: information
+    if row is None or p.vdd is not None or p.sweep:
+        # a figure no row judges, or any figure at another supply than the brief's or of a circuit
+        # a sweep moved off the cell as drawn: information
         return Record(p.bench, name, p.corner, p.temp, value, None, row.unit if row else unit_of(name), "", "info",
-                      None, False, stage=stage, note=note, vdd=p.vdd)
+                      None, False, stage=stage, note=note, vdd=p.vdd, sweep=p.sweep)
     return Record(p.bench, name, p.corner, p.temp, value, row.limit, row.unit, row.sense, row.kind,
                   row.passes(value), name in spec.out_of_reach, row.op, stage, note)
 
@@ -98,8 +100,14 @@ def gate_failures(recs: list[Record], results: list[Result]) -> list[str]:
     return bad
 
 
+def where(r: Record) -> str:
+    """The point of a record in short: corner, @supply when off the spec's, the sweep step."""
+    return r.corner + (f"@{r.vdd:g}V" if r.vdd is not None else "") + (f" {r.sweep}" if r.sweep else "")
+
+
 def table(recs: list[Record]) -> str:
-    head = f"{'figure':<18} {'corner':<6} {'temp':>5}  {'value':>14}  {'limit':>16}  result"
+    width = max([18, *(len(r.figure) for r in recs)])
+    head = f"{'figure':<{width}} {'corner':<6} {'temp':>5}  {'value':>14}  {'limit':>16}  result"
     lines = [head, "-" * len(head)]
     for r in recs:
         if r.passed is None:
@@ -107,8 +115,8 @@ def table(recs: list[Record]) -> str:
         else:
             verdict = ("pass" if r.passed else "FAIL") + (f" ({r.kind})" if r.kind != "binding" else "")
             verdict += " [out of reach]" if r.out_of_reach else ""
-        corner = r.corner if r.vdd is None else f"{r.corner}@{r.vdd:g}V"
-        lines.append(f"{r.figure:<18} {corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  "
+        corner = where(r)
+        lines.append(f"{r.figure:<{width}} {corner:<6} {r.temp:>5g}  {eng(r.value, r.unit):>14}  "
                      f"{limit_text(r.op, r.limit, r.unit):>16}  {verdict}" + (f"  ({r.note})" if r.note else ""))
     return "\n".join(lines)
 
@@ -123,15 +131,32 @@ def worst_record(recs: list[Record], sense: str) -> Record:
 
 
 def worst_case(recs: list[Record]) -> str:
-    """One line per spec row: its worst value over every corner and temperature run, and where."""
+    """One line per judged row: its worst value over every point judged (the spec's supply, the
+    circuit as drawn), and where."""
     lines = []
-    for name in dict.fromkeys(r.figure for r in recs if r.kind != "info"):
-        rows = [r for r in recs if r.figure == name]
+    judged = [r for r in recs if r.kind != "info"]
+    for name in dict.fromkeys(r.figure for r in judged):
+        rows = [r for r in judged if r.figure == name]
         worst = worst_record(rows, rows[0].sense)
         verdict = "pass" if all(r.passed for r in rows) else "FAIL"
-        lines.append(f"{name:<18} worst {eng(worst.value, worst.unit):>12} at {worst.corner} {worst.temp:g} C"
+        lines.append(f"{name:<18} worst {eng(worst.value, worst.unit):>12} at {where(worst)} {worst.temp:g} C"
                      f"  limit {limit_text(worst.op, worst.limit, worst.unit):<14} {verdict} "
                      f"({worst.kind}{', out of reach' if worst.out_of_reach else ''})  over {len(rows)} points")
+    return "\n".join(lines)
+
+
+def worst_case_every_supply(spec: Spec, recs: list[Record]) -> str:
+    """One line per spec row over every point run, the other supplies included (information: the
+    rows hold at the spec's supply), with where; sweep steps left out."""
+    lines = []
+    for name, row in spec.rows.items():
+        rows = [r for r in recs if r.figure == name and not r.sweep]
+        if not rows:
+            continue
+        worst = worst_record(rows, row.sense)
+        meets = sum(row.passes(r.value) for r in rows)
+        lines.append(f"{name:<18} worst {eng(worst.value, row.unit):>12} at {where(worst)} {worst.temp:g} C"
+                     f"  limit {limit_text(row.op, row.limit, row.unit):<14} met at {meets} of {len(rows)} points")
     return "\n".join(lines)
 
 

@@ -1,4 +1,4 @@
-"""Sign-off in order: GDS, DRC, LVS, extraction, then lab3 on the extracted netlist at the spec's
+"""Sign-off in order: GDS, DRC, LVS, extraction, then ol on the extracted netlist at the spec's
 post-layout points (typical and the two extremes), each a gate."""
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ from . import layout_flow, report, sim
 from .layout_flow import Step
 from .spec import Spec
 
-FIGURES = "figures.json"   # in BUILD/signoff: every lab3 record of the run, pre- and post-layout
+FIGURES = "figures.json"   # in BUILD/signoff: every ol record of the run, pre- and post-layout
 
 
 def layout_steps(build: Path) -> list[Step]:
@@ -23,8 +23,8 @@ def layout_steps(build: Path) -> list[Step]:
     return steps
 
 
-def lab3_at_post_points(spec: Spec, dut: Path, runs: Path) -> list[sim.Result]:
-    points = [p for corner, temp in spec.post_points for p in sim.plan(spec, "lab3", [corner], [temp], dut)]
+def ol_at_post_points(spec: Spec, dut: Path, runs: Path) -> list[sim.Result]:
+    points = [p for corner, temp in spec.post_points for p in sim.plan(spec, "ol", [corner], [temp], dut)]
     return sim.run_points(spec, points, runs, workers=len(points))
 
 
@@ -62,8 +62,8 @@ def run(spec: Spec, build: Path) -> int:
     steps = layout_steps(build)
     figures = ""
     if steps[-1].name == "pex" and steps[-1].passed:
-        pre = lab3_at_post_points(spec, sim.CELL_NETLIST, folder / "pre")
-        post = lab3_at_post_points(spec, build / "pex" / "udamp_ota_pex.spice", folder / "post")
+        pre = ol_at_post_points(spec, sim.CELL_NETLIST, folder / "pre")
+        post = ol_at_post_points(spec, build / "pex" / "udamp_ota_pex.spice", folder / "post")
         # the records the unmet list reads: both sides, each marked with its stage
         report.write_json(report.records(spec, pre, report.PRE) + report.records(spec, post, report.POST),
                           folder / FIGURES)
@@ -75,5 +75,5 @@ def run(spec: Spec, build: Path) -> int:
     for s in steps:
         print(f"{s.name:<11} {'pass' if s.passed else 'FAIL':<6} {s.detail}")
     if figures:
-        print(f"\nlab3 before and after extraction:\n{figures}")
+        print(f"\nol before and after extraction:\n{figures}")
     return 0 if all(s.passed for s in steps) else 1

@@ -7,19 +7,30 @@ import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit, validity
+from .progress import RunProgress
 from .spec import REPO, Spec, SpecError
 
 BENCH_DIR = REPO / "benches"
 CELL_NETLIST = REPO / "cells" / "udamp_ota.spice"
-FIGURE_LINE = re.compile(r"^FIGURE\s+(\w+)\s+(\S+)\s*$", re.M)
+# blanks within the line only: a FIGURE line whose value ngspice left empty must not take the next
+# line's first word for its value
+FIGURE_LINE = re.compile(r"^FIGURE[ \t]+(\w+)[ \t]+(\S+)[ \t]*$", re.M)
 # what a bench saw of the circuit (one value, or one per Monte Carlo sample), for the validity rules
 STATE_LINE = re.compile(r"^STATE\s+(\w+)((?:[ \t]+\S+)+)[ \t]*$", re.M)
+# one value per Monte Carlo sample or sweep step of a figure: what statistics are made of
+SAMPLES_LINE = re.compile(r"^SAMPLES\s+(\w+)((?:[ \t]+\S+)+)[ \t]*$", re.M)
+# overrides that set the Monte Carlo run (its sample count and seed), not a bench parameter
+MC_KEYS = ("mc_samples", "mc_seed")
+# overrides that move the circuit off the cell as drawn (a sweep's step): such a point's figures
+# are information, never judged against a row
+SWEEP_KEYS = ("rz_scale",)
 # ngspice's words for a run that cannot give a figure, first match wins: the reason a row without
 # a figure prints, "(ngspice)" saying whose words they are. An operating point that failed leaves
 # the control block running on whatever the matrix held, so such a run's figures are never taken.
@@ -54,14 +65,22 @@ class Point:
 
     @property
     def tag(self) -> str:
+        """The run folder's name: bench, corner, temperature, supply, and each other parameter
+        the point sets (a sweep's step), so two points of one run never share a folder."""
         t = f"{self.temp:g}".replace("-", "m")
         supply = f"_{self.vdd:g}V" if self.vdd is not None else ""
-        return f"{self.bench}_{self.corner}_{t}{supply}"
+        extra = "".join(f"_{k}{v:g}" for k, v in self.overrides if k != "vdd")
+        return f"{self.bench}_{self.corner}_{t}{supply}{extra}"
 
     @property
     def vdd(self) -> float | None:
         """The supply when the point moves it off the spec's (None: the spec's)."""
         return dict(self.overrides).get("vdd")
+
+    @property
+    def sweep(self) -> str:
+        """The sweep step the point runs ("rz_scale=0.5"), "" for the circuit as drawn."""
+        return " ".join(f"{k}={v:g}" for k, v in self.overrides if k in SWEEP_KEYS)
 
 
 @dataclass
@@ -72,6 +91,9 @@ class Result:
     folder: Path | None = None
     reason: str = ""                # the same why, short (no path): what a row without a figure prints
     notes: dict[str, str] = field(default_factory=dict)   # figure -> why the validity rules dropped it
+    states: dict[str, tuple[float, ...]] = field(default_factory=dict)    # what the bench saw
+    samples: dict[str, tuple[float, ...]] = field(default_factory=dict)   # per sample or step
+    elapsed_s: float = 0.0          # the ngspice run's wall time (the suite's benchmark adds them up)
 
     def why_missing(self, name: str) -> str:
         """Why this run has no figure `name`: a validity rule, the run's failure, or the bench
@@ -107,12 +129,22 @@ def plan(spec: Spec, bench: str, corners: list[str], temps: list[float], dut: Pa
     return [Point(bench, c, float(t), dut.resolve(), extra) for c in corners for t in temps]
 
 
+def invocation_folder(root: Path, name: str) -> Path:
+    """A run folder of one invocation's own under root: two udamp runs at once never share (or
+    delete) each other's folders or DUT copies."""
+    root.mkdir(parents=True, exist_ok=True)
+    stamp = time.strftime("%Y%m%d-%H%M%S")
+    return Path(tempfile.mkdtemp(prefix=f"{name}-{stamp}-", dir=root)).resolve()
+
+
 def render_setup(spec: Spec, point: Point) -> str:
-    """setup.spice: corner sections, temperature, conditions (as .param and .csparam), the DUT."""
+    """setup.spice: corner sections, temperature, conditions (as .param and .csparam), the DUT;
+    a Monte Carlo bench's sample count and seed (the spec's unless the point sets them)."""
     c = spec.corner(point.corner)
     mismatch = point.bench in spec.mc_benches
     mos = c.mos + ("_mismatch" if mismatch else "")
-    cond = {**spec.bench_conditions(), **dict(point.overrides)}
+    given = dict(point.overrides)
+    cond = {**spec.bench_conditions(), **{k: v for k, v in given.items() if k not in MC_KEYS}}
     lines = [
         f"* udamp setup: bench {point.bench}, corner {c.name}, {point.temp:g} C",
         f".lib cornerMOSlv.lib {mos}",
@@ -124,7 +156,8 @@ def render_setup(spec: Spec, point: Point) -> str:
     lines += [f".csparam {k}={v:g}" for k, v in cond.items()]
     lines += [f".csparam tran_points={spec.grading.tran_points}"]
     if mismatch:
-        lines += [f".csparam mc_seed={spec.mc_seed}", f".csparam mc_samples={spec.mc_samples}"]
+        seed, samples = int(given.get("mc_seed", spec.mc_seed)), int(given.get("mc_samples", spec.mc_samples))
+        lines += [f".csparam mc_seed={seed}", f".csparam mc_samples={samples}"]
     # rppd's body and the extracted netlist's floating nodes need a path to ground
     lines += [".option rshunt=1e12", f".include {point.dut}", ""]
     return "\n".join(lines)
@@ -141,11 +174,11 @@ def parse_figures(text: str) -> dict[str, float]:
     return out
 
 
-def parse_states(text: str) -> dict[str, tuple[float, ...]]:
-    """Every `STATE name value...` line; a line with a value ngspice could not form is left out
-    (a rule then finds the circuit's state unknown)."""
+def parse_states(text: str, pattern: re.Pattern = STATE_LINE) -> dict[str, tuple[float, ...]]:
+    """Every `STATE name value...` line (or SAMPLES line, given its pattern); a line with a value
+    ngspice could not form is left out (a rule then finds the circuit's state unknown)."""
     out = {}
-    for name, raw in STATE_LINE.findall(text):
+    for name, raw in pattern.findall(text):
         try:
             out[name] = tuple(float(v) for v in raw.split())
         except ValueError:
@@ -173,6 +206,14 @@ def _failed(point: Point, why: str, folder: Path) -> Result:
 
 
 def run_point(spec: Spec, point: Point, run_root: Path) -> Result:
+    """One point in its folder under run_root; the result carries the run's wall time."""
+    t0 = time.monotonic()
+    result = _run_point(spec, point, run_root)
+    result.elapsed_s = time.monotonic() - t0
+    return result
+
+
+def _run_point(spec: Spec, point: Point, run_root: Path) -> Result:
     folder = run_root / point.tag
     if folder.exists():
         shutil.rmtree(folder)
@@ -205,31 +246,39 @@ def run_point(spec: Spec, point: Point, run_root: Path) -> Result:
 
 def _judged(spec: Spec, point: Point, proc: subprocess.CompletedProcess, folder: Path) -> Result:
     """The run's figures, less those the validity rules drop (each with its note)."""
-    figures = parse_figures(proc.stdout)
+    figures, states = parse_figures(proc.stdout), parse_states(proc.stdout)
     cond = {**spec.bench_conditions(), **dict(point.overrides)}
-    notes = validity.dropped(spec, point.bench, cond, figures, parse_states(proc.stdout))
+    notes = validity.dropped(spec, point.bench, cond, figures, states)
     figures = {k: v for k, v in figures.items() if k not in notes}
-    if figures or notes:
-        return Result(point, figures, folder=folder, notes=notes)
+    samples = {} if notes else parse_states(proc.stdout, SAMPLES_LINE)
+    if figures or notes or samples:
+        return Result(point, figures, folder=folder, notes=notes, states=states, samples=samples)
     why = f"ngspice printed no figure (exit {proc.returncode})"
     return _failed(point, f"{why}: {err}" if (err := first_error(proc.stdout + proc.stderr)) else why, folder)
 
 
 def run_points(spec: Spec, points: list[Point], run_root: Path, workers: int) -> list[Result]:
-    """Each point in its own folder, one ngspice (one thread) per worker; progress on stderr."""
+    """Each point in its own folder, one ngspice (one thread) per worker, in the order given (put
+    the longest first); progress on stderr. Ctrl-C stops the runs not started; the results come
+    back in the order of the points."""
     kit.kit_root()
     run_root.mkdir(parents=True, exist_ok=True)
-    done = 0
-    t0 = time.monotonic()
+    progress = RunProgress(len(points))
 
     def one(p: Point) -> Result:
-        nonlocal done
+        progress.started(p.bench)
         r = run_point(spec, p, run_root)
-        done += 1
-        state = "error: " + r.error if r.error else "ok"
-        print(f"[{done}/{len(points)}] {p.bench} {p.corner} {p.temp:g} C {state} "
-              f"({time.monotonic() - t0:.1f} s)", file=sys.stderr, flush=True)
+        progress.finished(p.bench, f"{p.tag} " + ("error: " + r.error if r.error else "ok"))
         return r
 
-    with ThreadPoolExecutor(max(1, workers)) as pool:
-        return list(pool.map(one, points))
+    pool = ThreadPoolExecutor(max(1, workers))
+    try:
+        futures = [pool.submit(one, p) for p in points]
+        results = [f.result() for f in futures]
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        progress.close()
+        raise
+    pool.shutdown()
+    progress.close()
+    return results

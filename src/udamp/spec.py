@@ -127,12 +127,26 @@ class Tiles:
 
 
 @dataclass(frozen=True)
+class Lab3:
+    """The lab 3 suite: its conditions, the Rz sweep and its cross-checks' bounds."""
+    conditions: dict[str, float]
+    rz_scales: tuple[float, ...]
+    rz_temp: float
+    overshoot_pm_tol_deg: float
+    overshoot_pm_range_deg: tuple[float, float]
+    pelgrom_tol: float
+
+
+@dataclass(frozen=True)
 class Spec:
     cell: str
     ports: tuple[str, ...]
     conditions: dict[str, float]
     corners: dict[str, Corner]
     temps: tuple[float, ...]
+    nominal_corner: str
+    extreme_corners: tuple[str, ...]
+    supplies: tuple[float, ...]     # V: the range the kit's lv devices take, the spec's vdd inside
     rows: dict[str, Row]
     mc_seed: int
     mc_samples: int
@@ -145,13 +159,22 @@ class Spec:
     hand_op_rel: dict[str, float]   # ... and relative (the rest)
     grading: Grading
     tiles: Tiles
+    lab3: Lab3
 
     def bench_conditions(self) -> dict[str, float]:
-        """What every bench's setup gives: the global conditions and each row's own."""
+        """What every bench's setup gives: the global conditions, each row's own and the lab 3
+        suite's."""
         out = dict(self.conditions)
         for row in self.rows.values():
             out.update(row.at)
+        out.update(self.lab3.conditions)
         return out
+
+    def check_supply(self, vdd: float) -> None:
+        lo, hi = min(self.supplies), max(self.supplies)
+        if not lo <= vdd <= hi:
+            raise SpecError(f"supply {vdd:g} V is outside what the kit's lv devices take ({lo:g}-{hi:g} V, "
+                            "spec supplies)")
 
     def rows_of(self, bench: str) -> list[Row]:
         return [r for r in self.rows.values() if r.bench == bench]
@@ -268,13 +291,28 @@ def write_release(version: str, date: str, path: Path = SPEC_PATH) -> None:
 
 
 def _check_names(spec: Spec, path: Path) -> None:
-    """A row condition is a bench parameter like the global ones: one name, one value."""
+    """A row's or the suite's condition is a bench parameter like the global ones: one name, one value."""
     seen = set(spec.conditions)
-    for row in spec.rows.values():
-        clash = [k for k, _ in row.at if k in seen]
+    for owner, names in [*((f"row {r.name}", [k for k, _ in r.at]) for r in spec.rows.values()),
+                         ("lab3", list(spec.lab3.conditions))]:
+        clash = [k for k in names if k in seen]
         if clash:
-            raise SpecError(f"spec file {path}: row {row.name} condition {clash} is already a condition")
-        seen |= {k for k, _ in row.at}
+            raise SpecError(f"spec file {path}: {owner} condition {clash} is already a condition")
+        seen |= set(names)
+
+
+def _lab3(d: dict) -> Lab3:
+    lo, hi = (float(v) for v in d["overshoot_pm_range_deg"])
+    return Lab3({k: float(v) for k, v in d["conditions"].items()}, tuple(float(v) for v in d["rz_scales"]),
+                float(d["rz_temp"]), float(d["overshoot_pm_tol_deg"]), (lo, hi), float(d["pelgrom_tol"]))
+
+
+def _check_corners(spec: Spec, path: Path) -> None:
+    """The nominal and extreme corners are corners of the spec; the spec's vdd is a supply."""
+    for name in (spec.nominal_corner, *spec.extreme_corners):
+        spec.corner(name)
+    if spec.conditions["vdd"] not in spec.supplies:
+        raise SpecError(f"spec file {path}: conditions.vdd {spec.conditions['vdd']:g} V is not in supplies")
 
 
 def load(path: Path = SPEC_PATH) -> Spec:
@@ -294,6 +332,9 @@ def load(path: Path = SPEC_PATH) -> Spec:
             conditions={k: float(v) for k, v in d["conditions"].items()},
             corners={n: Corner(n, c["mos"], c["res"], c["cap"]) for n, c in d["corners"].items()},
             temps=tuple(float(t) for t in d["temps"]),
+            nominal_corner=str(d["nominal_corner"]),
+            extreme_corners=tuple(str(c) for c in d["extreme_corners"]),
+            supplies=tuple(float(v) for v in d["supplies"]),
             rows=rows,
             mc_seed=int(d["monte_carlo"]["seed"]),
             mc_samples=int(d["monte_carlo"]["samples"]),
@@ -306,6 +347,7 @@ def load(path: Path = SPEC_PATH) -> Spec:
             hand_op_rel={k: float(v) for k, v in d["hand_op_tolerance"]["rel"].items()},
             grading=_grading(d["grading"]),
             tiles=Tiles(**{k: float(v) for k, v in d["tiles"].items()}),
+            lab3=_lab3(d["lab3"]),
         )
     except (KeyError, TypeError) as e:
         raise SpecError(f"spec file {path}: missing or malformed entry {e}") from e
@@ -315,5 +357,6 @@ def load(path: Path = SPEC_PATH) -> Spec:
     for corner, _ in spec.post_points:
         spec.corner(corner)
     _check_names(spec, path)
+    _check_corners(spec, path)
     _check_grading(spec, path)
     return spec

@@ -125,8 +125,9 @@ def figure_items(spec: Spec, records: list[report.Record]) -> list[Item]:
     for stage, names in ((report.PRE, list(spec.rows)), (report.POST, list(spec.post_rows))):
         for name in names:
             row = spec.rows[name]
-            # a figure at another supply than the spec's is information: the rows hold at the spec's
-            recs = [r for r in records if r.figure == name and r.stage == stage and r.vdd is None]
+            # a figure at another supply than the spec's, or of a sweep's step, is information: the
+            # rows hold at the spec's supply on the circuit as drawn
+            recs = [r for r in records if r.figure == name and r.stage == stage and r.vdd is None and not r.sweep]
             if name in spec.out_of_reach:
                 items += [_out_of_reach(spec, name, recs, stage)] if stage == report.PRE else []
                 continue

@@ -61,7 +61,14 @@ RULES: dict[str, tuple[Rule, tuple[str, ...] | None]] = {
     "cmrr": (follows, None),
     # the supply current is what the cell draws wherever it sits; gain, UGB and PM are read around
     # the operating point, which is not the amplifier's when the DC loop does not hold
-    "lab3": (follows, ("gain_db", "ugb_hz", "pm_deg")),
+    "ol": (follows, ("gain_db", "ugb_hz", "pm_deg")),
+    # ol over mismatch prints samples, no figure: the names are given so that a sample at a rail
+    # makes the run give none (its statistics would mix a latched die in)
+    "ol_mc": (samples_linear, ("offset_v", "supply_current_a", "gain_db", "ugb_hz", "pm_deg")),
+    # a latched follower's operating point is not the amplifier's: no gm, Id to estimate with
+    "pelgrom_op": (follows, None),
+    # a latched follower's "step" is no step response (a latched cell read -475 % of overshoot)
+    "step": (follows, None),
 }
 
 

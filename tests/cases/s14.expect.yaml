@@ -3,7 +3,7 @@ case: s14
 change: "inputs swapped: in_pos drives M1 (mirror side) and in_neg drives M2 (output side)"
 ibias: 1.0e-05
 rows:
-  gain_db: {verdict: fail, why: "every bench closes its loop on in_neg, now the non-inverting input: positive feedback. lab3's loop (closed at DC) latches out at a rail (vdd here), M9 in triode: the follower does not follow, so no gain is taken from the sweep around that point (~ -40 dB there, not the amplifier's); the missing figure fails"}
+  gain_db: {verdict: fail, why: "every bench closes its loop on in_neg, now the non-inverting input: positive feedback. ol's loop (closed at DC) latches out at a rail (vdd here), M9 in triode: the follower does not follow, so no gain is taken from the sweep around that point (~ -40 dB there, not the amplifier's); the missing figure fails"}
   ugb_hz: {verdict: fail, why: "latched: the follower does not follow, no UGB is taken (|A| never crosses 0 dB there anyway); a missing figure fails"}
   pm_deg: {verdict: fail, why: "latched: the follower does not follow, no phase margin is taken; a missing figure fails"}
   supply_current_a: {verdict: pass, why: "the mirrors still set every current (M7's 8x sink, the tail): about the reference's, a little more with M7 at full Vds"}

@@ -13,7 +13,7 @@ from ..spec import Row, Rubric, Spec
 from .handin import HandIn
 
 # the bench whose open-loop sweep gives the second pole and the zero the claims are held against
-SWEEP_BENCH = "lab3"
+SWEEP_BENCH = "ol"
 # the claims read from a fit of that sweep, not printed by the bench
 FITTED = {"p2_hz": "second pole", "zero_hz": "zero"}
 

@@ -89,7 +89,7 @@ def forbidden(spec: Spec, kit: kitdevices.KitFacts) -> tuple[dict[str, str], dic
     """Names a .param may not take, and names a subckt's own parameters may not take, each with
     what it would shadow. A .param takes no name the kit's loaded files declare; a subckt's
     parameters are its own, so only the kit's global names are barred there (a helper may take w, l)."""
-    point = sim.Point(spec.mc_benches[0] if spec.mc_benches else "lab3", next(iter(spec.corners)), 27.0)
+    point = sim.Point(spec.mc_benches[0] if spec.mc_benches else "ol", next(iter(spec.corners)), 27.0)
     bench = _bench_names(tuple(spec.conditions), sim.render_setup(spec, point))
     common = {**{n: "an ngspice built-in" for n in NGSPICE_NAMES},
               **{n: "a math function" for n in params.FUNCTIONS},

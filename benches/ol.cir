@@ -1,4 +1,4 @@
-* lab3: open-loop DC gain, UGB, phase margin and supply current, the seed lab's way (section 6.2):
+* ol: open-loop DC gain, UGB, phase margin and supply current, the seed lab's way (section 6.2):
 * the operating point is set in unity feedback through a very large inductor (DC closed),
 * and the AC analysis sees the loop open (in_neg held by 1 F to ground).
 * setup.spice (written per run by udamp) holds the corner, temperature, conditions and the DUT.

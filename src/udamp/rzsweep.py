@@ -1,0 +1,511 @@
+"""Lab 3's Rz sweep (TSEK37 Part III, 13.2): the nulling resistor from 0 to twice the cell's value,
+and at each step the phase margin and UGB (ol) and the unity-gain step's overshoot and ringing
+(step), tied together by the second-order relation overshoot -> damping -> phase margin. The
+step's waveform, read again, gives the loop's PM with no assumption on its order and tells whether
+the step is second order, the domain where that relation holds.
+
+The cell file is never edited. Each step runs on a copy of the DUT netlist whose nulling resistor
+(a kit resistor sharing with the cap_cmim Miller capacitor a node that touches only those two) is
+named xrz, the seed lab's name the step bench reads its resistance from, and has
+l = {drawn l * rz_scale}, a bench parameter (sim.Point override). Scale 0 runs on a copy without
+the resistor, Cc straight on its other node. The resistance of each step is the simulator's own
+(rz_ohm from the step bench: the rppd's heads do not scale with l), never the drawn length's."""
+from __future__ import annotations
+
+import math
+import re
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import sim
+from .plots import pyplot
+from .spec import Spec
+
+RESISTORS = ("rppd", "rsil", "rhigh")
+MILLER_CAP = "cap_cmim"
+SWEPT_NAME = "xrz"
+SCALE = "rz_scale"
+BENCHES = ("ol", "step")
+STEP_WAVEFORM = "step_out.txt"
+
+
+class RzSweepError(ValueError):
+    """The DUT netlist has no nulling resistor the sweep can scale, or the sweep's runs cannot
+    give what is asked of them."""
+
+
+# ---- the DUT copies -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Instance:
+    first: int                      # the statement's first and last line in the netlist text
+    last: int
+    name: str                       # lower case, as every name below (SPICE ignores case)
+    nodes: tuple[str, ...]
+    model: str
+    params: tuple[tuple[str, str], ...]
+
+
+def _statements(lines: list[str]) -> list[tuple[int, int, str]]:
+    """(first line, last line, text) of each statement: comments dropped, `+` lines joined."""
+    out: list[tuple[int, int, str]] = []
+    for i, raw in enumerate(lines):
+        line = raw.split(";")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            first, _, text = out[-1]
+            out[-1] = (first, i, f"{text} {line[1:]}")
+        else:
+            out.append((i, i, line))
+    return out
+
+
+def _instance(first: int, last: int, text: str) -> Instance:
+    words = re.sub(r"\s*=\s*", "=", text).split()
+    plain = [w for w in words if "=" not in w]
+    params = tuple(tuple(w.split("=", 1)) for w in words if "=" in w)
+    return Instance(first, last, plain[0], tuple(plain[1:-1]), plain[-1], params)
+
+
+def cell_body(text: str, cell: str) -> tuple[tuple[str, ...], list[Instance]]:
+    """The ports and the X instances of subckt `cell` (nested subckt definitions left out)."""
+    ports: tuple[str, ...] | None = None
+    body, depth = [], 0
+    for first, last, stmt in _statements(text.splitlines()):
+        words = stmt.split()
+        if words[0] == ".subckt":
+            depth += 1
+            if depth == 1 and words[1:2] == [cell]:
+                ports = tuple(w for w in words[2:] if "=" not in w and w != "params:")
+        elif words[0] == ".ends":
+            depth -= 1
+            if ports is not None and depth == 0:
+                return ports, body
+        elif ports is not None and depth == 1 and stmt.startswith("x"):
+            body.append(_instance(first, last, stmt))
+    raise RzSweepError(f"the netlist defines no subckt {cell}")
+
+
+@dataclass(frozen=True)
+class NullingRz:
+    rz: Instance
+    cap: Instance
+    node: str           # the node Rz and Cc share, touching nothing else
+
+    @property
+    def far_node(self) -> str:
+        """Rz's other end (the first stage's output in the seed lab's circuit)."""
+        a, b = self.rz.nodes[:2]
+        return b if a == self.node else a
+
+
+def nulling_rz(text: str, cell: str) -> NullingRz:
+    """The one kit resistor in series with a cap_cmim through a node only those two touch."""
+    ports, insts = cell_body(text, cell)
+    caps = [i for i in insts if i.model == MILLER_CAP]
+    if not caps:
+        raise RzSweepError(f"subckt {cell} holds no {MILLER_CAP}: no Miller capacitor, so no nulling resistor")
+    touches = Counter([*ports, *(n for i in insts for n in i.nodes)])
+    found = [(r, c, n) for r in insts if r.model in RESISTORS for c in caps
+             for n in sorted(set(r.nodes[:2]) & set(c.nodes)) if touches[n] == 2]
+    if len(found) != 1:
+        what = "no" if not found else f"{len(found)} candidates for the"
+        raise RzSweepError(f"subckt {cell}: {what} nulling resistor (a {'/'.join(RESISTORS)} in series with "
+                           f"a {MILLER_CAP} through a node that touches only those two)")
+    r, c, n = found[0]
+    if r.name != SWEPT_NAME and any(i.name == SWEPT_NAME for i in insts):
+        raise RzSweepError(f"subckt {cell}: {SWEPT_NAME} names another device than the nulling resistor "
+                           f"{r.name}; the step bench reads the swept resistor as {SWEPT_NAME}")
+    if "l" not in dict(r.params):
+        raise RzSweepError(f"subckt {cell}: the nulling resistor {r.name} has no l= to scale")
+    return NullingRz(r, c, n)
+
+
+def _line(inst: Instance, name: str, nodes: tuple[str, ...], params) -> str:
+    return " ".join([name, *nodes, inst.model, *(f"{k}={v}" for k, v in params)])
+
+
+def _edit(text: str, edits: list[tuple[Instance, list[str]]]) -> str:
+    """text with each instance's statement lines replaced by the new lines (bottom up, so the
+    line numbers of the edits above stay right)."""
+    lines = text.splitlines()
+    for inst, new in sorted(edits, key=lambda e: -e[0].first):
+        lines[inst.first:inst.last + 1] = new
+    return "\n".join(lines) + "\n"
+
+
+def _scaled(value: str) -> str:
+    """{(drawn value)*rz_scale}: the value, a number or an expression, without its braces or quotes."""
+    return "{(" + value.strip("{}'\"") + ")*" + SCALE + "}"
+
+
+def scaled_copy(text: str, cell: str) -> str:
+    """The netlist with its nulling resistor named xrz and l = {drawn l * rz_scale}."""
+    r = nulling_rz(text, cell).rz
+    params = [(k, _scaled(v) if k == "l" else v) for k, v in r.params]
+    renamed = f" renamed {SWEPT_NAME}," if r.name != SWEPT_NAME else ""
+    note = f"* udamp.rzsweep: {r.name}{renamed} its length times {SCALE}"
+    return _edit(text, [(r, [note, _line(r, SWEPT_NAME, r.nodes, params)])])
+
+
+def shorted_copy(text: str, cell: str) -> str:
+    """The netlist without its nulling resistor: Cc on the resistor's far node (Rz = 0)."""
+    found = nulling_rz(text, cell)
+    c = found.cap
+    nodes = tuple(found.far_node if n == found.node else n for n in c.nodes)
+    note = f"* udamp.rzsweep: {found.rz.name} removed (Rz = 0), {c.name} on {found.far_node}"
+    return _edit(text, [(c, [note, _line(c, c.name, nodes, c.params)]), (found.rz, [])])
+
+
+def points(spec: Spec, dut_text: str, corners: list[str], temp: float, folder: Path,
+           scales: tuple[float, ...] | None = None) -> list[sim.Point]:
+    """ol and step at each scale (the spec's lab3.rz_scales unless given) and corner, on the two
+    copies written into folder."""
+    scales = spec.lab3.rz_scales if scales is None else scales
+    folder.mkdir(parents=True, exist_ok=True)
+    scaled, shorted = folder / "dut_rz_scaled.spice", folder / "dut_rz_shorted.spice"
+    scaled.write_text(scaled_copy(dut_text, spec.cell))
+    shorted.write_text(shorted_copy(dut_text, spec.cell))
+    return [p for s in scales for b in BENCHES
+            for p in sim.plan(spec, b, corners, [temp], shorted if s == 0 else scaled, {SCALE: float(s)})]
+
+
+# ---- the second-order relation ------------------------------------------------------------------
+
+def zeta_from_overshoot(overshoot_pct: float) -> float:
+    """Damping of a second-order step response with this overshoot (0 < overshoot < 100 %)."""
+    ln = math.log(overshoot_pct / 100)
+    return -ln / math.sqrt(math.pi ** 2 + ln ** 2)
+
+
+def pm_from_zeta(zeta: float) -> float:
+    """Phase margin (deg) of the two-pole loop K / (s (1 + s/p2)) whose unity-feedback closed loop
+    has damping zeta: at its crossover wc = wn sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2), PM = atan(2 zeta wn / wc)."""
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def pm_from_overshoot(overshoot_pct: float) -> float:
+    """PM (deg) of the equivalent two-pole loop; NaN outside 0 < overshoot < 100 % (no overshoot:
+    zeta >= 1, PM at least 76.3 deg, no single value)."""
+    if not 0 < overshoot_pct < 100:
+        return math.nan
+    return pm_from_zeta(zeta_from_overshoot(overshoot_pct))
+
+
+# ---- the step's waveform, read a second way -----------------------------------------------------
+
+def read_step(folder: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """time (s), v(out), v(in_pos) from a step run's step_out.txt."""
+    d = np.loadtxt(folder / STEP_WAVEFORM)
+    return d[:, 0], d[:, 1], d[:, 3]
+
+
+def ringing_count(v: np.ndarray, level: float, dip: float) -> int:
+    """Peaks of v above level, a peak being a maximum that v then falls from by more than dip
+    (the simulator's last-digit wobble on a flat top makes no second peak). Maxima, where the
+    bench counts rises through the level: two humps in one excursion above it would differ."""
+    count, extreme, rising = 0, v[0], True
+    for x in v:
+        if rising and x < extreme - dip:        # the peak is behind
+            count += extreme > level
+            rising, extreme = False, x
+        elif not rising and x > extreme + dip:  # the trough is behind
+            rising, extreme = True, x
+        else:
+            extreme = max(extreme, x) if rising else min(extreme, x)
+    return count
+
+
+def waveform_figures(t: np.ndarray, out: np.ndarray, inp: np.ndarray, band_pct: float) -> dict[str, float]:
+    """Overshoot, ringing count and settling time from the samples themselves: the check on the
+    bench's meas and vector arithmetic."""
+    final, step = out[-1], out[-1] - out[0]
+    edge = np.argmax(inp > (inp[0] + inp[-1]) / 2)
+    band = band_pct / 100 * step
+    outside = np.flatnonzero(np.abs(out - final) > band)
+    return {"step_overshoot_pct_xchk": (out[edge:].max() - final) / step * 100,
+            "step_ringing_xchk": float(ringing_count(out[edge:], final + band, band / 10)),
+            "step_settle_s_xchk": t[outside[-1] + 1] - t[edge] if outside.size else math.nan}
+
+
+# ---- the loop read back from the step -----------------------------------------------------------
+# The follower's closed loop H(jw) is the spectrum of d out/dt over that of d in/dt (the division
+# takes the input edge's own shape out), and the unity-feedback loop gain with that closed loop is
+# L = H / (1 - H): its crossover and phase there are the loop's PM, with no assumption on its
+# order. L is the loop the step itself sees, the in_neg pin's current on out included; ol breaks
+# its loop at in_neg and leaves that current out.
+
+# frequencies per decade of the scan for the crossover (a loop's |L| does not fall through 1 twice
+# within 1/20 decade), then halvings of its bracket in log f: 40 leave it 1e-13 decades wide, far
+# below any figure's digits
+SCAN_PER_DECADE = 20
+BISECTIONS = 40
+# the band the record resolves: from the record's length up to a tenth of the rate of its
+# coarsest time step (its linear interpolant's error grows as (f dt)^2)
+STEPS_PER_PERIOD = 10
+
+
+def slope_spectrum(t: np.ndarray, v: np.ndarray, f) -> np.ndarray:
+    """The integral of dv/dt exp(-j 2 pi f t) dt for the piecewise linear v through the samples, at
+    each f: exact for that interpolant whatever the time steps (the simulator's are not uniform).
+    A segment gives dv exp(-j w t_mid) sinc(w dt / 2 pi); a jump (dt = 0) gives dv exp(-j w t); a
+    flat one nothing (the step's input is flat but for its edge)."""
+    moves = np.flatnonzero(np.diff(v))
+    dv, dt, mid = np.diff(v)[moves], np.diff(t)[moves], (t[moves + 1] + t[moves]) / 2
+    w = 2 * np.pi * np.asarray(f, dtype=float)[..., None]
+    return (np.exp(-1j * w * mid) * np.sinc(w * dt / (2 * np.pi))) @ dv
+
+
+def loop_from_step(t: np.ndarray, out: np.ndarray, inp: np.ndarray, f) -> np.ndarray:
+    """L = H / (1 - H) at each f, H the closed loop read from the step."""
+    h = slope_spectrum(t, out, f) / slope_spectrum(t, inp, f)
+    return h / (1 - h)
+
+
+def pm_from_step(t: np.ndarray, out: np.ndarray, inp: np.ndarray) -> float:
+    """PM (deg) read from the step alone: 180 + phase(L) where |L| first falls through 1, found
+    on a log scan of the band the record resolves and refined by halving. NaN: no crossover there."""
+    span = np.log10([1 / (t[-1] - t[0]), 1 / (STEPS_PER_PERIOD * np.diff(t).max())])
+    f = np.logspace(*span, int(SCAN_PER_DECADE * (span[1] - span[0])) + 2)
+    mag = np.abs(loop_from_step(t, out, inp, f))
+    falls = np.flatnonzero((mag[:-1] >= 1) & (mag[1:] < 1))
+    if not falls.size:
+        return math.nan
+    lo, hi = f[falls[0]], f[falls[0] + 1]
+    for _ in range(BISECTIONS):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(loop_from_step(t, out, inp, mid)) >= 1 else (lo, mid)
+    return 180 + math.degrees(np.angle(loop_from_step(t, out, inp, math.sqrt(lo * hi))))
+
+
+# ---- where the overshoot relation applies ------------------------------------------------------
+# A second-order step with overshoot OS (a fraction of the step) dips below its final value by
+# exactly OS^2 after its peak. A faster mode (a lightly damped pair above a real pole) deepens the
+# dip; a slow one (a real pole, a pole-zero doublet) shifts it. The dip's excess over OS^2, as a
+# fraction of OS, is about the relative error such a mode puts into the overshoot itself, at the
+# peak. Read through the relation, a relative error e of the overshoot moves the PM by
+# dPM/dln(OS) * ln(1 + e); dPM/dln(OS) grows with the overshoot to 21 deg at 23 % (PM 45 deg, the
+# low end of the range the relation is held in), so an excess of 0.1 moves the PM by about 2 deg
+# there and 1 deg at 10 %: two fifths of the spec's 5 deg or less.
+SECOND_ORDER_EXCESS = 0.1
+# The excess is known to the waveform's accuracy over the overshoot: the step bench's (reltol 1e-6
+# of 0.6 V, 3e-5 of the 20 mV step) stays under a third of the limit from an overshoot of 0.1 % of
+# the step up; below it the simulator's last digits would decide.
+MIN_OVERSHOOT = 1e-3
+
+
+def dip_excess(t: np.ndarray, out: np.ndarray, inp: np.ndarray) -> float:
+    """(dip - OS^2) / OS: the dip (the lowest point below final after the peak; a second-order
+    step's first dip is its lowest) against the second-order step's with the same overshoot OS,
+    both fractions of the step, from the waveform as read_step gives it (t, out, inp; the samples'
+    times do not matter). 0 for a second-order step; NaN for an overshoot under MIN_OVERSHOOT.
+    Blind to one thing: a slow mode that holds the response above final past the dip hides the dip,
+    which then reads as -OS whatever the mode's size, so is caught only above SECOND_ORDER_EXCESS
+    of overshoot."""
+    final, step = out[-1], out[-1] - out[0]
+    edge = np.argmax(inp > (inp[0] + inp[-1]) / 2)
+    peak = edge + np.argmax(out[edge:])
+    overshoot = (out[peak] - final) / step
+    if not overshoot >= MIN_OVERSHOOT:
+        return math.nan
+    dip = (final - out[peak:].min()) / step
+    return (dip - overshoot ** 2) / overshoot
+
+
+def second_order(t: np.ndarray, out: np.ndarray, inp: np.ndarray) -> tuple[bool, float]:
+    """Whether the step is second order enough for the overshoot relation, and its dip excess."""
+    excess = dip_excess(t, out, inp)
+    return bool(abs(excess) <= SECOND_ORDER_EXCESS), excess
+
+
+# ---- the sweep's steps --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Step:
+    corner: str
+    temp: float
+    scale: float
+    rz_ohm: float            # the simulator's (0 for the copy without it); NaN: none printed
+    pm_deg: float
+    ugb_hz: float
+    overshoot_pct: float
+    ringing: float
+    gm9_s: float
+    step_folder: Path | None
+    pm_from_step_deg: float  # read from the step's waveform (pm_from_step); NaN: no waveform
+    dip_excess: float        # the waveform's (dip_excess); NaN: no overshoot or no waveform
+    second_order: bool       # the overshoot relation applies (second_order)
+
+    @property
+    def pm_from_overshoot_deg(self) -> float:
+        return pm_from_overshoot(self.overshoot_pct)
+
+
+def _waveform_reading(run: sim.Result | None) -> tuple[float, float, bool]:
+    """(PM from the step, dip excess, second order) from a step run's waveform; NaN, NaN, False
+    for a run that wrote none or whose figures the validity rules dropped (a follower that does not
+    follow)."""
+    if (run is None or run.error or run.notes or run.folder is None
+            or not (run.folder / STEP_WAVEFORM).is_file()):
+        return math.nan, math.nan, False
+    wave = read_step(run.folder)
+    verdict, excess = second_order(*wave)
+    return pm_from_step(*wave), excess, verdict
+
+
+def steps(results: list[sim.Result]) -> list[Step]:
+    """One Step per (corner, temperature, scale), from its ol and step results, in sweep order."""
+    runs: dict[tuple, dict[str, sim.Result]] = {}
+    for r in results:
+        key = (r.point.corner, r.point.temp, dict(r.point.overrides)[SCALE])
+        runs.setdefault(key, {})[r.point.bench] = r
+    order = list(dict.fromkeys(key[:2] for key in runs))   # the corners as run, each by scale
+    out = []
+    for (corner, temp, scale), by in sorted(runs.items(), key=lambda kv: (order.index(kv[0][:2]), kv[0][2])):
+        ol, st = (by[b].figures if b in by else {} for b in BENCHES)
+        rz = 0.0 if scale == 0 else st.get("rz_ohm", math.nan)
+        out.append(Step(corner, temp, scale, rz, ol.get("pm_deg", math.nan), ol.get("ugb_hz", math.nan),
+                        st.get("step_overshoot_pct", math.nan), st.get("step_ringing", math.nan),
+                        st.get("gm9_s", math.nan), by["step"].folder if "step" in by else None,
+                        *_waveform_reading(by.get("step"))))
+    return out
+
+
+def cell_rz_ohm(sweep: list[Step]) -> float:
+    """The cell's own Rz: the step at scale 1."""
+    own = [s.rz_ohm for s in sweep if s.scale == 1]
+    if not own or not math.isfinite(own[0]):
+        raise RzSweepError("the sweep has no resistance at scale 1 (the cell as drawn)")
+    return own[0]
+
+
+def scale_of(sweep: list[Step], ohm: float) -> float:
+    """The scale that gives `ohm`: R = a + b * scale fitted through the steps with a resistor
+    (a holds the heads, which do not scale)."""
+    pts = [(s.scale, s.rz_ohm) for s in sweep if s.scale > 0 and math.isfinite(s.rz_ohm)]
+    if len(pts) < 2:
+        raise RzSweepError("fewer than two steps with a measured resistance: no scale for a resistance")
+    b, a = np.polyfit(*zip(*pts), 1)
+    return float((ohm - a) / b)
+
+
+def pm_peak(sweep: list[Step]) -> tuple[float, float]:
+    """(Rz ohm, PM deg) where PM peaks: the parabola through the best step and its neighbours,
+    the best step itself when it ends the sweep."""
+    good = [s for s in sweep if math.isfinite(s.pm_deg) and math.isfinite(s.rz_ohm)]
+    if not good:
+        raise RzSweepError("no step of the sweep has a phase margin")
+    i = max(range(len(good)), key=lambda k: good[k].pm_deg)
+    if i in (0, len(good) - 1):
+        return good[i].rz_ohm, good[i].pm_deg
+    x, y = zip(*((s.rz_ohm, s.pm_deg) for s in good[i - 1:i + 2]))
+    a, b, c = np.polyfit(x, y, 2)
+    return float(-b / (2 * a)), float(c - b * b / (4 * a))
+
+
+def rhp_zero_rz(sweep: list[Step]) -> float:
+    """Rz (ohm) that puts the zero at infinity, by lab 1's derived criterion (hand.derive's rz_lhp,
+    1/gm9): below it the zero is in the right half plane. gm9 as measured at the cell as drawn
+    (scale 1; Rz carries no DC current, so gm9 hardly moves along the sweep)."""
+    from .hand import derive   # sympy loads only when asked
+    gm9 = [s.gm9_s for s in sweep if s.scale == 1 and math.isfinite(s.gm9_s)]
+    if not gm9:
+        raise RzSweepError("the step bench gave no gm9_s at scale 1 (the DUT names no xm9)")
+    return float(derive.derive().rz_lhp.subs(derive.gm9, gm9[0]))
+
+
+# ---- the report ---------------------------------------------------------------------------------
+
+HEADER = (f"{'step':>4} {'scale':>5} {'Rz ohm':>8} {'Rz/cell':>7} {'PM deg':>7} {'UGB MHz':>8} "
+          f"{'overshoot %':>11} {'ringing':>7} {'PM(step)':>8} {'PM(os) deg':>10} {'PM(os)-PM':>9} "
+          f"{'dip exc':>7} {'2nd':>3}")
+
+
+def _cell(v: float, fmt: str, width: int) -> str:
+    return f"{v:>{width}{fmt}}" if math.isfinite(v) else f"{'-':>{width}}"
+
+
+def table(sweep: list[Step]) -> str:
+    """The sweep per corner and temperature: the steps, then where PM peaks and where the zero
+    crosses into the right half plane, in ohms and as a scale of the cell's Rz. PM(step): the loop
+    read from the step's waveform; PM(os): the two-pole loop with the step's overshoot, which holds
+    where the step is second order (2nd: its dip excess within SECOND_ORDER_EXCESS)."""
+    out = []
+    for corner, temp in dict.fromkeys((s.corner, s.temp) for s in sweep):
+        part = [s for s in sweep if (s.corner, s.temp) == (corner, temp)]
+        own = cell_rz_ohm(part)
+        out += [f"Rz sweep at {corner} {temp:g} C (cell's Rz {own:.0f} ohm)", HEADER]
+        for k, s in enumerate(part):
+            pm_os = s.pm_from_overshoot_deg
+            out.append(f"{k:>4} {s.scale:>5g} {_cell(s.rz_ohm, '.0f', 8)} {_cell(s.rz_ohm / own, '.3f', 7)} "
+                       f"{_cell(s.pm_deg, '.1f', 7)} {_cell(s.ugb_hz / 1e6, '.2f', 8)} "
+                       f"{_cell(s.overshoot_pct, '.3f', 11)} {_cell(s.ringing, '.0f', 7)} "
+                       f"{_cell(s.pm_from_step_deg, '.1f', 8)} "
+                       f"{_cell(pm_os, '.1f', 10)} {_cell(pm_os - s.pm_deg, '.1f', 9)} "
+                       f"{_cell(s.dip_excess, '.3f', 7)} {'yes' if s.second_order else 'no':>3}")
+        peak_ohm, peak_pm = pm_peak(part)
+        rhp = rhp_zero_rz(part)
+        out += [f"PM peaks at {peak_pm:.1f} deg, Rz {peak_ohm:.0f} ohm (scale {scale_of(part, peak_ohm):.2f})",
+                f"zero at infinity (Rz = 1/gm9): {rhp:.0f} ohm (scale {scale_of(part, rhp):.2f}); "
+                "below it the zero is in the right half plane", ""]
+    return "\n".join(out)
+
+
+def plot_sweep(spec: Spec, sweep: list[Step], path: Path) -> Path:
+    """PM (ol, from the step's waveform and from its overshoot) and overshoot against Rz, one curve
+    per corner; the cell's Rz and the PM row's limit as lines."""
+    plt = pyplot(path.parent)
+    fig, (pm_ax, os_ax) = plt.subplots(2, 1, sharex=True, figsize=(10, 6.5), layout="constrained")
+    for k, (corner, temp) in enumerate(dict.fromkeys((s.corner, s.temp) for s in sweep)):
+        part = [s for s in sweep if (s.corner, s.temp) == (corner, temp)]
+        rz = [s.rz_ohm for s in part]
+        pm_ax.plot(rz, [s.pm_deg for s in part], f"C{k}o-", label=f"PM (ol) {corner} {temp:g} C")
+        pm_ax.plot(rz, [s.pm_from_step_deg for s in part], f"C{k}s:", label=f"PM from the step {corner}")
+        pm_ax.plot(rz, [s.pm_from_overshoot_deg for s in part], f"C{k}x--", label=f"PM from overshoot {corner}")
+        os_ax.plot(rz, [s.overshoot_pct for s in part], f"C{k}o-")
+        for ax in (pm_ax, os_ax):
+            ax.axvline(cell_rz_ohm(part), color=f"C{k}", ls=":", lw=1)
+    pm_row = spec.rows["pm_deg"]
+    pm_ax.axhline(pm_row.limit, color="C3", ls="--", lw=1, label=f"PM limit {pm_row.limit:g} deg")
+    pm_ax.set_ylabel("phase margin (deg)")
+    os_ax.set_ylabel("step overshoot (%)")
+    os_ax.set_xlabel("Rz (ohm); dotted: the cell's Rz at that corner")
+    pm_ax.set_title("Rz sweep: phase margin and unity-gain step overshoot")
+    for ax in (pm_ax, os_ax):
+        ax.grid(True, lw=0.3)
+    fig.legend(*pm_ax.get_legend_handles_labels(), loc="outside right upper", fontsize=8)
+    return _save(plt, fig, path)
+
+
+def plot_steps(results: list[sim.Result], path: Path) -> Path:
+    """The unity-gain step (out minus its start, mV) against time after the input edge (ns), one
+    curve per step run given (e.g. typ, slow, fast at scale 1)."""
+    plt = pyplot(path.parent)
+    fig, ax = plt.subplots(figsize=(8, 4.5), layout="constrained")
+    for r in results:
+        if r.folder is None or not (r.folder / STEP_WAVEFORM).is_file():
+            raise RzSweepError(f"{r.point.tag}: no {STEP_WAVEFORM} ({r.reason or 'the run wrote none'})")
+        t, out, inp = read_step(r.folder)
+        edge = t[np.argmax(inp > (inp[0] + inp[-1]) / 2)]
+        ax.plot((t - edge) * 1e9, (out - out[0]) * 1e3, label=f"{r.point.corner} {r.point.temp:g} C {r.point.sweep}")
+    # the ringing, not the long flat tail: the cell settles within about 3/f_cl
+    spans = [4 / r.figures["f_cl_hz"] * 1e9 for r in results if "f_cl_hz" in r.figures]
+    if spans:
+        ax.set_xlim(-max(spans) / 20, max(spans))
+    ax.set_xlabel("time after the input edge (ns)")
+    ax.set_ylabel("v(out) - its start (mV)")
+    ax.set_title("unity-gain step response")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8)
+    return _save(plt, fig, path)
+
+
+def _save(plt, fig, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return path

@@ -1,0 +1,104 @@
+"""The lab 3 suite's plan and its judging, without ngspice: which benches run where, the Monte Carlo
+corners, the supplies, and that a sweep's step is never judged against a row."""
+from pathlib import Path
+
+import pytest
+
+from udamp import report, sim, spec as specmod, suite, unmet
+from udamp.sim import Point, Result
+from udamp.spec import SpecError
+
+SPEC = specmod.load()
+ALL = list(SPEC.corners)
+TEMPS = list(SPEC.temps)
+
+
+def _request(corners=ALL, temps=TEMPS, vdds=None, mc=None, seed=None):
+    return suite.request(SPEC, corners, temps, vdds, mc, seed, sim.CELL_NETLIST)
+
+
+def _count(points, bench):
+    return sum(p.bench == bench for p in points)
+
+
+def test_suite_plan_covers_45_points_with_every_supply():
+    """--corners typ,slow,fast,sf,fs --vdd 1.08,1.2,1.32: every bench that holds a row, the probe
+    and the step at 45 points; Monte Carlo at the nominal and the two extreme corners (27)."""
+    req = _request(vdds=[1.08, 1.2, 1.32])
+    points = suite.plan(SPEC, req)
+    assert req.supplies == (1.08, None, 1.32)
+    row_benches = {r.bench for r in SPEC.rows.values()}
+    for bench in (row_benches - set(SPEC.mc_benches)) | set(suite.EXTRA_BENCHES):
+        assert _count(points, bench) == 45, bench
+        assert {(p.corner, p.temp, p.vdd) for p in points if p.bench == bench} == \
+            {(c, t, v) for c in ALL for t in TEMPS for v in (1.08, None, 1.32)}
+    for bench in (*SPEC.mc_benches, suite.PELGROM_BENCH):
+        assert _count(points, bench) == 27, bench
+    assert len({(p.bench, p.tag) for p in points}) == len(points)   # one folder each
+
+
+def test_the_brief_command_plans_9_points():
+    points = suite.plan(SPEC, _request(["typ", "slow", "fast"], TEMPS, mc=30, seed=11))
+    assert _count(points, "ol") == 9 and _count(points, "offset_mc") == 9
+    mc = [p for p in points if p.bench in SPEC.mc_benches]
+    assert all(dict(p.overrides)["mc_samples"] == 30 and dict(p.overrides)["mc_seed"] == 11 for p in mc)
+    assert all("mc_seed" not in dict(p.overrides) for p in points if p.bench not in SPEC.mc_benches)
+
+
+@pytest.mark.parametrize("asked, expected", [(["typ"], ["typ"]), (["sf"], ["typ"]), (["slow"], ["typ", "slow"]),
+                                             (["fast", "sf", "slow"], ["typ", "slow", "fast"])])
+def test_monte_carlo_runs_at_typ_and_the_extremes_asked_for(asked, expected):
+    assert suite.mc_corners(SPEC, _request(asked)) == expected
+
+
+def test_the_spec_defaults_stand_when_mc_and_seed_are_not_given():
+    req = _request()
+    assert (req.mc_samples, req.mc_seed) == (SPEC.mc_samples, SPEC.mc_seed)
+
+
+@pytest.mark.parametrize("kwargs, msg", [({"mc": 0}, "--mc 0"), ({"mc": 1}, "--mc 1"), ({"seed": -1}, "--seed -1"),
+                                         ({"vdds": [1.35]}, "supply 1.35 V"), ({"vdds": [1.07]}, "supply 1.07 V"),
+                                         ({"corners": ["typ", "nokit"]}, "unknown corner 'nokit'"),
+                                         ({"corners": []}, "no corner")])
+def test_bad_requests_are_refused(kwargs, msg):
+    with pytest.raises(SpecError, match=msg):
+        _request(**kwargs)
+
+
+@pytest.mark.parametrize("mc, seed", [(2, 0), (30, 11)])
+def test_the_smallest_good_requests_pass(mc, seed):
+    req = _request(mc=mc, seed=seed, vdds=[1.08, 1.32])
+    assert (req.mc_samples, req.mc_seed, req.supplies) == (mc, seed, (1.08, 1.32))
+
+
+@pytest.mark.parametrize("temps, expected", [([-40, 27, 125], 27), ([125, -40], -40), ([125], 125), ([30, 20], 30)])
+def test_a_single_point_part_runs_at_the_lab_temperature_or_the_nearest(temps, expected):
+    assert suite.lab_temp(SPEC, _request(temps=[float(t) for t in temps])) == expected
+
+
+def test_the_long_benches_are_started_first():
+    points = suite.plan(SPEC, _request())
+    first_short = next(i for i, p in enumerate(points) if p.bench not in suite.LONG_BENCHES)
+    assert all(p.bench not in suite.LONG_BENCHES for p in points[first_short:])
+
+
+def test_a_sweep_step_is_information_and_stays_out_of_the_unmet_list():
+    """PM at Rz = 0 fails the row, but a sweep moves the circuit off the cell as drawn: the record
+    is information, and the unmet list reads the circuit as drawn only."""
+    swept = Result(Point("ol", "typ", 27.0, Path("x"), (("rz_scale", 0.0),)), {"pm_deg": 20.0, "gain_db": 70.0})
+    drawn = Result(Point("ol", "typ", 27.0, Path("x")), {"pm_deg": 70.0, "gain_db": 70.0, "ugb_hz": 2e7,
+                                                           "supply_current_a": 1e-4})
+    recs = report.records(SPEC, [swept, drawn])
+    pm = [r for r in recs if r.figure == "pm_deg"]
+    assert [(r.kind, r.sweep) for r in pm] == [("info", "rz_scale=0"), ("binding", "")]
+    assert report.gate_failures(recs, [swept, drawn]) == []
+    items = unmet.figure_items(SPEC, recs)
+    assert not any(i.name.startswith("pm_deg (binding, pre-layout") for i in items)
+    assert "rz_scale=0" in report.table(recs)
+
+
+def test_tables_follow_the_suites_bench_order():
+    res = [Result(Point(b, "typ", 27.0, Path("x")), {"x_v": 1.0}) for b in reversed(suite.benches(SPEC))]
+    text = suite.tables(SPEC, suite.Outcome(res, report.records(SPEC, res)))
+    heads = [l.split()[1] for l in text.splitlines() if l.startswith("== ")]
+    assert heads == suite.benches(SPEC)

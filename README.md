@@ -8,7 +8,7 @@ layout, DRC, LVS, extraction and post-layout simulation. Each step is a gate in 
 ## Set-up on a fresh machine (Debian 13, the `chip` machine kind, root)
 
 ```
-make main     # install, lab 1's hand analysis, simulate the op-amp at typical, grade a lab 2 hand-in, sign off its layout
+make main     # install, lab 1's hand analysis, the lab 3 suite at typical, grade a lab 2 hand-in, sign off its layout
 make test     # install, run every test (benches over corners, MC, sign-off, faults), print the unmet list last
 ```
 
@@ -23,10 +23,12 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 
 | command | what it does |
 |---|---|
-| `udamp sim BENCH --corners typ,slow,fast,sf,fs --temp -40,27,125 [--vdd 1.08,1.32] [--json F] [--dut NETLIST [--extracted]]` | `--vdd` runs at other supplies, printed as information (`typ@1.08V`: the brief's rows hold at the spec's vdd); checks a `--dut` netlist as a hand-in is checked (below; `--extracted` also allows an extraction's parasitic R and C) and simulates udamp's normalised copy of it, never the file; runs `benches/BENCH.cir` at every corner and temperature in parallel (one run folder and one single-threaded ngspice per point, under `runs/`), prints figure, corner, temp, value, limit, pass or fail; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach), 2 on bad input |
+| `udamp sim lab3 [--corners typ,slow,fast] [--temp -40,27,125] [--vdd 1.08,1.2,1.32] [--mc N] [--seed S] [--json F] [--dut NETLIST [--extracted]]` | the lab 3 suite (below): every bench that holds a spec row, the loop-gain probe and the unity-gain step at every corner, temperature and supply asked for; the Monte Carlo benches (N samples, seed S; the spec's 30 and 7 by default) at typ and at the extremes (slow, fast) asked for; the Rz sweep; all in one pool of single-threaded ngspice runs with a progress bar (runs done, runs total, the benches running); then a table per bench, the worst case of each row and where, the Monte Carlo statistics with the Pelgrom cross-check, the Rz sweep, the runs' times, and the plots (PNG, in the invocation's run folder) |
+| `udamp sim BENCH [--corners ...] [--temp ...] [--vdd ...] [--mc N --seed S] [--json F] [--dut NETLIST [--extracted]]` | one bench (`benches/BENCH.cir`; `ol` is the open-loop one) at every corner, temperature and supply in parallel; prints figure, corner, temp, value, limit, pass or fail and the worst case of each row; `--mc`/`--seed` only for a Monte Carlo bench (offset_mc, ol_mc) |
+| both | each invocation runs in a folder of its own, `runs/<lab3 or BENCH>-<date>-<time>-<random>/` (printed first), one sub-folder per point, so two runs at once never meet; a `--dut` netlist is checked as a hand-in is (below; `--extracted` also allows an extraction's parasitic R and C) and the invocation's own normalised copy of it is simulated, never the file; `--vdd` other than the spec's 1.2 V is information (`typ@1.08V`: the brief's rows hold at 1.2 V); a supply outside 1.08-1.32 V (what the kit's lv devices take), a corner not in the spec, `--mc` below 2 or a negative `--seed` is refused (exit 2) before any folder is made; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach) or a run fails |
 | `udamp unmet [--run build/ci]` (`make unmet`) | the one list of figures missed and parts not built, computed from a run's figure records and pytest's junit XML (below); exits 1 when a binding row misses after the first release |
 | `make release VERSION=x` (`udamp release x`) | records the release in the spec's `release:` line; refused (exit 1, the list printed, nothing written) while the list of the last `make test` holds anything but rows declared out of reach |
-| `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then lab3 on the extracted netlist at the spec's post-layout points (typ 27 C, slow 125 C, fast -40 C); a table of steps and of figures before and after extraction at each point; the records in `build/signoff/figures.json` |
+| `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then the open-loop bench (ol) on the extracted netlist at the spec's post-layout points (typ 27 C, slow 125 C, fast -40 C); a table of steps and of figures before and after extraction at each point; the records in `build/signoff/figures.json` |
 | `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
 | `udamp grade lab2 [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N] -- FILE...` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points, and why a row has no figure) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file udamp does not read whole: over the size bound, a link, a FIFO), `--csv` a gradebook line each; an output path that is a hand-in, its `.yaml`, another output or a file udamp did not write is refused before anything runs; exits 0 when every file was graded or rejected with a reason, 1 when udamp itself failed on a hand-in (that one is marked `failed` with the reason, every other is graded), 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes). Put `--` before the files: a shell glob can hand over a file named like an option (`--csv=alice.spice`), which udamp refuses without it |
@@ -49,8 +51,12 @@ layout/udamp_ota.py    KLayout generator (kit PCells), sizes parsed from the cel
 layout/tile_*.py       tile generators (pair, cap) drawing from a tile description; canvas.py: shared helpers
 signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction (tile.mk: a tile's); Magic Tcl;
                        tile_geometry.py: a tile's facts read back from its GDS
-src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layout_flow, signoff, faults,
+src/udamp/             cli (parse, dispatch), commands, spec, sim (points, run folders, one ngspice each),
+                       progress (the bar), report, layout_flow, signoff, faults,
                        unmet (the list from a run; the release gate),
+                       suite (udamp sim lab3: plan, run, report), mcstats (Monte Carlo statistics,
+                       Pelgrom estimate, histograms), rzsweep (the Rz sweep, step figures, the
+                       second-order relation), plots (Bode),
                        design (design files), lab1_netlist (the netlist writer), char (the long-channel table),
                        hand/ (derive: sympy; evaluate; measured; vectfit; lab1; report; plot),
                        grade/ (netlist: the hand-in check, by syntax, semantics, topology; kitdevices;
@@ -60,12 +66,13 @@ src/udamp/             cli (parse, dispatch), commands, spec, sim, report, layou
                        geometry: the check's judge; parasitics: drain C; flow: the sign-off steps)
 scripts/               setup.sh; make_cases.py (the lab 2 cases and the near misses, from the cell);
                        make_schematic.py (cells/udamp_ota.sch from the cell); bench_grade.py (grading
-                       benchmark)
+                       benchmark); bench_suite.py (lab 3 suite benchmark)
 tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs
 runs/ build/           ignored: run folders, GDS, reports, extraction output
 ```
 
-A bench never judges: it prints `FIGURE name value` in SI units. `udamp` writes `setup.spice` into
+A bench never judges: it prints `FIGURE name value` in SI units (and `SAMPLES name v1 ... vN`, one
+value per Monte Carlo sample, whose statistics udamp makes). `udamp` writes `setup.spice` into
 each run folder (corner sections from the spec's corner pair, `.temp`, the conditions as `.param`
 and `.csparam`, the DUT netlist) and the spec decides pass or fail.
 
@@ -77,7 +84,7 @@ and `.csparam`, the DUT netlist) and the spec decides pass or fail.
 | M6 | 16u/2u (4) | bias diode on nbias, takes ibias = 10 uA from the pin through Rcas; Msw_b closes its diode | M5 and M7 are slices of it (same L and finger width), so the mirror ratios hold at every corner |
 | M5, M5_cas | 24u/2u (6), 48u/1u (12) | tail, 15 uA, and its cascode (gate on the pin) | wide for moderate inversion in the little headroom the tail has; the cascode divides the tail's conductance by M5_cas's gm ro: CMRR 78 dB worst (48.3 dB with the old single tail) |
 | M1, M2 | 20u/4u (5) | input pair, weak inversion | 80 um2 each: 0.62 mV of the offset (Pelgrom) |
-| M3, M4 | 21u/1u (6) | PMOS mirror | sized so x sits at n1's level (within 2-7 mV over the 15 points): the pair's drains balanced is what CMRR needs first; 21 um2 each keeps the mirror's share of the offset at 0.8 mV |
+| M3, M4 | 21u/1u (6) | PMOS mirror | sized so x sits at n1's level (within 2-7 mV over the 15 points): the pair's drains balanced is what CMRR needs first; 21 um2 each keeps the mirror's share of the offset near 0.7 mV (the Pelgrom terms: `udamp sim lab3`) |
 | M9 | 128u/0.5u (32) | second stage, 80 uA | gm puts p2 well above the UGB into 3 pF; fingers of 4u (see below) |
 | M7, M7_cas | 128u/2u (32), 256u/1u (64) | output sink, 8x M6, and its cascode | the cascode keeps the M7 : M5 ratio tracking M5's (so the balance holds) and adds 4.5 dB of gain |
 | Rz | rppd 0.5u x 12u | nulling resistor | its left-half-plane zero below p2 buys the phase the fast corner and the extraction take: PM 64 deg at 6 um, 73 at 12 um (fast corner, before the mirror change) |
@@ -168,14 +175,14 @@ through a switch: M6 takes it from the pin (through Rcas), and Msw_b only closes
 at the slow corner, -40 C, 1.08 V the bias stays at 10.00 uA (the old switch had no overdrive
 left there and let it fall to 8.2 uA).
 
-**Phase margin after extraction** (the old layout at the fast corner: lab3 63.96 / 63.54 / 63.28
+**Phase margin after extraction** (the old layout at the fast corner: ol 63.96 / 63.54 / 63.28
 deg at -40 / 27 / 125 C before, 61.13 / 61.05 / 61.12 after; tian 59.3-59.6 after). Adding one
 net's extracted C at a time to the schematic (and one net's extracted R at a time to the
 extraction) explains the whole drop, the parts adding up to within 0.02 deg: per fF, n1 costs
 0.031 deg, x 0.018 and out 0.0055 (x 44.7 fF: 0.85 deg, n1 18.4 fF: 0.61, out 58.6 fF: 0.34 at
 -40 C); the vdd rail's 23 ohm in M9's source 0.81 deg; the vss rail 0.25; the device geometry
 the extraction writes (per-finger junctions) 0.55; the extracted R on the Rz - Cc path gives
-0.34 deg back (it adds to Rz); cz, tail and nbias cost nothing measurable. From a fit of lab3's
+0.34 deg back (it adds to Rz); cz, tail and nbias cost nothing measurable. From a fit of ol's
 response, x's C alone takes p2 from 85.4 to 77.8 MHz and n1's to 76.3 MHz. The Cc plate
 orientation is no lever (30 fF more on cz costs 0.06 deg). So the compensation carries the
 margin: Rz from 6 to 12 um of rppd puts its left-half-plane zero below p2 and lifts PM at the fast
@@ -329,7 +336,7 @@ compares the repository and HOME before and after.
 **Points.** The rubric lives in the spec (`grading.labs.lab2`): the binding rows at the lab's point
 (typ, 27 C; `--corners`/`--temp` grade elsewhere, Monte Carlo offset at typ with the spec's seed),
 the stretch rows as bonus on top of the maximum, and each Table 5 claim within
-`grading.claim_tolerance` of what udamp measures (p2 and zero from a rational fit of lab3's
+`grading.claim_tolerance` of what udamp measures (p2 and zero from a rational fit of ol's
 open-loop sweep; a test holds them against the exact roots of lab 1's transfer function fed with the
 simulator's own small-signal values).
 
@@ -365,8 +372,8 @@ says which verdict moved. CI grades them all and prints the class table (`build/
 
 **Benchmark** (`scripts/bench_grade.py`, a script, not a test; measured 2026-12-17 on this 8-core
 machine, 8 workers, with the issue-15 cell): one hand-in 8.0 s, a class of 20 (the generated cases
-and the first near miss) 42.7 s; 7 ngspice runs per hand-in at the lab's point (lab3, enable,
-offset_mc, slew, thd, cmrr, pd; lab3's sweep also gives the claims' p2 and zero). One hand-in
+and the first near miss) 42.7 s; 7 ngspice runs per hand-in at the lab's point (ol, enable,
+offset_mc, slew, thd, cmrr, pd; ol's sweep also gives the claims' p2 and zero). One hand-in
 takes as long as its longest run, the Monte Carlo one, which re-parses every device for each
 sample and so grows with the device count (the cell went from 15 to 21 devices, and from 3.4 s);
 a batch starts the largest hand-ins first. Run the script again after a change to the benches.
