@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from udamp import rzsweep, sim, spec as specmod
+from udamp import rzsweep, sim, spec as specmod, stepresp
 from udamp.grade import netlist
 
 SPEC = specmod.load()
@@ -115,8 +115,8 @@ def test_a_dut_without_the_cell_or_any_capacitor_is_refused():
 @pytest.mark.parametrize("zeta, overshoot_pct, pm_deg", [
     (0.5, 16.30, 51.83), (1 / math.sqrt(2), 4.32, 65.52), (0.3, 37.23, 33.27), (0.8, 1.52, 69.86)])
 def test_pm_from_overshoot_at_known_points(zeta, overshoot_pct, pm_deg):
-    assert rzsweep.zeta_from_overshoot(overshoot_pct) == pytest.approx(zeta, abs=1e-3)
-    assert rzsweep.pm_from_overshoot(overshoot_pct) == pytest.approx(pm_deg, abs=0.05)
+    assert stepresp.zeta_from_overshoot(overshoot_pct) == pytest.approx(zeta, abs=1e-3)
+    assert stepresp.pm_from_overshoot(overshoot_pct) == pytest.approx(pm_deg, abs=0.05)
 
 
 def _two_pole_loop(zeta: float) -> tuple[float, float]:
@@ -134,15 +134,15 @@ def _two_pole_loop(zeta: float) -> tuple[float, float]:
 @pytest.mark.parametrize("zeta", [0.2, 0.45, 0.6, 0.9])
 def test_pm_from_overshoot_against_the_loop_solved_numerically(zeta):
     overshoot, pm = _two_pole_loop(zeta)
-    assert rzsweep.pm_from_overshoot(overshoot) == pytest.approx(pm, abs=0.05)
+    assert stepresp.pm_from_overshoot(overshoot) == pytest.approx(pm, abs=0.05)
 
 
 def test_more_overshoot_means_less_phase_margin():
-    pm = [rzsweep.pm_from_overshoot(o) for o in np.linspace(0.01, 99, 400)]
+    pm = [stepresp.pm_from_overshoot(o) for o in np.linspace(0.01, 99, 400)]
     assert all(a > b for a, b in zip(pm, pm[1:]))
     assert 0 < pm[-1] < 5    # zeta -> 0
-    assert 76.2 < rzsweep.pm_from_overshoot(1e-12) < rzsweep.pm_from_zeta(1) == pytest.approx(76.35, abs=0.01)
-    assert all(math.isnan(rzsweep.pm_from_overshoot(o)) for o in (0, -1, 100))
+    assert 76.2 < stepresp.pm_from_overshoot(1e-12) < stepresp.pm_from_zeta(1) == pytest.approx(76.35, abs=0.01)
+    assert all(math.isnan(stepresp.pm_from_overshoot(o)) for o in (0, -1, 100))
 
 
 # ---- the loop read from the step ----------------------------------------------------------------
@@ -181,21 +181,21 @@ def _two_pole_step(zeta: float, end: float = EDGE + 250):
 def test_the_slope_spectrum_of_a_jump_and_of_a_ramp_is_exact():
     f = np.array([1e-3, 0.3, 7.0])
     w = 2 * np.pi * f
-    jump = rzsweep.slope_spectrum(np.array([0, 2.0, 2.0, 9]), np.array([0, 0, 1.0, 1]), f)
+    jump = stepresp.slope_spectrum(np.array([0, 2.0, 2.0, 9]), np.array([0, 0, 1.0, 1]), f)
     assert jump == pytest.approx(np.exp(-2j * w), rel=1e-12)
-    ramp = rzsweep.slope_spectrum(np.array([0, 2.0, 2.5, 9]), np.array([0, 0, 1.0, 1]), f)
+    ramp = stepresp.slope_spectrum(np.array([0, 2.0, 2.5, 9]), np.array([0, 0, 1.0, 1]), f)
     assert ramp == pytest.approx((np.exp(-2j * w) - np.exp(-2.5j * w)) / (0.5j * w), rel=1e-9)
 
 
 @pytest.mark.parametrize("zeta", [0.2, 0.45, 0.6, 0.9])
 def test_pm_from_the_step_of_a_two_pole_loop(zeta):
     """Every zeta gives its own PM (22.6 to 73.5 deg): a swapped sense or a factor of 2 misses."""
-    assert rzsweep.pm_from_step(*_two_pole_step(zeta)) == pytest.approx(rzsweep.pm_from_zeta(zeta), abs=0.01)
+    assert stepresp.pm_from_step(*_two_pole_step(zeta)) == pytest.approx(stepresp.pm_from_zeta(zeta), abs=0.01)
 
 
 def test_a_step_whose_output_never_moves_has_no_crossover():
     t, _, inp = _two_pole_step(0.5)
-    assert math.isnan(rzsweep.pm_from_step(t, np.zeros_like(t), inp))
+    assert math.isnan(stepresp.pm_from_step(t, np.zeros_like(t), inp))
 
 
 # ---- where the overshoot relation applies -------------------------------------------------------
@@ -210,15 +210,15 @@ def _doublet_step(zeta: float, pole_over_zero: float):
 
 @pytest.mark.parametrize("zeta", [0.2, 0.5, 0.8])
 def test_a_second_order_step_is_second_order(zeta):
-    verdict, excess = rzsweep.second_order(*_two_pole_step(zeta))
+    verdict, excess = stepresp.second_order(*_two_pole_step(zeta))
     assert verdict and abs(excess) < 1e-3
 
 
 @pytest.mark.parametrize("pole_over_zero", [0.95, 1.05])
 def test_a_second_order_step_with_a_slow_doublet_is_not(pole_over_zero):
     """5 % creeping up from below (the dip deepens) or down from above (the dip fills in)."""
-    verdict, excess = rzsweep.second_order(*_doublet_step(0.5, pole_over_zero))
-    assert not verdict and abs(excess) > 2 * rzsweep.SECOND_ORDER_EXCESS
+    verdict, excess = stepresp.second_order(*_doublet_step(0.5, pole_over_zero))
+    assert not verdict and abs(excess) > 2 * stepresp.SECOND_ORDER_EXCESS
 
 
 def _peak_and_dip(overshoot: float, dip: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -236,22 +236,22 @@ def _peak_and_dip(overshoot: float, dip: float) -> tuple[np.ndarray, np.ndarray,
 @pytest.mark.parametrize("past, verdict", [(-1, True), (+1, False)])
 def test_the_dip_excess_just_inside_or_just_past_its_limit(side, past, verdict):
     overshoot = 0.3
-    dip = overshoot ** 2 + side * rzsweep.SECOND_ORDER_EXCESS * (1 + past * 1e-3) * overshoot
-    got, excess = rzsweep.second_order(*_peak_and_dip(overshoot, dip))
-    assert excess == pytest.approx(side * rzsweep.SECOND_ORDER_EXCESS * (1 + past * 1e-3), rel=1e-6)
+    dip = overshoot ** 2 + side * stepresp.SECOND_ORDER_EXCESS * (1 + past * 1e-3) * overshoot
+    got, excess = stepresp.second_order(*_peak_and_dip(overshoot, dip))
+    assert excess == pytest.approx(side * stepresp.SECOND_ORDER_EXCESS * (1 + past * 1e-3), rel=1e-6)
     assert got is verdict
 
 
 @pytest.mark.parametrize("past", [-1, +1])
 def test_an_overshoot_just_below_or_above_the_least_one_read(past):
     """Below MIN_OVERSHOOT no verdict (NaN, not second order); just above it a second-order dip."""
-    overshoot = rzsweep.MIN_OVERSHOOT * (1 + past * 1e-3)
-    got, excess = rzsweep.second_order(*_peak_and_dip(overshoot, overshoot ** 2))
+    overshoot = stepresp.MIN_OVERSHOOT * (1 + past * 1e-3)
+    got, excess = stepresp.second_order(*_peak_and_dip(overshoot, overshoot ** 2))
     assert (got, math.isnan(excess)) == ((False, True) if past < 0 else (True, False))
 
 
 def test_an_overdamped_step_is_not_second_order():
-    got, excess = rzsweep.second_order(*_two_pole_step(1.5))
+    got, excess = stepresp.second_order(*_two_pole_step(1.5))
     assert not got and math.isnan(excess)
 
 
@@ -266,13 +266,13 @@ def _hump(height: float) -> np.ndarray:
 @pytest.mark.parametrize("side, count", [(-1, 0), (+1, 1)])
 def test_a_peak_just_inside_or_just_past_the_band(side, count):
     band = BAND / 100
-    assert rzsweep.ringing_count(_hump(band * (1 + side * 1e-3)), 1 + band, band / 10) == count
+    assert stepresp.ringing_count(_hump(band * (1 + side * 1e-3)), 1 + band, band / 10) == count
 
 
 @pytest.mark.parametrize("side", [-1, +1])
 def test_a_dip_below_final_is_no_peak_inside_or_past_the_band(side):
     band = BAND / 100
-    assert rzsweep.ringing_count(_hump(-band * (1 + side * 1e-3)), 1 + band, band / 10) == 0
+    assert stepresp.ringing_count(_hump(-band * (1 + side * 1e-3)), 1 + band, band / 10) == 0
 
 
 def test_the_simulators_last_digit_on_a_flat_top_is_one_peak():
@@ -280,7 +280,7 @@ def test_the_simulators_last_digit_on_a_flat_top_is_one_peak():
     t = np.linspace(0, math.pi, 3001)
     v = 1 + 3 * band * np.sin(t)
     v = np.round(v, 7) + 1e-8 * ((np.arange(t.size) % 3) == 0)   # wobble on the top
-    assert rzsweep.ringing_count(v, 1 + band, band / 10) == 1
+    assert stepresp.ringing_count(v, 1 + band, band / 10) == 1
 
 
 def test_waveform_figures_of_a_second_order_step():
@@ -290,7 +290,7 @@ def test_waveform_figures_of_a_second_order_step():
     t = np.linspace(-5, 60, 650_001)
     y = np.where(t < 0, 0.0, 1 - np.exp(-0.5 * t) * (np.cos(wd * t) + 0.5 / wd * np.sin(wd * t)))
     inp = (t >= 0).astype(float)
-    f = rzsweep.waveform_figures(t, 0.6 + 0.02 * y, 0.6 + 0.02 * inp, BAND)
+    f = stepresp.waveform_figures(t, 0.6 + 0.02 * y, 0.6 + 0.02 * inp, BAND)
     assert f["step_overshoot_pct_xchk"] == pytest.approx(16.303, abs=1e-3)
     assert f["step_ringing_xchk"] == 2
     # the envelope exp(-t/2) (1 / wd) reaches 0.1 % near t = 14.1; the last exit is at or before it
@@ -313,11 +313,11 @@ def test_step_bench_on_an_ideal_one_pole_follower(tmp_path):
     assert f["step_ringing"] == 0
     tau = 1 / (2 * math.pi * 100.1e3)
     assert f["step_settle_s"] == pytest.approx(math.log(1000) * tau, rel=2e-3)
-    w = rzsweep.waveform_figures(*rzsweep.read_step(r.folder), BAND)
+    w = stepresp.waveform_figures(*stepresp.read_step(r.folder), BAND)
     assert w["step_settle_s_xchk"] == pytest.approx(f["step_settle_s"], rel=2e-3)
     # the loop is the op-amp's own A0 / (1 + s / wp): PM = 180 - atan(sqrt(A0^2 - 1))
     pm = 180 - math.degrees(math.atan(math.sqrt(1000 ** 2 - 1)))
-    assert rzsweep.pm_from_step(*rzsweep.read_step(r.folder)) == pytest.approx(pm, abs=0.01)
+    assert stepresp.pm_from_step(*stepresp.read_step(r.folder)) == pytest.approx(pm, abs=0.01)
     assert _pm_of_the_followers_ac(r.folder) == pytest.approx(pm, abs=0.01)
 
 
@@ -372,7 +372,7 @@ def test_step_figures_against_their_waveform_read_again(typ_sweep):
     a swapped edge, min for max or a factor of 2 would show."""
     results = typ_sweep[0]
     for r in (r for r in results if r.point.bench == "step"):
-        w = rzsweep.waveform_figures(*rzsweep.read_step(r.folder), BAND)
+        w = stepresp.waveform_figures(*stepresp.read_step(r.folder), BAND)
         f = r.figures
         assert w["step_overshoot_pct_xchk"] == pytest.approx(f["step_overshoot_pct"], abs=1e-3), r.point.tag
         assert w["step_ringing_xchk"] == f["step_ringing"], r.point.tag
@@ -431,15 +431,15 @@ def test_pm_from_overshoot_against_ol_where_the_step_is_second_order(typ_sweep):
     three such steps at typ, so the test cannot pass empty."""
     held = _relation_held(rzsweep.steps(typ_sweep[0]))
     assert len(held) >= 3, [s.scale for s in held]
-    off = _relation_misses(held, rzsweep.pm_from_overshoot)
+    off = _relation_misses(held, stepresp.pm_from_overshoot)
     assert not off, f"(scale, ol PM, PM from overshoot) off by more than {SPEC.lab3.overshoot_pm_tol_deg} deg: {off}"
 
 
 def test_a_relation_of_swapped_sense_misses_where_the_step_is_second_order(typ_sweep):
     """PM rising with overshoot (the relation mirrored over the held steps' overshoots) misses."""
     held = _relation_held(rzsweep.steps(typ_sweep[0]))
-    ends = [rzsweep.pm_from_overshoot(f(s.overshoot_pct for s in held)) for f in (min, max)]
-    assert _relation_misses(held, lambda o: sum(ends) - rzsweep.pm_from_overshoot(o))
+    ends = [stepresp.pm_from_overshoot(f(s.overshoot_pct for s in held)) for f in (min, max)]
+    assert _relation_misses(held, lambda o: sum(ends) - stepresp.pm_from_overshoot(o))
 
 
 def test_pm_peak_and_the_zero_crossing_lie_where_lab1_puts_them(typ_sweep):

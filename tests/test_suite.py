@@ -102,3 +102,58 @@ def test_tables_follow_the_suites_bench_order():
     text = suite.tables(SPEC, suite.Outcome(res, report.records(SPEC, res)))
     heads = [l.split()[1] for l in text.splitlines() if l.startswith("== ")]
     assert heads == suite.benches(SPEC)
+
+
+class _Stream:
+    def __init__(self, tty: bool):
+        self.tty, self.text = tty, ""
+
+    def isatty(self) -> bool:
+        return self.tty
+
+    def write(self, s: str) -> None:
+        self.text += s
+
+    def flush(self) -> None:
+        pass
+
+
+def test_the_progress_bar_shows_runs_done_runs_total_and_the_benches_running():
+    from udamp.progress import RunProgress
+    tty = _Stream(True)
+    bar = RunProgress(4, tty)
+    for bench in ("ol_mc", "ol_mc", "step"):
+        bar.started(bench)
+    bar.finished("ol_mc", "ol_mc_typ_27 ok")
+    last = tty.text.split("\r")[-1]
+    assert "1/4 runs" in last and "running: ol_mc, step" in last and "#" in last
+    log = _Stream(False)
+    line = RunProgress(2, log)
+    line.started("ol")
+    line.finished("ol", "ol_typ_27 ok")
+    assert log.text.startswith("[1/2] ol_typ_27 ok (") and "\r" not in log.text
+
+
+def test_a_part_that_fails_costs_only_itself():
+    outcome = suite.Outcome([], [])
+
+    def broken():
+        raise ValueError("no crossover")
+
+    suite._guarded("Rz sweep", broken, outcome)
+    suite._guarded("Bode plot", lambda: outcome.sections.append(("Bode plot", "drawn")), outcome)
+    assert outcome.sections == [("Rz sweep", "could not be made from these runs: ValueError: no crossover"),
+                                ("Bode plot", "drawn")]
+
+
+def test_the_worst_case_over_every_supply_reads_each_rows_own_bench():
+    """tian also prints ugb_hz and pm_deg (a second method): the row's worst case is ol's."""
+    ol = [Result(Point("ol", "slow", 125.0, Path("x"), (("vdd", v),) if v else ()),
+                 {"ugb_hz": u, "gain_db": 70.0, "pm_deg": 70.0, "supply_current_a": 1e-4})
+          for v, u in ((None, 12.5e6), (1.08, 12.4e6))]
+    tian = [Result(Point("tian", "slow", 125.0, Path("x")), {"ugb_hz": 9e6, "pm_deg": 50.0})]
+    text = report.worst_case_every_supply(SPEC, report.records(SPEC, ol + tian))
+    ugb = next(l for l in text.splitlines() if l.startswith("ugb_hz"))
+    assert "12.4 MHz at slow@1.08V 125 C" in ugb and "met at 2 of 2 points" in ugb
+    pm = next(l for l in text.splitlines() if l.startswith("pm_deg"))
+    assert "70 deg" in pm and "met at 2 of 2 points" in pm

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .hand import measured
 from .spec import Spec
 
 
@@ -24,6 +23,7 @@ def pyplot(folder: Path):
 def bode(spec: Spec, ol_folder: Path, figures: dict[str, float], title: str, path: Path) -> Path:
     """|A| and phase of ol's sweep; the gain, UGB and PM limits as lines; the measured UGB and the
     phase at it marked."""
+    from .hand import measured   # its sympy loads only when a Bode plot is drawn
     plt = pyplot(path.parent)
     w, h = measured.read_sweep(ol_folder)
     f = w / (2 * math.pi)

@@ -150,7 +150,7 @@ def worst_case_every_supply(spec: Spec, recs: list[Record]) -> str:
     rows hold at the spec's supply), with where; sweep steps left out."""
     lines = []
     for name, row in spec.rows.items():
-        rows = [r for r in recs if r.figure == name and not r.sweep]
+        rows = [r for r in recs if r.figure == name and r.bench == row.bench and not r.sweep]
         if not rows:
             continue
         worst = worst_record(rows, row.sense)

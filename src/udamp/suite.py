@@ -6,6 +6,7 @@ of each row and where, the statistics, the sweep and the plots."""
 from __future__ import annotations
 
 import json
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -53,7 +54,7 @@ def request(spec: Spec, corners: list[str], temps: list[float], vdds: list[float
 
 def benches(spec: Spec) -> list[str]:
     """Every bench that holds a spec row, in the spec's order, then the extra benches."""
-    rows = [b for b in dict.fromkeys(r.bench for r in spec.rows.values())]
+    rows = list(dict.fromkeys(r.bench for r in spec.rows.values()))
     return [*rows, *(b for b in (*spec.mc_benches, *EXTRA_BENCHES) if b not in rows)]
 
 
@@ -104,18 +105,36 @@ def run(spec: Spec, req: Request, folder: Path, stage: str, workers: int) -> Out
     """Plan, run every point in one pool, then judge and report each part."""
     sweep, why_no_sweep = _sweep_points(spec, req, folder / "rz")
     points = sorted(plan(spec, req) + sweep, key=lambda p: p.bench not in LONG_BENCHES)
+    # lab 1's derivation (the sweep's zero criterion) takes seconds of sympy: made beside the runs,
+    # not after them
+    from .hand import derive   # sympy loads only for the suite
+    derivation = threading.Thread(target=derive.derive, daemon=True)
+    derivation.start()
     t0 = time.monotonic()
     results = sim.run_points(spec, points, folder / "runs", workers)
     wall = time.monotonic() - t0
+    derivation.join()
     shown = [r for r in results if r.point.bench != PELGROM_BENCH]   # its figures feed the estimate only
     outcome = Outcome(results, report.records(spec, shown, stage))
     outcome.sections.append(("worst case of each row", _worst(spec, outcome.records, req)))
-    _monte_carlo(spec, req, results, folder, outcome)
-    _rz_sweep(spec, [r for r in results if r.point.sweep], why_no_sweep, folder, outcome)
-    _bode(spec, req, results, folder, outcome)
-    _step_plot(spec, req, results, folder, outcome)
+    parts = (("Monte Carlo", lambda: _monte_carlo(spec, req, results, folder, outcome)),
+             ("Rz sweep", lambda: _rz_sweep(spec, [r for r in results if r.point.sweep], why_no_sweep, folder, outcome)),
+             ("Bode plot", lambda: _bode(spec, req, results, folder, outcome)),
+             ("step plot", lambda: _step_plot(spec, req, results, folder, outcome)))
+    for title, make in parts:
+        _guarded(title, make, outcome)
     outcome.sections.append(("runs", _timing(results, wall, workers, folder / TIMING)))
     return outcome
+
+
+def _guarded(title: str, make, outcome: Outcome) -> None:
+    """One part of the report made from the runs; a circuit no part expects (a hand-in that
+    latches at one corner and not another, say) costs that part, never the tables, the records or
+    the other parts."""
+    try:
+        make()
+    except Exception as e:   # noqa: BLE001 - the runs are done; keep what the other parts made
+        outcome.sections.append((title, f"could not be made from these runs: {type(e).__name__}: {e}"))
 
 
 def _sweep_points(spec: Spec, req: Request, folder: Path) -> tuple[list[sim.Point], str]:

@@ -387,6 +387,119 @@ none failed or lost, 351 s, peak memory 288 MiB for udamp and its ngspice runs t
 with SIGKILL once half the results were written and run again, it resumed in 180 s to a CSV equal
 byte for byte to the uninterrupted run's.
 
+## Lab 3: the suite (`udamp sim lab3`)
+
+The TSEK37 manual's Part III (sections 11-13: temperature, supply and process, the worst case,
+Monte Carlo, phase margin against closed-loop stability) as one command:
+
+```
+udamp sim lab3 --corners typ,slow,fast --temp -40,27,125 --mc 30 --seed 11      # 9 points
+udamp sim lab3 --corners typ,slow,fast,sf,fs --temp -40,27,125 --vdd 1.08,1.2,1.32   # 45 points
+```
+
+| part | bench | where it runs | what it gives |
+|---|---|---|---|
+| open loop | `ol` | every point | gain, UGB, PM, supply current (rows) |
+| loop-gain probe | `tian` | every point | UGB, PM, gain, current by Tian's probe (held against `ol`: 10 %, 4 deg) |
+| enable, slew, THD, CMRR, power-down | `enable`, `slew`, `thd`, `cmrr`, `pd` | every point | their rows, each with its `_xchk` |
+| unity-gain step | `step` | every point | a 20 mV step (`lab3.conditions.step_v`): overshoot, ringing (peaks above final + 0.1 % of the step), settling, f_cl; the waveform for the plot |
+| offset | `offset_mc` | typ and the extremes asked (slow, fast) | the offset row (sigma over N samples, seed S) |
+| open loop over mismatch | `ol_mc` | the same | per sample: offset, gain, UGB, PM, supply current; udamp makes mean, sigma, min, max |
+| operating point of the pair and mirror | `pelgrom_op` | the same | gm, Id, W, L of xm1..xm4, for the Pelgrom estimate |
+| Rz sweep | `ol` and `step` on copies of the DUT | typ and the extremes asked, at 27 C | PM, UGB, overshoot, ringing at each of `lab3.rz_scales` (0 to 2x) |
+
+Each Monte Carlo point, each sweep step and each supply other than 1.2 V is information beside the
+rows; the rows are judged at 1.2 V on the circuit as drawn. The worst case of each row is printed
+over the points judged, and with `--vdd`, over every supply as well (information).
+
+**Monte Carlo statistics** (`src/udamp/mcstats.py`): per figure n, mean, sigma (n - 1), min, max,
+and the spec's limit where a row holds the figure (the offset's row limits its sigma). The
+cross-check is the **Pelgrom estimate** of the offset sigma from the kit's own mismatch
+parameters, read from `sg13g2_moslv_mismatch.lib` at run time (and refused if
+`sg13g2_moslv_mod_mismatch.lib` draws them otherwise than the estimate assumes): per device
+sigma(Vt) = delvto_mm / sqrt(m W L), the mobility factor likewise, W and L with absolute sigmas;
+each referred to the input with the simulated gm/Id of the pair and the mirror; each term printed
+with its share of the variance. It is held within `lab3.pelgrom_tol` (30 %) of the Monte Carlo
+sigma at typ 27 C with the spec's seed (tested); at 30 samples the sigma itself is known to about
+13 %, so another seed can land near the bound (the suite prints agrees or DISAGREES at each point).
+`ol_mc` draws the same dies as `offset_mc` for one seed, and its per-sample offsets equal
+`offset_mc`'s sample by sample (tested); its means sit on `ol` without mismatch (tested).
+
+**The Rz sweep** (`src/udamp/rzsweep.py`). The cell file is never edited: each step runs on a
+copy of the DUT whose nulling resistor (the kit resistor that shares with the cap_cmim a node
+touching only those two, found in any hand-in's netlist) has `l = {drawn l * rz_scale}`, a bench
+parameter; scale 0 runs on a copy without it, Cc straight on x. The resistance of each step is
+the simulator's own (the rppd's two heads, 140 ohm, do not scale with l: scale 2 is 1.978x). At
+each step: PM and UGB (`ol`), overshoot and ringing (`step`), and three readings of the phase
+margin held against each other (`src/udamp/stepresp.py`):
+- **PM(step)**: the loop read back from the step waveform alone: H(jw) as the spectrum of
+  d out/dt over that of d in/dt (exact for the piecewise-linear record), L = H / (1 - H), PM at
+  |L| = 1, no assumption on the loop's order. Held within 6 deg of `ol` at every step and within
+  3 deg of the same follower's AC closed loop (tested). The 6 deg: the follower's loop also drives
+  the in_neg pin's current, which `ol` (broken at in_neg) leaves out, and the 20 mV step is not
+  quite small-signal; measured -0.1 to +4.8 deg over 45 steps at five corners.
+- **PM(os)**: the lab's second-order relation, overshoot -> damping -> PM of the two-pole loop.
+  It holds only where the step is second order: a second-order step dips below final by exactly
+  OS^2 after its peak, so the dip's excess over OS^2 (as a fraction of OS) measures the other
+  modes; within 0.1 (`stepresp.SECOND_ORDER_EXCESS`, which moves PM(os) by at most 2 deg in the
+  held range) the step counts as second order. Where the step is second order and `ol`'s PM lies
+  in `lab3.overshoot_pm_range_deg` (45-75 deg), PM(os) is held within 5 deg of `ol`
+  (`lab3.overshoot_pm_tol_deg`); a relation of swapped sense misses there (tested).
+- Where PM peaks (a parabola through the best step and its neighbours) and the Rz that puts the
+  zero at infinity, 1/gm9 (lab 1's derived criterion, with gm9 from the operating point): below
+  it the zero is in the right half plane.
+
+The sweep at typ 27 C (CI regenerates every corner's in `build/ci/lab3_suite.txt`):
+
+```
+step scale   Rz ohm Rz/cell  PM deg  UGB MHz overshoot % ringing PM(step) PM(os) deg PM(os)-PM dip exc 2nd
+   0     0        0   0.000    51.6    15.51      16.763       2     51.8       51.4      -0.2  -0.042 yes
+   1  0.25     1663   0.267    59.5    15.69       8.406       2     59.6       60.4       0.9  -0.072 yes
+   2   0.5     3187   0.511    66.2    16.22       2.465       1     66.3       68.2       2.0  -0.025 yes
+   3  0.75     4710   0.756    72.2    17.21       0.437       1     72.5       72.4       0.2  -0.004 yes
+   4     1     6234   1.000    77.0    18.97       0.182       1     77.6       73.4      -3.6  -0.002 yes
+   5  1.25     7757   1.244    78.8    22.28       0.089       0     80.2       73.9      -4.9       -  no
+   6   1.5     9281   1.489    71.5    29.13       1.287       1     74.9       70.3      -1.2  16.113  no
+   7  1.75    10804   1.733    52.1    37.89       8.287       5     56.7       60.6       8.5   3.225  no
+   8     2    12328   1.978    36.1    43.08      15.289       7     39.9       52.9      16.8   2.102  no
+PM peaks at 79.3 deg, Rz 7299 ohm (scale 1.17)
+zero at infinity (Rz = 1/gm9): 768 ohm (scale 0.10); below it the zero is in the right half plane
+```
+
+Below the cell's Rz the loop is second order and the relation holds (0.2-2 deg). Above it the
+zero falls below the UGB, the crossover climbs into p2 and Rz's own pole, and the step is no
+longer second order: a slow pole-zero doublet and a fast, lightly damped pair (at scale 1.75 a
+real pole at 10.3 MHz, the zero at 17.1 MHz, a pair at 53.6 MHz with zeta 0.18, from a fit of
+`ol`'s sweep). The first overshoot then understates the ringing (8.3 % overshoot, but five peaks
+and a dip 27 % of the step deep) and PM(os) reads 8.5 deg high: the relation is a lab's rule of
+thumb for a two-pole loop, and the table shows where it stops being one.
+
+**Plots** (PNG in the invocation's folder, `plots/`): the Bode plot at typ with UGB and PM marked,
+the Rz sweep, the Monte Carlo histograms, and the unity-gain step at typ and the extremes asked.
+Every axis has a unit and every limit is a line (the offset's histogram shows the +-3 sigma a
+sigma of 2 mV allows). From the brief's command:
+
+![lab 3 Bode](docs/lab3_bode.png)
+
+![lab 3 Rz sweep](docs/lab3_rz_sweep.png)
+
+![lab 3 Monte Carlo](docs/lab3_mc_histograms.png)
+
+![lab 3 step](docs/lab3_steps.png)
+
+**Benchmark** (`scripts/bench_suite.py`, a script, not a test; measured 2026-12-17 on this idle
+8-core machine, 8 workers; the single runs' sum is taken from a one-worker run, each run alone):
+
+| form | ngspice runs | wall, 8 workers | single runs together | parallel efficiency |
+|---|---|---|---|---|
+| the brief's command, 9 points, Monte Carlo 30 | 153 | 35.2 s | 245.2 s | 87 % |
+| 45 points (5 corners x 3 temperatures x 3 supplies), Monte Carlo 30 | 495 | 102.7 s | 743.4 s | 90 % |
+
+The wall time includes udamp's start and the report (statistics, the sweep's readings of the
+waveforms, four plots: about 4 s); lab 1's sympy derivation, which the sweep's zero criterion
+needs, is made beside the runs. Each run of the suite prints its own count, wall time and how
+busy the workers were, and writes every run's time into `runs.json` in its folder.
+
 ## Matched tiles (`udamp tile pair`, `udamp tile cap`)
 
 The op-amp's offset and CMRR rest on matched devices, which extraction cannot see. A tile is
@@ -475,12 +588,14 @@ The first line counts each kind. The list is empty only when every figure is met
 built. `make release` refuses while it holds anything but out-of-reach rows; after a release (a
 `release:` entry in the spec), a binding row's miss makes `udamp unmet`, and so CI, fail.
 
-## Where it stands (issue 15)
+## Where it stands (issue 16)
 
 Every row of the brief is met pre-layout at the 15 points (typ, slow, fast, sf, fs at -40, 27 and
 125 C) at 1.2 V, CMRR and the power-down current included, and post-layout at the three sign-off
-points; `build/ci/bench_*.txt` and `build/ci/signoff.txt` hold every figure at every point, and
-`udamp sim BENCH --vdd 1.08,1.32` gives the supply corners as information. The supply current
+points. CI runs the lab 3 suite at those 15 points (Monte Carlo 30 samples, seed 11, at typ, slow
+and fast): `build/ci/lab3_suite.txt` holds its whole output, `build/ci/bench_*.txt` each bench's
+table, `build/ci/signoff.txt` the post-layout figures; `udamp sim lab3 --vdd 1.08,1.2,1.32` adds
+the supply corners as information. The supply current
 includes the 10 uA of the ibias pin; so does the power-down current. The unmet list holds the parts
 of the brief not built yet.
 
