@@ -32,6 +32,7 @@ parts:
         - tests/test_flow.py::test_bench_over_all_corners_and_temps[step]
         - tests/test_rzsweep.py::test_step_bench_on_an_ideal_one_pole_follower
         - tests/test_rzsweep.py::test_step_figures_against_their_waveform_read_again
+        - tests/test_rzsweep.py::test_the_followers_bandwidth_read_again_from_its_step
       report: bench_step.txt
     - name: slew rate
       proof:

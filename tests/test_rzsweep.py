@@ -468,3 +468,19 @@ def test_table_and_plots(typ_sweep, tmp_path):
     sweep_png = rzsweep.plot_sweep(SPEC, sweep, tmp_path / "sweep.png")
     for png in (steps_png, sweep_png):
         assert png.read_bytes()[:4] == b"\x89PNG"
+
+
+def test_the_followers_bandwidth_read_again_from_its_step(typ_sweep):
+    """f_cl (the step bench's AC sweep of the follower, its time scale) against the same follower's
+    closed loop read from the step waveform (another method): 3 dB down at f_cl within 0.5 dB at
+    every step. Half and twice f_cl sit 0.9 dB or more and 5 dB or more off 3 dB down here (a
+    shelf near -2 dB spans 20-50 MHz at the cell's Rz), so a factor of 2 shows."""
+    for res in typ_sweep[0]:
+        if res.point.bench != "step":
+            continue
+        t, out, inp = stepresp.read_step(res.folder)
+        f_cl = res.figures["f_cl_hz"]
+        f = np.array([f_cl / 2, f_cl, 2 * f_cl])
+        db = 20 * np.log10(np.abs(stepresp.slope_spectrum(t, out, f) / stepresp.slope_spectrum(t, inp, f)))
+        assert db[1] == pytest.approx(-20 * math.log10(math.sqrt(2)), abs=0.5), (res.point.sweep, db)
+        assert abs(db[0] + 3.01) > 0.5 and abs(db[2] + 3.01) > 0.5, (res.point.sweep, db)
