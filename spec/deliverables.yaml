@@ -10,7 +10,7 @@ parts:
       proof:
         - tests/test_flow.py::test_bench_over_all_corners_and_temps[ol]
         - tests/test_benches_run.py::test_bench_method_matches_theory_on_an_ideal_opamp[ol]
-      report: bench_lab3.txt
+      report: bench_ol.txt
     - name: loop-gain probe cross-check
       proof:
         - tests/test_flow.py::test_bench_over_all_corners_and_temps[tian]

@@ -126,3 +126,11 @@ def test_two_invocations_at_once_keep_their_own_netlists_and_folders(tmp_path):
         alone[name] = ugb(tmp_path / "alone" / f"{name}.json")
     assert {n: ugb(runs / f"{n}.json") for n in nets} == alone
     assert alone["halved"] > 1.2 * alone["cell"]
+
+
+def test_a_json_path_that_is_a_folder_is_refused_before_anything_runs(tmp_path):
+    runs = tmp_path / "runs"
+    proc = subprocess.run([sys.executable, "-m", "udamp.cli", "sim", "lab3", "--json", str(tmp_path), "--runs", str(runs)],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert proc.returncode == 2 and "is a folder; give a file" in proc.stderr, proc.stderr
+    assert not runs.exists()

@@ -20,19 +20,25 @@ def sim_cmd(args: Namespace) -> int:
         if (args.mc is not None or args.seed is not None) and args.bench not in spec.mc_benches:
             raise specmod.SpecError(f"--mc and --seed set a Monte Carlo bench ({', '.join(spec.mc_benches)}); "
                                     f"{args.bench} is not one")
+    if args.json and args.json.is_dir():
+        raise specmod.SpecError(f"--json {args.json} is a folder; give a file")
     req = suite.request(spec, args.corners, args.temp, args.vdd, args.mc, args.seed, sim.CELL_NETLIST)
     checked = _checked_dut(spec, args) if args.dut else None
     # every input error before the run folder is made
-    suite.plan(spec, req) if args.bench == suite.NAME else _bench_points(spec, args.bench, req)
+    suite.plan(spec, req) if args.bench == suite.NAME else suite.bench_points(spec, args.bench, req.corners, req)
     folder = sim.invocation_folder(args.runs, args.bench)
     print(f"run folder: {folder}", file=sys.stderr, flush=True)
     if checked is not None:
         req = replace(req, dut=folder / "dut.spice")
         req.dut.write_text(checked.text)
     stage = report.POST if args.extracted else report.PRE
-    if args.bench == suite.NAME:
-        return _suite(spec, req, folder, stage, args)
-    results = sim.run_points(spec, _bench_points(spec, args.bench, req), folder, args.workers)
+    run = _suite if args.bench == suite.NAME else _one_bench
+    return run(spec, req, folder, stage, args)
+
+
+def _one_bench(spec, req, folder: Path, stage: str, args: Namespace) -> int:
+    from . import suite
+    results = sim.run_points(spec, suite.bench_points(spec, args.bench, req.corners, req), folder, args.workers)
     recs = report.records(spec, results, stage)
     print(report.table(recs))
     worst = report.worst_case(recs) or (
@@ -42,12 +48,6 @@ def sim_cmd(args: Namespace) -> int:
     if args.json:
         report.write_json(recs, args.json)
     return _verdict(report.gate_failures(recs, results))
-
-
-def _bench_points(spec, bench: str, req) -> list:
-    mc = {"mc_samples": req.mc_samples, "mc_seed": req.mc_seed} if bench in spec.mc_benches else {}
-    return [p for v in req.supplies for p in sim.plan(
-        spec, bench, list(req.corners), list(req.temps), req.dut, overrides={**mc, **({} if v is None else {"vdd": v})})]
 
 
 def _suite(spec, req, folder: Path, stage: str, args: Namespace) -> int:

@@ -63,7 +63,9 @@ def mc_corners(spec: Spec, req: Request) -> list[str]:
     return [spec.nominal_corner, *(c for c in spec.extreme_corners if c in req.corners)]
 
 
-def _points(spec: Spec, bench: str, corners, req: Request) -> list[sim.Point]:
+def bench_points(spec: Spec, bench: str, corners, req: Request) -> list[sim.Point]:
+    """One bench at the corners given and every temperature and supply asked for; a Monte Carlo
+    bench with the samples and seed asked for."""
     mc = {"mc_samples": req.mc_samples, "mc_seed": req.mc_seed} if bench in spec.mc_benches else {}
     return [p for v in req.supplies
             for p in sim.plan(spec, bench, list(corners), list(req.temps), req.dut,
@@ -75,8 +77,8 @@ def plan(spec: Spec, req: Request) -> list[sim.Point]:
     out = []
     for bench in benches(spec):
         corners = mc_corners(spec, req) if bench in spec.mc_benches else req.corners
-        out += _points(spec, bench, corners, req)
-    out += _points(spec, PELGROM_BENCH, mc_corners(spec, req), req)
+        out += bench_points(spec, bench, corners, req)
+    out += bench_points(spec, PELGROM_BENCH, mc_corners(spec, req), req)
     return sorted(out, key=lambda p: p.bench not in LONG_BENCHES)
 
 
@@ -155,7 +157,8 @@ def _rz_sweep(spec: Spec, results: list[sim.Result], why_not: str, folder: Path,
         text = rzsweep.table(steps)
         outcome.plots.append(rzsweep.plot_sweep(spec, steps, folder / "plots" / "rz_sweep.png"))
     except rzsweep.RzSweepError as e:
-        text = f"the sweep ran but cannot be read: {e}"
+        why = "; ".join(dict.fromkeys(n for r in results for n in [r.reason, *r.notes.values()] if n))
+        text = f"the sweep ran but cannot be read: {e}" + (f" (the runs: {why})" if why else "")
     outcome.sections.append(("Rz sweep (ol and step on copies of the DUT; the cell file is not edited)", text))
 
 
