@@ -284,3 +284,15 @@ def test_a_binding_miss_fails_ci_only_from_the_first_release_on(tmp_path, monkey
     run = _run(tmp_path, _records({("cmrr_db", "fast", -40.0): 50.0}) + _post(), _all_proven(), _reports())
     assert cli.main(["unmet", "--run", str(run.folder)]) == 0
     assert unmet.ci_failures(spec, unmet.compute(spec, PARTS, run)) == []
+
+
+def test_every_report_a_built_part_names_is_one_ci_writes():
+    """A part's report is a bench's table (test_flow keeps one per bench of the suite) or a file a
+    test names: a report named after a bench that was renamed never appears, and the part would
+    stay unmet."""
+    from udamp import suite
+    tests_text = "\n".join(p.read_text() for p in (REPO / "tests").glob("test_*.py"))
+    benches = {f"bench_{b}.txt" for b in suite.benches(SPEC)}
+    for part in (p for p in PARTS if p.proof):
+        stem = part.report.removesuffix(".txt")
+        assert part.report in benches or f'"{stem}' in tests_text, (part.name, part.report)
