@@ -14,7 +14,7 @@ VENV := .venv
 # the venv that `make setup` builds, or an udamp already on PATH (a developer install)
 UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 
-.PHONY: all setup main test char gds drc lvs pex signoff unmet release clean
+.PHONY: all setup main test char gds drc lvs pex signoff unmet readme release clean
 all: main
 
 # The README's two commands: `make main` (lab 1's hand analysis, the lab 3 suite at typical, a lab 2
@@ -56,6 +56,12 @@ signoff:
 
 unmet:
 	$(UDAMP) unmet --run $(CI_RUN)
+
+# README.md's figure blocks (between <!-- figures: NAME --> and <!-- /figures -->) rewritten from
+# the reports of a CI run; tests/test_zz_readme.py fails while the committed README differs.
+#   make readme [CI_RUN=folder]
+readme:
+	$(VENV)/bin/python -m udamp.readme --run $(CI_RUN)
 
 # Refused while the unmet list of the last `make test` holds anything but out-of-reach rows.
 release:

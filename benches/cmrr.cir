@@ -1,5 +1,6 @@
-* cmrr: common-mode rejection at cmrr_freq_hz (the row's condition in the spec), open loop, the ol way: the operating point is set in
-* unity feedback through a 1 GH inductor (DC closed) and in_neg is held at AC by a 1 F cap.
+* cmrr: common-mode rejection at cmrr_freq_hz (the row's condition in the spec), open loop, the
+* ol way: the operating point is set in unity feedback through a 1 GH inductor (DC closed) and
+* in_neg is held at AC by a 1 F cap.
 * cmrr_db: two AC runs. Run 1 (differential): 1 V on in_pos only, a_dm = v(out).
 *   Run 2 (common mode): 1 V on in_pos and 1 V on in_neg (the source in series with Cfb),
 *   a_cm = v(out). cmrr_db = 20 log10 |a_dm / a_cm| at cmrr_freq_hz.
@@ -15,6 +16,8 @@
 *   (a follower at DC), what the bench saw of the circuit, not figures: udamp's validity rule
 *   (src/udamp/validity.py) takes no figure from a loop that does not hold out at in_pos (a
 *   latched output's gains are both tiny, and their ratio is not the amplifier's CMRR).
+* STATE cmrr_ac_freq_hz: the frequency of the AC point as the analysis ran it (its own frequency
+*   vector), which udamp's tests hold against the spec's condition.
 .include setup.spice
 
 Vdd vdd 0 {vdd}
@@ -55,6 +58,8 @@ echo STATE follow_out_v $&out_op_v
 echo STATE follow_in_v $&in_op_v
 ac lin 1 $&cmrr_freq_hz $&cmrr_freq_hz
 let a_dm = v(out)
+let cmrr_ac_freq_hz = real(frequency)
+echo STATE cmrr_ac_freq_hz $&cmrr_ac_freq_hz
 alter vcmn acmag=1
 ac lin 1 $&cmrr_freq_hz $&cmrr_freq_hz
 let a_cm = v(out)

@@ -5,7 +5,9 @@
 * it), so out stays at its closed-loop level and every device at its bias.
 * op_<device>_<param>: gm, gds (S), ids (A, signed as the model gives it), and in F the intrinsic
 *   cgg and cdd, the drain junction cjd and the overlaps cgdol, cgsol (PSP keeps them apart) of M1..M7
-*   and M9 at that point.
+*   and M9 at that point; and vgs, vds, vsb (V), the terminal voltages as the model reports them
+*   (in the NMOS sense: a PMOS's vsg, vsd, vbs; the kit's lv devices have no source or drain series
+*   resistance, so they are the pins' own), at which lone_mos_bias places each device alone.
 * a1_v_per_v, a2_v_per_v, a0_v_per_v: |v(xdut.x)/vid|, |v(out)/v(xdut.x)|, |v(out)/vid| at 1 Hz.
 * wp1_rad_per_s: 2 pi times the -3 dB frequency of v(out)/vid; wu_rad_per_s: 2 pi times its 0 dB
 *   frequency; phase_at_wu_deg: the phase of v(out)/vid there.
@@ -39,35 +41,35 @@ alter vneg dc = $&vinn
 op
 let out_dc_v = v(out)
 echo FIGURE out_dc_v $&out_dc_v
-foreach par gm gds ids cgg cdd cjd cgdol cgsol
+foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm1.nsg13_lv_nmos[$par]
   echo FIGURE op_m1_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol
+foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm2.nsg13_lv_nmos[$par]
   echo FIGURE op_m2_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol
+foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm3.nsg13_lv_pmos[$par]
   echo FIGURE op_m3_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol
+foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm4.nsg13_lv_pmos[$par]
   echo FIGURE op_m4_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol
+foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm5.nsg13_lv_nmos[$par]
   echo FIGURE op_m5_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol
+foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm6.nsg13_lv_nmos[$par]
   echo FIGURE op_m6_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol
+foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm7.nsg13_lv_nmos[$par]
   echo FIGURE op_m7_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol
+foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm9.nsg13_lv_pmos[$par]
   echo FIGURE op_m9_$par $&val
 end

@@ -2,15 +2,16 @@
 * kit's mos_xx_mismatch section, whose agauss() draws (Vt, beta, W, L per instance) are made
 * anew at each parse; `setseed mc_seed` fixes them and each sample is a `reset` (re-parse).
 * The parse made at load, before setseed, is not reproducible and is never analysed.
-* offset_sigma_v / offset_mean_v: per sample, the unity-gain follower's op (Rfb closes the loop,
+* offset_sigma_v / offset_mean_v: per sample, the unity-gain follower's op (out tied to in_neg,
 *   in_pos at vcm): offset = v(out) - vcm; sample mean and standard deviation (n - 1) over
-*   mc_samples samples.
-* offset_sigma_v_xchk / offset_mean_v_xchk: per sample (the same draws), the loop opened by
-*   `alter` (Rfb 1 Tohm, in_neg held at vcm through Rol) and a DC sweep of in_pos over
-*   vcm +- 10 mV in 0.1 mV steps; the in_pos at which out crosses vcm is the input-referred
-*   zero crossing, and vcm - that value is the offset in the follower's sense (the two differ
-*   by offset/A and by offset/CMRR, as their common modes differ by the offset: ~0.3 %).
-*   Not printed unless every sample crosses within the sweep.
+*   mc_samples samples drawn from seed mc_seed.
+* offset_sigma_v_xchk / offset_mean_v_xchk: the same follower over a second, independent set of
+*   mc_samples draws, from seed mc_seed + 1 (so the second set of a run at seed S is the first set
+*   of a run at seed S + 1). Sharing no draw with the first set, it catches what a second reading
+*   of the same draws cannot: draws that do not vary from sample to sample, a seed that is not
+*   applied, or too few samples for the sigma they give. The two differ by sampling alone: a
+*   sample sigma's own relative spread is 1/sqrt(2(n - 1)), and the tolerance udamp holds the
+*   pair to follows from the sample count (src/udamp/mcstats.py).
 * STATE offset_v: each sample's v(out) - vcm, as the follower held it: what the sample saw, not a
 *   figure. udamp's validity rule (src/udamp/validity.py) reads it against the spec's follower
 *   window and takes no figure from a run whose samples are not all inside it (a latched output
@@ -34,47 +35,41 @@ Bbias vref ibias_src i = {ibias}*tanh(v(vref, ibias_src)/0.05)
 Vib ibias_src ibias 0
 
 Vinp inp 0 dc {vcm}
-Rfb out inn 1m
-Rol inn vneg 1e12
-Vneg vneg 0 dc {vcm}
-Xdut inp inn out ibias en vdd vss udamp_ota
+Xdut inp out out ibias en vdd vss udamp_ota
 CL out 0 {cl}
 
 .control
 set num_threads=1
-setseed $&mc_seed
 * made before any analysis, these live in the const plot, seen from every later plot
 let offset_v = vector(mc_samples)
 let offset_xchk_v = vector(mc_samples)
-let crossings = 0
+let n_ratio = mc_samples/(mc_samples - 1)
+setseed $&mc_seed
 let sample_idx = 0
-let vp_lo = vcm - 0.01
-let vp_hi = vcm + 0.01
 while sample_idx lt mc_samples
   reset
   op
   let offset_v[sample_idx] = v(out) - vcm
-  alter rfb 1e12
-  alter rol 1e-3
-  dc vinp $&vp_lo $&vp_hi 1e-4
-  meas dc vp_cross when v(out)=$&vcm
-  let offset_xchk_v[sample_idx] = vcm - vp_cross
-  * counts only if the crossing was found (an undefined vp_cross fails the let)
-  let crossings = crossings + 0*vp_cross + 1
+  let sample_idx = sample_idx + 1
+end
+let seed_xchk = mc_seed + 1
+setseed $&seed_xchk
+let sample_idx = 0
+while sample_idx lt mc_samples
+  reset
+  op
+  let offset_xchk_v[sample_idx] = v(out) - vcm
   let sample_idx = sample_idx + 1
 end
 setplot const
 let offset_mean_v = mean(offset_v)
-let n_ratio = mc_samples/(mc_samples - 1)
 let offset_sigma_v = sqrt(mean((offset_v - offset_mean_v)^2)*n_ratio)
+let offset_mean_v_xchk = mean(offset_xchk_v)
+let offset_sigma_v_xchk = sqrt(mean((offset_xchk_v - offset_mean_v_xchk)^2)*n_ratio)
 echo FIGURE offset_mean_v $&offset_mean_v
 echo FIGURE offset_sigma_v $&offset_sigma_v
+echo FIGURE offset_mean_v_xchk $&offset_mean_v_xchk
+echo FIGURE offset_sigma_v_xchk $&offset_sigma_v_xchk
 echo STATE offset_v $&offset_v
-if crossings = mc_samples
-  let offset_mean_v_xchk = mean(offset_xchk_v)
-  let offset_sigma_v_xchk = sqrt(mean((offset_xchk_v - offset_mean_v_xchk)^2)*n_ratio)
-  echo FIGURE offset_mean_v_xchk $&offset_mean_v_xchk
-  echo FIGURE offset_sigma_v_xchk $&offset_sigma_v_xchk
-end
 .endc
 .end

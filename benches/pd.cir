@@ -6,8 +6,8 @@
 * pd_current_a_xchk = the same current summed from the device terminals: every vdd-connected
 *   device is a PMOS (M3, M4, M9, Men_p, Moff_x) with source and bulk on vdd. The ibias pin feeds
 *   Rcas into d6, where the bias diode M6 (its drain) and the switch Msw_b that closes its diode
-*   take it, and the gates of the cascodes M5_cas and M7_cas (tens of pA of gate current at -40 C,
-*   a third of the total there). The PSP model reports terminal currents in NMOS sense (into the
+*   take it, and the gates of the cascodes M5_cas and M7_cas (their gate current is a sizeable
+*   share of the total at -40 C, where the rest is small). The PSP model reports terminal currents in NMOS sense (into the
 *   terminal), so the current drawn from vdd is -(ise + ibe) and the pin's is M6's and Msw_b's
 *   ide plus the cascodes' ige. The two differ by the pA that rshunt (1 Tohm per node) draws.
 .include setup.spice

@@ -1,6 +1,6 @@
 * slew: large-signal slew rate of the unity-gain follower (out tied to in_neg, CL on out).
 * in_pos steps vcm - 0.2 V -> vcm + 0.2 V at 0.2 us and back at 1.2 us, 1 ns edges, fixed
-* 0.5 ns max step (the 20-80 % part of an edge takes ~20 ns).
+* 0.5 ns max step (at the slew row's limit, 5 V/us, the 20-80 % part of an edge takes 48 ns).
 * slew_rise_v_per_s / slew_fall_v_per_s: 60 % of the step over the time out takes from its 20 %
 *   to its 80 % point on that edge; slew_v_per_s is the smaller of the two.
 * slew_rise_v_per_s_xchk / slew_fall_v_per_s_xchk / slew_v_per_s_xchk: the least-squares slope
@@ -9,8 +9,8 @@
 *   times, and does not use the step's size; a factor of 2 or a swapped edge would show). For a
 *   window [t1, t2] of length T around tm the slope is the integral of (t - tm) v(out) over T^3/12.
 *   Not the peak slope: with the cascoded tail, the tail node's capacitance adds current early
-*   in an edge, so the peak runs a third above the mean slope on an edge that is still
-*   slew-limited as a whole. The window keeps out the ~1 ns feedthrough spike at each input edge.
+*   in an edge, so the peak runs well above the mean slope on an edge that is still
+*   slew-limited as a whole. The window keeps out the feedthrough spike at each 1 ns input edge.
 * STATE follow_out_v / follow_in_v: out and in_pos at the operating point before the first edge,
 *   what the bench saw of the circuit, not figures: udamp's validity rule (src/udamp/validity.py)
 *   takes no figure from a follower that does not follow (an output latched at a rail has no

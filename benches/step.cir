@@ -1,16 +1,16 @@
 * step: small-signal step response of the unity-gain follower (out tied to in_neg, CL on out),
 * lab 3's link between phase margin and ringing (TSEK37 Part III, 13.2).
 * in_pos sits at vcm and steps up by step_v in 0.1 ns. step_v stays small-signal: the follower's
-* slope is about step_v times 2 pi its closed-loop bandwidth, a few V/us at 20 mV against the
-* cell's ~10 V/us slew rate (the spike at the edge itself is capacitive feedthrough).
+* slope is about step_v times 2 pi its closed-loop bandwidth: at 20 mV, under the slew row's
+* 5 V/us for any bandwidth below 40 MHz (the spike at the edge itself is capacitive feedthrough).
 * Time scale: the follower's own. An AC sweep of the closed loop gives its -3 dB frequency f_cl;
 * the edge comes 2/f_cl after the start and the window runs 40/f_cl past it (a one-pole follower
-* settles to 0.1 % in 1.1/f_cl, the cell with its Rz doubled in about 5/f_cl), at a max step of
-* 1/(400 f_cl). Every DUT, the cell near 40 MHz or the 100 kHz ideal op-amp of the unit tests,
+* settles to 0.1 % in 1.1/f_cl, the cell with its Rz doubled in a few 1/f_cl), at a max step of
+* 1/(400 f_cl). Every DUT, the cell at tens of MHz or the 100 kHz ideal op-amp of the unit tests,
 * so gets the same count of points (about 17k) and the same resolution of its peaks.
 * Accuracy: out moves by 20 mV around 0.6 V, and 1 % of overshoot is 0.2 mV, a third of what
 * ngspice's default reltol (1e-3 of 0.6 V) lets a point's solution be off by. The max step sets
-* the accuracy here (at 1/(20 f_cl) and default tolerances an overshoot of 8.29 % read 8.52 %);
+* the accuracy here (at 1/(20 f_cl) and default tolerances the overshoot read visibly high);
 * reltol 1e-6 and vntol 1 nV take the solution's tolerance out of the question as well.
 * Figures (final: out at the end of the window; the step: final minus out at the start):
 * step_overshoot_pct : (max of out after the edge - final) / step * 100.

@@ -3,7 +3,8 @@
 * (Vi) and then a current (Ii) at the driver side x = out. With V = v(x) and I = i(Vi):
 *   T = -1 / (1 - 1/(2*(I1*V2 - V1*I2) + V1 + I2))
 * T is the return ratio (positive at DC for negative feedback); PM = 180 + phase(T) at |T| = 1.
-* Checked on an ideal one-pole loop (tests/cases/tian_ideal.cir): T(DC) within 0.1 % of theory.
+* Checked on the ideal one-pole op-amp tests/cases/ideal_ota.spice against theory (loop gain, UGB,
+* PM and supply current: tests/test_benches_run.py::test_bench_method_matches_theory_on_an_ideal_opamp).
 .include setup.spice
 
 Vdd vdd 0 {vdd}

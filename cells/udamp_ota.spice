@@ -15,13 +15,13 @@
 *   leaves the L term and barely moves gm3. So M3/M4 are long (1 um) rather than slices of M9:
 *   lengthening M9 with them doubles Cgs9 on x, and that pole (Rz with x's capacitance) costs
 *   far more phase than the larger mirror does.
-* - The tail and the output sink are cascodes. At vcm 0.6 V the tail node keeps only 0.23-0.37 V,
-*   so both tail devices run in moderate inversion (wide) and the cascode gates sit one resistor
-*   drop (Rcas in the bias diode's own current, no extra branch) above M6's drain.
-* - lv NMOS gds/Id stays near 0.3 /V at any L, so a longer tail alone buys little; the cascode
+* - The tail and the output sink are cascodes. At vcm 0.6 V the tail node keeps only vcm less
+*   the pair's Vgs, so both tail devices run in moderate inversion (wide) and the cascode gates
+*   sit one resistor drop (Rcas in the bias diode's own current, no extra branch) above M6's drain.
+* - lv NMOS gds/Id falls little with L, so a longer tail alone buys little; the cascode
 *   divides it by M5_cas's gm*ro instead. M7_cas does the same for the second stage's gain.
-* - lv PMOS fingers stay at or below 4 um: a single 32 um finger simulates at a fifth of the
-*   current of two 16 um fingers in the kit's PSP model, so wide devices are split with ng.
+* - lv PMOS fingers stay at or below 4 um: a single 32 um finger simulates far weaker than two
+*   16 um fingers in the kit's PSP model, so wide devices are split with ng.
 .subckt udamp_ota in_pos in_neg out ibias en vdd vss
 * bias: ibias flows from the pin through Rcas into the diode M6 (its diode closed by XMsw_b);
 * the pin itself is the cascode gate, one Rcas drop above M6's drain. M5 (tail, 1.5x) and M7
@@ -32,7 +32,7 @@ XM5 tail_src nbias s5 vss sg13_lv_nmos w=24u l=2u ng=6 m=1
 XM5_cas tail ibias tail_src vss sg13_lv_nmos w=48u l=1u ng=12 m=1
 XM7 out_src nbias s7 vss sg13_lv_nmos w=128u l=2u ng=32 m=1
 XM7_cas out ibias out_src vss sg13_lv_nmos w=256u l=1u ng=64 m=1
-* first stage: NMOS pair (weak inversion, gm/Id ~ 17), PMOS mirror; x is its output.
+* first stage: NMOS pair (weak inversion), PMOS mirror; x is its output.
 * M3/M4 in 3.5 um fingers at L = 1 um: their Vsg at M5/2 equals M9's at M7 (header above).
 XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1
 XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1

@@ -1,6 +1,8 @@
 # Layout of $(CELL) and its DRC / LVS sign-off. Included by the Makefile (PDK_ROOT, KIT, PYTHON_EXE,
 # CELL, BUILD, FAULT, GDS; PDK and OMP_NUM_THREADS exported).
-#   make gds   -> $(GDS) from layout/$(CELL).py (FAULT=none|cc_open|pair_spacing|short)
+#   make gds   -> $(GDS) from layout/$(CELL).py (FAULT=none|cc_open|pair_spacing|short), and
+#                 $(GDS_FACTS): what signoff/gds_facts.py reads back from it (top cells, boundary,
+#                 pin shapes and labels), judged by udamp.layout_flow
 #   make drc   -> $(BUILD)/drc: the kit's full deck minus density, judged by udamp.layout_checks
 #   make lvs   -> $(BUILD)/lvs/$(CELL).cdl and $(BUILD)/lvs/run, judged by udamp.layout_checks
 # The kit's tools are not judges: run_drc.py exits 1 on any violation and run_lvs.py exits 0 on a
@@ -16,6 +18,7 @@ KLAYOUT_TECH := $(KIT)/libs.tech/klayout
 DRC_DIR := $(BUILD)/drc
 LVS_DIR := $(BUILD)/lvs
 LVS_CDL := $(LVS_DIR)/$(CELL).cdl
+GDS_FACTS := $(GDS:.gds=_facts.json)
 # holds the fault the GDS was drawn with; rewritten only when FAULT changes
 FAULT_STAMP := $(BUILD)/layout_fault.txt
 
@@ -30,10 +33,20 @@ define draw_gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r $(LAYOUT_PY) -rd out=$(GDS) -rd fault=$(FAULT)
 endef
 
+# Layer names come from the kit's layer properties, not from the generator's table.
+define write_gds_facts
+	rm -f $(GDS_FACTS)
+	$(PYTHON_EXE) signoff/gds_facts.py $(GDS) $(KLAYOUT_TECH)/tech/sg13g2.lyp $(GDS_FACTS)
+endef
+
 .PHONY: gds drc lvs layout_fault_stamp
 
 gds:
 	$(draw_gds)
+	$(write_gds_facts)
+
+$(GDS_FACTS): $(GDS) signoff/gds_facts.py
+	$(write_gds_facts)
 
 $(GDS): $(LAYOUT_PY) layout/canvas.py cells/$(CELL).spice src/udamp/layout_checks.py $(FAULT_STAMP)
 	$(draw_gds)

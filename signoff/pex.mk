@@ -1,6 +1,7 @@
 # Parasitic extraction (Magic, R and C, flat) of $(GDS) into a netlist the benches simulate in
 # place of cells/$(CELL).spice. Included by the Makefile (PDK_ROOT, KIT, CELL, BUILD, GDS).
-#   make pex   ->  $(BUILD)/pex/$(CELL)_pex.spice   (Magic's raw netlist and log beside it)
+#   make pex   ->  $(BUILD)/pex/$(CELL)_pex.spice   (Magic's raw netlist and log beside it), and
+#                  the GDS facts, whose boundary area the extraction's total C is held to
 # Magic can end with exit 0 after an error, so its exit code proves nothing: udamp.pex wrap
 # refuses a missing raw netlist, one without devices, or one lacking a port (exit 2).
 
@@ -10,7 +11,7 @@ PEX_NETLIST := $(PEX_DIR)/$(CELL)_pex.spice
 PEX_PYTHON ?= python3
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-pex: $(PEX_NETLIST)
+pex: $(PEX_NETLIST) $(GDS_FACTS)
 
 $(PEX_NETLIST): $(GDS) signoff/extract.tcl src/udamp/pex.py cells/$(CELL).spice
 	rm -f $(PEX_RAW) $@

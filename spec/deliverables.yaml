@@ -113,7 +113,7 @@ parts:
       report: grade_lab2.txt
     - name: udamp faults
       proof:
-        - tests/test_flow.py::test_every_planted_fault_is_caught
+        - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
       report: zz_faults.txt
     - name: udamp sheet
       todo: no datasheet command (issue 21)
@@ -121,11 +121,15 @@ parts:
     - name: the op-amp passes the kit's KLayout DRC and LVS (pins and device sizes)
       proof:
         - tests/test_flow.py::test_signoff_passes_and_prints_its_table
+        - tests/test_layout_content.py::test_a_top_cell_of_another_name_fails
+        - tests/test_layout_content.py::test_the_cell_as_drawn_passes_gds_and_pex_on_content
       report: signoff.txt
     - name: the op-amp re-simulated after Magic R and C extraction, meeting its figures at typical and the extreme corners
       proof:
         - tests/test_flow.py::test_signoff_passes_and_prints_its_table
         - tests/test_signoff_unit.py::test_postlayout_fails_just_past_each_kind_of_limit_at_each_point
+        - tests/test_layout_content.py::test_a_model_lvs_did_not_extract_fails
+        - tests/test_layout_content.py::test_no_parasitic_r_fails
       report: signoff.txt
     - name: a layout check of the op-amp's GDS confirms the ABBA input pair, its dummies and its guard ring
       todo: the geometric check reads tiles only; the op-amp's pair is two blocks of fingers, no common centroid, no dummies (issue 18)
@@ -137,19 +141,25 @@ parts:
       report: grade_lab2.txt
   faults:
     - name: "Rz shorted: PM falls below its limit"
-      todo: udamp faults counts rz_short as caught when any binding row fails; nothing holds that PM is the row that falls (issue 17)
+      proof:
+        - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
+        - tests/test_faults_unit.py::test_rz_short_caught_by_the_gain_row_alone_is_caught_by_the_wrong_check
+      report: zz_faults.txt
     - name: "the second-stage device shrunk: UGB and PM both degrade, shown against the unfaulted cell"
-      todo: m9_shrunk is caught by the gain row; its UGB and PM are never compared with the unfaulted cell (issue 17)
+      proof:
+        - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
+        - tests/test_faults_unit.py::test_a_fall_just_past_its_bound_at_every_point_fires_and_just_inside_does_not
+      report: zz_faults.txt
     - name: "Cc opened in the layout: LVS fails"
       proof:
-        - tests/test_flow.py::test_every_planted_fault_is_caught
+        - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
       report: zz_faults.txt
     - name: "a spacing cut in the pair array: DRC fails"
       todo: the op-amp has no pair array to cut; its pair_spacing fault cuts two blocks of fingers (issue 18)
     - name: "CI's own: a key device mis-sized, a net shorted, a net opened in the layout, a spacing cut"
       proof:
-        - tests/test_flow.py::test_every_planted_fault_is_caught
-        - tests/test_faults_unit.py::test_every_fault_of_the_issue_is_planted
+        - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
+        - tests/test_faults_unit.py::test_every_fault_of_the_issue_is_planted_with_the_check_the_brief_names
       report: zz_faults.txt
   views:
     - name: a symbol

@@ -13,7 +13,7 @@ ports: [in_pos, in_neg, out, ibias, en, vdd, vss]
 conditions:
   vdd: 1.2          # V
   vcm: 0.6          # V, input common mode: it leaves the tail M5 a few hundred mV (CMRR) and M2
-                    # about half a volt; at 0.5 V the THD at slow/125 C sat at the 1 % limit
+                    # about half a volt; lower, the THD at slow/125 C reached the 1 % limit
   ibias: 10.0e-6    # A, into the ibias pin
   cl: 3.0e-12       # F
 
@@ -39,13 +39,18 @@ extreme_corners: [slow, fast]
 supplies: [1.08, 1.2, 1.32]
 
 # Lab 1 (udamp hand lab1): how closely the hand analysis fed with the simulator's own gm, gds and
-# capacitances (hand_op) must land on the simulation. Gains in dB, the rest relative; gm and gds
-# are the simulator's own on both sides. 25 % on a frequency and 1.5 dB on a gain catch a factor
-# of 2 or a sign error in any expression.
+# capacitances (hand_op) must land on the simulation. Gains in dB, the rest relative. 25 % on a
+# frequency and 1.5 dB on a gain catch a factor of 2 or a sign error in any expression. gm and gds:
+# the op point's own values against each device alone at the same terminal voltages, differenced
+# in its DC drain current (benches/lone_mos_bias.cir). The method's own error (the difference's
+# third-order term, at most 2.5e-4 in weak inversion or at small vds; the solver's, 1e-4 of the
+# difference; the bias passed as six digits) is far inside 1 %; the rest is what the op point's
+# gm and gds leave out of the terminal current (junction, gate and avalanche currents). 1 % still
+# catches a factor of 2, a swapped gm and gds, or another device's value.
 hand_op_tolerance:
   db: {a1: 1.5, a2: 1.5, a0: 1.5}
-  rel: {wp1: 0.25, wp2: 0.25, wz: 0.25, wu: 0.25, gm_m1: 1.0e-6, gds_m1: 1.0e-6, gm_m3: 1.0e-6, gds_m3: 1.0e-6,
-        gm_m7: 1.0e-6, gds_m7: 1.0e-6, gm_m9: 1.0e-6, gds_m9: 1.0e-6}
+  rel: {wp1: 0.25, wp2: 0.25, wz: 0.25, wu: 0.25, gm_m1: 0.01, gds_m1: 0.01, gm_m3: 0.01, gds_m3: 0.01,
+        gm_m7: 0.01, gds_m7: 0.01, gm_m9: 0.01, gds_m9: 0.01}
 
 # Benches run on the _mismatch MOS sections, with a fixed seed and sample count (udamp sim --mc N
 # --seed S sets others): offset_mc holds the offset row, ol_mc gives the statistics of the open loop.
@@ -54,9 +59,9 @@ monte_carlo: {seed: 7, samples: 30, benches: [offset_mc, ol_mc]}
 # The lab 3 suite (udamp sim lab3): its own conditions, written into every bench's setup beside the
 # rows' (names end in their unit), the Rz sweep, and the bounds of its two cross-checks.
 lab3:
-  # a small step in unity gain: 20 mV stays linear (the cell slews at 10 V/us, the step's steepest
-  # small-signal slope is step * 2 pi UGB, about 1.6 V/us); a peak counts as ringing when it stands
-  # more than ring_band_pct of the step above the final value
+  # a small step in unity gain: 20 mV stays linear (the step's steepest small-signal slope,
+  # step * 2 pi UGB, stays under the slew row's 5 V/us for any UGB below 40 MHz); a peak counts
+  # as ringing when it stands more than ring_band_pct of the step above the final value
   conditions: {step_v: 0.02, ring_band_pct: 0.1}
   # Rz from 0 to 2x the cell's value, as a scale of its drawn length (0: Cc straight on x)
   rz_scales: [0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
@@ -93,30 +98,31 @@ rows:
                        lab1), has two parts of either sign. Drain asymmetry: the tail follows the input
                        common mode and the pair's drains do not, and gds1 != gds2 turns that into a
                        differential current, CMRR_asym ~ gm1 / |gds1 - gds2|. With x at vdd - Vsg(M9)
-                       and n1 at vdd - Vsg(M3) some 50-80 mV apart this held the cell near 55 dB; M3/M4
-                       sized for M9's Vsg at their own current put x within a few mV of n1, about 75-86
-                       dB. Tail: CMRR_tail = A1 * 2 gm3 / gds5, only about 50-59 dB with one lv NMOS tail
-                       (A1 about 30 dB; lv NMOS gds/Id stays near 0.3 /V at any L, and vcm 0.6 V leaves
-                       the tail 0.25-0.35 V). The cascode M5_cas divides gds5 by about its
-                       (gm5c + gmb5c)/gds5c, 22-29 dB even on the 0.1-0.2 V it gets in moderate
+                       and n1 at vdd - Vsg(M3) tens of mV apart this held the cell below the limit;
+                       M3/M4 sized for M9's Vsg at their own current put x within a few mV of n1 and
+                       lifted it above. Tail: CMRR_tail = A1 * 2 gm3 / gds5, below the limit with one lv
+                       NMOS tail (lv NMOS gds/Id falls little with L, and vcm 0.6 V leaves the tail only
+                       vcm less the pair's Vgs). The cascode M5_cas divides gds5 by about its
+                       (gm5c + gmb5c)/gds5c, even on the little headroom it gets in moderate
                        inversion: the tail's conductance gds5 gds5c / (gm5c + gmb5c + gds5 + gds5c)
-                       gives CMRR_tail about 73-88 dB. The two parts add at worst (1/CMRR = 1/CMRR_asym
+                       lifts CMRR_tail above the limit. The two parts add at worst (1/CMRR = 1/CMRR_asym
                        + 1/CMRR_tail, a floor above 70 dB); with x a few mV below n1 they partly cancel.
                        Without the cascode's gain the row is out of reach; with it the row rests on that
-                       gain, lowest at 125 C."}
+                       gain, lowest at 125 C. tests/test_hand.py holds these terms against the cmrr bench;
+                       the figures are in CI's build/ci/bench_cmrr.txt."}
   pd_current_a:     {bench: pd,        limit: 100.0e-9, unit: A,   sense: max, kind: stretch,
-                     note: "Counted with the ibias pin, the cell draws under a nA up to 27 C; at 125 C the
-                       lv NMOS current sources, whose threshold falls to about 0.1 V at the fast
-                       corner, conduct hundreds of nA at Vgs = 0 (the off M9 into a grounded out, x at
+                     note: "Counted with the ibias pin, the cell draws well under the limit up to 27 C; at
+                       125 C the lv NMOS current sources, whose threshold falls lowest at the fast
+                       corner, conduct far more at Vgs = 0 (the off M9 into a grounded out, x at
                        vdd through M2 and the off tail). En low opens a foot switch under each of M6,
                        M5 and M7: its own leakage lifts the source above it, so each current source
                        sits at negative Vgs and under body effect, and the shortest foot leaks least
                        (the lv NMOS threshold falls with L). Out then floats up to vdd (the off M9
-                       leaks more than the output stack sinks), so the current is what the M7 +
+                       leaks more than the output stack sinks), so the current is mostly what the M7 +
                        Mfoot_7 stack under M7_cas (its gate, the pin, floats up too) sinks at the full
-                       supply: about three quarters of it at the fast corner, 125 C. The pair's tail
-                       stack (in_neg follows out up), the bias diode's stack under the floating pin,
-                       Msw_b and the enable inverter share the rest."}
+                       supply, most of all at the fast corner, 125 C. The pair's tail stack (in_neg
+                       follows out up), the bias diode's stack under the floating pin, Msw_b and the
+                       enable inverter share the rest. The figures are in CI's build/ci/bench_pd.txt."}
 
 # A row may be declared out of reach here, and only here, with the hand analysis that shows why
 # and at least three recorded attempts (what was changed, the row's figure at its worst point,
@@ -130,6 +136,43 @@ out_of_reach: {}
 postlayout:
   points: [[typ, 27], [slow, 125], [fast, -40]]
   rows: [gain_db, ugb_hz, pm_deg, supply_current_a]
+
+# The extraction step holds the extracted netlist's total parasitic C to the cell's boundary area
+# (prBoundary, read from the GDS): C / area within [low, high], in F per um2. Both bounds come from
+# the nominal area caps of the kit's Magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech,
+# the style signoff/extract.tcl runs), in aF/um2:
+#   low:  the whole boundary under a single plate of the layer with the smallest cap to substrate
+#         (TopMetal2, 3.233). A wired cell holds more than that; a total below it means C was not
+#         extracted (capacitance off, a cthresh that drops it, a unit slip of 1000).
+#   high: every layer of the kit's stack covering the whole boundary, each plate over the next:
+#         GatPoly-substrate 87.433 + Metal1-GatPoly 78.653 + four metal pairs Metal2-Metal1 ..
+#         Metal5-Metal4 at 67.225 + TopMetal1-Metal5 42.708 + TopMetal2-TopMetal1 12.965 = 490.659.
+#         A drawn cell covers far less; a total above it is C counted twice over or in the wrong unit.
+#         (Minimum-pitch lines on every layer could pass it by sidewall coupling; no routed cell does.)
+layout:
+  pex_c_density_f_per_um2: [3.233e-18, 4.90659e-16]
+
+# Planted faults (udamp faults): the check the brief names for each, and how it must fire. A fault
+# another check catches while its own stays quiet is "caught by the wrong check", and fails.
+#   row: a named spec row fails at some corner (the ol bench, every corner at `temp`);
+#   fall: each named figure is lower than the unfaulted cell's at the same point, at every corner
+#     at `temp`, by more than `by` (relative): the brief's "UGB and PM both degrade";
+#   lvs: the kit's LVS finds a mismatch; drc: the kit's DRC flags each named rule;
+#   geometry: each named geometric check of a tile fails (udamp tile's check step).
+faults:
+  temp: 27
+  catch:
+    rz_short:     {check: row, names: [pm_deg]}
+    m9_shrunk:    {check: fall, names: [ugb_hz, pm_deg], by: 0.05}
+    cc_open:      {check: lvs}
+    pair_spacing: {check: drc, names: [M1.b]}
+    short:        {check: lvs}
+    spacing:      {check: drc, names: [Act.b]}
+    aabb:         {check: geometry, names: [order]}
+    no_dummy:     {check: geometry, names: [dummies]}
+    ring_open:    {check: geometry, names: [ring]}
+    gate_strap:   {check: lvs}
+    cap_swap:     {check: geometry, names: [centroid]}
 
 # The last release (`make release VERSION=x` writes it, and only while the unmet list holds
 # nothing but out-of-reach rows). From the first release on, a binding miss fails CI.
@@ -150,8 +193,8 @@ grading:
   max_depth: 8
   # Every ngspice run is bounded by counts, not seconds: transient points per analysis (ngspice
   # `stop after`; an analysis that reaches the count is cut and its run gives no figure; the
-  # longest, enable's at 0.5 ns steps, takes about 12k on the reference cell) and the bytes any
-  # file it writes may reach (the run's file-size limit).
+  # longest, enable's at 0.5 ns steps and thd's second one, take several times fewer on the
+  # reference cell) and the bytes any file it writes may reach (the run's file-size limit).
   tran_points: 100000
   run_file_bytes: 67108864
   # A bench's unity-gain follower (each offset_mc sample; enable, slew, thd; the loops ol and
@@ -179,7 +222,7 @@ grading:
   # lab 1's hand_op: 25 %). Each bound catches a factor of 2 or a unit slip (MHz for rad/s); the
   # zero is held on its magnitude (the manual's expression gives a left-half-plane zero negative).
   # The Ibias a hand-in's .yaml may feed into the ibias pin (A). Below 100 nA the bias is of the
-  # order of the kit's lv leakage at 125 C (tens of nA per um of W at Vgs = 0), so the mirrors would
+  # order of the kit's lv leakage at 125 C at Vgs = 0, so the mirrors would
   # copy leakage, not Ibias. Above 150 uA the bias alone is over the supply_current_a limit (the
   # manual's Ptot counts Ibias), so no design could pass: such a file is a unit slip, not a design.
   ibias_range_a: [1.0e-7, 1.5e-4]

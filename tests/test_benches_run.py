@@ -1,10 +1,14 @@
 """The benches in ngspice: their methods against theory on an ideal op-amp, ol against the spec
-at typical and extreme corners, and ol against the independent Tian loop-gain probe."""
+at typical and extreme corners, ol against the independent Tian loop-gain probe, each figure
+against its second method, and the stimulus each bench applies against the spec's conditions."""
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
+import yaml
 
-from udamp import report, sim, spec as specmod
+from udamp import mcstats, report, sim, spec as specmod
 
 SPEC = specmod.load()
 CASES = Path(__file__).parent / "cases"
@@ -66,12 +70,28 @@ def test_pd_charges_a_cell_that_shunts_its_bias_and_not_one_that_opens_it(tmp_pa
 
 XCHK_BENCHES = ["enable", "offset_mc", "pd", "slew", "thd", "cmrr"]
 # dB figures agree in dB; the rest relatively: 15 % holds a factor of 2 and a swapped edge out
-# (slew's two methods, two crossing times against a least-squares fit of the window, differ by 1-2 %).
+# while leaving room for what two honest methods differ by (two crossing times against a
+# least-squares fit of a window, two time steps, two band definitions).
 DB_TOL, REL_TOL = 1.5, 0.15
 # pd's device sum cannot see what rshunt (1 Tohm from every node) draws from the supplies: about
 # 8 pA with this cell's nodes, a fifth of the figure at slow -40 C. Held as an absolute floor: a
 # factor of 2 on a figure of 40 pA or more still shows.
 ABS_TOL = {"pd_current_a": 10e-12}
+
+
+def _pair_agrees(figures: dict[str, float], name: str) -> bool:
+    """A figure and its second method agree. offset_mc's second method is a second, independent
+    set of draws: its pairs agree as far as the sample count allows (src/udamp/mcstats.py), not to
+    a fixed share."""
+    a, b = figures[name], figures[name + "_xchk"]
+    if name == "offset_sigma_v":
+        return mcstats.sigmas_agree(a, b, SPEC.mc_samples)
+    if name == "offset_mean_v":
+        return mcstats.means_agree(a, figures["offset_sigma_v"], b, figures["offset_sigma_v_xchk"],
+                                   SPEC.mc_samples)
+    if name.endswith("_db"):
+        return abs(b - a) <= DB_TOL
+    return abs(b - a) <= REL_TOL * abs(a) + ABS_TOL.get(name, 0.0)
 
 
 @pytest.mark.parametrize("bench", XCHK_BENCHES)
@@ -80,18 +100,102 @@ def test_each_figure_agrees_with_its_second_method(tmp_path, bench):
         pairs = [(n, n + "_xchk") for n in res.figures if n + "_xchk" in res.figures]
         assert pairs, (bench, res.figures)
         for name, xname in pairs:
-            a, b = res.figures[name], res.figures[xname]
-            if name.endswith("_db"):
-                assert b == pytest.approx(a, abs=DB_TOL), (res.point, name)
-            else:
-                assert b == pytest.approx(a, rel=REL_TOL, abs=ABS_TOL.get(name, 0.0)), (res.point, name)
+            assert _pair_agrees(res.figures, name), (res.point, name, res.figures[name], res.figures[xname])
         row_names = {r.name for r in SPEC.rows_of(bench)}
         assert row_names <= {n for n, _ in pairs}, (bench, row_names)
 
 
+@pytest.mark.parametrize("name, first, honest, off", [
+    ("enable_time_s", 100e-9, 110e-9, 200e-9), ("enable_time_s", 100e-9, 90e-9, 50e-9),
+    ("thd_pct", 0.08, 0.088, 0.16), ("thd_pct", 0.08, 0.072, 0.04),
+    ("cmrr_db", 84.0, 85.0, 84.0 + 20 * math.log10(2)), ("cmrr_db", 84.0, 83.0, 84.0 - 20 * math.log10(2)),
+    ("offset_sigma_v", 1e-3, 1.1e-3, 2e-3), ("offset_sigma_v", 1e-3, 0.9e-3, 0.5e-3)])
+def test_a_second_method_off_by_a_factor_of_2_fails(name, first, honest, off):
+    """Each tolerance the pairs are held to lets an honest pair through and a factor of 2 (up or
+    down) not, at the spec's sample count for the Monte Carlo pair."""
+    assert SPEC.mc_samples == 30
+    figs = {"offset_sigma_v": 1e-3, "offset_sigma_v_xchk": 1e-3, name: first}
+    assert _pair_agrees({**figs, name + "_xchk": honest}, name)
+    assert not _pair_agrees({**figs, name + "_xchk": off}, name)
+
+
+@pytest.mark.parametrize("ln_ratio, agree", [(0.55, True), (-0.55, True), (0.56, False), (-0.56, False),
+                                             (math.log(2), False), (-math.log(2), False)])
+def test_two_sample_sigmas_are_held_to_what_30_samples_allow(ln_ratio, agree):
+    """The band is 3 / sqrt(n - 1) in ln(s2/s1), 0.557 at n = 30: just inside and just past it on
+    each side, and a factor of 2 either way, which must fail."""
+    assert mcstats.sigma_ratio_tol(30) == pytest.approx(0.557, abs=1e-3)
+    assert mcstats.sigmas_agree(1e-3, 1e-3 * math.exp(ln_ratio), 30) is agree
+
+
+def test_honest_sample_pairs_pass_the_sample_count_tolerance():
+    """Pairs of independent 30-sample sets from one population (fixed seed, 2000 pairs) pass the
+    sigma and the mean rule about 994 times in 1000 (997 each). The same pairs with one sigma truly
+    doubled pass about a quarter of the time (ln 2 is 0.73 sampling spreads past the band): 30
+    samples cannot do better without failing honest pairs more often. The rule is about
+    sampling, not about this cell."""
+    rng = np.random.default_rng(17)
+    draws = rng.normal(0.0, 1e-3, size=(2000, 2, 30))
+    mean, sigma = draws.mean(axis=2), draws.std(axis=2, ddof=1)
+    honest = [mcstats.sigmas_agree(s1, s2, 30) and mcstats.means_agree(m1, s1, m2, s2, 30)
+              for (m1, m2), (s1, s2) in zip(mean, sigma)]
+    doubled = [mcstats.sigmas_agree(s1, 2 * s2, 30) for s1, s2 in sigma]
+    assert sum(honest) >= 0.985 * len(honest)
+    assert sum(doubled) <= 0.3 * len(doubled)
+
+
+def test_offset_cross_check_is_the_next_seeds_first_set(tmp_path):
+    """offset_mc's second set of draws is seed mc_seed + 1's first set, as its header says: it
+    shares no draw with the first set, and it is reproduced by a run at the next seed."""
+    seed = SPEC.mc_seed
+    plan = [sim.Point("offset_mc", "typ", 27.0, sim.CELL_NETLIST, (("mc_seed", s),)) for s in (seed, seed + 1)]
+    this, following = (r.figures for r in sim.run_points(SPEC, plan, tmp_path, workers=2))
+    assert this["offset_sigma_v_xchk"] == pytest.approx(following["offset_sigma_v"], rel=1e-5)
+    assert this["offset_mean_v_xchk"] == pytest.approx(following["offset_mean_v"], rel=1e-5)
+    assert this["offset_sigma_v_xchk"] != this["offset_sigma_v"]
+
+
+def _stimulus(res: sim.Result) -> dict[str, float]:
+    """The stimulus a bench reports it applied (its STATE lines), one value each."""
+    return {k: v[0] for k, v in res.states.items() if len(v) == 1}
+
+
+def _assert_thd_stimulus(spec, res):
+    s, at = _stimulus(res), dict(spec.rows["thd_pct"].at)
+    assert s["thd_in_vpp"] == pytest.approx(at["thd_vpp"], rel=1e-3), s
+    assert s["thd_in_freq_hz"] == pytest.approx(at["thd_freq_hz"], rel=1e-3), s
+
+
+def test_each_bench_applies_the_spec_conditions_of_its_row(tmp_path):
+    """thd, cmrr and enable read back, from their own vectors, the stimulus they applied; it is the
+    spec's row conditions (tests/test_spec.py holds those against the brief)."""
+    runs = {r.point.bench: r for b in ("thd", "cmrr", "enable") for r in _run(tmp_path, b, [("typ", 27.0)])}
+    _assert_thd_stimulus(SPEC, runs["thd"])
+    cmrr = _stimulus(runs["cmrr"])
+    assert cmrr["cmrr_ac_freq_hz"] == pytest.approx(dict(SPEC.rows["cmrr_db"].at)["cmrr_freq_hz"], rel=1e-9)
+    en, c = _stimulus(runs["enable"]), SPEC.conditions
+    band_pct = dict(SPEC.rows["enable_time_s"].at)["enable_band_pct"]
+    assert en["enable_band_v"] == pytest.approx(band_pct / 100 * c["vcm"], rel=1e-6)
+    assert en["en_low_v"] == pytest.approx(0.0, abs=1e-9)
+    assert en["en_high_v"] == pytest.approx(c["vdd"], rel=1e-6)
+
+
+def test_thd_stimulus_follows_the_spec(tmp_path):
+    """A spec whose thd conditions are moved (a modified copy, not the project's): the bench's
+    input moves with them, so no amplitude or frequency is held in the bench itself."""
+    data = yaml.safe_load(specmod.SPEC_PATH.read_text())
+    data["rows"]["thd_pct"]["at"] = {"thd_vpp": 0.2, "thd_freq_hz": 0.5e6}
+    path = tmp_path / "s.yaml"
+    path.write_text(yaml.safe_dump(data))
+    moved = specmod.load(path)
+    (res,) = sim.run_points(moved, [sim.Point("thd", "typ", 27.0)], tmp_path / "thd", workers=1)
+    _assert_thd_stimulus(moved, res)
+    assert _stimulus(res)["thd_in_vpp"] == pytest.approx(0.2, rel=1e-3)
+
+
 def test_slew_is_the_slower_edge_by_both_methods(tmp_path):
-    """The two slew methods differ by ~7 %, less than the edges do at some points, so the choice
-    of edge is held on its own: the row is the smaller of rise and fall (min for a min row)."""
+    """The two slew methods can differ by more than the two edges do at some points, so the
+    choice of edge is held on its own: the row is the smaller of rise and fall (min for a min row)."""
     for res in _run(tmp_path, "slew", POINTS):
         f = res.figures
         assert f["slew_v_per_s"] == min(f["slew_rise_v_per_s"], f["slew_fall_v_per_s"]), res.point

@@ -12,7 +12,7 @@ TABLE = char.load()
 L_REF = 0.5e-6  # the lab-1 length; one bench run gives both types
 VDS_CHECK = (0.3, 0.6, 0.9)
 # Strong inversion for the square-law check: |Vgs| - Vth at least this much (above it the decade
-# window lies in moderate-to-strong inversion; measured error there <= 4.4 % at L = 0.5u).
+# window lies in moderate-to-strong inversion; the error there stays inside SQUARE_LAW_REL at L = 0.5u).
 VOV_STRONG_V = 0.15
 # The square law with the table's kp, Vth, lambda against the simulated Id: 6 % holds a factor of
 # 2 in kp and a swapped lambda sign (checked below) out; the line through a decade of sqrt(Id)

@@ -114,9 +114,29 @@ def _postlayout_figures_agree_with_tian():
         assert b["loop_gain_db"] == pytest.approx(a["gain_db"], abs=1.0), (corner, temp)
 
 
-def test_every_planted_fault_is_caught():
+# What each fault's own check must say when it catches it (the reason column of `udamp faults`)
+FAULT_REASONS = {
+    "rz_short": r"fails: pm_deg [\d.]+ deg at \w+ 27 C \(limit >= 60 deg\)",
+    "m9_shrunk": r"ugb_hz -[\d.]+ \.\. -[\d.]+ %, pm_deg -[\d.]+ \.\. -[\d.]+ % against the unfaulted cell",
+    "cc_open": r"Netlists don't match",
+    "pair_spacing": r"M1\.b x[1-9]",
+    "short": r"Netlists don't match",
+    "spacing": r"Act\.b x[1-9]",
+    "aabb": r"gates left to right \w+, asked \w+",
+    "no_dummy": r"right end [AB] ",
+    "ring_open": r"the Activ ring is open",
+    "gate_strap": r"Netlists don't match",
+    "cap_swap": r"A at \(.*\) um, B at \(.*\) um, difference x [1-9]",
+}
+
+
+def test_every_planted_fault_is_caught_by_its_own_check():
+    """Each fault's row: its own check as the spec names it, "caught", and that check's reason."""
     proc = _udamp("faults", timeout=3600)
     _keep("zz_faults", "== udamp faults\n" + proc.stdout)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    table = [l for l in proc.stdout.splitlines()[1:] if l.strip()]
-    assert len(table) == len(faults.FAULTS) == 11 and all(" yes " in l for l in table), proc.stdout
+    assert set(FAULT_REASONS) == {f.name for f in faults.FAULTS}
+    for fault in faults.FAULTS:
+        own = SPEC.faults.catch[fault.name].label
+        line = re.search(rf"(?m)^{fault.name} +{re.escape(own)} +caught {{2,}}(.*)$", proc.stdout)
+        assert line and re.search(FAULT_REASONS[fault.name], line.group(1)), (fault.name, proc.stdout)

@@ -13,6 +13,7 @@ import sympy as sp
 from udamp import design, lab1_netlist, spec as specmod
 from udamp.hand import derive as d, lab1, measured, vectfit
 from udamp.hand.evaluate import SmallSignal, approximation_checks, evaluate, exact_roots
+from udamp.layout_checks import spice_number
 from udamp.spec import REPO
 
 SPEC = specmod.load()
@@ -144,6 +145,20 @@ def test_hand_op_tolerance_covers_every_quantity_and_catches_a_factor_of_2_and_a
     assert lab1.hand_op_agrees(SPEC, "wp2", 1.249, 1.0) and not lab1.hand_op_agrees(SPEC, "wp2", 1.251, 1.0)
 
 
+GM_GDS = [f"{p}_m{n}" for n in (1, 3, 7, 9) for p in ("gm", "gds")]
+
+
+@pytest.mark.parametrize("name", GM_GDS)
+def test_gm_and_gds_tolerance_fails_just_past_it_on_each_side(name):
+    """The op point's gm or gds against the lone device's: just inside the spec's bound on each
+    side agrees, just past it does not; a factor of 2 either way is far past."""
+    tol = SPEC.hand_op_rel[name]
+    assert tol <= 0.05, "a gm or gds bound this loose lets a device's wrong bias pass"
+    for sense in (1, -1):
+        assert lab1.hand_op_agrees(SPEC, name, 1 + sense * 0.99 * tol, 1.0)
+        assert not lab1.hand_op_agrees(SPEC, name, 1 + sense * 1.01 * tol, 1.0)
+
+
 def _hand(tmp_path, *argv):
     out = tmp_path / "lab1.json"
     net = tmp_path / "lab1.spice"
@@ -212,6 +227,65 @@ def test_sim_column_agrees_with_a_second_reading(lab1_start, tmp_path):
                           tmp_path, 1)[0].figures
     assert q["wu"]["sim"] == pytest.approx(2 * math.pi * ol["ugb_hz"], rel=0.02)
     assert q["a0"]["sim"] == pytest.approx(10 ** (ol["gain_db"] / 20), rel=0.05)
+
+
+@pytest.fixture(scope="module")
+def lone_start(lab1_start, tmp_path_factory):
+    """lab1_start's netlist again through hand_lab1, and its M1, M3, M7, M9 alone at that bias."""
+    from udamp import sim
+    _, _, net = lab1_start
+    tmp = tmp_path_factory.mktemp("lone")
+    (op,) = sim.run_points(SPEC, sim.plan(SPEC, "hand_lab1", ["typ"], [27.0], net, {"ibias": 20e-6, "cl": 3e-12}),
+                           tmp, 1)
+    assert not op.error, op.error
+    return op.figures, lab1.lone_mos(SPEC, op.figures, net, tmp / "lone", 2)
+
+
+def test_sim_gm_and_gds_are_the_lone_devices_not_the_op_point(lab1_start, lone_start):
+    """The sim column's gm and gds are the lone_mos_bias bench's differences of DC currents, inside
+    the spec's bound of the op point's values (hand_op), and a second number: the op point's own
+    would equal hand_op to the last digit everywhere. Printed to six digits, some pairs do."""
+    _, data, _ = lab1_start
+    op, lone = lone_start
+    q = data["quantities"]
+    for name in GM_GDS:
+        p, dev = name.split("_")
+        assert q[name]["sim"] == pytest.approx(lone[name], rel=1e-12), name
+        assert q[name]["hand_op"] == pytest.approx(abs(op[f"op_{dev}_{p}"]), rel=1e-12), name
+        assert lab1.hand_op_agrees(SPEC, name, q[name]["hand_op"], q[name]["sim"]), (name, q[name])
+        assert lone[f"ids_{dev}"] == pytest.approx(abs(op[f"op_{dev}_ids"]), rel=lab1.LONE_IDS_REL), dev
+    assert any(abs(q[n]["sim"] / q[n]["hand_op"] - 1) > 1e-12 for n in GM_GDS)
+    assert "@" not in "".join(l for l in (REPO / "benches" / "lone_mos_bias.cir").read_text().splitlines()
+                              if not l.startswith("*")), "the lone bench reads no op-point value"
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_a_lone_device_off_the_circuits_current_is_warned_just_past_the_bound(sense):
+    figs = {f"op_{dev}_ids": (-1e-5 if dev in ("m3", "m9") else 1e-5) for dev in ("m1", "m3", "m7", "m9")}
+    lone = {f"ids_{dev}": 1e-5 for dev in ("m1", "m3", "m7", "m9")}
+    assert lab1.off_bias(lone, figs) == []
+    assert lab1.off_bias({**lone, "ids_m9": 1e-5 * (1 + sense * 0.99 * lab1.LONE_IDS_REL)}, figs) == []
+    (warning,) = lab1.off_bias({**lone, "ids_m9": 1e-5 * (1 + sense * 1.01 * lab1.LONE_IDS_REL)}, figs)
+    assert warning.startswith("M9 alone")
+
+
+def test_a_lone_device_twice_as_wide_gives_a_gm_and_gds_that_do_not_agree(lab1_start, lone_start, tmp_path):
+    """M1 alone at twice its width (and its finger count) carries twice the current at the same
+    terminal voltages: its gm and gds double, and neither agrees with the op point's."""
+    _, _, net = lab1_start
+    op, _ = lone_start
+    m1 = lab1_netlist.read_cell(net).instances["XM1"]
+    line = f"XM1 {' '.join(m1.nodes)} {m1.model} w={m1.params['w']} l={m1.params['l']} ng={m1.params['ng']} m=1"
+    w_um, ng = spice_number(m1.params["w"]) * 1e6, int(m1.params["ng"])
+    doubled = line.replace(f"w={m1.params['w']}", f"w={2 * w_um:g}u").replace(f"ng={ng}", f"ng={2 * ng}")
+    wide = tmp_path / "wide.spice"
+    wide.write_text(net.read_text().replace(line, doubled))
+    assert wide.read_text() != net.read_text()
+    lone = lab1.lone_mos(SPEC, op, wide, tmp_path / "lone", 2)
+    assert lone["ids_m1"] == pytest.approx(2 * abs(op["op_m1_ids"]), rel=0.05)
+    for p in ("gm", "gds"):
+        assert lone[f"{p}_m1"] == pytest.approx(2 * abs(op[f"op_m1_{p}"]), rel=0.1), p
+        assert not lab1.hand_op_agrees(SPEC, f"{p}_m1", abs(op[f"op_m1_{p}"]), lone[f"{p}_m1"]), p
 
 
 @pytest.mark.parametrize("argv, match", [

@@ -194,8 +194,8 @@ def test_ol_mc_draws_the_dies_offset_mc_draws(typ_runs):
 
 
 def test_ol_mc_mean_sits_at_ol_without_mismatch(typ_runs):
-    """Bounds far below a factor of 2 (6 dB of gain), far above the spreads (sigma 0.04 dB, 1.5 %
-    of UGB, 0.2 deg, 1 % of current): the sample mean against ol at the same corner."""
+    """Bounds far below a factor of 2 (6 dB of gain), far above the spreads (the Monte Carlo sigmas
+    in build/ci/lab3_suite.txt): the sample mean against ol at the same corner."""
     st, nominal = mcstats.stats(typ_runs["ol_mc"].samples), typ_runs["ol"].figures
     assert st["gain_db"].mean == pytest.approx(nominal["gain_db"], abs=0.5)
     assert st["ugb_hz"].mean == pytest.approx(nominal["ugb_hz"], rel=0.05)

@@ -23,17 +23,17 @@ RZ_LINE = "XRz x cz vss rppd w=0.5u l=12u b=0"
 CC_LINE = "XCc cz out cap_cmim w=25.5u l=25.5u"
 BAND = SPEC.lab3.conditions["ring_band_pct"]
 # PM from the step against ol's, at every step of the sweep. The parts of the difference: the
-# method itself (against the follower's own AC closed loop with a 0.2 mV step: under 0.1 deg; a 4x
-# finer time step or half the window move it by under 0.01 deg); the spec's 20 mV step against a
-# small one (up to about 2 deg); and the loop: the follower's includes the in_neg pin's current on
-# out, which ol's break (in_neg on 1 F) leaves out, up to about 7 deg at twice the cell's Rz (with
-# in_neg driven from out through an ideal buffer the two loops agree within 1 deg). These partly
-# cancel: the sum stays under 5 deg at typ 27, slow 125, fast -40 and slow and fast 27 C. At typ
-# (PM 36 to 80 deg) 6 deg still catches a factor of 2 (18 deg or more) or a swapped sense (180 - PM
-# for PM: 19 deg or more).
+# method itself (against the follower's own AC closed loop with a 0.2 mV step: a small fraction of
+# a degree, and a 4x finer time step or half the window move it less still); the spec's 20 mV step
+# against a small one (a couple of degrees); and the loop: the follower's includes the in_neg pin's
+# current on out, which ol's break (in_neg on 1 F) leaves out, several degrees at twice the cell's
+# Rz (with in_neg driven from out through an ideal buffer the two loops agree within a degree).
+# These partly cancel: the sum stays inside the bound at typ 27, slow 125, fast -40 and slow and
+# fast 27 C. At typ the sweep's PM stays far enough from 0 and from 90 deg that 6 deg still catches
+# a factor of 2 or a swapped sense (180 - PM for PM), each of which moves it by three times that.
 STEP_PM_OL_DEG = 6.0
 # PM from the step against the same follower's AC closed loop (the step bench's): the 20 mV step
-# against the AC's infinitesimal one, up to about 2 deg; a factor of 2 or a swapped sense misses by
+# against the AC's infinitesimal one, a couple of degrees; a factor of 2 or a swapped sense misses by
 # tens of degrees.
 STEP_PM_AC_DEG = 3.0
 
@@ -473,8 +473,9 @@ def test_table_and_plots(typ_sweep, tmp_path):
 def test_the_followers_bandwidth_read_again_from_its_step(typ_sweep):
     """f_cl (the step bench's AC sweep of the follower, its time scale) against the same follower's
     closed loop read from the step waveform (another method): 3 dB down at f_cl within 0.5 dB at
-    every step. Half and twice f_cl sit 0.9 dB or more and 5 dB or more off 3 dB down here (a
-    shelf near -2 dB spans 20-50 MHz at the cell's Rz), so a factor of 2 shows."""
+    every step. Half and twice f_cl sit further than that off 3 dB down at every step (half f_cl
+    comes closest: at the cell's Rz the response has a shelf just above 3 dB down over a wide
+    band), so a factor of 2 shows."""
     for res in typ_sweep[0]:
         if res.point.bench != "step":
             continue

@@ -6,6 +6,7 @@ import pytest
 import yaml
 
 from udamp import char, design, sim, spec as specmod
+from udamp.hand import lab1
 from udamp.layout_checks import parse_subckt
 from udamp.spec import Row, SpecError
 from udamp.tile import capsim, drainsim
@@ -244,8 +245,9 @@ def test_a_points_sample_count_and_seed_replace_the_spec_defaults_once():
 def test_benches_take_conditions_from_setup_not_literals():
     """No bench may carry its own vdd, CL, bias or corner: those come from the spec via setup.spice.
     The characterisation bench biases a lone device by its own sweep, and the lone rppd and cap_cmim
-    benches of udamp.design and the cap tile's unit bench (udamp.tile.capsim) hold no current source,
-    so these alone need no {ibias}. The pair tile's drain bench (udamp.tile.drainsim) holds every
+    benches of udamp.design, lab 1's lone-device bench (udamp.hand.lab1, each device at the terminal
+    voltages the circuit gave it) and the cap tile's unit bench (udamp.tile.capsim) hold no current
+    source, so these alone need no {ibias}. The pair tile's drain bench (udamp.tile.drainsim) holds every
     port at 0 V, all devices off, so it needs neither {vdd} nor {ibias}."""
     for deck in sim.BENCH_DIR.glob("*.cir"):
         text = deck.read_text()
@@ -254,7 +256,7 @@ def test_benches_take_conditions_from_setup_not_literals():
         assert ".lib" not in code and ".temp" not in code, deck.name
         unbiased = deck.stem == drainsim.BENCH
         assert unbiased or "{vdd}" in code, deck.name
-        no_bias = unbiased or deck.stem in (char.BENCH, capsim.BENCH) or deck.stem in design.LONE_BENCHES
+        no_bias = unbiased or deck.stem in (char.BENCH, capsim.BENCH, lab1.LONE_MOS) or deck.stem in design.LONE_BENCHES
         assert no_bias or "{ibias}" in code, deck.name
 
 

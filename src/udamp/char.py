@@ -32,9 +32,10 @@ TYPES = ("nmos", "pmos")
 CORNER, TEMP_C = "typ", 27.0
 W_M = 4e-6  # one finger of 4 um: the netlist writer's finger, and wide single PMOS fingers simulate wrongly
 L_GRID_M = (0.13e-6, 0.18e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1e-6, 1.4e-6, 2e-6, 2.8e-6, 4e-6, 8e-6)
-# Densities (A per square), from weak inversion to what |Vgs| = vdd gives at |Vds| = 0.6 V: the
-# pmos carries ~22 uA/sq there at L = 0.13u, the nmos ~52 uA/sq. Near that top the fit window is
-# cut at the sweep's end; it must still reach TOP_SPAN above d (fit_point raises CharError if not).
+# Densities (A per square), from weak inversion to what |Vgs| = vdd gives at |Vds| = 0.6 V: each
+# type's grid stops below what it carries there at L = 0.13u (the nmos over twice the pmos's
+# density, so one more step). Near that top the fit window is cut at the sweep's end; it must
+# still reach TOP_SPAN above d (fit_point raises CharError if not).
 DENSITY_GRID_A = {
     "nmos": (0.01e-6, 0.03e-6, 0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6, 30e-6),
     "pmos": (0.01e-6, 0.03e-6, 0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6),

@@ -131,7 +131,7 @@ def _parser() -> argparse.ArgumentParser:
         q.add_argument("--run", type=Path, help="the run folder to read: figure records in figures/*.json, "
                        "pytest's junit.xml (default: build/ci, where `make test` leaves its run)")
     sub.add_parser("signoff", help="DRC, LVS, extraction and the post-layout bench, each a gate")
-    f = sub.add_parser("faults", help="plant each fault and check that its gate catches it")
+    f = sub.add_parser("faults", help="plant each fault and check that its own check (the spec's faults.catch) catches it")
     f.add_argument("--only", type=_names, help="comma list of fault names")
     f.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     return ap

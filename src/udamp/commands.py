@@ -209,12 +209,6 @@ def faults_cmd(args: Namespace) -> int:
     except ValueError as e:
         print(f"udamp: error: {e}", file=sys.stderr)
         return 2
-    rows = []
-    for fault in chosen:
-        caught, detail = faults.check(spec, fault, faults.BUILD, args.workers)
-        print(f"[faults] {fault.name}: {'caught' if caught else 'NOT caught'} ({detail})", file=sys.stderr, flush=True)
-        rows.append((fault, caught, detail))
-    print(f"{'fault':<13} {'gate':<5} {'caught':<7} detail")
-    for fault, caught, detail in rows:
-        print(f"{fault.name:<13} {fault.gate:<5} {'yes' if caught else 'NO':<7} {detail}")
-    return 0 if all(c for _, c, _ in rows) else 1
+    verdicts = faults.verdicts(spec, chosen, faults.BUILD, args.workers)
+    print(faults.table(verdicts))
+    return 0 if all(v.passed for v in verdicts) else 1

@@ -1,41 +1,51 @@
-"""Planted faults: each is a small change of the cell or its layout that one gate must catch.
-A fault whose change did not apply counts as not caught: a fault that plants nothing proves nothing."""
+"""Planted faults: each is a small change of the cell or its layout that one named check must catch
+(the spec's `faults.catch`). Every check that applies runs on the planted fault; the fault is caught
+only when its own check fires. Caught by another check alone, it is "caught by the wrong check" and
+fails like a miss: a gate that fires for the wrong reason proves nothing about the fault. A fault
+whose change did not apply, or whose own check gave no verdict, fails too."""
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import layout_flow, report, sim
-from .tile import capsize, flow as tile_flow, place
-from .spec import REPO, Spec
+from . import layout_checks, layout_flow, report, sim
+from .spec import REPO, FaultCatch, Spec
+from .tile import capsize, flow as tile_flow, geometry, place
 
 
 @dataclass(frozen=True)
 class Fault:
     name: str
-    gate: str            # spec (ol rows at every corner, 27 C), drc, lvs or check (a tile's geometry)
+    kind: str            # cell: a netlist edit, judged by ol; layout: the op-amp's GDS; tile: a reference tile
     what: str
-    edit: tuple[str, str] = ("", "")   # for spec faults: a regex on the cell netlist and its replacement
-    tile: str = ""       # for tile faults: pair or cap, the reference tile drawn with the fault
+    edit: tuple[str, str] = ("", "")   # cell faults: a regex on the cell netlist and its replacement
+    tile: str = ""       # tile faults: pair or cap, the reference tile drawn with the fault
 
 
+# M9 is shrunk by 8 (32 fingers to 4, the same 4 um finger): its current is set by the output sink,
+# so gm9 falls as the root of the shrink and the second pole gm9/C2 with it, toward the UGB: the
+# phase margin falls, and the loop gain's extra phase lag pulls the unity-gain crossing down. A
+# shrink by 4 moves PM by less than the catch's 5 % at typical; a single finger (by 32) leaves M9
+# no headroom: the second stage's gain collapses, the crossing drops below p2 and PM rises at the
+# slow corners, so the brief's "UGB and PM both degrade" would not hold. At 8 every ol row still
+# passes: only the comparison with the unfaulted cell catches it.
 FAULTS = (
-    Fault("rz_short", "spec", "Rz shorted: Cc straight from x to out (PM falls)",
+    Fault("rz_short", "cell", "Rz shorted: Cc straight from x to out",
           (r"(?m)^XRz .*\n(XCc) cz out", r"* Rz shorted by the fault\n\1 x out")),
-    # 4u/1 finger, not 16u/4 as before issue 15: with the cascoded output sink the cell keeps 64 dB
-    # of gain and every ol row at 16u/4 fingers, and at 8u/2 the PM misses by only 1.5 deg
-    Fault("m9_shrunk", "spec", "second-stage M9 shrunk from 128u/32 fingers to 4u/1 finger (gain, UGB, PM fall)",
-          (r"(?m)^(XM9 out x vdd vdd sg13_lv_pmos) w=128u l=0.5u ng=32", r"\1 w=4u l=0.5u ng=1")),
-    Fault("cc_open", "lvs", "Cc's top plate strap removed in the layout"),
-    Fault("pair_spacing", "drc", "a spacing cut in the input pair's layout"),
-    Fault("short", "lvs", "two nets bridged by metal in the layout"),
-    Fault("spacing", "drc", "pair tile: two islands one grid step closer than Act.b", tile="pair"),
-    Fault("aabb", "check", "pair tile: the row drawn AABB where ABBA was asked", tile="pair"),
-    Fault("no_dummy", "check", "pair tile: the right-hand dummy left out", tile="pair"),
-    Fault("ring_open", "check", "pair tile: a 1 um gap cut in the guard ring", tile="pair"),
-    Fault("gate_strap", "lvs", "pair tile: one A gate's contact to its bar left out", tile="pair"),
-    Fault("cap_swap", "check", "cap tile: an A unit and a B unit exchanged, off the centroid", tile="cap"),
+    Fault("m9_shrunk", "cell", "second-stage M9 shrunk by 8, from 128u/32 fingers to 16u/4 fingers",
+          (r"(?m)^(XM9 out x vdd vdd sg13_lv_pmos) w=128u l=0.5u ng=32", r"\1 w=16u l=0.5u ng=4")),
+    Fault("cc_open", "layout", "Cc's top plate strap removed in the layout"),
+    Fault("pair_spacing", "layout", "a spacing cut in the input pair's layout"),
+    Fault("short", "layout", "two nets bridged by metal in the layout"),
+    Fault("spacing", "tile", "pair tile: two islands one grid step closer than Act.b", tile="pair"),
+    Fault("aabb", "tile", "pair tile: the row drawn AABB where ABBA was asked", tile="pair"),
+    Fault("no_dummy", "tile", "pair tile: the right-hand dummy left out", tile="pair"),
+    Fault("ring_open", "tile", "pair tile: a 1 um gap cut in the guard ring", tile="pair"),
+    Fault("gate_strap", "tile", "pair tile: one A gate's contact to its bar left out", tile="pair"),
+    Fault("cap_swap", "tile", "cap tile: an A unit and a B unit exchanged, off the centroid", tile="cap"),
 )
 
 # The tiles the tile faults are planted in: the issue's own examples, the pair as the op-amp's
@@ -45,13 +55,51 @@ REFERENCE_TILES = {
     "cap": lambda: place.cap(20e-15, 8, "1:1", True, capsize.side_for(20e-15), name="fault_cap"),
 }
 
-
 BUILD = REPO / "build"
+
+CAUGHT, WRONG, MISSED, NOT_PLANTED, NO_VERDICT = (
+    "caught", "caught by the wrong check", "NOT caught", "not planted", "no verdict")
 
 
 class FaultNotPlanted(RuntimeError):
     pass
 
+
+@dataclass(frozen=True)
+class Outcome:
+    """One check's verdict on a planted fault: fired True/False, or None when it gave no verdict."""
+    check: str
+    fired: bool | None
+    detail: str
+
+
+@dataclass
+class Verdict:
+    fault: Fault
+    own: str                 # the label of the fault's own check
+    status: str
+    reason: str
+    others: list[str] = field(default_factory=list)   # other checks that fired: "label: detail"
+
+    @property
+    def passed(self) -> bool:
+        return self.status == CAUGHT
+
+
+def judge(fault: Fault, own: str, outcomes: list[Outcome]) -> Verdict:
+    """The fault's verdict from every check's outcome; `own` must be among them."""
+    mine = next(o for o in outcomes if o.check == own)
+    others = [f"{o.check}: {o.detail}" for o in outcomes if o.check != own and o.fired]
+    if mine.fired is None:
+        return Verdict(fault, own, NO_VERDICT, f"{own} gave no verdict: {mine.detail}", others)
+    if mine.fired:
+        return Verdict(fault, own, CAUGHT, mine.detail, others)
+    if others:
+        return Verdict(fault, own, WRONG, f"{own} did not fire ({mine.detail})", others)
+    return Verdict(fault, own, MISSED, mine.detail, others)
+
+
+# ---------------------------------------------------------------- netlist faults, judged by ol
 
 def plant_netlist(fault: Fault, cell_text: str) -> str:
     pattern, repl = fault.edit
@@ -61,47 +109,186 @@ def plant_netlist(fault: Fault, cell_text: str) -> str:
     return text
 
 
-def spec_gate_caught(spec: Spec, fault: Fault, folder: Path, workers: int) -> tuple[bool, str]:
-    """Run ol on the faulty netlist at every corner, 27 C; caught when a binding row fails."""
-    folder.mkdir(parents=True, exist_ok=True)
-    dut = folder / "udamp_ota.spice"
-    dut.write_text(plant_netlist(fault, sim.CELL_NETLIST.read_text()))
-    points = sim.plan(spec, "ol", list(spec.corners), [27.0], dut)
-    results = sim.run_points(spec, points, folder / "runs", workers)
-    failures = report.gate_failures(report.records(spec, results), results)
-    return bool(failures), failures[0] if failures else "every binding row passed"
+def _where(r: sim.Result) -> str:
+    return f"{r.point.corner} {r.point.temp:g} C"
 
 
-def layout_gate_caught(fault: Fault, folder: Path) -> tuple[bool, str]:
-    """Caught only by a real verdict: a tool that crashed or wrote no report caught nothing."""
-    step = layout_flow.run_step(fault.gate, folder, fault=fault.name)
-    if not step.reported:
-        return False, f"gate gave no verdict: {step.detail}"
-    return (not step.passed), step.detail
+def row_outcome(spec: Spec, name: str, results: list[sim.Result]) -> Outcome:
+    """`row NAME`: fires when the row fails at some point; its worst point is the detail."""
+    row = spec.rows[name]
+    recs = [r for r in report.records(spec, results) if r.figure == name]
+    missing = [r for r in recs if r.value is None]
+    if missing or not recs:
+        return Outcome(f"row {name}", None, missing[0].note if missing else f"no {name} measured")
+    worst = report.worst_record(recs, row.sense)
+    text = (f"{name} {report.eng(worst.value, row.unit)} at {worst.corner} {worst.temp:g} C "
+            f"(limit {report.limit_text(row.op, row.limit, row.unit)})")
+    return Outcome(f"row {name}", not row.passes(worst.value), ("fails: " if not row.passes(worst.value)
+                                                              else "passes at every point, worst ") + text)
 
 
-def tile_gate_caught(spec: Spec, fault: Fault, folder: Path) -> tuple[bool, str]:
-    """The reference tile drawn with the fault, judged by the fault's gate alone."""
-    built = tile_flow.signoff(tile_flow.describe(REFERENCE_TILES[fault.tile](), folder), spec,
-                              gates=(fault.gate,), fault=fault.name)
-    drawn, *gate = built.steps
-    if not drawn.passed:
-        raise FaultNotPlanted(f"the tile was not drawn: {drawn.detail}")
-    if not gate[0].reported:
-        return False, f"gate gave no verdict: {gate[0].detail}"
-    return (not gate[0].passed), gate[0].detail.splitlines()[0]
+def fall_outcome(catch: FaultCatch, faulty: list[sim.Result], clean: list[sim.Result]) -> Outcome:
+    """`fall A+B`: fires when every named figure is lower than the unfaulted cell's at every point,
+    each by more than catch.by; the detail gives each figure's range of change."""
+    label = catch.label
+    ref = {(r.point.corner, r.point.temp): r.figures for r in clean}
+    changes: dict[str, list[tuple[float, str]]] = {n: [] for n in catch.names}
+    for r in faulty:
+        base = ref.get((r.point.corner, r.point.temp), {})
+        for name in catch.names:
+            if r.figures.get(name) is None or not base.get(name):
+                return Outcome(label, None, f"no {name} at {_where(r)} to compare")
+            changes[name].append((r.figures[name] / base[name] - 1, _where(r)))
+    if not faulty:
+        return Outcome(label, None, "no point ran")
+    # the smallest fall of each figure (the largest change) decides
+    least = {n: max(c) for n, c in changes.items()}
+    fired = all(change < -catch.by for change, _ in least.values())
+    parts = [f"{n} {min(c)[0] * 100:+.1f} .. {least[n][0] * 100:+.1f} %" for n, c in changes.items()]
+    needs = f"each below {-catch.by * 100:+g} % at all {len(faulty)} points"
+    return Outcome(label, fired, f"{', '.join(parts)} against the unfaulted cell ({needs})")
 
 
-def check(spec: Spec, fault: Fault, build: Path, workers: int) -> tuple[bool, str]:
-    folder = build / "faults" / fault.name
+def cell_points(spec: Spec, dut: Path) -> list[sim.Point]:
+    return sim.plan(spec, "ol", list(spec.corners), [spec.faults.temp], dut)
+
+
+def ol_runs(spec: Spec, dut: Path, folder: Path, workers: int) -> list[sim.Result]:
+    """ol at every corner at the faults' temperature, in a run folder of the DUT's own (a point's
+    folder is named by bench, corner and temperature alone)."""
+    return sim.run_points(spec, cell_points(spec, dut), folder / "runs", workers)
+
+
+def cell_verdicts(spec: Spec, chosen: list[Fault], build: Path, workers: int) -> list[Verdict]:
+    """The unfaulted cell, then each netlist fault, at every corner."""
+    if not chosen:
+        return []
+    folder = build / "faults"
+    clean = ol_runs(spec, sim.CELL_NETLIST, folder / "unfaulted", workers)
+    out = []
+    for fault in chosen:
+        catch = spec.faults.catch[fault.name]
+        try:
+            dut = folder / fault.name / "udamp_ota.spice"
+            dut.parent.mkdir(parents=True, exist_ok=True)
+            dut.write_text(plant_netlist(fault, sim.CELL_NETLIST.read_text()))
+        except FaultNotPlanted as e:
+            out.append(Verdict(fault, catch.label, NOT_PLANTED, str(e)))
+            continue
+        out.append(cell_verdict(spec, fault, ol_runs(spec, dut, dut.parent, workers), clean))
+    return out
+
+
+def cell_verdict(spec: Spec, fault: Fault, faulty: list[sim.Result], clean: list[sim.Result]) -> Verdict:
+    """The fault's own check beside every binding row of ol (each row a check of its own)."""
+    catch = spec.faults.catch[fault.name]
+    errors = [f"{_where(r)}: {r.error}" for r in faulty if r.error]
+    if errors:
+        return Verdict(fault, catch.label, NO_VERDICT, f"ol did not run: {errors[0]}")
+    rows = [r.name for r in spec.rows_of("ol") if r.kind == "binding"]
+    outcomes = [row_outcome(spec, name, faulty) for name in rows if f"row {name}" != catch.label]
+    own = fall_outcome(catch, faulty, clean) if catch.check == "fall" else row_outcome(spec, catch.names[0], faulty)
+    return judge(fault, catch.label, [own, *outcomes])
+
+
+# ---------------------------------------------------------------- layout checks
+
+def drc_outcomes(catch: FaultCatch, folder: Path) -> list[Outcome]:
+    """`drc RULE` for the fault's own rules (when it has any) and `drc` for every other rule."""
+    own_rules = catch.names if catch.check == "drc" else ()
     try:
-        if fault.tile:
-            return tile_gate_caught(spec, fault, folder)
-        if fault.gate == "spec":
-            return spec_gate_caught(spec, fault, folder, workers)
-        return layout_gate_caught(fault, folder)
-    except FaultNotPlanted as e:
-        return False, f"not planted: {e}"
+        counts = layout_checks.drc_violations(layout_checks.find_full_lyrdb(folder / "drc"))
+    except layout_checks.InputError as e:
+        return [Outcome(catch.label if own_rules else "drc", None, f"no DRC report: {e}")]
+    outcomes = [Outcome(f"drc {rule}", counts.get(rule, 0) > 0, f"{rule} x{counts.get(rule, 0)}")
+                for rule in own_rules]
+    rest = {r: n for r, n in counts.items() if r not in own_rules}
+    outcomes.append(Outcome("drc", bool(rest), ", ".join(f"{r} x{n}" for r, n in sorted(rest.items()))
+                            or "no other rule flagged"))
+    return outcomes
+
+
+def lvs_outcome(folder: Path) -> Outcome:
+    step = layout_flow.judge_lvs(folder)
+    # paths relative to the checkout: the faults table reads the same on any machine
+    detail = step.detail.replace(f"{REPO}/", "")
+    return Outcome("lvs", None if not step.reported else not step.passed, detail)
+
+
+def layout_verdict(spec: Spec, fault: Fault, build: Path) -> Verdict:
+    """The op-amp's layout drawn with the fault, then its DRC and its LVS (one after the other: both
+    make targets redraw a stale GDS in the same folder)."""
+    catch = spec.faults.catch[fault.name]
+    folder = build / "faults" / fault.name
+    layout_flow.make("drc", folder, fault.name)
+    if not (folder / f"{layout_flow.CELL}.gds").is_file():
+        return Verdict(fault, catch.label, NOT_PLANTED, "the layout was not drawn with the fault")
+    layout_flow.make("lvs", folder, fault.name)
+    return judge(fault, catch.label, [*drc_outcomes(catch, folder), lvs_outcome(folder)])
+
+
+def geometry_outcomes(catch: FaultCatch, built: tile_flow.Built, spec: Spec, fault: str) -> list[Outcome]:
+    own = catch.names if catch.check == "geometry" else ()
+    try:
+        checks = tile_flow.geometry_checks(built, spec, fault)
+    except geometry.FactsError as e:
+        return [Outcome(catch.label if own else "geometry", None, str(e))]
+    outcomes = [Outcome(f"geometry {c.name}", not c.passed, c.detail) for c in checks if c.name in own]
+    missing = [n for n in own if n not in {c.name for c in checks}]
+    outcomes += [Outcome(f"geometry {n}", None, f"the tile has no {n} check") for n in missing]
+    rest = [c for c in checks if c.name not in own and not c.passed]
+    outcomes.append(Outcome("geometry", bool(rest), "; ".join(f"{c.name}: {c.detail}" for c in rest)
+                            or "every other check passed"))
+    return outcomes
+
+
+def tile_verdict(spec: Spec, fault: Fault, build: Path) -> Verdict:
+    """The reference tile drawn with the fault; its DRC, LVS and geometric check side by side."""
+    catch = spec.faults.catch[fault.name]
+    built = tile_flow.describe(REFERENCE_TILES[fault.tile](), build / "faults" / fault.name)
+    drawn = tile_flow.draw(built, fault.name)
+    if not drawn.passed:
+        return Verdict(fault, catch.label, NOT_PLANTED, f"the tile was not drawn: {drawn.detail}")
+    def drc() -> list[Outcome]:
+        tile_flow.run_drc(built, fault.name)
+        return drc_outcomes(catch, built.folder)
+
+    def lvs() -> list[Outcome]:
+        tile_flow.run_lvs(built, fault.name)
+        return [lvs_outcome(built.folder)]
+
+    def check() -> list[Outcome]:
+        return geometry_outcomes(catch, built, spec, fault.name)
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        outcomes = [o for job in [pool.submit(f) for f in (drc, lvs, check)] for o in job.result()]
+    return judge(fault, catch.label, outcomes)
+
+
+def _progress(v: Verdict) -> Verdict:
+    print(f"[faults] {v.fault.name}: {v.status} ({v.reason})", file=sys.stderr, flush=True)
+    return v
+
+
+def verdicts(spec: Spec, chosen: list[Fault], build: Path, workers: int) -> list[Verdict]:
+    """Every chosen fault's verdict, in the order asked; a line on stderr as each is known."""
+    cells = cell_verdicts(spec, [f for f in chosen if f.kind == "cell"], build, workers)
+    out = {v.fault.name: _progress(v) for v in cells}
+    for fault in chosen:
+        if fault.kind == "layout":
+            out[fault.name] = _progress(layout_verdict(spec, fault, build))
+        elif fault.kind == "tile":
+            out[fault.name] = _progress(tile_verdict(spec, fault, build))
+    return [out[f.name] for f in chosen]
+
+
+def table(verdicts_: list[Verdict]) -> str:
+    head = f"{'fault':<13} {'own check':<19} {'verdict':<26} reason"
+    lines = [head, "-" * len(head)]
+    for v in verdicts_:
+        lines.append(f"{v.fault.name:<13} {v.own:<19} {v.status:<26} {v.reason}")
+        lines += [f"{'':<13} {'':<19} {'also fired:':<26} {o}" for o in v.others]
+    return "\n".join(lines)
 
 
 def select(names: list[str] | None) -> list[Fault]:
@@ -112,4 +299,3 @@ def select(names: list[str] | None) -> list[Fault]:
     if unknown:
         raise ValueError(f"unknown fault {unknown}; faults: {', '.join(known)}")
     return [known[n] for n in names]
-

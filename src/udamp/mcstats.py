@@ -270,3 +270,32 @@ def pelgrom_table(ops: dict[str, DeviceOp], terms: list[Term], mc_sigma_v: float
     lines += [f"{'Pelgrom':<17} {total:>10.3e}", f"{'Monte Carlo':<17} {mc_sigma_v:>10.3e}",
               f"estimate / Monte Carlo {ratio:.3f}: {verdict} (within {100 * tol:g} %)"]
     return "\n".join(lines)
+
+
+# Two Monte Carlo runs over independent draws agree only as far as their sample counts allow. This
+# many standard deviations of the sampling spread is the band: a pair of honest runs falls outside
+# it about 3 times in 1000.
+SAMPLING_SIGMAS = 3.0
+
+
+def sigma_ratio_tol(n: int) -> float:
+    """The largest |ln(s2/s1)| two sample standard deviations of n samples each, drawn independently
+    from one population, are held to. ln s has a sampling spread of about 1/sqrt(2(n - 1)), so the
+    difference of two has 1/sqrt(n - 1); SAMPLING_SIGMAS of it is 0.557 at n = 30, inside ln 2
+    (0.693): a pair a factor of 2 apart fails. (A run whose sigma is truly doubled still lands
+    inside the band now and then: ln 2 is only 0.73 sampling spreads past it at n = 30.)"""
+    if n < 2:
+        raise ValueError(f"{n} sample(s); a sigma needs at least 2")
+    return SAMPLING_SIGMAS / math.sqrt(n - 1)
+
+
+def sigmas_agree(s1: float, s2: float, n: int) -> bool:
+    """Two sample sigmas over n independent draws each agree within what sampling explains."""
+    return s1 > 0 and s2 > 0 and abs(math.log(s2 / s1)) <= sigma_ratio_tol(n)
+
+
+def means_agree(m1: float, s1: float, m2: float, s2: float, n: int) -> bool:
+    """Two sample means over n independent draws each agree within what sampling explains: their
+    difference has a spread of sqrt((s1^2 + s2^2)/n). A mean smaller than about that spread (a cell
+    with no systematic offset) cannot be told from twice itself by any pair of such runs."""
+    return abs(m2 - m1) <= SAMPLING_SIGMAS * math.sqrt((s1 ** 2 + s2 ** 2) / n)

@@ -44,6 +44,7 @@ class Device:
 
 @dataclass
 class Netlist:
+    name: str = ""   # the .subckt's name, "" when the netlist has none
     ports: list[str] = field(default_factory=list)
     devices: list[Device] = field(default_factory=list)
     parasitics: list[list[str]] = field(default_factory=list)   # R and C lines as tokens
@@ -65,6 +66,7 @@ def parse(text: str) -> Netlist:
         head = tokens[0]
         if head == ".subckt":
             subckts += 1
+            net.name = tokens[1] if len(tokens) > 1 else ""
             net.ports = [t for t in tokens[2:] if "=" not in t]
         elif head[0] == "x":
             net.devices.append(parse_device(tokens))
@@ -151,7 +153,11 @@ def summary(text: str) -> dict:
 
 
 def summary_line(path: Path) -> str:
-    s = summary(Path(path).read_text())
+    return describe(summary(Path(path).read_text()))
+
+
+def describe(s: dict) -> str:
+    """One line of a summary(): devices by model, R and C counts, total C."""
     devs = ", ".join(f"{k} {v}" for k, v in sorted(s["devices"].items()))
     return (f"{sum(s['devices'].values())} devices ({devs}), {s['parasitic_r']} R, "
             f"{s['parasitic_c']} C, {s['parasitic_c_total_f'] * 1e15:.1f} fF total C")

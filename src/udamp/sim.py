@@ -49,7 +49,7 @@ ERROR_LINE = re.compile(r"^\s*error\b\W*(.+?)\s*$", re.I | re.M)
 # what ngspice prints when a bench's `stop after $&tran_points` cuts an analysis short: measures on
 # the cut waveform still print figures, so none of that run's figures is taken
 BUDGET_MET = re.compile(r"condition met: stop\s+after\b")
-# The longest bench (30-sample Monte Carlo) takes about 10 s; 600 s means ngspice hangs.
+# The longest bench (30-sample Monte Carlo) takes seconds to tens of seconds; 600 s means ngspice hangs.
 NGSPICE_TIMEOUT_S = 600
 
 

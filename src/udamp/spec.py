@@ -137,6 +137,40 @@ class Lab3:
     pelgrom_tol: float
 
 
+# How a planted fault must be caught: `row` (the named spec rows fail), `fall` (each named figure
+# lower than the unfaulted cell's at every point, by more than `by`), `lvs` (a mismatch), `drc` (a
+# violation of each named rule), `geometry` (the named geometric checks of a tile fail).
+FAULT_CHECKS = ("row", "fall", "lvs", "drc", "geometry")
+
+
+@dataclass(frozen=True)
+class FaultCatch:
+    check: str
+    names: tuple[str, ...] = ()
+    by: float = 0.0
+
+    @property
+    def label(self) -> str:
+        """The check as the faults table names it: `row pm_deg`, `fall ugb_hz+pm_deg`, `lvs`."""
+        return " ".join([self.check, "+".join(self.names)]).strip()
+
+
+@dataclass(frozen=True)
+class Faults:
+    temp: float                       # the netlist faults run ol at every corner at this temperature
+    catch: dict[str, FaultCatch]      # fault name -> the check that must catch it
+
+
+@dataclass(frozen=True)
+class Layout:
+    """What the layout's sign-off steps hold the layout to beyond the tools' own verdicts."""
+    pex_c_density_f_per_um2: tuple[float, float]   # total extracted C per um2 of boundary: [low, high]
+
+    def c_density_ok(self, density: float) -> bool:
+        lo, hi = self.pex_c_density_f_per_um2
+        return lo <= density <= hi
+
+
 @dataclass(frozen=True)
 class Spec:
     cell: str
@@ -160,6 +194,8 @@ class Spec:
     grading: Grading
     tiles: Tiles
     lab3: Lab3
+    layout: Layout
+    faults: Faults
 
     def bench_conditions(self) -> dict[str, float]:
         """What every bench's setup gives: the global conditions, each row's own and the lab 3
@@ -301,10 +337,39 @@ def _check_names(spec: Spec, path: Path) -> None:
         seen |= set(names)
 
 
+def _layout(d: dict) -> Layout:
+    bounds = d["pex_c_density_f_per_um2"]
+    if not (isinstance(bounds, list) and len(bounds) == 2 and all(isinstance(v, (int, float)) for v in bounds)
+            and 0 < bounds[0] < bounds[1]):
+        raise SpecError(f"layout pex_c_density_f_per_um2: [low, high] with 0 < low < high, not {bounds!r}")
+    return Layout((float(bounds[0]), float(bounds[1])))
+
+
 def _lab3(d: dict) -> Lab3:
     lo, hi = (float(v) for v in d["overshoot_pm_range_deg"])
     return Lab3({k: float(v) for k, v in d["conditions"].items()}, tuple(float(v) for v in d["rz_scales"]),
                 float(d["rz_temp"]), float(d["overshoot_pm_tol_deg"]), (lo, hi), float(d["pelgrom_tol"]))
+
+
+def _fault_catch(name: str, d: dict, rows: dict[str, Row]) -> FaultCatch:
+    unknown = set(d) - {"check", "names", "by"}
+    if unknown:
+        raise SpecError(f"fault {name}: unknown keys {sorted(unknown)}")
+    catch = FaultCatch(str(d["check"]), tuple(str(n) for n in d.get("names", ())), float(d.get("by", 0.0)))
+    if catch.check not in FAULT_CHECKS:
+        raise SpecError(f"fault {name}: check {catch.check!r} is none of {', '.join(FAULT_CHECKS)}")
+    needs_names = catch.check in ("row", "fall", "drc", "geometry")
+    if needs_names != bool(catch.names):
+        raise SpecError(f"fault {name}: a {catch.check} check {'names' if needs_names else 'takes no'} names")
+    if catch.check in ("row", "fall") and not set(catch.names) <= set(rows):
+        raise SpecError(f"fault {name}: {sorted(set(catch.names) - set(rows))} are no rows of the spec")
+    if (catch.check == "fall") != (0 < catch.by < 1):
+        raise SpecError(f"fault {name}: `by` is a fall between 0 and 1, for a fall check only")
+    return catch
+
+
+def _faults(d: dict, rows: dict[str, Row]) -> Faults:
+    return Faults(float(d["temp"]), {n: _fault_catch(n, c, rows) for n, c in d["catch"].items()})
 
 
 def _check_corners(spec: Spec, path: Path) -> None:
@@ -348,6 +413,8 @@ def load(path: Path = SPEC_PATH) -> Spec:
             grading=_grading(d["grading"]),
             tiles=Tiles(**{k: float(v) for k, v in d["tiles"].items()}),
             lab3=_lab3(d["lab3"]),
+            layout=_layout(d["layout"]),
+            faults=_faults(d["faults"], rows),
         )
     except (KeyError, TypeError) as e:
         raise SpecError(f"spec file {path}: missing or malformed entry {e}") from e

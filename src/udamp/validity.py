@@ -67,7 +67,7 @@ RULES: dict[str, tuple[Rule, tuple[str, ...] | None]] = {
     "ol_mc": (samples_linear, ("offset_v", "supply_current_a", "gain_db", "ugb_hz", "pm_deg")),
     # a latched follower's operating point is not the amplifier's: no gm, Id to estimate with
     "pelgrom_op": (follows, None),
-    # a latched follower's "step" is no step response (a latched cell read -475 % of overshoot)
+    # a latched follower's "step" is no step response (a latched cell read a large negative overshoot)
     "step": (follows, None),
 }
 

@@ -1,6 +1,7 @@
 """`udamp hand lab1`: a design's lab-1 quantities three ways. hand: the derived expressions with
 the long-channel parameters of the characterisation table; hand_op: the same expressions with the
-simulator's own gm, gds and capacitances (TSEK37 section 7.7); sim: the simulation itself."""
+simulator's own gm, gds and capacitances (TSEK37 section 7.7); sim: the simulation itself, and for
+gm and gds each device alone at the bias the simulation gave it, its DC current differenced."""
 from __future__ import annotations
 
 import math
@@ -9,12 +10,21 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import char, design as designmod, lab1_netlist, sim
+from ..design import NMOS, PMOS
 from ..kit import KitError
+from ..layout_checks import InputError, Instance, spice_number
 from ..spec import Spec
 from . import derive, measured
 from .evaluate import SPLIT3_MIN, SPLIT_MIN, ApproxCheck, SmallSignal, approximation_checks, evaluate
 
 BENCH = "hand_lab1"
+# each device whose gm and gds the table reports, alone at its bias: one run per NMOS-PMOS pair
+# (the bench holds one of each), the first stage's and the output stage's
+LONE_MOS = "lone_mos_bias"
+LONE_PAIRS = (("m1", "m3"), ("m7", "m9"))
+# the lone device must carry the circuit's current this closely, or it is not at the circuit's
+# bias: the bias voltages pass as six digits, which moves Id by well under 1e-4 even at gm/Id 30
+LONE_IDS_REL = 1e-3
 CORNER, TEMP = "typ", 27.0
 # name -> unit, in the order the table prints them
 QUANTITIES = {
@@ -49,6 +59,7 @@ class Lab1:
     hand_op: dict[str, float]
     sim: dict[str, float]
     realized: dict[str, float]            # rz_ohm, cc_f of the lone devices
+    lone: dict[str, float]                # gm_m1, gds_m1, ids_m1, ... of each MOS alone at its bias
     gm_over_id_sim: dict[str, float]
     split: bool
     checks: list[ApproxCheck]
@@ -111,18 +122,57 @@ def simulate(spec: Spec, d: designmod.Design, run_root: Path, workers: int) -> t
     return result, realized, netlist
 
 
+def _lone_overrides(kind: str, inst: Instance, at: dict[str, float]) -> dict[str, float]:
+    """One slot of the lone_mos_bias bench (kind "nmos" or "pmos"): the instance's W, L, ng as
+    the netlist writes them and its terminal voltages at the operating point."""
+    try:
+        sizes = {k: spice_number(inst.params.get(k, "1" if k == "ng" else "")) for k in ("w", "l", "ng")}
+    except InputError as e:
+        raise measured.MeasureError(f"{inst.name}: no plain w, l, ng ({e}); the lone device cannot copy it") from e
+    return {f"{kind}_{k}": v for k, v in (sizes | at).items()}
+
+
+def lone_mos(spec: Spec, figs: dict[str, float], netlist: Path, run_root: Path, workers: int) -> dict[str, float]:
+    """gm_m<n>, gds_m<n>, ids_m<n> of M1, M3, M7 and M9, each alone (lone_mos_bias) with its W, L
+    and ng in the netlist, at the terminal voltages the hand_lab1 operating point gave it."""
+    cell = lab1_netlist.read_cell(netlist).instances
+    slots = (("nmos", NMOS), ("pmos", PMOS))
+    points = []
+    for pair in LONE_PAIRS:
+        overrides = {}
+        for dev, (kind, model) in zip(pair, slots):
+            inst = cell[f"X{dev.upper()}"]
+            if inst.model != model:
+                raise measured.MeasureError(f"{netlist}: {inst.name} is a {inst.model}, not the {model} "
+                                            f"the {LONE_MOS} bench holds for it")
+            overrides |= _lone_overrides(kind, inst, measured.bias(figs, dev))
+        points += sim.plan(spec, LONE_MOS, [CORNER], [TEMP], netlist, overrides)
+    out = {}
+    for pair, r in zip(LONE_PAIRS, sim.run_points(spec, points, run_root, workers)):
+        names = {f"{q}_{dev}": f"{kind}_{q}_{unit}" for dev, (kind, _) in zip(pair, slots)
+                 for q, unit in (("gm", "s"), ("gds", "s"), ("ids", "a"))}
+        missing = [f for f in names.values() if f not in r.figures]
+        if r.error or missing:
+            devs = " and ".join(dev.upper() for dev in pair)
+            raise measured.MeasureError(f"the {LONE_MOS} bench gave no {', '.join(missing) or 'figure'} for "
+                                        f"{devs}: {r.error or f'see {r.folder}'}")
+        out |= {name: r.figures[f] for name, f in names.items()}
+    return out
+
+
 def run(spec: Spec, d: designmod.Design, run_root: Path, workers: int = 2,
         table: char.Table | None = None) -> Lab1:
     devs = devices(d, table or char.load())
     hand_ss = hand_small_signal(d, devs)
     result, realized, netlist = simulate(spec, d, run_root, workers)
     figs = result.figures
+    lone = lone_mos(spec, figs, netlist, run_root / "lone", workers)
     op_ss = measured.hand_op_small_signal(figs, d.cl, realized["cc_f"], realized["rz_ohm"])
     w, h = measured.read_sweep(result.folder)
     pz = measured.pole_zero(w, h, measured.need(figs, "wu_rad_per_s"))
     split, checks = approximation_checks(op_ss)
-    lab = Lab1(d, devs, hand_ss, op_ss, evaluate(hand_ss), evaluate(op_ss), measured.sim_quantities(figs, pz),
-               realized, measured.gm_over_id(figs), split, checks, pz, netlist, result.folder)
+    lab = Lab1(d, devs, hand_ss, op_ss, evaluate(hand_ss), evaluate(op_ss), measured.sim_quantities(figs, pz, lone),
+               realized, lone, measured.gm_over_id(figs), split, checks, pz, netlist, result.folder)
     lab.agrees = {n: hand_op_agrees(spec, n, lab.hand_op[n], lab.sim[n]) for n in QUANTITIES}
     lab.warnings = _warnings(spec, lab, figs)
     return lab
@@ -136,6 +186,17 @@ def hand_op_agrees(spec: Spec, name: str, hand_op: float, simulated: float) -> b
     if name in spec.hand_op_db:
         return abs(20 * math.log10(hand_op / simulated)) <= spec.hand_op_db[name]
     return abs(hand_op / simulated - 1) <= spec.hand_op_rel[name]
+
+
+def off_bias(lone: dict[str, float], figs: dict[str, float]) -> list[str]:
+    """A warning for each device whose lone copy does not carry the circuit's current."""
+    out = []
+    for dev in (dev for pair in LONE_PAIRS for dev in pair):
+        alone, within = lone[f"ids_{dev}"], abs(measured.need(figs, f"op_{dev}_ids"))
+        if not abs(alone / within - 1) <= LONE_IDS_REL:
+            out.append(f"{dev.upper()} alone at its terminal voltages carries {alone:.4g} A, in the circuit "
+                       f"{within:.4g} A: the sim column's gm and gds of it are not at the circuit's bias")
+    return out
 
 
 def _warnings(spec: Spec, lab: Lab1, figs: dict[str, float]) -> list[str]:
@@ -153,6 +214,7 @@ def _warnings(spec: Spec, lab: Lab1, figs: dict[str, float]) -> list[str]:
     if not 1 / ONE_POLE_MAX <= beside <= ONE_POLE_MAX:
         out.append(f"the zero ({q['wz']:.3g} rad/s) and wp2 ({q['wp2']:.3g} rad/s) change |A| at wu = {q['wu']:.3g} "
                    f"rad/s by {beside:.2f} x: eq. 20's one-pole view (and so eq. 21) does not hold")
+    out += off_bias(lab.lone, figs)
     if lab.design.rz < q["rz_lhp"]:
         out.append(f"Rz = {lab.design.rz:.4g} ohm is below 1/gm9 = {q['rz_lhp']:.4g} ohm (eq. 18): "
                    "the zero is in the right half plane")

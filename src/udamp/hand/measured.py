@@ -1,7 +1,8 @@
 """What the simulator says, read from the hand_lab1 bench's figures: the small-signal values for
 the manual's section 7.7 way ("hand_op": the expressions fed with the simulator's own gm, gds and
 capacitances) and the simulated quantities themselves (gains from the AC sweep at 1 Hz, poles and
-zeros from a rational fit of the whole open-loop sweep)."""
+zeros from a rational fit of the whole open-loop sweep, gm and gds from each device alone at its
+bias: the lone_mos_bias bench's differences of DC currents)."""
 from __future__ import annotations
 
 import math
@@ -93,8 +94,15 @@ def pole_zero(w: np.ndarray, h: np.ndarray, wu: float) -> PoleZero:
     return PoleZero(sorted(poles, key=abs), sorted(zeros, key=abs), doublets, fit)
 
 
-def sim_quantities(figs: dict[str, float], pz: PoleZero) -> dict[str, float]:
-    out = {f"{p}_m{n}": _op(figs, f"m{n}", p) for n in (1, 3, 7, 9) for p in ("gm", "gds")}
+def bias(figs: dict[str, float], dev: str) -> dict[str, float]:
+    """A device's vgs, vds and vsb at the operating point, as its model reports them (signed, in
+    the NMOS sense)."""
+    return {p: need(figs, f"op_{dev}_{p}") for p in ("vgs", "vds", "vsb")}
+
+
+def sim_quantities(figs: dict[str, float], pz: PoleZero, lone: dict[str, float]) -> dict[str, float]:
+    """lone: gm_m<n> and gds_m<n> of each device alone at its bias (udamp.hand.lab1.lone_mos)."""
+    out = {f"{p}_m{n}": lone[f"{p}_m{n}"] for n in (1, 3, 7, 9) for p in ("gm", "gds")}
     out |= {name: need(figs, f"{name}_v_per_v") for name in ("a1", "a2", "a0")}
     out["wp1"] = abs(pz.poles[0])
     out["wp2"] = abs(pz.poles[1]) if len(pz.poles) > 1 else math.nan

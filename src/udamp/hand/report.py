@@ -115,8 +115,9 @@ def text(lab: Lab1) -> str:
     pz = lab.pz
     blocks = [design_line(lab), expressions(lab), elements(lab), "",
               "Hand (long-channel), hand_op (the same expressions with the simulator's gm, gds and "
-              f"capacitances), sim ({CORNER}, {TEMP:g} C); hand_op agrees with sim within 1.5 dB on a "
-              "gain, 25 % on a frequency (the spec's hand_op_tolerance):",
+              f"capacitances), sim ({CORNER}, {TEMP:g} C; gm and gds of each device alone at its bias, "
+              "from differences of its DC drain current); hand_op agrees with sim within 1.5 dB on a "
+              "gain, 25 % on a frequency, 1 % on gm and gds (the spec's hand_op_tolerance):",
               table(lab), "", rz_criteria(lab), gm_over_id(lab),
               f"sim poles and zero: a rational fit of order {pz.fit.order} to the open-loop sweep "
               f"({pz.fit.rel_rms:.2%} rms); {len(pz.doublets)} pole-zero doublet(s) cancelled",

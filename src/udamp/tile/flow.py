@@ -64,24 +64,37 @@ def draw(built: Built, fault: str = "none") -> Step:
     return Step("gds", True, f"{built.size_um[0]:.2f} x {built.size_um[1]:.2f} um")
 
 
-def drc(built: Built, spec: Spec, fault: str) -> Step:
+def run_drc(built: Built, fault: str) -> None:
     _make("tile-drc", built, fault)
+
+
+def run_lvs(built: Built, fault: str) -> None:
+    _make("tile-lvs", built, fault)
+
+
+def drc(built: Built, spec: Spec, fault: str) -> Step:
+    run_drc(built, fault)
     return layout_flow.judge_drc(built.folder)
 
 
 def lvs(built: Built, spec: Spec, fault: str) -> Step:
-    _make("tile-lvs", built, fault)
+    run_lvs(built, fault)
     return layout_flow.judge_lvs(built.folder)
 
 
-def check(built: Built, spec: Spec, fault: str) -> Step:
-    """The geometric check: facts read back from the GDS, judged against the request."""
+def geometry_checks(built: Built, spec: Spec, fault: str) -> list[geometry.Check]:
+    """Facts read back from the GDS, judged against the request; FactsError when there are none."""
     _make("tile-check", built, fault)
+    facts = geometry.read_facts(built.folder / "geometry.json")
+    return geometry.check(built.tile, facts, spec.tiles.centroid_tol_um)
+
+
+def check(built: Built, spec: Spec, fault: str) -> Step:
+    """The geometric check as one step: every check's detail, the failed ones alone when any fail."""
     try:
-        facts = geometry.read_facts(built.folder / "geometry.json")
+        checks = geometry_checks(built, spec, fault)
     except geometry.FactsError as e:
         return Step("check", False, str(e), reported=False)
-    checks = geometry.check(built.tile, facts, spec.tiles.centroid_tol_um)
     failed = [c for c in checks if not c.passed]
     detail = "\n       ".join(f"{c.name}: {c.detail}" for c in (failed or checks))
     return Step("check", not failed, detail)

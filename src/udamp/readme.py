@@ -1,0 +1,163 @@
+"""README.md's measured figures, written from CI's reports (build/ci/*.txt).
+
+Each block of the README between `<!-- figures: NAME -->` and `<!-- /figures -->` is rewritten as
+a verbatim excerpt of one report, in a code block: the README holds no figure a run did not print,
+and no second parser of the numbers exists. The excerpts leave out whatever varies from machine to
+machine or run to run (run times, folder names); one that would carry such text is an error.
+
+    python -m udamp.readme --run build/ci [--readme README.md] [--check]
+
+--check rewrites nothing: it prints the diff and exits 1 when the README differs from what the
+reports give. A missing report, an unknown block or an unbalanced marker is an error (exit 2).
+"""
+from __future__ import annotations
+
+import argparse
+import difflib
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[2]
+OPEN = re.compile(r"^<!-- figures: (?P<name>[\w-]+) -->$")
+CLOSE = "<!-- /figures -->"
+MARKER = re.compile(r"<!--\s*/?\s*figures\b")   # any line that looks like a marker must be one exactly
+
+
+class ReadmeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Excerpt:
+    """Lines of one report: from the first line matching `start` up to (not including) the first
+    later line matching `stop` (a blank line by default), the lines matching `drop` left out, and
+    every match of `trim` cut from the lines kept."""
+    report: str
+    start: str
+    stop: str = r"^\s*$"
+    drop: str | None = None
+    trim: str | None = None
+
+
+# A sign-off step's detail names the run folder of its log; the figures beside it stay.
+_LOG_PATH = r" \((?:/|build/|runs/)[^()]*\)"
+
+BLOCKS = {
+    # lab 3: the worst case of each row over the 15 points, and where
+    "lab3-worst": Excerpt("lab3_suite.txt", r"^== worst case of each row$", r"^== "),
+    # the Monte Carlo statistics and the Pelgrom cross-check at typ 27 C
+    "lab3-mc-typ": Excerpt("lab3_suite.txt", r"^-- typ 27 C$", r"^(-- |== )"),
+    # the Rz sweep at typ 27 C
+    "lab3-rz-typ": Excerpt("lab3_suite.txt", r"^Rz sweep at typ 27 C "),
+    # sign-off: the steps, and ol before and after extraction at the post-layout points
+    "signoff-steps": Excerpt("signoff.txt", r"^step\s+result\s", trim=_LOG_PATH),
+    "signoff-ol": Excerpt("signoff.txt", r"^figure\s+corner\s"),
+    # lab 1: the table of hand, hand_op and sim; then the Rz criteria, the simulated gm/Id, the fit
+    # behind the sim poles and zero, the first stage's CMRR (up to the line naming the run folder)
+    "lab1-table": Excerpt("hand_lab1.txt", r"^quantity\s"),
+    "lab1-rz": Excerpt("hand_lab1.txt", r"^Rz = .*\(the lone rppd", r"^netlist: "),
+    # udamp faults: each fault, its own check, the verdict and that check's reason
+    "faults": Excerpt("zz_faults.txt", r"^fault\s+own check\s"),
+}
+
+# What writes each report (the error for a missing one names it).
+WRITERS = {
+    "lab3_suite.txt": "tests/test_flow.py (make test)",
+    "signoff.txt": "tests/test_flow.py (make test)",
+    "hand_lab1.txt": "tests/test_hand.py (make test)",
+    "zz_faults.txt": "tests/test_flow.py (make test)",
+}
+
+# Text that differs from run to run or machine to machine: an absolute path, a run folder's
+# stamp, a date, a wall time.
+VOLATILE = re.compile(r"(?:^|[\s(=])/[\w.-]+/|\d{8}-\d{6}|\b20\d\d-\d\d-\d\d\b|\bwall\b")
+
+
+def excerpt(text: str, ex: Excerpt, where: str) -> str:
+    lines = text.splitlines()
+    first = next((i for i, line in enumerate(lines) if re.search(ex.start, line)), None)
+    if first is None:
+        raise ReadmeError(f"{where}: no line matches {ex.start!r}")
+    end = next((i for i in range(first + 1, len(lines)) if re.search(ex.stop, lines[i])), len(lines))
+    kept = [line for line in lines[first:end] if not (ex.drop and re.search(ex.drop, line))]
+    if ex.trim:
+        kept = [re.sub(ex.trim, "", line) for line in kept]
+    return "\n".join(line.rstrip() for line in kept).strip("\n")
+
+
+def block_text(name: str, run: Path, blocks: dict[str, Excerpt]) -> str:
+    if name not in blocks:
+        raise ReadmeError(f"unknown figures block {name!r} (known: {', '.join(sorted(blocks))})")
+    ex = blocks[name]
+    path = run / ex.report
+    if not path.is_file():
+        writer = WRITERS.get(ex.report)
+        raise ReadmeError(f"block {name}: report {path} is missing" + (f"; {writer} writes it" if writer else ""))
+    body = excerpt(path.read_text(), ex, f"block {name}: {path}")
+    for line in body.splitlines():
+        if VOLATILE.search(line):
+            raise ReadmeError(f"block {name}: a line of {path} varies from run to run: {line.strip()!r}")
+    return f"```\n{body}\n```"
+
+
+def render(readme: str, run: Path, blocks: dict[str, Excerpt] = BLOCKS) -> str:
+    """The README with every figures block rewritten from the reports in `run`; text outside the
+    markers is kept as it is."""
+    out, inside = [], None
+    for n, line in enumerate(readme.splitlines(keepends=True), 1):
+        bare = line.rstrip("\r\n")
+        opening = OPEN.match(bare)
+        if opening:
+            if inside:
+                raise ReadmeError(f"line {n}: block {opening['name']} opens inside block {inside}")
+            inside = opening["name"]
+            out += [line, block_text(inside, run, blocks) + "\n"]
+        elif bare == CLOSE:
+            if not inside:
+                raise ReadmeError(f"line {n}: {CLOSE} closes no block")
+            inside = None
+            out.append(line)
+        elif MARKER.search(bare):
+            raise ReadmeError(f"line {n}: not a figures marker as written: {bare.strip()!r} "
+                              f"(a block opens with '<!-- figures: NAME -->' and closes with '{CLOSE}', "
+                              f"each alone on its line)")
+        elif not inside:
+            out.append(line)
+    if inside:
+        raise ReadmeError(f"block {inside} is not closed ({CLOSE})")
+    return "".join(out)
+
+
+def diff(old: str, new: str, name: str) -> str:
+    return "".join(difflib.unified_diff(old.splitlines(keepends=True), new.splitlines(keepends=True),
+                                        f"{name} (committed)", f"{name} (from the reports)"))
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m udamp.readme", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--run", type=Path, default=REPO / "build" / "ci", help="the CI run folder holding the reports")
+    ap.add_argument("--readme", type=Path, default=REPO / "README.md")
+    ap.add_argument("--check", action="store_true", help="write nothing; print the diff, exit 1 if it differs")
+    args = ap.parse_args(argv)
+    old = args.readme.read_text()
+    try:
+        new = render(old, args.run, BLOCKS)
+    except ReadmeError as e:
+        print(f"udamp.readme: {e}", file=sys.stderr)
+        return 2
+    if args.check:
+        if new != old:
+            print(diff(old, new, args.readme.name) + f"\n{args.readme} differs from the reports in {args.run}: "
+                  f"make readme CI_RUN={args.run}")
+            return 1
+        return 0
+    if new != old:
+        args.readme.write_text(new)
+    print(f"{args.readme}: {'rewritten' if new != old else 'unchanged'} from {args.run}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -28,13 +28,14 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 | both | each invocation runs in a folder of its own, `runs/<lab3 or BENCH>-<date>-<time>-<random>/` (printed first), one sub-folder per point, so two runs at once never meet; a `--dut` netlist is checked as a hand-in is (below; `--extracted` also allows an extraction's parasitic R and C) and the invocation's own normalised copy of it is simulated, never the file; `--vdd` other than the spec's 1.2 V is information (`typ@1.08V`: the brief's rows hold at 1.2 V); a supply outside 1.08-1.32 V (what the kit's lv devices take), a corner not in the spec, `--mc` below 2 or a negative `--seed` is refused (exit 2) before any folder is made; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach) or a run fails |
 | `udamp unmet [--run build/ci]` (`make unmet`) | the one list of figures missed and parts not built, computed from a run's figure records and pytest's junit XML (below); exits 1 when a binding row misses after the first release |
 | `make release VERSION=x` (`udamp release x`) | records the release in the spec's `release:` line; refused (exit 1, the list printed, nothing written) while the list of the last `make test` holds anything but rows declared out of reach |
-| `make signoff` (`udamp signoff`) | GDS, DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction, then the open-loop bench (ol) on the extracted netlist at the spec's post-layout points (typ 27 C, slow 125 C, fast -40 C); a table of steps and of figures before and after extraction at each point; the records in `build/signoff/figures.json` |
-| `udamp faults [--only a,b]` | plants each fault, runs the gate that must catch it, prints fault, gate, caught; exits 1 if one is not caught |
+| `make signoff` (`udamp signoff`) | GDS (read back by `signoff/gds_facts.py`: one top cell named as the cell, a boundary, every port's label on a pin shape of its metal; the size from the file), DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction (judged on the netlist: the cell's subckt and ports in order, as many devices per model as LVS extracted, counted per finger, some parasitic R, a total C per um2 of boundary within the spec's `layout` bounds), then the open-loop bench (ol) on the extracted netlist at the spec's post-layout points (typ 27 C, slow 125 C, fast -40 C); a table of steps and of figures before and after extraction at each point; the records in `build/signoff/figures.json` |
+| `udamp faults [--only a,b]` | plants each fault and runs every check that applies to it (a netlist fault: every binding row of `ol` at every corner, 27 C, beside the unfaulted cell; a layout fault: DRC and LVS; a tile fault: DRC, LVS and the geometric check); prints each fault, its own check (the spec's `faults.catch`), the verdict and that check's reason, and any other check that fired; exits 1 unless every fault is caught by its own check (one caught only by another is "caught by the wrong check") |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
 | `udamp grade lab2 [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N] -- FILE...` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points, and why a row has no figure) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file udamp does not read whole: over the size bound, a link, a FIFO), `--csv` a gradebook line each; an output path that is a hand-in, its `.yaml`, another output or a file udamp did not write is refused before anything runs; exits 0 when every file was graded or rejected with a reason, 1 when udamp itself failed on a hand-in (that one is marked `failed` with the reason, every other is graded), 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes). Put `--` before the files: a shell glob can hand over a file named like an option (`--csv=alice.spice`), which udamp refuses without it |
 | `udamp tile pair [--pattern ABBA\|ABAB] [--fingers 4] [--dummies] [--guard ptap\|ntap] [--device sg13_lv_nmos\|sg13_lv_pmos] [--w 2u] [--l 1u] [--name N] [--out build/tiles]` | a matched pair tile: one placement drives the GDS (`make tile-gds`, `layout/tile_pair.py`) and the SPICE (`udamp.tile.netlist`); then DRC, LVS, the geometric check of the GDS and Magic's C extraction (drain C of A against B), side by side; prints both paths, size and device count, and a table of steps; exits 1 when a gate fails, 2 on a request that cannot work (nothing written) |
 | `udamp tile cap [--unit 20f] [--count 8] [--centroid] [--ratio 1:1] [--dummies] [--name N] [--out build/tiles]` | a 2-D common-centroid array of unit cap_cmim in two groups: the unit sized from the kit's area and perimeter figures and simulated (two methods), then DRC, LVS and the geometric check |
 | `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
+| `make readme [CI_RUN=build/ci]` (`python -m udamp.readme --run F [--check]`) | rewrites each figures block of this README (between two HTML comment markers, invisible on the rendered page) with a verbatim excerpt of a CI report (`src/udamp/readme.py` names the blocks and their reports); every figure measured on the design sits in such a block; the text around them holds design values, limits, conditions and kit parameters only. `tests/test_zz_readme.py` fails, printing the diff, while the committed README differs from the one the run's reports give |
 
 `sheet` comes with a later issue.
 
@@ -78,116 +79,116 @@ and `.csparam`, the DUT netlist) and the spec decides pass or fail.
 
 ## The op-amp (cells/udamp_ota.spice)
 
-| device | W/L (fingers) | role | why this size (measured in ngspice) |
+| device | W/L (fingers) | role | why this size (from ngspice runs; the figures: `build/ci/lab3_suite.txt`) |
 |---|---|---|---|
-| Rcas | rppd 0.5u x 22u | the cascode gates' bias: the ibias pin sits one Rcas drop above M6's drain | in the bias diode's own current, so no extra branch; the drop leaves M5 0.12-0.16 V and M5_cas at least 0.10 V with the tail node at 0.235 V (slow, -40 C) |
+| Rcas | rppd 0.5u x 22u | the cascode gates' bias: the ibias pin sits one Rcas drop above M6's drain | in the bias diode's own current, so no extra branch; the drop shares the tail node's little headroom between M5 and M5_cas, least at slow, -40 C |
 | M6 | 16u/2u (4) | bias diode on nbias, takes ibias = 10 uA from the pin through Rcas; Msw_b closes its diode | M5 and M7 are slices of it (same L and finger width), so the mirror ratios hold at every corner |
-| M5, M5_cas | 24u/2u (6), 48u/1u (12) | tail, 15 uA, and its cascode (gate on the pin) | wide for moderate inversion in the little headroom the tail has; the cascode divides the tail's conductance by M5_cas's gm ro: CMRR 78 dB worst (48.3 dB with the old single tail) |
-| M1, M2 | 20u/4u (5) | input pair, weak inversion | 80 um2 each: 0.62 mV of the offset (Pelgrom) |
-| M3, M4 | 21u/1u (6) | PMOS mirror | sized so x sits at n1's level (within 2-7 mV over the 15 points): the pair's drains balanced is what CMRR needs first; 21 um2 each keeps the mirror's share of the offset near 0.7 mV (the Pelgrom terms: `udamp sim lab3`) |
+| M5, M5_cas | 24u/2u (6), 48u/1u (12) | tail, 15 uA, and its cascode (gate on the pin) | wide for moderate inversion in the little headroom the tail has; the cascode divides the tail's conductance by M5_cas's gm ro: the CMRR row met (it missed by far with the old single tail) |
+| M1, M2 | 20u/4u (5) | input pair, weak inversion | 80 um2 each: the pair's share of the offset is the smaller (the Pelgrom terms, below) |
+| M3, M4 | 21u/1u (6) | PMOS mirror | sized so x sits at n1's level (within a few mV at every point): the pair's drains balanced is what CMRR needs first; 21 um2 each keeps the mirror's share of the offset in hand (the Pelgrom terms, below) |
 | M9 | 128u/0.5u (32) | second stage, 80 uA | gm puts p2 well above the UGB into 3 pF; fingers of 4u (see below) |
-| M7, M7_cas | 128u/2u (32), 256u/1u (64) | output sink, 8x M6, and its cascode | the cascode keeps the M7 : M5 ratio tracking M5's (so the balance holds) and adds 4.5 dB of gain |
-| Rz | rppd 0.5u x 12u | nulling resistor | its left-half-plane zero below p2 buys the phase the fast corner and the extraction take: PM 64 deg at 6 um, 73 at 12 um (fast corner, before the mirror change) |
+| M7, M7_cas | 128u/2u (32), 256u/1u (64) | output sink, 8x M6, and its cascode | the cascode keeps the M7 : M5 ratio tracking M5's (so the balance holds) and adds gain |
+| Rz | rppd 0.5u x 12u | nulling resistor | its left-half-plane zero below p2 buys the phase the fast corner and the extraction take: PM rose with its length from 6 to 12 um (fast corner, before the mirror change; the Rz sweep below) |
 | Cc | cap_cmim 25.5u x 25.5u | Miller capacitor | UGB = gm1/(2 pi Cc); 4 % more area than 25u gives back the loop-probe PM the larger mirror took |
 | Men_n, Men_p | 0.15u/0.13u, 1u/0.13u | en inverter | Men_n at minimum width: off in power-down with the supply across it, it leaks by width |
-| Msw_b | 0.3u/0.13u | closes M6's diode (d6 to nbias) while enabled | carries gate current only, so its overdrive never limits ibias (10.00 uA at slow, -40 C, 1.08 V) |
+| Msw_b | 0.3u/0.13u | closes M6's diode (d6 to nbias) while enabled | carries gate current only, so its overdrive never limits ibias (not even at slow, -40 C, 1.08 V) |
 | Moff_b, Moff_x | 1u/0.13u | power-down: nbias to vss, x to vdd | every current source and M9 off |
 | Mfoot_6, Mfoot_5, Mfoot_7 | 2u, 3u, 16u (4) /0.13u | foot switches under the current sources, gate on en | one current density, so equal drops (a few mV) and the mirror ratios hold; minimum L leaks least for its on-resistance |
 
 Kit facts found on the way (written here because they cost time):
-- lv PMOS in the kit's PSP model: a single finger wider than about 16 um simulates far too weak
-  (w = 96u, ng = 1 conducts 0.6 uA where ng = 12 conducts 174 uA at the same bias). Wide devices are
-  split into fingers of at most 4 um.
-- lv NMOS output conductance is DIBL-bound: gds/Id ~ 0.7 /V at L = 1u in weak inversion, ~0.4 /V at
-  L = 4u. Both stages need L = 4u NMOS to clear 60 dB at 125 C.
+- lv PMOS in the kit's PSP model: a single wide finger simulates far too weak (one 96 um finger
+  conducted a small fraction of what the same width in 12 fingers did at the same bias). Wide
+  devices are split into fingers of at most 4 um.
+- lv NMOS output conductance is DIBL-bound: gds/Id falls only a little from L = 1u to L = 4u
+  (`char/sg13_lv_mos.csv` holds lambda per L). The gain at 125 C rests on long NMOS and on the
+  cascodes.
 - The PSP operating-point values keep the capacitances apart: `cgg` and `cdd` are intrinsic only
   (a saturated drain's `cdd` is a fraction of a fF); the drain junction is `cjd` and the gate
   overlaps `cgdol` and `cgsol`. A node's capacitance needs all of them.
 - ngspice's `pz` on the op-amp (PSP through OSDI) gave different root sets for the same circuit from
-  one deck to the next (4 poles once, 11 another time, 58 spurious zeros a third, with "iteration
-  limit reached"), so the poles and zeros of lab 1 come from a fit of the AC sweep.
+  one deck to the next (a different count of poles each time, once dozens of spurious zeros, with
+  "iteration limit reached"), so the poles and zeros of lab 1 come from a fit of the AC sweep.
 
-Input common mode 0.6 V (spec): it leaves the tail node 0.23-0.37 V over the 15 points, shared by
-M5 and M5_cas.
+Input common mode 0.6 V (spec): it leaves the tail node only vcm less the pair's Vgs, a few hundred
+mV, shared by M5 and M5_cas.
 
 ### Diagnosis (issue 15): what set CMRR, the power-down current and the post-layout PM
 
 Each claim is from a simulation at Vdd 1.2 V, Vcm 0.6 V, Ibias 10 uA, CL 3 pF; experiments with
-ideal elements were bench copies only, never the cell. Figures are typ 27 C / worst of the 15
-points (typ, slow, fast, sf, fs at -40, 27, 125 C).
+ideal elements were bench copies only, never the cell. The experiments' figures are design
+history, not kept here: no report CI regenerates holds them. The cell's own figures today are in
+`build/ci/lab3_suite.txt` (the worst cases: Lab 3, below).
 
-**CMRR at 100 Hz** (the cell before issue 15: 52.8 / 48.3 dB). Hand analysis: with an ideal tail
-and a symmetric pair the first-order common-mode gain is zero. Two terms remain: the pair's drain
-asymmetry, CMRR_asym ~ gm1/|gds1 - gds2| (the tail follows the input, the drains do not, so both
-pair devices lose Vds together, and gds1 != gds2 when x and n1 sit at different levels), and the
-tail, CMRR_tail ~ A1 * 2 gm3/gds5. With the old cell's operating point (x at 0.775 V, n1 at
-0.717 V: M9 ran at a lower current density and a shorter L than M3/M4) they give 55.7 dB and
-63.1 dB, together 52.6 dB against 52.8 dB simulated. Experiments, typ 27 C / worst:
+**CMRR at 100 Hz** (the cell before issue 15 missed the 70 dB row at typ 27 C and at its worst
+point). Hand analysis: with an ideal tail and a symmetric pair the first-order common-mode gain is
+zero. Two terms remain: the pair's drain asymmetry, CMRR_asym ~ gm1/|gds1 - gds2| (the tail
+follows the input, the drains do not, so both pair devices lose Vds together, and gds1 != gds2
+when x and n1 sit at different levels), and the tail, CMRR_tail ~ A1 * 2 gm3/gds5. With the old
+cell's operating point (x tens of mV above n1: M9 ran at a lower current density and a shorter L
+than M3/M4) the asymmetry term was the lower of the two, and together they gave the simulated
+figure within a fraction of a dB. Experiments, each against the old cell as drawn:
 
 | experiment (bench-only) | CMRR |
 |---|---|
-| the old cell as drawn | 52.8 / 48.3 dB |
-| ideal tail (a current source copying M6, no conductance) | 55.5 / 51.3 dB |
-| x forced to n1's DC level (a DC source in M9's gate) | 64.1 / 57.4 dB |
-| ideal tail and x = n1 | 120 / 108 dB |
-| ideal mirror (M4 replaced by a copy of M3's current) | 53.4 / 49.0 dB |
-| pair bulk tied to the tail | 53.2 / 49.5 dB |
+| ideal tail (a current source copying M6, no conductance) | a few dB higher |
+| x forced to n1's DC level (a DC source in M9's gate) | the most of any single change, still short of the row |
+| ideal tail and x = n1 | the common-mode gain all but gone |
+| ideal mirror (M4 replaced by a copy of M3's current) | a dB or so higher |
+| pair bulk tied to the tail | a few dB higher at most |
 
 So the drain asymmetry was the first limit (an ideal tail alone, or a self-cascode tail, buys
-3 dB), the tail the second; the mirror (0.6-1.8 dB) and the body effect (0.3-3 dB) are not
-limits. About 10 mV of x - n1 costs -71 dB of common-mode gain: the balance must hold within a few
-mV at every corner. What was built: first a balance (M3/M4 as slices of M9: same L, finger width and current density,
-so x = n1 by design: 61.5 dB worst, now tail-limited), then a cascode tail. A self-cascode tail
-reached 58.4 dB (strong-inversion bottom: the top device left in triode) and 69.1 dB
-(moderate-inversion bottom, top gm/gds only 22 at 0.17 V); a cascode whose gate sits one resistor
-drop (Rcas, in the bias diode's own current, no extra branch) above M6's drain reached 74 dB, with
-the tail node at 0.235 V at the slow corner, -40 C. The slices left the mirror small (6 um2 at
-L = 0.5 um), and the mirror dominates the offset: by Pelgrom (sigma(Vt) = 2.2 mV um / sqrt(WL)
-PMOS, 3.9 NMOS, and the kit's fixed 2 nm length spread) the mirror gave 1.46 mV (threshold) and
-0.46 mV (length) against the pair's 0.62 mV, 1.97 mV by the 30-sample Monte Carlo at sf 125 C.
-So M3/M4 became 21u/1u: the balance is now held by width (x - n1 within +2 to +7 mV over the 15
-points; 20u gives 73 dB, 21u 78, 22u 75, 24u 71), the offset sigma falls to 1.0-1.1 mV (200-sample
-runs with two other seeds: 1.02 and 0.99 mV), and the systematic offset is -0.14 mV at typ 27 C.
-Keeping the slices at L = 1 um instead doubles M9's gate capacitance on x and costs 18 deg of PM.
-M7 gets the same cascode so the M7 : M5 ratio tracks (and the
-gain rises by 4.5 dB). On the new cell an ideal tail would give 84.4 dB worst: the tail is still
-the largest remaining term.
+little), the tail the second; the mirror and the body effect are not limits. The balance must hold
+within a few mV at every corner. What was built: first a balance (M3/M4 as slices of M9: same L,
+finger width and current density, so x = n1 by design: still short of the row, now tail-limited),
+then a cascode tail. A self-cascode tail fell short (a strong-inversion bottom left the top device
+in triode; with a moderate-inversion bottom the top device's gm/gds was too low in the headroom it
+had); a cascode whose gate sits one resistor drop (Rcas, in the bias diode's own current, no extra
+branch) above M6's drain met the row, the tail node lowest at the slow corner, -40 C. The slices
+left the mirror small (6 um2 at L = 0.5 um), and the mirror dominated the offset: by Pelgrom
+(sigma(Vt) = 2.2 mV um / sqrt(WL) PMOS, 3.9 NMOS, and the kit's fixed 2 nm length spread) the
+mirror's threshold term alone was over twice the pair's, and the 30-sample Monte Carlo at sf 125 C
+came within a few per cent of the 2 mV limit. So M3/M4 became 21u/1u: the balance is now held by
+width (x a few mV above n1 at every point; of 20u, 21u, 22u and 24u, 21u gave the best worst-case
+CMRR), the offset sigma falls well inside the limit (200-sample runs with two other seeds agreed),
+and the systematic offset at typ 27 C is a small fraction of a mV. Keeping the slices at L = 1 um
+instead doubles M9's gate capacitance on x and costs a large share of the PM. M7 gets the same
+cascode so the M7 : M5 ratio tracks (and the gain rises). On the new cell an ideal tail would still
+raise the worst case by several dB: the tail is still the largest remaining term.
 
-**Power-down current** (the old cell at fast 125 C: 265.6 nA, the ibias pin counted). The L = 4 um
-NMOS current sources have a threshold of only 0.09 V there. Paths, from the devices' own terminal
+**Power-down current** (the old cell missed the 100 nA row at fast 125 C, the ibias pin counted).
+The long NMOS current sources have a very low threshold there. Paths, from the devices' own terminal
 currents (they add up to the bench's figure):
 
 | path (fast 125 C) | old cell | new cell |
 |---|---|---|
-| vdd - M9 - out - M7 - vss | 164 nA (out at 0.02 V; M9, the tighter side, sets it) | set by the M7 stack: out floats to vdd |
-| vdd - Moff_x - x - M2 - tail - M5 - vss | 82.7 nA (M2 on at in_pos 0.6 V) | under 0.1 nA (tail rises above in_pos, M2 off) |
-| ibias pin - Msw_b - nbias - Moff_b | 15.2 nA | about 2 nA (Msw_b 0.3 um, gate current only) |
-| en inverter | 3.4 nA | 2.4 nA (Men_n 0.15 um) |
+| vdd - M9 - out - M7 - vss | the largest (out near vss; M9, the tighter side, sets it) | set by the M7 stack: out floats to vdd |
+| vdd - Moff_x - x - M2 - tail - M5 - vss | the second (M2 on at in_pos 0.6 V) | negligible (tail rises above in_pos, M2 off) |
+| ibias pin - Msw_b - nbias - Moff_b | small | smaller (Msw_b 0.3 um, gate current only) |
+| en inverter | small | smaller (Men_n 0.15 um) |
 
 A foot switch (NMOS, minimum L, gate on en) under each current source holds it at negative Vgs
 and under body effect when off; the three feet have one current density, so their drops (a few
 mV) are equal and the mirror ratios stay. Minimum L because this kit's lv NMOS threshold falls
-with L (0.34 V at 0.13 um, 0.09 V at 4 um, fast 125 C): a 32 um foot leaks 72.7 nA at L = 0.13 um
-and 269 nA at 0.3 um; two feet in series leak no less than one of the same on-resistance. A header
-on M9 was tried and left out: with the M7 foot in place out floats to vdd, M9 has no voltage
-across it, and the header changed the figure by under 0.1 nA. The bias current no longer flows
-through a switch: M6 takes it from the pin (through Rcas), and Msw_b only closes M6's diode, so
-at the slow corner, -40 C, 1.08 V the bias stays at 10.00 uA (the old switch had no overdrive
-left there and let it fall to 8.2 uA).
+with L (at fast 125 C it is several times lower at 4 um than at 0.13 um): a 32 um foot leaks
+several times more at L = 0.3 um than at 0.13 um; two feet in series leak no less than one of the
+same on-resistance. A header on M9 was tried and left out: with the M7 foot in place out floats
+to vdd, M9 has no voltage across it, and the header changed the figure by a negligible amount.
+The bias current no longer flows through a switch: M6 takes it from the pin (through Rcas), and
+Msw_b only closes M6's diode, so at the slow corner, -40 C, 1.08 V the bias stays at its 10 uA
+(the old switch had no overdrive left there and let it fall well short).
 
-**Phase margin after extraction** (the old layout at the fast corner: ol 63.96 / 63.54 / 63.28
-deg at -40 / 27 / 125 C before, 61.13 / 61.05 / 61.12 after; tian 59.3-59.6 after). Adding one
-net's extracted C at a time to the schematic (and one net's extracted R at a time to the
-extraction) explains the whole drop, the parts adding up to within 0.02 deg: per fF, n1 costs
-0.031 deg, x 0.018 and out 0.0055 (x 44.7 fF: 0.85 deg, n1 18.4 fF: 0.61, out 58.6 fF: 0.34 at
--40 C); the vdd rail's 23 ohm in M9's source 0.81 deg; the vss rail 0.25; the device geometry
-the extraction writes (per-finger junctions) 0.55; the extracted R on the Rz - Cc path gives
-0.34 deg back (it adds to Rz); cz, tail and nbias cost nothing measurable. From a fit of ol's
-response, x's C alone takes p2 from 85.4 to 77.8 MHz and n1's to 76.3 MHz. The Cc plate
-orientation is no lever (30 fF more on cz costs 0.06 deg). So the compensation carries the
-margin: Rz from 6 to 12 um of rppd puts its left-half-plane zero below p2 and lifts PM at the fast
-corner from 64 to 73 deg before extraction (8 um: 67, 10 um: 70), and the slow corner's UGB
-rises with it.
+**Phase margin after extraction** (the old layout at the fast corner lost a few degrees of PM in
+extraction at every temperature, by `ol`; `tian` on the extraction agreed within its bound). Adding one net's extracted C at a
+time to the schematic (and one net's extracted R at a time to the extraction) explains the whole
+drop, the parts adding up to it: per fF, n1 costs the most, then x, then out; in all, x's C costs
+the most, the vdd rail's resistance in M9's source about as much, then n1's C, the device
+geometry the extraction writes (per-finger junctions), out's C (the most C, the least per fF) and
+the vss rail; the extracted R on the Rz - Cc path gives some back (it adds to Rz); cz, tail and
+nbias cost nothing measurable. From a fit of ol's response, x's C alone and n1's alone each take
+p2 down by about a tenth. The Cc plate orientation is no lever (tens of fF more on cz cost a tiny
+fraction of a degree). So the compensation carries the margin: Rz from 6 to 12 um of rppd puts
+its left-half-plane zero below p2 and lifts PM at the fast corner before extraction step by step
+with its length (8 and 10 um lie between), and the slow corner's UGB rises with it.
 
 ## Lab 1: the hand analysis (`udamp hand lab1`)
 
@@ -209,8 +210,11 @@ prints each expression and its value for the design, the Figure 5 element values
 quantity: **hand** (the expressions with the long-channel parameters of `char/sg13_lv_mos.csv`,
 taken per device at its own current density), **hand_op** (the same expressions with the
 simulator's own gm, gds and capacitances, the manual's section 7.7 way, and Rz and Cc as the lone
-kit devices simulate them), **sim**, the two ratios, and whether hand_op lands inside the spec's
-`hand_op_tolerance` of sim (1.5 dB on a gain, 25 % on a frequency). The design's netlist
+kit devices simulate them), **sim** (for gm and gds: each of M1, M3, M7 and M9 alone at the
+terminal voltages the operating point gave it, with its W, L and ng, gm and gds from central
+differences of its DC drain current, +-1 mV on vgs and on vds, `benches/lone_mos_bias.cir`), the
+two ratios, and whether hand_op lands inside the spec's `hand_op_tolerance` of sim (1.5 dB on a
+gain, 25 % on a frequency, 1 % on gm and gds). The design's netlist
 (`--netlist`) is the manual's circuit on the cell's nodes and power-down devices: Table 5 has no
 cascode, so the cell's cascodes (M5_cas, M7_cas) and the resistor that biases their gates (Rcas) are
 left out, M5 and M7 with their drains straight on tail and out and the ibias pin on M6's drain
@@ -221,56 +225,75 @@ printed wherever an approximation does not hold (the poles not split: wp2 > 4 wp
 wp3 > 10 wp2; wp2 below 1.5 wu; a right-half-plane zero; out not near vcm).
 
 The committed starting design, `designs/lab1_start.yaml` (its reasons are in the file), at the
-command's own Ibias 20 uA and L 0.5 um, gives (CI regenerates this table in `build/ci/hand_lab1.txt`):
+command's own Ibias 20 uA and L 0.5 um, gives this table (an excerpt of CI's
+`build/ci/hand_lab1.txt`, written into this page by `make readme`):
 
-| quantity | hand | hand_op | sim | hand/sim | hand_op/sim | simulated gm/Id |
-|---|---|---|---|---|---|---|
-| gm_m1 | 279.2 uS | 347.1 uS | 347.1 uS | 0.80 | 1.00 | 17.4 /V |
-| gds_m1 | 22.04 uS | 17.05 uS | 17.05 uS | 1.29 | 1.00 | |
-| gm_m3 | 196.8 uS | 203.3 uS | 203.3 uS | 0.97 | 1.00 | 10.2 /V |
-| gds_m3 | 2.849 uS | 2.747 uS | 2.747 uS | 1.04 | 1.00 | |
-| gm_m7 | 526.6 uS | 636.7 uS | 636.7 uS | 0.83 | 1.00 | 9.5 /V |
-| gds_m7 | 31.75 uS | 24.42 uS | 24.42 uS | 1.30 | 1.00 | |
-| gm_m9 | 590.4 uS | 652.7 uS | 652.7 uS | 0.90 | 1.00 | 9.7 /V |
-| gds_m9 | 8.546 uS | 7.911 uS | 7.911 uS | 1.08 | 1.00 | |
-| a1 | 11.22 | 17.53 | 17.31 | 0.65 | 1.01 | |
-| a2 | 14.65 | 20.19 | 20.78 | 0.71 | 0.97 | |
-| a0 | 164.4 | 353.9 | 359.7 | 0.46 | 0.98 | |
-| wp1 | 487.8 krad/s | 293 krad/s | 276.1 krad/s | 1.77 | 1.06 | |
-| wp2 | 198.6 Mrad/s | 210.8 Mrad/s | 228.8 Mrad/s | 0.87 | 0.92 | |
-| wz | -174.9 Mrad/s | -161.1 Mrad/s | -159.5 Mrad/s | 1.10 | 1.01 | |
-| wu | 93.06 Mrad/s | 115.7 Mrad/s | 108.4 Mrad/s | 0.86 | 1.07 | |
+<!-- figures: lab1-table -->
+```
+quantity unit          hand     hand_op         sim  hand/sim hand_op/sim  hand_op
+----------------------------------------------------------------------------------
+gm_m1    S         279.2 uS    347.1 uS    347.1 uS     0.804       1.000  agrees
+gds_m1   S         22.04 uS    17.05 uS    17.05 uS     1.293       1.000  agrees
+gm_m3    S         196.8 uS    203.3 uS    203.3 uS     0.968       1.000  agrees
+gds_m3   S         2.849 uS    2.747 uS    2.747 uS     1.037       1.000  agrees
+gm_m7    S         526.6 uS    636.7 uS    636.7 uS     0.827       1.000  agrees
+gds_m7   S         31.75 uS    24.42 uS    24.42 uS     1.300       1.000  agrees
+gm_m9    S         590.4 uS    652.7 uS    652.7 uS     0.905       1.000  agrees
+gds_m9   S         8.546 uS    7.911 uS    7.911 uS     1.080       1.000  agrees
+a1       V/V          11.22       17.53       17.31     0.648       1.013  agrees
+a2       V/V          14.65       20.19       20.78     0.705       0.971  agrees
+a0       V/V          164.4       353.9       359.7     0.457       0.984  agrees
+wp1      rad/s  487.8 krad/s  293 krad/s 276.1 krad/s     1.767       1.061  agrees
+wp2      rad/s  198.6 Mrad/s 210.8 Mrad/s 228.8 Mrad/s     0.868       0.921  agrees
+wz       rad/s  -174.9 Mrad/s -161.1 Mrad/s -159.5 Mrad/s     1.096       1.010  agrees
+wu       rad/s  93.06 Mrad/s 115.7 Mrad/s 108.4 Mrad/s     0.858       1.067  agrees
+```
+<!-- /figures -->
 
 ![lab 1 Bode plot](docs/lab1_start_bode.png)
 
 The plot (`--plot PATH`, by default `bode_lab1.png` in the run folder) lays the derived transfer
-function over the simulated sweep. Above about 1 GHz the simulation has what Figure 5 leaves out
+function over the simulated sweep. Far above wu the simulation has what Figure 5 leaves out
 (the mirror pole, the devices' own high-frequency poles, feed-forward through the gate overlaps).
 
-Rz criteria (eq. 18): the zero is in the left half plane for Rz > 1/gm9 = 1.69 kohm and below wp2
-for Rz > 3.48 kohm (hand); the design's 3.6 kohm clears both, and the simulated zero is at -159 Mrad/s.
+Rz criteria (eq. 18: the zero in the left half plane, and below wp2) for the design's Rz, the
+simulated gm/Id of each device, the fit behind the sim column's poles and zero, and the first
+stage's CMRR, from the same report:
+
+<!-- figures: lab1-rz -->
+```
+Rz = 3.6 kohm (the lone rppd simulates 3.601 kohm); Cc = 3 pF (the lone cap_cmim 3 pF)
+  zero in the left half plane:  Rz > 1/gm9 = 1.694 kohm (hand), 1.532 kohm (hand_op)
+  and |wz| < wp2:                Rz > 3.483 kohm (hand), 3.18 kohm (hand_op)
+simulated gm/Id (1/V): M1 17.4, M3 10.2, M5 9.8, M6 9.9, M7 9.5, M9 9.7  (weak inversion near 25-30, square law 2/Vov)
+sim poles and zero: a rational fit of order 4 to the open-loop sweep (0.03% rms); 0 pole-zero doublet(s) cancelled
+first stage CMRR1 = A1/Acm1: 46.4 dB (hand), 48.4 dB (hand_op)
+```
+<!-- /figures -->
 
 Where the long-channel column misses, and why:
-- **DIBL** dominates at L = 0.5 um. The lv NMOS's lambda there is 0.5-1.1 /V (0.14 /V for the
-  PMOS), so lambda*Vds is 0.3-0.7, not << 1 as eq. 4-5 assume. gds = lambda*Id then overestimates
-  the NMOS output conductance by about 30 % (the (1 + lambda*Vds) the textbook drops), and the
-  mu*Cox fitted with that factor divided out gives a gm about 20 % low. Both push A1, A2 and A0 down
-  (A0 at 0.46 of the simulation, -6.8 dB) and wp1 = 1/(gm9 R1 R2 Cc) up by the same factor. The PMOS
-  (M3, M9), whose lambda*Vds is about 0.08, lands within 10 % on gm and gds.
-- **Weak and moderate inversion**: the pair runs at a simulated gm/Id of 17.4 /V, where the square
-  law's sqrt(Id) line only holds over a narrow window of current density; the table is taken at each
-  device's own density (a one-decade fit), which keeps this error small here, but a device far from
-  any strong-inversion point would see gm from 2 Id/Vov grow without bound, while the simulator
-  caps gm/Id near 25-30 /V.
-- **Velocity saturation and mobility degradation** show in the table as mu*Cox that stops rising
-  with density (NMOS 231 uA/V2 at 10 uA per square against 97 at 1 uA): no device of this design runs
-  that hard (the output stage is at gm/Id 9.5 /V), so it adds little here.
+- **DIBL** dominates at L = 0.5 um. The lv NMOS's lambda there (`char/sg13_lv_mos.csv`) is several
+  times the PMOS's, so lambda*Vds is a good fraction of 1, not << 1 as eq. 4-5 assume. gds =
+  lambda*Id then overestimates the NMOS output conductance (the (1 + lambda*Vds) the textbook
+  drops; the gds_m1 and gds_m7 rows), and the mu*Cox fitted with that factor divided out gives a
+  gm too low (gm_m1, gm_m7). Both push A1, A2 and A0 down (the a0 row's hand/sim) and wp1 =
+  1/(gm9 R1 R2 Cc) up by the same factor. The PMOS (M3, M9), whose lambda*Vds is small, lands
+  much closer on gm and gds.
+- **Weak and moderate inversion**: the pair runs at the highest simulated gm/Id of the design,
+  where the square law's sqrt(Id) line only holds over a narrow window of current density; the
+  table is taken at each device's own density (a one-decade fit), which keeps this error small
+  here, but a device far from any strong-inversion point would see gm from 2 Id/Vov grow without
+  bound, while the simulator's gm/Id levels off in weak inversion.
+- **Velocity saturation and mobility degradation** show in `char/sg13_lv_mos.csv` as mu*Cox that
+  stops rising with density: no device of this design runs that hard (the output stage has the
+  lowest gm/Id of the design), so it adds little here.
 - **Parasitics**: the hand C1 is Cgs9 alone (eq. 1); the simulator adds M9's overlap and the drain
-  junctions of M2 and M4 (C1 = 104 fF against 85 fF), part of why wp2 lands low.
+  junctions of M2 and M4 (C1 larger by that), part of why wp2 lands low.
 The hand_op column closes every one of these gaps: with the simulator's own small-signal values the
-derived expressions land within 0.97-1.01 (gains) and 0.92-1.07 (frequencies) of the simulation. What
-is left of the gains is what Figure 5 does not draw: the foot switch under M7 (a few mV across it)
-degenerates the output sink a little, so the simulated A2 is 3 % above gm9/(gds7 + gds9).
+derived expressions land on the simulation within the spec's `hand_op_tolerance` (the hand_op/sim
+column). What is left of the gains is what Figure 5 does not draw: the foot switch under M7 (a few
+mV across it) degenerates the output sink a little, so the simulated A2 is a little above
+gm9/(gds7 + gds9).
 
 ## Lab 2: grading hand-ins (`udamp grade lab2`)
 
@@ -355,11 +378,11 @@ verdict.
 reference cell with each case's expected verdict per row and its reason (`sNN.expect.yaml`);
 `--check` simulates them and compares. s01-s08 are good designs of different sizing; s09-s19 are
 the bad ones: Rz = 0, Cc halved, the pair W cut to 1/8, M9 cut to 1/24 (at 1/20 the cascoded
-output sink still holds the gain at 59.6 dB, a miss too small to grade), the output sink M7 at 0.3
-(at 0.35 it still has 59 deg of PM, a miss of 1 deg, under the 5 % the issue asks for), the inputs
-swapped, no power-down, Cc at 2.5x (doubled, the lower zero keeps the UGB at 10.5 MHz), Rz at
-1.75x (at 1.5x it still has 71 deg: PM falls between 1.5x and 1.75x, where the zero drops below
-the UGB), and two more so each binding row has a failing case: M6 halved (supply current) and a
+output sink still holds the gain within a fraction of a dB of the row, a miss too small to grade),
+the output sink M7 at 0.3 (at 0.35 its PM misses by less than the 5 % the issue asks for), the
+inputs swapped, no power-down, Cc at 2.5x (doubled, the lower zero keeps the UGB above the row),
+Rz at 1.75x (at 1.5x it still meets the PM row: PM falls between 1.5x and 1.75x, where the zero
+drops below the UGB), and two more so each binding row has a failing case: M6 halved (supply current) and a
 large NMOS gate on nbias (enable time). Every edit scales the cell's own sizes, and s15's
 power-down and the near misses of `tests/cases/near/` that hold the reference circuit in another
 style are written from the cell too, so after a resize the script rewrites them all and `--check`
@@ -370,22 +393,22 @@ says which verdict moved. CI grades them all and prints the class table (`build/
 
 ![lab 2 class](docs/lab2_class.png)
 
-**Benchmark** (`scripts/bench_grade.py`, a script, not a test; measured 2026-12-17 on this 8-core
-machine, 8 workers, with the issue-15 cell): one hand-in 8.0 s, a class of 20 (the generated cases
-and the first near miss) 42.7 s; 7 ngspice runs per hand-in at the lab's point (ol, enable,
-offset_mc, slew, thd, cmrr, pd; ol's sweep also gives the claims' p2 and zero). One hand-in
-takes as long as its longest run, the Monte Carlo one, which re-parses every device for each
-sample and so grows with the device count (the cell went from 15 to 21 devices, and from 3.4 s);
-a batch starts the largest hand-ins first. Run the script again after a change to the benches.
+**Benchmark** (`scripts/bench_grade.py`, a script, not a test: it times one hand-in and a class of
+20, the generated cases and the first near miss, on the machine it runs on; times are not kept
+here): 7 ngspice runs per hand-in at the lab's point (ol, enable, offset_mc, slew, thd, cmrr, pd;
+ol's sweep also gives the claims' p2 and zero). One hand-in takes as long as its longest run, the
+Monte Carlo one, which re-parses every device for each sample and so grows with the device count
+(the cell went from 15 to 21 devices, and its Monte Carlo run grew with it); a batch starts the
+largest hand-ins first. Run the script again after a change to the benches.
 
-**Stress run** (`scripts/stress_grade.py`, a script, not a test; measured 2026-12-17 on this
-8-core machine, 8 workers, with the issue-15 cell): a class of 200 hand-ins, 20 of them hostile (a YAML bomb, numbers of
-400 and 5000 digits, Ibias = 1 A, a duplicate key, a broken `.yaml` beside a netlist another
-student shares, linked `.yaml` and netlist, a FIFO, CR line ends, a file named `--csv=...`, and the
-tests' hostile netlists), the rest sized variants of the reference cell: 183 graded, 17 rejected,
-none failed or lost, 351 s, peak memory 288 MiB for udamp and its ngspice runs together. Killed
-with SIGKILL once half the results were written and run again, it resumed in 180 s to a CSV equal
-byte for byte to the uninterrupted run's.
+**Stress run** (`scripts/stress_grade.py`, a script, not a test; it prints its time and the peak
+memory of udamp and its ngspice runs together): a class of 200 hand-ins, 20 of them hostile (a
+YAML bomb, numbers of 400 and 5000 digits, Ibias = 1 A, a duplicate key, a broken `.yaml` beside a
+netlist another student shares, linked `.yaml` and netlist, a FIFO, CR line ends, a file named
+`--csv=...`, and the tests' hostile netlists), the rest sized variants of the reference cell: each
+graded or rejected, none failed or lost. Killed with SIGKILL once half the results were written
+and run again, it resumed, without grading again what was done, to a CSV equal byte for byte to
+the uninterrupted run's.
 
 ## Lab 3: the suite (`udamp sim lab3`)
 
@@ -401,16 +424,36 @@ udamp sim lab3 --corners typ,slow,fast,sf,fs --temp -40,27,125 --vdd 1.08,1.2,1.
 |---|---|---|---|
 | open loop | `ol` | every point | gain, UGB, PM, supply current (rows) |
 | loop-gain probe | `tian` | every point | UGB, PM, gain, current by Tian's probe (held against `ol`: 10 %, 4 deg) |
-| enable, slew, THD, CMRR, power-down | `enable`, `slew`, `thd`, `cmrr`, `pd` | every point | their rows, each with its `_xchk` |
+| enable, slew, THD, CMRR, power-down | `enable`, `slew`, `thd`, `cmrr`, `pd` | every point | their rows, each with its `_xchk`, a second method that shares nothing it checks: enable's final value from a separate operating point with en high, its band 0.1 % of that, on a transient at a quarter of the step; THD from a second transient (another step, a later start, more periods) by a direct DFT; the stimulus each applied (THD's input amplitude and frequency, CMRR's frequency, enable's band and en levels) read from its own vectors and held against the spec by a test |
 | unity-gain step | `step` | every point | a 20 mV step (`lab3.conditions.step_v`): overshoot, ringing (peaks above final + 0.1 % of the step), settling, f_cl; the waveform for the plot |
-| offset | `offset_mc` | typ and the extremes asked (slow, fast) | the offset row (sigma over N samples, seed S) |
+| offset | `offset_mc` | typ and the extremes asked (slow, fast) | the offset row (sigma over N samples, seed S); its `_xchk` from a second set of N draws (seed S + 1), held to it within 3/sqrt(N - 1) in log ratio (what N samples justify; a factor of 2 fails at N = 30); the Pelgrom estimate beside it |
 | open loop over mismatch | `ol_mc` | the same | per sample: offset, gain, UGB, PM, supply current; udamp makes mean, sigma, min, max |
 | operating point of the pair and mirror | `pelgrom_op` | the same | gm, Id, W, L of xm1..xm4, for the Pelgrom estimate |
 | Rz sweep | `ol` and `step` on copies of the DUT | typ and the extremes asked, at 27 C | PM, UGB, overshoot, ringing at each of `lab3.rz_scales` (0 to 2x) |
 
 Each Monte Carlo point, each sweep step and each supply other than 1.2 V is information beside the
 rows; the rows are judged at 1.2 V on the circuit as drawn. The worst case of each row is printed
-over the points judged, and with `--vdd`, over every supply as well (information).
+over the points judged, and with `--vdd`, over every supply as well (information). CI runs the
+suite at every corner and temperature of the spec (`udamp sim lab3 --corners typ,slow,fast,sf,fs
+--temp -40,27,125 --mc 30 --seed 11`); the worst case of each row over its 15 points, from its
+`build/ci/lab3_suite.txt` (written into this page by `make readme`):
+
+<!-- figures: lab3-worst -->
+```
+== worst case of each row
+over 15 points at the spec's supply (1.2 V):
+offset_sigma_v     worst     1.285 mV at slow 125 C  limit <= 2 mV        pass (binding)  over 9 points
+enable_time_s      worst     123.7 ns at slow 125 C  limit <= 1 us        pass (binding)  over 15 points
+slew_v_per_s       worst   10.07 MV/s at slow -40 C  limit >= 5 MV/s      pass (stretch)  over 15 points
+thd_pct            worst       0.16 % at slow 125 C  limit < 1 %          pass (stretch)  over 15 points
+gain_db            worst     69.58 dB at fast 125 C  limit >= 60 dB       pass (binding)  over 15 points
+ugb_hz             worst    12.57 MHz at slow 125 C  limit >= 10 MHz      pass (binding)  over 15 points
+pm_deg             worst    69.58 deg at fast 125 C  limit >= 60 deg      pass (binding)  over 15 points
+supply_current_a   worst       103 uA at fast 125 C  limit <= 150 uA      pass (binding)  over 15 points
+cmrr_db            worst     78.04 dB at fs -40 C  limit >= 70 dB       pass (stretch)  over 15 points
+pd_current_a       worst     66.98 nA at fast 125 C  limit <= 100 nA      pass (stretch)  over 15 points
+```
+<!-- /figures -->
 
 **Monte Carlo statistics** (`src/udamp/mcstats.py`): per figure n, mean, sigma (n - 1), min, max,
 and the spec's limit where a row holds the figure (the offset's row limits its sigma). The
@@ -423,13 +466,46 @@ with its share of the variance. It is held within `lab3.pelgrom_tol` (30 %) of t
 sigma at typ 27 C with the spec's seed (tested); at 30 samples the sigma itself is known to about
 13 %, so another seed can land near the bound (the suite prints agrees or DISAGREES at each point).
 `ol_mc` draws the same dies as `offset_mc` for one seed, and its per-sample offsets equal
-`offset_mc`'s sample by sample (tested); its means sit on `ol` without mismatch (tested).
+`offset_mc`'s sample by sample (tested); its means sit on `ol` without mismatch (tested). At typ
+27 C, from the same report:
+
+<!-- figures: lab3-mc-typ -->
+```
+-- typ 27 C
+figure             unit    n        mean       sigma         min         max  limit
+offset_v           V      30   2.336e-05     0.00122   -0.001974    0.003071  sigma <= 0.002
+supply_current_a   A      30   9.753e-05   1.138e-06   9.573e-05   0.0001004  <= 0.00015
+gain_db            dB     30       71.79      0.0513       71.67       71.87  >= 60
+ugb_hz             Hz     30   1.896e+07   2.984e+05   1.853e+07   1.962e+07  >= 1e+07
+pm_deg             deg    30       77.03      0.2348       76.53       77.47  >= 60
+
+Pelgrom estimate of offset_sigma_v (offset_mc):
+device  kit device     W (um)  L (um)  nf   m area (um2) gm/Id (1/V)
+xm1     sg13_lv_nmos       20       4   5   1         80       16.74
+xm2     sg13_lv_nmos       20       4   5   1         80       16.74
+xm3     sg13_lv_pmos       21       1   6   1         21       17.13
+xm4     sg13_lv_pmos       21       1   6   1         21       17.13
+
+part    source     sigma (V)  share of the variance
+pair    Vt         6.166e-04   42.3 %
+pair    mobility   4.722e-05    0.2 %
+pair    W          1.689e-05    0.0 %
+pair    L          4.223e-05    0.2 %
+mirror  Vt         6.948e-04   53.7 %
+mirror  mobility   6.083e-05    0.4 %
+mirror  W          1.609e-05    0.0 %
+mirror  L          1.689e-04    3.2 %
+Pelgrom            9.486e-04
+Monte Carlo        1.220e-03
+estimate / Monte Carlo 0.777: agrees (within 30 %)
+```
+<!-- /figures -->
 
 **The Rz sweep** (`src/udamp/rzsweep.py`). The cell file is never edited: each step runs on a
 copy of the DUT whose nulling resistor (the kit resistor that shares with the cap_cmim a node
 touching only those two, found in any hand-in's netlist) has `l = {drawn l * rz_scale}`, a bench
 parameter; scale 0 runs on a copy without it, Cc straight on x. The resistance of each step is
-the simulator's own (the rppd's two heads, 140 ohm, do not scale with l: scale 2 is 1.978x). At
+the simulator's own (the rppd's two heads do not scale with l, so Rz/cell is not quite the scale). At
 each step: PM and UGB (`ol`), overshoot and ringing (`step`), and three readings of the phase
 margin held against each other (`src/udamp/stepresp.py`):
 - **PM(step)**: the loop read back from the step waveform alone: H(jw) as the spectrum of
@@ -437,7 +513,7 @@ margin held against each other (`src/udamp/stepresp.py`):
   |L| = 1, no assumption on the loop's order. Held within 6 deg of `ol` at every step and within
   3 deg of the same follower's AC closed loop (tested). The 6 deg: the follower's loop also drives
   the in_neg pin's current, which `ol` (broken at in_neg) leaves out, and the 20 mV step is not
-  quite small-signal; measured -0.1 to +4.8 deg over 45 steps at five corners.
+  quite small-signal; the difference stayed inside the 6 deg at all 45 steps of five corners.
 - **PM(os)**: the lab's second-order relation, overshoot -> damping -> PM of the two-pole loop.
   It holds only where the step is second order: a second-order step dips below final by exactly
   OS^2 after its peak, so the dip's excess over OS^2 (as a fraction of OS) measures the other
@@ -449,9 +525,11 @@ margin held against each other (`src/udamp/stepresp.py`):
   zero at infinity, 1/gm9 (lab 1's derived criterion, with gm9 from the operating point): below
   it the zero is in the right half plane.
 
-The sweep at typ 27 C (CI regenerates every corner's in `build/ci/lab3_suite.txt`):
+The sweep at typ 27 C (`build/ci/lab3_suite.txt` holds every corner's):
 
+<!-- figures: lab3-rz-typ -->
 ```
+Rz sweep at typ 27 C (cell's Rz 6234 ohm)
 step scale   Rz ohm Rz/cell  PM deg  UGB MHz overshoot % ringing PM(step) PM(os) deg PM(os)-PM dip exc 2nd
    0     0        0   0.000    51.6    15.51      16.763       2     51.8       51.4      -0.2  -0.042 yes
    1  0.25     1663   0.267    59.5    15.69       8.406       2     59.6       60.4       0.9  -0.072 yes
@@ -465,14 +543,16 @@ step scale   Rz ohm Rz/cell  PM deg  UGB MHz overshoot % ringing PM(step) PM(os)
 PM peaks at 79.3 deg, Rz 7299 ohm (scale 1.17)
 zero at infinity (Rz = 1/gm9): 768 ohm (scale 0.10); below it the zero is in the right half plane
 ```
+<!-- /figures -->
 
-Below the cell's Rz the loop is second order and the relation holds (0.2-2 deg). Above it the
-zero falls below the UGB, the crossover climbs into p2 and Rz's own pole, and the step is no
-longer second order: a slow pole-zero doublet and a fast, lightly damped pair (at scale 1.75 a
-real pole at 10.3 MHz, the zero at 17.1 MHz, a pair at 53.6 MHz with zeta 0.18, from a fit of
-`ol`'s sweep). The first overshoot then understates the ringing (8.3 % overshoot, but five peaks
-and a dip 27 % of the step deep) and PM(os) reads 8.5 deg high: the relation is a lab's rule of
-thumb for a two-pole loop, and the table shows where it stops being one.
+Below the cell's Rz the loop is second order and the relation holds (the PM(os)-PM column). Above
+it the zero falls below the UGB, the crossover climbs into p2 and Rz's own pole, and the step is no
+longer second order (the 2nd column): a slow pole-zero doublet and a fast, lightly damped pair (a
+fit of `ol`'s sweep at scale 1.75 shows a real pole and the zero below the UGB, and a lightly
+damped pair above it). The first overshoot then understates the ringing (the overshoot
+is modest, but the step rings several times and dips deep below final) and PM(os) reads high: the
+relation is a lab's rule of thumb for a two-pole loop, and the table shows where it stops being
+one.
 
 **Plots** (PNG in the invocation's folder, `plots/`): the Bode plot at typ with UGB and PM marked,
 the Rz sweep, the Monte Carlo histograms, and the unity-gain step at typ and the extremes asked.
@@ -487,16 +567,14 @@ sigma of 2 mV allows). From the brief's command:
 
 ![lab 3 step](docs/lab3_steps.png)
 
-**Benchmark** (`scripts/bench_suite.py`, a script, not a test; measured 2026-12-17 on this idle
-8-core machine, 8 workers; the single runs' sum is taken from a one-worker run, each run alone):
-
-| form | ngspice runs | wall, 8 workers | single runs together | parallel efficiency |
-|---|---|---|---|---|
-| the brief's command, 9 points, Monte Carlo 30 | 153 | 35.2 s | 245.2 s | 87 % |
-| 45 points (5 corners x 3 temperatures x 3 supplies), Monte Carlo 30 | 495 | 102.7 s | 743.4 s | 90 % |
+**Benchmark** (`scripts/bench_suite.py`, a script, not a test): the wall time of the suite on N
+workers against the sum of its single runs, each taken alone from a one-worker run, and so the
+parallel efficiency, on the machine it runs on (times are not kept here: run the script). It
+times the brief's command (9 points, Monte Carlo 30: 153 ngspice runs) and 45 points (5 corners x
+3 temperatures x 3 supplies, Monte Carlo 30: 495 runs).
 
 The wall time includes udamp's start and the report (statistics, the sweep's readings of the
-waveforms, four plots: about 4 s); lab 1's sympy derivation, which the sweep's zero criterion
+waveforms, four plots); lab 1's sympy derivation, which the sweep's zero criterion
 needs, is made beside the runs. Each run of the suite prints its own count, wall time and how
 busy the workers were, and writes every run's time into `runs.json` in its folder.
 
@@ -519,7 +597,7 @@ is under TM1.a) or above MIM.g.
   gate owns one drain strip, facing a drain of the other device across a gap (the two end gates
   stand alone, source outward): A and B get the same drain diffusion and the same neighbours.
   Continuous diffusion would give one device both end strips; an earlier cut into AB/BA islands
-  left A's end drains facing the dummies and measured 8 % apart in extraction. A gates are
+  left A's end drains facing the dummies and measured clearly apart in extraction. A gates are
   contacted below onto `ga`, B gates above onto `gb`; drains of A run down to the `da` bus, of B up
   to `db`, mirror images; the source bus `s` crosses the middle. A dummy has its gate on the body
   `b` and its strips on `s`: the kit's LVS deletes a layout device whose terminals all sit on one
@@ -543,9 +621,11 @@ is under TM1.a) or above MIM.g.
   `db` within `tiles.drain_cap_imbalance`. CI's `build/ci/tiles.txt` holds every size the tests
   build: the pair with 2, 4 and 8 fingers in NMOS and PMOS, the cap with 4, 8 and 16 units at 1:1
   and 8 and 16 at 1:7.
-- **Faults** (`udamp faults`): `spacing` (two islands one grid step under Act.b; DRC), `aabb`,
-  `no_dummy`, `ring_open` and `cap_swap` (the geometric check), `gate_strap` (one A gate's contact
-  left out; LVS). Each is drawn by the generator (`-rd fault=`) in a reference tile.
+- **Faults** (`udamp faults`): `spacing` (two islands one grid step under Act.b; DRC, rule Act.b),
+  `aabb` (the check's order), `no_dummy` (dummies), `ring_open` (ring), `cap_swap` (centroid),
+  `gate_strap` (one A gate's contact left out; LVS). Each is drawn by the generator (`-rd fault=`)
+  in a reference tile; DRC, LVS and the geometric check all run on it, and it counts only when the
+  check the spec's `faults.catch` names for it fires.
 
 Kit facts found on the way (measured here, December 2026): the kit's LVS deletes a layout device
 whose terminals all share one net (`purge_devices`, layout side only); the kit's PCell library
@@ -554,7 +634,7 @@ together can lose a PCell (each tile run has its own `TMPDIR`); KLayout's `probe
 on a layer connected only to others (connect each layer to itself); Magic's fringe reaches 8 um
 (`sidehalo`), so the end gates of a row see the guard ring's diffusion and the others do not:
 with A at both ends (ABBA, mirrored ABAB), the smallest pair (2 fingers, 1.5 x 0.13 um) has the
-largest drain imbalance, under 2 %.
+largest drain imbalance, inside `tiles.drain_cap_imbalance` (`build/ci/tiles.txt`).
 
 ![pair tile](docs/tile_pair.png)
 
@@ -590,10 +670,10 @@ built. `make release` refuses while it holds anything but out-of-reach rows; aft
 
 ## Where it stands (issue 16)
 
-Every row of the brief is met pre-layout at the 15 points (typ, slow, fast, sf, fs at -40, 27 and
-125 C) at 1.2 V, CMRR and the power-down current included, and post-layout at the three sign-off
-points. CI runs the lab 3 suite at those 15 points (Monte Carlo 30 samples, seed 11, at typ, slow
-and fast): `build/ci/lab3_suite.txt` holds its whole output, `build/ci/bench_*.txt` each bench's
+Where each row stands pre-layout, at the 15 points (typ, slow, fast, sf, fs at -40, 27 and 125 C)
+at 1.2 V, is the worst-case table of Lab 3 (above); post-layout, at the three sign-off points, the
+sign-off tables below; both come from CI's run, and `make test` prints the unmet list last. CI
+runs the lab 3 suite at those 15 points (Monte Carlo 30 samples, seed 11, at typ, slow and fast): `build/ci/lab3_suite.txt` holds its whole output, `build/ci/bench_*.txt` each bench's
 table, `build/ci/signoff.txt` the post-layout figures; `udamp sim lab3 --vdd 1.08,1.2,1.32` adds
 the supply corners as information. The supply current
 includes the 10 uA of the ibias pin; so does the power-down current. The unmet list holds the parts
@@ -601,10 +681,77 @@ of the brief not built yet.
 
 ![layout](docs/udamp_ota_layout.png)
 
-The layout (141.8 x 29.7 um) is a first, compact placement: three NMOS rows in a ptap ring (the
+The layout is a first, compact placement (its size: the `gds` step of the sign-off table below): three NMOS rows in a ptap ring (the
 current sources M7 and M5, each beside its foot switch; their cascodes M7_cas and M5_cas; Msw_b, M6
 with its foot, and the pair), the PMOS row in an n-well with an ntap ring, Rz and Rcas, then Cc;
 one Metal4 trunk per net, and on a net that is some device's source one vertical per 8 um of
 device width, so the mirror's wiring drops follow its current density. The matched pair tile
 (above) is not placed in it yet: the cell's pair has 5 fingers per device, and a common-centroid
 row needs an even count.
+
+Sign-off (`make signoff`: the steps, then `ol` before and after extraction at the post-layout
+points), from CI's `build/ci/signoff.txt` (written into this page by `make readme`):
+
+<!-- figures: signoff-steps -->
+```
+step        result detail
+gds         pass   141.80 x 29.70 um, 7 ports pinned
+drc         pass   0 violations
+lvs         pass   Netlists match
+pex         pass   186 devices (cap_cmim 1, rppd 2, sg13_lv_nmos 137, sg13_lv_pmos 46), 2199 R, 776 C, 684.7 fF total C (162.6 aF/um2 of 4211 um2 boundary); per finger as LVS: cap_cmim 1, rppd 2, sg13_lv_nmos 137, sg13_lv_pmos 46
+postlayout  pass   all post-layout rows met at 3 points
+```
+<!-- /figures -->
+
+<!-- figures: signoff-ol -->
+```
+figure             corner  temp     pre-layout    post-layout           limit  result
+-------------------------------------------------------------------------------------
+gain_db            typ       27       71.79 dB       71.98 dB        >= 60 dB  pass
+ugb_hz             typ       27      18.97 MHz      17.81 MHz       >= 10 MHz  pass
+pm_deg             typ       27      77.01 deg      73.68 deg       >= 60 deg  pass
+supply_current_a   typ       27       97.49 uA        93.3 uA       <= 150 uA  pass
+gain_db            slow     125       69.86 dB       70.01 dB        >= 60 dB  pass
+ugb_hz             slow     125      12.57 MHz      11.97 MHz       >= 10 MHz  pass
+pm_deg             slow     125      81.17 deg      78.43 deg       >= 60 deg  pass
+supply_current_a   slow     125         100 uA       96.62 uA       <= 150 uA  pass
+gain_db            fast     -40       72.84 dB       73.07 dB        >= 60 dB  pass
+ugb_hz             fast     -40      26.72 MHz       24.7 MHz       >= 10 MHz  pass
+pm_deg             fast     -40      69.66 deg      66.03 deg       >= 60 deg  pass
+supply_current_a   fast     -40       95.99 uA       91.06 uA       <= 150 uA  pass
+make[1]: Leaving directory '/work/main'
+```
+<!-- /figures -->
+
+Planted faults (`udamp faults`, CI's `build/ci/zz_faults.txt`, written into this page by `make
+readme`): each fault, the check the spec's `faults.catch` names for it, the verdict, that check's
+reason, and any other check that also fired. `m9_shrunk` takes M9 from 32 fingers to 4: at that
+shrink every `ol` row still passes, so only the comparison with the unfaulted cell (UGB and PM
+each more than 5 % lower at every corner) catches it; a shrink by 4 moves PM less than that at
+typical, and a single finger leaves M9 no headroom, so the second stage's gain collapses and PM
+rises at the slow corners (`src/udamp/faults.py` says why).
+
+<!-- figures: faults -->
+```
+fault         own check           verdict                    reason
+-------------------------------------------------------------------
+rz_short      row pm_deg          caught                     fails: pm_deg 47.93 deg at fast 27 C (limit >= 60 deg)
+m9_shrunk     fall ugb_hz+pm_deg  caught                     ugb_hz -18.7 .. -15.0 %, pm_deg -11.9 .. -11.5 % against the unfaulted cell (each below -5 % at all 5 points)
+cc_open       lvs                 caught                     Netlists don't match (build/faults/cc_open/lvs/run/udamp_ota.log)
+pair_spacing  drc M1.b            caught                     M1.b x1
+short         lvs                 caught                     Netlists don't match (build/faults/short/lvs/run/udamp_ota.log)
+spacing       drc Act.b           caught                     Act.b x3
+                                  also fired:                geometry: centroid: x centroid of A 9.45375 um, of B 9.5525 um, difference 0.09875 um (limit 0.005 um)
+aabb          geometry order      caught                     gates left to right DAABBAABBD, asked DABBAABBAD
+                                  also fired:                geometry: centroid: x centroid of A 7.92 um, of B 11.58 um, difference 3.66 um (limit 0.005 um)
+no_dummy      geometry dummies    caught                     left end D, right end A (a dummy D asked at each end)
+                                  also fired:                lvs: Netlists don't match (build/faults/no_dummy/lvs/run/fault_pair.log)
+                                  also fired:                geometry: order: gates left to right DABBAABBA, asked DABBAABBAD
+ring_open     geometry ring       caught                     the Activ ring is open (no hole); the Metal1 over the Activ ring is open (ring box -1.36, -2.51, 20.86, 4.51 um)
+                                  also fired:                drc: Cnt.g2 x1, pSD.c1 x2
+gate_strap    lvs                 caught                     Netlists don't match (build/faults/gate_strap/lvs/run/fault_pair.log)
+                                  also fired:                geometry: order: gates left to right DABBA-BBAD, asked DABBAABBAD; gate 6 of 10 (x = 10.44 um) floats (its poly reaches no labelled net); centroid: x centroid of A 9.52 um, of B 9.75 um, difference 0.23 um (limit 0.005 um); counts: A 3 gates, B 4 (asked 4 each); all 10 gates w 2 x l 1 um as asked
+cap_swap      geometry centroid   caught                     A at (32.22, 9.9) um, B at (22.08, 9.9) um, difference x 10.14 um, y 0 um (limit 0.005 um on each axis)
+                                  also fired:                geometry: order: rows bottom to top DDDDDD DABBAD DBBAAD DDDDDD, asked DDDDDD DAABBD DBBAAD DDDDDD ('.' empty, '*' two units in a cell, '?' no group)
+```
+<!-- /figures -->
