@@ -728,8 +728,8 @@ readme`): each fault, the check the spec's `faults.catch` names for it, the verd
 reason, and any other check that also fired. `m9_shrunk` takes M9 from 32 fingers to 4: at that
 shrink every `ol` row still passes, so only the comparison with the unfaulted cell (UGB and PM
 each more than 5 % lower at every corner) catches it; a shrink by 4 moves PM less than that at
-typical, and a single finger leaves M9 no headroom, so the second stage's gain collapses and PM
-rises at the slow corners (`src/udamp/faults.py` says why).
+typical, and a single finger leaves M9 no headroom: the second stage's gain collapses, the gain row
+fails first and PM falls less than 5 % at some corners (`src/udamp/faults.py` says why).
 
 <!-- figures: faults -->
 ```
