@@ -110,7 +110,8 @@ def test_text_that_varies_from_run_to_run_never_enters_a_block(run):
 
 
 @pytest.mark.parametrize("line", ["wall 30.1 s", "see /tmp/abc/x.log", "runs/lab3-20261217-171829-41kmhulj",
-                                  "measured 2026-12-17", "(/work/main/build/lvs)"])
+                                  "measured 2026-12-17", "(/work/main/build/lvs)",
+                                  "make[1]: Leaving directory '/work/main'"])
 def test_volatile_text_is_recognised(line):
     assert readme.VOLATILE.search(line)
 

@@ -53,7 +53,8 @@ BLOCKS = {
     "lab3-rz-typ": Excerpt("lab3_suite.txt", r"^Rz sweep at typ 27 C "),
     # sign-off: the steps, and ol before and after extraction at the post-layout points
     "signoff-steps": Excerpt("signoff.txt", r"^step\s+result\s", trim=_LOG_PATH),
-    "signoff-ol": Excerpt("signoff.txt", r"^figure\s+corner\s"),
+    # (make's own "Leaving directory" line follows the table: the checkout's path, not a figure)
+    "signoff-ol": Excerpt("signoff.txt", r"^figure\s+corner\s", drop=r"^make(\[\d+\])?: "),
     # lab 1: the table of hand, hand_op and sim; then the Rz criteria, the simulated gm/Id, the fit
     # behind the sim poles and zero, the first stage's CMRR (up to the line naming the run folder)
     "lab1-table": Excerpt("hand_lab1.txt", r"^quantity\s"),
@@ -72,7 +73,7 @@ WRITERS = {
 
 # Text that differs from run to run or machine to machine: an absolute path, a run folder's
 # stamp, a date, a wall time.
-VOLATILE = re.compile(r"(?:^|[\s(=])/[\w.-]+/|\d{8}-\d{6}|\b20\d\d-\d\d-\d\d\b|\bwall\b")
+VOLATILE = re.compile(r"(?:^|[\s(='\"`])/[\w.-]+/|\d{8}-\d{6}|\b20\d\d-\d\d-\d\d\b|\bwall\b")
 
 
 def excerpt(text: str, ex: Excerpt, where: str) -> str:

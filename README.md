@@ -719,7 +719,6 @@ gain_db            fast     -40       72.84 dB       73.07 dB        >= 60 dB  p
 ugb_hz             fast     -40      26.72 MHz       24.7 MHz       >= 10 MHz  pass
 pm_deg             fast     -40      69.66 deg      66.03 deg       >= 60 deg  pass
 supply_current_a   fast     -40       95.99 uA       91.06 uA       <= 150 uA  pass
-make[1]: Leaving directory '/work/main'
 ```
 <!-- /figures -->
 
