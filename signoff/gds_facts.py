@@ -10,7 +10,6 @@ from the kit's layer properties file (sg13g2.lyp), not from the generator, so th
 code with what it checks. Exit 0 facts written, 2 missing or unreadable input (message on stderr).
 """
 
-import json
 import os
 import re
 import sys
@@ -18,13 +17,16 @@ import xml.etree.ElementTree as ET
 
 import klayout.db as kdb
 
+# the shared read-back helpers beside this script, however it is loaded (run, or imported by a test)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_io  # noqa: E402
+
 METAL = re.compile(r"(Top)?Metal\d+")
 BOUNDARY = ("prBoundary", "drawing")
 
 
 def fail(msg):
-    sys.stderr.write(f"gds_facts: error: {msg}\n")
-    sys.exit(2)
+    gds_io.fail("gds_facts", msg)
 
 
 def layer_names(lyp):
@@ -42,17 +44,6 @@ def layer_names(lyp):
     if BOUNDARY not in names.values():
         fail(f"{lyp} names no {'.'.join(BOUNDARY)} layer: not the kit's layer properties")
     return names
-
-
-def load(gds):
-    if not os.path.isfile(gds):
-        fail(f"no GDS file {gds}")
-    ly = kdb.Layout()
-    try:
-        ly.read(gds)
-    except RuntimeError as exc:
-        fail(f"cannot read {gds}: {exc}")
-    return ly
 
 
 def um_box(box, dbu):
@@ -113,24 +104,14 @@ def cell_facts(ly, cell, names):
             "pins": pins, "labels": texts(ly, cell, names)}
 
 
-def write_json(data, out):
-    out = os.path.abspath(out)
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    tmp = f"{out}.{os.getpid()}.tmp"
-    with open(tmp, "w") as f:
-        json.dump(data, f, indent=1)
-        f.write("\n")
-    os.replace(tmp, out)
-
-
 def main(argv):
     if len(argv) != 3:
         fail("usage: gds_facts.py CELL.gds LAYERS.lyp FACTS.json")
     gds, lyp, out = argv
     names = layer_names(lyp)
-    ly = load(gds)
+    ly = gds_io.read_layout("gds_facts", gds)
     tops = [cell_facts(ly, c, names) for c in sorted(ly.top_cells(), key=lambda c: c.name)]
-    write_json({"gds": os.path.abspath(gds), "dbu_um": ly.dbu, "top_cells": tops}, out)
+    gds_io.write_json({"gds": os.path.abspath(gds), "dbu_um": ly.dbu, "top_cells": tops}, out)
     print(f"gds_facts: top cell(s) {', '.join(t['name'] for t in tops) or 'none'} -> {out}")
     return 0
 

@@ -45,7 +45,7 @@ gds:
 	$(draw_gds)
 	$(write_gds_facts)
 
-$(GDS_FACTS): $(GDS) signoff/gds_facts.py
+$(GDS_FACTS): $(GDS) signoff/gds_facts.py signoff/gds_io.py
 	$(write_gds_facts)
 
 $(GDS): $(LAYOUT_PY) layout/canvas.py cells/$(CELL).spice src/udamp/layout_checks.py $(FAULT_STAMP)

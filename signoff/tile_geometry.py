@@ -12,11 +12,14 @@ connectivity, from the texts on each metal's datatype 25, as the kit's LVS names
 Exit 0 facts written, 2 missing GDS or top cell (message on stderr).
 """
 
-import json
 import os
 import sys
 
 import klayout.db as kdb
+
+# the shared read-back helpers beside this script, however it is loaded (run, or imported by a test)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_io  # noqa: E402
 
 # Layer numbers from the kit's sg13g2.lyp (KIT-NOTES); the same as layout/canvas.py, kept apart so
 # the check shares no code with the generator it checks.
@@ -33,18 +36,11 @@ METAL_CHAIN = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Me
 
 
 def fail(msg):
-    sys.stderr.write(f"tile_geometry: error: {msg}\n")
-    sys.exit(2)
+    gds_io.fail("tile_geometry", msg)
 
 
 def load(gds, top_name):
-    if not os.path.isfile(gds):
-        fail(f"no GDS file {gds}")
-    ly = kdb.Layout()
-    try:
-        ly.read(gds)
-    except RuntimeError as exc:
-        fail(f"cannot read {gds}: {exc}")
+    ly = gds_io.read_layout("tile_geometry", gds)
     if not ly.has_cell(top_name):
         names = sorted(c.name for c in ly.top_cells())
         fail(f"no top cell {top_name!r} in {gds} (top cells: {', '.join(names) or 'none'})")
@@ -182,22 +178,12 @@ def measure(gds, top_name):
             "channels": channels, "ring": ring, "units": units}
 
 
-def write_json(data, out):
-    out = os.path.abspath(out)
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    tmp = f"{out}.{os.getpid()}.tmp"
-    with open(tmp, "w") as f:
-        json.dump(data, f, indent=1)
-        f.write("\n")
-    os.replace(tmp, out)
-
-
 def main(argv):
     if len(argv) != 3:
         fail("usage: tile_geometry.py TILE.gds TOPCELL FACTS.json")
     gds, top_name, out = argv
     facts = measure(gds, top_name)
-    write_json(facts, out)
+    gds_io.write_json(facts, out)
     print(f"tile_geometry: {facts['kind']}: {len(facts['channels'])} channels, "
           f"{len(facts['units'])} MIM units -> {out}")
     return 0

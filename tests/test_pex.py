@@ -56,7 +56,7 @@ def test_device_counts_and_parasitics(wrapped):
     # 33 R lines and 41 C lines in the raw netlist, 4 of the C printed as 0 and dropped
     assert (s["parasitic_r"], s["parasitic_c"]) == (33, 37)
     assert s["parasitic_c_total_f"] == pytest.approx(7.342e-15, rel=1e-3)
-    assert pex.summary_line(RAW).startswith("4 devices")
+    assert pex.describe(pex.summary(RAW.read_text())).startswith("4 devices")
 
 
 def test_schematic_summary_counts_instances_and_fingers():

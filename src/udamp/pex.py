@@ -152,10 +152,6 @@ def summary(text: str) -> dict:
             "parasitic_c_total_f": sum(spice_number(t[3]) for t in c)}
 
 
-def summary_line(path: Path) -> str:
-    return describe(summary(Path(path).read_text()))
-
-
 def describe(s: dict) -> str:
     """One line of a summary(): devices by model, R and C counts, total C."""
     devs = ", ".join(f"{k} {v}" for k, v in sorted(s["devices"].items()))
