@@ -34,8 +34,20 @@ XM7 out_src nbias s7 vss sg13_lv_nmos w=128u l=2u ng=32 m=1
 XM7_cas out ibias out_src vss sg13_lv_nmos w=256u l=1u ng=64 m=1
 * first stage: NMOS pair (weak inversion), PMOS mirror; x is its output.
 * M3/M4 in 3.5 um fingers at L = 1 um: their Vsg at M5/2 equals M9's at M7 (header above).
-XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1
-XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1
+* M1/M2 in an even count of gates: the layout draws the pair as one ABBA row, and only an even
+* count per device gives A and B one common centroid (each ABBA group is symmetric about its middle).
+XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=4 m=1
+XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=4 m=1
+* dummies of the input pair, one gate at each end of its row: without them the end gates see
+* open field on one side and a gate on the other, so they etch and stress differently from the
+* inner ones, and M1 and M2 would not own an equal share of end gates. Each is held off with its
+* gate on the pair's ptap guard ring (vss), both strips on the pair's source bus (tail): drain and
+* source on one net, so no channel current flows and only their junction and gate capacitance sit
+* on tail. The layout draws them, and the kit's LVS extracts every drawn gate as a device, so they
+* stand in the netlist too. They take mismatch draws of their own, so a seed's Monte Carlo samples
+* differ from those of the cell without them.
+XMd1 tail vss tail vss sg13_lv_nmos w=5u l=4u ng=1 m=1
+XMd2 tail vss tail vss sg13_lv_nmos w=5u l=4u ng=1 m=1
 XM3 n1 n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1
 XM4 x n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1
 * second stage: PMOS common source at L = 0.5 um: its gate cap on x, with Rz, sets the pole that

@@ -59,13 +59,19 @@ def read_description(script):
 class Canvas:
     """The top cell plus cached layers and PCell variants."""
 
-    def __init__(self, cell_name, script):
-        self.ly = pya.Layout()
-        self.ly.technology_name = "sg13g2"   # the kit's PCells need the technology
-        self.ly.dbu = 0.001
+    def __init__(self, cell_name, script, parent=None):
+        """A new layout, or (parent given) a child cell in the parent's layout whose ports are the
+        parent's business: it writes no pins, since a label would name the parent's net."""
+        if parent is None:
+            self.ly = pya.Layout()
+            self.ly.technology_name = "sg13g2"   # the kit's PCells need the technology
+            self.ly.dbu = 0.001
+            self.cache = {}
+        else:
+            self.ly, self.cache = parent.ly, parent.cache
         self.top = self.ly.create_cell(cell_name)
         self.script = script
-        self.cache = {}
+        self.pins = parent is None
 
     def layer(self, name, datatype=None):
         num, dt = LAYERS[name]
@@ -108,6 +114,8 @@ class Canvas:
 
     def pin(self, net, layer, box):
         """A port: the pin shape on datatype 2 and the LVS net name on datatype 25, at its centre."""
+        if not self.pins:
+            return
         self.top.shapes(self.layer(layer, PIN_DATATYPE)).insert(box)
         text = pya.DText(net, pya.DTrans(box.center().x, box.center().y))
         self.top.shapes(self.layer(layer, TEXT_DATATYPE)).insert(text)

@@ -66,9 +66,10 @@ def islands_of(row):
 
 
 class PairLayout:
-    def __init__(self, tile, fault, island_gap=None):
+    def __init__(self, tile, fault, island_gap=None, parent=None):
+        """parent: a Canvas the tile is drawn into as a child cell (the op-amp's), or None."""
         self.t, self.fault = tile, fault
-        self.cv = cvs.Canvas(tile["name"], SCRIPT)
+        self.cv = cvs.Canvas(tile["name"], SCRIPT, parent)
         self.kind = "nmos" if tile["device"].endswith("nmos") else "pmos"
         self.w, self.l = tile["w_um"], tile["l_um"]
         self.terms = {"A": [], "B": [], "S": [], "DS": []}   # strip boxes by role (DS: a dummy's)
@@ -137,14 +138,17 @@ class PairLayout:
         return snap(min(b.left for b in boxes) - 0.3), snap(max(b.right for b in boxes) + 0.3)
 
     def route(self):
-        """Gate bars and drain and source buses across the core, each labelled as its port."""
+        """Gate bars and drain and source buses across the core, each labelled as its port;
+        returns them by port."""
         x0, x1 = self.core_span()
         x1 = max(x1, x0 + PIN_LEN)
         w = self.w
-        for net, box in self.route_gates(x0, x1, w).items():
-            self.cv.pin(net, "Metal1", box)
-        for net, box in self.route_buses(x0, x1, w).items():
-            self.cv.pin(net, "Metal2", box)
+        ports = {}
+        for layer, boxes in (("Metal1", self.route_gates(x0, x1, w)), ("Metal2", self.route_buses(x0, x1, w))):
+            for net, box in boxes.items():
+                self.cv.pin(net, layer, box)
+                ports[net] = box
+        return ports
 
     def route_gates(self, x0, x1, w):
         cut = self.fault == "gate_strap"
@@ -197,11 +201,17 @@ class PairLayout:
         label = pya.DBox(outer.left + 1.0, outer.bottom, outer.left + 1.0 + PIN_LEN,
                          outer.bottom + cvs.RING_W)
         self.cv.pin("b", "Metal1", label)
+        return outer
+
+    def draw(self):
+        """The tile in its cell: returns its ports' boxes (b: the ring's outer box)."""
+        self.draw_islands()
+        ports = self.route()
+        ports["b"] = self.ring()
+        return ports
 
     def build(self, out):
-        self.draw_islands()
-        self.route()
-        self.ring()
+        self.draw()
         return self.cv.finish(out)
 
 
@@ -220,4 +230,5 @@ def main():
           f"fault={fault}, wrote {out}")
 
 
-main()
+if __name__ == "__main__":   # KLayout runs a -r script as __main__; the op-amp's generator imports it
+    main()

@@ -1,66 +1,56 @@
 """Layout of udamp_ota (two-stage Miller OTA, IHP SG13G2), drawn with the kit's SG13_dev PCells.
 
-Run headless:
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-        klayout -zz -r layout/udamp_ota.py -rd out=build/udamp_ota.gds -rd fault=none
+Run headless (make does, signoff/layout.mk):
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/udamp_ota.py \
+        -rd description=build/udamp_ota_floorplan.json -rd out=build/udamp_ota.gds -rd fault=none
 
-Device sizes (w, l, ng) come from cells/udamp_ota.spice, so the layout follows the netlist.
-Floorplan, bottom to top: the NMOS rows in a ptap ring (current sources with their foot switches;
-the cascodes, if any; the pair), then the PMOS row in an NWell with an ntap ring; the resistors
-(Rz, then Rcas if the cell has it) to the right of the NWell, Cc at the far right.
-Routing scheme: every device terminal (gate bar, drain bar on Metal1, source bus on Metal2)
-drops a via stack to one vertical Metal3 line, and every net owns one horizontal Metal4 trunk.
-A drain or source on a net that is some device's source (vss, vdd, tail, the s nets between the
-current sources and their foot switches) drops one line per LINE_W of the device's width instead.
-A via stack is a few vias of 9 ohm each (the kit's extraction deck): one stack carrying the 8x
-output sink's current lifts its source above the diode M6's and the mirror copies less; with
-lines in proportion to width the wiring drop follows the current density, as the feet's own drops
-do, and the mirror ratios survive extraction. Devices narrower than MIN_ACTIV_H are drawn
-centred in that height.
+What goes where comes from the floorplan description (udamp.floorplan, from the cell's netlist):
+rows of slots bottom to top, each a transistor, a slice of one, or a pair tile. The tiles (the
+input pair, ABBA with a dummy at each end in its ptap ring; the PMOS mirror in its ntap ring) are
+drawn by the tile generator itself (layout/tile_pair.py) as child cells, so the op-amp's pair is
+the tile the tile checks hold.
+Floorplan, bottom to top: the NMOS rows in a ptap ring (the bias mirror's interdigitated slices;
+the cascodes; the input pair with the switches and foot switches), then the PMOS row in an NWell
+with an ntap ring; the resistors (Rz, then Rcas) to the right of the NWell, and Cc right of them,
+over the part of the NMOS rows the pair's row leaves empty (no routing metal lies under it).
+Routing scheme: every device terminal (gate bar, drain bar on Metal1, source bus on Metal2; a
+tile's gate bars and Metal2 buses) drops a via stack to one vertical Metal3 line, and every net
+owns one horizontal Metal4 trunk. A drain or source on a net that is some device's source (vss,
+vdd, tail, the s nets between the current sources and their foot switches) drops one line per
+LINE_W of the device's width instead. A via stack is a few vias of 9 ohm each (the kit's
+extraction deck): one stack carrying the 8x output sink's current lifts its source above the diode
+M6's and the mirror copies less; with lines in proportion to width the wiring drop follows the
+current density, as the feet's own drops do, and the mirror ratios survive extraction.
+Neighbouring transistors on one gate net share one gate bar and one line. Devices narrower than
+MIN_ACTIV_H are drawn centred in that height.
 The trunks lie over the NMOS rows (nothing else there uses Metal4), so no channel area is spent.
 Metal3 runs only vertically and Metal4 only horizontally, so the only rule the router must keep
 is that vertical lines overlapping in y, as drawn, sit a pitch apart in x.
-Faults (-rd fault=...): cc_open, pair_spacing, short; each is one small change of this layout.
+Faults (-rd fault=...): cc_open, short, and the pair tile's own faults drawn in the op-amp's pair:
+pair_spacing, pair_aabb, pair_no_dummy, pair_ring_open. Each is one small change of this layout.
 """
 
-import importlib.util
+import json
 import os
 import sys
 
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# the tile generator and the drawing helpers sit beside this script; KLayout runs it as a file
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import canvas as cvs  # noqa: E402
+import tile_pair  # noqa: E402
 
-
-def _load_module(name, *parts):
-    """A module by file path: KLayout's own Python must not import the udamp package __init__
-    (it may need packages KLayout's Python lacks); these modules are stdlib and pya only."""
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, *parts))
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module   # dataclasses look their module up here
-    spec.loader.exec_module(module)
-    return module
-
-
-CHECKS = _load_module("udamp_layout_checks", "src", "udamp", "layout_checks.py")
-parse_subckt, spice_number = CHECKS.parse_subckt, CHECKS.spice_number
-cvs = _load_module("udamp_canvas", "layout", "canvas.py")
 snap, RING_W = cvs.snap, cvs.RING_W
 
 CELL = "udamp_ota"
-FAULTS = ("none", "cc_open", "pair_spacing", "short")
+# Faults of the input pair are the pair tile's own, drawn in the op-amp's pair (layout/tile_pair.py)
+PAIR_FAULTS = {"pair_spacing": "spacing", "pair_aabb": "aabb", "pair_no_dummy": "no_dummy",
+               "pair_ring_open": "ring_open"}
+FAULTS = ("none", "cc_open", "short", *PAIR_FAULTS)
 PORTS = ("in_pos", "in_neg", "out", "ibias", "en", "vdd", "vss")
 
-
-# Placement intent (sizes come from the netlist). NMOS rows bottom to top; M1/M2 sit side by side
-# in the top one, each current source beside its foot switch, the cascodes (if the cell has them)
-# in a row of their own above the sources. A listed device the netlist lacks is skipped, and so is
-# a row left empty; a netlist device no list holds stops the generator.
-NMOS_ROWS = (("M7", "Mfoot_7", "M5", "Mfoot_5", "Men_n", "Moff_b"),
-             ("M7_cas", "M5_cas"),
-             ("Msw_b", "M6", "Mfoot_6", "M1", "M2"))
-PMOS_ROW = ("M9", "M3", "M4", "Men_p", "Moff_x")
-RES_ROW = ("Rz", "Rcas")   # rppd, left to right of the NWell
 # Trunks bottom to top: supplies next to their rings; the nets of the lower NMOS row low and those
 # of Rz and Cc high, so the lines from Rz's heads (fixed in x, over the lower row's right-hand
 # switches) end above every line from that row; x next to out for the short fault.
@@ -70,7 +60,11 @@ TRUNK_ORDER = ("vss", "s7", "s5", "s6", "en", "en_b", "out_src", "tail_src", "ib
 # Geometry (um). Values carry the rule that sets them.
 LINE_W = 8.0        # um of device width per vertical on a source net (assign_lines); at 6 um the
                     # output sink's foot fills the columns the PMOS row's en_b line passes through
-SLOT_GAP = 1.0      # between neighbouring transistors in a row
+SLOT_GAP = 1.0      # between neighbouring transistors or tiles in a row
+PASS_LINES = 2      # columns a narrow transistor's slot keeps free for lines from other rows (a
+                    # resistor's head, fixed in x, or a row above) to pass its own
+STUB_CLEAR = 0.51   # a tile's gate-bar via stack from a drain stub crossing the bar: half the
+                    # stack's 0.3 Metal2 pad + 0.21 (M2.b) + half the stub's 0.3
 CLEAR = 1.0         # ring Activ to transistor shapes (pSD.d, NW.c/NW.d with margin)
 NW_ENC = 0.5        # NWell beyond the ntap Activ (NW.e 0.24)
 WELL_GAP = 1.0      # ptap ring to NWell (NW.f 0.24)
@@ -91,52 +85,29 @@ def fail(msg, code=2):
     cvs.fail("udamp_ota.py", msg, code)
 
 
-# ---------------------------------------------------------------- netlist
+# ---------------------------------------------------------------- description
 
-def um(text):
-    return snap(spice_number(text) * 1e6)
-
-
-def load_devices(spice):
-    """Instances of the cell by name without the leading X: model, nodes, sizes in um."""
-    devices = {}
-    for inst in parse_subckt(spice, CELL).instances:
-        p = inst.params
-        dev = {"model": inst.model, "nodes": inst.nodes, "w": um(p["w"]), "l": um(p["l"])}
-        if "ng" in p:
-            dev["ng"] = int(spice_number(p["ng"]))
-            if int(spice_number(p.get("m", "1"))) != 1:
-                fail(f"{inst.name}: m != 1 is not drawn; use ng")
-        if "b" in p:
-            dev["b"] = int(spice_number(p["b"]))
-        devices[inst.name[1:]] = dev
-    return devices
+def read_floorplan():
+    """The description (udamp.floorplan, JSON) named by `-rd description=PATH`."""
+    path = str(globals().get("description") or "")
+    if not path or not os.path.isfile(path):
+        fail(f"no description file {path!r} (make writes it with python -m udamp.floorplan)")
+    try:
+        with open(path) as f:
+            plan = json.load(f)
+    except ValueError as exc:
+        fail(f"description {path} is not JSON: {exc}")
+    if not isinstance(plan, dict) or not {"devices", "tiles", "rows"} <= set(plan):
+        fail(f"description {path} is not a floorplan (devices, tiles, rows)")
+    return plan
 
 
-def present(names, devices):
-    """The listed devices the netlist has, in list order."""
-    return [n for n in names if n in devices]
-
-
-def check_placement(devices):
-    """Every netlist device drawn once: a netlist change must not silently drop a device."""
-    lists = {"sg13_lv_nmos": [n for row in NMOS_ROWS for n in row], "sg13_lv_pmos": PMOS_ROW,
-             "rppd": RES_ROW}
-    placed = [n for names in lists.values() for n in present(names, devices)]
-    listed = sorted(n for n, d in devices.items() if d["model"] != "cap_cmim")
-    if sorted(placed) != listed:
-        fail(f"placement lists hold {sorted(placed)} but the netlist has {listed}")
-    for model, names in lists.items():
-        for name in present(names, devices):
-            if devices[name]["model"] != model:
-                fail(f"{name}: a {devices[name]['model']} where the placement expects {model}")
-    for name in present(lists["sg13_lv_nmos"], devices) + present(PMOS_ROW, devices):
-        kind, bulk = devices[name]["model"], devices[name]["nodes"][3]
-        if bulk != ("vss" if kind.endswith("nmos") else "vdd"):
-            fail(f"{name}: bulk {bulk} cannot be drawn (NMOS bulk = substrate = vss, "
-                 "PMOS bulk = NWell = vdd)")
-    if sum(d["model"] == "cap_cmim" for d in devices.values()) != 1:
-        fail("the layout draws exactly one cap_cmim")
+def slot_device(devices, slot):
+    """The device a slot draws: the whole device, or a slice of its fingers at the same width."""
+    dev = dict(devices[slot["device"]])
+    if slot["ng"] != dev["ng"]:
+        dev["w"], dev["ng"] = snap(dev["w"] / dev["ng"] * slot["ng"]), slot["ng"]
+    return dev
 
 
 # ---------------------------------------------------------------- transistors
@@ -153,21 +124,27 @@ def mos_cell(cv, dev):
     return cv.pcell(kind, w=f"{dev['w']:g}u", l=f"{dev['l']:g}u", ng=str(dev["ng"]), m="1")
 
 
-def assign_lines(devices):
-    """Verticals per diffusion terminal, (drain, source), on each MOS: one per LINE_W of width on
-    a net that is some device's source (a supply, or a stack's middle node), one elsewhere."""
-    mos = {n: d for n, d in devices.items() if d["model"].startswith("sg13_lv_")}
-    sources = {d["nodes"][2] for d in mos.values()}
-    for dev in mos.values():
-        n = max(1, int(dev["w"] // LINE_W))
-        dev["lines"] = (n if dev["nodes"][0] in sources else 1, n)
+def source_nets(devices):
+    """Nets that are some MOS's source: a supply, or a stack's middle node (assign_lines)."""
+    return {d["nodes"][2] for d in devices.values() if d["model"].startswith("sg13_lv_")}
+
+
+def lines_of(width, on_source):
+    return max(1, int(width // LINE_W)) if on_source else 1
+
+
+def assign_lines(dev, sources):
+    """Verticals per diffusion terminal, (drain, source), on a MOS as drawn: one per LINE_W of
+    width on a net that is some device's source (a supply, or a stack's middle node), one elsewhere."""
+    n = lines_of(dev["w"], True)
+    dev["lines"] = (n if dev["nodes"][0] in sources else 1, n)
 
 
 def mos_width(cv, dev):
     """Slot width: the Activ width, at least room for the device's verticals (its gate's and
-    its diffusion lines) a pitch apart and 0.2 in from the slot's sides."""
+    its diffusion lines) and PASS_LINES more a pitch apart, 0.2 in from the slot's sides."""
     activ = cv.shapes_of(mos_cell(cv, dev), "Activ")[0]
-    return max(activ.width(), (1 + sum(dev["lines"])) * V_PITCH + 0.2)
+    return max(activ.width(), (1 + sum(dev["lines"]) + PASS_LINES) * V_PITCH + 0.2)
 
 
 def draw_gate_bar(cv, slot, fingers, y0):
@@ -212,7 +189,7 @@ def draw_mos(cv, name, dev, x0, y0):
     strips = cv.shapes_of(cell, "Metal1", trans)
     fingers = cv.shapes_of(cell, "GatPoly", trans)
     draw_gate_bar(cv, slot, fingers, y0)
-    cv.marks["drain_bar:" + name] = draw_drain_bar(cv, slot, strips[1::2], y0, w)
+    draw_drain_bar(cv, slot, strips[1::2], y0, w)
     draw_source_bus(cv, slot, strips[0::2], y0, w)
     return mos_terms(dev, slot, y0, w)
 
@@ -222,27 +199,116 @@ def mos_terms(dev, slot, y0, w):
     share of it, so several lines of one terminal spread along its bar or bus."""
     d, g, s, _ = dev["nodes"]
     lo, hi = slot[0] + 0.2, slot[1] - 0.2
-    terms = [Term(g, "Metal1", lo, hi, y0 + sum(GATE_BAR) / 2)]
-    for net, layer, y, n in ((d, "Metal1", y0 + w + sum(DRAIN_BAR) / 2, dev["lines"][0]),
-                             (s, "Metal2", y0 + w / 2, dev["lines"][1])):
-        share = (hi - lo) / n
-        terms += [Term(net, layer, lo + i * share, lo + (i + 1) * share, y) for i in range(n)]
-    return terms
+    return ([Term(g, "Metal1", lo, hi, y0 + sum(GATE_BAR) / 2)]
+            + spread(d, "Metal1", lo, hi, y0 + w + sum(DRAIN_BAR) / 2, dev["lines"][0])
+            + spread(s, "Metal2", lo, hi, y0 + w / 2, dev["lines"][1]))
 
 
-def draw_row(cv, devices, names, x0, y0):
-    """A row of transistors sharing the Activ bottom y0; returns (terminals, right edge)."""
-    terms, x = [], x0
-    for name in present(names, devices):
-        terms += draw_mos(cv, name, devices[name], x, y0)
-        x += mos_width(cv, devices[name]) + SLOT_GAP
-    return terms, x - SLOT_GAP
+class MosSlot:
+    """A transistor, or a slice of its fingers, in a row: extent below and above its Activ bottom."""
+
+    def __init__(self, cv, name, dev):
+        self.name, self.dev = name, dev
+        self.width = mos_width(cv, dev)
+        self.height = max(dev["w"] / dev["ng"], MIN_ACTIV_H)
+        self.below, self.above = -GATE_BAR[0], self.height + DRAIN_BAR[1]
+
+    def draw(self, cv, x0, y0):
+        return draw_mos(cv, self.name, self.dev, x0, y0)
 
 
-def row_height(devices, names):
-    """Activ height of the widest finger in the row."""
-    fingers = [devices[n]["w"] / devices[n]["ng"] for n in present(names, devices)]
-    return max([MIN_ACTIV_H] + fingers)
+class TileSlot:
+    """A pair tile (layout/tile_pair.py) drawn as a child cell from its description, with the
+    op-amp's nets on its ports: da, db and s (Metal2 buses), ga and gb (Metal1 gate bars, crossed
+    by the drain stubs), b (the ring's Metal1)."""
+
+    def __init__(self, cv, entry, sources, fault="none"):
+        self.entry, self.sources = entry, sources
+        self.layout = tile_pair.PairLayout(entry["tile"], fault, parent=cv)
+        self.ports = self.layout.draw()
+        self.bbox = self.layout.cv.top.dbbox()
+        self.width = self.bbox.width()
+        self.below, self.above = -self.bbox.bottom, self.bbox.top   # the Activ bottom is y = 0
+
+    def draw(self, cv, x0, y0):
+        dx, dy = snap(x0 - self.bbox.left), snap(y0)
+        cv.place(self.layout.cv.top, dx, dy)
+        move = pya.DTrans(dx, dy)
+        return self.terms({k: b.transformed(move) for k, b in self.ports.items()},
+                          {k: [b.transformed(move).center().x for b in self.layout.terms[k]] for k in "AB"})
+
+    def terms(self, ports, stubs):
+        nets, t = self.entry["nets"], self.entry["tile"]
+        width = 2 * t["fingers"] * t["w_um"]   # both devices: the source bus carries their sum
+        terms = [self.gate_term(nets[g], ports[g], stubs[k]) for g, k in (("ga", "A"), ("gb", "B"))]
+        for port in ("da", "db", "s"):
+            n = lines_of(width, nets[port] in self.sources) if port == "s" else 1
+            bus = ports[port]
+            terms += spread(nets[port], "Metal2", bus.left + 0.2, bus.right - 0.2, bus.center().y, n)
+        ring = ports["b"]
+        terms.append(Term(nets["b"], "Metal1", ring.left + 0.5, ring.right - 0.5, ring.top - RING_W / 2))
+        return terms
+
+    @staticmethod
+    def gate_term(net, bar, stubs):
+        """The widest stretch of the gate bar no drain stub crosses: the stack's Metal2 pad lands there."""
+        spans, x = [], bar.left + 0.2
+        for c in sorted(stubs):
+            spans.append((x, c - STUB_CLEAR))
+            x = max(x, c + STUB_CLEAR)
+        spans.append((x, bar.right - 0.2))
+        lo, hi = max(spans, key=lambda s: s[1] - s[0])
+        if hi < lo:
+            fail(f"the {net} gate bar has no stretch free of drain stubs")
+        return Term(net, "Metal1", lo, hi, bar.center().y)
+
+
+def spread(net, layer, lo, hi, y, n):
+    """n terminals sharing the stretch lo..hi of a bar or bus equally, so their lines spread along it."""
+    share = (hi - lo) / n
+    return [Term(net, layer, lo + i * share, lo + (i + 1) * share, y) for i in range(n)]
+
+
+def make_slots(cv, plan, row, sources, fault):
+    slots = []
+    for slot in row:
+        if "tile" in slot:
+            tile_fault = PAIR_FAULTS.get(fault, "none") if slot["tile"] == "pair" else "none"
+            slots.append(TileSlot(cv, plan["tiles"][slot["tile"]], sources, tile_fault))
+        else:
+            dev = slot_device(plan["devices"], slot)
+            assign_lines(dev, sources)
+            slots.append(MosSlot(cv, slot["device"], dev))
+    return slots
+
+
+def draw_rows(cv, rows, x0, y_bottom):
+    """Rows of slots bottom to top from y_bottom, CLEAR apart; returns (terminals, right, top)."""
+    terms, right, y = [], x0, y_bottom
+    for slots in rows:
+        y0 = snap(y + max(s.below for s in slots))
+        x, gate = x0, None
+        for s in slots:
+            new = s.draw(cv, x, y0)
+            gate = join_gates(cv, gate, s, new, x, y0)
+            terms += new
+            x += s.width + SLOT_GAP
+        right = max(right, x - SLOT_GAP)
+        y = snap(y0 + max(s.above for s in slots) + CLEAR)
+    return terms, right, y - CLEAR
+
+
+def join_gates(cv, gate, slot, new, x, y0):
+    """Neighbouring transistors on one gate net share their gate bar: Metal1 across the gap, and one
+    terminal spanning the run (a gate carries no current), so a row of slices of one mirror does
+    not spend a vertical per slice. Returns the run's gate terminal (None after a tile)."""
+    if not isinstance(slot, MosSlot):
+        return None
+    if gate is not None and gate.net == new[0].net:
+        cv.box("Metal1", x - SLOT_GAP, y0 + GATE_BAR[0], x, y0 + GATE_BAR[1])
+        gate.xhi = new.pop(0).xhi
+        return gate
+    return new[0]
 
 
 # ---------------------------------------------------------------- resistors and Cc
@@ -343,50 +409,48 @@ def label_pins(cv, trunks):
 
 # ---------------------------------------------------------------- floorplan
 
-def build_nmos(cv, devices):
+def build_nmos(cv, plan, sources, fault):
     """NMOS rows inside a ptap ring whose lower left corner is the origin."""
-    x0, terms, right = RING_W + CLEAR + 0.2, [], 0.0
-    y0 = RING_W + CLEAR - GATE_BAR[0]
-    for names in [row for row in NMOS_ROWS if present(row, devices)]:
-        t, r = draw_row(cv, devices, names, x0, y0)
-        terms, right = terms + t, max(right, r)
-        top = y0 + row_height(devices, names) + DRAIN_BAR[1]
-        y0 = snap(top + CLEAR - GATE_BAR[0])
+    rows = [make_slots(cv, plan, row, sources, fault) for row in plan["rows"]["nmos"]]
+    terms, right, top = draw_rows(cv, rows, RING_W + CLEAR + 0.2, RING_W + CLEAR)
     ring = pya.DBox(0, 0, snap(right + 0.2 + CLEAR + RING_W), snap(top + CLEAR + RING_W))
     cvs.tap_ring(cv, ring, ptype=True)
     terms.append(Term("vss", "Metal1", ring.left + 0.5, ring.right - 0.5, ring.top - RING_W / 2))
     return terms, ring
 
 
-def build_pmos(cv, devices, y_bottom):
-    """PMOS row in an NWell (bottom edge y_bottom) tied to vdd by an ntap ring."""
+def build_pmos(cv, plan, sources, y_bottom):
+    """PMOS rows in an NWell (bottom edge y_bottom) tied to vdd by an ntap ring; returns the
+    terminals, the well and the first row's centre line (where the resistors lie)."""
     ring_y0 = y_bottom + NW_ENC
-    y0 = snap(ring_y0 + RING_W + CLEAR - GATE_BAR[0])
-    terms, right = draw_row(cv, devices, PMOS_ROW, RING_W + CLEAR + 0.2, y0)
-    height = row_height(devices, PMOS_ROW)
-    top = y0 + height + DRAIN_BAR[1]
+    rows = [make_slots(cv, plan, row, sources, "none") for row in plan["rows"]["pmos"]]
+    y_first = ring_y0 + RING_W + CLEAR
+    terms, right, top = draw_rows(cv, rows, RING_W + CLEAR + 0.2, y_first)
     ring = pya.DBox(0, ring_y0, snap(right + 0.2 + CLEAR + RING_W), snap(top + CLEAR + RING_W))
     cvs.tap_ring(cv, ring, ptype=False)
     e = ring.enlarged(NW_ENC, NW_ENC)
     well = cv.box("NWell", e.left, e.bottom, e.right, e.top)
     terms.append(Term("vdd", "Metal1", ring.left + 0.5, ring.right - 0.5,
                       ring.bottom + RING_W / 2))
-    return terms, well, y0 + height / 2
+    first = rows[0]
+    y0 = y_first + max(s.below for s in first)
+    return terms, well, snap(y0 + max(s.height for s in first if isinstance(s, MosSlot)) / 2)
 
 
-def build(cv, devices, fault):
+def build(cv, plan, fault):
     """Whole cell; returns the Metal4 trunks by net."""
-    cc = next(d for d in devices.values() if d["model"] == "cap_cmim")
-    terms, ptap = build_nmos(cv, devices)
+    devices = plan["devices"]
+    sources = source_nets(devices)
+    terms, ptap = build_nmos(cv, plan, sources, fault)
     nets = {t.net for t in terms} | {n for d in devices.values() for n in d["nodes"]}
     band = len(nets) * T_PITCH
     trunk_y = trunk_rows(nets, max(0.0, snap(ptap.center().y - band / 2)))
-    p_terms, well, y_prow = build_pmos(cv, devices, snap(ptap.top + WELL_GAP))
+    p_terms, well, y_prow = build_pmos(cv, plan, sources, snap(ptap.top + WELL_GAP))
     res_terms, res_right = [], well.right
-    for name in present(RES_ROW, devices):
+    for name in plan["resistors"]:
         t, box = draw_rppd(cv, devices[name], res_right + 2.0, y_prow)
         res_terms, res_right = res_terms + t, box.right
-    cc_terms, _ = draw_cc(cv, cc, max(ptap.right, res_right) + 5.0, well.top,
+    cc_terms, _ = draw_cc(cv, devices[plan["cap"]], res_right + 5.0, well.top,
                           strap=(fault != "cc_open"))
     placed = assign_columns(terms + p_terms + res_terms + cc_terms, trunk_y)
     trunks = draw_routes(cv, placed, trunk_y)
@@ -395,14 +459,6 @@ def build(cv, devices, fault):
 
 
 # ---------------------------------------------------------------- faults
-
-def fault_pair_spacing(cv, trunks):
-    """Stretch M1's drain bar toward M2's: 0.12 um of Metal1 space (M1.b needs 0.18)."""
-    a, b = cv.marks["drain_bar:M1"], cv.marks["drain_bar:M2"]
-    if not (a.right < b.left - 0.12 and a.bottom == b.bottom):
-        fail("pair_spacing: M1 and M2 drain bars are not side by side")
-    cv.box("Metal1", a.right, a.bottom, b.left - 0.12, a.top)
-
 
 def fault_short(cv, trunks):
     """A Metal4 bridge between the adjacent trunks of x and out."""
@@ -413,9 +469,6 @@ def fault_short(cv, trunks):
     cv.box("Metal4", x, a.bottom, x + 0.5, b.top)
 
 
-FAULT_EDITS = {"pair_spacing": fault_pair_spacing, "short": fault_short}
-
-
 # ---------------------------------------------------------------- main
 
 def main():
@@ -423,18 +476,11 @@ def main():
     if fault not in FAULTS:
         fail(f"unknown fault {fault!r}; known faults: {', '.join(FAULTS)}")
     out = str(globals().get("out") or os.path.join(ROOT, "build", CELL + ".gds"))
-    spice = str(globals().get("spice") or os.path.join(ROOT, "cells", CELL + ".spice"))
-    try:
-        devices = load_devices(spice)
-    except Exception as exc:   # InputError or a missing parameter: say which and stop
-        fail(f"cannot read {spice}: {exc}")
-    check_placement(devices)
-    assign_lines(devices)
+    plan = read_floorplan()
     cv = cvs.Canvas(CELL, "udamp_ota.py")
-    cv.marks = {}   # named shapes the faults edit
-    trunks = build(cv, devices, fault)
-    if fault in FAULT_EDITS:
-        FAULT_EDITS[fault](cv, trunks)
+    trunks = build(cv, plan, fault)
+    if fault == "short":
+        fault_short(cv, trunks)
     bbox = cv.finish(out)
     print(f"{CELL}: {bbox.width():.2f} x {bbox.height():.2f} um ({bbox.area():.0f} um2), "
           f"fault={fault}, wrote {out}")
