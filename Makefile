@@ -51,8 +51,10 @@ include signoff/layout.mk
 include signoff/pex.mk
 include signoff/tile.mk
 
+# POINTS=all: the 45 points of the lab 3 suite (5 corners, 3 temperatures, 3 supplies)
+POINTS ?= ci
 signoff:
-	$(UDAMP) signoff
+	$(UDAMP) signoff --points $(POINTS)
 
 unmet:
 	$(UDAMP) unmet --run $(CI_RUN)

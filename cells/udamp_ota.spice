@@ -40,14 +40,14 @@ XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=4 m=1
 XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=4 m=1
 * dummies of the input pair, one gate at each end of its row: without them the end gates see
 * open field on one side and a gate on the other, so they etch and stress differently from the
-* inner ones, and M1 and M2 would not own an equal share of end gates. Each is held off with its
-* gate on the pair's ptap guard ring (vss), both strips on the pair's source bus (tail): drain and
-* source on one net, so no channel current flows and only their junction and gate capacitance sit
-* on tail. The layout draws them, and the kit's LVS extracts every drawn gate as a device, so they
-* stand in the netlist too. They take mismatch draws of their own, so a seed's Monte Carlo samples
-* differ from those of the cell without them.
-XMd1 tail vss tail vss sg13_lv_nmos w=5u l=4u ng=1 m=1
-XMd2 tail vss tail vss sg13_lv_nmos w=5u l=4u ng=1 m=1
+* inner ones, and M1 and M2 would not own an equal share of end gates. Every terminal sits on the
+* pair's ptap guard ring (vss): off, and on none of the pair's nets (on tail, their junction and
+* gate overlap would move the power-down current, slew and THD by a few per cent). The layout
+* draws them; the kit's LVS drops a device whose terminals share one net, and the LVS netlist
+* (udamp.layout_checks) leaves them out to match. They take mismatch draws of their own, so a
+* seed's Monte Carlo samples differ from those of the cell without them.
+XMd1 vss vss vss vss sg13_lv_nmos w=5u l=4u ng=1 m=1
+XMd2 vss vss vss vss sg13_lv_nmos w=5u l=4u ng=1 m=1
 XM3 n1 n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1
 XM4 x n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1
 * second stage: PMOS common source at L = 0.5 um: its gate cap on x, with Rz, sets the pole that
@@ -57,12 +57,14 @@ XM9 out x vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 m=1
 * Rz well above 1/gm9 puts the zero in the left half plane below p2, where it buys phase at the
 * fast corner (low rppd, small Cc) and keeps PM after extraction's capacitance on x and n1.
 * Cc top plate (TopMetal1) on cz; the Metal5 bottom plate's substrate cap lands on out.
-* Cc a little above 25 x 25 um: the longer mirror's pole (gm3 over n1's capacitance) sits
-* lower, so the crossover comes down a little to keep its phase. Rz keeps its length, where PM
-* peaks: shorter gives up the zero's lead, longer raises the slow corner's crossover into the
-* pole of Rz with x's capacitance.
-XRz x cz vss rppd w=0.5u l=12u b=0
-XCc cz out cap_cmim w=25.5u l=25.5u
+* Cc and Rz are sized for the extracted layout, held by the sign-off to the spec's post-layout
+* margin aims (udamp signoff): the layout's C on x, n1 and out costs PM most at the fast corner,
+* cold, and UGB at the slow corner, hot. A larger Cc buys PM at every corner and costs UGB; a
+* longer Rz moves the zero down and gives UGB back, until the pole of Rz with x's capacitance
+* comes down into the crossover and the fast corner's PM falls again. Cc 27 x 27 um with Rz 14 um
+* keeps both aims; Rz one um longer, or Cc back at 25.5 um, falls short of the fast corner's PM aim.
+XRz x cz vss rppd w=0.5u l=14u b=0
+XCc cz out cap_cmim w=27u l=27u
 * power-down: en low opens the foot switches under M6, M5 and M7 and M6's diode connection
 * (XMsw_b), so the pin floats up and the external bias source gives nothing; nbias is pulled to
 * vss and x to vdd (M9 off). The current sources leak with Vgs = 0 at hot, fast corners; a foot

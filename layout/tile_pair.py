@@ -107,7 +107,7 @@ class PairLayout:
             for g, poly in zip(letters, polys):
                 self.gates[g].append(poly)
             if letters == "D":
-                self.dummy(polys[0])
+                self.dummy(polys[0], strips)
             implant += self.cv.shapes_of(cell, "pSD", trans)
             gap = self.fault_gap if i == mid - 1 else ISLAND_GAP
             x = snap(x + activ.width() + gap)
@@ -115,11 +115,18 @@ class PairLayout:
             self.cv.box("pSD", min(b.left for b in implant), min(b.bottom for b in implant),
                         max(b.right for b in implant), max(b.top for b in implant))
 
-    def dummy(self, poly):
-        """Gate contacted below onto a Metal1 bar tied to the ring (b); both strips join the
-        source bus, so the dummy is off and its diffusion sits at the source."""
+    def dummy(self, poly, strips):
+        """Gate contacted below onto a Metal1 bar tied to the ring (b), so the dummy is off. Its
+        strips join the source bus (dummy_tie s: its diffusion sits at the source), or run down
+        into the bar (dummy_tie b: every terminal on the ring, nothing on the pair's nets)."""
         xc, half = poly.center().x, max(poly.width(), PAD_W) / 2   # encloses the contact (M1.c)
-        self.dummy_boxes.append(self.cv.box("Metal1", xc - half, -GATE_BAR[1], xc + half, -GATE_BAR[0]))
+        lo, hi = xc - half, xc + half
+        if self.t.get("dummy_tie", "s") == "b":
+            self.terms["DS"] = [t for t in self.terms["DS"] if t not in strips]
+            for strip in strips:
+                self.cv.box("Metal1", strip.left, -GATE_BAR[0] - 0.01, strip.right, strip.bottom + 0.01)
+            lo, hi = min(lo, strips[0].left), max(hi, strips[-1].right)
+        self.dummy_boxes.append(self.cv.box("Metal1", lo, -GATE_BAR[1], hi, -GATE_BAR[0]))
         self.gate_contact(poly, below=True)
 
     def gate_contact(self, poly, below):

@@ -331,8 +331,9 @@ CASES = (
           "gain_db": ("pass", "gm and gds both scale with the current; the devices move toward moderate "
                               "inversion: ~ 2 dB less, ~ 70 dB"),
           "ugb_hz": ("pass", "gm1 ~ Id in weak inversion: the UGB doubles, and more with the zero's lift"),
-          "pm_deg": ("pass", "gm9 (p2) grows with the current as gm1 does, but the crossover climbs toward "
-                             "p2 and Rz's pole: PM ~ 62 deg, still above 60"),
+          "pm_deg": ("fail", "gm9 (p2) grows with the current as gm1 does, but the crossover climbs past "
+                             "the pole of Rz with x's capacitance (the cell's Rz is long, for the "
+                             "extracted layout's UGB): PM ~ 43 deg, more than 3 deg below 60"),
           "slew_v_per_s": ("pass", "stretch: twice the tail and sink currents: ~ 24 V/us"),
           "cmrr_db": ("pass", "stretch: every term of the note scales with the current alike: ~ 87 dB")}),
     Case("s19", "an NMOS decoupling capacitor (400u x 20u, 100 fingers) added on the bias line nbias",

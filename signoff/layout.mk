@@ -35,10 +35,13 @@ define update_stamp
 	@echo '$(FAULT)' | cmp -s - $(FAULT_STAMP) || echo '$(FAULT)' > $(FAULT_STAMP)
 endef
 
+# The kit's PCell library writes fixed-name files into the temp folder as KLayout loads it: two
+# draws starting together lose a PCell, so each build folder has its own (as each tile has).
+LAYOUT_TMP := $(abspath $(BUILD))/tmp
 define draw_gds
 	$(update_stamp)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r $(LAYOUT_PY) -rd description=$(FLOORPLAN) \
-	  -rd out=$(GDS) -rd fault=$(FAULT)
+	mkdir -p $(LAYOUT_TMP) && TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz \
+	  -r $(LAYOUT_PY) -rd description=$(FLOORPLAN) -rd out=$(GDS) -rd fault=$(FAULT)
 endef
 
 # Layer names come from the kit's layer properties, not from the generator's table.

@@ -123,16 +123,32 @@ parts:
         - tests/test_flow.py::test_signoff_passes_and_prints_its_table
         - tests/test_layout_content.py::test_a_top_cell_of_another_name_fails
         - tests/test_layout_content.py::test_the_cell_as_drawn_passes_gds_and_pex_on_content
+        - tests/test_layout_gen.py::test_the_cell_as_it_stands_is_drawn_clean_and_matched
+        - tests/test_floorplan.py::test_every_finger_of_every_transistor_is_placed_once
       report: signoff.txt
     - name: the op-amp re-simulated after Magic R and C extraction, meeting its figures at typical and the extreme corners
       proof:
         - tests/test_flow.py::test_signoff_passes_and_prints_its_table
         - tests/test_signoff_unit.py::test_postlayout_fails_just_past_each_kind_of_limit_at_each_point
+        - tests/test_signoff_unit.py::test_tian_pm_one_step_below_the_limit_at_one_point_of_45_fails_while_ols_passes
+        - tests/test_signoff_unit.py::test_ci_points_are_the_specs_post_points_at_its_supply_and_all_the_suites_45
+        - tests/test_signoff_unit.py::test_the_worst_shift_picks_the_point_and_sign_toward_the_limit
+        - tests/test_signoff_unit.py::test_the_drain_c_imbalance_fails_just_past_its_limit_either_way_and_passes_just_inside
         - tests/test_layout_content.py::test_a_model_lvs_did_not_extract_fails
         - tests/test_layout_content.py::test_no_parasitic_r_fails
       report: signoff.txt
     - name: a layout check of the op-amp's GDS confirms the ABBA input pair, its dummies and its guard ring
-      todo: the geometric check reads tiles only; the op-amp's pair is two blocks of fingers, no common centroid, no dummies (issue 18)
+      proof:
+        - tests/test_layout_geometry.py::test_the_op_amps_gds_passes_every_geometric_check
+        - tests/test_layout_geometry.py::test_the_good_layout_passes_every_check
+        - tests/test_layout_geometry.py::test_a_row_drawn_aabb_fails_its_order
+        - tests/test_layout_geometry.py::test_an_open_pair_ring_leaves_only_the_outer_ring_which_is_not_the_pairs
+        - tests/test_layout_geometry.py::test_the_facts_read_the_pair_tiles_row_nets_and_ring
+        - tests/test_floorplan.py::test_the_cell_gives_the_abba_pair_with_dummies_and_the_mirror_tile
+        - tests/test_floorplan.py::test_the_bias_row_gives_each_mirror_device_the_row_centre_as_centroid
+        - tests/test_dummies.py::test_dummies_leave_every_lab3_figure_at_typ_27
+        - tests/test_flow.py::test_signoff_passes_and_prints_its_table
+      report: signoff.txt
   submissions:
     - name: generated good and bad student hand-ins in tests/cases, each scored correctly
       proof:
@@ -155,7 +171,10 @@ parts:
         - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
       report: zz_faults.txt
     - name: "a spacing cut in the pair array: DRC fails"
-      todo: the op-amp has no pair array to cut; its pair_spacing fault cuts two blocks of fingers (issue 18)
+      proof:
+        - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
+        - tests/test_faults_unit.py::test_pair_spacing_is_caught_by_act_b_alone
+      report: zz_faults.txt
     - name: "CI's own: a key device mis-sized, a net shorted, a net opened in the layout, a spacing cut"
       proof:
         - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check

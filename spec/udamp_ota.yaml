@@ -132,10 +132,19 @@ rows:
 out_of_reach: {}
 
 # Sign-off re-simulates the extracted layout at typical and at the two extremes where UGB (slow,
-# hot) and PM (fast, cold) are tightest, and holds each of these rows there.
+# hot) and PM (fast, cold) are tightest (`udamp signoff`, the points CI runs), or at every corner,
+# temperature and supply of the lab 3 suite (`udamp signoff --points all`), and holds each of these
+# rows there, by the open loop (ol) and by Tian's probe (tian) both.
 postlayout:
   points: [[typ, 27], [slow, 125], [fast, -40]]
   rows: [gain_db, ugb_hz, pm_deg, supply_current_a]
+  # Margins to aim for after extraction: how far inside its limit each row's worst post-layout
+  # figure should sit, in dB or deg, or relative to the limit (rel). Printed beside the figures as
+  # met or short; aims, never gates (the rows gate) and never a limit moved.
+  margin_aims:
+    gain_db: {db: 3}
+    ugb_hz: {rel: 0.15}
+    pm_deg: {deg: 6}
 
 # The extraction step holds the extracted netlist's total parasitic C to the cell's boundary area
 # (prBoundary, read from the GDS): C / area within [low, high], in F per um2. Both bounds come from
@@ -158,21 +167,25 @@ layout:
 #   fall: each named figure is lower than the unfaulted cell's at the same point, at every corner
 #     at `temp`, by more than `by` (relative): the brief's "UGB and PM both degrade";
 #   lvs: the kit's LVS finds a mismatch; drc: the kit's DRC flags each named rule;
-#   geometry: each named geometric check of a tile fails (udamp tile's check step).
+#   geometry: each named geometric check fails: a tile's (udamp tile's check step) or the op-amp's
+#     (its input pair's order, dummies, ring, centroid and the mirror: make geometry).
 faults:
   temp: 27
   catch:
-    rz_short:     {check: row, names: [pm_deg]}
-    m9_shrunk:    {check: fall, names: [ugb_hz, pm_deg], by: 0.05}
-    cc_open:      {check: lvs}
-    pair_spacing: {check: drc, names: [M1.b]}
-    short:        {check: lvs}
-    spacing:      {check: drc, names: [Act.b]}
-    aabb:         {check: geometry, names: [order]}
-    no_dummy:     {check: geometry, names: [dummies]}
-    ring_open:    {check: geometry, names: [ring]}
-    gate_strap:   {check: lvs}
-    cap_swap:     {check: geometry, names: [centroid]}
+    rz_short:       {check: row, names: [pm_deg]}
+    m9_shrunk:      {check: fall, names: [ugb_hz, pm_deg], by: 0.05}
+    cc_open:        {check: lvs}
+    pair_spacing:   {check: drc, names: [Act.b]}
+    short:          {check: lvs}
+    pair_aabb:      {check: geometry, names: [order]}
+    pair_no_dummy:  {check: geometry, names: [dummies]}
+    pair_ring_open: {check: geometry, names: [ring]}
+    spacing:        {check: drc, names: [Act.b]}
+    aabb:           {check: geometry, names: [order]}
+    no_dummy:       {check: geometry, names: [dummies]}
+    ring_open:      {check: geometry, names: [ring]}
+    gate_strap:     {check: lvs}
+    cap_swap:       {check: geometry, names: [centroid]}
 
 # The last release (`make release VERSION=x` writes it, and only while the unmet list holds
 # nothing but out-of-reach rows). From the first release on, a binding miss fails CI.
@@ -181,10 +194,10 @@ release: null
 # Grading (udamp grade): what a hand-in may be, what one ngspice run may take, points per lab.
 grading:
   # A hand-in over either bound is rejected before any simulation. The reference cell is about
-  # 5 kB and 21 kit devices (cascodes and foot switches included); its extraction, checked the same
-  # way, holds 186 (one per finger). A schematic two-stage op-amp, every finger an instance, stays
-  # inside 200; the device count also bounds the Monte Carlo run, which re-parses every device for
-  # each sample.
+  # 7 kB and 23 kit devices (cascodes, foot switches and the input pair's dummies included); its
+  # extraction, checked the same way, holds 186 (one per finger). A schematic two-stage op-amp,
+  # every finger an instance, stays inside 200; the device count also bounds the Monte Carlo run,
+  # which re-parses every device for each sample.
   max_bytes: 262144
   max_devices: 200
   # ngspice stops finding the kit's devices when they sit deep in subckts (measured with the

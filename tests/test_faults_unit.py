@@ -6,9 +6,10 @@ import math
 import pytest
 import yaml
 
-from udamp import faults, layout_flow, sim, spec as specmod
+from udamp import faults, layout_flow, layout_geometry, sim, spec as specmod
 from udamp.faults import Outcome
 from udamp.spec import FaultCatch, SpecError
+from udamp.tile.geometry import Check, FactsError
 
 SPEC = specmod.load()
 TEMP = SPEC.faults.temp
@@ -32,8 +33,11 @@ BRIEF_CATCHES = {
     "rz_short": FaultCatch("row", ("pm_deg",)),                 # Rz shorted: PM falls below its limit
     "m9_shrunk": FaultCatch("fall", ("ugb_hz", "pm_deg"), 0.05),  # UGB and PM both degrade, > 5 %
     "cc_open": FaultCatch("lvs"),                               # Cc opened in the layout: LVS fails
-    "pair_spacing": FaultCatch("drc", ("M1.b",)),               # a spacing cut: DRC, its rule named
+    "pair_spacing": FaultCatch("drc", ("Act.b",)),              # a spacing cut in the pair's row: DRC, its rule
     "short": FaultCatch("lvs"),
+    "pair_aabb": FaultCatch("geometry", ("order",)),            # the op-amp's own geometric check
+    "pair_no_dummy": FaultCatch("geometry", ("dummies",)),
+    "pair_ring_open": FaultCatch("geometry", ("ring",)),
     "spacing": FaultCatch("drc", ("Act.b",)),
     "aabb": FaultCatch("geometry", ("order",)),
     "no_dummy": FaultCatch("geometry", ("dummies",)),
@@ -48,6 +52,8 @@ def test_every_fault_of_the_issue_is_planted_with_the_check_the_brief_names():
     assert [f.name for f in faults.FAULTS] == list(BRIEF_CATCHES)
     assert {f.name for f in faults.FAULTS if f.tile} == {"spacing", "aabb", "no_dummy", "ring_open",
                                                          "gate_strap", "cap_swap"}
+    assert {f.name for f in faults.FAULTS if f.kind == "layout"} == {
+        "cc_open", "pair_spacing", "short", "pair_aabb", "pair_no_dummy", "pair_ring_open"}
     assert SPEC.faults.temp == 27.0
 
 
@@ -76,7 +82,8 @@ def test_a_moved_catch_fails_the_brief_test(tmp_path):
     for name, catch in (("m9_shrunk", {"check": "fall", "names": ["ugb_hz", "pm_deg"], "by": 0.049}),
                         ("m9_shrunk", {"check": "fall", "names": ["ugb_hz"], "by": 0.05}),
                         ("rz_short", {"check": "row", "names": ["gain_db"]}),
-                        ("pair_spacing", {"check": "drc", "names": ["M1.a"]})):
+                        ("pair_spacing", {"check": "drc", "names": ["M1.b"]}),
+                        ("pair_ring_open", {"check": "geometry", "names": ["order"]})):
         assert _spec_with_catch(tmp_path, name, catch).faults.catch != BRIEF_CATCHES, name
 
 
@@ -167,8 +174,8 @@ def test_a_drc_fault_flagged_under_another_rule_is_caught_by_the_wrong_check(tmp
     report.write_text("<report-database><categories/><cells/><items><item><category>'M2.b'</category></item>"
                       "</items></report-database>")
     outcomes = faults.drc_outcomes(SPEC.faults.catch["pair_spacing"], tmp_path)
-    assert [(o.check, o.fired) for o in outcomes] == [("drc M1.b", False), ("drc", True)]
-    v = faults.judge(faults.select(["pair_spacing"])[0], "drc M1.b", outcomes)
+    assert [(o.check, o.fired) for o in outcomes] == [("drc Act.b", False), ("drc", True)]
+    v = faults.judge(faults.select(["pair_spacing"])[0], "drc Act.b", outcomes)
     assert v.status == faults.WRONG
 
 
@@ -190,3 +197,59 @@ def test_a_tile_fault_the_generator_cannot_plant_is_not_caught(tmp_path, monkeyp
     monkeypatch.setitem(SPEC.faults.catch, "ghost", FaultCatch("geometry", ("order",)))
     v = faults.tile_verdict(SPEC, ghost, tmp_path)
     assert v.status == faults.NOT_PLANTED and "unknown fault 'ghost'" in v.reason
+
+
+# ---------------------------------------------------------------- the op-amp's geometric check
+
+def _checks(**failed):
+    """The op-amp's five geometric checks, each passing unless named with its detail."""
+    return [Check(name, name not in failed, failed.get(name, "as asked")) for name in layout_geometry.CHECKS]
+
+
+def _planted(monkeypatch, tmp_path, name, checks):
+    """A layout fault whose tools "ran": the targets made are recorded, the GDS and a clean DRC
+    report are there, and the geometric check says `checks` (a list, or an exception to raise)."""
+    made = []
+    monkeypatch.setattr(layout_flow, "make", lambda target, build, fault: made.append((target, fault)))
+
+    def measure(build):
+        if isinstance(checks, Exception):
+            raise checks
+        return checks
+
+    monkeypatch.setattr(layout_flow, "geometry_checks", measure)
+    folder = tmp_path / "faults" / name
+    (folder / "drc").mkdir(parents=True)
+    (folder / "udamp_ota.gds").write_bytes(b"x")
+    (folder / "drc" / "cell_full.lyrdb").write_text("<report-database><items/></report-database>")
+    return faults.layout_verdict(SPEC, faults.select([name])[0], tmp_path), made
+
+
+def test_a_layout_fault_runs_drc_lvs_and_the_geometric_check(monkeypatch, tmp_path):
+    v, made = _planted(monkeypatch, tmp_path, "pair_aabb", _checks(order="row left to right DAABBAABBD"))
+    assert made == [("drc", "pair_aabb"), ("lvs", "pair_aabb"), ("geometry", "pair_aabb")]
+    assert v.status == faults.CAUGHT and v.own == "geometry order" and "DAABBAABBD" in v.reason
+
+
+@pytest.mark.parametrize("name, fired", [("pair_no_dummy", {"order": "row DABBAABBA"}),
+                                         ("pair_ring_open", {"order": "row of 120 gates"}),
+                                         ("pair_aabb", {"centroid": "difference 2.28 um"})])
+def test_a_pair_fault_caught_only_by_another_geometric_check_is_caught_by_the_wrong_check(
+        monkeypatch, tmp_path, name, fired):
+    v, _ = _planted(monkeypatch, tmp_path, name, _checks(**fired))
+    assert v.status == faults.WRONG and any(o.startswith("geometry: ") for o in v.others)
+
+
+def test_a_layout_fault_without_geometry_facts_gives_no_verdict(monkeypatch, tmp_path):
+    v, _ = _planted(monkeypatch, tmp_path, "pair_ring_open", FactsError("no geometry facts"))
+    assert v.status == faults.NO_VERDICT and "no geometry facts" in v.reason
+
+
+def test_pair_spacing_is_caught_by_act_b_alone(monkeypatch, tmp_path):
+    v, _ = _planted(monkeypatch, tmp_path, "pair_spacing", _checks())
+    assert v.status == faults.MISSED    # the clean DRC report: Act.b did not fire
+    report = tmp_path / "faults" / "pair_spacing" / "drc" / "cell_full.lyrdb"
+    report.write_text("<report-database><items><item><category>'Act.b'</category></item></items></report-database>")
+    v = faults.judge(faults.select(["pair_spacing"])[0], "drc Act.b",
+                     faults.drc_outcomes(SPEC.faults.catch["pair_spacing"], report.parents[1]))
+    assert v.status == faults.CAUGHT and v.reason == "Act.b x1"

@@ -91,23 +91,21 @@ def test_signoff_passes_and_prints_its_table():
         FIGURES.mkdir(parents=True, exist_ok=True)
         shutil.copy(records, FIGURES / "signoff.json")
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    for step in ("gds", "drc", "lvs", "pex", "postlayout"):
+    for step in ("gds", "drc", "lvs", "pex", "drain_c", "postlayout"):
         assert any(line.startswith(step) and " pass " in line for line in proc.stdout.splitlines()), step
-    _postlayout_figures_agree_with_tian()
+    for title in ("margins the spec aims for", "before and after extraction", "worst shift of each figure"):
+        assert title in proc.stdout, title
+    _postlayout_figures_agree_with_tian(json.loads(records.read_text()))
 
 
-def _postlayout_figures_agree_with_tian():
-    """The post-layout UGB, PM, gain and supply current at every post-layout point, checked by the
-    Tian probe on the same extracted netlist."""
-    pex = REPO / "build" / "pex" / "udamp_ota_pex.spice"
-    figs = {}
-    for bench in ("ol", "tian"):
-        plan = [p for c, t in SPEC.post_points for p in sim.plan(SPEC, bench, [c], [t], pex)]
-        for r in sim.run_points(SPEC, plan, SUMMARY / "runs" / f"post_{bench}", workers=len(plan)):
-            assert not r.error, r.error
-            figs[bench, r.point.corner, r.point.temp] = r.figures
+def _postlayout_figures_agree_with_tian(records: list[dict]):
+    """The post-layout UGB, PM, gain and supply current of ol at every post-layout point, checked by
+    the Tian probe on the same extracted netlist (sign-off runs both: its records hold them)."""
+    figs = {(r["bench"], r["corner"], r["temp"], r["figure"]): r["value"] for r in records
+            if r["stage"] == report.POST and r["vdd"] is None}
     for corner, temp in SPEC.post_points:
-        a, b = figs["ol", corner, temp], figs["tian", corner, temp]
+        a = {n: figs[("ol", corner, temp, n)] for n in ("ugb_hz", "pm_deg", "supply_current_a", "gain_db")}
+        b = {n: figs[("tian", corner, temp, n)] for n in ("ugb_hz", "pm_deg", "supply_current_a", "loop_gain_db")}
         assert b["ugb_hz"] == pytest.approx(a["ugb_hz"], rel=0.10), (corner, temp)
         assert b["pm_deg"] == pytest.approx(a["pm_deg"], abs=4.0), (corner, temp)
         assert b["supply_current_a"] == pytest.approx(a["supply_current_a"], rel=0.02), (corner, temp)
@@ -119,8 +117,11 @@ FAULT_REASONS = {
     "rz_short": r"fails: pm_deg [\d.]+ deg at \w+ 27 C \(limit >= 60 deg\)",
     "m9_shrunk": r"ugb_hz -[\d.]+ \.\. -[\d.]+ %, pm_deg -[\d.]+ \.\. -[\d.]+ % against the unfaulted cell",
     "cc_open": r"Netlists don't match",
-    "pair_spacing": r"M1\.b x[1-9]",
+    "pair_spacing": r"Act\.b x[1-9]",
     "short": r"Netlists don't match",
+    "pair_aabb": r"row left to right DAABB\w*, expected DABBA\w*",
+    "pair_no_dummy": r"right end [AB] ",
+    "pair_ring_open": r"not the pair's own ring|no closed ptap ring",
     "spacing": r"Act\.b x[1-9]",
     "aabb": r"gates left to right \w+, asked \w+",
     "no_dummy": r"right end [AB] ",

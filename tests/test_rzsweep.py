@@ -7,9 +7,11 @@ against a second reading of its waveform, the resistance against a lone resistor
 step against ol's and the follower's AC, PM from overshoot against ol's where the step is second
 order."""
 import math
+import re
 from pathlib import Path
 
 import numpy as np
+
 import pytest
 
 from udamp import rzsweep, sim, spec as specmod, stepresp
@@ -19,8 +21,9 @@ SPEC = specmod.load()
 CELL = sim.CELL_NETLIST
 IDEAL = Path(__file__).parent / "cases" / "ideal_ota.spice"
 CELL_TEXT = CELL.read_text()
-RZ_LINE = "XRz x cz vss rppd w=0.5u l=12u b=0"
-CC_LINE = "XCc cz out cap_cmim w=25.5u l=25.5u"
+RZ_LINE = "XRz x cz vss rppd w=0.5u l=14u b=0"
+CC_LINE = "XCc cz out cap_cmim w=27u l=27u"
+RZ_L = float(re.search(r" l=([\d.]+)u ", RZ_LINE).group(1)) * 1e-6   # the cell's Rz length (m)
 BAND = SPEC.lab3.conditions["ring_band_pct"]
 # PM from the step against ol's, at every step of the sweep. The parts of the difference: the
 # method itself (against the follower's own AC closed loop with a 0.2 mV step: a small fraction of
@@ -55,7 +58,7 @@ def test_scaled_copy_scales_only_the_nulling_resistors_length(form):
     text = CELL_TEXT if form == "cell" else netlist.check_file(CELL, SPEC).text
     gone, new = _changed(text, rzsweep.scaled_copy(text, SPEC.cell))
     assert [g.lower() for g in gone] == [RZ_LINE.lower()]
-    assert new[-1] == "xrz x cz vss rppd w=0.5u l={(12u)*rz_scale} b=0"
+    assert new[-1] == "xrz x cz vss rppd w=0.5u l={(14u)*rz_scale} b=0"
     assert all(n.startswith("*") for n in new[:-1])
     # Rcas is an rppd too, but in series with no capacitor: untouched
     assert any(l.lower().startswith("xrcas ") for l in rzsweep.scaled_copy(text, SPEC.cell).splitlines())
@@ -67,27 +70,27 @@ def test_scale_zero_removes_the_resistor_and_puts_cc_on_its_far_node(form):
     copy = rzsweep.shorted_copy(text, SPEC.cell)
     gone, new = _changed(text, copy)
     assert sorted(g.lower() for g in gone) == sorted([RZ_LINE.lower(), CC_LINE.lower()])
-    assert [n for n in new if not n.startswith("*")] == ["xcc x out cap_cmim w=25.5u l=25.5u"]
+    assert [n for n in new if not n.startswith("*")] == ["xcc x out cap_cmim w=27u l=27u"]
     assert not any(" cz " in l for l in copy.splitlines() if not l.startswith("*"))
 
 
 def test_a_renamed_resistor_on_continuation_lines_with_cc_on_x():
     """x - Cc - m - R1 - out: the order reversed, other names, a `+` line, upper case, a parameter."""
     text = CELL_TEXT.replace(RZ_LINE, "XR1 M OUT VSS rppd w=0.5u\n+ l={LRZ} b=0").replace(
-        CC_LINE, "XCc x m cap_cmim w=25.5u l=25.5u")
+        CC_LINE, "XCc x m cap_cmim w=27u l=27u")
     text = ".param lrz=12u\n" + text
     copy = rzsweep.scaled_copy(text, SPEC.cell)
     assert "xrz m out vss rppd w=0.5u l={(lrz)*rz_scale} b=0" in copy.splitlines()
     assert "+ l={LRZ} b=0" not in copy and "XR1" not in copy
     short = rzsweep.shorted_copy(text, SPEC.cell)
-    assert "xcc x out cap_cmim w=25.5u l=25.5u" in short.splitlines()
+    assert "xcc x out cap_cmim w=27u l=27u" in short.splitlines()
     assert "+ l={LRZ} b=0" not in short
 
 
 @pytest.mark.parametrize("change, words", [
     ((CC_LINE, "* no Miller capacitor"), "holds no cap_cmim"),
     # case s09's form: Cc straight from x to out, no resistor
-    ((RZ_LINE + "\n" + CC_LINE, "XCc x out cap_cmim w=25.5u l=25.5u"), "no nulling resistor"),
+    ((RZ_LINE + "\n" + CC_LINE, "XCc x out cap_cmim w=27u l=27u"), "no nulling resistor"),
     # the node between them also drives a gate: not a series pair
     ((CC_LINE, CC_LINE + "\nXMp out cz vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1"), "no nulling resistor"),
     # a second series pair makes the choice ambiguous
@@ -342,7 +345,7 @@ def typ_sweep(tmp_path_factory):
     root = tmp_path_factory.mktemp("rzsweep")
     temp = SPEC.lab3.rz_temp
     points = rzsweep.points(SPEC, CELL_TEXT, ["typ"], temp, root)
-    lone = {s: sim.Point("lone_rppd", "typ", temp, overrides=(("rz_l", s * 12e-6), ("rz_w", 0.5e-6)))
+    lone = {s: sim.Point("lone_rppd", "typ", temp, overrides=(("rz_l", s * RZ_L), ("rz_w", 0.5e-6)))
             for s in (0.25, 1.0)}
     cell_ol = sim.plan(SPEC, "ol", ["typ"], [temp])
     results = sim.run_points(SPEC, points + list(lone.values()) + cell_ol, root, workers=2)
@@ -470,18 +473,32 @@ def test_table_and_plots(typ_sweep, tmp_path):
         assert png.read_bytes()[:4] == b"\x89PNG"
 
 
+def _falls_through_3db(t, out, inp, f_cl):
+    """The highest frequency, on a grid from f_cl/4 to 4 f_cl, where the follower's response read
+    from its step waveform falls through 3 dB down (interpolated in log f); None when it does not."""
+    f = f_cl * np.logspace(-2, 2, 41, base=2)
+    db = 20 * np.log10(np.abs(stepresp.slope_spectrum(t, out, f) / stepresp.slope_spectrum(t, inp, f)))
+    level = -20 * math.log10(math.sqrt(2))
+    falls = [k for k in range(len(f) - 1) if db[k] > level >= db[k + 1]]
+    if not falls:
+        return None
+    k = falls[-1]
+    share = (db[k] - level) / (db[k] - db[k + 1])
+    return float(f[k] * (f[k + 1] / f[k]) ** share)
+
+
 def test_the_followers_bandwidth_read_again_from_its_step(typ_sweep):
     """f_cl (the step bench's AC sweep of the follower, its time scale) against the same follower's
-    closed loop read from the step waveform (another method): 3 dB down at f_cl within 0.5 dB at
-    every step. Half and twice f_cl sit further than that off 3 dB down at every step (half f_cl
-    comes closest: at the cell's Rz the response has a shelf just above 3 dB down over a wide
-    band), so a factor of 2 shows."""
+    closed loop read from the step waveform (another method): where the waveform's response last
+    falls through 3 dB down lies within 20 % of f_cl at every step, so f_cl off by a factor of 2
+    either way shows. The last fall, not the level at f_cl/2: at some Rz the response has a shelf
+    just above 3 dB down over a wide band below f_cl, where the level barely tells frequencies apart."""
     for res in typ_sweep[0]:
         if res.point.bench != "step":
             continue
         t, out, inp = stepresp.read_step(res.folder)
         f_cl = res.figures["f_cl_hz"]
-        f = np.array([f_cl / 2, f_cl, 2 * f_cl])
-        db = 20 * np.log10(np.abs(stepresp.slope_spectrum(t, out, f) / stepresp.slope_spectrum(t, inp, f)))
-        assert db[1] == pytest.approx(-20 * math.log10(math.sqrt(2)), abs=0.5), (res.point.sweep, db)
-        assert abs(db[0] + 3.01) > 0.5 and abs(db[2] + 3.01) > 0.5, (res.point.sweep, db)
+        f_3db = _falls_through_3db(t, out, inp, f_cl)
+        assert f_3db is not None and f_3db == pytest.approx(f_cl, rel=0.2), (res.point.sweep, f_cl, f_3db)
+        for wrong in (f_cl / 2, 2 * f_cl):
+            assert f_3db != pytest.approx(wrong, rel=0.2), (res.point.sweep, wrong, f_3db)

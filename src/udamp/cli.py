@@ -130,7 +130,12 @@ def _parser() -> argparse.ArgumentParser:
     for q in (u, r):
         q.add_argument("--run", type=Path, help="the run folder to read: figure records in figures/*.json, "
                        "pytest's junit.xml (default: build/ci, where `make test` leaves its run)")
-    sub.add_parser("signoff", help="DRC, LVS, extraction and the post-layout bench, each a gate")
+    o = sub.add_parser("signoff", help="DRC, LVS, geometry, extraction, the input pair's drain C, and the "
+                       "post-layout benches (ol and tian on the cell and the extraction), each a gate")
+    o.add_argument("--points", choices=["ci", "all"], default="ci", help="ci: the spec's post-layout points "
+                   "(postlayout.points) at its supply; all: every corner, temperature and supply of the lab 3 "
+                   "suite. Default ci")
+    o.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     f = sub.add_parser("faults", help="plant each fault and check that its own check (the spec's faults.catch) catches it")
     f.add_argument("--only", type=_names, help="comma list of fault names")
     f.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")

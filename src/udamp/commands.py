@@ -198,7 +198,7 @@ def tile_cmd(args: Namespace) -> int:
 
 def signoff_cmd(args: Namespace) -> int:
     from . import faults, signoff  # the layout tools load only for the commands that use them
-    return signoff.run(specmod.load(), faults.BUILD)
+    return signoff.run(specmod.load(), faults.BUILD, args.points, args.workers)
 
 
 def faults_cmd(args: Namespace) -> int:

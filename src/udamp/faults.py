@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import re
 import sys
+from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -39,8 +40,11 @@ FAULTS = (
     Fault("m9_shrunk", "cell", "second-stage M9 shrunk by 8, from 128u/32 fingers to 16u/4 fingers",
           (r"(?m)^(XM9 out x vdd vdd sg13_lv_pmos) w=128u l=0.5u ng=32", r"\1 w=16u l=0.5u ng=4")),
     Fault("cc_open", "layout", "Cc's top plate strap removed in the layout"),
-    Fault("pair_spacing", "layout", "a spacing cut in the input pair's layout"),
+    Fault("pair_spacing", "layout", "input pair: two islands of its row one grid step closer than Act.b"),
     Fault("short", "layout", "two nets bridged by metal in the layout"),
+    Fault("pair_aabb", "layout", "input pair: its row drawn AABB where ABBA is asked"),
+    Fault("pair_no_dummy", "layout", "input pair: the right-hand dummy left out"),
+    Fault("pair_ring_open", "layout", "input pair: a 1 um gap cut in its own ptap ring"),
     Fault("spacing", "tile", "pair tile: two islands one grid step closer than Act.b", tile="pair"),
     Fault("aabb", "tile", "pair tile: the row drawn AABB where ABBA was asked", tile="pair"),
     Fault("no_dummy", "tile", "pair tile: the right-hand dummy left out", tile="pair"),
@@ -217,26 +221,30 @@ def lvs_outcome(folder: Path) -> Outcome:
 
 
 def layout_verdict(spec: Spec, fault: Fault, build: Path) -> Verdict:
-    """The op-amp's layout drawn with the fault, then its DRC and its LVS (one after the other: both
-    make targets redraw a stale GDS in the same folder)."""
+    """The op-amp's layout drawn with the fault, then its DRC, its LVS and its geometric check (one
+    after the other: each make target redraws a stale GDS in the same folder)."""
     catch = spec.faults.catch[fault.name]
     folder = build / "faults" / fault.name
     layout_flow.make("drc", folder, fault.name)
     if not (folder / f"{layout_flow.CELL}.gds").is_file():
         return Verdict(fault, catch.label, NOT_PLANTED, "the layout was not drawn with the fault")
     layout_flow.make("lvs", folder, fault.name)
-    return judge(fault, catch.label, [*drc_outcomes(catch, folder), lvs_outcome(folder)])
+    layout_flow.make("geometry", folder, fault.name)
+    return judge(fault, catch.label, [*drc_outcomes(catch, folder), lvs_outcome(folder),
+                                      *geometry_outcomes(catch, lambda: layout_flow.geometry_checks(folder))])
 
 
-def geometry_outcomes(catch: FaultCatch, built: tile_flow.Built, spec: Spec, fault: str) -> list[Outcome]:
+def geometry_outcomes(catch: FaultCatch, measure: Callable[[], list[geometry.Check]]) -> list[Outcome]:
+    """`geometry NAME` for the fault's own checks (when it has any) and `geometry` for every other
+    check; `measure` gives the checks, or raises when the facts or what they are held to are missing."""
     own = catch.names if catch.check == "geometry" else ()
     try:
-        checks = tile_flow.geometry_checks(built, spec, fault)
-    except geometry.FactsError as e:
+        checks = measure()
+    except (geometry.FactsError, layout_checks.InputError) as e:
         return [Outcome(catch.label if own else "geometry", None, str(e))]
     outcomes = [Outcome(f"geometry {c.name}", not c.passed, c.detail) for c in checks if c.name in own]
     missing = [n for n in own if n not in {c.name for c in checks}]
-    outcomes += [Outcome(f"geometry {n}", None, f"the tile has no {n} check") for n in missing]
+    outcomes += [Outcome(f"geometry {n}", None, f"the geometric check has no {n}") for n in missing]
     rest = [c for c in checks if c.name not in own and not c.passed]
     outcomes.append(Outcome("geometry", bool(rest), "; ".join(f"{c.name}: {c.detail}" for c in rest)
                             or "every other check passed"))
@@ -259,7 +267,7 @@ def tile_verdict(spec: Spec, fault: Fault, build: Path) -> Verdict:
         return [lvs_outcome(built.folder)]
 
     def check() -> list[Outcome]:
-        return geometry_outcomes(catch, built, spec, fault.name)
+        return geometry_outcomes(catch, lambda: tile_flow.geometry_checks(built, spec, fault.name))
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         outcomes = [o for job in [pool.submit(f) for f in (drc, lvs, check)] for o in job.result()]
@@ -275,20 +283,20 @@ def verdicts(spec: Spec, chosen: list[Fault], build: Path, workers: int) -> list
     """Every chosen fault's verdict, in the order asked; a line on stderr as each is known."""
     cells = cell_verdicts(spec, [f for f in chosen if f.kind == "cell"], build, workers)
     out = {v.fault.name: _progress(v) for v in cells}
-    for fault in chosen:
-        if fault.kind == "layout":
-            out[fault.name] = _progress(layout_verdict(spec, fault, build))
-        elif fault.kind == "tile":
-            out[fault.name] = _progress(tile_verdict(spec, fault, build))
+    drawn = {"layout": layout_verdict, "tile": tile_verdict}
+    # each fault is drawn and checked in a folder (and a temp folder) of its own, so two run at once
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {f.name: pool.submit(drawn[f.kind], spec, f, build) for f in chosen if f.kind in drawn}
+        out.update({name: _progress(job.result()) for name, job in jobs.items()})
     return [out[f.name] for f in chosen]
 
 
 def table(verdicts_: list[Verdict]) -> str:
-    head = f"{'fault':<13} {'own check':<19} {'verdict':<26} reason"
+    head = f"{'fault':<14} {'own check':<19} {'verdict':<26} reason"
     lines = [head, "-" * len(head)]
     for v in verdicts_:
-        lines.append(f"{v.fault.name:<13} {v.own:<19} {v.status:<26} {v.reason}")
-        lines += [f"{'':<13} {'':<19} {'also fired:':<26} {o}" for o in v.others]
+        lines.append(f"{v.fault.name:<14} {v.own:<19} {v.status:<26} {v.reason}")
+        lines += [f"{'':<14} {'':<19} {'also fired:':<26} {o}" for o in v.others]
     return "\n".join(lines)
 
 

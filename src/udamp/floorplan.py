@@ -5,8 +5,9 @@ from, made from the cell's netlist by the tile compiler's placer (udamp.tile.pla
 
 The netlist gives every device's size and nets; this module decides where each goes:
 - the input pair M1/M2 is a pair tile (ABBA, a dummy at each end, its own ptap ring). The
-  netlist must hold the two dummies as the tile draws them (gate on the ring's net, both
-  diffusions on the pair's source), since the kit's LVS compares them;
+  netlist must hold the two dummies as the tile draws them: every terminal on the ring's net,
+  so they load none of the pair's nodes (on the pair's source they would add their junction and
+  gate overlap to tail, and move the power-down current, slew and THD by a few per cent);
 - the PMOS mirror M3/M4 is a pair tile in its own ntap ring, without dummies: a PMOS dummy
   tied off in the well would have all four terminals on vdd, and the kit's LVS drops such a
   device from the layout while the schematic keeps it;
@@ -82,11 +83,11 @@ def _matched(devices: dict, a: str, b: str) -> tuple[dict, dict]:
     return da, db
 
 
-def pair_dummies(devices: dict, tile: place.PairTile, source: str, body: str) -> list[str]:
-    """The netlist's dummies of the input pair: one gate each of the tile's size, gate on the body,
-    both diffusions on the pair's source. The tile draws one at each end."""
-    found = [n for n, d in devices.items() if d["model"] == tile.device
-             and d["nodes"] == [source, body, source, body]]
+def pair_dummies(devices: dict, tile: place.PairTile, body: str) -> list[str]:
+    """The netlist's dummies of the input pair: one gate each of the tile's size, every terminal on
+    the body (the guard ring's net), so they carry no current and load none of the pair's nets.
+    The tile draws one at each end."""
+    found = [n for n, d in devices.items() if d["model"] == tile.device and d["nodes"] == [body] * 4]
     for name in found:
         d = devices[name]
         if (d["w"], d["l"], d["ng"]) != (tile.w_um, tile.l_um, 1):
@@ -96,18 +97,19 @@ def pair_dummies(devices: dict, tile: place.PairTile, source: str, body: str) ->
     if len(found) != wanted:
         raise InputError(f"the pair tile draws {wanted} dummies ({tile.row}); the netlist has "
                          f"{len(found)} ({', '.join(found) or 'none'}): each is one gate "
-                         f"'{source} {body} {source} {body}'")
+                         f"'{body} {body} {body} {body}'")
     return found
 
 
 def pair_tile(devices: dict, names: tuple[str, str], dummies: bool, guard: str, name: str) -> dict:
     a, b = _matched(devices, *names)
-    tile = place.pair("ABBA", a["ng"], dummies, guard, a["model"], _finger(a) * 1e-6, a["l"] * 1e-6, name)
+    tile = place.pair("ABBA", a["ng"], dummies, guard, a["model"], _finger(a) * 1e-6, a["l"] * 1e-6, name,
+                      dummy_tie="b")
     (da, ga, s, body), (db, gb, _, _) = a["nodes"], b["nodes"]
     out = {"tile": asdict(tile), "devices": {"A": names[0], "B": names[1]},
            "nets": {"da": da, "db": db, "ga": ga, "gb": gb, "s": s, "b": body}}
     if dummies:
-        out["devices"]["D"] = pair_dummies(devices, tile, s, body)
+        out["devices"]["D"] = pair_dummies(devices, tile, body)
     return out
 
 

@@ -83,11 +83,12 @@ class Plain:
 
 
 def plain(c: Cell) -> Plain:
-    """Each device that is neither core nor power-down must stand in series on a core MOS's drain
-    (a cascode by its source, a resistor by one end); its two ends become one net, named by the
-    port among them, else by its first end (a cascode's drain: where the plain circuit's current
-    source has its drain). The written power-down must then join the ibias pin to the current
-    sources' gate (M6's diode closes through it), or the core's gates float: a dead circuit."""
+    """Each device that is neither core nor power-down must be a dummy (left out, no net joined) or
+    stand in series on a core MOS's drain (a cascode by its source, a resistor by one end); its two
+    ends become one net, named by the port among them, else by its first end (a cascode's drain:
+    where the plain circuit's current source has its drain). The written power-down must then join
+    the ibias pin to the current sources' gate (M6's diode closes through it), or the core's gates
+    float: a dead circuit."""
     ports = set(specmod.load().ports)
     kept = {i.name.upper() for i in power_down(c)}
     drains = {i.nodes[0] for n, i in c.instances.items() if n in CORE and i.model in (NMOS, PMOS)}
@@ -98,6 +99,9 @@ def plain(c: Cell) -> Plain:
     left_out = []
     for n, i in c.instances.items():
         if n in CORE or n in kept:
+            continue
+        if _dummy(i):
+            left_out.append(i.name)
             continue
         ends = (i.nodes[0], i.nodes[2]) if i.model in (NMOS, PMOS) else tuple(i.nodes[:2])
         if i.model not in (NMOS, PMOS, "rppd") or not drains & set(ends):
@@ -113,6 +117,13 @@ def plain(c: Cell) -> Plain:
     p = Plain([n for n in c.instances if n in kept], left_out, {n: find(n) for n in union})
     _check_bias(c, p)
     return p
+
+
+def _dummy(i: Instance) -> bool:
+    """A layout dummy (the input pair's end gates): drain and source on one net, so no channel
+    current, and gate on the body, so off and no designed MOS capacitor either. The manual's circuit
+    has none, and the design's pair is sized by Table 5, not by the cell's layout."""
+    return i.model in (NMOS, PMOS) and i.nodes[0] == i.nodes[2] and i.nodes[1] == i.nodes[3]
 
 
 def _check_bias(c: Cell, p: Plain) -> None:

@@ -55,6 +55,10 @@ BLOCKS = {
     "signoff-steps": Excerpt("signoff.txt", r"^step\s+result\s", trim=_LOG_PATH),
     # (make's own "Leaving directory" line follows the table: the checkout's path, not a figure)
     "signoff-ol": Excerpt("signoff.txt", r"^figure\s+corner\s", drop=r"^make(\[\d+\])?: "),
+    # sign-off: the worst post-layout figure of each row by each method, its margin and the aim
+    "signoff-margins": Excerpt("signoff.txt", r"^post-layout figures against the rows"),
+    # sign-off: the worst pre- to post-layout shift of each figure and where
+    "signoff-shift": Excerpt("signoff.txt", r"^worst shift of each figure"),
     # lab 1: the table of hand, hand_op and sim; then the Rz criteria, the simulated gm/Id, the fit
     # behind the sim poles and zero, the first stage's CMRR (up to the line naming the run folder)
     "lab1-table": Excerpt("hand_lab1.txt", r"^quantity\s"),

@@ -187,6 +187,7 @@ class Spec:
     mc_benches: tuple[str, ...]
     post_points: tuple[tuple[str, float], ...]   # sign-off's post-layout points (corner, temp)
     post_rows: tuple[str, ...]
+    post_margin_aims: dict[str, tuple[str, float]]   # post row -> (db | deg | rel, margin to aim for)
     out_of_reach: dict[str, OutOfReach]
     release: dict | None            # the last release ({version, date}), None before the first
     hand_op_db: dict[str, float]    # lab 1: hand_op against sim, in dB (gains)
@@ -345,6 +346,25 @@ def _layout(d: dict) -> Layout:
     return Layout((float(bounds[0]), float(bounds[1])))
 
 
+# the unit a margin in db or deg is counted in; rel is relative to the limit, any unit
+MARGIN_UNITS = {"db": "dB", "deg": "deg"}
+
+
+def _margin_aims(d: dict, rows: dict[str, Row], post_rows: tuple[str, ...]) -> dict[str, tuple[str, float]]:
+    """Each aim one kind and a margin of 0 or more, for a post-layout row, in the row's own unit."""
+    out = {}
+    for name, aim in d.items():
+        kind, value = next(iter(aim.items())) if isinstance(aim, dict) and len(aim) == 1 else (None, None)
+        if name not in post_rows:
+            raise SpecError(f"postlayout margin_aims: {name!r} is not a post-layout row")
+        if kind not in (*MARGIN_UNITS, "rel") or isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or value < 0 or MARGIN_UNITS.get(kind, rows[name].unit) != rows[name].unit:
+            raise SpecError(f"postlayout margin_aims {name}: one of db, deg (in the row's unit) or rel with a "
+                            f"margin of 0 or more, not {aim!r}")
+        out[name] = (kind, float(value))
+    return out
+
+
 def _lab3(d: dict) -> Lab3:
     lo, hi = (float(v) for v in d["overshoot_pm_range_deg"])
     return Lab3({k: float(v) for k, v in d["conditions"].items()}, tuple(float(v) for v in d["rz_scales"]),
@@ -406,6 +426,7 @@ def load(path: Path = SPEC_PATH) -> Spec:
             mc_benches=tuple(d["monte_carlo"]["benches"]),
             post_points=tuple((str(c), float(t)) for c, t in post["points"]),
             post_rows=tuple(post["rows"]),
+            post_margin_aims=_margin_aims(post.get("margin_aims") or {}, rows, tuple(post["rows"])),
             out_of_reach=reach,
             release=_release(d.get("release")),
             hand_op_db={k: float(v) for k, v in d["hand_op_tolerance"]["db"].items()},

@@ -9,13 +9,15 @@ XM5 tail_src nbias s5 vss sg13_lv_nmos w=24u l=2u ng=6 m=1
 XM5_cas tail ibias tail_src vss sg13_lv_nmos w=48u l=1u ng=12 m=1
 XM7 out_src nbias s7 vss sg13_lv_nmos w=160u l=2u ng=40 m=1
 XM7_cas out ibias out_src vss sg13_lv_nmos w=256u l=1u ng=64 m=1
-XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1
-XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=5 m=1
+XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=4 m=1
+XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=4 m=1
+XMd1 vss vss vss vss sg13_lv_nmos w=5u l=4u ng=1 m=1
+XMd2 vss vss vss vss sg13_lv_nmos w=5u l=4u ng=1 m=1
 XM3 n1 n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1
 XM4 x n1 vdd vdd sg13_lv_pmos w=21u l=1u ng=6 m=1
 XM9 out x vdd vdd sg13_lv_pmos w=160u l=0.5u ng=40 m=1
-XRz x cz vss rppd w=0.5u l=12u b=0
-XCc cz out cap_cmim w=25.5u l=25.5u
+XRz x cz vss rppd w=0.5u l=14u b=0
+XCc cz out cap_cmim w=27u l=27u
 XMen_n en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMsw_b d6 en nbias vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

@@ -16,9 +16,10 @@ def _fmt(um: float) -> str:
 def pair_lines(tile: PairTile) -> list[str]:
     """Each gate its own device (d g s b): A and B share the source s. A dummy has its gate on the
     body b and both strips on s, so it is off; its terminals are not all on one net, so the kit's
-    LVS keeps it on the layout side as the schematic does."""
+    LVS keeps it on the layout side as the schematic does. Tied to b (dummy_tie b), all four of
+    its terminals are b: the LVS netlist leaves it out, as the kit's LVS does the layout's."""
     size = f"w={_fmt(tile.w_um)} l={_fmt(tile.l_um)} ng=1 m=1"
-    nodes = {"A": "da ga s b", "B": "db gb s b", "D": "s b s b"}
+    nodes = {"A": "da ga s b", "B": "db gb s b", "D": "s b s b" if tile.dummy_tie == "s" else "b b b b"}
     seen = {"A": 0, "B": 0, "D": 0}
     lines = []
     for g in tile.row:

@@ -47,6 +47,9 @@ class PairTile:
     guard: str
     row: str           # gate order left to right over A, B, D
     kind: str = "pair"
+    # a dummy's strips: on the source s, or on the body b with its gate (all four terminals on
+    # b: the kit's LVS drops such a device, and the LVS netlist leaves it out to match)
+    dummy_tie: str = "s"
 
     @property
     def ports(self) -> tuple[str, ...]:
@@ -111,7 +114,8 @@ def _um(value: float, what: str, lo: float, hi: float) -> float:
 
 
 def pair(pattern: str = "ABBA", fingers: int = 4, dummies: bool = False, guard: str | None = None,
-         device: str | None = None, w: float = 2e-6, l: float = 1e-6, name: str | None = None) -> PairTile:
+         device: str | None = None, w: float = 2e-6, l: float = 1e-6, name: str | None = None,
+         dummy_tie: str = "s") -> PairTile:
     device, guard = pair_device_and_guard(device, guard)
     row = pair_row(pattern, fingers)
     w_um, l_um = _um(w, "--w", MIN_W_UM, MAX_W_UM), _um(l, "--l", MIN_L_UM, MAX_L_UM)
@@ -119,8 +123,10 @@ def pair(pattern: str = "ABBA", fingers: int = 4, dummies: bool = False, guard: 
         row = "D" + row + "D"
     kind = device.rsplit("_", 1)[1]
     name = name or f"pair_{kind}_{pattern.lower()}{fingers}_w{w_um:g}_l{l_um:g}{'_dum' if dummies else ''}"
+    if dummy_tie not in ("s", "b"):
+        raise TileError(f"dummy_tie {dummy_tie!r}: a dummy's strips tie to the source s or the body b")
     return PairTile(check_name(name.replace(".", "p")), device, w_um, l_um, pattern.upper(), fingers,
-                    dummies, guard, row)
+                    dummies, guard, row, dummy_tie=dummy_tie)
 
 
 def check_name(name: str) -> str:

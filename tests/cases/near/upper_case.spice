@@ -7,13 +7,15 @@ XM5 TAIL_SRC NBIAS S5 VSS SG13_LV_NMOS W=24U L=2U NG=6 M=1
 XM5_CAS TAIL IBIAS TAIL_SRC VSS SG13_LV_NMOS W=48U L=1U NG=12 M=1
 XM7 OUT_SRC NBIAS S7 VSS SG13_LV_NMOS W=128U L=2U NG=32 M=1
 XM7_CAS OUT IBIAS OUT_SRC VSS SG13_LV_NMOS W=256U L=1U NG=64 M=1
-XM1 N1 IN_NEG TAIL VSS SG13_LV_NMOS W=20U L=4U NG=5 M=1
-XM2 X IN_POS TAIL VSS SG13_LV_NMOS W=20U L=4U NG=5 M=1
+XM1 N1 IN_NEG TAIL VSS SG13_LV_NMOS W=20U L=4U NG=4 M=1
+XM2 X IN_POS TAIL VSS SG13_LV_NMOS W=20U L=4U NG=4 M=1
+XMD1 VSS VSS VSS VSS SG13_LV_NMOS W=5U L=4U NG=1 M=1
+XMD2 VSS VSS VSS VSS SG13_LV_NMOS W=5U L=4U NG=1 M=1
 XM3 N1 N1 VDD VDD SG13_LV_PMOS W=21U L=1U NG=6 M=1
 XM4 X N1 VDD VDD SG13_LV_PMOS W=21U L=1U NG=6 M=1
 XM9 OUT X VDD VDD SG13_LV_PMOS W=128U L=0.5U NG=32 M=1
-XRZ X CZ VSS RPPD W=0.5U L=12U B=0
-XCC CZ OUT CAP_CMIM W=25.5U L=25.5U
+XRZ X CZ VSS RPPD W=0.5U L=14U B=0
+XCC CZ OUT CAP_CMIM W=27U L=27U
 XMEN_N EN_B EN VSS VSS SG13_LV_NMOS W=0.15U L=0.13U NG=1 M=1
 XMEN_P EN_B EN VDD VDD SG13_LV_PMOS W=1U L=0.13U NG=1 M=1
 XMSW_B D6 EN NBIAS VSS SG13_LV_NMOS W=0.3U L=0.13U NG=1 M=1

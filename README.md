@@ -28,8 +28,8 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 | both | each invocation runs in a folder of its own, `runs/<lab3 or BENCH>-<date>-<time>-<random>/` (printed first), one sub-folder per point, so two runs at once never meet; a `--dut` netlist is checked as a hand-in is (below; `--extracted` also allows an extraction's parasitic R and C) and the invocation's own normalised copy of it is simulated, never the file; `--vdd` other than the spec's 1.2 V is information (`typ@1.08V`: the brief's rows hold at 1.2 V); a supply outside 1.08-1.32 V (what the kit's lv devices take), a corner not in the spec, `--mc` below 2 or a negative `--seed` is refused (exit 2) before any folder is made; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach) or a run fails |
 | `udamp unmet [--run build/ci]` (`make unmet`) | the one list of figures missed and parts not built, computed from a run's figure records and pytest's junit XML (below); exits 1 when a binding row misses after the first release |
 | `make release VERSION=x` (`udamp release x`) | records the release in the spec's `release:` line; refused (exit 1, the list printed, nothing written) while the list of the last `make test` holds anything but rows declared out of reach |
-| `make signoff` (`udamp signoff`) | GDS (read back by `signoff/gds_facts.py`: one top cell named as the cell, a boundary, every port's label on a pin shape of its metal; the size from the file), DRC (kit deck, density excluded), LVS (kit deck), Magic R+C extraction (judged on the netlist: the cell's subckt and ports in order, as many devices per model as LVS extracted, counted per finger, some parasitic R, a total C per um2 of boundary within the spec's `layout` bounds), then the open-loop bench (ol) on the extracted netlist at the spec's post-layout points (typ 27 C, slow 125 C, fast -40 C); a table of steps and of figures before and after extraction at each point; the records in `build/signoff/figures.json` |
-| `udamp faults [--only a,b]` | plants each fault and runs every check that applies to it (a netlist fault: every binding row of `ol` at every corner, 27 C, beside the unfaulted cell; a layout fault: DRC and LVS; a tile fault: DRC, LVS and the geometric check); prints each fault, its own check (the spec's `faults.catch`), the verdict and that check's reason, and any other check that fired; exits 1 unless every fault is caught by its own check (one caught only by another is "caught by the wrong check") |
+| `make signoff [POINTS=ci\|all]` (`udamp signoff [--points ci\|all] [--workers N]`) | GDS (read back by `signoff/gds_facts.py`: one top cell named as the cell, a boundary, every port's label on a pin shape of its metal; the size from the file), DRC (kit deck, density excluded), LVS (kit deck), the geometric check of the GDS (the input pair's ABBA order, its dummies, its own closed ptap ring, A's and B's centroids; the mirror's centroids), Magic R+C extraction (judged on the netlist: the cell's subckt and ports in order, as many devices per model as LVS extracted, counted per finger, some parasitic R, a total C per um2 of boundary within the spec's `layout` bounds), the drain C of M1 against M2 (the pair tile extracted alone, C only; the spec's tile imbalance limit), then the open-loop bench (ol) and the loop probe (tian) on the cell and on the extracted netlist at the points (ci: the spec's post-layout points, typ 27 C, slow 125 C, fast -40 C; all: 5 corners, 3 temperatures, 3 supplies), every post-layout row held by both methods; tables of steps, of the worst figures with their margins and the spec's aims, of every figure before and after extraction with its shift, and of the worst shift; the records in `build/signoff/figures.json` |
+| `udamp faults [--only a,b]` | plants each fault and runs every check that applies to it (a netlist fault: every binding row of `ol` at every corner, 27 C, beside the unfaulted cell; a layout fault: DRC, LVS and the op-amp's geometric check; a tile fault: DRC, LVS and the geometric check); prints each fault, its own check (the spec's `faults.catch`), the verdict and that check's reason, and any other check that fired; exits 1 unless every fault is caught by its own check (one caught only by another is "caught by the wrong check") |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
 | `udamp grade lab2 [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N] -- FILE...` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points, and why a row has no figure) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file udamp does not read whole: over the size bound, a link, a FIFO), `--csv` a gradebook line each; an output path that is a hand-in, its `.yaml`, another output or a file udamp did not write is refused before anything runs; exits 0 when every file was graded or rejected with a reason, 1 when udamp itself failed on a hand-in (that one is marked `failed` with the reason, every other is graded), 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes). Put `--` before the files: a shell glob can hand over a file named like an option (`--csv=alice.spice`), which udamp refuses without it |
 | `udamp tile pair [--pattern ABBA\|ABAB] [--fingers 4] [--dummies] [--guard ptap\|ntap] [--device sg13_lv_nmos\|sg13_lv_pmos] [--w 2u] [--l 1u] [--name N] [--out build/tiles]` | a matched pair tile: one placement drives the GDS (`make tile-gds`, `layout/tile_pair.py`) and the SPICE (`udamp.tile.netlist`); then DRC, LVS, the geometric check of the GDS and Magic's C extraction (drain C of A against B), side by side; prints both paths, size and device count, and a table of steps; exits 1 when a gate fails, 2 on a request that cannot work (nothing written) |
@@ -48,12 +48,14 @@ cells/udamp_ota.spice  the op-amp, kit devices only
 designs/*.yaml         lab designs: the manual's Table 5 parameters (a lab 2 hand-in has this form)
 char/sg13_lv_mos.csv   long-channel parameters per type, L and current density (made by `make char`)
 benches/*.cir          ngspice decks; each includes the per-run setup.spice and prints FIGURE lines
-layout/udamp_ota.py    KLayout generator (kit PCells), sizes parsed from the cell netlist
+layout/udamp_ota.py    KLayout generator (kit PCells) drawing from the floorplan description (udamp.floorplan)
 layout/tile_*.py       tile generators (pair, cap) drawing from a tile description; canvas.py: shared helpers
 signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction (tile.mk: a tile's); Magic Tcl;
-                       tile_geometry.py: a tile's facts read back from its GDS
+                       tile_geometry.py: a tile's facts read back from its GDS; cell_geometry.py:
+                       the op-amp's (channels, their nets, the closed tap rings)
 src/udamp/             cli (parse, dispatch), commands, spec, sim (points, run folders, one ngspice each),
-                       progress (the bar), report, layout_flow, signoff, faults,
+                       progress (the bar), report, floorplan (the op-amp's description), layout_flow,
+                       layout_geometry (the op-amp's geometric check), signoff, faults,
                        unmet (the list from a run; the release gate),
                        suite (udamp sim lab3: plan, run, report), mcstats (Monte Carlo statistics,
                        Pelgrom estimate, histograms), rzsweep (the Rz sweep, step figures, the
@@ -681,16 +683,37 @@ of the brief not built yet.
 
 ![layout](docs/udamp_ota_layout.png)
 
-The layout is a first, compact placement (its size: the `gds` step of the sign-off table below): three NMOS rows in a ptap ring (the
-current sources M7 and M5, each beside its foot switch; their cascodes M7_cas and M5_cas; Msw_b, M6
-with its foot, and the pair), the PMOS row in an n-well with an ntap ring, Rz and Rcas, then Cc;
-one Metal4 trunk per net, and on a net that is some device's source one vertical per 8 um of
-device width, so the mirror's wiring drops follow its current density. The matched pair tile
-(above) is not placed in it yet: the cell's pair has 5 fingers per device, and a common-centroid
-row needs an even count.
+The layout is drawn from a floorplan description (`udamp.floorplan`, `build/udamp_ota_floorplan.json`),
+which the tile compiler's placer makes from the cell's netlist, so the netlist and the drawing meet
+in one file; a netlist it cannot draw (an odd finger count in a pair, a dummy missing or of another
+size, a device no row holds) stops it before anything is drawn. Bottom to top:
+- the bias mirror M6/M5/M7: one row of two-finger slices at one finger width and length,
+  interdigitated so that each device's slices sit symmetric about the row's centre (one centroid);
+  neighbouring slices share one gate bar;
+- the cascodes M7_cas and M5_cas;
+- the input pair M1/M2 as a pair tile drawn by the tile generator itself (`layout/tile_pair.py`):
+  ABBA in four gates each, a dummy at each end (gate on the ring, strips on the pair's source: the
+  cell's `XMd1`/`XMd2`), in a ptap guard ring of its own; beside it the switches and foot switches;
+- in an n-well with an ntap ring: the power-down switches, M9, and the mirror M3/M4 as a PMOS pair
+  tile (ABBA, six gates each) in an ntap ring of its own, without dummies (a PMOS dummy tied off in
+  the well has all four terminals on vdd, and the kit's LVS drops such a device);
+- Rz and Rcas (rppd) right of the well, and Cc as a single cap_cmim plate over the part of the NMOS
+  rows the pair's row leaves empty (no routing metal lies under it). A unit array helps where two
+  capacitors must keep a ratio; Cc has no partner, and one plate has the least edge and no wiring
+  between units on cz and out.
+One Metal4 trunk per net; on a net that is some device's source one vertical per 8 um of device
+width, so the mirror's wiring drops follow its current density.
 
-Sign-off (`make signoff`: the steps, then `ol` before and after extraction at the post-layout
-points), from CI's `build/ci/signoff.txt` (written into this page by `make readme`):
+The geometric check (`make geometry`: `signoff/cell_geometry.py` reads the GDS, not the
+description; `udamp.layout_geometry` judges) confirms the pair's gate order and its dummies by gate
+net, its own closed ring (Activ and Metal1), A's and B's centroids within one grid step, and the
+mirror's centroids (the diode's gates against the others on the same gate net).
+
+Sign-off (`make signoff`: the steps, then `ol` and the loop probe `tian` before and after
+extraction at the post-layout points; `make signoff POINTS=all` at the 45 points of the lab 3
+suite), from CI's `build/ci/signoff.txt` (written into this page by `make readme`). The drain C step
+extracts the op-amp's own pair tile (drawn alone from the same description, C only), since in the
+op-amp's extraction M1's and M2's drains are the whole nets n1 and x:
 
 <!-- figures: signoff-steps -->
 ```
@@ -719,6 +742,19 @@ gain_db            fast     -40       72.84 dB       73.07 dB        >= 60 dB  p
 ugb_hz             fast     -40      26.72 MHz       24.7 MHz       >= 10 MHz  pass
 pm_deg             fast     -40      69.66 deg      66.03 deg       >= 60 deg  pass
 supply_current_a   fast     -40       95.99 uA       91.06 uA       <= 150 uA  pass
+```
+<!-- /figures -->
+
+The worst post-layout figure of each row by each method, its margin, and the margin the spec aims
+for after extraction (3 dB of gain, 15 % of UGB, 6 deg of PM: aims, printed, not gates):
+
+<!-- figures: signoff-margins -->
+```
+```
+<!-- /figures -->
+
+<!-- figures: signoff-shift -->
+```
 ```
 <!-- /figures -->
 
