@@ -246,6 +246,22 @@ def test_mos_fingers_count_one_device_each():
     assert _pex(text).passed
 
 
+DUMMY = "x9 vss.t4 vss.t1 vss.n2 vss.t3 sg13_lv_nmos w=5u l=4u ng=1 m=1"
+
+
+def test_a_tied_off_device_the_kit_lvs_drops_is_left_out_of_the_count():
+    """A pair's dummy: every terminal on vss (Magic splits the net into vss.tN and vss.nN nodes).
+    The kit's LVS drops it from the layout, so LVS's count lacks it and the extraction's may too."""
+    step = _pex(_netlist(extra=[DUMMY]))
+    assert step.passed, step.detail
+    assert "sg13_lv_nmos 3" in step.detail and "tied off, which LVS drops: sg13_lv_nmos 1" in step.detail
+
+
+def test_a_device_with_one_terminal_off_the_net_is_no_dummy_and_is_counted():
+    step = _pex(_netlist(extra=[DUMMY.replace("vss.n2", "tail.n2")]))
+    assert not step.passed and "sg13_lv_nmos: 4 extracted, 3 by LVS" in step.detail
+
+
 def test_no_parasitic_r_fails():
     step = _pex(_netlist(r=False))
     assert not step.passed and "no parasitic R" in step.detail

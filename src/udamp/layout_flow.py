@@ -210,8 +210,11 @@ def lvs_device_counts(text: str, cell: str) -> dict[str, int]:
 
 
 def extracted_per_finger(s: dict) -> dict[str, int]:
-    """A pex.summary()'s devices per model, MOS counted by fingers (ng * m)."""
-    return {model: s["mos_fingers"].get(model, n) for model, n in s["devices"].items()}
+    """A pex.summary()'s devices per model, MOS counted by fingers (ng * m) and without the tied-off
+    ones (every terminal on one net), which the kit's LVS drops from the layout: on LVS's footing."""
+    counts = {model: s["mos_fingers"].get(model, n) - s["mos_tied_off"].get(model, 0)
+              for model, n in s["devices"].items()}
+    return {model: n for model, n in counts.items() if n}
 
 
 def _counts(counts: dict[str, int]) -> str:
@@ -248,8 +251,9 @@ def judge_pex_text(text: str, cell: str, ports: list[str], lvs_counts: dict[str,
     if problems:
         return Step("pex", False, "; ".join(problems))
     s = pex.summary(text)
+    tied = f" (tied off, which LVS drops: {_counts(s['mos_tied_off'])})" if s["mos_tied_off"] else ""
     return Step("pex", True, f"{pex.describe(s)} ({s['parasitic_c_total_f'] / area_um2 * 1e18:.1f} aF/um2 "
-                             f"of {area_um2:.0f} um2 boundary); per finger as LVS: {_counts(lvs_counts)}")
+                             f"of {area_um2:.0f} um2 boundary); per finger as LVS: {_counts(lvs_counts)}{tied}")
 
 
 def pex_inputs(build: Path, cell: str) -> tuple[str, dict[str, int], float]:

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -133,21 +134,37 @@ def wrap(raw_text: str, ports: list[str], cell: str = CELL, source: str = "") ->
     return "\n".join([*head, f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}", ""])
 
 
+def net_of(node: str) -> str:
+    """The net a node of Magic's R network belongs to: vss.t12 (a terminal) and vss.n3 (a node
+    inside the net's resistor network) are both vss."""
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+def tied_off(dev: Device) -> bool:
+    """Every terminal on one net (a pair's dummy on its ring): the kit's LVS drops such a device."""
+    return len({net_of(n) for n in dev.nodes}) == 1
+
+
 def summary(text: str) -> dict:
-    """Devices by model (instances, fingers = ng*m, total W), parasitic R and C counts, total C in F."""
+    """Devices by model (instances, fingers = ng*m, total W; the fingers of tied-off devices apart),
+    parasitic R and C counts, total C in F."""
     net = parse(text)
     devices: dict[str, int] = {}
     fingers: dict[str, int] = {}
+    tied: dict[str, int] = {}
     width: dict[str, float] = {}
     for d in net.devices:
         devices[d.model] = devices.get(d.model, 0) + 1
         if d.model in MOS_MODELS:
             m = int(spice_number(d.params.get("m", "1")))
-            fingers[d.model] = fingers.get(d.model, 0) + int(spice_number(d.params.get("ng", "1"))) * m
+            n = int(spice_number(d.params.get("ng", "1"))) * m
+            fingers[d.model] = fingers.get(d.model, 0) + n
+            if tied_off(d):
+                tied[d.model] = tied.get(d.model, 0) + n
             width[d.model] = width.get(d.model, 0.0) + spice_number(d.params.get("w", "0")) * m
     r = [t for t in net.parasitics if t[0][0] == "r"]
     c = [t for t in net.parasitics if t[0][0] == "c"]
-    return {"devices": devices, "mos_fingers": fingers, "mos_w_total_m": width,
+    return {"devices": devices, "mos_fingers": fingers, "mos_tied_off": tied, "mos_w_total_m": width,
             "parasitic_r": len(r), "parasitic_c": len(c),
             "parasitic_c_total_f": sum(spice_number(t[3]) for t in c)}
 
