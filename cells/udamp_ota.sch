@@ -53,14 +53,14 @@ C {lab_pin.sym} 220 200 0 0 {name=l28 sig_type=std_logic lab=in_pos}
 C {lab_pin.sym} 260 230 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 260 200 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 200 0 0 {name=Md1 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 170 0 1 {name=l31 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 500 170 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 230 0 1 {name=l33 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 500 230 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 200 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=Md2 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 170 0 1 {name=l35 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 740 170 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 230 0 1 {name=l37 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 740 230 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 200 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M3 l=1u w=21u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 1 {name=l39 sig_type=std_logic lab=n1}

@@ -48,10 +48,10 @@ REF = {
     "gain_db": "two stages: A1 = gm1/(gds2 + gds4) ~ 29 dB, and M9 into the cascoded sink (M7 under "
                "M7_cas: gds7 gds7c/gm7c, far below gds9), A2 ~ gm9/gds9 ~ 42 dB: ~ 72 dB, above 60",
     "ugb_hz": "UGB = gm1/(2 pi Cc): the pair in weak inversion (6.9 uA each, gm/Id ~ 16.7, gm1 ~ 115 uS) "
-              "into Cc ~ 1 pF gives ~ 19 MHz, above 10",
-    "pm_deg": "Rz (~ 6.2 kohm) far above 1/gm9 (~ 0.77 kohm) puts the zero 1/(Cc (Rz - 1/gm9)) in the "
-              "left half plane at ~ 27 MHz, near the UGB: a lead of atan(wu/wz) ~ 35 deg, while p2 and "
-              "Rz's own pole sit together near 60 MHz: PM ~ 77 deg, above 60",
+              "into Cc ~ 1.1 pF gives ~ 17 MHz, lifted by the zero just above it: ~ 19 MHz, above 10",
+    "pm_deg": "Rz (~ 7.3 kohm) far above 1/gm9 (~ 0.77 kohm) puts the zero 1/(Cc (Rz - 1/gm9)) in the "
+              "left half plane at ~ 21 MHz, near the UGB: a lead of atan(wu/wz) ~ 43 deg, while p2 and "
+              "Rz's own pole sit together near 56 MHz: PM ~ 84 deg, above 60",
     "supply_current_a": "ibias 10 uA + tail (1.5x M6) ~ 14 uA + output sink (8x) ~ 74 uA (both a little "
                         "under their ratio: their drains sit lower than M6's) ~ 97 uA, below 150",
     "enable_time_s": "power-up closes the feet and M6's diode (Msw_b); ibias charges the bias line (the "
@@ -60,7 +60,7 @@ REF = {
                      "below 1",
     "offset_sigma_v": "Pelgrom: pair 80 um2 0.62 mV, mirror 21 um2 0.7 mV x gm3/gm1 (~ 1, both near weak "
                       "inversion): ~ 1 mV, below 2 mV",
-    "slew_v_per_s": "stretch: tail ~ 14 uA into Cc 1 pF = 14 V/us at x, output sink ~ 74 uA into CL + Cc "
+    "slew_v_per_s": "stretch: tail ~ 14 uA into Cc 1.1 pF = 13 V/us at x, output sink ~ 74 uA into CL + Cc "
                     "4 pF = 18 V/us: ~ 11 V/us, above 5",
     "thd_pct": "stretch: at 1 MHz the loop gain is ~ UGB/1 MHz ~ 19 and every device keeps its "
                "saturation over the 0.4-0.8 V swing: a fraction of 1 %",
@@ -127,7 +127,7 @@ CASES = (
     # ---------------------------------------------------------------- good designs
     Case("s01", "the reference cell, unchanged", (),
          {r: ("pass", REF[r]) for r in ROWS}, ibias=10e-6,
-         claims={"Gain_dB": 71.8, "UGB_MHz": 19.0, "PM_deg": 77.0, "P2_MHz": 59.9, "Zero_MHz": 27.4,
+         claims={"Gain_dB": 71.8, "UGB_MHz": 19.3, "PM_deg": 84.2, "P2_MHz": 55.8, "Zero_MHz": 21.0,
                  "Ptot_uW": 117.0},
          claim_why=ALL_RIGHT),
     Case("s02", "input pair 40 % wider (7 fingers of 4u)",
@@ -135,36 +135,36 @@ CASES = (
          {"ugb_hz": ("pass", "the pair goes deeper into weak inversion: gm1 a little up, UGB ~ 22 MHz, above "
                              "the reference's ~ 19 MHz"),
           "pm_deg": ("pass", "the UGB rises a little toward p2 and the pair adds drain capacitance at x "
-                             "(p2 and the zero move down a little): PM a few degrees below the "
-                             "reference's 77, still above 60"),
+                             "(p2 and the zero move down a little): PM ~ 79 deg, a few degrees below "
+                             "the reference's 84, still above 60"),
           "offset_sigma_v": ("pass", "pair area 112 um2: its Pelgrom share falls by sqrt(1.4); below the "
                                      "reference's ~ 1 mV")}),
     Case("s03", "second stage M9 and output sink M7 both 25 % wider",
          (("scale", "XM9", 1.25), ("scale", "XM7", 1.25)),
          {"supply_current_a": ("pass", "M7 now 10x M6: 10 + 14 + 92 uA ~ 114 uA, below 150"),
           "pm_deg": ("pass", "gm9 grows with M9's current (weak inversion), p2 = gm9/CL moves up: PM above "
-                             "the reference's 77"),
+                             "the reference's 84"),
           "gain_db": ("pass", "A2 ~ gm9/gds9: both grow with the current, gain as the reference")},
-         claims={"Gain_dB": 71.8, "UGB_MHz": 38.8, "PM_deg": 94.6, "P2_MHz": 61.1, "Zero_MHz": 26.8,
+         claims={"Gain_dB": 71.8, "UGB_MHz": 40.0, "PM_deg": 101.5, "P2_MHz": 56.5, "Zero_MHz": 20.6,
                  "Ptot_uW": 136.9},
          claim_why={**ALL_RIGHT,
-                    "ugb_hz": ("fail", "claimed 38.8 MHz, twice the UGB (gm1/(2 pi Cc) unchanged, ~ 19 MHz): "
+                    "ugb_hz": ("fail", "claimed 40 MHz, twice the UGB (gm1/(2 pi Cc) unchanged, ~ 20 MHz): "
                                        "100 % off against a 10 % tolerance"),
                     "pm_deg": ("fail", "claimed 15 deg above the phase margin: outside the 5 deg tolerance")}),
     Case("s04", "Cc 25 % larger (each side 1.12x) with Rz 7/6 as long",
          (("times", "XCc", {"w": 1.12, "l": 1.12}), ("times", "XRz", {"l": 7 / 6})),
          {"ugb_hz": ("pass", "gm1/(2 pi Cc) falls by 1.25, but the zero 1/(Cc (Rz - 1/gm9)), lower still "
-                             "(larger Cc, longer Rz), lifts |A| near the crossover: ~ 18 MHz, above 10"),
+                             "(larger Cc, longer Rz), lifts |A| near the crossover: ~ 20 MHz, above 10"),
           "pm_deg": ("pass", "p2 stays while the zero moves down 1.45x, below the UGB: its lead grows, PM "
-                             "~ 89 deg, above the reference's 77"),
+                             "~ 95 deg, above the reference's 84"),
           "enable_time_s": ("pass", "settling tau 1/(2 pi UGB) a little longer: still ~ 0.1 us"),
-          "slew_v_per_s": ("pass", "stretch: tail ~ 14 uA into 1.25 pF = 11 V/us at x, ~ 9 V/us at out, "
+          "slew_v_per_s": ("pass", "stretch: tail ~ 14 uA into 1.4 pF = 10 V/us at x, ~ 9 V/us at out, "
                                    "above 5")}),
     Case("s05", "current mirror M3/M4 1.5x longer, W 1.5x to keep W/L",
          (("times", "XM3", {"w": 1.5, "l": 1.5}), ("times", "XM4", {"w": 1.5, "l": 1.5})),
          {"gain_db": ("pass", "longer mirror: gds4 lower, A1 a little up"),
           "pm_deg": ("pass", "the mirror pole gm3/(Cgs3 + Cgs4) falls 2.25x (C ~ W L): its lag at the UGB "
-                             "grows, PM ~ 71 deg, below the reference's 77, above 60"),
+                             "grows, PM ~ 78 deg, below the reference's 84, above 60"),
           "offset_sigma_v": ("pass", "mirror area 47 um2 and L 1.5x: its Pelgrom share falls by 1.5, below "
                                      "~ 1 mV"),
           "cmrr_db": ("pass", "stretch: the longer mirror's Vsg no longer matches M9's at its own current: "
@@ -177,16 +177,16 @@ CASES = (
                              "~ 13 MHz, above 10"),
           "pm_deg": ("pass", "gm9 falls with its current as gm1 does: p2/UGB and the PM stay near the "
                              "reference's"),
-          "slew_v_per_s": ("pass", "stretch: tail ~ 9 uA into Cc 1 pF = 9 V/us, ~ 7.5 V/us at out, above 5"),
+          "slew_v_per_s": ("pass", "stretch: tail ~ 9 uA into Cc 1.1 pF = 8 V/us, ~ 7 V/us at out, above 5"),
           "cmrr_db": ("pass", "stretch: every term of the note scales with the current alike: ~ 81 dB, above "
                               "70")}),
     Case("s07", "the reference cell at Ibias = 12 uA (given in the .yaml)", (),
          {"supply_current_a": ("pass", "every branch scales with ibias: 1.2 x 97 uA ~ 117 uA, below 150"),
-          "ugb_hz": ("pass", "gm1 ~ Id in weak inversion: UGB 1.2x the reference's, ~ 23 MHz"),
-          "pm_deg": ("pass", "gm9 and gm1 both scale with the current: p2/UGB and the PM stay near 77"),
+          "ugb_hz": ("pass", "gm1 ~ Id in weak inversion, and the zero's lift grows with it: UGB ~ 1.3x the reference's, ~ 26 MHz"),
+          "pm_deg": ("pass", "gm9 and gm1 both scale with the current: p2/UGB and the PM stay near the reference's 84, ~ 82"),
           "slew_v_per_s": ("pass", "stretch: 1.2x the reference's ~ 11 V/us")},
          ibias=12e-6,
-         claims={"Gain_dB": 71.2, "UGB_MHz": 23.5, "PM_deg": 77.4, "P2_MHz": 62.9, "Zero_MHz": 27.7,
+         claims={"Gain_dB": 71.2, "UGB_MHz": 25.9, "PM_deg": 82.2, "P2_MHz": 58.7, "Zero_MHz": 21.0,
                  "Ptot_uW": 142.2},
          claim_why=ALL_RIGHT),
     Case("s08", "input pair at half its L (same W)",
@@ -203,22 +203,22 @@ CASES = (
     Case("s09", "Rz = 0: no nulling resistor, Cc straight from x to out",
          (("drop", "XRz", None), ("nodes", "XCc", "x out")),
          {"pm_deg": ("fail", "Rz = 0: the zero gm9/Cc moves into the right half plane (~ 200 MHz): the "
-                             "reference's left-half-plane lead of atan(wu/wz) ~ 35 deg is lost and a lag "
-                             "of ~ 5 deg added, with p2 near 60 MHz: PM ~ 52 deg, more than 3 deg below 60"),
-          "ugb_hz": ("pass", "gm1/(2 pi Cc) unchanged, without the zero's lift near the crossover: ~ 16 MHz")}),
+                             "reference's left-half-plane lead of atan(wu/wz) ~ 43 deg is lost and a lag "
+                             "of ~ 5 deg added, with p2 near 56 MHz: PM ~ 55 deg, more than 3 deg below 60"),
+          "ugb_hz": ("pass", "gm1/(2 pi Cc) unchanged, without the zero's lift near the crossover: ~ 14 MHz")}),
     Case("s10", "Cc halved (its l halved)",
          (("times", "XCc", {"l": 0.5}),),
          {"ugb_hz": ("pass", "UGB = gm1/(2 pi Cc) nearly doubles (the fixed capacitance at x damps it): "
                              "~ 29 MHz, above 10"),
           "pm_deg": ("fail", "p2 ~ gm9/CL does not move with Cc, so p2/UGB halves, and the zero "
                              "1/(Cc (Rz - 1/gm9)) doubles away from the UGB, losing most of its lead: "
-                             "PM ~ 43 deg, far below 60"),
-          "slew_v_per_s": ("pass", "stretch: tail ~ 14 uA into 0.5 pF: faster, ~ 16 V/us"),
+                             "PM ~ 49 deg, far below 60"),
+          "slew_v_per_s": ("pass", "stretch: tail ~ 14 uA into 0.55 pF: faster, ~ 15 V/us"),
           "thd_pct": ("pass", "stretch: more loop gain at 1 MHz (UGB ~ 1.5x): lower THD")}),
     Case("s11", "input pair W cut to 1/8 (one finger of 2.5u)",
          (("scale", "XM1", 0.125), ("scale", "XM2", 0.125)),
          {"ugb_hz": ("fail", "the pair leaves weak inversion (7 uA in W/L = 0.6): gm/Id falls from ~ 17 to "
-                             "~ 7-8, UGB = gm1/(2 pi Cc) to ~ 8 MHz, more than 5 % below 10"),
+                             "~ 7-8, UGB = gm1/(2 pi Cc) to ~ 7 MHz, more than 5 % below 10"),
           "offset_sigma_v": ("fail", "pair area 10 um2: Pelgrom 3.9 mV um/sqrt(10 um2) x sqrt(2) = 1.7 mV "
                                      "from the pair alone, and the mirror's share grows as gm1 falls "
                                      "(x gm3/gm1): ~ 2.5 mV, more than 5 % above 2"),
@@ -242,9 +242,10 @@ CASES = (
                               "inversion, gm/Id from ~ 17 to ~ 4, A2 ~ 16 dB lower; x drops ~ 0.36 V with "
                               "Vsg9, squeezing M2: ~ 55 dB, more than 3 dB below 60. At 1/20 the gain is "
                               "59.6 dB, too near the limit to grade, so 1/24"),
-          "pm_deg": ("fail", "p2 = gm9/CL falls ~ 4x toward the UGB and 1/gm9 (~ 3 kohm) nears Rz, "
-                             "pushing the zero up: PM ~ 56 deg, more than 3 deg below 60"),
-          "ugb_hz": ("pass", "gm1/(2 pi Cc) unchanged; p2 near the UGB trims it: ~ 13 MHz"),
+          "pm_deg": ("pass", "p2 = gm9/CL falls ~ 4x toward the UGB, but Rz (~ 7.3 kohm) stays well above "
+                             "1/gm9 (~ 3 kohm): the zero's lead holds PM at ~ 63 deg, above 60, and "
+                             "the gain row is what this hand-in fails"),
+          "ugb_hz": ("pass", "gm1/(2 pi Cc) unchanged; p2 near the UGB trims it: ~ 12 MHz"),
           "enable_time_s": ("pass", "lower PM rings longer, tau still tens of ns: well below 1 us"),
           "slew_v_per_s": ("fail", "stretch: at the step's top (0.8 V in) x must sit ~ 0.36 V lower than "
                                    "the reference's for M9's Vsg, below what M2 needs above the tail: M2 "
@@ -255,21 +256,21 @@ CASES = (
                               "follower distorts by several %"),
           "cmrr_db": ("fail", "stretch: x ~ 0.36 V below n1, M2 near triode: gds2 far from gds1 and the "
                               "drain-asymmetry term gm1/|gds1 - gds2| ~ 31 dB")}),
-    Case("s13", "output sink M7 cut to 0.3x (M7_cas unchanged); halved it still passes PM",
-         (("scale", "XM7", 0.3),),
-         {"pm_deg": ("fail", "M9 carries 0.3x the current: gm9 (weak inversion) and p2 = gm9/CL fall toward "
-                             "the UGB, and 1/gm9 (~ 2.5 kohm) nears Rz, pushing the zero up: PM ~ 56 deg, "
-                             "more than 3 deg below 60. Halved (0.5x) the PM comes out ~ 66 deg and at "
-                             "0.35x ~ 59 deg, a miss of only 1 deg, so the factor is 0.3"),
+    Case("s13", "output sink M7 cut to 0.2x (M7_cas unchanged); halved it still passes PM",
+         (("scale", "XM7", 0.2),),
+         {"pm_deg": ("fail", "M9 carries 0.2x the current: gm9 (weak inversion) and p2 = gm9/CL fall toward "
+                             "the UGB, and 1/gm9 (~ 4 kohm) nears Rz, pushing the zero up: PM ~ 55 deg, "
+                             "more than 3 deg below 60. Halved (0.5x) the PM comes out ~ 74 deg, at "
+                             "0.3x ~ 64 deg and at 0.25x ~ 60 deg, on the limit, so the factor is 0.2"),
           "gain_db": ("pass", "gm9/Id rises as M9's current falls and the cascoded sink's output "
-                              "conductance falls with it: gain a few dB up, ~ 76 dB"),
-          "ugb_hz": ("pass", "gm1/(2 pi Cc) unchanged; p2 nearer the UGB trims it: ~ 15 MHz"),
-          "supply_current_a": ("pass", "10 + 14 + 22 uA ~ 47 uA"),
-          "slew_v_per_s": ("fail", "stretch: the falling edge is M7's alone: 0.3 x 74 uA ~ 22 uA into CL + Cc "
-                                   "~ 4 pF gives at most ~ 5.5 V/us, and the 20-80 % edge comes out "
-                                   "~ 4.6 V/us, more than 5 % below 5"),
+                              "conductance falls with it: gain a few dB up, ~ 77 dB"),
+          "ugb_hz": ("pass", "gm1/(2 pi Cc) unchanged; p2 nearer the UGB trims it: ~ 13 MHz"),
+          "supply_current_a": ("pass", "10 + 14 + 15 uA ~ 39 uA"),
+          "slew_v_per_s": ("fail", "stretch: the falling edge is M7's alone: 0.2 x 74 uA ~ 15 uA into CL + Cc "
+                                   "~ 4 pF gives at most ~ 3.7 V/us, and the 20-80 % edge comes out "
+                                   "~ 3.3 V/us, more than 5 % below 5"),
           "cmrr_db": ("fail", "stretch: M9's smaller current takes less Vsg: x sits ~ 50 mV above n1 and the "
-                              "drain-asymmetry term gm1/|gds1 - gds2| sets ~ 57 dB")}),
+                              "drain-asymmetry term gm1/|gds1 - gds2| sets ~ 55 dB")}),
     Case("s14", "inputs swapped: in_pos drives M1 (mirror side) and in_neg drives M2 (output side)",
          (("nodes", "XM1", "n1 in_pos tail vss"), ("nodes", "XM2", "x in_neg tail vss")),
          {"gain_db": ("fail", "every bench closes its loop on in_neg, now the non-inverting input: positive "
@@ -307,22 +308,22 @@ CASES = (
          {"ugb_hz": ("fail", "UGB = gm1/(2 pi Cc) falls 2.5x, the lower zero lifting it a little: ~ 8.5 MHz, "
                              "more than 5 % below 10. Doubled, the zero's lift keeps it at ~ 10.5 MHz, a "
                              "pass, so the factor is 2.5"),
-          "pm_deg": ("pass", "p2 stays where it was while the UGB falls: PM well above 77"),
+          "pm_deg": ("pass", "p2 stays where it was while the UGB falls: PM well above the reference's 84"),
           "enable_time_s": ("pass", "the loop's tau 1/(2 pi UGB) ~ 19 ns: ~ 0.13 us"),
-          "slew_v_per_s": ("fail", "stretch: the tail's ~ 14 uA into Cc ~ 2.5 pF is ~ 5.5 V/us at x at best, "
-                                   "and the falling 20-80 % edge comes out ~ 4.5 V/us, more than 5 % below 5"),
+          "slew_v_per_s": ("fail", "stretch: the tail's ~ 14 uA into Cc ~ 2.75 pF is ~ 5 V/us at x at best, "
+                                   "and the falling 20-80 % edge comes out ~ 4 V/us, more than 5 % below 5"),
           "thd_pct": ("pass", "stretch: less loop gain at 1 MHz (~ 8.5): THD about doubles, still well "
                               "below 1 %")}),
-    Case("s17", "Rz lengthened 1.75x; at 1.5x it still passes PM",
-         (("times", "XRz", {"l": 1.75}),),
-         {"pm_deg": ("fail", "the zero 1/(Cc (Rz - 1/gm9)) falls to ~ 15 MHz, below the UGB: above it "
-                             "|A| flattens, the crossover climbs (UGB ~ 38 MHz) to where p2 and Rz's own "
-                             "pole 1/(Rz C1) lag: PM ~ 52 deg, more than 3 deg below 60. At 1.5x the "
-                             "crossover stays at ~ 29 MHz and the PM at ~ 71 deg: a pass, so the factor "
-                             "is 1.75"),
+    Case("s17", "Rz lengthened 1.5x; at 1.25x it still passes PM",
+         (("times", "XRz", {"l": 1.5}),),
+         {"pm_deg": ("fail", "the zero 1/(Cc (Rz - 1/gm9)) falls to ~ 14 MHz, below the UGB: above it "
+                             "|A| flattens, the crossover climbs (UGB ~ 39 MHz) to where p2 and Rz's own "
+                             "pole 1/(Rz C1) lag: PM ~ 53 deg, more than 3 deg below 60. At 1.25x the "
+                             "crossover stays at ~ 27 MHz and the PM at ~ 79 deg: a pass, so the factor "
+                             "is 1.5"),
           "ugb_hz": ("pass", "the left-half-plane zero below the old UGB lifts |A|: the UGB doubles, above "
                              "10"),
-          "enable_time_s": ("pass", "PM ~ 52 deg rings a little but at ~ 38 MHz: well below 1 us"),
+          "enable_time_s": ("pass", "PM ~ 53 deg rings a little but at ~ 39 MHz: well below 1 us"),
           "slew_v_per_s": ("pass", "stretch: the tail current into Cc: ~ 13 V/us, above 5")}),
     Case("s18", "bias diode M6 halved: every mirror ratio doubles",
          (("scale", "XM6", 0.5),),

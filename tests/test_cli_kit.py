@@ -96,8 +96,10 @@ def test_two_invocations_at_once_keep_their_own_netlists_and_folders(tmp_path):
     and the cell with Cc halved: a higher UGB and a PM below its row, so exit 1): each gets its own
     folder and DUT copy, and its figures are those of the same netlist run alone."""
     cell = (Path(__file__).parent.parent / "cells" / "udamp_ota.spice").read_text()
-    halved = re.sub(r"(?m)^(XCc cz out cap_cmim) w=25\.5u l=25\.5u$", r"\1 w=18u l=18u", cell)
-    assert halved != cell
+    cc = re.search(r"(?m)^XCc cz out cap_cmim w=(\S+)u l=\1u$", cell)
+    half = round(float(cc[1]) / 2 ** 0.5)                  # each side / sqrt(2): half the area
+    side = f"w={half}u l={half}u"
+    halved = cell.replace(cc[0], f"XCc cz out cap_cmim {side}")
     nets = {"cell": cell, "halved": halved}
     runs = tmp_path / "runs"
 
@@ -117,7 +119,7 @@ def test_two_invocations_at_once_keep_their_own_netlists_and_folders(tmp_path):
         assert proc.returncode == status[name], out + err
     folders = sorted(runs.glob("ol-*"))
     assert len(folders) == 2
-    assert sorted((f / "dut.spice").read_text().count("w=18u l=18u") for f in folders) == [0, 1]
+    assert sorted((f / "dut.spice").read_text().count(side) for f in folders) == [0, 1]
     alone = {}
     for name in nets:
         proc = start(name, tmp_path / "alone")

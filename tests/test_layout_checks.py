@@ -150,7 +150,11 @@ def test_cdl_from_the_cell(tmp_path, capsys):
     assert ".subckt udamp_ota in_pos in_neg out ibias en vdd vss" in lines
     # The cell writes its lines in the reader's form (rppd with three nodes, numbers only; cap_cmim
     # with the TopMetal1 plate first), so each X-line comes out with its X dropped, whatever the sizes.
-    cell = [line for line in CELL.read_text().splitlines() if line.startswith("X")]
+    # The pair's dummies (every node on vss) are left out, as the kit's LVS drops them from the layout.
+    x_lines = [line for line in CELL.read_text().splitlines() if line.startswith("X")]
+    tied = [line for line in x_lines if len(set(line.split()[1:5])) == 1]
+    cell = [line for line in x_lines if line not in tied]
+    assert len(tied) == 2 and all(line[1:] not in lines for line in tied)
     assert cell and [line for line in cell if line[1:] not in lines] == []
     assert "Rz x cz vss rppd" in " ".join(lines) and "Cc cz out cap_cmim" in " ".join(lines)
     assert sum(line[:1] in "MCR" for line in lines) == len(cell)

@@ -117,7 +117,7 @@ def test_a_label_on_a_layer_that_is_no_metal_is_no_label():
 def test_a_gds_without_facts_gives_no_verdict(tmp_path):
     (tmp_path / f"{CELL}.gds").write_bytes(b"\0" * 16)
     step = layout_flow.judge_gds(tmp_path)
-    assert not step.passed and not step.reported and "no GDS facts" in step.detail
+    assert not step.passed and not step.reported and "no facts file" in step.detail and "gds_facts.py" in step.detail
     assert not layout_flow.judge_gds(tmp_path / "nothing").reported
 
 

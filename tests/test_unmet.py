@@ -154,7 +154,7 @@ def test_a_part_not_built_is_listed_with_what_is_missing(tmp_path):
 def test_the_brief_parts_not_built_today_are_listed():
     names = " | ".join(p.name for p in PARTS if not p.proof)
     for part in (".noise", "PSRR", "output range", "output resistance", "closed-loop bandwidth",
-                 "against amplitude and frequency", "udamp sheet", "ABBA input pair", "a symbol", "a LEF",
+                 "against amplitude and frequency", "udamp sheet", "a symbol", "a LEF",
                  "Verilog-A", "the datasheet", "lab 5", "lab 6", "chopper instrumentation amplifier"):
         assert part in names, part
 

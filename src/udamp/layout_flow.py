@@ -12,13 +12,13 @@ test can feed each case just past a limit without running a tool.
 """
 from __future__ import annotations
 
-import json
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, layout_checks, layout_geometry, pex, spec as specmod
+from .facts import read as read_facts_json
 from .layout_checks import InputError
 from .spec import REPO
 
@@ -57,15 +57,7 @@ def run_make(target: str, log_dir: Path, variables: dict) -> subprocess.Complete
 
 def read_facts(path: Path) -> dict:
     """The GDS facts file; InputError when it is missing or not what signoff/gds_facts.py writes."""
-    if not path.is_file():
-        raise InputError(f"no GDS facts {path} (signoff/gds_facts.py did not run: see make_gds.out)")
-    try:
-        facts = json.loads(path.read_text())
-    except json.JSONDecodeError as e:
-        raise InputError(f"{path} is not JSON: {e}") from e
-    if not isinstance(facts, dict) or not isinstance(facts.get("top_cells"), list):
-        raise InputError(f"{path}: not a gds_facts file (no top_cells)")
-    return facts
+    return read_facts_json(path, ("top_cells",), "signoff/gds_facts.py", InputError, "see make_gds.out")
 
 
 def top_cell(facts: dict, cell: str) -> dict | None:

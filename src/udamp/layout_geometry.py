@@ -20,10 +20,10 @@ no input pair fails every check, saying so. Standard library only.
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 from . import layout_checks
+from .facts import read as read_facts_json
 from .tile.geometry import Check, FactsError, _centroid, _exact, _um
 from .tile.place import TileError, pair_row
 
@@ -35,16 +35,7 @@ MAX_LISTED = 3           # gates named in a detail; a row inside the op-amp's ou
 
 
 def read_facts(path: str | Path) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise FactsError(f"no geometry facts {path} (signoff/cell_geometry.py did not run: make geometry)")
-    try:
-        facts = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise FactsError(f"{path} is not JSON: {exc}") from exc
-    if not isinstance(facts, dict) or not {"channels", "rings"} <= facts.keys():
-        raise FactsError(f"{path}: not a cell_geometry facts file (channels, rings)")
-    return facts
+    return read_facts_json(path, ("channels", "rings"), "signoff/cell_geometry.py", FactsError, "make geometry")
 
 
 def pair_fingers(cell_spice: str | Path) -> int:

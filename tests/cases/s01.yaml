@@ -3,8 +3,8 @@
 name: s01
 Ibias: 10u
 Gain_dB: 71.8
-UGB_MHz: 19
-PM_deg: 77
-P2_MHz: 59.9
-Zero_MHz: 27.4
+UGB_MHz: 19.3
+PM_deg: 84.2
+P2_MHz: 55.8
+Zero_MHz: 21
 Ptot_uW: 117

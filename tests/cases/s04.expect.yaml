@@ -4,12 +4,12 @@ change: "Cc 25 % larger (each side 1.12x) with Rz 7/6 as long"
 ibias: 1.0e-05
 rows:
   gain_db: {verdict: pass, why: "unchanged by the edit; as the reference: two stages: A1 = gm1/(gds2 + gds4) ~ 29 dB, and M9 into the cascoded sink (M7 under M7_cas: gds7 gds7c/gm7c, far below gds9), A2 ~ gm9/gds9 ~ 42 dB: ~ 72 dB, above 60"}
-  ugb_hz: {verdict: pass, why: "gm1/(2 pi Cc) falls by 1.25, but the zero 1/(Cc (Rz - 1/gm9)), lower still (larger Cc, longer Rz), lifts |A| near the crossover: ~ 18 MHz, above 10"}
-  pm_deg: {verdict: pass, why: "p2 stays while the zero moves down 1.45x, below the UGB: its lead grows, PM ~ 89 deg, above the reference's 77"}
+  ugb_hz: {verdict: pass, why: "gm1/(2 pi Cc) falls by 1.25, but the zero 1/(Cc (Rz - 1/gm9)), lower still (larger Cc, longer Rz), lifts |A| near the crossover: ~ 20 MHz, above 10"}
+  pm_deg: {verdict: pass, why: "p2 stays while the zero moves down 1.45x, below the UGB: its lead grows, PM ~ 95 deg, above the reference's 84"}
   supply_current_a: {verdict: pass, why: "unchanged by the edit; as the reference: ibias 10 uA + tail (1.5x M6) ~ 14 uA + output sink (8x) ~ 74 uA (both a little under their ratio: their drains sit lower than M6's) ~ 97 uA, below 150"}
   enable_time_s: {verdict: pass, why: "settling tau 1/(2 pi UGB) a little longer: still ~ 0.1 us"}
   offset_sigma_v: {verdict: pass, why: "unchanged by the edit; as the reference: Pelgrom: pair 80 um2 0.62 mV, mirror 21 um2 0.7 mV x gm3/gm1 (~ 1, both near weak inversion): ~ 1 mV, below 2 mV"}
-  slew_v_per_s: {verdict: pass, why: "stretch: tail ~ 14 uA into 1.25 pF = 11 V/us at x, ~ 9 V/us at out, above 5"}
+  slew_v_per_s: {verdict: pass, why: "stretch: tail ~ 14 uA into 1.4 pF = 10 V/us at x, ~ 9 V/us at out, above 5"}
   thd_pct: {verdict: pass, why: "unchanged by the edit; as the reference: stretch: at 1 MHz the loop gain is ~ UGB/1 MHz ~ 19 and every device keeps its saturation over the 0.4-0.8 V swing: a fraction of 1 %"}
   cmrr_db: {verdict: pass, why: "unchanged by the edit; as the reference: stretch: the pair's drains balanced (x within a few mV of n1: gm1/|gds1 - gds2| ~ 90 dB) and the tail cascoded (A1 * 2 gm3 (gm5c + gmb5c) ro5c ro5 ~ 82 dB, the spec's note): ~ 84 dB, above 70"}
   pd_current_a: {verdict: pass, why: "unchanged by the edit; as the reference: stretch: en low opens M6's diode (Msw_b: the bias source gives nothing) and the foot switches under M6, M5 and M7, pulls nbias to vss and x to vdd: under a nA of subthreshold leakage at 27 C, below 100 nA"}

@@ -4,8 +4,8 @@ change: "the reference cell at Ibias = 12 uA (given in the .yaml)"
 ibias: 1.2e-05
 rows:
   gain_db: {verdict: pass, why: "unchanged by the edit; as the reference: two stages: A1 = gm1/(gds2 + gds4) ~ 29 dB, and M9 into the cascoded sink (M7 under M7_cas: gds7 gds7c/gm7c, far below gds9), A2 ~ gm9/gds9 ~ 42 dB: ~ 72 dB, above 60"}
-  ugb_hz: {verdict: pass, why: "gm1 ~ Id in weak inversion: UGB 1.2x the reference's, ~ 23 MHz"}
-  pm_deg: {verdict: pass, why: "gm9 and gm1 both scale with the current: p2/UGB and the PM stay near 77"}
+  ugb_hz: {verdict: pass, why: "gm1 ~ Id in weak inversion, and the zero's lift grows with it: UGB ~ 1.3x the reference's, ~ 26 MHz"}
+  pm_deg: {verdict: pass, why: "gm9 and gm1 both scale with the current: p2/UGB and the PM stay near the reference's 84, ~ 82"}
   supply_current_a: {verdict: pass, why: "every branch scales with ibias: 1.2 x 97 uA ~ 117 uA, below 150"}
   enable_time_s: {verdict: pass, why: "unchanged by the edit; as the reference: power-up closes the feet and M6's diode (Msw_b); ibias charges the bias line (the sources' gates through Msw_b, the cascodes' on the pin) to Vgs6 (~ 0.45 V), then the follower settles with tau = 1/(2 pi UGB) ~ 8 ns (0.1 % in ~ 7 tau): ~ 0.1 us, below 1"}
   offset_sigma_v: {verdict: pass, why: "unchanged by the edit; as the reference: Pelgrom: pair 80 um2 0.62 mV, mirror 21 um2 0.7 mV x gm3/gm1 (~ 1, both near weak inversion): ~ 1 mV, below 2 mV"}

@@ -3,8 +3,8 @@
 name: s07
 Ibias: 12u
 Gain_dB: 71.2
-UGB_MHz: 23.5
-PM_deg: 77.4
-P2_MHz: 62.9
-Zero_MHz: 27.7
+UGB_MHz: 25.9
+PM_deg: 82.2
+P2_MHz: 58.7
+Zero_MHz: 21
 Ptot_uW: 142.2

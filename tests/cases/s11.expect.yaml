@@ -4,7 +4,7 @@ change: "input pair W cut to 1/8 (one finger of 2.5u)"
 ibias: 1.0e-05
 rows:
   gain_db: {verdict: pass, why: "A1 = gm1/(gds2 + gds4): gm1 falls ~ 2x but the narrower pair's gds2 too; the gain stays within ~ 1 dB, ~ 71 dB"}
-  ugb_hz: {verdict: fail, why: "the pair leaves weak inversion (7 uA in W/L = 0.6): gm/Id falls from ~ 17 to ~ 7-8, UGB = gm1/(2 pi Cc) to ~ 8 MHz, more than 5 % below 10"}
+  ugb_hz: {verdict: fail, why: "the pair leaves weak inversion (7 uA in W/L = 0.6): gm/Id falls from ~ 17 to ~ 7-8, UGB = gm1/(2 pi Cc) to ~ 7 MHz, more than 5 % below 10"}
   pm_deg: {verdict: pass, why: "the UGB falls, p2 stays: PM above the reference's"}
   supply_current_a: {verdict: pass, why: "unchanged by the edit; as the reference: ibias 10 uA + tail (1.5x M6) ~ 14 uA + output sink (8x) ~ 74 uA (both a little under their ratio: their drains sit lower than M6's) ~ 97 uA, below 150"}
   enable_time_s: {verdict: pass, why: "slower loop (tau 1/(2 pi UGB) ~ 20 ns): still well below 1 us"}

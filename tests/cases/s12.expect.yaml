@@ -4,8 +4,8 @@ change: "second stage M9 shrunk to 1/24 (two fingers)"
 ibias: 1.0e-05
 rows:
   gain_db: {verdict: fail, why: "M9 still carries M7's ~ 74 uA: 24x the current density puts it in strong inversion, gm/Id from ~ 17 to ~ 4, A2 ~ 16 dB lower; x drops ~ 0.36 V with Vsg9, squeezing M2: ~ 55 dB, more than 3 dB below 60. At 1/20 the gain is 59.6 dB, too near the limit to grade, so 1/24"}
-  ugb_hz: {verdict: pass, why: "gm1/(2 pi Cc) unchanged; p2 near the UGB trims it: ~ 13 MHz"}
-  pm_deg: {verdict: fail, why: "p2 = gm9/CL falls ~ 4x toward the UGB and 1/gm9 (~ 3 kohm) nears Rz, pushing the zero up: PM ~ 56 deg, more than 3 deg below 60"}
+  ugb_hz: {verdict: pass, why: "gm1/(2 pi Cc) unchanged; p2 near the UGB trims it: ~ 12 MHz"}
+  pm_deg: {verdict: pass, why: "p2 = gm9/CL falls ~ 4x toward the UGB, but Rz (~ 7.3 kohm) stays well above 1/gm9 (~ 3 kohm): the zero's lead holds PM at ~ 63 deg, above 60, and the gain row is what this hand-in fails"}
   supply_current_a: {verdict: pass, why: "unchanged by the edit; as the reference: ibias 10 uA + tail (1.5x M6) ~ 14 uA + output sink (8x) ~ 74 uA (both a little under their ratio: their drains sit lower than M6's) ~ 97 uA, below 150"}
   enable_time_s: {verdict: pass, why: "lower PM rings longer, tau still tens of ns: well below 1 us"}
   offset_sigma_v: {verdict: pass, why: "unchanged by the edit; as the reference: Pelgrom: pair 80 um2 0.62 mV, mirror 21 um2 0.7 mV x gm3/gm1 (~ 1, both near weak inversion): ~ 1 mV, below 2 mV"}

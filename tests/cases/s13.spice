@@ -1,12 +1,12 @@
-* s13: output sink M7 cut to 0.3x (M7_cas unchanged); halved it still passes PM
+* s13: output sink M7 cut to 0.2x (M7_cas unchanged); halved it still passes PM
 * lab 2 grading case, written by scripts/make_cases.py from cells/udamp_ota.spice
-*   XM7: w 128u -> 38.4u, ng 32 -> 10
+*   XM7: w 128u -> 25.6u, ng 32 -> 7
 .subckt udamp_ota in_pos in_neg out ibias en vdd vss
 XRcas ibias d6 vss rppd w=0.5u l=22u b=0
 XM6 d6 nbias s6 vss sg13_lv_nmos w=16u l=2u ng=4 m=1
 XM5 tail_src nbias s5 vss sg13_lv_nmos w=24u l=2u ng=6 m=1
 XM5_cas tail ibias tail_src vss sg13_lv_nmos w=48u l=1u ng=12 m=1
-XM7 out_src nbias s7 vss sg13_lv_nmos w=38.4u l=2u ng=10 m=1
+XM7 out_src nbias s7 vss sg13_lv_nmos w=25.6u l=2u ng=7 m=1
 XM7_cas out ibias out_src vss sg13_lv_nmos w=256u l=1u ng=64 m=1
 XM1 n1 in_neg tail vss sg13_lv_nmos w=20u l=4u ng=4 m=1
 XM2 x in_pos tail vss sg13_lv_nmos w=20u l=4u ng=4 m=1

@@ -12,11 +12,11 @@ Standard library only; udamp.tile.flow runs it with the spec's tolerance.
 """
 from __future__ import annotations
 
-import json
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
+from ..facts import read as read_facts_json
 from . import place
 from .place import CapTile, PairTile
 
@@ -37,16 +37,8 @@ class FactsError(ValueError):
 
 
 def read_facts(path: str | Path) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise FactsError(f"no facts file {path} (run signoff/tile_geometry.py first)")
-    try:
-        facts = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise FactsError(f"{path} is not JSON: {exc}") from exc
-    if not isinstance(facts, dict) or not {"channels", "ring", "units"} <= facts.keys():
-        raise FactsError(f"{path}: not a tile_geometry facts file (channels, ring, units)")
-    return facts
+    return read_facts_json(path, ("channels", "ring", "units"), "signoff/tile_geometry.py", FactsError,
+                      "make tile-check")
 
 
 def check(tile: PairTile | CapTile, facts: dict, tol_um: float) -> list[Check]:

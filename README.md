@@ -86,12 +86,13 @@ and `.csparam`, the DUT netlist) and the spec decides pass or fail.
 | Rcas | rppd 0.5u x 22u | the cascode gates' bias: the ibias pin sits one Rcas drop above M6's drain | in the bias diode's own current, so no extra branch; the drop shares the tail node's little headroom between M5 and M5_cas, least at slow, -40 C |
 | M6 | 16u/2u (4) | bias diode on nbias, takes ibias = 10 uA from the pin through Rcas; Msw_b closes its diode | M5 and M7 are slices of it (same L and finger width), so the mirror ratios hold at every corner |
 | M5, M5_cas | 24u/2u (6), 48u/1u (12) | tail, 15 uA, and its cascode (gate on the pin) | wide for moderate inversion in the little headroom the tail has; the cascode divides the tail's conductance by M5_cas's gm ro: the CMRR row met (it missed by far with the old single tail) |
-| M1, M2 | 20u/4u (5) | input pair, weak inversion | 80 um2 each: the pair's share of the offset is the smaller (the Pelgrom terms, below) |
+| M1, M2 | 20u/4u (4) | input pair, weak inversion | 80 um2 each: the pair's share of the offset is the smaller (the Pelgrom terms, below); an even count of gates, so the layout's ABBA row gives A and B one centroid |
+| Md1, Md2 | 5u/4u (1) | the input pair's dummies, one at each end of its row | every terminal on the ring's vss: the end gates see a gate on both sides; the kit's LVS drops them, and no figure moves (`tests/test_dummies.py`) |
 | M3, M4 | 21u/1u (6) | PMOS mirror | sized so x sits at n1's level (within a few mV at every point): the pair's drains balanced is what CMRR needs first; 21 um2 each keeps the mirror's share of the offset in hand (the Pelgrom terms, below) |
 | M9 | 128u/0.5u (32) | second stage, 80 uA | gm puts p2 well above the UGB into 3 pF; fingers of 4u (see below) |
 | M7, M7_cas | 128u/2u (32), 256u/1u (64) | output sink, 8x M6, and its cascode | the cascode keeps the M7 : M5 ratio tracking M5's (so the balance holds) and adds gain |
-| Rz | rppd 0.5u x 12u | nulling resistor | its left-half-plane zero below p2 buys the phase the fast corner and the extraction take: PM rose with its length from 6 to 12 um (fast corner, before the mirror change; the Rz sweep below) |
-| Cc | cap_cmim 25.5u x 25.5u | Miller capacitor | UGB = gm1/(2 pi Cc); 4 % more area than 25u gives back the loop-probe PM the larger mirror took |
+| Rz | rppd 0.5u x 14u | nulling resistor | its left-half-plane zero below p2 buys the phase the fast corner and the extraction take; sized with Cc on the extracted layout to the sign-off's margin aims (the Rz sweep below; `udamp signoff`) |
+| Cc | cap_cmim 27u x 27u | Miller capacitor | UGB = gm1/(2 pi Cc); the area the extracted layout's C on x, n1 and out needs for the fast corner's PM aim after extraction, with Rz 14 um (one plate: nothing to match it to, and a square plate has the least edge) |
 | Men_n, Men_p | 0.15u/0.13u, 1u/0.13u | en inverter | Men_n at minimum width: off in power-down with the supply across it, it leaks by width |
 | Msw_b | 0.3u/0.13u | closes M6's diode (d6 to nbias) while enabled | carries gate current only, so its overdrive never limits ibias (not even at slow, -40 C, 1.08 V) |
 | Moff_b, Moff_x | 1u/0.13u | power-down: nbias to vss, x to vdd | every current source and M9 off |
@@ -381,9 +382,9 @@ reference cell with each case's expected verdict per row and its reason (`sNN.ex
 `--check` simulates them and compares. s01-s08 are good designs of different sizing; s09-s19 are
 the bad ones: Rz = 0, Cc halved, the pair W cut to 1/8, M9 cut to 1/24 (at 1/20 the cascoded
 output sink still holds the gain within a fraction of a dB of the row, a miss too small to grade),
-the output sink M7 at 0.3 (at 0.35 its PM misses by less than the 5 % the issue asks for), the
+the output sink M7 at 0.2 (at 0.25 its PM sits on the row, a miss too small to grade), the
 inputs swapped, no power-down, Cc at 2.5x (doubled, the lower zero keeps the UGB above the row),
-Rz at 1.75x (at 1.5x it still meets the PM row: PM falls between 1.5x and 1.75x, where the zero
+Rz at 1.5x (at 1.25x it still meets the PM row: PM falls between 1.25x and 1.5x, where the zero
 drops below the UGB), and two more so each binding row has a failing case: M6 halved (supply current) and a
 large NMOS gate on nbias (enable time). Every edit scales the cell's own sizes, and s15's
 power-down and the near misses of `tests/cases/near/` that hold the reference circuit in another
@@ -550,8 +551,8 @@ zero at infinity (Rz = 1/gm9): 768 ohm (scale 0.10); below it the zero is in the
 Below the cell's Rz the loop is second order and the relation holds (the PM(os)-PM column). Above
 it the zero falls below the UGB, the crossover climbs into p2 and Rz's own pole, and the step is no
 longer second order (the 2nd column): a slow pole-zero doublet and a fast, lightly damped pair (a
-fit of `ol`'s sweep at scale 1.75 shows a real pole and the zero below the UGB, and a lightly
-damped pair above it). The first overshoot then understates the ringing (the overshoot
+fit of `ol`'s sweep with Rz at ~ 10.8 kohm showed a real pole and the zero below the UGB, and a
+lightly damped pair above it). The first overshoot then understates the ringing (the overshoot
 is modest, but the step rings several times and dips deep below final) and PM(os) reads high: the
 relation is a lab's rule of thumb for a two-pole loop, and the table shows where it stops being
 one.
