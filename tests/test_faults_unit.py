@@ -217,7 +217,7 @@ def _planted(monkeypatch, tmp_path, name, checks):
             raise checks
         return checks
 
-    monkeypatch.setattr(layout_flow, "geometry_checks", measure)
+    monkeypatch.setattr(layout_geometry, "measured_checks", measure)
     folder = tmp_path / "faults" / name
     (folder / "drc").mkdir(parents=True)
     (folder / "udamp_ota.gds").write_bytes(b"x")

@@ -195,24 +195,24 @@ def test_m1_fingers_come_from_the_cell_netlist(tmp_path):
 
 
 def test_missing_or_foreign_facts_give_no_verdict(tmp_path):
-    step = layout_flow.judge_geometry(tmp_path)
+    step = lg.judge(tmp_path)
     assert not step.passed and not step.reported and "make geometry" in step.detail
-    (tmp_path / layout_flow.GEOMETRY_FACTS).write_text(json.dumps({"top_cells": []}))
-    step = layout_flow.judge_geometry(tmp_path)
+    (tmp_path / lg.FACTS_FILE).write_text(json.dumps({"top_cells": []}))
+    step = lg.judge(tmp_path)
     assert not step.reported and "not a cell_geometry facts file" in step.detail
 
 
 def test_the_flow_step_judges_the_facts_against_the_cell(tmp_path):
     ng = lg.pair_fingers(REPO / "cells" / "udamp_ota.spice")
     good = facts(row="D" + pair_row("ABBA", ng) + "D")
-    path = tmp_path / layout_flow.GEOMETRY_FACTS
+    path = tmp_path / lg.FACTS_FILE
     path.write_text(json.dumps(good))
-    step = layout_flow.judge_geometry(tmp_path)
+    step = lg.judge(tmp_path)
     assert step.passed and step.reported and step.name == "geometry"
     bad = copy.deepcopy(good)
     bad["rings"][0]["metal1_closed"] = False
     path.write_text(json.dumps(bad))
-    step = layout_flow.judge_geometry(tmp_path)
+    step = lg.judge(tmp_path)
     assert not step.passed and step.detail.startswith("ring: ")
 
 
@@ -247,7 +247,7 @@ CELL_NG = lg.pair_fingers(CELL)
 def _draw(folder, fault):
     proc = layout_flow.make("geometry", folder, fault)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    return json.loads((folder / layout_flow.GEOMETRY_FACTS).read_text())
+    return json.loads((folder / lg.FACTS_FILE).read_text())
 
 
 def _pair_ring(f):
@@ -372,7 +372,7 @@ def test_the_op_amps_gds_passes_every_geometric_check(op_amp):
     mirror_ng = _device("XM3")[2]
     assert f"A (diode) {mirror_ng} gates, B {mirror_ng}, " in checks["mirror"].detail
     assert "difference 0 um" in checks["mirror"].detail
-    step = layout_flow.judge_geometry(Path(f["gds"]).parent)
+    step = lg.judge(Path(f["gds"]).parent)
     assert step.passed and step.reported
 
 

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import layout_checks, layout_flow, report, sim
+from . import layout_checks, layout_flow, layout_geometry, report, sim
 from .spec import REPO, FaultCatch, Spec
 from .tile import capsize, flow as tile_flow, geometry, place
 
@@ -231,7 +231,7 @@ def layout_verdict(spec: Spec, fault: Fault, build: Path) -> Verdict:
     layout_flow.make("lvs", folder, fault.name)
     layout_flow.make("geometry", folder, fault.name)
     return judge(fault, catch.label, [*drc_outcomes(catch, folder), lvs_outcome(folder),
-                                      *geometry_outcomes(catch, lambda: layout_flow.geometry_checks(folder))])
+                                      *geometry_outcomes(catch, lambda: layout_geometry.measured_checks(folder))])
 
 
 def geometry_outcomes(catch: FaultCatch, measure: Callable[[], list[geometry.Check]]) -> list[Outcome]:

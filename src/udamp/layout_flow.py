@@ -3,9 +3,8 @@ report it left, never from a tool's exit code (run_lvs.py exits 0 on a mismatch,
 
 gds: the facts signoff/gds_facts.py read back from the file: one top cell, named as the spec's
 cell, with a boundary, and every port of the spec labelled on a metal's pin or text purpose, the
-label sitting on a pin shape of the same metal. geometry: the input pair's row, dummies, ring and
-centroid and the mirror's centroid, from the facts signoff/cell_geometry.py read back from the GDS
-(udamp.layout_geometry). pex: the wrapped netlist is the cell with the schematic's ports in order,
+label sitting on a pin shape of the same metal. (The geometry step's judge is
+udamp.layout_geometry's.) pex: the wrapped netlist is the cell with the schematic's ports in order,
 as many devices per model as the LVS step extracted (per finger), some parasitic R, and a total C
 per um2 of the boundary within the spec's bounds. The judging functions take facts and text, so a
 test can feed each case just past a limit without running a tool.
@@ -17,14 +16,13 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, layout_checks, layout_geometry, pex, spec as specmod
+from . import kit, layout_checks, pex, spec as specmod
 from .facts import read as read_facts_json
 from .layout_checks import InputError
 from .spec import REPO
 
 CELL = "udamp_ota"
 GDS_FACTS = f"{CELL}_facts.json"    # beside the GDS (signoff/layout.mk)
-GEOMETRY_FACTS = f"{CELL}_geometry.json"   # make geometry: signoff/cell_geometry.py
 METAL = re.compile(r"(Top)?Metal\d+")
 # The purposes a port label may sit on: text (datatype 25) is what the kit's LVS names nets from,
 # pin (datatype 2) is the pin purpose itself. A label on drawing or label purpose names nothing.
@@ -272,25 +270,7 @@ def judge_pex(build: Path) -> Step:
         return Step("pex", False, f"no verdict: {e}", reported=False)
 
 
-def geometry_checks(build: Path) -> list[layout_geometry.Check]:
-    """The pair's and the mirror's checks on what `make geometry` read from the GDS, against M1's
-    fingers in the cell netlist and the spec's centroid tolerance; FactsError or InputError when
-    either is missing."""
-    facts = layout_geometry.read_facts(build / GEOMETRY_FACTS)
-    ng = layout_geometry.pair_fingers(REPO / "cells" / f"{CELL}.spice")
-    return layout_geometry.checks(facts, ng, specmod.load().tiles.centroid_tol_um)
-
-
-def judge_geometry(build: Path) -> Step:
-    try:
-        checks = geometry_checks(build)
-    except (layout_geometry.FactsError, InputError) as e:
-        return Step("geometry", False, f"no verdict: {e}", reported=False)
-    failed = [c for c in checks if not c.passed]
-    return Step("geometry", not failed, "; ".join(f"{c.name}: {c.detail}" for c in failed or checks))
-
-
-JUDGES = {"gds": judge_gds, "drc": judge_drc, "lvs": judge_lvs, "geometry": judge_geometry, "pex": judge_pex}
+JUDGES = {"gds": judge_gds, "drc": judge_drc, "lvs": judge_lvs, "pex": judge_pex}
 
 
 def run_step(name: str, build: Path, fault: str = "none") -> Step:

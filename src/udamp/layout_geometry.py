@@ -22,8 +22,9 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import layout_checks
+from . import layout_checks, layout_flow, spec as specmod
 from .facts import read as read_facts_json
+from .layout_flow import Step
 from .tile.geometry import Check, FactsError, _centroid, _exact, _um
 from .tile.place import TileError, pair_row
 
@@ -31,6 +32,7 @@ PAIR_LETTER = {"in_neg": "A", "in_pos": "B", "vss": "D"}
 ROW_LETTERS = "ABD-"     # a ring holding any other gate is not the pair's own
 PAIR_DEVICE = "XM1"      # the cell's device whose ng sets the pair's row
 CHECKS = ("order", "dummies", "ring", "centroid", "mirror")
+FACTS_FILE = f"{layout_flow.CELL}_geometry.json"   # beside the GDS: make geometry (signoff/layout.mk)
 MAX_LISTED = 3           # gates named in a detail; a row inside the op-amp's outer ring holds ~100
 
 
@@ -182,3 +184,22 @@ def mirror(channels: list[dict], tol_um: float) -> Check:
         passed &= ok and len(xs_a) == len(xs_b)
         parts.append(f"{counts}{'' if len(xs_a) == len(xs_b) else ' (unequal counts)'}, {detail}")
     return Check("mirror", passed, "; ".join(parts))
+
+
+def measured_checks(build: Path) -> list[Check]:
+    """The pair's and the mirror's checks on what `make geometry` read from the GDS in build,
+    against M1's fingers in the cell netlist and the spec's centroid tolerance; FactsError or
+    InputError when either is missing."""
+    facts = read_facts(build / FACTS_FILE)
+    ng = pair_fingers(specmod.REPO / "cells" / f"{layout_flow.CELL}.spice")
+    return checks(facts, ng, specmod.load().tiles.centroid_tol_um)
+
+
+def judge(build: Path) -> Step:
+    """The geometry step of the sign-off, from the facts in build."""
+    try:
+        found = measured_checks(build)
+    except (FactsError, layout_checks.InputError) as e:
+        return Step("geometry", False, f"no verdict: {e}", reported=False)
+    failed = [c for c in found if not c.passed]
+    return Step("geometry", not failed, "; ".join(f"{c.name}: {c.detail}" for c in failed or found))

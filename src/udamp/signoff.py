@@ -15,7 +15,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import floorplan, layout_flow, report, sim
+from . import floorplan, layout_flow, layout_geometry, report, sim
 from .layout_checks import InputError
 from .layout_flow import Step
 from .spec import Row, Spec
@@ -59,10 +59,16 @@ def plan(spec: Spec, keys: list[Key], dut: Path) -> list[sim.Point]:
     return sorted(out, key=lambda p: p.bench != "tian")
 
 
+# each step's make target, then its judge, in this order
+STEPS = {"gds": layout_flow.judge_gds, "drc": layout_flow.judge_drc, "lvs": layout_flow.judge_lvs,
+         "geometry": layout_geometry.judge, "pex": layout_flow.judge_pex}
+
+
 def layout_steps(build: Path) -> list[Step]:
     steps = []
-    for name in ("gds", "drc", "lvs", "geometry", "pex"):
-        step = layout_flow.run_step(name, build)
+    for name, judge in STEPS.items():
+        layout_flow.make(name, build)
+        step = judge(build)
         _progress(step)
         steps.append(step)
         if name == "gds" and not step.passed:
