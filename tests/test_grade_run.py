@@ -298,12 +298,18 @@ def test_an_unknown_kit_is_a_clear_error(tmp_path):
     assert not (tmp_path / "runs").exists()
 
 
+def _sigint_default() -> None:
+    """As in a terminal: a shell that starts the tests in the background hands its children SIGINT
+    ignored, and Python then never raises KeyboardInterrupt."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def test_ctrl_c_stops_the_batch_with_its_results_kept(graded, tmp_path):
     runs = tmp_path / "runs"
     batch = subprocess.Popen([sys.executable, "-m", "udamp.cli", "grade", "lab2", *map(str, graded["files"][:3]),
                               "--runs", str(runs), "--workers", "1"], cwd=REPO, stdin=subprocess.DEVNULL,
                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                             env={**os.environ, "HOME": str(graded["home"])})
+                             env={**os.environ, "HOME": str(graded["home"])}, preexec_fn=_sigint_default)
     for _ in range(3000):   # polled: interrupt once the first ngspice run has begun
         if list(runs.rglob("setup.spice")) or batch.poll() is not None:
             break

@@ -43,6 +43,8 @@ class Excerpt:
 
 # A sign-off step's detail names the run folder of its log; the figures beside it stay.
 _LOG_PATH = r" \((?:/|build/|runs/)[^()]*\)"
+# make's own "Leaving directory" line may follow a table: the checkout's path, not a figure
+_MAKE_DIR = r"^make(\[\d+\])?: "
 
 BLOCKS = {
     # lab 3: the worst case of each row over the 15 points, and where
@@ -53,12 +55,11 @@ BLOCKS = {
     "lab3-rz-typ": Excerpt("lab3_suite.txt", r"^Rz sweep at typ 27 C "),
     # sign-off: the steps, and ol before and after extraction at the post-layout points
     "signoff-steps": Excerpt("signoff.txt", r"^step\s+result\s", trim=_LOG_PATH),
-    # (make's own "Leaving directory" line follows the table: the checkout's path, not a figure)
-    "signoff-ol": Excerpt("signoff.txt", r"^figure\s+corner\s", drop=r"^make(\[\d+\])?: "),
+    "signoff-ol": Excerpt("signoff.txt", r"^figure\s+corner\s", drop=_MAKE_DIR),
     # sign-off: the worst post-layout figure of each row by each method, its margin and the aim
     "signoff-margins": Excerpt("signoff.txt", r"^post-layout figures against the rows"),
     # sign-off: the worst pre- to post-layout shift of each figure and where
-    "signoff-shift": Excerpt("signoff.txt", r"^worst shift of each figure"),
+    "signoff-shift": Excerpt("signoff.txt", r"^worst shift of each figure", drop=_MAKE_DIR),
     # lab 1: the table of hand, hand_op and sim; then the Rz criteria, the simulated gm/Id, the fit
     # behind the sim poles and zero, the first stage's CMRR (up to the line naming the run folder)
     "lab1-table": Excerpt("hand_lab1.txt", r"^quantity\s"),

@@ -191,7 +191,9 @@ nbias cost nothing measurable. From a fit of ol's response, x's C alone and n1's
 p2 down by about a tenth. The Cc plate orientation is no lever (tens of fF more on cz cost a tiny
 fraction of a degree). So the compensation carries the margin: Rz from 6 to 12 um of rppd puts
 its left-half-plane zero below p2 and lifts PM at the fast corner before extraction step by step
-with its length (8 and 10 um lie between), and the slow corner's UGB rises with it.
+with its length (8 and 10 um lie between), and the slow corner's UGB rises with it. For the
+layout drawn from tiles (larger, with the pair's and the mirror's rings) Rz went to 14 um and Cc to
+27 x 27 um, to keep the sign-off's margin aims after extraction (the cell file says why).
 
 ## Lab 1: the hand analysis (`udamp hand lab1`)
 
@@ -445,15 +447,15 @@ suite at every corner and temperature of the spec (`udamp sim lab3 --corners typ
 ```
 == worst case of each row
 over 15 points at the spec's supply (1.2 V):
-offset_sigma_v     worst     1.285 mV at slow 125 C  limit <= 2 mV        pass (binding)  over 9 points
-enable_time_s      worst     123.7 ns at slow 125 C  limit <= 1 us        pass (binding)  over 15 points
-slew_v_per_s       worst   10.07 MV/s at slow -40 C  limit >= 5 MV/s      pass (stretch)  over 15 points
-thd_pct            worst       0.16 % at slow 125 C  limit < 1 %          pass (stretch)  over 15 points
+offset_sigma_v     worst       921 uV at slow 125 C  limit <= 2 mV        pass (binding)  over 9 points
+enable_time_s      worst     132.7 ns at slow 125 C  limit <= 1 us        pass (binding)  over 15 points
+slew_v_per_s       worst   9.226 MV/s at slow 125 C  limit >= 5 MV/s      pass (stretch)  over 15 points
+thd_pct            worst     0.1654 % at slow 125 C  limit < 1 %          pass (stretch)  over 15 points
 gain_db            worst     69.58 dB at fast 125 C  limit >= 60 dB       pass (binding)  over 15 points
-ugb_hz             worst    12.57 MHz at slow 125 C  limit >= 10 MHz      pass (binding)  over 15 points
-pm_deg             worst    69.58 deg at fast 125 C  limit >= 60 deg      pass (binding)  over 15 points
+ugb_hz             worst     12.2 MHz at slow 125 C  limit >= 10 MHz      pass (binding)  over 15 points
+pm_deg             worst    75.09 deg at fast -40 C  limit >= 60 deg      pass (binding)  over 15 points
 supply_current_a   worst       103 uA at fast 125 C  limit <= 150 uA      pass (binding)  over 15 points
-cmrr_db            worst     78.04 dB at fs -40 C  limit >= 70 dB       pass (stretch)  over 15 points
+cmrr_db            worst     77.97 dB at fs -40 C  limit >= 70 dB       pass (stretch)  over 15 points
 pd_current_a       worst     66.98 nA at fast 125 C  limit <= 100 nA      pass (stretch)  over 15 points
 ```
 <!-- /figures -->
@@ -476,31 +478,31 @@ sigma at typ 27 C with the spec's seed (tested); at 30 samples the sigma itself 
 ```
 -- typ 27 C
 figure             unit    n        mean       sigma         min         max  limit
-offset_v           V      30   2.336e-05     0.00122   -0.001974    0.003071  sigma <= 0.002
-supply_current_a   A      30   9.753e-05   1.138e-06   9.573e-05   0.0001004  <= 0.00015
-gain_db            dB     30       71.79      0.0513       71.67       71.87  >= 60
-ugb_hz             Hz     30   1.896e+07   2.984e+05   1.853e+07   1.962e+07  >= 1e+07
-pm_deg             deg    30       77.03      0.2348       76.53       77.47  >= 60
+offset_v           V      30  -0.0001942   0.0008713   -0.002138    0.002002  sigma <= 0.002
+supply_current_a   A      30   9.734e-05   1.006e-06   9.536e-05   9.924e-05  <= 0.00015
+gain_db            dB     30       71.79     0.04462        71.7       71.87  >= 60
+ugb_hz             Hz     30    1.93e+07   3.323e+05   1.859e+07   2.013e+07  >= 1e+07
+pm_deg             deg    30       84.21      0.1853       83.82        84.6  >= 60
 
 Pelgrom estimate of offset_sigma_v (offset_mc):
 device  kit device     W (um)  L (um)  nf   m area (um2) gm/Id (1/V)
-xm1     sg13_lv_nmos       20       4   5   1         80       16.74
-xm2     sg13_lv_nmos       20       4   5   1         80       16.74
+xm1     sg13_lv_nmos       20       4   4   1         80       16.78
+xm2     sg13_lv_nmos       20       4   4   1         80       16.77
 xm3     sg13_lv_pmos       21       1   6   1         21       17.13
 xm4     sg13_lv_pmos       21       1   6   1         21       17.13
 
 part    source     sigma (V)  share of the variance
-pair    Vt         6.166e-04   42.3 %
-pair    mobility   4.722e-05    0.2 %
-pair    W          1.689e-05    0.0 %
-pair    L          4.223e-05    0.2 %
-mirror  Vt         6.948e-04   53.7 %
-mirror  mobility   6.083e-05    0.4 %
-mirror  W          1.609e-05    0.0 %
-mirror  L          1.689e-04    3.2 %
-Pelgrom            9.486e-04
-Monte Carlo        1.220e-03
-estimate / Monte Carlo 0.777: agrees (within 30 %)
+pair    Vt         6.166e-04   42.4 %
+pair    mobility   4.712e-05    0.2 %
+pair    W          1.686e-05    0.0 %
+pair    L          4.215e-05    0.2 %
+mirror  Vt         6.934e-04   53.6 %
+mirror  mobility   6.071e-05    0.4 %
+mirror  W          1.606e-05    0.0 %
+mirror  L          1.686e-04    3.2 %
+Pelgrom            9.475e-04
+Monte Carlo        8.713e-04
+estimate / Monte Carlo 1.087: agrees (within 30 %)
 ```
 <!-- /figures -->
 
@@ -532,25 +534,26 @@ The sweep at typ 27 C (`build/ci/lab3_suite.txt` holds every corner's):
 
 <!-- figures: lab3-rz-typ -->
 ```
-Rz sweep at typ 27 C (cell's Rz 6234 ohm)
+Rz sweep at typ 27 C (cell's Rz 7249 ohm)
 step scale   Rz ohm Rz/cell  PM deg  UGB MHz overshoot % ringing PM(step) PM(os) deg PM(os)-PM dip exc 2nd
-   0     0        0   0.000    51.6    15.51      16.763       2     51.8       51.4      -0.2  -0.042 yes
-   1  0.25     1663   0.267    59.5    15.69       8.406       2     59.6       60.4       0.9  -0.072 yes
-   2   0.5     3187   0.511    66.2    16.22       2.465       1     66.3       68.2       2.0  -0.025 yes
-   3  0.75     4710   0.756    72.2    17.21       0.437       1     72.5       72.4       0.2  -0.004 yes
-   4     1     6234   1.000    77.0    18.97       0.182       1     77.6       73.4      -3.6  -0.002 yes
-   5  1.25     7757   1.244    78.8    22.28       0.089       0     80.2       73.9      -4.9       -  no
-   6   1.5     9281   1.489    71.5    29.13       1.287       1     74.9       70.3      -1.2  16.113  no
-   7  1.75    10804   1.733    52.1    37.89       8.287       5     56.7       60.6       8.5   3.225  no
-   8     2    12328   1.978    36.1    43.08      15.289       7     39.9       52.9      16.8   2.102  no
-PM peaks at 79.3 deg, Rz 7299 ohm (scale 1.17)
-zero at infinity (Rz = 1/gm9): 768 ohm (scale 0.10); below it the zero is in the right half plane
+   0     0        0   0.000    54.7    14.15      13.162       2     54.8       55.1       0.5  -0.052 yes
+   1  0.25     1917   0.264    64.1    14.36       4.302       1     64.2       65.6       1.4  -0.043 yes
+   2   0.5     3695   0.510    72.3    15.03       0.562       1     72.4       72.0      -0.3  -0.006 yes
+   3  0.75     5472   0.755    79.4    16.43       0.173       1     79.7       73.4      -6.0  -0.002 yes
+   4     1     7249   1.000    84.2    19.31       0.053       0     85.1       74.2     -10.0       -  no
+   5  1.25     9027   1.245    79.1    26.71       0.015       0     82.3       74.8      -4.3       -  no
+   6   1.5    10804   1.490    52.7    38.61       5.572       4     57.7       63.9      11.2   5.372  no
+   7  1.75    12581   1.736    33.6    44.42      14.125       7     37.3       54.1      20.5   2.565  no
+   8     2    14359   1.981    21.7    47.15      22.224      10     24.5       46.0      24.3   1.871  no
+PM peaks at 84.2 deg, Rz 7222 ohm (scale 1.00)
+zero at infinity (Rz = 1/gm9): 768 ohm (scale 0.09); below it the zero is in the right half plane
 ```
 <!-- /figures -->
 
-Below the cell's Rz the loop is second order and the relation holds (the PM(os)-PM column). Above
-it the zero falls below the UGB, the crossover climbs into p2 and Rz's own pole, and the step is no
-longer second order (the 2nd column): a slow pole-zero doublet and a fast, lightly damped pair (a
+At the sweep's low end the step is second order (the 2nd column) and, where PM lies in the
+relation's range, the relation holds (the PM(os)-PM column). From about the cell's Rz up the zero
+comes down to the UGB and below it, the crossover climbs into p2 and Rz's own pole, and the step is
+no longer second order: a slow pole-zero doublet and a fast, lightly damped pair (a
 fit of `ol`'s sweep with Rz at ~ 10.8 kohm showed a real pole and the zero below the UGB, and a
 lightly damped pair above it). The first overshoot then understates the ringing (the overshoot
 is modest, but the step rings several times and dips deep below final) and PM(os) reads high: the
@@ -719,30 +722,44 @@ op-amp's extraction M1's and M2's drains are the whole nets n1 and x:
 <!-- figures: signoff-steps -->
 ```
 step        result detail
-gds         pass   141.80 x 29.70 um, 7 ports pinned
+gds         pass   144.22 x 39.36 um, 7 ports pinned
 drc         pass   0 violations
 lvs         pass   Netlists match
-pex         pass   186 devices (cap_cmim 1, rppd 2, sg13_lv_nmos 137, sg13_lv_pmos 46), 2199 R, 776 C, 684.7 fF total C (162.6 aF/um2 of 4211 um2 boundary); per finger as LVS: cap_cmim 1, rppd 2, sg13_lv_nmos 137, sg13_lv_pmos 46
-postlayout  pass   all post-layout rows met at 3 points
+geometry    pass   order: row left to right DABBAABBAD, expected DABBAABBAD (M1 ng=4); dummies: left end D, right end D (a dummy D, gate on vss, at each end); ring: the innermost closed ptap ring around the pair (box 1.66, 13.54, 53.88, 23.56 um): Activ and Metal1 closed, holding the row's 10 gates alone; centroid: x centroid of A 27.77 um, of B 27.77 um, difference 0 um (limit 0.005 um); mirror: gate net (unlabelled): A (diode) 6 gates, B 6, x centroid of A 52.72 um, of B 52.72 um, difference 0 um (limit 0.005 um)
+pex         pass   186 devices (cap_cmim 1, rppd 2, sg13_lv_nmos 137, sg13_lv_pmos 46), 2445 R, 880 C, 813.4 fF total C (143.3 aF/um2 of 5676 um2 boundary); per finger as LVS: cap_cmim 1, rppd 2, sg13_lv_nmos 135, sg13_lv_pmos 46 (tied off, which LVS drops: sg13_lv_nmos 2)
+drain_c     pass   drain wiring C (Magic, C only, the pair tile alone): M1 6.574 fF, M2 6.575 fF, imbalance -0.01 % (limit 2 %); ngspice agrees within 0.1 %; with the devices (information): M1 27.255 fF, M2 27.256 fF, imbalance -0.00 %
+postlayout  pass   all 4 post-layout rows met by ol and tian at 3 points
 ```
 <!-- /figures -->
 
 <!-- figures: signoff-ol -->
 ```
-figure             corner  temp     pre-layout    post-layout           limit  result
--------------------------------------------------------------------------------------
-gain_db            typ       27       71.79 dB       71.98 dB        >= 60 dB  pass
-ugb_hz             typ       27      18.97 MHz      17.81 MHz       >= 10 MHz  pass
-pm_deg             typ       27      77.01 deg      73.68 deg       >= 60 deg  pass
-supply_current_a   typ       27       97.49 uA        93.3 uA       <= 150 uA  pass
-gain_db            slow     125       69.86 dB       70.01 dB        >= 60 dB  pass
-ugb_hz             slow     125      12.57 MHz      11.97 MHz       >= 10 MHz  pass
-pm_deg             slow     125      81.17 deg      78.43 deg       >= 60 deg  pass
-supply_current_a   slow     125         100 uA       96.62 uA       <= 150 uA  pass
-gain_db            fast     -40       72.84 dB       73.07 dB        >= 60 dB  pass
-ugb_hz             fast     -40      26.72 MHz       24.7 MHz       >= 10 MHz  pass
-pm_deg             fast     -40      69.66 deg      66.03 deg       >= 60 deg  pass
-supply_current_a   fast     -40       95.99 uA       91.06 uA       <= 150 uA  pass
+figure             corner  temp   vdd method   pre-layout  post-layout       shift  result
+------------------------------------------------------------------------------------------
+gain_db            typ       27   1.2 ol         71.78 dB      71.9 dB    +0.12 dB  pass
+loop_gain_db       typ       27   1.2 tian       71.78 dB      71.9 dB    +0.12 dB  pass
+ugb_hz             typ       27   1.2 ol        19.31 MHz    18.49 MHz     -4.28 %  pass
+ugb_hz             typ       27   1.2 tian      19.04 MHz    18.29 MHz     -3.95 %  pass
+pm_deg             typ       27   1.2 ol        84.22 deg    79.81 deg   -4.42 deg  pass
+pm_deg             typ       27   1.2 tian      82.74 deg    77.91 deg   -4.82 deg  pass
+supply_current_a   typ       27   1.2 ol         97.49 uA     94.94 uA     -2.62 %  pass
+supply_current_a   typ       27   1.2 tian       97.49 uA     94.94 uA     -2.62 %  pass
+gain_db            slow     125   1.2 ol         69.85 dB     69.96 dB    +0.11 dB  pass
+loop_gain_db       slow     125   1.2 tian       69.85 dB     69.96 dB    +0.11 dB  pass
+ugb_hz             slow     125   1.2 ol         12.2 MHz    11.79 MHz     -3.33 %  pass
+ugb_hz             slow     125   1.2 tian       12.1 MHz    11.73 MHz     -3.08 %  pass
+pm_deg             slow     125   1.2 ol        88.57 deg    85.19 deg   -3.38 deg  pass
+pm_deg             slow     125   1.2 tian      87.46 deg    83.82 deg   -3.64 deg  pass
+supply_current_a   slow     125   1.2 ol           100 uA     97.96 uA     -2.08 %  pass
+supply_current_a   slow     125   1.2 tian         100 uA     97.96 uA     -2.08 %  pass
+gain_db            fast     -40   1.2 ol         72.84 dB     72.97 dB    +0.13 dB  pass
+loop_gain_db       fast     -40   1.2 tian       72.84 dB     72.97 dB    +0.13 dB  pass
+ugb_hz             fast     -40   1.2 ol        28.45 MHz    26.68 MHz     -6.24 %  pass
+ugb_hz             fast     -40   1.2 tian      27.73 MHz    26.12 MHz     -5.79 %  pass
+pm_deg             fast     -40   1.2 ol        75.09 deg    70.14 deg   -4.95 deg  pass
+pm_deg             fast     -40   1.2 tian      73.48 deg    67.98 deg   -5.50 deg  pass
+supply_current_a   fast     -40   1.2 ol         95.99 uA     92.99 uA     -3.12 %  pass
+supply_current_a   fast     -40   1.2 tian       95.99 uA     92.99 uA     -3.12 %  pass
 ```
 <!-- /figures -->
 
@@ -751,11 +768,33 @@ for after extraction (3 dB of gain, 15 % of UGB, 6 deg of PM: aims, printed, not
 
 <!-- figures: signoff-margins -->
 ```
+post-layout figures against the rows and the margins the spec aims for (worst of 3 points, ci):
+figure             method        worst  at                 limit           margin     aim  verdict
+--------------------------------------------------------------------------------------------------
+gain_db            ol         69.96 dB  slow 125 C         >= 60 dB      +9.96 dB    3 dB  met
+loop_gain_db       tian       69.96 dB  slow 125 C         >= 60 dB      +9.96 dB    3 dB  met
+ugb_hz             ol        11.79 MHz  slow 125 C         >= 10 MHz      +17.9 %    15 %  met
+ugb_hz             tian      11.73 MHz  slow 125 C         >= 10 MHz      +17.3 %    15 %  met
+pm_deg             ol        70.14 deg  fast -40 C         >= 60 deg   +10.14 deg   6 deg  met
+pm_deg             tian      67.98 deg  fast -40 C         >= 60 deg    +7.98 deg   6 deg  met
+supply_current_a   ol         97.96 uA  slow 125 C         <= 150 uA      +34.7 %       -  no aim
+supply_current_a   tian       97.96 uA  slow 125 C         <= 150 uA      +34.7 %       -  no aim
 ```
 <!-- /figures -->
 
 <!-- figures: signoff-shift -->
 ```
+worst shift of each figure (toward its limit) and where:
+figure             method worst shift  at
+-----------------------------------------------------------
+gain_db            ol        +0.11 dB  slow 125 C
+loop_gain_db       tian      +0.11 dB  slow 125 C
+ugb_hz             ol         -6.24 %  fast -40 C
+ugb_hz             tian       -5.79 %  fast -40 C
+pm_deg             ol       -4.95 deg  fast -40 C
+pm_deg             tian     -5.50 deg  fast -40 C
+supply_current_a   ol         -2.08 %  slow 125 C
+supply_current_a   tian       -2.08 %  slow 125 C
 ```
 <!-- /figures -->
 
@@ -769,25 +808,33 @@ fails first and PM falls less than 5 % at some corners (`src/udamp/faults.py` sa
 
 <!-- figures: faults -->
 ```
-fault         own check           verdict                    reason
--------------------------------------------------------------------
-rz_short      row pm_deg          caught                     fails: pm_deg 47.93 deg at fast 27 C (limit >= 60 deg)
-m9_shrunk     fall ugb_hz+pm_deg  caught                     ugb_hz -18.7 .. -15.0 %, pm_deg -11.9 .. -11.5 % against the unfaulted cell (each below -5 % at all 5 points)
-cc_open       lvs                 caught                     Netlists don't match (build/faults/cc_open/lvs/run/udamp_ota.log)
-pair_spacing  drc M1.b            caught                     M1.b x1
-short         lvs                 caught                     Netlists don't match (build/faults/short/lvs/run/udamp_ota.log)
-spacing       drc Act.b           caught                     Act.b x3
-                                  also fired:                geometry: centroid: x centroid of A 9.45375 um, of B 9.5525 um, difference 0.09875 um (limit 0.005 um)
-aabb          geometry order      caught                     gates left to right DAABBAABBD, asked DABBAABBAD
-                                  also fired:                geometry: centroid: x centroid of A 7.92 um, of B 11.58 um, difference 3.66 um (limit 0.005 um)
-no_dummy      geometry dummies    caught                     left end D, right end A (a dummy D asked at each end)
-                                  also fired:                lvs: Netlists don't match (build/faults/no_dummy/lvs/run/fault_pair.log)
-                                  also fired:                geometry: order: gates left to right DABBAABBA, asked DABBAABBAD
-ring_open     geometry ring       caught                     the Activ ring is open (no hole); the Metal1 over the Activ ring is open (ring box -1.36, -2.51, 20.86, 4.51 um)
-                                  also fired:                drc: Cnt.g2 x1, pSD.c1 x2
-gate_strap    lvs                 caught                     Netlists don't match (build/faults/gate_strap/lvs/run/fault_pair.log)
-                                  also fired:                geometry: order: gates left to right DABBA-BBAD, asked DABBAABBAD; gate 6 of 10 (x = 10.44 um) floats (its poly reaches no labelled net); centroid: x centroid of A 9.52 um, of B 9.75 um, difference 0.23 um (limit 0.005 um); counts: A 3 gates, B 4 (asked 4 each); all 10 gates w 2 x l 1 um as asked
-cap_swap      geometry centroid   caught                     A at (32.22, 9.9) um, B at (22.08, 9.9) um, difference x 10.14 um, y 0 um (limit 0.005 um on each axis)
-                                  also fired:                geometry: order: rows bottom to top DDDDDD DABBAD DBBAAD DDDDDD, asked DDDDDD DAABBD DBBAAD DDDDDD ('.' empty, '*' two units in a cell, '?' no group)
+fault          own check           verdict                    reason
+--------------------------------------------------------------------
+rz_short       row pm_deg          caught                     fails: pm_deg 51.24 deg at fast 27 C (limit >= 60 deg)
+m9_shrunk      fall ugb_hz+pm_deg  caught                     ugb_hz -25.2 .. -18.6 %, pm_deg -10.4 .. -9.3 % against the unfaulted cell (each below -5 % at all 5 points)
+cc_open        lvs                 caught                     Netlists don't match (build/faults/cc_open/lvs/run/udamp_ota.log)
+pair_spacing   drc Act.b           caught                     Act.b x3
+                                   also fired:                geometry: centroid: x centroid of A 27.47375 um, of B 27.5725 um, difference 0.09875 um (limit 0.005 um)
+short          lvs                 caught                     Netlists don't match (build/faults/short/lvs/run/udamp_ota.log)
+                                   also fired:                geometry: mirror: gate net (unlabelled): A (diode) 6 gates, B 6, x centroid of A 52.72 um, of B 52.72 um, difference 0 um (limit 0.005 um); gate net out: A (diode) 32 gates, B 0: no mirror side
+pair_aabb      geometry order      caught                     row left to right DAABBAABBD, expected DABBAABBAD (M1 ng=4)
+                                   also fired:                geometry: centroid: x centroid of A 22.94 um, of B 32.6 um, difference 9.66 um (limit 0.005 um)
+pair_no_dummy  geometry dummies    caught                     left end D, right end A (a dummy D, gate on vss, at each end)
+                                   also fired:                geometry: order: row left to right DABBAABBA, expected DABBAABBAD (M1 ng=4)
+pair_ring_open geometry ring       caught                     the innermost closed ptap ring around the pair (box 0, 0, 129.38, 25.02 um): it also holds 127 gate(s) off the pair's row, e.g. NMOS gate at (2.4, 9.92) um on net ibias: it is not the pair's own ring
+                                   also fired:                drc: pSD.c1 x2
+spacing        drc Act.b           caught                     Act.b x3
+                                   also fired:                geometry: centroid: x centroid of A 9.45375 um, of B 9.5525 um, difference 0.09875 um (limit 0.005 um)
+aabb           geometry order      caught                     gates left to right DAABBAABBD, asked DABBAABBAD
+                                   also fired:                geometry: centroid: x centroid of A 7.92 um, of B 11.58 um, difference 3.66 um (limit 0.005 um)
+no_dummy       geometry dummies    caught                     left end D, right end A (a dummy D asked at each end)
+                                   also fired:                lvs: Netlists don't match (build/faults/no_dummy/lvs/run/fault_pair.log)
+                                   also fired:                geometry: order: gates left to right DABBAABBA, asked DABBAABBAD
+ring_open      geometry ring       caught                     the Activ ring is open (no hole); the Metal1 over the Activ ring is open (ring box -1.36, -2.51, 20.86, 4.51 um)
+                                   also fired:                drc: Cnt.g2 x1, pSD.c1 x2
+gate_strap     lvs                 caught                     Netlists don't match (build/faults/gate_strap/lvs/run/fault_pair.log)
+                                   also fired:                geometry: order: gates left to right DABBA-BBAD, asked DABBAABBAD; gate 6 of 10 (x = 10.44 um) floats (its poly reaches no labelled net); centroid: x centroid of A 9.52 um, of B 9.75 um, difference 0.23 um (limit 0.005 um); counts: A 3 gates, B 4 (asked 4 each); all 10 gates w 2 x l 1 um as asked
+cap_swap       geometry centroid   caught                     A at (32.22, 9.9) um, B at (22.08, 9.9) um, difference x 10.14 um, y 0 um (limit 0.005 um on each axis)
+                                   also fired:                geometry: order: rows bottom to top DDDDDD DABBAD DBBAAD DDDDDD, asked DDDDDD DAABBD DBBAAD DDDDDD ('.' empty, '*' two units in a cell, '?' no group)
 ```
 <!-- /figures -->
