@@ -62,7 +62,8 @@ XM9 out x vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 m=1
 * cold, and UGB at the slow corner, hot. A larger Cc buys PM at every corner and costs UGB; a
 * longer Rz moves the zero down and gives UGB back, until the pole of Rz with x's capacitance
 * comes down into the crossover and the fast corner's PM falls again. Cc 27 x 27 um with Rz 14 um
-* keeps both aims; Rz one um longer, or Cc back at 25.5 um, falls short of the fast corner's PM aim.
+* meets both aims (udamp signoff prints the margins); the values before the layout was drawn from
+* tiles, Cc 25.5 um and Rz 12 um, fell short of the PM aim at the fast corner, cold.
 XRz x cz vss rppd w=0.5u l=14u b=0
 XCc cz out cap_cmim w=27u l=27u
 * power-down: en low opens the foot switches under M6, M5 and M7 and M6's diode connection

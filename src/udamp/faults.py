@@ -29,11 +29,11 @@ class Fault:
 # M9 is shrunk by 8 (32 fingers to 4, the same 4 um finger): its current is set by the output sink,
 # so gm9 falls as the root of the shrink and the second pole gm9/C2 with it, toward the UGB: the
 # phase margin falls, and the loop gain's extra phase lag pulls the unity-gain crossing down. A
-# shrink by 4 moves PM by less than the catch's 5 % at typical; a single finger (by 32) leaves M9
-# no headroom: the second stage's gain collapses and the crossing drops so far below p2 that PM
-# falls by less than 5 % at some corners, while the gain row fails first. At 8 both fall well past
-# 5 % at every corner and every ol row still passes: only the comparison with the unfaulted cell
-# catches it, as the brief states the fault.
+# shrink by 4 moves PM by less than the catch's 5 % at every corner; a single finger (by 32) leaves
+# M9 no headroom: the second stage's gain collapses and the gain and UGB rows fail outright, a row
+# fault rather than the fall the brief names. At 8 both fall past 5 % at every corner and every ol
+# row still passes: only the comparison with the unfaulted cell catches it, as the brief states
+# the fault.
 FAULTS = (
     Fault("rz_short", "cell", "Rz shorted: Cc straight from x to out",
           (r"(?m)^XRz .*\n(XCc) cz out", r"* Rz shorted by the fault\n\1 x out")),

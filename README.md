@@ -696,8 +696,8 @@ size, a device no row holds) stops it before anything is drawn. Bottom to top:
   neighbouring slices share one gate bar;
 - the cascodes M7_cas and M5_cas;
 - the input pair M1/M2 as a pair tile drawn by the tile generator itself (`layout/tile_pair.py`):
-  ABBA in four gates each, a dummy at each end (gate on the ring, strips on the pair's source: the
-  cell's `XMd1`/`XMd2`), in a ptap guard ring of its own; beside it the switches and foot switches;
+  ABBA in four gates each, a dummy at each end (gate and strips on the ring's vss: the cell's
+  `XMd1`/`XMd2`), in a ptap guard ring of its own; beside it the switches and foot switches;
 - in an n-well with an ntap ring: the power-down switches, M9, and the mirror M3/M4 as a PMOS pair
   tile (ABBA, six gates each) in an ntap ring of its own, without dummies (a PMOS dummy tied off in
   the well has all four terminals on vdd, and the kit's LVS drops such a device);
@@ -803,8 +803,8 @@ readme`): each fault, the check the spec's `faults.catch` names for it, the verd
 reason, and any other check that also fired. `m9_shrunk` takes M9 from 32 fingers to 4: at that
 shrink every `ol` row still passes, so only the comparison with the unfaulted cell (UGB and PM
 each more than 5 % lower at every corner) catches it; a shrink by 4 moves PM less than that at
-typical, and a single finger leaves M9 no headroom: the second stage's gain collapses, the gain row
-fails first and PM falls less than 5 % at some corners (`src/udamp/faults.py` says why).
+every corner, and a single finger leaves M9 no headroom: the second stage's gain collapses and the
+gain and UGB rows fail outright (`src/udamp/faults.py` says why).
 
 <!-- figures: faults -->
 ```
