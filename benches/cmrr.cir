@@ -4,6 +4,11 @@
 * cmrr_db: two AC runs. Run 1 (differential): 1 V on in_pos only, a_dm = v(out).
 *   Run 2 (common mode): 1 V on in_pos and 1 V on in_neg (the source in series with Cfb),
 *   a_cm = v(out). cmrr_db = 20 log10 |a_dm / a_cm| at cmrr_freq_hz.
+* cmrr1_db: the first stage's CMRR, 20 log10 |A1/Acm1| at cmrr_freq_hz, from the same two runs
+*   read at x (v(xdut.x)): the pair's differential against its common-mode current into x, which
+*   lab 1's CMRR1 = A1/Acm1 derives (tests/test_hand.py holds it against that). A DUT without a
+*   node x (a hand-in may name it otherwise) prints the line without a value, never an earlier one:
+*   its vectors are used nowhere else in the deck, and a failed let leaves them undefined.
 * cmrr_db_xchk: a DC sweep on a second instance (same corner, no mismatch, so identical): a
 *   bench-only feedback source Ecm sets in_pos = in_neg + (vcm - out), which holds out at vcm
 *   (within the offset) while the common mode on in_neg (Vcm_dc) sweeps vcm +- 10 mV; the input
@@ -58,6 +63,7 @@ echo STATE follow_out_v $&out_op_v
 echo STATE follow_in_v $&in_op_v
 ac lin 1 $&cmrr_freq_hz $&cmrr_freq_hz
 let a_dm = v(out)
+let x_dm = v(xdut.x)
 let cmrr_ac_freq_hz = real(frequency)
 echo STATE cmrr_ac_freq_hz $&cmrr_ac_freq_hz
 alter vcmn acmag=1
@@ -65,6 +71,9 @@ ac lin 1 $&cmrr_freq_hz $&cmrr_freq_hz
 let a_cm = v(out)
 let cmrr_db = db(ac1.a_dm/a_cm)
 echo FIGURE cmrr_db $&cmrr_db
+let x_cm = v(xdut.x)
+let cmrr1_db = db(ac1.x_dm/x_cm)
+echo FIGURE cmrr1_db $&cmrr1_db
 let vcm_lo = vcm - 0.01
 let vcm_hi = vcm + 0.01
 dc vcm_dc $&vcm_lo $&vcm_hi 0.01

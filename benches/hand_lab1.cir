@@ -3,12 +3,16 @@
 * The operating point is found in unity feedback (Rfb closes the loop, in_pos at vcm); the loop is
 * then opened by `alter` (Rfb 1 Tohm, in_neg held through Rol at the voltage the closed loop gave
 * it), so out stays at its closed-loop level and every device at its bias.
-* op_<device>_<param>: gm, gds (S), ids (A, signed as the model gives it), and in F the intrinsic
+* op_<device>_<param>: gm, gmb, gds (S), ids (A, signed as the model gives it), and in F the intrinsic
 *   cgg and cdd, the drain junction cjd and the overlaps cgdol, cgsol (PSP keeps them apart) of M1..M7
 *   and M9 at that point; and vgs, vds, vsb (V), the terminal voltages as the model reports them
 *   (in the NMOS sense: a PMOS's vsg, vsd, vbs; the kit's lv devices have no source or drain series
 *   resistance, so they are the pins' own), at which lone_mos_bias places each device alone.
 * a1_v_per_v, a2_v_per_v, a0_v_per_v: |v(xdut.x)/vid|, |v(out)/v(xdut.x)|, |v(out)/vid| at 1 Hz.
+* cmrr1_v_per_v: the first stage's CMRR |A1/Acm1| at x, at cmrr_freq_hz (the CMRR row's
+*   condition): A1 = v(xdut.x)/vid with in_pos alone driven, as above; Acm1 = v(xdut.x) with both
+*   inputs driven by 1 V (in_neg through Vneg). Both are currents into the one node x, so the
+*   ratio is that of the pair's differential to its common-mode current, whatever loads x.
 * wp1_rad_per_s: 2 pi times the -3 dB frequency of v(out)/vid; wu_rad_per_s: 2 pi times its 0 dB
 *   frequency; phase_at_wu_deg: the phase of v(out)/vid there.
 * h_open_loop.txt (run folder): the sweep of v(out)/vid (frequency, real, imaginary), which
@@ -41,35 +45,35 @@ alter vneg dc = $&vinn
 op
 let out_dc_v = v(out)
 echo FIGURE out_dc_v $&out_dc_v
-foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
+foreach par gm gmb gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm1.nsg13_lv_nmos[$par]
   echo FIGURE op_m1_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
+foreach par gm gmb gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm2.nsg13_lv_nmos[$par]
   echo FIGURE op_m2_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
+foreach par gm gmb gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm3.nsg13_lv_pmos[$par]
   echo FIGURE op_m3_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
+foreach par gm gmb gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm4.nsg13_lv_pmos[$par]
   echo FIGURE op_m4_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
+foreach par gm gmb gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm5.nsg13_lv_nmos[$par]
   echo FIGURE op_m5_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
+foreach par gm gmb gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm6.nsg13_lv_nmos[$par]
   echo FIGURE op_m6_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
+foreach par gm gmb gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm7.nsg13_lv_nmos[$par]
   echo FIGURE op_m7_$par $&val
 end
-foreach par gm gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
+foreach par gm gmb gds ids cgg cdd cjd cgdol cgsol vgs vds vsb
   let val = @n.xdut.xm9.nsg13_lv_pmos[$par]
   echo FIGURE op_m9_$par $&val
 end
@@ -94,5 +98,15 @@ echo FIGURE wu_rad_per_s $&wu_rad_per_s
 echo FIGURE phase_at_wu_deg $&phase_at_wu_deg
 let h_open_loop = v(out)/vid
 wrdata h_open_loop.txt h_open_loop
+* the first stage's CMRR at cmrr_freq_hz, last: the alter leaves in_neg driven. The same
+* differential drive read at x, then in_neg's source driven too (both inputs 1 V: common mode).
+* |A1| passes to the second run as a variable, which outlives its plot.
+ac lin 1 $&cmrr_freq_hz $&cmrr_freq_hz
+let x_dm_v_per_v = abs(v(xdut.x)/(v(inp) - v(inn)))
+set x_dm_v_per_v = $&x_dm_v_per_v
+alter vneg acmag=1
+ac lin 1 $&cmrr_freq_hz $&cmrr_freq_hz
+let cmrr1_v_per_v = $x_dm_v_per_v/abs(v(xdut.x))
+echo FIGURE cmrr1_v_per_v $&cmrr1_v_per_v
 .endc
 .end

@@ -51,17 +51,47 @@ parts:
         - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[cmrr]
       report: bench_cmrr.txt
     - name: .noise
-      todo: no noise bench (issue 19)
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[noise]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[noise]
+        - tests/test_benches_run.py::test_noise_hi_agrees_with_the_hand_thermal_estimate
+      report: bench_noise.txt
     - name: PSRR from vdd and from vss
-      todo: no PSRR bench (issue 19)
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[psrr]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[psrr]
+      report: bench_psrr.txt
     - name: input and output range
-      todo: no range bench (issue 19)
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[range]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[range]
+      report: bench_range.txt
     - name: output resistance
-      todo: no output resistance bench (issue 19)
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[rout]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[rout]
+      report: bench_rout.txt
     - name: open- and closed-loop bandwidth
-      todo: ol gives the open-loop UGB only; no closed-loop bandwidth bench (issue 19)
+      proof:
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[bw]
+        - tests/test_benches_run.py::test_each_figure_agrees_with_its_second_method[bw]
+      report: bench_bw.txt
     - name: non-linearity (THD) against amplitude and frequency
-      todo: thd runs at the row's one amplitude and frequency; no sweep (issue 19)
+      proof:
+        - tests/test_flow.py::test_thd_sweeps_read_twice_and_rising_with_amplitude
+        - tests/test_flow.py::test_the_brief_command_runs_the_whole_suite
+      report: lab3_suite.txt
+    - name: the first stage's CMRR at node x, held both ways against lab 1's hand_op CMRR1
+      proof:
+        - tests/test_hand.py::test_the_first_stages_cmrr_is_held_against_hand_op_on_the_lab1_design
+        - tests/test_hand.py::test_the_cells_first_stage_cmrr_holds_against_lab1s_hand_op
+        - tests/test_flow.py::test_bench_over_all_corners_and_temps[cmrr]
+      report: bench_cmrr.txt
+    - name: integrated noise and UGB against temperature; the noise-power trade-off against Ibias
+      proof:
+        - tests/test_flow.py::test_noise_power_tradeoff_runs_every_bias_scale
+        - tests/test_flow.py::test_the_brief_command_runs_the_whole_suite
+      report: lab3_suite.txt
     - name: Monte Carlo offset
       proof:
         - tests/test_flow.py::test_bench_over_all_corners_and_temps[offset_mc]

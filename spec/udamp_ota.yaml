@@ -48,7 +48,12 @@ supplies: [1.08, 1.2, 1.32]
 # gm and gds leave out of the terminal current (junction, gate and avalanche currents). 1 % still
 # catches a factor of 2, a swapped gm and gds, or another device's value.
 hand_op_tolerance:
-  db: {a1: 1.5, a2: 1.5, a0: 1.5}
+  # cmrr1, the first stage's A1/Acm1 at x: 3 dB still catches a factor of 2 (6 dB) either way.
+  # Looser than a gain's because Acm1 is a difference of nearly equal currents (the pair's drain
+  # asymmetry against the tail's), which a small error in any gds moves far. hand_op is the
+  # derivation's own-values form: the symmetric expression, which leaves out that asymmetry and
+  # the body effect, misses by more than this on lab 1's design and at the cell's extreme corners.
+  db: {a1: 1.5, a2: 1.5, a0: 1.5, cmrr1: 3.0}
   rel: {wp1: 0.25, wp2: 0.25, wz: 0.25, wu: 0.25, gm_m1: 0.01, gds_m1: 0.01, gm_m3: 0.01, gds_m3: 0.01,
         gm_m7: 0.01, gds_m7: 0.01, gm_m9: 0.01, gds_m9: 0.01}
 
@@ -62,7 +67,44 @@ lab3:
   # a small step in unity gain: 20 mV stays linear (the step's steepest small-signal slope,
   # step * 2 pi UGB, stays under the slew row's 5 V/us for any UGB below 40 MHz); a peak counts
   # as ringing when it stands more than ring_band_pct of the step above the final value
-  conditions: {step_v: 0.02, ring_band_pct: 0.1}
+  # the information benches (manual sections 9-13 and a .noise): psrr_freq_hz, where PSRR is read
+  # by AC, and supply_step_v, the DC step of its cross-check; noise_lo_hz and noise_hi_hz, the two
+  # spot frequencies of the input noise, integrated from noise_from_hz up to the UGB; the input
+  # range where the follower's gain error stays under follow_error_pct, the input and output ranges
+  # where the open-loop gain stays within gain_drop_db of its value at vcm (out at vcm); the
+  # closed-loop bandwidth at a gain of cl_gain, set by Rg = cl_rg_ohm from in_neg to vcm and
+  # Rf = (cl_gain - 1) Rg from out
+  conditions: {step_v: 0.02, ring_band_pct: 0.1, psrr_freq_hz: 100, supply_step_v: 0.01,
+               noise_lo_hz: 1.0e+3, noise_hi_hz: 1.0e+6, noise_from_hz: 1, follow_error_pct: 1,
+               gain_drop_db: 6, cl_gain: 10, cl_rg_ohm: 10.0e+3}
+  # THD against amplitude (at sweep_freq_hz) and against frequency (at sweep_vpp) with the thd
+  # bench (manual 13.3), at the nominal corner and the lab's temperature: information, never a row
+  thd_sweep: {vpp: [0.1, 0.2, 0.4, 0.6, 0.8], sweep_freq_hz: 1.0e+6,
+              freq_hz: [1.0e+4, 1.0e+5, 1.0e+6, 2.0e+6], sweep_vpp: 0.4}
+  # the noise-power trade-off: noise and ol at these multiples of conditions.ibias, nominal corner,
+  # the lab's temperature
+  ibias_scales: [0.5, 1.0, 2.0]
+  # Figures no row judges: information, each with its bench and the direction in which it is worse
+  # (max: a higher figure is worse; min: a lower one), which the suite's worst case reads. No limit.
+  information:
+    noise_lo_v_per_rthz: {bench: noise, worse: max}
+    noise_hi_v_per_rthz: {bench: noise, worse: max}
+    noise_rms_v:         {bench: noise, worse: max}
+    flicker_corner_hz:   {bench: noise, worse: max}
+    psrr_vdd_db:         {bench: psrr,  worse: min}
+    psrr_vss_db:         {bench: psrr,  worse: min}
+    icmr_follow_lo_v:    {bench: range, worse: max}
+    icmr_follow_hi_v:    {bench: range, worse: min}
+    icmr_gain_lo_v:      {bench: range, worse: max}
+    icmr_gain_hi_v:      {bench: range, worse: min}
+    out_swing_lo_v:      {bench: range, worse: max}
+    out_swing_hi_v:      {bench: range, worse: min}
+    rout_ol_ohm:         {bench: rout,  worse: max}
+    rout_cl_ohm:         {bench: rout,  worse: max}
+    bw_ol_hz:            {bench: bw,    worse: min}
+    bw_cl1_hz:           {bench: bw,    worse: min}
+    bw_cl10_hz:          {bench: bw,    worse: min}
+    cmrr1_db:            {bench: cmrr,  worse: min}
   # Rz from 0 to 2x the cell's value, as a scale of its drawn length (0: Cc straight on x)
   rz_scales: [0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
   rz_temp: 27   # degC, the lab's temperature
@@ -73,6 +115,27 @@ lab3:
   # the Pelgrom estimate of the offset sigma (the kit's mismatch parameters, pair and mirror)
   # against the Monte Carlo sigma, relative: a factor of 2 misses by 50 %
   pelgrom_tol: 0.30
+  # The information benches' cross-checks (tests hold each figure against its second method); each
+  # bound lets the two honest methods through and catches a factor of 2 or a swapped edge:
+  # noise_rel: the input noise at noise_hi_hz against the hand thermal estimate (gm1, gm3 and the
+  #   kit's thermal noise factor), and every other noise figure against the operating point's own
+  #   noise sources summed by hand, relative;
+  # psrr_db: PSRR by AC at psrr_freq_hz against the output's DC shift for a supply step referred
+  #   to the input through the DC gain; where the rejection is over 90 dB two small paths nearly
+  #   cancel, so the pair differs by up to 2 dB there;
+  # gbw_rel: the open loop's -3 dB bandwidth and the gain-of-cl_gain amplifier's against each other
+  #   through one dominant pole (A0 bw_ol = G bw_cl), relative;
+  # cl1_rel: the unity-gain follower's bandwidth against the open loop's sweep closed in arithmetic,
+  #   A/(1 + A): the follower's inputs also swing in common mode, which the open loop's do not, and
+  #   the -3 dB point sits where the response falls slowly, so they differ by up to a fifth; 30 %
+  #   still catches a factor of 2;
+  # range_v: each range edge by a second method on the same quantity: the follower's error by AC
+  #   against its DC sweep, the input range by a nested DC sweep against AC, the output swing by AC
+  #   against the DC sweep (V; they agree within 10 mV at every corner, temperature and supply);
+  # rout_rel: the output resistance against 1/(g_sink + gds9), open loop, and that over the loop
+  #   gain, closed, relative.
+  # The first stage's CMRR is held against lab 1's hand_op by hand_op_tolerance's cmrr1.
+  xchk_tol: {noise_rel: 0.30, psrr_db: 2.0, gbw_rel: 0.20, cl1_rel: 0.30, range_v: 0.02, rout_rel: 0.10}
 
 # The brief's table.
 rows:

@@ -1,14 +1,16 @@
 """The benches in ngspice: their methods against theory on an ideal op-amp, ol against the spec
 at typical and extreme corners, ol against the independent Tian loop-gain probe, each figure
-against its second method, and the stimulus each bench applies against the spec's conditions."""
+against its second method (the lab 3 information figures to the spec's bounds), and the stimulus
+each bench applies against the spec's conditions."""
 import math
+from fnmatch import fnmatch
 from pathlib import Path
 
 import numpy as np
 import pytest
 import yaml
 
-from udamp import mcstats, report, sim, spec as specmod
+from udamp import mcstats, noise, report, sim, spec as specmod
 
 SPEC = specmod.load()
 CASES = Path(__file__).parent / "cases"
@@ -68,7 +70,8 @@ def test_pd_charges_a_cell_that_shunts_its_bias_and_not_one_that_opens_it(tmp_pa
     assert opened.figures["pd_current_a"] == pytest.approx(1e-9, rel=0.05)
 
 
-XCHK_BENCHES = ["enable", "offset_mc", "pd", "slew", "thd", "cmrr"]
+LAB3_XCHK_BENCHES = ["noise", "psrr", "range", "rout", "bw"]
+XCHK_BENCHES = ["enable", "offset_mc", "pd", "slew", "thd", "cmrr", *LAB3_XCHK_BENCHES]
 # dB figures agree in dB; the rest relatively: 15 % holds a factor of 2 and a swapped edge out
 # while leaving room for what two honest methods differ by (two crossing times against a
 # least-squares fit of a window, two time steps, two band definitions).
@@ -77,18 +80,47 @@ DB_TOL, REL_TOL = 1.5, 0.15
 # 8 pA with this cell's nodes, a fifth of the figure at slow -40 C. Held as an absolute floor: a
 # factor of 2 on a figure of 40 pA or more still shows.
 ABS_TOL = {"pd_current_a": 10e-12}
+# The lab 3 information figures are held to the spec's lab3 xchk_tol (which gives each bound its
+# reason), one bound per family of figures: a bound named *_rel is relative to the first figure,
+# the others absolute in the figure's own unit (dB, V). flicker_corner_hz is one of the spec's
+# "every other noise figure" under noise_rel.
+LAB3_FAMILIES = [("noise_*", "noise_rel"), ("flicker_corner_hz", "noise_rel"), ("psrr_*_db", "psrr_db"),
+                 ("bw_ol_hz", "gbw_rel"), ("bw_cl10_hz", "gbw_rel"), ("bw_cl1_hz", "cl1_rel"),
+                 ("icmr_*_v", "range_v"), ("out_swing_*_v", "range_v"), ("rout_*_ohm", "rout_rel")]
+# information figures whose bench prints no _xchk: their second method is held where named
+HELD_ELSEWHERE = {"noise_hi_v_per_rthz": "test_noise_hi_agrees_with_the_hand_thermal_estimate",
+                  "cmrr1_db": "tests/test_hand.py, against lab 1's hand_op CMRR1"}
+
+
+def _lab3_bound(name: str) -> tuple[str, float]:
+    """The spec's xchk_tol bound of an information figure's family; a figure in no family, or in
+    two, fails here rather than falling to another tolerance."""
+    keys = {key for pattern, key in LAB3_FAMILIES if fnmatch(name, pattern)}
+    assert len(keys) == 1, f"{name}: {sorted(keys) or 'no'} xchk_tol bound mapped, one expected"
+    (key,) = keys
+    return key, SPEC.lab3.xchk_tol[key]
+
+
+def _lab3_agrees(name: str, a: float, b: float) -> bool:
+    key, bound = _lab3_bound(name)
+    if key.endswith("_rel"):
+        return abs(b - a) <= bound * abs(a)
+    assert name.endswith(key[key.rindex("_"):]), (name, key)    # an absolute bound in the figure's unit
+    return abs(b - a) <= bound
 
 
 def _pair_agrees(figures: dict[str, float], name: str) -> bool:
     """A figure and its second method agree. offset_mc's second method is a second, independent
     set of draws: its pairs agree as far as the sample count allows (src/udamp/mcstats.py), not to
-    a fixed share."""
+    a fixed share. A lab 3 information figure agrees within its family's bound in the spec."""
     a, b = figures[name], figures[name + "_xchk"]
     if name == "offset_sigma_v":
         return mcstats.sigmas_agree(a, b, SPEC.mc_samples)
     if name == "offset_mean_v":
         return mcstats.means_agree(a, figures["offset_sigma_v"], b, figures["offset_sigma_v_xchk"],
                                    SPEC.mc_samples)
+    if name in SPEC.lab3.information:
+        return _lab3_agrees(name, a, b)
     if name.endswith("_db"):
         return abs(b - a) <= DB_TOL
     return abs(b - a) <= REL_TOL * abs(a) + ABS_TOL.get(name, 0.0)
@@ -96,13 +128,37 @@ def _pair_agrees(figures: dict[str, float], name: str) -> bool:
 
 @pytest.mark.parametrize("bench", XCHK_BENCHES)
 def test_each_figure_agrees_with_its_second_method(tmp_path, bench):
+    """Every spec row and every information figure of the bench has its pair (or is held where
+    HELD_ELSEWHERE says), and every pair agrees. Each pair of a lab 3 bench is information, so it
+    is held to a bound of the spec and never to DB_TOL or REL_TOL."""
+    info = {n for n, i in SPEC.lab3.information.items() if i.bench == bench}
     for res in _run(tmp_path, bench, POINTS):
         pairs = [(n, n + "_xchk") for n in res.figures if n + "_xchk" in res.figures]
         assert pairs, (bench, res.figures)
         for name, xname in pairs:
             assert _pair_agrees(res.figures, name), (res.point, name, res.figures[name], res.figures[xname])
+        paired = {n for n, _ in pairs}
         row_names = {r.name for r in SPEC.rows_of(bench)}
-        assert row_names <= {n for n, _ in pairs}, (bench, row_names)
+        assert row_names <= paired, (bench, row_names)
+        assert info - set(HELD_ELSEWHERE) <= paired, (res.point, sorted(info - paired))
+        assert info & set(HELD_ELSEWHERE) <= set(res.figures), (res.point, sorted(res.figures))
+        if bench in LAB3_XCHK_BENCHES:
+            assert paired <= info, (bench, sorted(paired - info))
+
+
+def test_noise_hi_agrees_with_the_hand_thermal_estimate(tmp_path):
+    """The spot density at noise_hi_hz, where the first stage's thermal noise rules, against the
+    hand estimate from the run's own gm1 and gm3 and the kit's thermal noise factor
+    (udamp.noise.hand_thermal), within the spec's noise_rel. The hand estimate was chosen over a
+    trnoise transient: it is what the lab derives, and it does not pass through ngspice's sum of
+    the OSDI devices' noise, which the kit notes warn about, so a source counted twice there (or
+    a factor of 2 in the estimate) shows. It leaves out the tail and the second stage, so it sits
+    a little under .noise."""
+    fnt = noise.thermal_factors()
+    for res in _run(tmp_path, "noise", POINTS):
+        hand, spot = noise.hand_thermal(res, fnt), res.figures["noise_hi_v_per_rthz"]
+        assert hand is not None, (res.point, res.states)
+        assert _lab3_agrees("noise_hi_v_per_rthz", spot, hand), (res.point, spot, hand)
 
 
 @pytest.mark.parametrize("name, first, honest, off", [
@@ -117,6 +173,72 @@ def test_a_second_method_off_by_a_factor_of_2_fails(name, first, honest, off):
     figs = {"offset_sigma_v": 1e-3, "offset_sigma_v_xchk": 1e-3, name: first}
     assert _pair_agrees({**figs, name + "_xchk": honest}, name)
     assert not _pair_agrees({**figs, name + "_xchk": off}, name)
+
+
+def _pair(name: str, first: float, second: float) -> dict[str, float]:
+    return {name: first, name + "_xchk": second}
+
+
+def _times(name: str, value: float, factor: float) -> float:
+    """value off by a factor; a dB figure (a ratio's) by 20 log10 of it."""
+    return value + 20 * math.log10(factor) if name.endswith("_db") else value * factor
+
+
+# A realistic first figure of each lab 3 family, as the benches print them (typ 27 C; the low input
+# edges at fast -40 C). An absolute bound catches a doubled edge only above the bound and a halved
+# one only above twice the bound: icmr_follow_lo_v and icmr_gain_lo_v at the grid's end (tens of
+# mV; 24 mV halved is under range_v) are below that there, so a factor of 2 is not caught on such
+# an edge; a swapped edge is caught on every range pair.
+LAB3_FIRST = [("noise_hi_v_per_rthz", 26e-9), ("noise_lo_v_per_rthz", 250e-9), ("noise_rms_v", 119e-6),
+              ("flicker_corner_hz", 93e3), ("psrr_vdd_db", 70.0), ("psrr_vss_db", 102.0),
+              ("bw_ol_hz", 4.0e3), ("bw_cl10_hz", 1.57e6), ("bw_cl1_hz", 54e6),
+              ("icmr_gain_lo_v", 0.056), ("icmr_gain_hi_v", 0.99), ("out_swing_lo_v", 0.19),
+              ("out_swing_hi_v", 0.92), ("icmr_follow_lo_v", 0.056), ("icmr_follow_hi_v", 0.99),
+              ("rout_ol_ohm", 92e3), ("rout_cl_ohm", 24.0)]
+
+
+def test_each_lab3_information_figure_has_one_bound_and_each_bound_is_tried():
+    """Every information figure of the lab 3 benches falls in one family (a name in none fails
+    loudly), and the cases below reach every bound of the spec's xchk_tol."""
+    for name, info in SPEC.lab3.information.items():
+        if info.bench in LAB3_XCHK_BENCHES:
+            _lab3_bound(name)
+    with pytest.raises(AssertionError, match="no xchk_tol bound"):
+        _lab3_bound("unlisted_v")
+    assert {_lab3_bound(n)[0] for n, _ in LAB3_FIRST} == set(SPEC.lab3.xchk_tol)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("name, first", LAB3_FIRST)
+def test_each_lab3_bound_passes_just_inside_and_fails_just_past(name, first, side):
+    """The spec's bound of each family: a second method just inside it passes, just past it fails,
+    above and below the first figure."""
+    key, bound = _lab3_bound(name)
+    step = bound * abs(first) if key.endswith("_rel") else bound
+    assert _pair_agrees(_pair(name, first, first + side * 0.99 * step), name)
+    assert not _pair_agrees(_pair(name, first, first + side * 1.01 * step), name)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("name, first", LAB3_FIRST)
+def test_a_lab3_method_off_by_a_factor_of_2_fails(name, first, factor):
+    """Either method off by a factor of 2, up or down, fails its family's bound."""
+    off = _times(name, first, factor)
+    assert not _pair_agrees(_pair(name, first, off), name)
+    assert not _pair_agrees(_pair(name, off, first), name)
+
+
+# each range's two edges, as the range bench prints them at typ 27 C
+RANGE_EDGES = [("icmr_gain", 0.024, 0.99), ("icmr_follow", 0.026, 0.99), ("out_swing", 0.19, 0.92)]
+
+
+@pytest.mark.parametrize("edge, lo, hi", RANGE_EDGES)
+def test_a_swapped_range_edge_fails(edge, lo, hi):
+    """A second method that reads the other side's edge (lo given as hi, or hi as lo) fails."""
+    lo_name, hi_name = f"{edge}_lo_v", f"{edge}_hi_v"
+    assert _pair_agrees(_pair(lo_name, lo, lo), lo_name) and _pair_agrees(_pair(hi_name, hi, hi), hi_name)
+    assert not _pair_agrees(_pair(lo_name, lo, hi), lo_name)
+    assert not _pair_agrees(_pair(hi_name, hi, lo), hi_name)
 
 
 @pytest.mark.parametrize("ln_ratio, agree", [(0.55, True), (-0.55, True), (0.56, False), (-0.56, False),
@@ -185,6 +307,8 @@ def test_thd_stimulus_follows_the_spec(tmp_path):
     input moves with them, so no amplitude or frequency is held in the bench itself."""
     data = yaml.safe_load(specmod.SPEC_PATH.read_text())
     data["rows"]["thd_pct"]["at"] = {"thd_vpp": 0.2, "thd_freq_hz": 0.5e6}
+    # the lab 3 THD sweeps pass through the row's own point (a rule of the spec): they move with it
+    data["lab3"]["thd_sweep"].update(vpp=[0.2], freq_hz=[0.5e6])
     path = tmp_path / "s.yaml"
     path.write_text(yaml.safe_dump(data))
     moved = specmod.load(path)

@@ -1,10 +1,14 @@
-"""The spec-row benches as text (no ngspice run): each includes the per-run setup.spice, runs
-ngspice on one thread, and prints a FIGURE line for every figure it owns and its cross-check."""
+"""The spec-row and information benches as text (no ngspice run): each includes the per-run
+setup.spice, runs ngspice on one thread, and prints a FIGURE line for every figure it owns and its
+cross-check."""
 import re
 from pathlib import Path
 
 import pytest
 
+from udamp import spec as specmod
+
+SPEC = specmod.load()
 BENCH_DIR = Path(__file__).resolve().parents[1] / "benches"
 # bench -> figures it prints; each also prints <figure>_xchk, a second, independent estimate
 FIGURES = {
@@ -14,7 +18,22 @@ FIGURES = {
     "slew": ["slew_v_per_s", "slew_rise_v_per_s", "slew_fall_v_per_s"],
     "thd": ["thd_pct"],
     "cmrr": ["cmrr_db"],
+    "noise": ["noise_lo_v_per_rthz", "noise_rms_v", "flicker_corner_hz"],
+    "psrr": ["psrr_vdd_db", "psrr_vss_db"],
+    "range": ["icmr_follow_lo_v", "icmr_follow_hi_v", "icmr_gain_lo_v", "icmr_gain_hi_v",
+              "out_swing_lo_v", "out_swing_hi_v"],
+    "rout": ["rout_ol_ohm", "rout_cl_ohm"],
+    "bw": ["bw_ol_hz", "bw_cl1_hz", "bw_cl10_hz"],
 }
+# bench -> figures it prints without an _xchk: their second method is held outside the bench
+# (noise_hi against udamp's hand thermal estimate, cmrr1 against lab 1's hand_op)
+ALONE = {"noise": ["noise_hi_v_per_rthz"], "cmrr": ["cmrr1_db"]}
+# range's edge loop prints each stepped edge from its one vector e, under `if code eq` 10 job + side
+# (its header: job 0 icmr_gain by AC, 1 icmr_gain by DC, 2 icmr_follow's second method, 3
+# out_swing's; side -1 lo, 1 hi)
+RANGE_EDGE_CODES = {"icmr_gain_lo_v": -1, "icmr_gain_hi_v": 1, "icmr_gain_lo_v_xchk": 9,
+                    "icmr_gain_hi_v_xchk": 11, "icmr_follow_lo_v_xchk": 19, "icmr_follow_hi_v_xchk": 21,
+                    "out_swing_lo_v_xchk": 29, "out_swing_hi_v_xchk": 31}
 
 
 def _text(bench: str) -> str:
@@ -41,14 +60,32 @@ def test_bench_prints_each_figure_and_its_cross_check(bench):
     lines = _lines(_text(bench))
     for fig in FIGURES[bench]:
         for name in (fig, f"{fig}_xchk"):
-            assert f"echo FIGURE {name} $&{name}" in lines, name
+            vector = "e" if bench == "range" and name in RANGE_EDGE_CODES else name
+            assert f"echo FIGURE {name} $&{vector}" in lines, name
+    for name in ALONE.get(bench, []):
+        assert f"echo FIGURE {name} $&{name}" in lines, name
 
 
 @pytest.mark.parametrize("bench", sorted(FIGURES))
 def test_bench_prints_only_its_own_figures(bench):
     """A stray FIGURE name would reach the report as an unknown row."""
     printed = set(re.findall(r"^\s*echo FIGURE (\w+) ", _text(bench), re.M))
-    assert printed == {n for f in FIGURES[bench] for n in (f, f"{f}_xchk")}
+    assert printed == {n for f in FIGURES[bench] for n in (f, f"{f}_xchk")} | set(ALONE.get(bench, []))
+
+
+def test_each_information_figure_is_printed_by_its_bench():
+    for name, info in SPEC.lab3.information.items():
+        assert name in FIGURES.get(info.bench, []) + ALONE.get(info.bench, []), (name, info.bench)
+
+
+def test_range_prints_each_stepped_edge_under_its_job_and_side():
+    """A wrong code would print one edge's value as another's (lo as hi, or one method's as the
+    other's), which a pair that happens to agree would not show."""
+    lines = _lines(_text("range"))
+    assert "let code = 10*$job + $d" in lines
+    for name, code in RANGE_EDGE_CODES.items():
+        at = lines.index(f"echo FIGURE {name} $&e")
+        assert lines[at - 1] == f"if code eq {code}", (name, lines[at - 1])
 
 
 def test_offset_mc_draws_from_the_fixed_seed_and_reparses_per_sample():

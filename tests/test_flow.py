@@ -56,9 +56,13 @@ def test_the_brief_command_runs_the_whole_suite(lab3_suite):
         assert len(judged) == points and all(r["value"] is not None for r in judged), name
         assert re.search(rf"(?m)^{name}\s+worst .* at \S+ -?\d+ C .* over {points} points$", proc.stdout), name
     for title in ("== Monte Carlo (30 samples, seed 11)", "== Rz sweep", "Pelgrom estimate of offset_sigma_v",
-                  "PM peaks at", "zero at infinity", "== runs"):
+                  "PM peaks at", "zero at infinity", "== worst case of each information figure",
+                  "== temperature (manual 11.1)", "== noise-power trade-off", "== THD sweeps (manual 13.3)",
+                  "== saturation margin", "== runs"):
         assert title in proc.stdout, title
-    for png in ("bode", "mc_histograms", "rz_sweep", "steps"):
+    for name in SPEC.lab3.information:
+        assert re.search(rf"(?m)^{name}\s+worst .* over {len(SPEC.corners) * len(SPEC.temps)} points$", proc.stdout), name
+    for png in ("bode", "mc_histograms", "rz_sweep", "steps", "noise", "noise_temperature_power", "thd_sweeps"):
         path = folder / "plots" / f"{png}.png"
         assert path.is_file() and path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", png
 
@@ -80,6 +84,45 @@ def test_bench_over_all_corners_and_temps(lab3_suite, bench):
     assert all(r["value"] is not None for r in rows), [r for r in rows if r["value"] is None]
     _keep(f"bench_{bench}", f"== {bench} at every corner and temperature (udamp sim lab3)\n"
           + report.table([report.Record(**r) for r in mine]))
+
+
+def _sweep(recs: list[dict], bench: str, key: str) -> dict[tuple[float, ...], dict[str, float]]:
+    """A sweep's figures by its step: {(value of each sweep key, in the point's order): {figure: value}}."""
+    out: dict = {}
+    for r in recs:
+        if r["bench"] == bench and key in r["sweep"]:
+            step = tuple(float(kv.split("=")[1]) for kv in r["sweep"].split())
+            out.setdefault(step, {})[r["figure"]] = r["value"]
+    return out
+
+
+def test_thd_sweeps_read_twice_and_rising_with_amplitude(lab3_suite):
+    """Every amplitude and frequency of the spec's THD sweeps ran at the nominal corner; at each
+    point ngspice's fourier and the direct DFT agree (the thd bench's two readings, as at its row);
+    THD rises with amplitude at the sweep's frequency."""
+    _, recs, _ = lab3_suite
+    sw = SPEC.lab3.thd_sweep
+    steps = {tuple(sorted(zip(("thd_freq_hz", "thd_vpp"), k))): f for k, f in _sweep(recs, "thd", "thd_vpp").items()}
+    amp = [steps[(("thd_freq_hz", sw.sweep_freq_hz), ("thd_vpp", v))] for v in sw.vpp]
+    freq = [steps[(("thd_freq_hz", f), ("thd_vpp", sw.sweep_vpp))] for f in sw.freq_hz]
+    for figs in amp + freq:
+        assert figs["thd_pct_xchk"] == pytest.approx(figs["thd_pct"], rel=0.15), figs
+    rising = [f["thd_pct"] for f in amp]
+    assert rising == sorted(rising) and rising[-1] > 2 * rising[0], rising
+
+
+def test_noise_power_tradeoff_runs_every_bias_scale(lab3_suite):
+    """noise and ol at each bias scale of the spec: the supply current follows the bias (within a
+    tenth of the scale's ratio) and the white noise density falls as the bias rises (gm1 grows)."""
+    _, recs, _ = lab3_suite
+    noise = {k[0]: f for k, f in _sweep(recs, "noise", "ibias_scale").items()}
+    ol = {k[0]: f for k, f in _sweep(recs, "ol", "ibias_scale").items()}
+    scales = sorted(SPEC.lab3.ibias_scales)
+    assert sorted(noise) == sorted(ol) == scales
+    for lo, hi in zip(scales, scales[1:]):
+        ratio = ol[hi]["supply_current_a"] / ol[lo]["supply_current_a"]
+        assert ratio == pytest.approx(hi / lo, rel=0.1), (lo, hi, ratio)
+        assert noise[hi]["noise_hi_v_per_rthz"] < noise[lo]["noise_hi_v_per_rthz"], (lo, hi)
 
 
 def test_signoff_passes_and_prints_its_table():

@@ -12,6 +12,7 @@ import sympy as sp
 
 from udamp import design, lab1_netlist, spec as specmod
 from udamp.hand import derive as d, lab1, measured, vectfit
+from udamp.hand.cmrr1 import cmrr1_hand_op, tail_conductance
 from udamp.hand.evaluate import SmallSignal, approximation_checks, evaluate, exact_roots
 from udamp.layout_checks import spice_number
 from udamp.spec import REPO
@@ -145,6 +146,17 @@ def test_hand_op_tolerance_covers_every_quantity_and_catches_a_factor_of_2_and_a
     assert lab1.hand_op_agrees(SPEC, "wp2", 1.249, 1.0) and not lab1.hand_op_agrees(SPEC, "wp2", 1.251, 1.0)
 
 
+@pytest.mark.parametrize("sense", [1, -1])
+def test_cmrr1_tolerance_fails_just_past_3_db_on_each_side(sense):
+    """The first stage's CMRR1: hand_op just inside 3 dB above or below the simulation agrees,
+    just past it does not (the brief's 3 dB, the spec file's)."""
+    tol = SPEC.hand_op_db["cmrr1"]
+    assert tol == 3.0
+    simulated = 412.0
+    assert lab1.hand_op_agrees(SPEC, "cmrr1", simulated * 10 ** (sense * 0.99 * tol / 20), simulated)
+    assert not lab1.hand_op_agrees(SPEC, "cmrr1", simulated * 10 ** (sense * 1.01 * tol / 20), simulated)
+
+
 GM_GDS = [f"{p}_m{n}" for n in (1, 3, 7, 9) for p in ("gm", "gds")]
 
 
@@ -199,6 +211,22 @@ def test_hand_op_agrees_with_the_simulation_for_every_quantity(lab1_start):
     _, data, _ = lab1_start
     for name, q in data["quantities"].items():
         assert lab1.hand_op_agrees(SPEC, name, q["hand_op"], q["sim"]), (name, q)
+
+
+def test_the_first_stages_cmrr_is_held_against_hand_op_on_the_lab1_design(lab1_start):
+    """The simulated CMRR1 (A1/Acm1 at x, hand_lab1's two AC runs) and lab 1's hand_op of it (the
+    derivation's own-values form) land within the spec's dB bound of each other, and the table
+    and the CMRR1 line print them."""
+    text, data, _ = lab1_start
+    q = data["quantities"]["cmrr1"]
+    assert q["unit"] == "V/V" and q["sim"] > 1 and q["hand_op"] > 1, q
+    assert abs(20 * math.log10(q["hand_op"] / q["sim"])) <= SPEC.hand_op_db["cmrr1"], q
+    assert lab1.hand_op_agrees(SPEC, "cmrr1", q["hand_op"], q["sim"]), q
+    (row,) = [l for l in text.splitlines() if l.startswith("cmrr1 ")]
+    assert row.endswith("agrees"), row
+    (line,) = [l for l in text.splitlines() if l.startswith("first stage CMRR1")]
+    for key, label in (("sim", "sim"), ("hand_op", "hand_op")):
+        assert f"{20 * math.log10(q[key]):.1f} dB ({label})" in line, line
 
 
 def test_rz_criteria_follow_gm9(lab1_start):
@@ -349,3 +377,50 @@ def test_the_cmrr_note_holds_for_the_signed_off_cell(tmp_path, corner, temp):
     assert abs(simulated - terms["derived"]) <= CMRR_NOTE_DB, (simulated, terms)
     assert limit < terms["floor"] <= simulated + 0.5, (simulated, terms)
     assert terms["plain_tail"] < limit < terms["tail"], terms
+
+
+# lab 1's CMRR1 on the signed-off cell: at typical and at the two extremes of the corners
+CMRR1_POINTS = [("typ", 27.0), ("slow", 125.0), ("fast", -40.0)]
+
+
+def _symmetric_cmrr1(op: dict[str, float]) -> float:
+    """The textbook form 2 gm1 gm3/(gds5 (gds1 + gds3)) with x's side (M2, M4) and the cascoded tail."""
+    g = {k[3:]: abs(v) for k, v in op.items() if k.startswith("op_")}
+    return float(DER.cmrr1.subs({d.gm1: g["m1_gm"], d.gm3: g["m3_gm"], d.gds1: g["m2_gds"], d.gds3: g["m4_gds"],
+                                 d.gds5: tail_conductance(op)}))
+
+
+def test_the_cells_first_stage_cmrr_holds_against_lab1s_hand_op(tmp_path):
+    """The cmrr bench's cmrr1_db (A1/Acm1 at x) against lab 1's hand_op CMRR1 of the cell
+    (cmrr_op's own gm, gds, gmb, the cascoded tail), within the spec's dB bound at each point;
+    the symmetric textbook form misses past it somewhere, which is why hand_op is the own form."""
+    from udamp import sim
+    points = [sim.Point(b, c, t) for c, t in CMRR1_POINTS for b in ("cmrr_op", "cmrr")]
+    res = sim.run_points(SPEC, points, tmp_path, 2)
+    assert not any(r.error for r in res), [r.error for r in res]
+    tol = SPEC.hand_op_db["cmrr1"]
+    misses = []
+    for (c, t), op, bench in zip(CMRR1_POINTS, res[0::2], res[1::2]):
+        simulated = bench.figures["cmrr1_db"]
+        hand_op = cmrr1_hand_op(op.figures)
+        assert lab1.hand_op_agrees(SPEC, "cmrr1", hand_op, 10 ** (simulated / 20)), (c, t, simulated, hand_op)
+        misses.append(abs(20 * math.log10(_symmetric_cmrr1(op.figures)) - simulated))
+    assert max(misses) > tol, misses
+
+
+def test_a_dut_without_node_x_gives_no_cmrr1_and_the_same_cmrr(tmp_path):
+    """cmrr on the cell with x renamed: no cmrr1_db (never an earlier value), cmrr_db unchanged."""
+    from udamp import sim
+    lines = (REPO / "cells" / "udamp_ota.spice").read_text().splitlines()
+    renamed = [l if l.lstrip().startswith("*") else " ".join("x_own" if w == "x" else w for w in l.split())
+               for l in lines]
+    assert renamed != lines
+    dut = tmp_path / "no_x.spice"
+    dut.write_text("\n".join(renamed) + "\n")
+    # one run root each: the two points share a bench, corner and temperature, so a folder name
+    res = [sim.run_points(SPEC, [sim.Point("cmrr", "typ", 27.0, net)], tmp_path / name, 1)[0]
+           for name, net in (("cell", sim.CELL_NETLIST), ("no_x", dut))]
+    assert not any(r.error for r in res), [r.error for r in res]
+    cell, no_x = (r.figures for r in res)
+    assert "cmrr1_db" in cell and "cmrr1_db" not in no_x, no_x
+    assert no_x["cmrr_db"] == cell["cmrr_db"]

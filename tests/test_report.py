@@ -97,3 +97,66 @@ def test_figures_at_another_supply_are_information_never_judged():
     assert "typ@1.08V" in report.table(recs)
     text = sim.render_setup(SPEC, point)
     assert "vdd=1.08" in text and f"vdd={SPEC.conditions['vdd']:g}" not in text
+
+
+def _info(bench, corner, temp, figures, vdd=None, sweep=()):
+    overrides = (("vdd", vdd),) if vdd is not None else ()
+    point = Point(bench, corner, temp, overrides=overrides + tuple(sweep))
+    return Result(point, dict(figures))
+
+
+def _info_lines(recs):
+    """Each line of worst_information with its padding squeezed, by figure."""
+    return {l.split()[0]: " ".join(l.split()) for l in report.worst_information(SPEC, recs).splitlines()}
+
+
+def test_worst_information_takes_the_highest_where_higher_is_worse_and_the_lowest_where_lower_is():
+    """noise (worse: max) at its highest, PSRR (worse: min) at its lowest: swapping min and max
+    would name the other point."""
+    assert SPEC.lab3.information["noise_hi_v_per_rthz"].worse == "max"
+    assert SPEC.lab3.information["psrr_vdd_db"].worse == "min"
+    res = [_info("noise", "slow", 125.0, {"noise_hi_v_per_rthz": 31e-9}),
+           _info("noise", "fast", -40.0, {"noise_hi_v_per_rthz": 18e-9}),
+           _info("psrr", "slow", 125.0, {"psrr_vdd_db": 81.0}),
+           _info("psrr", "fast", -40.0, {"psrr_vdd_db": 64.0})]
+    lines = _info_lines(report.records(SPEC, res))
+    assert "worst 31 nV/rtHz at slow 125 C" in lines["noise_hi_v_per_rthz"]
+    assert "info (worse: max) over 2 points" in lines["noise_hi_v_per_rthz"]
+    assert "worst 64 dB at fast -40 C" in lines["psrr_vdd_db"] and "info (worse: min)" in lines["psrr_vdd_db"]
+    assert "limit" not in lines["psrr_vdd_db"] and "pass" not in lines["psrr_vdd_db"]
+
+
+def test_worst_information_names_a_point_without_a_figure_first():
+    res = [_info("rout", "typ", 27.0, {"rout_ol_ohm": 2e6}),
+           Result(Point("rout", "slow", 125.0), {}, notes={"rout_ol_ohm": "follower outside its window"})]
+    assert "worst missing at slow 125 C" in _info_lines(report.records(SPEC, res))["rout_ol_ohm"]
+
+
+def test_worst_information_leaves_out_other_supplies_sweep_steps_and_other_benches():
+    res = [_info("bw", "typ", 27.0, {"bw_ol_hz": 900.0}),
+           _info("bw", "slow", 125.0, {"bw_ol_hz": 100.0}, vdd=1.08),
+           _info("bw", "fast", -40.0, {"bw_ol_hz": 100.0}, sweep=(("rz_scale", 0.5),)),
+           _info("ol", "sf", 27.0, {"bw_ol_hz": 100.0})]
+    recs = report.records(SPEC, res)
+    assert {r.vdd for r in recs} == {None, 1.08} and any(r.sweep for r in recs)
+    line = _info_lines(recs)["bw_ol_hz"]
+    assert "worst 900 Hz at typ 27 C" in line and "over 1 points" in line
+
+
+def test_worst_information_lists_every_figure_of_the_spec_in_its_order_and_says_not_measured():
+    recs = report.records(SPEC, [_info("rout", "typ", 27.0, {"rout_cl_ohm": 0.5})])
+    assert [l.split()[0] for l in report.worst_information(SPEC, recs).splitlines()] == list(SPEC.lab3.information)
+    lines = _info_lines(recs)
+    assert "worst 500 mohm at typ 27 C" in lines.pop("rout_cl_ohm")
+    assert all(l.endswith("not measured") for l in lines.values()), lines
+
+
+def test_worst_information_of_one_bench_and_over_every_supply():
+    """`udamp sim <bench>` lists that bench's information figures alone; with every_supply the
+    worst is taken over the other supplies too (the suite's --vdd section)."""
+    res = [_info("bw", "typ", 27.0, {"bw_ol_hz": 900.0}), _info("bw", "slow", 125.0, {"bw_ol_hz": 100.0}, vdd=1.08)]
+    recs = report.records(SPEC, res)
+    text = report.worst_information(SPEC, recs, bench="bw")
+    assert [l.split()[0] for l in text.splitlines()] == [n for n, i in SPEC.lab3.information.items() if i.bench == "bw"]
+    every = {l.split()[0]: l for l in report.worst_information(SPEC, recs, every_supply=True).splitlines()}
+    assert "100 Hz at slow@1.08V 125 C" in every["bw_ol_hz"] and "over 2 points" in every["bw_ol_hz"]

@@ -5,7 +5,7 @@ import re
 import pytest
 import yaml
 
-from udamp import char, design, sim, spec as specmod
+from udamp import char, design, report, sim, spec as specmod
 from udamp.hand import lab1
 from udamp.layout_checks import parse_subckt
 from udamp.spec import Row, SpecError
@@ -158,7 +158,7 @@ def test_a_supply_outside_the_kits_range_is_refused(vdd, ok):
 
 
 def test_the_suites_conditions_reach_every_bench_and_clash_with_none(tmp_path):
-    assert SPEC.lab3.conditions == {"step_v": 0.02, "ring_band_pct": 0.1}
+    assert SPEC.lab3.conditions == LAB3_CONDITIONS
     assert SPEC.lab3.rz_scales[0] == 0 and SPEC.lab3.rz_scales[-1] == 2 and len(SPEC.lab3.rz_scales) >= 9
     text = sim.render_setup(SPEC, sim.Point("step", "typ", 27.0))
     assert "step_v=0.02" in text and "ring_band_pct=0.1" in text
@@ -168,6 +168,78 @@ def test_the_suites_conditions_reach_every_bench_and_clash_with_none(tmp_path):
     bad.write_text(yaml.safe_dump(data))
     with pytest.raises(SpecError, match=r"lab3 condition \['vcm'\] is already a condition"):
         specmod.load(bad)
+
+
+# The suite's own conditions and sweeps, written out again: a drifted spec file fails here.
+LAB3_CONDITIONS = {"step_v": 0.02, "ring_band_pct": 0.1, "psrr_freq_hz": 100, "supply_step_v": 0.01,
+                   "noise_lo_hz": 1e3, "noise_hi_hz": 1e6, "noise_from_hz": 1, "follow_error_pct": 1,
+                   "gain_drop_db": 6, "cl_gain": 10, "cl_rg_ohm": 10e3}
+
+
+def test_the_suites_sweeps_and_cross_check_bounds_are_the_spec_files():
+    assert SPEC.lab3.thd_sweep == specmod.ThdSweep((0.1, 0.2, 0.4, 0.6, 0.8), 1e6, (1e4, 1e5, 1e6, 2e6), 0.4)
+    assert SPEC.lab3.ibias_scales == (0.5, 1.0, 2.0)
+    assert SPEC.lab3.xchk_tol == {"noise_rel": 0.30, "psrr_db": 2.0, "gbw_rel": 0.20, "cl1_rel": 0.30,
+                                  "range_v": 0.02, "rout_rel": 0.10}
+
+
+def test_the_information_figures_are_no_rows_and_hold_no_limit():
+    """Information is judged by nobody: no name is a row's, no entry carries a limit, and each
+    prints in its unit."""
+    info = SPEC.lab3.information
+    raw = yaml.safe_load(specmod.SPEC_PATH.read_text())["lab3"]["information"]
+    assert list(info) == list(raw) and len(info) >= 18
+    assert not set(info) & set(SPEC.rows)
+    assert all(set(d) == {"bench", "worse"} for d in raw.values()), raw
+    assert all(report.unit_of(name) for name in info)
+    assert {i.worse for i in info.values()} == {"min", "max"}
+    assert info["cmrr1_db"].bench == "cmrr"
+    assert all(sim.bench_path(i.bench).is_file() for i in info.values()), info
+
+
+def _lab3_variant(tmp_path, edit):
+    data = yaml.safe_load(specmod.SPEC_PATH.read_text())
+    edit(data["lab3"])
+    path = tmp_path / "s.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return specmod.load(path)
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda d: d["information"]["psrr_vdd_db"].update(worse="lower"), r"worse 'lower' is not one of"),
+    (lambda d: d["information"].update(cmrr_db={"bench": "cmrr", "worse": "min"}), "cmrr_db: a spec row"),
+    (lambda d: d["information"].update(psrr_vdd={"bench": "psrr", "worse": "min"}), "no unit suffix"),
+    (lambda d: d["information"]["bw_ol_hz"].update(limit=1e6), "information has no limit"),
+    (lambda d: d["information"]["bw_ol_hz"].pop("bench"), r"\{bench, worse\} and nothing else"),
+    (lambda d: d["xchk_tol"].update(noise_rel=-0.3), r"xchk_tol: .*'noise_rel': -0.3"),
+    (lambda d: d["xchk_tol"].update(psrr_db="2 dB"), r"xchk_tol: .*'psrr_db': '2 dB'"),
+    (lambda d: d["thd_sweep"].update(vpp=[]), "thd_sweep vpp: a non-empty list"),
+    (lambda d: d["thd_sweep"].update(freq_hz=[]), "thd_sweep freq_hz: a non-empty list"),
+    (lambda d: d.update(ibias_scales=[]), "ibias_scales: a non-empty list"),
+    (lambda d: d.update(ibias_scales=[0.5, 0, 2.0]), "ibias_scales: a non-empty list of positive numbers"),
+    (lambda d: d.update(rz_scales=[]), "rz_scales: a non-empty list"),
+    (lambda d: d["thd_sweep"].update(vpp=[0.1, 0.2, 0.6, 0.8]), r"vpp \[.*\] does not hold the thd row's thd_vpp 0.4"),
+    (lambda d: d["thd_sweep"].update(freq_hz=[1e4, 1e5, 2e6]),
+     r"freq_hz \[.*\] does not hold the thd row's thd_freq_hz 1000000"),
+])
+def test_a_malformed_lab3_entry_is_a_clear_error(tmp_path, edit, match):
+    with pytest.raises(SpecError, match=match):
+        _lab3_variant(tmp_path, edit)
+
+
+def test_the_thd_sweep_follows_the_thd_rows_own_point(tmp_path):
+    """The check reads the row's own `at`: a sweep of 0.1 and 0.4 Vpp loads with the row at 0.4 Vpp
+    and is refused once the row asks for 0.2 Vpp."""
+    def sweep(d):
+        d["thd_sweep"]["vpp"] = [0.1, 0.4]
+    assert _lab3_variant(tmp_path, sweep).lab3.thd_sweep.vpp == (0.1, 0.4)
+    data = yaml.safe_load(specmod.SPEC_PATH.read_text())
+    data["rows"]["thd_pct"]["at"]["thd_vpp"] = 0.2
+    sweep(data["lab3"])
+    path = tmp_path / "moved.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(SpecError, match="does not hold the thd row's thd_vpp 0.2"):
+        specmod.load(path)
 
 
 def test_the_spec_vdd_must_be_one_of_its_supplies(tmp_path):

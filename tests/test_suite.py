@@ -18,7 +18,8 @@ def _request(corners=ALL, temps=TEMPS, vdds=None, mc=None, seed=None):
 
 
 def _count(points, bench):
-    return sum(p.bench == bench for p in points)
+    """The points of a bench on the circuit as drawn at the brief's conditions (no sweep step)."""
+    return sum(p.bench == bench and not p.sweep for p in points)
 
 
 def test_suite_plan_covers_45_points_with_every_supply():
@@ -34,7 +35,30 @@ def test_suite_plan_covers_45_points_with_every_supply():
             {(c, t, v) for c in ALL for t in TEMPS for v in (1.08, None, 1.32)}
     for bench in (*SPEC.mc_benches, suite.PELGROM_BENCH):
         assert _count(points, bench) == 27, bench
+    assert _count(points, "cmrr_op") == 45
     assert len({(p.bench, p.tag) for p in points}) == len(points)   # one folder each
+
+
+def test_the_thd_sweeps_and_the_bias_scales_run_at_typ_and_the_labs_temperature():
+    """The THD sweeps (every amplitude at the sweep's frequency, every frequency at its amplitude,
+    the shared point once) and noise and ol at each bias scale: the nominal corner, the lab's
+    temperature, the spec's supply, whatever corners and supplies were asked for."""
+    points = suite.plan(SPEC, _request(["slow"], TEMPS, vdds=[1.08, 1.32]))
+    sweeps = [p for p in points if p.sweep]
+    assert {(p.corner, p.temp, p.vdd) for p in sweeps} == {(SPEC.nominal_corner, SPEC.lab3.rz_temp, None)}
+    sw = SPEC.lab3.thd_sweep
+    thd = {(dict(p.overrides)["thd_vpp"], dict(p.overrides)["thd_freq_hz"]) for p in sweeps if p.bench == "thd"}
+    assert thd == {(v, sw.sweep_freq_hz) for v in sw.vpp} | {(sw.sweep_vpp, f) for f in sw.freq_hz}
+    assert len(thd) == len(sw.vpp) + len(sw.freq_hz) - 1
+    for bench in ("noise", "ol"):
+        scales = sorted(dict(p.overrides)["ibias_scale"] for p in sweeps if p.bench == bench)
+        assert scales == sorted(SPEC.lab3.ibias_scales), bench
+
+
+def test_a_bias_scale_multiplies_the_bias_in_the_setup():
+    (point,) = sim.plan(SPEC, "noise", ["typ"], [27.0], overrides={"ibias_scale": 0.5})
+    setup = sim.render_setup(SPEC, point)
+    assert f"ibias={SPEC.conditions['ibias'] * 0.5:g}" in setup and point.sweep == "ibias_scale=0.5"
 
 
 def test_the_brief_command_plans_9_points():

@@ -13,10 +13,21 @@ from udamp.spec import REPO
 
 SPEC = specmod.load()
 PARTS = unmet.load_parts()
-GOOD = {"ol": {"gain_db": 65.0, "ugb_hz": 17e6, "pm_deg": 68.0, "supply_current_a": 106e-6},
-        "offset_mc": {"offset_sigma_v": 1.2e-3}, "enable": {"enable_time_s": 155e-9},
-        "slew": {"slew_v_per_s": 12e6}, "thd": {"thd_pct": 0.28}, "cmrr": {"cmrr_db": 75.0},
-        "pd": {"pd_current_a": 20e-9}}
+
+
+def _with_information(good):
+    """Each information figure of the spec from its own bench too: only whether it was measured counts."""
+    out = {bench: dict(figures) for bench, figures in good.items()}
+    for name, info in SPEC.lab3.information.items():
+        out.setdefault(info.bench, {})[name] = 1.0
+    return out
+
+
+GOOD = _with_information({
+    "ol": {"gain_db": 65.0, "ugb_hz": 17e6, "pm_deg": 68.0, "supply_current_a": 106e-6},
+    "offset_mc": {"offset_sigma_v": 1.2e-3}, "enable": {"enable_time_s": 155e-9},
+    "slew": {"slew_v_per_s": 12e6}, "thd": {"thd_pct": 0.28}, "cmrr": {"cmrr_db": 75.0},
+    "pd": {"pd_current_a": 20e-9}})
 POINTS = [(c, t) for c in SPEC.corners for t in SPEC.temps]
 
 
@@ -126,6 +137,45 @@ def test_an_out_of_reach_row_stays_listed_with_its_best_figure():
     assert "this run: worst 52 dB at slow 125 C" in items[0].detail
 
 
+INFO = "noise_rms_v"
+
+
+def _info_items(records):
+    return [i for i in unmet.figure_items(SPEC, records) if "(information" in i.name]
+
+
+def test_an_information_figure_the_run_did_not_measure_is_listed_and_a_measured_one_is_not():
+    assert _info_items(_records() + _post()) == []
+    items = unmet.figure_items(SPEC, [r for r in _records() + _post() if r.figure != INFO])
+    assert items == [unmet.Item(unmet.MISSED, f"{INFO} (information, pre-layout)", "not measured in this run",
+                                binding=False)]
+
+
+def test_an_information_figure_missing_at_some_points_is_listed_with_how_many_and_why():
+    recs = _records({(INFO, "slow", 125.0): None, (INFO, "fast", -40.0): None})
+    (item,) = _info_items(recs + _post())
+    assert item.name == f"{INFO} (information, pre-layout)" and not item.binding
+    assert item.detail == f"no figure at 2 of {len(POINTS)} points: noise printed no {INFO}"
+
+
+def test_an_information_figure_counts_only_at_the_spec_supply_on_the_circuit_as_drawn_before_layout():
+    """Measured only at 1.08 V, only at a sweep's step or only after extraction, it was not
+    measured; another bench's figure of the same name does not stand in for it."""
+    elsewhere = [Result(Point("noise", "typ", 27.0, overrides=(("vdd", 1.08),)), {INFO: 1e-4}),
+                 Result(Point("noise", "typ", 27.0, overrides=(("rz_scale", 0.5),)), {INFO: 1e-4}),
+                 Result(Point("ol", "typ", 27.0), {INFO: 1e-4})]
+    recs = [r for r in _records() + _post() if r.figure != INFO] + report.records(SPEC, elsewhere)
+    recs += report.records(SPEC, [Result(Point("noise", "typ", 27.0), {INFO: 1e-4})], report.POST)
+    assert [(i.name.split()[0], i.detail) for i in _info_items(recs)] == [(INFO, "not measured in this run")]
+
+
+def test_a_missing_information_figure_never_fails_ci_after_a_release():
+    spec = replace(SPEC, release={"version": "0.1", "date": "2026-12-16"})
+    items = unmet.figure_items(spec, [r for r in _records() + _post() if r.bench != "noise"])
+    assert len(items) == sum(i.bench == "noise" for i in SPEC.lab3.information.values())
+    assert not any(i.binding for i in items) and unmet.ci_failures(spec, items) == []
+
+
 # --- parts -----------------------------------------------------------------------------------
 
 def test_a_part_is_built_only_when_every_proof_passed_in_the_run_and_its_report_is_there(tmp_path):
@@ -153,15 +203,14 @@ def test_a_part_not_built_is_listed_with_what_is_missing(tmp_path):
 
 def test_the_brief_parts_not_built_today_are_listed():
     names = " | ".join(p.name for p in PARTS if not p.proof)
-    for part in (".noise", "PSRR", "output range", "output resistance", "closed-loop bandwidth",
-                 "against amplitude and frequency", "udamp sheet", "a symbol", "a LEF",
+    for part in ("udamp sheet", "a symbol", "a LEF",
                  "Verilog-A", "the datasheet", "lab 5", "lab 6", "chopper instrumentation amplifier"):
         assert part in names, part
 
 
 def test_every_part_of_the_brief_is_listed_once():
     groups = {g: sum(p.group == g for p in PARTS) for g in dict.fromkeys(p.group for p in PARTS)}
-    assert groups == {"benches": 17, "commands": 7, "layout": 3, "submissions": 1, "faults": 5, "views": 4,
+    assert groups == {"benches": 19, "commands": 7, "layout": 3, "submissions": 1, "faults": 5, "views": 4,
                       "next release": 3}
     assert len({p.name for p in PARTS}) == len(PARTS)
 
@@ -229,7 +278,7 @@ def test_the_list_counts_each_kind_and_is_empty_only_when_all_is_met(tmp_path):
 def test_an_empty_folder_lists_every_row_and_proof(tmp_path):
     run = unmet.read_run(tmp_path)
     items = unmet.compute(SPEC, PARTS, run)
-    assert len(_missed(items)) == len(SPEC.rows) + len(SPEC.post_rows)
+    assert len(_missed(items)) == len(SPEC.rows) + len(SPEC.post_rows) + len(SPEC.lab3.information)
     assert sum(i.kind == unmet.NOT_BUILT for i in items) == len(PARTS)
     assert "holds no run" in unmet.text(items, run)
 

@@ -80,7 +80,8 @@ def _parser() -> argparse.ArgumentParser:
     s = sub.add_parser("sim", help="run the lab 3 suite (lab3) or one bench over corners, temperatures and "
                        "supplies, judge it against the spec")
     s.add_argument("bench", help="lab3 (the whole lab 3 suite: every bench that holds a row, the loop probe, the "
-                   "step, Monte Carlo, the Rz sweep, plots) or a bench name: a file benches/<bench>.cir")
+                   "step, noise, PSRR, ranges, output resistance, bandwidths, Monte Carlo, the Rz sweep, the THD "
+                   "sweeps, the noise-power trade-off, plots) or a bench name: a file benches/<bench>.cir")
     s.add_argument("--corners", type=_names, default=["typ"], help="comma list, e.g. typ,slow,fast")
     s.add_argument("--temp", type=_floats, default=[27.0], help="comma list in degC, e.g. -40,27,125")
     s.add_argument("--vdd", type=_floats, help="comma list of supplies in V, e.g. 1.08,1.32 (default: the spec's); "

@@ -43,8 +43,11 @@ def _one_bench(spec, req, folder: Path, stage: str, args: Namespace) -> int:
     print(report.table(recs))
     worst = report.worst_case(recs) or (
         "(every point is off the spec's supply: information only)" if None not in req.supplies
-        else f"(no spec row is measured by {args.bench}: a cross-check bench)")
+        else f"(no spec row is measured by {args.bench})")
     print(f"\nworst case of each row over {len(results)} points:\n{worst}")
+    if any(i.bench == args.bench for i in spec.lab3.information.values()):
+        print(f"\nworst case of each information figure (no limit):\n"
+              f"{report.worst_information(spec, recs, bench=args.bench)}")
     if args.json:
         report.write_json(recs, args.json)
     return _verdict(report.gate_failures(recs, results))

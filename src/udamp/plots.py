@@ -50,6 +50,11 @@ def bode(spec: Spec, ol_folder: Path, figures: dict[str, float], title: str, pat
     for ax in (mag, ph):
         ax.grid(True, which="both", lw=0.3)
         ax.legend(loc="lower left", fontsize=8)
+    return save(plt, fig, path)
+
+
+def save(plt, fig, path: Path) -> Path:
+    """The figure into a PNG at path (its folder made), closed."""
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=100)

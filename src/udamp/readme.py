@@ -53,6 +53,13 @@ BLOCKS = {
     "lab3-mc-typ": Excerpt("lab3_suite.txt", r"^-- typ 27 C$", r"^(-- |== )"),
     # the Rz sweep at typ 27 C
     "lab3-rz-typ": Excerpt("lab3_suite.txt", r"^Rz sweep at typ 27 C "),
+    # the information benches: the worst of each figure and where; the temperature dependence and
+    # the noise-power trade-off; the THD sweeps; the saturation margins at the range's edges
+    "lab3-info-worst": Excerpt("lab3_suite.txt", r"^== worst case of each information figure", r"^== "),
+    "lab3-temperature": Excerpt("lab3_suite.txt", r"^== temperature \(manual 11\.1\)", r"^== "),
+    "lab3-tradeoff": Excerpt("lab3_suite.txt", r"^== noise-power trade-off", r"^== "),
+    "lab3-thd-sweeps": Excerpt("lab3_suite.txt", r"^== THD sweeps", r"^== "),
+    "lab3-margins": Excerpt("lab3_suite.txt", r"^== saturation margin", r"^== "),
     # sign-off: the steps, and ol before and after extraction at the post-layout points
     "signoff-steps": Excerpt("signoff.txt", r"^step\s+result\s", trim=_LOG_PATH),
     "signoff-ol": Excerpt("signoff.txt", r"^figure\s+corner\s", drop=_MAKE_DIR),

@@ -7,7 +7,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from .sim import Result
-from .spec import Row, Spec
+from .spec import Row, Spec, unit_of
 
 PREFIXES = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"),
             (1e-15, "f")]
@@ -50,15 +50,6 @@ def eng(value: float | None, unit: str) -> str:
     return f"{value:.3e} {unit}"
 
 
-# Figure names end in their unit, so a figure no row judges still prints with one
-SUFFIX_UNITS = {"_db": "dB", "_hz": "Hz", "_deg": "deg", "_a": "A", "_v": "V", "_s": "s",
-                "_v_per_s": "V/s", "_pct": "%"}
-
-
-def unit_of(name: str) -> str:
-    name = name.removesuffix("_xchk")
-    hits = [suffix for suffix in SUFFIX_UNITS if name.endswith(suffix)]
-    return SUFFIX_UNITS[max(hits, key=len)] if hits else ""
 
 
 def _record(spec: Spec, res: Result, name: str, row: Row | None, stage: str) -> Record:
@@ -121,10 +112,15 @@ def table(recs: list[Record]) -> str:
     return "\n".join(lines)
 
 
+def no_figure(r: Record) -> bool:
+    """The record holds no figure: none was written, or a NaN."""
+    return r.value is None or math.isnan(r.value)
+
+
 def worst_record(recs: list[Record], sense: str) -> Record:
     """The record furthest on the failing side: a missing (or NaN) figure first, else the lowest
     of a min row and the highest of a max row."""
-    missing = [r for r in recs if r.value is None or math.isnan(r.value)]
+    missing = [r for r in recs if no_figure(r)]
     if missing:
         return missing[0]
     return (min if sense == "min" else max)(recs, key=lambda r: r.value)
@@ -142,6 +138,34 @@ def worst_case(recs: list[Record]) -> str:
         lines.append(f"{name:<18} worst {eng(worst.value, worst.unit):>12} at {where(worst)} {worst.temp:g} C"
                      f"  limit {limit_text(worst.op, worst.limit, worst.unit):<14} {verdict} "
                      f"({worst.kind}{', out of reach' if worst.out_of_reach else ''})  over {len(rows)} points")
+    return "\n".join(lines)
+
+
+def information_records(spec: Spec, name: str, recs: list[Record], every_supply: bool = False) -> list[Record]:
+    """The pre-layout records of an information figure from its own bench at the spec's supply (or
+    at every supply run), on the circuit as drawn (a sweep's step moves the circuit off it)."""
+    bench = spec.lab3.information[name].bench
+    return [r for r in recs if r.figure == name and r.bench == bench and r.stage == PRE
+            and (every_supply or r.vdd is None) and not r.sweep]
+
+
+def worst_information(spec: Spec, recs: list[Record], every_supply: bool = False, bench: str | None = None) -> str:
+    """One line per information figure of the spec (of one bench, given one), in its order: the
+    worst value over every point measured (the highest where a higher figure is worse, the lowest
+    where a lower one is; a point without a figure first), and where. No limit, no verdict."""
+    width = max([18, *map(len, spec.lab3.information)])
+    lines = []
+    for name, info in spec.lab3.information.items():
+        if bench is not None and info.bench != bench:
+            continue
+        rows = information_records(spec, name, recs, every_supply)
+        if not rows:
+            lines.append(f"{name:<{width}} not measured")
+            continue
+        # worse reads as a row's sense: a max row's worst is its highest figure too
+        worst = worst_record(rows, info.worse)
+        lines.append(f"{name:<{width}} worst {eng(worst.value, worst.unit):>12} at {where(worst)} {worst.temp:g} C"
+                     f"  info (worse: {info.worse})  over {len(rows)} points")
     return "\n".join(lines)
 
 

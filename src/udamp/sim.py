@@ -28,9 +28,12 @@ STATE_LINE = re.compile(r"^STATE\s+(\w+)((?:[ \t]+\S+)+)[ \t]*$", re.M)
 SAMPLES_LINE = re.compile(r"^SAMPLES\s+(\w+)((?:[ \t]+\S+)+)[ \t]*$", re.M)
 # overrides that set the Monte Carlo run (its sample count and seed), not a bench parameter
 MC_KEYS = ("mc_samples", "mc_seed")
-# overrides that move the circuit off the cell as drawn (a sweep's step): such a point's figures
-# are information, never judged against a row
-SWEEP_KEYS = ("rz_scale",)
+# overrides that move the circuit or its conditions off the cell as drawn at the brief's conditions
+# (a sweep's step: the Rz sweep's scale, the THD sweeps' amplitude and frequency, the noise-power
+# trade-off's bias scale): such a point's figures are information, never judged against a row
+SWEEP_KEYS = ("rz_scale", "thd_vpp", "thd_freq_hz", "ibias_scale")
+# a scale of a condition, the condition's name with _scale: the setup gives the scaled value
+SCALED = {"ibias_scale": "ibias"}
 # ngspice's words for a run that cannot give a figure, first match wins: the reason a row without
 # a figure prints, "(ngspice)" saying whose words they are. An operating point that failed leaves
 # the control block running on whatever the matrix held, so such a run's figures are never taken.
@@ -145,6 +148,9 @@ def render_setup(spec: Spec, point: Point) -> str:
     mos = c.mos + ("_mismatch" if mismatch else "")
     given = dict(point.overrides)
     cond = {**spec.bench_conditions(), **{k: v for k, v in given.items() if k not in MC_KEYS}}
+    for key, name in SCALED.items():
+        if key in given:
+            cond[name] = cond[name] * given[key]
     lines = [
         f"* udamp setup: bench {point.bench}, corner {c.name}, {point.temp:g} C",
         f".lib cornerMOSlv.lib {mos}",

@@ -127,14 +127,35 @@ class Tiles:
 
 
 @dataclass(frozen=True)
+class ThdSweep:
+    """THD against amplitude (vpp at sweep_freq_hz) and against frequency (freq_hz at sweep_vpp)."""
+    vpp: tuple[float, ...]
+    sweep_freq_hz: float
+    freq_hz: tuple[float, ...]
+    sweep_vpp: float
+
+
+@dataclass(frozen=True)
+class Information:
+    """A figure no row judges: the bench that writes it and the direction in which it is worse."""
+    bench: str
+    worse: str      # max: a higher figure is worse; min: a lower one
+
+
+@dataclass(frozen=True)
 class Lab3:
-    """The lab 3 suite: its conditions, the Rz sweep and its cross-checks' bounds."""
+    """The lab 3 suite: its conditions, the sweeps, the information figures and the cross-checks'
+    bounds."""
     conditions: dict[str, float]
     rz_scales: tuple[float, ...]
     rz_temp: float
     overshoot_pm_tol_deg: float
     overshoot_pm_range_deg: tuple[float, float]
     pelgrom_tol: float
+    thd_sweep: ThdSweep
+    ibias_scales: tuple[float, ...]
+    information: dict[str, Information]
+    xchk_tol: dict[str, float]      # cross-check name -> bound, in the unit its comment gives
 
 
 # How a planted fault must be caught: `row` (the named spec rows fail), `fall` (each named figure
@@ -365,10 +386,69 @@ def _margin_aims(d: dict, rows: dict[str, Row], post_rows: tuple[str, ...]) -> d
     return out
 
 
-def _lab3(d: dict) -> Lab3:
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
+
+
+def _sweep(name: str, values, zero_ok: bool = False) -> tuple[float, ...]:
+    if not (isinstance(values, list) and values and all(_number(v) and (v > 0 or zero_ok and v == 0)
+                                                        for v in values)):
+        raise SpecError(f"lab3 {name}: a non-empty list of {'' if zero_ok else 'positive '}numbers, not {values!r}")
+    return tuple(float(v) for v in values)
+
+
+def _thd_sweep(d: dict, rows: dict[str, Row]) -> ThdSweep:
+    """Both sweeps pass through the thd row's own point, so the row's figure is one of theirs."""
+    sweep = ThdSweep(_sweep("thd_sweep vpp", d["vpp"]), float(d["sweep_freq_hz"]),
+                     _sweep("thd_sweep freq_hz", d["freq_hz"]), float(d["sweep_vpp"]))
+    at = {k: v for r in rows.values() if r.bench == "thd" for k, v in r.at}
+    for key, listed, values in (("thd_vpp", "vpp", sweep.vpp), ("thd_freq_hz", "freq_hz", sweep.freq_hz)):
+        if at.get(key) not in values:
+            raise SpecError(f"lab3 thd_sweep {listed} {list(values)} does not hold the thd row's {key} "
+                            f"{at.get(key)}: the sweep passes through the row's own point")
+    return sweep
+
+
+# Figure names end in their unit, so a figure no row judges still prints with one
+SUFFIX_UNITS = {"_db": "dB", "_hz": "Hz", "_deg": "deg", "_a": "A", "_v": "V", "_s": "s",
+                "_v_per_s": "V/s", "_pct": "%", "_v_per_rthz": "V/rtHz", "_ohm": "ohm"}
+
+
+def unit_of(name: str) -> str:
+    """A figure's unit from its name's suffix (a cross-check's `_xchk` left off)."""
+    name = name.removesuffix("_xchk")
+    hits = [suffix for suffix in SUFFIX_UNITS if name.endswith(suffix)]
+    return SUFFIX_UNITS[max(hits, key=len)] if hits else ""
+
+
+def _information(name: str, d: dict, rows: dict[str, Row]) -> Information:
+    if name in rows:
+        raise SpecError(f"lab3 information {name}: a spec row; a row is judged by its limit, information never")
+    if not unit_of(name):
+        raise SpecError(f"lab3 information {name}: the name ends in no unit suffix udamp knows "
+                        "(spec.SUFFIX_UNITS), so it would print without a unit")
+    if not isinstance(d, dict) or set(d) != {"bench", "worse"} or not str(d["bench"]).strip():
+        raise SpecError(f"lab3 information {name}: {{bench, worse}} and nothing else (information has no "
+                        f"limit), not {d!r}")
+    if d["worse"] not in SENSES:
+        raise SpecError(f"lab3 information {name}: worse {d['worse']!r} is not one of {SENSES} (the direction "
+                        "in which the figure is worse)")
+    return Information(str(d["bench"]), d["worse"])
+
+
+def _xchk_tol(d: dict) -> dict[str, float]:
+    bad = {k: v for k, v in d.items() if not (_number(v) and v >= 0)}
+    if bad:
+        raise SpecError(f"lab3 xchk_tol: a bound is a number of 0 or more, not {bad}")
+    return {str(k): float(v) for k, v in d.items()}
+
+
+def _lab3(d: dict, rows: dict[str, Row]) -> Lab3:
     lo, hi = (float(v) for v in d["overshoot_pm_range_deg"])
-    return Lab3({k: float(v) for k, v in d["conditions"].items()}, tuple(float(v) for v in d["rz_scales"]),
-                float(d["rz_temp"]), float(d["overshoot_pm_tol_deg"]), (lo, hi), float(d["pelgrom_tol"]))
+    return Lab3({k: float(v) for k, v in d["conditions"].items()}, _sweep("rz_scales", d["rz_scales"], zero_ok=True),
+                float(d["rz_temp"]), float(d["overshoot_pm_tol_deg"]), (lo, hi), float(d["pelgrom_tol"]),
+                _thd_sweep(d["thd_sweep"], rows), _sweep("ibias_scales", d["ibias_scales"]),
+                {n: _information(n, i, rows) for n, i in d["information"].items()}, _xchk_tol(d["xchk_tol"]))
 
 
 def _fault_catch(name: str, d: dict, rows: dict[str, Row]) -> FaultCatch:
@@ -433,7 +513,7 @@ def load(path: Path = SPEC_PATH) -> Spec:
             hand_op_rel={k: float(v) for k, v in d["hand_op_tolerance"]["rel"].items()},
             grading=_grading(d["grading"]),
             tiles=Tiles(**{k: float(v) for k, v in d["tiles"].items()}),
-            lab3=_lab3(d["lab3"]),
+            lab3=_lab3(d["lab3"], rows),
             layout=_layout(d["layout"]),
             faults=_faults(d["faults"], rows),
         )

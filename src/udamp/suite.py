@@ -11,17 +11,21 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import mcstats, plots, report, rzsweep, sim
+from . import lab3parts, mcstats, plots, report, rzsweep, sim
 from .spec import Spec, SpecError
 
 NAME = "lab3"
 # benches without a row that the suite runs at every point: the PM row's second method (Tian's
-# probe) and the small step in unity gain (overshoot and ringing, the step plot)
-EXTRA_BENCHES = ("tian", "step")
+# probe), the small step in unity gain (overshoot and ringing, the step plot), and the information
+# benches of the manual's sections 9-12 and a .noise (noise, PSRR, ranges, output resistance,
+# bandwidths)
+EXTRA_BENCHES = ("tian", "step", "noise", "psrr", "range", "rout", "bw")
 # the op of the pair and the mirror, for the Pelgrom estimate beside each Monte Carlo point
 PELGROM_BENCH = "pelgrom_op"
+# benches whose figures feed a cross-check only, never a table
+HIDDEN_BENCHES = (PELGROM_BENCH, lab3parts.CMRR_OP_BENCH)
 # run first: a long run started last leaves the other workers idle at the end
-LONG_BENCHES = ("offset_mc", "ol_mc", "step", "enable", "thd", "slew")
+LONG_BENCHES = ("offset_mc", "ol_mc", "step", "enable", "thd", "slew", "range")
 
 
 @dataclass(frozen=True)
@@ -79,6 +83,8 @@ def plan(spec: Spec, req: Request) -> list[sim.Point]:
         corners = mc_corners(spec, req) if bench in spec.mc_benches else req.corners
         out += bench_points(spec, bench, corners, req)
     out += bench_points(spec, PELGROM_BENCH, mc_corners(spec, req), req)
+    out += bench_points(spec, lab3parts.CMRR_OP_BENCH, req.corners, req)
+    out += lab3parts.sweep_points(spec, spec.nominal_corner, lab_temp(spec, req), req.dut)
     return sorted(out, key=lambda p: p.bench not in LONG_BENCHES)
 
 
@@ -116,13 +122,24 @@ def run(spec: Spec, req: Request, folder: Path, stage: str, workers: int) -> Out
     results = sim.run_points(spec, points, folder / "runs", workers)
     wall = time.monotonic() - t0
     derivation.join()
-    shown = [r for r in results if r.point.bench != PELGROM_BENCH]   # its figures feed the estimate only
-    outcome = Outcome(results, report.records(spec, shown, stage))
+    shown = [r for r in results if r.point.bench not in HIDDEN_BENCHES]
+    outcome = Outcome(results, report.records(spec, shown, stage) + lab3parts.derived_records(results))
     outcome.sections.append(("worst case of each row", _worst(spec, outcome.records, req)))
+    outcome.sections.append(("worst case of each information figure (no limit: the spec's direction of worse)",
+                             report.worst_information(spec, outcome.records)))
+    if any(v is not None for v in req.supplies):
+        outcome.sections.append(("worst case of each information figure, every supply asked for",
+                                 report.worst_information(spec, outcome.records, every_supply=True)))
+    rz = [r for r in results if rzsweep.SCALE in dict(r.point.overrides)]
     parts = (("Monte Carlo", lambda: _monte_carlo(spec, req, results, folder, outcome)),
-             ("Rz sweep", lambda: _rz_sweep(spec, [r for r in results if r.point.sweep], why_no_sweep, folder, outcome)),
+             ("Rz sweep", lambda: _rz_sweep(spec, rz, why_no_sweep, folder, outcome)),
              ("Bode plot", lambda: _bode(spec, req, results, folder, outcome)),
-             ("step plot", lambda: _step_plot(spec, req, results, folder, outcome)))
+             ("step plot", lambda: _step_plot(spec, req, results, folder, outcome)),
+             ("noise", lambda: _noise(spec, req, results, folder, outcome)),
+             ("THD sweeps", lambda: _thd_sweeps(spec, req, results, folder, outcome)),
+             ("saturation margins", lambda: outcome.sections.append(
+                 ("saturation margin (vds - vdsat) of the stage concerned at each range edge",
+                  lab3parts.margins_table(results)))))
     for title, make in parts:
         _guarded(title, make, outcome)
     outcome.sections.append(("runs", _timing(results, wall, workers, folder / TIMING)))
@@ -177,6 +194,31 @@ def _bode(spec: Spec, req: Request, results: list[sim.Result], folder: Path, out
     if ol is not None and not ol.error:
         title = f"udamp sim lab3: open loop (ol) at {spec.nominal_corner}, {temp:g} C, {spec.conditions['vdd']:g} V"
         outcome.plots.append(plots.bode(spec, ol.folder, ol.figures, title, folder / "plots" / "bode.png"))
+
+
+def _noise(spec: Spec, req: Request, results: list[sim.Result], folder: Path, outcome: Outcome) -> None:
+    """The input noise density at the nominal and the asked extreme corners, the lab's temperature;
+    the integrated noise and the UGB against temperature and the noise-power trade-off, at the
+    nominal corner."""
+    temp, corner = lab_temp(spec, req), spec.nominal_corner
+    density = lab3parts.noise_density(spec, results, mc_corners(spec, req), temp, folder / "plots" / "noise.png")
+    outcome.plots += [density] if density else []
+    temps, trade = lab3parts.temperature(results, corner), lab3parts.tradeoff(spec, results)
+    outcome.sections.append((f"temperature (manual 11.1) at {corner}", lab3parts.temperature_table(temps)))
+    outcome.sections.append((f"noise-power trade-off at {corner} {temp:g} C (noise and ol at "
+                             f"{', '.join(f'{s:g}' for s in spec.lab3.ibias_scales)} x Ibias)",
+                             lab3parts.tradeoff_table(trade)))
+    outcome.plots.append(lab3parts.plot_temperature_and_tradeoff(temps, trade, corner,
+                                                                 folder / "plots" / "noise_temperature_power.png"))
+
+
+def _thd_sweeps(spec: Spec, req: Request, results: list[sim.Result], folder: Path, outcome: Outcome) -> None:
+    temp, corner = lab_temp(spec, req), spec.nominal_corner
+    amp, freq = lab3parts.thd_sweeps(spec, results)
+    outcome.sections.append((f"THD sweeps (manual 13.3) at {corner} {temp:g} C, the thd bench",
+                             lab3parts.thd_table(spec, amp, freq)))
+    title = f"udamp sim lab3: THD of the unity-gain follower at {corner} {temp:g} C"
+    outcome.plots.append(lab3parts.plot_thd(spec, amp, freq, title, folder / "plots" / "thd_sweeps.png"))
 
 
 def _at(results: list[sim.Result], bench: str, corner: str, temp: float, vdd: float | None) -> sim.Result | None:

@@ -1,6 +1,7 @@
 """The unmet list, computed from what one run left and never typed by hand: every row of the spec
 whose worst figure in the run misses its limit (pre-layout at every point the run measured,
-post-layout at sign-off's points), every row the spec declares out of reach, and every part of the
+post-layout at sign-off's points), every row the spec declares out of reach, every information
+figure of the lab 3 suite the run did not measure (pre-layout), and every part of the
 brief (spec/deliverables.yaml) whose proof did not run and pass in the run (pytest's junit XML)."""
 from __future__ import annotations
 
@@ -120,7 +121,8 @@ def node_id(classname: str, name: str, root: Path = REPO) -> str:
 
 def figure_items(spec: Spec, records: list[report.Record]) -> list[Item]:
     """Each row at each stage: its worst figure over every point the run measured, judged by the
-    spec as it is now (never by the verdict stored with the figure)."""
+    spec as it is now (never by the verdict stored with the figure); then each information figure
+    the run did not measure at every point it ran."""
     items = []
     for stage, names in ((report.PRE, list(spec.rows)), (report.POST, list(spec.post_rows))):
         for name in names:
@@ -140,7 +142,22 @@ def figure_items(spec: Spec, records: list[report.Record]) -> list[Item]:
                 items.append(Item(MISSED, where, f"worst {report.eng(worst.value, row.unit)} at {worst.corner} "
                                   f"{worst.temp:g} C; fails at {len(failing)} of {len(recs)} points",
                                   row.kind == "binding"))
-    return items
+    info = (_information_item(spec, name, records) for name in spec.lab3.information)
+    return items + [i for i in info if i is not None]
+
+
+def _information_item(spec: Spec, name: str, records: list[report.Record]) -> Item | None:
+    """An information figure has no limit to miss; it is listed only while the run did not measure
+    it at every point it ran (never binding)."""
+    recs = report.information_records(spec, name, records)
+    empty = [r for r in recs if report.no_figure(r)]
+    where = f"{name} (information, {report.PRE})"
+    if not recs:
+        return Item(MISSED, where, "not measured in this run")
+    if empty:
+        why = f": {empty[0].note}" if empty[0].note else ""
+        return Item(MISSED, where, f"no figure at {len(empty)} of {len(recs)} points{why}")
+    return None
 
 
 def _out_of_reach(spec: Spec, name: str, recs: list[report.Record], stage: str) -> Item:

@@ -15,6 +15,7 @@ from ..kit import KitError
 from ..layout_checks import InputError, Instance, spice_number
 from ..spec import Spec
 from . import derive, measured
+from .cmrr1 import cmrr1_hand_op
 from .evaluate import SPLIT3_MIN, SPLIT_MIN, ApproxCheck, SmallSignal, approximation_checks, evaluate
 
 BENCH = "hand_lab1"
@@ -29,7 +30,7 @@ CORNER, TEMP = "typ", 27.0
 # name -> unit, in the order the table prints them
 QUANTITIES = {
     "gm_m1": "S", "gds_m1": "S", "gm_m3": "S", "gds_m3": "S", "gm_m7": "S", "gds_m7": "S",
-    "gm_m9": "S", "gds_m9": "S", "a1": "V/V", "a2": "V/V", "a0": "V/V",
+    "gm_m9": "S", "gds_m9": "S", "a1": "V/V", "a2": "V/V", "a0": "V/V", "cmrr1": "V/V",
     "wp1": "rad/s", "wp2": "rad/s", "wz": "rad/s", "wu": "rad/s",
 }
 # out must sit this close to vcm in the opened loop, or the bias point is not the design's
@@ -171,16 +172,24 @@ def run(spec: Spec, d: designmod.Design, run_root: Path, workers: int = 2,
     w, h = measured.read_sweep(result.folder)
     pz = measured.pole_zero(w, h, measured.need(figs, "wu_rad_per_s"))
     split, checks = approximation_checks(op_ss)
-    lab = Lab1(d, devs, hand_ss, op_ss, evaluate(hand_ss), evaluate(op_ss), measured.sim_quantities(figs, pz, lone),
-               realized, lone, measured.gm_over_id(figs), split, checks, pz, netlist, result.folder)
+    lab = Lab1(d, devs, hand_ss, op_ss, evaluate(hand_ss), hand_op_quantities(op_ss, figs),
+               measured.sim_quantities(figs, pz, lone), realized, lone, measured.gm_over_id(figs), split, checks,
+               pz, netlist, result.folder)
     lab.agrees = {n: hand_op_agrees(spec, n, lab.hand_op[n], lab.sim[n]) for n in QUANTITIES}
     lab.warnings = _warnings(spec, lab, figs)
     return lab
 
 
+def hand_op_quantities(op_ss: SmallSignal, figs: dict[str, float]) -> dict[str, float]:
+    """The expressions with the simulator's values; CMRR1 by the derivation's own-values form
+    (udamp.hand.cmrr1), the symmetric form kept beside it as cmrr1_symmetric."""
+    q = evaluate(op_ss)
+    return q | {"cmrr1_symmetric": q["cmrr1"], "cmrr1": cmrr1_hand_op(figs)}
+
+
 def hand_op_agrees(spec: Spec, name: str, hand_op: float, simulated: float) -> bool:
     """hand_op against the simulation, inside the spec's lab-1 tolerance for that quantity: gains
-    in dB, the rest relative; a sign that differs (a zero in the other half plane) never agrees."""
+    and CMRR1 in dB, the rest relative; a sign that differs (a zero in the other half plane) never agrees."""
     if not (math.isfinite(hand_op) and math.isfinite(simulated)) or hand_op * simulated <= 0:
         return False
     if name in spec.hand_op_db:

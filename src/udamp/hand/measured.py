@@ -1,6 +1,7 @@
 """What the simulator says, read from the hand_lab1 bench's figures: the small-signal values for
 the manual's section 7.7 way ("hand_op": the expressions fed with the simulator's own gm, gds and
-capacitances) and the simulated quantities themselves (gains from the AC sweep at 1 Hz, poles and
+capacitances) and the simulated quantities themselves (gains from the AC sweep at 1 Hz, the first
+stage's CMRR1 from a differential and a common-mode AC run at the CMRR row's frequency, poles and
 zeros from a rational fit of the whole open-loop sweep, gm and gds from each device alone at its
 bias: the lone_mos_bias bench's differences of DC currents)."""
 from __future__ import annotations
@@ -103,7 +104,7 @@ def bias(figs: dict[str, float], dev: str) -> dict[str, float]:
 def sim_quantities(figs: dict[str, float], pz: PoleZero, lone: dict[str, float]) -> dict[str, float]:
     """lone: gm_m<n> and gds_m<n> of each device alone at its bias (udamp.hand.lab1.lone_mos)."""
     out = {f"{p}_m{n}": lone[f"{p}_m{n}"] for n in (1, 3, 7, 9) for p in ("gm", "gds")}
-    out |= {name: need(figs, f"{name}_v_per_v") for name in ("a1", "a2", "a0")}
+    out |= {name: need(figs, f"{name}_v_per_v") for name in ("a1", "a2", "a0", "cmrr1")}
     out["wp1"] = abs(pz.poles[0])
     out["wp2"] = abs(pz.poles[1]) if len(pz.poles) > 1 else math.nan
     # the zero as in (1 - s/wz): its real part's sign says which half plane

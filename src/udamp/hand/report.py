@@ -111,19 +111,29 @@ def gm_over_id(lab: Lab1) -> str:
     return "simulated gm/Id (1/V): " + ", ".join(parts) + "  (weak inversion near 25-30, square law 2/Vov)"
 
 
+def cmrr1_line(lab: Lab1) -> str:
+    """CMRR1 in dB by both forms of the derivation: the symmetric one (hand and hand_op) and each
+    device's own values (hand_op's in the table), beside the simulation."""
+    db = {k: 20 * math.log10(v) for k, v in (("hand", lab.hand["cmrr1"]), ("sym", lab.hand_op["cmrr1_symmetric"]),
+                                             ("own", lab.hand_op["cmrr1"]), ("sim", lab.sim["cmrr1"]))}
+    return (f"first stage CMRR1 = A1/Acm1: {db['hand']:.1f} dB (hand), {db['sym']:.1f} dB (hand_op) by the "
+            f"symmetric 2 gm1 gm3/(gds5 (gds1 + gds3)); {db['own']:.1f} dB (hand_op) by each device's own gm, "
+            f"gds, gmb (a1_own/acm1_own, the table's); {db['sim']:.1f} dB (sim)")
+
+
 def text(lab: Lab1) -> str:
     pz = lab.pz
     blocks = [design_line(lab), expressions(lab), elements(lab), "",
               "Hand (long-channel), hand_op (the same expressions with the simulator's gm, gds and "
-              f"capacitances), sim ({CORNER}, {TEMP:g} C; gm and gds of each device alone at its bias, "
-              "from differences of its DC drain current); hand_op agrees with sim within 1.5 dB on a "
-              "gain, 25 % on a frequency, 1 % on gm and gds (the spec's hand_op_tolerance):",
+              f"capacitances; cmrr1 with each device's own), sim ({CORNER}, {TEMP:g} C; gm and gds of each "
+              "device alone at its bias, from differences of its DC drain current; cmrr1 at x, at the "
+              "CMRR row's frequency); hand_op agrees with sim within 1.5 dB on a gain, 3 dB on cmrr1, "
+              "25 % on a frequency, 1 % on gm and gds (the spec's hand_op_tolerance):",
               table(lab), "", rz_criteria(lab), gm_over_id(lab),
               f"sim poles and zero: a rational fit of order {pz.fit.order} to the open-loop sweep "
               f"({pz.fit.rel_rms:.2%} rms); {len(pz.doublets)} pole-zero doublet(s) cancelled",
               f"netlist: {lab.netlist}   run folder: {lab.run_folder}"]
-    blocks.insert(-1, f"first stage CMRR1 = A1/Acm1: {20 * math.log10(lab.hand['cmrr1']):.1f} dB (hand), "
-                      f"{20 * math.log10(lab.hand_op['cmrr1']):.1f} dB (hand_op)")
+    blocks.insert(-1, cmrr1_line(lab))
     blocks += [f"WARNING: {w}" for w in lab.warnings]
     return "\n".join(blocks)
 

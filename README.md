@@ -248,6 +248,7 @@ gds_m9   S         8.546 uS    7.911 uS    7.911 uS     1.080       1.000  agree
 a1       V/V          11.22       17.53       17.31     0.648       1.013  agrees
 a2       V/V          14.65       20.19       20.78     0.705       0.971  agrees
 a0       V/V          164.4       353.9       359.7     0.457       0.984  agrees
+cmrr1    V/V          208.6       394.4         412     0.506       0.957  agrees
 wp1      rad/s  487.8 krad/s  293 krad/s 276.1 krad/s     1.767       1.061  agrees
 wp2      rad/s  198.6 Mrad/s 210.8 Mrad/s 228.8 Mrad/s     0.868       0.921  agrees
 wz       rad/s  -174.9 Mrad/s -161.1 Mrad/s -159.5 Mrad/s     1.096       1.010  agrees
@@ -272,7 +273,7 @@ Rz = 3.6 kohm (the lone rppd simulates 3.601 kohm); Cc = 3 pF (the lone cap_cmim
   and |wz| < wp2:                Rz > 3.483 kohm (hand), 3.18 kohm (hand_op)
 simulated gm/Id (1/V): M1 17.4, M3 10.2, M5 9.8, M6 9.9, M7 9.5, M9 9.7  (weak inversion near 25-30, square law 2/Vov)
 sim poles and zero: a rational fit of order 4 to the open-loop sweep (0.03% rms); 0 pole-zero doublet(s) cancelled
-first stage CMRR1 = A1/Acm1: 46.4 dB (hand), 48.4 dB (hand_op)
+first stage CMRR1 = A1/Acm1: 46.4 dB (hand), 48.4 dB (hand_op) by the symmetric 2 gm1 gm3/(gds5 (gds1 + gds3)); 51.9 dB (hand_op) by each device's own gm, gds, gmb (a1_own/acm1_own, the table's); 52.3 dB (sim)
 ```
 <!-- /figures -->
 
@@ -435,6 +436,9 @@ udamp sim lab3 --corners typ,slow,fast,sf,fs --temp -40,27,125 --vdd 1.08,1.2,1.
 | open loop over mismatch | `ol_mc` | the same | per sample: offset, gain, UGB, PM, supply current; udamp makes mean, sigma, min, max |
 | operating point of the pair and mirror | `pelgrom_op` | the same | gm, Id, W, L of xm1..xm4, for the Pelgrom estimate |
 | Rz sweep | `ol` and `step` on copies of the DUT | typ and the extremes asked, at 27 C | PM, UGB, overshoot, ringing at each of `lab3.rz_scales` (0 to 2x) |
+| information benches | `noise`, `psrr`, `range`, `rout`, `bw` | every point | noise, PSRR, ranges, output resistance, bandwidths (below) |
+| first stage's op | `cmrr_op` | every point | gm, gds, gmb of M1-M5, M5_cas, for lab 1's hand_op CMRR1 beside cmrr1_db |
+| THD sweeps, noise-power trade-off | `thd`; `noise` and `ol` | typ at the lab's temperature | THD against amplitude and frequency; noise and supply current at 0.5, 1, 2 x Ibias |
 
 Each Monte Carlo point, each sweep step and each supply other than 1.2 V is information beside the
 rows; the rows are judged at 1.2 V on the circuit as drawn. The worst case of each row is printed
@@ -573,14 +577,142 @@ sigma of 2 mV allows). From the brief's command:
 
 ![lab 3 step](docs/lab3_steps.png)
 
+### The information benches (manual sections 9-12, and a `.noise`)
+
+Five more benches run at every point of the suite, and the cmrr bench reads node x as well. Their
+figures have no limit (the brief gives none): each is information, listed in the spec's
+`lab3.information` with the direction in which it is worse, which the suite's worst case reads;
+an information figure that a CI run did not measure stands in the unmet list. Each figure has a
+second method (`_xchk`), held by `tests/test_benches_run.py` within the spec's `lab3.xchk_tol`,
+each bound with its reason there.
+
+| bench | figures | second method |
+|---|---|---|
+| `noise` | input noise at 1 kHz and 1 MHz (V/rtHz), integrated from 1 Hz to the UGB (V rms), the 1/f corner | at 1 MHz the hand thermal estimate 2 (4kT 2/3)(fnto_n gm1 + fnto_p gm3)/gm1^2 from the simulator's gm1, gm3 and the kit's own thermal noise factor `fnto` (`udamp.noise`); the others by the operating point's own noise sources (PSP's `sid`, `sfl` of M1 and M3) summed by hand. A hand estimate, not a trnoise transient with a Welch PSD: it is what the lab derives, it costs no transient, and it does not go through ngspice's OSDI noise sum, which the kit's notes say to check |
+| `psrr` | PSRR from vdd and from vss at 100 Hz by AC | the output's DC shift for a 10 mV supply step, referred to the input through the DC gain |
+| `range` | the input range where a follower's gain error stays under 1 %; where the open-loop gain stays within 6 dB of its value at 0.6 V (out held at 0.6 V, as the manual's VoutDC source does); the output levels where it falls 6 dB (a DC sweep, CL on out) | each edge by a second method on the same quantity: the follower's error by AC instead of its DC sweep, the input range by a nested DC sweep instead of AC, the output swing by AC instead of the DC sweep (within 10 mV at all 45 points). The saturation margins (vds - vdsat, PSP's op outputs) of the stage concerned are tabled at each edge |
+| `rout` | output resistance at DC, open loop and in unity gain | 1/(g_sink + gds9) with the cascoded sink's conductance; that over 1 + A0 closed |
+| `bw` | open-loop f-3dB; closed-loop f-3dB at a gain of 1 and of 10 (Rf 90 kohm, Rg 10 kohm: out loaded with 100 kohm to vcm beside CL) | A0 bw_ol against G bw_cl10 (one dominant pole); the follower against the open loop's own sweep closed in arithmetic, A/(1 + A) |
+| `cmrr` | `cmrr1_db`: the first stage's A1/Acm1 at node x, 100 Hz | lab 1's hand_op CMRR1 of the same cell (`udamp.hand.cmrr1`: each device's own gm, gds, gmb, the cascoded tail's conductance), within 3 dB; `udamp hand lab1` holds its design's sim and hand_op CMRR1 the same way |
+
+The THD bench also runs at typ and the lab's temperature against amplitude (0.1 to 0.8 Vpp at 1 MHz)
+and frequency (10 kHz to 2 MHz at 0.4 Vpp), each point read by ngspice's `fourier` and by the
+direct DFT; noise and ol run at 0.5, 1 and 2 times the spec's Ibias for the noise-power trade-off.
+
+What the benches show, and where the issue's cross-checks did not hold as written:
+- The UGB is not the gain-bandwidth product of this op-amp. The nulling zero sits below the
+  crossover and lifts the gain there, so the UGB stands 1.2 to 1.6 times above A0 bw_ol (most of
+  all when cold). The gain-of-10 amplifier's G bw_cl agrees with A0 bw_ol within a few per cent; the
+  UGB against it misses the issue's 20 % (by 23 % at typ 27 C, 55 % at -40 C), so the bench holds
+  the two one-pole products against each other and prints the ratio (STATE `ugb_gbw_ratio`). The
+  follower's bandwidth stands 2 to 3 times above the UGB for the same reason.
+- The saturation margins do not give the range's edges to within the issue's hopes: M9 at
+  L = 0.5 um loses gain gradually (its gds rises as vsd falls), so the output's 6 dB edges sit
+  within about 50 mV of M9's and M7_cas's vdsat; the tail (M5, M5_cas) runs at the edge of
+  saturation already at vcm 0.6 V, and the gain holds as the common mode falls to 2 % of the
+  supply (A1 = gm1/(gds2 + gds4) stays as the current falls in weak inversion), so the low input
+  edge is the sweep's end with the tail 150-220 mV inside triode.
+- The op-amp's CMRR equals the first stage's to about 1e-4 dB, and stands above it by up to
+  8e-5 dB at some points: a path from the tail through M5_cas's gate and the bias pin to M7_cas
+  reaches out without x. The issue's "at or below" is not held exactly for that reason.
+
+<!-- figures: lab3-info-worst -->
+```
+== worst case of each information figure (no limit: the spec's direction of worse)
+noise_lo_v_per_rthz worst 328.4 nV/rtHz at slow 125 C  info (worse: max)  over 15 points
+noise_hi_v_per_rthz worst 35.37 nV/rtHz at slow 125 C  info (worse: max)  over 15 points
+noise_rms_v         worst     140.7 uV at fast 125 C  info (worse: max)  over 15 points
+flicker_corner_hz   worst    108.1 kHz at slow -40 C  info (worse: max)  over 15 points
+psrr_vdd_db         worst      58.1 dB at fast 125 C  info (worse: min)  over 15 points
+psrr_vss_db         worst     83.26 dB at slow 125 C  info (worse: min)  over 15 points
+icmr_follow_lo_v    worst     139.3 mV at slow -40 C  info (worse: max)  over 15 points
+icmr_follow_hi_v    worst       937 mV at fs 125 C  info (worse: min)  over 15 points
+icmr_gain_lo_v      worst      92.7 mV at sf -40 C  info (worse: max)  over 15 points
+icmr_gain_hi_v      worst     921.8 mV at fs 125 C  info (worse: min)  over 15 points
+out_swing_lo_v      worst     249.7 mV at slow 125 C  info (worse: max)  over 15 points
+out_swing_hi_v      worst     913.8 mV at fs -40 C  info (worse: min)  over 15 points
+rout_ol_ohm         worst   103.6 kohm at slow 125 C  info (worse: max)  over 15 points
+rout_cl_ohm         worst    33.33 ohm at slow 125 C  info (worse: max)  over 15 points
+bw_ol_hz            worst    3.401 kHz at slow 125 C  info (worse: min)  over 15 points
+bw_cl1_hz           worst    12.38 MHz at slow 125 C  info (worse: min)  over 15 points
+bw_cl10_hz          worst     1.07 MHz at slow 125 C  info (worse: min)  over 15 points
+cmrr1_db            worst     77.97 dB at fs -40 C  info (worse: min)  over 15 points
+```
+<!-- /figures -->
+
+<!-- figures: lab3-temperature -->
+```
+== temperature (manual 11.1) at typ
+ temp (C)   noise_rms_v        ugb_hz
+      -40      117.6 uV     29.56 MHz
+       27      118.9 uV     19.31 MHz
+      125      135.7 uV     13.08 MHz
+```
+<!-- /figures -->
+
+<!-- figures: lab3-tradeoff -->
+```
+== noise-power trade-off at typ 27 C (noise and ol at 0.5, 1, 2 x Ibias)
+    Ibias   noise_rms_v  supply_current_a  noise_hi_v_per_rthz
+     5 uA      107.7 uV          46.11 uA        32.43 nV/rtHz
+    10 uA      118.9 uV          97.49 uA        25.84 nV/rtHz
+    20 uA      180.5 uV          204.3 uA        21.26 nV/rtHz
+```
+<!-- /figures -->
+
+<!-- figures: lab3-thd-sweeps -->
+```
+== THD sweeps (manual 13.3) at typ 27 C, the thd bench
+against amplitude at 1 MHz:  vpp, thd_pct (fourier), thd_pct_xchk (DFT)
+     0.1 V     0.01412 %     0.01572 %
+     0.2 V     0.02971 %     0.03035 %
+     0.4 V     0.08323 %     0.08348 %
+     0.6 V      0.2507 %      0.2509 %
+     0.8 V        1.06 %        1.06 %
+against frequency at 0.4 Vpp:
+     10 kHz     0.01408 %     0.01432 %
+    100 kHz     0.01483 %     0.01461 %
+      1 MHz     0.08323 %     0.08348 %
+      2 MHz       0.259 %      0.2593 %
+```
+<!-- /figures -->
+
+<!-- figures: lab3-margins -->
+```
+== saturation margin (vds - vdsat) of the stage concerned at each range edge
+point                     icmr_gain_lo    icmr_gain_hi    out_swing_lo    out_swing_hi
+typ -40 C                    -156.4 mV        11.17 mV       -52.69 mV        35.73 mV
+typ 27 C                     -180.4 mV        6.075 mV       -49.98 mV        23.44 mV
+typ 125 C                    -219.1 mV       -3.129 mV       -47.35 mV        4.229 mV
+slow -40 C                     -160 mV        18.05 mV       -56.54 mV        42.27 mV
+slow 27 C                    -183.8 mV        11.55 mV       -54.12 mV        29.94 mV
+slow 125 C                   -223.4 mV        1.176 mV        -51.7 mV        10.75 mV
+fast -40 C                   -152.3 mV         7.91 mV       -47.83 mV        29.12 mV
+fast 27 C                    -176.3 mV        4.105 mV       -44.79 mV        16.76 mV
+fast 125 C                   -213.4 mV        -7.95 mV       -41.98 mV       -2.055 mV
+sf -40 C                     -154.9 mV        16.08 mV       -50.69 mV        34.21 mV
+sf 27 C                        -179 mV        11.57 mV       -47.82 mV        21.92 mV
+sf 125 C                     -218.4 mV       -4.037 mV       -45.18 mV        3.262 mV
+fs -40 C                     -157.6 mV        8.185 mV       -54.23 mV        37.21 mV
+fs 27 C                      -181.4 mV        2.444 mV       -51.64 mV        24.88 mV
+fs 125 C                     -219.3 mV        -2.94 mV          -49 mV        5.594 mV
+```
+<!-- /figures -->
+
+![lab 3 noise density](docs/lab3_noise.png)
+
+![lab 3 noise against temperature and bias](docs/lab3_noise_temperature_power.png)
+
+![lab 3 THD sweeps](docs/lab3_thd_sweeps.png)
+
 **Benchmark** (`scripts/bench_suite.py`, a script, not a test): the wall time of the suite on N
 workers against the sum of its single runs, each taken alone from a one-worker run, and so the
 parallel efficiency, on the machine it runs on (times are not kept here: run the script). It
-times the brief's command (9 points, Monte Carlo 30: 153 ngspice runs) and 45 points (5 corners x
-3 temperatures x 3 supplies, Monte Carlo 30: 495 runs).
+times the brief's command (9 points, Monte Carlo 30: 221 ngspice runs) and 45 points (5 corners x
+3 temperatures x 3 supplies, Monte Carlo 30: 779 runs).
 
 The wall time includes udamp's start and the report (statistics, the sweep's readings of the
-waveforms, four plots); lab 1's sympy derivation, which the sweep's zero criterion
+waveforms, seven plots); lab 1's sympy derivation, which the sweep's zero criterion
 needs, is made beside the runs. Each run of the suite prints its own count, wall time and how
 busy the workers were, and writes every run's time into `runs.json` in its folder.
 
@@ -683,7 +815,7 @@ runs the lab 3 suite at those 15 points (Monte Carlo 30 samples, seed 11, at typ
 table, `build/ci/signoff.txt` the post-layout figures; `udamp sim lab3 --vdd 1.08,1.2,1.32` adds
 the supply corners as information. The supply current
 includes the 10 uA of the ibias pin; so does the power-down current. The unmet list holds the parts
-of the brief not built yet.
+of the brief not built yet, and any information figure of lab 3 that the run did not measure.
 
 ![layout](docs/udamp_ota_layout.png)
 
