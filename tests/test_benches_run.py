@@ -344,3 +344,18 @@ def test_enable_time_is_read_only_from_a_follower_that_follows(tmp_path, offset_
         assert res.figures["enable_time_s_xchk"] == pytest.approx(res.figures["enable_time_s"], rel=0.1, abs=2e-9)
     else:
         assert res.figures == {}, res.figures
+
+
+@pytest.mark.parametrize("bench", ["noise", "psrr", "range", "rout", "bw"])
+def test_an_information_bench_gives_nothing_from_a_latched_cell(tmp_path, bench):
+    """A cell whose output sits at 1.1 V whatever its inputs (a latched follower): the bench runs,
+    and its validity rule takes none of its figures, each with the reason."""
+    dut = tmp_path / "latched.spice"
+    dut.write_text("\n".join([
+        "* a latched cell: out held near vdd whatever the inputs (a bench element)",
+        ".subckt udamp_ota in_pos in_neg out ibias en vdd vss",
+        "Bamp a vss v = 1.1 + 1e-6 * v(in_pos, in_neg)", "R1 a out 1k", "C1 out vss 1p", "Rb ibias vss 10k",
+        ".ends udamp_ota", ""]))
+    (res,) = _run(tmp_path, bench, [("typ", 27.0)], dut)
+    assert res.figures == {} and res.notes, (res.figures, res.error)
+    assert all("the follower does not follow" in why for why in res.notes.values()), res.notes

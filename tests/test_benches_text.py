@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from udamp import spec as specmod
+from udamp import spec as specmod, validity
 
 SPEC = specmod.load()
 BENCH_DIR = Path(__file__).resolve().parents[1] / "benches"
@@ -133,3 +133,12 @@ def test_current_figures_count_the_ibias_pin(bench, figure):
 
 def test_tian_checks_the_supply_current_on_the_rails_not_the_pin_ammeter():
     assert "let supply_current_a = -i(vdd) - i(vref)" in _lines(_text("tian"))
+
+
+def test_every_bench_that_reports_its_follower_has_a_validity_rule():
+    """A bench that prints where its follower sat (STATE follow_out_v) has a rule that takes no
+    figure from a follower that does not follow: a latched cell's noise, ranges or bandwidths are
+    not the amplifier's."""
+    reporting = {p.stem for p in BENCH_DIR.glob("*.cir") if "echo STATE follow_out_v" in p.read_text()}
+    assert {"noise", "psrr", "range", "rout", "bw"} <= reporting
+    assert reporting <= set(validity.RULES), sorted(reporting - set(validity.RULES))

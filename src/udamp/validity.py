@@ -69,6 +69,13 @@ RULES: dict[str, tuple[Rule, tuple[str, ...] | None]] = {
     "pelgrom_op": (follows, None),
     # a latched follower's "step" is no step response (a latched cell read a large negative overshoot)
     "step": (follows, None),
+    # the information benches read noise, rejection, ranges, resistance and bandwidth around the
+    # operating point their loop holds: none of it is the amplifier's where the loop does not hold
+    "noise": (follows, None),
+    "psrr": (follows, None),
+    "range": (follows, None),
+    "rout": (follows, None),
+    "bw": (follows, None),
 }
 
 

@@ -601,11 +601,12 @@ direct DFT; noise and ol run at 0.5, 1 and 2 times the spec's Ibias for the nois
 
 What the benches show, and where the issue's cross-checks did not hold as written:
 - The UGB is not the gain-bandwidth product of this op-amp. The nulling zero sits below the
-  crossover and lifts the gain there, so the UGB stands 1.2 to 1.6 times above A0 bw_ol (most of
-  all when cold). The gain-of-10 amplifier's G bw_cl agrees with A0 bw_ol within a few per cent; the
-  UGB against it misses the issue's 20 % (by 23 % at typ 27 C, 55 % at -40 C), so the bench holds
-  the two one-pole products against each other and prints the ratio (STATE `ugb_gbw_ratio`). The
-  follower's bandwidth stands 2 to 3 times above the UGB for the same reason.
+  crossover and lifts the gain there, so the UGB stands 1.06 (fast, 125 C) to 2.0 (slow, -40 C)
+  times above A0 bw_ol, most of all when cold. The gain-of-10 amplifier's G bw_cl agrees with
+  A0 bw_ol within 4 %; the UGB against G bw_cl misses the issue's 20 % at 27 of the 45 points (by
+  23 % at typ 27 C, 55 % at typ -40 C, 99 % at slow -40 C 1.32 V), so the bench holds the two
+  one-pole products against each other and prints the UGB's ratio to them (STATE
+  `ugb_gbw_ratio`). The follower's bandwidth stands 2 to 3 times above the UGB for the same reason.
 - The saturation margins do not give the range's edges to within the issue's hopes: M9 at
   L = 0.5 um loses gain gradually (its gds rises as vsd falls), so the output's 6 dB edges sit
   within about 50 mV of M9's and M7_cas's vdsat; the tail (M5, M5_cas) runs at the edge of
