@@ -160,3 +160,10 @@ def test_worst_information_of_one_bench_and_over_every_supply():
     assert [l.split()[0] for l in text.splitlines()] == [n for n, i in SPEC.lab3.information.items() if i.bench == "bw"]
     every = {l.split()[0]: l for l in report.worst_information(SPEC, recs, every_supply=True).splitlines()}
     assert "100 Hz at slow@1.08V 125 C" in every["bw_ol_hz"] and "over 2 points" in every["bw_ol_hz"]
+
+
+def test_a_derived_figure_is_information_at_its_runs_point_filed_under_the_bench_it_checks():
+    point = Point("cmrr_op", "slow", 125.0, overrides=(("vdd", 1.08),))
+    rec = report.derived(point, "cmrr1_db_xchk", 80.0, bench="cmrr")
+    assert (rec.bench, rec.kind, rec.limit, rec.unit, rec.vdd) == ("cmrr", "info", None, "dB", 1.08)
+    assert report.derived(point, "pelgrom_sigma_v", 1e-3).bench == "cmrr_op"

@@ -41,19 +41,14 @@ def derived_records(results: list[sim.Result]) -> list[report.Record]:
     out = []
     for r in results:
         if r.point.bench == NOISE and not r.error and (v := noise.hand_thermal(r, fnt)) is not None:
-            out.append(_info(r.point, NOISE, "noise_hi_v_per_rthz_xchk", v))
+            out.append(report.derived(r.point, "noise_hi_v_per_rthz_xchk", v))
         if r.point.bench == CMRR_OP_BENCH and not r.error and not r.point.sweep:
             try:
                 ratio = cmrr1.cmrr1_hand_op(r.figures)
             except MeasureError:
                 continue   # a hand-in without the cell's device names: no hand_op
-            out.append(_info(r.point, "cmrr", "cmrr1_db_xchk", 20 * math.log10(abs(ratio))))
+            out.append(report.derived(r.point, "cmrr1_db_xchk", 20 * math.log10(abs(ratio)), bench="cmrr"))
     return out
-
-
-def _info(point: sim.Point, bench: str, name: str, value: float) -> report.Record:
-    return report.Record(bench, name, point.corner, point.temp, value, None, report.unit_of(name), "",
-                         "info", None, False, vdd=point.vdd, sweep=point.sweep)
 
 
 # ---- tables and plots ----------------------------------------------------------------------------

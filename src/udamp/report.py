@@ -78,6 +78,13 @@ def records(spec: Spec, results: list[Result], stage: str = PRE) -> list[Record]
     return out
 
 
+def derived(point, name: str, value: float, bench: str | None = None) -> Record:
+    """A figure udamp derived from a run (a statistic, an estimate, a hand cross-check), filed under
+    the point's bench or the one it checks: information."""
+    return Record(bench or point.bench, name, point.corner, point.temp, value, None, unit_of(name), "", "info",
+                  None, False, vdd=point.vdd, sweep=point.sweep)
+
+
 def limit_text(op: str, limit: float | None, unit: str) -> str:
     return "" if limit is None else f"{op} {eng(limit, unit)}"
 

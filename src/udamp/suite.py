@@ -258,7 +258,7 @@ def _mc_point(spec: Spec, req: Request, results: list[sim.Result], corner: str, 
         why = (ol.error or "; ".join(dict.fromkeys(ol.notes.values()))) if ol else "not run"
         return f"no statistics: {why}", []
     st = mcstats.stats(ol.samples)
-    recs = [_info(ol.point, f"{kind}_{name}", getattr(s, kind)) for name, s in st.items()
+    recs = [report.derived(ol.point, f"{kind}_{name}", getattr(s, kind)) for name, s in st.items()
             for kind in ("mean", "sigma", "min", "max")]
     text = mcstats.table(st, spec)
     sigma = off.figures.get("offset_sigma_v") if off else None
@@ -269,15 +269,9 @@ def _mc_point(spec: Spec, req: Request, results: list[sim.Result], corner: str, 
     except mcstats.NoEstimate as e:
         return f"{text}\n{e}", recs
     terms = mcstats.pelgrom_terms(ops, mcstats.kit_mismatch())
-    recs.append(_info(off.point, "pelgrom_sigma_v", mcstats.pelgrom_sigma(terms)))
+    recs.append(report.derived(off.point, "pelgrom_sigma_v", mcstats.pelgrom_sigma(terms)))
     return f"{text}\n\nPelgrom estimate of offset_sigma_v (offset_mc):\n" + \
         mcstats.pelgrom_table(ops, terms, sigma, spec.lab3.pelgrom_tol), recs
-
-
-def _info(point: sim.Point, name: str, value: float) -> report.Record:
-    """A figure udamp derived from a run's (a statistic, an estimate): information."""
-    return report.Record(point.bench, name, point.corner, point.temp, value, None, report.unit_of(name), "",
-                         "info", None, False, vdd=point.vdd, sweep=point.sweep)
 
 
 TIMING = "runs.json"   # in the invocation's folder: each run's bench, point and wall time
