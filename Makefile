@@ -14,11 +14,12 @@ VENV := .venv
 # the venv that `make setup` builds, or an udamp already on PATH (a developer install)
 UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 
-.PHONY: all setup main test char gds drc lvs pex signoff unmet readme release clean
+.PHONY: all setup main test char gds drc lvs pex lef model signoff unmet readme release clean
 all: main
 
 # The README's two commands: `make main` (lab 1's hand analysis, the lab 3 suite at typical, a lab 2
-# hand-in graded, a pair tile and a cap tile built and checked, the layout signed off) and `make test`.
+# hand-in graded, a pair tile and a cap tile built and checked, the layout signed off, its LEF
+# written and checked, the behavioural model held against the cell) and `make test`.
 setup:
 	bash scripts/setup.sh
 
@@ -29,6 +30,8 @@ main: setup
 	$(VENV)/bin/udamp tile pair --pattern ABBA --fingers 4 --dummies --guard ntap
 	$(VENV)/bin/udamp tile cap --unit 20f --count 8 --centroid
 	$(MAKE) signoff
+	$(MAKE) lef-check
+	$(MAKE) model
 
 # The tests leave their run in $(BUILD)/ci: the measured tables (*.txt), the figure records
 # (figures/*.json) and pytest's junit XML; the unmet list is computed from them and printed last,
@@ -50,11 +53,18 @@ char:
 include signoff/layout.mk
 include signoff/pex.mk
 include signoff/tile.mk
+include signoff/lef.mk
 
 # POINTS=all: the 45 points of the lab 3 suite (5 corners, 3 temperatures, 3 supplies)
 POINTS ?= ci
 signoff:
 	$(UDAMP) signoff --points $(POINTS)
+
+# The behavioural model (cells/udamp_ota.va): compiled by OpenVAF, its parameters extracted from the
+# cell at the spec's model points, the same benches run on both (build/model: the .osdi, one
+# netlist per point, model.json)
+model:
+	$(UDAMP) model --out $(BUILD)/model
 
 unmet:
 	$(UDAMP) unmet --run $(CI_RUN)

@@ -6,6 +6,8 @@
 *   the cell a follower; what the bench saw, not figures: udamp's validity rule
 *   (src/udamp/validity.py) takes no gain, UGB or PM from a loop that does not hold out at in_pos
 *   (a latched output's small-signal gain is not the amplifier's).
+* STATE ibias_pin_v: the ibias pin's voltage at the operating point, with ibias flowing in (udamp
+*   model takes it for the behavioural model's pin).
 .include setup.spice
 
 * supplies: Vdd feeds the DUT alone. supply_current_a counts every current the cell takes, as the
@@ -40,6 +42,8 @@ let out_op_v = v(out)
 let in_op_v = v(inp)
 echo STATE follow_out_v $&out_op_v
 echo STATE follow_in_v $&in_op_v
+let ibias_pin_v = v(ibias)
+echo STATE ibias_pin_v $&ibias_pin_v
 * 1 Hz start: the 1 GH / 1 F loop resonates at 5 uHz, so the loop is open from here up
 ac dec 40 1 1e9
 let a_ol = v(out)

@@ -10,6 +10,8 @@
 *   share of the total at -40 C, where the rest is small). The PSP model reports terminal currents in NMOS sense (into the
 *   terminal), so the current drawn from vdd is -(ise + ibe) and the pin's is M6's and Msw_b's
 *   ide plus the cascodes' ige. The two differ by the pA that rshunt (1 Tohm per node) draws.
+* STATE pd_out_v: where the follower's output floats in power-down; what the bench saw, not a
+*   figure (udamp model takes it as the behavioural model's power-down output level).
 .include setup.spice
 
 Vdd vdd 0 {vdd}
@@ -35,6 +37,8 @@ op
 let pd_current_a = -i(vdd) + i(vib)
 * printed first: a bench-only DUT (tests/cases) has no devices for the cross-check
 echo FIGURE pd_current_a $&pd_current_a
+let pd_out_v = v(out)
+echo STATE pd_out_v $&pd_out_v
 let i_m3 = @n.xdut.xm3.nsg13_lv_pmos[ise] + @n.xdut.xm3.nsg13_lv_pmos[ibe]
 let i_m4 = @n.xdut.xm4.nsg13_lv_pmos[ise] + @n.xdut.xm4.nsg13_lv_pmos[ibe]
 let i_m9 = @n.xdut.xm9.nsg13_lv_pmos[ise] + @n.xdut.xm9.nsg13_lv_pmos[ibe]

@@ -6,7 +6,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 export DEBIAN_FRONTEND=noninteractive
 
-apt_pkgs=(make python3-venv util-linux)  # util-linux: prlimit bounds each ngspice run
+apt_pkgs=(make python3-venv util-linux patch)  # util-linux: prlimit bounds each ngspice run; patch: the planted faults
 # ngspice, KLayout, Magic, Netgen and xschem come with this machine kind in /usr/local/bin; Debian's builds
 # stand in where one is missing (the kit needs ngspice with OSDI, 39 or newer).
 for tool in ngspice klayout magic netgen xschem; do

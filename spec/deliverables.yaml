@@ -205,18 +205,50 @@ parts:
         - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
         - tests/test_faults_unit.py::test_pair_spacing_is_caught_by_act_b_alone
       report: zz_faults.txt
+    - name: "the schematic view with one device resized: the netgen compare fails"
+      proof:
+        - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
+        - tests/test_views_schematic.py::test_the_planted_resize_fails_the_compare_naming_the_device
+      report: zz_faults.txt
+    - name: "a pin label removed, and a LEF from a GDS with a shifted pin: the LEF check fails"
+      proof:
+        - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
+        - tests/test_views_lef.py::test_a_port_label_left_out_is_refused_by_the_writer_and_failed_by_the_check
+        - tests/test_views_lef.py::test_a_pin_shape_moved_one_grid_step_fails_naming_the_pin
+      report: zz_faults.txt
+    - name: "the behavioural model's second pole moved 2x: its PM check fails"
+      proof:
+        - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
+        - tests/test_faults_unit.py::test_the_models_pm_check_fires_when_one_point_of_three_fails[fast]
+      report: zz_faults.txt
     - name: "CI's own: a key device mis-sized, a net shorted, a net opened in the layout, a spacing cut"
       proof:
         - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
         - tests/test_faults_unit.py::test_every_fault_of_the_issue_is_planted_with_the_check_the_brief_names
       report: zz_faults.txt
   views:
-    - name: a symbol
-      todo: no xschem symbol of the op-amp (issue 20)
+    - name: a symbol, with the schematic beneath it netlisted by xschem and matched to the cell by netgen, and a bench drawn around it
+      proof:
+        - tests/test_views_schematic.py::test_the_schematic_matches_the_cell_by_netgen
+        - tests/test_views_schematic.py::test_the_symbol_pins_follow_the_spec_in_order_and_direction
+        - tests/test_views_schematic.py::test_symbol_pins_read_the_order_xschem_netlists
+        - tests/test_views_schematic.py::test_the_drawn_bench_gives_the_figures_of_ol_on_the_cell
+        - tests/test_views_schematic.py::test_the_planted_resize_fails_the_compare_naming_the_device
+        - tests/test_grade_xschem.py::test_the_schematic_view_is_what_the_script_writes_from_the_cell
+      report: views_schematic.txt
     - name: a LEF
-      todo: no LEF writer (issue 20)
+      proof:
+        - tests/test_views_lef.py::test_make_lef_writes_the_committed_view_and_it_holds_against_the_gds
+        - tests/test_views_lef.py::test_a_port_label_left_out_is_refused_by_the_writer_and_failed_by_the_check
+        - tests/test_views_lef.py::test_a_pin_shape_moved_one_grid_step_fails_naming_the_pin
+      report: views_lef.txt
     - name: a Verilog-A model compiled by OpenVAF and checked against the transistor figures
-      todo: no behavioural model (issue 20)
+      proof:
+        - tests/test_views_model.py::test_udamp_model_holds_every_figure_at_every_point
+        - tests/test_views_model.py::test_the_compiled_model_simulates_its_own_fitted_transfer_function
+        - tests/test_views_model.py::test_the_fit_gives_back_a_known_pole_pair_and_zero
+        - tests/test_views_model.py::test_udamp_model_prints_the_benchmark_of_the_model_against_the_cell
+      report: views_model.txt
     - name: the datasheet
       todo: no datasheet (issue 21)
   next release:

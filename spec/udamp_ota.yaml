@@ -9,6 +9,18 @@
 # note: why the row is hard for this topology at 1.2 V (hand analysis), never a reason to move it.
 cell: udamp_ota
 ports: [in_pos, in_neg, out, ibias, en, vdd, vss]
+# The ports as pins of the hand-over views (the xschem symbol, the LEF, the Verilog-A model, the
+# datasheet), in the order of `ports`: direction (LEF DIRECTION; xschem's in, out, inout), LEF USE
+# (analog for the amplifier's own signals, signal for the logic-level enable, power and ground
+# for the supplies), and what the pin does.
+pins:
+  in_pos: {direction: input,  use: analog, what: "non-inverting input"}
+  in_neg: {direction: input,  use: analog, what: "inverting input"}
+  out:    {direction: output, use: analog, what: "output; drives CL"}
+  ibias:  {direction: input,  use: analog, what: "bias: takes a 10 uA sink current (into the pin); opened in power-down"}
+  en:     {direction: input,  use: signal, what: "enable: at vdd on, at vss powered down"}
+  vdd:    {direction: inout,  use: power,  what: "supply, 1.2 V"}
+  vss:    {direction: inout,  use: ground, what: "ground, and the substrate's tie"}
 
 conditions:
   vdd: 1.2          # V
@@ -209,6 +221,37 @@ postlayout:
     ugb_hz: {rel: 0.15}
     pm_deg: {deg: 6}
 
+# The behavioural model (cells/udamp_ota.va, compiled by OpenVAF; `udamp model`): its parameters
+# extracted from the transistor cell at each of these points (the typical corner and the two
+# extremes, at the temperatures where UGB and PM are tightest), then the benches run on the model
+# and on the cell at the same point and each figure held within its tolerance (db, deg: a
+# difference; rel: relative to the cell's figure).
+#   fit_band_ugb: the band of the cell's open-loop response the model's poles and zero are fitted
+#     over, as multiples of the cell's UGB: the decades below the crossover and the crossover
+#     itself set gain, UGB and PM; above 1.5 UGB the cell's response holds poles and a feed-forward
+#     zero the model leaves out, and fitting them pulls the crossover off.
+#   slew_iterations: the model's slew currents are set so that its 20-80 % edges on the slew bench
+#     equal the cell's (its input stage saturates more softly than the cell's, whose tail node adds
+#     current early in an edge): at most this many model runs per point, stopping within slew_rel.
+#   information: figures compared and printed, never held: the power-down current is the cell's
+#     own figure taken as a parameter, and the model's only curvature is its input stage's, so its
+#     THD is far below the cell's (the second stage's curvature is not modelled).
+model:
+  points: [[typ, 27], [slow, 125], [fast, -40]]
+  benches: [ol, slew, enable, pd, thd]
+  fit_band_ugb: [0.0333, 1.5]
+  slew_iterations: 8
+  slew_rel: 0.001
+  tolerance:
+    gain_db: {db: 1.0}
+    ugb_hz: {rel: 0.10}
+    pm_deg: {deg: 5.0}
+    slew_rise_v_per_s: {rel: 0.15}
+    slew_fall_v_per_s: {rel: 0.15}
+    supply_current_a: {rel: 0.05}
+    enable_time_s: {rel: 0.30}
+  information: [pd_current_a, thd_pct]
+
 # The extraction step holds the extracted netlist's total parasitic C to the cell's boundary area
 # (prBoundary, read from the GDS): C / area within [low, high], in F per um2. Both bounds come from
 # the nominal area caps of the kit's Magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech,
@@ -232,6 +275,11 @@ layout:
 #   lvs: the kit's LVS finds a mismatch; drc: the kit's DRC flags each named rule;
 #   geometry: each named geometric check fails: a tile's (udamp tile's check step) or the op-amp's
 #     (its input pair's order, dummies, ring, centroid and the mirror: make geometry).
+#   netgen: the schematic view, netlisted by xschem, does not match the cell under the kit's netgen
+#     setup (udamp.views.schematic); lef: the LEF view cannot be written from the GDS or does not
+#     hold against the unfaulted GDS (udamp.views.lef); model: each named figure of the behavioural
+#     model falls outside its tolerance against the cell at some model point (udamp model).
+#   These four are patches (tests/faults/NAME.patch) applied to a copy of the view's source.
 faults:
   temp: 27
   catch:
@@ -249,6 +297,10 @@ faults:
     ring_open:      {check: geometry, names: [ring]}
     gate_strap:     {check: lvs}
     cap_swap:       {check: geometry, names: [centroid]}
+    sch_resized:    {check: netgen}
+    lef_no_label:   {check: lef}
+    lef_pin_shifted: {check: lef}
+    va_p2_moved:    {check: model, names: [pm_deg]}
 
 # The last release (`make release VERSION=x` writes it, and only while the unmet list holds
 # nothing but out-of-reach rows). From the first release on, a binding miss fails CI.

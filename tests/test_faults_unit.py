@@ -2,14 +2,16 @@
 faults.catch) fired: each check's verdict just past and just inside its limit, and the verdict
 "caught by the wrong check" when only another check fired."""
 import math
+import re
 
 import pytest
 import yaml
 
-from udamp import faults, layout_flow, layout_geometry, sim, spec as specmod
+from udamp import faults, layout_flow, layout_geometry, patches, sim, spec as specmod
 from udamp.faults import Outcome
 from udamp.spec import FaultCatch, SpecError
 from udamp.tile.geometry import Check, FactsError
+from udamp.views import vamodel
 
 SPEC = specmod.load()
 TEMP = SPEC.faults.temp
@@ -44,6 +46,10 @@ BRIEF_CATCHES = {
     "ring_open": FaultCatch("geometry", ("ring",)),
     "gate_strap": FaultCatch("lvs"),
     "cap_swap": FaultCatch("geometry", ("centroid",)),
+    "sch_resized": FaultCatch("netgen"),          # the schematic with one device resized fails the compare
+    "lef_no_label": FaultCatch("lef"),            # a pin label removed, and a LEF from a GDS with a
+    "lef_pin_shifted": FaultCatch("lef"),         #   shifted pin: each fails the LEF check
+    "va_p2_moved": FaultCatch("model", ("pm_deg",)),   # the model's second pole moved 2x: its PM check
 }
 
 
@@ -55,6 +61,10 @@ def test_every_fault_of_the_issue_is_planted_with_the_check_the_brief_names():
     assert {f.name for f in faults.FAULTS if f.kind == "layout"} == {
         "cc_open", "pair_spacing", "short", "pair_aabb", "pair_no_dummy", "pair_ring_open"}
     assert SPEC.faults.temp == 27.0
+    views = {f.name: f for f in faults.FAULTS if f.patch}
+    assert sorted(views) == ["lef_no_label", "lef_pin_shifted", "sch_resized", "va_p2_moved"]
+    for fault in views.values():
+        assert patches.targets(patches.path_of(fault.patch)), fault.name
 
 
 def _spec_with_catch(tmp_path, name, catch):
@@ -72,6 +82,9 @@ def _spec_with_catch(tmp_path, name, catch):
                                    {"check": "lvs", "names": ["M1.b"]},                  # lvs takes none
                                    {"check": "drc"},                                     # drc names its rule
                                    {"check": "erc"},
+                                   {"check": "model"},                                   # model names figures
+                                   {"check": "model", "names": ["thd_pct"]},             # information, not held
+                                   {"check": "netgen", "names": ["M1"]},                 # netgen takes none
                                    {"check": "lvs", "when": "always"}])
 def test_a_malformed_catch_is_refused_on_load(tmp_path, catch):
     with pytest.raises(SpecError, match="fault rz_short"):
@@ -253,3 +266,51 @@ def test_pair_spacing_is_caught_by_act_b_alone(monkeypatch, tmp_path):
     v = faults.judge(faults.select(["pair_spacing"])[0], "drc Act.b",
                      faults.drc_outcomes(SPEC.faults.catch["pair_spacing"], report.parents[1]))
     assert v.status == faults.CAUGHT and v.reason == "Act.b x1"
+
+
+# ---------------------------------------------------------------- view faults (patches)
+
+def _comparisons(pm_status: dict[str, str], other: str = vamodel.PASS) -> list:
+    """pm_deg at each model point with the status given; every other held figure with `other`."""
+    out = []
+    for corner, temp in SPEC.model.points:
+        out.append(vamodel.Comparison("pm_deg", corner, temp, 80.0, 70.0, "5 deg", pm_status[corner]))
+        out.append(vamodel.Comparison("ugb_hz", corner, temp, 20e6, 19e6, "10 %", other))
+        out.append(vamodel.Comparison("thd_pct", corner, temp, 0.08, 0.01, "", vamodel.INFO))
+    return out
+
+
+@pytest.mark.parametrize("bad", [c for c, _ in SPEC.model.points])
+def test_the_models_pm_check_fires_when_one_point_of_three_fails(bad):
+    catch = SPEC.faults.catch["va_p2_moved"]
+    status = {c: vamodel.FAIL if c == bad else vamodel.PASS for c, _ in SPEC.model.points}
+    outcomes = faults.model_figure_outcomes(catch, _comparisons(status))
+    assert faults.judge(faults.select(["va_p2_moved"])[0], catch.label, outcomes).status == faults.CAUGHT
+
+
+def test_a_model_fault_seen_only_by_another_figure_is_caught_by_the_wrong_check():
+    catch = SPEC.faults.catch["va_p2_moved"]
+    status = {c: vamodel.PASS for c, _ in SPEC.model.points}
+    outcomes = faults.model_figure_outcomes(catch, _comparisons(status, other=vamodel.FAIL))
+    assert faults.judge(faults.select(["va_p2_moved"])[0], catch.label, outcomes).status == faults.WRONG
+
+
+def test_a_model_fault_whose_pm_was_not_measured_gives_no_verdict():
+    catch = SPEC.faults.catch["va_p2_moved"]
+    status = {c: vamodel.NO_VERDICT for c, _ in SPEC.model.points}
+    for comparisons in (_comparisons(status), []):
+        outcomes = faults.model_figure_outcomes(catch, comparisons)
+        verdict = faults.judge(faults.select(["va_p2_moved"])[0], catch.label, outcomes)
+        assert verdict.status == faults.NO_VERDICT
+
+
+def test_a_view_fault_whose_patch_does_not_apply_is_not_planted(tmp_path, monkeypatch):
+    broken = tmp_path / "faults"
+    broken.mkdir()
+    for name in ("sch_resized", "va_p2_moved", "lef_pin_shifted"):
+        text = patches.path_of(name).read_text()
+        (broken / f"{name}.patch").write_text(re.sub(r"(?m)(^@@.*\n) ", r"\1 garbled", text, count=1))
+    monkeypatch.setattr(patches, "FAULTS_DIR", broken)
+    for name in ("sch_resized", "lef_pin_shifted", "va_p2_moved"):
+        v = faults.view_verdict(SPEC, faults.select([name])[0], tmp_path / "build")
+        assert v.status == faults.NOT_PLANTED and "does not apply" in v.reason, v

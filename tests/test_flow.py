@@ -171,6 +171,10 @@ FAULT_REASONS = {
     "ring_open": r"the Activ ring is open",
     "gate_strap": r"Netlists don't match",
     "cap_swap": r"A at \(.*\) um, B at \(.*\) um, difference x [1-9]",
+    "sch_resized": r"Property errors were found\. M1 \(sg13_lv_nmos\) l 4\.045e-06 against 4e-06",
+    "lef_no_label": r"lef_write: error: port\(s\) en of udamp_ota: no label on a pin shape",
+    "lef_pin_shifted": r"PIN out on Metal4, .* off by \(\+0\.000, \+0\.005, \+0\.000, \+0\.005\) um",
+    "va_p2_moved": r"pm_deg against the cell: typ 27 C -[\d.]+ deg, slow 125 C -[\d.]+ deg, fast -40 C -[\d.]+ deg",
 }
 
 

@@ -203,14 +203,13 @@ def test_a_part_not_built_is_listed_with_what_is_missing(tmp_path):
 
 def test_the_brief_parts_not_built_today_are_listed():
     names = " | ".join(p.name for p in PARTS if not p.proof)
-    for part in ("udamp sheet", "a symbol", "a LEF",
-                 "Verilog-A", "the datasheet", "lab 5", "lab 6", "chopper instrumentation amplifier"):
+    for part in ("udamp sheet", "the datasheet", "lab 5", "lab 6", "chopper instrumentation amplifier"):
         assert part in names, part
 
 
 def test_every_part_of_the_brief_is_listed_once():
     groups = {g: sum(p.group == g for p in PARTS) for g in dict.fromkeys(p.group for p in PARTS)}
-    assert groups == {"benches": 19, "commands": 7, "layout": 3, "submissions": 1, "faults": 5, "views": 4,
+    assert groups == {"benches": 19, "commands": 7, "layout": 3, "submissions": 1, "faults": 8, "views": 4,
                       "next release": 3}
     assert len({p.name for p in PARTS}) == len(PARTS)
 

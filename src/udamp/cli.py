@@ -137,6 +137,13 @@ def _parser() -> argparse.ArgumentParser:
                    "(postlayout.points) at its supply; all: every corner, temperature and supply of the lab 3 "
                    "suite. Default ci")
     o.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    m = sub.add_parser("model", help="the behavioural model (cells/udamp_ota.va): compile it with OpenVAF, extract "
+                       "its parameters from the cell at the spec's model points, run the same benches on both and "
+                       "hold each figure to the spec's tolerance")
+    m.add_argument("--out", type=Path, default=Path("build") / "model", help="output folder: the .osdi, one "
+                   "netlist per point (subckt udamp_ota around the model with its parameters), model.json and "
+                   "the run folders (default build/model)")
+    m.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     f = sub.add_parser("faults", help="plant each fault and check that its own check (the spec's faults.catch) catches it")
     f.add_argument("--only", type=_names, help="comma list of fault names")
     f.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
@@ -172,7 +179,8 @@ def main(argv: list[str] | None = None) -> int:
     from . import commands
     handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "grade": commands.grade_cmd, "tile": commands.tile_cmd,
                 "unmet": commands.unmet_cmd, "release": commands.release_cmd,
-                "signoff": commands.signoff_cmd, "faults": commands.faults_cmd}
+                "signoff": commands.signoff_cmd, "faults": commands.faults_cmd,
+                "model": commands.model_cmd}
     try:
         return handlers[args.command](args)
     except (SpecError, KitError, DesignError, CharError, Rejected, HandInError, TileError, RunError,

@@ -215,3 +215,18 @@ def faults_cmd(args: Namespace) -> int:
     verdicts = faults.verdicts(spec, chosen, faults.BUILD, args.workers)
     print(faults.table(verdicts))
     return 0 if all(v.passed for v in verdicts) else 1
+
+
+def model_cmd(args: Namespace) -> int:
+    from .views import acfit, vamodel
+    spec = specmod.load()
+    if args.out.exists() and not args.out.is_dir():
+        raise specmod.SpecError(f"--out {args.out} is a file; give a folder")
+    try:
+        outcome = vamodel.run(spec, args.out.resolve(), args.workers)
+    except (vamodel.ModelError, acfit.FitError) as e:
+        raise RunFailed(str(e)) from e
+    print(vamodel.text(outcome))
+    for path in outcome.cards:
+        print(f"model netlist: {path}")
+    return 0 if outcome.passed else 1

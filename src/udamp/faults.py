@@ -6,13 +6,14 @@ whose change did not apply, or whose own check gave no verdict, fails too."""
 from __future__ import annotations
 
 import re
+import shutil
 import sys
 from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import layout_checks, layout_flow, layout_geometry, report, sim
+from . import layout_checks, layout_flow, layout_geometry, patches, report, sim
 from .spec import REPO, FaultCatch, Spec
 from .tile import capsize, flow as tile_flow, geometry, place
 
@@ -20,10 +21,12 @@ from .tile import capsize, flow as tile_flow, geometry, place
 @dataclass(frozen=True)
 class Fault:
     name: str
-    kind: str            # cell: a netlist edit, judged by ol; layout: the op-amp's GDS; tile: a reference tile
+    kind: str            # cell: a netlist edit, judged by ol; layout: the op-amp's GDS; tile: a reference tile;
+    #                      schematic, lef, model: a patch on a copy of that view's source, judged by its check
     what: str
     edit: tuple[str, str] = ("", "")   # cell faults: a regex on the cell netlist and its replacement
     tile: str = ""       # tile faults: pair or cap, the reference tile drawn with the fault
+    patch: str = ""      # view faults: tests/faults/<patch>.patch, applied to a copy of the view's source
 
 
 # M9 is shrunk by 8 (32 fingers to 4, the same 4 um finger): its current is set by the output sink,
@@ -51,7 +54,16 @@ FAULTS = (
     Fault("ring_open", "tile", "pair tile: a 1 um gap cut in the guard ring", tile="pair"),
     Fault("gate_strap", "tile", "pair tile: one A gate's contact to its bar left out", tile="pair"),
     Fault("cap_swap", "tile", "cap tile: an A unit and a B unit exchanged, off the centroid", tile="cap"),
+    Fault("sch_resized", "schematic", "schematic view: M1 drawn 4.045 um long, just past netgen's 1 %",
+          patch="sch_resized"),
+    Fault("lef_no_label", "lef", "layout: en's pin shape drawn without its label, the LEF written from it",
+          patch="lef_no_label"),
+    Fault("lef_pin_shifted", "lef", "layout: out's pin shape and label one grid step up, the LEF written from it",
+          patch="lef_pin_shifted"),
+    Fault("va_p2_moved", "model", "behavioural model: its non-dominant pole pair at half its frequency",
+          patch="va_p2_moved"),
 )
+
 
 # The tiles the tile faults are planted in: the issue's own examples, the pair as the op-amp's
 # (NMOS in a ptap ring)
@@ -274,6 +286,90 @@ def tile_verdict(spec: Spec, fault: Fault, build: Path) -> Verdict:
     return judge(fault, catch.label, outcomes)
 
 
+# ---------------------------------------------------------------- view faults (patches)
+
+def _step_outcome(label: str, step: layout_flow.Step) -> Outcome:
+    return Outcome(label, None if not step.reported else not step.passed, step.detail.replace(f"{REPO}/", ""))
+
+
+def schematic_outcomes(spec: Spec, catch: FaultCatch, sch: Path, folder: Path, workers: int) -> list[Outcome]:
+    """The schematic copy netlisted by xschem and compared with the cell by netgen; the pins of the
+    symbol beside it held against the spec."""
+    from .views import schematic
+    try:
+        symbol = schematic.judge_symbol_pins(schematic.symbol_pins(sch.with_suffix(".sym")), spec)
+    except schematic.ViewError as e:
+        symbol = layout_flow.Step("symbol", False, str(e), reported=False)
+    return [_step_outcome("netgen", schematic.check(sch, folder / "check")), _step_outcome("symbol", symbol)]
+
+
+def lef_outcomes(spec: Spec, catch: FaultCatch, script: Path, folder: Path, workers: int) -> list[Outcome]:
+    """The GDS drawn by the patched copy of the generator and its own read-back (the gds step), then
+    the LEF written from it and held against the unfaulted GDS's facts (drawn in a folder of their
+    own); FaultNotPlanted when the copy draws no GDS."""
+    from .views import lef
+    reference = folder / "unfaulted"
+    layout_flow.make("gds", reference)
+    variables = {"BUILD": folder / "build", "LAYOUT_PY": script}
+    layout_flow.run_make("gds", folder, variables)
+    if not (folder / "build" / f"{layout_flow.CELL}.gds").is_file():
+        raise FaultNotPlanted("the patched generator drew no GDS")
+    return [_step_outcome("lef", lef.write_and_check(variables, reference / layout_flow.GDS_FACTS, folder)),
+            _step_outcome("gds", layout_flow.judge_gds(folder / "build"))]
+
+
+def model_outcomes(spec: Spec, catch: FaultCatch, va: Path, folder: Path, workers: int) -> list[Outcome]:
+    """The patched copy of the model through udamp model's whole path (compile, extract, run against
+    the cell) in the fault's folder, judged figure by figure."""
+    from .views import acfit, vamodel
+    try:
+        outcome = vamodel.run(spec, folder / "model", workers, va=va)
+    except (vamodel.ModelError, acfit.FitError) as e:
+        return [Outcome(catch.label, None, f"udamp model did not run: {e}")]
+    return model_figure_outcomes(catch, outcome.comparisons)
+
+
+def model_figure_outcomes(catch: FaultCatch, comparisons: list) -> list[Outcome]:
+    """`model NAME` for each figure the fault's catch names: fired when it fails at some point, no
+    verdict when it was measured nowhere; `model` for every other held figure."""
+    from .views.vamodel import FAIL, INFO, NO_VERDICT, PASS, difference
+    outcomes = []
+    for name in catch.names:
+        mine = [c for c in comparisons if c.figure == name]
+        bad = [c for c in mine if c.status == FAIL]
+        fired = True if bad else None if not mine or any(c.status == NO_VERDICT for c in mine) else False
+        detail = ", ".join(f"{c.corner} {c.temp:g} C {difference(c)}" for c in mine) or f"no {name} compared"
+        outcomes.append(Outcome(f"model {name}", fired, f"{name} against the cell: {detail} "
+                                                        f"(tolerance {mine[0].tolerance if mine else '?'})"))
+    rest = [c for c in comparisons if c.figure not in catch.names and c.status not in (PASS, INFO)]
+    outcomes.append(Outcome("model", bool(rest), ", ".join(f"{c.figure} at {c.corner} {c.temp:g} C {difference(c)}"
+                                                           for c in rest) or "every other figure within tolerance"))
+    return outcomes
+
+
+# view fault kind -> (the folders of the repository its patch needs beside the file it changes, the
+# suffix of that file, the checks run on the patched copy)
+VIEW_CHECKS = {"schematic": (("cells",), ".sch", schematic_outcomes),
+               "lef": (("layout",), f"{layout_flow.CELL}.py", lef_outcomes),
+               "model": ((), ".va", model_outcomes)}
+
+
+def view_verdict(spec: Spec, fault: Fault, build: Path, workers: int = 1) -> Verdict:
+    """The fault's patch applied to a fresh copy (tests/faults/<patch>.patch), then every check of
+    its view on the copy."""
+    catch, folder = spec.faults.catch[fault.name], build / "faults" / fault.name
+    tree, suffix, checks = VIEW_CHECKS[fault.kind]
+    shutil.rmtree(folder, ignore_errors=True)
+    try:
+        changed = patches.apply(patches.path_of(fault.patch), folder / "copy", tree=tree)
+        source = next((p for p in changed if p.name.endswith(suffix)), None)
+        if source is None:
+            raise FaultNotPlanted(f"the patch changes no {suffix} file")
+        return judge(fault, catch.label, checks(spec, catch, source, folder, workers))
+    except (patches.PatchError, FaultNotPlanted) as e:
+        return Verdict(fault, catch.label, NOT_PLANTED, str(e))
+
+
 def _progress(v: Verdict) -> Verdict:
     print(f"[faults] {v.fault.name}: {v.status} ({v.reason})", file=sys.stderr, flush=True)
     return v
@@ -283,20 +379,23 @@ def verdicts(spec: Spec, chosen: list[Fault], build: Path, workers: int) -> list
     """Every chosen fault's verdict, in the order asked; a line on stderr as each is known."""
     cells = cell_verdicts(spec, [f for f in chosen if f.kind == "cell"], build, workers)
     out = {v.fault.name: _progress(v) for v in cells}
-    drawn = {"layout": layout_verdict, "tile": tile_verdict}
+    drawn = {"layout": layout_verdict, "tile": tile_verdict, "schematic": view_verdict, "lef": view_verdict}
     # each fault is drawn and checked in a folder (and a temp folder) of its own, so two run at once
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {f.name: pool.submit(drawn[f.kind], spec, f, build) for f in chosen if f.kind in drawn}
         out.update({name: _progress(job.result()) for name, job in jobs.items()})
+    # the model's check runs its own pool of ngspice runs
+    out.update({f.name: _progress(view_verdict(spec, f, build, workers)) for f in chosen if f.kind == "model"})
     return [out[f.name] for f in chosen]
 
 
 def table(verdicts_: list[Verdict]) -> str:
-    head = f"{'fault':<14} {'own check':<19} {'verdict':<26} reason"
+    w = max([14, *(len(v.fault.name) for v in verdicts_)])
+    head = f"{'fault':<{w}} {'own check':<19} {'verdict':<26} reason"
     lines = [head, "-" * len(head)]
     for v in verdicts_:
-        lines.append(f"{v.fault.name:<14} {v.own:<19} {v.status:<26} {v.reason}")
-        lines += [f"{'':<14} {'':<19} {'also fired:':<26} {o}" for o in v.others]
+        lines.append(f"{v.fault.name:<{w}} {v.own:<19} {v.status:<26} {v.reason}")
+        lines += [f"{'':<{w}} {'':<19} {'also fired:':<26} {o}" for o in v.others]
     return "\n".join(lines)
 
 

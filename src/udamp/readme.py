@@ -73,6 +73,13 @@ BLOCKS = {
     "lab1-rz": Excerpt("hand_lab1.txt", r"^Rz = .*\(the lone rppd", r"^netlist: "),
     # udamp faults: each fault, its own check, the verdict and that check's reason
     "faults": Excerpt("zz_faults.txt", r"^fault\s+own check\s"),
+    # the hand-over views: the schematic against the cell by netgen, the drawn bench against ol;
+    # the LEF's macro and pins; the model's parameters and the model against the cell
+    "views-schematic": Excerpt("views_schematic.txt", r"^netgen: Circuits match", drop=r"^xschem \+ netgen: "),
+    "views-drawn-bench": Excerpt("views_schematic.txt", r"^== drawn bench", drop=r"^xschem \+ ngspice "),
+    "views-lef": Excerpt("views_lef.txt", r"^MACRO udamp_ota: SIZE", r"^(== |\s*$)"),
+    "views-model-params": Excerpt("views_model.txt", r"^parameters extracted from the cell"),
+    "views-model": Excerpt("views_model.txt", r"^model against cell, the same benches"),
 }
 
 # What writes each report (the error for a missing one names it).
@@ -81,6 +88,9 @@ WRITERS = {
     "signoff.txt": "tests/test_flow.py (make test)",
     "hand_lab1.txt": "tests/test_hand.py (make test)",
     "zz_faults.txt": "tests/test_flow.py (make test)",
+    "views_schematic.txt": "tests/test_views_schematic.py (make test)",
+    "views_lef.txt": "tests/test_views_lef.py (make test)",
+    "views_model.txt": "tests/test_views_model.py (make test)",
 }
 
 # Text that differs from run to run or machine to machine: an absolute path, a run folder's

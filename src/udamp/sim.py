@@ -65,6 +65,8 @@ class Point:
     # conditions that differ from the spec's at this point, and bench parameters (name, value):
     # a lab design brings its own ibias and cl, a lone-device bench the device's sides
     overrides: tuple[tuple[str, float], ...] = ()
+    # compiled Verilog-A models the DUT instantiates (N lines), loaded after the kit's own
+    osdi: tuple[Path, ...] = ()
 
     @property
     def tag(self) -> str:
@@ -224,11 +226,19 @@ def _run_point(spec: Spec, point: Point, run_root: Path) -> Result:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    # the run's folder is its home, working and scratch folder: ngspice writes nowhere else
-    env = {**kit.tool_env(), "HOME": str(folder), "TMPDIR": str(folder)}
     shutil.copy(kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    if point.osdi:
+        with open(folder / ".spiceinit", "a") as init:
+            init.writelines(f"osdi '{path}'\n" for path in point.osdi)
     shutil.copy(bench_path(point.bench), folder / "bench.cir")
     (folder / "setup.spice").write_text(render_setup(spec, point))
+    return run_in_folder(spec, point, folder)
+
+
+def run_in_folder(spec: Spec, point: Point, folder: Path) -> Result:
+    """ngspice on folder/bench.cir (its setup.spice and .spiceinit beside it), judged as every run
+    is: the folder is the run's home, working and scratch folder."""
+    env = {**kit.tool_env(), "HOME": str(folder), "TMPDIR": str(folder)}
     # no shell; prlimit bounds every file the run writes (a count of bytes, not a time)
     argv = [kit.require_tool("prlimit"), f"--fsize={spec.grading.run_file_bytes}", "--",
             kit.require_tool("ngspice"), "-b", "bench.cir"]

@@ -68,6 +68,19 @@ class OutOfReach:
         return (max if row.sense == "min" else min)(self.attempts, key=lambda a: a.worst)
 
 
+PIN_DIRECTIONS = ("input", "output", "inout")
+PIN_USES = ("analog", "signal", "power", "ground")
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A port as the hand-over views show it: LEF DIRECTION and USE, and what it does."""
+    name: str
+    direction: str    # input | output | inout
+    use: str          # analog | signal | power | ground
+    what: str
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -110,6 +123,25 @@ class Grading:
 
 
 CLAIM_KINDS = ("db", "deg", "rel")
+
+
+@dataclass(frozen=True)
+class Model:
+    """The behavioural model's extraction and its check against the cell (`udamp model`)."""
+    points: tuple[tuple[str, float], ...]        # (corner, temp)
+    benches: tuple[str, ...]                     # run on the model and on the cell at each point
+    fit_band_ugb: tuple[float, float]            # the AC fit's band, in multiples of the cell's UGB
+    slew_iterations: int                         # model runs at most, per point, to set its slew
+    slew_rel: float                              #   stopping within this of the cell's edges
+    tolerance: dict[str, tuple[str, float]]      # figure -> (db | deg | rel, bound): held
+    information: tuple[str, ...]                 # figures compared, never held
+
+    def within(self, figure: str, model: float, cell: float) -> bool:
+        """dB and deg bounds are differences; rel is relative to the cell's figure; NaN fails."""
+        kind, bound = self.tolerance[figure]
+        if math.isnan(model) or math.isnan(cell):
+            return False
+        return abs(model - cell) <= (bound * abs(cell) if kind == "rel" else bound)
 
 
 @dataclass(frozen=True)
@@ -161,7 +193,7 @@ class Lab3:
 # How a planted fault must be caught: `row` (the named spec rows fail), `fall` (each named figure
 # lower than the unfaulted cell's at every point, by more than `by`), `lvs` (a mismatch), `drc` (a
 # violation of each named rule), `geometry` (the named geometric checks of a tile fail).
-FAULT_CHECKS = ("row", "fall", "lvs", "drc", "geometry")
+FAULT_CHECKS = ("row", "fall", "lvs", "drc", "geometry", "netgen", "lef", "model")
 
 
 @dataclass(frozen=True)
@@ -196,6 +228,7 @@ class Layout:
 class Spec:
     cell: str
     ports: tuple[str, ...]
+    pins: dict[str, Pin]              # port -> its view (the order of ports)
     conditions: dict[str, float]
     corners: dict[str, Corner]
     temps: tuple[float, ...]
@@ -218,6 +251,7 @@ class Spec:
     lab3: Lab3
     layout: Layout
     faults: Faults
+    model: Model
 
     def bench_conditions(self) -> dict[str, float]:
         """What every bench's setup gives: the global conditions, each row's own and the lab 3
@@ -295,16 +329,31 @@ def _rubric(lab: str, d: dict) -> Rubric:
 
 def _tolerance(name: str, d: dict) -> tuple[str, float]:
     if not isinstance(d, dict) or len(d) != 1 or next(iter(d)) not in CLAIM_KINDS:
-        raise SpecError(f"claim_tolerance {name}: one of {CLAIM_KINDS} with its bound, not {d!r}")
+        raise SpecError(f"{name}: one of {CLAIM_KINDS} with its bound, not {d!r}")
     kind, bound = next(iter(d.items()))
     return kind, float(bound)
+
+
+def _model(d: dict) -> Model:
+    lo, hi = (float(v) for v in d["fit_band_ugb"])
+    if not 0 < lo < 1 <= hi:
+        raise SpecError(f"model fit_band_ugb: [low, high] with 0 < low < 1 <= high, not {d['fit_band_ugb']!r}")
+    tolerance = {str(n): _tolerance(f"model {n}", t) for n, t in d["tolerance"].items()}
+    both = set(tolerance) & set(d["information"])
+    if both:
+        raise SpecError(f"model: {sorted(both)} are held and information at once")
+    if int(d["slew_iterations"]) < 1 or not 0 < float(d["slew_rel"]) < 1:
+        raise SpecError("model: slew_iterations is 1 or more and slew_rel between 0 and 1")
+    return Model(tuple((str(c), float(t)) for c, t in d["points"]), tuple(str(b) for b in d["benches"]),
+                 (lo, hi), int(d["slew_iterations"]), float(d["slew_rel"]), tolerance,
+                 tuple(str(n) for n in d["information"]))
 
 
 def _grading(d: dict) -> Grading:
     return Grading(int(d["max_bytes"]), int(d["max_devices"]), int(d["max_depth"]), int(d["tran_points"]),
                    int(d["run_file_bytes"]),
                    {lab: _rubric(lab, r) for lab, r in d["labs"].items()},
-                   {n: _tolerance(n, t) for n, t in d["claim_tolerance"].items()},
+                   {n: _tolerance(f"claim_tolerance {n}", t) for n, t in d["claim_tolerance"].items()},
                    _range("ibias_range_a", d["ibias_range_a"]), float(d["follower_window_v"]))
 
 
@@ -357,6 +406,21 @@ def _check_names(spec: Spec, path: Path) -> None:
         if clash:
             raise SpecError(f"spec file {path}: {owner} condition {clash} is already a condition")
         seen |= set(names)
+
+
+def _pins(d: dict, ports: tuple[str, ...]) -> dict[str, Pin]:
+    """Every port once (kept in the order of ports), each with a known direction and use."""
+    if not isinstance(d, dict) or sorted(d) != sorted(ports):
+        raise SpecError(f"pins: one entry per port of {list(ports)}, not {list(d or {})}")
+    out = {}
+    for name, p in ((n, d[n]) for n in ports):
+        if not isinstance(p, dict) or set(p) != {"direction", "use", "what"}:
+            raise SpecError(f"pin {name}: direction, use and what, not {p!r}")
+        if p["direction"] not in PIN_DIRECTIONS or p["use"] not in PIN_USES:
+            raise SpecError(f"pin {name}: direction one of {PIN_DIRECTIONS} and use one of {PIN_USES}, "
+                            f"not {p['direction']!r} and {p['use']!r}")
+        out[name] = Pin(name, str(p["direction"]), str(p["use"]), _text(p, "what"))
+    return out
 
 
 def _layout(d: dict) -> Layout:
@@ -458,7 +522,7 @@ def _fault_catch(name: str, d: dict, rows: dict[str, Row]) -> FaultCatch:
     catch = FaultCatch(str(d["check"]), tuple(str(n) for n in d.get("names", ())), float(d.get("by", 0.0)))
     if catch.check not in FAULT_CHECKS:
         raise SpecError(f"fault {name}: check {catch.check!r} is none of {', '.join(FAULT_CHECKS)}")
-    needs_names = catch.check in ("row", "fall", "drc", "geometry")
+    needs_names = catch.check in ("row", "fall", "drc", "geometry", "model")
     if needs_names != bool(catch.names):
         raise SpecError(f"fault {name}: a {catch.check} check {'names' if needs_names else 'takes no'} names")
     if catch.check in ("row", "fall") and not set(catch.names) <= set(rows):
@@ -468,8 +532,13 @@ def _fault_catch(name: str, d: dict, rows: dict[str, Row]) -> FaultCatch:
     return catch
 
 
-def _faults(d: dict, rows: dict[str, Row]) -> Faults:
-    return Faults(float(d["temp"]), {n: _fault_catch(n, c, rows) for n, c in d["catch"].items()})
+def _faults(d: dict, rows: dict[str, Row], model: Model) -> Faults:
+    faults = Faults(float(d["temp"]), {n: _fault_catch(n, c, rows) for n, c in d["catch"].items()})
+    for name, catch in faults.catch.items():
+        if catch.check == "model" and not set(catch.names) <= set(model.tolerance):
+            raise SpecError(f"fault {name}: {sorted(set(catch.names) - set(model.tolerance))} are no figures the "
+                            "model's check holds (model.tolerance)")
+    return faults
 
 
 def _check_corners(spec: Spec, path: Path) -> None:
@@ -494,6 +563,7 @@ def load(path: Path = SPEC_PATH) -> Spec:
         spec = Spec(
             cell=d["cell"],
             ports=tuple(d["ports"]),
+            pins=_pins(d["pins"], tuple(d["ports"])),
             conditions={k: float(v) for k, v in d["conditions"].items()},
             corners={n: Corner(n, c["mos"], c["res"], c["cap"]) for n, c in d["corners"].items()},
             temps=tuple(float(t) for t in d["temps"]),
@@ -515,14 +585,15 @@ def load(path: Path = SPEC_PATH) -> Spec:
             tiles=Tiles(**{k: float(v) for k, v in d["tiles"].items()}),
             lab3=_lab3(d["lab3"], rows),
             layout=_layout(d["layout"]),
-            faults=_faults(d["faults"], rows),
+            faults=_faults(d["faults"], rows, _model(d["model"])),
+            model=_model(d["model"]),
         )
     except (KeyError, TypeError) as e:
         raise SpecError(f"spec file {path}: missing or malformed entry {e}") from e
     bad = [n for n in spec.post_rows if n not in rows]
     if bad:
         raise SpecError(f"spec file {path}: postlayout names unknown rows {bad}")
-    for corner, _ in spec.post_points:
+    for corner, _ in (*spec.post_points, *spec.model.points):
         spec.corner(corner)
     _check_names(spec, path)
     _check_corners(spec, path)

@@ -8,12 +8,12 @@ layout, DRC, LVS, extraction and post-layout simulation. Each step is a gate in 
 ## Set-up on a fresh machine (Debian 13, the `chip` machine kind, root)
 
 ```
-make main     # install, lab 1's hand analysis, the lab 3 suite at typical, grade a lab 2 hand-in, sign off its layout
+make main     # install, lab 1's hand analysis, the lab 3 suite at typical, grade a lab 2 hand-in, sign off its layout, LEF and model
 make test     # install, run every test (benches over corners, MC, sign-off, faults), print the unmet list last
 ```
 
 Both call `scripts/setup.sh` first: `apt-get update`, the Debian packages used (make, python3-venv,
-util-linux for `prlimit`;
+util-linux for `prlimit`, patch for the planted faults;
 Debian's ngspice/klayout/magic/netgen only where the image lacks its own), then a `.venv` with
 this package (PyYAML, sympy, numpy, matplotlib, all from PyPI) and pytest. The IHP kit must be in
 `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
@@ -29,13 +29,16 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 | `udamp unmet [--run build/ci]` (`make unmet`) | the one list of figures missed and parts not built, computed from a run's figure records and pytest's junit XML (below); exits 1 when a binding row misses after the first release |
 | `make release VERSION=x` (`udamp release x`) | records the release in the spec's `release:` line; refused (exit 1, the list printed, nothing written) while the list of the last `make test` holds anything but rows declared out of reach |
 | `make signoff [POINTS=ci\|all]` (`udamp signoff [--points ci\|all] [--workers N]`) | GDS (read back by `signoff/gds_facts.py`: one top cell named as the cell, a boundary, every port's label on a pin shape of its metal; the size from the file), DRC (kit deck, density excluded), LVS (kit deck), the geometric check of the GDS (the input pair's ABBA order, its dummies, its own closed ptap ring, A's and B's centroids; the mirror's centroids), Magic R+C extraction (judged on the netlist: the cell's subckt and ports in order, as many devices per model as LVS extracted, counted per finger, some parasitic R, a total C per um2 of boundary within the spec's `layout` bounds), the drain C of M1 against M2 (the pair tile extracted alone, C only; the spec's tile imbalance limit), then the open-loop bench (ol) and the loop probe (tian) on the cell and on the extracted netlist at the points (ci: the spec's post-layout points, typ 27 C, slow 125 C, fast -40 C; all: 5 corners, 3 temperatures, 3 supplies), every post-layout row held by both methods; tables of steps, of the worst figures with their margins and the spec's aims, of every figure before and after extraction with its shift, and of the worst shift; the records in `build/signoff/figures.json` |
-| `udamp faults [--only a,b]` | plants each fault and runs every check that applies to it (a netlist fault: every binding row of `ol` at every corner, 27 C, beside the unfaulted cell; a layout fault: DRC, LVS and the op-amp's geometric check; a tile fault: DRC, LVS and the geometric check); prints each fault, its own check (the spec's `faults.catch`), the verdict and that check's reason, and any other check that fired; exits 1 unless every fault is caught by its own check (one caught only by another is "caught by the wrong check") |
+| `udamp faults [--only a,b]` | plants each fault and runs every check that applies to it (a netlist fault: every binding row of `ol` at every corner, 27 C, beside the unfaulted cell; a layout fault: DRC, LVS and the op-amp's geometric check; a tile fault: DRC, LVS and the geometric check; a view fault, a patch under `tests/faults/` applied to a copy of the view's source: the schematic's netgen compare and its symbol's pins, the LEF check and the GDS read-back, or `udamp model`'s whole check); prints each fault, its own check (the spec's `faults.catch`), the verdict and that check's reason, and any other check that fired; exits 1 unless every fault is caught by its own check (one caught only by another is "caught by the wrong check") |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
 | `udamp grade lab2 [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N] -- FILE...` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points, and why a row has no figure) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file udamp does not read whole: over the size bound, a link, a FIFO), `--csv` a gradebook line each; an output path that is a hand-in, its `.yaml`, another output or a file udamp did not write is refused before anything runs; exits 0 when every file was graded or rejected with a reason, 1 when udamp itself failed on a hand-in (that one is marked `failed` with the reason, every other is graded), 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes). Put `--` before the files: a shell glob can hand over a file named like an option (`--csv=alice.spice`), which udamp refuses without it |
 | `udamp tile pair [--pattern ABBA\|ABAB] [--fingers 4] [--dummies] [--guard ptap\|ntap] [--device sg13_lv_nmos\|sg13_lv_pmos] [--w 2u] [--l 1u] [--name N] [--out build/tiles]` | a matched pair tile: one placement drives the GDS (`make tile-gds`, `layout/tile_pair.py`) and the SPICE (`udamp.tile.netlist`); then DRC, LVS, the geometric check of the GDS and Magic's C extraction (drain C of A against B), side by side; prints both paths, size and device count, and a table of steps; exits 1 when a gate fails, 2 on a request that cannot work (nothing written) |
 | `udamp tile cap [--unit 20f] [--count 8] [--centroid] [--ratio 1:1] [--dummies] [--name N] [--out build/tiles]` | a 2-D common-centroid array of unit cap_cmim in two groups: the unit sized from the kit's area and perimeter figures and simulated (two methods), then DRC, LVS and the geometric check |
 | `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
 | `make readme [CI_RUN=build/ci]` (`python -m udamp.readme --run F [--check]`) | rewrites each figures block of this README (between two HTML comment markers, invisible on the rendered page) with a verbatim excerpt of a CI report (`src/udamp/readme.py` names the blocks and their reports); every figure measured on the design sits in such a block; the text around them holds design values, limits, conditions and kit parameters only. `tests/test_zz_readme.py` fails, printing the diff, while the committed README differs from the one the run's reports give |
+
+| `udamp model [--out build/model] [--workers N]` (`make model`) | the behavioural model (`cells/udamp_ota.va`, below): compiled by OpenVAF, its parameters extracted from the cell at the spec's model points (typ 27 C, slow 125 C, fast -40 C), then ol, slew, enable, pd and thd run on the model and on the cell at each point; prints the parameters, the fitted transfer function against the compiled model, every figure of both with its difference, tolerance and verdict (power-down current and THD as information), the benchmark (runs per second of each) and a verdict line; writes the .osdi, one netlist per point (`subckt udamp_ota` around the model with that point's parameters) and `model.json` into `--out`; exits 1 when a held figure is outside its tolerance or unmeasured, 2 on bad input |
+| `make lef` / `make lef-check` | `build/udamp_ota.lef` written from the GDS (`signoff/lef_write.py`), read back by KLayout (`signoff/lef_facts.py`) and held against the GDS (`udamp.views.lef`); `cells/udamp_ota.lef` is the committed copy |
 
 `sheet` comes with a later issue.
 
@@ -45,14 +48,20 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 spec/udamp_ota.yaml    the only source of limits, conditions and corner pairs (out-of-reach rows, the release)
 spec/deliverables.yaml the brief's parts, each with the tests that prove it and its CI report
 cells/udamp_ota.spice  the op-amp, kit devices only
+cells/udamp_ota.sch    its xschem views (the kit's device symbols; .sch written by scripts/make_schematic.py)
+cells/udamp_ota.sym
+cells/udamp_ota.lef    its LEF view, as `make lef` writes it from the GDS (CI holds the two equal)
+cells/udamp_ota.va     its behavioural model (Verilog-A, compiled by OpenVAF; parameters from `udamp model`)
 designs/*.yaml         lab designs: the manual's Table 5 parameters (a lab 2 hand-in has this form)
 char/sg13_lv_mos.csv   long-channel parameters per type, L and current density (made by `make char`)
 benches/*.cir          ngspice decks; each includes the per-run setup.spice and prints FIGURE lines
+benches/ol_xschem.sch  the open-loop bench drawn in xschem around the op-amp's symbol
 layout/udamp_ota.py    KLayout generator (kit PCells) drawing from the floorplan description (udamp.floorplan)
 layout/tile_*.py       tile generators (pair, cap) drawing from a tile description; canvas.py: shared helpers
 signoff/*.mk, *.tcl    make fragments for DRC, LVS, extraction (tile.mk: a tile's); Magic Tcl;
                        tile_geometry.py: a tile's facts read back from its GDS; cell_geometry.py:
-                       the op-amp's (channels, their nets, the closed tap rings)
+                       the op-amp's (channels, their nets, the closed tap rings); lef_write.py,
+                       lef_facts.py: the LEF written from the GDS and read back (lef.mk)
 src/udamp/             cli (parse, dispatch), commands, spec, sim (points, run folders, one ngspice each),
                        progress (the bar), report, floorplan (the op-amp's description), layout_flow,
                        layout_geometry (the op-amp's geometric check), signoff, faults,
@@ -66,11 +75,15 @@ src/udamp/             cli (parse, dispatch), commands, spec, sim (points, run f
                        handin: its .yaml; lab2: plan and points; batch: run folders, resume,
                        parallel; table: text, JSON, CSV),
                        tile/ (place: the description; netlist; capsize, capsim: the unit cap;
-                       geometry: the check's judge; parasitics: drain C; flow: the sign-off steps)
+                       geometry: the check's judge; parasitics: drain C; flow: the sign-off steps),
+                       views/ (schematic: xschem and netgen, the symbol, the drawn bench; lef: the
+                       LEF's judge; acfit: the model's poles and zero; vamodel: udamp model),
+                       patches (a planted fault applied to a copy)
 scripts/               setup.sh; make_cases.py (the lab 2 cases and the near misses, from the cell);
                        make_schematic.py (cells/udamp_ota.sch from the cell); bench_grade.py (grading
                        benchmark); bench_suite.py (lab 3 suite benchmark)
-tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs
+tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs;
+                       tests/faults/ the view faults as patches (each says first that it is a test bug)
 runs/ build/           ignored: run folders, GDS, reports, extraction output
 ```
 
@@ -779,6 +792,226 @@ largest drain imbalance, inside `tiles.drain_cap_imbalance` (`build/ci/tiles.txt
 
 ![cap tile](docs/tile_cap.png)
 
+## Hand-over views (issue 20)
+
+A course that hands `udamp_ota` to a system-level lab gets four views beside the cell, each held
+to the cell by a check CI runs, and each with a planted fault (a patch under `tests/faults/`,
+applied to a copy by `udamp faults`) that its check must catch. The figures below are from CI's
+reports (`build/ci/views_*.txt`), written into this page by `make readme`.
+
+### Symbol and schematic (`cells/udamp_ota.sym`, `cells/udamp_ota.sch`)
+
+The schematic is drawn with the kit's own device symbols (`sg13g2_pr`), nets by label, written
+from the cell by `scripts/make_schematic.py`. The symbol's pins are the spec's ports in order, with
+the spec's directions (`pins:` in `spec/udamp_ota.yaml`: in, out, inout). `udamp.views.schematic`
+netlists the schematic with `xschem -n -s -q -x` and the kit's xschemrc, and compares it with
+`cells/udamp_ota.spice` by netgen with the kit's setup file (`ihp-sg13g2_setup.tcl`). The verdict
+is netgen's "Final result" line: netgen exits 0 either way.
+- What that setup compares: MOS W and L, rppd W and L, and the MIM cap's area, each to 1 % of the
+  two values' mean. It deletes `ng` and rppd's `b`, and compares cap_cmim only by area, so the check
+  also holds those by device name.
+- Parallel devices merge (the dummies XMd1 and XMd2 become one), so a dummy removed shows as a W
+  error.
+- netgen matches ports by name, not by their order on the `.subckt` line: the check holds the
+  order against the spec on its own.
+- Planted fault `sch_resized`: M1 drawn 4.045 um long against the cell's 4 um (1.12 %, just past the
+  setup's 1 %; 4.04 um still matches, and a test holds both sides).
+
+<!-- figures: views-schematic -->
+```
+netgen: Circuits match uniquely. 22 against 22 devices, 19 against 19 nets after parallel merging (cap_cmim 1/1, rppd 2/2, sg13_lv_nmos 15->14/15->14, sg13_lv_pmos 5/5)
+rppd (2)                                   |rppd (2)
+sg13_lv_nmos (15->14)                      |sg13_lv_nmos (15->14)
+sg13_lv_pmos (5)                           |sg13_lv_pmos (5)
+cap_cmim (1)                               |cap_cmim (1)
+Number of devices: 22                      |Number of devices: 22
+Number of nets: 19                         |Number of nets: 19
+Final result: Circuits match uniquely.
+```
+<!-- /figures -->
+
+`benches/ol_xschem.sch` is the open-loop bench (`benches/ol.cir`: its sources, loop, load and
+control block) drawn in xschem around the symbol. xschem netlists the schematic beneath the symbol
+into the deck; the run's setup carries the corner, conditions and no DUT, so the cell simulated is
+the schematic's. At typ 27 C it gives ol's figures to ngspice's printed digits:
+
+<!-- figures: views-drawn-bench -->
+```
+== drawn bench benches/ol_xschem.sch against ol on cells/udamp_ota.spice, typ 27 C
+gain_db    drawn 71.7844  ol 71.7844
+ugb_hz     drawn 1.93111e+07  ol 1.93111e+07
+pm_deg     drawn 84.2239  ol 84.2239
+```
+<!-- /figures -->
+
+### LEF (`make lef`, `cells/udamp_ota.lef`)
+
+`signoff/lef_write.py` (KLayout Python) writes LEF 5.8 from the GDS:
+- MACRO CLASS BLOCK with SIZE from the prBoundary, and ORIGIN putting the boundary's lower left at
+  0 0 (the shapes keep their GDS coordinates).
+- One PIN per port, on the top cell's pin shape its label sits on (Metal4, the net's trunk), with
+  DIRECTION and USE from the spec's `pins:` (vdd POWER, vss GROUND, en SIGNAL, the rest ANALOG).
+- OBS: each inner metal's bounding box, and on Metal4 the other nets' trunks.
+
+Magic's `lef write` drops a PIN without a message when a port's label is not on a pin shape, so this
+writer refuses such a GDS instead (exit 2, naming the port). `make lef-check` reads the LEF back
+with KLayout's own LEF reader (`signoff/lef_facts.py`; DIRECTION and USE from the text, any other
+statement inside a PIN refused) and holds it against the GDS's own read-back:
+- SIZE equals the boundary's to half a grid step;
+- each port has exactly one PIN, on the layer and at the rectangle of its GDS pin shape;
+- no PIN is missing and none is extra;
+- a LEF with no PIN at all fails with its own message naming Magic's failure.
+
+CI writes the LEF again and fails while it differs from the committed `cells/udamp_ota.lef` (run
+`make lef` and copy it).
+
+Planted faults:
+- `lef_no_label`: en's label left out in a copy of the generator. The writer refuses; the GDS
+  read-back fails too.
+- `lef_pin_shifted`: out's pin shape and label moved one grid step (5 nm) up. The LEF written from
+  that GDS fails against the unfaulted GDS, naming the pin.
+
+<!-- figures: views-lef -->
+```
+MACRO udamp_ota: SIZE 144.220 BY 39.360, ORIGIN 0.500 0.100; OBS RECTs on Metal1 (1), Metal2 (1), Metal3 (1), Metal4 (14), Metal5 (1), TopMetal1 (1)
+  PIN in_pos  INPUT  ANALOG Metal4 22.750 14.420 24.750 14.800
+  PIN in_neg  INPUT  ANALOG Metal4 14.190 13.720 16.190 14.100
+  PIN out     OUTPUT ANALOG Metal4 1.460 17.220 113.720 17.600
+  PIN ibias   INPUT  ANALOG Metal4 5.460 11.620 87.930 12.000
+  PIN en      INPUT  SIGNAL Metal4 3.260 8.820 57.830 9.200
+  PIN vdd     INOUT  POWER  Metal4 0.200 18.620 59.715 19.000
+  PIN vss     INOUT  GROUND Metal4 0.800 6.020 79.880 6.400
+lef: PASS: MACRO udamp_ota SIZE 144.220 BY 39.360 um as the boundary; 7 PINs on their GDS pin shapes, direction and use as the spec (in_pos Metal4, in_neg Metal4, out Metal4, ibias Metal4, en Metal4, vdd Metal4, vss Metal4)
+```
+<!-- /figures -->
+
+### Behavioural model (`cells/udamp_ota.va`, `udamp model`)
+
+A Verilog-A model with the cell's seven ports:
+- **DC gain and poles:** a saturating transconductance into a dominant node gives the DC gain a0 and
+  the dominant pole fp1.
+- **Non-dominant poles and zero:** a second-order section at f2 with quality q2, and the zero fz
+  (left half plane).
+- **Output swing:** a clamp that halves the gain at the output's 6 dB edges and falls on from
+  there as fast as the follower's 1 % edges say.
+- **Slew and offset:** the two slew rates; the input offset.
+- **Supply and power-down:** the supply current from vdd; the ibias pin as a conductance drawing its
+  current at the cell's pin voltage. With en low, the power-down current, the pin opened, and the
+  output floating to the cell's power-down level.
+
+One real second pole cannot follow this cell. Its UGB sits above a0 x fp1 (the nulling zero lifts
+the gain below the crossover) while its PM is under 90 deg. With p2 above the zero the gain is
+lifted and the phase too; with p2 below it both fall. The two non-dominant poles (the output pole,
+and Rz with the capacitance on x) lie close together and peak near 50 MHz, so the model takes them
+as one pole pair.
+
+`udamp model` extracts every parameter from the cell's own benches at typ 27 C, slow 125 C and
+fast -40 C (`model:` in the spec); none is typed in:
+- **ol:** a0 and fp1 (the -3 dB point); the pole pair and zero fitted to its open-loop sweep (least
+  squares on the complex log, from 1/30 to 1.5 times the UGB); the offset; the supply current; the
+  ibias pin's voltage.
+- **slew:** the edges.
+- **pd:** the power-down current, and the level out floats to.
+- **range:** the 6 dB and 1 % edges.
+
+The model's input stage saturates more softly than the cell's, whose tail node adds current early
+in an edge. Its slew currents are therefore set on the model itself: it runs the slew bench until
+its 20-80 % edges equal the cell's (at most `slew_iterations` runs, within `slew_rel`). So the slew
+rows show how well that setting converged, not a prediction. The enable time is the model's own
+large-signal prediction: a slew from the power-down level, then the settling.
+
+The check runs ol, slew, enable, pd and thd on the compiled model and on the cell at each point. It
+holds gain within 1 dB, UGB within 10 %, PM within 5 deg, each slew edge within 15 %, supply
+current within 5 % and enable time within 30 %. The power-down current (a parameter taken from the
+cell) and THD are information. The model's only curvature is its input stage's, so its THD is far
+below the cell's; the second stage's curvature is not modelled.
+
+A test also runs the compiled model's UGB and PM against the arithmetic of its own fitted H(s)
+(within 1 % and 0.5 deg): that holds the Verilog-A to its parameters. Planted fault `va_p2_moved`:
+the pole pair at half its frequency (w2 = pi f2) must fail the PM check.
+
+The model's small-signal figures are those of the extraction's load and bias (CL 3 pF, Ibias
+10 uA, 1.2 V). Its poles do not move with CL or Ibias, and the input common-mode range is not
+modelled.
+
+<!-- figures: views-model-params -->
+```
+parameters extracted from the cell (udamp model):
+parameter             typ 27 C    slow 125 C    fast -40 C
+----------------------------------------------------------
+a0                      3883.5        3108.7        4384.4
+fp1_hz                  3966.4        3407.7        4865.4
+f2_hz               4.0556e+07    3.3281e+07    4.9918e+07
+q2                      1.2161        1.3466        1.2412
+fz_hz                4.921e+07    4.2879e+07    7.5455e+07
+vos_v               1.9551e-05     0.0001253   -4.5251e-05
+sr_rise_v_per_s     1.4047e+07    1.5509e+07    1.4554e+07
+sr_fall_v_per_s     1.0903e+07    1.1449e+07    1.1295e+07
+vout_lo_v              0.19195       0.24974       0.15645
+vout_hi_v              0.92027       0.92032       0.91515
+clamp_lo_v            0.045519      0.063672      0.031387
+clamp_hi_v            0.018433        0.0118      0.028807
+i_vdd_a             8.7494e-05    9.0036e-05    8.5988e-05
+i_pin_a                  1e-05         1e-05         1e-05
+v_pin_v                0.40249       0.40295       0.38429
+i_pd_a              4.9477e-10    2.8635e-09    3.4314e-10
+v_out_pd_v              1.1657        1.1944       0.89691
+fit residual           0.00649       0.00416         0.015
+slew runs                    3             5             2
+```
+<!-- /figures -->
+
+<!-- figures: views-model -->
+```
+model against cell, the same benches at each point:
+figure             point                cell        model  difference tolerance  verdict
+----------------------------------------------------------------------------------------
+gain_db            typ 27 C         71.78 dB     71.78 dB    -0.00 dB      1 dB  pass
+ugb_hz             typ 27 C        19.31 MHz    18.96 MHz      -1.8 %      10 %  pass
+pm_deg             typ 27 C        84.22 deg    84.86 deg   +0.64 deg     5 deg  pass
+slew_rise_v_per_s  typ 27 C       12.91 MV/s   12.91 MV/s      +0.0 %      15 %  pass
+slew_fall_v_per_s  typ 27 C       10.45 MV/s   10.45 MV/s      -0.0 %      15 %  pass
+supply_current_a   typ 27 C         97.49 uA     97.49 uA      +0.0 %       5 %  pass
+enable_time_s      typ 27 C         109.7 ns     102.5 ns      -6.6 %      30 %  pass
+pd_current_a       typ 27 C         494.8 pA     498.5 pA      +0.8 %         -  information
+thd_pct            typ 27 C        0.08323 %   0.006369 %     -92.3 %         -  information
+gain_db            slow 125 C       69.85 dB     69.82 dB    -0.04 dB      1 dB  pass
+ugb_hz             slow 125 C       12.2 MHz    12.12 MHz      -0.6 %      10 %  pass
+pm_deg             slow 125 C      88.57 deg    88.46 deg   -0.11 deg     5 deg  pass
+slew_rise_v_per_s  slow 125 C     10.82 MV/s   10.82 MV/s      -0.0 %      15 %  pass
+slew_fall_v_per_s  slow 125 C     9.226 MV/s   9.226 MV/s      -0.0 %      15 %  pass
+supply_current_a   slow 125 C         100 uA       100 uA      +0.0 %       5 %  pass
+enable_time_s      slow 125 C       132.7 ns     134.4 ns      +1.3 %      30 %  pass
+pd_current_a       slow 125 C       2.863 nA     2.867 nA      +0.1 %         -  information
+thd_pct            slow 125 C       0.1654 %   0.008137 %     -95.1 %         -  information
+gain_db            fast -40 C       72.84 dB     72.84 dB    -0.00 dB      1 dB  pass
+ugb_hz             fast -40 C      28.45 MHz     27.5 MHz      -3.3 %      10 %  pass
+pm_deg             fast -40 C      75.09 deg    77.47 deg   +2.38 deg     5 deg  pass
+slew_rise_v_per_s  fast -40 C     14.38 MV/s   14.37 MV/s      -0.1 %      15 %  pass
+slew_fall_v_per_s  fast -40 C      11.3 MV/s    11.3 MV/s      +0.0 %      15 %  pass
+supply_current_a   fast -40 C       95.99 uA     95.99 uA      +0.0 %       5 %  pass
+enable_time_s      fast -40 C       66.06 ns     64.44 ns      -2.5 %      30 %  pass
+pd_current_a       fast -40 C       343.1 pA     346.6 pA      +1.0 %         -  information
+thd_pct            fast -40 C      0.05149 %   0.004345 %     -91.6 %         -  information
+```
+<!-- /figures -->
+
+CI's `views_model.txt` also holds the benchmark: each bench's ngspice wall time on the model
+against the cell, in runs per second (a report, not a gate). Most of a model run is ngspice loading
+the kit's OSDI models, so the short benches (ol, pd) gain little, and the transients (enable, thd)
+run an order of magnitude faster.
+
+To use the model in a deck:
+1. Add `osdi '<path>/udamp_ota.osdi'` to the `.spiceinit` beside it.
+2. Include one of the per-point netlists `udamp model` writes (`udamp_ota_va_typ_27.spice`, ...).
+   Each defines `subckt udamp_ota` with the same ports around the compiled model.
+
+OpenVAF (OpenVAF-reloaded here) compiles the model as written. The model uses `ddt`, `limexp` and
+`tanh`. The same compiler refuses `slew()` and `last_crossing()` ("currently not supported", tried
+here), and the model needs neither: its slew limit is a saturating current into a node with
+capacitance. On `laplace_nd` it crashed (exit 101, "OpenVAF encountered a problem and has crashed"):
+the model keeps its poles in internal nodes with `ddt` instead.
+
 ## The specification and the unmet list
 
 `spec/udamp_ota.yaml` holds the brief's table exactly: every limit, its comparison (THD is "< 1 %",
@@ -941,33 +1174,39 @@ gain and UGB rows fail outright (`src/udamp/faults.py` says why).
 
 <!-- figures: faults -->
 ```
-fault          own check           verdict                    reason
---------------------------------------------------------------------
-rz_short       row pm_deg          caught                     fails: pm_deg 51.24 deg at fast 27 C (limit >= 60 deg)
-m9_shrunk      fall ugb_hz+pm_deg  caught                     ugb_hz -25.2 .. -18.6 %, pm_deg -10.4 .. -9.3 % against the unfaulted cell (each below -5 % at all 5 points)
-cc_open        lvs                 caught                     Netlists don't match (build/faults/cc_open/lvs/run/udamp_ota.log)
-pair_spacing   drc Act.b           caught                     Act.b x3
-                                   also fired:                geometry: centroid: x centroid of A 27.47375 um, of B 27.5725 um, difference 0.09875 um (limit 0.005 um)
-short          lvs                 caught                     Netlists don't match (build/faults/short/lvs/run/udamp_ota.log)
-                                   also fired:                geometry: mirror: gate net (unlabelled): A (diode) 6 gates, B 6, x centroid of A 52.72 um, of B 52.72 um, difference 0 um (limit 0.005 um); gate net out: A (diode) 32 gates, B 0: no mirror side
-pair_aabb      geometry order      caught                     row left to right DAABBAABBD, expected DABBAABBAD (M1 ng=4)
-                                   also fired:                geometry: centroid: x centroid of A 22.94 um, of B 32.6 um, difference 9.66 um (limit 0.005 um)
-pair_no_dummy  geometry dummies    caught                     left end D, right end A (a dummy D, gate on vss, at each end)
-                                   also fired:                geometry: order: row left to right DABBAABBA, expected DABBAABBAD (M1 ng=4)
-pair_ring_open geometry ring       caught                     the innermost closed ptap ring around the pair (box 0, 0, 129.38, 25.02 um): it also holds 127 gate(s) off the pair's row, e.g. NMOS gate at (2.4, 9.92) um on net ibias: it is not the pair's own ring
-                                   also fired:                drc: pSD.c1 x2
-spacing        drc Act.b           caught                     Act.b x3
-                                   also fired:                geometry: centroid: x centroid of A 9.45375 um, of B 9.5525 um, difference 0.09875 um (limit 0.005 um)
-aabb           geometry order      caught                     gates left to right DAABBAABBD, asked DABBAABBAD
-                                   also fired:                geometry: centroid: x centroid of A 7.92 um, of B 11.58 um, difference 3.66 um (limit 0.005 um)
-no_dummy       geometry dummies    caught                     left end D, right end A (a dummy D asked at each end)
-                                   also fired:                lvs: Netlists don't match (build/faults/no_dummy/lvs/run/fault_pair.log)
-                                   also fired:                geometry: order: gates left to right DABBAABBA, asked DABBAABBAD
-ring_open      geometry ring       caught                     the Activ ring is open (no hole); the Metal1 over the Activ ring is open (ring box -1.36, -2.51, 20.86, 4.51 um)
-                                   also fired:                drc: Cnt.g2 x1, pSD.c1 x2
-gate_strap     lvs                 caught                     Netlists don't match (build/faults/gate_strap/lvs/run/fault_pair.log)
-                                   also fired:                geometry: order: gates left to right DABBA-BBAD, asked DABBAABBAD; gate 6 of 10 (x = 10.44 um) floats (its poly reaches no labelled net); centroid: x centroid of A 9.52 um, of B 9.75 um, difference 0.23 um (limit 0.005 um); counts: A 3 gates, B 4 (asked 4 each); all 10 gates w 2 x l 1 um as asked
-cap_swap       geometry centroid   caught                     A at (32.22, 9.9) um, B at (22.08, 9.9) um, difference x 10.14 um, y 0 um (limit 0.005 um on each axis)
-                                   also fired:                geometry: order: rows bottom to top DDDDDD DABBAD DBBAAD DDDDDD, asked DDDDDD DAABBD DBBAAD DDDDDD ('.' empty, '*' two units in a cell, '?' no group)
+fault           own check           verdict                    reason
+---------------------------------------------------------------------
+rz_short        row pm_deg          caught                     fails: pm_deg 51.24 deg at fast 27 C (limit >= 60 deg)
+m9_shrunk       fall ugb_hz+pm_deg  caught                     ugb_hz -25.2 .. -18.6 %, pm_deg -10.4 .. -9.3 % against the unfaulted cell (each below -5 % at all 5 points)
+cc_open         lvs                 caught                     Netlists don't match (build/faults/cc_open/lvs/run/udamp_ota.log)
+pair_spacing    drc Act.b           caught                     Act.b x3
+                                    also fired:                geometry: centroid: x centroid of A 27.47375 um, of B 27.5725 um, difference 0.09875 um (limit 0.005 um)
+short           lvs                 caught                     Netlists don't match (build/faults/short/lvs/run/udamp_ota.log)
+                                    also fired:                geometry: mirror: gate net (unlabelled): A (diode) 6 gates, B 6, x centroid of A 52.72 um, of B 52.72 um, difference 0 um (limit 0.005 um); gate net out: A (diode) 32 gates, B 0: no mirror side
+pair_aabb       geometry order      caught                     row left to right DAABBAABBD, expected DABBAABBAD (M1 ng=4)
+                                    also fired:                geometry: centroid: x centroid of A 22.94 um, of B 32.6 um, difference 9.66 um (limit 0.005 um)
+pair_no_dummy   geometry dummies    caught                     left end D, right end A (a dummy D, gate on vss, at each end)
+                                    also fired:                geometry: order: row left to right DABBAABBA, expected DABBAABBAD (M1 ng=4)
+pair_ring_open  geometry ring       caught                     the innermost closed ptap ring around the pair (box 0, 0, 129.38, 25.02 um): it also holds 127 gate(s) off the pair's row, e.g. NMOS gate at (2.4, 9.92) um on net ibias: it is not the pair's own ring
+                                    also fired:                drc: pSD.c1 x2
+spacing         drc Act.b           caught                     Act.b x3
+                                    also fired:                geometry: centroid: x centroid of A 9.45375 um, of B 9.5525 um, difference 0.09875 um (limit 0.005 um)
+aabb            geometry order      caught                     gates left to right DAABBAABBD, asked DABBAABBAD
+                                    also fired:                geometry: centroid: x centroid of A 7.92 um, of B 11.58 um, difference 3.66 um (limit 0.005 um)
+no_dummy        geometry dummies    caught                     left end D, right end A (a dummy D asked at each end)
+                                    also fired:                lvs: Netlists don't match (build/faults/no_dummy/lvs/run/fault_pair.log)
+                                    also fired:                geometry: order: gates left to right DABBAABBA, asked DABBAABBAD
+ring_open       geometry ring       caught                     the Activ ring is open (no hole); the Metal1 over the Activ ring is open (ring box -1.36, -2.51, 20.86, 4.51 um)
+                                    also fired:                drc: Cnt.g2 x1, pSD.c1 x2
+gate_strap      lvs                 caught                     Netlists don't match (build/faults/gate_strap/lvs/run/fault_pair.log)
+                                    also fired:                geometry: order: gates left to right DABBA-BBAD, asked DABBAABBAD; gate 6 of 10 (x = 10.44 um) floats (its poly reaches no labelled net); centroid: x centroid of A 9.52 um, of B 9.75 um, difference 0.23 um (limit 0.005 um); counts: A 3 gates, B 4 (asked 4 each); all 10 gates w 2 x l 1 um as asked
+cap_swap        geometry centroid   caught                     A at (32.22, 9.9) um, B at (22.08, 9.9) um, difference x 10.14 um, y 0 um (limit 0.005 um on each axis)
+                                    also fired:                geometry: order: rows bottom to top DDDDDD DABBAD DBBAAD DDDDDD, asked DDDDDD DAABBD DBBAAD DDDDDD ('.' empty, '*' two units in a cell, '?' no group)
+sch_resized     netgen              caught                     netgen: Circuits match uniquely. Property errors were found. M1 (sg13_lv_nmos) l 4.045e-06 against 4e-06 (delta=1.12%, cutoff=1%) (22 against 22 devices, 19 against 19 nets)
+lef_no_label    lef                 caught                     lef_write: error: port(s) en of udamp_ota: no label on a pin shape of its metal (text on the metal's pin or text purpose over its pin purpose); refusing to write a LEF without their PIN, which is what Magic's lef write gives silently
+                                    also fired:                gds: 144.22 x 39.36 um, port en has no label on a metal
+lef_pin_shifted lef                 caught                     PIN out on Metal4, placed (boundary's lower left at 0 0): RECT 1.960 17.325 114.220 17.705, the GDS pin shape 1.960 17.320 114.220 17.700, off by (+0.000, +0.005, +0.000, +0.005) um
+va_p2_moved     model pm_deg        caught                     pm_deg against the cell: typ 27 C -61.66 deg, slow 125 C -60.71 deg, fast -40 C -63.38 deg (tolerance 5 deg)
+                                    also fired:                model: enable_time_s at typ 27 C +222.1 %, ugb_hz at slow 125 C +29.8 %, enable_time_s at slow 125 C +207.5 %, enable_time_s at fast -40 C +685.0 %
 ```
 <!-- /figures -->
