@@ -1,4 +1,4 @@
-# The brief's parts, each listed once (the lab 3 benches are those of the TSEK37 manual's Part III,
+# The course's parts, each listed once (the lab 3 benches are those of the TSEK37 manual's Part III,
 # which the course follows). A built part names the tests that prove it (pytest node ids,
 # as `pytest --collect-only -q` prints them) and the CI report that shows it (a file of the CI run
 # folder, build/ci). A part not built yet has no proof; `todo` says what is missing.

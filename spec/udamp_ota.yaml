@@ -1,8 +1,8 @@
 # udamp_ota specification: the only source of limits, conditions and corner pairs.
 # Every value is in SI units; `unit` says which. Each row's limit, sense and conditions are the
-# brief's own, exactly; a limit never moves (tests/test_spec.py holds every row against the brief).
+# course's own, exactly; a limit never moves (tests/test_spec.py holds every row against the course's table).
 # sense: min = the figure must be >= limit; max = it must be <= limit; strict: true makes it > or <
-#   (the brief writes THD "< 1 %": a figure of exactly 1 % fails).
+#   (the course writes THD "< 1 %": a figure of exactly 1 % fails).
 # kind: binding rows gate `udamp sim`; stretch rows are measured, printed and held in the unmet list.
 # at: the row's own conditions, written into every bench's setup beside the global ones (the bench
 #   reads them from there, so this file stays their only source); the name ends in its unit.
@@ -149,7 +149,7 @@ lab3:
   # The first stage's CMRR is held against lab 1's hand_op by hand_op_tolerance's cmrr1.
   xchk_tol: {noise_rel: 0.30, psrr_db: 2.0, gbw_rel: 0.20, cl1_rel: 0.30, range_v: 0.02, rout_rel: 0.10}
 
-# The brief's table.
+# The course's table.
 rows:
   gain_db:          {bench: ol,      limit: 60,       unit: dB,  sense: min, kind: binding}
   ugb_hz:           {bench: ol,      limit: 10.0e+6,  unit: Hz,  sense: min, kind: binding}
@@ -267,11 +267,11 @@ model:
 layout:
   pex_c_density_f_per_um2: [3.233e-18, 4.90659e-16]
 
-# Planted faults (udamp faults): the check the brief names for each, and how it must fire. A fault
+# Planted faults (udamp faults): the check the specification names for each, and how it must fire. A fault
 # another check catches while its own stays quiet is "caught by the wrong check", and fails.
 #   row: a named spec row fails at some corner (the ol bench, every corner at `temp`);
 #   fall: each named figure is lower than the unfaulted cell's at the same point, at every corner
-#     at `temp`, by more than `by` (relative): the brief's "UGB and PM both degrade";
+#     at `temp`, by more than `by` (relative): the course's "UGB and PM both degrade";
 #   lvs: the kit's LVS finds a mismatch; drc: the kit's DRC flags each named rule;
 #   geometry: each named geometric check fails: a tile's (udamp tile's check step) or the op-amp's
 #     (its input pair's order, dummies, ring, centroid and the mirror: make geometry).

@@ -290,7 +290,7 @@ def _assert_thd_stimulus(spec, res):
 
 def test_each_bench_applies_the_spec_conditions_of_its_row(tmp_path):
     """thd, cmrr and enable read back, from their own vectors, the stimulus they applied; it is the
-    spec's row conditions (tests/test_spec.py holds those against the brief)."""
+    spec's row conditions (tests/test_spec.py holds those against the course's table)."""
     runs = {r.point.bench: r for b in ("thd", "cmrr", "enable") for r in _run(tmp_path, b, [("typ", 27.0)])}
     _assert_thd_stimulus(SPEC, runs["thd"])
     cmrr = _stimulus(runs["cmrr"])

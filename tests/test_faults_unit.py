@@ -30,7 +30,7 @@ def test_a_netlist_edit_that_matches_nothing_is_not_planted():
         faults.plant_netlist(fault, sim.CELL_NETLIST.read_text())
 
 
-# The brief's faults and the check each must be caught by; the spec file must hold exactly these.
+# The course's faults and the check each must be caught by; the spec file must hold exactly these.
 BRIEF_CATCHES = {
     "rz_short": FaultCatch("row", ("pm_deg",)),                 # Rz shorted: PM falls below its limit
     "m9_shrunk": FaultCatch("fall", ("ugb_hz", "pm_deg"), 0.05),  # UGB and PM both degrade, > 5 %

@@ -18,7 +18,7 @@ SPEC = specmod.load()
 SUMMARY = REPO / "build" / "ci"
 FIGURES = SUMMARY / unmet.FIGURES
 BENCHES = suite.benches(SPEC)
-# The brief's lab 3 command at every corner of the spec (typ, slow, fast and the skewed sf, fs, a
+# The course's lab 3 command at every corner of the spec (typ, slow, fast and the skewed sf, fs, a
 # superset of its typ,slow,fast) and temperature, its Monte Carlo at 30 samples with seed 11
 SUITE_ARGS = ("sim", "lab3", "--corners", ",".join(SPEC.corners), "--temp", ",".join(f"{t:g}" for t in SPEC.temps),
               "--mc", "30", "--seed", "11")

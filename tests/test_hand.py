@@ -149,7 +149,7 @@ def test_hand_op_tolerance_covers_every_quantity_and_catches_a_factor_of_2_and_a
 @pytest.mark.parametrize("sense", [1, -1])
 def test_cmrr1_tolerance_fails_just_past_3_db_on_each_side(sense):
     """The first stage's CMRR1: hand_op just inside 3 dB above or below the simulation agrees,
-    just past it does not (the brief's 3 dB, the spec file's)."""
+    just past it does not (the course's 3 dB, the spec file's)."""
     tol = SPEC.hand_op_db["cmrr1"]
     assert tol == 3.0
     simulated = 412.0

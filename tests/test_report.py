@@ -86,7 +86,7 @@ def test_worst_case_takes_min_for_min_rows_and_max_for_max_rows():
 
 
 def test_figures_at_another_supply_are_information_never_judged():
-    """The brief's rows hold at the spec's vdd: at 1.08 V a figure past a limit fails nothing, and
+    """The specification's rows hold at its vdd: at 1.08 V a figure past a limit fails nothing, and
     each supply runs in its own folder."""
     point = Point("ol", "typ", 27.0, overrides=(("vdd", 1.08),))
     res = [Result(point, {**OL_OK, "pm_deg": 40.0})]

@@ -1,4 +1,4 @@
-"""The spec file against the brief, and every row's checker just past and just inside its limit."""
+"""The spec file against the course's table, and every row's checker just past and just inside its limit."""
 import math
 import re
 
@@ -13,8 +13,8 @@ from udamp.tile import capsim, drainsim
 
 SPEC = specmod.load()
 
-# The brief's table, written out again on purpose: a drifted spec file fails here. Each row:
-# kind, the comparison as the brief writes it, the limit, the unit, the row's own conditions.
+# The course's table, written out again on purpose: a drifted spec file fails here. Each row:
+# kind, the comparison as the course writes it, the limit, the unit, the row's own conditions.
 BRIEF_ROWS = {
     "gain_db": ("binding", ">=", 60, "dB", {}),
     "ugb_hz": ("binding", ">=", 10e6, "Hz", {}),
@@ -40,7 +40,7 @@ BRIEF_CORNERS = {
 
 
 def brief_differences(spec) -> list[str]:
-    """Every way the spec's table differs from the brief's: a limit, its comparison, unit, kind or
+    """Every way the spec's table differs from the course's: a limit, its comparison, unit, kind or
     conditions, a row missing or added."""
     out = [f"rows: {sorted(set(spec.rows) ^ set(BRIEF_ROWS))}"] if set(spec.rows) != set(BRIEF_ROWS) else []
     for name, (kind, op, limit, unit, at) in BRIEF_ROWS.items():
@@ -49,7 +49,7 @@ def brief_differences(spec) -> list[str]:
             continue
         got = (row.kind, row.op, row.limit, row.unit, dict(row.at))
         if got != (kind, op, limit, unit, at):
-            out.append(f"{name}: {got} against the brief's {(kind, op, limit, unit, at)}")
+            out.append(f"{name}: {got} against the course's {(kind, op, limit, unit, at)}")
     out += [f"{k} = {spec.conditions.get(k)}" for k, v in BRIEF_CONDITIONS.items() if spec.conditions.get(k) != v]
     return out
 
@@ -355,7 +355,7 @@ def _with_out_of_reach(tmp_path, entry):
 
 ATTEMPTS = [{"tried": "a self-cascode tail", "worst": 55.1, "where": "slow 125 C", "why": "no headroom"},
             {"tried": "L = 8u tail", "worst": 57.3, "where": "slow 125 C", "why": "DIBL"},
-            {"tried": "a PMOS input pair", "worst": 56.0, "where": "fast 125 C", "why": "the brief's pair is NMOS"}]
+            {"tried": "a PMOS input pair", "worst": 56.0, "where": "fast 125 C", "why": "the course's pair is NMOS"}]
 
 
 def test_an_out_of_reach_row_needs_its_analysis_and_three_attempts(tmp_path):

@@ -18,7 +18,7 @@ def _request(corners=ALL, temps=TEMPS, vdds=None, mc=None, seed=None):
 
 
 def _count(points, bench):
-    """The points of a bench on the circuit as drawn at the brief's conditions (no sweep step)."""
+    """The points of a bench on the circuit as drawn at the specification's conditions (no sweep step)."""
     return sum(p.bench == bench and not p.sweep for p in points)
 
 

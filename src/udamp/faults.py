@@ -34,7 +34,7 @@ class Fault:
 # phase margin falls, and the loop gain's extra phase lag pulls the unity-gain crossing down. A
 # shrink by 4 moves PM by less than the catch's 5 % at every corner; a single finger (by 32) leaves
 # M9 no headroom: the second stage's gain collapses and the gain and UGB rows fail outright, a row
-# fault rather than the fall the brief names. At 8 both fall past 5 % at every corner and every ol
+# fault rather than the fall the specification names. At 8 both fall past 5 % at every corner and every ol
 # row still passes: only the comparison with the unfaulted cell catches it, as the brief states
 # the fault.
 FAULTS = (

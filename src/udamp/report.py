@@ -31,7 +31,7 @@ class Record:
     kind: str          # binding, stretch, or info (a figure no row judges here)
     passed: bool | None
     out_of_reach: bool  # the spec declares the row out of reach
-    op: str = ""       # the row's comparison as the brief writes it: >=, <=, > or <
+    op: str = ""       # the row's comparison as the specification writes it: >=, <=, > or <
     stage: str = PRE   # pre-layout (the cell's netlist) or post-layout (an extraction)
     note: str = ""     # why there is no value (empty when there is one)
     vdd: float | None = None   # the supply when off the spec's: the rows hold at the spec's, so info
@@ -57,7 +57,7 @@ def _record(spec: Spec, res: Result, name: str, row: Row | None, stage: str) -> 
     value = res.figures.get(name)
     note = "" if value is not None else res.why_missing(name)
     if row is None or p.vdd is not None or p.sweep:
-        # a figure no row judges, or any figure at another supply than the brief's or of a circuit
+        # a figure no row judges, or any figure at another supply than the specification's or of a circuit
         # a sweep moved off the cell as drawn: information
         return Record(p.bench, name, p.corner, p.temp, value, None, row.unit if row else unit_of(name), "", "info",
                       None, False, stage=stage, note=note, vdd=p.vdd, sweep=p.sweep)

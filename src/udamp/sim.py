@@ -28,7 +28,7 @@ STATE_LINE = re.compile(r"^STATE\s+(\w+)((?:[ \t]+\S+)+)[ \t]*$", re.M)
 SAMPLES_LINE = re.compile(r"^SAMPLES\s+(\w+)((?:[ \t]+\S+)+)[ \t]*$", re.M)
 # overrides that set the Monte Carlo run (its sample count and seed), not a bench parameter
 MC_KEYS = ("mc_samples", "mc_seed")
-# overrides that move the circuit or its conditions off the cell as drawn at the brief's conditions
+# overrides that move the circuit or its conditions off the cell as drawn at the specification's conditions
 # (a sweep's step: the Rz sweep's scale, the THD sweeps' amplitude and frequency, the noise-power
 # trade-off's bias scale): such a point's figures are information, never judged against a row
 SWEEP_KEYS = ("rz_scale", "thd_vpp", "thd_freq_hz", "ibias_scale")

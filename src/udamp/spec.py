@@ -35,7 +35,7 @@ class Row:
 
     @property
     def op(self) -> str:
-        """The row's comparison as the brief writes it: >=, <=, > or <."""
+        """The row's comparison as the specification writes it: >=, <=, > or <."""
         return (">" if self.sense == "min" else "<") + ("" if self.strict else "=")
 
     def passes(self, value: float | None) -> bool:
@@ -288,7 +288,7 @@ def _row(name: str, d: dict) -> Row:
         raise SpecError(f"row {name}: missing {', '.join(missing)}")
     unknown = sorted(set(d) - {*need, "strict", "at", "note"})
     if unknown:
-        raise SpecError(f"row {name}: unknown keys {unknown} (a limit is the brief's figure: no other field moves it)")
+        raise SpecError(f"row {name}: unknown keys {unknown} (a limit is the specification's figure: no other field moves it)")
     if d["sense"] not in SENSES:
         raise SpecError(f"row {name}: sense {d['sense']!r} is not one of {SENSES}")
     if d["kind"] not in KINDS:

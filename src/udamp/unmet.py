@@ -2,7 +2,7 @@
 whose worst figure in the run misses its limit (pre-layout at every point the run measured,
 post-layout at sign-off's points), every row the spec declares out of reach, every information
 figure of the lab 3 suite the run did not measure (pre-layout), and every part of the
-brief (spec/deliverables.yaml) whose proof did not run and pass in the run (pytest's junit XML)."""
+course (spec/deliverables.yaml) whose proof did not run and pass in the run (pytest's junit XML)."""
 from __future__ import annotations
 
 import datetime
@@ -211,7 +211,7 @@ def text(items: list[Item], run: Run) -> str:
         lines += [f"{kind}:"] + [f"  - {i.name}: {i.detail}" for i in items if i.kind == kind] \
             if any(i.kind == kind for i in items) else []
     if not items:
-        lines.append("  empty: every figure of the brief's table met, every part built")
+        lines.append("  empty: every figure of the specification's table met, every part built")
     return "\n".join(lines)
 
 

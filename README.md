@@ -25,7 +25,7 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 |---|---|
 | `udamp sim lab3 [--corners typ,slow,fast] [--temp -40,27,125] [--vdd 1.08,1.2,1.32] [--mc N] [--seed S] [--json F] [--dut NETLIST [--extracted]]` | the lab 3 suite (below): every bench that holds a spec row, the loop-gain probe and the unity-gain step at every corner, temperature and supply asked for; the Monte Carlo benches (N samples, seed S; the spec's 30 and 7 by default) at typ and at the extremes (slow, fast) asked for; the Rz sweep; all in one pool of single-threaded ngspice runs with a progress bar (runs done, runs total, the benches running); then a table per bench, the worst case of each row and where, the Monte Carlo statistics with the Pelgrom cross-check, the Rz sweep, the runs' times, and the plots (PNG, in the invocation's run folder) |
 | `udamp sim BENCH [--corners ...] [--temp ...] [--vdd ...] [--mc N --seed S] [--json F] [--dut NETLIST [--extracted]]` | one bench (`benches/BENCH.cir`; `ol` is the open-loop one) at every corner, temperature and supply in parallel; prints figure, corner, temp, value, limit, pass or fail and the worst case of each row; `--mc`/`--seed` only for a Monte Carlo bench (offset_mc, ol_mc) |
-| both | each invocation runs in a folder of its own, `runs/<lab3 or BENCH>-<date>-<time>-<random>/` (printed first), one sub-folder per point, so two runs at once never meet; a `--dut` netlist is checked as a hand-in is (below; `--extracted` also allows an extraction's parasitic R and C) and the invocation's own normalised copy of it is simulated, never the file; `--vdd` other than the spec's 1.2 V is information (`typ@1.08V`: the brief's rows hold at 1.2 V); a supply outside 1.08-1.32 V (what the kit's lv devices take), a corner not in the spec, `--mc` below 2 or a negative `--seed` is refused (exit 2) before any folder is made; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach) or a run fails |
+| both | each invocation runs in a folder of its own, `runs/<lab3 or BENCH>-<date>-<time>-<random>/` (printed first), one sub-folder per point, so two runs at once never meet; a `--dut` netlist is checked as a hand-in is (below; `--extracted` also allows an extraction's parasitic R and C) and the invocation's own normalised copy of it is simulated, never the file; `--vdd` other than the spec's 1.2 V is information (`typ@1.08V`: the specification's rows hold at 1.2 V); a supply outside 1.08-1.32 V (what the kit's lv devices take), a corner not in the spec, `--mc` below 2 or a negative `--seed` is refused (exit 2) before any folder is made; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach) or a run fails |
 | `udamp unmet [--run build/ci]` (`make unmet`) | the one list of figures missed and parts not built, computed from a run's figure records and pytest's junit XML (below); exits 1 when a binding row misses after the first release |
 | `make release VERSION=x` (`udamp release x`) | records the release in the spec's `release:` line; refused (exit 1, the list printed, nothing written) while the list of the last `make test` holds anything but rows declared out of reach |
 | `make signoff [POINTS=ci\|all]` (`udamp signoff [--points ci\|all] [--workers N]`) | GDS (read back by `signoff/gds_facts.py`: one top cell named as the cell, a boundary, every port's label on a pin shape of its metal; the size from the file), DRC (kit deck, density excluded), LVS (kit deck), the geometric check of the GDS (the input pair's ABBA order, its dummies, its own closed ptap ring, A's and B's centroids; the mirror's centroids), Magic R+C extraction (judged on the netlist: the cell's subckt and ports in order, as many devices per model as LVS extracted, counted per finger, some parasitic R, a total C per um2 of boundary within the spec's `layout` bounds), the drain C of M1 against M2 (the pair tile extracted alone, C only; the spec's tile imbalance limit), then the open-loop bench (ol) and the loop probe (tian) on the cell and on the extracted netlist at the points (ci: the spec's post-layout points, typ 27 C, slow 125 C, fast -40 C; all: 5 corners, 3 temperatures, 3 supplies), every post-layout row held by both methods; tables of steps, of the worst figures with their margins and the spec's aims, of every figure before and after extraction with its shift, and of the worst shift; the records in `build/signoff/figures.json` |
@@ -46,7 +46,7 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 
 ```
 spec/udamp_ota.yaml    the only source of limits, conditions and corner pairs (out-of-reach rows, the release)
-spec/deliverables.yaml the brief's parts, each with the tests that prove it and its CI report
+spec/deliverables.yaml the course's parts, each with the tests that prove it and its CI report
 cells/udamp_ota.spice  the op-amp, kit devices only
 cells/udamp_ota.sch    its xschem views (the kit's device symbols; .sch written by scripts/make_schematic.py)
 cells/udamp_ota.sym
@@ -580,7 +580,7 @@ one.
 **Plots** (PNG in the invocation's folder, `plots/`): the Bode plot at typ with UGB and PM marked,
 the Rz sweep, the Monte Carlo histograms, and the unity-gain step at typ and the extremes asked.
 Every axis has a unit and every limit is a line (the offset's histogram shows the +-3 sigma a
-sigma of 2 mV allows). From the brief's command:
+sigma of 2 mV allows). From the course's lab 3 command:
 
 ![lab 3 Bode](docs/lab3_bode.png)
 
@@ -593,7 +593,7 @@ sigma of 2 mV allows). From the brief's command:
 ### The information benches (manual sections 9-12, and a `.noise`)
 
 Five more benches run at every point of the suite, and the cmrr bench reads node x as well. Their
-figures have no limit (the brief gives none): each is information, listed in the spec's
+figures have no limit (the specification gives none): each is information, listed in the spec's
 `lab3.information` with the direction in which it is worse, which the suite's worst case reads;
 an information figure that a CI run did not measure stands in the unmet list. Each figure has a
 second method (`_xchk`), held by `tests/test_benches_run.py` within the spec's `lab3.xchk_tol`,
@@ -722,7 +722,7 @@ fs 125 C                     -219.3 mV        -2.94 mV          -49 mV        5.
 **Benchmark** (`scripts/bench_suite.py`, a script, not a test): the wall time of the suite on N
 workers against the sum of its single runs, each taken alone from a one-worker run, and so the
 parallel efficiency, on the machine it runs on (times are not kept here: run the script). It
-times the brief's command (9 points, Monte Carlo 30: 221 ngspice runs) and 45 points (5 corners x
+times the course's lab 3 command (9 points, Monte Carlo 30: 221 ngspice runs) and 45 points (5 corners x
 3 temperatures x 3 supplies, Monte Carlo 30: 779 runs).
 
 The wall time includes udamp's start and the report (statistics, the sweep's readings of the
@@ -1014,10 +1014,10 @@ the model keeps its poles in internal nodes with `ddt` instead.
 
 ## The specification and the unmet list
 
-`spec/udamp_ota.yaml` holds the brief's table exactly: every limit, its comparison (THD is "< 1 %",
+`spec/udamp_ota.yaml` holds the course's table of limits exactly: every limit, its comparison (THD is "< 1 %",
 so exactly 1 % fails), its kind, and the conditions (Vdd 1.2 V, CL 3 pF; each row's own under `at`:
 THD at 0.4 Vpp and 1 MHz, CMRR at 100 Hz, enable to 0.1 %). The benches read those conditions from
-the setup udamp writes, never from literals. `tests/test_spec.py` writes the brief's table out
+the setup udamp writes, never from literals. `tests/test_spec.py` writes that table out
 again and fails on any row eased by one floating-point step, made laxer in kind or comparison, or
 moved in a condition. A limit never moves; the hard rows (CMRR, power-down current) carry their
 hand analysis as a `note`.
@@ -1028,7 +1028,7 @@ hand analysis as a `note`.
   with that figure, where (stage, corner, temperature), the limit and how many points fail. Stages:
   pre-layout (every bench at typ, slow, fast and -40, 27, 125 C) and post-layout (sign-off's
   extraction at its three points). A row the run did not measure at a stage is listed as such.
-- *part not built*: a part of the brief (`spec/deliverables.yaml`: benches, commands, layout,
+- *part not built*: a part of the course's hand-over (`spec/deliverables.yaml`: benches, commands, layout,
   submissions, faults, views, the next release) that has no proof yet (its `todo` says what is
   missing), or whose proof tests did not run and pass in this run (read from pytest's junit XML),
   or whose CI report the run did not leave.
@@ -1049,7 +1049,7 @@ runs the lab 3 suite at those 15 points (Monte Carlo 30 samples, seed 11, at typ
 table, `build/ci/signoff.txt` the post-layout figures; `udamp sim lab3 --vdd 1.08,1.2,1.32` adds
 the supply corners as information. The supply current
 includes the 10 uA of the ibias pin; so does the power-down current. The unmet list holds the parts
-of the brief not built yet, and any information figure of lab 3 that the run did not measure.
+of the course not built yet, and any information figure of lab 3 that the run did not measure.
 
 ![layout](docs/udamp_ota_layout.png)
 
