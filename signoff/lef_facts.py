@@ -93,14 +93,19 @@ class TextReader:
         if line == "END":
             self.state = "macro"
 
+    def known(self, n, line, where, context):
+        """The statement's key and match among those PIN_LINES[where] knows; any other is refused."""
+        key = line.split()[0]
+        m = PIN_LINES[where].get(key) and PIN_LINES[where][key].fullmatch(line)
+        if not m:
+            self.refuse(n, line, f"not a statement this reader knows {context} {self.pin['name']}")
+        return key, m
+
     def in_pin(self, n, line):
         if line == f"END {self.pin['name']}":
             self.state = "macro"
             return
-        key = line.split()[0]
-        m = PIN_LINES["pin"].get(key) and PIN_LINES["pin"][key].fullmatch(line)
-        if not m:
-            self.refuse(n, line, f"not a statement this reader knows inside PIN {self.pin['name']}")
+        key, m = self.known(n, line, "pin", "inside PIN")
         if key in ("DIRECTION", "USE"):
             if self.pin[key.lower()] is not None:
                 self.refuse(n, line, f"{key} twice in PIN {self.pin['name']}")
@@ -112,10 +117,7 @@ class TextReader:
         if line == "END":
             self.state = "pin"
             return
-        key = line.split()[0]
-        m = PIN_LINES["port"].get(key) and PIN_LINES["port"][key].fullmatch(line)
-        if not m:
-            self.refuse(n, line, f"not a statement this reader knows in a PORT of PIN {self.pin['name']}")
+        key, m = self.known(n, line, "port", "in a PORT of PIN")
         if key == "LAYER" and m.group(1) not in self.pin["layers"]:
             self.pin["layers"].append(m.group(1))
 

@@ -10,9 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from udamp import kit, sim, spec as specmod
+from udamp import sim, spec as specmod
 from udamp.grade import netlist
 from udamp.layout_checks import parse_subckt
+from udamp.views import schematic
 
 REPO = Path(__file__).resolve().parents[1]
 SPEC = specmod.load()
@@ -20,18 +21,9 @@ SCHEMATIC = REPO / "cells" / "udamp_ota.sch"
 
 
 def _xschem_netlist(folder: Path) -> Path:
-    """The schematic netlisted as `.subckt udamp_ota <ports>`: xschem writes the top level as a subckt
-    with top_is_subckt set, its ports in the order of the .sym beside the schematic."""
-    home, out = folder / "home", folder / "netlist"
-    home.mkdir()
-    out.mkdir()
-    rc = kit.kit_root() / "libs.tech" / "xschem" / "xschemrc"
-    argv = [kit.require_tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(rc),
-            "--tcl", "set top_is_subckt 1", "-o", str(out), str(SCHEMATIC)]
-    proc = subprocess.run(argv, cwd=folder, env={**kit.tool_env(), "HOME": str(home)}, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL, timeout=60)
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    return out / "udamp_ota.spice"
+    """The schematic netlisted as `.subckt udamp_ota <ports>` by the views' own xschem run (the
+    kit's xschemrc, the ports in the order of the .sym beside the schematic)."""
+    return schematic.netlist(SCHEMATIC, folder / "netlist")
 
 
 def _udamp(*argv, home: Path):

@@ -267,13 +267,11 @@ def cell_points(spec: Spec) -> list[sim.Point]:
     return [p for b in benches for c, t in spec.model.points for p in sim.plan(spec, b, [c], [t])]
 
 
-def run(spec: Spec, folder: Path, workers: int, va: Path = MODEL_VA,
-        cell_results: list[sim.Result] | None = None) -> Outcome:
-    """Compile, extract, run, compare. cell_results (the cell's runs of cell_points) may come from
-    an earlier run: a planted fault in the model reuses the unfaulted cell's."""
+def run(spec: Spec, folder: Path, workers: int, va: Path = MODEL_VA) -> Outcome:
+    """Compile the model (cells/udamp_ota.va, or a copy), run the cell's benches, extract, run the
+    model's, compare."""
     osdi = compile_va(va, folder)
-    if cell_results is None:
-        cell_results = sim.run_points(spec, cell_points(spec), folder / "cell", workers)
+    cell_results = sim.run_points(spec, cell_points(spec), folder / "cell", workers)
     failed = [f"{r.point.tag}: {r.error}" for r in cell_results if r.error]
     if failed:
         raise ModelError(f"the cell's benches did not run: {failed[0]}")
