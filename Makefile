@@ -14,7 +14,7 @@ VENV := .venv
 # the venv that `make setup` builds, or an udamp already on PATH (a developer install)
 UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 
-.PHONY: all setup main test char gds drc lvs pex lef model signoff unmet readme release clean
+.PHONY: all setup main test char gds drc lvs pex lef model signoff unmet readme sheet release clean
 all: main
 
 # The README's two commands: `make main` (lab 1's hand analysis, the lab 3 suite at typical, a lab 2
@@ -34,14 +34,19 @@ main: setup
 	$(MAKE) model
 
 # The tests leave their run in $(BUILD)/ci: the measured tables (*.txt), the figure records
-# (figures/*.json) and pytest's junit XML; the unmet list is computed from them and printed last,
-# whatever pytest said. make fails when pytest does, or (from the first release on) when the list
-# holds a binding miss.
+# (figures/*.json), the curves behind the plots (curves/*.json) and pytest's junit XML. Then the
+# datasheet is made again from that run (its unmet list needs pytest's outcomes, so it comes
+# after pytest) and held against the committed one (docs/datasheet): every number equal, else
+# make fails; the unmet list is computed from the run and printed last, whatever pytest said.
+# make fails when pytest or the sheet does, or (from the first release on) when the list holds a
+# binding miss.
 CI_RUN := $(BUILD)/ci
+SHEET := docs/datasheet
 test: setup
 	rm -rf $(CI_RUN)
 	status=0; $(VENV)/bin/python -m pytest -q --junitxml=$(CI_RUN)/junit.xml || status=$$?; \
 	cat $(CI_RUN)/*.txt; \
+	$(VENV)/bin/udamp sheet --from $(CI_RUN) --out $(CI_RUN)/datasheet --against $(SHEET) || status=1; \
 	$(VENV)/bin/udamp unmet --run $(CI_RUN) || status=1; \
 	exit $$status
 
@@ -74,6 +79,12 @@ unmet:
 #   make readme [CI_RUN=folder]
 readme:
 	$(VENV)/bin/python -m udamp.readme --run $(CI_RUN)
+
+# The datasheet (docs/datasheet: udamp_ota.md, the CACE export udamp_ota.yaml, the PNGs) rewritten
+# from the run of the last `make test`; `make test` fails while the committed one differs.
+#   make sheet [CI_RUN=folder]
+sheet:
+	$(UDAMP) sheet --from $(CI_RUN) --out $(SHEET)
 
 # Refused while the unmet list of the last `make test` holds anything but out-of-reach rows.
 release:

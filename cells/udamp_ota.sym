@@ -27,5 +27,9 @@ T {vss} 45 88 0 0 0.2 0.2 {}
 L 4 -100 -40 -60 -40 {}
 L 4 -100 40 -60 40 {}
 L 4 80 0 120 0 {}
+L 4 0 -100 0 -45.714 {}
+L 4 -20 100 -20 57.143 {}
+L 4 20 100 20 34.286 {}
+L 4 40 100 40 22.857 {}
 T {@symname} -50 -6 0 0 0.3 0.3 {}
 T {@name} -50 -100 0 0 0.2 0.2 {}

@@ -6,7 +6,9 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 export DEBIAN_FRONTEND=noninteractive
 
-apt_pkgs=(make python3-venv util-linux patch)  # util-linux: prlimit bounds each ngspice run; patch: the planted faults
+# util-linux: prlimit bounds each ngspice run; patch: the planted faults; python3-tk: cace (a test
+# tool) imports matplotlib's Tk backend, and Debian's python3 comes without tkinter
+apt_pkgs=(make python3-venv util-linux patch python3-tk)
 # ngspice, KLayout, Magic, Netgen and xschem come with this machine kind in /usr/local/bin; Debian's builds
 # stand in where one is missing (the kit needs ngspice with OSDI, 39 or newer).
 for tool in ngspice klayout magic netgen xschem; do

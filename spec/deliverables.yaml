@@ -146,7 +146,18 @@ parts:
         - tests/test_flow.py::test_every_planted_fault_is_caught_by_its_own_check
       report: zz_faults.txt
     - name: udamp sheet
-      todo: no datasheet command (issue 21)
+      proof:
+        - tests/test_sheet.py::test_a_page_made_from_the_records_holds_against_them
+        - tests/test_sheet.py::test_the_sheet_from_records_alone_says_what_it_did_not_measure
+        - tests/test_sheet.py::test_a_sheet_against_itself_with_one_number_moved_fails
+        - tests/test_sheet.py::test_a_missing_source_is_refused_and_nothing_is_written
+        - tests/test_sheet_plots.py::test_every_plot_is_a_png_under_200_kb
+        - tests/test_sheet_plots.py::test_each_plot_draws_the_specs_own_limits
+        - tests/test_sheet_pictures.py::test_the_symbol_picture_names_the_spec_pins
+        - tests/test_sheet_pictures.py::test_the_cell_drawn_by_make_gds
+        - tests/test_sheet_cace.py::test_cace_reads_the_export_and_it_holds_the_spec
+        - tests/test_curves.py::test_collect_takes_each_measured_point_and_leaves_the_failed_out
+      report: sheet_command.txt
   layout:
     - name: the op-amp passes the kit's KLayout DRC and LVS (pins and device sizes)
       proof:
@@ -250,7 +261,13 @@ parts:
         - tests/test_views_model.py::test_udamp_model_prints_the_benchmark_of_the_model_against_the_cell
       report: views_model.txt
     - name: the datasheet
-      todo: no datasheet (issue 21)
+      proof:
+        - tests/test_zz_sheet.py::test_every_figure_of_the_committed_sheet_is_this_runs
+        - tests/test_zz_sheet.py::test_the_committed_sheet_with_two_rows_values_swapped_fails
+        - tests/test_zz_sheet.py::test_the_committed_sheet_with_a_best_figure_as_the_worst_fails[supply_current_a]
+        - tests/test_zz_sheet.py::test_the_committed_sheet_with_a_best_figure_as_the_worst_fails[ugb_hz]
+        - tests/test_zz_sheet.py::test_the_readme_shows_the_committed_sheets_first_table
+      report: sheet_check.txt
   next release:
     - name: "lab 5, auto-zero: offset stored on cap_cmim through sg13_lv switches each wake-up; residual offset and the settling each duty cycle adds"
       todo: not started

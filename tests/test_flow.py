@@ -9,6 +9,7 @@ import sys
 import pytest
 
 from udamp import faults, report, signoff, sim, spec as specmod, suite, unmet
+from udamp.sheet import flow as sheet_flow, sources as sheet_sources
 from udamp.spec import REPO
 
 SPEC = specmod.load()
@@ -19,9 +20,10 @@ SUMMARY = REPO / "build" / "ci"
 FIGURES = SUMMARY / unmet.FIGURES
 BENCHES = suite.benches(SPEC)
 # The course's lab 3 command at every corner of the spec (typ, slow, fast and the skewed sf, fs, a
-# superset of its typ,slow,fast) and temperature, its Monte Carlo at 30 samples with seed 11
-SUITE_ARGS = ("sim", "lab3", "--corners", ",".join(SPEC.corners), "--temp", ",".join(f"{t:g}" for t in SPEC.temps),
-              "--mc", "30", "--seed", "11")
+# superset of its typ,slow,fast) and temperature, its Monte Carlo at 30 samples with seed 11: the
+# datasheet's run (udamp.sheet.flow), whose curves go beside the records for the sheet's plots
+SUITE_ARGS = sheet_flow.suite_args(SPEC)
+CURVES = SUMMARY / sheet_sources.CURVES / "pre_lab3.json"
 
 
 def _keep(name: str, text: str) -> None:
@@ -39,7 +41,7 @@ def lab3_suite(tmp_path_factory):
     """One run of the suite, as CI's pre-layout record: its output, its records, its run folder."""
     out = FIGURES / "pre_lab3.json"
     runs = tmp_path_factory.mktemp("suite")
-    proc = _udamp(*SUITE_ARGS, "--json", str(out), "--runs", str(runs))
+    proc = _udamp(*SUITE_ARGS, "--json", str(out), "--curves", str(CURVES), "--runs", str(runs))
     _keep("lab3_suite", f"== udamp {' '.join(SUITE_ARGS)}\n" + proc.stdout)
     (folder,) = runs.glob("lab3-*")
     return proc, json.loads(out.read_text()) if out.is_file() else [], folder
@@ -67,7 +69,8 @@ def test_the_brief_command_runs_the_whole_suite(lab3_suite):
         assert path.is_file() and path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", png
 
 
-REQUEST = suite.request(SPEC, list(SPEC.corners), list(SPEC.temps), None, 30, 11, sim.CELL_NETLIST)
+REQUEST = suite.request(SPEC, list(SPEC.corners), list(SPEC.temps), None, sheet_flow.CI_MC_SAMPLES, sheet_flow.CI_MC_SEED,
+                        sim.CELL_NETLIST)
 
 
 @pytest.mark.parametrize("bench", BENCHES)

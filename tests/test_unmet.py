@@ -203,8 +203,10 @@ def test_a_part_not_built_is_listed_with_what_is_missing(tmp_path):
 
 def test_the_brief_parts_not_built_today_are_listed():
     names = " | ".join(p.name for p in PARTS if not p.proof)
-    for part in ("udamp sheet", "the datasheet", "lab 5", "lab 6", "chopper instrumentation amplifier"):
+    for part in ("lab 5", "lab 6", "chopper instrumentation amplifier"):
         assert part in names, part
+    built = {p.name for p in PARTS if p.proof}
+    assert {"udamp sheet", "the datasheet"} <= built
 
 
 def test_every_part_of_the_brief_is_listed_once():

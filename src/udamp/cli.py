@@ -17,6 +17,8 @@ from .kit import KitError
 from .spec import SpecError
 from .tile.place import TileError
 from .unmet import RunError
+from .curves import CurvesError
+from .sheet.sources import SourceError
 
 
 def _floats(text: str) -> list[float]:
@@ -94,6 +96,9 @@ def _parser() -> argparse.ArgumentParser:
                    "the nominal corner and the extremes asked for")
     s.add_argument("--seed", type=int, help="Monte Carlo seed, 0 or more (default: the spec's)")
     s.add_argument("--json", type=Path, help="also write the records as JSON here")
+    s.add_argument("--curves", type=Path, help="lab3 only: also write the curves behind the plots as JSON here "
+                   "(the open loop's sweep, the step and the noise density at the Monte Carlo corners and the lab's "
+                   "temperature, the ol_mc samples at each Monte Carlo point), for udamp sheet")
     s.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root: each invocation gets a folder "
                    "of its own there (one sub-folder per point, the plots)")
     s.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
@@ -144,6 +149,18 @@ def _parser() -> argparse.ArgumentParser:
                    "netlist per point (subckt udamp_ota around the model with its parameters), model.json and "
                    "the run folders (default build/model)")
     m.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    d = sub.add_parser("sheet", help="the op-amp's datasheet (Markdown, PNG plots, a CACE-format export) from "
+                       "measured figures only; without --from it runs the lab 3 suite, the sign-off and the views' checks")
+    d.add_argument("--from", dest="sources", nargs="+", type=Path, help="a run folder (build/ci: figures/*.json, "
+                   "curves/*.json, junit.xml and the views' reports) or figure record and curves files (JSON)")
+    d.add_argument("--out", type=Path, default=Path("docs") / "datasheet", help="the sheet's folder (default "
+                   "docs/datasheet): udamp_ota.md, udamp_ota.yaml and the PNGs; other files there are left alone")
+    d.add_argument("--gds", type=Path, default=Path("build") / "udamp_ota.gds", help="the signed-off GDS the layout "
+                   "picture and size come from (default build/udamp_ota.gds, where make signoff leaves it)")
+    d.add_argument("--against", type=Path, help="a committed sheet's folder: every number of its page and export "
+                   "must equal the one written (exit 1 otherwise)")
+    d.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root when no --from is given")
+    d.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     f = sub.add_parser("faults", help="plant each fault and check that its own check (the spec's faults.catch) catches it")
     f.add_argument("--only", type=_names, help="comma list of fault names")
     f.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
@@ -180,11 +197,11 @@ def main(argv: list[str] | None = None) -> int:
     handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "grade": commands.grade_cmd, "tile": commands.tile_cmd,
                 "unmet": commands.unmet_cmd, "release": commands.release_cmd,
                 "signoff": commands.signoff_cmd, "faults": commands.faults_cmd,
-                "model": commands.model_cmd}
+                "model": commands.model_cmd, "sheet": commands.sheet_cmd}
     try:
         return handlers[args.command](args)
     except (SpecError, KitError, DesignError, CharError, Rejected, HandInError, TileError, RunError,
-            OutputRefused) as e:
+            OutputRefused, SourceError, CurvesError) as e:
         print(f"udamp: error: {e}", file=sys.stderr)
         return 2
     except commands.RunFailed as e:

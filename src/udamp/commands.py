@@ -20,8 +20,12 @@ def sim_cmd(args: Namespace) -> int:
         if (args.mc is not None or args.seed is not None) and args.bench not in spec.mc_benches:
             raise specmod.SpecError(f"--mc and --seed set a Monte Carlo bench ({', '.join(spec.mc_benches)}); "
                                     f"{args.bench} is not one")
-    if args.json and args.json.is_dir():
-        raise specmod.SpecError(f"--json {args.json} is a folder; give a file")
+        if args.curves:
+            raise specmod.SpecError(f"--curves writes the curves behind the lab 3 suite's plots; {args.bench} is "
+                                    f"one bench (udamp sim {suite.NAME} --curves F)")
+    for option, path in (("--json", args.json), ("--curves", args.curves)):
+        if path and path.is_dir():
+            raise specmod.SpecError(f"{option} {path} is a folder; give a file")
     req = suite.request(spec, args.corners, args.temp, args.vdd, args.mc, args.seed, sim.CELL_NETLIST)
     checked = _checked_dut(spec, args) if args.dut else None
     # every input error before the run folder is made
@@ -63,6 +67,12 @@ def _suite(spec, req, folder: Path, stage: str, args: Namespace) -> int:
         print(f"plot: {path}")
     if args.json:
         report.write_json(outcome.records, args.json)
+    if args.curves:
+        from . import curves
+        try:
+            print(f"curves: {curves.write(curves.collect(spec, req, outcome.results), args.curves)}")
+        except curves.CurvesError as e:
+            raise RunFailed(f"--curves {args.curves}: {e}") from e
     return _verdict(report.gate_failures(outcome.records, outcome.results))
 
 
@@ -230,3 +240,48 @@ def model_cmd(args: Namespace) -> int:
     for path in outcome.cards:
         print(f"model netlist: {path}")
     return 0 if outcome.passed else 1
+
+
+def sheet_cmd(args: Namespace) -> int:
+    """The datasheet from a run (--from) or from the runs it makes; then the page held against the
+    run's records, and (--against) the committed sheet against the one written."""
+    from .sheet import check, flow, sources
+    spec = specmod.load()
+    if args.out.exists() and not args.out.is_dir():
+        raise specmod.SpecError(f"--out {args.out} is a file; give a folder")
+    against = _committed_sheet(args.against) if args.against else None
+    missing = [str(p) for p in args.sources or [] if not p.exists()]
+    if missing:
+        raise specmod.SpecError(f"--from: no such file or folder: {', '.join(missing)}; nothing was written")
+    if args.sources:
+        step = flow.Steps(4)
+        found = sources.read(args.sources, args.gds)
+        run = args.sources[0] if args.sources[0].is_dir() else None
+    else:
+        step = flow.Steps(7)
+        run = sim.invocation_folder(args.runs, "sheet")
+        print(f"run folder: {run}", file=sys.stderr, flush=True)
+        found = sources.read([flow.run_all(spec, run, args.workers, step)], args.gds)
+    step(f"read {len(found.records)} figure records" + ("" if found.curves else " (no curves file)"))
+    written = flow.make(spec, found, args.out, flow.view_lines(run), step)
+    page = (args.out / flow.PAGE).read_text()
+    problems = [f"held against the run: {p}" for p in check.hold(page, spec, found.records)]
+    if against is not None:
+        for name in (flow.PAGE, flow.EXPORT):
+            problems += [f"{args.against / name} against {args.out / name}: {p}" for p in
+                         check.compare(against[name], (args.out / name).read_text(), name)]
+    for line in problems[:40]:
+        print(line)
+    print(f"sheet: {args.out / flow.PAGE} and {flow.EXPORT}, {len(written.files) - 2} pictures and plots"
+          + (f"; not drawn: {', '.join(written.not_drawn)} (the page says why)" if written.not_drawn else "")
+          + (f"; {len(problems)} problems" if problems else "; every figure held against the run")
+          + ("" if against is None or problems else f"; equal to {args.against}"))
+    return 1 if problems else 0
+
+
+def _committed_sheet(folder: Path) -> dict[str, str]:
+    from .sheet import flow
+    try:
+        return {name: (folder / name).read_text() for name in (flow.PAGE, flow.EXPORT)}
+    except OSError as e:
+        raise specmod.SpecError(f"--against {folder}: {e.strerror or e}: {e.filename}") from e

@@ -64,9 +64,7 @@ def noise_density(spec: Spec, results: list[sim.Result], corners: list[str], tem
     runs = [r for c in corners for r in _runs(results, NOISE) if (r.point.corner, r.point.temp) == (c, temp)]
     if not runs:
         return None
-    c = spec.bench_conditions()
-    return noise.plot_density(runs, {"noise_lo_v_per_rthz": c["noise_lo_hz"], "noise_hi_v_per_rthz": c["noise_hi_hz"]},
-                              path)
+    return noise.plot_density(runs, noise.spots(spec), path)
 
 
 def temperature(results: list[sim.Result], corner: str) -> list[tuple[float, float | None, float | None]]:
@@ -130,8 +128,13 @@ def _twin(ax, x, noise_v, other, xlabel: str, other_label: str, other_scale: flo
 
 def thd_sweeps(spec: Spec, results: list[sim.Result]) -> tuple[list, list]:
     """(vpp, thd_pct, thd_pct_xchk) against amplitude and (freq, ...) against frequency."""
+    return thd_split(spec, [(dict(r.point.overrides), r.figures) for r in _runs(results, THD, "thd_vpp")])
+
+
+def thd_split(spec: Spec, runs: list[tuple[dict[str, float], dict[str, float]]]) -> tuple[list, list]:
+    """The THD runs (each its sweep step's thd_vpp and thd_freq_hz, and its figures) as the two
+    sweeps: (vpp, thd_pct, thd_pct_xchk) against amplitude, (freq, ...) against frequency."""
     sw = spec.lab3.thd_sweep
-    runs = [(dict(r.point.overrides), r.figures) for r in _runs(results, THD, "thd_vpp")]
     amp = sorted((o["thd_vpp"], f.get("thd_pct"), f.get("thd_pct_xchk")) for o, f in runs
                  if o["thd_freq_hz"] == sw.sweep_freq_hz)
     freq = sorted((o["thd_freq_hz"], f.get("thd_pct"), f.get("thd_pct_xchk")) for o, f in runs
@@ -148,17 +151,18 @@ def thd_table(spec: Spec, amp: list, freq: list) -> str:
     return "\n".join(lines)
 
 
-def plot_thd(spec: Spec, amp: list, freq: list, title: str, path: Path) -> Path:
-    """THD against amplitude and against frequency, both readings; the row's limit drawn."""
-    plt = plots.pyplot(path.parent)
+def thd_figure(plt, spec: Spec, amp: list, freq: list, title: str):
+    """THD against amplitude and against frequency, both readings; the row's limit drawn. Returns
+    the figure and what it drew."""
     row = spec.rows["thd_pct"]
     sw = spec.lab3.thd_sweep
+    drawn: plots.Drawn = []
     fig, (ax_a, ax_f) = plt.subplots(1, 2, figsize=(11, 4.2))
     for ax, pts, xlabel, log_x in ((ax_a, amp, "amplitude (Vpp)", False), (ax_f, freq, "frequency (Hz)", True)):
         good = [(x, a, b) for x, a, b in pts if a is not None and b is not None]
         ax.semilogy([x for x, _, _ in good], [a for _, a, _ in good], "o-", label="fourier (thd_pct)")
         ax.semilogy([x for x, _, _ in good], [b for _, _, b in good], "x--", label="direct DFT (thd_pct_xchk)")
-        ax.axhline(row.limit, color="C3", ls="--", lw=1, label=f"thd_pct limit < {row.limit:g} %")
+        plots.limit_line(ax, drawn, row.name, row.limit, f"thd_pct limit {row.op} {row.limit:g} %")
         if log_x:
             ax.set_xscale("log")
         ax.set_xlabel(xlabel)
@@ -167,7 +171,13 @@ def plot_thd(spec: Spec, amp: list, freq: list, title: str, path: Path) -> Path:
         ax.legend(fontsize=8)
     ax_a.set_title(f"against amplitude at {sw.sweep_freq_hz / 1e6:g} MHz")
     ax_f.set_title(f"against frequency at {sw.sweep_vpp:g} Vpp")
-    fig.suptitle(title)
+    fig.suptitle(title, fontsize=10)
+    return fig, drawn
+
+
+def plot_thd(spec: Spec, amp: list, freq: list, title: str, path: Path) -> Path:
+    plt = plots.pyplot(path.parent)
+    fig, _ = thd_figure(plt, spec, amp, freq, title)
     return plots.save(plt, fig, path)
 
 

@@ -7,14 +7,13 @@ so the report shows where the offset comes from; the Monte Carlo offset sigma is
 from __future__ import annotations
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, plots
 from .spec import Row, Spec
 
 # a figure's unit from its name's ending (the benches' naming rule); the longer endings first
@@ -90,35 +89,36 @@ def table(st: dict[str, Stats], spec: Spec) -> str:
     return "\n".join(lines)
 
 
-def plot_histograms(samples: dict[str, tuple[float, ...]], spec: Spec, path: Path, title: str) -> Path:
-    """One histogram per figure into a PNG, each with the spec row's limit as a vertical line (a
-    limit on the sigma as the +-3 sigma it allows); matplotlib's cache in path's folder, the run
-    folder (udamp never writes into HOME)."""
+def histograms_figure(plt, samples: dict[str, tuple[float, ...]], spec: Spec, title: str):
+    """One histogram per figure, each with the spec row's limit as a vertical line (a limit on the
+    sigma as the +-3 sigma it allows). Returns the figure and what it drew."""
     if not samples:
         raise ValueError("no samples to plot")
-    os.environ.setdefault("MPLCONFIGDIR", str(path.parent.resolve() / ".matplotlib"))
-    import matplotlib
-    matplotlib.use("Agg")   # files only: no display on a CI machine
-    import matplotlib.pyplot as plt
-
+    drawn: plots.Drawn = []
     cols = min(3, len(samples))
     rows = math.ceil(len(samples) / cols)
     fig, axes = plt.subplots(rows, cols, figsize=(4.8 * cols, 3.6 * rows), squeeze=False)
     for ax, (name, values) in zip(axes.flat, samples.items()):
-        _histogram(ax, spec, name, values)
+        _histogram(ax, spec, name, values, drawn)
     for ax in axes.flat[len(samples):]:
         ax.set_visible(False)
     fig.suptitle(title)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=100)
-    plt.close(fig)
-    return path
+    return fig, drawn
 
 
-def _histogram(ax, spec: Spec, name: str, values: tuple[float, ...]) -> None:
+def plot_histograms(samples: dict[str, tuple[float, ...]], spec: Spec, path: Path, title: str) -> Path:
+    """The histograms into a PNG at path; matplotlib's cache in path's folder, the run folder (udamp
+    never writes into HOME)."""
+    plt = plots.pyplot(path.parent)
+    fig, _ = histograms_figure(plt, samples, spec, title)
+    return plots.save(plt, fig, path)
+
+
+def _histogram(ax, spec: Spec, name: str, values: tuple[float, ...], drawn: plots.Drawn) -> None:
+    """A sample ngspice could not form (NaN) has no place on an axis: the count says how many stand."""
     scale, shown = PLOT_SCALE.get(unit_of(name), (1.0, unit_of(name)))
     v = np.asarray(values, dtype=float) * scale
+    v = v[np.isfinite(v)]
     bins = max(5, int(math.sqrt(len(v))))
     ax.hist(v, bins=bins, color="C0", alpha=0.8)
     ax.set_xlabel(f"{name} ({shown})")
@@ -126,7 +126,7 @@ def _histogram(ax, spec: Spec, name: str, values: tuple[float, ...]) -> None:
     ax.set_title(f"mean {v.mean():.4g} {shown}, sigma {v.std(ddof=1):.3g} {shown}, n = {len(v)}", fontsize=9)
     ax.grid(True, lw=0.3)
     if (found := row_for(spec, name)) is not None:
-        _limit_lines(ax, *found, scale, shown)
+        _limit_lines(ax, *found, scale, shown, drawn)
     lo, hi = ax.get_xlim()
     if np.ptp(v) < ZOOM_BELOW * (hi - lo):   # the limit far off: the spread gets its own axis
         zoom = ax.inset_axes([0.25, 0.3, 0.45, 0.5])
@@ -136,16 +136,16 @@ def _histogram(ax, spec: Spec, name: str, values: tuple[float, ...]) -> None:
         zoom.tick_params(labelsize=6)
 
 
-def _limit_lines(ax, row: Row, of_sigma: bool, scale: float, shown: str) -> None:
+def _limit_lines(ax, row: Row, of_sigma: bool, scale: float, shown: str, drawn: plots.Drawn) -> None:
     """The row's limit; a limit on the sigma as the +-3 sigma around zero that it allows."""
     lim = row.limit * scale
     if of_sigma:
-        ax.axvline(-SIGMA_LINES * lim, color="C3", ls="--")
-        ax.axvline(SIGMA_LINES * lim, color="C3", ls="--",
-                   label=f"+-{SIGMA_LINES} x the {row.name} limit ({lim:g} {shown}): "
-                         f"99.7 % of a cell at the limit")
+        ax.axvline(-SIGMA_LINES * lim, color=plots.LIMIT_COLOUR, ls="--", lw=1)
+        plots.limit_line(ax, drawn, row.name, row.limit, f"+-{SIGMA_LINES} x the {row.name} limit ({lim:g} {shown}): "
+                         f"99.7 % of a cell at the limit", at=SIGMA_LINES * lim, vertical=True)
     else:
-        ax.axvline(lim, color="C3", ls="--", label=f"{row.name} limit: {row.op} {lim:g} {shown}")
+        plots.limit_line(ax, drawn, row.name, row.limit, f"{row.name} limit: {row.op} {lim:g} {shown}", at=lim,
+                         vertical=True)
     ax.legend(fontsize=7, loc="upper left")
 
 

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, plots
+from . import kit, plots, report
 from .sim import Result
+from .spec import Spec
 
 K_BOLTZMANN = 1.380649e-23   # J/K
 # The channel's thermal noise as 4 k T gamma gm: gamma = 2/3 in strong inversion and n/2 in weak
@@ -69,21 +70,50 @@ def read_density(folder: Path) -> tuple[np.ndarray, np.ndarray]:
     return data[:, 0], data[:, 1]
 
 
-def plot_density(runs: list[Result], spots_hz: dict[str, float], path: Path) -> Path:
-    """The input-referred density of each run against frequency, its spot figures marked (figure
-    name -> the frequency it is read at)."""
-    plt = plots.pyplot(path.parent)
+def density_curve(result: Result) -> dict:
+    """One noise run's density as the plot and the curves file take it: f_hz, v_per_rthz."""
+    f, v = read_density(result.folder)
+    return {"corner": result.point.corner, "temp": result.point.temp, "f_hz": f, "v_per_rthz": v}
+
+
+# each spot figure and the condition (spec lab3.conditions) that gives the frequency it is read at
+SPOTS = (("noise_lo_v_per_rthz", "noise_lo_hz"), ("noise_hi_v_per_rthz", "noise_hi_hz"))
+
+
+def spots(spec: Spec) -> list[tuple[str, str, float]]:
+    """(spot figure, its condition, the frequency in Hz) of each spot, from the spec."""
+    c = spec.bench_conditions()
+    return [(figure, cond, c[cond]) for figure, cond in SPOTS]
+
+
+def density_figure(plt, curves: list[dict], spot_list: list[tuple[str, str, float]],
+                   marks: list[dict[str, float]], title: str):
+    """The input-referred density of each curve (the curves file's noise entries) against
+    frequency; each spot frequency as a line, each curve's spot figures (marks: its figures)
+    marked. Returns the figure and what it drew: the density has no row, so the spots only."""
+    drawn: plots.Drawn = []
     fig, ax = plt.subplots(figsize=(8, 4.8))
-    for i, r in enumerate(runs):
-        f, v = read_density(r.folder)
-        label = f"{r.point.corner} {r.point.temp:g} C"
-        ax.loglog(f, v * 1e9, color=f"C{i}", label=label)
-        for name, at in spots_hz.items():
-            if (spot := r.figures.get(name)) is not None:
-                ax.plot([at], [spot * 1e9], "o", color=f"C{i}", ms=4)
+    for i, (c, m) in enumerate(zip(curves, marks)):
+        col = plots.POINT_COLOURS[i % len(plots.POINT_COLOURS)]
+        ax.loglog(c["f_hz"], np.asarray(c["v_per_rthz"], dtype=float) * 1e9, color=col,
+                  label=f"{c['corner']} {c['temp']:g} C")
+        for figure, _, at in spot_list:
+            if (spot := m.get(figure)) is not None:
+                ax.plot([at], [spot * 1e9], "o", color=col, ms=4)
+    for figure, cond, at in spot_list:
+        plots.limit_line(ax, drawn, cond, at, f"{cond} {report.eng(at, 'Hz')} ({figure})", vertical=True,
+                         color="grey", ls=":")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input-referred noise (nV/rtHz)")
-    ax.set_title("udamp sim lab3: input-referred noise density (noise bench)")
+    ax.set_title(title, fontsize=10)
     ax.grid(True, which="both", lw=0.3)
-    ax.legend()
+    ax.legend(fontsize=8)
+    return fig, drawn
+
+
+def plot_density(runs: list[Result], spot_list: list[tuple[str, str, float]], path: Path) -> Path:
+    """The noise runs given into a PNG at path."""
+    plt = plots.pyplot(path.parent)
+    fig, _ = density_figure(plt, [density_curve(r) for r in runs], spot_list, [r.figures for r in runs],
+                            "udamp sim lab3: input-referred noise density (noise bench)")
     return plots.save(plt, fig, path)

@@ -22,7 +22,11 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[2]
 OPEN = re.compile(r"^<!-- figures: (?P<name>[\w-]+) -->$")
 CLOSE = "<!-- /figures -->"
-MARKER = re.compile(r"<!--\s*/?\s*figures\b")   # any line that looks like a marker must be one exactly
+MARKER = re.compile(r"<!--\s*/?\s*(figures|datasheet)\b")   # any line that looks like a marker must be one exactly
+# The datasheet's first table, as the committed sheet prints it (Markdown, not a code block): the
+# sheet is held against the run by `make test` (udamp sheet --against), the README to the sheet here
+SHEET_OPEN, SHEET_CLOSE = "<!-- datasheet: first-table -->", "<!-- /datasheet -->"
+SHEET_PAGE = REPO / "docs" / "datasheet" / "udamp_ota.md"
 
 
 class ReadmeError(Exception):
@@ -132,13 +136,19 @@ def render(readme: str, run: Path, blocks: dict[str, Excerpt] = BLOCKS) -> str:
     for n, line in enumerate(readme.splitlines(keepends=True), 1):
         bare = line.rstrip("\r\n")
         opening = OPEN.match(bare)
-        if opening:
+        if bare == SHEET_OPEN and not inside:
+            inside = "datasheet"
+            out += [line, sheet_table() + "\n"]
+        elif bare == SHEET_CLOSE and inside == "datasheet":
+            inside = None
+            out.append(line)
+        elif opening:
             if inside:
                 raise ReadmeError(f"line {n}: block {opening['name']} opens inside block {inside}")
             inside = opening["name"]
             out += [line, block_text(inside, run, blocks) + "\n"]
         elif bare == CLOSE:
-            if not inside:
+            if not inside or inside == "datasheet":
                 raise ReadmeError(f"line {n}: {CLOSE} closes no block")
             inside = None
             out.append(line)
@@ -151,6 +161,16 @@ def render(readme: str, run: Path, blocks: dict[str, Excerpt] = BLOCKS) -> str:
     if inside:
         raise ReadmeError(f"block {inside} is not closed ({CLOSE})")
     return "".join(out)
+
+
+def sheet_table(page: Path = SHEET_PAGE) -> str:
+    from .sheet import markdown
+    if not page.is_file():
+        raise ReadmeError(f"the datasheet block: no {page} (make sheet writes it)")
+    try:
+        return markdown.first_table(page.read_text())
+    except ValueError as e:
+        raise ReadmeError(f"the datasheet block: {page} has no {markdown.MAIN_HEADING!r}") from e
 
 
 def diff(old: str, new: str, name: str) -> str:

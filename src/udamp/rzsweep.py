@@ -20,9 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import sim
-from .plots import pyplot
-from .stepresp import STEP_WAVEFORM, pm_from_overshoot, pm_from_step, read_step, second_order
+from . import plots, sim
+from .stepresp import STEP_WAVEFORM, pm_from_overshoot, pm_from_step, read_step, second_order, step_curve
 from .spec import Spec
 
 RESISTORS = ("rppd", "rsil", "rhigh")
@@ -215,16 +214,28 @@ def steps(results: list[sim.Result]) -> list[Step]:
     for r in results:
         key = (r.point.corner, r.point.temp, dict(r.point.overrides)[SCALE])
         runs.setdefault(key, {})[r.point.bench] = r
-    order = list(dict.fromkeys(key[:2] for key in runs))   # the corners as run, each by scale
-    out = []
-    for (corner, temp, scale), by in sorted(runs.items(), key=lambda kv: (order.index(kv[0][:2]), kv[0][2])):
-        ol, st = (by[b].figures if b in by else {} for b in BENCHES)
-        rz = 0.0 if scale == 0 else st.get("rz_ohm", math.nan)
-        out.append(Step(corner, temp, scale, rz, ol.get("pm_deg", math.nan), ol.get("ugb_hz", math.nan),
-                        st.get("step_overshoot_pct", math.nan), st.get("step_ringing", math.nan),
-                        st.get("gm9_s", math.nan), by["step"].folder if "step" in by else None,
-                        *_waveform_reading(by.get("step"))))
-    return out
+    return [_step(key, {b: r.figures for b, r in by.items()}, by.get("step")) for key, by in _in_order(runs)]
+
+
+def steps_of_figures(figures: dict[tuple[str, float, float], dict[str, dict[str, float]]]) -> list[Step]:
+    """The Steps from figures alone ((corner, temperature, scale) -> bench -> figures, as a run's
+    records hold them), in sweep order: no waveform, so no reading from it."""
+    return [_step(key, by, None) for key, by in _in_order(figures)]
+
+
+def _in_order(runs: dict[tuple, dict]) -> list[tuple[tuple, dict]]:
+    """The corners as run, each by scale."""
+    order = list(dict.fromkeys(key[:2] for key in runs))
+    return sorted(runs.items(), key=lambda kv: (order.index(kv[0][:2]), kv[0][2]))
+
+
+def _step(key: tuple[str, float, float], by: dict[str, dict[str, float]], step_run: sim.Result | None) -> Step:
+    corner, temp, scale = key
+    ol, st = (by.get(b, {}) for b in BENCHES)
+    rz = 0.0 if scale == 0 else st.get("rz_ohm", math.nan)
+    return Step(corner, temp, scale, rz, ol.get("pm_deg", math.nan), ol.get("ugb_hz", math.nan),
+                st.get("step_overshoot_pct", math.nan), st.get("step_ringing", math.nan),
+                st.get("gm9_s", math.nan), step_run.folder if step_run else None, *_waveform_reading(step_run))
 
 
 def cell_rz_ohm(sweep: list[Step]) -> float:
@@ -307,57 +318,108 @@ def table(sweep: list[Step]) -> str:
     return "\n".join(out)
 
 
-def plot_sweep(spec: Spec, sweep: list[Step], path: Path) -> Path:
-    """PM (ol, from the step's waveform and from its overshoot) and overshoot against Rz, one curve
-    per corner; the cell's Rz and the PM row's limit as lines."""
-    plt = pyplot(path.parent)
-    fig, (pm_ax, os_ax) = plt.subplots(2, 1, sharex=True, figsize=(10, 6.5), layout="constrained")
+def sweep_figure(plt, spec: Spec, sweep: list[Step], title: str, second_readings: bool):
+    """PM (ol), UGB (ol) and the step's overshoot against Rz, one curve per corner; with
+    second_readings the PM read from the step's waveform and from its overshoot too. The PM and
+    UGB rows' limits as lines, the cell's own Rz (scale 1) at each corner as a dotted line. Returns
+    the figure and what it drew."""
+    drawn: plots.Drawn = []
+    fig, (pm_ax, ugb_ax, os_ax) = plt.subplots(3, 1, sharex=True, figsize=(9, 7.5), layout="constrained")
     for k, (corner, temp) in enumerate(dict.fromkeys((s.corner, s.temp) for s in sweep)):
         part = [s for s in sweep if (s.corner, s.temp) == (corner, temp)]
+        col = plots.POINT_COLOURS[k % len(plots.POINT_COLOURS)]
         rz = [s.rz_ohm for s in part]
-        pm_ax.plot(rz, [s.pm_deg for s in part], f"C{k}o-", label=f"PM (ol) {corner} {temp:g} C")
-        pm_ax.plot(rz, [s.pm_from_step_deg for s in part], f"C{k}s:", label=f"PM from the step {corner}")
-        pm_ax.plot(rz, [s.pm_from_overshoot_deg for s in part], f"C{k}x--", label=f"PM from overshoot {corner}")
-        os_ax.plot(rz, [s.overshoot_pct for s in part], f"C{k}o-")
-        for ax in (pm_ax, os_ax):
-            ax.axvline(cell_rz_ohm(part), color=f"C{k}", ls=":", lw=1)
-    pm_row = spec.rows["pm_deg"]
-    pm_ax.axhline(pm_row.limit, color="C3", ls="--", lw=1, label=f"PM limit {pm_row.limit:g} deg")
+        pm_ax.plot(rz, [s.pm_deg for s in part], "o-", color=col, label=f"PM (ol) {corner} {temp:g} C")
+        if second_readings:
+            pm_ax.plot(rz, [s.pm_from_step_deg for s in part], "s:", color=col, label=f"PM from the step {corner}")
+            pm_ax.plot(rz, [s.pm_from_overshoot_deg for s in part], "x--", color=col,
+                       label=f"PM from overshoot {corner}")
+        ugb_ax.plot(rz, [s.ugb_hz / 1e6 for s in part], "o-", color=col)
+        os_ax.plot(rz, [s.overshoot_pct for s in part], "o-", color=col)
+        for ax in (pm_ax, ugb_ax, os_ax):
+            ax.axvline(cell_rz_ohm(part), color=col, ls=":", lw=1)
+    pm_row, ugb_row = spec.rows["pm_deg"], spec.rows["ugb_hz"]
+    plots.limit_line(pm_ax, drawn, pm_row.name, pm_row.limit, f"PM limit {pm_row.op} {pm_row.limit:g} deg")
+    plots.limit_line(ugb_ax, drawn, ugb_row.name, ugb_row.limit, f"UGB limit {ugb_row.op} {ugb_row.limit / 1e6:g} MHz",
+                     at=ugb_row.limit / 1e6, color=plots.UGB_LIMIT_COLOUR)
     pm_ax.set_ylabel("phase margin (deg)")
+    ugb_ax.set_ylabel("UGB (MHz)")
     os_ax.set_ylabel("step overshoot (%)")
-    os_ax.set_xlabel("Rz (ohm); dotted: the cell's Rz at that corner")
-    pm_ax.set_title("Rz sweep: phase margin and unity-gain step overshoot")
-    for ax in (pm_ax, os_ax):
+    os_ax.set_xlabel("Rz (ohm); dotted: the cell's Rz (scale 1) at that corner")
+    pm_ax.set_title(title, fontsize=10)
+    for ax in (pm_ax, ugb_ax, os_ax):
         ax.grid(True, lw=0.3)
-    fig.legend(*pm_ax.get_legend_handles_labels(), loc="outside right upper", fontsize=8)
-    return _save(plt, fig, path)
+    fig.legend(*_handles(pm_ax, ugb_ax), loc="outside right upper", fontsize=7)
+    return fig, drawn
 
 
-def plot_steps(results: list[sim.Result], path: Path) -> Path:
+def _handles(*axes) -> tuple[list, list]:
+    handles, labels = [], []
+    for ax in axes:
+        h, l = ax.get_legend_handles_labels()
+        handles, labels = handles + h, labels + l
+    return handles, labels
+
+
+def plot_sweep(spec: Spec, sweep: list[Step], path: Path) -> Path:
+    """The sweep with every reading of the PM into a PNG at path."""
+    plt = plots.pyplot(path.parent)
+    fig, _ = sweep_figure(plt, spec, sweep, "Rz sweep: phase margin, UGB and unity-gain step overshoot", True)
+    return plots.save(plt, fig, path, dpi=110)
+
+
+def steps_figure(plt, curves: list[dict], f_cl_hz: list[float], band_pct: float | None, title: str):
     """The unity-gain step (out minus its start, mV) against time after the input edge (ns), one
-    curve per step run given (e.g. typ, slow, fast at scale 1)."""
-    plt = pyplot(path.parent)
-    fig, ax = plt.subplots(figsize=(8, 4.5), layout="constrained")
+    curve per step waveform given (the curves file's steps entries); the time axis spans the
+    ringing, 4/f_cl of the slowest follower given. With band_pct, a second panel: out minus its
+    final value in % of the step, the settling band (+-band_pct of the step) as lines. Returns the
+    figure and what it drew."""
+    drawn: plots.Drawn = []
+    panels = 1 if band_pct is None else 2
+    fig, axes = plt.subplots(panels, 1, sharex=True, figsize=(8, 3 + 2.2 * panels), layout="constrained",
+                             squeeze=False)
+    step_ax = axes[0][0]
+    for i, c in enumerate(curves):
+        t, out, inp = (np.asarray(c[k], dtype=float) for k in ("t_s", "out_v", "in_v"))
+        t_ns = (t - t[np.argmax(inp > (inp[0] + inp[-1]) / 2)]) * 1e9
+        label = f"{c['corner']} {c['temp']:g} C" + (f" {c['sweep']}" if c.get("sweep") else "")
+        col = plots.POINT_COLOURS[i % len(plots.POINT_COLOURS)]
+        step_ax.plot(t_ns, (out - out[0]) * 1e3, color=col, label=label)
+        if band_pct is not None:
+            axes[1][0].plot(t_ns, (out - out[-1]) / (out[-1] - out[0]) * 100, color=col)
+    # the ringing, not the long flat tail: the cell settles within about 3/f_cl
+    if f_cl_hz:
+        span = 4 / min(f_cl_hz) * 1e9
+        step_ax.set_xlim(-span / 20, span)
+    step_ax.set_ylabel("v(out) - its start (mV)")
+    step_ax.set_title(title, fontsize=10)
+    step_ax.legend(fontsize=8)
+    if band_pct is not None:
+        _settling_panel(axes[1][0], band_pct, drawn)
+    axes[-1][0].set_xlabel("time after the input edge (ns)")
+    for (ax,) in axes:
+        ax.grid(True, lw=0.3)
+    return fig, drawn
+
+
+def _settling_panel(ax, band_pct: float, drawn: plots.Drawn) -> None:
+    """The settling band of the ring_band_pct condition around the final value, zoomed to it."""
+    plots.limit_line(ax, drawn, "ring_band_pct", band_pct, f"settling band +-{band_pct:g} % of the step "
+                     "(ring_band_pct)")
+    ax.axhline(-band_pct, color=plots.LIMIT_COLOUR, ls="--", lw=1)
+    ax.set_ylim(-5 * band_pct, 5 * band_pct)
+    ax.set_ylabel("v(out) - final (% of the step)")
+    ax.legend(fontsize=8, loc="upper right")
+
+
+def plot_steps(results: list[sim.Result], path: Path, band_pct: float | None = None) -> Path:
+    """The step runs given (e.g. typ, slow, fast at scale 1) into a PNG at path; with band_pct the
+    settling panel too."""
     for r in results:
         if r.folder is None or not (r.folder / STEP_WAVEFORM).is_file():
             raise RzSweepError(f"{r.point.tag}: no {STEP_WAVEFORM} ({r.reason or 'the run wrote none'})")
-        t, out, inp = read_step(r.folder)
-        edge = t[np.argmax(inp > (inp[0] + inp[-1]) / 2)]
-        ax.plot((t - edge) * 1e9, (out - out[0]) * 1e3, label=f"{r.point.corner} {r.point.temp:g} C {r.point.sweep}")
-    # the ringing, not the long flat tail: the cell settles within about 3/f_cl
-    spans = [4 / r.figures["f_cl_hz"] * 1e9 for r in results if "f_cl_hz" in r.figures]
-    if spans:
-        ax.set_xlim(-max(spans) / 20, max(spans))
-    ax.set_xlabel("time after the input edge (ns)")
-    ax.set_ylabel("v(out) - its start (mV)")
-    ax.set_title("unity-gain step response")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=8)
-    return _save(plt, fig, path)
-
-
-def _save(plt, fig, path: Path) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=110)
-    plt.close(fig)
-    return path
+    plt = plots.pyplot(path.parent)
+    fig, _ = steps_figure(plt, [step_curve(r) for r in results],
+                          [r.figures["f_cl_hz"] for r in results if "f_cl_hz" in r.figures], band_pct,
+                          "unity-gain step response")
+    return plots.save(plt, fig, path, dpi=110)

@@ -42,6 +42,13 @@ def read_step(folder: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     return d[:, 0], d[:, 1], d[:, 3]
 
 
+def step_curve(result) -> dict:
+    """One step run's waveform as the plot and the curves file take it: t_s, out_v, in_v."""
+    t, out, inp = read_step(result.folder)
+    return {"corner": result.point.corner, "temp": result.point.temp, "sweep": result.point.sweep,
+            "t_s": t, "out_v": out, "in_v": inp}
+
+
 def ringing_count(v: np.ndarray, level: float, dip: float) -> int:
     """Peaks of v above level, a peak being a maximum that v then falls from by more than dip
     (the simulator's last-digit wobble on a flat top makes no second peak). Maxima, where the

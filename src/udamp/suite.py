@@ -182,18 +182,21 @@ def _rz_sweep(spec: Spec, results: list[sim.Result], why_not: str, folder: Path,
 def _step_plot(spec: Spec, req: Request, results: list[sim.Result], folder: Path, outcome: Outcome) -> None:
     """The unity-gain step at the nominal and the asked extreme corners, the lab's temperature."""
     temp = lab_temp(spec, req)
-    runs = [r for c in mc_corners(spec, req) if (r := _at(results, "step", c, temp, None)) and not r.error and not r.notes]
+    runs = [r for c in mc_corners(spec, req)
+            if (r := result_at(results, "step", c, temp, None)) and not r.error and not r.notes]
     if runs:
-        outcome.plots.append(rzsweep.plot_steps(runs, folder / "plots" / "steps.png"))
+        outcome.plots.append(rzsweep.plot_steps(runs, folder / "plots" / "steps.png",
+                                                spec.lab3.conditions["ring_band_pct"]))
 
 
 def _bode(spec: Spec, req: Request, results: list[sim.Result], folder: Path, outcome: Outcome) -> None:
     """The open loop at the nominal corner and the lab's temperature, UGB and PM marked."""
     temp = lab_temp(spec, req)
-    ol = _at(results, "ol", spec.nominal_corner, temp, None)
+    ol = result_at(results, "ol", spec.nominal_corner, temp, None)
     if ol is not None and not ol.error:
         title = f"udamp sim lab3: open loop (ol) at {spec.nominal_corner}, {temp:g} C, {spec.conditions['vdd']:g} V"
-        outcome.plots.append(plots.bode(spec, ol.folder, ol.figures, title, folder / "plots" / "bode.png"))
+        outcome.plots.append(plots.bode(spec, [plots.bode_curve(ol)], [ol.figures], title,
+                                        folder / "plots" / "bode.png"))
 
 
 def _noise(spec: Spec, req: Request, results: list[sim.Result], folder: Path, outcome: Outcome) -> None:
@@ -221,7 +224,8 @@ def _thd_sweeps(spec: Spec, req: Request, results: list[sim.Result], folder: Pat
     outcome.plots.append(lab3parts.plot_thd(spec, amp, freq, title, folder / "plots" / "thd_sweeps.png"))
 
 
-def _at(results: list[sim.Result], bench: str, corner: str, temp: float, vdd: float | None) -> sim.Result | None:
+def result_at(results: list[sim.Result], bench: str, corner: str, temp: float, vdd: float | None) -> sim.Result | None:
+    """The bench's run at a point on the circuit as drawn (no sweep step); None: none ran there."""
     return next((r for r in results if r.point.bench == bench and not r.point.sweep
                  and (r.point.corner, r.point.temp, r.point.vdd) == (corner, temp, vdd)), None)
 
@@ -245,7 +249,7 @@ def _monte_carlo(spec: Spec, req: Request, results: list[sim.Result], folder: Pa
                 parts.append(f"-- {title}\n{text}")
                 outcome.records += recs
     outcome.sections.append((f"Monte Carlo ({req.mc_samples} samples, seed {req.mc_seed})", "\n\n".join(parts)))
-    hist = _at(results, "ol_mc", spec.nominal_corner, lab_temp(spec, req), None)
+    hist = result_at(results, "ol_mc", spec.nominal_corner, lab_temp(spec, req), None)
     if hist is not None and hist.samples:
         title = f"Monte Carlo at {spec.nominal_corner} {lab_temp(spec, req):g} C: {req.mc_samples} samples, seed {req.mc_seed}"
         outcome.plots.append(mcstats.plot_histograms(hist.samples, spec, folder / "plots" / "mc_histograms.png", title))
@@ -253,7 +257,7 @@ def _monte_carlo(spec: Spec, req: Request, results: list[sim.Result], folder: Pa
 
 def _mc_point(spec: Spec, req: Request, results: list[sim.Result], corner: str, temp: float,
               vdd: float | None) -> tuple[str, list[report.Record]]:
-    ol, off, op = (_at(results, b, corner, temp, vdd) for b in ("ol_mc", "offset_mc", PELGROM_BENCH))
+    ol, off, op = (result_at(results, b, corner, temp, vdd) for b in ("ol_mc", "offset_mc", PELGROM_BENCH))
     if ol is None or not ol.samples:
         why = (ol.error or "; ".join(dict.fromkeys(ol.notes.values()))) if ol else "not run"
         return f"no statistics: {why}", []

@@ -13,9 +13,10 @@ make test     # install, run every test (benches over corners, MC, sign-off, fau
 ```
 
 Both call `scripts/setup.sh` first: `apt-get update`, the Debian packages used (make, python3-venv,
-util-linux for `prlimit`, patch for the planted faults;
+util-linux for `prlimit`, patch for the planted faults, python3-tk for cace's matplotlib;
 Debian's ngspice/klayout/magic/netgen only where the image lacks its own), then a `.venv` with
-this package (PyYAML, sympy, numpy, matplotlib, all from PyPI) and pytest. The IHP kit must be in
+this package (PyYAML, sympy, numpy, matplotlib, all from PyPI), pytest and, for the tests only,
+`cace` 2.13.0 (its datasheet loader reads the CACE-format export back). The IHP kit must be in
 `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` here).
 CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a release (below).
 
@@ -40,7 +41,7 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 | `udamp model [--out build/model] [--workers N]` (`make model`) | the behavioural model (`cells/udamp_ota.va`, below): compiled by OpenVAF, its parameters extracted from the cell at the spec's model points (typ 27 C, slow 125 C, fast -40 C), then ol, slew, enable, pd and thd run on the model and on the cell at each point; prints the parameters, the fitted transfer function against the compiled model, every figure of both with its difference, tolerance and verdict (power-down current and THD as information), the benchmark (runs per second of each) and a verdict line; writes the .osdi, one netlist per point (`subckt udamp_ota` around the model with that point's parameters) and `model.json` into `--out`; exits 1 when a held figure is outside its tolerance or unmeasured, 2 on bad input |
 | `make lef` / `make lef-check` | `build/udamp_ota.lef` written from the GDS (`signoff/lef_write.py`), read back by KLayout (`signoff/lef_facts.py`) and held against the GDS (`udamp.views.lef`); `cells/udamp_ota.lef` is the committed copy |
 
-`sheet` comes with a later issue.
+| `udamp sheet [--from RUN_FOLDER \| FILE...] [--out docs/datasheet] [--gds build/udamp_ota.gds] [--against DIR] [--workers N]` (`make sheet`) | the op-amp's datasheet (below) from measured figures only: `--from` a run folder (`build/ci`: its figure records, the curves behind the plots, pytest's junit XML for the unmet list, the views' reports) or record and curves files; without `--from` it makes the runs itself into `runs/sheet-<date>-<time>-<random>/` (the lab 3 suite at CI's points, `make signoff`, the views' checks); a line per step on stderr (and the suite's bar); writes the page, the PNGs and the CACE export into a scratch folder beside `--out` and moves them in only when all were made; then holds every figure of the page against the run's records and, with `--against`, every number of the page and the export against a committed sheet; prints a verdict line; exits 1 on a problem, 2 on bad input (a source that is not there or not records, an `--out` that is a file; nothing written) |
 
 ## Layout of the repository
 
@@ -78,12 +79,15 @@ src/udamp/             cli (parse, dispatch), commands, spec, sim (points, run f
                        geometry: the check's judge; parasitics: drain C; flow: the sign-off steps),
                        views/ (schematic: xschem and netgen, the symbol, the drawn bench; lef: the
                        LEF's judge; acfit: the model's poles and zero; vamodel: udamp model),
-                       patches (a planted fault applied to a copy)
+                       patches (a planted fault applied to a copy), curves (the arrays behind the
+                       suite's plots, `--curves`), sheet/ (udamp sheet: sources, figures, markdown,
+                       check, plots, pictures, cace, flow)
 scripts/               setup.sh; make_cases.py (the lab 2 cases and the near misses, from the cell);
                        make_schematic.py (cells/udamp_ota.sch from the cell); bench_grade.py (grading
                        benchmark); bench_suite.py (lab 3 suite benchmark)
 tests/                 unit tests; tests/cases/ inputs we wrote; tests/fixtures/ reports from tool runs;
                        tests/faults/ the view faults as patches (each says first that it is a test bug)
+docs/datasheet/        the datasheet (udamp_ota.md, the CACE export udamp_ota.yaml, its PNGs), made by `make sheet`
 runs/ build/           ignored: run folders, GDS, reports, extraction output
 ```
 
@@ -1011,6 +1015,62 @@ OpenVAF (OpenVAF-reloaded here) compiles the model as written. The model uses `d
 here), and the model needs neither: its slew limit is a saturating current into a node with
 capacitance. On `laplace_nd` it crashed (exit 101, "OpenVAF encountered a problem and has crashed"):
 the model keeps its poles in internal nodes with `ddt` instead.
+
+## The datasheet (`udamp sheet`, `docs/datasheet/`)
+
+`docs/datasheet/udamp_ota.md` is the op-amp's datasheet, made by `udamp sheet --from build/ci` from
+the records CI's run leaves (`make sheet` after `make test`): the pins (the spec's `pins:`), the
+symbol and the signed-off layout with its size (its prBoundary), the conditions and corner pairs,
+the specification's table (each row's typical figure, its worst over every point measured before
+and after extraction by each method, where, the margin and the verdict), the information figures
+of lab 3 with their conditions, the THD sweeps, the figures before and after extraction at the
+sign-off's points, the Monte Carlo statistics with histograms, the plots (Bode, Rz sweep, noise
+density, THD sweeps, step response, each limit drawn as a line), the unmet list of the same run
+verbatim, and the tool and kit versions. A figure no run measured reads "not measured". The page
+holds no date and no commit, so the same run gives the same page.
+
+Three checks hold it. `udamp sheet` reads its own page back and holds every figure against the
+run's records (`udamp.sheet.check.hold`: the typical figure at its point, the worst as the lowest of
+a `>=` row and the highest of a `<=` row, where, the verdict, the counts, the sweeps, before and after
+extraction, the Monte Carlo statistics); `tests/test_zz_sheet.py` holds the committed page against
+CI's run the same way, and fails on a copy with two rows' figures swapped or a row's best figure
+printed as its worst; and `make test`, after pytest, makes the sheet again from the run and holds
+every number of the committed page and export equal to it (`--against docs/datasheet`): a stale
+sheet fails CI. The unmet list on the page needs pytest's outcomes, so that last check runs after
+pytest.
+
+The specification's table as committed (`make readme` copies it from the sheet):
+
+<!-- datasheet: first-table -->
+Each row at every point the run measured it: every corner and temperature before layout, the sign-off's points after extraction, by the row's own bench and by any second method that measures the same figure (Tian's loop probe for the loop's rows), one measurement per bench, point and stage. The worst is the lowest figure of a `>=` row and the highest of a `<=` row; the margin is how far inside the limit it sits (in dB, deg or %, else relative to the limit). Binding rows gate; stretch rows are measured and held in the unmet list.
+
+| figure | limit | kind | typical (typ 27 C) | worst | where | measurements | margin | verdict |
+|---|---|---|---|---|---|---|---|---|
+| `gain_db` | >= 60 dB | binding | 71.78 dB | 69.58 dB | fast 125 C (ol) | 18 | +9.583 dB | pass |
+| `ugb_hz` | >= 10 MHz | binding | 19.31 MHz | 11.73 MHz | slow 125 C post-layout (tian) | 36 | +17.28 % of the limit | pass |
+| `pm_deg` | >= 60 deg | binding | 84.22 deg | 67.98 deg | fast -40 C post-layout (tian) | 36 | +7.977 deg | pass |
+| `supply_current_a` | <= 150 uA | binding | 97.49 uA | 103 uA | fast 125 C (ol) | 36 | +31.33 % of the limit | pass |
+| `offset_sigma_v` | <= 2 mV | binding | 871.3 uV | 921 uV | slow 125 C (offset_mc) | 9 | +53.95 % of the limit | pass |
+| `enable_time_s` | <= 1 us | binding | 109.7 ns | 132.7 ns | slow 125 C (enable) | 15 | +86.73 % of the limit | pass |
+| `slew_v_per_s` | >= 5 MV/s | stretch | 10.45 MV/s | 9.226 MV/s | slow 125 C (slew) | 15 | +84.52 % of the limit | pass |
+| `thd_pct` | < 1 % | stretch | 0.08323 % | 0.1654 % | slow 125 C (thd) | 15 | +0.8346 % | pass |
+| `cmrr_db` | >= 70 dB | stretch | 83.79 dB | 77.97 dB | fs -40 C (cmrr) | 15 | +7.975 dB | pass |
+| `pd_current_a` | <= 100 nA | stretch | 494.8 pA | 66.98 nA | fast 125 C (pd) | 15 | +33.02 % of the limit | pass |
+<!-- /datasheet -->
+
+![Bode plot](docs/datasheet/bode.png)
+
+The rest: [the datasheet](docs/datasheet/udamp_ota.md), its
+[CACE-format export](docs/datasheet/udamp_ota.yaml), and the plots in `docs/datasheet/`.
+
+**CACE export.** `docs/datasheet/udamp_ota.yaml` is the datasheet in CACE's format 5.2 (name,
+description, PDK, cace_format, authorship, paths, pins, default_conditions, parameters): each row of
+the specification a parameter with its limit as CACE's minimum or maximum (`fail: true` for binding
+rows, false for stretch rows), the project's bench as its ngspice template, and the measured figures
+under `measured` (typical, worst, where, measurements, margin, status: CACE's own GUI reads a
+parameter's `results` in a form of its own, so the figures sit under a key it leaves alone). `tests/test_sheet_cace.py` reads it back with CACE's own loader
+(`cace.common.cace_read.cace_read_yaml`, from the `cace` package, which `scripts/setup.sh` installs
+for the tests only) and holds every parameter's limit, sense and unit against the spec.
 
 ## The specification and the unmet list
 
