@@ -4,6 +4,9 @@
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
+# rustup's proxies (cargo, rustc) keep their settings in RUSTUP_HOME, else in ~/.rustup: a package
+# build that probes for a Rust compiler must find this machine's, and write nothing into HOME
+export RUSTUP_HOME ?= /root/.rustup
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON_EXE ?= /opt/eda/bin/python3
 CELL := udamp_ota

@@ -17,7 +17,9 @@
 LAYOUT_PY := layout/$(CELL).py
 # the description the generator draws: the cell's devices placed by the tile compiler's placer
 FLOORPLAN := $(BUILD)/$(CELL)_floorplan.json
-KLAYOUT ?= klayout
+# klayout -zz makes ~/.klayout (macros, drc, lvs, python, ...) on every start: its HOME is a folder
+# of the build, so a run writes nothing into the user's HOME (CI runs with an empty one)
+KLAYOUT ?= HOME=$(abspath $(BUILD))/klayout-home klayout
 CHECK_PYTHON ?= python3
 CHECK := PYTHONPATH=$(CURDIR)/src $(CHECK_PYTHON) -m udamp.layout_checks
 KLAYOUT_TECH := $(KIT)/libs.tech/klayout

@@ -151,6 +151,9 @@ parts:
         - tests/test_sheet.py::test_the_sheet_from_records_alone_says_what_it_did_not_measure
         - tests/test_sheet.py::test_a_sheet_against_itself_with_one_number_moved_fails
         - tests/test_sheet.py::test_a_missing_source_is_refused_and_nothing_is_written
+        - tests/test_sheet.py::test_a_sheet_that_does_not_hold_is_not_written_and_the_old_one_stays
+        - tests/test_sheet.py::test_a_partial_run_is_written_but_its_binding_rows_are_not_passed
+        - tests/test_sheet.py::test_a_row_not_measured_at_every_point_is_incomplete_never_pass
         - tests/test_sheet_plots.py::test_every_plot_is_a_png_under_200_kb
         - tests/test_sheet_plots.py::test_each_plot_draws_the_specs_own_limits
         - tests/test_sheet_pictures.py::test_the_symbol_picture_names_the_spec_pins
@@ -266,6 +269,7 @@ parts:
         - tests/test_zz_sheet.py::test_the_committed_sheet_with_two_rows_values_swapped_fails
         - tests/test_zz_sheet.py::test_the_committed_sheet_with_a_best_figure_as_the_worst_fails[supply_current_a]
         - tests/test_zz_sheet.py::test_the_committed_sheet_with_a_best_figure_as_the_worst_fails[ugb_hz]
+        - tests/test_zz_sheet.py::test_the_committed_cace_export_reads_back_and_holds_the_spec_and_the_run
         - tests/test_zz_sheet.py::test_the_readme_shows_the_committed_sheets_first_table
       report: sheet_check.txt
   next release:

@@ -89,9 +89,9 @@ def test_a_report_without_the_excerpt_is_an_error(run):
     ("text\n<!-- /figures -->\n", r"line 2: .* closes no block"),
     ("<!-- figures: worst -->\n<!-- figures: steps -->\n<!-- /figures -->\n", r"line 2: block steps opens inside block worst"),
     ("<!-- figures: worst -->\n<!-- /figures -->\n<!-- /figures -->\n", r"line 3: .* closes no block"),
-    ("<!-- figures:worst -->\n<!-- /figures -->\n", r"line 1: not a figures marker as written"),
-    ("<!-- figures: worst --> text\n<!-- /figures -->\n", r"line 1: not a figures marker as written"),
-    ("<!-- figures: worst -->\n  <!-- /figures -->\n", r"line 2: not a figures marker as written"),
+    ("<!-- figures:worst -->\n<!-- /figures -->\n", r"line 1: not a marker as written"),
+    ("<!-- figures: worst --> text\n<!-- /figures -->\n", r"line 1: not a marker as written"),
+    ("<!-- figures: worst -->\n  <!-- /figures -->\n", r"line 2: not a marker as written"),
 ])
 def test_an_unbalanced_or_malformed_marker_is_an_error(run, doc, why):
     with pytest.raises(ReadmeError, match=why):
@@ -144,3 +144,61 @@ def test_every_block_the_readme_names_is_defined_and_every_definition_used():
     assert sorted(set(named)) == sorted(readme.BLOCKS), named
     assert len(named) == len(set(named))
     assert {ex.report for ex in readme.BLOCKS.values()} <= set(readme.WRITERS)
+
+
+# --- the datasheet block: the committed sheet's first table --------------------------------------
+
+SHEET = """# udamp_ota
+
+## Pins and views
+
+pins
+
+## The specification's table
+
+Each row.
+
+| figure | limit |
+|---|---|
+| `gain_db` | >= 60 dB |
+
+## Information figures (lab 3)
+
+more
+"""
+
+
+@pytest.fixture
+def sheet(tmp_path):
+    page = tmp_path / "udamp_ota.md"
+    page.write_text(SHEET)
+    return page
+
+
+def test_the_datasheet_block_is_the_sheets_first_table_without_its_heading(run, sheet):
+    doc = f"{BEFORE}{readme.SHEET_OPEN}\nold\n{readme.SHEET_CLOSE}{AFTER}"
+    new = readme.render(doc, run, BLOCKS, sheet_page=sheet)
+    assert new == f"{BEFORE}{readme.SHEET_OPEN}\nEach row.\n\n| figure | limit |\n|---|---|\n| `gain_db` | >= 60 dB |\n" \
+                  f"{readme.SHEET_CLOSE}{AFTER}"
+
+
+@pytest.mark.parametrize("doc, why", [
+    (f"{readme.SHEET_OPEN}\ntext\n", r"block datasheet is not closed \(<!-- /datasheet -->\)"),
+    (f"text\n{readme.SHEET_CLOSE}\n", r"line 2: <!-- /datasheet --> closes no block"),
+    (f"{readme.SHEET_OPEN}\n<!-- /figures -->\n", r"line 2: <!-- /figures --> closes no block \(block datasheet is open\)"),
+    (f"<!-- figures: worst -->\n{readme.SHEET_CLOSE}\n", r"line 2: <!-- /datasheet --> closes no block \(block worst"),
+    (f"{readme.SHEET_OPEN}\n<!-- figures: worst -->\n", r"line 2: block worst opens inside block datasheet"),
+    ("<!-- datasheet: other -->\n", r"line 1: not a marker as written"),
+])
+def test_a_datasheet_marker_out_of_place_is_an_error(run, sheet, doc, why):
+    with pytest.raises(ReadmeError, match=why):
+        readme.render(doc, run, BLOCKS, sheet_page=sheet)
+
+
+@pytest.mark.parametrize("text, why", [(None, "no .*udamp_ota.md"), ("# a page without the table\n", "has no")])
+def test_a_missing_sheet_or_one_without_its_table_is_an_error(run, tmp_path, text, why):
+    page = tmp_path / "udamp_ota.md"
+    if text is not None:
+        page.write_text(text)
+    with pytest.raises(ReadmeError, match=why):
+        readme.render(f"{readme.SHEET_OPEN}\n{readme.SHEET_CLOSE}\n", run, BLOCKS, sheet_page=page)

@@ -17,8 +17,9 @@ from udamp.sheet import check, figures as fig, markdown as md
 
 SPEC = specmod.load()
 REPORT = specmod.REPO / "build" / "ci" / "sheet_command.txt"   # the command's CI report
-CORNERS = ("typ", "slow", "fast")
-TEMPS = (-40.0, 27.0, 125.0)
+CORNERS = tuple(SPEC.corners)
+MC_CORNERS = (SPEC.nominal_corner, *SPEC.extreme_corners)
+TEMPS = tuple(float(t) for t in SPEC.temps)
 LAB_TEMP = float(SPEC.lab3.rz_temp)
 
 
@@ -40,18 +41,22 @@ def _inside(name: str, k: int) -> float:
 
 
 def full_records() -> list[Record]:
-    """Every figure the page prints, at three corners and three temperatures (the Monte Carlo
-    points, the THD sweeps and the sign-off's points included), each value distinct."""
+    """Every figure the page prints, at every point a complete run measures it (the Monte Carlo
+    benches at the nominal and extreme corners, the THD sweeps, the sign-off's points after
+    extraction), each value distinct."""
     out, k = [], 0
     for corner in CORNERS:
         for temp in TEMPS:
             k += 1
-            out += [rec(name, corner, temp, _inside(name, k)) for name in SPEC.rows]
+            mc = corner in MC_CORNERS
+            out += [rec(name, corner, temp, _inside(name, k)) for name, row in SPEC.rows.items()
+                    if mc or row.bench not in SPEC.mc_benches]
             out += [rec(name, corner, temp, 1e-3 * k + i * 1e-5, bench=info.bench)
                     for i, (name, info) in enumerate(SPEC.lab3.information.items()) if name not in SPEC.rows]
-            out += [rec(f"{s}_{f}", corner, temp, (10 + k) * (j + 2) * 1e-4 * (i + 1), bench="ol_mc")
-                    for i, f in enumerate(fig.MC_FIGURES) for j, s in enumerate(fig.MC_STATS)]
-            out.append(rec("pelgrom_sigma_v", corner, temp, 1.1e-3 + k * 1e-6, bench="offset_mc"))
+            if mc:
+                out += [rec(f"{s}_{f}", corner, temp, (10 + k) * (j + 2) * 1e-4 * (i + 1), bench="ol_mc")
+                        for i, f in enumerate(fig.MC_FIGURES) for j, s in enumerate(fig.MC_STATS)]
+                out.append(rec("pelgrom_sigma_v", corner, temp, 1.1e-3 + k * 1e-6, bench="offset_mc"))
     sw = SPEC.lab3.thd_sweep
     steps = dict.fromkeys([(sw.sweep_freq_hz, v) for v in sw.vpp] + [(f, sw.sweep_vpp) for f in sw.freq_hz])
     for i, (f, v) in enumerate(steps):
@@ -70,7 +75,8 @@ def page(records) -> str:
     none = {n: "not measured: made in a test" for n in ("bode", "rz_sweep", "noise", "thd_sweeps", "steps",
                                                         "mc_histograms")}
     return md.render(md.Page(SPEC, ["test"], none, {"symbol": "not measured: test", "layout": "not measured: test"},
-                             None, None, [("ngspice", "45")], "kit", {"mc_samples": 4, "mc_seed": 1}), records)
+                             None, "none given", None, [("ngspice", "45")], "kit", {"mc_samples": 4, "mc_seed": 1}),
+                     records)
 
 
 # --- the tables ----------------------------------------------------------------------------------
@@ -99,16 +105,35 @@ def test_the_worst_of_an_information_figure_follows_the_specs_direction_in_eithe
     assert rows[low].worst.value == 50.0 and rows[high].worst.value == 3e-6
 
 
+def _everywhere(name: str, value: float) -> list[Record]:
+    """The row at every point a complete run measures it with its own bench."""
+    return [rec(name, c, t, value, stage=stage) for c, t, stage in fig.expected_points(SPEC, SPEC.rows[name])]
+
+
 def test_a_row_past_its_limit_fails_and_one_just_inside_passes():
     for name, row in SPEC.rows.items():
         step = 1e-6 * abs(row.limit)
         outside = row.limit - step if row.sense == "min" else row.limit + step
         inside = row.limit + step if row.sense == "min" else row.limit - step
-        bad = fig.main_rows(SPEC, [rec(name, "typ", LAB_TEMP, inside), rec(name, "slow", 125.0, outside)])
-        good = fig.main_rows(SPEC, [rec(name, "typ", LAB_TEMP, inside), rec(name, "slow", 125.0, inside)])
+        bad = fig.main_rows(SPEC, _everywhere(name, inside) + [rec(name, "slow", 125.0, outside, bench="tian")])
+        good = fig.main_rows(SPEC, _everywhere(name, inside))
         assert [m.verdict for m in bad if m.row.name == name] == ["FAIL"], name
         assert [m.verdict for m in good if m.row.name == name] == ["pass"], name
         assert [m.margin < 0 for m in bad if m.row.name == name] == [True], name
+
+
+def test_a_row_not_measured_at_every_point_is_incomplete_never_pass():
+    for name, row in SPEC.rows.items():
+        points = sorted(fig.expected_points(SPEC, row))
+        inside = row.limit * (1.5 if row.sense == "min" else 0.5)
+        recs = [rec(name, c, t, inside, stage=stage) for c, t, stage in points[1:]]
+        (m,) = [m for m in fig.main_rows(SPEC, recs) if m.row.name == name]
+        assert m.verdict == f"incomplete ({len(points) - 1} of {len(points)} points)", name
+        # a second method at the missing point does not stand in for the row's own bench
+        c, t, stage = points[0]
+        (m,) = [m for m in fig.main_rows(SPEC, recs + [rec(name, c, t, inside, bench="tian", stage=stage)])
+                if m.row.name == name]
+        assert m.verdict.startswith("incomplete"), name
 
 
 def test_the_strict_row_fails_at_its_limit():
@@ -122,7 +147,8 @@ def test_a_figure_no_record_holds_is_printed_as_not_measured():
     main = check.section(text, md.MAIN_HEADING)
     line = next(l for l in main.splitlines() if l.startswith("| `ugb_hz`"))
     assert line.count(md.NOT_MEASURED) == 5 and line.endswith("| 0 | not measured | not measured |")
-    assert "| `gain_db` | >= 60 dB | binding | 70 dB | 70 dB | typ 27 C (ol) | 1 | +10 dB | pass |" in main
+    assert ("| `gain_db` | >= 60 dB | binding | - | 70 dB | 70 dB | typ 27 C (ol) | 1 | +10 dB | "
+            "incomplete (1 of 18 points) |") in main
 
 
 def test_the_sign_offs_second_run_of_a_point_is_one_measurement():
@@ -161,7 +187,7 @@ def test_a_worst_figure_swapped_between_two_rows_fails():
     recs = full_records()
     text = page(recs)
     a, b = _cells(text, "gain_db"), _cells(text, "cmrr_db")    # both in dB: every cell still reads
-    swapped = _set_cells(_set_cells(text, "gain_db", a[:4] + b[4:6] + a[6:]), "cmrr_db", b[:4] + a[4:6] + b[6:])
+    swapped = _set_cells(_set_cells(text, "gain_db", a[:5] + b[5:7] + a[7:]), "cmrr_db", b[:5] + a[5:7] + b[7:])
     problems = check.hold(swapped, SPEC, recs)
     assert any(p.startswith("gain_db: worst") for p in problems) and any(p.startswith("cmrr_db: worst") for p in problems)
 
@@ -170,7 +196,7 @@ def test_a_typical_figure_swapped_between_two_rows_fails():
     recs = full_records()
     text = page(recs)
     a, b = _cells(text, "gain_db"), _cells(text, "cmrr_db")
-    swapped = _set_cells(_set_cells(text, "gain_db", a[:3] + [b[3]] + a[4:]), "cmrr_db", b[:3] + [a[3]] + b[4:])
+    swapped = _set_cells(_set_cells(text, "gain_db", a[:4] + [b[4]] + a[5:]), "cmrr_db", b[:4] + [a[4]] + b[5:])
     assert any(p.startswith("gain_db: typical") for p in check.hold(swapped, SPEC, recs))
 
 
@@ -186,7 +212,7 @@ def test_the_best_figure_printed_as_the_worst_fails(name, wrong):
     recs = full_records()
     text = page(recs)
     c = _cells(text, name)
-    planted = _set_cells(text, name, c[:4] + _extreme_cells(recs, name, wrong) + c[6:])
+    planted = _set_cells(text, name, c[:5] + _extreme_cells(recs, name, wrong) + c[7:])
     assert any(p.startswith(f"{name}: worst") for p in check.hold(planted, SPEC, recs))
 
 
@@ -206,8 +232,10 @@ def test_a_verdict_a_limit_or_a_count_not_the_runs_fails():
     recs = full_records()
     text = page(recs)
     c = _cells(text, "pm_deg")
-    for cells, what in ((c[:8] + ["FAIL"], "verdict"), ([c[0], ">= 55 deg"] + c[2:], "limit"),
-                        (c[:6] + ["1"] + c[7:], "measurements")):
+    for cells, what in ((c[:9] + ["FAIL"], "verdict"), ([c[0], ">= 55 deg"] + c[2:], "limit"),
+                        (c[:7] + ["1"] + c[8:], "measurements"), (c[:2] + ["stretch"] + c[3:], "kind"),
+                        (c[:3] + ["pm_freq_hz = 1"] + c[4:], "own conditions"),
+                        (c[:8] + ["-" + c[8][1:]] + c[9:], "margin")):
         assert any(what in p for p in check.hold(_set_cells(text, "pm_deg", cells), SPEC, recs)), what
 
 
@@ -229,7 +257,7 @@ def test_a_garbled_figure_cell_fails():
     recs = full_records()
     text = page(recs)
     c = _cells(text, "ugb_hz")
-    problems = check.hold(_set_cells(text, "ugb_hz", c[:4] + ["1O.2 MHz"] + c[5:]), SPEC, recs)
+    problems = check.hold(_set_cells(text, "ugb_hz", c[:5] + ["1O.2 MHz"] + c[6:]), SPEC, recs)
     assert any("cannot read '1O.2 MHz'" in p for p in problems)
 
 
@@ -349,8 +377,8 @@ def test_the_sheet_from_records_alone_says_what_it_did_not_measure(tmp_path):
                  "layout (the signed-off GDS): not measured: no signed-off GDS",
                  "not measured: no run folder given"):
         assert line in text, line
-    for step in range(1, 5):
-        assert f"[{step}/4] " in proc.stderr
+    for step in range(1, 6):
+        assert f"[{step}/5] " in proc.stderr
     # the records' own plots are drawn; what needs curves is not
     assert not (tmp_path / "sheet" / "rz_sweep.png").is_file()   # the records made here hold no Rz sweep
     assert (tmp_path / "sheet" / "thd_sweeps.png").is_file()
@@ -390,17 +418,28 @@ def test_not_measured_holds_only_where_no_figure_is():
     assert not check.same("70 dB", "dB", None)
 
 
-def test_each_views_verdict_is_quoted_from_its_report_and_a_missing_one_is_not_measured(tmp_path):
+def test_each_views_verdict_is_quoted_from_its_own_section_and_a_missing_one_is_not_measured(tmp_path):
     from udamp.sheet import flow
-    (tmp_path / "views_schematic.txt").write_text("== compare\nnetgen: Circuits match uniquely. 22 against 22\n"
-                                                  "7 pins in the spec's order and direction: in_pos:in\n")
-    (tmp_path / "views_lef.txt").write_text("lef: PASS: MACRO udamp_ota\n")
+    (tmp_path / "views_schematic.txt").write_text(
+        "== compare: cells/udamp_ota.sch against the cell\nnetgen: Circuits match uniquely. 22 against 22\n"
+        "== planted fault sch_resized\nnetgen: Property errors were found.\n"
+        "== symbol cells/udamp_ota.sym\n7 pins in the spec's order and direction: in_pos:in\n")
+    (tmp_path / "views_lef.txt").write_text("== make lef-check (x)\nlef: PASS: MACRO udamp_ota\n")
+    (tmp_path / "views_model.txt").write_text("== udamp model\ncompiled: udamp_ota.osdi\n")
     lines = flow.view_lines(tmp_path)
     assert lines[0] == "Schematic against the cell: `netgen: Circuits match uniquely. 22 against 22`"
     assert lines[1].startswith("Symbol: `7 pins in the spec's order")
     assert lines[2] == "LEF against the GDS: `lef: PASS: MACRO udamp_ota`"
-    assert lines[3].startswith("Behavioural model against the cell: not measured (no such line in views_model.txt")
+    assert lines[3] == "Behavioural model against the cell: FAIL: its section of views_model.txt holds no verdict line"
     assert all(md.NOT_MEASURED in line for line in flow.view_lines(None))
+
+
+def test_a_compare_that_fails_on_ports_is_not_quoted_from_the_planted_faults_line(tmp_path):
+    from udamp.sheet import flow
+    (tmp_path / "views_schematic.txt").write_text(
+        "== compare: cells/udamp_ota.sch against the cell\nports in_neg in_pos; the cell's: in_pos in_neg\n"
+        "== planted fault sch_resized\nnetgen: Circuits match uniquely. Property errors were found.\n")
+    assert flow.view_lines(tmp_path)[0].startswith("Schematic against the cell: FAIL")
 
 
 def test_the_sheets_suite_is_cis_every_corner_and_temperature():
@@ -409,3 +448,110 @@ def test_the_sheets_suite_is_cis_every_corner_and_temperature():
     assert args[:2] == ("sim", "lab3")
     assert args[args.index("--corners") + 1].split(",") == list(SPEC.corners)
     assert [float(t) for t in args[args.index("--temp") + 1].split(",")] == list(SPEC.temps)
+
+
+# --- the rest of the page held -------------------------------------------------------------------
+
+def test_no_records_is_no_datasheet():
+    assert check.hold(page([]), SPEC, []) == ["the run holds no figure records: a sheet of nothing is no datasheet"]
+
+
+def test_an_information_figures_direction_or_conditions_not_the_specs_fails():
+    recs = full_records()
+    text = page(recs)
+    heading = "## Information figures"
+    c = _cells(text, "noise_lo_v_per_rthz", heading)
+    flipped = "lowest" if c[5] == "highest" else "highest"
+    for cells, what in ((c[:5] + [flipped] + c[6:], "worse is"), (c[:2] + ["noise_lo_hz = 10"] + c[3:], "conditions")):
+        assert any(what in p for p in check.hold(_set_cells(text, "noise_lo_v_per_rthz", cells, heading), SPEC, recs))
+
+
+def _prepost_line(text: str, name: str, bench: str) -> str:
+    part = check.section(text, "## Before and after extraction")
+    return next(l for l in part.splitlines() if l.startswith(f"| `{name}`") and f"| {bench} |" in l)
+
+
+def test_a_shift_or_verdict_before_and_after_extraction_not_the_runs_fails():
+    recs = full_records()
+    text = page(recs)
+    line = _prepost_line(text, "ugb_hz", "tian")
+    cells = [c.strip() for c in line.strip().strip("|").split("|")]
+    for planted, what in ((cells[:5] + ["+9.9 %"] + cells[6:], "shift"), (cells[:7] + ["FAIL"], "verdict")):
+        new = text.replace(line, "| " + " | ".join(planted) + " |", 1)
+        assert any(what in p for p in check.hold(new, SPEC, recs)), what
+
+
+def test_a_second_methods_lines_left_out_before_and_after_extraction_fail():
+    recs = full_records()
+    text = page(recs)
+    line = _prepost_line(text, "pm_deg", "tian")
+    assert any("missing" in p for p in check.hold(text.replace(line + "\n", "", 1), SPEC, recs))
+
+
+def test_a_garbled_point_before_and_after_extraction_is_a_problem_not_a_crash():
+    recs = full_records()
+    text = page(recs)
+    line = _prepost_line(text, "gain_db", "ol")
+    cells = [c.strip() for c in line.strip().strip("|").split("|")]
+    new = text.replace(line, "| " + " | ".join([cells[0], "typ at 27"] + cells[2:]) + " |", 1)
+    assert any("cannot read the point 'typ at 27'" in p for p in check.hold(new, SPEC, recs))
+
+
+def test_a_monte_carlo_table_without_a_figure_fails():
+    recs = full_records()
+    text = page(recs)
+    block = check.section(text, "## Monte Carlo")
+    line = next(l for l in block.splitlines() if l.startswith("| `ugb_hz`"))
+    assert any("Monte Carlo" in p and "expected" in p for p in check.hold(text.replace(line + "\n", "", 1), SPEC, recs))
+
+
+def test_a_thd_step_printed_twice_in_place_of_another_fails():
+    recs = full_records()
+    text = page(recs)
+    rows = check.table_rows(check.section(text, "## THD sweeps"))
+    first, second = ("| " + " | ".join(r) + " |" for r in rows[:2])
+    assert any(p.startswith("THD sweeps: the page prints") for p in check.hold(text.replace(second, first), SPEC, recs))
+
+
+def test_two_runs_of_one_point_that_disagree_are_a_problem():
+    recs = full_records()
+    twice = recs + [dataclasses.replace(next(r for r in recs if r.figure == "gain_db" and r.corner == "typ"),
+                                        value=1.0)]
+    assert any("two runs disagree" in p for p in check.hold(page(twice), SPEC, twice))
+
+
+def test_a_sheet_that_does_not_hold_is_not_written_and_the_old_one_stays(tmp_path):
+    recs = full_records()
+    twice = recs + [dataclasses.replace(next(r for r in recs if r.figure == "gain_db" and r.corner == "typ"),
+                                        value=1.0)]
+    (tmp_path / "records.json").write_text(json.dumps([dataclasses.asdict(r) for r in twice]))
+    (tmp_path / "sheet").mkdir()
+    (tmp_path / "sheet" / "udamp_ota.md").write_text("the old sheet")
+    proc = _sheet("--from", str(tmp_path / "records.json"), "--out", str(tmp_path / "sheet"),
+                  "--gds", str(tmp_path / "no.gds"))
+    assert proc.returncode == 1 and "sheet: not written" in proc.stdout and "two runs disagree" in proc.stdout
+    assert (tmp_path / "sheet" / "udamp_ota.md").read_text() == "the old sheet"
+    assert sorted(p.name for p in (tmp_path / "sheet").iterdir()) == ["udamp_ota.md"]
+    assert [p.name for p in tmp_path.iterdir() if p.name.startswith(".")] == []
+
+
+def test_a_run_without_records_is_refused(tmp_path):
+    (tmp_path / "records.json").write_text("[]")
+    proc = _sheet("--from", str(tmp_path / "records.json"), "--out", str(tmp_path / "sheet"))
+    assert proc.returncode == 2 and "holds no figure records" in proc.stderr and not (tmp_path / "sheet").exists()
+
+
+def test_a_partial_run_is_written_but_its_binding_rows_are_not_passed(tmp_path):
+    recs = [r for r in full_records() if r.stage == PRE]   # no sign-off
+    (tmp_path / "records.json").write_text(json.dumps([dataclasses.asdict(r) for r in recs]))
+    proc = _sheet("--from", str(tmp_path / "records.json"), "--out", str(tmp_path / "sheet"),
+                  "--gds", str(tmp_path / "no.gds"))
+    assert proc.returncode == 1 and "binding rows not passed: gain_db incomplete (15 of 18 points)" in proc.stdout
+    main = check.section((tmp_path / "sheet" / "udamp_ota.md").read_text(), md.MAIN_HEADING)
+    assert "| incomplete (15 of 18 points) |" in main and "| `offset_sigma_v` " in main
+
+
+def test_every_information_figure_of_the_spec_has_its_conditions_named():
+    assert set(fig.INFO_CONDITIONS) == set(SPEC.lab3.information)
+    conds = SPEC.bench_conditions()
+    assert all(c in conds for names in fig.INFO_CONDITIONS.values() for c in names)

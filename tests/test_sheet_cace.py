@@ -37,17 +37,28 @@ FIGURES = {
 POINTS = (("typ", 27.0), ("slow", 125.0), ("fast", -40.0))
 # row -> typical, worst, where, measurements, failing, status
 MEASURED = {
-    "gain_db": (71.78, 66.5, "slow 125 C (ol)", 3, 0, "pass"),
-    "ugb_hz": (19.31e6, 11.73e6, "slow 125 C (ol)", 3, 0, "pass"),
-    "pm_deg": (84.2, 68.0, "fast -40 C post-layout (tian)", 4, 0, "pass"),
-    "supply_current_a": (97.5e-6, 103.0e-6, "fast -40 C (ol)", 3, 0, "pass"),
-    "offset_sigma_v": (0.87e-3, 0.92e-3, "slow 125 C (offset_mc)", 3, 0, "pass"),
-    "enable_time_s": (110e-9, 133e-9, "slow 125 C (enable)", 3, 0, "pass"),
-    "slew_v_per_s": (10.45e6, 9.2e6, "slow 125 C (slew)", 3, 0, "pass"),
+    "gain_db": (71.78, 66.5, "slow 125 C (ol)", 3, 0, "incomplete (3 of 18 points)"),
+    "ugb_hz": (19.31e6, 11.73e6, "slow 125 C (ol)", 3, 0, "incomplete (3 of 18 points)"),
+    "pm_deg": (84.2, 68.0, "fast -40 C post-layout (tian)", 4, 0, "incomplete (3 of 18 points)"),
+    "supply_current_a": (97.5e-6, 103.0e-6, "fast -40 C (ol)", 3, 0, "incomplete (3 of 18 points)"),
+    "offset_sigma_v": (0.87e-3, 0.92e-3, "slow 125 C (offset_mc)", 3, 0, "incomplete (3 of 9 points)"),
+    "enable_time_s": (110e-9, 133e-9, "slow 125 C (enable)", 3, 0, "incomplete (3 of 15 points)"),
+    "slew_v_per_s": (10.45e6, 9.2e6, "slow 125 C (slew)", 3, 0, "incomplete (3 of 15 points)"),
     "thd_pct": (0.083, 1.0, "slow 125 C (thd)", 3, 1, "fail"),
-    "cmrr_db": (83.8, 78.0, "slow 125 C (cmrr)", 3, 0, "pass"),
+    "cmrr_db": (83.8, 78.0, "slow 125 C (cmrr)", 3, 0, "incomplete (3 of 15 points)"),
     "pd_current_a": (None, None, None, 0, 0, "not measured"),
 }
+
+
+def status(row, mine: list[Record]) -> str:
+    """A row passes only measured by its own bench at every corner and temperature (a Monte Carlo
+    bench at the nominal and extreme corners) and, a post-layout row, at every sign-off point."""
+    if any(not row.passes(r.value) for r in mine):
+        return "fail"
+    corners = 1 + len(SPEC.extreme_corners) if row.bench in SPEC.mc_benches else len(SPEC.corners)
+    want = corners * len(SPEC.temps) + (len(SPEC.post_points) if row.name in SPEC.post_rows else 0)
+    have = len({(r.corner, r.temp, r.stage) for r in mine if r.bench == row.bench})
+    return "pass" if have == want else f"incomplete ({have} of {want} points)"
 
 
 def rec(figure: str, corner: str, temp: float, value: float, bench: str | None = None, stage: str = PRE,
@@ -268,7 +279,7 @@ def test_measured_figures_are_the_runs(exported, cace_read):
         m = sheet["parameters"][name]["measured"]
         assert (m["typical"], m["worst"], m["where"], m["measurements"]) == \
             (printed(typ.value), printed(worst.value), where, len(mine)), name
-        assert m["status"] == ("pass" if all(row.passes(r.value) for r in mine) else "fail"), name
+        assert m["status"] == status(row, mine), name
 
 
 def test_measured_figures_are_the_records(tmp_path, cace_read):
@@ -294,7 +305,8 @@ def test_worst_is_the_lowest_of_a_min_row_and_the_highest_of_a_max_row(tmp_path,
     gain, current = params["gain_db"]["measured"], params["supply_current_a"]["measured"]
     assert (gain["typical"], gain["worst"], gain["where"]) == (70.0, 65.0, "slow 125 C (ol)")
     assert (current["typical"], current["worst"], current["where"]) == (90e-6, 160e-6, "fast 125 C (ol)")
-    assert (current["failing"], current["status"], gain["failing"], gain["status"]) == (1, "fail", 0, "pass")
+    assert (current["failing"], current["status"], gain["failing"], gain["status"]) == \
+        (1, "fail", 0, "incomplete (2 of 18 points)")
 
 
 def test_no_records_reads_not_measured(tmp_path, cace_read):

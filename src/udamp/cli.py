@@ -155,8 +155,8 @@ def _parser() -> argparse.ArgumentParser:
                    "curves/*.json, junit.xml and the views' reports) or figure record and curves files (JSON)")
     d.add_argument("--out", type=Path, default=Path("docs") / "datasheet", help="the sheet's folder (default "
                    "docs/datasheet): udamp_ota.md, udamp_ota.yaml and the PNGs; other files there are left alone")
-    d.add_argument("--gds", type=Path, default=Path("build") / "udamp_ota.gds", help="the signed-off GDS the layout "
-                   "picture and size come from (default build/udamp_ota.gds, where make signoff leaves it)")
+    d.add_argument("--gds", type=Path, help="the signed-off GDS the layout picture and size come from (default "
+                   "the repository's build/udamp_ota.gds, where make signoff leaves it); the page names it")
     d.add_argument("--against", type=Path, help="a committed sheet's folder: every number of its page and export "
                    "must equal the one written (exit 1 otherwise)")
     d.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root when no --from is given")

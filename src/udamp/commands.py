@@ -243,9 +243,11 @@ def model_cmd(args: Namespace) -> int:
 
 
 def sheet_cmd(args: Namespace) -> int:
-    """The datasheet from a run (--from) or from the runs it makes; then the page held against the
-    run's records, and (--against) the committed sheet against the one written."""
-    from .sheet import check, flow, sources
+    """The datasheet from a run (--from) or from the runs it makes, made in a scratch folder and
+    held against the run's records there; moved into --out only when it holds. Then (--against)
+    the committed sheet against the one written, and the binding rows' verdicts."""
+    import tempfile
+    from .sheet import check, flow, pictures, sources
     spec = specmod.load()
     if args.out.exists() and not args.out.is_dir():
         raise specmod.SpecError(f"--out {args.out} is a file; give a folder")
@@ -253,30 +255,56 @@ def sheet_cmd(args: Namespace) -> int:
     missing = [str(p) for p in args.sources or [] if not p.exists()]
     if missing:
         raise specmod.SpecError(f"--from: no such file or folder: {', '.join(missing)}; nothing was written")
+    gds = args.gds or sources.SIGNED_OFF_GDS
     if args.sources:
-        step = flow.Steps(4)
-        found = sources.read(args.sources, args.gds)
+        step = flow.Steps(5)
+        found = sources.read(args.sources, gds)
         run = args.sources[0] if args.sources[0].is_dir() else None
     else:
-        step = flow.Steps(7)
+        step = flow.Steps(8)
         run = sim.invocation_folder(args.runs, "sheet")
         print(f"run folder: {run}", file=sys.stderr, flush=True)
-        found = sources.read([flow.run_all(spec, run, args.workers, step)], args.gds)
+        found = sources.read([flow.run_all(spec, run, args.workers, step)], gds)
+    if not found.records:
+        raise specmod.SpecError(f"{', '.join(found.origin)} holds no figure records: no datasheet made; nothing "
+                                "was written")
     step(f"read {len(found.records)} figure records" + ("" if found.curves else " (no curves file)"))
-    written = flow.make(spec, found, args.out, flow.view_lines(run), step)
-    page = (args.out / flow.PAGE).read_text()
-    problems = [f"held against the run: {p}" for p in check.hold(page, spec, found.records)]
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f".{args.out.name}-", dir=args.out.parent) as scratch:
+        try:
+            built = flow.build(spec, found, Path(scratch), flow.view_lines(run), step)
+        except (pictures.PictureError, sources.ToolError) as e:
+            raise RunFailed(f"{e}; nothing was written") from e
+        problems = [f"held against the run: {p}" for p in check.hold(built.page, spec, found.records)]
+        if problems:
+            print("\n".join(problems[:40]))
+            print(f"sheet: not written: {len(problems)} problems holding the page against the run")
+            return 1
+        flow.move_in(Path(scratch), args.out, built.names)
+    step(f"held against the run, written into {args.out}")
+    return _sheet_verdict(spec, args, found, built, against)
+
+
+def _sheet_verdict(spec, args: Namespace, found, built, against: dict[str, str] | None) -> int:
+    """The committed sheet against the one written (--against), the binding rows' verdicts, and a
+    line saying it all."""
+    from .sheet import check, figures, flow
+    problems = []
     if against is not None:
         for name in (flow.PAGE, flow.EXPORT):
             problems += [f"{args.against / name} against {args.out / name}: {p}" for p in
                          check.compare(against[name], (args.out / name).read_text(), name)]
+    short = [f"{m.row.name} {m.verdict}" for m in figures.main_rows(spec, found.records)
+             if m.row.kind == "binding" and m.verdict != "pass"]
     for line in problems[:40]:
         print(line)
-    print(f"sheet: {args.out / flow.PAGE} and {flow.EXPORT}, {len(written.files) - 2} pictures and plots"
-          + (f"; not drawn: {', '.join(written.not_drawn)} (the page says why)" if written.not_drawn else "")
-          + (f"; {len(problems)} problems" if problems else "; every figure held against the run")
-          + ("" if against is None or problems else f"; equal to {args.against}"))
-    return 1 if problems else 0
+    print(f"sheet: {args.out / flow.PAGE} and {flow.EXPORT}, {len(built.names) - len(built.not_drawn)} pictures "
+          "and plots" + (f"; not drawn: {', '.join(built.not_drawn)} (the page says why)" if built.not_drawn else "")
+          + "; every figure held against the run"
+          + (f"; binding rows not passed: {', '.join(short)}" if short else "; every binding row passes")
+          + ("" if against is None else f"; {len(problems)} differences from {args.against}" if problems
+             else f"; equal to {args.against}"))
+    return 1 if problems or short else 0
 
 
 def _committed_sheet(folder: Path) -> dict[str, str]:

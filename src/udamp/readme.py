@@ -129,37 +129,33 @@ def block_text(name: str, run: Path, blocks: dict[str, Excerpt]) -> str:
     return f"```\n{body}\n```"
 
 
-def render(readme: str, run: Path, blocks: dict[str, Excerpt] = BLOCKS) -> str:
-    """The README with every figures block rewritten from the reports in `run`; text outside the
-    markers is kept as it is."""
+def render(readme: str, run: Path, blocks: dict[str, Excerpt] = BLOCKS, sheet_page: Path | None = None) -> str:
+    """The README with every figures block rewritten from the reports in `run`, and the datasheet
+    block from the committed sheet; text outside the markers is kept as it is."""
     out, inside = [], None
     for n, line in enumerate(readme.splitlines(keepends=True), 1):
         bare = line.rstrip("\r\n")
         opening = OPEN.match(bare)
-        if bare == SHEET_OPEN and not inside:
-            inside = "datasheet"
-            out += [line, sheet_table() + "\n"]
-        elif bare == SHEET_CLOSE and inside == "datasheet":
-            inside = None
-            out.append(line)
-        elif opening:
+        if opening or bare == SHEET_OPEN:
+            name = opening["name"] if opening else "datasheet"
             if inside:
-                raise ReadmeError(f"line {n}: block {opening['name']} opens inside block {inside}")
-            inside = opening["name"]
-            out += [line, block_text(inside, run, blocks) + "\n"]
-        elif bare == CLOSE:
-            if not inside or inside == "datasheet":
-                raise ReadmeError(f"line {n}: {CLOSE} closes no block")
+                raise ReadmeError(f"line {n}: block {name} opens inside block {inside}")
+            inside = name
+            body = sheet_table(sheet_page or SHEET_PAGE) if bare == SHEET_OPEN else block_text(name, run, blocks)
+            out += [line, body + "\n"]
+        elif bare in (CLOSE, SHEET_CLOSE):
+            if inside is None or (bare == SHEET_CLOSE) != (inside == "datasheet"):
+                raise ReadmeError(f"line {n}: {bare} closes no block" + (f" (block {inside} is open)" if inside else ""))
             inside = None
             out.append(line)
         elif MARKER.search(bare):
-            raise ReadmeError(f"line {n}: not a figures marker as written: {bare.strip()!r} "
-                              f"(a block opens with '<!-- figures: NAME -->' and closes with '{CLOSE}', "
-                              f"each alone on its line)")
+            raise ReadmeError(f"line {n}: not a marker as written: {bare.strip()!r} (a block opens with "
+                              f"'<!-- figures: NAME -->' or '{SHEET_OPEN}' and closes with '{CLOSE}' or "
+                              f"'{SHEET_CLOSE}', each alone on its line)")
         elif not inside:
             out.append(line)
     if inside:
-        raise ReadmeError(f"block {inside} is not closed ({CLOSE})")
+        raise ReadmeError(f"block {inside} is not closed ({SHEET_CLOSE if inside == 'datasheet' else CLOSE})")
     return "".join(out)
 
 

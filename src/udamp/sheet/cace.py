@@ -36,7 +36,6 @@ CONDITIONS = {"vdd": ("V", "supply"), "vcm": ("V", "input common mode"), "ibias"
 TEMPERATURE_UNIT = "°C"
 # a row's sense as CACE's spec entry: CACE has only above and below, each passing at the limit itself
 ENTRIES = {"min": "minimum", "max": "maximum"}
-STATUS = {"pass": "pass", "FAIL": "fail", "not measured": "not measured"}
 RELATIVE = "relative to the limit"
 
 
@@ -141,7 +140,7 @@ def measured(m: fig.MainRow) -> dict:
             "where": fig.where(m.worst) if m.worst else None,
             "measurements": m.points, "failing": m.failing, "margin": four_digits(m.margin),
             "margin_unit": cace_unit(m.row.unit) if m.row.unit in fig.ABSOLUTE_MARGIN_UNITS else RELATIVE,
-            "status": STATUS[m.verdict]}
+            "status": m.verdict.lower()}   # pass, fail, not measured or incomplete (k of N points)
 
 
 # --- an export read back -------------------------------------------------------------------------

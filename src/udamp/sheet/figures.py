@@ -65,6 +65,16 @@ def where(r: Record) -> str:
     return f"{text} ({r.bench})"
 
 
+def expected_points(spec: Spec, row: Row) -> set[tuple[str, float, str]]:
+    """The points a complete run measures a row at with its own bench, as CI runs it: every corner
+    and temperature of the spec before layout (a Monte Carlo bench at the nominal and extreme
+    corners), and the sign-off's points after extraction for a post-layout row."""
+    corners = [spec.nominal_corner, *spec.extreme_corners] if row.bench in spec.mc_benches else list(spec.corners)
+    pre = {(c, float(t), report.PRE) for c in corners for t in spec.temps}
+    post = {(c, float(t), report.POST) for c, t in spec.post_points} if row.name in spec.post_rows else set()
+    return pre | post
+
+
 @dataclass(frozen=True)
 class MainRow:
     row: Row
@@ -72,6 +82,8 @@ class MainRow:
     worst: Record | None      # the worst over every point measured (pre and post), None: none measured
     points: int               # measurements: one per bench, point and stage
     failing: int              # of them, those that miss the limit
+    expected: int             # the points a complete run measures with the row's own bench
+    missing: int              # of them, those this run did not
 
     @property
     def margin(self) -> float | None:
@@ -84,9 +96,14 @@ class MainRow:
 
     @property
     def verdict(self) -> str:
+        """pass only where every point a complete run measures was measured and met."""
         if self.points == 0:
             return "not measured"
-        return "pass" if self.failing == 0 else "FAIL"
+        if self.failing:
+            return "FAIL"
+        if self.missing:
+            return f"incomplete ({self.expected - self.missing} of {self.expected} points)"
+        return "pass"
 
 
 def main_rows(spec: Spec, records: list[Record]) -> list[MainRow]:
@@ -97,7 +114,10 @@ def main_rows(spec: Spec, records: list[Record]) -> list[MainRow]:
         typ = next((r for r in recs if r.bench == row.bench and r.stage == report.PRE
                     and (r.corner, r.temp) == (corner, temp)), None)
         worst = report.worst_record(recs, row.sense) if recs else None
-        out.append(MainRow(row, typ, worst, len(recs), sum(not row.passes(r.value) for r in recs)))
+        expected = expected_points(spec, row)
+        measured = {(r.corner, r.temp, r.stage) for r in recs if r.bench == row.bench and not report.no_figure(r)}
+        out.append(MainRow(row, typ, worst, len(recs), sum(not row.passes(r.value) for r in recs),
+                           len(expected), len(expected - measured)))
     return out
 
 
@@ -142,7 +162,8 @@ def thd_sweep(spec: Spec, records: list[Record]) -> list[SweepPoint]:
     steps = [(sw.sweep_freq_hz, v) for v in sw.vpp] + [(f, sw.sweep_vpp) for f in sw.freq_hz]
     found: dict[tuple[float, float], dict[str, float | None]] = {}
     for r in records:
-        if r.bench == "thd" and r.sweep and (r.corner, r.temp) == (corner, temp) and r.stage == report.PRE:
+        if r.bench == "thd" and r.sweep and (r.corner, r.temp) == (corner, temp) and r.stage == report.PRE \
+                and r.vdd is None:
             step = dict(kv.split("=") for kv in r.sweep.split())
             found.setdefault((float(step["thd_freq_hz"]), float(step["thd_vpp"])), {})[r.figure] = r.value
     return [SweepPoint(f, v, found.get((f, v), {}).get("thd_pct"), found.get((f, v), {}).get("thd_pct_xchk"))
@@ -176,7 +197,7 @@ def pre_post(spec: Spec, records: list[Record]) -> list[PrePost]:
     out = []
     for name in spec.post_rows:
         post = row_records(records, name, report.POST)
-        benches = list(dict.fromkeys(r.bench for r in post)) or [spec.rows[name].bench]
+        benches = list(dict.fromkeys([spec.rows[name].bench, *(r.bench for r in post)]))
         for corner, temp in spec.post_points:
             for bench in benches:
                 def at(stage: str) -> float | None:

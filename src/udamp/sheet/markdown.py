@@ -1,11 +1,11 @@
 """The datasheet page (Markdown) from the tables' values (sheet.figures), the plots and pictures
-made beside it, the run's unmet list and the machine's tool versions. Every number on the page is
-a record's value or the spec's, printed with four significant digits; a figure no run measured
-reads "not measured". The first column of each table names the figure as the spec does, in
-backticks, so that sheet.check can read the page back."""
+made beside it, the run's unmet list and the machine's tool versions. Every figure in a table is a
+record's value or the spec's, printed with four significant digits (the layout's size is the GDS
+boundary's, in um as drawn); a figure no run measured reads "not measured". The first column of
+each table names the figure as the spec does, in backticks, so that sheet.check can read the page
+back."""
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,6 +27,8 @@ def fmt(value: float | None, unit: str) -> str:
 def fmt_margin(margin: float | None, unit: str) -> str:
     if margin is None:
         return NOT_MEASURED
+    if unit == "%":   # a difference of two percentages: points, not a fraction of the limit
+        return f"{margin:+.4g} percentage points"
     if unit in fig.ABSOLUTE_MARGIN_UNITS:
         return f"{margin:+.4g} {unit}"
     return f"{margin * 100:+.4g} % of the limit"
@@ -46,6 +48,7 @@ class Page:
     plots: dict[str, str]            # plot name -> PNG file name beside the page, or why not drawn
     pictures: dict[str, str]         # symbol, layout -> PNG file name, or why not drawn
     layout_size_um: tuple[float, float] | None
+    gds: str                         # the GDS the layout picture and size were read from, as given
     unmet_text: str | None
     tools: list[tuple[str, str]]
     kit: str
@@ -84,8 +87,8 @@ def _image(page_entry: str, alt: str) -> str:
 def _pins(page: Page) -> str:
     spec = page.spec
     rows = [[f"`{p}`", spec.pins[p].direction, spec.pins[p].use, spec.pins[p].what] for p in spec.ports]
-    size = (f"{page.layout_size_um[0]:g} um x {page.layout_size_um[1]:g} um (its prBoundary)"
-            if page.layout_size_um else NOT_MEASURED)
+    size = (f"{page.layout_size_um[0]:g} um x {page.layout_size_um[1]:g} um (its prBoundary, read from "
+            f"`{page.gds}`)" if page.layout_size_um else NOT_MEASURED)
     return "\n\n".join([
         "## Pins and views", table(["pin", "direction", "use", "what it does"], rows),
         _image(page.pictures["symbol"], "symbol (cells/udamp_ota.sym)"),
@@ -105,6 +108,11 @@ def _conditions(spec: Spec) -> str:
         table(["corner", "MOS", "RES", "CAP"], corners)])
 
 
+def conditions(at) -> str:
+    """A figure's own conditions as the spec names them (the name ends in its unit), or -."""
+    return ", ".join(f"{name} = {value:g}" for name, value in at) or "-"
+
+
 def _typ(spec: Spec) -> tuple[str, str]:
     corner, temp = fig.typical_point(spec)
     return corner, f"{temp:g} C"
@@ -114,18 +122,21 @@ def _main(spec: Spec, records: list[report.Record]) -> str:
     rows = []
     for m in fig.main_rows(spec, records):
         r = m.row
-        rows.append([f"`{r.name}`", report.limit_text(r.op, r.limit, r.unit), r.kind,
+        rows.append([f"`{r.name}`", report.limit_text(r.op, r.limit, r.unit), r.kind, conditions(r.at),
                      fmt(m.typical.value if m.typical else None, r.unit),
                      fmt(m.worst.value if m.worst else None, r.unit),
                      fig.where(m.worst) if m.worst else NOT_MEASURED, str(m.points),
                      fmt_margin(m.margin, r.unit), m.verdict])
-    head = ["figure", "limit", "kind", f"typical ({' '.join(_typ(spec))})", "worst", "where", "measurements",
+    head = ["figure", "limit", "kind", "own conditions", f"typical ({' '.join(_typ(spec))})", "worst", "where",
+            "measurements",
             "margin", "verdict"]
     return "\n\n".join([
         MAIN_HEADING,
         "Each row at every point the run measured it: every corner and temperature before layout, the sign-off's "
         "points after extraction, by the row's own bench and by any second method that measures the same figure "
-        "(Tian's loop probe for the loop's rows), one measurement per bench, point and stage. The worst is the lowest figure of a `>=` row and the highest of a "
+        "(Tian's loop probe, which also reads the supply current), one measurement per bench, point and stage; a row "
+        "is `pass` only when its own bench measured it at every point a complete run does (every corner and "
+        "temperature, the sign-off's points after extraction) and every figure meets the limit. The worst is the lowest figure of a `>=` row and the highest of a "
         "`<=` row; the margin is how far inside the limit it sits (in dB, deg or %, else relative to the limit). "
         "Binding rows gate; stretch rows are measured and held in the unmet list.",
         table(head, rows)])
@@ -134,7 +145,7 @@ def _main(spec: Spec, records: list[report.Record]) -> str:
 def _information(spec: Spec, records: list[report.Record]) -> str:
     rows = []
     for i in fig.info_rows(spec, records):
-        at = ", ".join(f"{name} = {value:g}" for name, value in i.conditions) or "-"
+        at = conditions(i.conditions)
         rows.append([f"`{i.name}`", i.bench, at, fmt(i.typical.value if i.typical else None, i.unit),
                      fmt(i.worst.value if i.worst else None, i.unit), f"{'highest' if i.worse == 'max' else 'lowest'}",
                      fig.where(i.worst) if i.worst else NOT_MEASURED, str(i.points)])
@@ -168,7 +179,8 @@ def _pre_post(spec: Spec, records: list[report.Record]) -> str:
 def _monte_carlo(page: Page, records: list[report.Record]) -> str:
     spec = page.spec
     run = page.mc_run
-    samples = f"{run['mc_samples']} samples, seed {run['mc_seed']}" if run else f"samples and seed {NOT_MEASURED}"
+    samples = f"{run['mc_samples']} samples, seed {run['mc_seed']}" if run else \
+        f"samples and seed {NOT_MEASURED}: no curves file of the run"
     parts = [f"## Monte Carlo ({samples})",
              "The kit's `_mismatch` MOS sections at each Monte Carlo point: the open loop's statistics (ol_mc), the "
              "offset row (offset_mc) and the Pelgrom estimate from the kit's mismatch parameters."]
@@ -210,11 +222,6 @@ def first_table(text: str) -> str:
     start = text.index(MAIN_HEADING) + len(MAIN_HEADING)
     end = text.find("\n## ", start + 1)
     return text[start:end if end >= 0 else len(text)].strip()
-
-
-def image_files(text: str) -> list[str]:
-    """The PNG files the page shows."""
-    return re.findall(r"!\[[^\]]*\]\(([^)]+\.png)\)", text)
 
 
 def write(text: str, path: Path) -> Path:

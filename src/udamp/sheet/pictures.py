@@ -306,8 +306,6 @@ def symbol_png(sym: Path, out: Path) -> Path:
 # ---------------------------------------------------------------- the layout
 
 LAYOUT_SCRIPT = REPO / "signoff" / "layout_png.py"
-# layout_png.py renders udamp_ota in 0.35 s: a minute means KLayout hangs
-RENDER_TIMEOUT_S = 60
 
 
 def _klayout_run() -> tuple[list[str], dict[str, str], Path]:
@@ -349,12 +347,9 @@ def layout_png(gds: Path, out: Path, cell: str) -> tuple[Path, tuple[float, floa
     out.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=out.parent, prefix=".layout_png.") as tmp:
         png, size_json = Path(tmp) / out.name, Path(tmp) / "size.json"
-        try:
-            proc = subprocess.run([*argv, str(gds), str(lyp), cell, str(png), str(size_json)], env=env,
-                                  capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                                  timeout=RENDER_TIMEOUT_S)
-        except subprocess.TimeoutExpired as e:
-            raise PictureError(f"layout_png.py did not finish in {RENDER_TIMEOUT_S} s on {gds}") from e
+        # no time limit: what the page shows must not depend on how loaded the machine is
+        proc = subprocess.run([*argv, str(gds), str(lyp), cell, str(png), str(size_json)], env=env,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
         if proc.returncode != 0:
             said = (proc.stderr.strip() or proc.stdout.strip())[-2000:]
             raise PictureError(f"layout_png.py exit {proc.returncode} on {gds}: {said}")

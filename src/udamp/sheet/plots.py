@@ -3,8 +3,8 @@ mcstats) from what a run measured only: the curves file (`udamp sim lab3 --curve
 plot, the step and the noise density and the Monte Carlo histograms, the figure records for the
 UGB and PM marks, the Rz sweep and the THD sweeps. A plot with nothing measured behind it is not
 drawn: its entry says why, starting "not measured: ". Every limit the specification holds for a
-plotted quantity is drawn as a line labelled with the spec's own value, and what each plot drew is
-kept beside it. The PNGs are committed: small (DPI), and the same bytes for the same inputs."""
+plotted quantity is drawn as a line labelled with the spec's own value; render() returns the limit
+lines each plot drew, which the tests hold to the spec. The PNGs are committed: small (DPI), and the same bytes for the same inputs."""
 from __future__ import annotations
 
 from collections import defaultdict
@@ -113,9 +113,12 @@ def _thd_sweeps(plt, spec: Spec, records: list[Record], curves: dict | None):
     thd = [r for r in records if r.bench == lab3parts.THD and "thd_vpp=" in r.sweep and r.corner == spec.nominal_corner]
     if not thd:
         return NOT_MEASURED + f"no THD sweep records at {spec.nominal_corner}"
-    # the suite's lab temperature: the spec's, else the nearest one run
-    temp = min({r.temp for r in thd}, key=lambda t: (abs(t - spec.lab3.rz_temp), t))
+    # at the lab's temperature only, the point of the sheet's THD table; a sweep run at another is
+    # not this one
+    temp = float(spec.lab3.rz_temp)
     steps = dict.fromkeys(r.sweep for r in thd if r.temp == temp)
+    if not steps:
+        return NOT_MEASURED + f"no THD sweep records at {spec.nominal_corner} {temp:g} C"
     runs = [({k: float(v) for k, v in (kv.split("=", 1) for kv in s.split())},
              _figures(records, lab3parts.THD, spec.nominal_corner, temp, s)) for s in steps]
     amp, freq = lab3parts.thd_split(spec, runs)

@@ -4,12 +4,14 @@ GDS, and the versions of the tools and the kit on this machine. Nothing here mea
 that is absent stays absent, and the page says "not measured"."""
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import re
+import shutil
 import subprocess
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import curves as curvesmod, report, unmet
@@ -22,6 +24,10 @@ class SourceError(ValueError):
     """A source named for the sheet cannot be read as one."""
 
 
+class ToolError(RuntimeError):
+    """A tool whose version the page names cannot run or names none."""
+
+
 @dataclass
 class Sources:
     records: list[report.Record]
@@ -29,7 +35,6 @@ class Sources:
     unmet_text: str | None          # the run's unmet list as `udamp unmet` prints it; None: no run folder
     origin: list[str]               # what was read, as given
     gds: Path | None = None
-    notes: list[str] = field(default_factory=list)
 
 
 def read(paths: list[Path], gds: Path | None = None) -> Sources:
@@ -104,19 +109,31 @@ TOOLS = {
 
 
 def tool_versions() -> list[tuple[str, str]]:
-    """Each tool's version as it reports it; a tool that is missing or prints no version says so.
-    Each runs with a HOME of its own (xschem writes ~/.xschem/xschemrc even for --version)."""
+    """Each tool's version as it reports it; one that reports none is named by the sha256 of its
+    binary. Each runs with a HOME of its own (xschem writes ~/.xschem/xschemrc even for --version).
+    A tool that is missing or prints no version at all is an error: the page names what ran."""
     out = []
     for name, (argv, pattern) in TOOLS.items():
         with tempfile.TemporaryDirectory(prefix="udamp-tool-home-") as home:
             try:
-                proc = subprocess.run(argv, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL,
+                proc = subprocess.run(argv, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                                       env={**os.environ, "HOME": home}, cwd=home)
-                m = re.search(pattern, proc.stdout + proc.stderr, re.M)
-                out.append((name, m.group(1) if m else "not read: no version in its output"))
-            except (OSError, subprocess.TimeoutExpired) as e:
-                out.append((name, f"not read: {type(e).__name__}"))
+            except OSError as e:
+                raise ToolError(f"{name}: {' '.join(argv)} cannot run: {e}") from e
+        m = re.search(pattern, proc.stdout + proc.stderr, re.M)
+        if m is None:
+            raise ToolError(f"{name}: no version in the output of {' '.join(argv)}")
+        version = m.group(1)
+        if version.endswith(" unknown"):   # OpenVAF-reloaded's own answer: the binary itself names it
+            version += f" (binary sha256 {_sha256(shutil.which(argv[0]))[:16]})"
+        out.append((name, version))
     return out
+
+
+def _sha256(path: str | None) -> str:
+    if path is None:
+        raise ToolError("a tool that answered --version is not on PATH")
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def kit_version(kit: Path) -> str:
@@ -128,6 +145,5 @@ def kit_version(kit: Path) -> str:
     return heading.removeprefix("## ").strip()
 
 
-def default_gds() -> Path:
-    """Where the sign-off leaves the signed-off GDS (`make signoff`, the Makefile's BUILD)."""
-    return REPO / "build" / "udamp_ota.gds"
+# where the sign-off leaves the signed-off GDS (`make signoff`, the Makefile's BUILD)
+SIGNED_OFF_GDS = REPO / "build" / "udamp_ota.gds"

@@ -41,7 +41,7 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 | `udamp model [--out build/model] [--workers N]` (`make model`) | the behavioural model (`cells/udamp_ota.va`, below): compiled by OpenVAF, its parameters extracted from the cell at the spec's model points (typ 27 C, slow 125 C, fast -40 C), then ol, slew, enable, pd and thd run on the model and on the cell at each point; prints the parameters, the fitted transfer function against the compiled model, every figure of both with its difference, tolerance and verdict (power-down current and THD as information), the benchmark (runs per second of each) and a verdict line; writes the .osdi, one netlist per point (`subckt udamp_ota` around the model with that point's parameters) and `model.json` into `--out`; exits 1 when a held figure is outside its tolerance or unmeasured, 2 on bad input |
 | `make lef` / `make lef-check` | `build/udamp_ota.lef` written from the GDS (`signoff/lef_write.py`), read back by KLayout (`signoff/lef_facts.py`) and held against the GDS (`udamp.views.lef`); `cells/udamp_ota.lef` is the committed copy |
 
-| `udamp sheet [--from RUN_FOLDER \| FILE...] [--out docs/datasheet] [--gds build/udamp_ota.gds] [--against DIR] [--workers N]` (`make sheet`) | the op-amp's datasheet (below) from measured figures only: `--from` a run folder (`build/ci`: its figure records, the curves behind the plots, pytest's junit XML for the unmet list, the views' reports) or record and curves files; without `--from` it makes the runs itself into `runs/sheet-<date>-<time>-<random>/` (the lab 3 suite at CI's points, `make signoff`, the views' checks); a line per step on stderr (and the suite's bar); writes the page, the PNGs and the CACE export into a scratch folder beside `--out` and moves them in only when all were made; then holds every figure of the page against the run's records and, with `--against`, every number of the page and the export against a committed sheet; prints a verdict line; exits 1 on a problem, 2 on bad input (a source that is not there or not records, an `--out` that is a file; nothing written) |
+| `udamp sheet [--from RUN_FOLDER \| FILE...] [--out docs/datasheet] [--gds build/udamp_ota.gds] [--against DIR] [--runs runs] [--workers N]` (`make sheet`) | the op-amp's datasheet (below) from measured figures only: `--from` a run folder (`build/ci`: its figure records, the curves behind the plots, pytest's junit XML for the unmet list, the views' reports) or record and curves files; without `--from` it makes the runs itself: the lab 3 suite at CI's points into `runs/sheet-<date>-<time>-<random>/` (`--runs`), then `make signoff` and `make lef-check` in the repository's `build/` (as they always run) and `udamp model`, their reports in the same run folder; the layout picture and size come from `--gds` (the repository's `build/udamp_ota.gds` by default; the page names it); a line per step on stderr (and the suite's bar); makes the page, the PNGs and the CACE export in a scratch folder beside `--out`, holds every table of the page against the run's records there, and moves them in only when it holds (else nothing is written and the old sheet stays); with `--against`, every number of the page and the export held equal to a committed sheet; a verdict line; exits 1 on a problem or when a binding row is not `pass` (the sheet is written), 2 on bad input (a source that is not there, not records, or without any record; an `--out` that is a file; nothing written) |
 
 ## Layout of the repository
 
@@ -1029,33 +1029,42 @@ density, THD sweeps, step response, each limit drawn as a line), the unmet list 
 verbatim, and the tool and kit versions. A figure no run measured reads "not measured". The page
 holds no date and no commit, so the same run gives the same page.
 
-Three checks hold it. `udamp sheet` reads its own page back and holds every figure against the
-run's records (`udamp.sheet.check.hold`: the typical figure at its point, the worst as the lowest of
-a `>=` row and the highest of a `<=` row, where, the verdict, the counts, the sweeps, before and after
-extraction, the Monte Carlo statistics); `tests/test_zz_sheet.py` holds the committed page against
-CI's run the same way, and fails on a copy with two rows' figures swapped or a row's best figure
-printed as its worst; and `make test`, after pytest, makes the sheet again from the run and holds
-every number of the committed page and export equal to it (`--against docs/datasheet`): a stale
-sheet fails CI. The unmet list on the page needs pytest's outcomes, so that last check runs after
-pytest.
+A row reads `pass` only where its own bench measured it at every point a complete run does (every
+corner and temperature of the spec, the Monte Carlo benches at the nominal and extreme corners, the
+sign-off's points after extraction) and every figure meets the limit; a row measured at fewer
+points reads `incomplete (k of N points)`, never `pass`.
+
+Three checks hold it. `udamp sheet` reads its own page back and holds its tables against the run's
+records and the spec before it writes anything (`udamp.sheet.check.hold`: in the specification's
+table each row's limit, kind, own conditions, typical figure at its point, worst as the lowest of a
+`>=` row and the highest of a `<=` row, where, the count, the margin and the verdict; each
+information figure's conditions, direction and figures; each THD sweep step once; every line before
+and after extraction with its shift and verdict; every Monte Carlo statistic; two runs of one point
+that disagree; each figure to half a unit of the fourth digit printed). `tests/test_zz_sheet.py`
+holds the committed page against CI's run the same way, fails on a copy with two rows' figures
+swapped or a row's best figure printed as its worst, and reads the committed export back with CACE's
+loader. `make test`, after pytest, makes the sheet again from the run and holds every number of the
+committed page and export equal to it (`--against docs/datasheet`): a stale sheet fails CI. The
+unmet list on the page needs pytest's outcomes, so that last check runs after pytest. The PNGs are
+not compared byte for byte: they are drawn from the curves file, whose figures the tables hold.
 
 The specification's table as committed (`make readme` copies it from the sheet):
 
 <!-- datasheet: first-table -->
-Each row at every point the run measured it: every corner and temperature before layout, the sign-off's points after extraction, by the row's own bench and by any second method that measures the same figure (Tian's loop probe for the loop's rows), one measurement per bench, point and stage. The worst is the lowest figure of a `>=` row and the highest of a `<=` row; the margin is how far inside the limit it sits (in dB, deg or %, else relative to the limit). Binding rows gate; stretch rows are measured and held in the unmet list.
+Each row at every point the run measured it: every corner and temperature before layout, the sign-off's points after extraction, by the row's own bench and by any second method that measures the same figure (Tian's loop probe, which also reads the supply current), one measurement per bench, point and stage; a row is `pass` only when its own bench measured it at every point a complete run does (every corner and temperature, the sign-off's points after extraction) and every figure meets the limit. The worst is the lowest figure of a `>=` row and the highest of a `<=` row; the margin is how far inside the limit it sits (in dB, deg or %, else relative to the limit). Binding rows gate; stretch rows are measured and held in the unmet list.
 
-| figure | limit | kind | typical (typ 27 C) | worst | where | measurements | margin | verdict |
-|---|---|---|---|---|---|---|---|---|
-| `gain_db` | >= 60 dB | binding | 71.78 dB | 69.58 dB | fast 125 C (ol) | 18 | +9.583 dB | pass |
-| `ugb_hz` | >= 10 MHz | binding | 19.31 MHz | 11.73 MHz | slow 125 C post-layout (tian) | 36 | +17.28 % of the limit | pass |
-| `pm_deg` | >= 60 deg | binding | 84.22 deg | 67.98 deg | fast -40 C post-layout (tian) | 36 | +7.977 deg | pass |
-| `supply_current_a` | <= 150 uA | binding | 97.49 uA | 103 uA | fast 125 C (ol) | 36 | +31.33 % of the limit | pass |
-| `offset_sigma_v` | <= 2 mV | binding | 871.3 uV | 921 uV | slow 125 C (offset_mc) | 9 | +53.95 % of the limit | pass |
-| `enable_time_s` | <= 1 us | binding | 109.7 ns | 132.7 ns | slow 125 C (enable) | 15 | +86.73 % of the limit | pass |
-| `slew_v_per_s` | >= 5 MV/s | stretch | 10.45 MV/s | 9.226 MV/s | slow 125 C (slew) | 15 | +84.52 % of the limit | pass |
-| `thd_pct` | < 1 % | stretch | 0.08323 % | 0.1654 % | slow 125 C (thd) | 15 | +0.8346 % | pass |
-| `cmrr_db` | >= 70 dB | stretch | 83.79 dB | 77.97 dB | fs -40 C (cmrr) | 15 | +7.975 dB | pass |
-| `pd_current_a` | <= 100 nA | stretch | 494.8 pA | 66.98 nA | fast 125 C (pd) | 15 | +33.02 % of the limit | pass |
+| figure | limit | kind | own conditions | typical (typ 27 C) | worst | where | measurements | margin | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| `gain_db` | >= 60 dB | binding | - | 71.78 dB | 69.58 dB | fast 125 C (ol) | 18 | +9.583 dB | pass |
+| `ugb_hz` | >= 10 MHz | binding | - | 19.31 MHz | 11.73 MHz | slow 125 C post-layout (tian) | 36 | +17.28 % of the limit | pass |
+| `pm_deg` | >= 60 deg | binding | - | 84.22 deg | 67.98 deg | fast -40 C post-layout (tian) | 36 | +7.977 deg | pass |
+| `supply_current_a` | <= 150 uA | binding | - | 97.49 uA | 103 uA | fast 125 C (ol) | 36 | +31.33 % of the limit | pass |
+| `offset_sigma_v` | <= 2 mV | binding | - | 871.3 uV | 921 uV | slow 125 C (offset_mc) | 9 | +53.95 % of the limit | pass |
+| `enable_time_s` | <= 1 us | binding | enable_band_pct = 0.1 | 109.7 ns | 132.7 ns | slow 125 C (enable) | 15 | +86.73 % of the limit | pass |
+| `slew_v_per_s` | >= 5 MV/s | stretch | - | 10.45 MV/s | 9.226 MV/s | slow 125 C (slew) | 15 | +84.52 % of the limit | pass |
+| `thd_pct` | < 1 % | stretch | thd_vpp = 0.4, thd_freq_hz = 1e+06 | 0.08323 % | 0.1654 % | slow 125 C (thd) | 15 | +0.8346 percentage points | pass |
+| `cmrr_db` | >= 70 dB | stretch | cmrr_freq_hz = 100 | 83.79 dB | 77.97 dB | fs -40 C (cmrr) | 15 | +7.975 dB | pass |
+| `pd_current_a` | <= 100 nA | stretch | - | 494.8 pA | 66.98 nA | fast 125 C (pd) | 15 | +33.02 % of the limit | pass |
 <!-- /datasheet -->
 
 ![Bode plot](docs/datasheet/bode.png)

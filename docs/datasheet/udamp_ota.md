@@ -18,7 +18,7 @@ Made by `udamp sheet` from measured figures only, read from: `build/ci`. A figur
 
 ![layout (the signed-off GDS)](layout.png)
 
-Layout size: 144.22 um x 39.36 um (its prBoundary).
+Layout size: 144.22 um x 39.36 um (its prBoundary, read from `build/udamp_ota.gds`).
 
 Schematic against the cell: `netgen: Circuits match uniquely. 22 against 22 devices, 19 against 19 nets after parallel merging (cap_cmim 1/1, rppd 2/2, sg13_lv_nmos 15->14/15->14, sg13_lv_pmos 5/5)`
 
@@ -49,20 +49,20 @@ Temperatures: -40 C, 27 C, 125 C. The typical figure is at typ 27 C; the corners
 
 ## The specification's table
 
-Each row at every point the run measured it: every corner and temperature before layout, the sign-off's points after extraction, by the row's own bench and by any second method that measures the same figure (Tian's loop probe for the loop's rows), one measurement per bench, point and stage. The worst is the lowest figure of a `>=` row and the highest of a `<=` row; the margin is how far inside the limit it sits (in dB, deg or %, else relative to the limit). Binding rows gate; stretch rows are measured and held in the unmet list.
+Each row at every point the run measured it: every corner and temperature before layout, the sign-off's points after extraction, by the row's own bench and by any second method that measures the same figure (Tian's loop probe, which also reads the supply current), one measurement per bench, point and stage; a row is `pass` only when its own bench measured it at every point a complete run does (every corner and temperature, the sign-off's points after extraction) and every figure meets the limit. The worst is the lowest figure of a `>=` row and the highest of a `<=` row; the margin is how far inside the limit it sits (in dB, deg or %, else relative to the limit). Binding rows gate; stretch rows are measured and held in the unmet list.
 
-| figure | limit | kind | typical (typ 27 C) | worst | where | measurements | margin | verdict |
-|---|---|---|---|---|---|---|---|---|
-| `gain_db` | >= 60 dB | binding | 71.78 dB | 69.58 dB | fast 125 C (ol) | 18 | +9.583 dB | pass |
-| `ugb_hz` | >= 10 MHz | binding | 19.31 MHz | 11.73 MHz | slow 125 C post-layout (tian) | 36 | +17.28 % of the limit | pass |
-| `pm_deg` | >= 60 deg | binding | 84.22 deg | 67.98 deg | fast -40 C post-layout (tian) | 36 | +7.977 deg | pass |
-| `supply_current_a` | <= 150 uA | binding | 97.49 uA | 103 uA | fast 125 C (ol) | 36 | +31.33 % of the limit | pass |
-| `offset_sigma_v` | <= 2 mV | binding | 871.3 uV | 921 uV | slow 125 C (offset_mc) | 9 | +53.95 % of the limit | pass |
-| `enable_time_s` | <= 1 us | binding | 109.7 ns | 132.7 ns | slow 125 C (enable) | 15 | +86.73 % of the limit | pass |
-| `slew_v_per_s` | >= 5 MV/s | stretch | 10.45 MV/s | 9.226 MV/s | slow 125 C (slew) | 15 | +84.52 % of the limit | pass |
-| `thd_pct` | < 1 % | stretch | 0.08323 % | 0.1654 % | slow 125 C (thd) | 15 | +0.8346 % | pass |
-| `cmrr_db` | >= 70 dB | stretch | 83.79 dB | 77.97 dB | fs -40 C (cmrr) | 15 | +7.975 dB | pass |
-| `pd_current_a` | <= 100 nA | stretch | 494.8 pA | 66.98 nA | fast 125 C (pd) | 15 | +33.02 % of the limit | pass |
+| figure | limit | kind | own conditions | typical (typ 27 C) | worst | where | measurements | margin | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| `gain_db` | >= 60 dB | binding | - | 71.78 dB | 69.58 dB | fast 125 C (ol) | 18 | +9.583 dB | pass |
+| `ugb_hz` | >= 10 MHz | binding | - | 19.31 MHz | 11.73 MHz | slow 125 C post-layout (tian) | 36 | +17.28 % of the limit | pass |
+| `pm_deg` | >= 60 deg | binding | - | 84.22 deg | 67.98 deg | fast -40 C post-layout (tian) | 36 | +7.977 deg | pass |
+| `supply_current_a` | <= 150 uA | binding | - | 97.49 uA | 103 uA | fast 125 C (ol) | 36 | +31.33 % of the limit | pass |
+| `offset_sigma_v` | <= 2 mV | binding | - | 871.3 uV | 921 uV | slow 125 C (offset_mc) | 9 | +53.95 % of the limit | pass |
+| `enable_time_s` | <= 1 us | binding | enable_band_pct = 0.1 | 109.7 ns | 132.7 ns | slow 125 C (enable) | 15 | +86.73 % of the limit | pass |
+| `slew_v_per_s` | >= 5 MV/s | stretch | - | 10.45 MV/s | 9.226 MV/s | slow 125 C (slew) | 15 | +84.52 % of the limit | pass |
+| `thd_pct` | < 1 % | stretch | thd_vpp = 0.4, thd_freq_hz = 1e+06 | 0.08323 % | 0.1654 % | slow 125 C (thd) | 15 | +0.8346 percentage points | pass |
+| `cmrr_db` | >= 70 dB | stretch | cmrr_freq_hz = 100 | 83.79 dB | 77.97 dB | fs -40 C (cmrr) | 15 | +7.975 dB | pass |
+| `pd_current_a` | <= 100 nA | stretch | - | 494.8 pA | 66.98 nA | fast 125 C (pd) | 15 | +33.02 % of the limit | pass |
 
 ## Information figures (lab 3)
 
@@ -111,24 +111,24 @@ The cell's netlist (pre-layout) and Magic's R+C extraction of the signed-off lay
 | `gain_db` | typ 27 C | ol | 71.78 dB | 71.9 dB | +0.1197 dB | >= 60 dB | pass |
 | `gain_db` | slow 125 C | ol | 69.85 dB | 69.96 dB | +0.107 dB | >= 60 dB | pass |
 | `gain_db` | fast -40 C | ol | 72.84 dB | 72.97 dB | +0.1311 dB | >= 60 dB | pass |
-| `ugb_hz` | typ 27 C | tian | 19.04 MHz | 18.29 MHz | -3.949 % | >= 10 MHz | pass |
 | `ugb_hz` | typ 27 C | ol | 19.31 MHz | 18.49 MHz | -4.276 % | >= 10 MHz | pass |
-| `ugb_hz` | slow 125 C | tian | 12.1 MHz | 11.73 MHz | -3.084 % | >= 10 MHz | pass |
+| `ugb_hz` | typ 27 C | tian | 19.04 MHz | 18.29 MHz | -3.949 % | >= 10 MHz | pass |
 | `ugb_hz` | slow 125 C | ol | 12.2 MHz | 11.79 MHz | -3.33 % | >= 10 MHz | pass |
-| `ugb_hz` | fast -40 C | tian | 27.73 MHz | 26.12 MHz | -5.791 % | >= 10 MHz | pass |
+| `ugb_hz` | slow 125 C | tian | 12.1 MHz | 11.73 MHz | -3.084 % | >= 10 MHz | pass |
 | `ugb_hz` | fast -40 C | ol | 28.45 MHz | 26.68 MHz | -6.241 % | >= 10 MHz | pass |
-| `pm_deg` | typ 27 C | tian | 82.74 deg | 77.91 deg | -4.821 deg | >= 60 deg | pass |
+| `ugb_hz` | fast -40 C | tian | 27.73 MHz | 26.12 MHz | -5.791 % | >= 10 MHz | pass |
 | `pm_deg` | typ 27 C | ol | 84.22 deg | 79.81 deg | -4.418 deg | >= 60 deg | pass |
-| `pm_deg` | slow 125 C | tian | 87.46 deg | 83.82 deg | -3.641 deg | >= 60 deg | pass |
+| `pm_deg` | typ 27 C | tian | 82.74 deg | 77.91 deg | -4.821 deg | >= 60 deg | pass |
 | `pm_deg` | slow 125 C | ol | 88.57 deg | 85.19 deg | -3.38 deg | >= 60 deg | pass |
-| `pm_deg` | fast -40 C | tian | 73.48 deg | 67.98 deg | -5.504 deg | >= 60 deg | pass |
+| `pm_deg` | slow 125 C | tian | 87.46 deg | 83.82 deg | -3.641 deg | >= 60 deg | pass |
 | `pm_deg` | fast -40 C | ol | 75.09 deg | 70.14 deg | -4.948 deg | >= 60 deg | pass |
-| `supply_current_a` | typ 27 C | tian | 97.49 uA | 94.94 uA | -2.617 % | <= 150 uA | pass |
+| `pm_deg` | fast -40 C | tian | 73.48 deg | 67.98 deg | -5.504 deg | >= 60 deg | pass |
 | `supply_current_a` | typ 27 C | ol | 97.49 uA | 94.94 uA | -2.617 % | <= 150 uA | pass |
-| `supply_current_a` | slow 125 C | tian | 100 uA | 97.96 uA | -2.078 % | <= 150 uA | pass |
+| `supply_current_a` | typ 27 C | tian | 97.49 uA | 94.94 uA | -2.617 % | <= 150 uA | pass |
 | `supply_current_a` | slow 125 C | ol | 100 uA | 97.96 uA | -2.078 % | <= 150 uA | pass |
-| `supply_current_a` | fast -40 C | tian | 95.99 uA | 92.99 uA | -3.119 % | <= 150 uA | pass |
+| `supply_current_a` | slow 125 C | tian | 100 uA | 97.96 uA | -2.078 % | <= 150 uA | pass |
 | `supply_current_a` | fast -40 C | ol | 95.99 uA | 92.99 uA | -3.119 % | <= 150 uA | pass |
+| `supply_current_a` | fast -40 C | tian | 95.99 uA | 92.99 uA | -3.119 % | <= 150 uA | pass |
 
 ## Monte Carlo (30 samples, seed 11)
 
@@ -287,6 +287,6 @@ part not built:
 | Magic | 8.3.629 |
 | Netgen | 1.5.321 |
 | xschem | 3.4.7 |
-| OpenVAF | OpenVAF-reloaded unknown |
+| OpenVAF | OpenVAF-reloaded unknown (binary sha256 586c5269d051d374) |
 | KLayout Python module (PYTHON_EXE) | 0.30.12 |
 | IHP SG13G2 kit (CHANGELOG) | [Unreleased] - 2024-10-14 |
