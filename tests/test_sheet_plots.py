@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from udamp import curves, mcstats, report, spec as specmod
-from udamp.sheet import plots as sheet_plots
+from udamp.sheet import pictures, plots as sheet_plots
 
 SPEC = specmod.load()
 FIXTURES = Path(__file__).parent / "fixtures" / "sheet"
@@ -57,24 +57,25 @@ def test_the_fixtures_are_small_and_hold_the_three_corners():
     assert {r.corner for r in _records()} == {"typ", "slow", "fast"}
 
 
-def _committable(data: bytes) -> bool:
-    """A PNG small enough to commit."""
-    return data[:8] == PNG_MAGIC and len(data) < MAX_PNG_BYTES
-
-
 @pytest.mark.parametrize("data, ok", [(PNG_MAGIC + bytes(MAX_PNG_BYTES - 9), True),
                                       (PNG_MAGIC + bytes(MAX_PNG_BYTES - 8), False),
                                       (b"\x89PNX\r\n\x1a\n" + bytes(100), False), (b"", False)])
-def test_the_size_gate_just_inside_and_past_its_limit(data, ok):
-    assert _committable(data) is ok
+def test_the_size_gate_just_inside_and_past_its_limit(tmp_path, data, ok):
+    """The gate udamp sheet holds every plot and picture to (pictures.checked_png)."""
+    path = tmp_path / "plot.png"
+    path.write_bytes(data)
+    if ok:
+        assert pictures.checked_png(path) == path
+    else:
+        with pytest.raises(pictures.PictureError):
+            pictures.checked_png(path)
 
 
 def test_every_plot_is_a_png_under_200_kb(drawn):
     assert set(drawn.files) == set(sheet_plots.PLOTS)
     for name, path in drawn.files.items():
         assert isinstance(path, Path) and path.name == f"{name}.png", (name, path)
-        data = path.read_bytes()
-        assert _committable(data), (name, len(data))
+        assert pictures.checked_png(path) == path, name
 
 
 def test_each_plot_draws_the_specs_own_limits(drawn):
