@@ -140,7 +140,9 @@ def test_drc_passes_at_exactly_the_island_spacing_rule(tmp_path):
     gds, env = tmp_path / "edge_pair.gds", kit.tool_env()
     tech = kit.kit_root() / "libs.tech" / "klayout"
     subprocess.run(["klayout", "-zz", "-r", str(REPO / "layout" / "tile_pair.py"), "-rd", f"description={desc}",
-                    "-rd", f"out={gds}", "-rd", "island_gap=0.21"], env={**env, "KLAYOUT_PATH": str(tech)},
+                    "-rd", f"out={gds}", "-rd", "island_gap=0.21"],
+                   # klayout -zz makes ~/.klayout: a HOME of its own, never the user's
+                   env={**env, "KLAYOUT_PATH": str(tech), "HOME": str(tmp_path / "klayout-home")},
                    check=True, capture_output=True, stdin=subprocess.DEVNULL)
     subprocess.run([os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"), str(tech / "tech" / "drc" / "run_drc.py"), f"--path={gds}",
                     "--topcell=edge_pair", f"--run_dir={tmp_path / 'drc'}", "--no_density"], env=env,

@@ -74,7 +74,8 @@ def test_command_line_refuses_what_make_cannot_use(tmp_path, capsys):
 def _gds(tmp_path: Path, kind: str) -> Path:
     gds = tmp_path / f"{kind}.gds"
     env = {**kit.tool_env(), "KLAYOUT_PATH": str(kit.kit_root() / "libs.tech" / "klayout"),
-           "TEST_GDS": str(gds), "TEST_KIND": kind}
+           "TEST_GDS": str(gds), "TEST_KIND": kind,
+           "HOME": str(tmp_path / "klayout-home")}   # klayout -zz makes ~/.klayout: never the user's
     subprocess.run([kit.require_tool("klayout"), "-zz", "-r", str(MAKE_GDS)], env=env, check=True,
                    capture_output=True, timeout=120, stdin=subprocess.DEVNULL)
     return gds
