@@ -172,10 +172,17 @@ def _cells(text: str, name: str, heading: str = md.MAIN_HEADING) -> list[str]:
 
 
 def _set_cells(text: str, name: str, cells: list[str], heading: str = md.MAIN_HEADING) -> str:
-    old = "| " + " | ".join(_cells(text, name, heading)) + " |"
-    new = "| " + " | ".join(cells) + " |"
-    assert text.count(old) == 1
-    return text.replace(old, new)
+    return _with_cells(text, "| " + " | ".join(_cells(text, name, heading)) + " |", cells)
+
+
+def _line_cells(line: str) -> list[str]:
+    return [c.strip() for c in line.strip().strip("|").split("|")]
+
+
+def _with_cells(text: str, line: str, cells: list[str]) -> str:
+    """text with its table line `line` printed with `cells` instead."""
+    assert text.count(line) == 1
+    return text.replace(line, "| " + " | ".join(cells) + " |")
 
 
 def test_a_page_made_from_the_records_holds_against_them():
@@ -266,8 +273,8 @@ def test_a_monte_carlo_min_and_max_swapped_fails():
     text = page(recs)
     block = check.section(text, "## Monte Carlo")
     line = next(l for l in block.splitlines() if l.startswith("| `gain_db`"))
-    cells = line.strip("|").split("|")
-    planted = text.replace(line, "|" + "|".join(cells[:3] + [cells[4], cells[3]]) + "|", 1)
+    cells = _line_cells(line)
+    planted = _with_cells(text, line, cells[:3] + [cells[4], cells[3]])
     assert any("min of gain_db" in p for p in check.hold(planted, SPEC, recs))
 
 
@@ -276,8 +283,8 @@ def test_pre_and_post_layout_swapped_fails():
     text = page(recs)
     part = check.section(text, "## Before and after extraction")
     line = next(l for l in part.splitlines() if l.startswith("| `pm_deg`"))
-    cells = [c.strip() for c in line.strip().strip("|").split("|")]
-    planted = text.replace(line, "| " + " | ".join(cells[:3] + [cells[4], cells[3]] + cells[5:]) + " |", 1)
+    cells = _line_cells(line)
+    planted = _with_cells(text, line, cells[:3] + [cells[4], cells[3]] + cells[5:])
     assert any(p.startswith("pm_deg ") for p in check.hold(planted, SPEC, recs))
 
 
@@ -475,10 +482,9 @@ def test_a_shift_or_verdict_before_and_after_extraction_not_the_runs_fails():
     recs = full_records()
     text = page(recs)
     line = _prepost_line(text, "ugb_hz", "tian")
-    cells = [c.strip() for c in line.strip().strip("|").split("|")]
+    cells = _line_cells(line)
     for planted, what in ((cells[:5] + ["+9.9 %"] + cells[6:], "shift"), (cells[:7] + ["FAIL"], "verdict")):
-        new = text.replace(line, "| " + " | ".join(planted) + " |", 1)
-        assert any(what in p for p in check.hold(new, SPEC, recs)), what
+        assert any(what in p for p in check.hold(_with_cells(text, line, planted), SPEC, recs)), what
 
 
 def test_a_second_methods_lines_left_out_before_and_after_extraction_fail():
@@ -492,8 +498,8 @@ def test_a_garbled_point_before_and_after_extraction_is_a_problem_not_a_crash():
     recs = full_records()
     text = page(recs)
     line = _prepost_line(text, "gain_db", "ol")
-    cells = [c.strip() for c in line.strip().strip("|").split("|")]
-    new = text.replace(line, "| " + " | ".join([cells[0], "typ at 27"] + cells[2:]) + " |", 1)
+    cells = _line_cells(line)
+    new = _with_cells(text, line, [cells[0], "typ at 27"] + cells[2:])
     assert any("cannot read the point 'typ at 27'" in p for p in check.hold(new, SPEC, recs))
 
 
