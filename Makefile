@@ -17,7 +17,8 @@ VENV := .venv
 # the venv that `make setup` builds, or an udamp already on PATH (a developer install)
 UDAMP ?= $(if $(wildcard $(VENV)/bin/udamp),$(VENV)/bin/udamp,udamp)
 
-.PHONY: all setup main test char gds drc lvs pex lef model signoff unmet readme sheet release clean
+MAIN_STEPS := hand sim grade tile-pair tile-cap signoff lef-check model
+.PHONY: all setup main $(addprefix main-,$(MAIN_STEPS)) test char gds drc lvs pex lef model signoff unmet readme sheet release clean
 all: main
 
 # The README's two commands: `make main` (lab 1's hand analysis, the lab 3 suite at typical, a lab 2
@@ -26,15 +27,26 @@ all: main
 setup:
 	bash scripts/setup.sh
 
+# Every step runs even when an earlier one failed; the last line names each step that failed.
 main: setup
+	@failed=""; for step in $(MAIN_STEPS); do \
+	  $(MAKE) --no-print-directory main-$$step || failed="$$failed $$step"; done; \
+	if [ -z "$$failed" ]; then echo "main: every step passed ($(MAIN_STEPS))"; \
+	else echo "main: FAIL:$$failed"; exit 1; fi
+
+main-hand:
 	$(VENV)/bin/udamp hand lab1 --ibias 20u --L 0.5u
+main-sim:
 	$(VENV)/bin/udamp sim lab3 --corners typ --temp 27
+main-grade:
 	$(VENV)/bin/udamp grade lab2 -- tests/cases/s07.spice
+main-tile-pair:
 	$(VENV)/bin/udamp tile pair --pattern ABBA --fingers 4 --dummies --guard ntap
+main-tile-cap:
 	$(VENV)/bin/udamp tile cap --unit 20f --count 8 --centroid
-	$(MAKE) signoff
-	$(MAKE) lef-check
-	$(MAKE) model
+main-signoff: signoff
+main-lef-check: lef-check
+main-model: model
 
 # The tests leave their run in $(BUILD)/ci: the measured tables (*.txt), the figure records
 # (figures/*.json), the curves behind the plots (curves/*.json) and pytest's junit XML. Then the

@@ -7,8 +7,9 @@ cd "$(dirname "$0")/.."
 export DEBIAN_FRONTEND=noninteractive
 
 # util-linux: prlimit bounds each ngspice run; patch: the planted faults; python3-tk: cace (a test
-# tool) imports matplotlib's Tk backend, and Debian's python3 comes without tkinter
-apt_pkgs=(make python3-venv util-linux patch python3-tk)
+# tool) imports matplotlib's Tk backend, and Debian's python3 comes without tkinter; e2fsprogs:
+# chattr makes the tests' HOME immutable (root writes into a folder of mode 555)
+apt_pkgs=(make python3-venv util-linux patch python3-tk e2fsprogs)
 # ngspice, KLayout, Magic, Netgen and xschem come with this machine kind in /usr/local/bin; Debian's builds
 # stand in where one is missing (the kit needs ngspice with OSDI, 39 or newer).
 for tool in ngspice klayout magic netgen xschem; do

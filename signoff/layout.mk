@@ -17,10 +17,14 @@
 LAYOUT_PY := layout/$(CELL).py
 # the description the generator draws: the cell's devices placed by the tile compiler's placer
 FLOORPLAN := $(BUILD)/$(CELL)_floorplan.json
-# klayout -zz makes ~/.klayout (macros, drc, lvs, python, ...) on every start: its HOME is a folder
-# of the build, so a run writes nothing into the user's HOME (CI runs with an empty one)
-KLAYOUT ?= HOME=$(abspath $(BUILD))/klayout-home klayout
-CHECK_PYTHON ?= python3
+# klayout -zz makes ~/.klayout (macros, drc, lvs, python, ...) on every start, or the folder
+# KLAYOUT_HOME names: both point into a folder of the build (a tile's own, signoff/tile.mk), so a
+# run writes nothing into the user's HOME (CI runs with an empty one)
+TOOL_HOME = $(abspath $(BUILD))/home
+KLAYOUT ?= HOME=$(TOOL_HOME) KLAYOUT_HOME=$(TOOL_HOME)/.klayout klayout
+# udamp's checks and the floorplan run in the venv `make setup` builds (its PyYAML reads the kit's
+# figures), else in the python3 on PATH (a developer install)
+CHECK_PYTHON ?= $(if $(wildcard $(CURDIR)/.venv/bin/python),$(CURDIR)/.venv/bin/python,python3)
 CHECK := PYTHONPATH=$(CURDIR)/src $(CHECK_PYTHON) -m udamp.layout_checks
 KLAYOUT_TECH := $(KIT)/libs.tech/klayout
 DRC_DIR := $(BUILD)/drc

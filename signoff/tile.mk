@@ -18,10 +18,17 @@ TILE_GDS := $(TILE_DIR)/$(TILE).gds
 TILE_DESC := $(TILE_DIR)/$(TILE).json
 TILE_SPICE := $(TILE_DIR)/$(TILE).spice
 TILE_STAMP := $(TILE_DIR)/fault.txt
-# The kit's PCell library writes fixed-name files into the temp folder as KLayout loads it: two
-# runs starting together collide ("PCell SG13_dev.cmim not found"), so each tile has its own.
+# Every tool of a tile runs with a temp folder and a HOME of the tile's own. The kit's PCell library
+# writes fixed-name files into the temp folder as KLayout loads it: two runs starting together
+# collide ("PCell SG13_dev.cmim not found"). klayout -zz writes its settings into ~/.klayout, and
+# KLayout's Python module (run_drc.py, run_lvs.py, tile_geometry.py) reads plugins from there.
 TILE_TMP := $(abspath $(TILE_DIR))/tmp
-TILE_ENV := mkdir -p $(TILE_TMP) && TMPDIR=$(TILE_TMP)
+TILE_HOME := $(abspath $(TILE_DIR))/home
+TILE_ENV := mkdir -p $(TILE_TMP) $(TILE_HOME) && TMPDIR=$(TILE_TMP) HOME=$(TILE_HOME) \
+  KLAYOUT_HOME=$(TILE_HOME)/.klayout
+# $(KLAYOUT) (signoff/layout.mk) names its own HOME: the tile's, for the tile's targets and the GDS
+# they draw
+tile-gds tile-drc tile-lvs tile-check tile-pex tile-png: TOOL_HOME = $(TILE_HOME)
 
 define draw_tile
 	@echo '$(FAULT)' | cmp -s - $(TILE_STAMP) || echo '$(FAULT)' > $(TILE_STAMP)
@@ -63,12 +70,12 @@ tile-check: $(TILE_GDS)
 # an error) and keeps its log beside it
 tile-pex: $(TILE_GDS)
 	rm -rf $(TILE_DIR)/pex
-	PYTHONPATH=$(CURDIR)/src $(CHECK_PYTHON) -m udamp.tile.parasitics extract $(TILE_GDS) $(TILE) \
+	$(TILE_ENV) PYTHONPATH=$(CURDIR)/src $(CHECK_PYTHON) -m udamp.tile.parasitics extract $(TILE_GDS) $(TILE) \
 	  $(TILE_DIR)/pex/$(TILE)_c.spice || echo "extraction gave no netlist (the step reports it)"
 
 # The tile views in the README: make tile-png TILE=... TILE_KIND=... PNG=docs/NAME.png
 PNG ?= $(TILE_DIR)/$(TILE).png
 PNG_SIZE ?= -rd width=1000 -rd height=420
 tile-png: $(TILE_GDS)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$(TILE_GDS) \
+	$(TILE_ENV) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$(TILE_GDS) \
 	  -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd out=$(PNG) $(PNG_SIZE)

@@ -40,6 +40,11 @@ corners:
   sf:   {mos: mos_sf, res: res_typ, cap: cap_typ}
   fs:   {mos: mos_fs, res: res_typ, cap: cap_typ}
 temps: [-40, 27, 125]   # degC
+# The kit models' temperature range (SG13G2 Process Specification Rev. 1.2, 1.2 Process Control:
+# the coefficients of the temperature behaviour are extracted for -40 C < T < 125 C). A temperature
+# outside it (udamp sim or grade --temp) is refused before anything runs: the models would
+# extrapolate, and far outside (1000 C, below 0 K) they print numbers that mean nothing.
+model_temps: [-40, 125]   # degC, lowest and highest
 # The typical corner, and the two extremes where UGB (slow: weak devices, large C, hot) and PM
 # (fast: small Cc and Rz, cold) are tightest: Monte Carlo runs at the typical corner and at those
 # of the extremes asked for, the Rz sweep and the step plot at the same set.

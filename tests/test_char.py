@@ -77,15 +77,27 @@ def test_interpolation_lies_between_neighbours(mos):
 
 
 @pytest.mark.parametrize("mos, l, d, message", [
-    ("nmos", 0.1e-6, 1e-6, r"nmos L \(m\)=1e-07 is outside the table's range 1.3e-07 .. 8e-06"),
-    ("pmos", 10e-6, 1e-6, r"pmos L \(m\)=1e-05 is outside the table's range 1.3e-07 .. 8e-06"),
-    ("nmos", L_REF, 0.005e-6, r"nmos density Id\*L/W \(A per square\)=5e-09 is outside .* 1e-08 .. 3e-05"),
-    ("pmos", L_REF, 30e-6, r"pmos density Id\*L/W \(A per square\)=3e-05 is outside .* 1e-08 .. 1e-05"),
+    ("nmos", 0.1e-6, 1e-6, r"^nmos L 0.1 um is outside the table's range 0.13 .. 8 um$"),
+    ("pmos", 10e-6, 1e-6, r"^pmos L 10 um is outside the table's range 0.13 .. 8 um$"),
+    ("nmos", L_REF, 0.005e-6, r"^nmos density Id\*L/W 5e-09 A per square is outside the table's range "
+                              r"1e-08 .. 3e-05 A per square$"),
+    ("pmos", L_REF, 30e-6, r"^pmos density Id\*L/W 3e-05 A per square is outside .* 1e-08 .. 1e-05 A per square$"),
     ("nfet", L_REF, 1e-6, r"unknown device type 'nfet'; the table holds nmos, pmos"),
 ])
 def test_outside_the_table_is_a_clear_error(mos, l, d, message):
     with pytest.raises(char.CharError, match=message):
         TABLE.params(mos, l, d)
+
+
+@pytest.mark.parametrize("order", [("nmos", "pmos"), ("pmos", "nmos")])
+def test_the_l_span_is_what_every_type_covers_in_either_order(order):
+    """The longest of the types' shortest L and the shortest of their longest, whichever type is
+    listed first; the committed table's types share one span."""
+    spans = {"nmos": (0.13e-6, 0.5e-6, 8e-6), "pmos": (0.18e-6, 0.5e-6, 4e-6)}
+    table = char.Table(TABLE.path, {}, {m: spans[m] for m in order}, {})
+    assert table.l_span() == (0.18e-6, 4e-6)
+    assert TABLE.l_span() == (TABLE.lengths["nmos"][0], TABLE.lengths["nmos"][-1]) == \
+        (TABLE.lengths["pmos"][0], TABLE.lengths["pmos"][-1])
 
 
 def test_missing_or_malformed_table_is_a_clear_error(tmp_path):

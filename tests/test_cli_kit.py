@@ -12,8 +12,11 @@ from udamp.kit import KitError
 
 
 def test_negative_temperature_list_is_glued():
-    assert cli._glue_negative_lists(["sim", "ol", "--temp", "-40,27,125"]) == ["sim", "ol", "--temp=-40,27,125"]
-    args = cli._parser().parse_args(cli._glue_negative_lists(["sim", "ol", "--corners", "typ,slow", "--temp", "-40,27"]))
+    options = cli.number_options(cli._parser())
+    assert cli._glue_negative_numbers(["sim", "ol", "--temp", "-40,27,125"], options) == \
+        ["sim", "ol", "--temp=-40,27,125"]
+    args = cli._parser().parse_args(cli._glue_negative_numbers(["sim", "ol", "--corners", "typ,slow", "--temp",
+                                                                "-40,27"], options))
     assert args.corners == ["typ", "slow"] and args.temp == [-40.0, 27.0]
 
 
@@ -74,13 +77,15 @@ def test_sim_runs_an_extracted_netlist_only_when_told_it_is_one(tmp_path):
 
 
 @pytest.mark.parametrize("argv, msg", [
-    (["sim", "lab3", "--vdd", "1.4"], "supply 1.4 V is outside what the kit's lv devices take (1.08-1.32 V"),
-    (["sim", "lab3", "--vdd", "1.2,1.0"], "supply 1 V is outside"),
-    (["sim", "ol", "--vdd", "1.33"], "supply 1.33 V is outside"),
+    (["sim", "lab3", "--vdd", "1.4"], "--vdd 1.4: a supply of 1.4 V is outside what the kit's lv devices take; "
+                                      "give 1.08 V to 1.32 V"),
+    (["sim", "lab3", "--vdd", "1.2,1.0"], "--vdd 1.0: a supply of 1 V is outside"),
+    (["sim", "ol", "--vdd", "1.33"], "--vdd 1.33: a supply of 1.33 V is outside"),
     (["sim", "lab3", "--corners", "typ,warm"], "unknown corner 'warm'"),
-    (["sim", "lab3", "--mc", "0"], "--mc 0: a Monte Carlo run needs at least 2 samples"),
-    (["sim", "offset_mc", "--mc", "1"], "--mc 1: a Monte Carlo run needs at least 2 samples"),
-    (["sim", "lab3", "--seed", "-1"], "--seed -1: the seed is a count, 0 or more"),
+    (["sim", "lab3", "--mc", "0"], "argument --mc: '0' is not accepted: Monte Carlo samples"),
+    (["sim", "offset_mc", "--mc", "1"], "argument --mc: '1' is not accepted: Monte Carlo samples (a sigma of one "
+                                        "sample is undefined), 2 or more"),
+    (["sim", "lab3", "--seed", "-1"], "argument --seed: '-1' is not accepted: a seed is a count, 0 or more"),
     (["sim", "ol", "--mc", "5"], "ol is not one"),
 ])
 def test_bad_requests_are_refused_before_anything_runs(tmp_path, argv, msg):

@@ -57,9 +57,9 @@ def test_overrides_replace_the_file_and_keep_eq25():
 
 
 @pytest.mark.parametrize("change, pattern", [
-    ({"ibias": -1e-6}, r"Ibias: .* not positive"),
-    ({"L": "0.1u"}, r"L: 0.1 um is below the kit's minimum"),
-    ({"rz": "100"}, r"Rz: 100 ohm is below the shortest rppd"),
+    ({"ibias": -1e-6}, r"\(override\): Ibias: -1e-06: a bias current is positive .* give 100 nA to 150 uA"),
+    ({"L": "0.1u"}, r"\(override\): L: 0.1u is below the kit's minimum"),
+    ({"rz": "100"}, r"\(override\): Rz: 100 is below the shortest rppd"),
     ({"cc": "zero"}, r"\(override\): Cc: 'zero' is not a number"),
     ({"wtail": "1u"}, r"override wtail: unknown parameter"),
 ])
@@ -68,37 +68,43 @@ def test_bad_override_is_a_clear_error(change, pattern):
         design.load(LAB1).replace(**change)
 
 
+# case file -> its line (None: the file as a whole, or a width computed from two keys) and message
 BAD = {
-    "bad_not_yaml.yaml": r"not YAML",
-    "bad_not_mapping.yaml": r"not a mapping .* known keys: Win, Wout",
+    "bad_not_yaml.yaml": (None, r"not YAML"),
+    "bad_not_mapping.yaml": (None, r"not a mapping .* known keys: Win, Wout"),
     "bad_unknown_key.yaml":
-        r"unknown key 'Wtail'; known keys: Win, Wout, Wbias, Wmirror, Xin, Xout, L, Rz, Cc, CL, Ibias, name",
-    "bad_twice.yaml": r"key 'WIN' given twice",
-    "bad_missing_key.yaml": r"missing key Cc$",
-    "bad_not_number.yaml": r"Cc: 'two pF' is not a number",
-    "bad_wrong_unit.yaml": r"Win: '10uF' is not a number .*unit word 'm'",
-    "bad_bool.yaml": r"Rz: True is not a number",
-    "bad_huge_int.yaml": r"Ibias: 10{36}\.\.\. is not a number",
-    "bad_negative_ibias.yaml": r"Ibias: -2e-05 is not positive",
-    "bad_zero_cc.yaml": r"Cc: 0 is not positive",
-    "bad_zero_xout.yaml": r"Xout: 0 is not positive",
-    "bad_negative_rz.yaml": r"Rz: -1000 ohm is negative \(0 means no resistor\)",
-    "bad_narrow_win.yaml": r"Win: 0.1 um is below the kit's minimum sg13_lv_nmos width 0.15 um",
-    "bad_narrow_tail.yaml": r"Xin\*Wbias: 0.1 um is below the kit's minimum sg13_lv_nmos width",
+        (13, r"unknown key 'Wtail'; known keys: Win, Wout, Wbias, Wmirror, Xin, Xout, L, Rz, Cc, CL, Ibias, name"),
+    "bad_twice.yaml": (None, r"key 'WIN' given twice"),
+    "bad_missing_key.yaml": (None, r"missing key Cc$"),
+    "bad_not_number.yaml": (11, r"Cc: 'two pF' is not a number"),
+    "bad_wrong_unit.yaml": (5, r"Win: '10uF' is not a number .*unit word 'm'"),
+    "bad_bool.yaml": (10, r"Rz: True is not a number"),
+    "bad_huge_int.yaml": (3, r"Ibias: 10{36}\.\.\. is not a number"),
+    "bad_negative_ibias.yaml":
+        (3, r"Ibias: -20u: a bias current is positive \(a current sunk into the ibias pin\); give 100 nA to 150 uA"),
+    "bad_zero_cc.yaml": (11, r"Cc: 0 is not positive; Cc is at least the smallest cap_cmim \(1.14 um square"),
+    "bad_zero_xout.yaml": (8, r"Xout: 0 is not positive"),
+    "bad_negative_rz.yaml": (10, r"Rz: -1k is negative; 0 means no resistor, else Rz is at least the shortest rppd "
+                                 r"\(0.5 x 0.5 um: 39\d ohm\)"),
+    "bad_narrow_win.yaml": (5, r"Win: 0.1u is below the kit's minimum sg13_lv_nmos width 0.15 um"),
+    "bad_narrow_tail.yaml": (None, r"Xin\*Wbias: 0.1 um is below the kit's minimum sg13_lv_nmos width"),
     "bad_narrow_mirror.yaml":
-        r"Wmirror \(eq. 25\): 0.1 um is below the kit's minimum sg13_lv_pmos width",
-    "bad_short_l.yaml": r"L: 0.1 um is below the kit's minimum sg13_lv_nmos length 0.13 um",
+        (None, r"Wmirror \(eq. 25\): 0.1 um is below the kit's minimum sg13_lv_pmos width"),
+    "bad_short_l.yaml": (4, r"L: 0.1u is below the kit's minimum sg13_lv_nmos length 0.13 um"),
     "bad_small_rz.yaml":
-        r"Rz: 300 ohm is below the shortest rppd \(0.5 x 0.5 um: 39\d ohm\); 0 means no resistor",
-    "bad_small_cc.yaml": r"Cc: 1e-15 F is below the smallest cap_cmim \(1.14 um square",
+        (10, r"Rz: 300 is below the shortest rppd \(0.5 x 0.5 um: 39\d ohm\); 0 means no resistor"),
+    "bad_small_cc.yaml": (11, r"Cc: 1f is below the smallest cap_cmim \(1.14 um square"),
 }
 
 
 @pytest.mark.parametrize("case", sorted(BAD))
 def test_bad_design_file_is_a_clear_error_and_nothing_is_written(tmp_path, case):
+    """The file, the key's line where it has one, the value as written there."""
     out = tmp_path / "udamp_ota.spice"
     path = CASES / case
-    with pytest.raises(DesignError, match=re.escape(str(path)) + ": " + BAD[case]):
+    line, message = BAD[case]
+    at = re.escape(str(path)) + ("" if line is None else f": line {line}")
+    with pytest.raises(DesignError, match="^" + at + ": " + message):
         lab1_netlist.write_netlist(design.load(path), out)
     assert not out.exists()
 

@@ -64,7 +64,7 @@ def test_a_fault_in_one_hand_ins_check_is_that_hand_ins_failure_alone(tmp_path, 
 
     monkeypatch.setattr(netlist, "check_file", flaky)
     recs = {Path(r["file"]).name: r for r in _grade([odd, good], tmp_path / "runs")}
-    assert recs["good.spice"]["status"] == "graded" and recs["good.spice"]["points"] > 0
+    assert recs["good.spice"]["status"] == "graded" and recs["good.spice"]["total_points"] > 0
     assert recs["odd.spice"]["status"] == "failed"
     assert "RecursionError" in recs["odd.spice"]["reason"] and "checking" in recs["odd.spice"]["reason"]
 
@@ -114,7 +114,8 @@ def test_students_sharing_a_netlist_each_get_their_own_result_across_calls(tmp_p
     _grade([files[first]], runs)
     recs = {Path(r["file"]).stem: r for r in _grade(list(files.values()), runs)}
     assert [recs[k]["status"] for k in "abc"] == ["rejected", "graded", "graded"]
-    assert recs["b"]["points"] < recs["c"]["points"]   # c's claim earns its point, b makes none
+    assert recs["b"]["total_points"] < recs["c"]["total_points"]   # c's claim earns its point, b makes none
+    assert recs["b"]["claim_points"] == 0 < recs["c"]["claim_points"]
 
 
 def test_the_key_holds_the_netlist_the_yaml_and_its_absence(tmp_path):
@@ -158,8 +159,8 @@ def test_an_existing_file_udamp_did_not_write_is_refused_and_its_own_outputs_are
     notes.write_text("student,grade\nbob,5\n")
     with pytest.raises(outputs.OutputRefused, match="not an output udamp wrote"):
         outputs.check({"csv": notes}, [h])
-    recs = [{"file": "alice.spice", "sha256": None, "status": "rejected", "reason": "r", "rows": [], "points": 0,
-             "max_points": 0, "bonus_points": 0}]
+    recs = [{"file": "alice.spice", "sha256": None, "status": "rejected", "reason": "r", "rows": [],
+             **{f: 0 for f in table.SCORE_FIELDS}}]
     table.write_json(recs, tmp_path / "class.json")
     table.write_json([], tmp_path / "empty.json")
     table.write_csv(recs, tmp_path / "class.csv")
@@ -174,7 +175,7 @@ def test_a_chart_udamp_drew_may_be_drawn_again_and_another_png_may_not(tmp_path)
     from udamp.grade import plot
     os.environ.setdefault("MPLCONFIGDIR", str(tmp_path / "mpl"))
     h = _handin(tmp_path, "alice", SHARED)
-    png = plot.class_chart([], tmp_path / "class.png")
+    png = plot.class_chart([], tmp_path / "class.png", tmp_path)
     outputs.check({"plot": png}, [h])
     foreign = tmp_path / "photo.png"
     foreign.write_bytes(png.read_bytes().replace(b"udamp grade", b"someone els"))

@@ -24,7 +24,7 @@ YAML_CASES = {
     "y_digits5000": ("Ibias: " + "9" * 5000 + "\n", "y_digits5000.yaml: line 1: '9999"),
     "y_digits400_ibias": ("Ibias: " + "9" * 400 + "\n", "y_digits400_ibias.yaml: line 1: '9999"),
     "y_digits400_claim": ("Gain_dB: " + "9" * 400 + "\n", "y_digits400_claim.yaml: line 1: '9999"),
-    "y_ibias_1a": ("Ibias: 1\n", "y_ibias_1a.yaml: Ibias: 1.0 A is outside the lab's range"),
+    "y_ibias_1a": ("Ibias: 1\n", "y_ibias_1a.yaml: line 1: Ibias: '1' (1 A): above the lab's range"),
     "y_dupkey": ("Ibias: 10u\nIbias: 20u\n", "y_dupkey.yaml: line 2: key 'Ibias' given twice"),
     "shared_bad": ("Ibias: [unclosed\n", "shared_bad.yaml: not YAML text"),
 }
@@ -95,7 +95,7 @@ def test_a_linked_yaml_and_a_fifo_are_refused_and_nothing_of_the_target_shows(gr
 
 def test_the_student_sharing_a_netlist_with_a_broken_yaml_is_graded(graded):
     assert graded["recs"]["shared_ok.spice"]["status"] == "graded"
-    assert graded["recs"]["shared_ok.spice"]["points"] > 0
+    assert graded["recs"]["shared_ok.spice"]["total_points"] > 0
 
 
 @pytest.mark.parametrize("stem", sorted(NETLIST_CASES))

@@ -74,8 +74,8 @@ def test_an_int_of_400_digits_is_refused_as_not_a_plain_number(tmp_path, key):
     ("&a {Gain_dB: *a}\n", "nested list or mapping"),
     ("Ibias: 10u\n---\nIbias: 20u\n", "but found another document"),
     ("Gain_dB: !!int abc\n", "invalid literal"),
-    ("<<: 5\n", "expected a mapping or list of mapping"),
-    (b"Ibias: 10u\n\xff\n", "not UTF-8 at byte 11"),
+    ("<<: 5\n", "line 1: '<<' is YAML's merge key"),
+    (b"Ibias: 10u\n\xff\n", r"not UTF-8 at byte 11 \(line 2, byte 0xff\)"),
     ("Ibias: 10u\x00\n", "not YAML text"),
     ("name: " + "x" * 60000 + "\n", "60000 characters"),
 ], ids=["deep_nesting", "python_tag", "undefined_alias", "recursive_alias", "two_documents", "bad_int_tag",
@@ -98,13 +98,14 @@ def test_a_duplicate_key_is_refused_naming_the_key_and_both_lines(tmp_path, text
 
 
 def test_an_ibias_of_1_a_is_refused_naming_the_range(tmp_path):
-    _refused(tmp_path, "Ibias: 1\n", f"outside the lab's range {IBIAS_LOW:g} A to {IBIAS_HIGH:g} A: Ibias alone")
+    _refused(tmp_path, "Ibias: 1\n", "line 1: Ibias: '1' \\(1 A\\): above the lab's range: Ibias alone .*give 100 nA "
+                                    "to 150 uA")
 
 
 @pytest.mark.parametrize("ibias, why", [
     (math.nextafter(IBIAS_LOW, 0.0), "leakage"), (math.nextafter(IBIAS_HIGH, math.inf), "supply current")])
 def test_ibias_just_past_each_end_is_refused(tmp_path, ibias, why):
-    _refused(tmp_path, f"Ibias: {ibias!r}\n", f"outside the lab's range .*{why}")
+    _refused(tmp_path, f"Ibias: {ibias!r}\n", f"(below|above) the lab's range: .*{why}")
 
 
 @pytest.mark.parametrize("ibias", [IBIAS_LOW, IBIAS_HIGH])
@@ -136,7 +137,7 @@ def test_a_link_to_another_yaml_does_not_show_its_first_key(tmp_path):
 
 def test_a_fifo_is_refused_without_blocking(tmp_path):
     os.mkfifo(tmp_path / "h.yaml")
-    with pytest.raises(handin.HandInError, match="not a regular file"):
+    with pytest.raises(handin.HandInError, match=r"h.yaml: the .yaml is a FIFO \(a named pipe\), not a regular file"):
         handin.load(_net(tmp_path), SPEC)
 
 

@@ -121,8 +121,10 @@ def test_what_is_no_regular_file_is_rejected_unread(tmp_path):
     os.mkfifo(tmp_path / "fifo.spice")      # opening it for reading alone would block
     (tmp_path / "dir.spice").mkdir()
     (tmp_path / "link.spice").symlink_to(REFERENCE)
-    for name, reason in [("missing.spice", "cannot read"), ("dir.spice", "not a regular file"),
-                         ("fifo.spice", "not a regular file"), ("link.spice", "symbolic link")]:
+    for name, reason in [("missing.spice", "^there is no such file$"),
+                         ("dir.spice", "^the hand-in is a folder, not a regular file"),
+                         ("fifo.spice", r"^the hand-in is a FIFO \(a named pipe\), not a regular file"),
+                         ("link.spice", "^the hand-in is a symbolic link")]:
         with pytest.raises(netlist.Rejected, match=reason) as e:
             netlist.check_file(tmp_path / name, SPEC)
         assert e.value.line == 0 and str(tmp_path) not in str(e.value)

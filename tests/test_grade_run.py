@@ -117,6 +117,8 @@ def test_the_table_prints_every_row_with_points_and_the_total(graded):
     assert proc.returncode == 0, proc.stderr
     out = proc.stdout
     assert "== tests/cases/s07.spice" in out and "total:" in out and " points" in out
+    assert "graded (cached: the result of an earlier run, " in out.splitlines()[0]
+    assert out.splitlines()[-1] == "grade: 1 hand-in, 1 graded (1 cached), 0 rejected, 0 failed"
     for name in [*SPEC.grading.labs["lab2"].rows, *SPEC.grading.labs["lab2"].bonus]:
         assert any(line.startswith(name) and "/" in line.split()[-1] for line in out.splitlines()), name
     assert "runs," not in proc.stderr or "0/0 runs" in proc.stderr   # all from the earlier result
@@ -128,9 +130,31 @@ def test_the_class_chart_is_written(graded):
     assert f"class chart: {png}" in graded["proc"].stdout
 
 
+def test_the_class_chart_and_the_tables_agree_on_every_cell(graded):
+    """Every cell of the chart's grid holds the word the hand-in's table prints in that row's result
+    column (the generated class has passes, fails, rows without a figure and hand-ins without claims)."""
+    from udamp.grade import plot
+    g = plot.grid(graded["json"])
+    out = graded["proc"].stdout
+    assert len(g.files) == len(graded["files"])
+    seen = set()
+    for i, name in enumerate(g.files):
+        block = out[out.index(f"== {name} "):].split("\ntotal:")[0].splitlines()
+        header = block[1]
+        start, end = header.index("result"), header.index("points")
+        cells = {}
+        for line in block[3:]:
+            figure, kind, corner, temp = line.split()[:4]
+            cells[(figure, kind, corner, float(temp))] = line[start:end].strip()
+        assert cells == dict(zip(g.columns, g.cells[i])), name
+        seen |= set(cells.values())
+    assert {"pass", "FAIL", "no claim"} <= seen, seen
+
+
 def test_nothing_is_written_outside_the_run_folder(graded):
     assert graded["before"] == graded["after"]
     assert list(graded["home"].iterdir()) == []
+    assert "Matplotlib" not in graded["proc"].stderr   # its cache went into the run folder
 
 
 def _expected_rejection(path: Path) -> tuple[int, str]:
@@ -190,8 +214,9 @@ def test_a_killed_batch_resumes_to_the_same_gradebook_without_simulating_again(g
 
 
 def test_a_regrade_gives_byte_identical_json(graded, tmp_path):
-    """Once more from nothing (a fresh run folder) for three hand-ins, and from the results the class
-    left for all of them."""
+    """Once more from nothing (a fresh run folder) for three hand-ins: the same bytes. From the results
+    the class left, for all of them: the same grades, each marked cached with the run it came from,
+    and the gradebook the same bytes."""
     from udamp.grade import table
     pick = [graded["files"][0], graded["files"][5], graded["files"][-1]]
     proc = _udamp("grade", "lab2", *pick, "--json", tmp_path / "again.json", "--runs", tmp_path / "runs",
@@ -200,9 +225,20 @@ def test_a_regrade_gives_byte_identical_json(graded, tmp_path):
     subset = [r for f in pick for r in graded["json"] if r["file"] == str(f)]
     table.write_json(subset, tmp_path / "want.json")
     assert (tmp_path / "again.json").read_bytes() == (tmp_path / "want.json").read_bytes()
-    proc = _udamp("grade", "lab2", *graded["files"], "--json", tmp_path / "cached.json", "--runs", graded["runs"],
-                  home=graded["home"])
-    assert (tmp_path / "cached.json").read_bytes() == (graded["base"] / "class.json").read_bytes()
+    proc = _udamp("grade", "lab2", *graded["files"], "--json", tmp_path / "cached.json", "--csv",
+                  tmp_path / "cached.csv", "--runs", graded["runs"], home=graded["home"])
+    assert proc.returncode == 0, proc.stderr
+    cached = json.loads((tmp_path / "cached.json").read_text())
+    assert all(r["cached"] is None for r in graded["json"])
+    assert [{k: v for k, v in r.items() if k != "cached"} for r in cached] == \
+        [{k: v for k, v in r.items() if k != "cached"} for r in graded["json"]]
+    for rec in cached:
+        result = Path(rec["cached"]["result"])
+        assert result.is_file() and result.parent.parent == graded["runs"]
+        assert Path(rec["cached"]["run_folder"]).is_dir()
+    assert proc.stdout.splitlines()[-1] == (f"grade: {len(cached)} hand-ins, {len(cached)} graded ({len(cached)} "
+                                            "cached), 0 rejected, 0 failed")
+    assert (tmp_path / "cached.csv").read_text() == graded["csv"]
 
 
 def _bounded(tmp_path, bench, **grading):

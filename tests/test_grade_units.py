@@ -119,8 +119,9 @@ def test_a_missing_figure_fails_its_row_and_earns_nothing():
     assert by["gain_db"].passed and by["gain_db"].points == RUBRIC.rows["gain_db"]
     assert not by["ugb_hz"].passed and by["ugb_hz"].points == 0 and by["ugb_hz"].value is None
     assert not by["enable_time_s"].passed   # its bench did not run at all
-    got, most, bonus = lab2.totals(rows)
-    assert (got, most, bonus) == (RUBRIC.rows["gain_db"], sum(RUBRIC.rows.values()) + sum(RUBRIC.claims.values()), 0)
+    s = lab2.scores(rows)
+    assert (s["total_points"], s["total_max"], s["bonus_points"]) == \
+        (RUBRIC.rows["gain_db"], sum(RUBRIC.rows.values()) + sum(RUBRIC.claims.values()), 0)
     assert all(r.points == 0 for r in rows if r.kind == "claim")   # no .yaml: no claim made
 
 

@@ -72,4 +72,5 @@ def test_the_schematic_view_is_graded_as_the_reference(tmp_path):
         == pytest.approx(figures, rel=1e-6)
     binding = [(k, f) for k, f in figures if k == "binding"]
     assert len(binding) == len(SPEC.grading.labs["lab2"].rows)
-    assert ours["points"] == reference["points"]
+    parts = ("binding_points", "claim_points", "total_points", "bonus_points", "total_max", "bonus_max")
+    assert {k: ours[k] for k in parts} == {k: reference[k] for k in parts}

@@ -208,9 +208,13 @@ def test_hand_lab1_prints_every_quantity_and_both_rz_criteria(lab1_start):
 
 
 def test_hand_op_agrees_with_the_simulation_for_every_quantity(lab1_start):
+    """Like with like: a gain the bench measures as a magnitude against hand_op's magnitude (hand_op
+    carries the derivation's sign), every other quantity signed; the JSON's verdicts say the same."""
     _, data, _ = lab1_start
     for name, q in data["quantities"].items():
-        assert lab1.hand_op_agrees(SPEC, name, q["hand_op"], q["sim"]), (name, q)
+        assert lab1.hand_op_agrees(SPEC, name, lab1.like_sim(name, q["hand_op"]), q["sim"]), (name, q)
+        assert data["agrees"][name] is True, name
+    assert set(data["sim_magnitudes"]) == set(lab1.SIM_MAGNITUDES)
 
 
 def test_the_first_stages_cmrr_is_held_against_hand_op_on_the_lab1_design(lab1_start):
@@ -317,13 +321,16 @@ def test_a_lone_device_twice_as_wide_gives_a_gm_and_gds_that_do_not_agree(lab1_s
 
 
 @pytest.mark.parametrize("argv, match", [
-    (["--L", "0.05u"], "L"), (["--L", "20u"], "outside"), (["--ibias", "twenty"], "Ibias"),
-    (["--design", "tests/cases/designs/no_such_file.yaml"], "not found"),
+    (["--L", "0.05u"], "udamp: error: --L 0.05u (command line) is below the kit's minimum"),
+    (["--L", "20u"], "udamp: error: --L 20u (command line) is outside"),
+    (["--ibias", "twenty"], "error: argument --ibias: 'twenty' is not a number"),
+    (["--design", "tests/cases/designs/no_such_file.yaml"], "udamp: error: tests/cases/designs/no_such_file.yaml: "
+                                                             "design file not found"),
 ])
 def test_bad_input_is_a_clear_error_and_writes_nothing(tmp_path, argv, match):
     proc, out, net = _hand(tmp_path, *argv)
     assert proc.returncode == 2, proc.stdout + proc.stderr
-    assert "udamp: error:" in proc.stderr and match in proc.stderr, proc.stderr
+    assert match in proc.stderr, proc.stderr
     assert not out.exists() and not net.exists() and not (tmp_path / "bode.png").exists()
 
 

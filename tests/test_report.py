@@ -67,6 +67,13 @@ def test_table_and_engineering_units():
     assert report.eng(None, "Hz") == "missing"
 
 
+def test_a_slew_rate_prints_in_v_per_us():
+    """The field's unit for slew (the spec's 5 V/us), not MV/s; the figure itself stays in V/s."""
+    assert report.eng(5e6, "V/s") == "5 V/us" and report.eng(10.45e6, "V/s") == "10.45 V/us"
+    assert report.eng(-9.226e6, "V/s") == "-9.226 V/us" and report.eng(250e3, "V/s") == "0.25 V/us"
+    assert report.limit_text(">=", 5e6, "V/s") == ">= 5 V/us"
+
+
 def test_json_records(tmp_path):
     out = tmp_path / "r.json"
     report.write_json(report.records(SPEC, [_result(OL_OK)]), out)

@@ -409,7 +409,8 @@ def test_a_sheet_against_itself_with_one_number_moved_fails(tmp_path):
 
 @pytest.mark.parametrize("cell, unit, printed", [("19.31 MHz", "Hz", 19.31e6), ("71.78 dB", "dB", 71.78),
                                                  ("70 dB", "dB", 70.0), ("9.999 uA", "A", 9.999e-6),
-                                                 ("-225.9 uV", "V", -225.9e-6), ("1.234e-16 A", "A", 1.234e-16)])
+                                                 ("-225.9 uV", "V", -225.9e-6), ("1.234e-16 A", "A", 1.234e-16),
+                                                 ("10.45 V/us", "V/s", 10.45e6)])
 def test_a_figure_holds_within_half_its_fourth_digit_and_fails_just_past(cell, unit, printed):
     """Four significant digits: half a unit of the fourth digit either way holds; just past it
     fails, on each side (a trailing zero the printing drops still counts as a digit)."""
@@ -417,6 +418,15 @@ def test_a_figure_holds_within_half_its_fourth_digit_and_fails_just_past(cell, u
     for side in (1, -1):
         assert check.same(cell, unit, printed + side * 0.99 * half), (cell, side)
         assert not check.same(cell, unit, printed + side * 1.01 * half), (cell, side)
+
+
+def test_a_slew_rate_is_read_in_v_per_us_only():
+    """The page prints V/s figures in V/us, the field's unit, without a prefix; a prefixed V/us or
+    an SI V/s cell is a cell the page never prints."""
+    assert check.value("5 V/us", "V/s") == 5e6
+    for cell in ("5 MV/s", "5 kV/us", "5e6 V/s"):
+        with pytest.raises(check.SheetError, match="as a figure in V/us"):
+            check.value(cell, "V/s")
 
 
 def test_not_measured_holds_only_where_no_figure_is():

@@ -81,7 +81,7 @@ def test_the_spec_defaults_stand_when_mc_and_seed_are_not_given():
 
 
 @pytest.mark.parametrize("kwargs, msg", [({"mc": 0}, "--mc 0"), ({"mc": 1}, "--mc 1"), ({"seed": -1}, "--seed -1"),
-                                         ({"vdds": [1.35]}, "supply 1.35 V"), ({"vdds": [1.07]}, "supply 1.07 V"),
+                                         ({"vdds": [1.35]}, "a supply of 1.35 V"), ({"vdds": [1.07]}, "a supply of 1.07 V"),
                                          ({"corners": ["typ", "nokit"]}, "unknown corner 'nokit'"),
                                          ({"corners": []}, "no corner")])
 def test_bad_requests_are_refused(kwargs, msg):

@@ -107,7 +107,7 @@ def test_drain_capacitances_are_printed_and_agree(tiles):
 
 def test_a_cap_ratio_that_cannot_fit_is_a_clear_error_with_nothing_written(tmp_path):
     proc = _cap(tmp_path, 4, "1:7")
-    assert proc.returncode == 2 and "cannot hold 1:7" in proc.stderr
+    assert proc.returncode == 2 and "--count 4 cannot hold --ratio '1:7'" in proc.stderr
     assert list(tmp_path.iterdir()) == []
 
 
@@ -119,7 +119,7 @@ def test_a_guard_that_cannot_tie_the_body_is_refused_with_nothing_written(tmp_pa
 
 def test_a_bad_size_is_a_usage_error(tmp_path):
     proc = _udamp("tile", "pair", "--w", "2x", "--out", str(tmp_path))
-    assert proc.returncode == 2 and "not a number with a SPICE suffix" in proc.stderr
+    assert proc.returncode == 2 and "'2x' is not a number (a SPICE suffix is allowed" in proc.stderr
 
 
 @pytest.mark.parametrize("kind", ["pair", "cap"])

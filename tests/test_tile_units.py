@@ -50,7 +50,8 @@ def test_a_pair_that_cannot_work_is_refused_before_drawing(kwargs, match):
 
 
 def test_the_edges_of_the_request_are_accepted():
-    t = place.pair(w=place.MIN_W_UM * 1e-6, l=place.MIN_L_UM * 1e-6)
+    min_l = place.kit_minimum_um("sg13_lv_nmos")[1]
+    t = place.pair(w=place.MIN_W_UM * 1e-6, l=min_l * 1e-6)
     assert (t.w_um, t.l_um) == (1.5, 0.13)
     t = place.pair(fingers=place.MAX_FINGERS, w=place.MAX_W_UM * 1e-6, l=place.MAX_L_UM * 1e-6)
     assert (t.w_um, t.l_um, len(t.row)) == (20.0, 10.0, 128)
@@ -86,9 +87,9 @@ def test_the_dummy_ring_surrounds_the_array():
 
 
 @pytest.mark.parametrize("count, ratio, match", [
-    (4, "1:7", "cannot hold 1:7.*multiple of 8"), (9, "1:1", "multiple of 2"), (2, "1:1", "one unit against one"),
-    (0, "1:1", "from 2 to 256"), (258, "1:1", "from 2 to 256"), (8, "1-1", "two whole numbers"),
-    (8, "0:1", "two whole numbers"), (8, "a:b", "two whole numbers")])
+    (4, "1:7", "cannot hold --ratio '1:7'.*multiple of 8"), (9, "1:1", "multiple of 2"),
+    (2, "1:1", "one unit against one"), (0, "1:1", "from 2 to 256"), (258, "1:1", "from 2 to 256"),
+    (8, "1-1", "two whole numbers"), (8, "0:1", "a group of 0 units is no group"), (8, "a:b", "two whole numbers")])
 def test_a_cap_that_cannot_work_is_refused(count, ratio, match):
     with pytest.raises(TileError, match=match):
         place.cap(20e-15, count, ratio)

@@ -317,7 +317,7 @@ def test_make_release_refuses_today(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(specmod, "SPEC_PATH", path)
     run = _run(tmp_path, _records() + _post(), _all_proven(), _reports())
     assert cli.main(["release", "0.1", "--run", str(run.folder)]) == 1
-    assert "refused" in capsys.readouterr().err
+    assert capsys.readouterr().out.rstrip().splitlines()[-1].startswith("release: 0.1 refused: the unmet list holds")
     assert specmod.load(path).release is None
     assert cli.main(["release", " ", "--run", str(run.folder)]) == 2
 

@@ -252,7 +252,7 @@ def model_run(tmp_path_factory):
 def test_udamp_model_holds_every_figure_at_every_point(model_run):
     proc, record, out = model_run
     assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr[-3000:]
-    assert record["passed"] and "verdict: the model agrees with the cell" in proc.stdout
+    assert record["passed"] and proc.stdout.rstrip().splitlines()[-1].startswith("model: the model agrees with the cell")
     held = [c for c in record["comparisons"] if c["status"] != INFO]
     assert len(held) == len(SPEC.model.tolerance) * len(SPEC.model.points)
     assert all(c["status"] == PASS for c in held)

@@ -273,13 +273,21 @@ def _check_type(mos: str, known) -> None:
         raise CharError(f"unknown device type {mos!r}; the table holds {', '.join(known)}")
 
 
-def _bracket(grid: tuple[float, ...], x: float, what: str) -> tuple[int, float]:
-    """Interval and fraction of x on a grid, in log(x); a clear error outside it."""
-    if not grid[0] * (1 - 1e-9) <= x <= grid[-1] * (1 + 1e-9):
-        raise CharError(f"{what}={x:g} is outside the table's range {grid[0]:g} .. {grid[-1]:g}")
+def _bracket(grid: tuple[float, ...], x: float, what: str, unit: tuple[str, float] = ("", 1.0)) -> tuple[int, float]:
+    """Interval and fraction of x on a grid, in log(x); a clear error outside it, in the unit
+    given (name, SI value of one)."""
+    if not inside(grid, x):
+        name, one = unit
+        raise CharError(f"{what} {x / one:g}{' ' + name if name else ''} is outside the table's range "
+                        f"{grid[0] / one:g} .. {grid[-1] / one:g}{' ' + name if name else ''}")
     x = min(max(x, grid[0]), grid[-1])
     i = min(max(bisect.bisect_right(grid, x) - 1, 0), len(grid) - 2)
     return i, math.log(x / grid[i]) / math.log(grid[i + 1] / grid[i])
+
+
+def inside(grid: tuple[float, ...], x: float) -> bool:
+    """x on the grid's span, its ends included (to a part in 1e9: a grid value read back from text)."""
+    return grid[0] * (1 - 1e-9) <= x <= grid[-1] * (1 + 1e-9)
 
 
 @dataclass(frozen=True)
@@ -293,12 +301,16 @@ class Table:
         """Parameters at L = l (m) and density id_per_sq (A per square), bilinear in log-log."""
         _check_type(mos, tuple(self.lengths))
         ls, ds = self.lengths[mos], self.densities[mos]
-        i, u = _bracket(ls, l, f"{mos} L (m)")
-        j, v = _bracket(ds, id_per_sq, f"{mos} density Id*L/W (A per square)")
+        i, u = _bracket(ls, l, f"{mos} L", ("um", 1e-6))
+        j, v = _bracket(ds, id_per_sq, f"{mos} density Id*L/W", ("A per square", 1.0))
         corners = [(self.rows[mos, ls[i + a], ds[j + b]], (u if a else 1 - u) * (v if b else 1 - v))
                    for a in (0, 1) for b in (0, 1)]
         values = {c: sum(getattr(r, c) * wt for r, wt in corners) for c in COLUMNS[3:]}
         return LongChannel(mos=mos, l_m=l, id_per_sq_a=id_per_sq, **values)
+
+    def l_span(self) -> tuple[float, ...]:
+        """The L every device type of the table covers (m): its shortest and its longest."""
+        return (max(ls[0] for ls in self.lengths.values()), min(ls[-1] for ls in self.lengths.values()))
 
 
 def load(path: Path = DEFAULT_TABLE) -> Table:

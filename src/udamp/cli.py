@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -19,28 +18,61 @@ from .tile.place import TileError
 from .unmet import RunError
 from .curves import CurvesError
 from .sheet.sources import SourceError
+from . import typed
 
 
+def _number(parse):
+    """Mark an argument type that reads a number, so a negative one is glued to its option."""
+    parse.reads_number = True
+    return parse
+
+
+@_number
 def _floats(text: str) -> list[float]:
+    """'-40,27,125' -> three numbers, each remembering its text (typed.Typed), SPICE suffixes allowed."""
     try:
-        values = [float(t) for t in text.split(",") if t.strip()]
+        values = [typed.si(t.strip()) for t in text.split(",") if t.strip()]
     except ValueError as e:
-        raise argparse.ArgumentTypeError(f"not a list of numbers: {text!r}") from e
-    if not values or not all(math.isfinite(v) for v in values):
-        raise argparse.ArgumentTypeError(f"not a list of finite numbers: {text!r}")
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma list of numbers, e.g. -40,27,125") from e
+    if not values:
+        raise argparse.ArgumentTypeError(f"{text!r} holds no number; give a comma list, e.g. -40,27,125")
     return values
 
 
-def _si(text: str) -> float:
-    """'2u' -> 2e-6, '20f' -> 2e-14: a SPICE scale suffix, then any unit letters ('2um', '20fF');
-    letters that start with no scale suffix ('2x') are refused rather than read as a bare 2."""
-    from .layout_checks import InputError, spice_number
-    try:
-        if re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?((meg|[tgkmunpfa])[a-z]*)?", text.strip(), re.I):
-            return spice_number(text)
-    except InputError:
-        pass
-    raise argparse.ArgumentTypeError(f"not a number with a SPICE suffix (2u, 20f): {text!r}")
+def _reader(parse):
+    """An argparse type from a udamp.typed reader ('2u' -> 2e-6, '-5u' -> -5e-6, '4' -> 4): its
+    ValueError becomes argparse's message; the command checks the range and quotes the text."""
+    @_number
+    def read(text: str):
+        try:
+            return parse(text)
+        except ValueError as e:
+            raise argparse.ArgumentTypeError(str(e)) from e
+    return read
+
+
+_si = _reader(typed.si)
+_whole = _reader(typed.whole)
+
+
+def _count(least: int, what: str):
+    """A whole number of at least `least`: a count of workers or samples, or a seed."""
+    @_number
+    def parse(text: str) -> int:
+        value = _whole(text)
+        if value < least:
+            raise argparse.ArgumentTypeError(f"{text!r} is not accepted: {what}, {least} or more")
+        return value
+    return parse
+
+
+WORKERS = _count(1, "the number of parallel runs")
+
+
+@_number
+def _numbers_text(text: str) -> str:
+    """A value made of numbers that the command reads itself (--ratio 1:7): kept as typed."""
+    return text
 
 
 def _tile_parsers(sub) -> None:
@@ -51,7 +83,7 @@ def _tile_parsers(sub) -> None:
                           "its sign-off also extracts it (Magic, C only) and holds drain C of A against B")
     p.add_argument("--pattern", default="ABBA", help="ABBA or ABAB (interdigitated, mirrored at the row "
                    "centre so A and B share a centroid); default ABBA")
-    p.add_argument("--fingers", type=int, default=4, help="gates per device, even; default 4")
+    p.add_argument("--fingers", type=_whole, default=4, help="gates per device, even; default 4")
     p.add_argument("--dummies", action="store_true", help="one dummy gate at each end of the row")
     p.add_argument("--guard", choices=["ptap", "ntap"], help="guard ring: ptap ties an NMOS's substrate, "
                    "ntap a PMOS's NWell (default: the one the device needs)")
@@ -61,10 +93,10 @@ def _tile_parsers(sub) -> None:
     p.add_argument("--l", type=_si, default=1e-6, help="channel length, e.g. 1u")
     c = kinds.add_parser("cap", help="a 2-D common-centroid array of unit cap_cmim in two groups")
     c.add_argument("--unit", type=_si, default=20e-15, help="unit capacitance, e.g. 20f")
-    c.add_argument("--count", type=int, default=8, help="units of both groups together (dummies apart)")
+    c.add_argument("--count", type=_whole, default=8, help="units of both groups together (dummies apart)")
     c.add_argument("--centroid", action="store_true", default=True, help="common centroid in both axes "
                    "(the only arrangement built)")
-    c.add_argument("--ratio", default="1:1", help="group A : group B, e.g. 1:1 or 1:7")
+    c.add_argument("--ratio", type=_numbers_text, default="1:1", help="group A : group B, e.g. 1:1 or 1:7")
     c.add_argument("--dummies", action="store_true", help="a ring of dummy units around the array")
     for q in (p, c):
         q.add_argument("--name", help="cell name (default from the parameters)")
@@ -92,30 +124,32 @@ def _parser() -> argparse.ArgumentParser:
                    "runs (default: cells/udamp_ota.spice)")
     s.add_argument("--extracted", action="store_true", help="the --dut netlist is an extraction: its parasitic "
                    "R and C elements are allowed")
-    s.add_argument("--mc", type=int, help="Monte Carlo samples (default: the spec's); Monte Carlo benches run at "
+    s.add_argument("--mc", type=_count(2, "Monte Carlo samples (a sigma of one sample is undefined)"),
+                   help="Monte Carlo samples (default: the spec's); Monte Carlo benches run at "
                    "the nominal corner and the extremes asked for")
-    s.add_argument("--seed", type=int, help="Monte Carlo seed, 0 or more (default: the spec's)")
+    s.add_argument("--seed", type=_count(0, "a seed is a count"),
+                   help="Monte Carlo seed, 0 or more (default: the spec's)")
     s.add_argument("--json", type=Path, help="also write the records as JSON here")
     s.add_argument("--curves", type=Path, help="lab3 only: also write the curves behind the plots as JSON here "
                    "(the open loop's sweep, the step and the noise density at the Monte Carlo corners and the lab's "
                    "temperature, the ol_mc samples at each Monte Carlo point), for udamp sheet")
     s.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root: each invocation gets a folder "
                    "of its own there (one sub-folder per point, the plots)")
-    s.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    s.add_argument("--workers", type=WORKERS, default=os.cpu_count() or 1, help="parallel ngspice runs")
     h = sub.add_parser("hand", help="lab 1: the hand analysis derived in sympy, against the simulation")
     h.add_argument("lab", choices=["lab1"], help="which lab's analysis")
     h.add_argument("--design", type=Path, help="design file of Table 5 parameters (default: designs/lab1_start.yaml)")
-    h.add_argument("--ibias", help="bias current into the ibias pin, e.g. 20u (default: the design's)")
-    h.add_argument("--L", dest="l", help="channel length of every device, e.g. 0.5u (default: the design's)")
-    h.add_argument("--cc", help="Miller capacitor, e.g. 2p (default: the design's)")
-    h.add_argument("--rz", help="nulling resistor, e.g. 3.3k; 0 for none (default: the design's)")
+    h.add_argument("--ibias", type=_si, help="bias current into the ibias pin, e.g. 20u (default: the design's)")
+    h.add_argument("--L", dest="l", type=_si, help="channel length of every device, e.g. 0.5u (default: the design's)")
+    h.add_argument("--cc", type=_si, help="Miller capacitor, e.g. 2p (default: the design's)")
+    h.add_argument("--rz", type=_si, help="nulling resistor, e.g. 3.3k; 0 for none (default: the design's)")
     h.add_argument("--json", type=Path, help="also write design, Rz criteria and quantities as JSON here")
     h.add_argument("--netlist", type=Path, help="also write the simulated netlist here")
     h.add_argument("--plot", type=Path, help="the Bode plot (sim, hand_op, hand) as PNG here "
                    "(default: bode_lab1.png in the run folder)")
     h.add_argument("--runs", type=Path, help="run folder (default: runs/hand/<design>-<process id>, so runs side "
                    "by side never share one)")
-    h.add_argument("--workers", type=int, default=2, help="parallel ngspice runs")
+    h.add_argument("--workers", type=WORKERS, default=2, help="parallel ngspice runs")
     g = sub.add_parser("grade", help="score hand-in netlists against the spec's rubric, safely, in parallel")
     g.add_argument("lab", help="which lab's rubric (spec grading.labs), e.g. lab2")
     g.add_argument("files", nargs="+", type=Path, help="hand-in netlists; <stem>.yaml beside one gives its "
@@ -126,7 +160,7 @@ def _parser() -> argparse.ArgumentParser:
     g.add_argument("--csv", type=Path, help="write one line per hand-in here, for a gradebook")
     g.add_argument("--plot", type=Path, help="a PNG of the class: hand-ins by graded rows, pass or fail")
     g.add_argument("--runs", type=Path, default=Path("runs") / "grade", help="run folder root (a folder per hand-in)")
-    g.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    g.add_argument("--workers", type=WORKERS, default=os.cpu_count() or 1, help="parallel ngspice runs")
     _tile_parsers(sub)
     u = sub.add_parser("unmet", help="the one list of figures missed and parts not built, computed from a run; "
                        "exits 1 when a binding row misses after the first release")
@@ -141,14 +175,14 @@ def _parser() -> argparse.ArgumentParser:
     o.add_argument("--points", choices=["ci", "all"], default="ci", help="ci: the spec's post-layout points "
                    "(postlayout.points) at its supply; all: every corner, temperature and supply of the lab 3 "
                    "suite. Default ci")
-    o.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    o.add_argument("--workers", type=WORKERS, default=os.cpu_count() or 1, help="parallel ngspice runs")
     m = sub.add_parser("model", help="the behavioural model (cells/udamp_ota.va): compile it with OpenVAF, extract "
                        "its parameters from the cell at the spec's model points, run the same benches on both and "
                        "hold each figure to the spec's tolerance")
     m.add_argument("--out", type=Path, default=Path("build") / "model", help="output folder: the .osdi, one "
                    "netlist per point (subckt udamp_ota around the model with its parameters), model.json and "
                    "the run folders (default build/model)")
-    m.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    m.add_argument("--workers", type=WORKERS, default=os.cpu_count() or 1, help="parallel ngspice runs")
     d = sub.add_parser("sheet", help="the op-amp's datasheet (Markdown, PNG plots, a CACE-format export) from "
                        "measured figures only; without --from it runs the lab 3 suite, the sign-off and the views' checks")
     d.add_argument("--from", dest="sources", nargs="+", type=Path, help="a run folder (build/ci: figures/*.json, "
@@ -160,19 +194,35 @@ def _parser() -> argparse.ArgumentParser:
     d.add_argument("--against", type=Path, help="a committed sheet's folder: every number of its page and export "
                    "must equal the one written (exit 1 otherwise)")
     d.add_argument("--runs", type=Path, default=Path("runs"), help="run folder root when no --from is given")
-    d.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    d.add_argument("--workers", type=WORKERS, default=os.cpu_count() or 1, help="parallel ngspice runs")
     f = sub.add_parser("faults", help="plant each fault and check that its own check (the spec's faults.catch) catches it")
     f.add_argument("--only", type=_names, help="comma list of fault names")
-    f.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
+    f.add_argument("--workers", type=WORKERS, default=os.cpu_count() or 1, help="parallel ngspice runs")
     return ap
 
 
-def _glue_negative_lists(argv: list[str]) -> list[str]:
-    """`--temp -40,27,125`: argparse takes '-40,...' for an option, so glue it as `--temp=-40,...`."""
+_NEGATIVE = re.compile(r"-(\d|\.\d)")
+
+
+def number_options(parser: argparse.ArgumentParser) -> set[str]:
+    """Every option of every command that takes a number or a list of numbers."""
+    found = set()
+    for action in parser._actions:   # argparse keeps its options here; it offers no public walk
+        if isinstance(action, argparse._SubParsersAction):
+            for sub in action.choices.values():
+                found |= number_options(sub)
+        elif action.option_strings and getattr(action.type, "reads_number", False):
+            found.update(action.option_strings)
+    return found
+
+
+def _glue_negative_numbers(argv: list[str], options: set[str]) -> list[str]:
+    """`--ibias -5u`, `--temp -40,27`: argparse takes a word that starts with '-' and is not a plain
+    number for an option and answers "expected one argument"; glued as `--ibias=-5u` it is a value."""
     out: list[str] = []
     for arg in argv:
-        if out and out[-1] == "--temp" and arg.startswith("-"):
-            out[-1] = f"--temp={arg}"
+        if out and out[-1] in options and _NEGATIVE.match(arg):
+            out[-1] = f"{out[-1]}={arg}"
         else:
             out.append(arg)
     return out
@@ -192,7 +242,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"udamp: error: {clash[0]!r} is a file here but reads as an option: put -- before the files "
               "(udamp grade lab2 --json out.json -- *.spice); nothing was read or written", file=sys.stderr)
         return 2
-    args = _parser().parse_args(_glue_negative_lists(argv))
+    parser = _parser()
+    args = parser.parse_args(_glue_negative_numbers(argv, number_options(parser)))
     from . import commands
     handlers = {"sim": commands.sim_cmd, "hand": commands.hand_cmd, "grade": commands.grade_cmd, "tile": commands.tile_cmd,
                 "unmet": commands.unmet_cmd, "release": commands.release_cmd,

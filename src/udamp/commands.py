@@ -7,6 +7,7 @@ import os
 import sys
 from argparse import Namespace
 from dataclasses import replace
+from functools import partial
 from pathlib import Path
 
 from . import report, sim, spec as specmod
@@ -23,9 +24,7 @@ def sim_cmd(args: Namespace) -> int:
         if args.curves:
             raise specmod.SpecError(f"--curves writes the curves behind the lab 3 suite's plots; {args.bench} is "
                                     f"one bench (udamp sim {suite.NAME} --curves F)")
-    for option, path in (("--json", args.json), ("--curves", args.curves)):
-        if path and path.is_dir():
-            raise specmod.SpecError(f"{option} {path} is a folder; give a file")
+    _files_not_folders(("--json", args.json), ("--curves", args.curves))
     req = suite.request(spec, args.corners, args.temp, args.vdd, args.mc, args.seed, sim.CELL_NETLIST)
     checked = _checked_dut(spec, args) if args.dut else None
     # every input error before the run folder is made
@@ -38,6 +37,13 @@ def sim_cmd(args: Namespace) -> int:
     stage = report.POST if args.extracted else report.PRE
     run = _suite if args.bench == suite.NAME else _one_bench
     return run(spec, req, folder, stage, args)
+
+
+def _files_not_folders(*outputs: tuple[str, Path | None]) -> None:
+    """An output file that names a folder is refused before anything runs."""
+    for option, path in outputs:
+        if path and path.is_dir():
+            raise specmod.SpecError(f"{option} {path} is a folder; give a file")
 
 
 def _one_bench(spec, req, folder: Path, stage: str, args: Namespace) -> int:
@@ -54,7 +60,7 @@ def _one_bench(spec, req, folder: Path, stage: str, args: Namespace) -> int:
               f"{report.worst_information(spec, recs, bench=args.bench)}")
     if args.json:
         report.write_json(recs, args.json)
-    return _verdict(report.gate_failures(recs, results))
+    return _verdict(report.gate_failures(recs, results), f"sim: {args.bench}, {_runs(len(results))}")
 
 
 def _suite(spec, req, folder: Path, stage: str, args: Namespace) -> int:
@@ -73,14 +79,19 @@ def _suite(spec, req, folder: Path, stage: str, args: Namespace) -> int:
             print(f"curves: {curves.write(curves.collect(spec, req, outcome.results), args.curves)}")
         except curves.CurvesError as e:
             raise RunFailed(f"--curves {args.curves}: {e}") from e
-    return _verdict(report.gate_failures(outcome.records, outcome.results))
+    return _verdict(report.gate_failures(outcome.records, outcome.results),
+                    f"sim: {suite.NAME}, {_runs(len(outcome.results))}")
 
 
 def _checked_dut(spec, args: Namespace):
     """A --dut netlist is checked as a hand-in is; ngspice reads udamp's normalised copy of it
-    (written into the invocation's own run folder), never the file itself."""
-    from .grade import netlist
-    return netlist.check_file(args.dut, spec, parasitics=args.extracted)
+    (written into the invocation's own run folder), never the file itself. A refusal names the
+    option and the file as given: "--dut cell.spice line 3: ..."."""
+    from .grade import files, netlist
+    try:
+        return netlist.check_file(args.dut, spec, parasitics=args.extracted)
+    except netlist.Rejected as e:
+        raise e.given_as(f"--dut {files.shown(args.dut)}") from None
 
 
 def grade_cmd(args: Namespace) -> int:
@@ -89,11 +100,14 @@ def grade_cmd(args: Namespace) -> int:
     if args.lab not in spec.grading.labs:
         raise specmod.SpecError(f"no rubric for {args.lab!r}; the spec grades {', '.join(spec.grading.labs)}")
     rubric = spec.grading.labs[args.lab]
+    for corner in args.corners or []:   # every input error before anything is read or run
+        spec.corner(corner, "--corners")
+    for temp in args.temp or []:
+        spec.check_temp(temp)
     points = lab2.grid(rubric, args.corners, args.temp)
-    for corner, _ in points:
-        spec.corner(corner)
-    outputs.check({"json": args.json, "csv": args.csv, "plot": args.plot}, args.files)
-    jobs = batch.prepare(spec, rubric, points, args.files, args.runs)
+    files, notes = batch.distinct(args.files)   # a file given twice is one hand-in
+    outputs.check({"json": args.json, "csv": args.csv, "plot": args.plot}, files)
+    jobs = batch.prepare(spec, rubric, points, files, args.runs)
     try:
         batch.run(spec, rubric, points, jobs, args.workers)
     except batch.Interrupted as e:
@@ -103,10 +117,10 @@ def grade_cmd(args: Namespace) -> int:
     for rec in recs:
         print(table.text(spec, rec) + "\n")
     print(table.class_summary(recs))
-    # matplotlib keeps its font cache in HOME unless told otherwise: grading writes nowhere but the
-    # run folders and the outputs asked for
-    os.environ.setdefault("MPLCONFIGDIR", str(args.runs.resolve() / ".matplotlib"))
-    for path, write in ((args.json, table.write_json), (args.csv, table.write_csv), (args.plot, _class_chart)):
+    for note in notes:
+        print(f"note: {note}")
+    chart = partial(_class_chart, runs=args.runs)
+    for path, write in ((args.json, table.write_json), (args.csv, table.write_csv), (args.plot, chart)):
         try:
             if path:
                 write(recs, path)
@@ -114,14 +128,16 @@ def grade_cmd(args: Namespace) -> int:
             raise RunFailed(f"cannot write {path}: {e.strerror or e}; the results stay in {args.runs}") from e
     failed = [r["file"] for r in recs if r["status"] == "failed"]
     if failed:
-        raise RunFailed(f"{len(failed)} hand-in(s) could not be graded ({', '.join(failed[:3])}"
-                        f"{' ...' if len(failed) > 3 else ''}); every other result is written")
-    return 0
+        sys.stdout.flush()
+        print(f"udamp: error: {len(failed)} hand-in(s) could not be graded ({', '.join(failed[:3])}"
+              f"{' ...' if len(failed) > 3 else ''}); every other result is written", file=sys.stderr, flush=True)
+    print(table.verdict(recs, len(args.files)))
+    return 1 if failed else 0
 
 
-def _class_chart(recs: list[dict], path: Path) -> None:
-    from .grade import plot   # matplotlib loads only when a chart is asked for
-    print(f"class chart: {plot.class_chart(recs, path)}")
+def _class_chart(recs: list[dict], path: Path, runs: Path) -> None:
+    from .grade import plot   # matplotlib loads only when a chart is drawn
+    print(f"class chart: {plot.class_chart(recs, path, runs)}")
 
 
 class RunFailed(RuntimeError):
@@ -131,34 +147,51 @@ class RunFailed(RuntimeError):
 def hand_cmd(args: Namespace) -> int:
     from . import design, lab1_netlist
     from .hand import lab1, measured, plot, report as hand_report  # sympy loads only for this command
+    from .typed import shown
     spec = specmod.load()
     d = design.load(args.design or design.LAB1_START)
-    changes = {k: v for k, v in (("ibias", args.ibias), ("l", args.l), ("cc", args.cc), ("rz", args.rz)) if v}
-    d = d.replace(**changes) if changes else d
+    # 0 is a value (--rz 0: no resistor): only an option not given is None. A refusal names a value
+    # typed here as typed ("--L 0 (command line)"), not as the design file's
+    options = {"ibias": ("--ibias", args.ibias), "l": ("--L", args.l), "cc": ("--cc", args.cc), "rz": ("--rz", args.rz)}
+    changes = {k: v for k, (_, v) in options.items() if v is not None}
+    d = d.replace({k: f"{options[k][0]} {shown(v)}" for k, v in changes.items()}, **changes) if changes else d
+    _files_not_folders(("--json", args.json), ("--netlist", args.netlist), ("--plot", args.plot))
     runs = args.runs or Path("runs") / "hand" / f"{d.name or 'design'}-{os.getpid()}"
     try:
         lab = lab1.run(spec, d, runs, args.workers)
     except measured.MeasureError as e:
         raise RunFailed(str(e)) from e
     print(hand_report.text(lab))
-    print(f"Bode plot: {plot.bode(lab, args.plot or runs / 'bode_lab1.png')}")
+    bode = plot.bode(lab, args.plot or runs / "bode_lab1.png")
     if args.json:
         args.json.parent.mkdir(parents=True, exist_ok=True)
         args.json.write_text(json.dumps(hand_report.as_json(lab), indent=1) + "\n")
     if args.netlist:
         lab1_netlist.write_netlist(d, args.netlist)
+    print(hand_report.verdict(lab, bode))
     return 0
 
 
-def _verdict(failures: list[str]) -> int:
+def _runs(count: int) -> str:
+    return f"{count} ngspice run{'' if count == 1 else 's'}"
+
+
+def _verdict(failures: list[str], what: str) -> int:
+    """The failures on stderr, then one line: what ran and whether every binding row held."""
     for line in failures:
         print(f"FAIL {line}", file=sys.stderr)
+    print(f"{what}: " + (f"FAIL: {len(failures)} listed above (a binding figure missed or a run failed)"
+                         if failures else "every binding row passes"), flush=True)
     return 1 if failures else 0
 
 
 def _unmet(args: Namespace):
     from . import unmet
     spec = specmod.load()
+    if args.run is not None and not args.run.is_dir():
+        # a mistyped folder would list every row as not measured: refused, not read as an empty run
+        raise specmod.SpecError(f"--run {args.run}: {'not a folder' if args.run.exists() else 'no such folder'}; "
+                                f"give a run folder (`make test` leaves one in {unmet.RUN})")
     run = unmet.read_run(args.run or unmet.RUN)
     items = unmet.compute(spec, unmet.load_parts(), run)
     return unmet, spec, run, items
@@ -171,6 +204,8 @@ def unmet_cmd(args: Namespace) -> int:
     for item in failing:
         print(f"FAIL binding row missed after release {spec.release['version']}: {item.name}: {item.detail}",
               file=sys.stderr)
+    print(f"unmet: {len(items)} rows" + (f", {len(failing)} binding misses after release "
+                                         f"{spec.release['version']}: FAIL" if failing else ""))
     return 1 if failing else 0
 
 
@@ -179,10 +214,10 @@ def release_cmd(args: Namespace) -> int:
     blockers = unmet.release(items, args.version, specmod.SPEC_PATH)
     if blockers:
         print(unmet.text(blockers, run))
-        print(f"udamp: release {args.version} refused: the unmet list holds {len(blockers)} rows that are not "
-              "declared out of reach", file=sys.stderr)
+        print(f"release: {args.version} refused: the unmet list holds {len(blockers)} rows that are not "
+              "declared out of reach")
         return 1
-    print(f"release {args.version} recorded in {specmod.SPEC_PATH}; commit it and tag the commit")
+    print(f"release: {args.version} recorded in {specmod.SPEC_PATH}; commit it and tag the commit")
     return 0
 
 
@@ -199,19 +234,29 @@ def tile_cmd(args: Namespace) -> int:
         from .tile import capsize
         tile = place.cap(args.unit, args.count, args.ratio, args.dummies, capsize.side_for(args.unit), args.name)
         gates = ("unit", "drc", "lvs", "check")
-    built = flow.describe(tile, args.out.resolve() / tile.name)   # make runs in the repository
+    if args.out.exists() and not args.out.is_dir():
+        raise place.TileError(f"--out {args.out} is a file; give a folder (the tile goes in OUT/{tile.name}/)")
+    try:
+        built = flow.describe(tile, args.out.resolve() / tile.name)   # make runs in the repository
+    except OSError as e:
+        raise place.TileError(f"--out {args.out}: cannot write {e.filename}: {e.strerror or e}") from e
     print(f"[tile] {tile.name}: drawing, then {', '.join(gates)}", file=sys.stderr, flush=True)
     flow.signoff(built, spec, gates)
     print(f"GDS:   {built.gds}\nSPICE: {built.spice}\n{built.summary()}")
     print(f"{'step':<6} {'result':<6} detail")
     for s in built.steps:
         print(f"{s.name:<6} {'pass' if s.passed else 'FAIL':<6} {s.detail}")
+    print(built.verdict(gates))
     return 0 if built.passed else 1
 
 
 def signoff_cmd(args: Namespace) -> int:
     from . import faults, signoff  # the layout tools load only for the commands that use them
-    return signoff.run(specmod.load(), faults.BUILD, args.points, args.workers)
+    steps = signoff.run(specmod.load(), faults.BUILD, args.points, args.workers)
+    failed = [s.name for s in steps if not s.passed]
+    print(f"signoff: {len(steps) - len(failed)} of {len(steps)} steps pass"
+          + (f"; FAIL: {', '.join(failed)}" if failed else ""))
+    return 1 if failed else 0
 
 
 def faults_cmd(args: Namespace) -> int:
@@ -224,6 +269,7 @@ def faults_cmd(args: Namespace) -> int:
         return 2
     verdicts = faults.verdicts(spec, chosen, faults.BUILD, args.workers)
     print(faults.table(verdicts))
+    print(faults.summary(verdicts))
     return 0 if all(v.passed for v in verdicts) else 1
 
 
@@ -236,9 +282,9 @@ def model_cmd(args: Namespace) -> int:
         outcome = vamodel.run(spec, args.out.resolve(), args.workers)
     except (vamodel.ModelError, acfit.FitError) as e:
         raise RunFailed(str(e)) from e
-    print(vamodel.text(outcome))
     for path in outcome.cards:
         print(f"model netlist: {path}")
+    print(vamodel.text(outcome))   # its verdict line last
     return 0 if outcome.passed else 1
 
 

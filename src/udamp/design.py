@@ -7,7 +7,7 @@ from __future__ import annotations
 import json
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
@@ -15,6 +15,7 @@ import yaml
 
 from . import kit, sim, spec as specmod
 from .layout_checks import SCALE, InputError, spice_number
+from .report import eng
 from .spec import REPO
 
 # key (any letter case in the file) -> (the manual's name, the unit word a value may carry)
@@ -61,20 +62,30 @@ class Design:
     name: str = ""
     wmirror_eq25: bool = True  # wmirror came from eq. 25, Wout*Xin/(2*Xout)
     source: str = "(no file)"
+    # key -> how a refusal names the value: as written in the file, on its line, or as typed on
+    # the command line ("--L 1m (command line)"), never a float udamp made of it
+    names: dict[str, str] = field(default_factory=dict, compare=False, repr=False)
 
-    def replace(self, **changes: float | str) -> Design:
-        """The same design with some parameters changed (the CLI's --ibias, --L, --cc, --rz), checked
-        again; values as in the file ('20u' or 2e-5). Wmirror follows eq. 25 unless it is given."""
+    def named(self, key: str, value: str) -> str:
+        """The parameter as a refusal names it; value (e.g. '0.5 um') where nothing was written."""
+        return _named(self.names, self.source, key, value)
+
+    def replace(self, typed: dict[str, str] | None = None, **changes: float | str) -> Design:
+        """The same design with some parameters changed, checked again; values as in the file ('20u'
+        or 2e-5). typed: key -> the option and its text as typed ('--L 1m'), for the command line's
+        --ibias, --L, --cc, --rz. Wmirror follows eq. 25 unless it is given."""
         values = {k: getattr(self, k) for k in PARAMS}
-        given = {}
+        changed, names = {}, dict(self.names)
         for key, raw in changes.items():
             k = key.lower()
             if k not in PARAMS:
                 raise DesignError(f"{self.source}: override {key}: unknown parameter; known: {_known()}")
-            given[k] = parse_param(f"{self.source} (override)", k, raw)
-        values.update(given)
-        eq25 = self.wmirror_eq25 and "wmirror" not in given
-        return _build(values, self.name, self.source, eq25)
+            where = f"{typed[k]} (command line)" if typed and k in typed else None
+            names[k] = where or f"{self.source} (override): {PARAMS[k][0]}: {_short(str(raw))}"
+            changed[k] = parse_param(where or f"{self.source} (override)", k, raw, name=not where)
+        values.update(changed)
+        eq25 = self.wmirror_eq25 and "wmirror" not in changed
+        return _build(values, self.name, self.source, eq25, names)
 
 
 @dataclass(frozen=True)
@@ -95,46 +106,65 @@ class KitFigures:
 
 
 def load(path: str | Path) -> Design:
-    """Read and check a design file; every error names the file and the key."""
+    """Read and check a design file; every error names the file, the key and its line."""
     path = Path(path)
     src = str(path)
     if not path.is_file():
         raise DesignError(f"{src}: design file not found")
     try:
-        data = yaml.safe_load(path.read_text())
+        text = path.read_text()
+        data = yaml.safe_load(text)
     except yaml.YAMLError as e:
         raise DesignError(f"{src}: not YAML: {e}") from e
     if not isinstance(data, dict):
         raise DesignError(f"{src}: not a mapping of the manual's parameter names to values "
                           f"(got {type(data).__name__}); known keys: {_known()}")
-    raw = _keys(src, data)
+    lines = _lines(text)
+    raw = _keys(src, data, lines)
     missing = [PARAMS[k][0] for k in PARAMS if k not in raw and k not in OPTIONAL]
     if missing:
         raise DesignError(f"{src}: missing key {', '.join(missing)}")
-    values = {k: parse_param(src, k, v) for k, v in raw.items() if k in PARAMS}
-    return _build(values, str(raw.get("name", path.stem)), src, "wmirror" not in values)
+    at = {k: f"{src}: line {lines[k][0]}" if k in lines else src for k in raw}
+    values = {k: parse_param(at[k], k, v) for k, v in raw.items() if k in PARAMS}
+    names = {k: f"{at[k]}: {PARAMS[k][0]}: {_short(lines[k][1])}" for k in values if k in lines}
+    return _build(values, str(raw.get("name", path.stem)), src, "wmirror" not in values, names)
+
+
+def _lines(text: str) -> dict[str, tuple[int, str]]:
+    """key (lower case) -> (its line, its value as written) for each plain key: value line."""
+    root = yaml.compose(text)
+    if not isinstance(root, yaml.MappingNode):
+        return {}
+    return {str(k.value).lower(): (k.start_mark.line + 1, v.value) for k, v in root.value
+            if isinstance(k, yaml.ScalarNode) and isinstance(v, yaml.ScalarNode)}
+
+
+def _short(text: str) -> str:
+    return text if len(text) <= 40 else text[:37] + "..."
 
 
 def _known() -> str:
     return ", ".join([n for n, _ in PARAMS.values()] + list(TEXT_KEYS))
 
 
-def _keys(src: str, data: dict) -> dict:
+def _keys(src: str, data: dict, lines: dict[str, tuple[int, str]]) -> dict:
     """Keys folded to lower case; an unknown key or the same key twice is an error."""
     out = {}
     for key, value in data.items():
         k = str(key).lower()
+        at = f"{src}: line {lines[k][0]}" if k in lines else src
         if k not in PARAMS and k not in TEXT_KEYS:
-            raise DesignError(f"{src}: unknown key {key!r}; known keys: {_known()}")
+            raise DesignError(f"{at}: unknown key {key!r}; known keys: {_known()}")
         if k in out:
             raise DesignError(f"{src}: key {key!r} given twice (keys ignore letter case)")
         out[k] = value
     return out
 
 
-def parse_param(src: str, key: str, raw) -> float:
-    """A number in SI units, or a string with a SPICE suffix and an optional unit word."""
-    name, unit = PARAMS[key]
+def parse_param(src: str, key: str, raw, name: bool = True) -> float:
+    """A number in SI units, or a string with a SPICE suffix and an optional unit word. src names
+    where raw was given; name=False where src names the parameter itself ('--L 1m (command line)')."""
+    label, unit = PARAMS[key]
     value = None
     if isinstance(raw, (int, float)) and not isinstance(raw, bool):
         try:
@@ -146,8 +176,9 @@ def parse_param(src: str, key: str, raw) -> float:
         value = None if scale is None else float(m.group(1)) * scale
     if value is None or not math.isfinite(value):
         words = f" (a number, a SPICE suffix, an optional unit word {unit!r})" if unit else ""
-        shown = repr(raw) if len(repr(raw)) <= 40 else repr(raw)[:37] + "..."
-        raise DesignError(f"{src}: {name}: {shown} is not a number{words}")
+        shown = _short(repr(raw))
+        raise DesignError(f"{src}: {label}: {shown} is not a number{words}" if name else
+                          f"{src}: not a finite number")
     return value
 
 
@@ -159,17 +190,44 @@ def _scale(tail: str, unit: str) -> float | None:
     return None
 
 
-def _build(values: dict[str, float], name: str, src: str, eq25: bool) -> Design:
+def _build(values: dict[str, float], name: str, src: str, eq25: bool, names: dict[str, str]) -> Design:
+    """The design, checked: widths, ratios and CL positive and Ibias inside the lab's range here
+    (before eq. 25 divides by Xout), L, Rz and Cc against the kit's devices in _check_kit."""
     for k, v in values.items():
-        if k == "rz" and v < 0:
-            raise DesignError(f"{src}: Rz: {v:g} ohm is negative (0 means no resistor)")
-        if k != "rz" and v <= 0:
-            raise DesignError(f"{src}: {PARAMS[k][0]}: {v:g} is not positive")
+        if k == "ibias":
+            _check_ibias(_named(names, src, k, f"{v:g} A"), v)
+        elif k not in ("l", "rz", "cc") and v <= 0:
+            raise DesignError(f"{_named(names, src, k, f'{v:g}')} is not positive")
     if eq25:
         values = {**values, "wmirror": values["wout"] * values["xin"] / (2 * values["xout"])}
-    design = Design(**values, name=name, wmirror_eq25=eq25, source=src)
+    design = Design(**values, name=name, wmirror_eq25=eq25, source=src, names=names)
     _check_kit(design)
     return design
+
+
+def _named(names: dict[str, str], src: str, key: str, value: str) -> str:
+    return names.get(key) or f"{src}: {PARAMS[key][0]}: {value}"
+
+
+def ibias_outside(ibias: float, bounds: tuple[float, float]) -> str | None:
+    """Why an Ibias is outside the spec's range (ends included; the spec file says why the ends are
+    there) and what it takes, or None inside it. A design's and a hand-in's Ibias are held alike."""
+    low, high = bounds
+    if ibias <= 0:
+        why = "a bias current is positive (a current sunk into the ibias pin)"
+    elif ibias < low:
+        why = "below the lab's range: the mirrors would copy the kit's leakage, not Ibias"
+    elif ibias > high:
+        why = "above the lab's range: Ibias alone would be over the supply current limit (a unit slip?)"
+    else:
+        return None
+    return f"{why}; give {eng(low, 'A')} to {eng(high, 'A')} (the spec's grading ibias_range_a)"
+
+
+def _check_ibias(subject: str, ibias: float) -> None:
+    why = ibias_outside(ibias, specmod.load().grading.ibias_range_a)
+    if why:
+        raise DesignError(f"{subject}: {why}")
 
 
 def mos_sizes(d: Design) -> list[tuple[str, str, float, str]]:
@@ -193,26 +251,39 @@ def fingers(w: float) -> int:
 
 
 def _check_kit(d: Design) -> None:
+    """Every width on the kit's minimum, L, Rz and Cc on its shortest MOS, rppd and cap_cmim; a
+    value not positive is said to be so, with what the kit takes."""
     kf = kit_figures()
     src = d.source
     for _, model, w, label in mos_sizes(d):
         ng = fingers(w)
         if w / ng < kf.min_w[model] * (1 - 1e-9):
             split = f" in {ng} fingers of {um_text(w / ng)} um" if ng > 1 else ""
-            raise DesignError(f"{src}: {label}: {um_text(w)} um{split} is below the kit's minimum {model} "
-                              f"width {um_text(kf.min_w[model])} um")
+            # a width of its own key is named as written there; a product or eq. 25's as computed
+            key = label.lower()
+            shown = d.named(key, f"{um_text(w)} um") if key in PARAMS else f"{src}: {label}: {um_text(w)} um"
+            raise DesignError(f"{shown}{split} is below the kit's minimum {model} width "
+                              f"{um_text(kf.min_w[model])} um")
     for model in (NMOS, PMOS):
         if d.l < kf.min_l[model] * (1 - 1e-9):
-            raise DesignError(f"{src}: L: {um_text(d.l)} um is below the kit's minimum {model} length "
-                              f"{um_text(kf.min_l[model])} um")
+            raise DesignError(f"{d.named('l', f'{um_text(d.l)} um')} {_below(d.l, 'L')} the kit's minimum "
+                              f"{model} length {um_text(kf.min_l[model])} um")
     r_min = rppd_ohm(kf, kf.rppd_min_w, kf.rppd_min_l)
+    shortest = f"the shortest rppd ({um_text(kf.rppd_min_w)} x {um_text(kf.rppd_min_l)} um: {r_min:.0f} ohm)"
+    if d.rz < 0:
+        raise DesignError(f"{d.named('rz', f'{d.rz:g} ohm')} is negative; 0 means no resistor, else Rz is at "
+                          f"least {shortest}")
     if 0 < d.rz < r_min:
-        raise DesignError(f"{src}: Rz: {d.rz:g} ohm is below the shortest rppd ({um_text(kf.rppd_min_w)} x "
-                          f"{um_text(kf.rppd_min_l)} um: {r_min:.0f} ohm); 0 means no resistor")
+        raise DesignError(f"{d.named('rz', f'{d.rz:g} ohm')} is below {shortest}; 0 means no resistor")
     c_min = cmim_farad(kf, kf.cmim_min_side)
     if d.cc < c_min:
-        raise DesignError(f"{src}: Cc: {d.cc:g} F is below the smallest cap_cmim "
+        raise DesignError(f"{d.named('cc', f'{d.cc:g} F')} {_below(d.cc, 'Cc')} the smallest cap_cmim "
                           f"({um_text(kf.cmim_min_side)} um square: {c_min:.3g} F)")
+
+
+def _below(value: float, name: str) -> str:
+    """'is below' a kit minimum, or for zero and less 'is not positive; <name> is at least'."""
+    return f"is not positive; {name} is at least" if value <= 0 else "is below"
 
 
 # ---- the kit's own figures ---------------------------------------------------------------------

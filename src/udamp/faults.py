@@ -399,11 +399,26 @@ def table(verdicts_: list[Verdict]) -> str:
     return "\n".join(lines)
 
 
+def summary(verdicts_: list[Verdict]) -> str:
+    """The run in one line: how many faults were caught, and each one that was not, with its verdict."""
+    missed = [f"{v.fault.name} ({v.status})" for v in verdicts_ if not v.passed]
+    return (f"faults: {len(verdicts_) - len(missed)} of {len(verdicts_)} caught"
+            + (f"; missed: {', '.join(missed)}" if missed else ""))
+
+
 def select(names: list[str] | None) -> list[Fault]:
-    if not names:
+    """The faults --only names (None: every fault); ValueError quotes the names as given."""
+    if names is None:
         return list(FAULTS)
     known = {f.name: f for f in FAULTS}
+    listed = f"the faults are {', '.join(known)}"
+    if not names:
+        raise ValueError(f"--only names no fault; give a comma list: {listed}")
     unknown = [n for n in names if n not in known]
     if unknown:
-        raise ValueError(f"unknown fault {unknown}; faults: {', '.join(known)}")
+        raise ValueError(f"--only {','.join(names)}: unknown fault {', '.join(map(repr, unknown))}; {listed}")
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        # each fault is planted in a folder of its own name: two runs of one would share it
+        raise ValueError(f"--only {','.join(names)}: {', '.join(twice)} named twice; name each fault once")
     return [known[n] for n in names]

@@ -47,10 +47,22 @@ def run_make(target: str, log_dir: Path, variables: dict) -> subprocess.Complete
     """One make target of the flow; its output is kept in log_dir/make_<target>.out."""
     log_dir.mkdir(parents=True, exist_ok=True)
     cmd = ["make", "-C", str(REPO), *(f"{k}={v}" for k, v in variables.items()), target]
-    proc = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True,
+    proc = subprocess.run(cmd, env=tool_home_env(log_dir), capture_output=True, text=True,
                           timeout=MAKE_TIMEOUT_S, stdin=subprocess.DEVNULL)
     (log_dir / f"make_{target}.out").write_text(proc.stdout + proc.stderr)
     return proc
+
+
+def tool_home_env(folder: Path) -> dict[str, str]:
+    """The tools' environment with HOME in folder/home. KLayout's Python module, which the kit's
+    run_drc.py and run_lvs.py load, reads plugins and packages from ~/.klayout, and klayout -zz
+    writes its settings there (or into KLAYOUT_HOME, when set): a run neither reads the user's
+    settings nor writes into the user's HOME."""
+    home = Path(folder).resolve() / "home"
+    home.mkdir(parents=True, exist_ok=True)
+    env = {**kit.tool_env(), "HOME": str(home)}
+    env.pop("KLAYOUT_HOME", None)
+    return env
 
 
 def read_facts(path: Path) -> dict:

@@ -13,6 +13,9 @@ PREFIXES = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "
             (1e-15, "f")]
 # Units whose figures read best without an SI prefix
 PLAIN_UNITS = {"dB", "deg", "%"}
+# SI units the field prints in another unit, without a prefix: a slew rate in V/us ("5 V/us", as the
+# specification's comments and the lab manuals write it), the figure still held in V/s
+SHOWN_AS = {"V/s": ("V/us", 1e-6)}
 
 
 PRE, POST = "pre-layout", "post-layout"
@@ -43,6 +46,9 @@ def eng(value: float | None, unit: str) -> str:
         return "missing"
     if unit in PLAIN_UNITS:
         return f"{value:.4g} {unit}".strip()
+    if unit in SHOWN_AS:
+        shown, scale = SHOWN_AS[unit]
+        return f"{value * scale:.4g} {shown}"
     mag = abs(value)
     for scale, prefix in PREFIXES:
         if mag >= scale:

@@ -271,7 +271,8 @@ def postlayout_step(spec: Spec, keys: list[Key], pre: list[sim.Result], post: li
 
 # ---------------------------------------------------------------- the run
 
-def run(spec: Spec, build: Path, which: str = "ci", workers: int = 1) -> int:
+def run(spec: Spec, build: Path, which: str = "ci", workers: int = 1) -> list[Step]:
+    """Every sign-off step, printed as it ends, then its table and sections; returns the steps."""
     folder = build / "signoff"
     (folder / FIGURES).unlink(missing_ok=True)   # a failed run leaves no older run's figures behind
     keys = points(spec, which)
@@ -300,4 +301,4 @@ def run(spec: Spec, build: Path, which: str = "ci", workers: int = 1) -> int:
         print(f"{s.name:<11} {'pass' if s.passed else 'FAIL':<6} {s.detail}")
     for title, text in sections:
         print(f"\n{title}\n{text}")
-    return 0 if all(s.passed for s in steps) else 1
+    return steps

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import yaml
 
+from .typed import shown
+
 SENSES = ("min", "max")
 KINDS = ("binding", "stretch")
 REPO = Path(__file__).resolve().parents[2]
@@ -232,6 +234,7 @@ class Spec:
     conditions: dict[str, float]
     corners: dict[str, Corner]
     temps: tuple[float, ...]
+    model_temps: tuple[float, float]   # degC: the kit models' range, lowest and highest
     nominal_corner: str
     extreme_corners: tuple[str, ...]
     supplies: tuple[float, ...]     # V: the range the kit's lv devices take, the spec's vdd inside
@@ -262,18 +265,30 @@ class Spec:
         out.update(self.lab3.conditions)
         return out
 
-    def check_supply(self, vdd: float) -> None:
+    def check_supply(self, vdd: float, option: str = "--vdd") -> None:
         lo, hi = min(self.supplies), max(self.supplies)
         if not lo <= vdd <= hi:
-            raise SpecError(f"supply {vdd:g} V is outside what the kit's lv devices take ({lo:g}-{hi:g} V, "
-                            "spec supplies)")
+            raise SpecError(f"{option} {shown(vdd)}: a supply of {vdd:g} V is outside what the kit's lv devices "
+                            f"take; give {lo:g} V to {hi:g} V (the spec's supplies)")
+
+    def in_model_temps(self, temp: float) -> bool:
+        return self.model_temps[0] <= temp <= self.model_temps[1]
+
+    def check_temp(self, temp: float, option: str = "--temp") -> None:
+        lo, hi = self.model_temps
+        if not self.in_model_temps(temp):
+            raise SpecError(f"{option} {shown(temp)}: {temp:g} degC is outside the kit models' temperature range; "
+                            f"give {lo:g} to {hi:g} degC (SG13G2 Process Specification Rev. 1.2, 1.2 Process "
+                            "Control)")
 
     def rows_of(self, bench: str) -> list[Row]:
         return [r for r in self.rows.values() if r.bench == bench]
 
-    def corner(self, name: str) -> Corner:
+    def corner(self, name: str, option: str = "") -> Corner:
+        """The corner of that name; `option`, the command-line option it came from, heads a refusal."""
         if name not in self.corners:
-            raise SpecError(f"unknown corner {name!r}; the spec has {', '.join(self.corners)}")
+            raise SpecError(f"{option + ' ' + name + ': ' if option else ''}unknown corner {name!r}; the spec has "
+                            f"{', '.join(self.corners)}")
         return self.corners[name]
 
 
@@ -541,10 +556,27 @@ def _faults(d: dict, rows: dict[str, Row], model: Model) -> Faults:
     return faults
 
 
+def _model_temps(pair: list) -> tuple[float, float]:
+    lo, hi = (float(t) for t in pair)
+    if not lo < hi:
+        raise SpecError(f"model_temps {pair}: give the lowest temperature, then the highest")
+    return lo, hi
+
+
+def spec_temps(spec: Spec) -> list[float]:
+    """Every temperature the spec runs anything at."""
+    return [*spec.temps, *(t for _, t in (*spec.post_points, *spec.model.points)), spec.faults.temp,
+            spec.lab3.rz_temp, *(r.temp for r in spec.grading.labs.values())]
+
+
 def _check_corners(spec: Spec, path: Path) -> None:
-    """The nominal and extreme corners are corners of the spec; the spec's vdd is a supply."""
+    """The nominal and extreme corners are corners of the spec; the spec's vdd is a supply; every
+    temperature the spec runs at lies in the kit models' range."""
     for name in (spec.nominal_corner, *spec.extreme_corners):
         spec.corner(name)
+    for temp in spec_temps(spec):
+        if not spec.in_model_temps(temp):
+            raise SpecError(f"spec file {path}: temperature {temp:g} degC is outside model_temps")
     if spec.conditions["vdd"] not in spec.supplies:
         raise SpecError(f"spec file {path}: conditions.vdd {spec.conditions['vdd']:g} V is not in supplies")
 
@@ -567,6 +599,7 @@ def load(path: Path = SPEC_PATH) -> Spec:
             conditions={k: float(v) for k, v in d["conditions"].items()},
             corners={n: Corner(n, c["mos"], c["res"], c["cap"]) for n, c in d["corners"].items()},
             temps=tuple(float(t) for t in d["temps"]),
+            model_temps=_model_temps(d["model_temps"]),
             nominal_corner=str(d["nominal_corner"]),
             extreme_corners=tuple(str(c) for c in d["extreme_corners"]),
             supplies=tuple(float(v) for v in d["supplies"]),

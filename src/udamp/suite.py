@@ -44,7 +44,9 @@ def request(spec: Spec, corners: list[str], temps: list[float], vdds: list[float
     if not corners or not temps:
         raise SpecError("no corner or no temperature asked for")
     for c in corners:
-        spec.corner(c)
+        spec.corner(c, "--corners")
+    for t in temps:
+        spec.check_temp(t)
     for v in vdds or []:
         spec.check_supply(v)
     if mc is not None and mc < 2:

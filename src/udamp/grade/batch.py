@@ -1,15 +1,18 @@
 """A class at once: every hand-in checked before anything runs, the graded ones simulated in
 parallel (one single-threaded ngspice per worker), each result written atomically into the hand-in's
 own run folder under a key of everything that decides it. A batch killed mid-way therefore resumes
-without simulating again what was done, and a re-grade of the same files gives the same bytes."""
+without simulating again what was done, and a re-grade of the same files gives the same grades (the
+same gradebook bytes; the JSON and the table mark each result read back as cached, with its run)."""
 from __future__ import annotations
 
 import hashlib
 import json
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
+from datetime import datetime
 from pathlib import Path
 
 from .. import sim
@@ -21,6 +24,8 @@ from . import files, handin, lab2, netlist, syntax, table
 SETUP_ERRORS = (KitError, SpecError)
 # udamp's own source is part of every result's key: a changed grader never reuses an old result
 SOURCE = Path(__file__).resolve().parents[1]
+# the keys of a graded row (lab2.GradeRow), all of which the table and the chart read
+ROW_KEYS = {f.name for f in fields(lab2.GradeRow)}
 
 
 class Interrupted(RuntimeError):
@@ -40,6 +45,8 @@ class HandInJob:
     checked: netlist.Checked | None = None
     params: handin.HandIn = field(default_factory=handin.HandIn)
     result: dict | None = None      # filled when graded, rejected, or found from an earlier run
+    maxima: dict = field(default_factory=dict)   # each part's maximum (lab2.maxima), for any status
+    cached: dict | None = None      # the result came from an earlier run: its run folder and when
 
 
 def file_sha256(path: Path, max_bytes: int) -> str | None:
@@ -67,7 +74,8 @@ def _result_key(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], job
 
 
 def _rejected(reason: str, status: str = "rejected") -> dict:
-    return {"status": status, "reason": reason, "rows": [], "points": 0, "max_points": 0, "bonus_points": 0}
+    """No rows; records() gives it the parts' maxima and no points earned (none at all if failed)."""
+    return {"status": status, "reason": reason, "rows": []}
 
 
 def _failed(stage: str, e: BaseException) -> dict:
@@ -79,15 +87,38 @@ def _failed(stage: str, e: BaseException) -> dict:
                      "run the same command again, and report it if it stays", status="failed")
 
 
+def _identity(path: Path) -> str:
+    """The file a name reaches: its folder resolved (./a.spice, a.spice and sub/../a.spice are one
+    file), its last part not, so a link is its own hand-in (and refused as one), and two names of
+    one file's bytes (a copy, a hard link: two students) stay two hand-ins."""
+    path = Path(path)
+    return os.path.join(os.path.realpath(path.parent), path.name)
+
+
+def distinct(files: list[Path]) -> tuple[list[Path], list[str]]:
+    """Each file once, in the order first given, and a note for each given more than once."""
+    names: dict[str, list[Path]] = {}
+    for path in files:
+        names.setdefault(_identity(path), []).append(Path(path))
+    notes = []
+    for given in names.values():
+        if len(given) > 1:
+            spelt = list(dict.fromkeys(map(str, given)))
+            as_ = f" (as {', '.join(spelt)})" if len(spelt) > 1 else ""
+            notes.append(f"{given[0]} given {len(given)} times{as_}: graded once")
+    return [given[0] for given in names.values()], notes
+
+
 def prepare(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], files: list[Path],
             runs: Path) -> list[HandInJob]:
     """Check each file and its parameters; reuse a graded result an earlier run left; nothing
     simulated. Each hand-in on its own: no file's fault reaches another's."""
-    return [_prepare_one(spec, rubric, points, Path(path), runs) for path in files]
+    maxima = lab2.maxima(spec, rubric, points)
+    return [_prepare_one(spec, rubric, points, Path(path), runs, maxima) for path in files]
 
 
-def _prepare_one(spec: Spec, rubric: Rubric, points, path: Path, runs: Path) -> HandInJob:
-    job = HandInJob(str(path), file_sha256(path, spec.grading.max_bytes))
+def _prepare_one(spec: Spec, rubric: Rubric, points, path: Path, runs: Path, maxima: dict) -> HandInJob:
+    job = HandInJob(str(path), file_sha256(path, spec.grading.max_bytes), maxima=maxima)
     try:
         job.checked = netlist.check_file(path, spec)
         job.params = handin.load(path, spec)
@@ -101,7 +132,7 @@ def _prepare_one(spec: Spec, rubric: Rubric, points, path: Path, runs: Path) -> 
         return job
     job.key = _result_key(spec, rubric, points, job)
     job.folder = runs / job.checked.sha256[:16]
-    job.result = _load_result(job)
+    job.result, job.cached = _load_result(job)
     return job
 
 
@@ -109,13 +140,26 @@ def _result_path(job: HandInJob) -> Path:
     return job.folder / f"result-{job.key}.json"
 
 
-def _load_result(job: HandInJob) -> dict | None:
-    """A graded result an earlier run wrote under this key; anything else is graded again."""
+def _load_result(job: HandInJob) -> tuple[dict | None, dict | None]:
+    """A graded result an earlier run wrote under this key, whole, and where and when it was
+    written (its run folder, its file, the file's time); (None, None) for anything else, which is
+    graded again."""
+    path = _result_path(job)
     try:
-        rec = json.loads(_result_path(job).read_text())
+        rec = json.loads(path.read_text())
+        written = datetime.fromtimestamp(path.stat().st_mtime).astimezone()
     except (OSError, ValueError):
-        return None   # none yet, or cut short
-    return rec if isinstance(rec, dict) and rec.get("status") == "graded" else None
+        return None, None   # none yet, or cut short
+    if not (isinstance(rec, dict) and rec.get("status") == "graded" and isinstance(rec.get("rows"), list)
+            and all(type(rec.get(f)) is int for f in table.SCORE_FIELDS)
+            and all(isinstance(r, dict) and set(r) == ROW_KEYS for r in rec["rows"])):
+        return None, None   # written by hand, by another udamp, or garbled
+    try:
+        table.check_scores({"file": job.file, **rec})
+    except (table.ScoreError, KeyError, TypeError):
+        return None, None
+    return rec, {"run_folder": str(job.folder / job.key), "result": str(path),
+                 "written": written.isoformat(timespec="seconds")}
 
 
 def _write_result(job: HandInJob) -> None:
@@ -160,16 +204,15 @@ def _points_for(spec: Spec, rubric: Rubric, points, job: HandInJob) -> list[sim.
 
 def _finish(spec: Spec, rubric: Rubric, points, job: HandInJob, results: list[sim.Result]) -> None:
     rows = lab2.grade(spec, rubric, points, job.params, results)
-    got, most, bonus = lab2.totals(rows)
-    job.result = {"status": "graded", "reason": "", "rows": lab2.as_dicts(rows), "points": got,
-                  "max_points": most, "bonus_points": bonus}
+    job.result = {"status": "graded", "reason": "", **lab2.scores(rows), "rows": lab2.as_dicts(rows)}
     _write_result(job)
 
 
 def run(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], jobs: list[HandInJob],
         workers: int) -> None:
-    """Simulate every hand-in that has no result yet; the same hand-in given twice runs once. A
-    failure in one hand-in's runs or grade is that hand-in's; the others go on."""
+    """Simulate every hand-in that has no result yet; hand-ins of the same key (the same netlist
+    and .yaml bytes: two students) run once, each listed. A failure in one hand-in's runs or grade
+    is that hand-in's; the others go on."""
     todo: dict[str, HandInJob] = {}
     for job in jobs:
         if job.result is None:
@@ -227,5 +270,20 @@ def _take(spec: Spec, rubric: Rubric, points, job: HandInJob, fut, results: list
 
 
 def records(jobs: list[HandInJob]) -> list[dict]:
-    """One object per hand-in, in the order given (the JSON file's list)."""
-    return [{"file": j.file, "sha256": j.sha256, **j.result} for j in jobs]
+    """One object per hand-in, in the order given (the JSON file's list), its keys in one order
+    whatever its status and wherever its result came from: each part's points and maximum (a
+    rejected hand-in earns 0 of each; one udamp failed on has no points, null), then whether the
+    result is cached (null, or the earlier run's folder, result file and when it was written)."""
+    out = []
+    for j in jobs:
+        res = j.result
+        if res["status"] == "graded":
+            scores = {f: res[f] for f in table.SCORE_FIELDS}
+        else:
+            earned = 0 if res["status"] == "rejected" else None
+            scores = {f: j.maxima[f] if f.endswith("_max") else earned for f in table.SCORE_FIELDS}
+        rec = {"file": j.file, "sha256": j.sha256, "status": res["status"], "reason": res["reason"], **scores,
+               "cached": j.cached, "rows": res["rows"]}
+        table.check_scores(rec)
+        out.append(rec)
+    return out

@@ -8,9 +8,26 @@ import os
 import stat
 from pathlib import Path
 
+from .syntax import escape
+
+# What a path names when it is no regular file, in the words of a reason
+KINDS = ((stat.S_ISDIR, "a folder"), (stat.S_ISFIFO, "a FIFO (a named pipe)"),
+         (stat.S_ISCHR, "a character device"), (stat.S_ISBLK, "a block device"), (stat.S_ISSOCK, "a socket"))
+
 
 class Unreadable(Exception):
-    """What is wrong with the file, as the end of a sentence: "is a symbolic link", ..."""
+    """What is wrong with the file, as the end of a sentence: "is a symbolic link", ...; `kind` is
+    true when the path names something other than a file (another file would do), false when the
+    file is there but cannot be read."""
+
+    def __init__(self, what: str, kind: bool):
+        super().__init__(what)
+        self.kind = kind
+
+
+def shown(path) -> str:
+    """A path as the command was given it, for a reason: escaped, never cut."""
+    return escape(str(path))
 
 
 def read_prefix(path: Path, limit: int) -> bytes | None:
@@ -20,11 +37,12 @@ def read_prefix(path: Path, limit: int) -> bytes | None:
     except OSError as e:
         if e.errno == errno.ENOENT:
             return None
-        raise Unreadable("is a symbolic link" if e.errno == errno.ELOOP
-                         else f"cannot be read: {e.strerror or e}") from None
+        raise _open_error(e) from None
     try:
-        if not stat.S_ISREG(os.fstat(fd).st_mode):
-            raise Unreadable("is not a regular file")
+        mode = os.fstat(fd).st_mode
+        if not stat.S_ISREG(mode):
+            kind = next((name for test, name in KINDS if test(mode)), "a file of another kind")
+            raise Unreadable(f"is {kind}, not a regular file", kind=True)
         chunks, size = [], 0
         while size < limit:
             chunk = os.read(fd, min(1 << 16, limit - size))
@@ -34,6 +52,16 @@ def read_prefix(path: Path, limit: int) -> bytes | None:
             size += len(chunk)
         return b"".join(chunks)
     except OSError as e:
-        raise Unreadable(f"cannot be read: {e.strerror or e}") from None
+        raise Unreadable(f"cannot be read: {e.strerror or e}", kind=False) from None
     finally:
         os.close(fd)
+
+
+def _open_error(e: OSError) -> Unreadable:
+    if e.errno == errno.ELOOP:     # O_NOFOLLOW on a link
+        return Unreadable("is a symbolic link", kind=True)
+    if e.errno in (errno.EACCES, errno.EPERM):
+        return Unreadable("is not readable (permission denied)", kind=False)
+    if e.errno == errno.ENOTDIR:
+        return Unreadable("is not there: a part of its path is a file, not a folder", kind=False)
+    return Unreadable(f"cannot be read: {e.strerror or e}", kind=False)

@@ -16,9 +16,10 @@ import yaml
 from yaml.nodes import MappingNode, ScalarNode
 
 from .. import design
+from ..report import eng
 from ..spec import Spec
 from . import files
-from .syntax import quote
+from .syntax import LINE_BREAK_BYTES, quote
 
 # Table 5's performance column, in the manual's units: key -> (graded figure, SI value of one unit)
 CLAIMS = {
@@ -34,12 +35,23 @@ MAX_YAML_BYTES = 65536
 # repr with room to spare, and keep an int far below what float() or the int constructor refuse.
 MAX_SCALAR_CHARS = 64
 NULL_TAG = "tag:yaml.org,2002:null"
+MERGE_TAG = "tag:yaml.org,2002:merge"
 # The errors PyYAML and the constructors it calls may raise on a hostile file
 YAML_ERRORS = (yaml.YAMLError, UnicodeDecodeError, RecursionError, MemoryError, ValueError, OverflowError)
 
 
 class HandInError(ValueError):
     """The hand-in's .yaml is unreadable or holds what Table 5 does not."""
+
+
+@dataclass(frozen=True)
+class _Entry:
+    """One key and its value: where and how the file writes them, and what YAML reads them as."""
+    line: int
+    key_text: str
+    value_text: str
+    key: object
+    value: object
 
 
 @dataclass(frozen=True)
@@ -60,14 +72,13 @@ def load(netlist: Path, spec: Spec) -> HandIn:
     raw = _read_bytes(path)
     if raw is None:
         return HandIn()
+    src = files.shown(path.name)
     if len(raw) > MAX_YAML_BYTES:
-        raise HandInError(f"{path.name}: larger than {MAX_YAML_BYTES} bytes")
-    data = _parse(path.name, raw)
-    if data is None:
+        raise HandInError(f"{src}: larger than {MAX_YAML_BYTES} bytes")
+    entries = _parse(src, raw)
+    if entries is None:
         return HandIn(text=raw, present=True)
-    if not isinstance(data, dict):
-        raise HandInError(f"{path.name}: not a mapping of Table 5 names to values")
-    return _read(path.name, data, spec, raw)
+    return _read(src, entries, spec, raw)
 
 
 def _read_bytes(path: Path) -> bytes | None:
@@ -76,12 +87,13 @@ def _read_bytes(path: Path) -> bytes | None:
     try:
         return files.read_prefix(path, MAX_YAML_BYTES + 1)
     except files.Unreadable as e:
-        advice = "" if str(e).startswith("cannot") else ": give the file itself"
-        raise HandInError(f"{path.name}: the .yaml {e}{advice}") from None
+        advice = ": give the file itself" if e.kind else ""
+        raise HandInError(f"{files.shown(path.name)}: the .yaml {e}{advice}") from None
 
 
-def _parse(src: str, raw: bytes):
-    """The file's one document, composed and checked before anything is constructed."""
+def _parse(src: str, raw: bytes) -> list[_Entry] | None:
+    """The file's one document, composed and checked before anything is constructed; its entries
+    in file order, each constructed on its own (a flat mapping holds only scalars)."""
     try:
         loader = yaml.SafeLoader(raw.decode("utf-8"))
         try:
@@ -89,21 +101,23 @@ def _parse(src: str, raw: bytes):
             if root is None or (isinstance(root, ScalarNode) and root.tag == NULL_TAG):
                 return None
             _check_flat(src, root)
-            return loader.construct_document(root)
+            return [_Entry(k.start_mark.line + 1, k.value, v.value, loader.construct_object(k),
+                           loader.construct_object(v)) for k, v in root.value]
         finally:
             loader.dispose()
     except HandInError:
         raise
     except YAML_ERRORS as e:
-        raise HandInError(f"{src}: not YAML text: {_why(e)}") from None
+        raise HandInError(f"{src}: not YAML text: {_why(e, raw)}") from None
 
 
-def _why(e: BaseException) -> str:
+def _why(e: BaseException, raw: bytes) -> str:
     if isinstance(e, yaml.MarkedYAMLError) and e.problem:
         line = f" (line {e.problem_mark.line + 1})" if e.problem_mark else ""
         return quote(e.problem) + line
     if isinstance(e, UnicodeDecodeError):
-        return f"not UTF-8 at byte {e.start}"
+        line = len(LINE_BREAK_BYTES.findall(raw, 0, e.start)) + 1
+        return f"not UTF-8 at byte {e.start} (line {line}, byte 0x{raw[e.start]:02x})"
     if isinstance(e, RecursionError):
         return "nested too deeply"
     lines = str(e).splitlines()
@@ -113,13 +127,19 @@ def _why(e: BaseException) -> str:
 def _check_flat(src: str, root) -> None:
     """One mapping of short scalars, no key twice (keys ignore letter case, as the reader does)."""
     if not isinstance(root, MappingNode):
-        raise HandInError(f"{src}: not a mapping of Table 5 names to values")
+        what = f"'{quote(root.value)}'" if isinstance(root, ScalarNode) else "a list"
+        raise HandInError(f"{src}: line {root.start_mark.line + 1}: {what} is not a mapping of Table 5 names "
+                          "to values")
     seen: dict[str, tuple[str, int]] = {}
     for key, value in root.value:
         line = key.start_mark.line + 1
+        if key.tag == MERGE_TAG:
+            raise HandInError(f"{src}: line {line}: '<<' is YAML's merge key: a Table 5 entry is one name "
+                              "and one value")
         for node in (key, value):
             if not isinstance(node, ScalarNode):
-                raise HandInError(f"{src}: line {node.start_mark.line + 1}: a nested list or mapping: "
+                where = "as a key" if node is key else f"as the value of '{quote(key.value)}'"
+                raise HandInError(f"{src}: line {node.start_mark.line + 1}: a nested list or mapping {where}: "
                                   "a Table 5 entry is one value")
             if len(node.value) > MAX_SCALAR_CHARS:
                 raise HandInError(f"{src}: line {node.start_mark.line + 1}: '{quote(node.value)}' has "
@@ -133,52 +153,50 @@ def _check_flat(src: str, root) -> None:
         seen[folded] = (key.value, line)
 
 
-def _read(src: str, data: dict, spec: Spec, raw: bytes) -> HandIn:
-    ibias, claims = None, {}
+def _read(src: str, entries: list[_Entry], spec: Spec, raw: bytes) -> HandIn:
+    ibias, claims, claim_lines = None, {}, {}
     vdd = spec.conditions["vdd"]
-    for key, value in data.items():
-        k = str(key).lower()
+    for e in entries:
+        k, where = str(e.key).lower(), f"{src}: line {e.line}"
         if k in design.PARAMS:
-            v = _design_value(src, k, value)
-            ibias = _ibias(src, v, spec.grading.ibias_range_a) if k == "ibias" else ibias
+            v = _design_value(where, k, e)
+            ibias = _ibias(where, e, v, spec.grading.ibias_range_a) if k == "ibias" else ibias
         elif k in CLAIMS:
             figure, unit = CLAIMS[k]
             if figure in claims:
-                raise HandInError(f"{src}: {key}: the supply current is claimed twice (Ptot_uW and Isupply_uA)")
-            claims[figure] = _claim(src, key, value) * unit / (vdd if k == "ptot_uw" else 1.0)
+                raise HandInError(f"{where}: {quote(e.key_text)}: the supply current is claimed twice "
+                                  f"(Ptot_uW and Isupply_uA; the first on line {claim_lines[figure]})")
+            claims[figure] = _claim(where, e) * unit / (vdd if k == "ptot_uw" else 1.0)
+            claim_lines[figure] = e.line
         elif k not in design.TEXT_KEYS:
-            raise HandInError(f"{src}: unknown key '{quote(str(key))}'; known: {_known()}")
+            raise HandInError(f"{where}: unknown key '{quote(e.key_text)}'; known: {_known()}")
     return HandIn(ibias, claims, raw, present=True)
 
 
-def _design_value(src: str, key: str, value) -> float:
+def _design_value(where: str, key: str, e: _Entry) -> float:
     name, unit = design.PARAMS[key]
     try:
-        v = design.parse_param(src, key, value)
+        v = design.parse_param(where, key, e.value)
     except design.DesignError:
         words = f" (a number, a SPICE suffix, an optional unit word {unit!r})" if unit else ""
-        raise HandInError(f"{src}: {name}: '{quote(str(value))}' is not a number{words}") from None
+        raise HandInError(f"{where}: {name}: '{quote(e.value_text)}' is not a number{words}") from None
     if v <= 0 and key != "rz":
-        raise HandInError(f"{src}: {name}: {v:g} is not positive")
+        raise HandInError(f"{where}: {name}: '{quote(e.value_text)}' is not positive")
     return v
 
 
-def _ibias(src: str, ibias: float, bounds: tuple[float, float]) -> float:
-    """Inside the spec's range, ends included; the spec file says why the ends are where they are."""
-    low, high = bounds
-    if ibias < low:
-        why = "the mirrors would copy the kit's leakage, not Ibias"
-    elif ibias > high:
-        why = "Ibias alone would be over the supply current limit (a unit slip?)"
-    else:
-        return ibias
-    raise HandInError(f"{src}: Ibias: {ibias!r} A is outside the lab's range {low:g} A to {high:g} A: {why}")
+def _ibias(where: str, e: _Entry, ibias: float, bounds: tuple[float, float]) -> float:
+    why = design.ibias_outside(ibias, bounds)
+    if why:
+        raise HandInError(f"{where}: Ibias: '{quote(e.value_text)}' ({eng(ibias, 'A')}): {why}")
+    return ibias
 
 
-def _claim(src: str, key, value) -> float:
+def _claim(where: str, e: _Entry) -> float:
+    value = e.value
     v = float(value) if isinstance(value, (int, float)) and not isinstance(value, bool) else math.nan
     if not math.isfinite(v):
-        raise HandInError(f"{src}: {quote(str(key))}: '{quote(str(value))}' is not a plain number "
+        raise HandInError(f"{where}: {quote(e.key_text)}: '{quote(e.value_text)}' is not a plain number "
                           "(the unit is in the key's name)")
     return v
 

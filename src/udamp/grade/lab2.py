@@ -34,7 +34,10 @@ class GradeRow:
 
 
 def grid(rubric: Rubric, corners: list[str] | None, temps: list[float] | None) -> list[tuple[str, float]]:
-    return [(c, float(t)) for c in (corners or [rubric.corner]) for t in (temps or [rubric.temp])]
+    """Each corner at each temperature, once: a corner or temperature asked for twice is one point
+    (else its rows, and their maxima, would count twice)."""
+    return [(c, float(t)) for c in dict.fromkeys(corners or [rubric.corner])
+            for t in dict.fromkeys(float(t) for t in temps or [rubric.temp])]
 
 
 def _benches(spec: Spec, names) -> list[str]:
@@ -161,10 +164,27 @@ def grade(spec: Spec, rubric: Rubric, points: list[tuple[str, float]], handin: H
     return rows + _claim_rows(spec, rubric, handin, results)
 
 
-def totals(rows: list[GradeRow]) -> tuple[int, int, int]:
-    """(points earned, bonus included; the maximum without bonus; the bonus earned)."""
-    bonus = sum(r.points for r in rows if r.kind == "bonus")
-    return sum(r.points for r in rows), sum(r.max_points for r in rows if r.kind != "bonus"), bonus
+# the parts of a grade, each with its own maximum: the binding rows, the claims, and the stretch
+# rows' bonus; the total is binding rows and claims only, so that no total exceeds its maximum
+PARTS = ("binding", "claim", "bonus")   # GradeRow.kind of each
+
+
+def scores(rows: list[GradeRow]) -> dict[str, int]:
+    """Points and maximum of each part (binding_points, binding_max, claim_..., bonus_...) and the
+    total (total_points, total_max: binding rows and claims; the bonus stays apart)."""
+    out = {}
+    for kind in PARTS:
+        out[f"{kind}_points"] = sum(r.points for r in rows if r.kind == kind)
+        out[f"{kind}_max"] = sum(r.max_points for r in rows if r.kind == kind)
+    out["total_points"] = out["binding_points"] + out["claim_points"]
+    out["total_max"] = out["binding_max"] + out["claim_max"]
+    return out
+
+
+def maxima(spec: Spec, rubric: Rubric, points: list[tuple[str, float]]) -> dict[str, int]:
+    """Each part's maximum for this grid of points, from the rows a grade there holds (every row
+    once, Monte Carlo rows once per temperature, claims once): the same rows grade() writes."""
+    return {k: v for k, v in scores(grade(spec, rubric, points, HandIn(), [])).items() if k.endswith("_max")}
 
 
 def as_dicts(rows: list[GradeRow]) -> list[dict]:

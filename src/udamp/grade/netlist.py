@@ -93,8 +93,8 @@ def _read_prefix(path: Path, limit: int) -> bytes:
     try:
         data = files.read_prefix(path, limit)
     except files.Unreadable as e:
-        advice = "" if str(e).startswith("cannot") else ": give the netlist file itself"
+        advice = ": give the netlist file itself" if e.kind else ""
         raise Rejected(0, f"the hand-in {e}{advice}") from None
     if data is None:
-        raise Rejected(0, "cannot read the hand-in: there is no such file")
+        raise Rejected(0, "there is no such file")
     return data

@@ -41,7 +41,14 @@ def written_by_udamp(path: Path, kind: str) -> bool:
     if kind == "json":
         return head.startswith(b'[\n {\n  "file": ') or head == b"[]\n"
     if kind == "csv":
-        return head.split(b"\n", 1)[0] == ",".join(table.CSV_FIELDS).encode()
+        # An earlier udamp's gradebook (its header, exactly) is udamp's own output too, and is
+        # written over: it is what the same `udamp grade ... --csv F` wrote before the points were
+        # split (its bonus was folded into its points), so a re-grade after the update replaces it
+        # with the split columns, as any re-grade replaces its gradebook. Refusing it would stop the
+        # one command staff run again after updating, and keep nothing a re-grade cannot give
+        # (the results and the hand-ins are untouched). Any other header is still refused.
+        first = head.split(b"\n", 1)[0]
+        return any(first == ",".join(fields).encode() for fields in (table.CSV_FIELDS, *table.OLD_CSV_FIELDS))
     return head.startswith(b"\x89PNG\r\n\x1a\n") and b"Software\x00" + PNG_SOFTWARE.encode() in head
 
 

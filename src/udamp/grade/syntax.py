@@ -55,15 +55,28 @@ ELEMENT_KINDS = {
     "p": "coupled line",
 }
 ELEMENTS_ALLOWED = "only X instances of kit devices or of subckts in this file"
+# A reason quotes what the file holds: a name, a value or a port list read from a statement up to
+# PIECE_CHARS characters; a line udamp could not read as a statement, which may be any file's text
+# (a password file, a key) given by mistake, only up to EXCERPT_CHARS
+PIECE_CHARS = 40
+EXCERPT_CHARS = 20
+# what decode reads a byte that is not UTF-8 as, so an excerpt can show it (U+DC80..U+DCFF)
+STRAY_BYTES = range(0xDC80, 0xDD00)
 
 
 class Rejected(ValueError):
     """A hand-in netlist udamp will not simulate: the line of the offending statement (0 = the
-    file as a whole) and a one-line reason naming what was found and what is allowed."""
+    file as a whole), a one-line reason naming what was found and what is allowed, and where the
+    file came from when the command knows it ("--dut cell.spice"; grade names the file beside it)."""
 
-    def __init__(self, line: int, reason: str):
-        self.line, self.reason = line, reason
-        super().__init__(f"line {line}: {reason}" if line else reason)
+    def __init__(self, line: int, reason: str, source: str = ""):
+        self.line, self.reason, self.source = line, reason, source
+        where = " ".join(w for w in (source, f"line {line}" if line else "") if w)
+        super().__init__(f"{where}: {reason}" if where else reason)
+
+    def given_as(self, source: str) -> Rejected:
+        """The same refusal, naming the file as the command was given it."""
+        return Rejected(self.line, self.reason, source)
 
 
 @dataclass
@@ -71,6 +84,7 @@ class Stmt:
     line: int
     text: str           # the whole statement, continuations joined
     first: str = ""     # its first physical line alone
+    written: str = ""   # that line as the file holds it: letter case and comments kept, for reasons
 
 
 @dataclass
@@ -112,17 +126,44 @@ class Netlist:
     extracted: bool = False                     # parasitics mode: layout parameters allowed
 
 
-def quote(text: str) -> str:
-    """A piece of the hand-in quoted for a reason: short, printable ASCII."""
-    text = text if len(text) <= 40 else text[:37] + "..."
-    return ascii(text)[1:-1] if not text.isascii() or not text.isprintable() else text
+def _escaped(c: str) -> str:
+    if " " <= c <= "~":
+        return c
+    if ord(c) in STRAY_BYTES:
+        return f"\\x{ord(c) - 0xDC00:02x}"
+    return ascii(c)[1:-1]
+
+
+def escape(text: str) -> str:
+    """Printable ASCII as it is, every other character as Python writes it in a string (\\x1b,
+    \\x00, \\t, \\xb5, \\u202e): a reason shows what is there and moves no terminal's cursor."""
+    return "".join(map(_escaped, text))
+
+
+def quote(text: str, limit: int = PIECE_CHARS) -> str:
+    """A piece of the hand-in for a reason: at most `limit` of its characters, the last three of
+    them "..." when it is longer, each escaped."""
+    return escape(text if len(text) <= limit else text[:limit - 3]) + ("" if len(text) <= limit else "...")
+
+
+def excerpt(line: str) -> str:
+    """A line udamp could not read as a statement, quoted: its first EXCERPT_CHARS characters."""
+    return f"'{quote(line, EXCERPT_CHARS)}'"
 
 
 # ---- reading: bytes to text --------------------------------------------------------------------
 
-def _line_of(data: bytes | str, pos: int) -> int:
+def _place(data: bytes | str, pos: int) -> tuple[int, str]:
+    """The line number of `pos` and where on its line it is: "column 9 of '* three \\x00'"."""
     breaks = LINE_BREAK_BYTES if isinstance(data, bytes) else LINE_BREAK
-    return sum(1 for _ in breaks.finditer(data, 0, pos)) + 1
+    line, start = 1, 0
+    for m in breaks.finditer(data, 0, pos):
+        line, start = line + 1, m.end()
+    end = breaks.search(data, pos)
+    text, before = data[start:end.start() if end else len(data)], data[start:pos]
+    if isinstance(data, bytes):
+        text, before = (b.decode("utf-8", "surrogateescape") for b in (text, before))
+    return line, f"column {len(before) + 1} of {excerpt(text)}"
 
 
 def decode(data: bytes, max_bytes: int) -> str:
@@ -131,16 +172,19 @@ def decode(data: bytes, max_bytes: int) -> str:
     if len(data) > max_bytes:
         raise Rejected(0, f"file is over {max_bytes} bytes (grading.max_bytes): a hand-in is one cell's netlist")
     if b"\0" in data:
-        raise Rejected(_line_of(data, data.index(b"\0")), "NUL byte: a hand-in is a UTF-8 text file")
+        line, where = _place(data, data.index(b"\0"))
+        raise Rejected(line, f"NUL byte at {where}: a hand-in is a UTF-8 text file")
     try:
         text = data.decode("utf-8-sig")
     except UnicodeDecodeError as e:
-        raise Rejected(_line_of(data, e.start), f"byte 0x{data[e.start]:02x} is not UTF-8: "
-                                                "a hand-in is a UTF-8 text file") from None
+        line, where = _place(data, e.start)
+        raise Rejected(line, f"byte 0x{data[e.start]:02x} is not UTF-8 (at {where}): "
+                             "a hand-in is a UTF-8 text file") from None
     bad = CONTROL.search(text)
     if bad:
-        raise Rejected(_line_of(text, bad.start()), f"control character U+{ord(bad.group()):04X}: "
-                                                             "a hand-in holds text, tabs and line ends only")
+        line, where = _place(text, bad.start())
+        raise Rejected(line, f"control character U+{ord(bad.group()):04X} at {where}: "
+                             "a hand-in holds text, tabs and line ends only")
     return text
 
 
@@ -154,7 +198,7 @@ def _strip_comment(line: str) -> str:
 
 
 def statements(text: str) -> list[Stmt]:
-    parts: list[tuple[int, list[str]]] = []     # (first line, its lines), joined once at the end
+    parts: list[tuple[int, list[str], str]] = []   # (first line, its lines, as written), joined at the end
     for n, raw in enumerate(LINE_BREAK.split(text), 1):
         line = raw.strip()
         if line.startswith("*"):
@@ -167,8 +211,8 @@ def statements(text: str) -> list[Stmt]:
                 raise Rejected(n, "continuation line (+) with no statement before it")
             parts[-1][1].append(line[1:])
         else:
-            parts.append((n, [line]))
-    return [Stmt(n, " ".join(lines), lines[0]) for n, lines in parts]
+            parts.append((n, [line], raw.strip()))
+    return [Stmt(n, " ".join(lines), lines[0], written) for n, lines, written in parts]
 
 
 def _tokens(stmt: Stmt) -> list[str]:
@@ -224,7 +268,8 @@ def _check_node(stmt: Stmt, node: str) -> str:
 def _subckt(stmt: Stmt, words: list[str], pairs) -> Subckt:
     if "params:" in words:
         if words[-1] != "params:":
-            raise Rejected(stmt.line, "params: must be followed only by name=value pairs")
+            after = words[words.index("params:") + 1]
+            raise Rejected(stmt.line, f"params: must be followed only by name=value pairs, not {quote(after)}")
         words = words[:-1]
     if len(words) < 2 or not IDENT.fullmatch(words[1]):
         raise Rejected(stmt.line, f"subckt name {quote(words[1] if len(words) > 1 else '')} is not a name "
@@ -238,7 +283,7 @@ def _subckt(stmt: Stmt, words: list[str], pairs) -> Subckt:
 
 def _element(stmt: Stmt, words, pairs):
     if not words:
-        raise Rejected(stmt.line, f"{quote(stmt.text)} is no element: an element line starts with its name")
+        raise Rejected(stmt.line, f"{excerpt(stmt.written)} is no element: an element line starts with its name")
     name = words[0]
     if not NODE.fullmatch(name):
         raise Rejected(stmt.line, f"element name {quote(name)} has characters outside {NAME_CHARS}")
@@ -274,14 +319,14 @@ class _Builder:
         """The kind of statement decides first: a card or element not allowed is named as such."""
         if head[0] not in ".x" and not self.net.top and self.open is None:
             # a deck's title line, the usual first line of a SPICE file, is a statement here
-            raise Rejected(stmt.line, f"{quote(stmt.text)} is not a statement a hand-in may start with: it is "
+            raise Rejected(stmt.line, f"{excerpt(stmt.written)} is not a statement a hand-in may start with: it is "
                                       "included, not run, so a title line must be a comment (start it with *)")
         if head.startswith("."):
             if head not in (".subckt", ".ends", ".param", ".end"):
                 reason = CARD_REASONS.get(head, "is not allowed")
                 raise Rejected(stmt.line, f"{quote(head)} {reason}: {CARDS_ALLOWED}")
         elif not head[0].isalpha():
-            raise Rejected(stmt.line, f"{quote(stmt.text)} is not a SPICE statement: {CARDS_ALLOWED} "
+            raise Rejected(stmt.line, f"{excerpt(stmt.written)} is not a SPICE statement: {CARDS_ALLOWED} "
                                       "and X instances (comments start with *)")
         elif head[0] != "x" and not (self.parasitics and head[0] in "rc"):
             kind = ELEMENT_KINDS.get(head[0], "element of unknown type")
@@ -295,12 +340,14 @@ class _Builder:
             self.ends(stmt, words)
         elif head == ".param":
             if words[1:] or not pairs:
-                raise Rejected(stmt.line, ".param takes name=value pairs only")
+                found = f"not {quote(words[1])}" if words[1:] else "and it has none"
+                raise Rejected(stmt.line, f".param takes name=value pairs only, {found}")
             (self.open.body if self.open else self.net.top).append(Params(stmt.line, pairs))
         elif len(words) == 1 and not pairs:
             self.ended = stmt.line
         else:
-            raise Rejected(stmt.line, f".end takes nothing after it: {CARDS_ALLOWED}")
+            after = stmt.text.split(None, 1)[1]
+            raise Rejected(stmt.line, f".end takes nothing after it, not {quote(after)}: {CARDS_ALLOWED}")
 
     def subckt(self, stmt: Stmt, words, pairs) -> None:
         if self.open:

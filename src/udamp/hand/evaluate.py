@@ -47,20 +47,21 @@ def substitutions(ss: SmallSignal) -> dict[sp.Symbol, float]:
 
 
 def evaluate(ss: SmallSignal) -> dict[str, float]:
-    """Every lab-1 quantity (SI; gains as magnitudes, wz signed as in 1 - s/wz)."""
+    """Every lab-1 quantity (SI), signed as the derivation gives it: A1 and A2 negative (eq. 6 and
+    13: each stage inverts), A0 positive, Acm1 negative, wz as in 1 - s/wz (negative: left half plane)."""
     der = d.derive()
     v = substitutions(ss)
     out = {f"gm_m{n}": getattr(ss, f"gm{n}") for n in (1, 3, 7, 9)}
     out |= {f"gds_m{n}": getattr(ss, f"gds{n}") for n in (1, 3, 7, 9)}
-    out["a1"] = abs(float(der.a1.subs(v)))
-    out["a2"] = abs(float(der.a2.subs(v)))
+    out["a1"] = float(der.a1.subs(v))
+    out["a2"] = float(der.a2.subs(v))
     out["a0"] = float(der.a0.subs(v))
     for name in ("wp1", "wp2", "wp1_high_gain", "wp2_high_gain", "wu", "rz_lhp", "rz_below_wp2"):
         out[name] = float(getattr(der, name).subs(v))
     out["wz"] = float(der.wz.subs(v)) if ss.rz * ss.gm9 != 1 else math.inf
     out["wp3"] = float(der.wp3.subs(v)) if ss.rz > 0 else math.inf
     out["r1"], out["r2"] = v[d.R1], v[d.R2]
-    out["acm1"] = abs(float(der.acm1.subs(v)))
+    out["acm1"] = float(der.acm1.subs(v))
     out["cmrr1"] = float(der.cmrr1.subs(v))
     return out
 

@@ -12,8 +12,9 @@ from pathlib import Path
 from .. import char, design as designmod, lab1_netlist, sim
 from ..design import NMOS, PMOS
 from ..kit import KitError
-from ..layout_checks import InputError, Instance, spice_number
-from ..spec import Spec
+from ..layout_checks import InputError, Instance, parse_subckt, spice_number
+from ..report import eng
+from ..spec import REPO, Spec
 from . import derive, measured
 from .cmrr1 import cmrr1_hand_op
 from .evaluate import SPLIT3_MIN, SPLIT_MIN, ApproxCheck, SmallSignal, approximation_checks, evaluate
@@ -33,6 +34,9 @@ QUANTITIES = {
     "gm_m9": "S", "gds_m9": "S", "a1": "V/V", "a2": "V/V", "a0": "V/V", "cmrr1": "V/V",
     "wp1": "rad/s", "wp2": "rad/s", "wz": "rad/s", "wu": "rad/s",
 }
+# The hand_lab1 bench measures these as magnitudes (|v(x)/vid|, |v(out)/v(x)|, |v(out)/vid|,
+# |A1/Acm1|): hand and hand_op, signed as derived (A1, A2 negative), are held against them by theirs
+SIM_MAGNITUDES = ("a1", "a2", "a0", "cmrr1")
 # out must sit this close to vcm in the opened loop, or the bias point is not the design's
 OUT_DC_TOL_V = 0.1
 # eq. 20 takes |A| near wu from the first pole alone: the zero and wp2 change it there by
@@ -71,21 +75,51 @@ class Lab1:
     warnings: list[str] = field(default_factory=list)
 
 
+# each device's width as Table 5 names it: what a density outside the table is moved by
+WIDTH_NAMES = {"m1": "Win", "m3": "Wmirror", "m5": "Xin*Wbias", "m7": "Xout*Wbias", "m9": "Wout"}
+
+
+def check_length(d: designmod.Design, table: char.Table) -> None:
+    """The design's L on the long-channel table's L span, ends included, before anything runs:
+    past it no device of the design has parameters (the table is not extrapolated)."""
+    span = table.l_span()
+    if not char.inside(span, d.l):
+        raise char.CharError(f"{d.named('l', f'{d.l * 1e6:.7g} um')} is outside the long-channel "
+                             f"table's L range {designmod.um_text(span[0])} um .. {designmod.um_text(span[-1])} um "
+                             f"({_shown_path(table.path)})")
+
+
+def _shown_path(path: Path) -> str:
+    return str(path.relative_to(REPO)) if path.is_relative_to(REPO) else str(path)
+
+
 def devices(d: designmod.Design, table: char.Table) -> dict[str, Device]:
     """The manual's bias currents (eq. 22-23) and each device's parameters at its own density."""
+    check_length(d, table)
     i1 = d.xin * d.ibias / 2
     i9 = d.xout * d.ibias
     rows = {"m1": ("nmos", d.win, i1), "m3": ("pmos", d.wmirror, i1), "m5": ("nmos", d.xin * d.wbias, 2 * i1),
             "m7": ("nmos", d.xout * d.wbias, i9), "m9": ("pmos", d.wout, i9)}
     out = {}
     for n, (mos, w, i) in rows.items():
-        try:
-            out[n] = Device(n, mos, w, i, table.params(mos, d.l, i * d.l / w))
-        except char.CharError as e:
-            raise char.CharError(f"{n.upper()} ({mos}, Id {i:.3g} A, W {w:.3g} m, L {d.l:.3g} m): {e}; "
-                                 "the long-channel table (char/sg13_lv_mos.csv) covers no such device; a wider W or less "
-                                 "current brings its density into the table") from e
+        _check_density(n, mos, w, i, d, table)
+        out[n] = Device(n, mos, w, i, table.params(mos, d.l, i * d.l / w))
     return out
+
+
+def _check_density(n: str, mos: str, w: float, i: float, d: designmod.Design, table: char.Table) -> None:
+    """A device's density Id*L/W inside the table's (L being inside it already): else which way
+    its W or Ibias moves it in."""
+    grid, density = table.densities[mos], i * d.l / w
+    if char.inside(grid, density):
+        return
+    high = density > grid[-1]
+    way = (f"a wider {WIDTH_NAMES[n]} or a smaller Ibias" if high
+           else f"a narrower {WIDTH_NAMES[n]} or a larger Ibias")
+    raise char.CharError(
+        f"{n.upper()} ({mos}, Id {eng(i, 'A')}, W {designmod.um_text(w)} um, L {designmod.um_text(d.l)} um): "
+        f"its density Id*L/W {density:.3g} A per square is {'above' if high else 'below'} the long-channel "
+        f"table's {grid[0]:g} .. {grid[-1]:g} ({_shown_path(table.path)}); {way} brings it in")
 
 
 def hand_small_signal(d: designmod.Design, devs: dict[str, Device]) -> SmallSignal:
@@ -136,7 +170,12 @@ def _lone_overrides(kind: str, inst: Instance, at: dict[str, float]) -> dict[str
 def lone_mos(spec: Spec, figs: dict[str, float], netlist: Path, run_root: Path, workers: int) -> dict[str, float]:
     """gm_m<n>, gds_m<n>, ids_m<n> of M1, M3, M7 and M9, each alone (lone_mos_bias) with its W, L
     and ng in the netlist, at the terminal voltages the hand_lab1 operating point gave it."""
-    cell = lab1_netlist.read_cell(netlist).instances
+    # the design's own netlist, read as written: with Rz = 0 it holds no XRz, which the signed-off
+    # cell's reader (lab1_netlist.read_cell) requires
+    try:
+        cell = {i.name.upper(): i for i in parse_subckt(netlist, spec.cell).instances}
+    except InputError as e:
+        raise measured.MeasureError(f"{netlist}: {e}") from e
     slots = (("nmos", NMOS), ("pmos", PMOS))
     points = []
     for pair in LONE_PAIRS:
@@ -175,7 +214,7 @@ def run(spec: Spec, d: designmod.Design, run_root: Path, workers: int = 2,
     lab = Lab1(d, devs, hand_ss, op_ss, evaluate(hand_ss), hand_op_quantities(op_ss, figs),
                measured.sim_quantities(figs, pz, lone), realized, lone, measured.gm_over_id(figs), split, checks,
                pz, netlist, result.folder)
-    lab.agrees = {n: hand_op_agrees(spec, n, lab.hand_op[n], lab.sim[n]) for n in QUANTITIES}
+    lab.agrees = {n: hand_op_agrees(spec, n, like_sim(n, lab.hand_op[n]), lab.sim[n]) for n in QUANTITIES}
     lab.warnings = _warnings(spec, lab, figs)
     return lab
 
@@ -185,6 +224,12 @@ def hand_op_quantities(op_ss: SmallSignal, figs: dict[str, float]) -> dict[str, 
     (udamp.hand.cmrr1), the symmetric form kept beside it as cmrr1_symmetric."""
     q = evaluate(op_ss)
     return q | {"cmrr1_symmetric": q["cmrr1"], "cmrr1": cmrr1_hand_op(figs)}
+
+
+def like_sim(name: str, value: float) -> float:
+    """A hand or hand_op value as the sim column holds that quantity: its magnitude where the
+    bench measures a magnitude, else itself (so a zero's half plane is compared too)."""
+    return abs(value) if name in SIM_MAGNITUDES else value
 
 
 def hand_op_agrees(spec: Spec, name: str, hand_op: float, simulated: float) -> bool:

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import sympy as sp
 
+from .. import plots
 from . import derive, measured
 from .evaluate import SmallSignal, substitutions
 from .lab1 import Lab1
@@ -20,9 +21,9 @@ def model_response(ss: SmallSignal, w: np.ndarray) -> np.ndarray:
 
 
 def bode(lab: Lab1, path: Path) -> Path:
-    import matplotlib
-    matplotlib.use("Agg")   # files only: no display on a CI machine
-    import matplotlib.pyplot as plt
+    # matplotlib's config and font cache go into the run folder, set before it is first imported:
+    # HOME may be read-only (CI's is), and a run writes nothing there
+    plt = plots.pyplot(lab.run_folder)
 
     w, h_sim = measured.read_sweep(lab.run_folder)
     f = w / (2 * math.pi)

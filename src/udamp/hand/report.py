@@ -2,13 +2,14 @@
 from __future__ import annotations
 
 import math
+from pathlib import Path
 
 import sympy as sp
 
 from .. import design as designmod
 from ..report import eng
 from . import derive
-from .lab1 import CORNER, QUANTITIES, TEMP, Lab1
+from .lab1 import CORNER, QUANTITIES, SIM_MAGNITUDES, TEMP, Lab1, like_sim
 
 TITLES = {
     "gm": "eq. 4   gm", "gds": "eq. 5   gds", "a1": "eq. 6   A1 = v(x)/vid", "a1_sized": "eq. 7   A1",
@@ -33,16 +34,18 @@ def fmt(value: float, unit: str) -> str:
     return eng(value, unit)
 
 
-def _value(der, name: str, value: float | None, unit: str) -> str:
-    """' = value' in the expression's own sign (gains are kept as magnitudes), and Hz beside rad/s."""
+def _db(value: float) -> str:
+    """|A| in dB beside a gain."""
+    return f"({20 * math.log10(abs(value)):.1f} dB)" if value and math.isfinite(value) else ""
+
+
+def _value(name: str, value: float | None, unit: str) -> str:
+    """' = value' in the sign the expression gives it, with |A| in dB beside a gain and Hz beside
+    rad/s."""
     if value is None or name == "a1_sized":
         return ""
-    if getattr(der, name).could_extract_minus_sign() and unit == "V/V":
-        value = -value
-    hz = f" ({fmt(value / (2 * math.pi), 'Hz')})" if unit == "rad/s" else ""
-    if name == "cmrr1":
-        hz = f" ({20 * math.log10(abs(value)):.1f} dB)"
-    return f"  = {fmt(value, unit)}{hz}"
+    beside = {"rad/s": f" ({fmt(value / (2 * math.pi), 'Hz')})", "V/V": f" V/V {_db(value)}"}.get(unit, "")
+    return f"  = {fmt(value, unit)}{beside}"
 
 
 def design_line(lab: Lab1) -> str:
@@ -78,27 +81,43 @@ def expressions(lab: Lab1) -> str:
     for name in ("a1", "a1_sized", "r1", "a2", "a0", "wp1", "wp1_high_gain", "wp2", "wp2_high_gain", "wp3",
                  "wz", "rz_lhp", "rz_below_wp2", "wu", "acm1", "cmrr1"):
         expr = sp.sstr(getattr(der, name))
-        lines.append(f"  {TITLES[name]:<34} = {expr}{_value(der, name, lab.hand.get(name), UNITS.get(name, ''))}")
+        lines.append(f"  {TITLES[name]:<34} = {expr}{_value(name, lab.hand.get(name), UNITS.get(name, ''))}")
     lines.append(f"  {'eq. 10  A(s) = vout/vin':<34} = {sp.sstr(der.transfer)}")
     return "\n".join(lines)
 
 
+def _cell(value: float, unit: str, magnitude: bool = False) -> str:
+    """A table cell: a gain with |A| in dB beside it, a magnitude the bench measured as |..|."""
+    text = fmt(value, unit)
+    text = f"|{text}|" if magnitude and text != "-" else text
+    return f"{text} {_db(value)}".strip() if unit == "V/V" else text
+
+
+def _ratio(name: str, value: float, simulated: float) -> str:
+    """value over sim, like with like: the magnitude of a gain the bench measured as one."""
+    value = like_sim(name, value)
+    return f"{value / simulated:.3f}" if simulated and math.isfinite(simulated) and math.isfinite(value) else "-"
+
+
 def table(lab: Lab1) -> str:
-    head = (f"{'quantity':<8} {'unit':<6} {'hand':>11} {'hand_op':>11} {'sim':>11} "
+    head = (f"{'quantity':<8} {'unit':<6} {'hand':>17} {'hand_op':>17} {'sim':>17} "
             f"{'hand/sim':>9} {'hand_op/sim':>11}  hand_op")
     lines = [head, "-" * len(head)]
     for name, unit in QUANTITIES.items():
         h, o, s = lab.hand[name], lab.hand_op[name], lab.sim[name]
-        r1 = f"{h / s:.3f}" if s and math.isfinite(s) and math.isfinite(h) else "-"
-        r2 = f"{o / s:.3f}" if s and math.isfinite(s) and math.isfinite(o) else "-"
         verdict = "agrees" if lab.agrees[name] else "OFF"
-        lines.append(f"{name:<8} {unit:<6} {fmt(h, unit):>11} {fmt(o, unit):>11} {fmt(s, unit):>11} {r1:>9} {r2:>11}"
-                     f"  {verdict}")
+        lines.append(f"{name:<8} {unit:<6} {_cell(h, unit):>17} {_cell(o, unit):>17} "
+                     f"{_cell(s, unit, name in SIM_MAGNITUDES):>17} {_ratio(name, h, s):>9} "
+                     f"{_ratio(name, o, s):>11}  {verdict}")
+    lines.append("a1, a2 signed as eq. 6 and eq. 13 give them (each stage inverts), |A| in dB beside each gain;\n"
+                 "sim |..|: the bench measures a magnitude, and the ratios and the verdict compare magnitudes there")
     return "\n".join(lines)
 
 
 def rz_criteria(lab: Lab1) -> str:
-    return (f"Rz = {fmt(lab.design.rz, 'ohm')} (the lone rppd simulates {fmt(lab.realized['rz_ohm'], 'ohm')}); "
+    rz = (f"Rz = {fmt(lab.design.rz, 'ohm')} (the lone rppd simulates {fmt(lab.realized['rz_ohm'], 'ohm')})"
+          if lab.design.rz else "Rz = 0: no resistor, Cc straight from x to out")
+    return (f"{rz}; "
             f"Cc = {fmt(lab.design.cc, 'F')} (the lone cap_cmim {fmt(lab.realized['cc_f'], 'F')})\n"
             f"  zero in the left half plane:  Rz > 1/gm9 = {fmt(lab.hand['rz_lhp'], 'ohm')} (hand), "
             f"{fmt(lab.hand_op['rz_lhp'], 'ohm')} (hand_op)\n"
@@ -144,6 +163,9 @@ def _num(value: float) -> float | None:
 
 
 def as_json(lab: Lab1) -> dict:
+    # hand and hand_op carry the derivation's signs (a1, a2 negative: eq. 6 and 13, each stage
+    # inverts; a0, cmrr1 positive; wz as in 1 - s/wz, negative in the left half plane); sim holds
+    # what the bench measures, the magnitude of each quantity in sim_magnitudes
     quantities = {n: {"hand": _num(lab.hand[n]), "hand_op": _num(lab.hand_op[n]), "sim": _num(lab.sim[n]),
                       "unit": u} for n, u in QUANTITIES.items()}
     return {
@@ -151,7 +173,24 @@ def as_json(lab: Lab1) -> dict:
         "rz_criterion": {"lhp_ohm": lab.hand["rz_lhp"], "below_wp2_ohm": lab.hand["rz_below_wp2"]},
         "rz_criterion_hand_op": {"lhp_ohm": lab.hand_op["rz_lhp"], "below_wp2_ohm": lab.hand_op["rz_below_wp2"]},
         "quantities": quantities,
+        "signs": "hand, hand_op: as derived (a1, a2 < 0: eq. 6, 13; a0, cmrr1 > 0; wz as in 1 - s/wz, < 0 in "
+                 "the left half plane); sim: as measured, a magnitude for each of sim_magnitudes",
+        "sim_magnitudes": list(SIM_MAGNITUDES),
+        "agrees": {n: bool(ok) for n, ok in lab.agrees.items()},
         "realized": lab.realized,
         "gm_over_id_sim": lab.gm_over_id_sim,
         "warnings": lab.warnings,
     }
+
+
+def verdict(lab: Lab1, plot: Path) -> str:
+    """The command's last line: the design and its point, what hand_op was held to, the warnings."""
+    d = lab.design
+    off = [n for n, ok in lab.agrees.items() if not ok]
+    held = (f"hand_op agrees with sim within the spec's hand_op_tolerance on all {len(lab.agrees)} quantities"
+            if not off else f"hand_op is OFF sim past the spec's hand_op_tolerance on {', '.join(off)} "
+            f"({len(off)} of {len(lab.agrees)} quantities)")
+    n = len(lab.warnings)
+    warned = f"{n} warning{'s' if n > 1 else ''} (above)" if n else "no warning"
+    return (f"hand: lab1 {d.name or d.source} analysed at Ibias {fmt(d.ibias, 'A')}, L {designmod.um_text(d.l)} um "
+            f"({CORNER}, {TEMP:g} C): {held}; {warned}; Bode plot {plot}")

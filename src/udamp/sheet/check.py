@@ -79,10 +79,11 @@ def _read(cell: str, unit: str) -> tuple[float, float] | None:
     """A printed figure as (its number as printed, the scale of its prefix); None for "not measured"."""
     if cell == md.NOT_MEASURED:
         return None
-    m = re.fullmatch(rf"([-+]?\d+\.?\d*(?:e[-+]?\d+)?) ?([GMkmunpf]?){re.escape(unit)}", cell.strip())
-    if m is None or (unit in report.PLAIN_UNITS and m.group(2)):
-        raise SheetError(f"cannot read {cell!r} as a figure in {unit}")
-    return float(m.group(1)), PREFIX[m.group(2)]
+    shown, scale = report.SHOWN_AS.get(unit, (unit, None))
+    m = re.fullmatch(rf"([-+]?\d+\.?\d*(?:e[-+]?\d+)?) ?([GMkmunpf]?){re.escape(shown)}", cell.strip())
+    if m is None or ((unit in report.PLAIN_UNITS or scale) and m.group(2)):
+        raise SheetError(f"cannot read {cell!r} as a figure in {shown}")
+    return float(m.group(1)), 1 / scale if scale else PREFIX[m.group(2)]
 
 
 def value(cell: str, unit: str) -> float | None:

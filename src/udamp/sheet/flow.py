@@ -26,7 +26,7 @@ CI_MC_SAMPLES, CI_MC_SEED = 30, 11
 VIEW_LINES = (("Schematic against the cell", "views_schematic.txt", r"^== compare: ", r"^netgen: "),
               ("Symbol", "views_schematic.txt", r"^== symbol ", r"^\d+ pins in the spec's order"),
               ("LEF against the GDS", "views_lef.txt", r"^== make lef-check", r"^lef: "),
-              ("Behavioural model against the cell", "views_model.txt", r"^== udamp model", r"^verdict: "))
+              ("Behavioural model against the cell", "views_model.txt", r"^== udamp model", r"^model: "))
 
 
 def suite_args(spec: Spec) -> tuple[str, ...]:

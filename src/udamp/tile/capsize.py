@@ -19,6 +19,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .. import kit
+from ..typed import shown
 from .place import TileError
 
 GRID_UM = 0.005
@@ -131,20 +132,23 @@ def figures(section: str = SIZING_SECTION) -> MimFigures:
 
 
 def side_for(unit_f: float) -> float:
-    """Side (um, on the 0.005 um grid) of the square cap_cmim closest to unit_f at cap_typ."""
-    if not unit_f > 0:
-        raise TileError(f"--unit {unit_f:g}: a unit capacitance is a positive number of farads")
+    """Side (um, on the 0.005 um grid) of the square cap_cmim closest to unit_f at cap_typ.
+    TileError quotes --unit as typed and gives the units the kit's DRC accepts."""
     f = figures()
     ca, cp = f.ca_f_per_um2, f.cp_f_per_um
+    typed_as = shown(unit_f, 1e-15, "f")
+    accepted = (f"a unit is from {f.farad(f.min_side_um) * 1e15:.3f} fF ({f.min_side_um:g} um square) to "
+                f"{f.farad(f.max_side_um) * 1e12:.3f} pF ({f.max_side_um:g} um square)")
+    if not (unit_f > 0 and math.isfinite(unit_f)):
+        raise TileError(f"--unit {typed_as}: a unit capacitance is a positive, finite number of farads; {accepted}")
     exact = (-4 * cp + math.sqrt(16 * cp**2 + 4 * ca * unit_f)) / (2 * ca)
     below = math.floor(round(exact / GRID_UM, 6)) * GRID_UM
     side = round(min((below, below + GRID_UM), key=lambda s: abs(f.farad(s) - unit_f)), 3)
     if side < f.min_side_um:
-        raise TileError(f"--unit {unit_f * 1e15:g}f needs a {side:g} um cap_cmim, below the smallest the "
-                        f"kit's DRC accepts ({f.min_side_um:g} um square, {f.farad(f.min_side_um) * 1e15:.3f} fF: "
-                        "below it the kit's cmim draws its TopMetal1 plate under TM1.a)")
+        raise TileError(f"--unit {typed_as} needs a {side:g} um cap_cmim, below the smallest the kit's DRC accepts "
+                        f"({f.min_side_um:g} um square: below it the kit's cmim draws its TopMetal1 plate under "
+                        f"TM1.a); {accepted}")
     if side > f.max_side_um:
-        raise TileError(f"--unit {unit_f * 1e15:g}f needs a {side:g} um cap_cmim, above the largest the "
-                        f"kit's DRC accepts ({f.max_side_um:g} um square, {f.farad(f.max_side_um) * 1e12:.3f} pF: "
-                        "MIM.g area); use several units")
+        raise TileError(f"--unit {typed_as} needs a {side:g} um cap_cmim, above the largest the kit's DRC accepts "
+                        f"({f.max_side_um:g} um square: MIM.g area); use several units; {accepted}")
     return side

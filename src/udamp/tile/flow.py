@@ -41,6 +41,18 @@ class Built:
         size = f"{self.size_um[0]:.2f} x {self.size_um[1]:.2f} um" if self.size_um else "no GDS"
         return f"{self.tile.name}: {size}, {netlist.device_count(self.tile)} devices"
 
+    def verdict(self, gates: tuple[str, ...]) -> str:
+        """The run in one line: every gate passed, or the ones that failed and those that never ran."""
+        ran = {s.name: s.passed for s in self.steps}
+        failed = [name for name, passed in ran.items() if not passed]
+        not_run = [g for g in gates if g not in ran]
+        if not failed and not not_run:
+            return f"tile: {self.tile.name} passed {', '.join(ran)}"
+        passed = [name for name, ok in ran.items() if ok]
+        return (f"tile: {self.tile.name} FAILED" + (f" {', '.join(failed)}" if failed else "")
+                + (f"; not run: {', '.join(not_run)}" if not_run else "")
+                + (f"; passed {', '.join(passed)}" if passed else ""))
+
 
 def describe(tile: PairTile | CapTile, folder: Path) -> Built:
     """The description and the SPICE, written before anything is drawn."""

@@ -13,6 +13,8 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from ..typed import shown
+
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 # The ring that ties each device's body: an NMOS sits in the p substrate (ptap: p+ Activ in pSD),
 # a PMOS in its NWell (ntap: n+ Activ in the well). The other pairing leaves the body untied.
@@ -22,13 +24,18 @@ PATTERNS = ("ABBA", "ABAB")
 PAIR_PORTS = ("da", "db", "ga", "gb", "s", "b")
 CAP_PORTS = ("ta", "ba", "tb", "bb")
 DUMMY_PORT = "dmy"
-NAME = re.compile(r"^[a-z][a-z0-9_]{0,63}$")
-# Geometry bounds of the generators (um). Three Metal2 tracks (drain A, source, drain B) cross
-# every finger, so a finger narrower than MIN_W_UM has no room for them.
+NAME = re.compile(r"[a-z][a-z0-9_]{0,63}")
+NAME_RULE = ("a cell name is a lower-case letter, then lower-case letters, digits or _, at most 64 in all; "
+             "no path separators (it names the tile's folder OUT/NAME and the GDS's top cell)")
+GRID_UM = 0.005
+# Geometry bounds of the generators (um); the shortest gate is the kit's own (kit_minimum_um).
+# Three Metal2 tracks (drain A, source, drain B) cross every finger, so a finger narrower than
+# MIN_W_UM has no room for them.
 MIN_W_UM, MAX_W_UM = 1.5, 20.0
-MIN_L_UM, MAX_L_UM = 0.13, 10.0
+MAX_L_UM = 10.0
 MAX_FINGERS = 64
 MAX_UNITS = 256
+RATIO_RULE = "a ratio is two whole numbers of units, group A : group B, e.g. 1:1 or 1:7"
 
 
 class TileError(ValueError):
@@ -94,68 +101,134 @@ def pair_row(pattern: str, fingers: int) -> str:
     """The gates of A and B, left to right. The pattern fills the left half, repeated; the right
     half is its mirror, so A and B share a centroid: ABBA with 4 fingers gives ABBAABBA, ABAB
     (interdigitated) gives ABABBABA, where a plain repeat would put B one gate pitch right of A."""
+    if pattern.upper() not in PATTERNS:
+        raise TileError(f"--pattern {pattern!r}: known patterns are {', '.join(PATTERNS)} (any letter case)")
+    accepted = f"give an even count from 2 to {MAX_FINGERS}"
+    typed_as = shown(fingers)
+    if fingers < 2:
+        raise TileError(f"--fingers {typed_as}: each device needs gates of its own, at least 2; {accepted}")
+    if fingers > MAX_FINGERS:
+        raise TileError(f"--fingers {typed_as}: more gates than the generator draws on one row; {accepted}")
+    if fingers % 2:
+        raise TileError(f"--fingers {typed_as} is odd: A and B share a centroid on one row only when each has "
+                        f"an even number of gates; {accepted}")
     pattern = pattern.upper()
-    if pattern not in PATTERNS:
-        raise TileError(f"--pattern {pattern}: known patterns are {', '.join(PATTERNS)}")
-    if not 2 <= fingers <= MAX_FINGERS or fingers % 2:
-        raise TileError(f"--fingers {fingers}: an even count from 2 to {MAX_FINGERS} (A and B share a "
-                        "centroid on one row only when each has an even number of gates)")
     half = (pattern * fingers)[:fingers]
     row = half + half[::-1]
     assert row.count("A") == row.count("B") == fingers
     return row
 
 
-def _um(value: float, what: str, lo: float, hi: float) -> float:
-    um = round(value * 1e6 / 0.005) * 0.005
-    if not lo <= um <= hi or not math.isclose(um, value * 1e6, rel_tol=1e-9, abs_tol=1e-9):
-        raise TileError(f"{what} {value * 1e6:g}u: from {lo:g}u to {hi:g}u on the 0.005 um grid")
-    return round(um, 3)
+def kit_minimum_um(device: str) -> tuple[float, float, str]:
+    """(width of one finger, length, the file they come from): the kit's minimum MOS size, from its
+    PCell tech file (udamp.design reads it)."""
+    from .. import design   # the kit's figures load only when a pair is asked for
+    kf = design.kit_figures()
+    kind = device.rsplit("_", 1)[1]
+    source = Path(kf.sources[f"{kind}_minL"].rsplit(":", 1)[0]).name
+    return round(kf.min_w[device] * 1e6, 3), round(kf.min_l[device] * 1e6, 3), source
+
+
+def size_um(value: float, option: str, what: str, lo: float, hi: float, why: str) -> float:
+    """A length of the request in um on the layout grid. Refused, quoted as typed, when it is not a
+    finite number from lo to hi (why: what sets lo) or sits off the grid."""
+    accepted = f"{what} is from {lo:g}u ({why}) to {hi:g}u, on the {GRID_UM:g} um grid"
+    typed_as = shown(value, 1e-6, "u")
+    if not math.isfinite(value):
+        raise TileError(f"{option} {typed_as}: {accepted}")
+    um = round(round(value * 1e6 / GRID_UM) * GRID_UM, 3)
+    if not lo <= um <= hi:
+        raise TileError(f"{option} {typed_as}: {accepted}")
+    if not math.isclose(um, value * 1e6, rel_tol=1e-9, abs_tol=1e-9):
+        raise TileError(f"{option} {typed_as} is off the grid: {accepted}")
+    return um
+
+
+def pair_size_um(device: str, w: float, l: float) -> tuple[float, float]:
+    """(w, l) of one gate in um, within the kit's minimum size and the generator's bounds."""
+    min_w, min_l, source = kit_minimum_um(device)
+    w_um = size_um(w, "--w", f"the width of one finger of {device}", max(MIN_W_UM, min_w), MAX_W_UM,
+                   f"three Metal2 tracks cross every finger; the kit's own minimum width is {min_w:g}u")
+    l_um = size_um(l, "--l", f"the channel length of {device}", min_l, MAX_L_UM,
+                   f"the kit's minimum length, {source}")
+    return w_um, l_um
 
 
 def pair(pattern: str = "ABBA", fingers: int = 4, dummies: bool = False, guard: str | None = None,
          device: str | None = None, w: float = 2e-6, l: float = 1e-6, name: str | None = None,
          dummy_tie: str = "s") -> PairTile:
+    if name is not None:
+        check_name(name)
     device, guard = pair_device_and_guard(device, guard)
     row = pair_row(pattern, fingers)
-    w_um, l_um = _um(w, "--w", MIN_W_UM, MAX_W_UM), _um(l, "--l", MIN_L_UM, MAX_L_UM)
+    w_um, l_um = pair_size_um(device, w, l)
     if dummies:
         row = "D" + row + "D"
     kind = device.rsplit("_", 1)[1]
-    name = name or f"pair_{kind}_{pattern.lower()}{fingers}_w{w_um:g}_l{l_um:g}{'_dum' if dummies else ''}"
+    made = f"pair_{kind}_{pattern.lower()}{fingers}_w{w_um:g}_l{l_um:g}{'_dum' if dummies else ''}"
     if dummy_tie not in ("s", "b"):
         raise TileError(f"dummy_tie {dummy_tie!r}: a dummy's strips tie to the source s or the body b")
-    return PairTile(check_name(name.replace(".", "p")), device, w_um, l_um, pattern.upper(), fingers,
+    return PairTile(name or made.replace(".", "p"), device, w_um, l_um, pattern.upper(), int(fingers),
                     dummies, guard, row, dummy_tie=dummy_tie)
 
 
 def check_name(name: str) -> str:
-    if not NAME.match(name):
-        raise TileError(f"--name {name!r}: a cell name is a lower-case letter, then letters, digits or _ "
-                        "(at most 64)")
-    return name
+    """A cell name as given: it names a folder and a top cell, so it is refused as typed, never mended."""
+    if NAME.fullmatch(name):
+        return name
+    raise TileError(f"--name {name!r}: {_name_fault(name)}; {NAME_RULE}")
+
+
+def _name_fault(name: str) -> str:
+    if not name:
+        return "it is empty"
+    if "/" in name or "\\" in name:
+        return "it holds a path separator"
+    bad = next((ch for ch in name if not re.fullmatch(r"[a-z0-9_]", ch)), None)
+    if bad is not None:
+        return f"it holds {bad!r}"
+    if not name[0].isalpha():
+        return f"it starts with {name[0]!r}"
+    return f"it is {len(name)} characters long"
 
 
 # ---------------------------------------------------------------- cap
 
 def parse_ratio(text: str) -> tuple[int, int]:
-    m = re.fullmatch(r"\s*(\d+)\s*:\s*(\d+)\s*", text)
-    if not m or int(m.group(1)) < 1 or int(m.group(2)) < 1:
-        raise TileError(f"--ratio {text!r}: two whole numbers, e.g. 1:1 or 1:7")
+    """'2:14' -> (1, 7); TileError quotes the text as typed and says what is wrong with it."""
+    m = re.fullmatch(r"\s*([-+]?\d+)\s*:\s*([-+]?\d+)\s*", text, re.ASCII)
+    if not m:
+        raise TileError(f"--ratio {text!r} is not two whole numbers A:B; {RATIO_RULE}")
     a, b = int(m.group(1)), int(m.group(2))
+    if a < 0 or b < 0:
+        raise TileError(f"--ratio {text!r}: a group cannot hold a negative number of units; each group "
+                        f"holds at least one; {RATIO_RULE}")
+    if a == 0 or b == 0:
+        raise TileError(f"--ratio {text!r}: a group of 0 units is no group; each group holds at least one "
+                        f"unit; {RATIO_RULE}")
     g = math.gcd(a, b)
     return a // g, b // g
 
 
-def group_counts(count: int, ratio: tuple[int, int]) -> tuple[int, int]:
+def group_counts(count: int, ratio: tuple[int, int], asked: str | None = None) -> tuple[int, int]:
+    """Units of A and of B in `count` at the reduced ratio; asked: the ratio as typed, for the refusal."""
     a, b = ratio
-    if not 2 <= count <= MAX_UNITS or count % (a + b):
-        raise TileError(f"--count {count} cannot hold {a}:{b}: the units of both groups must be a "
-                        f"multiple of {a + b}, from 2 to {MAX_UNITS}")
-    n_a, n_b = count // (a + b) * a, count // (a + b) * b
-    if n_a == n_b == 1:
-        raise TileError(f"--count {count}: one unit against one cannot share a centroid; use 4 or more")
-    return n_a, n_b
+    step = a + b
+    said = f"--ratio {asked!r}" if asked is not None else f"the ratio {a}:{b}"
+    least = 2 * step if step == 2 else step   # 1:1 needs two units a side: one against one has no centroid
+    if least > MAX_UNITS:
+        raise TileError(f"{said} needs at least {least} units, more than the {MAX_UNITS} a cap tile holds")
+    accepted = f"{said} takes a multiple of {step} from {least} to {MAX_UNITS // step * step}"
+    typed_as = shown(count)
+    if not 2 <= count <= MAX_UNITS:
+        raise TileError(f"--count {typed_as}: the units of both groups together are from 2 to {MAX_UNITS}; "
+                        f"{accepted}")
+    if count % step:
+        raise TileError(f"--count {typed_as} cannot hold {said}: its groups take {a} and {b} of every {step} "
+                        f"units; {accepted}")
+    if count < least:
+        raise TileError(f"--count {typed_as}: one unit against one cannot share a centroid; {accepted}")
+    return count // step * a, count // step * b
 
 
 # Offsets (column, row) from the grid centre of a zero-sum triple, and its point mirror: a group
@@ -256,14 +329,16 @@ def with_dummy_ring(grid: tuple[str, ...]) -> tuple[str, ...]:
 def cap(unit: float = 20e-15, count: int = 8, ratio: str = "1:1", dummies: bool = False,
         side_um: float | None = None, name: str | None = None) -> CapTile:
     """side_um: the unit's side (udamp.tile.capsize.side_for); the caller sizes it from the kit."""
+    if name is not None:
+        check_name(name)
     r = parse_ratio(ratio)
-    a, b = group_counts(count, r)
+    a, b = group_counts(count, r, ratio)
     grid = centroid_grid(a, b)
     if dummies:
         grid = with_dummy_ring(grid)
     fF = unit * 1e15
-    name = name or f"cap_{fF:g}f_{count}u_{r[0]}to{r[1]}{'_dum' if dummies else ''}"
-    return CapTile(check_name(name.replace(".", "p")), unit, side_um or 0.0, count, r, dummies, grid)
+    made = f"cap_{fF:g}f_{count}u_{r[0]}to{r[1]}{'_dum' if dummies else ''}"
+    return CapTile(name or made.replace(".", "p"), float(unit), side_um or 0.0, int(count), r, dummies, grid)
 
 
 # ---------------------------------------------------------------- files

@@ -358,9 +358,9 @@ def benchmark(o: Outcome) -> str:
 def text(o: Outcome) -> str:
     held = [c for c in o.comparisons if c.held]
     bad = [c for c in held if c.status != PASS]
-    verdict = (f"verdict: the model agrees with the cell: {len(held)} held figures within tolerance at "
+    verdict = (f"model: the model agrees with the cell: {len(held)} held figures within tolerance at "
                f"{len(o.extractions)} points" if not bad else
-               f"verdict: FAIL: {len(bad)} of {len(held)} held figures outside tolerance or unmeasured: "
+               f"model: FAIL: {len(bad)} of {len(held)} held figures outside tolerance or unmeasured: "
                + ", ".join(f"{c.figure} at {_where(c.corner, c.temp)} ({c.status})" for c in bad[:6]))
     return "\n\n".join([
         f"compiled: {o.osdi.name} by openvaf from {MODEL_VA.relative_to(REPO)}",

@@ -26,13 +26,13 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 |---|---|
 | `udamp sim lab3 [--corners typ,slow,fast] [--temp -40,27,125] [--vdd 1.08,1.2,1.32] [--mc N] [--seed S] [--json F] [--dut NETLIST [--extracted]]` | the lab 3 suite (below): every bench that holds a spec row, the loop-gain probe and the unity-gain step at every corner, temperature and supply asked for; the Monte Carlo benches (N samples, seed S; the spec's 30 and 7 by default) at typ and at the extremes (slow, fast) asked for; the Rz sweep; all in one pool of single-threaded ngspice runs with a progress bar (runs done, runs total, the benches running); then a table per bench, the worst case of each row and where, the Monte Carlo statistics with the Pelgrom cross-check, the Rz sweep, the runs' times, and the plots (PNG, in the invocation's run folder) |
 | `udamp sim BENCH [--corners ...] [--temp ...] [--vdd ...] [--mc N --seed S] [--json F] [--dut NETLIST [--extracted]]` | one bench (`benches/BENCH.cir`; `ol` is the open-loop one) at every corner, temperature and supply in parallel; prints figure, corner, temp, value, limit, pass or fail and the worst case of each row; `--mc`/`--seed` only for a Monte Carlo bench (offset_mc, ol_mc) |
-| both | each invocation runs in a folder of its own, `runs/<lab3 or BENCH>-<date>-<time>-<random>/` (printed first), one sub-folder per point, so two runs at once never meet; a `--dut` netlist is checked as a hand-in is (below; `--extracted` also allows an extraction's parasitic R and C) and the invocation's own normalised copy of it is simulated, never the file; `--vdd` other than the spec's 1.2 V is information (`typ@1.08V`: the specification's rows hold at 1.2 V); a supply outside 1.08-1.32 V (what the kit's lv devices take), a corner not in the spec, `--mc` below 2 or a negative `--seed` is refused (exit 2) before any folder is made; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach) or a run fails |
+| both | each invocation runs in a folder of its own, `runs/<lab3 or BENCH>-<date>-<time>-<random>/` (printed first), one sub-folder per point, so two runs at once never meet; a `--dut` netlist is checked as a hand-in is (below; `--extracted` also allows an extraction's parasitic R and C) and the invocation's own normalised copy of it is simulated, never the file; `--vdd` other than the spec's 1.2 V is information (`typ@1.08V`: the specification's rows hold at 1.2 V); a temperature outside -40 to 125 degC (the kit models' range), a supply outside 1.08-1.32 V (what the kit's lv devices take), a corner not in the spec, `--mc` below 2, a negative `--seed` or `--workers` below 1 is refused (exit 2, naming the option and the value as typed) before any folder is made; `--json` writes the records (marked post-layout with `--extracted`); exits 1 when a binding row fails (unless the spec declares it out of reach) or a run fails |
 | `udamp unmet [--run build/ci]` (`make unmet`) | the one list of figures missed and parts not built, computed from a run's figure records and pytest's junit XML (below); exits 1 when a binding row misses after the first release |
 | `make release VERSION=x` (`udamp release x`) | records the release in the spec's `release:` line; refused (exit 1, the list printed, nothing written) while the list of the last `make test` holds anything but rows declared out of reach |
 | `make signoff [POINTS=ci\|all]` (`udamp signoff [--points ci\|all] [--workers N]`) | GDS (read back by `signoff/gds_facts.py`: one top cell named as the cell, a boundary, every port's label on a pin shape of its metal; the size from the file), DRC (kit deck, density excluded), LVS (kit deck), the geometric check of the GDS (the input pair's ABBA order, its dummies, its own closed ptap ring, A's and B's centroids; the mirror's centroids), Magic R+C extraction (judged on the netlist: the cell's subckt and ports in order, as many devices per model as LVS extracted, counted per finger, some parasitic R, a total C per um2 of boundary within the spec's `layout` bounds), the drain C of M1 against M2 (the pair tile extracted alone, C only; the spec's tile imbalance limit), then the open-loop bench (ol) and the loop probe (tian) on the cell and on the extracted netlist at the points (ci: the spec's post-layout points, typ 27 C, slow 125 C, fast -40 C; all: 5 corners, 3 temperatures, 3 supplies), every post-layout row held by both methods; tables of steps, of the worst figures with their margins and the spec's aims, of every figure before and after extraction with its shift, and of the worst shift; the records in `build/signoff/figures.json` |
 | `udamp faults [--only a,b]` | plants each fault and runs every check that applies to it (a netlist fault: every binding row of `ol` at every corner, 27 C, beside the unfaulted cell; a layout fault: DRC, LVS and the op-amp's geometric check; a tile fault: DRC, LVS and the geometric check; a view fault, a patch under `tests/faults/` applied to a copy of the view's source: the schematic's netgen compare and its symbol's pins, the LEF check and the GDS read-back, or `udamp model`'s whole check); prints each fault, its own check (the spec's `faults.catch`), the verdict and that check's reason, and any other check that fired; exits 1 unless every fault is caught by its own check (one caught only by another is "caught by the wrong check") |
 | `udamp hand lab1 [--ibias 20u] [--L 0.5u] [--design FILE] [--cc C] [--rz R] [--json F] [--netlist F] [--plot F]` | lab 1: the manual's Part I derived in sympy, evaluated for a design (default `designs/lab1_start.yaml`; the options override it), printed beside the same expressions fed with the simulator's own small-signal values and beside the simulation; exits 2 on bad input (nothing written), 1 when the simulation fails |
-| `udamp grade lab2 [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N] -- FILE...` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, pass or fail, points, and why a row has no figure) and the total, then a class summary; `--json` one object per hand-in (its file's sha256; null for a file udamp does not read whole: over the size bound, a link, a FIFO), `--csv` a gradebook line each; an output path that is a hand-in, its `.yaml`, another output or a file udamp did not write is refused before anything runs; exits 0 when every file was graded or rejected with a reason, 1 when udamp itself failed on a hand-in (that one is marked `failed` with the reason, every other is graded), 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes). Put `--` before the files: a shell glob can hand over a file named like an option (`--csv=alice.spice`), which udamp refuses without it |
+| `udamp grade lab2 [--corners C] [--temp T] [--json F] [--csv F] [--plot F] [--workers N] -- FILE...` | lab 2: checks each hand-in (nothing runs before), simulates the graded ones in parallel, prints per hand-in a table (figure, kind, corner, temp, value, limit, the row's state: pass, FAIL, no figure or no claim, points, and why a row has no figure) and its points by part (binding rows, claims, their total, the bonus apart; a result read from an earlier run marked `cached`), then a class summary and a verdict line; a file given twice is graded once; `--json` one object per hand-in (its file's sha256; null for a file udamp does not read whole: over the size bound, a link, a FIFO), `--csv` a gradebook line each; an output path that is a hand-in, its `.yaml`, another output or a file udamp did not write is refused before anything runs; exits 0 when every file was graded or rejected with a reason, 1 when udamp itself failed on a hand-in (that one is marked `failed` with the reason, every other is graded), 2 on a usage error, 130 when stopped by Ctrl-C (what was graded is kept; the same command resumes). Put `--` before the files: a shell glob can hand over a file named like an option (`--csv=alice.spice`), which udamp refuses without it |
 | `udamp tile pair [--pattern ABBA\|ABAB] [--fingers 4] [--dummies] [--guard ptap\|ntap] [--device sg13_lv_nmos\|sg13_lv_pmos] [--w 2u] [--l 1u] [--name N] [--out build/tiles]` | a matched pair tile: one placement drives the GDS (`make tile-gds`, `layout/tile_pair.py`) and the SPICE (`udamp.tile.netlist`); then DRC, LVS, the geometric check of the GDS and Magic's C extraction (drain C of A against B), side by side; prints both paths, size and device count, and a table of steps; exits 1 when a gate fails, 2 on a request that cannot work (nothing written) |
 | `udamp tile cap [--unit 20f] [--count 8] [--centroid] [--ratio 1:1] [--dummies] [--name N] [--out build/tiles]` | a 2-D common-centroid array of unit cap_cmim in two groups: the unit sized from the kit's area and perimeter figures and simulated (two methods), then DRC, LVS and the geometric check |
 | `make char` | re-runs `benches/mos_char.cir` over the L grid and rewrites `char/sg13_lv_mos.csv`, the long-channel table `udamp hand` reads |
@@ -42,6 +42,41 @@ CI runs `bash .ci/run`, which is `make test`. `make release VERSION=x` cuts a re
 | `make lef` / `make lef-check` | `build/udamp_ota.lef` written from the GDS (`signoff/lef_write.py`), read back by KLayout (`signoff/lef_facts.py`) and held against the GDS (`udamp.views.lef`); `cells/udamp_ota.lef` is the committed copy |
 
 | `udamp sheet [--from RUN_FOLDER \| FILE...] [--out docs/datasheet] [--gds build/udamp_ota.gds] [--against DIR] [--runs runs] [--workers N]` (`make sheet`) | the op-amp's datasheet (below) from measured figures only: `--from` a run folder (`build/ci`: its figure records, the curves behind the plots, pytest's junit XML for the unmet list, the views' reports) or record and curves files; without `--from` it makes the runs itself: the lab 3 suite at CI's points into `runs/sheet-<date>-<time>-<random>/` (`--runs`), then `make signoff` and `make lef-check` in the repository's `build/` (as they always run) and `udamp model`, their reports in the same run folder; the layout picture and size come from `--gds` (the repository's `build/udamp_ota.gds` by default; the page names it); a line per step on stderr (and the suite's bar); makes the page, the PNGs and the CACE export in a scratch folder beside `--out`, holds every table of the page against the run's records there, and moves them in only when it holds (else nothing is written and the old sheet stays); with `--against`, every number of the page and the export held equal to a committed sheet; a verdict line; exits 1 on a problem or when a binding row is not `pass` (the sheet is written), 2 on bad input (a source that is not there, not records, or without any record; an `--out` that is a file; nothing written) |
+
+### Input, refusals and the last line
+
+- **Numbers** are read as values wherever an option takes one, negative ones and SPICE suffixes
+  included (`--ibias -5u`, `--temp -40,27`, `--l 0.5u`, `--unit 20fF`, `--vdd 1200m`); each command
+  then checks the value's range and quotes it as typed.
+- **Ranges from the spec, checked before anything runs:** temperatures within the kit models' range,
+  -40 to 125 degC (`model_temps`; SG13G2 Process Specification Rev. 1.2, 1.2 Process Control: the
+  temperature coefficients are extracted for -40 C < T < 125 C); supplies within what the lv devices
+  take, 1.08 to 1.32 V (`supplies`); `--workers` 1 or more, `--mc` 2 or more, `--seed` 0 or more; the
+  tile's W, L, fingers, unit capacitance, count and ratio against the kit's own minimum sizes and
+  the tile's range; lab 1's Ibias, L, Cc and Rz against what the design and the long-channel table
+  take.
+- **A refusal exits 2 and writes nothing.** It names the option and the value as typed
+  (`--temp 1000: 1000 degC is outside the kit models' temperature range; give -40 to 125 degC`), or
+  the file and line it came from (`h.yaml: line 1: Ibias: ...`), gives the real cause and says what
+  is accepted. A line of a hand-in that is not a SPICE statement is quoted only as a short, escaped
+  excerpt (`--dut /etc/passwd line 1: 'root:x:0:0:root:/...' is not a statement a hand-in may
+  start with`); a file that is not there, a folder, a FIFO, a link or a file over the size bound is
+  named with its path and its cause. A `--run` folder that is not there is refused, not read as an
+  empty run.
+- **Nothing is written into HOME.** matplotlib's configuration goes into the run folder; every
+  KLayout, Magic and netgen run of a tile, the sign-off and the faults gets a HOME (and
+  `KLAYOUT_HOME`) inside its own build folder. The tests run with a HOME no one can write into (mode
+  555 and, as root, chattr's immutable flag): each command the tests run ran with it, and the session fails
+  if anything appears there (`tests/conftest.py`, `tests/test_zz_home.py`).
+- **Units as the field writes them:** a slew rate in V/us (`>= 5 V/us`); lab 1's A1 and A2 with
+  the sign the equations give (both stages invert), |A| in dB beside them.
+- **The last line of every command is its verdict:** `sim: lab3, 49 ngspice runs: every binding row
+  passes`, `hand: lab1 lab1_start analysed at Ibias 20 uA, L 0.5 um (typ, 27 C): hand_op agrees with sim
+  ...`, `grade: 19 hand-ins, 19 graded (0 cached), 0 rejected, 0 failed`, `tile:
+  pair_nmos_abba4_w2_l1 passed gds, drc, lvs, check, pex`, `faults: 18 of 18 caught`, `signoff: 7 of 7
+  steps pass`, `model: the model agrees with the cell: ...`, `sheet: ...`, `unmet: 3 rows`,
+  `release: 0.1 refused: ...`; `make main` ends with `main: every step passed (...)` or `main: FAIL:`
+  and the steps that failed (every step runs).
 
 ## Layout of the repository
 
@@ -252,24 +287,26 @@ command's own Ibias 20 uA and L 0.5 um, gives this table (an excerpt of CI's
 
 <!-- figures: lab1-table -->
 ```
-quantity unit          hand     hand_op         sim  hand/sim hand_op/sim  hand_op
-----------------------------------------------------------------------------------
-gm_m1    S         279.2 uS    347.1 uS    347.1 uS     0.804       1.000  agrees
-gds_m1   S         22.04 uS    17.05 uS    17.05 uS     1.293       1.000  agrees
-gm_m3    S         196.8 uS    203.3 uS    203.3 uS     0.968       1.000  agrees
-gds_m3   S         2.849 uS    2.747 uS    2.747 uS     1.037       1.000  agrees
-gm_m7    S         526.6 uS    636.7 uS    636.7 uS     0.827       1.000  agrees
-gds_m7   S         31.75 uS    24.42 uS    24.42 uS     1.300       1.000  agrees
-gm_m9    S         590.4 uS    652.7 uS    652.7 uS     0.905       1.000  agrees
-gds_m9   S         8.546 uS    7.911 uS    7.911 uS     1.080       1.000  agrees
-a1       V/V          11.22       17.53       17.31     0.648       1.013  agrees
-a2       V/V          14.65       20.19       20.78     0.705       0.971  agrees
-a0       V/V          164.4       353.9       359.7     0.457       0.984  agrees
-cmrr1    V/V          208.6       394.4         412     0.506       0.957  agrees
-wp1      rad/s  487.8 krad/s  293 krad/s 276.1 krad/s     1.767       1.061  agrees
-wp2      rad/s  198.6 Mrad/s 210.8 Mrad/s 228.8 Mrad/s     0.868       0.921  agrees
-wz       rad/s  -174.9 Mrad/s -161.1 Mrad/s -159.5 Mrad/s     1.096       1.010  agrees
-wu       rad/s  93.06 Mrad/s 115.7 Mrad/s 108.4 Mrad/s     0.858       1.067  agrees
+quantity unit                hand           hand_op               sim  hand/sim hand_op/sim  hand_op
+----------------------------------------------------------------------------------------------------
+gm_m1    S               279.2 uS          347.1 uS          347.1 uS     0.804       1.000  agrees
+gds_m1   S               22.04 uS          17.05 uS          17.05 uS     1.293       1.000  agrees
+gm_m3    S               196.8 uS          203.3 uS          203.3 uS     0.968       1.000  agrees
+gds_m3   S               2.849 uS          2.747 uS          2.747 uS     1.037       1.000  agrees
+gm_m7    S               526.6 uS          636.7 uS          636.7 uS     0.827       1.000  agrees
+gds_m7   S               31.75 uS          24.42 uS          24.42 uS     1.300       1.000  agrees
+gm_m9    S               590.4 uS          652.7 uS          652.7 uS     0.905       1.000  agrees
+gds_m9   S               8.546 uS          7.911 uS          7.911 uS     1.080       1.000  agrees
+a1       V/V     -11.22 (21.0 dB)  -17.53 (24.9 dB) |17.31| (24.8 dB)     0.648       1.013  agrees
+a2       V/V     -14.65 (23.3 dB)  -20.19 (26.1 dB) |20.78| (26.4 dB)     0.705       0.971  agrees
+a0       V/V      164.4 (44.3 dB)   353.9 (51.0 dB) |359.7| (51.1 dB)     0.457       0.984  agrees
+cmrr1    V/V      208.6 (46.4 dB)   394.4 (51.9 dB)   |412| (52.3 dB)     0.506       0.957  agrees
+wp1      rad/s       487.8 krad/s        293 krad/s      276.1 krad/s     1.767       1.061  agrees
+wp2      rad/s       198.6 Mrad/s      210.8 Mrad/s      228.8 Mrad/s     0.868       0.921  agrees
+wz       rad/s      -174.9 Mrad/s     -161.1 Mrad/s     -159.5 Mrad/s     1.096       1.010  agrees
+wu       rad/s       93.06 Mrad/s      115.7 Mrad/s      108.4 Mrad/s     0.858       1.067  agrees
+a1, a2 signed as eq. 6 and eq. 13 give them (each stage inverts), |A| in dB beside each gain;
+sim |..|: the bench measures a magnitude, and the ratios and the verdict compare magnitudes there
 ```
 <!-- /figures -->
 
@@ -381,10 +418,16 @@ compares the repository and HOME before and after.
 
 **Points.** The rubric lives in the spec (`grading.labs.lab2`): the binding rows at the lab's point
 (typ, 27 C; `--corners`/`--temp` grade elsewhere, Monte Carlo offset at typ with the spec's seed),
-the stretch rows as bonus on top of the maximum, and each Table 5 claim within
+the stretch rows as bonus (a column of its own, never added to the total), and each Table 5 claim within
 `grading.claim_tolerance` of what udamp measures (p2 and zero from a rational fit of ol's
 open-loop sweep; a test holds them against the exact roots of lab 1's transfer function fed with the
 simulator's own small-signal values).
+The gradebook (`--csv`, `--json`) keeps `binding_points` of `binding_max`, `claim_points` of
+`claim_max`, their `total_points` of `total_max`, and `bonus_points` of `bonus_max` in columns of
+their own, each maximum from the rubric's rows at the points graded; a record whose points fall
+outside their maximum is refused before anything is written. Each row of a hand-in is one of four
+states, the same word in the table and the same colour in the chart: `pass` (earns its points),
+`FAIL`, `no figure` (udamp measured nothing; the note says why) and `no claim`.
 
 **A class at once.** All files go in one call (`udamp grade lab2 --json class.json --csv class.csv --
 hand-ins/*.spice`); one single-threaded ngspice per worker, a progress bar on a terminal (a line per
@@ -393,9 +436,12 @@ hand-in's path (its check, its runs, its grade) is recorded as that hand-in's `f
 the reason, and the batch goes on. Each graded result is written atomically into the hand-in's
 folder under a key of everything that decides it (the netlist's bytes, the `.yaml`'s bytes or its
 absence, spec, benches, points, udamp's source), so a killed batch resumes without simulating again
-what was done, and a re-grade gives byte-identical JSON (both tested; the same file given twice runs
-once). Rejections and failures are never stored: two students who share a netlist never share a
-verdict.
+what was done, and a re-grade gives a byte-identical CSV (both tested). A result found in a run
+folder is marked `cached` with that folder and when it was written (in the table, the class summary
+and the JSON). The same file given twice (`a.spice ./a.spice`) is graded and listed once, with a
+note; two files with the same bytes are two hand-ins. The last line sums it up: `grade: 4 hand-ins,
+1 graded (0 cached), 2 rejected, 1 failed`. Rejections and failures are never stored: two students
+who share a netlist never share a verdict.
 
 **Generated cases.** `scripts/make_cases.py` writes `tests/cases/sNN.spice` (and `.yaml`) from the
 reference cell with each case's expected verdict per row and its reason (`sNN.expect.yaml`);
@@ -411,8 +457,8 @@ power-down and the near misses of `tests/cases/near/` that hold the reference ci
 style are written from the cell too, so after a resize the script rewrites them all and `--check`
 says which verdict moved. CI grades them all and prints the class table (`build/ci/grade_lab2.txt`).
 
-`--plot F` draws the class: a row per graded hand-in, a column per graded row, pass or fail
-(the generated cases, `udamp grade lab2 --plot docs/lab2_class.png -- tests/cases/s*.spice`):
+`--plot F` draws the class: a row per graded hand-in, a column per graded row, in the table's four
+states (the generated cases, `udamp grade lab2 --plot docs/lab2_class.png -- tests/cases/s*.spice`):
 
 ![lab 2 class](docs/lab2_class.png)
 
@@ -470,7 +516,7 @@ suite at every corner and temperature of the spec (`udamp sim lab3 --corners typ
 over 15 points at the spec's supply (1.2 V):
 offset_sigma_v     worst       921 uV at slow 125 C  limit <= 2 mV        pass (binding)  over 9 points
 enable_time_s      worst     132.7 ns at slow 125 C  limit <= 1 us        pass (binding)  over 15 points
-slew_v_per_s       worst   9.226 MV/s at slow 125 C  limit >= 5 MV/s      pass (stretch)  over 15 points
+slew_v_per_s       worst   9.226 V/us at slow 125 C  limit >= 5 V/us      pass (stretch)  over 15 points
 thd_pct            worst     0.1654 % at slow 125 C  limit < 1 %          pass (stretch)  over 15 points
 gain_db            worst     69.58 dB at fast 125 C  limit >= 60 dB       pass (binding)  over 15 points
 ugb_hz             worst     12.2 MHz at slow 125 C  limit >= 10 MHz      pass (binding)  over 15 points
@@ -973,8 +1019,8 @@ figure             point                cell        model  difference tolerance 
 gain_db            typ 27 C         71.78 dB     71.78 dB    -0.00 dB      1 dB  pass
 ugb_hz             typ 27 C        19.31 MHz    18.96 MHz      -1.8 %      10 %  pass
 pm_deg             typ 27 C        84.22 deg    84.86 deg   +0.64 deg     5 deg  pass
-slew_rise_v_per_s  typ 27 C       12.91 MV/s   12.91 MV/s      +0.0 %      15 %  pass
-slew_fall_v_per_s  typ 27 C       10.45 MV/s   10.45 MV/s      -0.0 %      15 %  pass
+slew_rise_v_per_s  typ 27 C       12.91 V/us   12.91 V/us      +0.0 %      15 %  pass
+slew_fall_v_per_s  typ 27 C       10.45 V/us   10.45 V/us      -0.0 %      15 %  pass
 supply_current_a   typ 27 C         97.49 uA     97.49 uA      +0.0 %       5 %  pass
 enable_time_s      typ 27 C         109.7 ns     102.5 ns      -6.6 %      30 %  pass
 pd_current_a       typ 27 C         494.8 pA     498.5 pA      +0.8 %         -  information
@@ -982,8 +1028,8 @@ thd_pct            typ 27 C        0.08323 %   0.006369 %     -92.3 %         - 
 gain_db            slow 125 C       69.85 dB     69.82 dB    -0.04 dB      1 dB  pass
 ugb_hz             slow 125 C       12.2 MHz    12.12 MHz      -0.6 %      10 %  pass
 pm_deg             slow 125 C      88.57 deg    88.46 deg   -0.11 deg     5 deg  pass
-slew_rise_v_per_s  slow 125 C     10.82 MV/s   10.82 MV/s      -0.0 %      15 %  pass
-slew_fall_v_per_s  slow 125 C     9.226 MV/s   9.226 MV/s      -0.0 %      15 %  pass
+slew_rise_v_per_s  slow 125 C     10.82 V/us   10.82 V/us      -0.0 %      15 %  pass
+slew_fall_v_per_s  slow 125 C     9.226 V/us   9.226 V/us      -0.0 %      15 %  pass
 supply_current_a   slow 125 C         100 uA       100 uA      +0.0 %       5 %  pass
 enable_time_s      slow 125 C       132.7 ns     134.4 ns      +1.3 %      30 %  pass
 pd_current_a       slow 125 C       2.863 nA     2.867 nA      +0.1 %         -  information
@@ -991,8 +1037,8 @@ thd_pct            slow 125 C       0.1654 %   0.008137 %     -95.1 %         - 
 gain_db            fast -40 C       72.84 dB     72.84 dB    -0.00 dB      1 dB  pass
 ugb_hz             fast -40 C      28.45 MHz     27.5 MHz      -3.3 %      10 %  pass
 pm_deg             fast -40 C      75.09 deg    77.47 deg   +2.38 deg     5 deg  pass
-slew_rise_v_per_s  fast -40 C     14.38 MV/s   14.37 MV/s      -0.1 %      15 %  pass
-slew_fall_v_per_s  fast -40 C      11.3 MV/s    11.3 MV/s      +0.0 %      15 %  pass
+slew_rise_v_per_s  fast -40 C     14.38 V/us   14.37 V/us      -0.1 %      15 %  pass
+slew_fall_v_per_s  fast -40 C      11.3 V/us    11.3 V/us      +0.0 %      15 %  pass
 supply_current_a   fast -40 C       95.99 uA     95.99 uA      +0.0 %       5 %  pass
 enable_time_s      fast -40 C       66.06 ns     64.44 ns      -2.5 %      30 %  pass
 pd_current_a       fast -40 C       343.1 pA     346.6 pA      +1.0 %         -  information
@@ -1061,7 +1107,7 @@ Each row at every point the run measured it: every corner and temperature before
 | `supply_current_a` | <= 150 uA | binding | - | 97.49 uA | 103 uA | fast 125 C (ol) | 36 | +31.33 % of the limit | pass |
 | `offset_sigma_v` | <= 2 mV | binding | - | 871.3 uV | 921 uV | slow 125 C (offset_mc) | 9 | +53.95 % of the limit | pass |
 | `enable_time_s` | <= 1 us | binding | enable_band_pct = 0.1 | 109.7 ns | 132.7 ns | slow 125 C (enable) | 15 | +86.73 % of the limit | pass |
-| `slew_v_per_s` | >= 5 MV/s | stretch | - | 10.45 MV/s | 9.226 MV/s | slow 125 C (slew) | 15 | +84.52 % of the limit | pass |
+| `slew_v_per_s` | >= 5 V/us | stretch | - | 10.45 V/us | 9.226 V/us | slow 125 C (slew) | 15 | +84.52 % of the limit | pass |
 | `thd_pct` | < 1 % | stretch | thd_vpp = 0.4, thd_freq_hz = 1e+06 | 0.08323 % | 0.1654 % | slow 125 C (thd) | 15 | +0.8346 percentage points | pass |
 | `cmrr_db` | >= 70 dB | stretch | cmrr_freq_hz = 100 | 83.79 dB | 77.97 dB | fs -40 C (cmrr) | 15 | +7.975 dB | pass |
 | `pd_current_a` | <= 100 nA | stretch | - | 494.8 pA | 66.98 nA | fast 125 C (pd) | 15 | +33.02 % of the limit | pass |
@@ -1230,6 +1276,7 @@ pm_deg             ol       -4.95 deg  fast -40 C
 pm_deg             tian     -5.50 deg  fast -40 C
 supply_current_a   ol         -2.08 %  slow 125 C
 supply_current_a   tian       -2.08 %  slow 125 C
+signoff: 7 of 7 steps pass
 ```
 <!-- /figures -->
 
@@ -1277,5 +1324,6 @@ lef_no_label    lef                 caught                     lef_write: error:
 lef_pin_shifted lef                 caught                     PIN out on Metal4, placed (boundary's lower left at 0 0): RECT 1.960 17.325 114.220 17.705, the GDS pin shape 1.960 17.320 114.220 17.700, off by (+0.000, +0.005, +0.000, +0.005) um
 va_p2_moved     model pm_deg        caught                     pm_deg against the cell: typ 27 C -61.66 deg, slow 125 C -60.71 deg, fast -40 C -63.38 deg (tolerance 5 deg)
                                     also fired:                model: enable_time_s at typ 27 C +222.1 %, ugb_hz at slow 125 C +29.8 %, enable_time_s at slow 125 C +207.5 %, enable_time_s at fast -40 C +685.0 %
+faults: 18 of 18 caught
 ```
 <!-- /figures -->

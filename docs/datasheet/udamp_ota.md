@@ -26,7 +26,7 @@ Symbol: `7 pins in the spec's order and direction: in_pos:in in_neg:in out:out i
 
 LEF against the GDS: `lef: PASS: MACRO udamp_ota SIZE 144.220 BY 39.360 um as the boundary; 7 PINs on their GDS pin shapes, direction and use as the spec (in_pos Metal4, in_neg Metal4, out Metal4, ibias Metal4, en Metal4, vdd Metal4, vss Metal4)`
 
-Behavioural model against the cell: `verdict: the model agrees with the cell: 21 held figures within tolerance at 3 points`
+Behavioural model against the cell: `model: the model agrees with the cell: 21 held figures within tolerance at 3 points`
 
 ## Conditions
 
@@ -59,7 +59,7 @@ Each row at every point the run measured it: every corner and temperature before
 | `supply_current_a` | <= 150 uA | binding | - | 97.49 uA | 103 uA | fast 125 C (ol) | 36 | +31.33 % of the limit | pass |
 | `offset_sigma_v` | <= 2 mV | binding | - | 871.3 uV | 921 uV | slow 125 C (offset_mc) | 9 | +53.95 % of the limit | pass |
 | `enable_time_s` | <= 1 us | binding | enable_band_pct = 0.1 | 109.7 ns | 132.7 ns | slow 125 C (enable) | 15 | +86.73 % of the limit | pass |
-| `slew_v_per_s` | >= 5 MV/s | stretch | - | 10.45 MV/s | 9.226 MV/s | slow 125 C (slew) | 15 | +84.52 % of the limit | pass |
+| `slew_v_per_s` | >= 5 V/us | stretch | - | 10.45 V/us | 9.226 V/us | slow 125 C (slew) | 15 | +84.52 % of the limit | pass |
 | `thd_pct` | < 1 % | stretch | thd_vpp = 0.4, thd_freq_hz = 1e+06 | 0.08323 % | 0.1654 % | slow 125 C (thd) | 15 | +0.8346 percentage points | pass |
 | `cmrr_db` | >= 70 dB | stretch | cmrr_freq_hz = 100 | 83.79 dB | 77.97 dB | fs -40 C (cmrr) | 15 | +7.975 dB | pass |
 | `pd_current_a` | <= 100 nA | stretch | - | 494.8 pA | 66.98 nA | fast 125 C (pd) | 15 | +33.02 % of the limit | pass |
