@@ -144,11 +144,10 @@ def test_the_strict_row_fails_at_its_limit():
 
 def test_a_figure_no_record_holds_is_printed_as_not_measured():
     text = page([rec("gain_db", "typ", LAB_TEMP, 70.0)])
-    main = check.section(text, md.MAIN_HEADING)
-    line = next(l for l in main.splitlines() if l.startswith("| `ugb_hz`"))
+    line = _figure_line(text, md.MAIN_HEADING, "ugb_hz")
     assert line.count(md.NOT_MEASURED) == 5 and line.endswith("| 0 | not measured | not measured |")
     assert ("| `gain_db` | >= 60 dB | binding | - | 70 dB | 70 dB | typ 27 C (ol) | 1 | +10 dB | "
-            "incomplete (1 of 18 points) |") in main
+            "incomplete (1 of 18 points) |") in check.section(text, md.MAIN_HEADING)
 
 
 def test_the_sign_offs_second_run_of_a_point_is_one_measurement():
@@ -173,6 +172,11 @@ def _cells(text: str, name: str, heading: str = md.MAIN_HEADING) -> list[str]:
 
 def _set_cells(text: str, name: str, cells: list[str], heading: str = md.MAIN_HEADING) -> str:
     return _with_cells(text, "| " + " | ".join(_cells(text, name, heading)) + " |", cells)
+
+
+def _figure_line(text: str, heading: str, name: str) -> str:
+    """The first table line of the section under heading whose first cell is the figure name."""
+    return next(l for l in check.section(text, heading).splitlines() if l.startswith(f"| `{name}`"))
 
 
 def _line_cells(line: str) -> list[str]:
@@ -271,8 +275,7 @@ def test_a_garbled_figure_cell_fails():
 def test_a_monte_carlo_min_and_max_swapped_fails():
     recs = full_records()
     text = page(recs)
-    block = check.section(text, "## Monte Carlo")
-    line = next(l for l in block.splitlines() if l.startswith("| `gain_db`"))
+    line = _figure_line(text, "## Monte Carlo", "gain_db")
     cells = _line_cells(line)
     planted = _with_cells(text, line, cells[:3] + [cells[4], cells[3]])
     assert any("min of gain_db" in p for p in check.hold(planted, SPEC, recs))
@@ -281,8 +284,7 @@ def test_a_monte_carlo_min_and_max_swapped_fails():
 def test_pre_and_post_layout_swapped_fails():
     recs = full_records()
     text = page(recs)
-    part = check.section(text, "## Before and after extraction")
-    line = next(l for l in part.splitlines() if l.startswith("| `pm_deg`"))
+    line = _figure_line(text, "## Before and after extraction", "pm_deg")
     cells = _line_cells(line)
     planted = _with_cells(text, line, cells[:3] + [cells[4], cells[3]] + cells[5:])
     assert any(p.startswith("pm_deg ") for p in check.hold(planted, SPEC, recs))
@@ -516,8 +518,7 @@ def test_a_garbled_point_before_and_after_extraction_is_a_problem_not_a_crash():
 def test_a_monte_carlo_table_without_a_figure_fails():
     recs = full_records()
     text = page(recs)
-    block = check.section(text, "## Monte Carlo")
-    line = next(l for l in block.splitlines() if l.startswith("| `ugb_hz`"))
+    line = _figure_line(text, "## Monte Carlo", "ugb_hz")
     assert any("Monte Carlo" in p and "expected" in p for p in check.hold(text.replace(line + "\n", "", 1), SPEC, recs))
 
 
